@@ -1,0 +1,39 @@
+# zamstrobeslice
+
+SHELL := bash
+PYTHON ?= python3
+CONFIG := signoff/zamstrobeslice.toml
+CORNER ?= tt
+
+.PHONY: test unit signoff lane delayline channel crosstalk stage-timing plots clean
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# Judge every bench at every corner; only SIGNOFF PASS is signed off
+signoff:
+	mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+
+lane:
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+delayline:
+	signoff sim $(CONFIG) delayline --corner $(CORNER)
+
+channel:
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+crosstalk:
+	signoff sim $(CONFIG) crosstalk --corner $(CORNER)
+
+stage-timing:
+	signoff sim $(CONFIG) stage_timing --corner $(CORNER)
+
+plots:
+	$(PYTHON) doc/plots.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,132 @@
+"""Measurements on simulated waveforms: crossings, bits, eyes, energy and code tables."""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _waveform(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+        raise MeasurementError("a waveform needs equal 1-D time and value arrays of two points or more")
+    if not np.all(np.isfinite(times)) or not np.all(np.isfinite(values)):
+        raise MeasurementError("waveform holds NaN or infinity")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("waveform time is not monotonic")
+    return times, values
+
+
+def crossings(times, values, level, direction=0):
+    """Times where the waveform crosses level, by linear interpolation.
+
+    direction +1 keeps rising crossings, -1 falling ones, 0 both.
+    """
+    times, values = _waveform(times, values)
+    above = values > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    if direction > 0:
+        index = index[above[index + 1]]
+    elif direction < 0:
+        index = index[~above[index + 1]]
+    v0, v1 = values[index], values[index + 1]
+    t0, t1 = times[index], times[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(times, values, instants):
+    """Waveform values at the given instants, by linear interpolation."""
+    times, values = _waveform(times, values)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < times[0] or instants.max() > times[-1]):
+        raise MeasurementError("sampling instant outside the simulated time")
+    return np.interp(instants, times, values)
+
+
+def compare_bits(received, pattern):
+    """Align received bits with a repeating pattern and count errors.
+
+    Every cyclic shift of the pattern is tried and the one with the fewest errors is kept, so a
+    missing or repeated bit shows as errors after the slip. Returns (shift, errors, compared).
+    """
+    received = np.asarray(received, dtype=int)
+    pattern = np.asarray(pattern, dtype=int)
+    if received.size == 0 or pattern.size == 0:
+        raise MeasurementError("no bits to compare")
+    if not np.all(np.isin(received, (0, 1))) or not np.all(np.isin(pattern, (0, 1))):
+        raise MeasurementError("bits must be 0 or 1")
+    repeats = received.size // pattern.size + 2
+    reference = np.tile(pattern, repeats)
+    best = None
+    for shift in range(pattern.size):
+        errors = int(np.count_nonzero(reference[shift:shift + received.size] != received))
+        if best is None or errors < best[1]:
+            best = (shift, errors)
+    return best[0], best[1], int(received.size)
+
+
+def eye(times, values, centres, bits, threshold, ui, points=125):
+    """Inner eye of a labelled waveform.
+
+    centres are the nominal centres of the bits, bits their sent values. Each bit is judged from
+    one UI before its centre to one UI after, so the open region is found whole even when the
+    nominal centres are off. The width is the longest run of phases at which every one lies above
+    the threshold and every zero below; the height is the largest opening inside that run.
+    Returns (height, width_ui, centre_shift).
+    """
+    centres = np.asarray(centres, dtype=float)
+    bits = np.asarray(bits, dtype=int)
+    if centres.size != bits.size or centres.size < 4:
+        raise MeasurementError("eye needs at least four labelled bits, one centre for each")
+    if not (np.any(bits == 1) and np.any(bits == 0)):
+        raise MeasurementError("eye needs both ones and zeros")
+    if ui <= 0:
+        raise MeasurementError("UI must be positive")
+    times, values = _waveform(times, values)
+    phases = ((np.arange(2 * points) + 0.5) / points - 1.0) * ui
+    grid = sample(times, values, centres[:, None] + phases[None, :])
+    ones = grid[bits == 1].min(axis=0)
+    zeros = grid[bits == 0].max(axis=0)
+    good = (ones > threshold) & (zeros < threshold)
+    if not good.any():
+        return 0.0, 0.0, 0.0
+    first, last = _longest_run(good)
+    height = float(np.max(ones[first:last] - zeros[first:last]))
+    width = min((last - first) / points, 1.0)
+    shift = float((phases[first] + phases[last - 1]) / 2.0)
+    return max(height, 0.0), width, shift
+
+
+def _longest_run(flags):
+    best = (0, 0)
+    start = None
+    for index, flag in enumerate(list(flags) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    return best
+
+
+def energy(times, current, volts, start, stop):
+    """Energy drawn from a supply between start and stop (current into the circuit, positive)."""
+    times, current = _waveform(times, current)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError("energy window outside the simulated time")
+    keep = (times > start) & (times < stop)
+    t = np.concatenate(([start], times[keep], [stop]))
+    i = np.interp(t, times, current)
+    return float(volts * np.trapezoid(i, t))
+
+
+def code_steps(delays):
+    """Range, least and largest step of a delay table indexed by code."""
+    delays = np.asarray(delays, dtype=float)
+    if delays.ndim != 1 or delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise MeasurementError("a code table needs two or more finite delays")
+    steps = np.diff(delays)
+    return float(delays[-1] - delays[0]), float(steps.min()), float(steps.max())

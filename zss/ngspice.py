@@ -1,0 +1,101 @@
+"""Running ngspice decks from command benches."""
+
+import os
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """The corner that signoff set, as a dict of the environment's values."""
+    required = ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in required if not os.environ.get(name)]
+    if missing:
+        raise SimulationError("not run by signoff: %s unset" % ", ".join(missing))
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "temp": float(os.environ["SIGNOFF_TEMP"]),
+        "vmem": float(os.environ.get("SIGNOFF_VMEM", os.environ["SIGNOFF_VDD"])),
+        "rscale": float(os.environ.get("SIGNOFF_RSCALE", "1")),
+        "cscale": float(os.environ.get("SIGNOFF_CSCALE", "1")),
+        "wirex": float(os.environ.get("SIGNOFF_WIREX", "1")),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def preamble(conditions):
+    """Lines that every deck starts with after its title: models, corner and cells."""
+    return ".include %s\n.include %s\n" % (conditions["header"], conditions["netlist"])
+
+
+def bench_model(name):
+    """An .include line for a bench model in bench/."""
+    return ".include %s\n" % (ROOT / "bench" / (name + ".sp"))
+
+
+def run(deck_text, name, folder, timeout=1800):
+    """Run one deck in batch mode and return its log; fail on any error or an unfinished run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nosdi %s\n" % OSDI)
+    deck = folder / (name + ".sp")
+    deck.write_text(deck_text)
+    log = folder / (name + ".log")
+    print("ngspice %s" % deck, flush=True)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout)
+    text = log.read_text(errors="replace")
+    # ASAP7 runs can abort with exit code 0, so the log must show the end of the run
+    problems = [line for line in text.splitlines()
+                if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
+                or "simulation interrupted" in line.lower()]
+    if result.returncode != 0 or problems or "ZSS_DONE" not in text:
+        tail = "\n".join(text.splitlines()[-15:])
+        raise SimulationError("%s failed (exit %d)\n%s" % (deck, result.returncode, tail))
+    return text
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames into a dict of arrays."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError("no data file %s" % path)
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 2:
+        raise SimulationError("garbled data file %s" % path)
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def measures(text):
+    """The 'name = value' lines of a log, as floats; .meas lines keep their first number."""
+    values = {}
+    for line in text.splitlines():
+        parts = line.split("=")
+        if len(parts) < 2:
+            continue
+        key = parts[0].strip()
+        if not key or " " in key:
+            continue
+        try:
+            values[key] = float(parts[1].split()[0])
+        except (ValueError, IndexError):
+            continue
+    return values
+
+
+CONTROL_END = "echo ZSS_DONE\n"
