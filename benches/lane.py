@@ -2,6 +2,7 @@
 # PRBS7 lane at one corner
 
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -118,7 +119,7 @@ def judge_write(table, conditions):
     # Memory die samples DQ half a UI after each WDQS crossing
     strobe = table["v(wdqs_t_far)"] - table["v(wdqs_c_far)"]
     instants = measure.crossings(times, strobe, 0.0) + WDQS_SAMPLE_DELAY
-    instants = instants[(instants > START + 4 * UI) & (instants < times[-1] - UI)]
+    instants = instants[(instants > START + 4 * UI) & (instants < START + (BITS - 1) * UI)]
     received = (measure.sample(times, table["v(dq_far)"], instants) > vmem / 2).astype(int)
     shift, errors, compared = measure.compare_bits(received, PATTERN)
     labels = np.tile(PATTERN, len(received) // 127 + 2)[shift:shift + len(received)]
@@ -128,8 +129,8 @@ def judge_write(table, conditions):
     # Energy over whole bits, write strobe shared by nine bits
     first, last = instants[2], instants[-3]
     count = len(instants) - 5
-    own = sum(measure.energy(times, -table[name], vdd, first, last) for name in ("i(viser_dq)", "i(vidrv_dq)"))
-    shared = sum(measure.energy(times, -table[name], vdd, first, last) for name in ("i(viser_wdqs)", "i(vidrv_wdqs)"))
+    own = sum(measure.energy(times, table[name], vdd, first, last) for name in ("i(viser_dq)", "i(vidrv_dq)"))
+    shared = sum(measure.energy(times, table[name], vdd, first, last) for name in ("i(viser_wdqs)", "i(vidrv_wdqs)"))
     return {
         "write_errors": errors,
         "write_bits": compared,
@@ -268,9 +269,9 @@ def judge_read(table, conditions):
     # Energy, strobe receiver and its line loads shared by nine bits
     first, last = START + 8 * UI, times[-1] - 2 * UI
     bits = (last - first) / UI
-    own = sum(measure.energy(times, -table["i(vi%s)" % name], vdd, first, last)
+    own = sum(measure.energy(times, table["i(vi%s)" % name], vdd, first, last)
               for name in ("drv", "dly", "vref", "slicer", "div", "des"))
-    shared = measure.energy(times, -table["i(vidqsrx)"], vdd, first, last)
+    shared = measure.energy(times, table["i(vidqsrx)"], vdd, first, last)
     return {
         "read_errors": errors,
         "read_bits": compared,
@@ -291,25 +292,30 @@ def main():
 
     # Driver leg count nearest 50 ohms
     legs, resistance = pick_legs(conditions, folder / "driver")
+    values = [ohm for side in resistance.values() for ohm in side.values()]
     print("legs = %d" % legs)
+    print("driver_rout_min_ohm = %.2f" % min(values))
+    print("driver_rout_max_ohm = %.2f" % max(values))
 
-    # Strobe centring from the absolute strobe delay
-    delays = strobe_delays(conditions, legs, folder / "strobe")
-    for code, delay in zip(DELAY_CODES, delays):
-        print("strobe delay code %d: %.1f ps" % (code, delay * 1e12))
-    targets = [READ_SKEW_UI * UI + UI / 2 + k * UI for k in range(4)]
-    code = centre_code(delays, targets)
-    print("delay_code = %d" % code)
-
-    # Write lane
+    # Write lane, run beside the strobe centring and the read lane
     deck, _ = write_deck(conditions, legs, data, neighbour_a, neighbour_b)
-    ngspice.run(deck, "write", folder / "write")
-    write = judge_write(ngspice.read_table(folder / "write" / "write.dat"), conditions)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        write_run = pool.submit(ngspice.run, deck, "write", folder / "write")
 
-    # Read lane
-    stop = START + BITS * UI
-    ngspice.run(read_deck(conditions, code, legs, data, neighbour_a, neighbour_b, stop), "read", folder / "read")
-    read = judge_read(ngspice.read_table(folder / "read" / "read.dat"), conditions)
+        # Strobe centring from the absolute strobe delay
+        delays = strobe_delays(conditions, legs, folder / "strobe")
+        for code, delay in zip(DELAY_CODES, delays):
+            print("strobe delay code %d: %.1f ps" % (code, delay * 1e12))
+        targets = [READ_SKEW_UI * UI + UI / 2 + k * UI for k in range(4)]
+        code = centre_code(delays, targets)
+        print("delay_code = %d" % code)
+
+        # Read lane
+        stop = START + BITS * UI
+        ngspice.run(read_deck(conditions, code, legs, data, neighbour_a, neighbour_b, stop), "read", folder / "read")
+        read = judge_read(ngspice.read_table(folder / "read" / "read.dat"), conditions)
+        write_run.result()
+    write = judge_write(ngspice.read_table(folder / "write" / "write.dat"), conditions)
 
     figures = dict(write)
     figures.update(read)
