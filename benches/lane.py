@@ -34,7 +34,10 @@ WDQS_SAMPLE_DELAY = 0.5 * UI
 START = 1.0e-9
 SOURCE_EDGE = 12e-12
 NEIGHBOUR_EDGE = 20e-12
-DELAY_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+DELAY_CODES = [0, 64, 128, 192, 255]
+
+# Each code is held long enough for one edge to cross the whole line
+CODE_WINDOW = 6 * STROBE
 VREF_CODE = 32
 LOAD_STAGES = 8
 
@@ -60,7 +63,8 @@ def include_bench():
 
 
 def control(stop, vectors, name):
-    return (".control\nset wr_singlescale\nset wr_vecnames\n"
+    # Zero-biased varactors of the delay line need a shunt for the operating point
+    return (".option rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\n"
             "tran 0.5p %gp 0 2p\nwrdata %s.dat %s\n%s.endc\n.end\n"
             % (stop * 1e12, name, " ".join(vectors), ngspice.CONTROL_END))
 
@@ -143,9 +147,18 @@ def judge_write(table, conditions):
 
 # Strobe path and read lane
 
+# Input stage of each of the byte's other delay lines, loading the strobe receiver
+DLY_INPUT = """.subckt dly_input in out vdd vss
+Nin_n out in vss vss nmos_rvt l=20n nfin=1
+Nin_p out in vdd vdd pmos_rvt l=20n nfin=1
+Cout out vss {0.15f*wirex*cscale}
+.ends dly_input
+"""
+
+
 def read_blocks(conditions, code, legs):
     """The controller's read side: pad, strobe receiver, its load, and one bit's read path."""
-    text = level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
+    text = DLY_INPUT + level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
     text += level_line("zero", "zero", "0") + level_line("din", "din", "0")
     for index, bit in enumerate(bits_of(code, 8)):
         text += level_line("c%d" % index, "c%d" % index, "{vdd}" if bit else "0")
@@ -194,40 +207,64 @@ def read_deck(conditions, code, legs, data, neighbour_a, neighbour_b, stop):
     return deck + control(stop, vectors, "read")
 
 
-def strobe_delays(conditions, legs, folder):
-    """Delay from the RDQS pad crossing to the rising slicer's clock, at a few codes."""
-    period = 1.0e-9
+def strobe_delays(conditions, folder):
+    """Absolute delay from the RDQS pad crossing to the rising slicer's clock, at a few codes.
+
+    The deck holds the strobe lines, the receiver with its nine loads, and one delay line loaded by
+    both slicers and the divider; the DQ side is left out to keep the run short.
+    """
+    vdd, vmem = conditions["vdd"], conditions["vmem"]
+    period = CODE_WINDOW
     stop = START + period * len(DELAY_CODES)
-    vdd = conditions["vdd"]
-    deck = "* strobe path\n" + ngspice.preamble(conditions) + include_bench() + include_levels()
-    deck += supplies(["drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
-    blocks = read_blocks(conditions, 0, legs)
+    deck = "* strobe path\n" + ngspice.preamble(conditions) + include_bench() + DLY_INPUT
+    deck += supplies(["dqsrx", "load", "dly", "slicer", "div"])
+    deck += level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
+    deck += level_line("zero", "zero", "0") + level_line("vref", "vref", "{vdd/2}") + level_line("din", "din", "0")
+
+    # Codes stepped once a window, a strobe period before the window's first edge
     for index in range(8):
         stream = [(code >> index) & 1 for code in DELAY_CODES]
-        points = pwl_bits(stream, period, START - 0.1e-9, 0.0, vdd, SOURCE_EDGE)
-        blocks = blocks.replace(level_line("c%d" % index, "c%d" % index, "0"), pwl_line("c%d" % index, "c%d" % index,
-                                                                                        points, series=100))
-    deck += blocks + pwl_line("rstb", "rstb", [(0.0, 0.0), (START / 2, 0.0), (START / 2 + SOURCE_EDGE, vdd)], series=100)
-    vmem = conditions["vmem"]
+        points = pwl_bits(stream, period, START - STROBE, 0.0, vdd, SOURCE_EDGE)
+        deck += pwl_line("c%d" % index, "c%d" % index, points, series=100)
+    deck += pwl_line("rstb", "rstb", [(0.0, 0.0), (START / 2, 0.0), (START / 2 + SOURCE_EDGE, vdd)], series=100)
+
+    # Strobe receiver, the byte's other line inputs, and one loaded line
+    deck += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
+    for index in range(LOAD_STAGES):
+        deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
+    deck += ("xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+             "xrise din vref clk cal zero zero zero zero zero zero zero rise riseb vdd_slicer 0 zss_slicer\n"
+             "xfall din vref clkb cal zero zero zero zero zero zero zero fall fallb vdd_slicer 0 zss_slicer\n"
+             "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n")
+
+    # Memory die strobe through its lines
     deck += pwl_line("rt", "rdqs_t_data", pwl_clock(STROBE, START, stop, 0.0, vmem, 20e-12))
     deck += pwl_line("rc", "rdqs_c_data", [(t, vmem - v) for t, v in pwl_clock(STROBE, START, stop, 0.0, vmem, 20e-12)])
-    deck += ("Vdq dq_data 0 0\nVna na_data 0 0\nVnb nb_data 0 0\n"
-             "xmdq dq_data dq_far mem_die_drv\nxmna na_data na_far mem_die_drv\nxmnb nb_data nb_far mem_die_drv\n"
-             "xmrt rdqs_t_data rdqs_t_far mem_die_drv\nxmrc rdqs_c_data rdqs_c_far mem_die_drv\n"
-             "xline dq_pad na_pad nb_pad dq_far na_far nb_far chan_3line\n"
+    deck += ("xmrt rdqs_t_data rdqs_t_far mem_die_drv\nxmrc rdqs_c_data rdqs_c_far mem_die_drv\n"
              "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
-    deck += control(stop, ["v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(xpath.clk)"], "strobe")
+    deck += control(stop, ["v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(clk)"], "strobe")
     ngspice.run(deck, "strobe", folder)
     table = ngspice.read_table(folder / "strobe.dat")
     times = table["time"]
     pad = measure.crossings(times, table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"], 0.0, +1)
-    clock = measure.crossings(times, table["v(xpath.clk)"], vdd / 2, +1)
+    clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
+    return pair_delays(pad, clock, [START + index * period for index in range(len(DELAY_CODES))])
+
+
+def pair_delays(pad, clock, window_starts):
+    """Delay of the first pad edge of each window to its clock edge.
+
+    The n-th clock edge belongs to the n-th pad edge, because the line delays by more than a
+    strobe period and the strobe starts from a parked state.
+    """
+    if len(clock) > len(pad) or len(clock) == 0:
+        raise RuntimeError("strobe path gave %d clock edges for %d pad edges" % (len(clock), len(pad)))
     delays = []
-    for index, code in enumerate(DELAY_CODES):
-        # Last strobe edge of each code's window, after the code has settled
-        window_end = START + (index + 1) * period - 0.1e-9
-        edge = pad[pad < window_end - 0.5e-9][-1]
-        delays.append(clock[clock > edge][0] - edge)
+    for start in window_starts:
+        edge = int(np.searchsorted(pad, start))
+        if edge >= len(clock):
+            raise RuntimeError("strobe edge after %.1f ps did not reach the slicer clock" % (start * 1e12))
+        delays.append(clock[edge] - pad[edge])
     return np.array(delays)
 
 
@@ -287,8 +324,8 @@ def main():
     folder = conditions["dir"] / "lane"
     print("lane at %s" % conditions["name"], flush=True)
     data = np.tile(PATTERN, 2)[:BITS]
-    neighbour_a = np.tile(prbs7(127, seed=0x25), 2)[:BITS + 8]
-    neighbour_b = np.tile(prbs7(127, seed=0x5A), 2)[:BITS + 8]
+    neighbour_a = np.tile(prbs7(127, seed=0x25), 2)[:BITS + 24]
+    neighbour_b = np.tile(prbs7(127, seed=0x5A), 2)[:BITS + 24]
 
     # Driver leg count nearest 50 ohms
     legs, resistance = pick_legs(conditions, folder / "driver")
@@ -303,16 +340,18 @@ def main():
         write_run = pool.submit(ngspice.run, deck, "write", folder / "write")
 
         # Strobe centring from the absolute strobe delay
-        delays = strobe_delays(conditions, legs, folder / "strobe")
+        delays = strobe_delays(conditions, folder / "strobe")
         for code, delay in zip(DELAY_CODES, delays):
             print("strobe delay code %d: %.1f ps" % (code, delay * 1e12))
-        targets = [READ_SKEW_UI * UI + UI / 2 + k * UI for k in range(4)]
+        targets = [READ_SKEW_UI * UI + UI / 2 + k * UI for k in range(8)]
         code = centre_code(delays, targets)
         print("delay_code = %d" % code)
 
         # Read lane
         stop = START + BITS * UI
-        ngspice.run(read_deck(conditions, code, legs, data, neighbour_a, neighbour_b, stop), "read", folder / "read")
+        # The memory die sends on past the end of the run, so every captured bit is a real one
+        sent = np.tile(PATTERN, 2)[:BITS + 24]
+        ngspice.run(read_deck(conditions, code, legs, sent, neighbour_a, neighbour_b, stop), "read", folder / "read")
         read = judge_read(ngspice.read_table(folder / "read" / "read.dat"), conditions)
         write_run.result()
     write = judge_write(ngspice.read_table(folder / "write" / "write.dat"), conditions)
