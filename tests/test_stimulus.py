@@ -27,5 +27,10 @@ def test_pwl_clock_starts_rising():
 
 def test_pwl_line_with_series_resistor():
     text = pwl_line("a", "node", [(0.0, 0.0), (1e-12, 0.7)], series=100)
-    assert "Va node_src 0 PWL(0p 0 1p 0.7)" in text
+    assert "Va node_src 0 PWL(0.000p 0 1.000p 0.7)" in text
     assert "Ra node_src node 100" in text
+
+
+def test_pwl_line_keeps_picoseconds_late_in_a_run():
+    text = pwl_line("a", "node", [(10.525e-9, 0.0), (123.4567e-9, 0.7)])
+    assert "10525.000p 0" in text and "123456.700p 0.7" in text

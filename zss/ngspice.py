@@ -61,7 +61,7 @@ def run(deck_text, name, folder, timeout=1800):
     # ASAP7 runs can abort with exit code 0, so the log must show the end of the run
     problems = [line for line in text.splitlines()
                 if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()
-                or "simulation interrupted" in line.lower()]
+                or "simulation interrupted" in line.lower() or "simulation(s) aborted" in line.lower()]
     if result.returncode != 0 or problems or "ZSS_DONE" not in text:
         tail = "\n".join(text.splitlines()[-15:])
         raise SimulationError("%s failed (exit %d)\n%s" % (deck, result.returncode, tail))

@@ -29,7 +29,7 @@ def pwl_clock(period, start, stop, low, high, edge_2080, first_high=True):
 
 def pwl_line(name, node, points, series=None):
     """A PWL voltage source, optionally behind a series resistor of the given ohms."""
-    text = " ".join("%.4gp %.5g" % (time * 1e12, value) for time, value in points)
+    text = " ".join("%.3fp %.5g" % (time * 1e12, value) for time, value in points)
     inner = node + "_src" if series else node
     lines = ["V%s %s 0 PWL(%s)" % (name, inner, text)]
     if series:

@@ -1,0 +1,92 @@
+"""Tests of the driver's output-resistance measurement and leg choice."""
+
+import numpy as np
+import pytest
+
+from zss import driver
+
+VDD = 0.7
+
+
+def sweep(ohms, side, points=41):
+    """Pad sweep of an ideal resistor to the rail, as the driver sources it."""
+    vpad = np.linspace(0.0, VDD, points)
+    current = (VDD - vpad) / ohms if side == "up" else -vpad / ohms
+    return vpad, current
+
+
+def table(up, down):
+    return {"up": {0.2: up, 0.5: up, 0.8: up}, "down": {0.2: down, 0.5: down, 0.8: down}}
+
+
+def test_resistor_gives_its_value_at_every_point():
+    for side, ohms in (("up", 48.0), ("down", 53.0)):
+        vpad, current = sweep(ohms, side)
+        result = driver.output_resistance(vpad, current, VDD, side)
+        assert sorted(result) == [0.2, 0.5, 0.8]
+        for value in result.values():
+            assert value == pytest.approx(ohms, rel=1e-9)
+
+
+def test_nonlinear_driver_reads_each_fraction():
+    # pull-down whose resistance rises with pad voltage, 40 ohm at 0 V and 60 ohm at vdd
+    vpad = np.linspace(0.0, VDD, 701)
+    ohms = 40.0 + 20.0 * vpad / VDD
+    result = driver.output_resistance(vpad, -vpad / ohms, VDD, "down")
+    assert result[0.2] == pytest.approx(44.0, rel=1e-3)
+    assert result[0.5] == pytest.approx(50.0, rel=1e-3)
+    assert result[0.8] == pytest.approx(56.0, rel=1e-3)
+
+
+def test_swapped_side_or_sign_fails():
+    vpad, current = sweep(50.0, "up")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad, current, VDD, "down")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad, -current, VDD, "up")
+
+
+def test_garbled_sweep_fails():
+    vpad, current = sweep(50.0, "up")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad, current[:-1], VDD, "up")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad[::-1], current, VDD, "up")
+    broken = current.copy()
+    broken[10] = np.nan
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad, broken, VDD, "up")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad[:10], current[:10], VDD, "up")
+    with pytest.raises(driver.MeasurementError):
+        driver.output_resistance(vpad, current, VDD, "sideways")
+
+
+def test_nearest_count_in_both_orders():
+    tables = {5: table(58.0, 56.0), 6: table(49.0, 47.0), 7: table(42.0, 40.0)}
+    assert driver.nearest_count(tables) == 6
+    assert driver.nearest_count(dict(reversed(list(tables.items())))) == 6
+
+
+def test_nearest_count_uses_the_mean_of_both_sides():
+    # count 3 has one side exactly 50 ohm but a mean of 57; count 4 has a mean of 51
+    tables = {3: table(50.0, 64.0), 4: table(53.0, 49.0)}
+    assert driver.nearest_count(tables) == 4
+    assert driver.nearest_count({4: tables[4], 3: tables[3]}) == 4
+
+
+def test_nearest_count_with_missing_input_fails():
+    with pytest.raises(driver.MeasurementError):
+        driver.nearest_count({})
+    with pytest.raises(driver.MeasurementError):
+        driver.nearest_count({4: {"up": {0.5: 50.0}}})
+
+
+def test_deck_holds_every_count_and_side():
+    conditions = {"header": "header.sp", "netlist": "netlist.sp", "vdd": VDD}
+    text = driver.deck(conditions, VDD)
+    assert text.count("zss_drv") == 2 * driver.LEGS
+    assert "Xdup8 " + "high " * 10 + "padup8" in text
+    assert "Xddown1 0 high high 0 0 0 0 0 0 0 paddown1" in text
+    assert text.rstrip().endswith(".end")
+    assert "echo ZSS_DONE" in text

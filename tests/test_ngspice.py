@@ -1,0 +1,47 @@
+"""Tests of the ngspice run helper."""
+
+import pytest
+
+from zss import ngspice
+
+DIVIDER = """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+print v(b)
+%s.endc
+.end
+"""
+
+
+def test_run_reads_a_finished_deck(tmp_path):
+    text = ngspice.run(DIVIDER % ngspice.CONTROL_END, "divider", tmp_path)
+    assert ngspice.measures(text)["v(b)"] == pytest.approx(0.75)
+
+
+def test_run_fails_without_the_end_marker(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(DIVIDER % "", "divider", tmp_path)
+
+
+def test_run_fails_on_an_error(tmp_path):
+    deck = DIVIDER.replace("R2 b 0 3k", "R2 b 0 nomodel_x") % ngspice.CONTROL_END
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.run(deck, "broken", tmp_path)
+
+
+def test_read_table_rejects_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(tmp_path / "none.dat")
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(a)\n0 1 2\n1 2 3\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(garbled)
+
+
+def test_corner_needs_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.corner()
