@@ -248,34 +248,7 @@ def strobe_delays(conditions, folder):
     times = table["time"]
     pad = measure.crossings(times, table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"], 0.0, +1)
     clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
-    return pair_delays(pad, clock, [START + index * period for index in range(len(DELAY_CODES))])
-
-
-def pair_delays(pad, clock, window_starts):
-    """Delay of the first pad edge of each window to its clock edge.
-
-    The n-th clock edge belongs to the n-th pad edge, because the line delays by more than a
-    strobe period and the strobe starts from a parked state.
-    """
-    if len(clock) > len(pad) or len(clock) == 0:
-        raise RuntimeError("strobe path gave %d clock edges for %d pad edges" % (len(clock), len(pad)))
-    delays = []
-    for start in window_starts:
-        edge = int(np.searchsorted(pad, start))
-        if edge >= len(clock):
-            raise RuntimeError("strobe edge after %.1f ps did not reach the slicer clock" % (start * 1e12))
-        delays.append(clock[edge] - pad[edge])
-    return np.array(delays)
-
-
-def centre_code(delays, target_options):
-    """Least code whose interpolated delay reaches one of the targets."""
-    codes = np.arange(256)
-    table = np.interp(codes, DELAY_CODES, delays)
-    for target in sorted(target_options):
-        if table[0] <= target <= table[-1]:
-            return int(np.argmin(np.abs(table - target)))
-    raise RuntimeError("no code reaches a sampling target: delays %s ps" % np.round(delays * 1e12, 1))
+    return measure.paired_delays(pad, clock, [START + index * period for index in range(len(DELAY_CODES))])
 
 
 def judge_read(table, conditions):
@@ -283,15 +256,14 @@ def judge_read(table, conditions):
     vdd, vmem = conditions["vdd"], conditions["vmem"]
 
     # Each 1:2 stage output is read a quarter of a divided period after its capture edge
-    captures = []
+    streams = []
     for output, clock, direction in (("v(q0)", "v(xpath.master)", +1), ("v(q2)", "v(xpath.master)", -1),
                                       ("v(q1)", "v(xpath.div)", +1), ("v(q3)", "v(xpath.div)", -1)):
         edges = measure.crossings(times, table[clock], vdd / 2, direction)
         edges = edges[(edges > START + 4 * STROBE) & (edges < times[-1] - PHASE_PERIOD / 4)]
         values = measure.sample(times, table[output], edges + PHASE_PERIOD / 4) > vdd / 2
-        captures += list(zip(edges, values.astype(int)))
-    captures.sort()
-    received = np.array([value for _, value in captures])
+        streams.append((edges, values.astype(int)))
+    received = measure.interleave(streams)
     shift, errors, compared = measure.compare_bits(received, PATTERN)
 
     # Read eye at the controller pad, labelled by the bits sent
@@ -344,7 +316,7 @@ def main():
         for code, delay in zip(DELAY_CODES, delays):
             print("strobe delay code %d: %.1f ps" % (code, delay * 1e12))
         targets = [READ_SKEW_UI * UI + UI / 2 + k * UI for k in range(8)]
-        code = centre_code(delays, targets)
+        code = measure.nearest_code(DELAY_CODES, delays, targets)
         print("delay_code = %d" % code)
 
         # Read lane

@@ -136,3 +136,38 @@ def test_code_steps_catches_a_backward_step():
     assert measure.code_steps(delays[::-1])[1] == pytest.approx(-2.5)
     with pytest.raises(measure.MeasurementError):
         measure.code_steps([1.0])
+
+
+def test_paired_delays_measure_past_a_period():
+    pad = np.arange(10) * 250.0
+    clock = pad[:8] + 300.0
+    assert measure.paired_delays(pad, clock, [0.0, 490.0]) == pytest.approx([300.0, 300.0])
+    late = clock.copy()
+    late[2:] += 40.0
+    assert measure.paired_delays(pad, late, [0.0, 490.0]) == pytest.approx([300.0, 340.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.paired_delays(pad, clock, [2000.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.paired_delays(pad[:3], clock, [0.0])
+
+
+def test_nearest_code_picks_the_first_target_in_range():
+    codes = [0, 128, 255]
+    delays = np.array([300.0, 428.0, 555.0])
+    assert measure.nearest_code(codes, delays, [338.2, 462.2]) == 38
+    assert measure.nearest_code(codes, delays, [462.2, 338.2]) == 38
+    assert measure.nearest_code(codes, delays, [87.5, 462.2]) == 162
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_code(codes, delays, [100.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.nearest_code([0, 0], [1.0, 2.0], [1.5])
+
+
+def test_interleave_orders_by_time():
+    streams = [([1.0, 3.0], [1, 0]), ([2.0, 4.0], [0, 1])]
+    assert list(measure.interleave(streams)) == [1, 0, 0, 1]
+    assert list(measure.interleave(streams[::-1])) == [1, 0, 0, 1]
+    with pytest.raises(measure.MeasurementError):
+        measure.interleave([([1.0], [1, 0])])
+    with pytest.raises(measure.MeasurementError):
+        measure.interleave([])

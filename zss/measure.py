@@ -130,3 +130,51 @@ def code_steps(delays):
         raise MeasurementError("a code table needs two or more finite delays")
     steps = np.diff(delays)
     return float(delays[-1] - delays[0]), float(steps.min()), float(steps.max())
+
+
+def paired_delays(first, second, window_starts):
+    """Delay from the first edge of each window to the edge of the same count in a second list.
+
+    The n-th edge of second belongs to the n-th edge of first, so delays longer than the edge
+    period are measured whole; this holds where both start from a parked state.
+    """
+    first = np.asarray(first, dtype=float)
+    second = np.asarray(second, dtype=float)
+    if second.size == 0 or second.size > first.size:
+        raise MeasurementError("%d edges out for %d edges in" % (second.size, first.size))
+    delays = []
+    for start in window_starts:
+        edge = int(np.searchsorted(first, start))
+        if edge >= second.size:
+            raise MeasurementError("the edge after %.1f ps came out of nothing" % (start * 1e12))
+        delays.append(second[edge] - first[edge])
+    return np.array(delays)
+
+
+def nearest_code(codes, delays, targets):
+    """The least code whose delay, interpolated between measured codes, is nearest a target in range."""
+    codes = np.asarray(codes, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if codes.size < 2 or codes.size != delays.size or np.any(np.diff(codes) <= 0):
+        raise MeasurementError("a code table needs two or more rising codes, one delay each")
+    every = np.arange(int(codes[0]), int(codes[-1]) + 1)
+    table = np.interp(every, codes, delays)
+    for target in sorted(targets):
+        if table.min() <= target <= table.max():
+            return int(every[np.argmin(np.abs(table - target))])
+    raise MeasurementError("no code reaches a target: delays %s ps" % np.round(delays * 1e12, 1))
+
+
+def interleave(streams):
+    """Bits of several (times, values) streams merged in the order of their times."""
+    pairs = []
+    for times, values in streams:
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=int)
+        if times.shape != values.shape:
+            raise MeasurementError("a stream needs one time for each bit")
+        pairs += list(zip(times, values))
+    if not pairs:
+        raise MeasurementError("no bits to interleave")
+    pairs.sort(key=lambda pair: pair[0])
+    return np.array([value for _, value in pairs], dtype=int)
