@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane delayline channel crosstalk stage-timing plots clean
+.PHONY: test unit signoff lane delayline delayline-full channel crosstalk stage-timing plots clean
 
 test: unit signoff
 
@@ -22,6 +22,10 @@ lane:
 
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
+
+# Every one of the 256 codes, about 120 CPU-minutes a corner
+delayline-full:
+	ZSS_DELAY_CODES=every signoff sim $(CONFIG) delayline --corner $(CORNER) --out build/delayline-full/$(CORNER)
 
 channel:
 	signoff sim $(CONFIG) channel --corner $(CORNER)

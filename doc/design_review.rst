@@ -136,3 +136,26 @@ Second review of the plan
      - A Vref write clears a calibration-valid flag, and calibration must run again before the next read or
        training.
      - Pending with ``zss_regs`` and ``zss_ofscal``.
+
+Review of a change to the plan
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The plan's thermometer line needs a decoder of about 900 devices, which the lane cannot afford in a long
+       transient. Switched groups instead fail at the 127 to 128 carry, because every switch net carries the
+       same fixed wire load whatever the group's weight, so 31 more switch nets leave than join.
+     - Blocks rows
+     - Unit varactors with no private net. Bits 4 to 7 spread 2^k/16 units over each of 16 identical stages, and
+       bits 0 to 3 put single units on separate stages of the same kind, so a code step adds one unit and a
+       carry moves units only between stages of one kind. The line has 137 devices.
+     - ``delayline`` bench on the codes around every carry at five corners and both wire loads; the sweep of
+       all 256 codes is ``make delayline-full``.

@@ -53,3 +53,47 @@ Lossless line in the driver bench
    A driver bench with an ideal lossless T line stopped with a time step near 1e-24 s at PWL breakpoints, and
    ngspice printed only that the transient was aborted. The driver benches use the RLGC channel model, which
    runs cleanly. The run helper treats an aborted transient as a failed run.
+
+Strobe path
+-----------
+
+Switched capacitors at a carry
+   The first delay line switched groups of unit capacitors through switches sized to each group. Each switch's
+   own net carries the fixed wire load of every local net, which does not scale with the group's weight, so at
+   the 127 to 128 carry 31 more switches turn off than on and the step goes backwards unless a unit is over
+   9 fF. The units are now varactors on the stage nodes, which have no private net, so the weights stay exact
+   at any wire load.
+
+Lost strobe pulses
+   Eight loaded stages, or P-only loads of 4 to 6 fins, lost the 125 ps strobe pulses at ss because a node's edge
+   grew slower than about 60 ps. The line has 16 loaded stages with 3-fin units, P varactors on some stages and
+   N varactors on the others.
+
+Mixed varactors on one stage
+   Bit 7 as P varactors and bits 4 to 6 as N varactors on the same stages gave a -0.14 ps step at 127 to 128 at
+   ff_0c, because every stage swapped 8 units between the two kinds. Every stage now carries one kind only.
+
+Rise and fall delays apart
+   Alternating pairs of P-loaded and N-loaded stages gave 5.85 ps between rise and fall delay at tt. Stages 1 to
+   7 and 16 carry P varactors and stages 8 to 15 N varactors, which gives 3.3 ps.
+
+Operating point with varactors
+   The operating point failed on the zero-biased varactors (NaN, then "timestep too small") even with
+   ``rshunt=1e9`` at ss_0c. The delay-line bench starts its transient with ``uic``, and every deck that holds
+   the line sets ``rshunt=1e9``.
+
+Delay-line timing
+   Timing each stage in short windows and adding the stages differed from whole-edge timing by 2 to 4 ps,
+   because the line settles for about 0.5 ns after a code change, and a 0.33 ps alternation between strobe
+   periods came from the divider's two states. The bench holds each code for seven strobe periods and takes the
+   mean of the last two whole edges of each direction.
+
+Strobe receiver
+   A receiver with a NAND3 select was 51 to 56 ps slow at ss, and its NAND-NAND-inverter form parked ``out``
+   high. The select is two NAND2 gates on an LVT path and ``out`` comes straight from the NAND, which gives 16 to
+   25 ps.
+
+Strobe delay longer than a strobe period
+   The lane first took the first slicer clock edge after each RDQS pad edge as its delayed copy, so a line
+   delay of 300 ps read as 50 ps and the lane centred on the wrong code. The lane now pairs the n-th clock edge
+   with the n-th pad edge after the strobe leaves its parked state.

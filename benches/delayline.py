@@ -1,0 +1,296 @@
+"""Strobe delay line over every code."""
+
+import concurrent.futures
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from zss import measure, ngspice  # noqa: E402
+
+UI = 125e-12
+HALF_PERIOD = 125e-12
+STROBE_START = 200e-12
+STROBE_EDGE = 30e-12
+CODE_EDGE = 10e-12
+WARM_HALF_PERIODS = 8
+# A code is held for seven strobe periods, because the line is up to 0.71 ns long at ss and an edge
+# needs about 0.5 ns after a code change before its delay settles within 0.1 ps. The last two
+# rising and the last two falling edges that pass the whole line inside the window are averaged,
+# which takes both states of the divider that loads the line.
+WINDOW = 14 * HALF_PERIOD
+CODES = 256
+DECKS = 2
+CHAIN = ["strobe"] + ["xdly.n%d" % index for index in range(18)] + ["xdly.na", "clk"]
+CELLS = ["zss_dqsrx", "zss_dly", "zss_slicer", "zss_div2"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def change_time(window):
+    """Instant at which the code of a window is applied, just after a strobe edge left the receiver."""
+    first = STROBE_START + STROBE_EDGE / 2 + WARM_HALF_PERIODS * HALF_PERIOD + 60e-12
+    return first + window * WINDOW
+
+
+def code_source(bit, codes, vdd):
+    """PWL text of one code bit over the windows of a deck."""
+    level = lambda code: vdd if (code >> bit) & 1 else 0.0
+    points = [(0.0, level(codes[0]))]
+    for window in range(1, len(codes)):
+        if level(codes[window]) != level(codes[window - 1]):
+            start = change_time(window)
+            points += [(start, level(codes[window - 1])), (start + CODE_EDGE, level(codes[window]))]
+    text = " ".join("%.3fp %.4g" % (time * 1e12, value) for time, value in points)
+    return "vc%d c%d_src 0 pwl(%s)\nrc%d c%d_src c%d 100\n" % (bit, bit, text, bit, bit, bit)
+
+
+def deck(conditions, codes, data_name):
+    vdd, vmem = conditions["vdd"], conditions["vmem"]
+    stop = change_time(len(codes)) + 50e-12
+    text = "* strobe delay line over codes %d to %d\n" % (codes[0], codes[-1])
+    text += ngspice.preamble(conditions)
+    # Start the transient from zero (uic) with a 1 GOhm leak on every node. ngspice's operating point
+    # fails on the line's zero-biased varactors at some corners, rshunt alone included.
+    text += ".option rshunt=1e9\n"
+
+    # Dummy loads, copies of the delay line's input stage
+    text += ".subckt dly_input in out vdd vss\n"
+    text += "Nn out in vss vss nmos_rvt l=20n nfin=1\nNp out in vdd vdd pmos_rvt l=20n nfin=1\n"
+    text += "Cout out vss {0.15f*wirex*cscale}\n.ends dly_input\n"
+
+    # Supplies and static levels
+    text += "vdd vdd 0 {vdd}\n"
+    text += "vhigh high_src 0 {vdd}\nrhigh high_src high 100\n"
+    text += "vlow low_src 0 0\nrlow low_src low 100\n"
+    # Split din and vref by 20 mV around 0.35 V to keep the slicers out of metastability.
+    text += "vdin din_src 0 0.36\nrdin din_src din 100\n"
+    text += "vref vref_src 0 0.34\nrvref vref_src vref 100\n"
+    text += "vrstb rstb_src 0 pwl(0 0 300p 0 310p {vdd})\nrrstb rstb_src rstb 100\n"
+
+    # Differential strobe from the channel
+    period = 2 * HALF_PERIOD
+    width = HALF_PERIOD - STROBE_EDGE
+    text += "vrdqs_t rdqs_t 0 pulse(0 {vmem} %g %g %g %g %g)\n" % (STROBE_START, STROBE_EDGE, STROBE_EDGE, width, period)
+    text += "vrdqs_c rdqs_c 0 pulse({vmem} 0 %g %g %g %g %g)\n" % (STROBE_START, STROBE_EDGE, STROBE_EDGE, width, period)
+    text += "rrdqs_t rdqs_t inp 100\nrrdqs_c rdqs_c inn 100\n"
+
+    # Receiver, eight dummy inputs and the line
+    text += "xrx inp inn low low high strobe strobeb vdd 0 zss_dqsrx\n"
+    for index in range(8):
+        text += "xload%d strobe load%d vdd 0 dly_input\n" % (index, index)
+    for bit in range(8):
+        text += code_source(bit, codes, vdd)
+    text += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd 0 zss_dly\n"
+
+    # Real next stages
+    trims = " ".join(["low"] * 7)
+    text += "xrise din vref clk low %s rise riseb vdd 0 zss_slicer\n" % trims
+    text += "xfall din vref clkb low %s fall fallb vdd 0 zss_slicer\n" % trims
+    text += "xdiv clk clkb rstb div divb master masterb vdd 0 zss_div2\n"
+
+    vectors = " ".join("v(%s)" % node for node in ["inp", "inn"] + CHAIN + ["clkb"])
+    text += ".tran 1p %g uic\n" % stop
+    text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
+    text += "wrdata %s %s\n" % (data_name, vectors)
+    text += ngspice.CONTROL_END + ".endc\n.end\n"
+    return text
+
+
+def trace_edges(times, chain, level):
+    """Crossing time of every input edge at each node of the chain.
+
+    chain holds one waveform a node, the input first, and every node inverts the one before. Returns
+    (directions, table) where table[k, j] is the time of input edge k at node j (NaN where the edge
+    did not arrive within 150 ps of the node before).
+    """
+    if len(chain) < 2:
+        raise measure.MeasurementError("a chain needs an input and at least one node")
+    rising = [measure.crossings(times, wave, level, +1) for wave in chain]
+    falling = [measure.crossings(times, wave, level, -1) for wave in chain]
+    starts = np.concatenate((rising[0], falling[0]))
+    directions = np.concatenate((np.ones(rising[0].size), -np.ones(falling[0].size)))
+    order = np.argsort(starts)
+    starts, directions = starts[order], directions[order]
+    table = np.full((starts.size, len(chain)), np.nan)
+    table[:, 0] = starts
+    for k in range(starts.size):
+        time = starts[k]
+        for j in range(1, len(chain)):
+            sense = directions[k] * (-1) ** j
+            pool = rising[j] if sense > 0 else falling[j]
+            later = pool[pool > time]
+            if later.size == 0 or later[0] - time > 150e-12:
+                break
+            time = later[0]
+            table[k, j] = time
+    return directions, table
+
+
+def window_delays(directions, table, start, length):
+    """Rise and fall delay, input to output, of the last whole edges inside a code window.
+
+    Each is the mean of the last two whole edges of its direction. Returns (rise, fall, drift), drift
+    being the larger difference between those two edges, which shows whether the window settled.
+    """
+    result = []
+    drift = 0.0
+    for sense in (+1, -1):
+        whole = (directions == sense) & (table[:, 0] >= start) & (table[:, -1] <= start + length)
+        whole &= np.all(np.isfinite(table), axis=1)
+        index = np.nonzero(whole)[0]
+        if index.size == 0:
+            raise measure.MeasurementError("no whole %s edge in the window at %.4g s"
+                                           % ("rising" if sense > 0 else "falling", start))
+        delays = table[index[-2:], -1] - table[index[-2:], 0]
+        result.append(float(np.mean(delays)))
+        drift = max(drift, float(np.ptp(delays)))
+    return result[0], result[1], drift
+
+
+def receiver_timing(times, inp, inn, out, level, start, stop):
+    """Mean delay from the differential crossing to out, and out's high time less half a period."""
+    difference = np.asarray(inp) - np.asarray(inn)
+    delays = []
+    for sense in (+1, -1):
+        edges = measure.crossings(times, difference, 0.0, sense)
+        edges = edges[(edges > start) & (edges < stop)]
+        outs = measure.crossings(times, out, level, sense)
+        matched = [outs[outs > edge][0] - edge for edge in edges if np.any(outs > edge)]
+        if not matched:
+            raise measure.MeasurementError("receiver output never follows its input")
+        delays.append(float(np.mean(matched)))
+    rises = measure.crossings(times, out, level, +1)
+    falls = measure.crossings(times, out, level, -1)
+    rises = rises[(rises > start) & (rises < stop)]
+    highs = [falls[falls > rise][0] - rise for rise in rises if np.any(falls > rise)]
+    if not highs:
+        raise measure.MeasurementError("receiver output has no whole high pulse")
+    return max(delays), float(np.mean(highs)) - HALF_PERIOD
+
+
+def crossing_skew(times, out, outb, level, start):
+    """Largest distance between a crossing of out and the nearest opposite crossing of outb."""
+    worst = 0.0
+    for sense in (+1, -1):
+        mine = measure.crossings(times, out, level, sense)
+        theirs = measure.crossings(times, outb, level, -sense)
+        mine = mine[mine > start]
+        if mine.size == 0 or theirs.size == 0:
+            raise measure.MeasurementError("out or outb never crosses")
+        nearest = theirs[np.argmin(np.abs(theirs[None, :] - mine[:, None]), axis=1)]
+        worst = max(worst, float(np.max(np.abs(nearest - mine))))
+    return worst
+
+
+# Codes around every kind of carry of the line and both ends; the full sweep costs about
+# 120 CPU-minutes a corner, so it is a make target
+CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 63, 64, 127, 128, 254, 255]
+
+
+def code_set(name):
+    """The codes that a run times: 'carries' or 'every'."""
+    if name == "every":
+        return list(range(CODES))
+    if name == "carries":
+        return list(CARRIES)
+    raise BenchError("unknown code set %r (carries or every)" % name)
+
+
+def figures(codes, rise, fall):
+    """Range, steps between neighbouring codes and rise-fall difference, the worse of rise and fall."""
+    codes = list(codes)
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise measure.MeasurementError("the code set must hold the first and the last code")
+    steps = []
+    for table in (rise, fall):
+        for code in codes:
+            if code + 1 in table:
+                steps.append(table[code + 1] - table[code])
+    if not steps:
+        raise measure.MeasurementError("no two neighbouring codes were timed")
+    span = min(rise[CODES - 1] - rise[0], fall[CODES - 1] - fall[0])
+    return {
+        "range_ui": span / UI,
+        "min_step_ps": min(steps) * 1e12,
+        "max_step_ps": max(steps) * 1e12,
+        "rise_fall_max_ps": max(abs(rise[code] - fall[code]) for code in codes) * 1e12,
+    }
+
+
+def run_part(conditions, codes, part):
+    name = "delayline_%d" % part
+    data = "%s.dat" % name
+    ngspice.run(deck(conditions, codes, data), name, conditions["dir"])
+    return ngspice.read_table(conditions["dir"] / data)
+
+
+def main():
+    conditions = ngspice.corner()
+    missing = [cell for cell in CELLS if not (ROOT / "spice" / (cell + ".sp")).exists()]
+    if missing:
+        raise BenchError("cell missing from spice/: %s" % ", ".join(missing))
+    vdd = conditions["vdd"]
+    level = vdd / 2
+
+    # Simulate the codes in two halves side by side
+    codes = code_set(os.environ.get("ZSS_DELAY_CODES", "carries"))
+    half = (len(codes) + 1) // DECKS
+    parts = [codes[:half], codes[half:]]
+    print("delayline: %s, %d codes in %d decks" % (conditions["name"], len(codes), DECKS), flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=DECKS) as pool:
+        tables = list(pool.map(lambda item: run_part(conditions, item[1], item[0]), enumerate(parts)))
+
+    # Time every code of the set
+    rise = {}
+    fall = {}
+    drift = 0.0
+    skew = 0.0
+    rx_delay, rx_dcd = [], []
+    for part, table in zip(parts, tables):
+        times = table["time"]
+        chain = [table["v(%s)" % node] for node in CHAIN]
+        directions, edges = trace_edges(times, chain, level)
+        for window, code in enumerate(part):
+            rise[code], fall[code], moved = window_delays(directions, edges, change_time(window), WINDOW)
+            drift = max(drift, moved)
+        delay, dcd = receiver_timing(times, table["v(inp)"], table["v(inn)"], table["v(strobe)"], level,
+                                     change_time(0), times[-1] - HALF_PERIOD)
+        skew = max(skew, crossing_skew(times, table["v(clk)"], table["v(clkb)"], level, change_time(0)))
+        rx_delay.append(delay)
+        rx_dcd.append(dcd)
+        print("delayline: codes %d to %d timed" % (part[0], part[-1]), flush=True)
+
+    # Write the table
+    path = conditions["dir"] / "delay_table.csv"
+    with open(path, "w") as handle:
+        handle.write("code,rise_ps,fall_ps\n")
+        for code in codes:
+            handle.write("%d,%.3f,%.3f\n" % (code, rise[code] * 1e12, fall[code] * 1e12))
+    print("delayline: wrote %s" % path, flush=True)
+
+    # Figures over neighbouring codes only
+    for name, value in figures(codes, rise, fall).items():
+        print("%s = %.4f" % (name, value))
+    print("out_outb_skew_ps = %.3f" % (skew * 1e12))
+    print("delay_min_ps = %.3f" % (min(rise[0], fall[0]) * 1e12))
+    print("delay_max_ps = %.3f" % (max(rise[CODES - 1], fall[CODES - 1]) * 1e12))
+    print("settle_drift_ps = %.4f" % (drift * 1e12))
+    print("rx_delay_ps = %.3f" % (max(rx_delay) * 1e12))
+    print("rx_dcd_ps = %.3f" % (max(abs(value) for value in rx_dcd) * 1e12))
+    print("codes = %d" % len(codes))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ngspice.SimulationError, measure.MeasurementError) as error:
+        print("delayline failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
