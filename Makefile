@@ -23,7 +23,7 @@ lane:
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
 
-# Every one of the 256 codes, about 120 CPU-minutes a corner
+# Every one of the 256 codes in eight decks, about 120 CPU-minutes a corner at ss
 delayline-full:
 	ZSS_DELAY_CODES=every signoff sim $(CONFIG) delayline --corner $(CORNER) --out build/delayline-full/$(CORNER)
 
@@ -37,7 +37,7 @@ stage-timing:
 	signoff sim $(CONFIG) stage_timing --corner $(CORNER)
 
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(LANE_RUN)
 
 clean:
 	rm -rf build

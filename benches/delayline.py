@@ -26,6 +26,8 @@ WARM_HALF_PERIODS = 8
 WINDOW = 14 * HALF_PERIOD
 CODES = 256
 DECKS = 2
+# The full sweep takes the whole machine, so it fits the bench's time limit
+FULL_DECKS = 8
 CHAIN = ["strobe"] + ["xdly.n%d" % index for index in range(18)] + ["xdly.na", "clk"]
 CELLS = ["zss_dqsrx", "zss_dly", "zss_slicer", "zss_div2"]
 
@@ -62,9 +64,7 @@ def deck(conditions, codes, data_name):
     text += ".option rshunt=1e9\n"
 
     # Dummy loads, copies of the delay line's input stage
-    text += ".subckt dly_input in out vdd vss\n"
-    text += "Nn out in vss vss nmos_rvt l=20n nfin=1\nNp out in vdd vdd pmos_rvt l=20n nfin=1\n"
-    text += "Cout out vss {0.15f*wirex*cscale}\n.ends dly_input\n"
+    text += ngspice.bench_model("dly_input")
 
     # Supplies and static levels
     text += "vdd vdd 0 {vdd}\n"
@@ -242,10 +242,11 @@ def main():
 
     # Simulate the codes in two halves side by side
     codes = code_set(os.environ.get("ZSS_DELAY_CODES", "carries"))
-    half = (len(codes) + 1) // DECKS
-    parts = [codes[:half], codes[half:]]
-    print("delayline: %s, %d codes in %d decks" % (conditions["name"], len(codes), DECKS), flush=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=DECKS) as pool:
+    decks = DECKS if len(codes) < CODES else FULL_DECKS
+    size = -(-len(codes) // decks)
+    parts = [codes[start:start + size] for start in range(0, len(codes), size)]
+    print("delayline: %s, %d codes in %d decks" % (conditions["name"], len(codes), len(parts)), flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
         tables = list(pool.map(lambda item: run_part(conditions, item[1], item[0]), enumerate(parts)))
 
     # Time every code of the set

@@ -59,7 +59,7 @@ def include_levels():
 
 
 def include_bench():
-    return ngspice.bench_model("chan_3line") + ngspice.bench_model("mem_die")
+    return ngspice.bench_model("chan_3line") + ngspice.bench_model("mem_die") + ngspice.bench_model("dly_input")
 
 
 def control(stop, vectors, name):
@@ -147,18 +147,9 @@ def judge_write(table, conditions):
 
 # Strobe path and read lane
 
-# Input stage of each of the byte's other delay lines, loading the strobe receiver
-DLY_INPUT = """.subckt dly_input in out vdd vss
-Nin_n out in vss vss nmos_rvt l=20n nfin=1
-Nin_p out in vdd vdd pmos_rvt l=20n nfin=1
-Cout out vss {0.15f*wirex*cscale}
-.ends dly_input
-"""
-
-
 def read_blocks(conditions, code, legs):
     """The controller's read side: pad, strobe receiver, its load, and one bit's read path."""
-    text = DLY_INPUT + level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
+    text = level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
     text += level_line("zero", "zero", "0") + level_line("din", "din", "0")
     for index, bit in enumerate(bits_of(code, 8)):
         text += level_line("c%d" % index, "c%d" % index, "{vdd}" if bit else "0")
@@ -216,7 +207,7 @@ def strobe_delays(conditions, folder):
     vdd, vmem = conditions["vdd"], conditions["vmem"]
     period = CODE_WINDOW
     stop = START + period * len(DELAY_CODES)
-    deck = "* strobe path\n" + ngspice.preamble(conditions) + include_bench() + DLY_INPUT
+    deck = "* strobe path\n" + ngspice.preamble(conditions) + include_bench()
     deck += supplies(["dqsrx", "load", "dly", "slicer", "div"])
     deck += level_line("lclk", "lclk", "0") + level_line("cal", "cal", "0") + level_line("en", "en", "{vdd}")
     deck += level_line("zero", "zero", "0") + level_line("vref", "vref", "{vdd/2}") + level_line("din", "din", "0")

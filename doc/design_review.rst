@@ -54,7 +54,7 @@ First review of the plan
      - Blocks rows
      - Absolute RDQS-pad-to-sampling-instant delay per code, and DQ-pad-to-slicer delay, from the transistors
        at the same corner.
-     - The lane measures the absolute strobe delay at nine codes before it centres the strobe. The DQ step
+     - The lane measures the absolute strobe delay at five codes before it centres the strobe. The DQ step
        sweep against the model is pending with the model.
    * - F7
      - A strobe parked between bursts sets ``strobe_timeout`` during writes, and calibration at power-up has no

@@ -1,10 +1,11 @@
 Design failures
 ===============
 
-Each entry is a failure met while the slice was designed, with its cause and the fix. The first lane was closed
-with the bench models in place and the IP blocks brought in as transistors in this order: write path
-(``zss_ser4``, ``zss_drv``), strobe path (``zss_dqsrx``, ``zss_dly``), sampler (``zss_slicer``, ``zss_vref``),
-then ``zss_div2`` and ``zss_des2``.
+Each entry is a failure met while the slice was designed, with its cause and the fix. No behavioural stand-in
+was used. Each block was designed alone against its own scratch benches, and the lane was closed on the
+transistor blocks in this order: the write path (``zss_ser4``, ``zss_drv``) through the bench channel into the
+memory die's pads, then the read side (``zss_dqsrx``, ``zss_dly``, ``zss_slicer``, ``zss_vref``, ``zss_div2``,
+``zss_des2``) in one step.
 
 Channel
 -------
@@ -97,3 +98,46 @@ Strobe delay longer than a strobe period
    The lane first took the first slicer clock edge after each RDQS pad edge as its delayed copy, so a line
    delay of 300 ps read as 50 ps and the lane centred on the wrong code. The lane now pairs the n-th clock edge
    with the n-th pad edge after the strobe leaves its parked state.
+
+Lane
+----
+
+Bits past the end of the sent data
+   The first write and read runs counted one error each at the end of the run, because the comparison went on
+   past the last bit that was sent. The write lane now compares only instants inside the sent data, and the
+   memory die sends on past the end of the read run.
+
+Sampler
+-------
+
+Slicer hysteresis
+   The StrongARM outputs drove a NAND SR latch directly, so each node's load depended on the stored bit, which
+   gave 16 mV of hysteresis at ff_105c. Inverter buffers and a NOR latch bring it under 1 mV.
+
+Unequal input gates
+   The data input went through the ``cal`` transmission gate and the Vref input did not, and the unequal kickback
+   gave about 7.5 mV of offset at ss_0c. An always-on copy of the gate sits on the Vref side.
+
+Varactor trim
+   A varactor trim saturated at about ±45 to 70 mV at ss_0c, because its on/off capacitance ratio is only about
+   2.6, and it tracked the ideal capacitors badly over corners. The trim uses switched capacitors.
+
+Top-plate switches
+   Switching the trim capacitors at their top plate put the 0.15 fF wire load of every switched node on the
+   integrating node, so the smallest step was too coarse. The bottom plate is switched and each value is solved
+   for its own plate load.
+
+Sign pedestal
+   One steering gate was driven straight from ``tsign`` and the other through an inverter, so codes +0 and -0
+   sat 10 mV apart at ff_105c. Both polarities have equal buffers.
+
+Slow precharge and dead codes
+   A 2-fin precharge left the integrating nodes short of vdd with a large trim bank, and with 135 aF steps codes
+   below -40 at ss_0c slowed evaluation so much that the latch did not decide within 125 ps. The precharge is 6
+   fins, the steering switches 12 fins, and the steps 80 aF, so every code decides.
+
+Operating points of the read stages
+   Decks holding both 1:2 stages and the divider failed their operating point at ss_0c on the floating nodes of
+   the single-phase flops, which now have keepers. A slicer evaluating at time 0 with its input near 0 V still
+   failed at ss_0c and ff_105c, because its data-side integrating node floats, so the stage-timing deck starts
+   both inputs with 10 mV of overdrive.

@@ -1,0 +1,61 @@
+* strobe divide by two
+.subckt zss_div2 clk clkb rstb q qb m mb vdd vss
+
+* reset inverter, static, one fin
+Nrstinvn rst rstb vss vss nmos_rvt l=20n nfin=1
+Nrstinvp rst rstb vdd vdd pmos_rvt l=20n nfin=1
+
+* master latch, open while clk is low
+* Two-fin input stages and one-fin feedback, so the input always overrides the held state.
+Nmasterinp1 master_in_p qb vdd vdd pmos_lvt l=20n nfin=2
+Nmasterinp2 master clk master_in_p vdd pmos_lvt l=20n nfin=2
+Nmasterinn2 master clkb master_in_n vss nmos_lvt l=20n nfin=2
+Nmasterinn1 master_in_n qb vss vss nmos_lvt l=20n nfin=2
+Nmasternorp1 m_nor_mid rst vdd vdd pmos_lvt l=20n nfin=4
+Nmasternorp2 m master m_nor_mid vdd pmos_lvt l=20n nfin=4
+Nmasternorn1 m master vss vss nmos_lvt l=20n nfin=2
+Nmasternorn2 m rst vss vss nmos_lvt l=20n nfin=2
+Nmasterfbp1 master_fb_p m vdd vdd pmos_lvt l=20n nfin=1
+Nmasterfbp2 master clkb master_fb_p vdd pmos_lvt l=20n nfin=1
+Nmasterfbn2 master clk master_fb_n vss nmos_lvt l=20n nfin=1
+Nmasterfbn1 master_fb_n m vss vss nmos_lvt l=20n nfin=1
+
+* slave latch, open while clk is high
+Nslaveinp1 slave_in_p m vdd vdd pmos_lvt l=20n nfin=2
+Nslaveinp2 slave clkb slave_in_p vdd pmos_lvt l=20n nfin=2
+Nslaveinn2 slave clk slave_in_n vss nmos_lvt l=20n nfin=2
+Nslaveinn1 slave_in_n m vss vss nmos_lvt l=20n nfin=2
+Nslavenorp1 q_nor_mid rst vdd vdd pmos_lvt l=20n nfin=4
+Nslavenorp2 q slave q_nor_mid vdd pmos_lvt l=20n nfin=4
+Nslavenorn1 q slave vss vss nmos_lvt l=20n nfin=2
+Nslavenorn2 q rst vss vss nmos_lvt l=20n nfin=2
+Nslavefbp1 slave_fb_p q vdd vdd pmos_lvt l=20n nfin=1
+Nslavefbp2 slave clk slave_fb_p vdd pmos_lvt l=20n nfin=1
+Nslavefbn2 slave clkb slave_fb_n vss nmos_lvt l=20n nfin=1
+Nslavefbn1 slave_fb_n q vss vss nmos_lvt l=20n nfin=1
+
+* complementary outputs, three-fin PMOS to drive a stage clock with even edges
+Nmbn mb m vss vss nmos_lvt l=20n nfin=2
+Nmbp mb m vdd vdd pmos_lvt l=20n nfin=3
+Nqbn qb q vss vss nmos_lvt l=20n nfin=2
+Nqbp qb q vdd vdd pmos_lvt l=20n nfin=3
+
+* wire loads
+Crst rst vss {0.15f*wirex*cscale}
+Cmaster master vss {0.15f*wirex*cscale}
+Cmaster_in_p master_in_p vss {0.15f*wirex*cscale}
+Cmaster_in_n master_in_n vss {0.15f*wirex*cscale}
+Cmaster_fb_p master_fb_p vss {0.15f*wirex*cscale}
+Cmaster_fb_n master_fb_n vss {0.15f*wirex*cscale}
+Cm_nor_mid m_nor_mid vss {0.15f*wirex*cscale}
+Cslave slave vss {0.15f*wirex*cscale}
+Cslave_in_p slave_in_p vss {0.15f*wirex*cscale}
+Cslave_in_n slave_in_n vss {0.15f*wirex*cscale}
+Cslave_fb_p slave_fb_p vss {0.15f*wirex*cscale}
+Cslave_fb_n slave_fb_n vss {0.15f*wirex*cscale}
+Cq_nor_mid q_nor_mid vss {0.15f*wirex*cscale}
+Cm m vss {0.15f*wirex*cscale}
+Cmb mb vss {0.15f*wirex*cscale}
+Cq q vss {0.15f*wirex*cscale}
+Cqb qb vss {0.15f*wirex*cscale}
+.ends zss_div2
