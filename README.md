@@ -24,7 +24,9 @@ die) are in `bench/`, the benches in `benches/`, and the shared measurement code
 
 Every figure is from the schematic (ngspice on the SPICE subcircuits with estimated wire loads), from
 `signoff sim signoff/zamstrobeslice.toml lane --corner tt,ss_0c,ss_105c,ff_0c,ff_105c` and the `delayline` and
-`channel` benches, run on 2026-12-19. No figure is from an extracted layout, and the model does not exist yet.
+`channel` benches, run on 2026-12-19, and the whole `signoff run` of `.ci/run` on a fresh clone gave the same
+figures the same day (18 minutes on 8 cores). No figure is from an extracted layout, and the model does not
+exist yet.
 
 | figure | tt | worst of the five corners | specification |
 | --- | --- | --- | --- |
