@@ -266,7 +266,7 @@ def judge_read(table, conditions):
     keep = (centres > START + 4 * UI) & (centres < times[-1] - 2 * UI)
     height, width, _ = measure.eye(times, pad, centres[keep], sent[:count][keep], vmem / 2, UI)
 
-    # Energy, strobe receiver and its line loads shared by nine bits
+    # Energy of this bit, strobe receiver shared by nine bits; the other lines' inputs are theirs
     first, last = START + 8 * UI, times[-1] - 2 * UI
     bits = (last - first) / UI
     own = sum(measure.energy(times, table["i(vi%s)" % name], vdd, first, last)
