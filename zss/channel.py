@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from zss.measure import crossings
+
 
 def ramp_for_edge(edge_20_80):
     """The full length of a linear ramp whose 20 to 80 % part lasts edge_20_80."""
@@ -96,15 +98,7 @@ def worst_peak(values):
 
 def crossing(time, values, level, rising=True):
     """The first time a waveform crosses level in the given direction, interpolated."""
-    time = np.asarray(time, dtype=float)
-    values = np.asarray(values, dtype=float) - level
-    if time.shape != values.shape or time.ndim != 1 or time.size < 2:
-        raise ValueError("time and values must be 1-D arrays of the same length")
-    if not rising:
-        values = -values
-    found = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    found = crossings(time, values, level, +1 if rising else -1)
     if found.size == 0:
         raise ValueError("the waveform never crosses %g %s" % (level, "rising" if rising else "falling"))
-    index = found[0]
-    fraction = -values[index] / (values[index + 1] - values[index])
-    return float(time[index] + fraction * (time[index + 1] - time[index]))
+    return float(found[0])
