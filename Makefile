@@ -23,9 +23,17 @@ lane:
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
 
-# Every one of the 256 codes in eight decks, about 120 CPU-minutes a corner at ss
+# Every one of the 256 codes in four slices of eight decks, each slice a bench run of its own
+# (about 120 CPU-minutes a corner at ss); the joined table and its figures are in FULL
+WIREX ?= 1
+FULL = build/delayline-full/$(CORNER)-x$(WIREX)
 delayline-full:
-	ZSS_DELAY_CODES=every signoff sim $(CONFIG) delayline --corner $(CORNER) --out build/delayline-full/$(CORNER)
+	for part in 0 1 2 3; do \
+	    ZSS_DELAY_CODES=part$$part/4 signoff sim $(CONFIG) delayline --corner $(CORNER) --at wirex=$(WIREX) \
+	        --out $(FULL)/part$$part || exit 1; \
+	done
+	ZSS_TABLE_ORIGIN="made by make delayline-full CORNER=$(CORNER) WIREX=$(WIREX) on $$(date -u +%F)" \
+	    $(PYTHON) benches/delayline.py merge $(FULL)/delay_table.csv $(FULL)/part*/spec/delayline/*/delay_table.csv
 
 channel:
 	signoff sim $(CONFIG) channel --corner $(CORNER)

@@ -196,12 +196,58 @@ CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 63, 64, 127, 128, 254, 255]
 
 
 def code_set(name):
-    """The codes that a run times: 'carries' or 'every'."""
+    """The codes that a run times: 'carries', 'every', or 'partK/N' (one of N slices of every code).
+
+    A slice holds both end codes and one code of the slice before it, so the slices of a full sweep can
+    run as separate benches and still time every step between neighbouring codes.
+    """
     if name == "every":
         return list(range(CODES))
     if name == "carries":
         return list(CARRIES)
-    raise BenchError("unknown code set %r (carries or every)" % name)
+    if name.startswith("part") and "/" in name:
+        try:
+            part, count = (int(text) for text in name[4:].split("/"))
+        except ValueError:
+            raise BenchError("unknown code set %r" % name)
+        if not 0 <= part < count <= CODES // 2:
+            raise BenchError("slice %d of %d does not exist" % (part, count))
+        size = -(-CODES // count)
+        first, last = part * size, min((part + 1) * size, CODES)
+        return sorted({0, CODES - 1} | set(range(max(first - 1, 0), last)))
+    raise BenchError("unknown code set %r (carries, every or partK/N)" % name)
+
+
+def read_table(path):
+    """A delay table written by this bench, as {code: (rise, fall)} in seconds."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError("no delay table %s" % path)
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    if not lines or lines[0].strip() != "code,rise_ps,fall_ps":
+        raise BenchError("%s is not a delay table" % path)
+    table = {}
+    for line in lines[1:]:
+        try:
+            code, rise, fall = line.split(",")
+            table[int(code)] = (float(rise) * 1e-12, float(fall) * 1e-12)
+        except ValueError:
+            raise BenchError("%s: unreadable line %r" % (path, line))
+    return table
+
+
+def merge_tables(tables):
+    """One table of every code from the slices of a full sweep; a code timed twice must agree."""
+    merged = {}
+    for table in tables:
+        for code, value in table.items():
+            if code in merged and max(abs(a - b) for a, b in zip(merged[code], value)) > 0.5e-12:
+                raise BenchError("code %d differs by more than 0.5 ps between slices" % code)
+            merged.setdefault(code, value)
+    missing = [code for code in range(CODES) if code not in merged]
+    if missing:
+        raise BenchError("%d codes never timed, first %d" % (len(missing), missing[0]))
+    return merged
 
 
 def figures(codes, rise, fall):
@@ -242,7 +288,7 @@ def main():
 
     # Simulate the codes in two halves side by side
     codes = code_set(os.environ.get("ZSS_DELAY_CODES", "carries"))
-    decks = DECKS if len(codes) < CODES else FULL_DECKS
+    decks = DECKS if len(codes) <= len(CARRIES) else FULL_DECKS
     size = -(-len(codes) // decks)
     parts = [codes[start:start + size] for start in range(0, len(codes), size)]
     print("delayline: %s, %d codes in %d decks" % (conditions["name"], len(codes), len(parts)), flush=True)
@@ -289,7 +335,31 @@ def main():
     print("codes = %d" % len(codes))
 
 
-if __name__ == "__main__":
+def merge_main(paths, origin):
+    """Join the slices of a full sweep, print the figures over every code and give the joined table."""
+    merged = merge_tables([read_table(path) for path in paths])
+    codes = list(range(CODES))
+    rise = {code: merged[code][0] for code in codes}
+    fall = {code: merged[code][1] for code in codes}
+    for name, value in figures(codes, rise, fall).items():
+        print("%s = %.4f" % (name, value))
+    print("codes = %d" % len(codes))
+    return "# %s\ncode,rise_ps,fall_ps\n" % origin + "".join("%d,%.3f,%.3f\n" % (code, rise[code] * 1e12, fall[code] * 1e12)
+                                                for code in codes)
+
+
+if __name__ == "__main__" and sys.argv[1:2] == ["merge"]:
+    try:
+        if len(sys.argv) < 4:
+            raise BenchError("usage: delayline.py merge OUT.csv TABLE.csv [TABLE.csv ...]")
+        origin = "made by benches/delayline.py merge from %s" % ", ".join(sys.argv[3:])
+        text = merge_main(sys.argv[3:], os.environ.get("ZSS_TABLE_ORIGIN", origin))
+        Path(sys.argv[2]).write_text(text)
+        print("delayline: wrote %s" % sys.argv[2])
+    except (BenchError, measure.MeasurementError) as error:
+        print("delayline merge failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
+elif __name__ == "__main__":
     try:
         main()
     except (BenchError, ngspice.SimulationError, measure.MeasurementError) as error:

@@ -199,3 +199,44 @@ def test_crossing_skew_sign_free(lag):
     out = nodes[0]
     shifted = np.interp(times - lag, times, VDD - out)
     assert delayline.crossing_skew(times, out, shifted, VDD / 2, 0.5e-9) == pytest.approx(2e-12, abs=0.05e-12)
+
+
+def test_slices_cover_every_step_once_joined():
+    slices = [delayline.code_set("part%d/4" % part) for part in range(4)]
+    steps = {(code, code + 1) for codes in slices for code in codes if code + 1 in codes}
+    assert steps == {(code, code + 1) for code in range(255)}
+    assert all(codes[0] == 0 and codes[-1] == 255 for codes in slices)
+    for name in ("part4/4", "part1/0", "partx/4", "part1-4"):
+        with pytest.raises(delayline.BenchError):
+            delayline.code_set(name)
+
+
+def write_table(path, rows, header="code,rise_ps,fall_ps"):
+    path.write_text("# test table\n%s\n" % header + "".join("%d,%.3f,%.3f\n" % row for row in rows))
+    return path
+
+
+def test_tables_join_and_refuse_gaps_and_disagreement(tmp_path):
+    low = write_table(tmp_path / "low.csv", [(code, 300 + code, 301 + code) for code in range(0, 129)])
+    high = write_table(tmp_path / "high.csv", [(code, 300 + code, 301 + code) for code in range(128, 256)])
+    joined = delayline.merge_tables([delayline.read_table(high), delayline.read_table(low)])
+    assert joined[200] == pytest.approx((500e-12, 501e-12))
+    text = delayline.merge_main([low, high], "joined in a test")
+    assert text.startswith("# joined in a test\ncode,rise_ps,fall_ps\n") and text.count("\n") == 258
+
+    with pytest.raises(delayline.BenchError):
+        delayline.merge_tables([delayline.read_table(low)])
+    moved = write_table(tmp_path / "moved.csv", [(128, 429.0, 429.0)])
+    with pytest.raises(delayline.BenchError):
+        delayline.merge_tables([delayline.read_table(low), delayline.read_table(moved)])
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    with pytest.raises(delayline.BenchError):
+        delayline.read_table(tmp_path / "absent.csv")
+    with pytest.raises(delayline.BenchError):
+        delayline.read_table(write_table(tmp_path / "header.csv", [(0, 1, 1)], header="code,delay"))
+    broken = tmp_path / "broken.csv"
+    broken.write_text("code,rise_ps,fall_ps\n0,300.0\n")
+    with pytest.raises(delayline.BenchError):
+        delayline.read_table(broken)

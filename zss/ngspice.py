@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -45,11 +46,26 @@ def bench_model(name):
     return ".include %s\n" % (ROOT / "bench" / (name + ".sp"))
 
 
+def write_spiceinit(folder):
+    """Put the start-up file in a run folder.
+
+    Decks that run side by side share a folder, so the file is replaced in one step: an ngspice that
+    starts while another thread rewrites it would otherwise read it empty and load no models.
+    """
+    text = "set num_threads=1\nosdi %s\n" % OSDI
+    target = Path(folder) / ".spiceinit"
+    if target.exists() and target.read_text() == text:
+        return
+    partial = target.with_name(".spiceinit.%d.%d" % (os.getpid(), threading.get_ident()))
+    partial.write_text(text)
+    os.replace(partial, target)
+
+
 def run(deck_text, name, folder, timeout=1800):
     """Run one deck in batch mode and return its log; fail on any error or an unfinished run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nosdi %s\n" % OSDI)
+    write_spiceinit(folder)
     deck = folder / (name + ".sp")
     deck.write_text(deck_text)
     log = folder / (name + ".log")
