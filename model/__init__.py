@@ -1,0 +1,1 @@
+"""Peak-distortion model of the write and read eyes"""

@@ -1,0 +1,113 @@
+// PRBS7 generator and checker
+module zss_prbs7 #(
+  parameter int WIDTH = 16
+) (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             gen_enable,
+  output logic [WIDTH-1:0] gen_bits,
+  input  logic             check_enable,
+  input  logic [WIDTH-1:0] check_bits,
+  input  logic             check_clear,
+  output logic             check_locked,
+  output logic [7:0]       check_errors
+);
+
+  localparam int COUNT_BITS = $clog2(WIDTH + 1);
+
+  // Run x^7 + x^6 + 1 for WIDTH bits. The state holds the next seven bits, the next one at bit 6.
+  function automatic logic [WIDTH+6:0] run(input logic [6:0] start);
+    logic [6:0]       state;
+    logic [WIDTH-1:0] bits;
+    state = start;
+    for (int i = 0; i < WIDTH; i++) begin
+      bits[i] = state[6];
+      state   = {state[5:0], state[6] ^ state[5]};
+    end
+    return {bits, state};
+  endfunction
+
+  // Continue a sequence from its last seven bits, the newest at bit 0
+  function automatic logic [WIDTH+6:0] extend(input logic [6:0] start);
+    logic [6:0]       state;
+    logic [WIDTH-1:0] bits;
+    state = start;
+    for (int i = 0; i < WIDTH; i++) begin
+      bits[i] = state[6] ^ state[5];
+      state   = {state[5:0], bits[i]};
+    end
+    return {bits, state};
+  endfunction
+
+  // Shift received bits into the last seven, the newest at bit 0
+  function automatic logic [6:0] shift_in(input logic [6:0] start, input logic [WIDTH-1:0] bits);
+    logic [6:0] state;
+    state = start;
+    for (int i = 0; i < WIDTH; i++)
+      state = {state[5:0], bits[i]};
+    return state;
+  endfunction
+
+  function automatic logic [COUNT_BITS-1:0] count_ones(input logic [WIDTH-1:0] bits);
+    logic [COUNT_BITS-1:0] total;
+    total = '0;
+    for (int i = 0; i < WIDTH; i++)
+      total = total + COUNT_BITS'(bits[i]);
+    return total;
+  endfunction
+
+  // Generator
+  logic [6:0] gen_state;
+  logic [6:0] gen_next;
+
+  assign {gen_bits, gen_next} = run(gen_state);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      gen_state <= 7'h7F;
+    else if (gen_enable)
+      gen_state <= gen_next;
+  end
+
+  // Checker
+  logic [6:0]       check_state;
+  logic [2:0]       seed_count;
+  logic [6:0]       seeded;
+  logic [WIDTH-1:0] predicted;
+  logic [6:0]       predicted_state;
+  logic [8:0]       error_sum;
+
+  assign seeded = shift_in(check_state, check_bits);
+  assign {predicted, predicted_state} = extend(check_state);
+  assign error_sum = {1'b0, check_errors} + 9'(count_ones(predicted ^ check_bits));
+
+  // Predict from the local state, never from the received bits, so one wrong bit counts once.
+  // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      check_state  <= '0;
+      seed_count   <= '0;
+      check_locked <= 1'b0;
+      check_errors <= '0;
+    end else if (check_clear) begin
+      check_state  <= '0;
+      seed_count   <= '0;
+      check_locked <= 1'b0;
+      check_errors <= '0;
+    end else if (check_enable) begin
+      if (check_locked) begin
+        check_state  <= predicted_state;
+        check_errors <= error_sum[8] ? 8'hFF : error_sum[7:0];
+      end else begin
+        check_state <= seeded;
+        if (int'(seed_count) + WIDTH >= 7) begin
+          seed_count   <= 3'd7;
+          check_locked <= seeded != 7'd0;
+        end else begin
+          seed_count <= seed_count + 3'(WIDTH);
+        end
+      end
+    end
+  end
+
+endmodule

@@ -1,0 +1,43 @@
+// Read nibbles to word
+module zss_rd4to16 (
+  input  logic        rclk,
+  input  logic        rst_n,
+  input  logic [3:0]  q,
+  input  logic [1:0]  phase,
+  output logic [3:0]  nibble,
+  output logic [15:0] word,
+  output logic        load_toggle
+);
+
+  logic [1:0]  count;
+  logic [23:0] history;
+  logic [27:0] window;
+  logic [15:0] taps;
+
+  // Window of 28 bits, oldest at bit 0
+  assign window = {q, history};
+  assign nibble = history[23:20];
+
+  // Take taps 4p bits older for phase p, so every phase loads the same word
+  assign taps = phase == 2'd0 ? window[27:12] :
+                phase == 2'd1 ? window[23:8]  :
+                phase == 2'd2 ? window[19:4]  : window[15:0];
+
+  // Shift history and load in cycle `phase`
+  always_ff @(posedge rclk or negedge rst_n) begin
+    if (!rst_n) begin
+      count       <= 2'd0;
+      history     <= '0;
+      word        <= '0;
+      load_toggle <= 1'b0;
+    end else begin
+      count   <= count + 2'd1;
+      history <= window[27:4];
+      if (count == phase) begin
+        word        <= taps;
+        load_toggle <= ~load_toggle;
+      end
+    end
+  end
+
+endmodule
