@@ -159,3 +159,99 @@ Review of a change to the plan
        carry moves units only between stages of one kind. The line has 137 devices.
      - ``delayline`` bench on the codes around every carry at five corners and both wire loads; the sweep of
        all 256 codes is ``make delayline-full``.
+
+Review of the first lane
+------------------------
+
+The first lane was read as a designer would (netlists, benches and the waveforms of its ss_0c run) and run on a
+fresh clone. A further reading took the plan's logic, model and training against the specification and the
+lane's measured figures. Each case below names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - The lane costs about 840 CPU-s a corner (3 CPU-s a bit). Its ss_0c write deck took 349 s for 140 bits with
+       KLU, 338 s with Sparse, 345 s with trtol 7, 374 s with Gear and 275 s with a 4 ps maximum step, and a
+       later CI machine may have 2 cores with a 120-minute limit.
+     - Blocks CI
+     - Lane decks at a 4 ps maximum step, the model's block decks within 4 CPU-minutes a corner, and every bench
+       prints ``cpu_s``. The whole ``signoff run`` must stay within 180 CPU-minutes.
+     - The datasheet's table of CPU time by bench, from the CI run.
+   * - V2
+     - The strobe's insertion delay at code 0 moves from 398 to 423 ps between ss_0c and ss_105c (227 to 244 ps
+       at ff) and DQ has no matching delay, so a lane trained cold samples 17 to 25 ps off centre hot.
+     - Degrades margin
+     - A re-centring command in ``zss_train`` re-finds the window's edges around the present code. The model
+       reports the read margin of a lane trained at one end of the temperature range and read at the other.
+     - ``model`` bench at ss and ff (drift margins); logic cases of re-centring after a 25 ps move.
+   * - V3
+     - The read eye at the controller pad is 0.968 UI at every corner because the bench's 20 ps edges set it, so
+       nothing shows where the trained strobe samples.
+     - Degrades margin
+     - The lane prints the setup and hold left at the slicer inputs after training, and the model prints its
+       read margin at 1e-15.
+     - ``lane`` bench at every corner (``read_setup_ps``, ``read_hold_ps``); ``model`` bench
+       (``read_margin_ui``).
+   * - V4
+     - Codes, trims, the Vref code and the leg selects were driven from 100 Ω bench sources, while the product
+       drives them from flops, and the varactor code lines take the strobe's kickback (c7 carries 16 × 24 fins).
+       The 1:2 stages' outputs had no load but their wire.
+     - Degrades margin
+     - The lane drives the static controls through a kit standard cell and loads ``q0`` to ``q3`` with the
+       input of the kit flop that ``zss_rd4to16`` uses.
+     - ``lane`` bench (``v4_delay_change_ps``, the strobe delay at one code with the cell drive against the
+       100 Ω drive).
+   * - V5
+     - The specification counts clock buffers in the energy, but the four 2 GHz phases came from bench sources,
+       so the energy that charges the serialiser's phase inputs was not counted.
+     - Understates a row
+     - The energy of the clock buffers is counted in ``energy_pj``.
+     - ``lane`` bench (``clock_energy_pj``) and the datasheet's energy table.
+   * - V6
+     - ``make lane`` on a fresh clone ran the tt lane for 8.4 minutes, printed nothing until the end, and then
+       exited 1 because ``signoff sim`` found the lane's four model rows not measured.
+     - Blocks the first command
+     - The lane prints the model rows, and ``make lane`` shows the lane's log as it grows.
+     - ``make lane`` on a fresh clone.
+   * - W1
+     - The model needs the strobe delay of every code at every corner in both benches, and all 256 codes cost
+       about 120 CPU-minutes a corner.
+     - Blocks CI
+     - Five codes are simulated and the others are built from the line's unit-load structure.
+     - A unit test holds the construction against the full sweep recorded at tt by ``make delayline-full``.
+   * - W2
+     - A 0.9 UI slicer window needs 1.9 UI of range to fit whole and the line has 1.61 UI at ff_0c, so for skews
+       of about −0.11 to −0.22 UI at ff_105c no whole window lies in range.
+     - Blocks rows
+     - The code is placed half a UI (in codes) from the centre of the failing gap, on the side inside the range.
+     - Logic case: the skew swept over 1 UI in eight or more steps at ff_0c, every bit within 0.05 UI of the
+       model's eye centre.
+   * - W3
+     - Every fourth of 256 codes is 64 trials. With refinement, alignment, capture phase and calibration, training
+       takes about 1,300 word clocks against the plan's 1,200, and a re-sweep would pass 2,000.
+     - Degrades margin
+     - The sweep stops once a failing gap and half a UI beyond it are seen, and a trial is one PRBS7 period plus
+       the synchroniser.
+     - ``training_clocks`` of the ``model`` bench at every corner, the worst of a skew sweep.
+   * - W4
+     - Trained at ss_0c at code 70 the window is codes 10 to 130. At 105 °C it lies at about −17 to 93, so
+       re-centring finds no left edge and centres a clipped window 8 ps off.
+     - Degrades margin
+     - Re-centring keeps the trained window width and, with one edge out of range, places the code half that
+       width from the edge that is found.
+     - Logic case: re-centring with one edge pushed out of range.
+   * - W5
+     - If reads wait for calibration after a Vref write, the die still sends its burst at its fixed latency,
+       calibration holds the shared receiver on ``lclk``, the burst is lost, and the toggle from ``lclk`` keeps
+       the time-out quiet.
+     - Blocks rows
+     - A Vref write sets a calibration-due status that reads do not wait on. Calibration runs by command in an
+       idle gap, and a read during calibration raises an error flag.
+     - Logic case: a Vref write, then a read during calibration.

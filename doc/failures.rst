@@ -99,6 +99,13 @@ Strobe delay longer than a strobe period
    delay of 300 ps read as 50 ps and the lane centred on the wrong code. The lane now pairs the n-th clock edge
    with the n-th pad edge after the strobe leaves its parked state.
 
+Full delay-line sweep
+   The sweep of every code in eight decks was stopped twice by the bench's 20-minute limit, and in a third try
+   three of the eight decks failed at once with the ASAP7 device models missing. The decks share one run folder,
+   and each start rewrote the ngspice start-up file in place, so a deck that started during another's write read
+   it empty and loaded no models. The start-up file is now replaced in one step, and the sweep runs as four
+   slices of 65 to 67 codes, each a bench run of its own, joined by a tested merge that refuses a missing code.
+
 Lane
 ----
 

@@ -1,0 +1,330 @@
+Logic of the byte
+=================
+
+``zss_byte`` is the logic of one byte of the slice: eight DQ lanes and the DBI lane. It takes 16-bit words at
+500 MHz on ``wclk`` and sends each lane's word as four nibbles on ``ph180`` to the lane's ``zss_ser4``. On the read
+side each lane gathers the four bits of its 1:2 stages on its own divided strobe ``rclk[i]``, and the nine lane
+words cross into ``wclk`` through one word register at a trained capture phase. The same logic calibrates the
+offsets of all 18 slicers, trains the strobe delay code of every lane, aligns the words and picks the capture
+phase. Every sequence runs from a register write, and every code it finds can be read and written over APB.
+
+The RTL is in ``rtl/``, one module a file, and reads in Icarus (``-g2012``) and in Yosys through ``read_slang``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Module
+     - Function
+   * - ``zss_byte``
+     - The top: registers, sequencers, nine lanes of 16:4 and 4:16, capture, DBI, PRBS
+   * - ``zss_regs``
+     - APB registers
+   * - ``zss_ofscal``
+     - Offset calibration of the two slicers of one lane
+   * - ``zss_train``
+     - Calibration sequence, deskew, word alignment, capture phase and re-centring
+   * - ``zss_wr16to4``, ``zss_rd4to16``, ``zss_capture``, ``zss_dbi``, ``zss_prbs7``
+     - The datapath, one instance a lane where it is per lane
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 8 66
+
+   * - Port
+     - Dir
+     - Bits
+     - Use
+   * - ``wclk``
+     - in
+     - 1
+     - Word clock, 500 MHz. APB and the controller ports are on it.
+   * - ``ph180``
+     - in
+     - 1
+     - 2 GHz write phase from the same PLL; a ``wclk`` rising edge coincides with a ``ph180`` rising edge.
+   * - ``rst_n``
+     - in
+     - 1
+     - Asynchronous reset, active low. Every output is known while it is low and after it.
+   * - ``psel``, ``penable``, ``pwrite``, ``paddr``, ``pwdata``
+     - in
+     - 1, 1, 1, 8, 32
+     - APB requester side. ``pclk`` is ``wclk``.
+   * - ``prdata``, ``pready``, ``pslverr``
+     - out
+     - 32, 1, 1
+     - APB completer side. ``pready`` is always high. ``pslverr`` is set for an unmapped or misaligned address.
+   * - ``wr_data``, ``wr_valid``
+     - in
+     - 128, 1
+     - Write word, lane-major (``wr_data[16*lane + beat]``, beat 0 first on the line).
+   * - ``rd_req``
+     - in
+     - 1
+     - The controller's read command, one word a cycle. It is passed to the memory as ``mem_rd``.
+   * - ``rd_data``, ``rd_valid``
+     - out
+     - 128, 1
+     - Read word, lane-major, DBI removed.
+   * - ``mem_rd``
+     - out
+     - 1
+     - Read command to the memory, ``rd_req`` one cycle later.
+   * - ``mem_train_rd``
+     - out
+     - 1
+     - Training read to the memory. While it is high the memory sends PRBS7 on every lane, from its seed at the
+       start of the burst.
+   * - ``wr_nibble``
+     - out
+     - 36
+     - Four bits a lane to ``zss_ser4`` ``d0`` to ``d3``, changing on ``ph180``.
+   * - ``drv_legs``, ``drv_oe``
+     - out
+     - 8, 1
+     - Driver leg thermometer and output enable. ``drv_oe`` is high while written words leave, or when
+       ``oe_force`` is set.
+   * - ``dly_code``
+     - out
+     - 72
+     - Strobe delay code of each lane, 8 bits.
+   * - ``trim_rise``, ``trim_fall``
+     - out
+     - 63, 63
+     - Trim of each lane's two slicers, 7 bits: bit 6 is the negative sign, bits 5 to 0 the magnitude.
+   * - ``vref_code``
+     - out
+     - 54
+     - Vref tap of each lane, 6 bits.
+   * - ``cal``
+     - out
+     - 1
+     - Strobe receiver on ``lclk`` and every slicer input tied to its Vref.
+   * - ``div_rst``
+     - out
+     - 1
+     - Divider reset, high while no burst can be on the strobe.
+   * - ``rclk``
+     - in
+     - 9
+     - Divided delayed strobe of each lane.
+   * - ``rd_q``
+     - in
+     - 36
+     - Four bits a lane from the 1:2 stages, ``q0`` earliest; ``q0`` and ``q2`` from slicer R, ``q1`` and
+       ``q3`` from slicer F.
+
+Registers
+---------
+
+Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 10 64
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CONTROL
+     - rw
+     - [0] DBI enable, [1] ``oe_force``, [2] PRBS7 on every written DQ lane, [3] PRBS7 check of read words
+   * - 0x04
+     - COMMAND
+     - w
+     - [0] start calibration, [1] start training (calibration first), [2] start re-centring, [3] clear flags,
+       [4] clear PRBS error counts
+   * - 0x08
+     - STATUS
+     - r
+     - [0] ``cal_busy``, [1] ``train_busy``, [2] ``cal_due``, [3] ``read_during_cal``, [4] ``strobe_timeout``,
+       [5] ``train_done``, [6] ``train_fail``, [7] any ``cal_fail``
+   * - 0x0C
+     - CAL_FAIL
+     - r
+     - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the last calibration
+   * - 0x10
+     - LEGS
+     - rw
+     - [7:0] driver legs, reset 0x3F
+   * - 0x14
+     - TIMEOUT
+     - rw
+     - [7:0] word clocks without strobe progress before ``strobe_timeout``, reset 64
+   * - 0x18
+     - UI_CODES
+     - rw
+     - [8:0] delay codes in one UI; 0 makes training measure it on a lane that sees two gaps
+   * - 0x1C
+     - ALIGN
+     - rw
+     - [3:0] the memory's read latency in word clocks, reset 2; [11:8] word latency and [13:12] capture
+       phase, both written by training
+   * - 0x20
+     - CLOCKS
+     - r
+     - [15:0] word clocks of the last training, from the start of calibration; [31:16] of the last re-centring
+   * - 0x24
+     - LANE_FAIL
+     - r
+     - [8:0] lanes that failed the last training or re-centring
+   * - 0x40 + 4i
+     - LANE\ *i*
+     - rw
+     - [7:0] delay code, [11:8] slip, [17:12] Vref code (reset 32), for lane i from 0 to 8
+   * - 0x80 + 4i
+     - TRIM\ *i*
+     - rw
+     - [6:0] trim of slicer R, [14:8] trim of slicer F; [23:16] trained window width in codes, read only
+   * - 0xC0 + 4i
+     - PRBS\ *i*
+     - r
+     - [7:0] PRBS7 errors of lane i since lock, saturating at 255
+
+A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
+and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency and capture phase
+only when it completes, and calibration writes the trims only when all 18 slicers finish. A sequence that times
+out leaves every code as it was.
+
+Calibration
+-----------
+
+With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
+slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_ofscal`` counts 16
+decisions of each slicer in its strobe domain after two settling periods, takes the majority, and returns it
+through a two-flop toggle synchroniser. The word-domain side sets the sign from the decision at zero trim and then
+tries the magnitude bits from 5 to 0, keeping a bit while the decision keeps its first value. ``cal_fail`` is set
+only when the decision keeps its value even at full-scale magnitude (63). All 18 slicers run in parallel, and a
+calibration takes about 70 word clocks.
+
+Training
+--------
+
+Training runs the calibration first, then the steps below with ``mem_train_rd`` high. A trial sets every lane's
+code, restarts the lane's PRBS7 checker in its own strobe domain four ``rclk`` periods later, and passes when 36
+``rclk`` periods (one PRBS7 period after relock) show no error. The pass bit crosses to ``wclk`` with a toggle
+through two flops, and that toggle is also the proof that the strobe runs. A trial costs 15 word clocks, and all
+nine lanes run their trials together.
+
+1. Coarse sweep. Every lane tests every fourth code from 0. It stops once it has seen a failing gap and half a UI
+   beyond the gap, or once a failing code, a passing window and a failing code show a whole window.
+2. Fine edges. Two trials on each of the two edges find them code by code.
+3. Placement. A whole window puts the code at its centre. Otherwise the code goes half a UI (``UI_CODES``) above
+   the centre of the gap, or below it where that lies beyond code 255. The window width kept for re-centring is
+   the whole window's width, or one UI less the gap.
+4. Word alignment. The burst is stopped and restarted from the PRBS seed, so the words have a known start. With
+   capture phase 0, each slip from 0 to 15 is tried until each lane's word equals an expected PRBS word twice in
+   a row at one latency within seven word clocks from ``read latency + 3``. A wrong slip cannot match, because
+   it would need a latency seven or more word clocks away.
+5. Capture phase. Each phase from 0 to 3 is tried with the slips found. A phase passes when every lane finds its
+   word at the same latency. The chosen phase is in the middle of the passing phases, or, when all four pass,
+   two phases after the step in latency, so that the lane words change far from the ``wclk`` edge.
+
+The half-UI placement is exact only where the delay line's step near the gap equals the mean step that
+``UI_CODES`` holds. On a scratch view whose step falls from 1.2 to 0.8 times the mean across the range, the
+trained points lay up to 0.053 UI from the eye centre at ff_0c, against 0.006 UI on a linear line. Set
+``UI_CODES`` from the corner's own delay table.
+
+Re-centring
+-----------
+
+Re-centring corrects the drift of the strobe's insertion delay with temperature without a full training. It
+starts a quarter of the trained window inside each side of the present code, so a drift of up to a quarter
+window (about 28 ps) still starts in the same window. It steps by four codes outward while trials pass, or
+inward while they fail, then finds the edge code by code. With both edges found the code goes to their centre.
+Where one edge has left the code range, the code goes half the trained width from the edge that was found. A
+lane that finds neither edge keeps its code and is flagged in LANE_FAIL. After a 25 ps move at ss_0c re-centring
+takes 338 word clocks.
+
+Reads, writes and the strobe
+----------------------------
+
+A read command goes to the memory one cycle after ``rd_req``, and ``rd_valid`` rises with the word at the trained
+word latency (ALIGN[11:8]) plus one cycle. A word is used only when every lane's load toggle has advanced since
+the last one. If the word is late, the read waits for it, and the time-out counts.
+
+``div_rst`` is released on a read or training command and set again 16 word clocks after the last one. The
+4:16 counts restart with it, so every burst has the same word boundaries. Their reset is released while the
+strobe is parked, which takes no synchroniser. The logic relies on the following memory timing:
+
+- RDQS toggles for 12 strobe cycles before the first bit of a burst and 12 after its last bit, and is parked low
+  otherwise. ``zss_capture`` loads a lane word two loads after the toggle that it has synchronised, so a
+  single-word burst needs two loads before its data and one after it.
+- The first bit of a burst starts on a rising RDQS crossing, and the read latency is at least two word clocks,
+  so the preamble starts after ``div_rst`` is released.
+- A read burst and its postamble end within 16 word clocks of the command.
+
+The time-out counter runs only while a calibration, a training trial or a read waits for the strobe, and it
+clears on every answer. When it reaches TIMEOUT it sets ``strobe_timeout``, aborts what waited and leaves
+every code as it was. A read command during calibration cannot get its burst, because the receiver takes
+``lclk``. It is dropped, and ``read_during_cal`` is set.
+
+Testbench
+---------
+
+The testbench in ``tb/`` runs ``zss_byte`` in cocotb on Icarus. Its analog side (``tb/analog.py``) is built
+from a model view. It models the slicer decisions in calibration from trim code, offset and seeded noise, and
+the sampled bit from delay code, skew and the view's read eye (a seeded random bit outside it). It also models
+each lane's ``rclk`` as the divided strobe delayed by its code, ``rd_q`` as the four samples of the last ``rclk``
+period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. Until recorded views exist
+the views are built from the first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Command
+     - What it does
+   * - ``python3 tb/logic_bench.py [tests/cases/view_<corner>.json ...]``
+     - Bench ``logic``: the Yosys check, the Icarus reset test and every named case. It prints
+       ``synth_cells``, ``failures``, ``cases``, ``reset_unknown_outputs``, ``cpu_s`` and the failing cases.
+   * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N]``
+     - Calibrates and trains the byte against one view, with lane 0's skew given or swept over one UI, and
+       writes the codes of every run.
+   * - ``python3 -m pytest tests/test_tb_analog.py``
+     - Unit tests of the analog side.
+
+Results
+-------
+
+The figures below come from ``tb/logic_bench.py`` and ``tb/train_on_model.py`` run on 2026-12-20 against views
+built from the first lane's datasheet (linear delay tables, 0.9 UI read eye, 2 mV trim steps), because no
+recorded view existed yet. Skews of lanes 1 to 8 are fixed between -0.20 and +0.20 UI, and lane 0's skew is
+swept over one UI in eight steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 45
+
+   * - Figure
+     - Result
+   * - Logic bench: cases, failures, unknown outputs after reset
+     - 16, 0, 0
+   * - Synthesis (Yosys generic cells, no latch)
+     - 38,200
+   * - Calibration of all 18 slicers
+     - 73 word clocks
+   * - Residual offset, offsets of ±1, ±10, ±23 and ±95 mV
+     - within one trim step, no ``cal_fail``
+   * - Offsets of ±130 mV
+     - ``cal_fail`` at full-scale trim, no hang
+   * - Training clocks, tt (one skew)
+     - 1153
+   * - Training clocks over the sweep, ss_0c
+     - 1062 to 1063
+   * - Training clocks over the sweep, ff_0c
+     - 958 to 1184
+   * - Trained point against the eye centre, every lane and skew
+     - within 0.006 UI
+   * - Re-centring after a 25 ps move, ss_0c
+     - 338 word clocks, within 0.007 UI
+   * - Word latency over four strobe-to-word-clock offsets
+     - 6 or 7 word clocks, lane words load at least 591 ps from the ``wclk`` edge
+   * - Time-out with no strobe
+     - after 64 word clocks of waiting, codes unchanged

@@ -1,0 +1,279 @@
+// APB registers of the byte
+
+module zss_regs #(
+  parameter int LANES = 9
+) (
+  input  logic                 clk,
+  input  logic                 rst_n,
+
+  // APB
+  input  logic                 psel,
+  input  logic                 penable,
+  input  logic                 pwrite,
+  input  logic [7:0]           paddr,
+  input  logic [31:0]          pwdata,
+  output logic [31:0]          prdata,
+  output logic                 pready,
+  output logic                 pslverr,
+
+  // settings
+  output logic                 dbi_enable,
+  output logic                 oe_force,
+  output logic                 prbs_write,
+  output logic                 prbs_check,
+  output logic [1:0]           capture_phase,
+  output logic [7:0]           legs,
+  output logic [7:0]           timeout_limit,
+  output logic [8:0]           ui_codes,
+  output logic [3:0]           read_latency,
+  output logic [3:0]           word_latency,
+  output logic [8*LANES-1:0]   delay_codes,
+  output logic [4*LANES-1:0]   slips,
+  output logic [6*LANES-1:0]   vref_codes,
+  output logic [7*LANES-1:0]   trim_rise,
+  output logic [7*LANES-1:0]   trim_fall,
+
+  // commands, one-cycle pulses
+  output logic                 start_cal,
+  output logic                 start_train,
+  output logic                 start_recentre,
+  output logic                 clear_prbs,
+
+  // results of calibration
+  input  logic                 cal_commit,
+  input  logic [7*LANES-1:0]   cal_trim_rise,
+  input  logic [7*LANES-1:0]   cal_trim_fall,
+  input  logic [2*LANES-1:0]   cal_fail_in,
+
+  // results of training and re-centring
+  input  logic                 train_commit,
+  input  logic                 align_commit,
+  input  logic [8*LANES-1:0]   train_codes,
+  input  logic [4*LANES-1:0]   train_slips,
+  input  logic [1:0]           train_phase,
+  input  logic [3:0]           train_latency,
+  input  logic [8*LANES-1:0]   train_widths,
+  input  logic [15:0]          train_clocks,
+  input  logic                 train_clocks_load,
+  input  logic [15:0]          recentre_clocks,
+  input  logic                 recentre_clocks_load,
+
+  // status
+  input  logic                 cal_busy,
+  input  logic                 train_busy,
+  input  logic                 set_timeout,
+  input  logic                 set_read_during_cal,
+  input  logic                 set_train_done,
+  input  logic                 set_train_fail,
+  input  logic [LANES-1:0]     lane_fail,
+  input  logic [8*LANES-1:0]   prbs_errors,
+  output logic                 cal_due
+);
+
+  localparam logic [7:0] A_CONTROL   = 8'h00;
+  localparam logic [7:0] A_COMMAND   = 8'h04;
+  localparam logic [7:0] A_STATUS    = 8'h08;
+  localparam logic [7:0] A_CAL_FAIL  = 8'h0C;
+  localparam logic [7:0] A_LEGS      = 8'h10;
+  localparam logic [7:0] A_TIMEOUT   = 8'h14;
+  localparam logic [7:0] A_UI_CODES  = 8'h18;
+  localparam logic [7:0] A_LATENCY   = 8'h1C;
+  localparam logic [7:0] A_CLOCKS    = 8'h20;
+  localparam logic [7:0] A_LANE_FAIL = 8'h24;
+  localparam logic [7:0] A_LANE      = 8'h40;
+  localparam logic [7:0] A_TRIM      = 8'h80;
+  localparam logic [7:0] A_PRBS      = 8'hC0;
+
+  logic                 write_access;
+  logic [5:0]           word_index;
+  logic [3:0]           lane_index;
+  logic [1:0]           region;
+  logic [1:0]           byte_offset;
+  logic                 lane_valid;
+
+  logic                 read_during_cal;
+  logic                 strobe_timeout;
+  logic                 train_done;
+  logic                 train_fail;
+  logic [2*LANES-1:0]   cal_fail;
+  logic [LANES-1:0]     lane_failed;
+  logic [15:0]          train_clocks_q;
+  logic [15:0]          recentre_clocks_q;
+
+  assign pready       = 1'b1;
+  assign write_access = psel && penable && pwrite;
+  assign word_index   = paddr[7:2];
+  assign lane_index   = paddr[5:2];
+  assign region       = paddr[7:6];
+  assign byte_offset  = paddr[1:0];
+  assign lane_valid   = lane_index < LANES;
+
+  // Decode the address
+  always_comb begin
+    pslverr = 1'b0;
+    if (psel && penable && byte_offset != 2'b00)
+      pslverr = 1'b1;
+    else if (psel && penable) begin
+      case (region)
+        2'b00: pslverr = word_index > A_LANE_FAIL[7:2];
+        default: pslverr = !lane_valid;
+      endcase
+    end
+  end
+
+  // Command pulses
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      start_cal      <= 1'b0;
+      start_train    <= 1'b0;
+      start_recentre <= 1'b0;
+      clear_prbs     <= 1'b0;
+    end else begin
+      start_cal      <= write_access && paddr == A_COMMAND && pwdata[0];
+      start_train    <= write_access && paddr == A_COMMAND && pwdata[1];
+      start_recentre <= write_access && paddr == A_COMMAND && pwdata[2];
+      clear_prbs     <= write_access && paddr == A_COMMAND && pwdata[4];
+    end
+  end
+
+  // Settings written by software
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      dbi_enable    <= 1'b0;
+      oe_force      <= 1'b0;
+      prbs_write    <= 1'b0;
+      prbs_check    <= 1'b0;
+      legs          <= 8'h3F;
+      timeout_limit <= 8'd64;
+      ui_codes      <= 9'd0;
+      read_latency  <= 4'd2;
+    end else if (write_access) begin
+      case (paddr)
+        A_CONTROL: begin
+          dbi_enable <= pwdata[0];
+          oe_force   <= pwdata[1];
+          prbs_write <= pwdata[2];
+          prbs_check <= pwdata[3];
+        end
+        A_LEGS:     legs          <= pwdata[7:0];
+        A_TIMEOUT:  timeout_limit <= pwdata[7:0];
+        A_UI_CODES: ui_codes      <= pwdata[8:0];
+        A_LATENCY:  read_latency  <= pwdata[3:0];
+        default: ;
+      endcase
+    end
+  end
+
+  // Codes written by software, calibration or training
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      delay_codes   <= '0;
+      slips         <= '0;
+      vref_codes    <= {LANES{6'd32}};
+      trim_rise     <= '0;
+      trim_fall     <= '0;
+      capture_phase <= 2'd0;
+      word_latency  <= 4'd0;
+      cal_due       <= 1'b0;
+    end else begin
+      if (write_access && paddr == A_LATENCY) begin
+        word_latency  <= pwdata[11:8];
+        capture_phase <= pwdata[13:12];
+      end
+
+      if (write_access && region == 2'b01 && lane_valid) begin
+        delay_codes[8*lane_index +: 8] <= pwdata[7:0];
+        slips[4*lane_index +: 4]       <= pwdata[11:8];
+        if (vref_codes[6*lane_index +: 6] != pwdata[17:12]) begin
+          vref_codes[6*lane_index +: 6] <= pwdata[17:12];
+          cal_due <= 1'b1;
+        end
+      end
+      if (write_access && region == 2'b10 && lane_valid) begin
+        trim_rise[7*lane_index +: 7] <= pwdata[6:0];
+        trim_fall[7*lane_index +: 7] <= pwdata[14:8];
+      end
+
+      if (cal_commit) begin
+        trim_rise <= cal_trim_rise;
+        trim_fall <= cal_trim_fall;
+        cal_due   <= 1'b0;
+      end
+      if (train_commit)
+        delay_codes <= train_codes;
+      if (align_commit) begin
+        slips         <= train_slips;
+        capture_phase <= train_phase;
+        word_latency  <= train_latency;
+      end
+    end
+  end
+
+  // Status flags, sticky until cleared
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      read_during_cal   <= 1'b0;
+      strobe_timeout    <= 1'b0;
+      train_done        <= 1'b0;
+      train_fail        <= 1'b0;
+      cal_fail          <= '0;
+      lane_failed       <= '0;
+      train_clocks_q    <= '0;
+      recentre_clocks_q <= '0;
+    end else begin
+      if (write_access && paddr == A_COMMAND && pwdata[3]) begin
+        read_during_cal <= 1'b0;
+        strobe_timeout  <= 1'b0;
+        train_done      <= 1'b0;
+        train_fail      <= 1'b0;
+        lane_failed     <= '0;
+      end
+      if (start_train || start_recentre) begin
+        train_done  <= 1'b0;
+        train_fail  <= 1'b0;
+        lane_failed <= '0;
+      end
+      if (set_read_during_cal) read_during_cal <= 1'b1;
+      if (set_timeout)         strobe_timeout  <= 1'b1;
+      if (set_train_done)      train_done      <= 1'b1;
+      if (set_train_fail) begin
+        train_fail  <= 1'b1;
+        lane_failed <= lane_fail;
+      end
+      if (cal_commit)           cal_fail          <= cal_fail_in;
+      if (train_clocks_load)    train_clocks_q    <= train_clocks;
+      if (recentre_clocks_load) recentre_clocks_q <= recentre_clocks;
+    end
+  end
+
+  // Read data
+  always_comb begin
+    prdata = 32'd0;
+    case (region)
+      2'b00: begin
+        case (paddr)
+          A_CONTROL:   prdata = {28'd0, prbs_check, prbs_write, oe_force, dbi_enable};
+          A_STATUS:    prdata = {24'd0, |cal_fail, train_fail, train_done, strobe_timeout,
+                                 read_during_cal, cal_due, train_busy, cal_busy};
+          A_CAL_FAIL:  prdata = 32'(cal_fail);
+          A_LEGS:      prdata = {24'd0, legs};
+          A_TIMEOUT:   prdata = {24'd0, timeout_limit};
+          A_UI_CODES:  prdata = {23'd0, ui_codes};
+          A_LATENCY:   prdata = {18'd0, capture_phase, word_latency, 4'd0, read_latency};
+          A_CLOCKS:    prdata = {recentre_clocks_q, train_clocks_q};
+          A_LANE_FAIL: prdata = 32'(lane_failed);
+          default:     prdata = 32'd0;
+        endcase
+      end
+      2'b01: if (lane_valid)
+        prdata = {14'd0, vref_codes[6*lane_index +: 6], slips[4*lane_index +: 4],
+                  delay_codes[8*lane_index +: 8]};
+      2'b10: if (lane_valid)
+        prdata = {8'd0, train_widths[8*lane_index +: 8], 1'b0, trim_fall[7*lane_index +: 7],
+                  1'b0, trim_rise[7*lane_index +: 7]};
+      default: if (lane_valid)
+        prdata = {24'd0, prbs_errors[8*lane_index +: 8]};
+    endcase
+  end
+
+endmodule
