@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane delayline delayline-full channel crosstalk stage-timing plots clean
+.PHONY: test unit signoff lane model logic delayline delayline-full channel crosstalk stage-timing plots clean
 
 test: unit signoff
 
@@ -17,8 +17,21 @@ signoff:
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
+# Show the lane's own log as it grows, since signoff sim prints only when the bench ends
+LANE_OUT = build/lane/$(CORNER)
 lane:
-	signoff sim $(CONFIG) lane --corner $(CORNER)
+	rm -rf $(LANE_OUT)
+	signoff sim $(CONFIG) lane --corner $(CORNER) --out $(LANE_OUT) & sim=$$!; \
+	    until log=$$(find $(LANE_OUT) -name command.log 2>/dev/null | head -n 1); [ -n "$$log" ] \
+	        || ! kill -0 $$sim 2>/dev/null; do sleep 2; done; \
+	    [ -z "$$log" ] || tail --pid=$$sim -n +1 -f "$$log"; \
+	    wait $$sim
+
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
