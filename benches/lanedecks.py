@@ -4,7 +4,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from zss import measure, ngspice
+from zss import kitcells, measure, ngspice
 from zss.prbs import prbs7
 from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line
 
@@ -72,7 +72,8 @@ def include_levels():
 
 
 def include_bench():
-    return "".join(ngspice.bench_model(name) for name in ("chan_3line", "mem_die", "dly_input", "kit_cells"))
+    models = "".join(ngspice.bench_model(name) for name in ("chan_3line", "mem_die", "dly_input", "flop_output"))
+    return models + kitcells.include()
 
 
 def control(stop, vectors, name, step=MAX_STEP):
