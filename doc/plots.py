@@ -13,12 +13,15 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import blocks  # noqa: E402
+import lanedecks  # noqa: E402
+from model import eye  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
 
 UI = 125e-12
-LANE_RUN = ROOT / "build/signoff/zamstrobeslice.sim.lane/spec/lane/tt/lane/write/write.dat"
+LANE_RUN = ROOT / "build/lane/tt"
 
 
 def channel_loss():
@@ -46,10 +49,16 @@ def channel_loss():
     figure.savefig(ROOT / "doc/channel_loss.png", dpi=110)
 
 
+def only(pattern, folder):
+    """The one file below folder that matches pattern."""
+    found = sorted(Path(folder).rglob(pattern))
+    if len(found) != 1:
+        raise SystemExit("expected one %s below %s, found %d: run 'make lane' first" % (pattern, folder, len(found)))
+    return found[0]
+
+
 def write_eye(run):
     """Write eye at the far-end pad from a typical-corner lane run."""
-    if not run.exists():
-        raise SystemExit("no lane run at %s: run 'make lane' first" % run)
     print("write eye: %s" % run, flush=True)
     table = ngspice.read_table(run)
     times, far = table["time"], table["v(dq_far)"]
@@ -69,8 +78,61 @@ def write_eye(run):
     figure.savefig(ROOT / "doc/write_eye_tt.png", dpi=110)
 
 
+def bathtub(model_run, vmem):
+    """The model's write bathtub at the far-end pad, counted down to 1e-3 and extrapolated in Q below."""
+    print("bathtub: %s" % model_run, flush=True)
+    _, far, crosstalk = blocks.write_edges(model_run)
+    aggressors = [(edges, lanedecks.neighbour_start(index) - blocks.START) for index, edges in enumerate(crosstalk)]
+    statistical = eye.statistical_eye(far, UI, vmem / 2, aggressors)
+    phases, ber = statistical.bathtub()
+    counted = ber >= eye.SOURCE_BER
+    levels = np.logspace(np.log10(eye.SOURCE_BER), -16, 40)
+    edges = [statistical.at(level) for level in levels]
+    centre = statistical.at(eye.TARGET_BER).centre
+    figure, axes = plt.subplots(figsize=(5, 3.2))
+    axes.semilogy((phases[counted] - centre) / UI, ber[counted], color="tab:blue", label="counted")
+    axes.semilogy([(item.left - centre) / UI for item in edges], levels, color="tab:orange", label="extrapolated in Q")
+    axes.semilogy([(item.right - centre) / UI for item in edges], levels, color="tab:orange")
+    axes.axhline(eye.TARGET_BER, color="grey", linestyle=":")
+    axes.set_ylim(1e-16, 1)
+    axes.set_xlabel("sampling instant from the eye centre (UI)")
+    axes.set_ylabel("BER")
+    axes.set_title("Write bathtub at tt, 0.5 ps RJ, 3 mV noise (model)")
+    axes.legend(loc="lower center")
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/write_bathtub_tt.png", dpi=110)
+
+
+def training_trace(view_path, result_path):
+    """Pass and fail of lane 0 against its delay code, as the model gives them, with the trained code."""
+    print("training trace: %s" % result_path, flush=True)
+    sys.path.insert(0, str(ROOT / "tb"))
+    import analog  # noqa: E402
+    import json  # noqa: E402
+
+    view = analog.load_view(view_path)
+    run = json.loads(Path(result_path).read_text())["runs"][0]
+    skew = run["skews_ps"][0]
+    codes = np.arange(256)
+    passing = [analog.code_passes(view, code, skew) for code in codes]
+    figure, axes = plt.subplots(figsize=(5, 2.6))
+    axes.step(codes, passing, where="mid", color="tab:blue")
+    axes.axvline(run["delay_codes"][0], color="tab:red", label="trained code %d" % run["delay_codes"][0])
+    axes.set_yticks([0, 1], ["fail", "pass"])
+    axes.set_xlabel("delay code of lane 0")
+    axes.set_title("Training trace, tt, skew %.0f ps (model and logic)" % skew)
+    axes.legend(loc="lower right")
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc/training_trace_tt.png", dpi=110)
+
+
 if __name__ == "__main__":
     os.chdir(ROOT)
+    lane_run = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else LANE_RUN
     channel_loss()
-    write_eye(Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else LANE_RUN)
+    write_eye(only("write.dat", lane_run))
+    model_run = only("view_tt.json", lane_run).parent
+    bathtub(model_run, 0.70)
+    training_trace(model_run / "view_tt.json", model_run / "train_skewps_25.json")
     print("plots written to doc/", flush=True)

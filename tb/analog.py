@@ -102,6 +102,16 @@ def sampled_bit_index(view, instant_ps, skew_ps):
     return bit, offset - bit * view["ui_ps"]
 
 
+def code_passes(view, code, skew_ps):
+    """Whether both slicers sample inside the read eye at this code, as a training trial sees it."""
+    left, right = view["read_eye_ps"]
+    for table, crossing in (("strobe_rise_ps", 0.0), ("strobe_fall_ps", view["ui_ps"])):
+        _, phase = sampled_bit_index(view, crossing + view[table][code], skew_ps)
+        if not left <= phase <= right:
+            return False
+    return True
+
+
 def centre_error_ui(view, code, skew_ps):
     """Mean sampling instant of both slicers at this code against the centre of the read eye, in UI."""
     ui = view["ui_ps"]

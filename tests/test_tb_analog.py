@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 
 from analog import (LANES, POSTAMBLE_UI, PREAMBLE_UI, PRBS, Analog, AnalogError, Memory,  # noqa: E402
-                    ViewError, centre_error_ui, load_view, sampled_bit_index, synthetic_view, trim_code,
+                    ViewError, centre_error_ui, code_passes, load_view, sampled_bit_index, synthetic_view, trim_code,
                     trim_offset_mv, trim_signed, ui_in_codes)
 from zss.prbs import prbs7  # noqa: E402
 
@@ -50,6 +50,17 @@ def test_centre_error_sign_and_scale():
     later = code + round(12.5 / step)
     assert centre_error_ui(view, later, 0.0) == pytest.approx(0.1, abs=0.01)
     assert centre_error_ui(view, code, 12.5) == pytest.approx(-0.1, abs=0.01)
+
+
+def test_code_passes_inside_the_eye_only():
+    view = synthetic_view("tt")
+    step = (view["strobe_rise_ps"][255] - view["strobe_rise_ps"][0]) / 255
+    code = centred_code(view, 0.0)
+    half = (view["read_eye_ps"][1] - view["read_eye_ps"][0]) / 2
+    assert code_passes(view, code, 0.0)
+    assert code_passes(view, code + int((half - 3) / step), 0.0)
+    assert not code_passes(view, code + int((half + 3) / step) + 1, 0.0)
+    assert not code_passes(view, code, 62.5)
 
 
 def test_ui_in_codes_and_trims():
