@@ -104,8 +104,8 @@ def held_code(prefix, code, width, cell=True):
 
 
 def held_trim(sign_node, prefix, trim):
-    """A slicer trim as sign and six-bit magnitude; a positive trim sets the sign."""
-    return held(sign_node, trim > 0) + held_code(prefix, abs(trim), 6)
+    """A slicer trim as sign and six-bit magnitude; a negative trim (the logic's bit 6) sets tsign."""
+    return held(sign_node, trim < 0) + held_code(prefix, abs(trim), 6)
 
 
 def write_sources(conditions, data, stop, ammeters=True):

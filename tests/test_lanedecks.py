@@ -54,8 +54,8 @@ def test_codes_are_checked():
 
 
 def test_trim_sign_and_magnitude():
-    print("trim +37 and -37: same magnitude lines, opposite sign")
-    for trim, sign in ((37, True), (-37, False), (0, False)):
+    print("trim +37 and -37: same magnitude lines, tsign high for the negative code")
+    for trim, sign in ((37, False), (-37, True), (0, False)):
         deck = lanedecks.held_trim("rsign", "r", trim)
         assert level_of(deck, "rsign") is sign
         magnitude = sum(level_of(deck, "r%d" % bit) << bit for bit in range(6))

@@ -1,0 +1,957 @@
+"""Block decks of the model"""
+
+import json
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy import linalg, sparse
+from scipy.interpolate import PchipInterpolator
+
+ROOT = Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "benches"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import lanedecks  # noqa: E402
+from lanedecks import NEIGHBOUR_EDGE, START, STROBE, UI  # noqa: E402
+from model import compare, eye, read, view  # noqa: E402
+from model.edges import EdgePair, waveform  # noqa: E402
+from zss import measure, ngspice  # noqa: E402
+from zss.driver import pick_legs  # noqa: E402
+from zss.prbs import prbs7  # noqa: E402
+from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line  # noqa: E402
+
+WORKERS = 3
+GRID = 0.5e-12
+MEMORY_EDGE = 20e-12
+VREF_CODE = 32
+DELAY_CODES = read.SIMULATED_CODES
+DRIFT_CODES = (0, 128, 255)
+OTHER_TEMPERATURE = {"ss": {0: 105, 105: 0}, "ff": {0: 105, 105: 0}}
+
+# Strobe periods a code is held, and how far ahead of its window it is applied; the first edge of a
+# window leaves the line (660 ps at ss_105c) before the next code arrives
+CODE_PERIODS = 4
+CODE_ADVANCE = STROBE
+
+# The write edges are fitted to a stretch of PRBS7 (another seed than the lane's), so they carry the
+# serialiser's mean pattern-dependent delay; each response settles within its span. Elsewhere runs of
+# bits let each edge settle before the next one starts.
+WRITE_BITS = 40
+WRITE_SEED = 0x41
+DRIVER_SPAN = 2 * UI
+FAR_SPAN = 5 * UI
+FIT_STEP = 1e-12
+CROSSTALK_RUN = 5
+READ_RUN = 5
+
+# Trim magnitudes simulated with each sign, and the bisection that finds each trip point
+TRIM_MAGNITUDES = (0, 16, 63)
+TRIM_STEPS = 9
+TRIM_SPAN = 0.25
+SLICER_PERIOD = 2 * UI
+SLICER_STEP = 2e-12
+
+# The varactor line stops on a 4 ps maximum step at ff_0c ("timestep too small"), so its decks take 3 ps
+LINE_STEP = 3e-12
+RETRY_STEPS = (3e-12, 2e-12)
+
+# Aperture sweep: DQ edges from APERTURE_FIRST after each slicer clock crossing, APERTURE_STEP apart
+APERTURE_FIRST = -6e-12
+APERTURE_STEP = 3e-12
+APERTURE_POINTS = 9
+REPLAY_EVERY = 10
+SWEEP_FIRST = -7e-12
+SWEEP_POINTS = 15
+SWEEP_CODES = (0, 128, 255)
+WARM_PERIODS = 4
+
+TRAIN_SKEW_PS = lanedecks.READ_SKEW_UI * UI * 1e12
+TRAIN_SWEEP = 8
+
+
+class BlocksError(measure.MeasurementError):
+    pass
+
+
+def fixed_load(node):
+    """The driver's fixed load on node: 150 fF of pad in parallel with 50 ohm to VDD/2."""
+    return "Cfix_{0} {0} 0 150f\nRfix_{0} {0} fix_{0}_mid 50\nVfix_{0} fix_{0}_mid 0 {{vdd/2}}\n".format(node)
+
+
+def vref_level(vdd, code=VREF_CODE):
+    return vdd * (0.25 + 0.5 * code / 63)
+
+
+# Edge responses
+
+def edge_pair(times, values, changes, start, stop, quiet=False):
+    """Mean rising and falling response over the given (instant, rising) changes, as an EdgePair.
+
+    Each response runs from instant + start to instant + stop on a GRID step. A quiet pair (a
+    crosstalk path) takes one level for low and high.
+    """
+    grid = start + GRID * np.arange(int(round((stop - start) / GRID)) + 1)
+    rises = [measure.sample(times, values, instant + grid) for instant, rising in changes if rising]
+    falls = [measure.sample(times, values, instant + grid) for instant, rising in changes if not rising]
+    if not rises or not falls:
+        raise BlocksError("an edge pair needs at least one rising and one falling change")
+    rise, fall = np.mean(rises, axis=0), np.mean(falls, axis=0)
+    if quiet:
+        low = high = float(np.mean([rise[0], rise[-1], fall[0], fall[-1]]))
+    else:
+        low, high = (rise[0] + fall[-1]) / 2, (rise[-1] + fall[0]) / 2
+    return EdgePair(GRID, rise, fall, low, high, start=start)
+
+
+def prbs_pattern(count, seed, lead=8, tail=6):
+    """Zeros, count bits of PRBS7 and zeros again, whole nibbles."""
+    bits = [0] * lead + [int(bit) for bit in prbs7(count, seed=seed)] + [0] * tail
+    return bits + [0] * (-len(bits) % 4)
+
+
+def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
+    """The rising and falling responses that fit a waveform of a bit stream best, as an EdgePair.
+
+    The waveform is taken as the double-edge superposition of the bits (bit k begins at
+    start + k*ui, bit 0 low and held low before it): each change adds its direction's response,
+    zero before the change and settled span after it. The responses on a grid of step and the low
+    level are the least-squares solution over the whole waveform from the start of bit 0.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 8 or not np.all(np.isin(bits, (0, 1))) or bits[0] != 0:
+        raise BlocksError("a fit needs eight or more bits of 0 and 1, the first 0")
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    if not (np.any(bits[changes] == 1) and np.any(bits[changes] == 0)):
+        raise BlocksError("a fit needs rising and falling changes")
+    stop = start + bits.size * ui
+    grid = np.arange(start, min(stop, np.asarray(times)[-1]), step)
+    if grid.size < 2 or grid[-1] < start + (changes[-1] * ui + span):
+        raise BlocksError("the waveform ends before the last response settles")
+    observed = measure.sample(times, values, grid)
+
+    # Columns: low level, then the rising and the falling response at 0, step, ..., span
+    points = int(round(span / step)) + 1
+    rows = [np.arange(grid.size)]
+    columns = [np.zeros(grid.size, dtype=int)]
+    weights = [np.ones(grid.size)]
+    for change in changes:
+        offset = 1 + (0 if bits[change] else points)
+        tau = np.round((grid - start - change * ui) / step, 6)
+        inside = np.nonzero((tau >= 0) & (tau < points - 1))[0]
+        whole = np.floor(tau[inside]).astype(int)
+        part = tau[inside] - whole
+        beyond = np.nonzero(tau >= points - 1)[0]
+        rows += [inside, inside, beyond]
+        columns += [offset + whole, offset + whole + 1, np.full(beyond.size, offset + points - 1)]
+        weights += [1.0 - part, part, np.ones(beyond.size)]
+    design = sparse.csr_matrix((np.concatenate(weights), (np.concatenate(rows), np.concatenate(columns))),
+                               shape=(grid.size, 1 + 2 * points))
+    try:
+        factor = linalg.cho_factor((design.T @ design).toarray())
+    except linalg.LinAlgError:
+        raise BlocksError("the bits do not pin down both responses") from None
+    solution = linalg.cho_solve(factor, design.T @ observed)
+    low, rise, fall = solution[0], solution[1:1 + points], solution[1 + points:]
+    return EdgePair(step, low + rise, low + rise[-1] + fall, low, low + rise[-1])
+
+
+def bit_changes(changes, first, spacing=UI):
+    """(instant, rising) of pattern changes whose bit k begins at first + k*spacing."""
+    return [(first + index * spacing, rising) for index, rising in changes]
+
+
+def write_deck(conditions, legs, data, neighbour_a, neighbour_b, name):
+    """The DQ serialiser and driver into the interposer line, with bench neighbours and the die's pads."""
+    vdd = conditions["vdd"]
+    stop = START + (len(data) + 2) * UI
+    deck = "* %s\n" % name + ngspice.preamble(conditions) + lanedecks.include_bench() + lanedecks.include_levels()
+    deck += lanedecks.supplies(["ser", "drv"])
+    deck += lanedecks.write_sources(conditions, data, stop, ammeters=False) + lanedecks.write_statics(legs)
+    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 oe s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_ser vdd_drv 0 zss_wrpath\n"
+    for index, (node, bits) in enumerate((("na", neighbour_a), ("nb", neighbour_b))):
+        points = pwl_bits(bits, UI, lanedecks.neighbour_start(index), 0.0, vdd, NEIGHBOUR_EDGE)
+        deck += pwl_line(node, node, points, series=50)
+    deck += ("xline dq_pad na nb dq_far na_far nb_far chan_3line\n"
+             "xrx_dq dq_far mem_die_rx\nxrx_na na_far mem_die_rx\nxrx_nb nb_far mem_die_rx\n")
+    return deck + lanedecks.control(stop, ["v(dq_far)", "v(dq_pad)"], name)
+
+
+def crosstalk_pattern(run, lead=4):
+    """Neighbour bits: a steps up and down, then b does; returns (a bits, b bits, a changes, b changes)."""
+    count = lead + 4 * run + 2
+    first = np.zeros(count, dtype=int)
+    second = np.zeros(count, dtype=int)
+    first[lead:lead + run] = 1
+    second[lead + 2 * run:lead + 3 * run] = 1
+    changes = lambda start: [(start, True), (start + run, False)]
+    return first, second, changes(lead), changes(lead + 2 * run)
+
+
+def read_deck(conditions, legs, dq, neighbour_a, neighbour_b):
+    """The die's DQ and neighbours through the line into the controller pad, loaded as on reads."""
+    vdd = conditions["vdd"]
+    stop = (len(dq) + 2) * UI
+    deck = "* read edges\n" + ngspice.preamble(conditions) + lanedecks.include_bench()
+    deck += lanedecks.supplies(["drv", "slicer"])
+    deck += "".join(lanedecks.held(node, False) for node in ("zero", "cal", "clk", "clkb"))
+    deck += "".join(lanedecks.held("s%d" % index, index < legs) for index in range(8))
+    deck += level_line("vref", "vref", "%g" % vref_level(vdd))
+
+    # High-Z driver and both slicers, held in precharge, on the DQ pad
+    deck += "xdrv zero zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
+    for side, clock in (("rise", "clk"), ("fall", "clkb")):
+        deck += ("x{0} dq_pad vref {1} cal zero zero zero zero zero zero zero {0} {0}b vdd_slicer 0 zss_slicer\n"
+                 .format(side, clock))
+    deck += lanedecks.memory_die(conditions, dq, neighbour_a, neighbour_b, stop)
+    return deck + lanedecks.control(stop, ["v(dq_pad)"], "read")
+
+
+def read_pattern(run, lead=8):
+    """DQ steps up and down, then neighbour a, then b; returns the three bit lists and their changes."""
+    count = lead + 6 * run + 2
+    patterns = [np.zeros(count, dtype=int) for _ in range(3)]
+    changes = []
+    for index, bits in enumerate(patterns):
+        first = lead + 2 * index * run
+        bits[first:first + run] = 1
+        changes.append([(first, True), (first + run, False)])
+    return patterns, changes
+
+
+# Strobe timing
+
+def flop_code(prefix, codes, window, first, vdd):
+    """Code lines stepped once a window from flop outputs, code k applied from first + k*window."""
+    text = ""
+    for bit in range(8):
+        # The flop output inverts, so its input carries the complement
+        stream = [1 - ((code >> bit) & 1) for code in codes]
+        node = "%s%d" % (prefix, bit)
+        text += pwl_line("h" + node, node + "_in", pwl_bits(stream, window, first, 0.0, vdd, 10e-12))
+        text += "Xh%s %s_in %s vdd 0 flop_output\n" % (node, node, node)
+    return text
+
+
+def strobe_deck(conditions, codes=DELAY_CODES, temperature=None):
+    """RDQS from the die through its lines, the receiver with the byte's line inputs, and one loaded
+    delay line stepped through codes."""
+    vdd, vmem = conditions["vdd"], conditions["vmem"]
+    window = CODE_PERIODS * STROBE
+    stop = START + window * len(codes)
+    name = "strobe" if temperature is None else "strobe_%gc" % temperature
+    deck = "* strobe timing\n" + ngspice.preamble(conditions)
+    if temperature is not None:
+        deck += ".temp %g\n" % temperature
+    deck += lanedecks.include_bench() + lanedecks.supplies(["dqsrx", "load", "dly", "slicer", "div"])
+    deck += lanedecks.held("din", False) + flop_code("c", codes, window, START - CODE_ADVANCE, vdd)
+    deck += strobe_path(conditions, "din") + rdqs_lines(vmem, stop)
+    vectors = ["v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(clk)", "v(clkb)"]
+    return deck + lanedecks.control(stop, vectors, name, LINE_STEP), name
+
+
+def strobe_path(conditions, din):
+    """The strobe receiver with the byte's other line inputs, one delay line on codes c0 to c7, its two
+    slicers on din and the divider, with their static controls."""
+    text = "".join(lanedecks.held(node, level) for node, level in
+                   (("lclk", False), ("cal", False), ("en", True), ("zero", False)))
+    text += level_line("vref", "vref", "%g" % vref_level(conditions["vdd"])) + lanedecks.reset_release(conditions)
+    text += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
+    for index in range(lanedecks.LOAD_STAGES):
+        text += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
+    text += ("xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+             "xrise {0} vref clk cal zero zero zero zero zero zero zero rise riseb vdd_slicer 0 zss_slicer\n"
+             "xfall {0} vref clkb cal zero zero zero zero zero zero zero fall fallb vdd_slicer 0 zss_slicer\n"
+             "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n").format(din)
+    return text
+
+
+def rdqs_lines(vmem, stop):
+    """RDQS from the die, rising at START + k*STROBE, through its two lines."""
+    clock = pwl_clock(STROBE, START, stop, 0.0, vmem, MEMORY_EDGE)
+    text = pwl_line("rt", "rdqs_t_data", clock) + pwl_line("rc", "rdqs_c_data", [(t, vmem - v) for t, v in clock])
+    return text + ("xmrt rdqs_t_data rdqs_t_far mem_die_drv\nxmrc rdqs_c_data rdqs_c_far mem_die_drv\n"
+                   "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
+
+
+def strobe_timing(table, vdd, window_starts):
+    """Delays from the RDQS pad crossings to the slicer clocks, and from the die to the pad.
+
+    Returns (rise, fall, pad): rise runs from each window's first rising pad crossing to the rising
+    clk crossing of the same count (slicer R), fall from the first falling pad crossing to the rising
+    clkb crossing (slicer F), and pad is the mean delay from the die's strobe edges to the pad crossings.
+    """
+    times = table["time"]
+    pad = table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"]
+    rises = measure.crossings(times, pad, 0.0, +1)
+    falls = measure.crossings(times, pad, 0.0, -1)
+    clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
+    inverse = measure.crossings(times, table["v(clkb)"], vdd / 2, +1)
+    rise = measure.paired_delays(rises, clock, window_starts)
+    fall = measure.paired_delays(falls, inverse, window_starts)
+
+    # The die's edges are centred on START + k*UI
+    crossings = np.sort(np.concatenate((rises, falls)))
+    launches = START + np.round((crossings - START) / UI) * UI
+    flight = crossings - launches
+    if crossings.size < 4 or np.ptp(flight) > UI / 4:
+        raise BlocksError("RDQS pad crossings do not follow the die's edges")
+    return rise, fall, float(np.mean(flight))
+
+
+def clock_edges(table, vdd, rises, window_start):
+    """One period of clk and clkb around the clk crossing paired with a window's first pad edge.
+
+    Returns (times from a quarter period before that crossing, where clk is low, to three quarters
+    after it, clk, clkb, delay from the clk crossing to the next rising clkb crossing).
+    """
+    times = table["time"]
+    clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
+    edge = int(np.searchsorted(rises, window_start))
+    if edge >= clock.size:
+        raise BlocksError("no clk edge for the pad edge after %.4g s" % window_start)
+    crossing = clock[edge]
+    inverse = measure.crossings(times, table["v(clkb)"], vdd / 2, +1)
+    inverse = inverse[inverse > crossing]
+    if inverse.size == 0:
+        raise BlocksError("clkb never rises after clk")
+    grid = -STROBE / 4 + GRID * np.arange(int(round(STROBE / GRID)))
+    return (grid, measure.sample(times, table["v(clk)"], crossing + grid),
+            measure.sample(times, table["v(clkb)"], crossing + grid), float(inverse[0] - crossing))
+
+
+# Sampling instant
+
+def aperture_deck(conditions, clocks, edge_2080, lags, temperature=None):
+    """Both slicers on a DQ input whose edges step across the sampling instants of replayed clocks.
+
+    The clock pins take one period of clk and clkb as simulated on the strobe path, repeated, so each
+    decision instant is known before the run; the sweep on the whole strobe path costs about twice
+    as much and is left to the lane's strobe sweep. DQ rises lags[k] after the k-th rising clk
+    crossing and falls lags[k] after the k-th rising clkb crossing, through a pad's impedance.
+    """
+    grid, clk, clkb, half = clocks
+    vdd = conditions["vdd"]
+    first = 2 * STROBE
+    stop = first + (len(lags) + 1) * STROBE
+    deck = "* slicer sampling instant\n" + ngspice.preamble(conditions)
+    if temperature is not None:
+        deck += ".temp %g\n" % temperature
+    deck += lanedecks.include_bench() + lanedecks.supplies(["slicer"])
+    deck += lanedecks.held("zero", False) + lanedecks.held("cal", False)
+    deck += level_line("vref", "vref", "%g" % vref_level(vdd))
+
+    # Replayed clocks, rising through vdd/2 at first + k*STROBE
+    for node, values in (("clk", clk), ("clkb", clkb)):
+        keep = sparse_points(values, 1e-3 * vdd, REPLAY_EVERY)
+        points = " ".join("%.4fp %.5g" % ((first + t) * 1e12, v) for t, v in zip(grid[keep], values[keep]))
+        deck += "V%s %s 0 PWL(0 %.5g %s %.4fp %.5g) r=%.4fp\n" % (
+            node, node, values[0], points, (first + grid[0] + STROBE) * 1e12, values[0], (first + grid[0]) * 1e12)
+
+    # DQ edges, rising for slicer R and falling for slicer F
+    # DQ starts just above vref and falls before the sweep: with slicer F evaluating at the operating
+    # point and its input near 0 V, the operating point fails at ss_0c.
+    points = [(0.0, vref_level(vdd) + 0.01), (STROBE / 2, vref_level(vdd) + 0.01), (STROBE / 2 + 30e-12, 0.0)]
+    full = edge_2080 / 0.6
+    for k, lag in enumerate(lags):
+        for instant, level in ((first + k * STROBE + lag, vdd), (first + k * STROBE + half + lag, 0.0)):
+            points += [(instant - full / 2, vdd - level), (instant + full / 2, level)]
+    deck += pwl_line("dq", "dq_src", points) + "Rdq dq_src din 25\nCdq din 0 150f\n"
+    deck += ("xrise din vref clk cal zero zero zero zero zero zero zero rise riseb vdd_slicer 0 zss_slicer\n"
+             "xfall din vref clkb cal zero zero zero zero zero zero zero fall fallb vdd_slicer 0 zss_slicer\n")
+    name = "aperture" if temperature is None else "aperture_%gc" % temperature
+    deck += lanedecks.control(stop, ["v(din)", "v(clk)", "v(clkb)", "v(rise)", "v(fall)"], name, SLICER_STEP)
+    return deck, first, name
+
+
+def sparse_points(values, tolerance, every=4):
+    """Indices of a sampled waveform to replay it: every few samples while it moves faster than
+    tolerance a sample, and the ends of each flat stretch."""
+    values = np.asarray(values, dtype=float)
+    moving = np.abs(np.gradient(values)) > tolerance
+    keep = np.zeros(values.size, dtype=bool)
+    keep[[0, -1]] = True
+    keep[np.nonzero(moving)[0][::every]] = True
+    edges = np.nonzero(np.diff(moving.astype(int)))[0]
+    keep[edges] = keep[np.minimum(edges + 1, values.size - 1)] = True
+    return np.nonzero(keep)[0]
+
+
+def flip_lag(lags, decisions, later):
+    """The lag of the DQ edge at which a slicer stops seeing the new bit.
+
+    lags are the DQ edges' delays after the sampling clock, decisions the bits taken, later the
+    bit before each edge (the value a sample sees when the edge comes after it). Lags with the new
+    bit must all lie below those with the old one; the flip is the middle of the gap.
+    """
+    lags = np.asarray(lags, dtype=float)
+    decisions = np.asarray(decisions, dtype=int)
+    later = np.asarray(later, dtype=int)
+    if lags.ndim != 1 or lags.size < 2 or decisions.shape != lags.shape or later.shape != lags.shape:
+        raise BlocksError("a sweep needs two or more lags, one decision and one old bit each")
+    if not np.all(np.isin(decisions, (0, 1))) or not np.all(np.isin(later, (0, 1))):
+        raise BlocksError("decisions and bits must be 0 or 1")
+    new = decisions != later
+    if new.all() or not new.any():
+        raise BlocksError("the sweep from %.1f to %.1f ps never crosses the sampling instant"
+                          % (lags.min() * 1e12, lags.max() * 1e12))
+    seen, missed = lags[new].max(), lags[~new].min()
+    if seen > missed:
+        raise BlocksError("decisions are not ordered by lag: new bit at %.1f ps, old bit at %.1f ps"
+                          % (seen * 1e12, missed * 1e12))
+    return float((seen + missed) / 2)
+
+
+def sweep_decisions(table, vdd, vref, dq, clock, output, rising, first, count):
+    """Lags of DQ's vref crossings after each rising crossing of clock, and the slicer's bit after it.
+
+    Only the count crossings from first on are used; each DQ crossing is the nearest one of the
+    given direction, and the bit is read just before the clock falls, while the slicer holds it.
+    """
+    times = table["time"]
+    instants = measure.crossings(times, table[clock], vdd / 2, +1)
+    instants = instants[instants > first][:count]
+    if instants.size < count:
+        raise BlocksError("%s has %d rising crossings after %.4g s, not %d" % (clock, instants.size, first, count))
+    edges = measure.crossings(times, table[dq], vref, +1 if rising else -1)
+    nearest = edges[np.argmin(np.abs(edges[None, :] - instants[:, None]), axis=1)]
+    decisions = (measure.sample(times, table[output], instants + 0.45 * STROBE) > vdd / 2).astype(int)
+    return nearest - instants, decisions
+
+
+# Slicer offset
+
+def offset_deck(conditions, codes):
+    """One slicer for each signed trim code, each on a DQ input that a bench loop moves by halving steps.
+
+    After each decision the loop steps its input towards the trip point, starting at a quarter of
+    TRIM_SPAN, so the input after the last step is the trip point within the last step. The loop
+    is bench stimulus: its behavioural current source charges a 1 pF store that sets the DQ level.
+    """
+    vdd = conditions["vdd"]
+    level = vref_level(vdd)
+    first = 60e-12
+    stop = first + TRIM_STEPS * SLICER_PERIOD
+    deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
+    deck += lanedecks.include_bench() + lanedecks.supplies(["slicer"])
+    deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
+    deck += pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first, stop, 0.0, vdd, 10e-12))
+
+    # Step pulses between decisions, each moving the store by half the one before
+    points = [(0.0, 0.0)]
+    for step in range(TRIM_STEPS):
+        begin = first + step * SLICER_PERIOD + 0.52 * SLICER_PERIOD
+        amps = TRIM_SPAN / 2 ** (step + 2) * 1e-12 / 42e-12
+        points += [(begin, 0.0), (begin + 2e-12, amps), (begin + 42e-12, amps), (begin + 44e-12, 0.0)]
+    deck += pwl_line("step", "step", points)
+
+    for index, code in enumerate(codes):
+        centre = level + (0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025))
+        magnitude = " ".join("one" if (abs(code) >> bit) & 1 else "zero" for bit in range(5, -1, -1))
+        deck += ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
+                 "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
+                 "Edq{0} dq{0}_src 0 VOL = '{2:g} + v(store{0})'\nRdq{0} dq{0}_src dq{0} 25\nCdq{0} dq{0} 0 150f\n"
+                 "Vref{0} ref{0}_src 0 {3:g}\nRref{0} ref{0}_src ref{0} 1k\nCref{0} ref{0} 0 {{100f*cscale}}\n"
+                 "Rclk{0} clk_src clk{0} 100\n"
+                 "xslicer{0} dq{0} ref{0} clk{0} cal {4} {5} q{0} qb{0} vdd_slicer 0 zss_slicer\n"
+                 .format(index, vdd / 2, centre, level, "one" if code >= 0 else "zero", magnitude))
+    vectors = ["v(dq%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
+    return deck + lanedecks.control(stop, vectors, "offset", SLICER_STEP), first
+
+
+def trip_points(table, count, first, vref):
+    """Each slicer's trip point, input less vref, once the last step has settled."""
+    instant = first + (TRIM_STEPS - 0.1) * SLICER_PERIOD
+    return np.array([float(measure.sample(table["time"], table["v(dq%d)" % index], [instant])[0]) - vref
+                     for index in range(count)])
+
+
+def trim_tables(magnitudes, positive, negative):
+    """The view's trim tables and untrimmed offset from the trip points of a few trim magnitudes.
+
+    positive and negative are the trip points (input less vref where the decision turns to 1) at
+    those magnitudes with tsign high and low; both start at magnitude 0. The view holds the offset
+    that each code adds to the input, so a positive offset makes the slicer decide 1 at vref: the
+    offset is minus the trip point. tsign high raises the trip point and is the logic's negative
+    code (bit 6 of its trim), so trim_neg_mv holds the negative offsets of tsign high and trim_mv the
+    positive ones of tsign low. Each code adds one unit of capacitance, so the trip point follows a
+    smooth monotonic curve in code: a monotone cubic through the simulated magnitudes.
+    Returns (trim_mv table, trim_neg_mv table, untrimmed offset), in volts.
+    """
+    magnitudes = np.asarray(magnitudes, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    if magnitudes.ndim != 1 or magnitudes.size < 3 or magnitudes[0] != 0 or magnitudes[-1] != 63 \
+            or np.any(np.diff(magnitudes) <= 0):
+        raise BlocksError("trim magnitudes must rise from 0 to 63")
+    if positive.shape != magnitudes.shape or negative.shape != magnitudes.shape:
+        raise BlocksError("one trip point for each magnitude and sign")
+    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
+        raise BlocksError("trip points must be finite")
+    trip = (positive[0] + negative[0]) / 2
+    up, down = positive - trip, trip - negative
+    for name, values in (("positive", up), ("negative", down)):
+        if np.any(np.diff(values) <= 0):
+            raise BlocksError("the %s trim does not move the trip point monotonically: %s mV"
+                              % (name, np.round(values * 1e3, 2)))
+    codes = np.arange(64)
+    up[0] = down[0] = 0.0
+    return PchipInterpolator(magnitudes, down)(codes), -PchipInterpolator(magnitudes, up)(codes), float(-trip)
+
+
+# Model phase
+
+def run_deck(deck, name, folder):
+    """Run one deck, and again where ASAP7 stops it for a known reason.
+
+    A failed operating point (the delay line's zero-biased varactors, at ff_0c) is run again from
+    zero with uic. A run that stops on "timestep too small" (the write decks at a 4 ps maximum step
+    at ff_0c) is run again at each shorter step of RETRY_STEPS until one passes.
+    """
+    steps = [float(step) * 1e-12 for step in re.findall(r"^tran \S+ \S+ 0 ([0-9.]+)p", deck, flags=re.MULTILINE)]
+    if len(steps) != 1:
+        raise BlocksError("deck %s has no single tran line" % name)
+    retries = [step for step in RETRY_STEPS if step < steps[0] - 1e-15]
+    while True:
+        try:
+            return ngspice.run(deck, name, folder)
+        except ngspice.SimulationError as error:
+            text = str(error).lower()
+            if "timestep too small" not in text:
+                raise
+            if "initial timepoint" in text and " uic" not in deck:
+                print("blocks: %s has no operating point, run again from zero" % name, flush=True)
+                deck = re.sub(r"^(tran \S+ \S+ 0 \S+)$", r"\g<1> uic", deck, flags=re.MULTILINE)
+            elif retries:
+                step = retries.pop(0)
+                print("blocks: %s stopped on its time step, run again at %g ps" % (name, step * 1e12), flush=True)
+                deck = re.sub(r"^(tran \S+ \S+ 0 )[0-9.]+p", r"\g<1>%gp" % (step * 1e12), deck, flags=re.MULTILINE)
+            else:
+                raise
+
+
+def run_decks(jobs):
+    """Run (deck, name, folder) jobs, at most WORKERS at once; returns the logs by name."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        runs = {name: pool.submit(run_deck, deck, name, folder) for deck, name, folder in jobs}
+        logs = {}
+        for name, run in runs.items():
+            logs[name] = run.result()
+            print("blocks: %s done" % name, flush=True)
+    return logs
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(conditions, folder):
+    """Every block deck of the model at the corner; returns the measured responses and timings."""
+    vdd, vmem = conditions["vdd"], conditions["vmem"]
+    folder = Path(folder)
+
+    # Driver leg count nearest 50 ohm
+    legs, resistance = pick_legs(conditions, folder / "driver_dc")
+    print("blocks: %d driver legs, %.1f to %.1f ohm" % (
+        legs, min(r for side in resistance.values() for r in side.values()),
+        max(r for side in resistance.values() for r in side.values())), flush=True)
+
+    # Patterns
+    write_bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
+    quiet = np.zeros(len(write_bits) + 4, dtype=int)
+    neighbour_a, neighbour_b, _, _ = crosstalk_pattern(CROSSTALK_RUN)
+    (read_dq, read_a, read_b), read_changes = read_pattern(READ_RUN)
+    signed = list(TRIM_MAGNITUDES) + [-magnitude for magnitude in TRIM_MAGNITUDES[1:]]
+    other = OTHER_TEMPERATURE.get(conditions["process"], {}).get(int(round(conditions["temp"])))
+
+    # Longest decks first
+    strobe, strobe_name = strobe_deck(conditions)
+    offset, offset_first = offset_deck(conditions, signed)
+    jobs = [(strobe, strobe_name, folder / "strobe")]
+    if other is not None:
+        other_deck, other_name = strobe_deck(conditions, DRIFT_CODES, other)
+        jobs.append((other_deck, other_name, folder / "strobe"))
+    jobs += [(offset, "offset", folder / "offset"),
+             (write_deck(conditions, legs, write_bits, quiet, quiet, "far"), "far", folder / "far"),
+             (lanedecks.driver_deck(conditions, legs, write_bits, fixed_load)[0], "driver", folder / "driver"),
+             (write_deck(conditions, legs, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
+                         "crosstalk"), "crosstalk", folder / "crosstalk"),
+             (read_deck(conditions, legs, read_dq, read_a, read_b), "read", folder / "read")]
+    run_decks(jobs)
+
+    driver, far, crosstalk = write_edges(folder)
+
+    # Read edges from the die's launch
+    skew = lanedecks.READ_SKEW_UI * UI
+    table = ngspice.read_table(folder / "read" / "read.dat")
+    read_edges = [edge_pair(table["time"], table["v(dq_pad)"], bit_changes(changes, skew + shift), 0.0,
+                            READ_RUN * UI, quiet=index > 0)
+                  for index, (changes, shift) in enumerate(zip(read_changes, (0.0, 0.0, UI / 2)))]
+
+    # Strobe timing at this temperature and the other one
+    window = CODE_PERIODS * STROBE
+    starts = [START + index * window for index in range(len(DELAY_CODES))]
+    table = ngspice.read_table(folder / "strobe" / ("%s.dat" % strobe_name))
+    rise, fall, flight = strobe_timing(table, vdd, starts)
+    pad_rises = measure.crossings(table["time"], table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"], 0.0, +1)
+    clocks = {None: clock_edges(table, vdd, pad_rises, starts[DELAY_CODES.index(128)])}
+    if other is not None:
+        table = ngspice.read_table(folder / "strobe" / ("%s.dat" % other_name))
+        rise_other, fall_other, _ = strobe_timing(table, vdd, starts[:len(DRIFT_CODES)])
+        pad_rises = measure.crossings(table["time"], table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"], 0.0, +1)
+        clocks[other] = clock_edges(table, vdd, pad_rises, starts[DRIFT_CODES.index(128)])
+
+    # Slicer offsets
+    trips = trip_points(ngspice.read_table(folder / "offset" / "offset.dat"), len(signed), offset_first,
+                        vref_level(vdd))
+    count = len(TRIM_MAGNITUDES)
+    trims = trim_tables(TRIM_MAGNITUDES, trips[:count], np.concatenate(([trips[0]], trips[count:])))
+
+    # Sampling instant against the replayed clocks, at each temperature
+    threshold = vref_level(vdd)
+    edge_2080 = edge_time(read_edges[0], 0.2 * vmem, 0.8 * vmem)
+    lags = APERTURE_FIRST + APERTURE_STEP * np.arange(APERTURE_POINTS)
+    decks = {temperature: aperture_deck(conditions, edges, edge_2080, lags, temperature)
+             for temperature, edges in clocks.items()}
+    run_decks([(deck, name, folder / "aperture") for deck, _, name in decks.values()])
+    apertures = {}
+    for temperature, (_, first, name) in decks.items():
+        table = ngspice.read_table(folder / "aperture" / ("%s.dat" % name))
+        apertures[temperature] = []
+        for clock, output, rising in (("v(clk)", "v(rise)", True), ("v(clkb)", "v(fall)", False)):
+            found, decisions = sweep_decisions(table, vdd, threshold, "v(din)", clock, output, rising,
+                                               first - STROBE / 4, len(lags))
+            apertures[temperature].append(flip_lag(found, decisions, np.full(len(lags), 0 if rising else 1)))
+    drift = None if other is None else (other, rise_other, fall_other, apertures[other])
+
+    return {"legs": legs, "resistance": resistance, "driver": driver, "far": far, "crosstalk": crosstalk,
+            "read": read_edges, "rise": rise, "fall": fall, "flight": flight, "drift": drift,
+            "trims": trims, "trips": dict(zip(signed, trips)), "apertures": apertures[None], "edge_2080": edge_2080}
+
+
+def write_edges(folder):
+    """The driver's, the far end's and each neighbour's edges from the write decks in folder, each from
+    the start of its bit."""
+    bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
+    table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
+    driver = fitted_edges(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN)
+    table = ngspice.read_table(Path(folder) / "far" / "far.dat")
+    far = fitted_edges(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN)
+    table = ngspice.read_table(Path(folder) / "crosstalk" / "crosstalk.dat")
+    crosstalk = [edge_pair(table["time"], table["v(dq_far)"], bit_changes(changes, lanedecks.neighbour_start(index)),
+                           0.0, CROSSTALK_RUN * UI, quiet=True)
+                 for index, changes in enumerate(crosstalk_pattern(CROSSTALK_RUN)[2:])]
+    return driver, far, crosstalk
+
+
+def edge_time(edges, low, high):
+    """Mean 20 to 80 % time of an EdgePair's rising and falling responses between low and high."""
+    times = edges.times
+    spans = []
+    for values, sign in ((edges.rise, +1), (edges.fall, -1)):
+        first = measure.crossings(times, values, low if sign > 0 else high, sign)
+        last = measure.crossings(times, values, high if sign > 0 else low, sign)
+        if first.size == 0 or last.size == 0:
+            raise BlocksError("an edge does not pass both %.3g and %.3g V" % (low, high))
+        spans.append(last[0] - first[0])
+    return float(np.mean(spans))
+
+
+def build_view(conditions, blocks):
+    """The view of this corner from the block responses."""
+    vdd = conditions["vdd"]
+    threshold = vref_level(vdd)
+    victim, neighbour_a, neighbour_b = blocks["read"]
+    aggressors = [(neighbour_a, 0.0), (neighbour_b, UI / 2)]
+    window, window_1e15 = read.read_window(victim, UI, threshold, aggressors)
+    pad = victim.crossing(threshold)
+    rise = read.strobe_table(DELAY_CODES, blocks["rise"]) + blocks["apertures"][0]
+    fall = read.strobe_table(DELAY_CODES, blocks["fall"]) + blocks["apertures"][1]
+    positive, negative, offset = blocks["trims"]
+    fields = {
+        "generator": "benches/blocks.py model_phase at %s" % conditions["name"],
+        "corner": conditions["name"],
+        "ui_ps": UI * 1e12,
+        "strobe_rise_ps": list(rise * 1e12),
+        "strobe_fall_ps": list(fall * 1e12),
+        "dq_ps": (pad - blocks["flight"]) * 1e12,
+        "read_eye_ps": [value * 1e12 for value in window],
+        "read_eye_1e15_ps": [value * 1e12 for value in window_1e15],
+        "trim_mv": list(positive * 1e3),
+        "trim_neg_mv": list(negative * 1e3),
+        "offset_mv": {"rise": offset * 1e3, "fall": offset * 1e3},
+        "noise_mv": eye.NOISE_RMS * 1e3,
+        "legs": int(blocks["legs"]),
+    }
+    return fields
+
+
+def write_eyes(conditions, blocks):
+    """Noise-free and 1e-15 write eyes at the far-end pad with both neighbours switching."""
+    threshold = conditions["vmem"] / 2
+    aggressors = [(edges, lanedecks.neighbour_start(index) - START)
+                  for index, edges in enumerate(blocks["crosstalk"])]
+    worst = eye.worst_eye(blocks["far"], UI, threshold, aggressors)
+    extrapolated = eye.statistical_eye(blocks["far"], UI, threshold, aggressors).at(eye.TARGET_BER)
+    return worst, extrapolated
+
+
+def train(view_path, folder, extra):
+    """Run the training runner against a view and return its result."""
+    out = Path(folder) / ("train_%s.json" % "_".join(extra).replace("-", ""))
+    command = [sys.executable, str(ROOT / "tb" / "train_on_model.py"), "--view", str(view_path),
+               "--out", str(out), "--seed", "1"] + list(extra)
+    print("blocks: %s" % " ".join(command), flush=True)
+
+    # Relay the runner's lines as progress, so that its own figures are not read as this bench's
+    process = subprocess.Popen(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for line in process.stdout:
+        print("train| %s" % line.rstrip().replace(" = ", ": "), flush=True)
+    result = process.wait()
+    if result != 0:
+        raise BlocksError("training runner failed (exit %d): %s" % (result, " ".join(command)))
+    try:
+        trained = json.loads(out.read_text())
+        runs = trained["runs"]
+        worst = int(trained["worst_training_clocks"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise BlocksError("training result %s unreadable: %s" % (out, error)) from None
+    if not runs:
+        raise BlocksError("training result %s holds no run" % out)
+    return runs, worst
+
+
+def lane_codes(state):
+    """Lane 0's codes of the training run at the lane's own skew."""
+    run = state["training"]
+    return {"delay_code": int(run["delay_codes"][0]), "trim_rise": int(run["trim_rise"][0]),
+            "trim_fall": int(run["trim_fall"][0]), "vref_code": int(run["vref_code"][0])}
+
+
+def model_phase(conditions, folder):
+    """Simulate the blocks at the corner, build the model and its view, and train on it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cpu = children_cpu()
+    print("blocks: model phase at %s" % conditions["name"], flush=True)
+    blocks = simulate(conditions, folder)
+    blocks_cpu = children_cpu() - cpu
+    print("blocks: decks took %.0f CPU-s" % blocks_cpu, flush=True)
+
+    # Write eye
+    worst, extrapolated = write_eyes(conditions, blocks)
+    margin = eye.write_margin_ui(extrapolated.width_ui, UI)
+    print("blocks: write eye %.0f mV %.3f UI noise-free, %.0f mV %.3f UI at 1e-15" % (
+        worst.height * 1e3, worst.width_ui, extrapolated.height * 1e3, extrapolated.width_ui), flush=True)
+
+    # View of the read side
+    fields = build_view(conditions, blocks)
+    view_path = folder / ("view_%s.json" % conditions["name"])
+    written = view.write_view(view_path, **fields)
+    print("blocks: view %s, strobe %.1f to %.1f ps, DQ %.1f ps, read eye %.1f to %.1f ps" % (
+        view_path, written["strobe_rise_ps"][0], written["strobe_rise_ps"][-1], written["dq_ps"],
+        *written["read_eye_ps"]), flush=True)
+
+    # Training on the model
+    sweep, clocks = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP)])
+    own, _ = train(view_path, folder, ["--skew-ps", "%g" % TRAIN_SKEW_PS])
+    trained = own[0]
+    code = int(trained["delay_codes"][0])
+    read_margin = read.read_margin_ui(written, code, TRAIN_SKEW_PS)
+
+    figures = {
+        "legs": blocks["legs"],
+        "model_eye_height_mv": worst.height * 1e3,
+        "model_eye_width_ui": worst.width_ui,
+        "model_eye_1e15_height_mv": extrapolated.height * 1e3,
+        "model_eye_1e15_width_ui": extrapolated.width_ui,
+        "write_margin_ui": margin,
+        "model_read_eye_ui": (written["read_eye_ps"][1] - written["read_eye_ps"][0]) / written["ui_ps"],
+        "model_read_eye_1e15_ui": (written["read_eye_1e15_ps"][1] - written["read_eye_1e15_ps"][0])
+        / written["ui_ps"],
+        "read_margin_ui": read_margin,
+        "training_clocks": clocks,
+        "trained_cal_fails": sum(bool(flag) for flag in trained["cal_fail"]),
+        "trained_delay_code": code,
+        "strobe_code0_ps": written["strobe_rise_ps"][0],
+        "dq_ps": written["dq_ps"],
+        "aperture_rise_ps": blocks["apertures"][0] * 1e12,
+        "aperture_fall_ps": blocks["apertures"][1] * 1e12,
+        "offset_untrimmed_mv": written["offset_mv"]["rise"],
+        "trim_offset_max_mv": written["trim_mv"][-1],
+        "trim_offset_min_mv": written["trim_neg_mv"][-1],
+        "blocks_cpu_s": blocks_cpu,
+    }
+    if blocks["drift"] is not None:
+        other, rise, fall, apertures = blocks["drift"]
+        rise = (read.strobe_table(DRIFT_CODES, rise) + apertures[0]) * 1e12
+        fall = (read.strobe_table(DRIFT_CODES, fall) + apertures[1]) * 1e12
+        figures["read_drift_margin_ui"] = read.read_margin_ui(written, code, TRAIN_SKEW_PS, rise, fall)
+        figures["strobe_drift_ps"] = rise[code] - written["strobe_rise_ps"][code]
+        print("blocks: trained at %g C and read at %g C, margin %.3f UI" % (
+            conditions["temp"], other, figures["read_drift_margin_ui"]), flush=True)
+    figures["model_phase_cpu_s"] = children_cpu() - cpu
+
+    state = {"conditions": conditions, "folder": folder, "legs": blocks["legs"], "blocks": blocks,
+             "view": written, "view_path": view_path, "training": trained, "sweep": sweep,
+             "write_eye": (worst, extrapolated)}
+    return figures, state
+
+
+# Model against the transistor lane
+
+def driver_overlay(edges, run):
+    """RMS of model less transistor pad voltage into the fixed load, bits 8 to last but one, % of swing."""
+    times, bits, start, ui = run["times"], np.asarray(run["bits"]), run["start"], run["ui"]
+    model = waveform(edges, bits, ui, start, times, before=int(bits[0]))
+    return compare.overlay_pct(times, model, run["pad"], edges.swing, start + 8 * ui, start + (len(bits) - 1) * ui)
+
+
+def far_end_model(victim, crosstalk, write):
+    """The far-end pad voltage that the model builds from the victim's edges and each neighbour's crosstalk."""
+    times, ui = write["times"], write["ui"]
+    bits = np.asarray(write["victim"]["bits"])
+    model = waveform(victim, bits, ui, write["victim"]["start"], times, before=int(bits[0]))
+    if len(crosstalk) != len(write["neighbours"]):
+        raise BlocksError("%d crosstalk paths for %d neighbours" % (len(crosstalk), len(write["neighbours"])))
+    for edges, neighbour in zip(crosstalk, write["neighbours"]):
+        aggressor = np.asarray(neighbour["bits"])
+        model = model + waveform(edges, aggressor, ui, neighbour["start"], times, before=int(aggressor[0])) - edges.low
+    return model
+
+
+def channel_overlay(victim, crosstalk, write):
+    """RMS of model less transistor far-end voltage of the write lane, bits 8 to last but two, % of swing."""
+    start, ui, count = write["victim"]["start"], write["ui"], len(write["victim"]["bits"])
+    model = far_end_model(victim, crosstalk, write)
+    return compare.overlay_pct(write["times"], model, write["far_end"], victim.swing, start + 8 * ui,
+                               start + (count - 2) * ui)
+
+
+def eye_labels(instants, bits, start, ui, delay):
+    """The bit sent at each sampling instant, bit k reaching the far end from start + k*ui + delay."""
+    index = np.floor((np.asarray(instants, dtype=float) - start - delay) / ui).astype(int)
+    if index.size == 0 or index.min() < 0 or index.max() >= len(bits):
+        raise BlocksError("sampling instants lie outside the bits sent")
+    return np.asarray(bits)[index]
+
+
+def eye_errors(victim, crosstalk, write):
+    """Noise-free eyes of model and transistors on the same bits and instants, as (model, transistor) pairs
+    of (height, width)."""
+    labels = eye_labels(write["instants"], write["victim"]["bits"], write["victim"]["start"], write["ui"],
+                        victim.crossing(write["threshold"]))
+    inner = slice(2, len(labels) - 2)
+    instants, labels = write["instants"][inner], labels[inner]
+    model = far_end_model(victim, crosstalk, write)
+    found = [measure.eye(write["times"], values, instants, labels, write["threshold"], write["ui"])[:2]
+             for values in (model, write["far_end"])]
+    return found[0], found[1]
+
+
+def correlate(state, lane_result):
+    """The model's driver, channel and eye against the transistor lane at the same corner."""
+    blocks = state["blocks"]
+    write = lane_result["write"]
+    driver = driver_overlay(blocks["driver"], lane_result["driver"])
+    channel = channel_overlay(blocks["far"], blocks["crosstalk"], write)
+    (model_height, model_width), (height, width) = eye_errors(blocks["far"], blocks["crosstalk"], write)
+
+    # The lane labels its eye by the bits it received, so both eyes must agree
+    figures = lane_result.get("figures", {})
+    if "write_eye_height_mv" in figures and abs(height * 1e3 - figures["write_eye_height_mv"]) > 1.0:
+        raise BlocksError("the eye on the model's labels is %.1f mV, the lane's %.1f mV"
+                          % (height * 1e3, figures["write_eye_height_mv"]))
+    print("blocks: eye on the lane's bits, model %.0f mV %.3f UI, transistors %.0f mV %.3f UI" % (
+        model_height * 1e3, model_width, height * 1e3, width), flush=True)
+    return {
+        "driver_overlay_pct": driver,
+        "channel_overlay_pct": channel,
+        "height_error_pct": abs(compare.error_pct(model_height, height)),
+        "width_error_pct": abs(compare.error_pct(model_width, width)),
+        "model_lane_eye_height_mv": model_height * 1e3,
+        "model_lane_eye_width_ui": model_width,
+    }
+
+
+# Strobe sweep on the whole read path
+
+def sweep_deck(conditions, legs, code, rise_lags, fall_lags):
+    """The read path at one code with DQ from the die stepping across both slicers' sampling instants.
+
+    DQ rises rise_lags[k] after the die's k-th rising RDQS edge and falls fall_lags[k] after the
+    falling edge that follows it, through the interposer line into the loaded pad.
+    """
+    vmem = conditions["vmem"]
+    stop = START + (len(rise_lags) + 1) * STROBE + max(max(rise_lags), max(fall_lags)) + UI
+    deck = "* strobe sweep at code %d\n" % code + ngspice.preamble(conditions) + lanedecks.include_bench()
+    deck += lanedecks.supplies(["drv", "dqsrx", "load", "dly", "slicer", "div"])
+    deck += "".join(lanedecks.held("s%d" % index, index < legs) for index in range(8))
+    deck += lanedecks.held_code("c", code, 8) + strobe_path(conditions, "dq_pad")
+    deck += "xdrv zero zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
+
+    # DQ from the die, neighbours quiet
+    full = MEMORY_EDGE / 0.6
+    points = [(0.0, 0.0)]
+    for k, (rise, fall) in enumerate(zip(rise_lags, fall_lags)):
+        for instant, level in ((START + k * STROBE + rise, vmem), (START + k * STROBE + UI + fall, 0.0)):
+            points += [(instant - full / 2, vmem - level), (instant + full / 2, level)]
+    deck += pwl_line("dq", "dq_data", points) + "Vna na_data 0 0\nVnb nb_data 0 0\n"
+    deck += ("xmdq dq_data dq_far mem_die_drv\nxmna na_data na_far mem_die_drv\nxmnb nb_data nb_far mem_die_drv\n"
+             "xline dq_pad na_pad nb_pad dq_far na_far nb_far chan_3line\n")
+    deck += rdqs_lines(vmem, stop)
+    vectors = ["v(dq_pad)", "v(clk)", "v(clkb)", "v(rise)", "v(fall)"]
+    return deck + lanedecks.control(stop, vectors, "sweep_%d" % code, LINE_STEP)
+
+
+def period_decisions(table, vdd, clock, output, indices):
+    """The slicer's bit after the given rising crossings of its clock, counted from the parked start."""
+    times = table["time"]
+    crossings = measure.crossings(times, table[clock], vdd / 2, +1)
+    indices = np.asarray(indices, dtype=int)
+    if indices.size == 0 or indices.max() >= crossings.size:
+        raise BlocksError("%s rose %d times, short of crossing %d" % (clock, crossings.size, indices.max()))
+    instants = crossings[indices] + 0.45 * STROBE
+    return (measure.sample(times, table[output], instants) > vdd / 2).astype(int)
+
+
+def strobe_sweep(conditions, folder, state):
+    """Sampling instants of the transistor read path at a few codes against the model's."""
+    folder = Path(folder)
+    written = state["view"]
+    offsets = SWEEP_FIRST + 1e-12 * np.arange(SWEEP_POINTS)
+    steps = np.concatenate((np.full(WARM_PERIODS, offsets[0]), offsets))
+    indices = WARM_PERIODS + np.arange(SWEEP_POINTS)
+
+    # DQ launch after the RDQS launch at which the model puts each slicer's sampling instant
+    expected = {}
+    jobs = []
+    for code in SWEEP_CODES:
+        expected[code] = [(written["strobe_%s_ps" % edge][code] - written["dq_ps"]) * 1e-12
+                          for edge in ("rise", "fall")]
+        deck = sweep_deck(conditions, state["legs"], code, expected[code][0] + steps, expected[code][1] + steps)
+        jobs.append((deck, "sweep_%d" % code, folder))
+    print("blocks: strobe sweep at codes %s, %d steps of 1 ps" % (", ".join(map(str, SWEEP_CODES)), SWEEP_POINTS),
+          flush=True)
+    run_decks(jobs)
+
+    worst = 0.0
+    figures = {}
+    for code in SWEEP_CODES:
+        table = ngspice.read_table(folder / ("sweep_%d.dat" % code))
+        for side, clock, output, later in ((0, "v(clk)", "v(rise)", 0), (1, "v(clkb)", "v(fall)", 1)):
+            decisions = period_decisions(table, conditions["vdd"], clock, output, indices)
+            found = flip_lag(expected[code][side] + offsets, decisions, np.full(SWEEP_POINTS, later))
+            error = found - expected[code][side]
+            print("blocks: code %d %s slicer samples at %.1f ps, model %.1f ps" % (
+                code, ("rising", "falling")[side], found * 1e12, expected[code][side] * 1e12), flush=True)
+            figures["strobe_error_%d_%s_ps" % (code, ("rise", "fall")[side])] = error * 1e12
+            worst = max(worst, abs(error))
+    figures["strobe_model_error_ui"] = worst / UI
+    return figures
