@@ -5,12 +5,12 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic delayline delayline-full channel crosstalk stage-timing plots clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing plots clean
 
 test: unit signoff
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests tb/test_datapath.py
 
 # Judge every bench at every corner; only SIGNOFF PASS is signed off
 signoff:
@@ -32,6 +32,15 @@ model:
 
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# Record the model views that the logic bench reads, each from a fresh model run; the model bench's
+# sweep row is judged only at ss_0c and ff_0c, so its exit status is not taken here
+VIEW_CORNERS = tt ff_0c
+views:
+	for corner in $(VIEW_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/views/$$corner; \
+	    $(PYTHON) tb/record_view.py build/views/$$corner tests/cases/view_$$corner.json "make views" || exit 1; \
+	done
 
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)

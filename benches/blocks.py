@@ -59,7 +59,6 @@ SLICER_STEP = 2e-12
 
 # The varactor line stops on a 4 ps maximum step at ff_0c ("timestep too small"), so its decks take 3 ps
 LINE_STEP = 3e-12
-RETRY_STEPS = (3e-12, 2e-12)
 
 # Aperture sweep: DQ edges from APERTURE_FIRST after each slicer clock crossing, APERTURE_STEP apart
 APERTURE_FIRST = -6e-12
@@ -506,39 +505,10 @@ def trim_tables(magnitudes, positive, negative):
 
 # Model phase
 
-def run_deck(deck, name, folder):
-    """Run one deck, and again where ASAP7 stops it for a known reason.
-
-    A failed operating point (the delay line's zero-biased varactors, at ff_0c) is run again from
-    zero with uic. A run that stops on "timestep too small" (the write decks at a 4 ps maximum step
-    at ff_0c) is run again at each shorter step of RETRY_STEPS until one passes.
-    """
-    steps = [float(step) * 1e-12 for step in re.findall(r"^tran \S+ \S+ 0 ([0-9.]+)p", deck, flags=re.MULTILINE)]
-    if len(steps) != 1:
-        raise BlocksError("deck %s has no single tran line" % name)
-    retries = [step for step in RETRY_STEPS if step < steps[0] - 1e-15]
-    while True:
-        try:
-            return ngspice.run(deck, name, folder)
-        except ngspice.SimulationError as error:
-            text = str(error).lower()
-            if "timestep too small" not in text:
-                raise
-            if "initial timepoint" in text and " uic" not in deck:
-                print("blocks: %s has no operating point, run again from zero" % name, flush=True)
-                deck = re.sub(r"^(tran \S+ \S+ 0 \S+)$", r"\g<1> uic", deck, flags=re.MULTILINE)
-            elif retries:
-                step = retries.pop(0)
-                print("blocks: %s stopped on its time step, run again at %g ps" % (name, step * 1e12), flush=True)
-                deck = re.sub(r"^(tran \S+ \S+ 0 )[0-9.]+p", r"\g<1>%gp" % (step * 1e12), deck, flags=re.MULTILINE)
-            else:
-                raise
-
-
 def run_decks(jobs):
     """Run (deck, name, folder) jobs, at most WORKERS at once; returns the logs by name."""
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {name: pool.submit(run_deck, deck, name, folder) for deck, name, folder in jobs}
+        runs = {name: pool.submit(lanedecks.run_deck, deck, name, folder) for deck, name, folder in jobs}
         logs = {}
         for name, run in runs.items():
             logs[name] = run.result()
@@ -669,7 +639,9 @@ def build_view(conditions, blocks):
     threshold = vref_level(vdd)
     victim, neighbour_a, neighbour_b = blocks["read"]
     aggressors = [(neighbour_a, 0.0), (neighbour_b, UI / 2)]
+    # Take the slicer's setup and hold out of the eye, the same 15 ps that the write margin allows the die
     window, window_1e15 = read.read_window(victim, UI, threshold, aggressors)
+    window, window_1e15 = [(left + eye.SETUP_HOLD / 2, right - eye.SETUP_HOLD / 2) for left, right in (window, window_1e15)]
     pad = victim.crossing(threshold)
     rise = read.strobe_table(DELAY_CODES, blocks["rise"]) + blocks["apertures"][0]
     fall = read.strobe_table(DELAY_CODES, blocks["fall"]) + blocks["apertures"][1]
@@ -734,8 +706,11 @@ def lane_codes(state):
             "trim_fall": int(run["trim_fall"][0]), "vref_code": int(run["vref_code"][0])}
 
 
-def model_phase(conditions, folder):
-    """Simulate the blocks at the corner, build the model and its view, and train on it."""
+def model_phase(conditions, folder, sweep=True):
+    """Simulate the blocks at the corner, build the model and its view, and train on it.
+
+    With sweep, training also runs over a skew sweep for the worst training clocks.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = children_cpu()
@@ -759,8 +734,10 @@ def model_phase(conditions, folder):
         *written["read_eye_ps"]), flush=True)
 
     # Training on the model
-    sweep, clocks = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP)])
-    own, _ = train(view_path, folder, ["--skew-ps", "%g" % TRAIN_SKEW_PS])
+    sweep_runs = None
+    if sweep:
+        sweep_runs, clocks = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP)])
+    own, own_clocks = train(view_path, folder, ["--skew-ps", "%g" % TRAIN_SKEW_PS])
     trained = own[0]
     code = int(trained["delay_codes"][0])
     read_margin = read.read_margin_ui(written, code, TRAIN_SKEW_PS)
@@ -776,7 +753,7 @@ def model_phase(conditions, folder):
         "model_read_eye_1e15_ui": (written["read_eye_1e15_ps"][1] - written["read_eye_1e15_ps"][0])
         / written["ui_ps"],
         "read_margin_ui": read_margin,
-        "training_clocks": clocks,
+        "lane_training_clocks": own_clocks,
         "trained_cal_fails": sum(bool(flag) for flag in trained["cal_fail"]),
         "trained_delay_code": code,
         "strobe_code0_ps": written["strobe_rise_ps"][0],
@@ -796,10 +773,12 @@ def model_phase(conditions, folder):
         figures["strobe_drift_ps"] = rise[code] - written["strobe_rise_ps"][code]
         print("blocks: trained at %g C and read at %g C, margin %.3f UI" % (
             conditions["temp"], other, figures["read_drift_margin_ui"]), flush=True)
+    if sweep:
+        figures["training_clocks"] = clocks
     figures["model_phase_cpu_s"] = children_cpu() - cpu
 
     state = {"conditions": conditions, "folder": folder, "legs": blocks["legs"], "blocks": blocks,
-             "view": written, "view_path": view_path, "training": trained, "sweep": sweep,
+             "view": written, "view_path": view_path, "training": trained, "sweep": sweep_runs,
              "write_eye": (worst, extrapolated)}
     return figures, state
 

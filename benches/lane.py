@@ -38,7 +38,7 @@ def main(argv):
     print("%s at %s" % (mode, conditions["name"]), flush=True)
 
     # Blocks, model and training on the model
-    figures, state = blocks.model_phase(conditions, conditions["dir"] / "model")
+    figures, state = blocks.model_phase(conditions, conditions["dir"] / "model", sweep=mode == "model")
     show(figures)
 
     # Read sampling instant on transistors, one slow and one fast corner

@@ -2,6 +2,8 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
+import re
+
 import numpy as np
 
 from zss import kitcells, measure, ngspice
@@ -30,6 +32,7 @@ SOURCE_EDGE = 12e-12
 NEIGHBOUR_EDGE = 20e-12
 LOAD_STAGES = 8
 MAX_STEP = 4e-12
+RETRY_STEPS = (3e-12, 2e-12)
 
 # The read deck stops with "timestep too small" at the first strobe edge out of the line with a 4 ps
 # maximum step, whichever way its statics are driven, so it runs at 3 ps
@@ -65,6 +68,35 @@ def supplies(names):
     for name in names:
         text += "Vi%s vdd vdd_%s 0\n" % (name, name)
     return text
+
+
+def run_deck(deck, name, folder):
+    """Run one deck, and again where ASAP7 stops it for a known reason.
+
+    A failed operating point (the delay line's zero-biased varactors, at ff_0c) is run again from
+    zero with uic. A run that stops on "timestep too small" (the write and read decks at a
+    3 or 4 ps maximum step at ff_0c) is run again at each shorter step of RETRY_STEPS until one passes.
+    """
+    steps = [float(step) * 1e-12 for step in re.findall(r"^tran \S+ \S+ 0 ([0-9.]+)p", deck, flags=re.MULTILINE)]
+    if len(steps) != 1:
+        raise ngspice.SimulationError("deck %s has no single tran line" % name)
+    retries = [step for step in RETRY_STEPS if step < steps[0] - 1e-15]
+    while True:
+        try:
+            return ngspice.run(deck, name, folder)
+        except ngspice.SimulationError as error:
+            text = str(error).lower()
+            if "timestep too small" not in text:
+                raise
+            if "initial timepoint" in text and " uic" not in deck:
+                print("%s has no operating point, run again from zero" % name, flush=True)
+                deck = re.sub(r"^(tran \S+ \S+ 0 \S+)$", r"\g<1> uic", deck, flags=re.MULTILINE)
+            elif retries:
+                step = retries.pop(0)
+                print("%s stopped on its time step, run again at %g ps" % (name, step * 1e12), flush=True)
+                deck = re.sub(r"^(tran \S+ \S+ 0 )[0-9.]+p", r"\g<1>%gp" % (step * 1e12), deck, flags=re.MULTILINE)
+            else:
+                raise
 
 
 def include_levels():
@@ -450,7 +482,7 @@ def run_lane(conditions, folder, codes, legs, load):
     # Longest decks first, three at a time
     jobs = [(write, "write"), (read, "read"), (driver, "driver"), (drive, "drive")]
     with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(ngspice.run, deck, name, folder / name) for deck, name in jobs]
+        runs = [pool.submit(run_deck, deck, name, folder / name) for deck, name in jobs]
         for run, (_, name) in zip(runs, jobs):
             run.result()
             print("lane deck %s done" % name, flush=True)

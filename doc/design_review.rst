@@ -29,13 +29,14 @@ First review of the plan
        on a clipped window, 14 to 20 ps off the eye centre.
      - Degrades margin
      - Range of at least 1.8 UI at ff.
-     - ``delayline`` bench (range). Training with the skew swept is pending with the logic and model.
+     - ``delayline`` bench (range). Logic case ``skew_sweep_ff_0c`` (skew swept over 1 UI at ff_0c), and the
+       ``model`` bench's training sweep at every corner.
    * - F3
      - With "sign unchanged at the end code" as the failure test, every successful calibration sets
        ``cal_fail`` (+10 mV offset, 4 mV LSB ends at -8 mV with the output still 1).
      - Blocks rows
      - ``cal_fail`` only when the sign does not change even at full-scale magnitude.
-     - Pending with ``zss_ofscal`` and its logic bench.
+     - Logic cases ``calibration_converges`` and ``calibration_fails``.
    * - F4
      - One divided clock for both 1:2 stages leaves slicer R's stage 1 ps of hold margin at ff_0c.
      - Blocks rows
@@ -47,22 +48,24 @@ First review of the plan
        centre.
      - Degrades margin
      - A per-bit checker in the strobe domain judges trials, and the capture phase is trained last.
-     - Pending with ``zss_train`` and the cocotb training run.
+     - Logic cases ``skew_sweep_ff_0c`` and ``strobe_offsets`` (four strobe-to-word-clock offsets).
    * - F6
      - A read model that knows only the code table, not the insertion delay and aperture, samples 45 to 50 ps
        early at ss.
      - Blocks rows
      - Absolute RDQS-pad-to-sampling-instant delay per code, and DQ-pad-to-slicer delay, from the transistors
        at the same corner.
-     - The lane measures the absolute strobe delay at five codes before it centres the strobe. The DQ step
-       sweep against the model is pending with the model.
+     - The model takes the absolute strobe timing at five codes and the aperture from the transistors at its
+       corner. The ``model`` bench sweeps a DQ step across the strobe at codes 0, 128 and 255 at ss_0c and
+       ff_0c (``strobe_model_error_ui``, at most 0.05 UI).
    * - F7
      - A strobe parked between bursts sets ``strobe_timeout`` during writes, and calibration at power-up has no
        slicer clock.
      - Degrades margin
      - The time-out runs only while a read, training read or calibration waits, and calibration clocks the
        slicers from the local clock through ``zss_dqsrx``.
-     - ``zss_dqsrx`` has the ``cal`` and ``lclk`` ports. The logic cases are pending with the logic.
+     - ``zss_dqsrx`` has the ``cal`` and ``lclk`` ports. Logic cases ``writes_with_strobe_parked`` and
+       ``stuck_strobe`` (also a strobe stopped mid-sweep).
    * - F8
      - A 5-bit trim needs a 1.24:1 window of step sizes over corners while I/gm alone moves 1.38:1, so the first
        step at ff_105c is 12 to 17 mV.
@@ -102,20 +105,20 @@ Second review of the plan
      - Blocks rows
      - ``zss_rd4to16`` keeps 28 bits of history in the strobe domain, so phase p loads p cycles later from taps
        4p bits older and the word is unchanged.
-     - Pending with the logic: the read case at four strobe-to-word-clock offsets.
+     - Logic cases ``read_order_and_alignment`` and ``strobe_offsets``.
    * - R2
      - A coarse deskew sweep 48 ps apart at ss can step over a 38 ps failing gap between two passing windows;
        the fine search then centres on the data transition.
      - Blocks rows
      - Sweep every fourth code (at most 16 ps at ss) and refine both edges of one window, about 70 trials and
        1,250 word clocks.
-     - Pending with ``zss_train``: training with the skew swept over 1 UI.
+     - Logic case ``skew_sweep_ff_0c`` and ``training_clocks`` of the ``model`` bench.
    * - R3
      - With no postamble, the last word of a read never reaches the word register, because every stage up to
        it is clocked by the strobe.
      - Blocks rows
      - The memory die keeps RDQS toggling for 12 strobe cycles after the last bit.
-     - The bench memory die states the postamble. The single-word read case is pending with the logic.
+     - Logic case ``single_read_idle_strobe``.
    * - R4
      - Nothing sets the launch edge of the nibble given to the serialiser, so an RTL clocked from ph0 changes d0
        in the middle of its own window.
@@ -135,7 +138,8 @@ Second review of the plan
      - Degrades margin
      - A Vref write clears a calibration-valid flag, and calibration must run again before the next read or
        training.
-     - Pending with ``zss_regs`` and ``zss_ofscal``.
+     - Amended by W5 below: a Vref write sets a calibration-due status instead. Logic case
+       ``vref_write_then_read_during_cal``.
 
 Review of a change to the plan
 ------------------------------

@@ -106,6 +106,26 @@ Full delay-line sweep
    it empty and loaded no models. The start-up file is now replaced in one step, and the sweep runs as four
    slices of 65 to 67 codes, each a bench run of its own, joined by a tested merge that refuses a missing code.
 
+Logic
+-----
+
+False gap at code 0
+   With the strobe 500 to 1500 ps after the word clock, training on the tt view put two lanes 0.15 UI off the
+   eye centre. The first trial of a training read still held bits from before the burst reached the lane, so
+   code 0 failed, the sweep took it for a gap below a whole window, and centred the code between code 4 and
+   the real gap. The coarse sweep now runs code 0 twice and drops the first result, which costs 16 word clocks.
+
+Trim sign
+   The first model view gave both trim tables the same sign, so calibration drove five of nine lanes to full
+   scale with ``cal_fail`` set, and the lane ran with a fall trim of 63. ``tsign`` high raises the slicer's trip
+   point, which is the logic's negative code (bit 6 of its trim). The view, the lane's trim drive and the
+   testbench now share that convention, and calibration on the model of every corner ends with no flag.
+
+Read window without the slicer's setup and hold
+   The read window at the slicer was the eye at the pad, 0.96 UI wide at tt, so the failing gap between two
+   windows was 5 ps (six codes) and a coarse step of four codes could land on its edge. The window now leaves
+   out the slicer's setup and hold, the same 15 ps that the write margin allows the die's receiver.
+
 Lane
 ----
 

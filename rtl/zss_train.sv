@@ -276,6 +276,7 @@ module zss_train #(
     logic        result;
     logic [9:0]  code;          // code under test, wide enough for sums beyond the range
     logic [9:0]  centre_code;
+    logic        primed;
     logic        seen_pass, lead_gap, in_gap, have_gap;
     logic [9:0]  window_first, last_pass, window_end;
     logic [9:0]  gap_first, gap_last;
@@ -316,6 +317,7 @@ module zss_train #(
         lstate       <= L_DONE;
         code         <= '0;
         centre_code  <= '0;
+        primed       <= 1'b0;
         seen_pass    <= 1'b0;
         lead_gap     <= 1'b0;
         in_gap       <= 1'b0;
@@ -344,6 +346,7 @@ module zss_train #(
       end else if (begin_deskew) begin
         lstate       <= L_COARSE;
         code         <= '0;
+        primed       <= 1'b0;
         seen_pass    <= 1'b0;
         lead_gap     <= 1'b0;
         in_gap       <= 1'b0;
@@ -399,61 +402,68 @@ module zss_train #(
       end else if (results) begin
         case (lstate)
           L_COARSE: begin
-            if (code == 10'd0) begin
-              seen_pass <= result;
-              lead_gap  <= !result;
-            end else if (result) begin
-              if (!seen_pass) window_first <= code;
-              seen_pass <= 1'b1;
-              last_pass <= code;
-              if (in_gap) begin
-                in_gap   <= 1'b0;
-                have_gap <= 1'b1;
-                gap_last <= code - 10'd4;
+            // Run code 0 twice and drop the first result: the first window of a training read can
+            // still hold bits from before the burst reached the lane, and a false fail at code 0
+            // would be taken for a gap below a whole window
+            if (!primed) begin
+              primed <= 1'b1;
+            end else begin
+              if (code == 10'd0) begin
+                seen_pass <= result;
+                lead_gap  <= !result;
+              end else if (result) begin
+                if (!seen_pass) window_first <= code;
+                seen_pass <= 1'b1;
+                last_pass <= code;
+                if (in_gap) begin
+                  in_gap   <= 1'b0;
+                  have_gap <= 1'b1;
+                  gap_last <= code - 10'd4;
+                end
+                if (second_open) begin
+                  second_open <= 1'b0;
+                  second_gap  <= 1'b1;
+                  second_last <= code - 10'd4;
+                end
+              end else if (seen_pass && !lead_gap && !in_gap && !have_gap) begin
+                in_gap    <= 1'b1;
+                gap_first <= code;
+              end else if (have_gap && !second_open && !second_gap && last_pass == code - 10'd4) begin
+                second_open  <= 1'b1;
+                second_first <= code;
               end
-              if (second_open) begin
-                second_open <= 1'b0;
-                second_gap  <= 1'b1;
-                second_last <= code - 10'd4;
-              end
-            end else if (seen_pass && !lead_gap && !in_gap && !have_gap) begin
-              in_gap    <= 1'b1;
-              gap_first <= code;
-            end else if (have_gap && !second_open && !second_gap && last_pass == code - 10'd4) begin
-              second_open  <= 1'b1;
-              second_first <= code;
-            end
 
-            if (!result && seen_pass && lead_gap) begin
-              // A whole window lies between two failing codes
-              lstate       <= L_FINE_FIRST;
-              whole_window <= 1'b1;
-              window_end   <= code;
-              lo           <= window_first - 10'd4;
-              hi           <= window_first;
-              lo_result    <= 1'b0;
-              code         <= window_first - 10'd2;
-            end else if (have_gap && ui_codes != 9'd0 &&
-                         code >= gap_last + 10'd4 + {2'b0, ui_codes[8:1]}) begin
-              // A gap and half a UI beyond it have been seen
-              lstate    <= L_FINE_FIRST;
-              lo        <= gap_first - 10'd4;
-              hi        <= gap_first;
-              lo_result <= 1'b1;
-              code      <= gap_first - 10'd2;
-            end else if (code >= 10'd252) begin
-              if (have_gap || (in_gap && result)) begin
+              if (!result && seen_pass && lead_gap) begin
+                // A whole window lies between two failing codes
+                lstate       <= L_FINE_FIRST;
+                whole_window <= 1'b1;
+                window_end   <= code;
+                lo           <= window_first - 10'd4;
+                hi           <= window_first;
+                lo_result    <= 1'b0;
+                code         <= window_first - 10'd2;
+              end else if (have_gap && ui_codes != 9'd0 &&
+                           code >= gap_last + 10'd4 + {2'b0, ui_codes[8:1]}) begin
+                // A gap and half a UI beyond it have been seen
                 lstate    <= L_FINE_FIRST;
                 lo        <= gap_first - 10'd4;
                 hi        <= gap_first;
                 lo_result <= 1'b1;
                 code      <= gap_first - 10'd2;
+              end else if (code >= 10'd252) begin
+                if (have_gap || (in_gap && result)) begin
+                  lstate    <= L_FINE_FIRST;
+                  lo        <= gap_first - 10'd4;
+                  hi        <= gap_first;
+                  lo_result <= 1'b1;
+                  code      <= gap_first - 10'd2;
+                end else begin
+                  lstate <= L_FAIL;
+                  code   <= {2'b0, codes_now[8*i +: 8]};
+                end
               end else begin
-                lstate <= L_FAIL;
-                code   <= {2'b0, codes_now[8*i +: 8]};
+                code <= code + 10'd4;
               end
-            end else begin
-              code <= code + 10'd4;
             end
           end
 

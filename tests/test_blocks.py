@@ -357,7 +357,7 @@ def test_run_deck_retries_a_stopped_run_at_shorter_steps(monkeypatch):
 
     monkeypatch.setattr(blocks.ngspice, "run", fake)
     deck = "* deck\n.control\ntran 0.5p 7250p 0 4p\nwrdata x.dat v(a)\n.endc\n"
-    assert blocks.run_deck(deck, "x", ".") == "log"
+    assert blocks.lanedecks.run_deck(deck, "x", ".") == "log"
     assert "tran 0.5p 7250p 0 3p\n" in decks[1] and "tran 0.5p 7250p 0 2p\n" in decks[2]
 
 
@@ -371,9 +371,9 @@ def test_run_deck_passes_a_failure_on_once_retries_are_spent(monkeypatch, messag
 
     monkeypatch.setattr(blocks.ngspice, "run", fake)
     with pytest.raises(blocks.ngspice.SimulationError):
-        blocks.run_deck(deck, "x", ".")
-    with pytest.raises(blocks.BlocksError):
-        blocks.run_deck("* deck without a transient\n", "x", ".")
+        blocks.lanedecks.run_deck(deck, "x", ".")
+    with pytest.raises(blocks.ngspice.SimulationError):
+        blocks.lanedecks.run_deck("* deck without a transient\n", "x", ".")
 
 
 def test_run_deck_starts_from_zero_without_an_operating_point(monkeypatch):
@@ -386,5 +386,5 @@ def test_run_deck_starts_from_zero_without_an_operating_point(monkeypatch):
         return "log"
 
     monkeypatch.setattr(blocks.ngspice, "run", fake)
-    assert blocks.run_deck("* deck\ntran 0.5p 7250p 0 3p\n", "x", ".") == "log"
+    assert blocks.lanedecks.run_deck("* deck\ntran 0.5p 7250p 0 3p\n", "x", ".") == "log"
     assert "tran 0.5p 7250p 0 3p uic\n" in decks[1]
