@@ -83,10 +83,6 @@ def fixed_load(node):
     return "Cfix_{0} {0} 0 150f\nRfix_{0} {0} fix_{0}_mid 50\nVfix_{0} fix_{0}_mid 0 {{vdd/2}}\n".format(node)
 
 
-def vref_level(vdd, code=VREF_CODE):
-    return vdd * (0.25 + 0.5 * code / 63)
-
-
 # Edge responses
 
 def edge_pair(times, values, changes, start, stop, quiet=False):
@@ -200,7 +196,7 @@ def read_deck(conditions, legs, dq, neighbour_a, neighbour_b):
     deck += lanedecks.supplies(["drv", "slicer"])
     deck += "".join(lanedecks.held(node, False) for node in ("zero", "cal", "clk", "clkb"))
     deck += "".join(lanedecks.held("s%d" % index, index < legs) for index in range(8))
-    deck += level_line("vref", "vref", "%g" % vref_level(vdd))
+    deck += level_line("vref", "vref", "%g" % lanedecks.vref_level(vdd, VREF_CODE))
 
     # High-Z driver and both slicers, held in precharge, on the DQ pad
     deck += "xdrv zero zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
@@ -259,7 +255,7 @@ def strobe_path(conditions, din):
     slicers on din and the divider, with their static controls."""
     text = "".join(lanedecks.held(node, level) for node, level in
                    (("lclk", False), ("cal", False), ("en", True), ("zero", False)))
-    text += level_line("vref", "vref", "%g" % vref_level(conditions["vdd"])) + lanedecks.reset_release(conditions)
+    text += level_line("vref", "vref", "%g" % lanedecks.vref_level(conditions["vdd"], VREF_CODE)) + lanedecks.reset_release(conditions)
     text += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
     for index in range(lanedecks.LOAD_STAGES):
         text += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
@@ -343,7 +339,7 @@ def aperture_deck(conditions, clocks, edge_2080, lags, temperature=None):
         deck += ".temp %g\n" % temperature
     deck += lanedecks.include_bench() + lanedecks.supplies(["slicer"])
     deck += lanedecks.held("zero", False) + lanedecks.held("cal", False)
-    deck += level_line("vref", "vref", "%g" % vref_level(vdd))
+    deck += level_line("vref", "vref", "%g" % lanedecks.vref_level(vdd, VREF_CODE))
 
     # Replayed clocks, rising through vdd/2 at first + k*STROBE
     for node, values in (("clk", clk), ("clkb", clkb)):
@@ -355,7 +351,7 @@ def aperture_deck(conditions, clocks, edge_2080, lags, temperature=None):
     # DQ edges, rising for slicer R and falling for slicer F
     # DQ starts just above vref and falls before the sweep: with slicer F evaluating at the operating
     # point and its input near 0 V, the operating point fails at ss_0c.
-    points = [(0.0, vref_level(vdd) + 0.01), (STROBE / 2, vref_level(vdd) + 0.01), (STROBE / 2 + 30e-12, 0.0)]
+    points = [(0.0, lanedecks.vref_level(vdd, VREF_CODE) + 0.01), (STROBE / 2, lanedecks.vref_level(vdd, VREF_CODE) + 0.01), (STROBE / 2 + 30e-12, 0.0)]
     full = edge_2080 / 0.6
     for k, lag in enumerate(lags):
         for instant, level in ((first + k * STROBE + lag, vdd), (first + k * STROBE + half + lag, 0.0)):
@@ -433,7 +429,7 @@ def offset_deck(conditions, codes):
     is bench stimulus: its behavioural current source charges a 1 pF store that sets the DQ level.
     """
     vdd = conditions["vdd"]
-    level = vref_level(vdd)
+    level = lanedecks.vref_level(vdd, VREF_CODE)
     first = 60e-12
     stop = first + TRIM_STEPS * SLICER_PERIOD
     deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
@@ -579,12 +575,12 @@ def simulate(conditions, folder):
 
     # Slicer offsets
     trips = trip_points(ngspice.read_table(folder / "offset" / "offset.dat"), len(signed), offset_first,
-                        vref_level(vdd))
+                        lanedecks.vref_level(vdd, VREF_CODE))
     count = len(TRIM_MAGNITUDES)
     trims = trim_tables(TRIM_MAGNITUDES, trips[:count], np.concatenate(([trips[0]], trips[count:])))
 
     # Sampling instant against the replayed clocks, at each temperature
-    threshold = vref_level(vdd)
+    threshold = lanedecks.vref_level(vdd, VREF_CODE)
     edge_2080 = edge_time(read_edges[0], 0.2 * vmem, 0.8 * vmem)
     lags = APERTURE_FIRST + APERTURE_STEP * np.arange(APERTURE_POINTS)
     decks = {temperature: aperture_deck(conditions, edges, edge_2080, lags, temperature)
@@ -636,7 +632,7 @@ def edge_time(edges, low, high):
 def build_view(conditions, blocks):
     """The view of this corner from the block responses."""
     vdd = conditions["vdd"]
-    threshold = vref_level(vdd)
+    threshold = lanedecks.vref_level(vdd, VREF_CODE)
     victim, neighbour_a, neighbour_b = blocks["read"]
     aggressors = [(neighbour_a, 0.0), (neighbour_b, UI / 2)]
     # Take the slicer's setup and hold out of the eye, the same 15 ps that the write margin allows the die

@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -333,6 +334,8 @@ def main():
     print("rx_delay_ps = %.3f" % (max(rx_delay) * 1e12))
     print("rx_dcd_ps = %.3f" % (max(abs(value) for value in rx_dcd) * 1e12))
     print("codes = %d" % len(codes))
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print("cpu_s = %.3f" % sum(item.ru_utime + item.ru_stime for item in usage))
 
 
 def merge_main(paths, origin):

@@ -99,6 +99,11 @@ def run_deck(deck, name, folder):
                 raise
 
 
+def vref_level(vdd, code):
+    """The Vref tap of a code: 64 taps from 0.25 to 0.75 VDD."""
+    return vdd * (0.25 + 0.5 * code / 63)
+
+
 def include_levels():
     return "".join(".include %s\n" % (ngspice.ROOT / "spice" / name) for name in ("zss_wrpath.sp", "zss_rdpath.sp"))
 
@@ -333,6 +338,10 @@ def read_deck(conditions, codes, legs, data, neighbour_a, neighbour_b, stop):
     deck += supplies(["drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
     deck += read_blocks(legs, codes) + reset_release(conditions)
     deck += memory_die(conditions, data, neighbour_a, neighbour_b, stop)
+
+    # Start Vref at its tap: where the operating point fails and the run starts from zero, the ladder
+    # charges its decoupling capacitor for longer than the whole run
+    deck += ".ic v(xpath.vref)=%g\n" % vref_level(conditions["vdd"], codes["vref_code"])
     vectors = ["v(dq_pad)", "v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(xpath.clk)", "v(xpath.clkb)", "v(xpath.master)",
                "v(xpath.div)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xpath.vref)"]
     vectors += ["i(vi%s)" % name for name in ("drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des")]

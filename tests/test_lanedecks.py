@@ -247,3 +247,9 @@ def test_read_judge_sees_an_error_and_a_missing_trace():
     del table["v(xpath.clkb)"]
     with pytest.raises(KeyError):
         lanedecks.judge_read(table, CONDITIONS)
+
+
+def test_vref_taps_span_a_quarter_to_three_quarters():
+    assert lanedecks.vref_level(0.7, 0) == pytest.approx(0.175)
+    assert lanedecks.vref_level(0.7, 63) == pytest.approx(0.525)
+    assert lanedecks.vref_level(0.665, 32) == pytest.approx(0.665 * (0.25 + 16 / 63))
