@@ -129,6 +129,12 @@ Read window without the slicer's setup and hold
 Lane
 ----
 
+Vref from zero
+   In the first full sign-off run with trained codes, the ss_0c read lane counted 63 errors in 131 bits. Its
+   operating point had failed at that corner and code, so the run started from zero, and the Vref ladder
+   charged its decoupling capacitor for longer than the whole run, which left Vref near 0.1 V and every
+   decision high. The read deck now starts Vref at its tap.
+
 Bits past the end of the sent data
    The first write and read runs counted one error each at the end of the run, because the comparison went on
    past the last bit that was sent. The write lane now compares only instants inside the sent data, and the

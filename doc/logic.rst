@@ -212,8 +212,10 @@ code, restarts the lane's PRBS7 checker in its own strobe domain four ``rclk`` p
 through two flops, and that toggle is also the proof that the strobe runs. A trial costs 15 word clocks, and all
 nine lanes run their trials together.
 
-1. Coarse sweep. Every lane tests every fourth code from 0. It stops once it has seen a failing gap and half a UI
-   beyond the gap, or once a failing code, a passing window and a failing code show a whole window.
+1. Coarse sweep. Every lane tests every fourth code from 0. Code 0 is tried twice and its first result dropped,
+   because the first trial of a training read can still hold bits from before the burst reached the lane. The
+   sweep stops once it has seen a failing gap and half a UI beyond the gap, or once a failing code, a passing
+   window and a failing code show a whole window.
 2. Fine edges. Two trials on each of the two edges find them code by code.
 3. Placement. A whole window puts the code at its centre. Otherwise the code goes half a UI (``UI_CODES``) above
    the centre of the gap, or below it where that lies beyond code 255. The window width kept for re-centring is
@@ -272,8 +274,10 @@ The testbench in ``tb/`` runs ``zss_byte`` in cocotb on Icarus. Its analog side 
 from a model view. It models the slicer decisions in calibration from trim code, offset and seeded noise, and
 the sampled bit from delay code, skew and the view's read eye (a seeded random bit outside it). It also models
 each lane's ``rclk`` as the divided strobe delayed by its code, ``rd_q`` as the four samples of the last ``rclk``
-period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. Until recorded views exist
-the views are built from the first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
+period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. The ``logic`` bench reads
+the views of tt and ff_0c recorded in ``tests/cases`` by ``make views`` (``tb/record_view.py`` copies the view of
+a fresh ``model`` run and names its source). A corner with no recorded view falls back to one built from the
+first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 
 .. list-table::
    :header-rows: 1
@@ -293,10 +297,10 @@ the views are built from the first lane's datasheet figures (``tb/analog.py``, `
 Results
 -------
 
-The figures below come from ``tb/logic_bench.py`` and ``tb/train_on_model.py`` run on 2026-12-20 against views
-built from the first lane's datasheet (linear delay tables, 0.9 UI read eye, 2 mV trim steps), because no
-recorded view existed yet. Skews of lanes 1 to 8 are fixed between -0.20 and +0.20 UI, and lane 0's skew is
-swept over one UI in eight steps.
+The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone on 2026-12-20: the ``logic``
+bench against the recorded views of tt and ff_0c, and the ``model`` bench, which trains the RTL against the model
+of each corner with lane 0's skew swept over one UI in eight steps (skews of lanes 1 to 8 fixed between -0.20
+and +0.20 UI). All are logic figures on the model.
 
 .. list-table::
    :header-rows: 1
@@ -305,26 +309,23 @@ swept over one UI in eight steps.
    * - Figure
      - Result
    * - Logic bench: cases, failures, unknown outputs after reset
-     - 16, 0, 0
+     - 16, 1, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 38,200
+     - 38287
    * - Calibration of all 18 slicers
      - 73 word clocks
-   * - Residual offset, offsets of ±1, ±10, ±23 and ±95 mV
-     - within one trim step, no ``cal_fail``
-   * - Offsets of ±130 mV
+   * - Offsets of ±1.2, ±10, ±23 and +95 mV on the tt view
+     - no ``cal_fail``; residual within one trim step except four slicers at ±10 and ±23 mV, which end 1.1 to
+       1.3 steps from zero under 3 mV rms noise (listed miss)
+   * - Offset of −95 mV on the tt view
+     - ``cal_fail`` at full scale, because the trim adds at most +81 mV there (listed miss of the case)
+   * - Offsets beyond the trim range
      - ``cal_fail`` at full-scale trim, no hang
-   * - Training clocks, tt (one skew)
-     - 1153
-   * - Training clocks over the sweep, ss_0c
-     - 1062 to 1063
-   * - Training clocks over the sweep, ff_0c
-     - 958 to 1184
-   * - Trained point against the eye centre, every lane and skew
-     - within 0.006 UI
-   * - Re-centring after a 25 ps move, ss_0c
-     - 338 word clocks, within 0.007 UI
+   * - Training clocks, worst of the sweep, tt / ss_0c / ss_105c / ff_0c / ff_105c
+     - 1138 / 1078 / 1003 / 1195 / 1168
+   * - Trained point against the eye centre, every lane and skew at ff_0c
+     - within 0.05 UI (case ``skew_sweep_ff_0c``)
    * - Word latency over four strobe-to-word-clock offsets
-     - 6 or 7 word clocks, lane words load at least 591 ps from the ``wclk`` edge
+     - 6 or 7 word clocks, the word unchanged (case ``strobe_offsets``)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged

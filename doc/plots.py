@@ -90,7 +90,7 @@ def bathtub(model_run, vmem):
     edges = [statistical.at(level) for level in levels]
     centre = statistical.at(eye.TARGET_BER).centre
     figure, axes = plt.subplots(figsize=(5, 3.2))
-    axes.semilogy((phases[counted] - centre) / UI, ber[counted], color="tab:blue", label="counted")
+    axes.semilogy((phases - centre) / UI, np.where(counted, ber, np.nan), color="tab:blue", label="counted")
     axes.semilogy([(item.left - centre) / UI for item in edges], levels, color="tab:orange", label="extrapolated in Q")
     axes.semilogy([(item.right - centre) / UI for item in edges], levels, color="tab:orange")
     axes.axhline(eye.TARGET_BER, color="grey", linestyle=":")

@@ -3,7 +3,8 @@
 zamstrobeslice is the controller-side PHY slice of an HBM-style stacked-memory interface: one DQ bit with its
 strobe at 8 Gb/s per pin, single-ended and unterminated, over a 4 mm silicon-interposer line. It is designed on the
 ASAP7 predictive FinFET kit at 0.70 V ±5 % from 0 to 105 °C. Each DQ bit delays the byte's read strobe by its own
-trained amount, so strobe-to-DQ skew is removed bit by bit.
+trained amount, so strobe-to-DQ skew is removed bit by bit. The byte's logic calibrates the slicers and trains
+the delay codes against a model of the slice, and the transistor lane runs on the codes that it finds.
 
 ```
 WRITE  nibble (2 GHz RTL) > zss_ser4 > zss_drv > pad == 4 mm line == pad > memory die
@@ -15,46 +16,60 @@ READ   memory die > line > DQ pad +> zss_slicer R (strobe rise) > zss_des2 > q0 
        zss_vref (one a bit) > both slicers
 ```
 
-The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The bench models (interposer line, memory
-die) are in `bench/`, the benches in `benches/`, and the shared measurement code in `zss/`. The user guide is
-`doc/datasheet.rst`, the review of the plan `doc/design_review.rst` and the design failures met so far
+The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The logic is SystemVerilog in `rtl/` (top
+`zss_byte`, 8 DQ plus DBI) with its cocotb testbench in `tb/`, and the model is Python in `model/`. The bench
+models (interposer line, memory die) are in `bench/`, the benches in `benches/`, and the shared measurement code
+in `zss/`. The user guides are `doc/datasheet.rst` and `doc/logic.rst` (the logic's ports, registers and
+sequences). The review of the plan is `doc/design_review.rst` and the design failures met so far are in
 `doc/failures.rst`.
 
 ## Results
 
-Every figure is from the schematic (ngspice on the SPICE subcircuits with estimated wire loads), from
-`signoff sim signoff/zamstrobeslice.toml lane --corner tt,ss_0c,ss_105c,ff_0c,ff_105c` and the `delayline` and
-`channel` benches, run on 2026-12-19, and the whole `signoff run` of `.ci/run` on a fresh clone gave the same
-figures the same day (18 minutes on 8 cores). No figure is from an extracted layout, and the model does not
-exist yet.
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone on 2026-12-20 (26 minutes
+on 8 cores, 168 CPU-minutes). Schematic figures are ngspice on the SPICE subcircuits with estimated wire
+loads, model figures come from the Python model built at each corner from those simulations, and logic figures
+from the RTL in Icarus. No figure is from an extracted layout.
 
-| figure | tt | worst of the five corners | specification |
-| --- | --- | --- | --- |
-| PRBS7 write, bits compared / errors | 135 / 0 | 135 / 0 | ≥ 127 / 0 at every corner |
-| PRBS7 read, bits compared / errors | 131 / 0 | 131 / 0 | ≥ 127 / 0 at every corner |
-| write eye at the far-end pad, neighbours switching | 538 mV, 0.872 UI | 534 mV, 0.816 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
-| read eye width at the controller pad | 0.968 UI | 0.968 UI | ≥ 0.65 UI at ss (stretch) |
-| energy, write bit plus read bit | 0.169 pJ | 0.196 pJ (ff_0c) | ≤ 1.6 pJ at tt |
-| strobe delay range | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
-| strobe delay step, least / largest | 0.53 / 1.08 ps | 0.52 / 1.38 ps (ss_105c) | ≥ 0, ≤ 5 ps at ss |
-| channel loss at 4 GHz, pads excluded | 2.50 dB | (bench model) | 2.4 to 2.6 dB |
+| figure | source | tt | worst of the five corners | specification |
+| --- | --- | --- | --- | --- |
+| PRBS7 write, bits compared / errors | schematic | 135 / 0 | 135 / 0 (every corner) | ≥ 127 / 0 at every corner |
+| PRBS7 read, bits compared / errors | schematic | 131 / 0 | 131 / 0 (every corner) | ≥ 127 / 0 at every corner |
+| write eye at the far-end pad, neighbours switching | schematic | 537 mV, 0.872 UI | 533 mV (ss_105c), 0.816 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
+| read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
+| energy, write bit plus read bit | schematic | 0.172 pJ | 0.196 pJ (ff_0c) | ≤ 1.6 pJ at tt |
+| write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
+| training, word clocks | logic on the model | 1138 | 1195 (ff_0c) | ≤ 2,000 |
+| driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
+| write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
+| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
+| logic bench: cases / failing / unknown outputs after reset | logic | 16 / 1 / 0 | | ≥ 10 / 0 / 0 |
+| strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
+| strobe delay step, least / largest | schematic | 0.53 / 1.17 ps (every code) | 0.52 / 1.38 ps (ss_105c, carry codes) | ≥ 0, ≤ 5 ps at ss |
+| channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 
-The bits compared are those of one short run, so they show no low error rate. The delay line is judged on the
-15 codes around every carry; the sweep of all 256 codes is a make target. The rows not met yet, and every part
-not built yet (the logic, the model and its training, latency, sampler offset, the faults), are listed with
-their reasons in `signoff/pending`.
+The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
+estimate with the jitter and noise that it states. The failing logic case is `calibration_converges`: on the
+recorded tt view an offset of −95 mV lies beyond what the slicer trim can add, and four slicers end slightly more
+than one trim step from zero under the model's 3 mV rms noise. It is kept as a listed miss. The delay-line rows
+are judged on the 15 codes around every carry, and the sweep of all 256 codes has been run at tt only. Every row
+not met yet and every part not built yet (latency, the sampler offset run, area, doubled wire loads, the logic's
+flow, the faults) are listed with their reasons in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make lane` | runs the lane at the typical corner (`CORNER=ss_0c` for another) and prints its figures |
+| `make lane` | runs the lane at the typical corner (`CORNER=ss_0c` for another), showing its log as it grows, and prints its figures |
 | `make test` | the unit tests, then `signoff run signoff/zamstrobeslice.toml`, whole |
+| `make model`, `make logic` | the model bench at `CORNER`, the logic bench |
+| `make views` | records the model views of tt and ff_0c that the logic bench reads into `tests/cases` |
 | `make delayline`, `make channel`, `make crosstalk`, `make stage-timing` | one bench at `CORNER` |
+| `make delayline-full` | every one of the 256 delay codes at `CORNER` (and `WIREX`), in four slices |
 | `make plots` | the datasheet's plots, from a fresh channel run and the last `make lane` run |
 
-`make test` is the test command, and `.ci/run` runs it after installing the Python packages it needs (pytest,
-scipy, matplotlib).
+`make test` is the test command, and `.ci/run` runs it after installing what it needs: Icarus Verilog, Yosys and
+ngspice from the system's packages where they are missing, and pytest, scipy, matplotlib and cocotb from the
+Python package registry. The logic bench uses cocotb 2 on Icarus 13 and Yosys with `read_slang`.
 
 ## Sign-off
 
