@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Interposer channel loss and delay
 
-import resource
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from zss import ngspice  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
 
 FIGURES = ("loss_db", "td_ps")
 
@@ -29,8 +29,7 @@ def main():
         raise ngspice.SimulationError("channel run printed no %s" % ", ".join(missing))
     for name in FIGURES:
         print("%s = %.6g" % (name, values[name]))
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print("cpu_s = %.3f" % sum(item.ru_utime + item.ru_stime for item in usage))
+    print("cpu_s = %.3f" % cpu_seconds())
 
 
 if __name__ == "__main__":

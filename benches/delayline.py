@@ -2,7 +2,6 @@
 
 import concurrent.futures
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from zss import measure, ngspice  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
 
 UI = 125e-12
 HALF_PERIOD = 125e-12
@@ -334,8 +334,7 @@ def main():
     print("rx_delay_ps = %.3f" % (max(rx_delay) * 1e12))
     print("rx_dcd_ps = %.3f" % (max(abs(value) for value in rx_dcd) * 1e12))
     print("codes = %d" % len(codes))
-    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print("cpu_s = %.3f" % sum(item.ru_utime + item.ru_stime for item in usage))
+    print("cpu_s = %.3f" % cpu_seconds())
 
 
 def merge_main(paths, origin):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # PRBS7 lane at one corner
 
-import resource
 import sys
 import time
 from pathlib import Path
@@ -12,6 +11,7 @@ sys.path[:0] = [str(HERE.parent), str(HERE)]
 import blocks  # noqa: E402
 import lanedecks  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
 
 MODES = ("model", "lane")
 STROBE_SWEEP_CORNERS = ("ss_0c", "ff_0c")
@@ -20,12 +20,6 @@ STROBE_SWEEP_CORNERS = ("ss_0c", "ff_0c")
 def show(figures):
     for name, value in figures.items():
         print("%s = %.6g" % (name, value), flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main(argv):

@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
@@ -19,6 +18,7 @@ for path in (str(ROOT), str(TB)):
 
 from analog import load_view  # noqa: E402
 from sim import SimulationError, build, run, sources  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
 
 CASES = ("reset", "write_order", "read_order_and_alignment", "dbi_both_ways", "prbs_injected_error",
          "register_access", "calibration_converges", "calibration_fails", "deskew_nine_skews",
@@ -29,12 +29,6 @@ VIEW_NAME = re.compile(r"view_(\w+)\.json$")
 
 class BenchError(RuntimeError):
     pass
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def say(text):

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import resource
 import shutil
 import sys
 import tempfile
@@ -18,12 +17,7 @@ for path in (str(ROOT), str(TB)):
 
 from analog import load_view  # noqa: E402
 from sim import SimulationError, build, run  # noqa: E402
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+from zss.usage import cpu_seconds  # noqa: E402
 
 
 def skews(view, skew_ps, sweep):
