@@ -44,7 +44,7 @@ from the RTL in Icarus. No figure is from an extracted layout.
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
 | logic bench: cases / failing / unknown outputs after reset | logic | 16 / 1 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
-| strobe delay step, least / largest | schematic | 0.53 / 1.17 ps (every code) | 0.52 / 1.38 ps (ss_105c, carry codes) | ≥ 0, ≤ 5 ps at ss |
+| strobe delay step, least / largest | schematic | 0.53 / 1.08 ps (carry codes), 0.53 / 1.17 ps (every code, `make delayline-full`) | 0.52 / 1.38 ps (ss_105c, carry codes) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
