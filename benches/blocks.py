@@ -5,7 +5,6 @@ import re
 import resource
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -501,17 +500,6 @@ def trim_tables(magnitudes, positive, negative):
 
 # Model phase
 
-def run_decks(jobs):
-    """Run (deck, name, folder) jobs, at most WORKERS at once; returns the logs by name."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        runs = {name: pool.submit(lanedecks.run_deck, deck, name, folder) for deck, name, folder in jobs}
-        logs = {}
-        for name, run in runs.items():
-            logs[name] = run.result()
-            print("blocks: %s done" % name, flush=True)
-    return logs
-
-
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -549,7 +537,7 @@ def simulate(conditions, folder):
              (write_deck(conditions, legs, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
                          "crosstalk"), "crosstalk", folder / "crosstalk"),
              (read_deck(conditions, legs, read_dq, read_a, read_b), "read", folder / "read")]
-    run_decks(jobs)
+    lanedecks.run_decks(jobs, "blocks", WORKERS)
 
     driver, far, crosstalk = write_edges(folder)
 
@@ -585,7 +573,7 @@ def simulate(conditions, folder):
     lags = APERTURE_FIRST + APERTURE_STEP * np.arange(APERTURE_POINTS)
     decks = {temperature: aperture_deck(conditions, edges, edge_2080, lags, temperature)
              for temperature, edges in clocks.items()}
-    run_decks([(deck, name, folder / "aperture") for deck, _, name in decks.values()])
+    lanedecks.run_decks([(deck, name, folder / "aperture") for deck, _, name in decks.values()], "blocks", WORKERS)
     apertures = {}
     for temperature, (_, first, name) in decks.items():
         table = ngspice.read_table(folder / "aperture" / ("%s.dat" % name))
@@ -914,7 +902,7 @@ def strobe_sweep(conditions, folder, state):
         jobs.append((deck, "sweep_%d" % code, folder))
     print("blocks: strobe sweep at codes %s, %d steps of 1 ps" % (", ".join(map(str, SWEEP_CODES)), SWEEP_POINTS),
           flush=True)
-    run_decks(jobs)
+    lanedecks.run_decks(jobs, "blocks", WORKERS)
 
     worst = 0.0
     figures = {}

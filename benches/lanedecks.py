@@ -1,8 +1,7 @@
 """Transistor lane decks and their judges."""
 
-from concurrent.futures import ThreadPoolExecutor
-
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -97,6 +96,17 @@ def run_deck(deck, name, folder):
                 deck = re.sub(r"^(tran \S+ \S+ 0 )[0-9.]+p", r"\g<1>%gp" % (step * 1e12), deck, flags=re.MULTILINE)
             else:
                 raise
+
+
+def run_decks(jobs, label, workers=3):
+    """Run (deck, name, folder) jobs side by side, at most workers at once; returns the logs by name."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {name: pool.submit(run_deck, deck, name, folder) for deck, name, folder in jobs}
+        logs = {}
+        for name, run in runs.items():
+            logs[name] = run.result()
+            print("%s: %s done" % (label, name), flush=True)
+    return logs
 
 
 def vref_level(vdd, code):
@@ -489,12 +499,8 @@ def run_lane(conditions, folder, codes, legs, load):
     drive = drive_deck(conditions, codes["delay_code"])
 
     # Longest decks first, three at a time
-    jobs = [(write, "write"), (read, "read"), (driver, "driver"), (drive, "drive")]
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(run_deck, deck, name, folder / name) for deck, name in jobs]
-        for run, (_, name) in zip(runs, jobs):
-            run.result()
-            print("lane deck %s done" % name, flush=True)
+    run_decks([(deck, name, folder / name) for deck, name in
+               ((write, "write"), (read, "read"), (driver, "driver"), (drive, "drive"))], "lane deck")
 
     figures, waveforms = judge_write(ngspice.read_table(folder / "write" / "write.dat"), conditions, data,
                                      (neighbour_a, neighbour_b))

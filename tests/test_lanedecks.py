@@ -253,3 +253,16 @@ def test_vref_taps_span_a_quarter_to_three_quarters():
     assert lanedecks.vref_level(0.7, 0) == pytest.approx(0.175)
     assert lanedecks.vref_level(0.7, 63) == pytest.approx(0.525)
     assert lanedecks.vref_level(0.665, 32) == pytest.approx(0.665 * (0.25 + 16 / 63))
+
+
+def test_decks_run_side_by_side_and_a_failure_stops_the_lot(monkeypatch):
+    def fake(deck, name, folder):
+        if "broken" in deck:
+            raise lanedecks.ngspice.SimulationError("deck failed\nError: no such vector")
+        return "log of %s in %s" % (name, folder)
+
+    monkeypatch.setattr(lanedecks.ngspice, "run", fake)
+    jobs = [("* a\ntran 0.5p 10p 0 4p\n", "a", "fa"), ("* b\ntran 0.5p 10p 0 4p\n", "b", "fb")]
+    assert lanedecks.run_decks(jobs, "test") == {"a": "log of a in fa", "b": "log of b in fb"}
+    with pytest.raises(lanedecks.ngspice.SimulationError):
+        lanedecks.run_decks(jobs + [("* broken\ntran 0.5p 10p 0 4p\n", "c", "fc")], "test")
