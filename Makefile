@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing plots clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency crossed plots clean
 
 test: unit signoff
 
@@ -57,6 +57,74 @@ delayline-full:
 	ZSS_TABLE_ORIGIN="made by make delayline-full CORNER=$(CORNER) WIREX=$(WIREX) on $$(date -u +%F)" \
 	    $(PYTHON) benches/delayline.py merge $(FULL)/delay_table.csv $(FULL)/part*/spec/delayline/*/delay_table.csv
 
+# Each block's shortest bench where process and temperature meet the other end of the supply, or of
+# the R and C spread. The runs go in turn. A failed run is written to build/crossed/status and the
+# rest still run, so the target fails only at the end.
+CROSSINGS = ss_0c_vdd_high ff_105c_vdd_low ss_0c_rc_low ff_0c_rc_high
+CROSSED_BENCHES = stage_timing delayline offset model
+crossed:
+	rm -rf build/crossed
+	mkdir -p build/crossed
+	for crossing in $(CROSSINGS); do \
+	    case $$crossing in \
+	        ss_0c_vdd_high) settings="--corner ss_0c --at vdd=0.735 --at vmem=0.735" ;; \
+	        ff_105c_vdd_low) settings="--corner ff_105c --at vdd=0.665 --at vmem=0.665" ;; \
+	        ss_0c_rc_low) settings="--corner ss_0c --at rscale=0.8 --at cscale=0.8" ;; \
+	        ff_0c_rc_high) settings="--corner ff_0c --at rscale=1.2 --at cscale=1.2" ;; \
+	    esac; \
+	    mkdir -p build/crossed/$$crossing; \
+	    for bench in $(CROSSED_BENCHES); do \
+	        echo "crossed: $$crossing $$bench ($$settings)"; \
+	        signoff sim $(CONFIG) $$bench $$settings -j 1 --out build/crossed/$$crossing/$$bench \
+	            > build/crossed/$$crossing/$$bench.log 2>&1; \
+	        status=$$?; \
+	        cat build/crossed/$$crossing/$$bench.log; \
+	        echo "$$crossing $$bench $$status" >> build/crossed/status; \
+	    done; \
+	done
+	@echo "crossed: exit status of each run"; cat build/crossed/status
+	@! grep -v ' 0$$' build/crossed/status > /dev/null
+
+# Every margin at the slow corners with the wire loads as estimated and doubled, a run folder each
+# under build/wire2x. Each bench runs up to three ngspice decks side by side, so the runs go one at
+# a time unless WIRE2X_JOBS says otherwise (at most 3). Each run leaves RUN.log, RUN.status (exit
+# code, start and end) and RUN.sources, the checksums of the sources that it started from, because
+# doc/wire2x.py compares a 1x run only with a 2x run of the same sources. A failed run is recorded
+# and the rest still run, so the target fails only at the end. Narrow WIRE2X_BENCHES or
+# WIRE2X_CORNERS to run some again.
+WIRE2X_BENCHES = lane model delayline offset latency
+WIRE2X_CORNERS = ss_0c ss_105c
+WIRE2X_JOBS ?= 1
+.PHONY: wire2x
+wire2x:
+	mkdir -p $(addprefix build/wire2x/,$(WIRE2X_BENCHES))
+	for bench in $(WIRE2X_BENCHES); do for corner in $(WIRE2X_CORNERS); do for wirex in 1 2; do \
+	    echo $$bench $$corner $$wirex; \
+	done; done; done | xargs -P $(WIRE2X_JOBS) -L 1 sh -c ' \
+	    run=build/wire2x/$$0/$$1-x$$2; \
+	    rm -rf $$run $$run.log $$run.status $$run.sources; \
+	    started=$$(date -u +%FT%H:%MZ); \
+	    echo "wire2x: $$0 at $$1, wirex $$2"; \
+	    find benches bench spice model tb zss rtl -type f ! -path "*__pycache__*" -print0 | sort -z \
+	        | xargs -0 sha256sum > $$run.sources; \
+	    signoff sim $(CONFIG) $$0 --corner $$1 --at wirex=$$2 -j 1 --out $$run > $$run.log 2>&1; \
+	    status=$$?; \
+	    echo "$$status $$started $$(date -u +%FT%H:%MZ)" > $$run.status; \
+	    echo "wire2x: $$0 at $$1, wirex $$2, exit $$status"'
+	@echo "wire2x: exit code, start and end of each run"
+	@for bench in $(WIRE2X_BENCHES); do for corner in $(WIRE2X_CORNERS); do for wirex in 1 2; do \
+	    echo "  $$bench $$corner x$$wirex: $$(cat build/wire2x/$$bench/$$corner-x$$wirex.status)"; \
+	done; done; done
+	$(PYTHON) doc/wire2x.py
+	@for bench in $(WIRE2X_BENCHES); do for corner in $(WIRE2X_CORNERS); do for wirex in 1 2; do \
+	    read status rest < build/wire2x/$$bench/$$corner-x$$wirex.status && [ "$$status" = 0 ] || exit 1; \
+	done; done; done
+
+# Transistor and fin counts, the area estimate of the blocks, and the logic's cell area from Yosys
+.PHONY: area
+area:
+	$(PYTHON) doc/area.py
+
 channel:
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
@@ -65,6 +133,9 @@ crosstalk:
 
 stage-timing:
 	signoff sim $(CONFIG) stage_timing --corner $(CORNER)
+
+latency:
+	signoff sim $(CONFIG) latency --corner $(CORNER)
 
 plots:
 	$(PYTHON) doc/plots.py $(LANE_RUN)

@@ -420,48 +420,62 @@ def sweep_decisions(table, vdd, vref, dq, clock, output, rising, first, count):
 
 # Slicer offset
 
-def offset_deck(conditions, codes):
-    """One slicer for each signed trim code, each on a DQ input that a bench loop moves by halving steps.
+def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, first_step=TRIM_SPAN / 4,
+                extra="", name="offset"):
+    """Slicers side by side, each on an input pair that a bench loop moves by halving steps.
 
-    After each decision the loop steps its input towards the trip point, starting at a quarter of
-    TRIM_SPAN, so the input after the last step is the trip point within the last step. The loop
-    is bench stimulus: its behavioural current source charges a 1 pF store that sets the DQ level.
+    codes are the deck's signed trims (a positive code sets tsign and raises the trip point), cells
+    the subcircuit of each slicer (zss_slicer by default) and centres each input's start less vref
+    (by default 0 at code 0 and 0.1 V towards the trip point otherwise). After each decision the loop
+    steps its input towards the trip point, starting at first_step, so the input after the last step
+    is the trip point within the last step. The loop is bench stimulus: its behavioural current
+    source charges a 1 pF store that sets the difference of DQ and Vref. Both move about the Vref
+    tap, so the trim acts at the common mode of calibration, where DQ is tied to Vref; moving DQ
+    alone shifts the common mode with the trip point and bends the trim's curve. Vref is driven
+    through 100 ohm, so that it settles between decisions; through the 1 kohm of the Vref ladder
+    it lagged each step and moved the trip points by up to 3 mV. extra holds lines such as the
+    .include of the cells, and name names the data file.
     """
     vdd = conditions["vdd"]
     level = lanedecks.vref_level(vdd, VREF_CODE)
+    cells = cells or ["zss_slicer"] * len(codes)
+    if centres is None:
+        centres = [0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025) for code in codes]
+    if not len(cells) == len(centres) == len(codes):
+        raise BlocksError("one cell and one centre for each trim code")
     first = 60e-12
-    stop = first + TRIM_STEPS * SLICER_PERIOD
+    stop = first + steps * SLICER_PERIOD
     deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
-    deck += lanedecks.include_bench() + lanedecks.supplies(["slicer"])
+    deck += lanedecks.include_bench() + extra + lanedecks.supplies(["slicer"])
     deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
     deck += pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first, stop, 0.0, vdd, 10e-12))
 
     # Step pulses between decisions, each moving the store by half the one before
     points = [(0.0, 0.0)]
-    for step in range(TRIM_STEPS):
+    for step in range(steps):
         begin = first + step * SLICER_PERIOD + 0.52 * SLICER_PERIOD
-        amps = TRIM_SPAN / 2 ** (step + 2) * 1e-12 / 42e-12
+        amps = first_step / 2 ** step * 1e-12 / 42e-12
         points += [(begin, 0.0), (begin + 2e-12, amps), (begin + 42e-12, amps), (begin + 44e-12, 0.0)]
     deck += pwl_line("step", "step", points)
 
-    for index, code in enumerate(codes):
-        centre = level + (0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025))
+    for index, (code, cell, centre) in enumerate(zip(codes, cells, centres)):
         magnitude = " ".join("one" if (abs(code) >> bit) & 1 else "zero" for bit in range(5, -1, -1))
         deck += ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
                  "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
-                 "Edq{0} dq{0}_src 0 VOL = '{2:g} + v(store{0})'\nRdq{0} dq{0}_src dq{0} 25\nCdq{0} dq{0} 0 150f\n"
-                 "Vref{0} ref{0}_src 0 {3:g}\nRref{0} ref{0}_src ref{0} 1k\nCref{0} ref{0} 0 {{100f*cscale}}\n"
-                 "Rclk{0} clk_src clk{0} 100\n"
-                 "xslicer{0} dq{0} ref{0} clk{0} cal {4} {5} q{0} qb{0} vdd_slicer 0 zss_slicer\n"
-                 .format(index, vdd / 2, centre, level, "one" if code >= 0 else "zero", magnitude))
-    vectors = ["v(dq%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
-    return deck + lanedecks.control(stop, vectors, "offset", SLICER_STEP), first
+                 "Ediff{0} diff{0} 0 VOL = '{2:g} + v(store{0})'\n"
+                 "Edq{0} dq{0}_src 0 VOL = '{3:g} + v(diff{0}) / 2'\nRdq{0} dq{0}_src dq{0} 25\nCdq{0} dq{0} 0 150f\n"
+                 "Eref{0} ref{0}_src 0 VOL = '{3:g} - v(diff{0}) / 2'\nRref{0} ref{0}_src ref{0} 100\n"
+                 "Cref{0} ref{0} 0 {{100f*cscale}}\nRclk{0} clk_src clk{0} 100\n"
+                 "xslicer{0} dq{0} ref{0} clk{0} cal {4} {5} q{0} qb{0} vdd_slicer 0 {6}\n"
+                 .format(index, vdd / 2, centre, level, "one" if code >= 0 else "zero", magnitude, cell))
+    vectors = ["v(diff%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
+    return deck + lanedecks.control(stop, vectors, name, SLICER_STEP), first
 
 
-def trip_points(table, count, first, vref):
-    """Each slicer's trip point, input less vref, once the last step has settled."""
-    instant = first + (TRIM_STEPS - 0.1) * SLICER_PERIOD
-    return np.array([float(measure.sample(table["time"], table["v(dq%d)" % index], [instant])[0]) - vref
+def trip_points(table, count, first, steps=TRIM_STEPS):
+    """Each slicer's trip point, DQ less Vref, once the last step has settled."""
+    instant = first + (steps - 0.1) * SLICER_PERIOD
+    return np.array([float(measure.sample(table["time"], table["v(diff%d)" % index], [instant])[0])
                      for index in range(count)])
 
 
@@ -505,8 +519,11 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(conditions, folder):
-    """Every block deck of the model at the corner; returns the measured responses and timings."""
+def simulate(conditions, folder, drift=True):
+    """Every block deck of the model at the corner; returns the measured responses and timings.
+
+    With drift, the strobe timing is also simulated at the other end of the temperature range.
+    """
     vdd, vmem = conditions["vdd"], conditions["vmem"]
     folder = Path(folder)
 
@@ -522,7 +539,7 @@ def simulate(conditions, folder):
     neighbour_a, neighbour_b, _, _ = crosstalk_pattern(CROSSTALK_RUN)
     (read_dq, read_a, read_b), read_changes = read_pattern(READ_RUN)
     signed = list(TRIM_MAGNITUDES) + [-magnitude for magnitude in TRIM_MAGNITUDES[1:]]
-    other = OTHER_TEMPERATURE.get(conditions["process"], {}).get(int(round(conditions["temp"])))
+    other = OTHER_TEMPERATURE.get(conditions["process"], {}).get(int(round(conditions["temp"]))) if drift else None
 
     # Longest decks first
     strobe, strobe_name = strobe_deck(conditions)
@@ -562,8 +579,7 @@ def simulate(conditions, folder):
         clocks[other] = clock_edges(table, vdd, pad_rises, starts[DRIFT_CODES.index(128)])
 
     # Slicer offsets
-    trips = trip_points(ngspice.read_table(folder / "offset" / "offset.dat"), len(signed), offset_first,
-                        lanedecks.vref_level(vdd, VREF_CODE))
+    trips = trip_points(ngspice.read_table(folder / "offset" / "offset.dat"), len(signed), offset_first)
     count = len(TRIM_MAGNITUDES)
     trims = trim_tables(TRIM_MAGNITUDES, trips[:count], np.concatenate(([trips[0]], trips[count:])))
 
@@ -693,13 +709,15 @@ def lane_codes(state):
 def model_phase(conditions, folder, sweep=True):
     """Simulate the blocks at the corner, build the model and its view, and train on it.
 
-    With sweep, training also runs over a skew sweep for the worst training clocks.
+    With sweep, training also runs over a skew sweep for the worst training clocks, and the strobe
+    is also timed at the other end of the temperature range for the margin after a drift; the lane
+    needs neither.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = children_cpu()
     print("blocks: model phase at %s" % conditions["name"], flush=True)
-    blocks = simulate(conditions, folder)
+    blocks = simulate(conditions, folder, drift=sweep)
     blocks_cpu = children_cpu() - cpu
     print("blocks: decks took %.0f CPU-s" % blocks_cpu, flush=True)
 

@@ -169,6 +169,28 @@ Slow precharge and dead codes
    below -40 at ss_0c slowed evaluation so much that the latch did not decide within 125 ps. The precharge is 6
    fins, the steering switches 12 fins, and the steps 80 aF, so every code decides.
 
+Trim measured with the common mode moving
+   The trim decks moved DQ alone to find the trip point, so the common mode followed the trip point and the
+   trim's curve bent: -127 and +81 mV at full scale at tt. Calibration sees the trim at the common mode of
+   Vref, and a fixed-seed run showed it: a slicer 57 mV off at tt needed trim +24, where the curve said +33,
+   and was left 13.7 mV off. The decks now move DQ and Vref about the Vref tap in opposite directions, which
+   gives ±110 mV at tt with equal halves.
+
+Trim range at ss_0c
+   At the common mode of calibration the 80 aF steps reached only ±90 mV at ss_0c, and 100 aF steps exactly
+   ±100 mV. The capacitors were solved again for 110 aF steps on the same plate load. The slicer still decides
+   at full scale of either sign at ss_0c, where 135 aF steps had not (see "Slow precharge and dead codes").
+
+Vref lagging the offset loop
+   The offset decks drove Vref through 1 kΩ and 100 fF, a 100 ps time constant, and the loop's next decision
+   came 80 ps after each step, so Vref lagged and the trip points moved by up to 3 mV. Vref is driven through
+   100 Ω in those decks.
+
+Calibration within a step
+   With 3 mV rms noise on each decision and a trim step of 2 to 3.5 mV, the majority of 16 decisions was wrong
+   often enough near the trip point that calibration ended 1.1 to 1.3 steps from zero. The last two bits are
+   now tested on 64 decisions each.
+
 Operating points of the read stages
    Decks holding both 1:2 stages and the divider failed their operating point at ss_0c on the floating nodes of
    the single-phase flops, which now have keepers. A slicer evaluating at time 0 with its input near 0 V still

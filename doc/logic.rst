@@ -196,12 +196,16 @@ Calibration
 -----------
 
 With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
-slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_ofscal`` counts 16
+slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_ofscal`` counts the
 decisions of each slicer in its strobe domain after two settling periods, takes the majority, and returns it
 through a two-flop toggle synchroniser. The word-domain side sets the sign from the decision at zero trim and then
-tries the magnitude bits from 5 to 0, keeping a bit while the decision keeps its first value. ``cal_fail`` is set
-only when the decision keeps its value even at full-scale magnitude (63). All 18 slicers run in parallel, and a
-calibration takes about 70 word clocks.
+tries the magnitude bits from 5 to 0, keeping a bit while the decision keeps its first value. The sign and bits 5
+to 2 take 16 decisions. Bits 1 and 0 are decided where the remaining offset is within a few steps of zero, and
+the slicer's noise (3 mV rms in the model) is about one step there, so they take 64 decisions. A wrong majority
+still leaves the code one step off now and then, so the result and the codes one above and one below it are
+counted again on 64 decisions, and the lane keeps the code whose count of ones lies nearest 32. ``cal_fail`` is
+set only when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full
+scale. All 18 slicers run in parallel, and a calibration takes about 150 word clocks.
 
 Training
 --------

@@ -219,6 +219,7 @@ class Analog:
         self.lclk_running = True
         self.delay_shift_ps = 0.0       # extra strobe delay, as from a change of temperature
         self.offsets = [(view["offset_mv"]["rise"], view["offset_mv"]["fall"])] * LANES
+        self.tables = None              # per lane, rise and fall offsets (mV) at trims -63..63
         self.divider = [0] * LANES
         self.samples = [[] for _ in range(LANES)]
         self.ready = [None] * LANES
@@ -234,8 +235,15 @@ class Analog:
     # Slicer behaviour
 
     def decision(self, lane, slicer, trim):
-        """Slicer decision with its input tied to Vref: 1 when offset, trim and noise sum above 0."""
-        offset = self.offsets[lane][slicer] + trim_offset_mv(self.view, trim)
+        """Slicer decision with its input tied to Vref: 1 when offset, trim and noise sum above 0.
+
+        The offset at the trim comes from the lane's own table where tables are set, else from the
+        view's trim table and the lane's untrimmed offset.
+        """
+        if self.tables is not None:
+            offset = self.tables[lane][slicer][trim + 63]
+        else:
+            offset = self.offsets[lane][slicer] + trim_offset_mv(self.view, trim)
         self.decisions += 1
         return int(offset + self.view["noise_mv"] * self.rng.standard_normal() > 0.0)
 

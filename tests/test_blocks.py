@@ -219,8 +219,12 @@ def test_period_decisions_count_from_the_parked_start():
 def test_trip_points_read_the_settled_input():
     first = 60e-12
     times = np.arange(0.0, first + blocks.TRIM_STEPS * blocks.SLICER_PERIOD, 1e-12)
-    table = {"time": times, "v(dq0)": np.full(times.shape, 0.36), "v(dq1)": np.full(times.shape, 0.31)}
-    assert blocks.trip_points(table, 2, first, 0.35) == pytest.approx([0.01, -0.04])
+    settle = first + (blocks.TRIM_STEPS - 0.5) * blocks.SLICER_PERIOD
+    table = {"time": times, "v(diff0)": np.where(times < settle, 0.03, 0.01),
+             "v(diff1)": np.where(times < settle, 0.0, -0.04)}
+    assert blocks.trip_points(table, 2, first) == pytest.approx([0.01, -0.04])
+    with pytest.raises(KeyError):
+        blocks.trip_points(table, 3, first)
 
 
 def test_trim_tables_hold_offsets_added_to_the_input():

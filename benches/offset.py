@@ -1,0 +1,263 @@
+#!/usr/bin/env python3
+"""Sampler offset under mismatch"""
+
+import json
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+ROOT = Path(__file__).resolve().parent.parent
+for path in (ROOT, ROOT / "benches", ROOT / "tb"):
+    if str(path) not in sys.path:
+        sys.path.insert(0, str(path))
+
+import blocks  # noqa: E402
+import lanedecks  # noqa: E402
+from zss import measure, mismatch, ngspice  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
+
+# Fixed-seed mismatch run: each device of both slicers of a seed takes its own draw
+SIGMA = 0.015
+SEEDS = tuple(range(1, 19))
+SEED_BASE = 7100
+SLICERS = ("rise", "fall")
+LANES = 9
+
+# Loops are (decisions, first step in volts)
+NOMINAL_TRIMS = (0, 1, 2, 16, 31, 32, 63, -1, -2, -16, -31, -32, -63)
+NOMINAL_LOOP = (10, 0.1)
+UNTRIMMED_LOOP = (6, 0.064)
+FIRST_TRIM_LOOP = (7, 0.032)
+RESIDUAL_LOOP = (6, 0.016)
+SCALE_SPAN_MV = 10.0
+DECK_SLICERS = 48
+WORKERS = 2
+CALIBRATION_SEED = 31
+
+# Worst residual that the specification allows, to mark the seeds that miss it
+LIMIT_MV = 12.0
+
+
+class BenchError(measure.MeasurementError):
+    pass
+
+
+def cell_name(seed, slicer):
+    return "zss_slicer_s%02d%s" % (seed, slicer[0])
+
+
+def mismatched_cells(netlist_text):
+    """Both slicers of every seed as subcircuits of their own; returns the text and the cell names."""
+    lines = mismatch.subckt(netlist_text, "zss_slicer")
+    count = len(mismatch.devices(lines))
+    text = "* slicers with threshold mismatch, %g mV sigma a device\n" % (SIGMA * 1e3)
+    names = []
+    for seed in SEEDS:
+        for index, slicer in enumerate(SLICERS):
+            name = cell_name(seed, slicer)
+            text += mismatch.with_mismatch(lines, name, mismatch.draw([SEED_BASE, seed, index], count, SIGMA))
+            names.append(name)
+    return text, names
+
+
+def reach(loop):
+    """How far the bench loop can move its input from the centre, and its last step."""
+    steps, first_step = loop
+    return first_step * (2 - 2.0 ** (1 - steps)), first_step / 2 ** (steps - 1)
+
+
+def beyond_reach(trips, centres, loop):
+    """Which trip points lie at the end of the loop's reach, where the loop saturates."""
+    span, last = reach(loop)
+    return [not np.isfinite(trip) or abs(trip - centre) > span - 2 * last for trip, centre in zip(trips, centres)]
+
+
+def expected_trip(trim):
+    """A start for the loop near the trip point of a trim; a positive trim lowers the trip point."""
+    return -0.1 * trim / 63
+
+
+def trip_decks(conditions, folder, groups, include):
+    """Trip points of groups of (cell, trim, centre) slicers, each group with its own loop.
+
+    groups holds (slicers, loop, label); a deck takes at most DECK_SLICERS of one group, and every
+    deck runs side by side. Returns, for each group, the trip points and whether each lies beyond
+    the loop's reach.
+    """
+    jobs, parts = [], []
+    for slicers, loop, label in groups:
+        steps, first_step = loop
+        for start in range(0, len(slicers), DECK_SLICERS):
+            part = slicers[start:start + DECK_SLICERS]
+            cells, trims, centres = zip(*part)
+            name = "%s_%d" % (label, start // DECK_SLICERS)
+            deck, first = blocks.offset_deck(conditions, [-trim for trim in trims], list(cells), list(centres),
+                                             steps, first_step, include, name)
+            jobs.append((deck, name, folder))
+            parts.append((label, name, first, len(part), steps))
+    lanedecks.run_decks(jobs, "offset", WORKERS)
+    results = []
+    for slicers, loop, label in groups:
+        trips = []
+        for _, name, first, count, steps in [part for part in parts if part[0] == label]:
+            table = ngspice.read_table(Path(folder) / ("%s.dat" % name))
+            trips.extend(blocks.trip_points(table, count, first, steps))
+        results.append((np.array(trips), beyond_reach(trips, [centre for _, _, centre in slicers], loop)))
+    return results
+
+
+def added_offsets(trips):
+    """The offset (mV) that each trim -63..63 adds, from the trip points of the slicer without mismatch.
+
+    The offset is minus the trip point. Each code adds one unit of capacitance, so the trip point
+    follows a smooth monotonic curve in magnitude on each side: a monotone cubic through the points.
+    """
+    trips = dict(trips)
+    if set(trips) != set(NOMINAL_TRIMS):
+        raise BenchError("the added offsets need trip points at trims %s" % (NOMINAL_TRIMS,))
+    magnitudes = sorted({abs(trim) for trim in NOMINAL_TRIMS})
+    sides = {}
+    for sign in (1, -1):
+        added = np.array([trips[0] - trips[sign * magnitude] for magnitude in magnitudes])
+        if np.any(np.diff(sign * added) <= 0):
+            raise BenchError("the trim does not move the offset monotonically: %s mV" % np.round(added * 1e3, 2))
+        sides[sign] = PchipInterpolator(magnitudes, added)
+    return [1e3 * float(sides[-1](-trim) if trim < 0 else sides[1](trim)) for trim in range(-63, 64)]
+
+
+def offset_table(added_mv, untrimmed_mv, trim=0, measured_mv=None):
+    """A slicer's offset (mV) at every trim, from its own offset untrimmed and at one trim.
+
+    The offset that each trim adds follows the curve of the slicer without mismatch, scaled so that
+    the table passes through the offset measured at the given trim. A slicer's untrimmed offset
+    moves the common mode at which its trim acts, so the scale differs from seed to seed. Within
+    SCALE_SPAN_MV of the untrimmed offset the loops' resolution would set the scale, so it stays 1.
+    """
+    if len(added_mv) != 127:
+        raise BenchError("the added offsets need 127 trims")
+    scale = 1.0
+    if measured_mv is not None and abs(added_mv[trim + 63]) >= SCALE_SPAN_MV:
+        scale = (measured_mv - untrimmed_mv) / added_mv[trim + 63]
+        if not np.isfinite(scale) or scale <= 0:
+            raise BenchError("trim %+d moves the offset from %.1f to %.1f mV, against the slicer without mismatch"
+                             % (trim, untrimmed_mv, measured_mv))
+    return [untrimmed_mv + scale * value for value in added_mv]
+
+
+def calibrate(folder, corner, tables, label):
+    """The logic's calibration in Icarus, nine seeds a byte, on their tables; each slicer's trim and flag."""
+    from sim import SimulationError, build, run
+
+    lanes = [tables[index:index + 2] for index in range(0, len(tables), 2)]
+    groups = [lanes[index:index + LANES] for index in range(0, len(lanes), LANES)]
+    if any(len(group) != LANES for group in groups):
+        raise BenchError("the seeds must fill whole bytes of %d lanes" % LANES)
+    build_dir = Path(folder) / label
+    build_dir.mkdir(parents=True, exist_ok=True)
+    tables = build_dir / "tables.json"
+    result = build_dir / "result.json"
+    tables.write_text(json.dumps(groups))
+    if result.exists():
+        result.unlink()
+    print("offset: calibrating %d groups of %d lanes in Icarus" % (len(groups), LANES), flush=True)
+    runner = build(build_dir)
+    outcome = run(runner, "offset_cases", build_dir.resolve(), environment={
+        "ZSS_CORNER": corner, "ZSS_TABLES": str(tables.resolve()), "ZSS_SEED": str(CALIBRATION_SEED),
+        "ZSS_RESULT": str(result.resolve())}, name="calibration")
+    if not all(outcome.values()) or not result.exists():
+        raise SimulationError("the calibration run failed, see %s" % build_dir)
+    trims, failed = [], []
+    for group in json.loads(result.read_text()):
+        for lane in range(LANES):
+            trims += [group["trim_rise"][lane], group["trim_fall"][lane]]
+            failed += [group["cal_fail_rise"][lane], group["cal_fail_fall"][lane]]
+    return trims, failed
+
+
+def main():
+    started = time.time()
+    conditions = ngspice.corner()
+    folder = conditions["dir"] / "offset"
+    folder.mkdir(parents=True, exist_ok=True)
+    print("offset: %s, %d seeds, %g mV sigma on every device of both slicers"
+          % (conditions["name"], len(SEEDS), SIGMA * 1e3), flush=True)
+
+    # Mismatched slicers
+    text, names = mismatched_cells(conditions["netlist"].read_text())
+    cells = folder / "mismatch_cells.sp"
+    cells.write_text(text)
+    include = ".include %s\n" % cells
+
+    # Untrimmed trip points of every mismatched slicer, and the slicer without mismatch over its trims
+    seeded = [(name, 0, 0.0) for name in names]
+    plain = [("zss_slicer", trim, expected_trip(trim)) for trim in NOMINAL_TRIMS]
+    (seed_trips, seed_beyond), (plain_trips, plain_beyond) = trip_decks(
+        conditions, folder, [(seeded, UNTRIMMED_LOOP, "untrimmed"), (plain, NOMINAL_LOOP, "nominal")], include)
+    if any(seed_beyond) or any(plain_beyond):
+        raise BenchError("trip points beyond the loop's reach: %s" % ", ".join(
+            "%s at trim %+d" % slicer[:2] for slicer, out in zip(seeded + plain, seed_beyond + plain_beyond) if out))
+    nominal = dict(zip(NOMINAL_TRIMS, -plain_trips * 1e3))
+    untrimmed = -seed_trips * 1e3
+    added = added_offsets(zip(NOMINAL_TRIMS, plain_trips))
+
+    # Calibrate on tables that follow the slicer without mismatch, then time each seed at its trim
+    tables = [offset_table(added, value) for value in untrimmed]
+    first_trims, _ = calibrate(folder, conditions["name"], tables, "calibration_1")
+    predicted = [-table[trim + 63] * 1e-3 for table, trim in zip(tables, first_trims)]
+    [(trips, beyond)] = trip_decks(conditions, folder, [(list(zip(names, first_trims, predicted)), FIRST_TRIM_LOOP,
+                                                          "first_trim")], include)
+    if any(beyond):
+        raise BenchError("first-trim offsets beyond the loop's reach: %s"
+                         % ", ".join(name for name, out in zip(names, beyond) if out))
+    first_offsets = -trips * 1e3
+
+    # Calibrate again on tables through both measured points
+    tables = [offset_table(added, value, trim, measured)
+              for value, trim, measured in zip(untrimmed, first_trims, first_offsets)]
+    trims, failed = calibrate(folder, conditions["name"], tables, "calibration_2")
+
+    # Residual offset on transistors at the final trims, timed again only where the trim moved
+    moved = [index for index, (first, final) in enumerate(zip(first_trims, trims)) if first != final]
+    residual = first_offsets.copy()
+    beyond = [False] * len(names)
+    if moved:
+        slicers = [(names[index], trims[index], -tables[index][trims[index] + 63] * 1e-3) for index in moved]
+        [(trips, out)] = trip_decks(conditions, folder, [(slicers, RESIDUAL_LOOP, "residual")], include)
+        for index, trip, flag in zip(moved, trips, out):
+            residual[index], beyond[index] = -trip * 1e3, flag
+
+    # A residual at the end of the loop's reach is at least that large
+    print("offset: seed slicer untrimmed_mv first_trim trim residual_mv cal_fail", flush=True)
+    for index, name in enumerate(names):
+        print("offset: %2d %-4s %+7.2f %+3d %+3d %s%+6.2f %s%s" % (
+            SEEDS[index // 2], SLICERS[index % 2], untrimmed[index], first_trims[index], trims[index],
+            ">=" if beyond[index] else "",
+            residual[index], "cal_fail" if failed[index] else "", " MISS" if abs(residual[index]) > LIMIT_MV else ""),
+            flush=True)
+    # Steps at both ends of each sign's first code and at its largest carry
+    steps = [abs(nominal[sign * high] - nominal[sign * low]) for sign in (1, -1) for low, high in ((0, 1), (1, 2), (31, 32))]
+    print("offset: added offset at trims %s" % ", ".join("%+d: %+.2f mV" % (trim, value - nominal[0])
+                                                             for trim, value in nominal.items()), flush=True)
+    print("seeds = %d" % len(SEEDS))
+    print("sigma_device_mv = %.1f" % (SIGMA * 1e3))
+    print("nominal_offset_mv = %.2f" % nominal[0])
+    print("trim_range_pos_mv = %.2f" % (nominal[63] - nominal[0]))
+    print("trim_range_neg_mv = %.2f" % (nominal[-63] - nominal[0]))
+    print("trim_range_mv = %.2f" % min(nominal[63] - nominal[0], nominal[0] - nominal[-63]))
+    print("trim_step_max_mv = %.2f" % max(steps))
+    print("untrimmed_sigma_mv = %.2f" % np.std(untrimmed, ddof=1))
+    print("untrimmed_max_mv = %.2f" % np.max(np.abs(untrimmed)))
+    print("trims_moved = %d" % len(moved))
+    print("cal_fail_slicers = %d" % sum(failed))
+    print("residual_beyond_reach = %d" % sum(beyond))
+    print("trimmed_max_mv = %.2f" % np.max(np.abs(residual)))
+    print("wall_s = %.1f" % (time.time() - started))
+    print("cpu_s = %.1f" % cpu_seconds(), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

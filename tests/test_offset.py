@@ -1,0 +1,142 @@
+"""Mismatch copies and offset tables of the offset bench"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
+import offset  # noqa: E402
+from analog import LANES, Analog, synthetic_view  # noqa: E402
+from zss import mismatch  # noqa: E402
+
+NETLIST = """* two cells
+.subckt other a b
+Nx a b 0 0 nmos_lvt l=20n nfin=1
+.ends other
+.subckt zss_slicer din q vdd vss
+Na q din vss vss nmos_lvt l=20n nfin=2
++ 
+Cload q vss 1f
+Nb q din vdd vdd pmos_lvt
++ l=20n nfin=4
+.ends zss_slicer
+"""
+
+
+# Mismatch copies
+
+def test_copy_gives_each_transistor_its_own_shift():
+    lines = mismatch.subckt(NETLIST, "zss_slicer")
+    assert lines[0].startswith(".subckt zss_slicer") and lines[-1].startswith(".ends")
+    text = mismatch.with_mismatch(lines, "zss_slicer_s01r", [0.01, -0.02])
+    assert ".subckt zss_slicer_s01r din q vdd vss" in text and ".ends zss_slicer_s01r" in text
+    assert "Na q din vss vss nmos_lvt l=20n nfin=2  delvtrand=0.01" in text
+    assert "Nb q din vdd vdd pmos_lvt l=20n nfin=4 delvtrand=-0.02" in text
+    assert "Cload q vss 1f\n" in text
+
+
+def test_copy_needs_one_shift_a_transistor():
+    lines = mismatch.subckt(NETLIST, "zss_slicer")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.with_mismatch(lines, "copy", [0.01])
+
+
+def test_missing_or_open_subcircuit_fails():
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.subckt(NETLIST, "zss_vref")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.subckt(".subckt zss_slicer a\nNa a a 0 0 nmos_lvt l=20n nfin=1\n", "zss_slicer")
+
+
+def test_draws_are_fixed_by_the_seed_and_have_the_sigma():
+    first = mismatch.draw([7100, 3, 0], 20000, 0.015)
+    assert np.array_equal(first, mismatch.draw([7100, 3, 0], 20000, 0.015))
+    assert not np.array_equal(first, mismatch.draw([7100, 3, 1], 20000, 0.015))
+    assert np.std(first) == pytest.approx(0.015, rel=0.03)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.draw(1, 10, 0.0)
+
+
+def test_every_seed_and_slicer_has_a_cell():
+    text, names = offset.mismatched_cells(NETLIST)
+    assert len(names) == 2 * len(offset.SEEDS) == len(set(names))
+    assert text.count(".subckt zss_slicer_s") == len(names)
+    assert text.count("delvtrand=") == 2 * len(names)
+
+
+# Loop reach and offset tables
+
+def test_reach_of_the_halving_loop():
+    span, last = offset.reach((3, 0.1))
+    assert span == pytest.approx(0.175)
+    assert last == pytest.approx(0.025)
+
+
+def test_trip_at_the_end_of_the_reach_is_marked():
+    loop = (10, 0.1)
+    assert offset.beyond_reach([0.05, -0.12], [0.0, -0.1], loop) == [False, False]
+    assert offset.beyond_reach([0.05, 0.1996, float("nan")], [0.0, 0.0, 0.0], loop) == [False, True, True]
+    assert offset.beyond_reach([-0.1, -0.3], [0.1, -0.1], loop) == [True, True]
+
+
+def nominal_trips(up, down):
+    """Trip points of a slicer without offset whose trim adds up mV a code on the positive side, down on the other."""
+    return {trim: -(up if trim > 0 else down) * trim * 1e-3 for trim in offset.NOMINAL_TRIMS}
+
+
+def test_added_offsets_are_minus_the_trip_point_moves():
+    trips = {trim: value + 0.004 for trim, value in nominal_trips(2.0, 1.5).items()}
+    added = offset.added_offsets(trips.items())
+    assert len(added) == 127
+    assert added[63] == pytest.approx(0.0)
+    assert added[63 + 10] == pytest.approx(20.0)
+    assert added[63 + 63] == pytest.approx(126.0)
+    assert added[0] == pytest.approx(-94.5)
+    assert np.all(np.diff(added) > 0)
+    table = offset.offset_table(added, -20.0)
+    assert table[63 + 10] == pytest.approx(0.0)
+    assert table[63 - 10] == pytest.approx(-35.0)
+
+
+def test_offset_table_passes_through_the_measured_trim():
+    added = offset.added_offsets(nominal_trips(2.0, 1.5).items())
+    table = offset.offset_table(added, -30.0, 12, 6.0)
+    assert table[63] == pytest.approx(-30.0)
+    assert table[63 + 12] == pytest.approx(6.0)
+    assert table[63 + 10] == pytest.approx(0.0)
+    assert table[63 - 10] == pytest.approx(-30.0 - 1.5 * 1.5 * 10)
+    with pytest.raises(offset.BenchError):
+        offset.offset_table(added, -30.0, 12, -40.0)
+
+
+def test_offset_table_keeps_the_curve_for_a_small_trim():
+    added = offset.added_offsets(nominal_trips(2.0, 1.5).items())
+    assert offset.offset_table(added, -4.0, 2, 3.0) == pytest.approx(offset.offset_table(added, -4.0))
+
+
+def test_added_offsets_reject_a_backward_trim_and_missing_points():
+    trips = nominal_trips(2.0, 1.5)
+    trips[16], trips[32] = trips[32], trips[16]
+    with pytest.raises(offset.BenchError):
+        offset.added_offsets(trips.items())
+    trips = nominal_trips(2.0, 1.5)
+    del trips[-16]
+    with pytest.raises(offset.BenchError):
+        offset.added_offsets(trips.items())
+    with pytest.raises(offset.BenchError):
+        offset.offset_table([0.0] * 126, 0.0)
+
+
+def test_analog_decides_on_the_lane_table():
+    view = synthetic_view("tt")
+    view["noise_mv"] = 0.0
+    analog = Analog(view, [0.0] * LANES)
+    rise = [float(trim) - 10.0 for trim in range(-63, 64)]
+    fall = [10.0 - float(trim) for trim in range(-63, 64)]
+    analog.tables = [(rise, fall)] * LANES
+    assert [analog.decision(2, 0, trim) for trim in (9, 11)] == [0, 1]
+    assert [analog.decision(2, 1, trim) for trim in (9, 11)] == [1, 0]
