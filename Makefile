@@ -46,7 +46,7 @@ delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
 
 # Every one of the 256 codes in four slices of eight decks, each slice a bench run of its own
-# (about 120 CPU-minutes a corner at ss); the joined table and its figures are in FULL
+# (about 70 CPU-minutes a corner at ss); the joined table and its figures are in FULL
 WIREX ?= 1
 FULL = build/delayline-full/$(CORNER)-x$(WIREX)
 delayline-full:

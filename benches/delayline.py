@@ -25,6 +25,7 @@ WARM_HALF_PERIODS = 8
 # rising and the last two falling edges that pass the whole line inside the window are averaged,
 # which takes both states of the divider that loads the line.
 WINDOW = 14 * HALF_PERIOD
+MAX_STEP = 2e-12
 CODES = 256
 DECKS = 2
 # The full sweep takes the whole machine, so it fits the bench's time limit
@@ -97,8 +98,10 @@ def deck(conditions, codes, data_name):
     text += "xfall din vref clkb low %s fall fallb vdd 0 zss_slicer\n" % trims
     text += "xdiv clk clkb rstb div divb master masterb vdd 0 zss_div2\n"
 
+    # A 2 ps maximum step moved the steps of the carry codes by at most 0.03 ps from a 1 ps step at
+    # ss_105c, and the delays by 0.08 to 0.15 ps alike, for 60 % of the CPU time
     vectors = " ".join("v(%s)" % node for node in ["inp", "inn"] + CHAIN + ["clkb"])
-    text += ".tran 1p %g uic\n" % stop
+    text += ".tran 1p %g 0 %gp uic\n" % (stop, MAX_STEP * 1e12)
     text += ".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
     text += "wrdata %s %s\n" % (data_name, vectors)
     text += ngspice.CONTROL_END + ".endc\n.end\n"
@@ -192,7 +195,7 @@ def crossing_skew(times, out, outb, level, start):
 
 
 # Codes around every kind of carry of the line and both ends; the full sweep costs about
-# 120 CPU-minutes a corner, so it is a make target
+# 70 CPU-minutes a corner at a 2 ps maximum step, so it is a make target
 CARRIES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 63, 64, 127, 128, 254, 255]
 
 
