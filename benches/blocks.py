@@ -59,10 +59,12 @@ SLICER_STEP = 2e-12
 # The varactor line stops on a 4 ps maximum step at ff_0c ("timestep too small"), so its decks take 3 ps
 LINE_STEP = 3e-12
 
-# Aperture sweep: DQ edges from APERTURE_FIRST after each slicer clock crossing, APERTURE_STEP apart
+# Aperture sweep: DQ edges from APERTURE_FIRST after each slicer clock crossing, APERTURE_STEP apart.
+# It reaches 30 ps because with every wire load doubled the slicer at ss_0c takes its bit more than
+# 22 ps after its clock.
 APERTURE_FIRST = -6e-12
 APERTURE_STEP = 3e-12
-APERTURE_POINTS = 9
+APERTURE_POINTS = 13
 REPLAY_EVERY = 10
 SWEEP_FIRST = -7e-12
 SWEEP_POINTS = 15

@@ -48,6 +48,10 @@ WRITE_STARTS = ((4, +1), (12, -1))
 
 LOGIC_MODULE = "latency_cases"
 
+# A burst's nibbles reach the logic within this time of its first bit at the pad: the strobe path
+# (under 0.8 ns), 16 bits (2 ns) and a divided strobe period, with room to spare
+BURST_SPAN_PS = 4000
+
 
 class LatencyError(measure.MeasurementError):
     pass
@@ -169,9 +173,11 @@ def rising_nibbles(events, lane):
     return taken
 
 
-def taking_edge(taken, word, after):
-    """Time of the rclk edge whose nibble completes the word, searching the nibbles taken after a time."""
-    later = [(time_ps, value) for time_ps, value in taken if time_ps > after]
+def taking_edge(taken, word, after, span=BURST_SPAN_PS):
+    """Time of the rclk edge whose nibble completes the word, searching the nibbles taken within a span
+    after a time. Later words and training data could repeat a 16-bit word, so the search stops at
+    the end of the burst's span."""
+    later = [(time_ps, value) for time_ps, value in taken if after < time_ps <= after + span]
     start = find_word([value for _, value in later], word)
     return later[(start + WORD_BITS - 1) // NIBBLE_BITS][0]
 

@@ -74,6 +74,17 @@ def test_taking_edge_is_the_nibble_with_the_last_bit(lead, nibble):
         latency.taking_edge(taken, WORD, 1000 + 500 * (lead // 4))
 
 
+def test_taking_edge_searches_only_the_burst_span():
+    print("a repeat of the word after the span is ignored, and a word wholly after it is not found")
+    bits = WORD + [0] * 4 + WORD
+    taken = [(1000 + 500 * index, value) for index, value in enumerate(nibbles_of(bits))]
+    assert latency.taking_edge(taken, WORD, 0, span=3000) == 2500
+    with pytest.raises(latency.LatencyError):
+        latency.taking_edge(taken, WORD, 0, span=10000)
+    with pytest.raises(latency.LatencyError):
+        latency.taking_edge(taken, WORD, 0, span=2000)
+
+
 # Edges
 
 def test_first_crossing_after_a_reference():
