@@ -275,6 +275,16 @@ def rdqs_lines(vmem, stop):
                    "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
 
 
+def parked(crossings):
+    """Crossings from half a strobe period before the die's first edge on.
+
+    A deck that starts from zero (uic) crosses on its way to the parked levels, and one such
+    crossing more on the pad than on a clock would pair every later edge with the wrong one.
+    """
+    crossings = np.asarray(crossings, dtype=float)
+    return crossings[crossings > START - STROBE / 2]
+
+
 def strobe_timing(table, vdd, window_starts):
     """Delays from the RDQS pad crossings to the slicer clocks, and from the die to the pad.
 
@@ -284,10 +294,10 @@ def strobe_timing(table, vdd, window_starts):
     """
     times = table["time"]
     pad = table["v(rdqs_t_pad)"] - table["v(rdqs_c_pad)"]
-    rises = measure.crossings(times, pad, 0.0, +1)
-    falls = measure.crossings(times, pad, 0.0, -1)
-    clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
-    inverse = measure.crossings(times, table["v(clkb)"], vdd / 2, +1)
+    rises = parked(measure.crossings(times, pad, 0.0, +1))
+    falls = parked(measure.crossings(times, pad, 0.0, -1))
+    clock = parked(measure.crossings(times, table["v(clk)"], vdd / 2, +1))
+    inverse = parked(measure.crossings(times, table["v(clkb)"], vdd / 2, +1))
     rise = measure.paired_delays(rises, clock, window_starts)
     fall = measure.paired_delays(falls, inverse, window_starts)
 
@@ -307,8 +317,8 @@ def clock_edges(table, vdd, rises, window_start):
     after it, clk, clkb, delay from the clk crossing to the next rising clkb crossing).
     """
     times = table["time"]
-    clock = measure.crossings(times, table["v(clk)"], vdd / 2, +1)
-    edge = int(np.searchsorted(rises, window_start))
+    clock = parked(measure.crossings(times, table["v(clk)"], vdd / 2, +1))
+    edge = int(np.searchsorted(parked(rises), window_start))
     if edge >= clock.size:
         raise BlocksError("no clk edge for the pad edge after %.4g s" % window_start)
     crossing = clock[edge]

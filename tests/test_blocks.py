@@ -135,6 +135,24 @@ def test_strobe_timing_pairs_edges_longer_than_a_period():
     assert flight == pytest.approx(40e-12, abs=0.05e-12)
 
 
+def test_strobe_timing_ignores_crossings_from_a_start_at_zero():
+    rise = [400e-12, 420e-12]
+    fall = [395e-12, 425e-12]
+    table = strobe_table(40e-12, rise, fall, 2)
+    times = table["time"]
+
+    # A pad that settles from an opposite start, and a clock with an extra pulse near time 0
+    early = times < 20e-12
+    table["v(rdqs_t_pad)"] = np.where(early, 0.0, table["v(rdqs_t_pad)"])
+    table["v(rdqs_c_pad)"] = np.where(early, VDD, table["v(rdqs_c_pad)"])
+    table["v(rdqs_t_pad)"] = np.where(times < 10e-12, VDD, table["v(rdqs_t_pad)"])
+    table["v(clk)"] = np.where((times > 30e-12) & (times < 60e-12), VDD, table["v(clk)"])
+    starts = [blocks.START + index * blocks.CODE_PERIODS * STROBE for index in range(2)]
+    found_rise, found_fall, _ = blocks.strobe_timing(table, VDD, starts)
+    assert found_rise == pytest.approx(rise, abs=0.05e-12)
+    assert found_fall == pytest.approx(fall, abs=0.05e-12)
+
+
 def test_strobe_timing_fails_on_a_missing_clock():
     table = strobe_table(40e-12, [400e-12] * 2, [400e-12] * 2, 2)
     table["v(clk)"] = np.zeros_like(table["time"])
