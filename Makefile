@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency crossed plots clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset crossed plots clean
 
 test: unit signoff
 
@@ -58,8 +58,10 @@ delayline-full:
 	    $(PYTHON) benches/delayline.py merge $(FULL)/delay_table.csv $(FULL)/part*/spec/delayline/*/delay_table.csv
 
 # Each block's shortest bench where process and temperature meet the other end of the supply, or of
-# the R and C spread. The runs go in turn. A failed run is written to build/crossed/status and the
-# rest still run, so the target fails only at the end.
+# the R and C spread, in turn (about 45 minutes). A failed run is written to build/crossed/status and
+# the rest still run, so the target fails only at the end. Every row is judged at the crossing's
+# corner, so the model run at ff_105c always leaves the DQ-step sweep's row unmeasured, because the
+# bench sweeps only at ss_0c and ff_0c.
 CROSSINGS = ss_0c_vdd_high ff_105c_vdd_low ss_0c_rc_low ff_0c_rc_high
 CROSSED_BENCHES = stage_timing delayline offset model
 crossed:
@@ -136,6 +138,9 @@ stage-timing:
 
 latency:
 	signoff sim $(CONFIG) latency --corner $(CORNER)
+
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 plots:
 	$(PYTHON) doc/plots.py $(LANE_RUN)

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from zss import ngspice  # noqa: E402
 from zss.measure import MeasurementError, crossings  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
+from zss.usage import cpu_seconds  # noqa: E402
 
 STROBE_PERIOD = 250e-12
 STROBE_START = 250e-12
@@ -179,6 +180,7 @@ def main():
     print("vref_kick_mv = %.3f" % (kick * 1e3))
     if checked == 0:
         raise MeasurementError("no stage output was checked")
+    print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     return 0
 
 

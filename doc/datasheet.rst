@@ -10,7 +10,8 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 comes from an extracted layout.
 
 Unless a section says otherwise, the figures come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-on 2026-12-20 (26 minutes on 8 cores), which ran every bench at the five corners.
+of commit 7518364 on 2026-12-20 (28 minutes on 8 cores, 149 CPU-minutes), which ran every bench at the five
+corners.
 
 Write path
 ----------
@@ -82,16 +83,16 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
      - ff_105c
      - Limit
    * - Training, worst of the skew sweep (word clocks)
-     - 1138
-     - 1078
-     - 1003
-     - 1195
-     - 1168
+     - 1225
+     - 1165
+     - 1090
+     - 1282
+     - 1255
      - ≤ 2,000
    * - Delay code trained for the lane
      - 180
      - 54
-     - 152
+     - 150
      - 135
      - 104
      -
@@ -105,12 +106,9 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
 
 The ``logic`` bench runs 16 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
 ``tests/cases`` (``make views``), a Yosys synthesis with ``check -assert`` and no latch, and a separate Icarus
-reset test that counts unknown outputs. It gave 16 cases, 1 failing,
-0 unknown outputs after reset and 38287 generic cells. The
-failing case is ``calibration_converges``, kept as a listed miss. On the recorded tt view an offset of −95 mV lies
-beyond the +81 mV that the trim can add, so that slicer is flagged at full scale as the rule requires, and with
-3 mV rms of noise on 16 decisions a step four slicers at ±10 and ±23 mV end 1.1 to 1.3 trim steps from zero,
-where the plan asks for one step. Every flag and every trim sign is right. A re-centring after a 25 ps move of
+reset test that counts unknown outputs. It gave 16 cases, none failing, 0 unknown outputs after reset and 42072
+generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
+±95 mV under 3 mV rms of noise, ends within one trim step of zero with no flag. A re-centring after a 25 ps move of
 the strobe costs about 340 word clocks (logic case ``recentring``).
 
 .. figure:: training_trace_tt.png
@@ -137,7 +135,8 @@ transistors. The ``model`` and ``lane`` benches both simulate, at their own corn
   other codes are built from the line's unit-load structure (straight lines between the five codes, within
   0.54 ps of the full sweep recorded at tt);
 - at ss and ff, the strobe timing at the other end of the temperature range;
-- the slicer's offset against trim code at magnitudes 0, 16 and 63 of each sign.
+- the slicer's offset against trim code at magnitudes 0, 16 and 63 of each sign, with DQ and Vref moved about
+  the Vref tap so that the trim acts at the common mode of calibration.
 
 The write eye at the far-end pad is built from the victim's and the neighbours' responses over every pattern.
 The statistical eye adds 0.5 ps rms random jitter and 3 mV rms noise, is counted down to 1e-3 and extrapolated in
@@ -189,37 +188,37 @@ of this size proves a low error rate.
    * - Read margin at 1e-15, trained at the corner (UI)
      - 0.385
      - 0.367
-     - 0.374
+     - 0.366
      - 0.356
-     - 0.382
+     - 0.383
      -
    * - Read margin, trained here and read at the other temperature (UI)
      - 
      - 0.150
-     - 0.109
+     - 0.095
      - 0.162
      - 0.183
      -
    * - Strobe drift at the trained code (ps)
      - 
      - +29.7
-     - -34.9
+     - -37.8
      - +29.0
      - -26.1
      -
    * - RDQS pad to sampling instant at code 0 (ps)
      - 311.4
      - 415.8
-     - 434.3
+     - 437.3
      - 232.2
      - 249.5
      -
    * - Trim reach, added offset (mV)
-     - -127 / +81
-     - -118 / +99.5
-     - -128 / +86
-     - -117 / +77
-     - -127 / +88
+     - -114.6 / +115.1
+     - -103.4 / +102.9
+     - -114.6 / +114.2
+     - -109.8 / +109.3
+     - -122.5 / +122.5
      -
 
 A lane trained at one end of the temperature range and read at the other keeps a read margin of at most
@@ -228,8 +227,7 @@ should re-centre after such a move (about 340 word clocks).
 
 The read side is checked on transistors at ss_0c and ff_0c. A short deck sweeps a DQ step across the strobe in
 1 ps steps at codes 0, 128 and 255 and finds where each slicer's decision changes. The model's sampling instant
-lies within 0.020 UI of it at ss_0c and 0.020
-UI at ff_0c (the project's own row, at most 0.05 UI).
+lies within 0.012 UI of it at ss_0c and 0.020 UI at ff_0c (the project's own row, at most 0.05 UI).
 
 .. figure:: write_bathtub_tt.png
 
@@ -349,7 +347,7 @@ schematic.
    * - Setup / hold at the slicer inputs after training (ps)
      - 50.4 / 67.9
      - 43.2 / 76.4
-     - 51.5 / 67.0
+     - 49.1 / 68.9
      - 52.3 / 63.4
      - 55.5 / 64.0
      -
@@ -410,8 +408,8 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run above,
-which took 26 minutes on 8 cores. The whole run must stay within 180 CPU-minutes (design review V1), so a CI
-machine with two cores finishes inside its 120 minutes.
+which took 28 minutes on 8 cores while other runs shared the machine. The whole run must stay within 180
+CPU-minutes (design review V1), so a CI machine with two cores finishes inside its 120 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -422,28 +420,39 @@ machine with two cores finishes inside its 120 minutes.
      - Longest run (s)
    * - ``lane``
      - 5
-     - 4340
-     - 1046
+     - 3947
+     - 925
    * - ``model``
      - 5
-     - 1765
-     - 520
+     - 1645
+     - 463
    * - ``delayline``
      - 10
-     - 3715
-     - 391
+     - 1580
+     - 169
+   * - ``offset``
+     - 5
+     - 1308
+     - 264
+   * - ``latency``
+     - 2
+     - 246
+     - 127
    * - ``logic``
      - 1
-     - 266
-     - 266
+     - 186
+     - 186
    * - ``channel``
      - 1
-     - 1
-     - 1
+     - 0.3
+     - 0.3
    * - whole run
      -
-     - 10085 (168 CPU-minutes)
+     - 8912 (149 CPU-minutes)
      -
+
+The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
+codes' steps moved by at most 0.03 ps between the two (ss_105c).
 
 Strobe delay line
 -----------------
@@ -539,13 +548,55 @@ met. The plan's range target of 1.8 UI at ff is missed by 0.19 UI at ff_0c, beca
 strobe pulses at ss and raises the rise-fall difference above 5 ps.
 
 The sweep of all 256 codes is ``make delayline-full``, which runs the codes in four slices of eight decks, each
-slice a bench run of its own, and joins them. It was run at tt with 1× wire loads on 2026-12-20 (schematic):
-every step is positive, from 0.53 to 1.17 ps, and the range is 1.75 UI. Its table is recorded in
-``tests/cases/delay_table_tt.csv`` and holds the model's construction of the strobe table from five codes. The
-low bits' steps alternate between about 0.6 and 1.2 ps, because bit 0 adds 0.69 ps on the rising edge and
-1.05 ps on the falling one, while every bit from 2 up adds about 0.86 ps a unit load. The sweep has not been run
-at ss_105c and ff_0c or with doubled wire loads, so sign-off still judges the carry codes alone, as listed in
-``signoff/pending``.
+slice a bench run of its own, and joins them. It was run on 2026-12-20 at a 1 ps maximum step (the bench's step
+before it moved to 2 ps), at tt with 1× wire loads and at ss_105c and ff_0c with both wire loads. Every step of
+every run is positive (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire loads
+     - Range (UI)
+     - Least step (ps)
+     - Largest step (ps)
+     - Rise less fall (ps)
+   * - tt
+     - 1×
+     - 1.75
+     - 0.53
+     - 1.17
+     - 3.55
+   * - ss_105c
+     - 1×
+     - 2.078
+     - 0.314
+     - 1.462
+     - 1.51
+   * - ss_105c
+     - 2×
+     - 2.063
+     - 0.247
+     - 1.456
+     - 2.95
+   * - ff_0c
+     - 1×
+     - 1.613
+     - 0.546
+     - 1.072
+     - 4.34
+   * - ff_0c
+     - 2×
+     - 1.617
+     - 0.540
+     - 1.062
+     - 4.43
+
+The tt table is recorded in ``tests/cases/delay_table_tt.csv`` and holds the model's construction of the strobe
+table from five codes. The low bits' steps alternate between about 0.6 and 1.2 ps, because bit 0 adds 0.69 ps on
+the rising edge and 1.05 ps on the falling one, while every bit from 2 up adds about 0.86 ps a unit load. The
+least step of the full sweeps (0.25 ps at ss_105c with 2× wire loads) lies below that of the carry codes, so the
+carry codes that sign-off judges do not hold the least step, but no code steps backwards.
 
 The strobe receiver delays 16 to 25 ps with at most 0.74 ps of duty-cycle error at every corner, and 27.7 ps at
 ss_0c with doubled wire loads (limits 40 ps and 3 ps), from scratch runs with its nine line inputs as load.
@@ -570,8 +621,8 @@ Sampler and 1:2 stages
 
 The ``stage_timing`` bench clocks both slicers and both 1:2 stages from a bench 4 GHz strobe pair through 100 Ω,
 with slicer inputs alternating between 10 mV and 350 mV of overdrive, and prints each slicer-to-stage margin
-at the 50 % crossings (the stage's own setup and hold not subtracted). Figures are schematic, from scratch runs
-of ``benches/stage_timing.py`` at the five corners on 2026-12-19.
+at the 50 % crossings (the stage's own setup and hold not subtracted). Figures are schematic, from
+``make stage-timing`` at the five corners on 2026-12-20, with the slicer of this datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -582,42 +633,244 @@ of ``benches/stage_timing.py`` at the five corners on 2026-12-19.
      - Bits checked / wrong
      - Kick on vref (mV)
    * - tt
-     - 89.5 / 138.8
-     - 88.4 / 139.9
+     - 89.1 / 138.9
+     - 91.8 / 140.0
      - 50 / 0
      - 0.23
    * - ss_0c
-     - 72.2 / 143.2
-     - 71.0 / 144.4
+     - 71.6 / 143.3
+     - 73.3 / 144.5
      - 50 / 0
      - 0.14
    * - ss_105c
-     - 74.6 / 144.9
-     - 73.1 / 146.3
+     - 74.0 / 145.1
+     - 77.8 / 146.4
      - 50 / 0
-     - 0.11
+     - 0.13
    * - ff_0c
-     - 99.8 / 135.1
-     - 98.8 / 136.0
+     - 99.5 / 135.2
+     - 102.0 / 136.1
      - 50 / 0
      - 0.39
    * - ff_105c
-     - 99.1 / 136.1
-     - 98.1 / 137.2
+     - 98.9 / 136.2
+     - 102.1 / 137.3
      - 50 / 0
-     - 0.39
+     - 0.38
 
-Every margin is above the plan's 25 ps. The slicer resolves 10 mV in 63 to 72 ps at ss_0c. Its trim step is at
-most 3.5 mV (ss_105c), and its input pair keeps I/gm at 0.10 V at ss_0c. In the first scratch decks of
-the slicer alone the trim moved the trip point by +126 mV and -80 mV at ss_0c. The model bench's trim decks
-(table above, as added offset) give -118 and +99.5 mV at ss_0c and -127 and +81 mV at tt, so with ``tsign`` low
-the plan's ±100 mV is missed by 0.5 mV at ss_0c and by more at tt and ff. The offset bench that holds the
-specification's row is not built yet. ``zss_vref`` draws 18.5 to 30.6 µA and is within 0.01 mV of its tap at codes 0, 32 and 63.
+Every margin is above the plan's 25 ps. The slicer resolves 10 mV in 63 to 72 ps at ss_0c, and its input pair
+keeps I/gm at 0.10 V at ss_0c. ``zss_vref`` draws 18.5 to 30.6 µA and is within 0.01 mV of its tap at codes 0, 32 and 63.
+
+Sampler offset
+--------------
+
+Each slicer's offset is set at the input pair's common mode of calibration, where ``cal`` ties DQ to Vref. The
+trim adds the offsets below on the slicer without mismatch (``offset`` bench, schematic, the CI run above). The
+trip point is found by a bench loop that moves DQ and Vref in opposite directions about the Vref tap, halving
+its step after each decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Full scale, + / − (mV)
+     - Largest step (mV)
+   * - tt
+     - 114.8 / −115.2
+     - 3.93
+   * - ss_0c
+     - 102.7 / −103.1
+     - 3.93
+   * - ss_105c
+     - 114.5 / −114.9
+     - 4.32
+   * - ff_0c
+     - 109.4 / −109.8
+     - 3.54
+   * - ff_105c
+     - 122.3 / −122.3
+     - 3.93
+
+The largest step is taken at codes 0 to 2 and at the carry from 31 to 32 of either sign. At tt, codes 1, 2, 16,
+31, 32 and 63 add 3.93, 7.08, 43.8, 73.8, 75.0 and 114.8 mV, so the step shrinks towards full scale.
+
+The fixed-seed mismatch run gives every transistor of both slicers its own threshold shift (``delvtrand``),
+drawn from a Gaussian of 15 mV sigma. There are 18 seeds (1 to 18), each drawing from NumPy's generator seeded
+with (7100, seed, 0) for slicer R and (7100, seed, 1) for slicer F, so 36 slicers in all. The trims come from the
+logic's own calibration: ``zss_byte`` runs in Icarus, nine seeds a byte and one seed a lane, and its decisions are
+replayed on a code table of each slicer, with the model's 3 mV rms noise on every decision. Each table is
+measured on that seed's transistors at two trims, untrimmed and at the trim that a first calibration chose,
+and follows the curve of the slicer without mismatch between them. A second calibration on those tables gives
+the final trims, and the residual offset is measured on transistors at each final trim. The second calibration
+moves 14 to 19 of the 36 trims, by at most 3 codes, because a slicer's own mismatch changes how much each code
+adds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma before trim (mV)
+     - Largest before trim (mV)
+     - Largest after trim (mV)
+     - Calibration fails
+   * - tt
+     - 24.7
+     - 54
+     - 2.58
+     - 0 of 36
+   * - ss_0c
+     - 24.9
+     - 54
+     - 3.19
+     - 0 of 36
+   * - ss_105c
+     - 25.0
+     - 58
+     - 3.18
+     - 0 of 36
+   * - ff_0c
+     - 25.0
+     - 58
+     - 1.88
+     - 0 of 36
+   * - ff_105c
+     - 25.5
+     - 62
+     - 3.50
+     - 0 of 36
+
+The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
+offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 260 CPU-s.
+
+Latency
+-------
+
+Read latency runs from the RDQS pad edge of a word's first bit to the word clock edge that loads the word
+register. Write latency runs from the word clock edge that takes the word into ``zss_byte`` to the DQ pad's
+mid-swing crossing of its first bit. The ``latency`` bench counts the logic's part in its own Icarus run of
+``zss_byte`` and simulates the transistor part at the corner (the CI run above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_0c
+     - ss_105c
+     - Limit
+   * - Read (ns)
+     - 5.81
+     - 6.48
+     - 8
+   * - first bit's RDQS pad edge to the pad edge that clocks the word's last bit out of its 1:2 stage
+     - 15 UI
+     - 15 UI
+     -
+   * - that pad edge to its ``rclk`` edge, code 255 (schematic)
+     - 653 ps
+     - 699 ps
+     -
+   * - rclk edge to the word register, worst of eight strobe offsets (logic)
+     - 3.28 ns, 2 word clocks
+     - 3.91 ns, 2 word clocks
+     -
+   * - Write (ns)
+     - 0.86
+     - 0.87
+     - 6
+   * - word clock edge to the ph180 edge that launches the first nibble (logic)
+     - 0.50 ns
+     - 0.50 ns
+     -
+   * - ph180 edge to the DQ pad crossing, worse of a rising and a falling first bit (schematic)
+     - 359 ps
+     - 370 ps
+     -
+
+The read path runs at code 255, the longest strobe delay, with the die's DQ placed so that the strobe samples
+mid-bit. The logic's part is taken at strobe-to-word-clock offsets one strobe period apart over a word clock,
+because the wait for the word register moves with the offset by up to one word clock. ``rclk`` is the divider's
+master output, on whose rising edge the four 1:2 outputs hold a lane's nibble in order. The logic's hold on
+``rd_q`` after that edge is 27 ps at ss_0c and 29 ps at ss_105c, which the logic's flow must respect.
+
+Wire loads doubled
+------------------
+
+Nothing analog is drawn on this kit, so the slice's layout step is every wire load doubled. ``make wire2x`` runs
+the lane, model, delay-line, offset and latency benches at the slow corners with the wire loads as estimated and
+doubled (2026-12-20, commit 7518364, about 90 CPU-minutes). Its 1× figures agree with the CI run above.
+
+.. include:: wire2x.rst
+
+Every bit is still carried without error, and the write eye, the write margin, the delay line, the offset after
+trim and the latency stay within the specification's limits with doubled wire loads: the write eye keeps 494 mV
+and 0.712 UI at ss_105c, the write margin 0.675 UI, the delay line its range and steps, and the offset after
+trim 3.4 mV. What moves most is the slicer trim. Its capacitors
+were solved for a plate load of 0.165 fF, and with 0.315 fF in series each step adds less, so the reach drops
+from ±103 mV to ±77 mV at ss_0c and the step at the carry from 31 to 32 grows to 5.5 mV at ss_105c. The 18-seed
+run still calibrates every slicer, but the plan's ±100 mV is missed there. The model follows the transistors
+less closely: with slower pre-driver edges the driver is less linear, so its superposed responses miss the
+transistor waveform by 6.4 to 7.5 % and the eye width error reaches 23.6 % at ss_105c, beyond the 5 % and 20 %
+that the specification's rows hold at 1×.
+
+Area
+----
+
+.. include:: area.rst
+
+Crossed corners
+---------------
+
+The locked corners keep the supply and the R and C spread at the same end as the process. Each block's shortest
+bench was also run once, outside CI, where the specification's ranges cross (``make crossed``, about 45 minutes,
+schematic): slow process cold at 0.735 V, fast process hot at 0.665 V, and the passives against the transistors
+(ss_0c with rscale and cscale 0.8, ff_0c with 1.2). The memory die's supply follows the controller's. The runs
+of 2026-12-20 are from the design of this datasheet, except the model run at the first crossing, which was run
+again after a bench fault was mended (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Slicer to 1:2 stage, R / F setup and hold (ps)
+     - Delay line, range (UI) and steps (ps), 1× / 2× wires
+     - Offset after trim (mV), trim range (mV), largest step (mV)
+     - Write margin at 1e-15 (UI), training (word clocks)
+   * - ss_0c, 0.735 V
+     - 81.8 / 141.9, 84.4 / 143.0
+     - 1.699, 0.541 to 1.050 / 1.697, 0.536 to 1.072
+     - 2.50, 125.0, 4.71
+     - 0.695, 1225
+   * - ff_105c, 0.665 V
+     - 94.7 / 137.2, 98.0 / 138.3
+     - 1.950, 0.600 to 1.210 / 1.956, 0.588 to 1.210
+     - 1.80, 107.4, 3.54
+     - 0.712, 1180
+   * - ss_0c, R and C at 0.8
+     - 79.2 / 140.9, 81.1 / 142.1
+     - 1.892, 0.584 to 1.191 / 1.891, 0.542 to 1.269
+     - 2.40, **94.5**, 3.15
+     - 0.719, 1135
+   * - ff_0c, R and C at 1.2
+     - 95.8 / 136.7, 98.3 / 137.6
+     - 1.614, 0.560 to 1.022 / 1.621, 0.563 to 1.117
+     - 3.97, 123.4, 4.32
+     - 0.733, 1330
+
+Every stage-timing run checked 50 bits with no error, and the model's read sampling instant lay within 0.012 and
+0.020 UI of the transistor sweep at the two crossings that run it (ss_0c and ff_0c with the passives crossed).
+
+Two runs failed. The trim range at ss_0c with the capacitors 20 % small is 94.5 mV, against the plan's 100 mV
+at ss_0c. The trim capacitors shrink with cscale while the transistor capacitance of the integrating nodes does
+not, so every code adds 8 to 13 % less offset than at the locked ss_0c (102.7 mV). The specification's row, the
+offset after trim, holds there at 2.40 mV, so the miss is listed here and the capacitors are not changed. The
+model bench stopped at the first crossing: the strobe deck at the other temperature found no operating point at
+0.735 V, ran again from zero, and the crossings on the way to the parked levels put the edge count of the RDQS
+pad one ahead of the clocks'. The strobe timing now ignores crossings before the die's first edge, with a unit
+test, and the run above is from the mended bench. The model run at ff_105c and 0.665 V exits with status 1 only
+because every row is judged at the crossing's corner and the DQ-step sweep runs at ss_0c and ff_0c alone.
 
 Not yet reported
 ----------------
 
-The latency, the sampler offset run with mismatch, the area, the logic's OpenROAD flow and the planted faults are
-not built or measured yet, and neither is the movement of each margin when every wire load doubles (only the
-delay line is run with doubled wire loads). Each is listed in ``signoff/pending``, as is the logic bench's
-failing case.
+The logic's OpenROAD flow, with the serialiser's launch window as its output constraint, and the planted faults
+are not built yet. Each is listed in ``signoff/pending``.

@@ -174,7 +174,7 @@ Trim measured with the common mode moving
    trim's curve bent: -127 and +81 mV at full scale at tt. Calibration sees the trim at the common mode of
    Vref, and a fixed-seed run showed it: a slicer 57 mV off at tt needed trim +24, where the curve said +33,
    and was left 13.7 mV off. The decks now move DQ and Vref about the Vref tap in opposite directions, which
-   gives ±110 mV at tt with equal halves.
+   gave ±99 mV at tt with equal halves for the same capacitors.
 
 Trim range at ss_0c
    At the common mode of calibration the 80 aF steps reached only ±90 mV at ss_0c, and 100 aF steps exactly
@@ -191,8 +191,32 @@ Calibration within a step
    often enough near the trip point that calibration ended 1.1 to 1.3 steps from zero. The last two bits are
    now tested on 64 decisions each.
 
+Trim range with small capacitors
+   At ss_0c with rscale and cscale at 0.8, a crossing outside the locked corners, the trim reaches 94.5 mV,
+   because the trim capacitors shrink while the transistor capacitance of the integrating nodes does not. The
+   offset after trim still holds there (2.4 mV), so the capacitors were kept and the miss is listed in the
+   datasheet.
+
 Operating points of the read stages
    Decks holding both 1:2 stages and the divider failed their operating point at ss_0c on the floating nodes of
    the single-phase flops, which now have keepers. A slicer evaluating at time 0 with its input near 0 V still
    failed at ss_0c and ff_105c, because its data-side integrating node floats, so the stage-timing deck starts
    both inputs with 10 mV of overdrive.
+
+Benches
+-------
+
+Word found twice in the latency run
+   The latency bench looked for each read word's 16 bits in every nibble that the lane took after the burst,
+   and with eight strobe offsets a later word or training pattern held the same 16 bits. The search now stops
+   4 ns after the burst's first bit.
+
+Aperture beyond the sweep with doubled wire loads
+   With every wire load doubled at ss_0c the slicer took its bit more than 22 ps after its clock, outside the
+   sampling-instant sweep, and the lane bench stopped. The sweep now reaches 30 ps.
+
+Crossings from a start at zero
+   At ss_0c and 0.735 V the strobe deck at the other temperature had no operating point and ran from zero. On
+   the way to their parked levels the RDQS pad crossed one more time than the clocks, so every later pad edge
+   was paired with the wrong clock edge. The strobe timing ignores crossings before half a strobe period ahead of
+   the die's first edge.

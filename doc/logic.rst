@@ -205,7 +205,7 @@ the slicer's noise (3 mV rms in the model) is about one step there, so they take
 still leaves the code one step off now and then, so the result and the codes one above and one below it are
 counted again on 64 decisions, and the lane keeps the code whose count of ones lies nearest 32. ``cal_fail`` is
 set only when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full
-scale. All 18 slicers run in parallel, and a calibration takes about 150 word clocks.
+scale. All 18 slicers run in parallel, and a calibration takes about 160 word clocks.
 
 Training
 --------
@@ -301,7 +301,8 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone on 2026-12-20: the ``logic``
+The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 7518364 on
+2026-12-20: the ``logic``
 bench against the recorded views of tt and ff_0c, and the ``model`` bench, which trains the RTL against the model
 of each corner with lane 0's skew swept over one UI in eight steps (skews of lanes 1 to 8 fixed between -0.20
 and +0.20 UI). All are logic figures on the model.
@@ -313,20 +314,17 @@ and +0.20 UI). All are logic figures on the model.
    * - Figure
      - Result
    * - Logic bench: cases, failures, unknown outputs after reset
-     - 16, 1, 0
+     - 16, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 38287
+     - 42072
    * - Calibration of all 18 slicers
-     - 73 word clocks
-   * - Offsets of ±1.2, ±10, ±23 and +95 mV on the tt view
-     - no ``cal_fail``; residual within one trim step except four slicers at ±10 and ±23 mV, which end 1.1 to
-       1.3 steps from zero under 3 mV rms noise (listed miss)
-   * - Offset of −95 mV on the tt view
-     - ``cal_fail`` at full scale, because the trim adds at most +81 mV there (listed miss of the case)
+     - 164 word clocks from the command to idle, as the logic bench counts them
+   * - Offsets of 0, ±1.5, ±10, ±23 and ±95 mV on the tt view
+     - no ``cal_fail``; every residual within one trim step under 3 mV rms noise
    * - Offsets beyond the trim range
      - ``cal_fail`` at full-scale trim, no hang
    * - Training clocks, worst of the sweep, tt / ss_0c / ss_105c / ff_0c / ff_105c
-     - 1138 / 1078 / 1003 / 1195 / 1168
+     - 1225 / 1165 / 1090 / 1282 / 1255
    * - Trained point against the eye centre, every lane and skew at ff_0c
      - within 0.05 UI (case ``skew_sweep_ff_0c``)
    * - Word latency over four strobe-to-word-clock offsets

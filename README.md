@@ -25,10 +25,10 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone on 2026-12-20 (26 minutes
-on 8 cores, 168 CPU-minutes). Schematic figures are ngspice on the SPICE subcircuits with estimated wire
-loads, model figures come from the Python model built at each corner from those simulations, and logic figures
-from the RTL in Icarus. No figure is from an extracted layout.
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 7518364 on 2026-12-20
+(28 minutes on 8 cores, 149 CPU-minutes), except where the table says otherwise. Schematic figures are ngspice
+on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
+corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
 | figure | source | tt | worst of the five corners | specification |
 | --- | --- | --- | --- | --- |
@@ -38,22 +38,23 @@ from the RTL in Icarus. No figure is from an extracted layout.
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
 | energy, write bit plus read bit | schematic | 0.172 pJ | 0.196 pJ (ff_0c) | ≤ 1.6 pJ at tt |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1138 | 1195 (ff_0c) | ≤ 2,000 |
+| training, word clocks | logic on the model | 1225 | 1282 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
-| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
-| logic bench: cases / failing / unknown outputs after reset | logic | 16 / 1 / 0 | | ≥ 10 / 0 / 0 |
+| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ff_0c) | ≤ 0.05 UI (the project's row) |
+| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.58 mV | 3.50 mV (ff_105c) | ≤ 12 mV |
+| sampler offset sigma before trim | schematic | 24.7 mV | 25.5 mV (ff_105c) | reported (stretch) |
+| slicer trim range / largest step | schematic | ±114.8 / 3.93 mV | ±102.7 mV (ss_0c) / 4.32 mV (ss_105c) | ≥ ±100 mV at ss_0c, ≤ 6 mV (the plan's, the project's rows) |
+| read / write latency | logic and schematic | (run at ss) | 6.48 / 0.87 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
+| logic bench: cases / failing / unknown outputs after reset | logic | 16 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
-| strobe delay step, least / largest | schematic | 0.53 / 1.08 ps (carry codes), 0.53 / 1.17 ps (every code, `make delayline-full`) | 0.52 / 1.38 ps (ss_105c, carry codes) | ≥ 0, ≤ 5 ps at ss |
+| strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.36 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
-estimate with the jitter and noise that it states. The failing logic case is `calibration_converges`: on the
-recorded tt view an offset of −95 mV lies beyond what the slicer trim can add, and four slicers end slightly more
-than one trim step from zero under the model's 3 mV rms noise. It is kept as a listed miss. The delay-line rows
-are judged on the 15 codes around every carry, and the sweep of all 256 codes has been run at tt only. Every row
-not met yet and every part not built yet (latency, the sampler offset run, area, doubled wire loads, the logic's
-flow, the faults) are listed with their reasons in `signoff/pending`.
+estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
+wire loads and the area are make targets outside CI, and the datasheet gives their runs. The logic's OpenROAD
+flow and the planted faults are not built yet and are listed with their reasons in `signoff/pending`.
 
 ## Commands
 
@@ -63,8 +64,11 @@ flow, the faults) are listed with their reasons in `signoff/pending`.
 | `make test` | the unit tests, then `signoff run signoff/zamstrobeslice.toml`, whole |
 | `make model`, `make logic` | the model bench at `CORNER`, the logic bench |
 | `make views` | records the model views of tt and ff_0c that the logic bench reads into `tests/cases` |
-| `make delayline`, `make channel`, `make crosstalk`, `make stage-timing` | one bench at `CORNER` |
+| `make delayline`, `make offset`, `make latency`, `make channel`, `make crosstalk`, `make stage-timing` | one bench at `CORNER` |
 | `make delayline-full` | every one of the 256 delay codes at `CORNER` (and `WIREX`), in four slices |
+| `make crossed` | each block's shortest bench at the four crossings of process, supply and passives (about 45 minutes) |
+| `make wire2x` | the lane, model, delay-line, offset and latency benches at ss_0c and ss_105c with 1× and 2× wire loads, and the datasheet's table of how each margin moves |
+| `make area` | transistor and fin counts, the area estimate and the logic's cell area, for the datasheet |
 | `make plots` | the datasheet's plots, from a fresh channel run and the last `make lane` run |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs: Icarus Verilog, Yosys and
