@@ -10,8 +10,8 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 comes from an extracted layout.
 
 Unless a section says otherwise, the figures come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-of commit 7518364 on 2026-12-20 (28 minutes on 8 cores, 149 CPU-minutes), which ran every bench at the five
-corners.
+of commit 472d1fe on 2026-12-20 (19 minutes on 8 cores, 133 CPU-minutes), which ran every bench at the five
+corners. An earlier run of commit 7518364 gave the same figures.
 
 Write path
 ----------
@@ -408,8 +408,8 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run above,
-which took 28 minutes on 8 cores while other runs shared the machine. The whole run must stay within 180
-CPU-minutes (design review V1), so a CI machine with two cores finishes inside its 120 minutes.
+which took 19 minutes on 8 cores. The whole run must stay within 180 CPU-minutes (design review V1), so a CI
+machine with two cores finishes inside its 120 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -420,35 +420,35 @@ CPU-minutes (design review V1), so a CI machine with two cores finishes inside i
      - Longest run (s)
    * - ``lane``
      - 5
-     - 3947
-     - 925
+     - 3454
+     - 811
    * - ``model``
      - 5
-     - 1645
-     - 463
+     - 1392
+     - 393
    * - ``delayline``
      - 10
-     - 1580
-     - 169
+     - 1337
+     - 164
    * - ``offset``
      - 5
-     - 1308
-     - 264
+     - 1342
+     - 284
    * - ``latency``
      - 2
-     - 246
-     - 127
+     - 281
+     - 150
    * - ``logic``
      - 1
-     - 186
-     - 186
+     - 195
+     - 195
    * - ``channel``
      - 1
      - 0.3
      - 0.3
    * - whole run
      -
-     - 8912 (149 CPU-minutes)
+     - 8001 (133 CPU-minutes)
      -
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
@@ -740,7 +740,7 @@ adds.
      - 0 of 36
 
 The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
-offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 260 CPU-s.
+offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 270 CPU-s.
 
 Latency
 -------

@@ -25,8 +25,8 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 7518364 on 2026-12-20
-(28 minutes on 8 cores, 149 CPU-minutes), except where the table says otherwise. Schematic figures are ngspice
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 472d1fe on 2026-12-20
+(19 minutes on 8 cores, 133 CPU-minutes), except where the table says otherwise. Schematic figures are ngspice
 on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
 corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
