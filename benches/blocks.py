@@ -437,7 +437,7 @@ def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, f
     """Slicers side by side, each on an input pair that a bench loop moves by halving steps.
 
     codes are the deck's signed trims (a positive code sets tsign and raises the trip point), cells
-    the subcircuit of each slicer (zss_slicer by default) and centres each input's start less vref
+    the subcircuit of each slicer (zss_slicer by default) and centres the start of each DQ less Vref
     (by default 0 at code 0 and 0.1 V towards the trip point otherwise). After each decision the loop
     steps its input towards the trip point, starting at first_step, so the input after the last step
     is the trip point within the last step. The loop is bench stimulus: its behavioural current

@@ -132,9 +132,9 @@ def offset_table(added_mv, untrimmed_mv, trim=0, measured_mv=None):
     """A slicer's offset (mV) at every trim, from its own offset untrimmed and at one trim.
 
     The offset that each trim adds follows the curve of the slicer without mismatch, scaled so that
-    the table passes through the offset measured at the given trim. A slicer's untrimmed offset
-    moves the common mode at which its trim acts, so the scale differs from seed to seed. Within
-    SCALE_SPAN_MV of the untrimmed offset the loops' resolution would set the scale, so it stays 1.
+    the table passes through the offset measured at the given trim. A slicer's own mismatch changes
+    how much each code adds, so the scale differs from seed to seed. Within SCALE_SPAN_MV of the
+    untrimmed offset the loops' resolution would set the scale, so it stays 1.
     """
     if len(added_mv) != 127:
         raise BenchError("the added offsets need 127 trims")
@@ -147,26 +147,33 @@ def offset_table(added_mv, untrimmed_mv, trim=0, measured_mv=None):
     return [untrimmed_mv + scale * value for value in added_mv]
 
 
-def calibrate(folder, corner, tables, label):
+def build_logic(folder):
+    """The byte and its testbench compiled once in Icarus for both calibrations; the runner and folder."""
+    from sim import build
+
+    build_dir = (Path(folder) / "calibration").resolve()
+    build_dir.mkdir(parents=True, exist_ok=True)
+    return build(build_dir), build_dir
+
+
+def calibrate(logic, corner, tables, label):
     """The logic's calibration in Icarus, nine seeds a byte, on their tables; each slicer's trim and flag."""
-    from sim import SimulationError, build, run
+    from sim import SimulationError, run
 
     lanes = [tables[index:index + 2] for index in range(0, len(tables), 2)]
     groups = [lanes[index:index + LANES] for index in range(0, len(lanes), LANES)]
     if any(len(group) != LANES for group in groups):
         raise BenchError("the seeds must fill whole bytes of %d lanes" % LANES)
-    build_dir = Path(folder) / label
-    build_dir.mkdir(parents=True, exist_ok=True)
-    tables = build_dir / "tables.json"
-    result = build_dir / "result.json"
+    runner, build_dir = logic
+    tables = build_dir / ("%s_tables.json" % label)
+    result = build_dir / ("%s_result.json" % label)
     tables.write_text(json.dumps(groups))
     if result.exists():
         result.unlink()
     print("offset: calibrating %d groups of %d lanes in Icarus" % (len(groups), LANES), flush=True)
-    runner = build(build_dir)
-    outcome = run(runner, "offset_cases", build_dir.resolve(), environment={
+    outcome = run(runner, "offset_cases", build_dir, environment={
         "ZSS_CORNER": corner, "ZSS_TABLES": str(tables.resolve()), "ZSS_SEED": str(CALIBRATION_SEED),
-        "ZSS_RESULT": str(result.resolve())}, name="calibration")
+        "ZSS_RESULT": str(result.resolve())}, name=label)
     if not all(outcome.values()) or not result.exists():
         raise SimulationError("the calibration run failed, see %s" % build_dir)
     trims, failed = [], []
@@ -204,8 +211,9 @@ def main():
     added = added_offsets(zip(NOMINAL_TRIMS, plain_trips))
 
     # Calibrate on tables that follow the slicer without mismatch, then time each seed at its trim
+    logic = build_logic(folder)
     tables = [offset_table(added, value) for value in untrimmed]
-    first_trims, _ = calibrate(folder, conditions["name"], tables, "calibration_1")
+    first_trims, _ = calibrate(logic, conditions["name"], tables, "calibration_1")
     predicted = [-table[trim + 63] * 1e-3 for table, trim in zip(tables, first_trims)]
     [(trips, beyond)] = trip_decks(conditions, folder, [(list(zip(names, first_trims, predicted)), FIRST_TRIM_LOOP,
                                                           "first_trim")], include)
@@ -217,7 +225,7 @@ def main():
     # Calibrate again on tables through both measured points
     tables = [offset_table(added, value, trim, measured)
               for value, trim, measured in zip(untrimmed, first_trims, first_offsets)]
-    trims, failed = calibrate(folder, conditions["name"], tables, "calibration_2")
+    trims, failed = calibrate(logic, conditions["name"], tables, "calibration_2")
 
     # Residual offset on transistors at the final trims, timed again only where the trim moved
     moved = [index for index, (first, final) in enumerate(zip(first_trims, trims)) if first != final]

@@ -7,6 +7,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from zss.rst import list_table  # noqa: E402
 RUNS = ROOT / "build" / "wire2x"
 OUTPUT = ROOT / "doc" / "wire2x.rst"
 
@@ -217,14 +221,6 @@ def run_rows(runs):
         rows.append(["``%s``" % bench, corner, "%d×" % wirex, str(run["status"]),
                      cpu if cpu == FAILED else "%.0f" % cpu, "``%s``" % run["folder"]])
     return rows
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append("   * - %s" % row[0])
-        lines += ["     - %s" % cell for cell in row[1:]]
-    return lines + [""]
 
 
 def render(runs):
