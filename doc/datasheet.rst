@@ -11,7 +11,7 @@ comes from an extracted layout.
 
 Unless a section says otherwise, the figures come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone
 of commit 472d1fe on 2026-12-20 (19 minutes on 8 cores, 133 CPU-minutes), which ran every bench at the five
-corners. An earlier run of commit 7518364 gave the same figures.
+corners. The runs of commits 7518364 and 597ab3c gave the same figures.
 
 Write path
 ----------

@@ -188,8 +188,10 @@ Vref lagging the offset loop
 
 Calibration within a step
    With 3 mV rms noise on each decision and a trim step of 2 to 3.5 mV, the majority of 16 decisions was wrong
-   often enough near the trip point that calibration ended 1.1 to 1.3 steps from zero. The last two bits are
-   now tested on 64 decisions each.
+   often enough near the trip point that calibration ended 1.1 to 1.3 steps from zero. With the last two bits
+   on 64 decisions each, a slicer at +95 mV still ended at 1.2 steps, because bit 2 had been decided 0.3 mV
+   from its boundary. Calibration now counts the result and the codes on either side of it again on 64
+   decisions and keeps the code whose count lies nearest half.
 
 Trim range with small capacitors
    At ss_0c with rscale and cscale at 0.8, a crossing outside the locked corners, the trim reaches 94.5 mV,
