@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset crossed plots clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset crossed plots flow constraints clean
 
 test: unit signoff
 
@@ -126,6 +126,15 @@ wire2x:
 .PHONY: area
 area:
 	$(PYTHON) doc/area.py
+
+# The byte through the stock flow, synthesis to extracted timing (about 35 minutes on 8 cores); its
+# figures are printed as the flow rows name them and its log is in build/flow
+flow:
+	rm -rf build/flow
+	set -o pipefail; $(PYTHON) flow/flow.py 2>&1 | tee build/flow.log
+
+constraints:
+	signoff sim $(CONFIG) constraints --corner tt
 
 channel:
 	signoff sim $(CONFIG) channel --corner $(CORNER)

@@ -126,6 +126,39 @@ Read window without the slicer's setup and hold
    windows was 5 ps (six codes) and a coarse step of four codes could land on its edge. The window now leaves
    out the slicer's setup and hold, the same 15 ps that the write margin allows the die's receiver.
 
+Logic flow
+----------
+
+One window for all four read bits
+   The first constraints gave every ``rd_q`` bit the window that all four share at the rclk edge, 66 ps before
+   it to 17 ps after it. After clock-tree synthesis no flop could meet both sides, so the flow left 54 ps of
+   hold and 115 ps of setup unmet. Each bit changes at its own time in the strobe period (q0 17 to 47 ps after
+   the edge, q3 391 to 434 ps), and each bit now has its own input delays.
+
+Last read bit through the phase multiplexer
+   q3 went from its port through the tap multiplexer into the lane word, and missed setup by 97 ps at the slow
+   corner. ``zss_rd4to16`` now takes the four bits into a register of their own before any logic, which moves
+   every read one strobe period later.
+
+Cross-lane path in training
+   The UI in codes that a lane found from two gaps went through all nine searches into every lane's placement in
+   one word clock, 2.2 ns at the slow corner. It is now registered, and placement waits one more word clock.
+
+Error count at 2 GHz
+   The training checkers in the strobe domain added each clock's wrong bits to a saturating 8-bit count in the
+   same cycle, 790 ps at the slow corner against 500 ps. The wrong bits are now counted a clock later, the trial
+   window is one clock longer to keep every bit, and a trial checker counts to one only, since a trial only
+   asks whether any bit was wrong.
+
+Calibration counters at 2 GHz
+   The offset counters of ``zss_ofscal`` missed a 500 ps period by 400 ps. They count only while ``cal`` is
+   high, when rclk runs at 1 GHz, and the constraints give those paths two strobe periods.
+
+Nibble late at the slow corner
+   The nibble left its flop 278 ps after the ph180 edge at the slow corner, against the serialiser's 260 ps,
+   because the only flop with asynchronous reset in the library is slow. The nibble and its shift register are
+   now reset synchronously by the serialiser's own reset.
+
 Lane
 ----
 

@@ -1,6 +1,7 @@
 // PRBS7 generator and checker
 module zss_prbs7 #(
-  parameter int WIDTH = 16
+  parameter int WIDTH = 16,
+  parameter int MAX_ERRORS = 255   // the error count saturates here
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -75,29 +76,42 @@ module zss_prbs7 #(
   logic [6:0]       seeded;
   logic [WIDTH-1:0] predicted;
   logic [6:0]       predicted_state;
+  logic [COUNT_BITS-1:0] mismatches;
   logic [8:0]       error_sum;
 
   assign seeded = shift_in(check_state, check_bits);
   assign {predicted, predicted_state} = extend(check_state);
-  assign error_sum = {1'b0, check_errors} + 9'(count_ones(predicted ^ check_bits));
+  assign error_sum = {1'b0, check_errors} + 9'(mismatches);
 
   // Predict from the local state, never from the received bits, so one wrong bit counts once.
   // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
+  // The wrong bits of a clock are added to the count one clock later, so that the checker keeps
+  // up with the 2 GHz strobe domain.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mismatches   <= '0;
+      check_errors <= '0;
+    end else if (check_clear) begin
+      mismatches   <= '0;
+      check_errors <= '0;
+    end else begin
+      mismatches   <= (check_enable && check_locked) ? count_ones(predicted ^ check_bits) : '0;
+      check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       check_state  <= '0;
       seed_count   <= '0;
       check_locked <= 1'b0;
-      check_errors <= '0;
     end else if (check_clear) begin
       check_state  <= '0;
       seed_count   <= '0;
       check_locked <= 1'b0;
-      check_errors <= '0;
     end else if (check_enable) begin
       if (check_locked) begin
         check_state  <= predicted_state;
-        check_errors <= error_sum[8] ? 8'hFF : error_sum[7:0];
       end else begin
         check_state <= seeded;
         if (int'(seed_count) + WIDTH >= 7) begin

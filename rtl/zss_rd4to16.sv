@@ -10,12 +10,14 @@ module zss_rd4to16 (
 );
 
   logic [1:0]  count;
+  logic [3:0]  arrived;
   logic [23:0] history;
   logic [27:0] window;
   logic [15:0] taps;
 
-  // Window of 28 bits, oldest at bit 0
-  assign window = {q, history};
+  // Window of 28 bits, oldest at bit 0. The bits are taken into a register of their own first, because the
+  // last of them changes less than 70 ps before the rclk edge.
+  assign window = {arrived, history};
   assign nibble = history[23:20];
 
   // Take taps 4p bits older for phase p, so every phase loads the same word
@@ -27,11 +29,13 @@ module zss_rd4to16 (
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       count       <= 2'd0;
+      arrived     <= '0;
       history     <= '0;
       word        <= '0;
       load_toggle <= 1'b0;
     end else begin
       count   <= count + 2'd1;
+      arrived <= q;
       history <= window[27:4];
       if (count == phase) begin
         word        <= taps;

@@ -124,6 +124,7 @@ module zss_train #(
   logic               results;        // one trial round finished, lanes update
   logic               begin_deskew;
   logic               begin_recentre;
+  logic [8:0]         ui_found;
   logic [8:0]         ui_used;
   logic               ui_ready;
   logic [LANES-1:0]   two_gaps;
@@ -225,7 +226,8 @@ module zss_train #(
     logic [7:0] errors;
     logic [2:0] answer_sync;
 
-    zss_prbs7 #(.WIDTH(4)) trial_check (
+    // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
+    zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) trial_check (
       .clk         (rclk[i]),
       .rst_n       (rrst_n[i]),
       .gen_enable  (1'b0),
@@ -253,7 +255,8 @@ module zss_train #(
           count   <= '0;
         end else if (running) begin
           count <= count + 6'd1;
-          if (count == 6'(SETTLE + WINDOW - 1)) begin
+          // One clock past the window, because the checker counts each clock's wrong bits a clock late
+          if (count == 6'(SETTLE + WINDOW)) begin
             running         <= 1'b0;
             trial_pass[i]   <= locked && errors == 8'd0;
             trial_answer[i] <= !trial_answer[i];
@@ -550,12 +553,22 @@ module zss_train #(
 
   // UI in codes from the register, else from the first lane that saw two gaps
   always_comb begin
-    ui_used = ui_codes;
+    ui_found = ui_codes;
     if (ui_codes == 9'd0)
       for (int i = LANES - 1; i >= 0; i--)
-        if (two_gaps[i]) ui_used = gap_distance[9*i +: 9];
+        if (two_gaps[i]) ui_found = gap_distance[9*i +: 9];
   end
-  assign ui_ready = ui_codes != 9'd0 || !(|lane_coarse);
+
+  // Register it before every lane's placement, because the path runs through all nine searches
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ui_used  <= '0;
+      ui_ready <= 1'b0;
+    end else begin
+      ui_used  <= ui_found;
+      ui_ready <= ui_codes != 9'd0 || !(|lane_coarse);
+    end
+  end
 
   // Sequence
   always_ff @(posedge clk or negedge rst_n) begin

@@ -1,0 +1,31 @@
+# zss_byte on ASAP7 through the stock flow
+
+export PLATFORM        = asap7
+export DESIGN_NAME     = zss_byte
+export DESIGN_NICKNAME = zss_byte
+
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+export VERILOG_FILES      = $(sort $(wildcard $(FLOW_DIR)../rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)zss_byte.sdc
+
+# Synthesise at the slow corner, repair at both
+export CORNER         = WC
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+export HOLD_SLACK_MARGIN  = 5
+export SETUP_SLACK_MARGIN = 5
+
+# Floorplan
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.60
+
+# Run time: the sign-off report is the flow script's own, so skip the stock per-stage reports
+export GPL_TIMING_DRIVEN      = 0
+export GPL_ROUTABILITY_DRIVEN = 0
+export REMOVE_ABC_BUFFERS     = 1
+export SKIP_LAST_GASP         = 1
+export SKIP_REPORT_METRICS    = 1

@@ -1,0 +1,74 @@
+# zss_byte constraints (ps, fF)
+
+current_design zss_byte
+
+# Clocks
+# wclk and ph180 come from one PLL; every wclk edge falls on a rising edge of ph180
+create_clock -name wclk -period 2000 [get_ports wclk]
+create_clock -name ph180 -period 500 -waveform {0 250} [get_ports ph180]
+set strobe_clocks {}
+for {set lane 0} {$lane < 9} {incr lane} {
+  create_clock -name rclk$lane -period 500 [get_ports "rclk\[$lane\]"]
+  lappend strobe_clocks rclk$lane
+}
+set_clock_uncertainty 5 [all_clocks]
+set_clock_transition 20 [all_clocks]
+
+# Derate, early and late, on cells and wires
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Port drive and load
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
+set_load 4 [all_outputs]
+
+# Controller side: APB, write and read words, reset and memory commands, a fifth of the word clock each
+set controller_inputs [get_ports {psel penable pwrite paddr* pwdata* wr_data* wr_valid rd_req rst_n}]
+set controller_outputs [get_ports {prdata* pready pslverr rd_data* rd_valid mem_rd mem_train_rd}]
+set_input_delay 400 -clock wclk $controller_inputs
+set_output_delay 400 -clock wclk $controller_outputs
+
+# Reset is released on wclk; the ph180 and strobe domains release it through their own synchronisers
+set_false_path -from [get_ports rst_n] -to [get_clocks [concat ph180 $strobe_clocks]]
+
+# Codes and enables to the analog blocks, which settle within a word clock
+set analog_outputs [get_ports {drv_legs* drv_oe dly_code* trim_rise* trim_fall* vref_code* cal div_rst}]
+set_output_delay 400 -clock wclk $analog_outputs
+
+# Nibble to zss_ser4: it must change 5 to 260 ps after the rising edge of ph180 (serialiser sweep at ss_0c
+# and ff_0c)
+set_output_delay -max 240 -clock ph180 [get_ports wr_nibble*]
+set_output_delay -min -5 -clock ph180 [get_ports wr_nibble*]
+
+# Quarter-rate bits from the 1:2 stages. Each bit changes once a strobe period at its own time after
+# the rising edge of the lane's rclk (transistor read deck at ss_0c, ss_105c and ff_0c, widened by 5 ps):
+# q0 at 17 to 47 ps, q1 at 149 to 177 ps, q2 at 271 to 306 ps and q3 at 391 to 434 ps.
+set bit_changes {{12 52} {144 182} {266 311} {386 439}}
+for {set lane 0} {$lane < 9} {incr lane} {
+  for {set bit 0} {$bit < 4} {incr bit} {
+    set port [get_ports "rd_q\[[expr {4 * $lane + $bit}]\]"]
+    lassign [lindex $bit_changes $bit] earliest latest
+    set_input_delay -min $earliest -clock rclk$lane $port
+    set_input_delay -max $latest -clock rclk$lane $port
+  }
+}
+
+# Strobe-domain logic of the offset calibration counts only while cal is high, when the local clock
+# makes rclk 1 GHz, so those paths have two strobe periods
+set_multicycle_path 2 -setup -from [get_clocks $strobe_clocks] -to [get_cells {lane*ofscal*}]
+set_multicycle_path 1 -hold -from [get_clocks $strobe_clocks] -to [get_cells {lane*ofscal*}]
+
+# Crossings between the strobe domains and the word clock go through toggle synchronisers, and the data
+# that a toggle announces holds still for two word clocks after it. Bound them to one word clock and drop
+# their hold checks.
+set word_clocks [get_clocks {wclk ph180}]
+foreach strobe $strobe_clocks {
+  set_max_delay 2000 -ignore_clock_latency -from [get_clocks $strobe] -to $word_clocks
+  set_max_delay 2000 -ignore_clock_latency -from $word_clocks -to [get_clocks $strobe]
+  set_false_path -hold -from [get_clocks $strobe] -to $word_clocks
+  set_false_path -hold -from $word_clocks -to [get_clocks $strobe]
+}
+
+# The word register samples each lane word directly. The trained capture phase puts the lane's load
+# about half a word clock from the wclk edge, so one strobe period bounds that path.
+set_max_delay 500 -ignore_clock_latency -from [get_cells {lane*gather.word*}] -to [get_clocks wclk]
