@@ -116,7 +116,8 @@ Ports
      - in
      - 36
      - Four bits a lane from the 1:2 stages, ``q0`` earliest; ``q0`` and ``q2`` from slicer R, ``q1`` and
-       ``q3`` from slicer F.
+       ``q3`` from slicer F. Each bit goes into a register of its own on the rising ``rclk`` edge before any
+       logic, because ``q3`` changes less than 70 ps ahead of that edge.
 
 Registers
 ---------

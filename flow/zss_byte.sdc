@@ -70,5 +70,6 @@ foreach strobe $strobe_clocks {
 }
 
 # The word register samples each lane word directly. The trained capture phase puts the lane's load
-# about half a word clock from the wclk edge, so one strobe period bounds that path.
-set_max_delay 500 -ignore_clock_latency -from [get_cells {lane*gather.word*}] -to [get_clocks wclk]
+# about half a word clock (1000 ps) from the wclk edge, so 600 ps bounds that path and leaves 400 ps
+# for the lanes' spread and the strobe's drift after training.
+set_max_delay 600 -ignore_clock_latency -from [get_cells {lane*gather.word*}] -to [get_clocks wclk]

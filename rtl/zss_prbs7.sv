@@ -76,26 +76,26 @@ module zss_prbs7 #(
   logic [6:0]       seeded;
   logic [WIDTH-1:0] predicted;
   logic [6:0]       predicted_state;
-  logic [COUNT_BITS-1:0] mismatches;
+  logic [WIDTH-1:0] wrong;
   logic [8:0]       error_sum;
 
   assign seeded = shift_in(check_state, check_bits);
   assign {predicted, predicted_state} = extend(check_state);
-  assign error_sum = {1'b0, check_errors} + 9'(mismatches);
+  assign error_sum = {1'b0, check_errors} + 9'(count_ones(wrong));
 
   // Predict from the local state, never from the received bits, so one wrong bit counts once.
   // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
-  // The wrong bits of a clock are added to the count one clock later, so that the checker keeps
-  // up with the 2 GHz strobe domain.
+  // The wrong bits of a clock are held and counted one clock later, so that the checker keeps up
+  // with the 2 GHz strobe domain.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      mismatches   <= '0;
+      wrong        <= '0;
       check_errors <= '0;
     end else if (check_clear) begin
-      mismatches   <= '0;
+      wrong        <= '0;
       check_errors <= '0;
     end else begin
-      mismatches   <= (check_enable && check_locked) ? count_ones(predicted ^ check_bits) : '0;
+      wrong        <= (check_enable && check_locked) ? predicted ^ check_bits : '0;
       check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
     end
   end
