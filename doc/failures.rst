@@ -146,9 +146,10 @@ Cross-lane path in training
 
 Error count at 2 GHz
    The training checkers in the strobe domain added each clock's wrong bits to a saturating 8-bit count in the
-   same cycle, 790 ps at the slow corner against 500 ps. The wrong bits are now counted a clock later, the trial
-   window is one clock longer to keep every bit, and a trial checker counts to one only, since a trial only
-   asks whether any bit was wrong.
+   same cycle, 790 ps at the slow corner against 500 ps. Counting them a clock later still left the prediction
+   and the count of four bits in one cycle, 28 ps short after global routing. A checker now holds each clock's
+   wrong bits and counts them a clock later, the trial window is one clock longer to keep every bit, and a
+   trial checker counts to one only, since a trial only asks whether any bit was wrong.
 
 Calibration counters at 2 GHz
    The offset counters of ``zss_ofscal`` missed a 500 ps period by 400 ps. They count only while ``cal`` is

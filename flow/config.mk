@@ -17,13 +17,16 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 5
 export SETUP_SLACK_MARGIN = 5
 
-# Floorplan
+# Floorplan. Outputs are not buffered, so that the nibble leaves its flop straight for the serialiser,
+# whose window closes 260 ps after the ph180 edge.
+export BUFFER_PORTS_ARGS = -inputs
 export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
-# Run time: the sign-off report is the flow script's own, so skip the stock per-stage reports
+# Run time: placement is neither timing- nor routability-driven, and the stock per-stage reports are
+# skipped, because the flow script times the routed byte itself
 export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 export REMOVE_ABC_BUFFERS     = 1

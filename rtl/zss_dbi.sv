@@ -37,15 +37,29 @@ module zss_dbi (
     end
   end
 
-  // Chain the decisions. Against an inverted previous beat, t raw toggles become 8 - t, so a
-  // beat after an inverted one is inverted when t < 4 instead of t > 4.
+  // Chain the decisions. Against an inverted previous beat, t raw toggles become 8 - t, so a beat
+  // inverts the previous decision when t > 4, keeps it when t < 4, and is never inverted when t = 4.
+  // Each beat is thus a step (fixed, value) on the previous decision, and the steps are combined as a
+  // prefix in four levels rather than one after another, because sixteen chained beats do not fit in a
+  // word clock at the slow corner.
   always_comb begin
-    logic previous_inverted;
-    previous_inverted = 1'b0;
-    for (int beat = 0; beat < 16; beat++) begin
-      invert[beat]      = previous_inverted ? few[beat] : many[beat];
-      previous_inverted = invert[beat];
+    logic [15:0] fixed, value, fixed_next, value_next;
+    fixed = ~(many | few);
+    value = many;
+    for (int level = 0; level < 4; level++) begin
+      for (int beat = 0; beat < 16; beat++) begin
+        if (beat >= (1 << level)) begin
+          fixed_next[beat] = fixed[beat] | fixed[beat - (1 << level)];
+          value_next[beat] = fixed[beat] ? value[beat] : value[beat] ^ value[beat - (1 << level)];
+        end else begin
+          fixed_next[beat] = fixed[beat];
+          value_next[beat] = value[beat];
+        end
+      end
+      fixed = fixed_next;
+      value = value_next;
     end
+    invert = value;
   end
 
   // Register the write word
