@@ -158,7 +158,14 @@ Calibration counters at 2 GHz
 Nibble late at the slow corner
    The nibble left its flop 278 ps after the ph180 edge at the slow corner, against the serialiser's 260 ps,
    because the only flop with asynchronous reset in the library is slow. The nibble and its shift register are
-   now reset synchronously by the serialiser's own reset.
+   now reset synchronously by the serialiser's own reset, which still left 3 ps to find behind the output
+   buffer, so the flow no longer buffers the byte's outputs.
+
+DBI decisions in a chain
+   The write word's DBI-AC decisions ran through the sixteen beats one after another between the controller's
+   input and the word register, and missed the word clock by 53 ps after global routing at the slow corner.
+   Each beat keeps, inverts or clears the decision of the beat before it, and these steps are now combined as
+   a prefix in four levels.
 
 Lane
 ----

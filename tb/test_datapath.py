@@ -177,7 +177,7 @@ async def read_alignment(dut):
     # Each lane gets its own offset of the stream against the 2-bit count, 16 offsets in two rounds
     rounds = [[lane % 16 for lane in range(LANES)], [(lane + LANES) % 16 for lane in range(LANES)]]
     for offsets in rounds:
-        slips = [(4 - offset) % 16 for offset in offsets]
+        slips = [(-offset) % 16 for offset in offsets]
         for phase in range(4):
             aligned, count = await read_case(dut, phase, offsets, slips)
             say(f"read alignment: phase {phase}, offsets {offsets}, slips {slips}: "
@@ -187,7 +187,7 @@ async def read_alignment(dut):
 
     # Every slip one bit off must break the word
     offsets = rounds[0]
-    aligned, count = await read_case(dut, 2, offsets, [(5 - offset) % 16 for offset in offsets])
+    aligned, count = await read_case(dut, 2, offsets, [(1 - offset) % 16 for offset in offsets])
     say(f"read alignment: slips one bit off: {sum(aligned)} of {LANES} lanes aligned over {count} words")
     assert not any(aligned)
 
