@@ -869,8 +869,141 @@ pad one ahead of the clocks'. The strobe timing now ignores crossings before the
 test, and the run above is from the mended bench. The model run at ff_105c and 0.665 V exits with status 1 only
 because every row is judged at the crossing's corner and the DQ-step sweep runs at ss_0c and ff_0c alone.
 
-Not yet reported
-----------------
+Logic flow
+----------
 
-The logic's OpenROAD flow, with the serialiser's launch window as its output constraint, and the planted faults
-are not built yet. Each is listed in ``signoff/pending``.
+The byte's logic goes through the kit's stock OpenROAD flow (ORFS for ASAP7 under ``$FLOW_HOME``) with
+``make flow``, which runs ``flow/flow.py``. The flow synthesises at the slow corner and repairs timing at the
+slow and the fast corner, which are the kit's SS library (0.63 V, 100 °C) and FF library (0.77 V, 25 °C). It
+places the byte at 45 % utilisation with inputs buffered and outputs driven straight from their flops, builds
+the clock trees, routes on M2 to M7 and extracts the wires with the kit's RCX rules. The script then times the
+routed byte on its extracted wires, a corner at a time, against ``flow/zss_byte.sdc`` (ps and fF), with every
+cell and wire delay derated by 5 % early and late.
+
+.. list-table:: Clocks
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Notes
+   * - ``wclk``
+     - 2000 ps
+     - Word clock, 500 MHz. Each of its edges falls on a rising edge of ``ph180``.
+   * - ``ph180``
+     - 500 ps
+     - Write phase that launches the nibbles.
+   * - ``rclk0`` to ``rclk8``
+     - 500 ps
+     - Each lane's divided strobe, asynchronous to ``wclk``. It runs at 1 GHz during calibration.
+
+.. list-table:: Port and crossing constraints
+   :header-rows: 1
+
+   * - Ports or paths
+     - Constraint
+     - Source
+   * - Controller side (APB, ``wr_data``, ``rd_req``, ``rd_data``, ``rd_valid``, ``mem_rd``, ``mem_train_rd``)
+       and the codes to the analog blocks
+     - 400 ps input or output delay on ``wclk``
+     - A fifth of the word clock for the logic outside the byte
+   * - ``wr_nibble``
+     - changes 5 to 260 ps after the rising edge of ``ph180``
+     - Serialiser alone at ss_0c and ff_0c (Write path)
+   * - ``rd_q`` bit k of lane i
+     - changes 12 to 52 ps (q0), 144 to 182 ps (q1), 266 to 311 ps (q2) and 386 to 439 ps (q3) after the
+       rising edge of ``rclk``\ i
+     - Read deck of the latency bench at ss_0c, ss_105c and ff_0c, widened by 5 ps
+   * - Toggle synchronisers and the data that they announce, both ways
+     - 2000 ps, clock latency excluded, no hold check
+     - The data holds still for two word clocks after its toggle
+   * - Lane words into the word register
+     - 600 ps, clock latency excluded
+     - The trained capture phase loads them about 1000 ps from the ``wclk`` edge
+   * - Offset counters of ``zss_ofscal`` in the strobe domain
+     - two strobe periods
+     - They count only while ``cal`` is high, when ``rclk`` runs at 1 GHz
+
+Every input is driven through a BUFx2 and every output loads 4 fF. ``rst_n`` is released on ``wclk``, and the
+``ph180`` and strobe domains release it through their own synchronisers, so it is not timed into them. A clock
+uncertainty of 5 ps applies to every clock.
+
+.. list-table:: Routed byte (``make flow``, FLOW_RUN)
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Specification
+   * - Worst setup slack (ns)
+     - SETUP_SLOW
+     - SETUP_FAST
+     - ≥ 0
+   * - Worst hold slack (ns)
+     - HOLD_SLOW
+     - HOLD_FAST
+     - ≥ 0
+   * - Derate, early and late
+     - DERATE
+     -
+     - ≥ 5 %
+   * - Detailed-route violations
+     - VIOLATIONS
+     -
+     - 0
+
+The routed byte has CELLS cells (fill and tap cells left out) on a die of DIE, and the flow took FLOW_CPU.
+The picture shows where each block of the logic was placed.
+
+.. image:: floorplan.png
+   :alt: Placement of the routed byte, coloured by block
+
+The routed flow runs outside ``signoff run``, so the six flow rows stay in ``signoff/pending``. Its CPU time is
+more than the run's budget of 180 CPU-minutes leaves beside the benches, mostly in the router's pin access
+(done twice, by the global and the detailed router) and in detailed routing. The runs that were made to fit it
+are recorded in "Routed flow in the sign-off budget". The sign-off run checks
+the constraints instead with the ``constraints`` bench: the same flow synthesises the byte at the slow corner,
+and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check, every
+unclocked register and every loop. The project's row ``flow_constraints`` asks for none.
+
+Planted faults
+--------------
+
+Four faults, each a slip that a designer could make, are planted by ``signoff run`` in a copy of the project
+from the patches in ``tests/faults/``, and each must turn a passing row into a failing one. The figures with
+the fault come from ``signoff sim`` runs of the row's bench on a patched copy of the project (2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Row
+     - With the fault
+     - Without
+   * - ``driver_weak_pullup``
+     - The PMOS of the pre-driver inverter that drives ``up`` has 1 fin instead of 12 (``zss_drv``)
+     - ``write_timing_margin_tt`` (model)
+     - -0.165 UI
+     - 0.710 UI
+   * - ``trim_plate_load``
+     - The wire load on plate 3 of the slicer's trim bank is 1.5 fF instead of 0.15 fF (``zss_slicer``)
+     - ``sampler_trim_range`` (schematic)
+     - 86.7 mV
+     - 102.7 mV
+   * - ``ofscal_kept_sense``
+     - Offset calibration reads the rise slicer's decision the wrong way round when it keeps a bit
+     - ``logic_failures`` (logic)
+     - 2 cases fail
+     - 0
+   * - ``sdc_lane_count``
+     - The loop that sets the ``rd_q`` input delays stops at lane 7 (``flow/zss_byte.sdc``)
+     - ``flow_constraints`` (logic)
+     - 8 untimed
+     - 0
+
+The driver fault moves the model's write margin because the model is built from the driver's own responses. Its
+row is the typical corner alone, so the fault reruns one model run rather than five, and
+``write_timing_margin`` still holds the margin at every corner. A decade slip in one trim capacitor was tried
+first, and it stops the offset bench (the trim no longer moves the offset monotonically), which would be no
+catch, so the wire-load slip was planted instead.
+

@@ -71,7 +71,7 @@ First review of the plan
        step at ff_105c is 12 to 17 mV.
      - Degrades margin
      - Sign and 6-bit magnitude, thermometer-weighted, input pair with I/gm of at least 0.1 V at ss_0c.
-     - Pending with the ``offset`` bench.
+     - The ``offset`` bench (``sampler_trim_step``, ``sampler_offset_trimmed``).
    * - F9
      - Neighbours' waves reflected at their open far ends couple backward and double at the victim's open far
        end, about 16 % of swing.
@@ -125,7 +125,8 @@ Second review of the plan
      - Blocks rows
      - The RTL launches the nibble from the rising edge of ph180, and the serialiser's setup and hold window
        becomes an output constraint of the flow.
-     - The write lane launches the nibble 100 ps after ph180. The flow constraint is pending with the flow.
+     - The write lane launches the nibble 100 ps after ph180. The flow's constraints hold the nibble to 5 to
+       260 ps after the ph180 edge, and ``make flow`` times it at both corners (datasheet, Logic flow).
    * - R5
      - WDQS leaves edge-aligned with DQ and no write check samples with it, so a skewed or missing WDQS would go
        unseen.

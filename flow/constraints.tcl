@@ -1,14 +1,6 @@
 # Constraint check of the synthesised byte
 
-define_corners slow fast
-foreach library $::env(ZSS_SLOW_LIBS) {
-  read_liberty -corner slow $library
-}
-foreach library $::env(ZSS_FAST_LIBS) {
-  read_liberty -corner fast $library
-}
-read_db $::env(ZSS_ODB)
-read_sdc $::env(ZSS_SDC)
+source [file join [file dirname [info script]] load.tcl]
 
 # List what the constraints leave untimed
 puts "zss_check_begin"

@@ -1,15 +1,7 @@
 # Sign-off timing of the routed byte
 
 # Load both corners, the routed design and its extracted wires
-define_corners slow fast
-foreach library $::env(ZSS_SLOW_LIBS) {
-  read_liberty -corner slow $library
-}
-foreach library $::env(ZSS_FAST_LIBS) {
-  read_liberty -corner fast $library
-}
-read_db $::env(ZSS_ODB)
-read_sdc $::env(ZSS_SDC)
+source [file join [file dirname [info script]] load.tcl]
 read_spef $::env(ZSS_SPEF)
 set_propagated_clock [all_clocks]
 

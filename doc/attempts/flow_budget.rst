@@ -1,0 +1,73 @@
+Routed flow in the sign-off budget
+==================================
+
+The six flow rows (worst setup and hold slack at the slow and the fast corner, the derate and the detailed-route
+violations) are judged on the routed byte. The whole ``signoff run`` must stay within 180 CPU-minutes, so that a
+CI machine with two cores finishes inside its 120 minutes. The benches took 133 to 140 CPU-minutes in the CI
+runs before the flow was built, and the ``constraints`` bench and the four planted faults add about 15 more, so
+the routed flow would have to fit in about 25 CPU-minutes. Each attempt below ran the stock ORFS flow for ASAP7
+on ``zss_byte`` (about 41,000 cells after synthesis, 5,100 of them flops) on the 8-core design machine,
+2026-12-20. The CPU times are user plus system time from the flow's own stage logs.
+
+Attempt 1: stock placement settings
+-----------------------------------
+
+Timing- and routability-driven global placement, timing repair at the floorplan on wire-load models, and the
+flow's reports after every stage. The run was stopped after detailed placement to change the constraints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 129
+   * - Floorplan, with timing repair
+     - 107
+   * - Global placement (both passes) and pin placement
+     - 552
+   * - Resizing and detailed placement
+     - 239
+   * - Up to detailed placement
+     - 1027 (17 CPU-minutes)
+
+Attempt 2: placement without timing or routability
+--------------------------------------------------
+
+Global placement neither timing- nor routability-driven, the synthesis buffers removed at the floorplan
+instead of a timing repair there, and no per-stage reports (``flow/config.mk``). Placement fell to a third, but
+the routers' pin access dominates. The global router runs pin access on every unique cell and every group of
+abutting cells (280 and 29,192 here), and the detailed router runs it again. The run was stopped in the
+detailed router's first iteration, after 4.7 minutes of it on 8 threads, with 11.4 GB in use.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 140
+   * - Floorplan, global and detailed placement
+     - 373
+   * - Clock-tree synthesis with timing repair
+     - 196
+   * - Global routing with timing repair (pin access 975 s of it)
+     - 1601
+   * - Detailed routing: pin access again
+     - 1076
+   * - Detailed routing: 60 % of the first iteration
+     - about 2200 (4.7 minutes at 7.8 threads busy)
+   * - Up to that point
+     - about 5585 (93 CPU-minutes)
+
+Attempt 3: the flow as it stands
+--------------------------------
+
+ATTEMPT3
+
+Result
+------
+
+The routed flow needs several times the 25 CPU-minutes that the budget leaves, and the two pin-access passes
+alone take more than that. It runs as ``make flow``, and its figures are recorded in the datasheet's section
+"Logic flow". The six rows stay in ``signoff/pending`` while the flow is outside the sign-off run.

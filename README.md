@@ -53,8 +53,14 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
 estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
-wire loads and the area are make targets outside CI, and the datasheet gives their runs. The logic's OpenROAD
-flow and the planted faults are not built yet and are listed with their reasons in `signoff/pending`.
+wire loads and the area are make targets outside CI, and the datasheet gives their runs.
+
+The logic goes through the kit's stock OpenROAD flow with `make flow`, routed and timed at the slow and fast
+corners with a 5 % derate. That flow costs more CPU time than the sign-off run's budget leaves beside the
+benches, so it runs outside CI and its six rows stay in `signoff/pending`. The datasheet's section "Logic flow"
+gives its recorded figures. In CI the `constraints` bench checks the flow's constraints on the slow-corner
+synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
+each fail their row.
 
 ## Commands
 
@@ -70,6 +76,8 @@ flow and the planted faults are not built yet and are listed with their reasons 
 | `make wire2x` | the lane, model, delay-line, offset and latency benches at ss_0c and ss_105c with 1× and 2× wire loads, and the datasheet's table of how each margin moves |
 | `make area` | transistor and fin counts, the area estimate and the logic's cell area, for the datasheet |
 | `make plots` | the datasheet's plots, from a fresh channel run and the last `make lane` run |
+| `make flow` | the logic through the stock OpenROAD flow to extracted timing at both corners (about FLOW_WALL on 8 cores), printing the flow rows' figures |
+| `make constraints` | the constraint check of the logic's flow, as CI runs it |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs: Icarus Verilog, Yosys and
 ngspice from the system's packages where they are missing, and pytest, scipy, matplotlib and cocotb from the
@@ -81,5 +89,5 @@ The project needs `signoff`, the sign-off tool installed on the design machines 
 row of the specification that `signoff/zamstrobeslice.limits.toml` holds, at the five corners of process, supply
 and temperature, from the project's own benches. Its last line is its verdict, and only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that every failing item is on the pending list `signoff/pending`, which gives the
-reason for each. The project also needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, and Python 3 with
-NumPy.
+reason for each. The project also needs ngspice 45 with OSDI, the ASAP7 kit under `$PDK_ROOT`, OpenROAD with
+its flow scripts (ORFS) under `$FLOW_HOME`, and Python 3 with NumPy.
