@@ -10,8 +10,10 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 comes from an extracted layout.
 
 Unless a section says otherwise, the figures come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-of commit 472d1fe on 2026-12-20 (19 minutes on 8 cores, 133 CPU-minutes), which ran every bench at the five
-corners. The runs of commits 7518364 and 597ab3c gave the same figures.
+of commit 3edc0f4 on 2026-12-20 (37 minutes on 8 cores beside a ``make flow`` run, 166 CPU-minutes), which ran
+every bench at the five corners. Against the run of commit 472d1fe, whose logic did not yet have the changes
+that the flow asked for (section Logic flow), only the training at ff_0c and ff_105c moved, by 3 and 1 word
+clocks.
 
 Write path
 ----------
@@ -86,8 +88,8 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
      - 1225
      - 1165
      - 1090
-     - 1282
-     - 1255
+     - 1285
+     - 1256
      - ≤ 2,000
    * - Delay code trained for the lane
      - 180
@@ -407,9 +409,11 @@ counts the charge that the phase sources put into the serialisers' phase inputs 
 CPU time
 --------
 
-Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run above,
-which took 19 minutes on 8 cores. The whole run must stay within 180 CPU-minutes (design review V1), so a CI
-machine with two cores finishes inside its 120 minutes.
+Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run above.
+The whole run must stay within 180 CPU-minutes (design review V1), so a CI machine with two cores finishes
+inside its 120 minutes. That run shared the machine with a ``make flow`` run, which made each bench's CPU time
+longer than on a quiet machine: the lane took 3962 CPU-s here against 3454 CPU-s in the run of commit 472d1fe,
+with the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -420,35 +424,43 @@ machine with two cores finishes inside its 120 minutes.
      - Longest run (s)
    * - ``lane``
      - 5
-     - 3454
-     - 811
+     - 3962
+     - 932
    * - ``model``
      - 5
-     - 1392
-     - 393
+     - 1666
+     - 478
    * - ``delayline``
      - 10
-     - 1337
-     - 164
+     - 1523
+     - 172
    * - ``offset``
      - 5
-     - 1342
-     - 284
+     - 1330
+     - 283
    * - ``latency``
      - 2
      - 281
-     - 150
+     - 141
+   * - ``constraints``
+     - 1
+     - 182
+     - 182
    * - ``logic``
      - 1
-     - 195
-     - 195
+     - 160
+     - 160
    * - ``channel``
      - 1
      - 0.3
      - 0.3
+   * - planted faults, a row each
+     - 4
+     - 870
+     - 277
    * - whole run
      -
-     - 8001 (133 CPU-minutes)
+     - 9976 (166 CPU-minutes)
      -
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry

@@ -302,7 +302,7 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 472d1fe on
+The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 3edc0f4 on
 2026-12-20: the ``logic``
 bench against the recorded views of tt and ff_0c, and the ``model`` bench, which trains the RTL against the model
 of each corner with lane 0's skew swept over one UI in eight steps (skews of lanes 1 to 8 fixed between -0.20
@@ -317,7 +317,7 @@ and +0.20 UI). All are logic figures on the model.
    * - Logic bench: cases, failures, unknown outputs after reset
      - 16, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 42072
+     - 41944
    * - Calibration of all 18 slicers
      - 164 word clocks from the command to idle, as the logic bench counts them
    * - Offsets of 0, ±1.5, ±10, ±23 and ±95 mV on the tt view
@@ -325,7 +325,7 @@ and +0.20 UI). All are logic figures on the model.
    * - Offsets beyond the trim range
      - ``cal_fail`` at full-scale trim, no hang
    * - Training clocks, worst of the sweep, tt / ss_0c / ss_105c / ff_0c / ff_105c
-     - 1225 / 1165 / 1090 / 1282 / 1255
+     - 1225 / 1165 / 1090 / 1285 / 1256
    * - Trained point against the eye centre, every lane and skew at ff_0c
      - within 0.05 UI (case ``skew_sweep_ff_0c``)
    * - Word latency over four strobe-to-word-clock offsets

@@ -25,8 +25,9 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 472d1fe on 2026-12-20
-(19 minutes on 8 cores, 133 CPU-minutes), except where the table says otherwise. Schematic figures are ngspice
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3edc0f4 on 2026-12-20
+(37 minutes on 8 cores beside a `make flow` run, 166 CPU-minutes with the planted faults), except where the table
+says otherwise. Schematic figures are ngspice
 on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
 corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
@@ -38,7 +39,7 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
 | energy, write bit plus read bit | schematic | 0.172 pJ | 0.196 pJ (ff_0c) | ≤ 1.6 pJ at tt |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1225 | 1282 (ff_0c) | ≤ 2,000 |
+| training, word clocks | logic on the model | 1225 | 1285 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ff_0c) | ≤ 0.05 UI (the project's row) |
