@@ -14,8 +14,9 @@ export CORNER         = WC
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+# The setup margin covers the wires that detailed routing and extraction add after the last repair
 export HOLD_SLACK_MARGIN  = 5
-export SETUP_SLACK_MARGIN = 5
+export SETUP_SLACK_MARGIN = 20
 
 # Floorplan. Outputs are not buffered, so that the nibble leaves its flop straight for the serialiser,
 # whose window closes 260 ps after the ph180 edge.
