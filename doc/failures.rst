@@ -167,6 +167,11 @@ DBI decisions in a chain
    Each beat keeps, inverts or clears the decision of the beat before it, and these steps are now combined as
    a prefix in four levels.
 
+Slack lost after the last repair
+   The flow repairs timing last on global routes. With 5 ps of setup margin there, the routed and extracted byte
+   missed setup by 2.5 ps at the slow corner, on lane 8's q3 input, where the input buffer drives a long wire
+   to its register. The repair now keeps 20 ps of setup margin.
+
 Lane
 ----
 

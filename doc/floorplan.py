@@ -55,7 +55,7 @@ def main(argv):
     if not groups:
         raise SystemExit("floorplan: %s lists no cells" % source)
 
-    figure, axes = plt.subplots(figsize=(5.2, 4.2), dpi=110)
+    figure, axes = plt.subplots(figsize=(5.6, 4.2), dpi=100)
     for (label, colour), patches in sorted(groups.items(), key=lambda item: -len(item[1])):
         axes.add_collection(PatchCollection(patches, facecolor=colour, edgecolor="none", label=label))
     axes.set_xlim(extent[0], extent[2])
@@ -68,7 +68,7 @@ def main(argv):
     axes.legend(handles, [label for (label, _) in groups], fontsize=6, loc="upper left",
                 bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.tight_layout()
-    figure.savefig(PICTURE)
+    figure.savefig(PICTURE, bbox_inches="tight")
     print("floorplan: %d cells drawn in %s" % (sum(len(item) for item in groups.values()), PICTURE))
 
 

@@ -60,14 +60,37 @@ detailed router's first iteration, after 4.7 minutes of it on 8 threads, with 11
    * - Up to that point
      - about 5585 (93 CPU-minutes)
 
-Attempt 3: the flow as it stands
---------------------------------
+Attempt 3: the whole flow
+-------------------------
 
-ATTEMPT3
+The settings of attempt 2 with the final logic and constraints, run to the end by ``make flow`` while a CI run
+shared the machine. Detailed routing took six iterations, from 11,003 violations after the first to none, and
+used up to 11.4 GB. The routed byte met every flow row but one: the setup slack at the slow corner was -2.5 ps,
+on lane 8's q3 input, because the flow's last timing repair ran before detailed routing with 5 ps of margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 165
+   * - Floorplan, global and detailed placement
+     - 378
+   * - Clock-tree synthesis with timing repair
+     - 97
+   * - Global routing with timing repair
+     - 1447
+   * - Detailed routing
+     - 12674
+   * - Fill, extraction and the flow's final report
+     - 168
+   * - Whole flow
+     - 14929 (249 CPU-minutes, 64 minutes on 8 cores)
 
 Result
 ------
 
-The routed flow needs several times the 25 CPU-minutes that the budget leaves, and the two pin-access passes
+The routed flow needs about ten times the 25 CPU-minutes that the budget leaves, and the two pin-access passes
 alone take more than that. It runs as ``make flow``, and its figures are recorded in the datasheet's section
 "Logic flow". The six rows stay in ``signoff/pending`` while the flow is outside the sign-off run.
