@@ -10,8 +10,8 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 comes from an extracted layout.
 
 Unless a section says otherwise, the figures come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone
-of commit 3edc0f4 on 2026-12-20 (37 minutes on 8 cores beside a ``make flow`` run, 166 CPU-minutes), which ran
-every bench at the five corners. Against the run of commit 472d1fe, whose logic did not yet have the changes
+of commit a34d684 on 2026-12-20 (25 minutes on 8 cores, 140 CPU-minutes), which ran every bench at the five
+corners. The run of commit 3edc0f4 gave the same figures. Against the run of commit 472d1fe, whose logic did not yet have the changes
 that the flow asked for (section Logic flow), only the training at ff_0c and ff_105c moved, by 3 and 1 word
 clocks.
 
@@ -411,9 +411,8 @@ CPU time
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run above.
 The whole run must stay within 180 CPU-minutes (design review V1), so a CI machine with two cores finishes
-inside its 120 minutes. That run shared the machine with a ``make flow`` run, which made each bench's CPU time
-longer than on a quiet machine: the lane took 3962 CPU-s here against 3454 CPU-s in the run of commit 472d1fe,
-with the same figures.
+inside its 120 minutes. A ``make flow`` run shared the machine during that CI run, and the run of commit
+3edc0f4, which shared it with the busiest part of the flow, took 166 CPU-minutes for the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -424,43 +423,43 @@ with the same figures.
      - Longest run (s)
    * - ``lane``
      - 5
-     - 3962
-     - 932
+     - 3396
+     - 804
    * - ``model``
      - 5
-     - 1666
-     - 478
+     - 1323
+     - 375
    * - ``delayline``
      - 10
-     - 1523
-     - 172
+     - 1281
+     - 140
    * - ``offset``
      - 5
-     - 1330
-     - 283
+     - 1224
+     - 248
    * - ``latency``
      - 2
-     - 281
-     - 141
+     - 262
+     - 132
    * - ``constraints``
      - 1
-     - 182
-     - 182
+     - 150
+     - 150
    * - ``logic``
      - 1
-     - 160
-     - 160
+     - 152
+     - 152
    * - ``channel``
      - 1
      - 0.3
      - 0.3
    * - planted faults, a row each
      - 4
-     - 870
-     - 277
+     - 616
+     - 192
    * - whole run
      -
-     - 9976 (166 CPU-minutes)
+     - 8403 (140 CPU-minutes)
      -
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry

@@ -302,7 +302,7 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 3edc0f4 on
+The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit a34d684 on
 2026-12-20: the ``logic``
 bench against the recorded views of tt and ff_0c, and the ``model`` bench, which trains the RTL against the model
 of each corner with lane 0's skew swept over one UI in eight steps (skews of lanes 1 to 8 fixed between -0.20

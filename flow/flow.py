@@ -141,7 +141,7 @@ def make_variables(work, names):
 
 
 def make(work, target, logs):
-    """One target of the stock flow, with its stages listed as they end."""
+    """One target of the stock flow, with each stage listed when its log appears."""
     command = ["make", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work,
                str(target)]
     with open(work / "flow.log", "a") as log:

@@ -25,9 +25,8 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3edc0f4 on 2026-12-20
-(37 minutes on 8 cores beside a `make flow` run, 166 CPU-minutes with the planted faults), except where the table
-says otherwise. Schematic figures are ngspice
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit a34d684 on 2026-12-20
+(25 minutes on 8 cores, 140 CPU-minutes with the planted faults), except where the table says otherwise. Schematic figures are ngspice
 on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
 corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
