@@ -938,7 +938,7 @@ Every input is driven through a BUFx2 and every output loads 4 fF. ``rst_n`` is 
 ``ph180`` and strobe domains release it through their own synchronisers, so it is not timed into them. A clock
 uncertainty of 5 ps applies to every clock.
 
-.. list-table:: Routed byte (``make flow``, FLOW_RUN)
+.. list-table:: Routed byte (``make flow``, commit a34d684, 2026-12-20)
    :header-rows: 1
 
    * - Figure
@@ -946,24 +946,26 @@ uncertainty of 5 ps applies to every clock.
      - Fast corner
      - Specification
    * - Worst setup slack (ns)
-     - SETUP_SLOW
-     - SETUP_FAST
+     - 0.0173
+     - 0.0460
      - ≥ 0
    * - Worst hold slack (ns)
-     - HOLD_SLOW
-     - HOLD_FAST
+     - 0.0369
+     - 0.0110
      - ≥ 0
    * - Derate, early and late
-     - DERATE
+     - 5 %
      -
      - ≥ 5 %
    * - Detailed-route violations
-     - VIOLATIONS
+     - 0
      -
      - 0
 
-The routed byte has CELLS cells (fill and tap cells left out) on a die of DIE, and the flow took FLOW_CPU.
-The picture shows where each block of the logic was placed.
+The routed byte has 46,271 cells (fill and tap cells left out) on a die of 13256 µm² (115 µm square). The flow
+took 241 CPU-minutes, 55 minutes on 8 cores while a CI run shared the machine for half of it, and 211 of those
+CPU-minutes went to detailed routing. The picture shows where each block of the logic was placed (``make flow``,
+commit a34d684, drawn by ``doc/floorplan.py``).
 
 .. image:: floorplan.png
    :alt: Placement of the routed byte, coloured by block

@@ -88,6 +88,14 @@ on lane 8's q3 input, because the flow's last timing repair ran before detailed 
    * - Whole flow
      - 14929 (249 CPU-minutes, 64 minutes on 8 cores)
 
+Recorded run
+------------
+
+With 20 ps of setup margin at the last repair and every other setting of attempt 3, ``make flow`` on commit
+a34d684 met all six rows: setup slack 17.3 ps and hold slack 36.9 ps at the slow corner, 46.0 ps and 11.0 ps at
+the fast corner, a 5 % derate and no route violation. It took 241 CPU-minutes, 55 minutes on 8 cores with a CI
+run beside it for half of that time.
+
 Result
 ------
 

@@ -50,6 +50,11 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
 | strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.36 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
+| logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
+| planted faults caught by their rows | | 4 of 4 | | every fault |
+| routed logic: setup / hold slack, slow corner | routed logic (`make flow` on a34d684, outside CI) | | 17.3 / 36.9 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic (`make flow` on a34d684, outside CI) | | 46.0 / 11.0 ps | ≥ 0 |
+| routed logic: derate / detailed-route violations | routed logic (`make flow` on a34d684, outside CI) | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
 estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
@@ -76,7 +81,7 @@ each fail their row.
 | `make wire2x` | the lane, model, delay-line, offset and latency benches at ss_0c and ss_105c with 1× and 2× wire loads, and the datasheet's table of how each margin moves |
 | `make area` | transistor and fin counts, the area estimate and the logic's cell area, for the datasheet |
 | `make plots` | the datasheet's plots, from a fresh channel run and the last `make lane` run |
-| `make flow` | the logic through the stock OpenROAD flow to extracted timing at both corners (about FLOW_WALL on 8 cores), printing the flow rows' figures |
+| `make flow` | the logic through the stock OpenROAD flow to extracted timing at both corners (about 55 minutes on 8 cores), printing the flow rows' figures |
 | `make constraints` | the constraint check of the logic's flow, as CI runs it |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs: Icarus Verilog, Yosys and
