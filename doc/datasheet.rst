@@ -246,7 +246,7 @@ model's and the transistors' waveform of the driver alone into the fixed load fo
 share of the swing. The channel overlay is the same rms difference at the far-end pad of the write lane, with
 the model built from the victim's and both neighbours' responses on the lane's own bits. The eye errors compare
 the model's noise-free eye built on the lane's bits with the transistor eye of the same run, as
-|model − transistor| / transistor.
+\|model − transistor\| / transistor.
 
 .. list-table::
    :header-rows: 1
