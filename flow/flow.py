@@ -46,7 +46,7 @@ def parse_report(text):
                 cells = int(words[1])
             elif words[0] == "zss_die_um" and len(words) == 3:
                 die = (float(words[1]), float(words[2]))
-            elif words[0] != "zss_core_um":
+            else:
                 raise FlowError("unknown report line: %s" % line)
         except ValueError:
             raise FlowError("unreadable report line: %s" % line) from None
@@ -126,10 +126,15 @@ def count_untimed(text):
     return total
 
 
+def make_command(work):
+    """The stock flow's make, for this design in its own work folder."""
+    return ["make", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work]
+
+
 def make_variables(work, names):
     """Values of the flow's make variables for this design."""
-    command = ["make", "-s", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work]
-    output = subprocess.run(command + ["print-%s" % name for name in names], capture_output=True, text=True)
+    command = make_command(work) + ["-s"] + ["print-%s" % name for name in names]
+    output = subprocess.run(command, capture_output=True, text=True)
     values = {}
     for line in output.stdout.splitlines():
         name, _, value = line.partition(":")
@@ -142,8 +147,7 @@ def make_variables(work, names):
 
 def make(work, target, logs):
     """One target of the stock flow, with each stage listed when its log appears."""
-    command = ["make", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work,
-               str(target)]
+    command = make_command(work) + [str(target)]
     with open(work / "flow.log", "a") as log:
         process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
         seen = {path.name for path in logs.glob("*.log")} if logs.exists() else set()

@@ -41,8 +41,6 @@ foreach instance [$block getInsts] {
 }
 close $placement
 set die [$block getDieArea]
-set core [$block getCoreArea]
 puts "zss_cells $logic_cells"
 puts [format "zss_die_um %.3f %.3f" [ord::dbu_to_microns [$die dx]] [ord::dbu_to_microns [$die dy]]]
-puts [format "zss_core_um %.3f %.3f" [ord::dbu_to_microns [$core dx]] [ord::dbu_to_microns [$core dy]]]
 report_design_area

@@ -17,7 +17,6 @@ zss_slack fast setup 480
 zss_slack fast hold -1.5
 zss_cells 41000
 zss_die_um 120.000 110.000
-zss_core_um 116.000 106.000
 Design area 6000 um^2 48% utilization.
 """
 
