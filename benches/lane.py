@@ -29,7 +29,7 @@ def main(argv):
     mode = argv[1]
     started = time.time()
     conditions = ngspice.corner()
-    print("%s at %s" % (mode, conditions["name"]), flush=True)
+    print("%s at %s on the %g mm line" % (mode, conditions["name"], ngspice.channel_length_mm()), flush=True)
 
     # Blocks, model and training on the model
     figures, state = blocks.model_phase(conditions, conditions["dir"] / "model", sweep=mode == "model")

@@ -45,3 +45,25 @@ def test_corner_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ngspice.SimulationError):
         ngspice.corner()
+
+
+def test_channel_length_built_or_unset():
+    assert ngspice.channel_length_mm({"SIGNOFF_CHANMM": "4"}) == 4.0
+    assert ngspice.channel_length_mm({}) == 4.0
+
+
+def test_channel_length_not_built_stops_with_its_length():
+    with pytest.raises(ngspice.SimulationError, match="6 mm"):
+        ngspice.channel_length_mm({"SIGNOFF_CHANMM": "6"})
+
+
+def test_channel_length_garbled_fails():
+    with pytest.raises(ngspice.SimulationError, match="unreadable"):
+        ngspice.channel_length_mm({"SIGNOFF_CHANMM": "four"})
+
+
+def test_channel_model_checks_the_length(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CHANMM", "6")
+    with pytest.raises(ngspice.SimulationError, match="6 mm"):
+        ngspice.bench_model("chan_3line")
+    assert "mem_die.sp" in ngspice.bench_model("mem_die")

@@ -41,8 +41,34 @@ def preamble(conditions):
     return ".include %s\n.include %s\n" % (conditions["header"], conditions["netlist"])
 
 
+# Interposer lengths that bench/chan_3line.sp is built for
+CHANNEL_LENGTHS_MM = (4.0,)
+
+
+def channel_length_mm(environment=None):
+    """The line length that signoff asks for (SIGNOFF_CHANMM), which must be one the bench model builds.
+
+    Outside signoff the variable is unset and the built length serves. Any other length stops the bench,
+    so that a row held on another length can never pass on this one's run.
+    """
+    environment = os.environ if environment is None else environment
+    text = environment.get("SIGNOFF_CHANMM")
+    if text is None:
+        return CHANNEL_LENGTHS_MM[0]
+    try:
+        length = float(text)
+    except ValueError:
+        raise SimulationError("unreadable channel length SIGNOFF_CHANMM=%r" % text) from None
+    if length not in CHANNEL_LENGTHS_MM:
+        raise SimulationError("the %g mm channel is not built yet (bench/chan_3line.sp builds %s mm)"
+                              % (length, " and ".join("%g" % built for built in CHANNEL_LENGTHS_MM)))
+    return length
+
+
 def bench_model(name):
-    """An .include line for a bench model in bench/."""
+    """An .include line for a bench model in bench/; the channel's length is checked first."""
+    if name.startswith("chan_3line"):
+        channel_length_mm()
     return ".include %s\n" % (ROOT / "bench" / (name + ".sp"))
 
 
