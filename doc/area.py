@@ -211,8 +211,9 @@ def kit_check(pdk):
     return rows
 
 
-def synthesise(folder):
-    """Yosys with read_slang on rtl/*.sv, mapped to the kit's slow-corner Liberty; (cells, area, sequential area)."""
+def synthesise(folder, keep_hierarchy=False):
+    """Yosys with read_slang on rtl/*.sv, mapped to the kit's slow-corner Liberty; (cells, area, sequential area),
+    or with the hierarchy kept the cells and flops of each part (see part_figures)."""
     flow = os.environ.get("FLOW_HOME")
     if not flow:
         raise AreaError("FLOW_HOME is not set, so the kit's Liberty can't be found")
@@ -240,8 +241,8 @@ def synthesise(folder):
         libraries = " ".join("-liberty %s" % path for path in liberty)
         report = Path(scratch) / "stat.json"
         script = "; ".join([
-            "read_slang %s --top zss_byte" % " ".join(sources),
-            "synth -top zss_byte -flatten",
+            "read_slang %s --top zss_byte%s" % (" ".join(sources), " --keep-hierarchy" if keep_hierarchy else ""),
+            "synth -top zss_byte" + ("" if keep_hierarchy else " -flatten"),
             "dfflibmap -liberty %s %s" % (liberty[-1], dont_use),
             "abc %s %s" % (libraries, dont_use),
             "opt_clean",
@@ -253,6 +254,8 @@ def synthesise(folder):
                              capture_output=True, text=True)
         if run.returncode != 0:
             raise AreaError("yosys failed (%d); see %s" % (run.returncode, folder / "yosys.log"))
+        if keep_hierarchy:
+            return part_figures(report.read_text())
         return stat_figures(report.read_text())
 
 
@@ -273,6 +276,61 @@ def stat_figures(text):
         raise AreaError("Yosys reported %d cells and %g um2" % (cells, area))
     sequential = float(top.get("sequential_area", float("nan")))
     return cells, area, sequential
+
+
+def module_part(name):
+    """The part a module of the kept hierarchy belongs to: its source module, without Yosys's decorations."""
+    name = name.lstrip("\\")
+    if name.startswith("$paramod"):
+        name = name.split("\\")[1] if "\\" in name else name
+    return name.split("$")[0]
+
+
+def part_figures(text):
+    """Cells and flops of zss_byte by part, from Yosys's stat -json with the hierarchy kept.
+
+    Returns {part: [instances, cells, flops]}, each part's figures being its own cells without those of
+    the modules it instantiates, summed over its instances; the part "total" holds the whole byte. A
+    PRBS7 checker inside another part (the trial checker's) counts with that part.
+    """
+    try:
+        modules = json.loads(text)["modules"]
+    except (ValueError, KeyError) as error:
+        raise AreaError("can't read Yosys's stat report: %s" % error)
+    names = {name.lstrip("\\"): name for name in modules}
+    if "zss_byte" not in names:
+        raise AreaError("Yosys's stat report holds no zss_byte")
+    parts = {}
+
+    # Walk the instances down from the top, counting each module's own cells once an instance
+    def walk(name, depth, parent):
+        if depth > 16:
+            raise AreaError("hierarchy deeper than 16 below zss_byte")
+        try:
+            types = modules[names[name]]["num_cells_by_type"]
+        except KeyError as error:
+            raise AreaError("no cell counts for module %s: %s" % (name, error))
+        part = module_part(name)
+        if part == "zss_prbs7" and parent not in (None, "zss_byte"):
+            part = parent
+        own = flops = 0
+        for cell, count in types.items():
+            if cell.lstrip("\\") in names:
+                for _ in range(int(count)):
+                    walk(cell.lstrip("\\"), depth + 1, part)
+            else:
+                own += int(count)
+                flops += int(count) if "DFF" in cell.upper() else 0
+        figures = parts.setdefault(part, [0, 0, 0])
+        figures[0] += 0 if part == parent else 1
+        figures[1] += own
+        figures[2] += flops
+
+    walk("zss_byte", 0, None)
+    parts["total"] = [1, sum(figures[1] for figures in parts.values()), sum(figures[2] for figures in parts.values())]
+    if parts["total"][1] <= 0:
+        raise AreaError("Yosys reported no cells in zss_byte")
+    return parts
 
 
 def render(blocks, bit, byte, check, logic, stamp):
@@ -337,7 +395,20 @@ def render(blocks, bit, byte, check, logic, stamp):
     return "\n".join(lines)
 
 
-def main():
+def show_parts():
+    """Print the logic's cells and flops by part, with the hierarchy kept."""
+    parts = synthesise(LOG_FOLDER / "parts", keep_hierarchy=True)
+    for name, (instances, cells, flops) in sorted(parts.items(), key=lambda item: -item[1][1]):
+        print("area: part %-14s x%-2d %6d cells %5d flops" % (name, instances, cells, flops), flush=True)
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["--parts"]:
+        return show_parts()
+    if argv:
+        raise AreaError("usage: doc/area.py [--parts]")
     pdk = Path(os.environ.get("PDK_ROOT", ""))
     blocks = {}
     for name in BLOCKS:

@@ -9,22 +9,43 @@ offsets of all 18 slicers, trains the strobe delay code of every lane, aligns th
 phase. Every sequence runs from a register write, and every code it finds can be read and written over APB.
 
 The RTL is in ``rtl/``, one module a file, and reads in Icarus (``-g2012``) and in Yosys through ``read_slang``.
+What runs in a lane's strobe domain is built once a lane. What runs in the word clock and decides codes is one
+engine for the byte, which keeps each lane's state in a register file indexed by lane and updates one lane a
+clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still run in parallel.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 80
+   :widths: 20 14 66
 
    * - Module
+     - Instances
      - Function
    * - ``zss_byte``
-     - The top: registers, sequencers, nine lanes of 16:4 and 4:16, capture, DBI, PRBS
+     - 1
+     - The top: read and write paths, time-out, strobe idle, per-lane code multiplexers
    * - ``zss_regs``
+     - 1
      - APB registers
-   * - ``zss_ofscal``
-     - Offset calibration of the two slicers of one lane
    * - ``zss_train``
-     - Calibration sequence, deskew, word alignment, capture phase and re-centring
+     - 1
+     - Sequencer of calibration, training and re-centring, with the time-out abort
+   * - ``zss_search``
+     - 1
+     - Search engine: coarse sweep, fine edges, placement and re-centring of every lane
+   * - ``zss_align``
+     - 1
+     - Word alignment and capture phase with one comparator bank serving one lane a clock
+   * - ``zss_calib``
+     - 1
+     - Calibration engine: successive approximation of all 18 slicer trims
+   * - ``zss_trial``
+     - 9
+     - Trial checker of a lane in its strobe domain (PRBS7 check of a deskew trial)
+   * - ``zss_calcount``
+     - 9
+     - Decision counters of a lane's two slicers in its strobe domain (instance ``lane[i].ofscal``)
    * - ``zss_wr16to4``, ``zss_rd4to16``, ``zss_capture``, ``zss_dbi``, ``zss_prbs7``
+     - 
      - The datapath, one instance a lane where it is per lane
 
 Ports
@@ -189,33 +210,44 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - [7:0] PRBS7 errors of lane i since lock, saturating at 255
 
 A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
-and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency and capture phase
-only when it completes, and calibration writes the trims only when all 18 slicers finish. A sequence that times
-out leaves every code as it was.
+and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency, capture phase and
+window widths only when it completes, and calibration writes the trims only when all 18 slicers finish. A
+sequence that times out leaves every code as it was.
 
 Calibration
 -----------
 
 With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
-slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_ofscal`` counts the
-decisions of each slicer in its strobe domain after two settling periods, takes the majority, and returns it
-through a two-flop toggle synchroniser. The word-domain side sets the sign from the decision at zero trim and then
-tries the magnitude bits from 5 to 0, keeping a bit while the decision keeps its first value. The sign and bits 5
-to 2 take 16 decisions. Bits 1 and 0 are decided where the remaining offset is within a few steps of zero, and
-the slicer's noise (3 mV rms in the model) is about one step there, so they take 64 decisions. A wrong majority
-still leaves the code one step off now and then, so the result and the codes one above and one below it are
-counted again on 64 decisions, and the lane keeps the code whose count of ones lies nearest 32. ``cal_fail`` is
-set only when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full
-scale. All 18 slicers run in parallel, and a calibration takes about 160 word clocks.
+slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_calcount`` counts the
+decisions of both slicers in its strobe domain after two settling periods, takes the majority, and returns it
+through a two-flop toggle synchroniser. The counts hold still from that toggle until the lane's next request.
+
+The calibration engine ``zss_calib`` holds the state of every slicer in a register file: sign, magnitude, the
+best count of the final step and the fail bit, and the lane's step. It visits one lane a clock, the next lane
+with a finished count after the one visited last, updates both slicers of that lane, and requests the lane's
+next count in the same clock. It sets the sign from the decision at zero trim and then tries the magnitude bits
+from 5 to 0, keeping a bit while the decision keeps its first value. The sign and bits 5 to 2 take 16
+decisions. Bits 1 and 0 are decided where the remaining offset is within a few steps of zero, and the slicer's
+noise (3 mV rms in the model) is about one step there, so they take 64 decisions. A wrong majority still
+leaves the code one step off now and then, so the codes one above the result, at it and one below it are
+counted again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail``
+is set only when the decision keeps its value even at full-scale magnitude (63), and the code then stays at
+full scale. The slicers take the engine's trims while it runs, and the trim registers take them only when all
+18 slicers have finished. A calibration takes about 190 word clocks.
 
 Training
 --------
 
-Training runs the calibration first, then the steps below with ``mem_train_rd`` high. A trial sets every lane's
-code, restarts the lane's PRBS7 checker in its own strobe domain four ``rclk`` periods later, and passes when 36
-``rclk`` periods (one PRBS7 period after relock) show no error. The pass bit crosses to ``wclk`` with a toggle
-through two flops, and that toggle is also the proof that the strobe runs. A trial costs 15 word clocks, and all
-nine lanes run their trials together.
+Training runs the calibration first, then the steps below with ``mem_train_rd`` high. A trial sets a lane's
+code, restarts the lane's PRBS7 checker (``zss_trial``) in its own strobe domain four ``rclk`` periods later,
+and passes when 36 ``rclk`` periods (one PRBS7 period after relock) show no error. The pass bit crosses to
+``wclk`` with a toggle through two flops, and that toggle is also the proof that the strobe runs. A trial costs
+about 15 word clocks.
+
+The search engine ``zss_search`` keeps each lane's mode, code, two coarse marks or edges, the interval under
+halving and a few flags in its register file. It takes the lowest lane whose trial has ended (or that is ready
+to be placed) in one clock, steps it in the next, and toggles the lane's trial request in that same clock, so
+every lane runs its own trials and no lane waits for another.
 
 1. Coarse sweep. Every lane tests every fourth code from 0. Code 0 is tried twice and its first result dropped,
    because the first trial of a training read can still hold bits from before the burst reached the lane. The
@@ -225,13 +257,17 @@ nine lanes run their trials together.
 3. Placement. A whole window puts the code at its centre. Otherwise the code goes half a UI (``UI_CODES``) above
    the centre of the gap, or below it where that lies beyond code 255. The window width kept for re-centring is
    the whole window's width, or one UI less the gap.
-4. Word alignment. The burst is stopped and restarted from the PRBS seed, so the words have a known start. With
-   capture phase 0, each slip from 0 to 15 is tried until each lane's word equals an expected PRBS word twice in
-   a row at one latency within seven word clocks from ``read latency + 3``. A wrong slip cannot match, because
-   it would need a latency seven or more word clocks away.
-5. Capture phase. Each phase from 0 to 3 is tried with the slips found. A phase passes when every lane finds its
-   word at the same latency. The chosen phase is in the middle of the passing phases, or, when all four pass,
-   two phases after the step in latency, so that the lane words change far from the ``wclk`` edge.
+4. Word alignment. The burst is stopped and restarted from the PRBS seed, so the words have a known start.
+   The alignment engine ``zss_align`` looks at one lane a word clock, in turn, so each lane is seen every nine
+   word clocks. It compares the lane's word with the expected PRBS words of the last seven word clocks from
+   ``read latency + 3``: the word's first seven bits are a PRBS7 state that must be one of theirs, and its
+   other nine bits must follow from them. A lane that matches at the same latency on two visits keeps its
+   slip. Any other look moves the lane to its next slip, which reaches the word register before the next
+   visit. A wrong slip cannot match, because it would need a latency seven or more word clocks away.
+5. Capture phase. Each phase from 0 to 3 is tried with the slips found. After the phase has settled, the engine
+   looks at every lane twice, and the phase passes when every lane finds its word both times at lane 0's
+   latency. The chosen phase is in the middle of the passing phases, or, when all four pass, two phases after
+   the step in latency, so that the lane words change far from the ``wclk`` edge.
 
 The half-UI placement is exact only where the delay line's step near the gap equals the mean step that
 ``UI_CODES`` holds. On a scratch view whose step falls from 1.2 to 0.8 times the mean across the range, the
@@ -302,11 +338,10 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The figures below come from the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit a34d684 on
-2026-12-20: the ``logic``
-bench against the recorded views of tt and ff_0c, and the ``model`` bench, which trains the RTL against the model
-of each corner with lane 0's skew swept over one UI in eight steps (skews of lanes 1 to 8 fixed between -0.20
-and +0.20 UI). All are logic figures on the model.
+The figures below come from a local run of the ``logic`` bench at tt on the shared-engine logic, against the
+recorded views of tt and ff_0c, on 2026-12-20, and from Yosys on the kit's slow-corner Liberty. The logic
+figures are on the model. Training clocks at ss_0c, ss_105c and ff_105c have not been measured on this logic
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -317,18 +352,14 @@ and +0.20 UI). All are logic figures on the model.
    * - Logic bench: cases, failures, unknown outputs after reset
      - 16, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 41944
+     - 18699, against 41944 for the replicated logic
+   * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
+     - 20278, against 38615 for the replicated logic
    * - Calibration of all 18 slicers
-     - 164 word clocks from the command to idle, as the logic bench counts them
-   * - Offsets of 0, ±1.5, ±10, ±23 and ±95 mV on the tt view
-     - no ``cal_fail``; every residual within one trim step under 3 mV rms noise
-   * - Offsets beyond the trim range
-     - ``cal_fail`` at full-scale trim, no hang
-   * - Training clocks, worst of the sweep, tt / ss_0c / ss_105c / ff_0c / ff_105c
-     - 1225 / 1165 / 1090 / 1285 / 1256
+     - 192 word clocks from the command to idle, as the logic bench counts them
+   * - Training clocks, worst of the eight skews at ff_0c (case ``skew_sweep_ff_0c``)
+     - 1322
    * - Trained point against the eye centre, every lane and skew at ff_0c
      - within 0.05 UI (case ``skew_sweep_ff_0c``)
-   * - Word latency over four strobe-to-word-clock offsets
-     - 6 or 7 word clocks, the word unchanged (case ``strobe_offsets``)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged

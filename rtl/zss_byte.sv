@@ -60,10 +60,12 @@ module zss_byte #(
 
   // Calibration and training
   logic         cal_start, cal_abort, cal_commit;
-  logic [8:0]   cal_busy, cal_done, cal_answer;
-  logic [8:0]   cal_fail_rise, cal_fail_fall;
+  logic         cal_busy, cal_done, cal_answer;
   logic [17:0]  cal_fail;
   logic [62:0]  cal_trim_rise, cal_trim_fall;
+  logic [8:0]   count_request, count_fine, count_answer;
+  logic [8:0]   count_decision_rise, count_decision_fall;
+  logic [62:0]  count_ones_rise, count_ones_fall;
   logic         drive_codes, drive_alignment;
   logic [71:0]  train_codes;
   logic [35:0]  train_slips;
@@ -180,8 +182,8 @@ module zss_byte #(
     .cal_mode            (cal),
     .cal_start           (cal_start),
     .cal_abort           (cal_abort),
-    .cal_done_lanes      (cal_done),
-    .cal_answer_lanes    (cal_answer),
+    .cal_done            (cal_done),
+    .cal_answer          (cal_answer),
     .cal_commit          (cal_commit),
     .word                (word),
     .word_valid          (word_valid),
@@ -214,7 +216,6 @@ module zss_byte #(
 
   for (genvar i = 0; i < LANES; i++) begin : lane
     logic [1:0] rclk_reset;
-    logic [6:0] ofscal_trim_rise, ofscal_trim_fall;
 
     // Release the strobe-domain logic on the lane's own clock
     always_ff @(posedge rclk[i] or negedge rst_n) begin
@@ -238,31 +239,27 @@ module zss_byte #(
       .load_toggle(load_toggles[i])
     );
 
-    zss_ofscal ofscal (
-      .clk        (wclk),
-      .rst_n      (rst_n),
-      .start      (cal_start),
-      .abort      (cal_abort),
-      .rclk       (rclk[i]),
-      .rrst_n     (rrst_n[i]),
-      .rd_q       (rd_q[4*i +: 4]),
-      .busy       (cal_busy[i]),
-      .answer_seen(cal_answer[i]),
-      .trim_rise  (ofscal_trim_rise),
-      .trim_fall  (ofscal_trim_fall),
-      .done       (cal_done[i]),
-      .fail_rise  (cal_fail_rise[i]),
-      .fail_fall  (cal_fail_fall[i])
+    // Offset calibration counters of the lane's two slicers
+    zss_calcount ofscal (
+      .clk          (wclk),
+      .rst_n        (rst_n),
+      .request      (count_request[i]),
+      .fine         (count_fine[i]),
+      .rclk         (rclk[i]),
+      .rrst_n       (rrst_n[i]),
+      .rd_q         (rd_q[4*i +: 4]),
+      .answer_event (count_answer[i]),
+      .decision_rise(count_decision_rise[i]),
+      .decision_fall(count_decision_fall[i]),
+      .ones_rise    (count_ones_rise[7*i +: 7]),
+      .ones_fall    (count_ones_fall[7*i +: 7])
     );
 
-    assign cal_trim_rise[7*i +: 7] = ofscal_trim_rise;
-    assign cal_trim_fall[7*i +: 7] = ofscal_trim_fall;
-    assign cal_fail[2*i +: 2]      = {cal_fail_fall[i], cal_fail_rise[i]};
-    assign trim_rise[7*i +: 7]     = cal_busy[i] ? ofscal_trim_rise : reg_trim_rise[7*i +: 7];
-    assign trim_fall[7*i +: 7]     = cal_busy[i] ? ofscal_trim_fall : reg_trim_fall[7*i +: 7];
+    assign trim_rise[7*i +: 7] = cal_busy ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
+    assign trim_fall[7*i +: 7] = cal_busy ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
 
     // Check received PRBS7 on every lane
-    zss_prbs7 #(.WIDTH(16)) word_check (
+    zss_prbs7 #(.WIDTH(16), .COUNT_LATE(0)) word_check (
       .clk         (wclk),
       .rst_n       (rst_n),
       .gen_enable  (1'b0),
@@ -274,6 +271,26 @@ module zss_byte #(
       .check_errors(prbs_errors[8*i +: 8])
     );
   end
+
+  zss_calib #(.LANES(LANES)) calib (
+    .clk          (wclk),
+    .rst_n        (rst_n),
+    .start        (cal_start),
+    .abort        (cal_abort),
+    .request      (count_request),
+    .fine         (count_fine),
+    .answer_event (count_answer),
+    .decision_rise(count_decision_rise),
+    .decision_fall(count_decision_fall),
+    .ones_rise    (count_ones_rise),
+    .ones_fall    (count_ones_fall),
+    .busy         (cal_busy),
+    .answer_seen  (cal_answer),
+    .done         (cal_done),
+    .trim_rise    (cal_trim_rise),
+    .trim_fall    (cal_trim_fall),
+    .fail         (cal_fail)
+  );
 
   zss_capture capture (
     .clk         (wclk),
@@ -307,7 +324,7 @@ module zss_byte #(
   end
 
   // Write data, or PRBS7 on every DQ lane
-  zss_prbs7 #(.WIDTH(16)) generator (
+  zss_prbs7 #(.WIDTH(16), .COUNT_LATE(0)) generator (
     .clk         (wclk),
     .rst_n       (rst_n),
     .gen_enable  (prbs_write),

@@ -47,7 +47,7 @@ module zss_capture (
 
     assign current = lane_words[16*lane +: 16];
     assign pair    = {current, previous[16*lane +: 16]};
-    assign aligned = 16'(pair >> (5'd16 - {1'b0, slip[4*lane +: 4]}));
+    assign aligned = 16'((pair << slip[4*lane +: 4]) >> 16);
 
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin

@@ -1,7 +1,8 @@
 // PRBS7 generator and checker
 module zss_prbs7 #(
   parameter int WIDTH = 16,
-  parameter int MAX_ERRORS = 255   // the error count saturates here
+  parameter int MAX_ERRORS = 255,  // the error count saturates here
+  parameter bit COUNT_LATE = 1     // count each clock's wrong bits a clock late
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -85,19 +86,28 @@ module zss_prbs7 #(
 
   // Predict from the local state, never from the received bits, so one wrong bit counts once.
   // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
-  // The wrong bits of a clock are held and counted one clock later, so that the checker keeps up
-  // with the 2 GHz strobe domain.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wrong        <= '0;
-      check_errors <= '0;
-    end else if (check_clear) begin
-      wrong        <= '0;
-      check_errors <= '0;
-    end else begin
-      wrong        <= (check_enable && check_locked) ? predicted ^ check_bits : '0;
-      check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
+  // In the 2 GHz strobe domain the wrong bits of a clock are held and counted one clock later.
+  logic [WIDTH-1:0] wrong_now;
+
+  assign wrong_now = (check_enable && check_locked) ? predicted ^ check_bits : '0;
+
+  if (COUNT_LATE) begin : late
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)           wrong <= '0;
+      else if (check_clear) wrong <= '0;
+      else                  wrong <= wrong_now;
     end
+  end else begin : direct
+    assign wrong = wrong_now;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      check_errors <= '0;
+    else if (check_clear)
+      check_errors <= '0;
+    else
+      check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -164,6 +164,15 @@ module zss_regs #(
     end
   end
 
+  // Vref code of the addressed lane
+  logic [5:0] vref_addressed;
+
+  always_comb begin
+    vref_addressed = '0;
+    for (int i = 0; i < LANES; i++)
+      if (lane_index == 4'(i)) vref_addressed = vref_codes[6*i +: 6];
+  end
+
   // Codes written by software, calibration or training
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -181,17 +190,18 @@ module zss_regs #(
         capture_phase <= pwdata[13:12];
       end
 
-      if (write_access && region == 2'b01 && lane_valid) begin
-        delay_codes[8*lane_index +: 8] <= pwdata[7:0];
-        slips[4*lane_index +: 4]       <= pwdata[11:8];
-        if (vref_codes[6*lane_index +: 6] != pwdata[17:12]) begin
-          vref_codes[6*lane_index +: 6] <= pwdata[17:12];
-          cal_due <= 1'b1;
+      if (write_access && region == 2'b01 && lane_valid && vref_addressed != pwdata[17:12])
+        cal_due <= 1'b1;
+      for (int i = 0; i < LANES; i++) begin
+        if (write_access && region == 2'b01 && lane_index == 4'(i)) begin
+          delay_codes[8*i +: 8] <= pwdata[7:0];
+          slips[4*i +: 4]       <= pwdata[11:8];
+          vref_codes[6*i +: 6]  <= pwdata[17:12];
         end
-      end
-      if (write_access && region == 2'b10 && lane_valid) begin
-        trim_rise[7*lane_index +: 7] <= pwdata[6:0];
-        trim_fall[7*lane_index +: 7] <= pwdata[14:8];
+        if (write_access && region == 2'b10 && lane_index == 4'(i)) begin
+          trim_rise[7*i +: 7] <= pwdata[6:0];
+          trim_fall[7*i +: 7] <= pwdata[14:8];
+        end
       end
 
       if (cal_commit) begin
@@ -265,14 +275,15 @@ module zss_regs #(
           default:     prdata = 32'd0;
         endcase
       end
-      2'b01: if (lane_valid)
-        prdata = {14'd0, vref_codes[6*lane_index +: 6], slips[4*lane_index +: 4],
-                  delay_codes[8*lane_index +: 8]};
-      2'b10: if (lane_valid)
-        prdata = {8'd0, train_widths[8*lane_index +: 8], 1'b0, trim_fall[7*lane_index +: 7],
-                  1'b0, trim_rise[7*lane_index +: 7]};
-      default: if (lane_valid)
-        prdata = {24'd0, prbs_errors[8*lane_index +: 8]};
+      default:
+        for (int i = 0; i < LANES; i++)
+          if (lane_index == 4'(i))
+            case (region)
+              2'b01:   prdata = {14'd0, vref_codes[6*i +: 6], slips[4*i +: 4], delay_codes[8*i +: 8]};
+              2'b10:   prdata = {8'd0, train_widths[8*i +: 8], 1'b0, trim_fall[7*i +: 7], 1'b0,
+                                 trim_rise[7*i +: 7]};
+              default: prdata = {24'd0, prbs_errors[8*i +: 8]};
+            endcase
     endcase
   end
 

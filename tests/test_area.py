@@ -78,3 +78,37 @@ def test_garbled_stat_report_fails():
     with pytest.raises(area.AreaError):
         area.stat_figures("not json")
     assert area.stat_figures('{"modules": {"\\\\zss_byte": {"num_cells": 12, "area": 3.5}}}')[:2] == (12, 3.5)
+
+
+STAT_KEPT = {"modules": {
+    "\\zss_byte": {"num_cells": 5, "num_cells_by_type": {"INVx1_ASAP7_75t_R": 2, "DFFHQNx1_ASAP7_75t_R": 1,
+                                                         "zss_lane$zss_byte.lane[0]": 2, "zss_prbs7$zss_byte.gen": 1}},
+    "\\zss_lane$zss_byte.lane[0]": {"num_cells": 4, "num_cells_by_type": {"NAND2x1_ASAP7_75t_R": 3,
+                                                                          "DFFASRHQNx1_ASAP7_75t_R": 2,
+                                                                          "zss_prbs7$zss_byte.lane[0].check": 1}},
+    "\\zss_prbs7$zss_byte.lane[0].check": {"num_cells": 7, "num_cells_by_type": {"XOR2x2_ASAP7_75t_R": 6,
+                                                                                 "DFFHQNx1_ASAP7_75t_R": 1}},
+    "\\zss_prbs7$zss_byte.gen": {"num_cells": 10, "num_cells_by_type": {"XOR2x2_ASAP7_75t_R": 3,
+                                                                        "DFFHQNx1_ASAP7_75t_R": 7}},
+}}
+
+
+def test_parts_of_a_kept_hierarchy():
+    import json
+    parts = area.part_figures(json.dumps(STAT_KEPT))
+    print("parts: %s" % parts)
+    # two lanes of 5 own cells (2 flops) each, each with its checker of 7 cells (1 flop) counted in
+    assert parts["zss_lane"] == [2, 2 * (5 + 7), 2 * (2 + 1)]
+    assert parts["zss_byte"] == [1, 3, 1]
+    assert parts["zss_prbs7"] == [1, 10, 7]
+    assert parts["total"] == [1, 3 + 24 + 10, 1 + 6 + 7]
+
+
+def test_parts_without_the_top_or_counts_fail():
+    import json
+    with pytest.raises(area.AreaError):
+        area.part_figures("not json")
+    with pytest.raises(area.AreaError, match="zss_byte"):
+        area.part_figures(json.dumps({"modules": {"\\other": {"num_cells_by_type": {}}}}))
+    with pytest.raises(area.AreaError):
+        area.part_figures(json.dumps({"modules": {"\\zss_byte": {"num_cells": 3}}}))

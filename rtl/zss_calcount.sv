@@ -1,0 +1,83 @@
+// Calibration decision counters of one lane
+
+module zss_calcount #(
+  parameter int SETTLE      = 2,
+  parameter int WINDOW      = 8,
+  parameter int FINE_WINDOW = 32
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       request,        // toggles once a count
+  input  logic       fine,           // held from before request toggles
+
+  input  logic       rclk,
+  input  logic       rrst_n,
+  input  logic [3:0] rd_q,
+
+  output logic       answer_event,   // one clk pulse when the count has ended
+  output logic       decision_rise,
+  output logic       decision_fall,
+  output logic [6:0] ones_rise,
+  output logic [6:0] ones_fall
+);
+
+  logic [2:0] request_sync;
+  logic       counting;
+  logic       long_window;
+  logic [5:0] count;
+  logic [5:0] last;
+  logic [6:0] half;
+  logic [6:0] ones_rise_next, ones_fall_next;
+  logic       answer;
+  logic [2:0] answer_sync;
+
+  // Slicer R decides q0 and q2, slicer F q1 and q3
+  assign ones_rise_next = ones_rise + 7'(rd_q[0]) + 7'(rd_q[2]);
+  assign ones_fall_next = ones_fall + 7'(rd_q[1]) + 7'(rd_q[3]);
+  assign last           = long_window ? 6'(SETTLE + FINE_WINDOW - 1) : 6'(SETTLE + WINDOW - 1);
+  assign half           = long_window ? 7'(FINE_WINDOW) : 7'(WINDOW);
+
+  // Count both slicers over one window after the settling periods
+  always_ff @(posedge rclk or negedge rrst_n) begin
+    if (!rrst_n) begin
+      request_sync  <= '0;
+      counting      <= 1'b0;
+      count         <= '0;
+      long_window   <= 1'b0;
+      ones_rise     <= '0;
+      ones_fall     <= '0;
+      answer        <= 1'b0;
+      decision_rise <= 1'b0;
+      decision_fall <= 1'b0;
+    end else begin
+      request_sync <= {request_sync[1:0], request};
+      if (request_sync[2] != request_sync[1]) begin
+        counting    <= 1'b1;
+        count       <= '0;
+        long_window <= fine;
+        ones_rise   <= '0;
+        ones_fall   <= '0;
+      end else if (counting) begin
+        count <= count + 6'd1;
+        if (count >= 6'(SETTLE)) begin
+          ones_rise <= ones_rise_next;
+          ones_fall <= ones_fall_next;
+        end
+        if (count == last) begin
+          counting      <= 1'b0;
+          decision_rise <= ones_rise_next > half;
+          decision_fall <= ones_fall_next > half;
+          answer        <= !answer;
+        end
+      end
+    end
+  end
+
+  // Return the answer through two flops; the counts are stable from its toggle until the next request
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) answer_sync <= '0;
+    else        answer_sync <= {answer_sync[1:0], answer};
+  end
+  assign answer_event = answer_sync[2] != answer_sync[1];
+
+endmodule

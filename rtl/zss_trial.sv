@@ -1,0 +1,74 @@
+// Deskew trial checker of one lane
+
+module zss_trial #(
+  parameter int SETTLE = 4,    // strobe clocks after a new code before the checker restarts
+  parameter int WINDOW = 36    // strobe clocks of one trial, one PRBS7 period after relock
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       request,        // toggles once a trial
+
+  input  logic       rclk,
+  input  logic       rrst_n,
+  input  logic [3:0] nibble,
+
+  output logic       answer_event,   // one clk pulse when the trial has ended
+  output logic       pass
+);
+
+  logic [2:0] request_sync;
+  logic [5:0] count;
+  logic       running;
+  logic       clear;
+  logic       locked;
+  logic [7:0] errors;
+  logic       answer;
+  logic [2:0] answer_sync;
+
+  // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
+  zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) check (
+    .clk         (rclk),
+    .rst_n       (rrst_n),
+    .gen_enable  (1'b0),
+    .gen_bits    (),
+    .check_enable(1'b1),
+    .check_bits  (nibble),
+    .check_clear (clear),
+    .check_locked(locked),
+    .check_errors(errors)
+  );
+
+  always_ff @(posedge rclk or negedge rrst_n) begin
+    if (!rrst_n) begin
+      request_sync <= '0;
+      count        <= '0;
+      running      <= 1'b0;
+      clear        <= 1'b0;
+      answer       <= 1'b0;
+      pass         <= 1'b0;
+    end else begin
+      request_sync <= {request_sync[1:0], request};
+      clear        <= running && count == 6'(SETTLE - 1);
+      if (request_sync[2] != request_sync[1]) begin
+        running <= 1'b1;
+        count   <= '0;
+      end else if (running) begin
+        count <= count + 6'd1;
+        // One clock past the window, because the checker counts each clock's wrong bits a clock late
+        if (count == 6'(SETTLE + WINDOW)) begin
+          running <= 1'b0;
+          pass    <= locked && errors == 8'd0;
+          answer  <= !answer;
+        end
+      end
+    end
+  end
+
+  // Return the answer through two flops; pass is stable from its toggle until the next request
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) answer_sync <= '0;
+    else        answer_sync <= {answer_sync[1:0], answer};
+  end
+  assign answer_event = answer_sync[2] != answer_sync[1];
+
+endmodule
