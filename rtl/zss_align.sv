@@ -71,21 +71,29 @@ module zss_align #(
   logic [6:0]       history [7];
   logic [6:0]       history_valid;
 
+  logic advance;
+
+  assign advance = state != A_START && train_read && 8'(base_latency) <= cycle + 8'd1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       generator     <= 7'h7F;
       history_valid <= '0;
-      for (int k = 0; k < 7; k++) history[k] <= '0;
     end else if (state == A_START) begin
       generator     <= 7'h7F;
       history_valid <= '0;
-    end else if (train_read && 8'(base_latency) <= cycle + 8'd1) begin
+    end else if (advance) begin
       generator     <= prbs_next(generator);
-      history[0]    <= generator;
       history_valid <= {history_valid[5:0], 1'b1};
-      for (int k = 1; k < 7; k++) history[k] <= history[k - 1];
     end
   end
+
+  // The history needs no reset, because a state counts only once its valid bit is set
+  always_ff @(posedge clk)
+    if (advance) begin
+      history[0] <= generator;
+      for (int k = 1; k < 7; k++) history[k] <= history[k - 1];
+    end
 
   // Compare one lane's word with the expected words. Its first seven bits are a PRBS7 state, which
   // must be one of the history, and its other nine bits must follow from them.

@@ -64,7 +64,6 @@ module zss_byte #(
   logic [17:0]  cal_fail;
   logic [62:0]  cal_trim_rise, cal_trim_fall;
   logic [8:0]   count_request, count_fine, count_answer;
-  logic [8:0]   count_decision_rise, count_decision_fall;
   logic [62:0]  count_ones_rise, count_ones_fall;
   logic         drive_codes, drive_alignment;
   logic [71:0]  train_codes;
@@ -249,8 +248,6 @@ module zss_byte #(
       .rrst_n       (rrst_n[i]),
       .rd_q         (rd_q[4*i +: 4]),
       .answer_event (count_answer[i]),
-      .decision_rise(count_decision_rise[i]),
-      .decision_fall(count_decision_fall[i]),
       .ones_rise    (count_ones_rise[7*i +: 7]),
       .ones_fall    (count_ones_fall[7*i +: 7])
     );
@@ -280,8 +277,6 @@ module zss_byte #(
     .request      (count_request),
     .fine         (count_fine),
     .answer_event (count_answer),
-    .decision_rise(count_decision_rise),
-    .decision_fall(count_decision_fall),
     .ones_rise    (count_ones_rise),
     .ones_fall    (count_ones_fall),
     .busy         (cal_busy),
@@ -305,7 +300,6 @@ module zss_byte #(
 
   zss_dbi dbi (
     .clk    (wclk),
-    .rst_n  (rst_n),
     .enable (dbi_enable),
     .wr_data(write_data),
     .wr_word(write_word),

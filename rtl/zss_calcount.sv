@@ -15,43 +15,42 @@ module zss_calcount #(
   input  logic [3:0] rd_q,
 
   output logic       answer_event,   // one clk pulse when the count has ended
-  output logic       decision_rise,
-  output logic       decision_fall,
   output logic [6:0] ones_rise,
   output logic [6:0] ones_fall
 );
 
-  logic [2:0] request_sync;
+  logic       requested;
   logic       counting;
   logic       long_window;
   logic [5:0] count;
   logic [5:0] last;
-  logic [6:0] half;
   logic [6:0] ones_rise_next, ones_fall_next;
   logic       answer;
-  logic [2:0] answer_sync;
 
   // Slicer R decides q0 and q2, slicer F q1 and q3
   assign ones_rise_next = ones_rise + 7'(rd_q[0]) + 7'(rd_q[2]);
   assign ones_fall_next = ones_fall + 7'(rd_q[1]) + 7'(rd_q[3]);
   assign last           = long_window ? 6'(SETTLE + FINE_WINDOW - 1) : 6'(SETTLE + WINDOW - 1);
-  assign half           = long_window ? 7'(FINE_WINDOW) : 7'(WINDOW);
+
+  // Take the request into the strobe domain
+  zss_toggle_sync request_sync (
+    .clk        (rclk),
+    .rst_n      (rrst_n),
+    .toggle     (request),
+    .event_pulse(requested)
+  );
 
   // Count both slicers over one window after the settling periods
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
-      request_sync  <= '0;
-      counting      <= 1'b0;
-      count         <= '0;
-      long_window   <= 1'b0;
-      ones_rise     <= '0;
-      ones_fall     <= '0;
-      answer        <= 1'b0;
-      decision_rise <= 1'b0;
-      decision_fall <= 1'b0;
+      counting    <= 1'b0;
+      count       <= '0;
+      long_window <= 1'b0;
+      ones_rise   <= '0;
+      ones_fall   <= '0;
+      answer      <= 1'b0;
     end else begin
-      request_sync <= {request_sync[1:0], request};
-      if (request_sync[2] != request_sync[1]) begin
+      if (requested) begin
         counting    <= 1'b1;
         count       <= '0;
         long_window <= fine;
@@ -64,20 +63,19 @@ module zss_calcount #(
           ones_fall <= ones_fall_next;
         end
         if (count == last) begin
-          counting      <= 1'b0;
-          decision_rise <= ones_rise_next > half;
-          decision_fall <= ones_fall_next > half;
-          answer        <= !answer;
+          counting <= 1'b0;
+          answer   <= !answer;
         end
       end
     end
   end
 
   // Return the answer through two flops; the counts are stable from its toggle until the next request
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) answer_sync <= '0;
-    else        answer_sync <= {answer_sync[1:0], answer};
-  end
-  assign answer_event = answer_sync[2] != answer_sync[1];
+  zss_toggle_sync answer_sync (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .toggle     (answer),
+    .event_pulse(answer_event)
+  );
 
 endmodule

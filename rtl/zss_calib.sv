@@ -2,6 +2,7 @@
 
 module zss_calib #(
   parameter int LANES       = 9,
+  parameter int WINDOW      = 8,
   parameter int FINE_WINDOW = 32
 ) (
   input  logic               clk,
@@ -13,8 +14,6 @@ module zss_calib #(
   output logic [LANES-1:0]   request,        // toggles once a count
   output logic [LANES-1:0]   fine,
   input  logic [LANES-1:0]   answer_event,
-  input  logic [LANES-1:0]   decision_rise,
-  input  logic [LANES-1:0]   decision_fall,
   input  logic [7*LANES-1:0] ones_rise,
   input  logic [7*LANES-1:0] ones_fall,
 
@@ -109,24 +108,20 @@ module zss_calib #(
     return {sign_now, magnitude_now, clamped_now, best_above, best_distance, fail_now};
   endfunction
 
-  // Visit order: one lane a clock, both slicers at once, from the lane after the last one visited
+  // Visit order: the lowest lane with a finished count, both slicers at once
   logic             visiting;
   logic [3:0]       visit_lane;
   logic [3:0]       next_lane;
   logic             next_found;
-  logic [4:0]       candidate;
 
   always_comb begin
     next_lane  = '0;
     next_found = 1'b0;
-    for (int k = LANES - 1; k >= 0; k--) begin
-      candidate = 5'(visit_lane) + 5'(k + 1);
-      if (candidate >= 5'(LANES)) candidate = candidate - 5'(LANES);
-      if (ready[candidate]) begin
-        next_lane  = 4'(candidate);
+    for (int k = LANES - 1; k >= 0; k--)
+      if (ready[k]) begin
+        next_lane  = 4'(k);
         next_found = 1'b1;
       end
-    end
   end
 
   logic [3:0]  lane_step;
@@ -142,8 +137,6 @@ module zss_calib #(
     lane_step          = '0;
     rise_state         = '0;
     fall_state         = '0;
-    lane_decision_rise = 1'b0;
-    lane_decision_fall = 1'b0;
     lane_ones_rise     = '0;
     lane_ones_fall     = '0;
     for (int i = 0; i < LANES; i++) begin
@@ -154,13 +147,18 @@ module zss_calib #(
                                            best_distance[12*i +: 6], fail[2*i]};
         fall_state         = fall_state | {sign[2*i+1], magnitude[12*i+6 +: 6], clamped[2*i+1], best_above[2*i+1],
                                            best_distance[12*i+6 +: 6], fail[2*i+1]};
-        lane_decision_rise = lane_decision_rise | decision_rise[i];
-        lane_decision_fall = lane_decision_fall | decision_fall[i];
         lane_ones_rise     = lane_ones_rise | ones_rise[7*i +: 7];
         lane_ones_fall     = lane_ones_fall | ones_fall[7*i +: 7];
       end
     end
   end
+
+  // The majority of each count, over the window that the lane's step asked for
+  logic [6:0] half;
+
+  assign half               = (lane_step >= 4'd5) ? 7'(FINE_WINDOW) : 7'(WINDOW);
+  assign lane_decision_rise = lane_ones_rise > half;
+  assign lane_decision_fall = lane_ones_fall > half;
 
   assign rise_next = approach(lane_step, lane_decision_rise, lane_ones_rise, rise_state);
   assign fall_next = approach(lane_step, lane_decision_fall, lane_ones_fall, fall_state);

@@ -47,17 +47,22 @@ module zss_capture (
 
     assign current = lane_words[16*lane +: 16];
     assign pair    = {current, previous[16*lane +: 16]};
-    assign aligned = 16'((pair << slip[4*lane +: 4]) >> 16);
+    // Shift in four steps, each keeping only the bits that can still reach the word
+    logic [22:0] by8;
+    logic [18:0] by4;
+    logic [16:0] by2;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) begin
-        word[16*lane +: 16]     <= '0;
-        previous[16*lane +: 16] <= '0;
-      end else if (advanced[lane]) begin
+    assign by8     = slip[4*lane + 3] ? pair[23:1] : pair[31:9];
+    assign by4     = slip[4*lane + 2] ? by8[18:0] : by8[22:4];
+    assign by2     = slip[4*lane + 1] ? by4[16:0] : by4[18:2];
+    assign aligned = slip[4*lane] ? by2[15:0] : by2[16:1];
+
+    // No reset, because nothing reads a lane word before its lane has advanced
+    always_ff @(posedge clk)
+      if (advanced[lane]) begin
         word[16*lane +: 16]     <= aligned;
         previous[16*lane +: 16] <= current;
       end
-    end
   end
 
 endmodule

@@ -16,6 +16,7 @@ module zss_prbs7 #(
 );
 
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
+  localparam int ERROR_BITS = $clog2(MAX_ERRORS + 1);
 
   // Run x^7 + x^6 + 1 for WIDTH bits. The state holds the next seven bits, the next one at bit 6.
   function automatic logic [WIDTH+6:0] run(input logic [6:0] start);
@@ -79,10 +80,11 @@ module zss_prbs7 #(
   logic [6:0]       predicted_state;
   logic [WIDTH-1:0] wrong;
   logic [8:0]       error_sum;
+  logic [ERROR_BITS-1:0] errors;    // only the bits that the saturating count can reach
 
   assign seeded = shift_in(check_state, check_bits);
   assign {predicted, predicted_state} = extend(check_state);
-  assign error_sum = {1'b0, check_errors} + 9'(count_ones(wrong));
+  assign error_sum = 9'(errors) + 9'(count_ones(wrong));
 
   // Predict from the local state, never from the received bits, so one wrong bit counts once.
   // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
@@ -103,12 +105,13 @@ module zss_prbs7 #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      check_errors <= '0;
+      errors <= '0;
     else if (check_clear)
-      check_errors <= '0;
+      errors <= '0;
     else
-      check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
+      errors <= (error_sum > 9'(MAX_ERRORS)) ? ERROR_BITS'(MAX_ERRORS) : error_sum[ERROR_BITS-1:0];
   end
+  assign check_errors = 8'(errors);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -164,13 +164,30 @@ module zss_regs #(
     end
   end
 
-  // Vref code of the addressed lane
-  logic [5:0] vref_addressed;
+  // Select the addressed lane as an AND-OR, cheaper than a chain of multiplexers
+  logic [7:0] lane_code, lane_width, lane_errors;
+  logic [3:0] lane_slip;
+  logic [5:0] lane_vref;
+  logic [6:0] lane_trim_rise, lane_trim_fall;
 
   always_comb begin
-    vref_addressed = '0;
+    lane_code      = '0;
+    lane_width     = '0;
+    lane_errors    = '0;
+    lane_slip      = '0;
+    lane_vref      = '0;
+    lane_trim_rise = '0;
+    lane_trim_fall = '0;
     for (int i = 0; i < LANES; i++)
-      if (lane_index == 4'(i)) vref_addressed = vref_codes[6*i +: 6];
+      if (lane_index == 4'(i)) begin
+        lane_code      = lane_code | delay_codes[8*i +: 8];
+        lane_width     = lane_width | train_widths[8*i +: 8];
+        lane_errors    = lane_errors | prbs_errors[8*i +: 8];
+        lane_slip      = lane_slip | slips[4*i +: 4];
+        lane_vref      = lane_vref | vref_codes[6*i +: 6];
+        lane_trim_rise = lane_trim_rise | trim_rise[7*i +: 7];
+        lane_trim_fall = lane_trim_fall | trim_fall[7*i +: 7];
+      end
   end
 
   // Codes written by software, calibration or training
@@ -190,7 +207,7 @@ module zss_regs #(
         capture_phase <= pwdata[13:12];
       end
 
-      if (write_access && region == 2'b01 && lane_valid && vref_addressed != pwdata[17:12])
+      if (write_access && region == 2'b01 && lane_valid && lane_vref != pwdata[17:12])
         cal_due <= 1'b1;
       for (int i = 0; i < LANES; i++) begin
         if (write_access && region == 2'b01 && lane_index == 4'(i)) begin
@@ -275,15 +292,9 @@ module zss_regs #(
           default:     prdata = 32'd0;
         endcase
       end
-      default:
-        for (int i = 0; i < LANES; i++)
-          if (lane_index == 4'(i))
-            case (region)
-              2'b01:   prdata = {14'd0, vref_codes[6*i +: 6], slips[4*i +: 4], delay_codes[8*i +: 8]};
-              2'b10:   prdata = {8'd0, train_widths[8*i +: 8], 1'b0, trim_fall[7*i +: 7], 1'b0,
-                                 trim_rise[7*i +: 7]};
-              default: prdata = {24'd0, prbs_errors[8*i +: 8]};
-            endcase
+      2'b01:   prdata = {14'd0, lane_vref, lane_slip, lane_code};
+      2'b10:   prdata = {8'd0, lane_width, 1'b0, lane_trim_fall, 1'b0, lane_trim_rise};
+      default: prdata = {24'd0, lane_errors};
     endcase
   end
 

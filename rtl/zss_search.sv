@@ -40,15 +40,20 @@ module zss_search #(
 
   // One entry a lane. left and right hold the coarse marks of the sweep (first and last passing
   // codes of a whole window, or first and last failing codes of a gap) and then the edges found.
-  // low and high hold the interval under halving, high also the previous code of a re-centring step
-  // and, once the lane is placed, its window width. A lead gap ends the sweep only on a whole window.
+  // low and high hold the interval under halving, high also the previous code of a re-centring step,
+  // the first passing code after the gap in the sweep and, once the lane is placed, its window width.
+  // The interval is at most four codes wide, so only its width (span) is kept and low is high - span.
+  // A lead gap ends the sweep only on a whole window.
+  //
+  // Re-centring keeps its four flags in the bits of primed, seen_pass, in_gap and have_gap, and the
+  // halving keeps low_result in the bit of prev_pass, all of which only the coarse sweep reads.
   logic [4*LANES-1:0] mode;
   logic [8*LANES-1:0] code;
   logic [8*LANES-1:0] left;
   logic [8*LANES-1:0] right;
-  logic [8*LANES-1:0] low;
+  logic [3*LANES-1:0] span;
   logic [8*LANES-1:0] high;
-  logic [LANES-1:0]   primed, seen_pass, lead_gap, in_gap, have_gap, second_open, second_gap, prev_pass, low_result, first_step, outward, left_found, right_found;
+  logic [LANES-1:0]   primed, seen_pass, lead_gap, in_gap, have_gap, second_open, second_gap, prev_pass;
 
   logic [LANES-1:0]   pending;      // trial running
   logic [LANES-1:0]   answered;     // trial ended, not yet taken by the engine
@@ -97,6 +102,7 @@ module zss_search #(
   // Entry of the visited lane
   logic [3:0] now_mode, next_mode;
   logic [7:0] now_code, next_code, now_left, next_left, now_right, next_right, now_low, next_low, now_high, next_high;
+  logic [2:0] now_span, next_span;
   logic       now_primed, next_primed;
   logic       now_seen_pass, next_seen_pass;
   logic       now_lead_gap, next_lead_gap;
@@ -113,6 +119,8 @@ module zss_search #(
 
   // Read the visited entry as an AND-OR of the lanes, cheaper than a shifter on the packed vectors
   logic [LANES-1:0] visit;
+  logic             recentring;
+  logic             halving_next;
   logic             result;
   logic [7:0]       centre;
   logic [7:0]       trained;
@@ -122,7 +130,7 @@ module zss_search #(
     now_code = '0;
     now_left = '0;
     now_right = '0;
-    now_low = '0;
+    now_span = '0;
     now_high = '0;
     now_primed = '0;
     now_seen_pass = '0;
@@ -132,11 +140,6 @@ module zss_search #(
     now_second_open = '0;
     now_second_gap = '0;
     now_prev_pass = '0;
-    now_low_result = '0;
-    now_first_step = '0;
-    now_outward = '0;
-    now_left_found = '0;
-    now_right_found = '0;
     result   = 1'b0;
     centre   = '0;
     trained  = '0;
@@ -147,7 +150,7 @@ module zss_search #(
         now_code = now_code | code[8*i +: 8];
         now_left = now_left | left[8*i +: 8];
         now_right = now_right | right[8*i +: 8];
-        now_low = now_low | low[8*i +: 8];
+        now_span = now_span | span[3*i +: 3];
         now_high = now_high | high[8*i +: 8];
         now_primed = now_primed | primed[i];
         now_seen_pass = now_seen_pass | seen_pass[i];
@@ -157,11 +160,6 @@ module zss_search #(
         now_second_open = now_second_open | second_open[i];
         now_second_gap = now_second_gap | second_gap[i];
         now_prev_pass = now_prev_pass | prev_pass[i];
-        now_low_result = now_low_result | low_result[i];
-        now_first_step = now_first_step | first_step[i];
-        now_outward = now_outward | outward[i];
-        now_left_found = now_left_found | left_found[i];
-        now_right_found = now_right_found | right_found[i];
         result  = result | trial_pass[i];
         centre  = centre | codes_now[8*i +: 8];
         trained = trained | widths_now[8*i +: 8];
@@ -175,11 +173,17 @@ module zss_search #(
   logic [7:0]  quarter;
   logic [7:0]  half;
   logic [7:0]  right_start;
-  logic [8:0]  right_sum;
-  logic [8:0]  left_sum;
   logic [7:0]  new_low, new_high;
-  logic [8:0]  halfway;
-  logic [8:0]  stepped;
+  logic        halving_now;
+  logic [7:0]  partner;
+  logic [8:0]  pair_sum;
+  logic [7:0]  offset_base, offset;
+  logic        offset_down;
+  logic [8:0]  offset_sum;
+  logic [7:0]  offset_code;
+  logic [8:0]  to_centre;
+  logic [7:0]  width_found;
+  logic        open_interval;
   logic [9:0]  gap_twice;
   logic [10:0] gap_up;
   logic [9:0]  gap_down;
@@ -190,36 +194,75 @@ module zss_search #(
   logic [7:0]  window_centre;
   logic [7:0]  gap_above;
   logic [7:0]  gap_below;
-  logic [7:0]  left_place;
-  logic [7:0]  step_middle;
   logic        left_side;
   logic        below;
   logic        beyond;
 
-  assign quarter     = {2'b0, trained[7:2]};
-  assign half        = {1'b0, trained[7:1]};
-  assign code_wide   = {2'b0, now_code};
-  assign right_sum   = {1'b0, centre} + {1'b0, quarter};
-  assign right_start = right_sum[8] ? 8'd255 : right_sum[7:0];
-  assign left_sum    = {1'b0, now_left} + {1'b0, half};
-  assign new_low     = (result == now_low_result) ? now_code : now_low;
-  assign new_high    = (result == now_low_result) ? now_high : now_code;
-  assign halfway     = {1'b0, new_low} + {1'b0, new_high};
-  assign stepped     = {1'b0, now_code} + {1'b0, now_high};
-  assign gap_twice   = {2'b0, now_left} + {2'b0, now_right};
-  assign gap_up      = {1'b0, gap_twice} + {2'b0, ui_used};
-  assign gap_down    = gap_twice - {1'b0, ui_used};
-  assign gap_width   = ui_used[7:0] - (now_right - now_left + 8'd1);
-  assign ui_distance = 9'((({2'b0, now_low} + code_wide - 10'd4) - gap_twice) >> 1);
-  assign beyond_gap  = {2'b0, now_right} + 10'd4 + {2'b0, ui_codes[8:1]};
-  assign middle        = halfway[8:1];
+  assign now_first_step  = now_primed;
+  assign now_outward     = now_seen_pass;
+  assign now_left_found  = now_in_gap;
+  assign now_right_found = now_have_gap;
+  assign now_low_result  = now_prev_pass;
+  assign recentring      = now_mode == M_RC_START || now_mode == M_LEFT || now_mode == M_LEFT_FINE ||
+                           now_mode == M_RIGHT || now_mode == M_RIGHT_FINE || now_mode == M_RC_PLACE;
+
+  assign quarter       = {2'b0, trained[7:2]};
+  assign half          = {1'b0, trained[7:1]};
+  assign code_wide     = {2'b0, now_code};
+  assign halving_now   = now_mode == M_FINE_FIRST || now_mode == M_FINE_SECOND || now_mode == M_LEFT_FINE ||
+                         now_mode == M_RIGHT_FINE;
+  assign left_side     = now_mode == M_LEFT;
+
+  // Interval under halving; its width fits in three bits
+  assign now_low       = now_high - {5'd0, now_span};
+  assign next_span     = next_high[2:0] - next_low[2:0];
+  assign new_low       = (result == now_low_result) ? now_code : now_low;
+  assign new_high      = (result == now_low_result) ? now_high : now_code;
+  assign open_interval = 3'(new_high[2:0] - new_low[2:0]) > 3'd1;
+  assign middle        = pair_sum[8:1];
+
+  // Placement and the UI measured in the sweep
+  assign gap_twice     = {2'b0, now_left} + {2'b0, now_right};
+  assign gap_up        = {1'b0, gap_twice} + {2'b0, ui_used};
+  assign gap_down      = gap_twice - {1'b0, ui_used};
+  assign width_found   = now_right - now_left;
+  assign gap_width     = ui_used[7:0] + ~width_found;
+  assign ui_distance   = 9'((({1'b0, pair_sum} - 10'd4) - gap_twice) >> 1);
+  assign beyond_gap    = {2'b0, now_right} + 10'd4 + {2'b0, ui_codes[8:1]};
   assign window_centre = gap_twice[8:1];
   assign gap_above     = gap_up[8:1];
   assign gap_below     = gap_down[8:1];
-  assign left_place    = left_sum[8] ? 8'd255 : left_sum[7:0];
-  assign step_middle   = stepped[8:1];
-  assign left_side     = now_mode == M_LEFT;
+
+  // Steps of re-centring against the present code
   assign below         = now_code < now_high;
+  assign to_centre     = {1'b0, centre} - {1'b0, now_code};
+
+  // One adder for the middle of an interval, the middle of a re-centring step and the UI measured:
+  // the code plus the far end of the interval, or plus the previous code
+  assign partner  = (halving_now && result != now_low_result) ? now_low : now_high;
+  assign pair_sum = {1'b0, now_code} + {1'b0, partner};
+
+  // One adder for the codes a quarter window from the centre and half a window from an edge found
+  always_comb begin
+    if (now_mode == M_RC_PLACE && !now_left_found) begin
+      offset_base = now_right;
+      offset      = half;
+      offset_down = 1'b1;
+    end else if (now_mode == M_RC_PLACE) begin
+      offset_base = now_left;
+      offset      = half;
+      offset_down = 1'b0;
+    end else begin
+      offset_base = centre;
+      offset      = quarter;
+      offset_down = now_mode == M_RC_START;
+    end
+  end
+
+  assign offset_sum  = {1'b0, offset_base} + {1'b0, offset_down ? ~offset : offset} + 9'(offset_down);
+  assign offset_code = offset_down ? (offset_sum[8] ? offset_sum[7:0] : 8'd0) :
+                                     (offset_sum[8] ? 8'd255 : offset_sum[7:0]);
+  assign right_start = offset_code;
 
   always_comb begin
     next_mode = now_mode;
@@ -250,7 +293,6 @@ module zss_search #(
         next_code         = '0;
         next_left         = '0;
         next_right        = '0;
-        next_low          = '0;
         next_high         = '0;
         next_primed       = '0;
         next_seen_pass    = '0;
@@ -272,7 +314,7 @@ module zss_search #(
       // quarter window still starts in this window and never finds an edge of the next one
       M_RC_START: begin
         next_mode        = M_LEFT;
-        next_code        = (centre > quarter) ? centre - quarter : 8'd0;
+        next_code        = offset_code;
         next_first_step  = 1'b1;
         next_left_found  = 1'b0;
         next_right_found = 1'b0;
@@ -309,7 +351,7 @@ module zss_search #(
             next_left   = now_code;
           end else if (now_have_gap && !now_second_open && !now_second_gap && now_prev_pass) begin
             next_second_open = 1'b1;
-            next_low         = now_code;
+            next_high        = now_code;
           end
           next_prev_pass = result;
 
@@ -340,7 +382,7 @@ module zss_search #(
 
       // Halve the interval around one edge until it is one code wide
       M_FINE_FIRST, M_FINE_SECOND, M_LEFT_FINE, M_RIGHT_FINE: begin
-        if (new_high - new_low > 8'd1) begin
+        if (open_interval) begin
           next_low  = new_low;
           next_high = new_high;
           next_code = middle;
@@ -375,7 +417,7 @@ module zss_search #(
         next_mode = M_DONE;
         if (now_lead_gap) begin
           next_code  = window_centre;
-          next_high = now_right - now_left;
+          next_high = width_found;
         end else if (ui_used != 9'd0 && gap_up <= 11'd510) begin
           next_code  = gap_above;
           next_high = gap_width;
@@ -392,10 +434,8 @@ module zss_search #(
       M_RC_PLACE: begin
         if (now_left_found && now_right_found)
           next_code = window_centre;
-        else if (now_left_found)
-          next_code = left_place;
-        else if (now_right_found)
-          next_code = (now_right > half) ? now_right - half : 8'd0;
+        else if (now_left_found || now_right_found)
+          next_code = offset_code;
         else
           next_code = centre;
         next_mode = (now_left_found || now_right_found) ? M_DONE : M_FAIL;
@@ -409,14 +449,14 @@ module zss_search #(
           next_low        = below ? now_code : now_high;
           next_high       = below ? now_high : now_code;
           next_low_result = below ? result : !result;
-          next_code       = step_middle;
+          next_code       = middle;
         end else begin
           next_first_step = 1'b0;
           next_outward    = result;
           next_high       = now_code;
           // An edge beyond the range, or no passing code between the expected edge and the centre
           if (result) beyond = left_side ? now_code == 8'd0 : now_code == 8'd255;
-          else        beyond = left_side ? now_code >= centre : now_code <= centre;
+          else        beyond = left_side ? $signed(to_centre) <= 0 : $signed(to_centre) >= 0;
           if (beyond) begin
             next_mode       = left_side ? M_RIGHT : M_RC_PLACE;
             next_code       = right_start;
@@ -426,8 +466,8 @@ module zss_search #(
             if (left_side) next_code = (now_code >= 8'd4) ? now_code - 8'd4 : 8'd0;
             else           next_code = (now_code > 8'd251) ? 8'd255 : now_code + 8'd4;
           end else begin
-            if (left_side) next_code = ({1'b0, now_code} + 9'd4 > {1'b0, centre}) ? centre : now_code + 8'd4;
-            else           next_code = ({1'b0, now_code} < {1'b0, centre} + 9'd4) ? centre : now_code - 8'd4;
+            if (left_side) next_code = ($signed(to_centre) < 9'sd4) ? centre : now_code + 8'd4;
+            else           next_code = ($signed(to_centre) > -9'sd4) ? centre : now_code - 8'd4;
           end
         end
       end
@@ -436,6 +476,9 @@ module zss_search #(
     endcase
   end
 
+  assign halving_next = next_mode == M_FINE_FIRST || next_mode == M_FINE_SECOND || next_mode == M_LEFT_FINE ||
+                        next_mode == M_RIGHT_FINE;
+
   // Engine: take a lane one clock, step it the next
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -443,7 +486,7 @@ module zss_search #(
       code          <= '0;
       left          <= '0;
       right         <= '0;
-      low           <= '0;
+      span          <= '0;
       high          <= '0;
       primed        <= '0;
       seen_pass     <= '0;
@@ -453,11 +496,6 @@ module zss_search #(
       second_open   <= '0;
       second_gap    <= '0;
       prev_pass     <= '0;
-      low_result    <= '0;
-      first_step    <= '0;
-      outward       <= '0;
-      left_found    <= '0;
-      right_found   <= '0;
       pending       <= '0;
       answered      <= '0;
       trial_request <= '0;
@@ -491,21 +529,16 @@ module zss_search #(
             code[8*i +: 8] <= next_code;
             left[8*i +: 8] <= next_left;
             right[8*i +: 8] <= next_right;
-            low[8*i +: 8] <= next_low;
+            span[3*i +: 3] <= next_span;
             high[8*i +: 8] <= next_high;
-            primed[i] <= next_primed;
-            seen_pass[i] <= next_seen_pass;
+            primed[i] <= recentring ? next_first_step : next_primed;
+            seen_pass[i] <= recentring ? next_outward : next_seen_pass;
             lead_gap[i] <= next_lead_gap;
-            in_gap[i] <= next_in_gap;
-            have_gap[i] <= next_have_gap;
+            in_gap[i] <= recentring ? next_left_found : next_in_gap;
+            have_gap[i] <= recentring ? next_right_found : next_have_gap;
             second_open[i] <= next_second_open;
             second_gap[i] <= next_second_gap;
-            prev_pass[i] <= next_prev_pass;
-            low_result[i] <= next_low_result;
-            first_step[i] <= next_first_step;
-            outward[i] <= next_outward;
-            left_found[i] <= next_left_found;
-            right_found[i] <= next_right_found;
+            prev_pass[i] <= halving_next ? next_low_result : next_prev_pass;
             if (issue) begin
               trial_request[i] <= !trial_request[i];
               pending[i]       <= 1'b1;

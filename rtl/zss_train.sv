@@ -167,9 +167,7 @@ module zss_train #(
       fail                 <= 1'b0;
       lane_fail            <= '0;
       clock_count          <= '0;
-      train_clocks         <= '0;
       train_clocks_load    <= 1'b0;
-      recentre_clocks      <= '0;
       recentre_clocks_load <= 1'b0;
       wait_count           <= '0;
     end else begin
@@ -185,7 +183,8 @@ module zss_train #(
       fail                 <= 1'b0;
       train_clocks_load    <= 1'b0;
       recentre_clocks_load <= 1'b0;
-      clock_count          <= (clock_count == 16'hFFFF) ? clock_count : clock_count + 16'd1;
+      if (state != S_IDLE && clock_count != 16'hFFFF)
+        clock_count <= clock_count + 16'd1;
 
       if (timeout && state != S_IDLE) begin
         // Abort and leave every code as it was
@@ -204,14 +203,14 @@ module zss_train #(
               recentring  <= 1'b0;
               cal_mode    <= 1'b1;
               cal_start   <= 1'b1;
-              clock_count <= 16'd1;
+              clock_count <= '0;
             end else if (start_recentre) begin
               state          <= S_DESKEW;
               recentring     <= 1'b1;
               begin_recentre <= 1'b1;
               deskew_read    <= 1'b1;
               drive_codes    <= 1'b1;
-              clock_count    <= 16'd1;
+              clock_count    <= '0;
             end
           end
 
@@ -245,7 +244,6 @@ module zss_train #(
                 done                 <= !(|search_failed);
                 fail                 <= |search_failed;
                 lane_fail            <= search_failed;
-                recentre_clocks      <= clock_count;
                 recentre_clocks_load <= 1'b1;
               end else if (|search_failed) begin
                 state       <= S_IDLE;
@@ -284,7 +282,6 @@ module zss_train #(
                 align_commit      <= 1'b1;
                 done              <= 1'b1;
                 lane_fail         <= '0;
-                train_clocks      <= clock_count;
                 train_clocks_load <= 1'b1;
               end
             end
@@ -299,6 +296,10 @@ module zss_train #(
       end
     end
   end
+
+  // Clocks from the command; the count stops with the sequence, so the registers take it a clock later
+  assign train_clocks    = clock_count;
+  assign recentre_clocks = clock_count;
 
   assign busy     = state != S_IDLE;
   assign waiting  = state == S_CAL || (state == S_SEARCH && trials_out) || (align_checking && !word_valid);

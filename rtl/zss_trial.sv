@@ -16,14 +16,13 @@ module zss_trial #(
   output logic       pass
 );
 
-  logic [2:0] request_sync;
+  logic       requested;
   logic [5:0] count;
   logic       running;
   logic       clear;
   logic       locked;
   logic [7:0] errors;
   logic       answer;
-  logic [2:0] answer_sync;
 
   // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
   zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) check (
@@ -38,18 +37,24 @@ module zss_trial #(
     .check_errors(errors)
   );
 
+  // Take the request into the strobe domain
+  zss_toggle_sync request_sync (
+    .clk        (rclk),
+    .rst_n      (rrst_n),
+    .toggle     (request),
+    .event_pulse(requested)
+  );
+
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
-      request_sync <= '0;
       count        <= '0;
       running      <= 1'b0;
       clear        <= 1'b0;
       answer       <= 1'b0;
       pass         <= 1'b0;
     end else begin
-      request_sync <= {request_sync[1:0], request};
       clear        <= running && count == 6'(SETTLE - 1);
-      if (request_sync[2] != request_sync[1]) begin
+      if (requested) begin
         running <= 1'b1;
         count   <= '0;
       end else if (running) begin
@@ -65,10 +70,11 @@ module zss_trial #(
   end
 
   // Return the answer through two flops; pass is stable from its toggle until the next request
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) answer_sync <= '0;
-    else        answer_sync <= {answer_sync[1:0], answer};
-  end
-  assign answer_event = answer_sync[2] != answer_sync[1];
+  zss_toggle_sync answer_sync (
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .toggle     (answer),
+    .event_pulse(answer_event)
+  );
 
 endmodule
