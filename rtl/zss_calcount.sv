@@ -33,12 +33,7 @@ module zss_calcount #(
   assign last           = long_window ? 6'(SETTLE + FINE_WINDOW - 1) : 6'(SETTLE + WINDOW - 1);
 
   // Take the request into the strobe domain
-  zss_toggle_sync request_sync (
-    .clk        (rclk),
-    .rst_n      (rrst_n),
-    .toggle     (request),
-    .event_pulse(requested)
-  );
+  zss_toggle_sync request_sync (.clk(rclk), .rst_n(rrst_n), .toggle(request), .event_pulse(requested));
 
   // Count both slicers over one window after the settling periods
   always_ff @(posedge rclk or negedge rrst_n) begin
@@ -71,11 +66,6 @@ module zss_calcount #(
   end
 
   // Return the answer through two flops; the counts are stable from its toggle until the next request
-  zss_toggle_sync answer_sync (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .toggle     (answer),
-    .event_pulse(answer_event)
-  );
+  zss_toggle_sync answer_sync (.clk(clk), .rst_n(rst_n), .toggle(answer), .event_pulse(answer_event));
 
 endmodule

@@ -101,7 +101,7 @@ module zss_search #(
 
   // Entry of the visited lane
   logic [3:0] now_mode, next_mode;
-  logic [7:0] now_code, next_code, now_left, next_left, now_right, next_right, now_low, next_low, now_high, next_high;
+  logic [7:0] now_code, next_code, now_left, next_left, now_right, next_right, now_low, now_high, next_high;
   logic [2:0] now_span, next_span;
   logic       now_primed, next_primed;
   logic       now_seen_pass, next_seen_pass;
@@ -175,14 +175,16 @@ module zss_search #(
   logic [7:0]  right_start;
   logic [7:0]  new_low, new_high;
   logic        halving_now;
-  logic [7:0]  partner;
-  logic [8:0]  pair_sum;
+  logic        toward_high;
+  logic [2:0]  far_span;
   logic [7:0]  offset_base, offset;
   logic        offset_down;
   logic [8:0]  offset_sum;
   logic [7:0]  offset_code;
   logic [8:0]  to_centre;
   logic [7:0]  width_found;
+  logic [2:0]  new_span;
+  logic [2:0]  step_span;
   logic        open_interval;
   logic [9:0]  gap_twice;
   logic [10:0] gap_up;
@@ -215,11 +217,10 @@ module zss_search #(
 
   // Interval under halving; its width fits in three bits
   assign now_low       = now_high - {5'd0, now_span};
-  assign next_span     = next_high[2:0] - next_low[2:0];
   assign new_low       = (result == now_low_result) ? now_code : now_low;
   assign new_high      = (result == now_low_result) ? now_high : now_code;
-  assign open_interval = 3'(new_high[2:0] - new_low[2:0]) > 3'd1;
-  assign middle        = pair_sum[8:1];
+  assign new_span      = 3'(new_high[2:0] - new_low[2:0]);
+  assign open_interval = new_span > 3'd1;
 
   // Placement and the UI measured in the sweep
   assign gap_twice     = {2'b0, now_left} + {2'b0, now_right};
@@ -227,7 +228,7 @@ module zss_search #(
   assign gap_down      = gap_twice - {1'b0, ui_used};
   assign width_found   = now_right - now_left;
   assign gap_width     = ui_used[7:0] + ~width_found;
-  assign ui_distance   = 9'((({1'b0, pair_sum} - 10'd4) - gap_twice) >> 1);
+  assign ui_distance   = 9'((({2'b0, now_high} + code_wide - 10'd4) - gap_twice) >> 1);
   assign beyond_gap    = {2'b0, now_right} + 10'd4 + {2'b0, ui_codes[8:1]};
   assign window_centre = gap_twice[8:1];
   assign gap_above     = gap_up[8:1];
@@ -236,11 +237,13 @@ module zss_search #(
   // Steps of re-centring against the present code
   assign below         = now_code < now_high;
   assign to_centre     = {1'b0, centre} - {1'b0, now_code};
+  assign step_span     = below ? 3'(now_high[2:0] - now_code[2:0]) : 3'(now_code[2:0] - now_high[2:0]);
 
-  // One adder for the middle of an interval, the middle of a re-centring step and the UI measured:
-  // the code plus the far end of the interval, or plus the previous code
-  assign partner  = (halving_now && result != now_low_result) ? now_low : now_high;
-  assign pair_sum = {1'b0, now_code} + {1'b0, partner};
+  // Middle of the interval or of a re-centring step. The far end lies at most four codes from the code,
+  // so the code moves by half that width and no full adder sits behind the read of the entry.
+  assign toward_high = halving_now ? result == now_low_result : below;
+  assign far_span    = halving_now ? new_span : step_span;
+  assign middle      = toward_high ? now_code + 8'(far_span >> 1) : now_code - 8'((far_span + 3'd1) >> 1);
 
   // One adder for the codes a quarter window from the centre and half a window from an edge found
   always_comb begin
@@ -269,7 +272,7 @@ module zss_search #(
     next_code         = now_code;
     next_left         = now_left;
     next_right        = now_right;
-    next_low          = now_low;
+    next_span         = now_span;
     next_high         = now_high;
     next_primed       = now_primed;
     next_seen_pass    = now_seen_pass;
@@ -358,7 +361,7 @@ module zss_search #(
           if (!result && now_seen_pass && now_lead_gap) begin
             // A whole window lies between two failing codes
             next_mode         = M_FINE_FIRST;
-            next_low          = now_left - 8'd4;
+            next_span         = 3'd4;
             next_high         = now_left;
             next_low_result   = 1'b0;
             next_code         = now_left - 8'd2;
@@ -366,7 +369,7 @@ module zss_search #(
                        (now_code >= 8'd252 && (now_have_gap || (now_in_gap && result)))) begin
             // A gap and half a UI beyond it, or a gap that reaches the last code
             next_mode       = M_FINE_FIRST;
-            next_low        = now_left - 8'd4;
+            next_span       = 3'd4;
             next_high       = now_left;
             next_low_result = 1'b1;
             next_code       = now_left - 8'd2;
@@ -383,14 +386,14 @@ module zss_search #(
       // Halve the interval around one edge until it is one code wide
       M_FINE_FIRST, M_FINE_SECOND, M_LEFT_FINE, M_RIGHT_FINE: begin
         if (open_interval) begin
-          next_low  = new_low;
+          next_span = new_span;
           next_high = new_high;
           next_code = middle;
           issue     = 1'b1;
         end else if (now_mode == M_FINE_FIRST) begin
           next_left       = new_high;
           next_mode       = M_FINE_SECOND;
-          next_low        = now_right;
+          next_span       = 3'd4;
           next_high       = now_right + 8'd4;
           next_low_result = now_lead_gap;
           next_code       = now_right + 8'd2;
@@ -446,7 +449,7 @@ module zss_search #(
         issue = 1'b1;
         if (!now_first_step && result != now_outward) begin
           next_mode       = left_side ? M_LEFT_FINE : M_RIGHT_FINE;
-          next_low        = below ? now_code : now_high;
+          next_span       = step_span;
           next_high       = below ? now_high : now_code;
           next_low_result = below ? result : !result;
           next_code       = middle;

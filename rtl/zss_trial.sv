@@ -38,12 +38,7 @@ module zss_trial #(
   );
 
   // Take the request into the strobe domain
-  zss_toggle_sync request_sync (
-    .clk        (rclk),
-    .rst_n      (rrst_n),
-    .toggle     (request),
-    .event_pulse(requested)
-  );
+  zss_toggle_sync request_sync (.clk(rclk), .rst_n(rrst_n), .toggle(request), .event_pulse(requested));
 
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
@@ -70,11 +65,6 @@ module zss_trial #(
   end
 
   // Return the answer through two flops; pass is stable from its toggle until the next request
-  zss_toggle_sync answer_sync (
-    .clk        (clk),
-    .rst_n      (rst_n),
-    .toggle     (answer),
-    .event_pulse(answer_event)
-  );
+  zss_toggle_sync answer_sync (.clk(clk), .rst_n(rst_n), .toggle(answer), .event_pulse(answer_event));
 
 endmodule
