@@ -300,6 +300,7 @@ module zss_byte #(
 
   zss_dbi dbi (
     .clk    (wclk),
+    .rst_n  (rst_n),
     .enable (dbi_enable),
     .wr_data(write_data),
     .wr_word(write_word),

@@ -38,29 +38,28 @@ module zss_calcount #(
   // Count both slicers over one window after the settling periods
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
-      counting    <= 1'b0;
+      counting <= 1'b0;
+      answer   <= 1'b0;
+    end else if (requested) begin
+      counting <= 1'b1;
+    end else if (counting && count == last) begin
+      counting <= 1'b0;
+      answer   <= !answer;
+    end
+  end
+
+  // The count and the ones have no reset, because every request clears them before they are used
+  always_ff @(posedge rclk) begin
+    if (requested) begin
       count       <= '0;
-      long_window <= 1'b0;
+      long_window <= fine;
       ones_rise   <= '0;
       ones_fall   <= '0;
-      answer      <= 1'b0;
-    end else begin
-      if (requested) begin
-        counting    <= 1'b1;
-        count       <= '0;
-        long_window <= fine;
-        ones_rise   <= '0;
-        ones_fall   <= '0;
-      end else if (counting) begin
-        count <= count + 6'd1;
-        if (count >= 6'(SETTLE)) begin
-          ones_rise <= ones_rise_next;
-          ones_fall <= ones_fall_next;
-        end
-        if (count == last) begin
-          counting <= 1'b0;
-          answer   <= !answer;
-        end
+    end else if (counting) begin
+      count <= count + 6'd1;
+      if (count >= 6'(SETTLE)) begin
+        ones_rise <= ones_rise_next;
+        ones_fall <= ones_fall_next;
       end
     end
   end

@@ -47,6 +47,7 @@ module zss_capture (
 
     assign current = lane_words[16*lane +: 16];
     assign pair    = {current, previous[16*lane +: 16]};
+
     // Shift in four steps, each keeping only the bits that can still reach the word
     logic [22:0] by8;
     logic [18:0] by4;
@@ -57,12 +58,15 @@ module zss_capture (
     assign by2     = slip[4*lane + 1] ? by4[16:0] : by4[18:2];
     assign aligned = slip[4*lane] ? by2[15:0] : by2[16:1];
 
-    // No reset, because nothing reads a lane word before its lane has advanced
-    always_ff @(posedge clk)
-      if (advanced[lane]) begin
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        word[16*lane +: 16]     <= '0;
+        previous[16*lane +: 16] <= '0;
+      end else if (advanced[lane]) begin
         word[16*lane +: 16]     <= aligned;
         previous[16*lane +: 16] <= current;
       end
+    end
   end
 
 endmodule

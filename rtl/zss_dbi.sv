@@ -1,6 +1,7 @@
 // Data bus inversion (DBI-AC)
 module zss_dbi (
   input  logic         clk,
+  input  logic         rst_n,
   input  logic         enable,
   input  logic [127:0] wr_data,
   output logic [143:0] wr_word,
@@ -61,10 +62,11 @@ module zss_dbi (
     invert = value;
   end
 
-  // Register the write word. It needs no reset, because it takes a new word every clock and the
-  // serialisers hold their nibbles in reset until after the first one.
-  always_ff @(posedge clk) begin
-    if (enable) begin
+  // Register the write word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      wr_word <= '0;
+    end else if (enable) begin
       for (int lane = 0; lane < 8; lane++)
         wr_word[16*lane +: 16] <= wr_data[16*lane +: 16] ^ invert;
       wr_word[143:128] <= invert;

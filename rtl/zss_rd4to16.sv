@@ -25,24 +25,23 @@ module zss_rd4to16 (
                 phase == 2'd1 ? window[23:8]  :
                 phase == 2'd2 ? window[19:4]  : window[15:0];
 
-  // Count and load in cycle `phase`
+  // Shift history and load in cycle `phase`
   always_ff @(posedge rclk or negedge rst_n) begin
     if (!rst_n) begin
       count       <= 2'd0;
       arrived     <= '0;
+      history     <= '0;
       load_toggle <= 1'b0;
     end else begin
       count   <= count + 2'd1;
       arrived <= q;
+      history <= window[27:4];
       if (count == phase) load_toggle <= ~load_toggle;
     end
   end
 
-  // Shift the history and take the word. Neither has a reset: the preamble refills the history
-  // before the first data bit, and the word is read only after its load toggle.
-  always_ff @(posedge rclk) begin
-    history <= window[27:4];
+  // The word has no reset, because the capture takes it only after its load toggle
+  always_ff @(posedge rclk)
     if (count == phase) word <= taps;
-  end
 
 endmodule

@@ -487,10 +487,6 @@ module zss_search #(
     if (!rst_n) begin
       mode          <= '0;
       code          <= '0;
-      left          <= '0;
-      right         <= '0;
-      span          <= '0;
-      high          <= '0;
       primed        <= '0;
       seen_pass     <= '0;
       lead_gap      <= '0;
@@ -530,10 +526,6 @@ module zss_search #(
           if (visit[i]) begin
             mode[4*i +: 4] <= next_mode;
             code[8*i +: 8] <= next_code;
-            left[8*i +: 8] <= next_left;
-            right[8*i +: 8] <= next_right;
-            span[3*i +: 3] <= next_span;
-            high[8*i +: 8] <= next_high;
             primed[i] <= recentring ? next_first_step : next_primed;
             seen_pass[i] <= recentring ? next_outward : next_seen_pass;
             lead_gap[i] <= next_lead_gap;
@@ -566,5 +558,17 @@ module zss_search #(
       ui_ready <= ui_codes != 9'd0 || !(|coarse);
     end
   end
+
+  // Marks, edges and the interval have no reset, because a deskew clears them in its first step and
+  // re-centring writes each of them before it reads it
+  always_ff @(posedge clk)
+    if (!(begin_deskew || begin_recentre) && visiting)
+      for (int i = 0; i < LANES; i++)
+        if (visit[i]) begin
+          left[8*i +: 8]  <= next_left;
+          right[8*i +: 8] <= next_right;
+          span[3*i +: 3]  <= next_span;
+          high[8*i +: 8]  <= next_high;
+        end
 
 endmodule

@@ -42,27 +42,27 @@ module zss_trial #(
 
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
-      count        <= '0;
-      running      <= 1'b0;
-      clear        <= 1'b0;
-      answer       <= 1'b0;
-      pass         <= 1'b0;
+      running <= 1'b0;
+      clear   <= 1'b0;
+      answer  <= 1'b0;
+      pass    <= 1'b0;
     end else begin
-      clear        <= running && count == 6'(SETTLE - 1);
+      clear <= running && count == 6'(SETTLE - 1);
       if (requested) begin
         running <= 1'b1;
-        count   <= '0;
-      end else if (running) begin
-        count <= count + 6'd1;
+      end else if (running && count == 6'(SETTLE + WINDOW)) begin
         // One clock past the window, because the checker counts each clock's wrong bits a clock late
-        if (count == 6'(SETTLE + WINDOW)) begin
-          running <= 1'b0;
-          pass    <= locked && errors == 8'd0;
-          answer  <= !answer;
-        end
+        running <= 1'b0;
+        pass    <= locked && errors == 8'd0;
+        answer  <= !answer;
       end
     end
   end
+
+  // The count has no reset, because every request clears it before it is used
+  always_ff @(posedge rclk)
+    if (requested)    count <= '0;
+    else if (running) count <= count + 6'd1;
 
   // Return the answer through two flops; pass is stable from its toggle until the next request
   zss_toggle_sync answer_sync (.clk(clk), .rst_n(rst_n), .toggle(answer), .event_pulse(answer_event));
