@@ -44,6 +44,10 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
    * - ``zss_calcount``
      - 9
      - Decision counters of a lane's two slicers in its strobe domain (instance ``lane[i].ofscal``)
+   * - ``zss_toggle_sync``
+     - 36
+     - Toggle synchroniser, two flops and an edge detector, for every request and answer of the trial checkers
+       and the calibration counters
    * - ``zss_wr16to4``, ``zss_rd4to16``, ``zss_capture``, ``zss_dbi``, ``zss_prbs7``
      - 
      - The datapath, one instance a lane where it is per lane
@@ -219,20 +223,20 @@ Calibration
 
 With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
 slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_calcount`` counts the
-decisions of both slicers in its strobe domain after two settling periods, takes the majority, and returns it
-through a two-flop toggle synchroniser. The counts hold still from that toggle until the lane's next request.
+ones of both slicers in its strobe domain after two settling periods and signals the end of the count through
+a two-flop toggle synchroniser. The counts hold still from that toggle until the lane's next request.
 
 The calibration engine ``zss_calib`` holds the state of every slicer in a register file: sign, magnitude, the
-best count of the final step and the fail bit, and the lane's step. It visits one lane a clock, the next lane
-with a finished count after the one visited last, updates both slicers of that lane, and requests the lane's
-next count in the same clock. It sets the sign from the decision at zero trim and then tries the magnitude bits
-from 5 to 0, keeping a bit while the decision keeps its first value. The sign and bits 5 to 2 take 16
-decisions. Bits 1 and 0 are decided where the remaining offset is within a few steps of zero, and the slicer's
-noise (3 mV rms in the model) is about one step there, so they take 64 decisions. A wrong majority still
-leaves the code one step off now and then, so the codes one above the result, at it and one below it are
-counted again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail``
-is set only when the decision keeps its value even at full-scale magnitude (63), and the code then stays at
-full scale. The slicers take the engine's trims while it runs, and the trim registers take them only when all
+best count of the final step and the fail bit, and the lane's step. It visits one lane a clock, the lowest lane
+with a finished count, takes the majority of each of its two counts, updates both slicers of that lane, and
+requests the lane's next count in the same clock. It sets the sign from the decision at zero trim and then tries
+the magnitude bits from 5 to 0, keeping a bit while the decision keeps its first value. The sign and bits 5 to 2
+take 16 decisions. Bits 1 and 0 are decided where the remaining offset is within a few steps of zero, and the
+slicer's noise (3 mV rms in the model) is about one step there, so they take 64 decisions. A wrong majority still
+leaves the code one step off now and then, so the codes one above the result, at it and one below it are counted
+again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail`` is set only
+when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full scale. The
+slicers take the engine's trims while it runs, and the trim registers take them only when all
 18 slicers have finished. A calibration takes about 190 word clocks.
 
 Training
@@ -245,9 +249,13 @@ and passes when 36 ``rclk`` periods (one PRBS7 period after relock) show no erro
 about 15 word clocks.
 
 The search engine ``zss_search`` keeps each lane's mode, code, two coarse marks or edges, the interval under
-halving and a few flags in its register file. It takes the lowest lane whose trial has ended (or that is ready
-to be placed) in one clock, steps it in the next, and toggles the lane's trial request in that same clock, so
-every lane runs its own trials and no lane waits for another.
+halving and a few flags in its register file. The interval is at most four codes wide, so it is kept as its
+upper end and a 3-bit width, and re-centring keeps its flags in bits that only the coarse sweep uses. It takes
+the lowest lane whose trial has ended (or that is ready to be placed) in one clock, steps it in the next, and
+toggles the lane's trial request in that same clock, so every lane runs its own trials and no lane waits for
+another. The middle of an interval or of a re-centring step is found by moving the code by half the width,
+without a full adder, and one adder gives every code that lies a quarter window from the present code or half
+the trained width from an edge.
 
 1. Coarse sweep. Every lane tests every fourth code from 0. Code 0 is tried twice and its first result dropped,
    because the first trial of a training read can still hold bits from before the burst reached the lane. The
@@ -283,7 +291,7 @@ window (about 28 ps) still starts in the same window. It steps by four codes out
 inward while they fail, then finds the edge code by code. With both edges found the code goes to their centre.
 Where one edge has left the code range, the code goes half the trained width from the edge that was found. A
 lane that finds neither edge keeps its code and is flagged in LANE_FAIL. After a 25 ps move at ss_0c re-centring
-takes 338 word clocks.
+takes 346 word clocks (case ``recentring``).
 
 Reads, writes and the strobe
 ----------------------------
@@ -294,7 +302,12 @@ the last one. If the word is late, the read waits for it, and the time-out count
 
 ``div_rst`` is released on a read or training command and set again 16 word clocks after the last one. The
 4:16 counts restart with it, so every burst has the same word boundaries. Their reset is released while the
-strobe is parked, which takes no synchroniser. The logic relies on the following memory timing:
+strobe is parked, which takes no synchroniser. The word of each ``zss_rd4to16``, the expected words of
+``zss_align``, the counts of ``zss_trial`` and ``zss_calcount`` and the marks, edges and interval of
+``zss_search`` have no reset, so they read as unknown in simulation until their first load. None is used before
+it has been loaded: a lane word waits for its load toggle, an expected word for its valid bit, a count for its
+request, and a search entry for the first step of its deskew or re-centring. The logic relies on the following
+memory timing:
 
 - RDQS toggles for 12 strobe cycles before the first bit of a burst and 12 after its last bit, and is parked low
   otherwise. ``zss_capture`` loads a lane word two loads after the toggle that it has synchronised, so a
@@ -338,10 +351,12 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The figures below come from a local run of the ``logic`` bench at tt on the shared-engine logic, against the
-recorded views of tt and ff_0c, on 2026-12-20, and from Yosys on the kit's slow-corner Liberty. The logic
-figures are on the model. Training clocks at ss_0c, ss_105c and ff_105c have not been measured on this logic
-yet.
+The logic figures are on the model. The bench figures come from ``signoff sim`` of the ``logic`` bench at tt on
+commit acd62a2, against the recorded views of tt and ff_0c. The training clocks come from
+``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
+views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
+Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
+and the stock flow's own synthesis (``make synth`` with ``flow/config.mk``). All were run on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -352,14 +367,91 @@ yet.
    * - Logic bench: cases, failures, unknown outputs after reset
      - 16, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 18699, against 41944 for the replicated logic
+     - 17039, against 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
-     - 20278, against 38615 for the replicated logic
+     - 18882, against 38615 for the replicated logic
+   * - Cells after the stock flow's synthesis (``synth_stat.txt``)
+     - 21861, 1822 of them buffers, which the floorplan removes (``REMOVE_ABC_BUFFERS``); 41680 for the
+       replicated logic
    * - Calibration of all 18 slicers
      - 192 word clocks from the command to idle, as the logic bench counts them
-   * - Training clocks, worst of the eight skews at ff_0c (case ``skew_sweep_ff_0c``)
-     - 1322
-   * - Trained point against the eye centre, every lane and skew at ff_0c
-     - within 0.05 UI (case ``skew_sweep_ff_0c``)
+   * - Re-centring after a 25 ps move at ss_0c (case ``recentring``)
+     - 346 word clocks
+   * - Training clocks, worst of eight skews of lane 0 over one UI
+     - tt 1269, ss_0c 1218, ss_105c 1143, ff_0c 1322, ff_105c 1304
+   * - Trained point against the eye centre, every lane and skew of those sweeps
+     - within 0.024 UI (ss_0c)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
+
+The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
+sums to 20626 cells and 3627 flops. The replicated logic came to 42067 cells and 5381 flops the same way, 23822
+cells of them in its training sequencer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 16 14
+
+   * - Part
+     - Instances
+     - Cells
+     - Flops
+   * - ``zss_search``
+     - 1
+     - 3145
+     - 479
+   * - ``zss_capture``
+     - 1
+     - 2334
+     - 316
+   * - ``zss_prbs7``
+     - 10
+     - 2310
+     - 230
+   * - ``zss_regs``
+     - 1
+     - 2034
+     - 395
+   * - ``zss_calib``
+     - 1
+     - 1950
+     - 354
+   * - ``zss_rd4to16``
+     - 9
+     - 1494
+     - 423
+   * - ``zss_byte``
+     - 1
+     - 1384
+     - 195
+   * - ``zss_align``
+     - 1
+     - 1339
+     - 204
+   * - ``zss_trial``
+     - 9
+     - 1260
+     - 288
+   * - ``zss_dbi``
+     - 1
+     - 1237
+     - 144
+   * - ``zss_calcount``
+     - 9
+     - 900
+     - 207
+   * - ``zss_train``
+     - 1
+     - 582
+     - 122
+   * - ``zss_wr16to4``
+     - 9
+     - 441
+     - 162
+   * - ``zss_toggle_sync``
+     - 36
+     - 216
+     - 108
+
+The steps that brought the count down, and the one that was measured and dropped, are in the attempt record
+"Cells of the byte logic".
