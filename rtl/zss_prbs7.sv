@@ -1,7 +1,8 @@
 // PRBS7 generator and checker
 module zss_prbs7 #(
   parameter int WIDTH = 16,
-  parameter int MAX_ERRORS = 255   // the error count saturates here
+  parameter int MAX_ERRORS = 255,  // the error count saturates here
+  parameter bit COUNT_LATE = 1     // count each clock's wrong bits a clock late
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -15,6 +16,7 @@ module zss_prbs7 #(
 );
 
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
+  localparam int ERROR_BITS = $clog2(MAX_ERRORS + 1);
 
   // Run x^7 + x^6 + 1 for WIDTH bits. The state holds the next seven bits, the next one at bit 6.
   function automatic logic [WIDTH+6:0] run(input logic [6:0] start);
@@ -78,27 +80,38 @@ module zss_prbs7 #(
   logic [6:0]       predicted_state;
   logic [WIDTH-1:0] wrong;
   logic [8:0]       error_sum;
+  logic [ERROR_BITS-1:0] errors;    // only the bits that the saturating count can reach
 
   assign seeded = shift_in(check_state, check_bits);
   assign {predicted, predicted_state} = extend(check_state);
-  assign error_sum = {1'b0, check_errors} + 9'(count_ones(wrong));
+  assign error_sum = 9'(errors) + 9'(count_ones(wrong));
 
   // Predict from the local state, never from the received bits, so one wrong bit counts once.
   // Lock only on a non-zero seed, because an all-zero state predicts a stuck-low line as clean.
-  // The wrong bits of a clock are held and counted one clock later, so that the checker keeps up
-  // with the 2 GHz strobe domain.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      wrong        <= '0;
-      check_errors <= '0;
-    end else if (check_clear) begin
-      wrong        <= '0;
-      check_errors <= '0;
-    end else begin
-      wrong        <= (check_enable && check_locked) ? predicted ^ check_bits : '0;
-      check_errors <= (error_sum > 9'(MAX_ERRORS)) ? 8'(MAX_ERRORS) : error_sum[7:0];
+  // In the 2 GHz strobe domain the wrong bits of a clock are held and counted one clock later.
+  logic [WIDTH-1:0] wrong_now;
+
+  assign wrong_now = (check_enable && check_locked) ? predicted ^ check_bits : '0;
+
+  if (COUNT_LATE) begin : late
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n)           wrong <= '0;
+      else if (check_clear) wrong <= '0;
+      else                  wrong <= wrong_now;
     end
+  end else begin : direct
+    assign wrong = wrong_now;
   end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      errors <= '0;
+    else if (check_clear)
+      errors <= '0;
+    else
+      errors <= (error_sum > 9'(MAX_ERRORS)) ? ERROR_BITS'(MAX_ERRORS) : error_sum[ERROR_BITS-1:0];
+  end
+  assign check_errors = 8'(errors);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -31,17 +31,17 @@ module zss_rd4to16 (
       count       <= 2'd0;
       arrived     <= '0;
       history     <= '0;
-      word        <= '0;
       load_toggle <= 1'b0;
     end else begin
       count   <= count + 2'd1;
       arrived <= q;
       history <= window[27:4];
-      if (count == phase) begin
-        word        <= taps;
-        load_toggle <= ~load_toggle;
-      end
+      if (count == phase) load_toggle <= ~load_toggle;
     end
   end
+
+  // The word has no reset, because the capture takes it only after its load toggle
+  always_ff @(posedge rclk)
+    if (count == phase) word <= taps;
 
 endmodule

@@ -1,0 +1,70 @@
+// Deskew trial checker of one lane
+
+module zss_trial #(
+  parameter int SETTLE = 4,    // strobe clocks after a new code before the checker restarts
+  parameter int WINDOW = 36    // strobe clocks of one trial, one PRBS7 period after relock
+) (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       request,        // toggles once a trial
+
+  input  logic       rclk,
+  input  logic       rrst_n,
+  input  logic [3:0] nibble,
+
+  output logic       answer_event,   // one clk pulse when the trial has ended
+  output logic       pass
+);
+
+  logic       requested;
+  logic [5:0] count;
+  logic       running;
+  logic       clear;
+  logic       locked;
+  logic [7:0] errors;
+  logic       answer;
+
+  // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
+  zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) check (
+    .clk         (rclk),
+    .rst_n       (rrst_n),
+    .gen_enable  (1'b0),
+    .gen_bits    (),
+    .check_enable(1'b1),
+    .check_bits  (nibble),
+    .check_clear (clear),
+    .check_locked(locked),
+    .check_errors(errors)
+  );
+
+  // Take the request into the strobe domain
+  zss_toggle_sync request_sync (.clk(rclk), .rst_n(rrst_n), .toggle(request), .event_pulse(requested));
+
+  always_ff @(posedge rclk or negedge rrst_n) begin
+    if (!rrst_n) begin
+      running <= 1'b0;
+      clear   <= 1'b0;
+      answer  <= 1'b0;
+      pass    <= 1'b0;
+    end else begin
+      clear <= running && count == 6'(SETTLE - 1);
+      if (requested) begin
+        running <= 1'b1;
+      end else if (running && count == 6'(SETTLE + WINDOW)) begin
+        // One clock past the window, because the checker counts each clock's wrong bits a clock late
+        running <= 1'b0;
+        pass    <= locked && errors == 8'd0;
+        answer  <= !answer;
+      end
+    end
+  end
+
+  // The count has no reset, because every request clears it before it is used
+  always_ff @(posedge rclk)
+    if (requested)    count <= '0;
+    else if (running) count <= count + 6'd1;
+
+  // Return the answer through two flops; pass is stable from its toggle until the next request
+  zss_toggle_sync answer_sync (.clk(clk), .rst_n(rst_n), .toggle(answer), .event_pulse(answer_event));
+
+endmodule
