@@ -9,7 +9,6 @@ from zss import kitcells, measure, ngspice
 from zss.prbs import prbs7
 from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line
 
-from stage_timing import margins
 
 UI = 125e-12
 STROBE = 2 * UI
@@ -123,11 +122,48 @@ def include_bench():
     return models + kitcells.include()
 
 
-def control(stop, vectors, name, step=MAX_STEP):
+def control(stop, vectors, name, step=MAX_STEP, uic=False):
     # Zero-biased varactors of the delay line need a shunt for the operating point
     return (".option rshunt=1e9\n.control\nset wr_singlescale\nset wr_vecnames\n"
-            "tran 0.5p %gp 0 %gp\nwrdata %s.dat %s\n%s.endc\n.end\n"
-            % (stop * 1e12, step * 1e12, name, " ".join(vectors), ngspice.CONTROL_END))
+            "tran 0.5p %gp 0 %gp%s\nwrdata %s.dat %s\n%s.endc\n.end\n"
+            % (stop * 1e12, step * 1e12, " uic" if uic else "", name, " ".join(vectors), ngspice.CONTROL_END))
+
+
+def vref_start(conditions, code, instance, folder):
+    """.ic lines that start every node of a zss_vref instance at its operating point for a code.
+
+    The ladder charges its decoupling capacitor with a 9 ns time constant, so a deck that starts
+    from zero, or sets only the output, holds Vref millivolts under its tap for its whole run. The
+    operating point comes from a deck of the ladder alone, whose code lines are driven as the lane's.
+    """
+    deck = "* vref operating point\n" + ngspice.preamble(conditions) + ngspice.bench_model("flop_output")
+    deck += "Vsupply vdd 0 {vdd}\n" + held_code("v", code, 6)
+    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd 0 zss_vref\n"
+    deck += ".control\nop\nprint all\n%s.endc\n.end\n" % ngspice.CONTROL_END
+    log = ngspice.run(deck, "vref_start", folder)
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*(xvref\.[\w.#]+|vref)\s*=\s*([-+0-9.eE]+)\s*$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    if "vref" not in values or not any(key.startswith("xvref.") for key in values):
+        raise ngspice.SimulationError("the Vref operating point deck printed no ladder nodes")
+    target = vref_level(conditions["vdd"], code)
+    if abs(values["vref"] - target) > 1e-3:
+        raise ngspice.SimulationError("Vref code %d sits at %.4f V, not at its tap %.4f V" % (code, values["vref"], target))
+    nodes = {key[len("xvref."):]: value for key, value in values.items() if key.startswith("xvref.")}
+    outside = instance.rsplit(".", 1)[0] + "." if "." in instance else ""
+    lines = [".ic v(%s.%s)=%.6g" % (instance, node, value) for node, value in sorted(nodes.items())
+             if "#" not in node]
+    lines.append(".ic v(%svref)=%.6g" % (outside, values["vref"]))
+    return "\n".join(lines) + "\n"
+
+
+def slicer_start(instances, level, vdd):
+    """.ic lines for the input gates of slicers on Vref, which would otherwise take their charge from
+    Vref's decoupling capacitor when a deck starts from zero (calb low opens the calibration gate)."""
+    return "".join(".ic v(%s.ref_gate)=%g v(%s.data_gate)=%g v(%s.calb)=%g\n"
+                   % (instance, level, instance, level, instance, vdd) for instance in instances)
 
 
 def held(node, high):
@@ -343,7 +379,7 @@ def reset_release(conditions):
     return pwl_line("rstb", "rstb_in", points) + "Xhrstb rstb_in rstb vdd 0 flop_output\n"
 
 
-def read_deck(conditions, codes, legs, data, neighbour_a, neighbour_b, stop):
+def read_deck(conditions, codes, legs, data, neighbour_a, neighbour_b, stop, folder):
     deck = "* read lane\n" + ngspice.preamble(conditions) + include_bench() + include_levels()
     deck += supplies(["drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
     deck += read_blocks(legs, codes) + reset_release(conditions)
@@ -351,11 +387,23 @@ def read_deck(conditions, codes, legs, data, neighbour_a, neighbour_b, stop):
 
     # Start Vref at its tap: where the operating point fails and the run starts from zero, the ladder
     # charges its decoupling capacitor for longer than the whole run
-    deck += ".ic v(xpath.vref)=%g\n" % vref_level(conditions["vdd"], codes["vref_code"])
+    level = vref_level(conditions["vdd"], codes["vref_code"])
+    deck += vref_start(conditions, codes["vref_code"], "xpath.xvref", folder)
+    deck += slicer_start(("xpath.xrise", "xpath.xfall"), level, conditions["vdd"])
     vectors = ["v(dq_pad)", "v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(xpath.clk)", "v(xpath.clkb)", "v(xpath.master)",
                "v(xpath.div)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(xpath.vref)"]
     vectors += ["i(vi%s)" % name for name in ("drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des")]
     return deck + control(stop, vectors, "read", READ_STEP)
+
+
+def vref_at_first_instant(table, conditions, code):
+    """Vref less its tap at the first rising crossing of slicer R's clock."""
+    times = table["time"]
+    instants = measure.crossings(times, table["v(xpath.clk)"], conditions["vdd"] / 2, +1)
+    instants = instants[instants > START]
+    if not instants.size:
+        raise measure.MeasurementError("the read deck's slicer clock never rises")
+    return float(measure.sample(times, table["v(xpath.vref)"], instants[:1])[0]) - vref_level(conditions["vdd"], code)
 
 
 def setup_hold(times, signal, reference, instants):
@@ -368,7 +416,7 @@ def setup_hold(times, signal, reference, instants):
     reference = np.asarray(reference, dtype=float)
     if reference.shape != signal.shape:
         raise measure.MeasurementError("reference needs one value for each sample of the signal")
-    return margins(measure.crossings(times, signal - reference, 0.0), instants, 8 * UI)
+    return measure.margins(measure.crossings(times, signal - reference, 0.0), instants, 8 * UI)
 
 
 def judge_read(table, conditions):
@@ -494,7 +542,8 @@ def run_lane(conditions, folder, codes, legs, load):
     # The memory die sends on past the end of the read run, so every captured bit is a real one
     write, _ = write_deck(conditions, legs, data, neighbour_a, neighbour_b)
     stop = START + BITS * UI
-    read = read_deck(conditions, codes, legs, np.tile(PATTERN, 2)[:BITS + 24], neighbour_a, neighbour_b, stop)
+    read = read_deck(conditions, codes, legs, np.tile(PATTERN, 2)[:BITS + 24], neighbour_a, neighbour_b, stop,
+                     folder / "read" / "vref")
     driver, _ = driver_deck(conditions, legs, data, load)
     drive = drive_deck(conditions, codes["delay_code"])
 
@@ -504,7 +553,11 @@ def run_lane(conditions, folder, codes, legs, load):
 
     figures, waveforms = judge_write(ngspice.read_table(folder / "write" / "write.dat"), conditions, data,
                                      (neighbour_a, neighbour_b))
-    figures.update(judge_read(ngspice.read_table(folder / "read" / "read.dat"), conditions))
+    table = ngspice.read_table(folder / "read" / "read.dat")
+    figures.update(judge_read(table, conditions))
+    figures["read_vref_first_mv"] = vref_at_first_instant(table, conditions, codes["vref_code"]) * 1e3
+    print("lane read: Vref is %+.3f mV from its tap at the first sampling instant" % figures["read_vref_first_mv"],
+          flush=True)
     figures.update(judge_drive(ngspice.read_table(folder / "drive" / "drive.dat"), conditions))
     figures["energy_pj"] = figures["write_energy_pj"] + figures["read_energy_pj"] + figures["clock_energy_pj"]
     table = ngspice.read_table(folder / "driver" / "driver.dat")

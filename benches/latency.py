@@ -20,7 +20,6 @@ sys.path[:0] = [str(ROOT), str(HERE)]
 import blocks  # noqa: E402
 import lanedecks  # noqa: E402
 from lanedecks import START, STROBE, UI  # noqa: E402
-from stage_timing import margins  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
 from zss.driver import MeasurementError as DriverError, pick_legs  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
@@ -398,13 +397,13 @@ def read_delays(table, vdd, bits):
     # Measure setup and hold at the logic over the edges that take the word, and at the slicers over its bits
     used = rclk[start // NIBBLE_BITS:last + 1]
     changes = np.sort(np.concatenate([measure.crossings(times, wave, vdd / 2) for wave in q]))
-    logic_setup, logic_hold = margins(changes, used, 4 * STROBE)
+    logic_setup, logic_hold = measure.margins(changes, used, 4 * STROBE)
     instants = np.sort(np.concatenate([measure.crossings(times, table[name], vdd / 2, +1)
                                        for name in ("v(xpath.clk)", "v(xpath.clkb)")]))
     dq = measure.crossings(times, table["v(dq_pad)"] - table["v(xpath.vref)"], 0.0)
     word_span = (dq > first - UI) & (dq < first + (WORD_BITS + 1) * UI)
     instants = instants[(instants > first - UI / 2) & (instants < first + (WORD_BITS + 1) * UI)]
-    slicer_setup, slicer_hold = margins(dq[word_span], instants, 8 * UI)
+    slicer_setup, slicer_hold = measure.margins(dq[word_span], instants, 8 * UI)
     return {"first": first, "source": source, "edge": edge, "logic_setup": logic_setup, "logic_hold": logic_hold,
             "slicer_setup": slicer_setup, "slicer_hold": slicer_hold}
 

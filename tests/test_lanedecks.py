@@ -266,3 +266,24 @@ def test_decks_run_side_by_side_and_a_failure_stops_the_lot(monkeypatch):
     assert lanedecks.run_decks(jobs, "test") == {"a": "log of a in fa", "b": "log of b in fb"}
     with pytest.raises(lanedecks.ngspice.SimulationError):
         lanedecks.run_decks(jobs + [("* broken\ntran 0.5p 10p 0 4p\n", "c", "fc")], "test")
+
+
+def test_vref_at_the_first_sampling_instant():
+    vdd = 0.7
+    times = np.linspace(0, 2e-9, 2001)
+    clock = np.where((times > 1.2e-9) & (times < 1.3e-9), vdd, 0.0)
+    level = lanedecks.vref_level(vdd, 40)
+    vref = level - 0.004 + 0.002 * times / 2e-9
+    table = {"time": times, "v(xpath.clk)": clock, "v(xpath.vref)": vref}
+    found = lanedecks.vref_at_first_instant(table, {"vdd": vdd}, 40)
+    assert found == pytest.approx(-0.004 + 0.002 * 1.2e-9 / 2e-9, abs=2e-6)
+    table["v(xpath.clk)"] = np.zeros_like(times)
+    with pytest.raises(measure.MeasurementError):
+        lanedecks.vref_at_first_instant(table, {"vdd": vdd}, 40)
+
+
+def test_slicer_start_sets_every_input_gate():
+    text = lanedecks.slicer_start(("xpath.xrise", "xpath.xfall"), 0.35, 0.7)
+    assert text.count(".ic") == 2
+    for node in ("xpath.xrise.ref_gate)=0.35", "xpath.xfall.data_gate)=0.35", "xpath.xrise.calb)=0.7"):
+        assert node in text

@@ -45,6 +45,31 @@ def sample(times, values, instants):
     return np.interp(instants, times, values)
 
 
+def margins(data_edges, clock_edges, window):
+    """Worst setup and hold between data transitions and sampling edges.
+
+    Setup is a sampling edge less the last data transition within window before it,
+    hold the first data transition within window after it less the edge.
+    """
+    data_edges = np.sort(np.asarray(data_edges, dtype=float))
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    if len(clock_edges) == 0:
+        raise MeasurementError("no sampling edges")
+    if len(data_edges) == 0:
+        raise MeasurementError("no data transitions")
+    setups, holds = [], []
+    for edge in clock_edges:
+        before = data_edges[(data_edges <= edge) & (data_edges > edge - window)]
+        after = data_edges[(data_edges > edge) & (data_edges < edge + window)]
+        if len(before):
+            setups.append(edge - before[-1])
+        if len(after):
+            holds.append(after[0] - edge)
+    if not setups or not holds:
+        raise MeasurementError("no data transition near the sampling edges")
+    return min(setups), min(holds)
+
+
 def compare_bits(received, pattern):
     """Align received bits with a repeating pattern and count errors.
 

@@ -40,3 +40,22 @@ def pwl_line(name, node, points, series=None):
 def level_line(name, node, value, series=100):
     """A static logic level behind a series resistor."""
     return "V%s %s_src 0 %s\nR%s %s_src %s %g\n" % (name, node, value, name, node, node, series)
+
+
+def pwl_strobe(period, start, stop, low, high, edge_2080, duty=0.5, delay=0.0, inverted=False):
+    """PWL points of a strobe that rises at start + delay + k*period and falls duty*period later.
+
+    It is parked low before start (high when inverted, which also swaps every edge).
+    """
+    if not 0 < duty < 1 or period <= 0 or stop <= start:
+        raise ValueError("a strobe needs a positive period, a duty between 0 and 1 and stop after start")
+    full = edge_2080 / 0.6
+    first, second = (high, low) if inverted else (low, high)
+    points = [(0.0, first)]
+    begin = start + delay
+    count = int(np.ceil((stop - begin) / period))
+    for index in range(count):
+        for when, before, after in ((begin + index * period, first, second),
+                                    (begin + (index + duty) * period, second, first)):
+            points += [(when - full / 2, before), (when + full / 2, after)]
+    return points
