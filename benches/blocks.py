@@ -455,12 +455,15 @@ def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, f
         centres = [0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025) for code in codes]
     if not len(cells) == len(centres) == len(codes):
         raise BlocksError("one cell and one centre for each trim code")
-    first = 60e-12
+    # The slicers decide once before the loop's first decision. The first decision after the start
+    # came out the same way on every slicer at ss_0c with doubled wire loads, so each loop stepped
+    # away from a trip point just inside its start and ended at the start.
+    first = 60e-12 + SLICER_PERIOD
     stop = first + steps * SLICER_PERIOD
     deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
     deck += lanedecks.include_bench() + extra + lanedecks.supplies(["slicer"])
     deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
-    deck += pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first, stop, 0.0, vdd, 10e-12))
+    deck += pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first - SLICER_PERIOD, stop, 0.0, vdd, 10e-12))
 
     # Step pulses between decisions, each moving the store by half the one before
     points = [(0.0, 0.0)]

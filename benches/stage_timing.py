@@ -25,7 +25,7 @@ a replay, which is bench-side: for each stage and side, the stage clocks of the 
 divided period, repeated) and its slicer output edges are played from ideal sources into a copy of
 zss_des2 with the same flop loads. Every third capture, on alternate flops, the data edge is moved
 against the clock edge by a step more than the time before, until the flop takes a wrong bit. The
-margin is the last move that still gave the right bit, found in 6 ps steps and then in 1 ps
+margin is the last move that still gave the right bit, found in 8 ps steps and then in 1 ps
 steps. The product run itself has no ideal element between the blocks.
 """
 
@@ -53,7 +53,7 @@ MEMORY_EDGE = 20e-12
 DELAY_CODE = 255
 
 # Usable Vref taps at both ends, and the trims of each case (a negative trim sets tsign)
-VREF_TAPS = (20, 63)
+VREF_TAPS = (36, 63)
 TRIMS = (0, 63, -63)
 OVERDRIVE = 1e-3
 
@@ -76,7 +76,7 @@ TRIP_STEP = 2e-12
 SHAPE_SPAN = 40e-12
 REPLAY_GRID = 2e-12
 REPLAY_WARM = 6
-COARSE = (-42e-12, 12e-12, 6e-12)
+COARSE = {"setup": (-30e-12, 66e-12, 8e-12), "hold": (-90e-12, 6e-12, 8e-12)}
 FINE_STEP = 1e-12
 REPLAY_BITS = (0, 0, 1, 1, 1, 0)
 WORKERS = 3
@@ -179,29 +179,33 @@ def run_line():
     return pwl_line("run", "run", [(0.0, 0.0), (LEAD, 0.0), (LEAD + 10e-12, 1.0)])
 
 
-def trip_deck(conditions, cases, name):
-    """Trip points of slicers at (tap, trim) on a bench clock, DQ and Vref moved about the tap.
+def trip_deck(conditions, cases, name, cells=None, share=0.5, include=""):
+    """Trip points of slicers at (tap, trim) on a bench clock.
 
-    Both move by half the loop's store in opposite directions, so the trim acts at the common mode
-    of calibration, where DQ is tied to Vref.
+    With share 0.5, DQ and Vref move by half the loop's store in opposite directions, so the trim
+    acts at the common mode of calibration, where DQ is tied to Vref. With share 1, DQ moves alone
+    and Vref stays at its tap. cells names each slicer's subcircuit (zss_slicer by default), which
+    include brings in.
     """
     vdd = conditions["vdd"]
+    cells = cells or ["zss_slicer"] * len(cases)
     steps = TRIP_LOOP[0]
     stop = LEAD + (np.ceil(steps / 0.8) + 1) * STROBE
-    deck = "* slicer trip points\n" + ngspice.preamble(conditions) + lanedecks.include_bench()
+    deck = "* slicer trip points\n" + ngspice.preamble(conditions) + lanedecks.include_bench() + include
     deck += lanedecks.supplies(["slicer"]) + lanedecks.held("cal", False)
     clock = pwl_strobe(STROBE, LEAD, stop, 0.0, vdd, 10e-12, RDQS_DUTY)
     deck += pwl_line("clk", "clk_src", clock) + run_line()
-    for index, (tap, trim) in enumerate(cases):
+    for index, ((tap, trim), cell) in enumerate(zip(cases, cells)):
         level = lanedecks.vref_level(vdd, tap)
+        start = expected_trip(trim) if share < 1 else 0.0
         deck += lanedecks.held_trim("s%d_sign" % index, "s%d_t" % index, trim)
-        deck += ("Vlevel{0} level{0} 0 {1:g}\nEref{0} ref{0}_src 0 VOL = '{1:g} - v(store_{0}) / 2'\n"
+        deck += ("Vlevel{0} level{0} 0 {1:g}\nEref{0} ref{0}_src 0 VOL = '{1:g} - {3:g} * v(store_{0})'\n"
                  "Rref{0} ref{0}_src ref{0} 100\nCref{0} ref{0} 0 {{100f*cscale}}\nRclk{0} clk_src clk{0} 100\n"
-                 ".ic v(store_{0})={2:g}\n").format(index, level, expected_trip(trim))
-        deck += "xslicer%d din_%d ref%d clk%d cal s%d_sign %s out%d outb%d vdd_slicer 0 zss_slicer\n" % (
+                 ".ic v(store_{0})={2:g}\n").format(index, level, start, 1 - share)
+        deck += "xslicer%d din_%d ref%d clk%d cal s%d_sign %s out%d outb%d vdd_slicer 0 %s\n" % (
             index, index, index, index, index, " ".join("s%d_t%d" % (index, bit) for bit in range(5, -1, -1)),
-            index, index)
-        deck += loop_lines(str(index), "clk%d" % index, "out%d" % index, "level%d" % index, level, vdd, TRIP_LOOP, 0.5)
+            index, index, cell)
+        deck += loop_lines(str(index), "clk%d" % index, "out%d" % index, "level%d" % index, level, vdd, TRIP_LOOP, share)
     deck = deck.replace(".nodeset", ".ic")
     vectors = ["v(store_%d)" % index for index in range(len(cases))] + ["v(count_%d)" % index for index in range(len(cases))]
     return deck + lanedecks.control(stop, vectors, name, TRIP_STEP, uic=True)
@@ -229,7 +233,7 @@ VECTORS = ["clk", "clkb", "rise", "fall", "master", "masterb", "div", "divb", "q
            "din_r", "din_f", "store_r", "store_f", "pattern_r", "pattern_f", "count_r", "count_f", "vref"]
 
 
-def product_deck(conditions, tap, trim, cell, include, name, folder):
+def product_deck(conditions, tap, trim, cell, trip, include, name, folder):
     """The read path's clocks from the strobe model, both slicers on their loops, divider and stages.
 
     The delay line's varactors stall the operating point, so the deck starts from zero with the
@@ -269,6 +273,7 @@ def product_deck(conditions, tap, trim, cell, include, name, folder):
     deck += run_line()
     for side, (clock, output, _, _) in SIDES.items():
         deck += loop_lines(side, clock, output, "vref", level, vdd, SLICER_LOOP)
+        deck += ".ic v(store_%s)=%g\n" % (side, trip)
     # Starting from zero, the slicers' input gates would take their charge from Vref
     deck = deck.replace(".nodeset", ".ic") + lanedecks.vref_start(conditions, tap, "xvref", folder)
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
@@ -532,8 +537,8 @@ def search(conditions, folder, recorded, raws):
     found = {}
     bounds = {}
     for label in labels:
-        raw = raws[label]
-        bounds[label] = np.arange(raw + COARSE[0], raw + COARSE[1] + 1e-15, COARSE[2])
+        low, high, step = COARSE[label.split("_")[1]]
+        bounds[label] = np.arange(raws[label] + low, raws[label] + high + 1e-15, step)
     for sweep in ("coarse", "fine"):
         jobs, plans = [], {}
         for label in labels:
@@ -565,11 +570,11 @@ def main():
           % (conditions["name"], DELAY_CODE, VREF_TAPS, TRIMS, OVERDRIVE * 1e3), flush=True)
 
     # Product runs, one a tap and trim
-    # Offset that each full-scale trim cancels, and a slicer that carries it
+    # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
     names = {case_name(tap, trim): (tap, trim) for tap in VREF_TAPS for trim in TRIMS}
     trimmed = [name for name, (_, trim) in names.items() if trim]
-    lanedecks.run_deck(trip_deck(conditions, [names[name] for name in trimmed], "trips"), "trips", folder)
-    offsets = trip_points(ngspice.read_table(folder / "trips.dat"), [expected_trip(names[name][1]) for name in trimmed],
+    lanedecks.run_deck(trip_deck(conditions, [names[name] for name in trimmed], "offsets"), "offsets", folder)
+    offsets = trip_points(ngspice.read_table(folder / "offsets.dat"), [expected_trip(names[name][1]) for name in trimmed],
                           TRIP_LOOP, [str(index) for index in range(len(trimmed))])
     cells = {name: "zss_slicer_%s" % name for name in trimmed}
     include = folder / "trimmed_cells.sp"
@@ -578,8 +583,18 @@ def main():
     print("stage_timing: full-scale trims set %s" % ", ".join(
         "%s %+.1f mV" % (name, offset * 1e3) for name, offset in zip(trimmed, offsets)), flush=True)
 
+    # What each slicer leaves with DQ moved alone, which its own loop refines in the product run
+    extra = ".include %s\n" % include
+    deck = trip_deck(conditions, list(names.values()), "trips", [cells.get(name, "zss_slicer") for name in names], 1.0,
+                     extra)
+    lanedecks.run_deck(deck, "trips", folder)
+    trips = dict(zip(names, trip_points(ngspice.read_table(folder / "trips.dat"), [0.0] * len(names), TRIP_LOOP,
+                                        [str(index) for index in range(len(names))])))
+    print("stage_timing: trimmed slicers trip %s" % ", ".join(
+        "%s %+.2f mV" % (name, trip * 1e3) for name, trip in trips.items()), flush=True)
+
     # Product runs, one a tap and trim
-    jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), ".include %s\n" % include, name,
+    jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), trips[name], extra, name,
                           folder / ("vref_%s" % name)), name, folder) for name, (tap, trim) in names.items()]
     lanedecks.run_decks(jobs, "stage_timing product", WORKERS)
     cases, tables = {}, {}

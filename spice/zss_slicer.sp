@@ -85,19 +85,18 @@ Nbankref int_ref sign bank vdd pmos_slvt l=20n nfin=12
 Ndummydata int_data sign dummy vdd pmos_slvt l=20n nfin=12
 Ndummyref int_ref tsignb dummy vdd pmos_slvt l=20n nfin=12
 
-* trim capacitors, steps of 145 aF, switch fins growing with the capacitor
+* trim capacitors, binary steps of 110 aF, switch fins growing with the capacitor
 * A set bit ties the bottom plate to vdd. A clear bit leaves the capacitor in series with its plate
 * node, which carries about 0.165 fF, so each value is solved for its step with that load. A plain
-* switch on the top plate can't make a step this small once its node carries wire load.
-* Bits 3 to 5 carry 1.2 times their binary weight, because each code adds less offset towards full
-* scale. Binary steps of 110 aF reached +-103 mV at ss_0c but only +-77 mV with doubled wire loads,
-* and of 145 aF +-112 and +-99.6 mV.
-C0 bank plate0 {0.243f*cscale}
-C1 bank plate1 {0.407f*cscale}
-C2 bank plate2 {0.714f*cscale}
-C3 bank plate3 {1.541f*cscale}
-C4 bank plate4 {2.940f*cscale}
-C5 bank plate5 {5.728f*cscale}
+* switch on the top plate can't make a step this small once its node carries wire load. Steps of
+* 80 aF gave only +-90 mV at ss_0c with the input pair at the common mode of calibration. Steps of
+* 145 and 190 aF left the slicer without a decision at ss_0c with doubled wire loads.
+C0 bank plate0 {0.201f*cscale}
+C1 bank plate1 {0.330f*cscale}
+C2 bank plate2 {0.568f*cscale}
+C3 bank plate3 {1.022f*cscale}
+C4 bank plate4 {1.912f*cscale}
+C5 bank plate5 {3.678f*cscale}
 Nsw0 plate0 t0b vdd vdd pmos_lvt l=20n nfin=1
 Nsw1 plate1 t1b vdd vdd pmos_lvt l=20n nfin=1
 Nsw2 plate2 t2b vdd vdd pmos_lvt l=20n nfin=1
@@ -106,12 +105,12 @@ Nsw4 plate4 t4b vdd vdd pmos_lvt l=20n nfin=3
 Nsw5 plate5 t5b vdd vdd pmos_lvt l=20n nfin=6
 
 * dummy bank, held off
-Cdummy0 dummy dummy_plate0 {0.243f*cscale}
-Cdummy1 dummy dummy_plate1 {0.407f*cscale}
-Cdummy2 dummy dummy_plate2 {0.714f*cscale}
-Cdummy3 dummy dummy_plate3 {1.541f*cscale}
-Cdummy4 dummy dummy_plate4 {2.940f*cscale}
-Cdummy5 dummy dummy_plate5 {5.728f*cscale}
+Cdummy0 dummy dummy_plate0 {0.201f*cscale}
+Cdummy1 dummy dummy_plate1 {0.330f*cscale}
+Cdummy2 dummy dummy_plate2 {0.568f*cscale}
+Cdummy3 dummy dummy_plate3 {1.022f*cscale}
+Cdummy4 dummy dummy_plate4 {1.912f*cscale}
+Cdummy5 dummy dummy_plate5 {3.678f*cscale}
 Nswoff0 dummy_plate0 vdd vdd vdd pmos_lvt l=20n nfin=1
 Nswoff1 dummy_plate1 vdd vdd vdd pmos_lvt l=20n nfin=1
 Nswoff2 dummy_plate2 vdd vdd vdd pmos_lvt l=20n nfin=1
