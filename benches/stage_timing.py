@@ -483,7 +483,7 @@ def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
     # Data edges at the planned crossings, shaped as the slicer's own
     data = column(recorded, output)
     changes = measure.crossings(times, data, vdd / 2)
-    changes = changes[changes > recorded["start_%s" % stage]]
+    changes = changes[(changes > recorded["start_%s" % stage]) & (changes < times[-1] - SHAPE_SPAN)]
     rising = [change for change in changes if measure.sample(times, data, [change + 5e-12])[0] > vdd / 2]
     falling = [change for change in changes if change not in rising]
     if not rising or not falling:

@@ -630,53 +630,67 @@ inside the 16 % of swing that the budget allows for crosstalk.
 Sampler and 1:2 stages
 ----------------------
 
-The ``stage_timing`` bench clocks both slicers and both 1:2 stages from a bench 4 GHz strobe pair through 100 Ω,
-with slicer inputs alternating between 10 mV and 350 mV of overdrive, and prints each slicer-to-stage margin
-at the 50 % crossings (the stage's own setup and hold not subtracted). Figures are schematic, from
-``make stage-timing`` at the five corners on 2026-12-20, with the slicer of this datasheet.
+The ``stage_timing`` bench clocks both slicers, the divider and both 1:2 stages from the memory's strobe model
+(RDQS_t at 48 % duty, RDQS_c 3 ps late against its complement, 40 Ω and 20 ps edges through the strobe lines)
+through ``zss_dqsrx`` with the byte's other line inputs and one ``zss_dly`` at code 255. Vref comes from
+``zss_vref`` at each end of the usable range, and both slicers carry the trim at 0 and at full scale of either
+sign. A slicer at full-scale trim is one whose own offset the trim cancels, so for those cases the bench shifts
+the thresholds of its input pair by the offset that the trim sets at calibration's common mode. Each slicer's
+input is held ±1 mV about its trip point, which a bench loop finds on the product's own clocks.
+
+The margin is found by moving the data edge against the stage's clock edge until the stage takes a wrong bit,
+on a replay of the worst case's recorded stage clocks and slicer output edges into a copy of ``zss_des2``
+(bench-side, in 8 ps and then 1 ps steps). The window is the same time at the 50 % crossings of the stage's
+clock ports. Figures are schematic, from the bench run at ss_0c on 2026-12-20 with the slicer and stages of this
+datasheet (690 CPU-s).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - R setup / hold (ps)
-     - F setup / hold (ps)
-     - Bits checked / wrong
-     - Kick on vref (mV)
-   * - tt
-     - 89.1 / 138.9
-     - 91.8 / 140.0
-     - 50 / 0
-     - 0.23
-   * - ss_0c
-     - 71.6 / 143.3
-     - 73.3 / 144.5
-     - 50 / 0
-     - 0.14
-   * - ss_105c
-     - 74.0 / 145.1
-     - 77.8 / 146.4
-     - 50 / 0
-     - 0.13
-   * - ff_0c
-     - 99.5 / 135.2
-     - 102.0 / 136.1
-     - 50 / 0
-     - 0.39
-   * - ff_105c
-     - 98.9 / 136.2
-     - 102.1 / 137.3
-     - 50 / 0
-     - 0.38
+   * - Stage and side
+     - Margin (ps)
+     - Window (ps)
+     - Worst case
+   * - R, setup
+     - 38.7
+     - 20.7
+     - tap 36, trim −63
+   * - R, hold
+     - 128.4
+     - 157.4
+     - tap 63, trim 0
+   * - F, setup
+     - 55.4
+     - 37.4
+     - tap 36, trim +63
+   * - F, hold
+     - 113.7
+     - 142.7
+     - tap 63, trim 0
 
-Every margin is above the plan's 25 ps. The slicer resolves 10 mV in 63 to 72 ps at ss_0c, and its input pair
-keeps I/gm at 0.10 V at ss_0c. ``zss_vref`` draws 18.5 to 30.6 µA and is within 0.01 mV of its tap at codes 0, 32 and 63.
+Every stage output of the run (84 captures) took its bit. Each stage captures through four inverters, so its
+setup margin is larger than the window at its clock ports. At tap 36 with full-scale trim, slicer R settles 20.7
+ps before its stage's clock ports, and at tap 63 it settles 65.8 ps before them. With every wire load doubled,
+the run at ss_0c stopped because slicer R took 7 of 8 bits wrongly at tap 36 with full-scale trim, so the
+specification's ``stage_margin_wire2x`` is not met. The other corners were not run with this bench.
+
+Usable Vref range
+~~~~~~~~~~~~~~~~~
+
+With the trim at full scale and ±1 mV at its input, the slicer decides at ss_0c from Vref tap 36 to tap 63
+(0.536 to 0.750 VDD, 0.356 to 0.499 V at 0.665 V). At taps 20, 28 and 32 it took bits wrongly or never changed
+its decision in the same bench. The stated range is taps 36 to 63. Note that this range excludes VDD/2 (tap 32,
+the reset value of every lane's Vref code), so the range is not yet one that a lane can use.
+
+Vref code writes come only from the APB lane registers (bits 17:12 of a lane's delay register). The logic's
+reset value is tap 32, and no calibration, training or re-centring sequence writes the code.
 
 Sampler offset
 --------------
 
 Each slicer's offset is set at the input pair's common mode of calibration, where ``cal`` ties DQ to Vref. The
-trim adds the offsets below on the slicer without mismatch (``offset`` bench, schematic, the CI run above). The
+trim adds the offsets below on the slicer without mismatch (``offset`` bench, schematic, the CI run above, except
+ss_0c, which is from the run of 2026-12-20 on the slicer with the trim bank's own precharge). The
 trip point is found by a bench loop that moves DQ and Vref in opposite directions about the Vref tap, halving
 its step after each decision.
 
@@ -731,8 +745,8 @@ adds.
      - 0 of 36
    * - ss_0c
      - 24.9
-     - 54
-     - 3.19
+     - 50
+     - 2.43
      - 0 of 36
    * - ss_105c
      - 25.0
@@ -817,7 +831,9 @@ trim and the latency stay within the specification's limits with doubled wire lo
 and 0.712 UI at ss_105c, the write margin 0.675 UI, the delay line its range and steps, and the offset after
 trim 3.4 mV. What moves most is the slicer trim. Its capacitors
 were solved for a plate load of 0.165 fF, and with 0.315 fF in series each step adds less, so the reach drops
-from ±103 mV to ±77 mV at ss_0c and the step at the carry from 31 to 32 grows to 5.5 mV at ss_105c. The 18-seed
+from ±103 mV to ±77 mV at ss_0c and the step at the carry from 31 to 32 grows to 5.5 mV at ss_105c. With the trim
+bank's own precharge the reach at ss_0c with doubled wire loads is 87.5 mV (``offset`` bench, schematic,
+2026-12-20), still under the specification's 100 mV (see the attempts record on the trim reach). The 18-seed
 run still calibrates every slicer, but the plan's ±100 mV is missed there. The model follows the transistors
 less closely: with slower pre-driver edges the driver is less linear, so its superposed responses miss the
 transistor waveform by 6.4 to 7.5 % and the eye width error reaches 23.6 % at ss_105c, beyond the 5 % and 20 %

@@ -181,6 +181,13 @@ Vref from zero
    charged its decoupling capacitor for longer than the whole run, which left Vref near 0.1 V and every
    decision high. The read deck now starts Vref at its tap.
 
+Vref under its tap after a start from zero
+   With only Vref set at its tap, the read deck held Vref 2.4 to 4.9 mV under it at every sampling instant,
+   because the ladder's other nodes and the slicers' input gates started at 0 V and took their charge from
+   Vref's decoupling capacitor, which the 75 kΩ ladder refills with a 9 ns time constant. Every node of the
+   ladder now starts at the operating point of a deck of the ladder alone, and the slicers' input gates and
+   ``calb`` start at their levels.
+
 Bits past the end of the sent data
    The first write and read runs counted one error each at the end of the run, because the comparison went on
    past the last bit that was sent. The write lane now compares only instants inside the sent data, and the
@@ -248,11 +255,38 @@ Trim range with small capacitors
 Operating points of the read stages
    Decks holding both 1:2 stages and the divider failed their operating point at ss_0c on the floating nodes of
    the single-phase flops, which now have keepers. A slicer evaluating at time 0 with its input near 0 V still
-   failed at ss_0c and ff_105c, because its data-side integrating node floats, so the stage-timing deck starts
-   both inputs with 10 mV of overdrive.
+   failed at ss_0c and ff_105c, because its data-side integrating node floats. The stage-timing deck with the
+   strobe receiver and a delay line at code 255 has no operating point at ss_0c at all (the varactors stall
+   gmin stepping after about 5 CPU-minutes), so it starts from zero with the Vref ladder, the slicers' input
+   gates and the static controls set.
+
+Trim bank left short of vdd
+   At ss_0c with the trim at full scale the bank recharged only through the steering switches and was about
+   75 mV under vdd when the clock rose after a 120 ps precharge. The trip point then moved with the length of
+   the precharge, so slicer F, clocked by the complement of the memory's 48 % strobe, trusted a trip point
+   found on a longer phase and never changed its decision at ±1 mV. The bank and its dummy now have their own
+   six-fin precharge devices, which also raised the reach with doubled wire loads from 77 to 87.5 mV.
+
+Larger trim capacitors
+   Steps of 145 and 190 aF, meant to reach 100 mV with doubled wire loads, slowed the integrating nodes so
+   much that at ss_0c with doubled wire loads the slicer no longer decided within a 125 ps clock phase, at
+   every trim. With the trim at full scale and 1× wires, 190 aF steps left 20.1 ps of raw setup to the 1:2
+   stage at Vref tap 40. The steps are back at 110 aF (see the attempts record on the trim reach).
+
+Capture at the divider's edge
+   With the memory's 48 % strobe and the trim at full scale, slicer R settles 20 to 25 ps before its stage's
+   clock edge at Vref tap 36 and ss_0c. Each 1:2 stage now takes its bits through four inverters, about 45 ps
+   after the divider's edge, which the stage's 150 ps or more of hold allows.
 
 Benches
 -------
+
+First decision of the offset loop
+   With doubled wire loads and larger trim capacitors, every slicer of the offset bench's nominal deck kept
+   its first decision, so each loop ran monotonically back to its start and the bench printed the distance
+   between the starts (100 mV) as the trim's reach. The loop now decides once before its first step. A slicer
+   that never changes its decision still ends at its start, so a reach of exactly the start's distance must be
+   read as no decision.
 
 Word found twice in the latency run
    The latency bench looked for each read word's 16 bits in every nibble that the lane took after the burst,

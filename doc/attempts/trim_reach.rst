@@ -1,0 +1,64 @@
+Trim reach with doubled wire loads
+==================================
+
+The row ``sampler_trim_range_wire2x`` asks for 100 mV of trim reach at ss_0c with every wire load doubled, and
+``stage_margin`` with ``stage_margin_wire2x`` ask for 25 ps at the 1:2 stages with the same trim bank at full
+scale. Each attempt below changed ``zss_slicer`` and ran the ``offset`` bench at ss_0c with 1× and 2× wire
+loads (``signoff sim signoff/zamstrobeslice.toml offset --corner ss_0c``, schematic, 2026-12-20). The reach is
+the smaller of the two signs of the slicer without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Reach 1× (mV)
+     - Reach 2× (mV)
+     - Largest step 1× (mV)
+     - Offset after trim 1× (mV)
+   * - Binary steps of 110 aF (the slice before these attempts)
+     - 102.7
+     - 77
+     - 3.93
+     - 3.19
+   * - 1. Binary steps of 145 aF
+     - 112.1
+     - (99.6)
+     - 4.71
+     - 3.46
+   * - 2. 145 aF, bits 3 to 5 at 1.2 times their weight
+     - 118.5
+     - (99.6)
+     - 4.71
+     - 3.87
+   * - 3. As 2, with the bank's own precharge
+     - 124.0
+     - (100.0)
+     - 4.71
+     - 3.30
+   * - 4. Binary steps of 190 aF with the bank's own precharge
+     - not run
+     - (100.0)
+     - not run
+     - not run
+   * - 5. Binary steps of 110 aF with the bank's own precharge (kept)
+     - 102.7
+     - 87.5
+     - 3.93
+     - 2.43
+
+The figures in parentheses are not reaches. In those runs every slicer of the bench's nominal deck took its
+first decision and then never changed it, so each loop ran to its start less its last step, and the printed
+reach is the distance between the loops' starts (100 mV). The offset bench did not catch this, because the
+loops ended inside their reach. At 145 aF and above the slicer with doubled wire loads at ss_0c does not
+decide within the 125 ps of a 4 GHz clock phase, with the trim at 0 as well as at full scale.
+
+Attempt 3 showed why the trim bank can't simply grow. The bank recharged only through the steering switches,
+and at the end of a 120 ps precharge at ss_0c it sat about 75 mV under vdd at full trim, so the trip point
+moved with the length of the precharge phase and slicer F (clocked by the complement of the 48 % strobe) lost
+its decisions in the ``stage_timing`` bench. Attempt 5 keeps that precharge, which raised the reach with 2×
+wires from 77 to 87.5 mV, and returns to 110 aF steps.
+
+With the trim at full scale and ±1 mV at the input, the ``stage_timing`` bench at ss_0c (1× wires) found the
+slicers deciding at Vref taps 36, 40 and 63 and failing at taps 20, 28 and 32 with the 110 aF bank and its
+precharge, and at taps 20 and 28 with 190 aF steps (attempt 4), where the margin at tap 40 fell to a raw
+setup window of 20.1 ps. The row ``sampler_trim_range_wire2x`` stays missed at 87.5 mV.
