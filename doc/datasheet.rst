@@ -672,7 +672,10 @@ Every stage output of the run (84 captures) took its bit. Each stage captures th
 setup margin is larger than the window at its clock ports. At tap 36 with full-scale trim, slicer R settles 20.7
 ps before its stage's clock ports, and at tap 63 it settles 65.8 ps before them. With every wire load doubled,
 the run at ss_0c stopped because slicer R took 7 of 8 bits wrongly at tap 36 with full-scale trim, so the
-specification's ``stage_margin_wire2x`` is not met. The other corners were not run with this bench.
+specification's ``stage_margin_wire2x`` is not met. At ff_0c the run stopped at tap 63 with trim +63, where
+slicer R did not follow its ±1 mV input, after the cases at tap 36 and at tap 63 with trim 0 had left at least
+82.0 ps of setup window and 136.9 ps of hold window with every capture right. The other corners were not run
+with this bench.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
