@@ -6,18 +6,21 @@ against its complement, from the die's 40 ohm driver with 20 ps edges through th
 into zss_dqsrx with the byte's eight other line inputs as load. One zss_dly at DELAY_CODE clocks
 both slicers, the divider and both 1:2 stages, whose outputs carry the word register's flop inputs.
 Vref comes from zss_vref at its tap. Each case holds one trim on both slicers and one Vref tap at an
-end of the usable range. The slicers carry no mismatch, so at full-scale trim the input sits about
-the trip point that the trim sets, 80 to 200 mV from Vref, and one input device runs that much
-under or over the common mode of a trimmed slicer. That is the slower side of a real slicer whose
-own offset the trim cancels.
+end of the usable range. A slicer at full-scale trim is one whose own offset the trim cancels, so
+for those cases the bench gives the slicer's input pair the threshold shift (half on each device)
+that cancels the offset the trim sets at calibration's common mode. That offset comes from a first
+deck of the slicers alone on a bench clock, where a bench loop moves DQ and Vref in opposite
+directions about the tap by steps that halve. A second such deck, with DQ moved alone, finds what
+the shifted slicers leave.
 
-The trip point of each case comes first, from a deck of the six slicers alone on a bench clock with
-Vref at its tap through 100 ohm: a bench loop steps each input towards its trip point by steps that
-halve, and ends within about 0.1 mV of it. In the product runs each slicer has an input of its own
-through 100 ohm, held +-1 mV about its trip point by a bench source that follows Vref through a
-100 ps low-pass and changes only while that slicer precharges (it reads the slicer's clock and
-output and loads neither). The sign is the inverse of the slicer's decision two before, so each
+In the product runs each slicer has an input of its own through 100 ohm, driven by a bench loop
+that follows Vref through a 100 ps low-pass and moves only while that slicer precharges (it reads
+the slicer's clock and output and loads neither). It starts at the second deck's trip point and
+refines it on the product's own clocks by steps that halve, to within about 0.1 mV. It then holds
++-1 mV about that point, with the sign the inverse of the slicer's decision two before, so each
 slicer decides 0011 over and over and each flop of a stage takes a new bit at every other capture.
+The product runs start from zero, because the delay line's varactors stall the operating point, with
+the Vref ladder, the slicers' input gates and the static controls set at their levels.
 
 The product run gives each stage's raw windows at vdd/2: setup from the last slicer output crossing
 to a stage clock edge, hold from the edge to the next crossing. The failure point is then found on
