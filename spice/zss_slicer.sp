@@ -25,11 +25,16 @@ Nlatnref out_ref out_data int_ref vss nmos_lvt l=20n nfin=2
 Nlatpdata out_data out_ref vdd vdd pmos_lvt l=20n nfin=2
 Nlatpref out_ref out_data vdd vdd pmos_lvt l=20n nfin=2
 
-* precharge, six fins on the integrating nodes to recharge the trim bank within 125 ps
+* precharge, six fins on each integrating node
 Npreoutdata out_data clk vdd vdd pmos_lvt l=20n nfin=2
 Npreoutref out_ref clk vdd vdd pmos_lvt l=20n nfin=2
 Npreintdata int_data clk vdd vdd pmos_lvt l=20n nfin=6
 Npreintref int_ref clk vdd vdd pmos_lvt l=20n nfin=6
+* The trim bank and its dummy have their own precharge. Recharged only through the steering
+* switches, the bank held 75 mV under vdd at the end of a 120 ps precharge at ss_0c at full trim,
+* which moved the trip point with the strobe's duty.
+Nprebank bank clk vdd vdd pmos_lvt l=20n nfin=6
+Npredummy dummy clk vdd vdd pmos_lvt l=20n nfin=6
 
 * output buffers
 * Inverters isolate the regenerative nodes from the output latch. Driven straight into a NAND latch,
@@ -84,7 +89,8 @@ Ndummyref int_ref tsignb dummy vdd pmos_slvt l=20n nfin=12
 * A set bit ties the bottom plate to vdd. A clear bit leaves the capacitor in series with its plate
 * node, which carries about 0.165 fF, so each value is solved for its step with that load. A plain
 * switch on the top plate can't make a step this small once its node carries wire load. Steps of
-* 80 aF gave only +-90 mV at ss_0c with the input pair at the common mode of calibration.
+* 80 aF gave only +-90 mV at ss_0c with the input pair at the common mode of calibration. Steps of
+* 145 and 190 aF left the slicer without a decision at ss_0c with doubled wire loads.
 C0 bank plate0 {0.201f*cscale}
 C1 bank plate1 {0.330f*cscale}
 C2 bank plate2 {0.568f*cscale}
