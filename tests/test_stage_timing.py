@@ -171,3 +171,21 @@ def test_memory_strobe_has_its_duty_and_skew():
     assert measure.crossings(times, wave_c, VDD / 2, -1)[0] - rises[0] == pytest.approx(3e-12, abs=0.2e-12)
     with pytest.raises(ValueError):
         pwl_strobe(STROBE, 1e-9, 2e-9, 0.0, VDD, 20e-12, 1.2)
+
+
+def test_vref_hold_lets_go_at_its_release():
+    lines = stage_timing.vref_hold(0.5513, 300e-12).splitlines()
+    assert "Vhold vref_hold 0 0.5513" in lines
+    switch = [line.split() for line in lines if line.startswith("Shold")][0]
+    assert switch[1:5] == ["vref_hold", "vref", "hold", "0"]
+    control = [line for line in lines if line.startswith("Vholdctl")][0]
+    values = control[control.index("(") + 1:control.index(")")].split()
+    times = [float(text.rstrip("p")) * 1e-12 for text in values[0::2]]
+    levels = [float(text) for text in values[1::2]]
+    assert np.interp(299e-12, times, levels) > 0.55
+    assert np.interp(311e-12, times, levels) < 0.45
+    assert np.interp(150e-12, times, levels) > 0.55
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.vref_hold(0.5513, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.vref_hold(float("nan"), 300e-12)
