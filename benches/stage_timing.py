@@ -82,6 +82,7 @@ REPLAY_GRID = 2e-12
 REPLAY_WARM = 6
 COARSE = {"setup": (-30e-12, 66e-12, 8e-12), "hold": (-90e-12, 6e-12, 8e-12)}
 FINE_STEP = 1e-12
+FINE_BACKOFF = 4e-12
 REPLAY_BITS = (0, 0, 1, 1, 1, 0)
 WORKERS = 3
 
@@ -480,6 +481,19 @@ def failure_shift(shifts, right):
     return float(shifts[first - 1]), float(shifts[first])
 
 
+def fine_shifts(passed, failed):
+    """Shifts of the fine sweep, in FINE_STEP from FINE_BACKOFF under the coarse sweep's last pass to its
+    first failure.
+
+    The sweep starts below the coarse pass because a bit taken within a picosecond or so of the failure
+    point can go either way between two replays.
+    """
+    if not failed > passed:
+        raise MeasurementError("the coarse failure at %.1f ps is not beyond its pass at %.1f ps"
+                               % (failed * 1e12, passed * 1e12))
+    return np.arange(passed - FINE_BACKOFF, failed + FINE_STEP / 2, FINE_STEP)
+
+
 def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
     """A stage copy on the recorded clocks and data edges, with one test shift every third capture."""
     vdd = conditions["vdd"]
@@ -574,7 +588,7 @@ def search(conditions, folder, recorded, raws):
             passed, failed = failure_shift(shifts, right)
             print("stage_timing: %s %s replay passes at %+.1f ps and fails at %+.1f ps"
                   % (label, sweep, passed * 1e12, failed * 1e12), flush=True)
-            bounds[label] = np.arange(passed, failed + 1e-15, FINE_STEP)
+            bounds[label] = fine_shifts(passed, failed)
             found[label] = passed
     return found
 

@@ -189,3 +189,14 @@ def test_vref_hold_lets_go_at_its_release():
         stage_timing.vref_hold(0.5513, 0.0)
     with pytest.raises(measure.MeasurementError):
         stage_timing.vref_hold(float("nan"), 300e-12)
+
+
+def test_fine_shifts_start_below_the_coarse_pass():
+    shifts = stage_timing.fine_shifts(122.9e-12, 130.9e-12)
+    assert shifts[0] == pytest.approx(118.9e-12)
+    assert shifts[-1] == pytest.approx(130.9e-12)
+    assert np.diff(shifts) == pytest.approx(np.full(shifts.size - 1, 1e-12))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.fine_shifts(130.9e-12, 122.9e-12)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.fine_shifts(float("nan"), 122.9e-12)
