@@ -66,7 +66,9 @@ OVERDRIVE = 1e-3
 # is 0.8 to 0.9 of a decision
 COUNT_TIME = 0.6 * STROBE
 TRIP_LOOP = (8.5, 0.1)
-SLICER_LOOP = (8.0, 0.008)
+# The product loop's first step reaches about 35 mV, because at ff_105c with full trim at tap 63 a trip point
+# lies up to 20 mV from where the bench clock's deck found it
+SLICER_LOOP = (8.0, 0.016)
 TRACK = 0.125
 
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
@@ -356,10 +358,13 @@ def judge_case(table, conditions, level):
         start = count[0]
         instants, sent, taken = decisions(times, column(table, clock), column(table, output),
                                           column(table, "pattern_%s" % side), vdd, start)
-        if np.any(sent != taken):
-            raise MeasurementError("slicer %s took %d of %d bits against its +-%g mV input"
-                                   % (side.upper(), np.count_nonzero(sent != taken), sent.size, OVERDRIVE * 1e3))
         trip = measure.sample(times, column(table, "store_%s" % side), [start])[0]
+        if np.any(sent != taken):
+            moved = trip - column(table, "store_%s" % side)[0]
+            reach = " at the loop's reach, %+.1f mV from its start" % (moved * 1e3) \
+                if abs(moved) > 1.8 * SLICER_LOOP[1] else ""
+            raise MeasurementError("slicer %s took %d of %d bits against its +-%g mV input%s"
+                                   % (side.upper(), np.count_nonzero(sent != taken), sent.size, OVERDRIVE * 1e3, reach))
         changes = measure.crossings(times, column(table, output), vdd / 2)
         changes = changes[changes > start]
         edges = [measure.crossings(times, column(table, node), vdd / 2, +1) for node in stage_clocks]
