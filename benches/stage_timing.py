@@ -28,9 +28,9 @@ to a stage clock edge, hold from the edge to the next crossing. The failure poin
 a replay, which is bench-side: for each stage and side, the stage clocks of the worst case (one
 divided period, repeated) and its slicer output edges are played from ideal sources into a copy of
 zss_des2 with the same flop loads. Every third capture, on alternate flops, the data edge is moved
-against the clock edge by a step more than the time before, until the flop takes a wrong bit. The
-margin is the last move that still gave the right bit, found in 8 ps steps and then in 1 ps
-steps. The product run itself has no ideal element between the blocks.
+against the clock edge, each move on both flops in turn and then a step more, until a flop takes a
+wrong bit. The margin is the last move that still gave the right bit on the flop that fails first,
+found in 8 ps steps and then in 1 ps steps from 4 ps under the coarse pass. The product run itself has no ideal element between the blocks.
 """
 
 import sys
@@ -556,16 +556,39 @@ def sparse_indices(values, tolerance):
 
 
 def judge_replay(table, plan, vdd):
-    """Whether each test capture of a replay took its bit; (shifts, right) in test order."""
+    """Whether each test capture of a replay took its bit; (shifts, right, flops) in test order, where
+    flops is 0 for the even flop and 1 for the odd one."""
     edge_times, bits, tests = plan
     times = table["time"]
-    shifts, right = [], []
+    shifts, right, flops = [], [], []
     for index, shift in tests:
         output = table["v(even)"] if index % 2 == 0 else table["v(odd)"]
         value = int(measure.sample(times, output, [edge_times[index] + STROBE])[0] > vdd / 2)
         shifts.append(shift)
         right.append(value == bits[index])
-    return np.array(shifts), np.array(right)
+        flops.append(index % 2)
+    return np.array(shifts), np.array(right), np.array(flops)
+
+
+def weaker_flop(shifts, right, flops):
+    """(last pass, first failure) of the flop that fails first; flops that never fail are left out.
+
+    The two flops of a stage have their own margins, so each is judged on its own tests.
+    """
+    shifts, right, flops = np.asarray(shifts, dtype=float), np.asarray(right, dtype=bool), np.asarray(flops)
+    if shifts.shape != right.shape or shifts.shape != flops.shape:
+        raise MeasurementError("one result and one flop for each shift")
+    found = []
+    for flop in (0, 1):
+        mine = flops == flop
+        if np.count_nonzero(mine) < 2:
+            raise MeasurementError("flop %d has fewer than two tests" % flop)
+        if right[mine].all():
+            continue
+        found.append(failure_shift(shifts[mine], right[mine]))
+    if not found:
+        raise MeasurementError("both flops are right at every shift up to %.1f ps" % (shifts.max() * 1e12))
+    return min(found)
 
 
 def search(conditions, folder, recorded, raws):
@@ -580,7 +603,8 @@ def search(conditions, folder, recorded, raws):
         jobs, plans = [], {}
         for label in labels:
             stage, side = label.split("_")
-            shifts = bounds[label]
+            # Give every shift to both flops, since consecutive tests alternate between them
+            shifts = np.repeat(bounds[label], 2)
             name = "replay_%s_%s" % (label, sweep)
             deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
             jobs.append((deck, name, folder))
@@ -588,9 +612,9 @@ def search(conditions, folder, recorded, raws):
         lanedecks.run_decks(jobs, "stage_timing %s replay" % sweep, WORKERS)
         for label in labels:
             name, plan = plans[label]
-            shifts, right = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
-                                         conditions["vdd"])
-            passed, failed = failure_shift(shifts, right)
+            shifts, right, flops = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
+                                                conditions["vdd"])
+            passed, failed = weaker_flop(shifts, right, flops)
             print("stage_timing: %s %s replay passes at %+.1f ps and fails at %+.1f ps"
                   % (label, sweep, passed * 1e12, failed * 1e12), flush=True)
             bounds[label] = fine_shifts(passed, failed)

@@ -137,9 +137,26 @@ def test_judge_replay_reads_each_flop_after_its_edge():
     edges = np.array([0.2e-9, 0.45e-9, 0.7e-9, 0.95e-9])
     bits = np.array([0, 0, 1, 1])
     table = {"time": times, "v(even)": square(times, [0.75e-9]), "v(odd)": np.zeros_like(times)}
-    shifts, right = stage_timing.judge_replay(table, (edges, bits, [(2, 1e-12), (3, 2e-12)]), VDD)
+    shifts, right, flops = stage_timing.judge_replay(table, (edges, bits, [(2, 1e-12), (3, 2e-12)]), VDD)
     assert list(shifts) == [1e-12, 2e-12]
     assert list(right) == [True, False]
+    assert list(flops) == [0, 1]
+
+
+def test_weaker_flop_judges_each_flop_alone():
+    shifts = np.repeat([119e-12, 120e-12, 121e-12, 122e-12], 2)
+    flops = np.tile([0, 1], 4)
+    right = np.array([True, True, True, True, True, False, False, False])
+    assert stage_timing.weaker_flop(shifts, right, flops) == pytest.approx((120e-12, 121e-12))
+    right = np.array([True, True, True, False, True, False, True, False])
+    assert stage_timing.weaker_flop(shifts, right, flops) == pytest.approx((119e-12, 120e-12))
+    assert stage_timing.weaker_flop(shifts, right, 1 - flops) == pytest.approx((119e-12, 120e-12))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.weaker_flop(shifts, np.ones(8, dtype=bool), flops)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.weaker_flop(shifts, right, np.zeros(8, dtype=int))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.weaker_flop(shifts[:-1], right, flops)
 
 
 def test_trip_points_read_the_store_after_the_loop():
