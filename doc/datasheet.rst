@@ -195,14 +195,14 @@ of this size proves a low error rate.
      - 0.383
      -
    * - Read margin, trained here and read at the other temperature (UI)
-     - 
+     - –
      - 0.150
      - 0.095
      - 0.162
      - 0.183
      -
    * - Strobe drift at the trained code (ps)
-     - 
+     - –
      - +29.7
      - -37.8
      - +29.0
@@ -638,52 +638,114 @@ sign. A slicer at full-scale trim is one whose own offset the trim cancels, so f
 the thresholds of its input pair by the offset that the trim sets at calibration's common mode. Each slicer's
 input is held ±1 mV about its trip point, which a bench loop finds on the product's own clocks.
 
-The margin is found by moving the data edge against the stage's clock edge until the stage takes a wrong bit,
-on a replay of the worst case's recorded stage clocks and slicer output edges into a copy of ``zss_des2``
-(bench-side, in 8 ps and then 1 ps steps). The window is the same time at the 50 % crossings of the stage's
-clock ports. Figures are schematic, from the bench run at ss_0c on 2026-12-20 with the slicer and stages of this
-datasheet (690 CPU-s).
+The deck starts from zero, and a bench switch holds Vref at its tap until the bench loops start (0.3 ns), so
+that the start does not leave it several millivolts low while the loops search. The margin is found by moving the
+data edge against the stage's clock edge until the stage takes a wrong bit, on a replay of the worst case's
+recorded stage clocks and slicer output edges into a copy of ``zss_des2`` (bench-side, in 8 ps and then 1 ps
+steps). The window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through
+four inverters, so its setup margin is larger than the window at its clock ports.
+
+Figures are schematic, from the ``stage_timing`` runs on 2026-12-21 (ss_0c on 2026-12-20, before the bench held
+Vref at its start), each with the slicer and stages of this datasheet. Those runs judged a stage's two flops
+together, so each figure here is the weaker flop's, read one flop at a time from the run's own replay results.
+Where the fine sweep did not test that flop near its failure point, the table gives the coarse pass as a lower
+bound. The specification asks for at least 25 ps at every corner, and with doubled wire loads at ss_0c and
+ss_105c.
 
 .. list-table::
    :header-rows: 1
 
-   * - Stage and side
+   * - Corner
+     - Wires
+     - R setup (ps)
+     - R hold (ps)
+     - F setup (ps)
+     - F hold (ps)
      - Margin (ps)
-     - Window (ps)
-     - Worst case
-   * - R, setup
-     - 38.7
-     - 20.7
-     - tap 36, trim −63
-   * - R, hold
-     - 128.4
-     - 157.4
-     - tap 63, trim 0
-   * - F, setup
-     - 55.4
-     - 37.4
-     - tap 36, trim +63
-   * - F, hold
-     - 113.7
-     - 142.7
-     - tap 63, trim 0
+     - CPU-s
+   * - ss_0c
+     - 1×
+     - 30.7 or more
+     - 127.4
+     - 47.4 or more
+     - 112.7
+     - 30.7 or more
+     - 690
+   * - ss_105c
+     - 1×
+     - 31.9 or more
+     - 126.9
+     - 65.1 or more
+     - 106.1
+     - 31.9 or more
+     - 648
+   * - ff_0c
+     - 1×
+     - 93.3
+     - 120.7
+     - 92.8
+     - 119.2
+     - 92.8
+     - 1265
+   * - ff_105c
+     - 1×
+     - 85.9
+     - 122.6
+     - 94.0
+     - 118.0
+     - 85.9
+     - not printed
+   * - tt
+     - 1×
+     - not measured
+     - –
+     - –
+     - –
+     - not measured
+     - –
+   * - ss_0c
+     - 2×
+     - stopped
+     - –
+     - –
+     - –
+     - not met
+     - –
+   * - ss_105c
+     - 2×
+     - stopped
+     - –
+     - –
+     - –
+     - not met
+     - –
 
-Every stage output of the run (84 captures) took its bit. Each stage captures through four inverters, so its
-setup margin is larger than the window at its clock ports. At tap 36 with full-scale trim, slicer R settles 20.7
-ps before its stage's clock ports, and at tap 63 it settles 65.8 ps before them. With every wire load doubled,
-the run at ss_0c stopped because slicer R took 7 of 8 bits wrongly at tap 36 with full-scale trim, so the
-specification's ``stage_margin_wire2x`` is not met. At ff_0c the run stopped at tap 63 with trim +63, where
-slicer R did not follow its ±1 mV input, after the cases at tap 36 and at tap 63 with trim 0 had left at least
-82.0 ps of setup window and 136.9 ps of hold window with every capture right. The other corners were not run
-with this bench.
+At ss_0c and ss_105c the least margin is stage R's setup at tap 36 with the trim at full scale, where slicer R
+settles 21 to 22 ps before its stage's clock ports. The least hold windows are at tap 63 with the trim at 0.
+Every stage output of these runs took its bit.
+
+The runs at ss_0c and ss_105c with doubled wire loads stopped before any margin was found, because slicer R took
+7 of 8 and 7 of 9 bits wrongly at tap 36 with the trim at +63. Its decisions there came 118 ps or more after
+its clock edge, so the specification's ``stage_margin_wire2x`` is not met (see the design failures record). At
+ff_0c every product deck stopped on its 4 ps time step and ran again at 3 ps, which raised the run's cost to
+1265 CPU-s, against about 700 CPU-s at the other corners.
+
+The ff_105c run stopped in its fine replay of stage F's setup, because it still judged a stage's two flops
+together, so it printed no margin or CPU time of its own, and its figures are read from its replay results as
+above.
+
+The first run at tt stopped in the same way in stage F's hold replay, and no run at tt has finished since.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
 
-With the trim at full scale and ±1 mV at its input, the slicer decides at ss_0c from Vref tap 36 to tap 63
-(0.536 to 0.750 VDD, 0.356 to 0.499 V at 0.665 V). At taps 20, 28 and 32 it took bits wrongly or never changed
-its decision in the same bench. The stated range is taps 36 to 63. Note that this range excludes VDD/2 (tap 32,
-the reset value of every lane's Vref code), so the range is not yet one that a lane can use.
+The stated range is Vref taps 36 to 63 (0.536 to 0.750 VDD, 0.356 to 0.499 V at 0.665 V), the taps at which
+``stage_margin`` is measured. It does not include VDD/2 (tap 32, the reset value of every lane's Vref code), so
+it is not yet a range that a lane can use. With the trim at full scale and ±1 mV at its input, the slicer at
+ss_0c decided at taps 36, 40 and 63 and took bits wrongly or never changed its decision at taps 20, 28 and 32, in
+``stage_timing`` runs on 2026-12-20 before the bench held Vref at its start. Tap 32 has not been run again with the
+held Vref. A slicer that decides later at the lower common mode, as it does at tap 36 with doubled wire loads,
+would explain the failure there, but that is not yet shown.
 
 Vref code writes come only from the APB lane registers (bits 17:12 of a lane's delay register). The logic's
 reset value is tap 32, and no calibration, training or re-centring sequence writes the code.

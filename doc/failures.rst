@@ -278,6 +278,16 @@ Capture at the divider's edge
    clock edge at Vref tap 36 and ss_0c. Each 1:2 stage now takes its bits through four inverters, about 45 ps
    after the divider's edge, which the stage's 150 ps or more of hold allows.
 
+Slicer too slow at full trim with doubled wires
+   With every wire load doubled, Vref at tap 36 and the trim at +63, slicer R took 7 of 8 bits wrongly at
+   ±1 mV in the ``stage_timing`` bench at ss_0c, and 7 of 9 at ss_105c. At ss_0c both slicers' outputs
+   changed 118 to 147 ps after their clock edges, even with 3 to 6 mV at the input, and at ss_105c slicer R
+   took 119 ps with 9.4 mV. That is later than the 122 ps high phase of the clock. A
+   decision that is not made before precharge is lost, and the output latch keeps the previous bit. The
+   integrating node that carries the bank at full scale (7.7 fF before cscale) is the slow one. Moving the 1:2 stages' capture later can't help,
+   because the bit is lost in the slicer. The fix needs a faster slicer at low common mode with the bank at
+   full scale and is open, so the specification's ``stage_margin_wire2x`` is not met.
+
 Benches
 -------
 
@@ -302,3 +312,26 @@ Crossings from a start at zero
    the way to their parked levels the RDQS pad crossed one more time than the clocks, so every later pad edge
    was paired with the wrong clock edge. The strobe timing ignores crossings before half a strobe period ahead of
    the die's first edge.
+
+Vref low through the stage timing run
+   At ff_0c with Vref at tap 63 and the trim at +63, slicer R stopped following its ±1 mV input. The product
+   deck starts from zero, and the blocks pulled Vref 7.7 mV under its tap within 300 ps. The ladder brought it
+   back by only 0.1 to 0.6 mV a strobe period, so the common mode rose by about 4.6 mV while the loop searched
+   and held. The trip point of a slicer at full trim moves by about 0.6 mV for each millivolt of common mode
+   there, so the trip point that the loop had found had moved by more than 1 mV when the pattern started. With
+   Vref held by an ideal source the same slicer followed its ±1 mV input. A bench switch now holds Vref at its
+   tap until the bench loops are enabled (0.3 ns), after which it stays within 1.6 mV of the tap.
+
+Two flops judged as one
+   At tt the stage timing's fine replay of stage F's hold took a wrong bit at its first shift, which the
+   coarse replay had passed. Consecutive tests of a replay alternate between the stage's two flops, whose
+   margins differed by 9 ps or more at tt, so the pass and fail sequence was not monotonic and the margin
+   reported was in part the stronger flop's. Every shift is now replayed on both flops, and the margin is the last pass of
+   the flop that fails first. The fine sweep also starts 4 ps under the coarse pass.
+
+Trip point beyond the product loop's reach
+   At ff_105c with Vref at tap 63 and the trim at −63, slicer F decided 1 at every step of its product loop,
+   which ran out 17.7 mV from its start, and the slicer still decided 1 with its input 20.8 mV under Vref. On
+   the product's clocks the trip points of slicers at full trim there lay 9 to more than 18 mV from the points
+   found on the bench clock, against a loop reach of about 18 mV. The loop's first step is now 16 mV, and a slicer whose loop
+   ends at its reach is reported as such.
