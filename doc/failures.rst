@@ -284,9 +284,7 @@ Benches
 First decision of the offset loop
    With doubled wire loads and larger trim capacitors, every slicer of the offset bench's nominal deck kept
    its first decision, so each loop ran monotonically back to its start and the bench printed the distance
-   between the starts (100 mV) as the trim's reach. The loop now decides once before its first step. A slicer
-   that never changes its decision still ends at its start, so a reach of exactly the start's distance must be
-   read as no decision.
+   between the starts (100 mV) as the trim's reach. The loop now decides once before its first step.
 
 Word found twice in the latency run
    The latency bench looked for each read word's 16 bits in every nibble that the lane took after the burst,
