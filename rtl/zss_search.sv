@@ -62,6 +62,8 @@ module zss_search #(
   logic [LANES-1:0]   settled;
   logic               visiting;
   logic [3:0]         visit_lane;
+  logic               stepping;
+  logic [3:0]         step_lane;
   logic [3:0]         next_lane;
   logic               next_found;
 
@@ -78,7 +80,7 @@ module zss_search #(
     assign lane_failed[i] = lane_mode == M_FAIL;
     assign settled[i]     = lane_mode == M_DONE || lane_mode == M_FAIL;
     assign coarse[i]      = lane_mode == M_START || lane_mode == M_COARSE;
-    assign ready[i]       = !(visiting && visit_lane == 4'(i)) &&
+    assign ready[i]       = !(visiting && visit_lane == 4'(i)) && !(stepping && step_lane == 4'(i)) &&
                             (answered[i] || lane_mode == M_START || lane_mode == M_RC_START ||
                              lane_mode == M_RC_PLACE || (lane_mode == M_PLACE && ui_ready));
   end
@@ -124,47 +126,83 @@ module zss_search #(
   logic             result;
   logic [7:0]       centre;
   logic [7:0]       trained;
+  logic [3:0]       read_mode;
+  logic [7:0]       read_code, read_left, read_right, read_high, read_centre, read_trained;
+  logic [2:0]       read_span;
+  logic             read_primed, read_seen_pass, read_lead_gap, read_in_gap, read_have_gap;
+  logic             read_second_open, read_second_gap, read_prev_pass, read_result;
 
   always_comb begin
-    now_mode = '0;
-    now_code = '0;
-    now_left = '0;
-    now_right = '0;
-    now_span = '0;
-    now_high = '0;
-    now_primed = '0;
-    now_seen_pass = '0;
-    now_lead_gap = '0;
-    now_in_gap = '0;
-    now_have_gap = '0;
-    now_second_open = '0;
-    now_second_gap = '0;
-    now_prev_pass = '0;
-    result   = 1'b0;
-    centre   = '0;
-    trained  = '0;
+    read_mode = '0;
+    read_code = '0;
+    read_left = '0;
+    read_right = '0;
+    read_span = '0;
+    read_high = '0;
+    read_primed = '0;
+    read_seen_pass = '0;
+    read_lead_gap = '0;
+    read_in_gap = '0;
+    read_have_gap = '0;
+    read_second_open = '0;
+    read_second_gap = '0;
+    read_prev_pass = '0;
+    read_result  = 1'b0;
+    read_centre  = '0;
+    read_trained = '0;
     for (int i = 0; i < LANES; i++) begin
       visit[i] = visit_lane == 4'(i);
       if (visit[i]) begin
-        now_mode = now_mode | mode[4*i +: 4];
-        now_code = now_code | code[8*i +: 8];
-        now_left = now_left | left[8*i +: 8];
-        now_right = now_right | right[8*i +: 8];
-        now_span = now_span | span[3*i +: 3];
-        now_high = now_high | high[8*i +: 8];
-        now_primed = now_primed | primed[i];
-        now_seen_pass = now_seen_pass | seen_pass[i];
-        now_lead_gap = now_lead_gap | lead_gap[i];
-        now_in_gap = now_in_gap | in_gap[i];
-        now_have_gap = now_have_gap | have_gap[i];
-        now_second_open = now_second_open | second_open[i];
-        now_second_gap = now_second_gap | second_gap[i];
-        now_prev_pass = now_prev_pass | prev_pass[i];
-        result  = result | trial_pass[i];
-        centre  = centre | codes_now[8*i +: 8];
-        trained = trained | widths_now[8*i +: 8];
+        read_mode = read_mode | mode[4*i +: 4];
+        read_code = read_code | code[8*i +: 8];
+        read_left = read_left | left[8*i +: 8];
+        read_right = read_right | right[8*i +: 8];
+        read_span = read_span | span[3*i +: 3];
+        read_high = read_high | high[8*i +: 8];
+        read_primed = read_primed | primed[i];
+        read_seen_pass = read_seen_pass | seen_pass[i];
+        read_lead_gap = read_lead_gap | lead_gap[i];
+        read_in_gap = read_in_gap | in_gap[i];
+        read_have_gap = read_have_gap | have_gap[i];
+        read_second_open = read_second_open | second_open[i];
+        read_second_gap = read_second_gap | second_gap[i];
+        read_prev_pass = read_prev_pass | prev_pass[i];
+        read_result  = read_result | trial_pass[i];
+        read_centre  = read_centre | codes_now[8*i +: 8];
+        read_trained = read_trained | widths_now[8*i +: 8];
       end
     end
+  end
+
+  // Hold the entry for the step in the next clock, so that no path runs from the lane number through
+  // the read and the arithmetic back into the register file. The copy needs no reset, because only a
+  // step writes it back and a step always follows its read.
+  always_ff @(posedge clk)
+    if (visiting) begin
+      now_mode        <= read_mode;
+      now_code        <= read_code;
+      now_left        <= read_left;
+      now_right       <= read_right;
+      now_span        <= read_span;
+      now_high        <= read_high;
+      now_primed      <= read_primed;
+      now_seen_pass   <= read_seen_pass;
+      now_lead_gap    <= read_lead_gap;
+      now_in_gap      <= read_in_gap;
+      now_have_gap    <= read_have_gap;
+      now_second_open <= read_second_open;
+      now_second_gap  <= read_second_gap;
+      now_prev_pass   <= read_prev_pass;
+      result          <= read_result;
+      centre          <= read_centre;
+      trained         <= read_trained;
+    end
+
+  // Lane under the step
+  logic [LANES-1:0] step;
+
+  for (genvar i = 0; i < LANES; i++) begin : write
+    assign step[i] = step_lane == 4'(i);
   end
 
   logic        issue;
@@ -482,7 +520,7 @@ module zss_search #(
   assign halving_next = next_mode == M_FINE_FIRST || next_mode == M_FINE_SECOND || next_mode == M_LEFT_FINE ||
                         next_mode == M_RIGHT_FINE;
 
-  // Engine: take a lane one clock, step it the next
+  // Engine: take a lane one clock, read its entry the next and step it in the third
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode          <= '0;
@@ -500,6 +538,8 @@ module zss_search #(
       trial_request <= '0;
       visiting      <= 1'b0;
       visit_lane    <= '0;
+      stepping      <= 1'b0;
+      step_lane     <= '0;
       ui_measured   <= '0;
       ui_lane       <= '0;
       ui_valid      <= 1'b0;
@@ -508,6 +548,7 @@ module zss_search #(
       pending  <= '0;
       answered <= '0;
       visiting <= 1'b0;
+      stepping <= 1'b0;
       ui_valid <= 1'b0;
     end else begin
       pending  <= pending & ~answer_event;
@@ -521,9 +562,12 @@ module zss_search #(
         visiting <= 1'b0;
       end
 
-      if (visiting) begin
+      stepping  <= visiting;
+      step_lane <= visit_lane;
+
+      if (stepping) begin
         for (int i = 0; i < LANES; i++)
-          if (visit[i]) begin
+          if (step[i]) begin
             mode[4*i +: 4] <= next_mode;
             code[8*i +: 8] <= next_code;
             primed[i] <= recentring ? next_first_step : next_primed;
@@ -539,9 +583,9 @@ module zss_search #(
               pending[i]       <= 1'b1;
             end
           end
-        if (record_ui && (!ui_valid || visit_lane < ui_lane)) begin
+        if (record_ui && (!ui_valid || step_lane < ui_lane)) begin
           ui_measured <= ui_distance;
-          ui_lane     <= visit_lane;
+          ui_lane     <= step_lane;
           ui_valid    <= 1'b1;
         end
       end
@@ -562,9 +606,9 @@ module zss_search #(
   // Marks, edges and the interval have no reset, because a deskew clears them in its first step and
   // re-centring writes each of them before it reads it
   always_ff @(posedge clk)
-    if (!(begin_deskew || begin_recentre) && visiting)
+    if (!(begin_deskew || begin_recentre) && stepping)
       for (int i = 0; i < LANES; i++)
-        if (visit[i]) begin
+        if (step[i]) begin
           left[8*i +: 8]  <= next_left;
           right[8*i +: 8] <= next_right;
           span[3*i +: 3]  <= next_span;
