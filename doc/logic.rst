@@ -249,13 +249,17 @@ and passes when 36 ``rclk`` periods (one PRBS7 period after relock) show no erro
 about 15 word clocks.
 
 The search engine ``zss_search`` keeps each lane's mode, code, two coarse marks or edges, the interval under
-halving and a few flags in its register file. The interval is at most four codes wide, so it is kept as its
-upper end and a 3-bit width, and re-centring keeps its flags in bits that only the coarse sweep uses. It takes
-the lowest lane whose trial has ended (or that is ready to be placed) in one clock, steps it in the next, and
-toggles the lane's trial request in that same clock, so every lane runs its own trials and no lane waits for
-another. The middle of an interval or of a re-centring step is found by moving the code by half the width,
-without a full adder, and one adder gives every code that lies a quarter window from the present code or half
-the trained width from an edge.
+halving and a few flags in its register file. The interval is at most four codes wide, so it is kept as its upper
+end and a 3-bit width, and re-centring keeps its flags in bits that only the coarse sweep uses. It takes the lowest
+lane whose trial has ended (or that is ready to be placed) in one clock, copies the lane's entry, its trial result
+and its present code and width into a stage register in the next, and steps the lane from that copy in the third,
+where it also toggles the lane's trial request. The copy keeps the read of the register file and the arithmetic of
+a step in separate clocks; without it the path from the lane number through both back into the register file missed
+setup at the slow corner. A lane is not taken again while it is being read or stepped, but the engine takes, reads
+and steps three different lanes at once, so every lane runs its own trials and no lane waits for another. The
+middle of an interval or of a re-centring step is found by moving the code by half the width, without a full adder,
+and one adder gives every code that lies a quarter window from the present code or half the trained width from an
+edge.
 
 1. Coarse sweep. Every lane tests every fourth code from 0. Code 0 is tried twice and its first result dropped,
    because the first trial of a training read can still hold bits from before the burst reached the lane. The
@@ -291,7 +295,7 @@ window (about 28 ps) still starts in the same window. It steps by four codes out
 inward while they fail, then finds the edge code by code. With both edges found the code goes to their centre.
 Where one edge has left the code range, the code goes half the trained width from the edge that was found. A
 lane that finds neither edge keeps its code and is flagged in LANE_FAIL. After a 25 ps move at ss_0c re-centring
-takes 346 word clocks (case ``recentring``).
+takes 371 word clocks (case ``recentring``).
 
 Reads, writes and the strobe
 ----------------------------
@@ -300,14 +304,14 @@ A read command goes to the memory one cycle after ``rd_req``, and ``rd_valid`` r
 word latency (ALIGN[11:8]) plus one cycle. A word is used only when every lane's load toggle has advanced since
 the last one. If the word is late, the read waits for it, and the time-out counts.
 
-``div_rst`` is released on a read or training command and set again 16 word clocks after the last one. The
-4:16 counts restart with it, so every burst has the same word boundaries. Their reset is released while the
-strobe is parked, which takes no synchroniser. The word of each ``zss_rd4to16``, the expected words of
-``zss_align``, the counts of ``zss_trial`` and ``zss_calcount`` and the marks, edges and interval of
-``zss_search`` have no reset, so they read as unknown in simulation until their first load. None is used before
-it has been loaded: a lane word waits for its load toggle, an expected word for its valid bit, a count for its
-request, and a search entry for the first step of its deskew or re-centring. The logic relies on the following
-memory timing:
+``div_rst`` is released on a read or training command and set again 16 word clocks after the last one. The 4:16
+counts restart with it, so every burst has the same word boundaries. Their reset is released while the strobe is
+parked, which takes no synchroniser. The word of each ``zss_rd4to16``, the expected words of ``zss_align``, the
+counts of ``zss_trial`` and ``zss_calcount`` and the marks, edges, interval and stage register of ``zss_search``
+have no reset, so they read as unknown in simulation until their first load. None is used before it has been
+loaded: a lane word waits for its load toggle, an expected word for its valid bit, a count for its request, a
+search entry for the first step of its deskew or re-centring, and the stage register for the step that follows its
+read. The logic relies on the following memory timing:
 
 - RDQS toggles for 12 strobe cycles before the first bit of a burst and 12 after its last bit, and is parked low
   otherwise. ``zss_capture`` loads a lane word two loads after the toggle that it has synchronised, so a
@@ -352,11 +356,13 @@ Results
 -------
 
 The logic figures are on the model. The bench figures come from ``signoff sim`` of the ``logic`` bench at tt on
-commit acd62a2, against the recorded views of tt and ff_0c. The training clocks come from
+commit 7c3ea0d, against the recorded views of tt and ff_0c. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
 Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
-and the stock flow's own synthesis (``make synth`` with ``flow/config.mk``). All were run on 2026-12-20.
+and the stock flow's own synthesis (``make synth`` with ``flow/config.mk``). The slack comes from OpenSTA on that
+synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before placement. All were run on
+2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -367,25 +373,28 @@ and the stock flow's own synthesis (``make synth`` with ``flow/config.mk``). All
    * - Logic bench: cases, failures, unknown outputs after reset
      - 16, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17039, against 41944 for the replicated logic
+     - 17157, against 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
-     - 18882, against 38615 for the replicated logic
+     - 19115, against 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
-     - 21861, 1822 of them buffers, which the floorplan removes (``REMOVE_ABC_BUFFERS``); 41680 for the
+     - 21672, 1832 of them buffers, which the floorplan removes (``REMOVE_ABC_BUFFERS``); 41680 for the
        replicated logic
+   * - Worst word-clock setup slack from flop to flop, slow corner, before placement
+     - +408 ps, on the DBI write word; +434 ps in ``zss_search``, +916 ps in ``zss_calib`` and +1022 ps in
+       ``zss_align``
    * - Calibration of all 18 slicers
      - 192 word clocks from the command to idle, as the logic bench counts them
    * - Re-centring after a 25 ps move at ss_0c (case ``recentring``)
-     - 346 word clocks
+     - 371 word clocks
    * - Training clocks, worst of eight skews of lane 0 over one UI
-     - tt 1269, ss_0c 1218, ss_105c 1143, ff_0c 1322, ff_105c 1304
+     - tt 1331, ss_0c 1276, ss_105c 1196, ff_0c 1388, ff_105c 1369
    * - Trained point against the eye centre, every lane and skew of those sweeps
      - within 0.024 UI (ss_0c)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
-sums to 20626 cells and 3627 flops. The replicated logic came to 42067 cells and 5381 flops the same way, 23822
+sums to 20717 cells and 3695 flops. The replicated logic came to 42067 cells and 5381 flops the same way, 23822
 cells of them in its training sequencer.
 
 .. list-table::
@@ -398,8 +407,8 @@ cells of them in its training sequencer.
      - Flops
    * - ``zss_search``
      - 1
-     - 3145
-     - 479
+     - 3297
+     - 547
    * - ``zss_capture``
      - 1
      - 2334
@@ -414,7 +423,7 @@ cells of them in its training sequencer.
      - 395
    * - ``zss_calib``
      - 1
-     - 1950
+     - 1975
      - 354
    * - ``zss_rd4to16``
      - 9
@@ -424,14 +433,14 @@ cells of them in its training sequencer.
      - 1
      - 1384
      - 195
-   * - ``zss_align``
-     - 1
-     - 1339
-     - 204
    * - ``zss_trial``
      - 9
      - 1260
      - 288
+   * - ``zss_align``
+     - 1
+     - 1253
+     - 204
    * - ``zss_dbi``
      - 1
      - 1237
