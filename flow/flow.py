@@ -126,9 +126,26 @@ def count_untimed(text):
     return total
 
 
+def thread_count():
+    """Threads for the flow's tools: NUM_CORES if set, else every core of the machine."""
+    value = os.environ.get("NUM_CORES") or str(os.cpu_count() or 1)
+    if not value.isdigit() or int(value) < 1:
+        raise FlowError("NUM_CORES must be a positive whole number, not %r" % value)
+    return int(value)
+
+
+def stage_cpu(log_text):
+    """User plus system CPU seconds that a stage log of the flow records."""
+    times = re.findall(r"CPU time: user ([0-9.]+) sys ([0-9.]+)", log_text)
+    if not times:
+        raise FlowError("the stage log gives no CPU time")
+    return sum(float(user) + float(system) for user, system in times)
+
+
 def make_command(work):
     """The stock flow's make, for this design in its own work folder."""
-    return ["make", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work]
+    return ["make", "-C", os.environ["FLOW_HOME"], "DESIGN_CONFIG=%s" % CONFIG, "WORK_HOME=%s" % work,
+            "NUM_CORES=%d" % thread_count()]
 
 
 def make_variables(work, names):
@@ -189,7 +206,7 @@ def main(argv):
                        ZSS_FAST_LIBS=" ".join(libraries["FAST_LIB_FILES"]), ZSS_SDC=str(SDC))
 
     # Synthesise at the slow corner and check the constraints on its netlist
-    print("flow: synthesis of %s in %s" % (DESIGN, work), flush=True)
+    print("flow: synthesis of %s in %s on %d threads" % (DESIGN, work, thread_count()), flush=True)
     make(work, "synth", logs)
     environment["ZSS_ODB"] = str(results / "1_synth.odb")
     untimed = count_untimed(openroad(ROOT / "flow" / "constraints.tcl", environment, work / "constraints.log"))
@@ -217,6 +234,15 @@ def main(argv):
     slacks, cells, die = parse_report(report)
     derate = parse_derate((work / "applied.sdc").read_text())
     violations = count_violations((logs / "5_2_route.log").read_text())
+
+    # List the CPU time of every stage from its log
+    total = 0.0
+    for path in sorted(logs.glob("*.log")):
+        if ".tmp." not in path.name:
+            seconds = stage_cpu(path.read_text())
+            total += seconds
+            print("flow: %s took %.0f CPU-s" % (path.stem, seconds))
+    print("flow: stages took %.0f CPU-s" % total)
 
     for corner in CORNERS:
         print("setup_slack_%s_ns = %.4f" % (corner, slacks[(corner, "setup")]))

@@ -132,3 +132,44 @@ def test_untimed_unfinished_or_garbled_fails():
         flow.count_untimed(CHECK.replace("There is 1", "There is one"))
     with pytest.raises(flow.FlowError):
         flow.count_untimed(CHECK.replace("zss_check_end", "Error: STA-0400 read_sdc failed\nzss_check_end"))
+
+
+STAGE_LOG = """\
+[INFO DRT-0199]   Number of violations = 0.
+Elapsed time: 12:03.50[h:]min:sec. CPU time: user 2710.25 sys 14.75 (376%). Peak memory: 6012448KB.
+"""
+
+
+def test_stage_cpu_adds_user_and_system():
+    assert flow.stage_cpu(STAGE_LOG) == pytest.approx(2725.0)
+
+
+def test_stage_cpu_adds_every_timed_step():
+    assert flow.stage_cpu(STAGE_LOG + STAGE_LOG.replace("2710.25", "10.25")) == pytest.approx(2750.0)
+
+
+def test_stage_cpu_missing_or_garbled_fails():
+    with pytest.raises(flow.FlowError):
+        flow.stage_cpu("[INFO DRT-0199]   Number of violations = 0.\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_cpu(STAGE_LOG.replace("user 2710.25", "user ?"))
+
+
+def test_threads_from_the_environment(monkeypatch):
+    monkeypatch.setenv("NUM_CORES", "6")
+    monkeypatch.setenv("FLOW_HOME", "/opt/orfs/flow")
+    assert flow.thread_count() == 6
+    assert "NUM_CORES=6" in flow.make_command(Path("/tmp/work"))
+
+
+def test_threads_default_to_every_core(monkeypatch):
+    monkeypatch.delenv("NUM_CORES", raising=False)
+    monkeypatch.setattr(flow.os, "cpu_count", lambda: 8)
+    assert flow.thread_count() == 8
+
+
+@pytest.mark.parametrize("value", ["0", "four", "-2"])
+def test_threads_garbled_fails(monkeypatch, value):
+    monkeypatch.setenv("NUM_CORES", value)
+    with pytest.raises(flow.FlowError):
+        flow.thread_count()
