@@ -102,3 +102,132 @@ Result
 The routed flow needs about ten times the 25 CPU-minutes that the budget leaves, and the two pin-access passes
 alone take more than that. It runs as ``make flow``, and its figures are recorded in the datasheet's section
 "Logic flow". The six rows stay in ``signoff/pending`` while the flow is outside the sign-off run.
+
+Settings measured on a four-lane byte
+-------------------------------------
+
+The plan's budgets (section Budgets) give the routed flow at most 150 CPU-minutes inside a CI run of at most
+60 minutes on 8 cores, for a byte of at most 20,000 cells after synthesis. The flow's settings were measured on
+a stand-in of that size before the compact logic was ready: the ``zss_byte`` of commit c9c7edf with the lane
+blocks and the training engines of lanes 0 to 3 only, its ports unchanged (17,227 cells after synthesis, 1,987
+of them flops with asynchronous reset). The stand-in was built in a scratch copy of the project and is not
+kept. Each run below is one ``python3 flow/flow.py`` with ``NUM_CORES=4`` on the 8-core design machine, which
+other work shared at a load of 5 to 8, 2026-12-20. The CPU times are user plus system time from the stage
+logs, and the whole run's figure is the script's ``cpu_s``, which adds its own timing and constraint check.
+
+Attempt 4: the recorded run's settings
+--------------------------------------
+
+The settings of the recorded run: 45 % utilisation, placement density 0.60, the kit's global-route layer
+adjustment of 0.25, timing repair after the global router's pin access, and a second pin access by the detailed
+router. Both pin-access passes took 705 and 652 CPU-s for 257 unique instance patterns and 12,758 groups of
+abutting cells. The detailed router needed four iterations (4,616, 485, 323 and 0 violations), of which the
+first two cost 2,271 and 2,357 CPU-s. Every flow row was met.
+
+Attempt 5: spread placement, fewer masters, one pin access
+----------------------------------------------------------
+
+Four changes together, all in ``flow/config.mk``:
+
+* 35 % utilisation and placement density 0.45, with 40 % of every routing layer's tracks reserved in global
+  routing (``flow/fastroute.tcl``).
+* Nine masters added to the kit's ``DONT_USE_CELLS``, each a gate with another drive strength that timing can
+  use (AND3x2, AND5x2, AO21x2, NAND2x2, NOR2x2, OR3x2, XOR2x1, XNOR2x1 and BUFx3). Synthesis gave 17,216
+  cells, and the unique instance patterns fell from 257 to 239.
+* The timing repair on global routes runs before the global router's pin access instead of after it
+  (``flow/grt_repair.tcl``), and the detailed router reuses that pin access (``-no_pin_access``). The repair
+  found 80 setup endpoints under the 20 ps margin and left none.
+* No supply-drop analysis in the final report.
+
+The global router's pin access took 541 CPU-s and the detailed router's none. The larger die made the first
+detailed-route iteration dearer (2,545 CPU-s, 76.0 mm of wire against 67.7 mm) but left fewer violations, so
+the later iterations were cheaper (3,843, 367, 161 and 0 violations). Every flow row was met, and the whole run
+took 14 % less CPU time.
+
+Attempt 6: fewer masters and one pin access at the recorded floorplan
+---------------------------------------------------------------------
+
+The settings of attempt 5 with the floorplan of attempt 4 (45 % utilisation, density 0.60 and the kit's layer
+adjustment), to separate the two. The run was stopped in the detailed router's second iteration to free the
+machine for the compact byte. The nine banned masters alone barely moved the pin access (240 unique instance
+patterns, 692 CPU-s against 705), so the saving of attempt 5 there came from the spread placement. The first
+detailed-route iteration cost 2,368 CPU-s and left 4,213 violations on 67.8 mm of wire, between attempts 4
+and 5.
+
+.. list-table:: Stand-in byte, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - Attempt 4
+     - Attempt 5
+     - Attempt 6
+   * - Synthesis
+     - 97
+     - 99
+     - 106
+   * - Floorplan
+     - 46
+     - 43
+     - 46
+   * - Global and detailed placement
+     - 156
+     - 138
+     - 155
+   * - Clock-tree synthesis with timing repair
+     - 71
+     - 62
+     - 65
+   * - Global routing, its timing repair and pin access
+     - 838 (pin access 705)
+     - 659 (pin access 541)
+     - 823 (pin access 692)
+   * - Detailed routing
+     - 7187 (pin access 652)
+     - 6207 (no pin access)
+     - stopped
+   * - Detailed-route iterations
+     - 2271, 2357, 1302, 496
+     - 2545, 2386, 927, 237
+     - 2368, then stopped
+   * - Fill and final report with extraction
+     - 113
+     - 86
+     -
+   * - Whole run (``cpu_s``)
+     - 8571 (143 CPU-minutes)
+     - 7372 (123 CPU-minutes)
+     -
+   * - Wall time on 4 threads
+     - 44.0 minutes
+     - 39.7 minutes
+     -
+
+.. list-table:: Stand-in byte, routed figures
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 4
+     - Attempt 5
+   * - Cells (fill and tap cells left out)
+     - 18,800
+     - 18,856
+   * - Die
+     - 5577 µm² (74.7 µm square)
+     - 7076 µm² (84.1 µm square)
+   * - Setup slack, slow and fast corner (ns)
+     - 0.0302, 0.0501
+     - 0.0312, 0.0502
+   * - Hold slack, slow and fast corner (ns)
+     - 0.0316, 0.0104
+     - 0.0357, 0.0123
+   * - Derate, early and late
+     - 5 %
+     - 5 %
+   * - Detailed-route violations
+     - 0
+     - 0
+
+The first three detailed-route iterations each rework the whole die, so their cost follows the wires and pins
+rather than the violations, and the spread placement pays for its longer wires in the first iteration. The
+clear gains were the one pin access (650 CPU-s) and the cheaper later iterations of the spread placement. The
+settings of attempt 5 were kept for the compact byte.
