@@ -231,3 +231,41 @@ The first three detailed-route iterations each rework the whole die, so their co
 rather than the violations, and the spread placement pays for its longer wires in the first iteration. The
 clear gains were the one pin access (650 CPU-s) and the cheaper later iterations of the spread placement. The
 settings of attempt 5 were kept for the compact byte.
+
+Attempt 7: the compact byte
+---------------------------
+
+The compact logic of commit 5727796, with one search engine, one alignment comparator bank and one
+calibration engine shared by the nine lanes, went through the settings of attempt 5 with ``NUM_CORES=6``.
+Other work loaded the machine to 20 to 27 runnable processes during the routing, so the CPU times are
+inflated by the contention. The flow's synthesis gave 21,848 cells, 1,822 of them buffers that are removed at
+the floorplan. The constraint check left no port or pin untimed, and with the planted fault
+``sdc_lane_count`` it left 8.
+
+The byte misses the setup row at the slow corner. The search engine visits one lane a word clock: it reads the
+lane's entry as an AND-OR over the nine lanes, selected by the registered lane number, and writes the next code
+back in the same clock. At the slow corner that path, from ``train.search.visit_lane`` through the read, two
+adder chains and the code selection to ``train.search.codes``, still had a slack of -134 ps after the repair
+after the clock trees and -171.5 ps after the repair on global routes, with 165 endpoints under the 20 ps
+margin. Neither the placement nor the margins of the flow can recover that much, and the path is a true
+single-cycle path, so no exception applies. The engine must register its read, or hold each visit for two word
+clocks, before the flow can meet the row. The failing repairs also cost 1,066 CPU-s at the clock trees and
+about 1,100 CPU-s on global routes, against 62 and 60 CPU-s on the stand-in.
+
+.. list-table:: Compact byte, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 113
+   * - Floorplan
+     - 47
+   * - Global and detailed placement
+     - 141
+   * - Clock-tree synthesis with timing repair
+     - 1066
+   * - Global routing, its timing repair and pin access (992 s for 288 patterns and 17,829 groups)
+     - 2163
+   * - Detailed routing, first iteration (4,956 violations on 109.7 mm of wire)
+     - 3897
