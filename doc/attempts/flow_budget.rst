@@ -269,3 +269,18 @@ about 1,100 CPU-s on global routes, against 62 and 60 CPU-s on the stand-in.
      - 2163
    * - Detailed routing, first iteration (4,956 violations on 109.7 mm of wire)
      - 3897
+
+Result of the measurements
+--------------------------
+
+On the four-lane stand-in, the settings of attempt 5 cut the routed flow from 143 to 123 CPU-minutes with every
+flow row met. Most of the gain is the single pin access, and the rest is the spread placement, which makes the
+pin access and the later detailed-route iterations cheaper. The banned masters and the dropped supply-drop
+analysis weigh little. The first three detailed-route iterations, each over the whole die, remain three
+quarters of the flow, and their cost follows the cells and the wire, not the settings. These settings are the
+flow's own (``flow/config.mk``).
+
+The compact byte is larger than the stand-in (21,848 cells after the flow's synthesis against 17,216) and its
+search engine misses the slow corner's setup by about 170 ps, which also makes both timing repairs dear. Its
+first detailed-route iteration alone cost as much as a third of the budget. The six flow rows stay pending
+until the search engine meets timing and the byte comes nearer the 20,000 cells of the plan.
