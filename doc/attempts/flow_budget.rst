@@ -282,5 +282,5 @@ flow's own (``flow/config.mk``).
 
 The compact byte is larger than the stand-in (21,848 cells after the flow's synthesis against 17,216) and its
 search engine misses the slow corner's setup by about 170 ps, which also makes both timing repairs dear. Its
-first detailed-route iteration alone cost 65 CPU-minutes, close to half the budget. The six flow rows stay pending
-until the search engine meets timing and the byte comes nearer the 20,000 cells of the plan.
+first detailed-route iteration alone cost 65 CPU-minutes, close to half the budget. The six flow rows stay
+pending until the search engine meets timing and the byte comes nearer the 20,000 cells of the plan.
