@@ -269,6 +269,13 @@ about 1,100 CPU-s on global routes, against 62 and 60 CPU-s on the stand-in.
      - 2163
    * - Detailed routing, first iteration (4,956 violations on 109.7 mm of wire)
      - 3897
+   * - Detailed routing, second iteration (277 violations)
+     - 4089
+   * - Up to that point
+     - about 11,550 (192 CPU-minutes, 74 minutes on 6 threads)
+
+The run was stopped there, 74 minutes after its start, so its slacks were never read on extracted wires and
+its route violations were not counted to the end. The repair figures above come from the flow's own logs.
 
 Result of the measurements
 --------------------------
