@@ -172,6 +172,33 @@ Slack lost after the last repair
    missed setup by 2.5 ps at the slow corner, on lane 8's q3 input, where the input buffer drives a long wire
    to its register. The repair now keeps 20 ps of setup margin.
 
+Shared search engine in one clock
+   The first shared search engine read a lane's entry, selected by the registered lane number, ran it through
+   two adder chains and the code selection and wrote the next code back, all in one word clock. In the routed
+   flow it missed setup at the slow corner by 134 to 171 ps, with 165 endpoints under the repair margin. It is a
+   true single-cycle path, so no exception applies. The engine now copies the lane's entry into a stage
+   register in one clock and steps the lane from that copy in the next, which costs 51 to 66 word clocks of
+   training.
+
+Middle of an interval through two adders
+   One shared adder for every middle of an interval put two ripple adders in series behind the register-file
+   read, 120 ps short at the slow corner before placement. The middle is now the code moved by half the
+   interval's width, and the span is written from the step's own width.
+
+Calibration engine slower than its counts
+   An engine that served one slicer a clock, lowest lane first, took 304 word clocks, because lanes 6 to 8
+   waited behind the others for longer than a count takes to come back. It now takes both slicers of a lane in
+   one visit and serves the lowest ready lane, in 192 word clocks.
+
+Indexed slices of the lane registers
+   Per-lane fields read and written as indexed slices of packed vectors (strides of 12, 7 or 3 bits) were
+   synthesised as full shifters. They are now written as loops over the lanes.
+
+Unknown words after reset
+   With no reset on the capture's lane words, the gather's history and the DBI write word, the datapath unit
+   tests read unknown words in the first clocks after reset. Those registers keep their reset, and only
+   registers that are written before they are read go without one.
+
 Lane
 ----
 
