@@ -905,7 +905,7 @@ Logic flow
 The byte's logic goes through the kit's stock OpenROAD flow (ORFS for ASAP7 under ``$FLOW_HOME``) with
 ``make flow``, which runs ``flow/flow.py``. The flow synthesises at the slow corner and repairs timing at the
 slow and the fast corner, which are the kit's SS library (0.63 V, 100 °C) and FF library (0.77 V, 25 °C). It
-places the byte at 45 % utilisation with inputs buffered and outputs driven straight from their flops, builds
+places the byte at 35 % utilisation and a placement density of 0.45, with inputs buffered and outputs driven straight from their flops, builds
 the clock trees, routes on M2 to M7 and extracts the wires with the kit's RCX rules. The script then times the
 routed byte on its extracted wires, a corner at a time, against ``flow/zss_byte.sdc`` (ps and fF), with every
 cell and wire delay derated by 5 % early and late.
@@ -949,7 +949,7 @@ cell and wire delay derated by 5 % early and late.
    * - Lane words into the word register
      - 600 ps, clock latency excluded
      - The trained capture phase loads them about 1000 ps from the ``wclk`` edge
-   * - Offset counters of ``zss_ofscal`` in the strobe domain
+   * - Offset counters of each lane (``ofscal``) in the strobe domain
      - two strobe periods
      - They count only while ``cal`` is high, when ``rclk`` runs at 1 GHz
 
@@ -957,45 +957,25 @@ Every input is driven through a BUFx2 and every output loads 4 fF. ``rst_n`` is 
 ``ph180`` and strobe domains release it through their own synchronisers, so it is not timed into them. A clock
 uncertainty of 5 ps applies to every clock.
 
-.. list-table:: Routed byte (``make flow``, commit a34d684, 2026-12-20)
-   :header-rows: 1
+The flow's settings were measured on a byte of four lanes (about 17,000 cells) before they were fixed. Reusing
+the global router's pin access in the detailed router saved about 650 CPU-s, and 35 % utilisation with a
+placement density of 0.45 and a 40 % layer reserve on global routes made the later detailed-route iterations
+cheaper. Fewer cell masters saved little, because the pin-access patterns fell only from 257 to 240. The stand-in
+met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
-   * - Figure
-     - Slow corner
-     - Fast corner
-     - Specification
-   * - Worst setup slack (ns)
-     - 0.0173
-     - 0.0460
-     - ≥ 0
-   * - Worst hold slack (ns)
-     - 0.0369
-     - 0.0110
-     - ≥ 0
-   * - Derate, early and late
-     - 5 %
-     -
-     - ≥ 5 %
-   * - Detailed-route violations
-     - 0
-     -
-     - 0
+The byte with the shared engines (commit 5727796, 21,848 cells from the flow's synthesis, 1,822 of them
+buffers that the floorplan removes) missed setup at the slow corner by 134 to 171 ps in that flow, on the
+search engine's read-modify-write path. The engine now registers its read (failure note "Shared search engine
+in one clock"), and the worst word-clock path of the synthesised netlist has 408 ps of slack at the slow
+corner before placement. That logic has not yet been through the routed flow. So the flow is not yet a bench of
+``signoff run``, and its six rows stay in ``signoff/pending``. The last routed byte that met all six rows was the
+logic before the shared engines (46,271 cells, commit a34d684, 241 CPU-minutes), whose figures were a setup
+slack of 17.3 ps and a hold slack of 36.9 ps at the slow corner, 46.0 ps and 11.0 ps at the fast corner, a 5 %
+derate and no route violation.
 
-The routed byte has 46,271 cells (fill and tap cells left out) on a die of 13256 µm² (115 µm square). The flow
-took 241 CPU-minutes, 55 minutes on 8 cores while a CI run shared the machine for half of it, and 211 of those
-CPU-minutes went to detailed routing. The picture shows where each block of the logic was placed (``make flow``,
-commit a34d684, drawn by ``doc/floorplan.py``).
-
-.. image:: floorplan.png
-   :alt: Placement of the routed byte, coloured by block
-
-The routed flow runs outside ``signoff run``, so the six flow rows stay in ``signoff/pending``. Its CPU time is
-more than the run's budget of 180 CPU-minutes leaves beside the benches, mostly in the router's pin access
-(done twice, by the global and the detailed router) and in detailed routing. The runs that were made to fit it
-are recorded in "Routed flow in the sign-off budget". The sign-off run checks
-the constraints instead with the ``constraints`` bench: the same flow synthesises the byte at the slow corner,
-and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check, every
-unclocked register and every loop. The project's row ``flow_constraints`` asks for none.
+The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
+slow corner, and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check,
+every unclocked register and every loop. The project's row ``flow_constraints`` asks for none.
 
 Planted faults
 --------------
