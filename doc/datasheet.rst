@@ -63,6 +63,64 @@ PRBS7 generators and checkers, the APB registers, the offset calibration of all 
 sequencer. The user guide of the logic, "Logic of the byte" (``doc/logic.rst``), gives its ports, registers,
 sequences and the memory timing that it relies on.
 
+What runs in each lane's strobe domain stays per lane: the gathering of its read bits, its trial checker and
+its calibration counters. What decides codes runs in the word clock as shared engines that serve one lane a
+clock, because a lane's state changes only once a trial: one search engine for the deskew window of every lane,
+one comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes'
+state in a register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the
+kit's slow-corner Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit
+c9c7edf) and for this byte (commit 7c3ea0d). Flattened, the same synthesis gives 38,615 cells before and
+19,115 now. The flow's own synthesis gives 21,672, of which 1,832 are buffers that its floorplan removes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Copies
+     - Before, cells / flops
+     - Now, cells / flops
+   * - Sequencer, window search, alignment and trial checkers (``zss_train`` before)
+     - 1
+     - 23,822 / 2,438
+     - 582 / 122 (``zss_train``), 3,297 / 547 (``zss_search``), 1,253 / 204 (``zss_align``), 1,260 / 288
+       (``zss_trial`` ×9), 216 / 108 (``zss_toggle_sync`` ×36, also in the calibration counters)
+   * - Offset calibration (``zss_ofscal`` ×9 before)
+     - 9 / 1
+     - 5,580 / 909
+     - 1,975 / 354 (``zss_calib``), 900 / 207 (``zss_calcount`` ×9)
+   * - ``zss_capture``
+     - 1
+     - 2,935 / 325
+     - 2,334 / 316
+   * - ``zss_prbs7``
+     - 10
+     - 2,430 / 390
+     - 2,310 / 230
+   * - ``zss_regs``
+     - 1
+     - 2,480 / 395
+     - 2,034 / 395
+   * - ``zss_rd4to16``
+     - 9
+     - 1,773 / 423
+     - 1,494 / 423
+   * - ``zss_byte`` own
+     - 1
+     - 1,397 / 195
+     - 1,384 / 195
+   * - ``zss_dbi``
+     - 1
+     - 1,209 / 144
+     - 1,237 / 144
+   * - ``zss_wr16to4``
+     - 9
+     - 441 / 162
+     - 441 / 162
+   * - Total
+     -
+     - 42,067 / 5,381
+     - 20,717 / 3,695
+
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code
 by code and places the code at the window's centre, or, where no whole window lies in the code range, half a UI
