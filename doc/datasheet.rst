@@ -63,6 +63,64 @@ PRBS7 generators and checkers, the APB registers, the offset calibration of all 
 sequencer. The user guide of the logic, "Logic of the byte" (``doc/logic.rst``), gives its ports, registers,
 sequences and the memory timing that it relies on.
 
+What runs in each lane's strobe domain stays per lane: the gathering of its read bits, its trial checker and
+its calibration counters. What decides codes runs in the word clock as shared engines that serve one lane a
+clock, because a lane's state changes only once a trial: one search engine for the deskew window of every lane,
+one comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes'
+state in a register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the
+kit's slow-corner Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit
+c9c7edf) and for this byte (commit 7c3ea0d). Flattened, the same synthesis gives 38,615 cells before and
+19,115 now. The flow's own synthesis gives 21,672, of which 1,832 are buffers that its floorplan removes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Copies
+     - Before, cells / flops
+     - Now, cells / flops
+   * - Sequencer, window search, alignment and trial checkers (``zss_train`` before)
+     - 1
+     - 23,822 / 2,438
+     - 582 / 122 (``zss_train``), 3,297 / 547 (``zss_search``), 1,253 / 204 (``zss_align``), 1,260 / 288
+       (``zss_trial`` ×9), 216 / 108 (``zss_toggle_sync`` ×36, also in the calibration counters)
+   * - Offset calibration (``zss_ofscal`` ×9 before)
+     - 9 / 1
+     - 5,580 / 909
+     - 1,975 / 354 (``zss_calib``), 900 / 207 (``zss_calcount`` ×9)
+   * - ``zss_capture``
+     - 1
+     - 2,935 / 325
+     - 2,334 / 316
+   * - ``zss_prbs7``
+     - 10
+     - 2,430 / 390
+     - 2,310 / 230
+   * - ``zss_regs``
+     - 1
+     - 2,480 / 395
+     - 2,034 / 395
+   * - ``zss_rd4to16``
+     - 9
+     - 1,773 / 423
+     - 1,494 / 423
+   * - ``zss_byte`` own
+     - 1
+     - 1,397 / 195
+     - 1,384 / 195
+   * - ``zss_dbi``
+     - 1
+     - 1,209 / 144
+     - 1,237 / 144
+   * - ``zss_wr16to4``
+     - 9
+     - 441 / 162
+     - 441 / 162
+   * - Total
+     -
+     - 42,067 / 5,381
+     - 20,717 / 3,695
+
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code
 by code and places the code at the window's centre, or, where no whole window lies in the code range, half a UI
@@ -967,7 +1025,7 @@ Logic flow
 The byte's logic goes through the kit's stock OpenROAD flow (ORFS for ASAP7 under ``$FLOW_HOME``) with
 ``make flow``, which runs ``flow/flow.py``. The flow synthesises at the slow corner and repairs timing at the
 slow and the fast corner, which are the kit's SS library (0.63 V, 100 °C) and FF library (0.77 V, 25 °C). It
-places the byte at 45 % utilisation with inputs buffered and outputs driven straight from their flops, builds
+places the byte at 35 % utilisation and a placement density of 0.45, with inputs buffered and outputs driven straight from their flops, builds
 the clock trees, routes on M2 to M7 and extracts the wires with the kit's RCX rules. The script then times the
 routed byte on its extracted wires, a corner at a time, against ``flow/zss_byte.sdc`` (ps and fF), with every
 cell and wire delay derated by 5 % early and late.
@@ -1011,7 +1069,7 @@ cell and wire delay derated by 5 % early and late.
    * - Lane words into the word register
      - 600 ps, clock latency excluded
      - The trained capture phase loads them about 1000 ps from the ``wclk`` edge
-   * - Offset counters of ``zss_ofscal`` in the strobe domain
+   * - Offset counters of each lane (``ofscal``) in the strobe domain
      - two strobe periods
      - They count only while ``cal`` is high, when ``rclk`` runs at 1 GHz
 
@@ -1019,45 +1077,25 @@ Every input is driven through a BUFx2 and every output loads 4 fF. ``rst_n`` is 
 ``ph180`` and strobe domains release it through their own synchronisers, so it is not timed into them. A clock
 uncertainty of 5 ps applies to every clock.
 
-.. list-table:: Routed byte (``make flow``, commit a34d684, 2026-12-20)
-   :header-rows: 1
+The flow's settings were measured on a byte of four lanes (about 17,000 cells) before they were fixed. Reusing
+the global router's pin access in the detailed router saved about 650 CPU-s, and 35 % utilisation with a
+placement density of 0.45 and a 40 % layer reserve on global routes made the later detailed-route iterations
+cheaper. Fewer cell masters saved little, because the pin-access patterns fell only from 257 to 240. The stand-in
+met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
-   * - Figure
-     - Slow corner
-     - Fast corner
-     - Specification
-   * - Worst setup slack (ns)
-     - 0.0173
-     - 0.0460
-     - ≥ 0
-   * - Worst hold slack (ns)
-     - 0.0369
-     - 0.0110
-     - ≥ 0
-   * - Derate, early and late
-     - 5 %
-     -
-     - ≥ 5 %
-   * - Detailed-route violations
-     - 0
-     -
-     - 0
+The byte with the shared engines (commit 5727796, 21,848 cells from the flow's synthesis, 1,822 of them
+buffers that the floorplan removes) missed setup at the slow corner by 134 to 171 ps in that flow, on the
+search engine's read-modify-write path. The engine now registers its read (failure note "Shared search engine
+in one clock"), and the worst word-clock path of the synthesised netlist has 408 ps of slack at the slow
+corner before placement. That logic has not yet been through the routed flow. So the flow is not yet a bench of
+``signoff run``, and its six rows stay in ``signoff/pending``. The last routed byte that met all six rows was the
+logic before the shared engines (46,271 cells, commit a34d684, 241 CPU-minutes), whose figures were a setup
+slack of 17.3 ps and a hold slack of 36.9 ps at the slow corner, 46.0 ps and 11.0 ps at the fast corner, a 5 %
+derate and no route violation.
 
-The routed byte has 46,271 cells (fill and tap cells left out) on a die of 13256 µm² (115 µm square). The flow
-took 241 CPU-minutes, 55 minutes on 8 cores while a CI run shared the machine for half of it, and 211 of those
-CPU-minutes went to detailed routing. The picture shows where each block of the logic was placed (``make flow``,
-commit a34d684, drawn by ``doc/floorplan.py``).
-
-.. image:: floorplan.png
-   :alt: Placement of the routed byte, coloured by block
-
-The routed flow runs outside ``signoff run``, so the six flow rows stay in ``signoff/pending``. Its CPU time is
-more than the run's budget of 180 CPU-minutes leaves beside the benches, mostly in the router's pin access
-(done twice, by the global and the detailed router) and in detailed routing. The runs that were made to fit it
-are recorded in "Routed flow in the sign-off budget". The sign-off run checks
-the constraints instead with the ``constraints`` bench: the same flow synthesises the byte at the slow corner,
-and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check, every
-unclocked register and every loop. The project's row ``flow_constraints`` asks for none.
+The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
+slow corner, and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check,
+every unclocked register and every loop. The project's row ``flow_constraints`` asks for none.
 
 Planted faults
 --------------
