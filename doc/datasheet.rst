@@ -755,12 +755,12 @@ ss_105c.
      - not printed
    * - tt
      - 1×
-     - not measured
-     - –
-     - –
-     - –
-     - not measured
-     - –
+     - 70.9
+     - 118.1
+     - 76.7
+     - 119.1
+     - 70.9
+     - 1073
    * - ss_0c
      - 2×
      - stopped
@@ -786,13 +786,15 @@ The runs at ss_0c and ss_105c with doubled wire loads stopped before any margin 
 7 of 8 and 7 of 9 bits wrongly at tap 36 with the trim at +63. Its decisions there came 118 ps or more after
 its clock edge, so the specification's ``stage_margin_wire2x`` is not met (see the design failures record). At
 ff_0c every product deck stopped on its 4 ps time step and ran again at 3 ps, which raised the run's cost to
-1265 CPU-s, against about 700 CPU-s at the other corners.
+1265 CPU-s. The tt run, which replays every shift on both flops, took 1073 CPU-s. Both are over the bench's
+budget of about 700 CPU-s.
 
 The ff_105c run stopped in its fine replay of stage F's setup, because it still judged a stage's two flops
 together, so it printed no margin or CPU time of its own, and its figures are read from its replay results as
 above.
 
-The first run at tt stopped in the same way in stage F's hold replay, and no run at tt has finished since.
+The first run at tt stopped in the same way in stage F's hold replay. The tt figures come from the run that
+judges each flop on its own tests.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
