@@ -260,3 +260,136 @@ lane's measured figures. Each case below names the test or run that now covers i
      - A Vref write sets a calibration-due status that reads do not wait on. Calibration runs by command in an
        idle gap, and a read during calibration raises an error flag.
      - Logic case: a Vref write, then a read during calibration.
+
+Third review: the built slice
+-----------------------------
+
+The built slice was read block by block, with short decks of its own at ss_0c, ss_105c and ff_0c, the lane logs
+of a CI run at every corner, a synthesis of the logic with its hierarchy kept, and the flow on a reduced byte.
+The plan was then amended, and the amendment was read once more against the specification, the locked limits
+and the built slice's figures (Y1 to Y5). Cases whose part is not built yet name that part, and their rows are
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - X1
+     - ``zss_byte`` is about 42,000 cells, 20,288 of them in nine copies of the window search. Its routed flow
+       costs 241 CPU-minutes and runs outside ``signoff run``, so the six flow rows are never judged in CI. A
+       two-lane byte of 10,636 cells still took 86 to 94 CPU-minutes.
+     - Blocks rows
+     - One shared search engine, one alignment comparator bank and one interleaved calibration engine, each
+       with its lanes' state in a register file. The flow is a bench of the run.
+     - Cells and flops by part in the datasheet. The flow is not yet a bench of ``signoff run``: the
+       shared-engine byte missed setup at the slow corner in ``make flow`` and now registers its search, which
+       has not yet been routed.
+   * - X2
+     - At ss_0c with the trim at ±63 and 1 to 3 mV at the slicer, its output settles 119 to 135 ps after the
+       clock, which leaves 22 to 34 ps to the 1:2 stage's capture. ``stage_timing`` ties every trim to 0, clocks
+       from ideal pulses, and no row uses it.
+     - Degrades margin
+     - Each 1:2 stage captures through four inverters, about 45 ps after the divider's edge, and the trim bank
+       has its own precharge.
+     - Rows ``stage_margin`` at every corner and ``stage_margin_wire2x`` at the slow corners. The second is not
+       met yet: with doubled wire loads slicer R decides 118 ps or more after its clock at tap 36 and full trim.
+   * - X3
+     - At ss_0c the slicer never decides at Vref taps 0, 8 and 12, and only at ±30 mV at tap 16, though the
+       datasheet offered 0.25 to 0.75 VDD.
+     - Degrades margin
+     - The datasheet states the usable range, taps 36 to 63, at whose ends ``stage_margin`` is measured. It does
+       not yet include VDD/2 (tap 32, every lane's reset value), so this case stays open.
+     - ``stage_margin`` at both ends of the stated range.
+   * - X4
+     - No row judges the read side. The read margin, the margin after a temperature swing (0.095 UI at ss_105c
+       before re-centring) and the stage timing are printed or not run, and the read eye width reads 0.968 UI
+       everywhere because the memory's edges set it.
+     - Degrades margin
+     - Rows on the read margin, after re-centring and with supply noise, and on the stage margin.
+     - ``read_margin`` and ``stage_margin`` in the run. ``read_margin_recentred`` and
+       ``read_margin_supply_noise`` are not built yet (the model's re-centred read and the supply model).
+   * - X5
+     - The lane's leg count is chosen by the bench from a driver run at each corner. The product has only
+       ``LEGS``, reset to six legs, which give 61 to 70 Ω at ss, and no impedance calibration.
+     - Degrades margin
+     - ``zss_zq`` replica and comparator, and a ZQ sequence in the logic whose codes the lane uses.
+     - Not built yet (``zss_zq``, the ZQ sequence and the ``zq`` bench, row ``driver_impedance_cal``).
+   * - X6
+     - The bench's write phases are in exact quadrature and RDQS_t/c are exact complements at 50 %, so neither
+       the serialiser's even/odd split nor the falling slicer's offset from the memory's strobe is exercised.
+       The strobe path alone splits the rising and falling instants by −5 to +6 ps.
+     - Degrades margin
+     - Phases 3 ps out of quadrature and RDQS at 48 % with 3 ps of t/c skew in the benches, and a duty trim on
+       the write side.
+     - The ``stage_timing`` bench drives the strobe receiver from the memory's strobe model. Not built yet for
+       the lane and the model's blocks, nor for the write side (duty trim, ``zss_dcdet`` and the ``duty``
+       bench).
+   * - X7
+     - At ss_0c, 10 mV less supply delays the slicer clocks by 11.4 ps at code 0 and 15.8 ps at code 255 (4.5 to
+       7.7 ps at ff_0c). DQ has no matching delay, and every deck runs from an ideal supply.
+     - Degrades margin
+     - A shorter insertion delay and a filtered strobe supply, with the supply model in the benches.
+     - Not built yet (supply model and the strobe path's fix, row ``read_margin_supply_noise``).
+   * - X8
+     - The model's noise-free write eye is wider than the transistor PRBS7 eye at ss_0c (0.878 against
+       0.848 UI) and ss_105c (0.866 against 0.816 UI), though a peak-distortion eye is a worst case.
+     - Degrades margin (of the model)
+     - Four edge-response pairs, one for each of the serialiser's bit positions.
+     - Not built yet (the model's four bit positions and their unit test).
+   * - X9
+     - The lane's read deck starts from zero and Vref settles with a 9 ns time constant, so it sits 2.4 to
+       4.9 mV under its tap at every sampling instant.
+     - Bench flaw
+     - Every node of the Vref ladder and the slicers' input gates start at the operating point of the ladder
+       alone.
+     - The ``lane`` bench prints ``read_vref_first_mv``, Vref's distance from its tap at the first sampling
+       instant, at every corner.
+   * - X10
+     - With every wire load doubled the trim reach falls to ±77 mV at ss_0c, and the model's driver overlay (6.4
+       to 7.5 %), channel overlay (5.3 %) and width error (23.6 % at ss_105c) pass their limits.
+     - Degrades margin
+     - A trim reach of at least 100 mV with doubled wire loads, and the model's four bit positions.
+     - Row ``sampler_trim_range_wire2x``. The model's part is not built yet (``make wire2x`` after the four bit
+       positions).
+   * - Y1
+     - A 2 Ω and 1.6 nF strobe-supply filter passes a 10 MHz tone at 0.98, and after a parked strobe its drop
+       builds with τ = 3.2 ns, so the first word is sampled 6.6 ps early.
+     - Blocks rows
+     - The bench's tones are the die and package band (50, 150 and 500 MHz), the insertion delay is shortened,
+       and the first bit after a parked strobe is sampled within 2 ps of a running strobe.
+     - Not built yet (supply model, row ``read_margin_supply_noise``).
+   * - Y2
+     - One comparator bit per whole leg cannot pick the nearer count (−16 % at ff, +16 % at tt), and the
+       pull-down is never calibrated.
+     - Blocks rows
+     - Fractional legs of 1/2, 1/4 and 1/8, separate pull-up and pull-down codes, a one-sided search, its own
+       VDD/2 divider, and the pull-down calibrated against the calibrated pull-up.
+     - Not built yet (``zss_zq``, fractional legs, row ``driver_impedance_cal``).
+   * - Y3
+     - Moving ph90 and ph270 by s moves the even/odd split by 2s, so a 1 ps step alone leaves ±1.0 ps, and a
+       comparator trim step and the filter's ripple add about 2 ps more.
+     - Blocks rows
+     - A phase step of at most 0.25 ps with a 4-bit magnitude, the mean of the straight and swapped searches in
+       duty codes, and two poles or τ ≥ 40 ns.
+     - Not built yet (duty trim, ``zss_dcdet``, rows ``write_duty_trimmed`` and ``write_duty_trim_range``).
+   * - Y4
+     - The trim bank that meets ±100 mV at 1× wires gives +76.4 / −78.6 mV with 2× wires. Restoring it takes
+       about 17 % more capacitance on the integrating nodes, where the stage margin was 22 ps.
+     - Blocks rows
+     - Not met yet. Steps of 145 and 190 aF left the slicer without a decision inside its phase with doubled
+       wire loads, so the steps stay at 110 aF, and the bank's own precharge raises the reach with doubled wire
+       loads from 77 to 87.5 mV.
+     - Rows ``sampler_trim_range_wire2x`` and ``stage_margin_wire2x``.
+   * - Y5
+     - With RDQS at 48 % the high phase of the strobe is 120 ps, so slicer R's stage loses 5 ps, and the line's
+       rise/fall split and the receiver's duty error can add to it.
+     - Degrades margin
+     - The 1:2 stages capture about 45 ps after the divider's edge, through four inverters, so the stage clocked
+       in the strobe's shorter phase keeps its setup.
+     - ``stage_margin``, whose strobe comes from the memory's strobe model through the receiver and a delay
+       line.
