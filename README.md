@@ -60,12 +60,14 @@ The bits compared are those of one short run, so they show no low error rate, an
 estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
 wire loads and the area are make targets outside CI, and the datasheet gives their runs.
 
-The logic goes through the kit's stock OpenROAD flow with `make flow`, routed and timed at the slow and fast
-corners with a 5 % derate. That flow costs more CPU time than the sign-off run's budget leaves beside the
-benches, so it runs outside CI and its six rows stay in `signoff/pending`. The datasheet's section "Logic flow"
-gives its recorded figures. In CI the `constraints` bench checks the flow's constraints on the slow-corner
-synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
-each fail their row.
+The byte's logic shares one search engine, one alignment comparator bank and one calibration engine among its
+nine lanes, so it is about half the size it was (19,115 cells against 38,615 in the same synthesis). It goes
+through the kit's stock OpenROAD flow with `make flow`, routed and timed at the slow and fast corners with a 5 %
+derate. The flow is not yet a bench of the sign-off run: the first shared-engine byte missed setup at the slow
+corner by 171 ps in that flow, and the logic with its search engine's read registered has not been routed yet,
+so the six flow rows stay in `signoff/pending`. The datasheet's section "Logic flow" gives what was run. In CI the
+`constraints` bench checks the flow's constraints on the slow-corner synthesis, and four planted faults (two in
+circuits, one in the logic and one in the flow's constraints) must each fail their row.
 
 ## Commands
 
@@ -81,7 +83,7 @@ each fail their row.
 | `make wire2x` | the lane, model, delay-line, offset and latency benches at ss_0c and ss_105c with 1× and 2× wire loads, and the datasheet's table of how each margin moves |
 | `make area` | transistor and fin counts, the area estimate and the logic's cell area, for the datasheet |
 | `make plots` | the datasheet's plots, from a fresh channel run and the last `make lane` run |
-| `make flow` | the logic through the stock OpenROAD flow to extracted timing at both corners (about 55 minutes on 8 cores), printing the flow rows' figures |
+| `make flow` | the logic through the stock OpenROAD flow to extracted timing at both corners (`NUM_CORES` threads, all the machine's by default), printing the flow rows' figures and each stage's CPU time |
 | `make constraints` | the constraint check of the logic's flow, as CI runs it |
 
 `make test` is the test command, and `.ci/run` runs it after installing what it needs: Icarus Verilog, Yosys and
