@@ -87,7 +87,7 @@ def write_spiceinit(folder):
     os.replace(partial, target)
 
 
-def run(deck_text, name, folder, timeout=1800):
+def run(deck_text, name, folder, timeout=3600):
     """Run one deck in batch mode and return its log; fail on any error or an unfinished run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
