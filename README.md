@@ -25,8 +25,8 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit a34d684 on 2026-12-20
-(25 minutes on 8 cores, 140 CPU-minutes with the planted faults), except where the table says otherwise. Schematic figures are ngspice
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 1eb5233 on 2026-12-21
+(51 minutes on 8 cores, 332 CPU-minutes with the planted faults in the runs that printed their CPU time), except where the table says otherwise. Schematic figures are ngspice
 on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
 corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
@@ -36,15 +36,17 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | PRBS7 read, bits compared / errors | schematic | 131 / 0 | 131 / 0 (every corner) | ≥ 127 / 0 at every corner |
 | write eye at the far-end pad, neighbours switching | schematic | 537 mV, 0.872 UI | 533 mV (ss_105c), 0.816 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
-| energy, write bit plus read bit | schematic | 0.172 pJ | 0.196 pJ (ff_0c) | ≤ 1.6 pJ at tt |
+| energy, write bit plus read bit | schematic | 0.174 pJ | 0.198 pJ (ff_0c) | ≤ 1.6 pJ at tt |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1225 | 1285 (ff_0c) | ≤ 2,000 |
+| training, word clocks | logic on the model | 1299 | 1372 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
-| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ff_0c) | ≤ 0.05 UI (the project's row) |
-| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.58 mV | 3.50 mV (ff_105c) | ≤ 12 mV |
-| sampler offset sigma before trim | schematic | 24.7 mV | 25.5 mV (ff_105c) | reported (stretch) |
-| slicer trim range / largest step | schematic | ±114.8 / 3.93 mV | ±102.7 mV (ss_0c) / 4.32 mV (ss_105c) | ≥ ±100 mV at ss_0c, ≤ 6 mV (the plan's, the project's rows) |
+| read margin at 1e-15 after training | model | 0.379 UI | 0.350 UI (ff_0c) | ≥ 0.25 UI |
+| slicer to 1:2 stage, least setup or hold margin (full trim, ±1 mV, Vref taps 36 and 63) | schematic | 70.9 ps | 33.9 ps (ss_105c); not met with doubled wire loads at ss_0c and ss_105c | ≥ 25 ps |
+| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.028 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
+| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.50 mV | 3.50 mV (ss_105c) | ≤ 12 mV |
+| sampler offset sigma before trim | schematic | 25.0 mV | 25.5 mV (ff_105c) | reported (stretch) |
+| slicer trim range / largest step | schematic | ±112.5 / 3.93 mV | ±102.7 mV (ss_0c) / 4.32 mV (ss_105c); 87.5 mV at ss_0c with doubled wire loads (not met) | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
 | read / write latency | logic and schematic | (run at ss) | 6.48 / 0.87 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
 | logic bench: cases / failing / unknown outputs after reset | logic | 16 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
@@ -52,9 +54,9 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
 | planted faults caught by their rows | | 4 of 4 | | every fault |
-| routed logic: setup / hold slack, slow corner | routed logic (`make flow` on a34d684, outside CI) | | 17.3 / 36.9 ps | ≥ 0 |
-| routed logic: setup / hold slack, fast corner | routed logic (`make flow` on a34d684, outside CI) | | 46.0 / 11.0 ps | ≥ 0 |
-| routed logic: derate / detailed-route violations | routed logic (`make flow` on a34d684, outside CI) | | 5 % / 0 | ≥ 5 % / 0 |
+| routed logic: setup / hold slack, slow corner | routed logic before the shared engines (`make flow` on a34d684, outside CI) | | 17.3 / 36.9 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic before the shared engines (`make flow` on a34d684, outside CI) | | 46.0 / 11.0 ps | ≥ 0 |
+| routed logic: derate / detailed-route violations | routed logic before the shared engines (`make flow` on a34d684, outside CI) | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
 estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
