@@ -1,7 +1,7 @@
 """Transistor lane decks and their judges."""
 
 import re
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 
 import numpy as np
 
@@ -107,15 +107,30 @@ def run_deck(deck, name, folder):
                 raise
 
 
-def run_decks(jobs, label, workers=3):
-    """Run (deck, name, folder) jobs side by side, at most workers at once; returns the logs by name."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        runs = {name: pool.submit(run_deck, deck, name, folder) for deck, name, folder in jobs}
-        logs = {}
-        for name, run in runs.items():
+def run_decks(jobs, label, workers=3, judge=None):
+    """Run (deck, name, folder) jobs side by side, at most workers at once; returns the logs by name.
+
+    judge(name, log), where given, runs on each deck as it ends. The first deck that fails, or that
+    judge rejects, kills the decks still running, because the bench has failed already.
+    """
+    pool = ThreadPoolExecutor(max_workers=workers)
+    runs = {pool.submit(run_deck, deck, name, folder): name for deck, name, folder in jobs}
+    logs = {}
+    try:
+        for run in as_completed(runs):
+            name = runs[run]
             logs[name] = run.result()
+            if judge:
+                judge(name, logs[name])
             print("%s: %s done" % (label, name), flush=True)
-    return logs
+    except BaseException:
+        # Wait for the killed decks, so that the bench's last line is the failure
+        pool.shutdown(wait=False, cancel_futures=True)
+        ngspice.stop_all()
+        pool.shutdown()
+        raise
+    pool.shutdown()
+    return {name: logs[name] for _, name, _ in jobs}
 
 
 def vref_level(vdd, code):

@@ -74,7 +74,6 @@ TRACK = 0.125
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
 LEAD = 0.3e-9
 PATTERN_PERIODS = 7
-STEP = 4e-12
 TRIP_STEP = 2e-12
 
 # Replay: data edge shapes taken this far either side of their crossing, the sampling of its
@@ -284,7 +283,10 @@ def product_deck(conditions, tap, trim, cell, trip, include, name, folder):
     # Starting from zero, the slicers' input gates would take their charge from Vref
     deck = deck.replace(".nodeset", ".ic") + lanedecks.vref_start(conditions, tap, "xvref", folder)
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
-    return deck + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, STEP, uic=True)
+    # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
+    # time step at tt, and at ff_0c all six did, four of them again at 3 ps
+    step = lanedecks.read_step(conditions)
+    return deck + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, step, uic=True)
 
 
 def column(table, node):
@@ -525,7 +527,8 @@ def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
     deck += pwl_line("d", "d", points)
     deck += "xprobe d clk2 clk2b even odd vdd 0 zss_des2\n"
     deck += "xflop0 0 even evenn vdd 0 %s\nxflop1 0 odd oddn vdd 0 %s\n" % (kitcells.FLOP, kitcells.FLOP)
-    deck += lanedecks.control(stop, ["v(d)", "v(clk2)", "v(clk2b)", "v(even)", "v(odd)"], name, STEP)
+    deck += lanedecks.control(stop, ["v(d)", "v(clk2)", "v(clk2b)", "v(even)", "v(odd)"], name,
+                              lanedecks.read_step(conditions))
     return deck, (edge_times, bits, tests)
 
 
@@ -595,7 +598,8 @@ def search(conditions, folder, recorded, raws):
             deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
             jobs.append((deck, name, folder))
             plans[label] = (name, plan)
-        lanedecks.run_decks(jobs, "stage_timing %s replay" % sweep, WORKERS)
+        # Run the four replays together, because this bench starts last in a sign-off run
+        lanedecks.run_decks(jobs, "stage_timing %s replay" % sweep, len(jobs))
         for label in labels:
             name, plan = plans[label]
             shifts, right, flops = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
@@ -643,11 +647,12 @@ def main():
     # Product runs, one a tap and trim
     jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), trips[name], extra, name,
                           folder / ("vref_%s" % name)), name, folder) for name, (tap, trim) in names.items()]
-    lanedecks.run_decks(jobs, "stage_timing product", WORKERS)
     cases, tables = {}, {}
-    for name, (tap, trim) in names.items():
+
+    # Judge each case as its run ends, so that a slicer without a decision stops the bench there
+    def judge(name, _):
         table = ngspice.read_table(folder / ("%s.dat" % name))
-        cases[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, tap))
+        cases[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, names[name][0]))
         tables[name] = table
         for side in SIDES:
             figures = cases[name][side]
@@ -655,6 +660,8 @@ def main():
                   "%d captures, %d wrong"
                   % (name, side.upper(), figures["trip"] * 1e3, figures["setup"] * 1e12, figures["hold"] * 1e12,
                      figures["checked"], figures["wrong"]), flush=True)
+
+    lanedecks.run_decks(jobs, "stage_timing product", WORKERS, judge)
 
     # Worst raw window of each stage and side, and its failure point on a replay
     raws, recorded = {}, {}

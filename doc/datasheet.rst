@@ -795,8 +795,13 @@ The runs at ss_0c and ss_105c with doubled wire loads stopped before any margin 
 8 of 8 and 9 of 9 bits wrongly against its ±1 mV input at tap 36 with the trim at +63. Its decisions there come
 118 ps or more after its clock edge, against a high phase of about 122 ps, so a decision is lost to the
 precharge and the latch keeps the old bit. The specification's ``stage_margin_wire2x`` is therefore not met,
-and moving the stage's capture later cannot recover it (see the design failures record). At ff_0c the product
-decks stop on their 4 ps time step and run again at 3 ps, which makes that run the costliest.
+and moving the stage's capture later cannot recover it (see the design failures record). Those two runs stop at
+the first case whose slicer misses a bit, and kill the decks beside it.
+
+The product and replay decks run at the read deck's step (3 ps, and 2 ps at ff_0c). At 4 ps, one product deck
+in six stopped on its time step at tt, and at ff_0c all six did and four of them again at 3 ps, so a run at
+ff_0c spent about 430 of its 1,640 CPU-s on decks that stopped. At the read deck's step the same bench took
+1,068 CPU-s at ff_0c and 934 at tt, against 1,640 and 1,132 before (``signoff sim``, 2026-12-21).
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~

@@ -261,11 +261,35 @@ def test_decks_run_side_by_side_and_a_failure_stops_the_lot(monkeypatch):
             raise lanedecks.ngspice.SimulationError("deck failed\nError: no such vector")
         return "log of %s in %s" % (name, folder)
 
+    stops = []
     monkeypatch.setattr(lanedecks.ngspice, "run", fake)
+    monkeypatch.setattr(lanedecks.ngspice, "stop_all", lambda: stops.append(True))
     jobs = [("* a\ntran 0.5p 10p 0 4p\n", "a", "fa"), ("* b\ntran 0.5p 10p 0 4p\n", "b", "fb")]
     assert lanedecks.run_decks(jobs, "test") == {"a": "log of a in fa", "b": "log of b in fb"}
+    assert list(lanedecks.run_decks(jobs[::-1], "test")) == ["b", "a"]
+    assert not stops
     with pytest.raises(lanedecks.ngspice.SimulationError):
         lanedecks.run_decks(jobs + [("* broken\ntran 0.5p 10p 0 4p\n", "c", "fc")], "test")
+    assert stops == [True]
+
+
+def test_a_rejected_deck_stops_the_lot(monkeypatch):
+    stops, judged = [], []
+
+    def judge(name, log):
+        judged.append(name)
+        if name == "b":
+            raise lanedecks.measure.MeasurementError("slicer took 8 of 8 bits wrongly")
+
+    monkeypatch.setattr(lanedecks.ngspice, "run", lambda deck, name, folder: "log of %s" % name)
+    monkeypatch.setattr(lanedecks.ngspice, "stop_all", lambda: stops.append(True))
+    jobs = [("* a\ntran 0.5p 10p 0 4p\n", "a", "fa"), ("* b\ntran 0.5p 10p 0 4p\n", "b", "fb")]
+    assert lanedecks.run_decks(jobs[:1], "test", judge=judge) == {"a": "log of a"}
+    assert not stops
+    with pytest.raises(lanedecks.measure.MeasurementError, match="8 of 8"):
+        lanedecks.run_decks(jobs, "test", workers=1, judge=judge)
+    assert stops == [True]
+    assert "b" in judged
 
 
 def test_vref_at_the_first_sampling_instant():

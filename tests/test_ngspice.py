@@ -1,6 +1,8 @@
 """Tests of the ngspice run helper."""
 
 import sys
+import threading
+import time
 
 import pytest
 
@@ -80,3 +82,29 @@ def test_run_timed_counts_the_child_cpu_and_stops_at_its_time_out(tmp_path):
         code, seconds = ngspice._run_timed(["sleep", "20"], tmp_path, handle, 0.5)
     assert code is None
     assert seconds < 0.5
+
+
+def test_stop_all_kills_a_running_deck_and_refuses_new_ones(tmp_path):
+    results = []
+
+    def sleeper():
+        with open(tmp_path / "sleep.log", "w") as handle:
+            results.append(ngspice._run_timed(["sleep", "20"], tmp_path, handle, 60))
+
+    thread = threading.Thread(target=sleeper)
+    thread.start()
+    try:
+        for _ in range(100):
+            if ngspice._LIVE:
+                break
+            time.sleep(0.02)
+        assert ngspice._LIVE
+        ngspice.stop_all()
+        thread.join(5)
+        assert not thread.is_alive()
+        assert results[0][0] == -9
+        with open(tmp_path / "late.log", "w") as handle, pytest.raises(ngspice.SimulationError, match="stopped"):
+            ngspice._run_timed(["true"], tmp_path, handle, 60)
+    finally:
+        ngspice._STOPPING.clear()
+        thread.join(30)

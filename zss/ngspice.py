@@ -87,13 +87,31 @@ def write_spiceinit(folder):
     os.replace(partial, target)
 
 
+# Children still running, so that a failed bench can stop the decks beside it
+_LIVE = set()
+_LIVE_LOCK = threading.Lock()
+_STOPPING = threading.Event()
+
+
+def stop_all():
+    """Kill every deck still running and refuse new ones, so that a bench that has failed ends at once."""
+    _STOPPING.set()
+    with _LIVE_LOCK:
+        for process in _LIVE:
+            process.kill()
+
+
 def _run_timed(command, folder, handle, timeout):
     """Run a command to its end and return its exit code (None after a time-out) and its CPU seconds.
 
     The CPU time is this child's own, from wait4, so decks that run side by side in threads are each
     counted once.
     """
-    process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    with _LIVE_LOCK:
+        if _STOPPING.is_set():
+            raise SimulationError("not started, because the bench has stopped")
+        process = subprocess.Popen(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _LIVE.add(process)
     timer = threading.Timer(timeout, process.kill)
     timer.start()
     try:
@@ -101,6 +119,8 @@ def _run_timed(command, folder, handle, timeout):
     finally:
         timed_out = not timer.is_alive()
         timer.cancel()
+        with _LIVE_LOCK:
+            _LIVE.discard(process)
     process.returncode = os.waitstatus_to_exitcode(status)
     return (None if timed_out else process.returncode), usage.ru_utime + usage.ru_stime
 
