@@ -85,7 +85,6 @@ COARSE = {"setup": (-30e-12, 66e-12, 8e-12), "hold": (-90e-12, 6e-12, 8e-12)}
 FINE_STEP = 1e-12
 FINE_BACKOFF = 4e-12
 REPLAY_BITS = (0, 0, 1, 1, 1, 0)
-WORKERS = 3
 
 SIDES = {"r": ("clk", "rise", ("master", "masterb"), ("q0", "q2")),
          "f": ("clkb", "fall", ("div", "divb"), ("q1", "q3"))}
@@ -598,7 +597,6 @@ def search(conditions, folder, recorded, raws):
             deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
             jobs.append((deck, name, folder))
             plans[label] = (name, plan)
-        # Run the four replays together, because this bench starts last in a sign-off run
         lanedecks.run_decks(jobs, "stage_timing %s replay" % sweep, len(jobs))
         for label in labels:
             name, plan = plans[label]
@@ -661,7 +659,9 @@ def main():
                   % (name, side.upper(), figures["trip"] * 1e3, figures["setup"] * 1e12, figures["hold"] * 1e12,
                      figures["checked"], figures["wrong"]), flush=True)
 
-    lanedecks.run_decks(jobs, "stage_timing product", WORKERS, judge)
+    # Run every deck of a step side by side, because this bench starts last in a sign-off run and its
+    # chain of steps sets the run's end
+    lanedecks.run_decks(jobs, "stage_timing product", len(jobs), judge)
 
     # Worst raw window of each stage and side, and its failure point on a replay
     raws, recorded = {}, {}
