@@ -10,7 +10,7 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 comes from an extracted layout.
 
 The sections "Logic and training", "Sampler and 1:2 stages" and "CPU time" give the whole ``signoff run`` of
-``.ci/run`` on a fresh clone of commit 9f3c5e9 on 2026-12-21 (61 minutes on 8 cores), which ran every bench at the
+``.ci/run`` on a fresh clone of commit 3cba632 on 2026-12-21 (45 minutes on 8 cores), which ran every bench at the
 five corners, and the README's results table gives every row of that run. Unless a section says otherwise, the
 other sections keep the figures of the CI run of commit a34d684 on 2026-12-20. The logic, the slicer's trim bank
 and the 1:2 stages have changed since then, so where a figure below differs from the README's, the README's is
@@ -473,13 +473,17 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-9f3c5e9. The two ``stage_timing`` runs with doubled wire loads stopped on the slicer's wrong bits and printed no
-CPU time, so they are not counted. The whole ``.ci/run`` took 61.4 minutes on 8 cores (394 CPU-minutes by the
-shell's count), of which the benches of the specification's rows took 55 and the planted faults 6. That is over
-the limit of 60 minutes. The same benches on unchanged circuits took 10 to 19 % more CPU time than in the CI run
-of 1eb5233 (51 minutes), and ``stage_timing``, whose seven runs start last, sets the run's end, so its cost must
-come down before anything is added to the run. The routed flow, which the plan budgets at 150 CPU-minutes, is
-not in the run (section "Logic flow").
+3cba632. The two ``stage_timing`` runs with doubled wire loads stopped on the slicer's wrong bits and printed no
+CPU time, so their figure is the sum of their decks' own CPU times. The whole ``.ci/run`` took 44.8 minutes on
+8 cores (318 CPU-minutes by the shell's count), against 61.4 minutes and 394 CPU-minutes in the CI run of
+9f3c5e9. Two changes to ``stage_timing`` made most of the difference. Its decks start at the read deck's time step
+instead of stopping and running again, and every deck of a step runs side by side, because its seven runs start
+last and their chains of steps set the run's end. Its runs with doubled wire loads now stop at the first failing
+case. The other benches, on unchanged circuits, took 5 to 25 % less CPU time than in the run of 9f3c5e9, so part
+of the gain is the machine. Sampled every 30 s, the load stayed between 9 and 34 until the last ``stage_timing``
+run ended, 39 minutes in. The planted faults, which had started at 37 minutes, ran for 6 minutes more, the one on
+``offset`` at ss_0c alone for the last 2. The routed flow, which the plan budgets at 150 CPU-minutes, is not in
+the run (section "Logic flow").
 
 .. list-table::
    :header-rows: 1
@@ -490,47 +494,47 @@ not in the run (section "Logic flow").
      - Longest run (s)
    * - ``stage_timing``
      - 7 (2 stopped, no figure)
-     - 6493 (the 5 that printed)
-     - 1750
+     - 5265 (the 5 that printed), 1115 (the 2 that stopped, from their decks)
+     - 1170
    * - ``lane``
      - 5
-     - 6160
-     - 1457
+     - 4690
+     - 1105
    * - ``model``
      - 5
-     - 2667
-     - 771
+     - 1988
+     - 597
    * - ``offset``
      - 6
-     - 2589
-     - 447
+     - 2333
+     - 403
    * - ``delayline``
      - 10
-     - 2510
-     - 261
+     - 1888
+     - 221
    * - ``latency``
      - 2
-     - 433
-     - 218
+     - 398
+     - 200
    * - ``logic``
      - 1
-     - 256
-     - 256
+     - 243
+     - 243
    * - ``constraints``
      - 1
-     - 140
-     - 140
+     - 124
+     - 124
    * - ``channel``
      - 1
      - 0.5
      - 0.5
    * - planted faults, a row each
      - 4
-     - 1053
-     - 387
+     - 977
+     - 366
    * - whole run
      - 
-     - 22301 (372 CPU-minutes)
+     - 19,022 (317 CPU-minutes)
      - 
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
@@ -733,44 +737,44 @@ corner, and with doubled wire loads at ss_0c and ss_105c.
      - CPU-s
    * - tt
      - 1×
-     - 70.9
+     - 70.7
      - 118.1
-     - 76.7
+     - 80.8
      - 119.1
-     - 70.9
-     - 1152
+     - 70.7
+     - 1057
    * - ss_0c
      - 1×
-     - 34.9
-     - 128.3
-     - 51.1
-     - 113.7
-     - 34.9
-     - 971
+     - 33.8
+     - 120.1
+     - 50.6
+     - 114.1
+     - 33.8
+     - 1056
    * - ss_105c
      - 1×
-     - 33.9
-     - 127.0
-     - 70.2
-     - 100.4
-     - 33.9
-     - 987
+     - 33.0
+     - 126.7
+     - 65.1
+     - 106.6
+     - 33.0
+     - 1010
    * - ff_0c
      - 1×
-     - 87.9
+     - 93.0
      - 120.8
      - 92.7
      - 120.2
-     - 87.9
-     - 1610
+     - 92.7
+     - 1170
    * - ff_105c
      - 1×
-     - 85.9
-     - 122.6
-     - 94.0
-     - 119.0
-     - 85.9
-     - 1119
+     - 85.1
+     - 122.7
+     - 93.6
+     - 115.0
+     - 85.1
+     - 972
    * - ss_0c
      - 2×
      - stopped
@@ -778,7 +782,7 @@ corner, and with doubled wire loads at ss_0c and ss_105c.
      - –
      - –
      - not met
-     - –
+     - 547
    * - ss_105c
      - 2×
      - stopped
@@ -786,17 +790,19 @@ corner, and with doubled wire loads at ss_0c and ss_105c.
      - –
      - –
      - not met
-     - –
+     - 568
 
-At every corner the least margin is stage R's setup at tap 36 with the trim at full scale. Every stage output of
-these runs took its bit.
+The least margin is a setup margin at tap 36 with the trim at full scale: stage R's at tt, ss_0c, ss_105c and
+ff_105c, and stage F's at ff_0c, 0.3 ps under stage R's. Every stage output of these runs took its bit. The CPU
+time of the runs with doubled wire loads is the sum of their decks' own, since they printed none.
 
 The runs at ss_0c and ss_105c with doubled wire loads stopped before any margin was found, because slicer R took
-8 of 8 and 9 of 9 bits wrongly against its ±1 mV input at tap 36 with the trim at +63. Its decisions there come
-118 ps or more after its clock edge, against a high phase of about 122 ps, so a decision is lost to the
-precharge and the latch keeps the old bit. The specification's ``stage_margin_wire2x`` is therefore not met,
-and moving the stage's capture later cannot recover it (see the design failures record). Those two runs stop at
-the first case whose slicer misses a bit, and kill the decks beside it.
+8 of 8 (ss_0c) and 7 of 9 (ss_105c) bits wrongly against its ±1 mV input at tap 36 with the trim at −63. A run
+stops at the first case whose slicer misses a bit and kills the decks beside it, and here the case at −63 ended
+first. The runs of 9f3c5e9, which judged the cases in turn, stopped at +63 with 8 of 8 and 9 of 9. The slicer's
+decisions there come 118 ps or more after its clock edge, against a high phase of about 122 ps, so a decision is
+lost to the precharge and the latch keeps the old bit. The specification's ``stage_margin_wire2x`` is therefore
+not met, and moving the stage's capture later cannot recover it (see the design failures record).
 
 The product and replay decks run at the read deck's step (3 ps, and 2 ps at ff_0c). At 4 ps, one product deck
 in six stopped on its time step at tt, and at ff_0c all six did and four of them again at 3 ps, so a run at

@@ -395,3 +395,13 @@ Read deck at ff_0c sampling with Vref low
    point: the blocks pulled the ladder's output down as they started, and it recovers with a 9 ns time
    constant. A bench switch now holds Vref at its tap through 10 ohm until 0.1 ns before the first strobe
    edge. With it the deck also found its operating point, and Vref was 0.53 mV under its tap.
+
+Stage timing decks stopping on their time step
+   At ff_0c every product deck of ``stage_timing`` stopped with "timestep too small" at 4 ps, four of the six
+   again at 3 ps, and the run spent about 430 of its 1,640 CPU-s on decks that stopped. The cause was not
+   isolated. A deck of the strobe path alone (lines, receiver, line inputs, one delay line) stopped 0.45 ns in,
+   and ran through with 5 ohm between the receiver and the delay line, but the whole deck with that resistor
+   still stopped at the same instant, and decks with the slicers, the divider or the stages taken out stopped
+   at other instants or not at all. Capacitance on the static controls moved the stop and did not remove it,
+   and Gear integration stopped sooner. The product and replay decks now start at the read deck's step (3 ps,
+   and 2 ps at ff_0c), and none stopped in the CI run of 3cba632.

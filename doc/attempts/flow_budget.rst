@@ -342,3 +342,9 @@ larger, not smaller (attempt 9). Three runs of the compact logic (attempts 7 to 
 flow is not a bench of the sign-off run, and its six rows stay pending with this reason. The routed block holds
 about 24,300 cells, of which some 3,900 are the floorplan's tie, tap and end-cap cells, so the budget needs a
 byte with fewer flops that have an asynchronous reset (each brings a tie cell) or fewer cells in all.
+
+The CI run of 3cba632 took 318 CPU-minutes and 44.8 minutes on 8 cores without the flow. A flow within its
+150 CPU-minutes would bring the run to about 470 CPU-minutes, which is 59 minutes on 8 cores even if every core
+were busy throughout, so the benches' own CPU time must also come down before the flow can run inside the
+60 minutes. The byte's synthesis (Yosys, ``proc`` on the whole RTL) holds 2,696 flop bits with an asynchronous
+reset and 838 without, and 884 of the reset bits are in ten registers 54 to 144 bits wide.

@@ -25,11 +25,11 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 9f3c5e9 on 2026-12-21
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3cba632 on 2026-12-21
 (exit 0, `SIGNOFF OPEN`, 37 of 61 items passed and every failing one pending, planted faults 4 of 4), except
-where the table says otherwise. That run took 61.4 minutes on 8 cores (372 CPU-minutes with the planted faults
-in the runs that printed their CPU time), which is over the 60 minutes that CI allows; the datasheet's section
-"CPU time" gives it by bench. Schematic figures are ngspice
+where the table says otherwise. That run took 44.8 minutes on 8 cores (318 CPU-minutes by the shell's count),
+within the 60 minutes that CI allows; the datasheet's section "CPU time" gives it by bench. The routed flow is
+not part of it. Schematic figures are ngspice
 on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
 corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
 
@@ -45,7 +45,7 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
 | read margin at 1e-15 after training | model | 0.379 UI | 0.350 UI (ff_0c) | ≥ 0.25 UI |
-| slicer to 1:2 stage, least setup or hold margin (full trim, ±1 mV, Vref taps 36 and 63) | schematic | 70.9 ps | 33.9 ps (ss_105c); not met with doubled wire loads at ss_0c and ss_105c | ≥ 25 ps |
+| slicer to 1:2 stage, least setup or hold margin (full trim, ±1 mV, Vref taps 36 and 63) | schematic | 70.7 ps | 33.0 ps (ss_105c); not met with doubled wire loads at ss_0c and ss_105c | ≥ 25 ps |
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.028 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
 | sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.50 mV | 3.50 mV (ss_105c) | ≤ 12 mV |
 | sampler offset sigma before trim | schematic | 25.0 mV | 25.5 mV (ff_105c) | reported (stretch) |
