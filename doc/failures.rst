@@ -402,6 +402,6 @@ Stage timing decks stopping on their time step
    isolated. A deck of the strobe path alone (lines, receiver, line inputs, one delay line) stopped 0.45 ns in,
    and ran through with 5 ohm between the receiver and the delay line, but the whole deck with that resistor
    still stopped at the same instant, and decks with the slicers, the divider or the stages taken out stopped
-   at other instants or not at all. Capacitance on the static controls moved the stop and did not remove it,
-   and Gear integration stopped sooner. The product and replay decks now start at the read deck's step (3 ps,
-   and 2 ps at ff_0c), and none stopped in the CI run of 3cba632.
+   at another instant or not within the 2.2 ns that they ran. Capacitance on the static controls moved the
+   stop and did not remove it, and Gear integration stopped sooner. The product and replay decks now start at
+   the read deck's step (3 ps, and 2 ps at ff_0c), and none stopped in the CI run of 3cba632.
