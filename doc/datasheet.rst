@@ -1130,7 +1130,9 @@ The byte with the shared engines and its search read registered (commit 4f52953)
 That run took 193 CPU-minutes and 40 minutes on 8 threads, of which the detailed router took 164 CPU-minutes.
 The budget gives the flow 150 CPU-minutes inside a sign-off run of at most 60 minutes on 8 cores, so the flow is
 not yet a bench of ``signoff run`` and its six rows stay in ``signoff/pending``. A denser placement made the
-router's work larger. The runs are recorded in "Routed flow in the sign-off budget" (attempts 7 to 9).
+router's work larger, and four threads cost the router's first iteration as much CPU time as eight. The runs are
+recorded in "Routed flow in the sign-off budget" (attempts 7 to 10). Without the flow, the CI run of 3cba632
+took 318 CPU-minutes, so a flow within its budget would also need the benches to take less.
 
 The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
 slow corner, and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check,

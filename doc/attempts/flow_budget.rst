@@ -325,6 +325,17 @@ groups) and the first detailed-route iteration 4,163 CPU-s, leaving 5,333 violat
 3,816 CPU-s with 4,690 violations in attempt 8. The run was stopped in the second iteration, at 8,927 CPU-s in
 all, because it could no longer come in under the budget. Neither setting was kept.
 
+Attempt 10: four threads
+------------------------
+
+The logic and settings of commit 8ebb196 (those of attempt 9's logic with attempt 8's floorplan) with
+``NUM_CORES=4``, to learn whether the eight threads of attempt 8 cost CPU time of their own, 2026-12-21. The
+machine was otherwise idle but for the end of one ``make lane``. The run was stopped after the detailed router's
+first iteration, because that iteration alone decided the question. Up to and with global routing the stage logs
+give 1,510 CPU-s, of which the global router's pin access took 838 CPU-s for 268 unique instance patterns. The
+first detailed-route iteration took 3,768 CPU-s (16.5 minutes) and left 4,833 violations, against 3,816 CPU-s and
+4,690 violations on eight threads in attempt 8. The thread count is not what puts the flow over its budget.
+
 Result of the measurements
 --------------------------
 
@@ -338,7 +349,8 @@ flow's own (``flow/config.mk``).
 The compact byte with its search read registered meets every flow row (attempt 8), but its routed flow takes
 193 CPU-minutes against the 150 of the budget, and 85 % of that is the detailed router, whose first two
 iterations each rework the whole die for about 65 to 70 CPU-minutes. A denser placement made the router's work
-larger, not smaller (attempt 9). Three runs of the compact logic (attempts 7 to 9) are over the budget, so the
+larger, not smaller (attempt 9), and the first iteration costs the same on four threads as on eight
+(attempt 10). Four runs of the compact logic (attempts 7 to 10) are over the budget, so the
 flow is not a bench of the sign-off run, and its six rows stay pending with this reason. The routed block holds
 about 24,300 cells, of which some 3,900 are the floorplan's tie, tap and end-cap cells, so the budget needs a
 byte with fewer flops that have an asynchronous reset (each brings a tie cell) or fewer cells in all.
