@@ -113,23 +113,21 @@ def run_decks(jobs, label, workers=3, judge=None):
     judge(name, log), where given, runs on each deck as it ends. The first deck that fails, or that
     judge rejects, kills the decks still running, because the bench has failed already.
     """
-    pool = ThreadPoolExecutor(max_workers=workers)
-    runs = {pool.submit(run_deck, deck, name, folder): name for deck, name, folder in jobs}
     logs = {}
-    try:
-        for run in as_completed(runs):
-            name = runs[run]
-            logs[name] = run.result()
-            if judge:
-                judge(name, logs[name])
-            print("%s: %s done" % (label, name), flush=True)
-    except BaseException:
-        # Wait for the killed decks, so that the bench's last line is the failure
-        pool.shutdown(wait=False, cancel_futures=True)
-        ngspice.stop_all()
-        pool.shutdown()
-        raise
-    pool.shutdown()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        runs = {pool.submit(run_deck, deck, name, folder): name for deck, name, folder in jobs}
+        try:
+            for run in as_completed(runs):
+                name = runs[run]
+                logs[name] = run.result()
+                if judge:
+                    judge(name, logs[name])
+                print("%s: %s done" % (label, name), flush=True)
+        except BaseException:
+            # Kill the decks still running; leaving the pool waits for them, so the failure is the bench's last line
+            pool.shutdown(wait=False, cancel_futures=True)
+            ngspice.stop_all()
+            raise
     return {name: logs[name] for _, name, _ in jobs}
 
 
