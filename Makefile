@@ -18,17 +18,21 @@ signoff:
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 # Show the lane's own log as it grows, since signoff sim prints only when the bench ends. The lane runs on the
-# channel length CHANMM alone, because rows at other lengths would add runs of their own. signoff sim then
-# also prints the 6 mm rows against this run, marked "chanmm=4.0"; only signoff run judges them at 6 mm.
+# channel length CHANMM alone, because rows at other lengths would add runs of their own. signoff sim would
+# also print the rows of the other length against this run, so they are left out of its table here.
 LANE_OUT = build/lane/$(CORNER)
 CHANMM ?= 4
 lane:
-	rm -rf $(LANE_OUT)
-	signoff sim $(CONFIG) lane --corner $(CORNER) --at chanmm=$(CHANMM) --out $(LANE_OUT) & sim=$$!; \
+	rm -rf $(LANE_OUT) $(LANE_OUT).table
+	mkdir -p build/lane
+	signoff sim $(CONFIG) lane --corner $(CORNER) --at chanmm=$(CHANMM) --out $(LANE_OUT) \
+	    > $(LANE_OUT).table 2>&1 & sim=$$!; \
 	    until log=$$(find $(LANE_OUT) -name command.log 2>/dev/null | head -n 1); [ -n "$$log" ] \
 	        || ! kill -0 $$sim 2>/dev/null; do sleep 2; done; \
 	    [ -z "$$log" ] || tail --pid=$$sim -n +1 -f "$$log"; \
-	    wait $$sim
+	    wait $$sim; status=$$?; \
+	    $(PYTHON) zss/lengths.py $(CONFIG) $(CORNER) $(CHANMM) < $(LANE_OUT).table || exit 2; \
+	    exit $$status
 
 model:
 	signoff sim $(CONFIG) model --corner $(CORNER)
