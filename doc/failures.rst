@@ -155,6 +155,15 @@ Calibration counters at 2 GHz
    The offset counters of ``zss_ofscal`` missed a 500 ps period by 400 ps. They count only while ``cal`` is
    high, when rclk runs at 1 GHz, and the constraints give those paths two strobe periods.
 
+Calibration counts of unregistered bits
+   ``zss_calcount`` added ``rd_q`` into its counts without a register, although q3 changes less than 70 ps
+   before the rclk edge, and the two-period exception, written from the strobe clocks, relaxed those input paths
+   too. Before placement at the slow corner, q3 of lane 0 reached its count 819 ps after the edge, inside the
+   982 ps that the exception allowed but not the 482 ps of one strobe period. The counts now take the bits from
+   the gather's input register, and the exception starts at the strobe-domain flops, so each ``rd_q`` port is
+   timed to its register in one strobe period (28 ps of slack for q3 there). The counted window moves one strobe
+   period earlier, and its first decision still comes at least 2 ns after the trims change.
+
 Nibble late at the slow corner
    The nibble left its flop 278 ps after the ph180 edge at the slow corner, against the serialiser's 260 ps,
    because the only flop with asynchronous reset in the library is slow. The nibble and its shift register are

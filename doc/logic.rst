@@ -142,7 +142,8 @@ Ports
      - 36
      - Four bits a lane from the 1:2 stages, ``q0`` earliest; ``q0`` and ``q2`` from slicer R, ``q1`` and
        ``q3`` from slicer F. Each bit goes into a register of its own on the rising ``rclk`` edge before any
-       logic, because ``q3`` changes less than 70 ps ahead of that edge.
+       logic, because ``q3`` changes less than 70 ps ahead of that edge. The 4:16 gather and the calibration
+       counters both take the bits from that register.
 
 Registers
 ---------
@@ -224,7 +225,9 @@ Calibration
 With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
 slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_calcount`` counts the
 ones of both slicers in its strobe domain after two settling periods and signals the end of the count through
-a two-flop toggle synchroniser. The counts hold still from that toggle until the lane's next request.
+a two-flop toggle synchroniser. It counts the bits that ``zss_rd4to16`` has taken into its input register, so
+the paths from the flops of the strobe domain into the counts can have two strobe periods in the constraints
+while every ``rd_q`` port keeps one. The counts hold still from that toggle until the lane's next request.
 
 The calibration engine ``zss_calib`` holds the state of every slicer in a register file: sign, magnitude, the
 best count of the final step and the fail bit, and the lane's step. It visits one lane a clock, the lowest lane

@@ -54,9 +54,11 @@ for {set lane 0} {$lane < 9} {incr lane} {
 }
 
 # Strobe-domain logic of the offset calibration counts only while cal is high, when the local clock
-# makes rclk 1 GHz, so those paths have two strobe periods
-set_multicycle_path 2 -setup -from [get_clocks $strobe_clocks] -to [get_cells {lane*ofscal*}]
-set_multicycle_path 1 -hold -from [get_clocks $strobe_clocks] -to [get_cells {lane*ofscal*}]
+# makes rclk 1 GHz, so the paths from strobe-domain flops into it have two strobe periods. The
+# quarter-rate bits reach it through the gather's input register, so no input port is relaxed.
+set strobe_flops [all_registers -clock $strobe_clocks]
+set_multicycle_path 2 -setup -from $strobe_flops -to [get_cells {lane*ofscal*}]
+set_multicycle_path 1 -hold -from $strobe_flops -to [get_cells {lane*ofscal*}]
 
 # Crossings between the strobe domains and the word clock go through toggle synchronisers, and the data
 # that a toggle announces holds still for two word clocks after it. Bound them to one word clock and drop

@@ -81,6 +81,7 @@ module zss_byte #(
   // Read path
   logic [35:0]  slips;
   logic [1:0]   phase;
+  logic [35:0]  arrived;
   logic [35:0]  nibbles;
   logic [143:0] lane_words;
   logic [8:0]   load_toggles;
@@ -233,6 +234,7 @@ module zss_byte #(
       .rst_n      (gather_rst_n[i]),
       .q          (rd_q[4*i +: 4]),
       .phase      (phase),
+      .arrived    (arrived[4*i +: 4]),
       .nibble     (nibbles[4*i +: 4]),
       .word       (lane_words[16*i +: 16]),
       .load_toggle(load_toggles[i])
@@ -246,7 +248,7 @@ module zss_byte #(
       .fine         (count_fine[i]),
       .rclk         (rclk[i]),
       .rrst_n       (rrst_n[i]),
-      .rd_q         (rd_q[4*i +: 4]),
+      .bits         (arrived[4*i +: 4]),
       .answer_event (count_answer[i]),
       .ones_rise    (count_ones_rise[7*i +: 7]),
       .ones_fall    (count_ones_fall[7*i +: 7])

@@ -12,7 +12,7 @@ module zss_calcount #(
 
   input  logic       rclk,
   input  logic       rrst_n,
-  input  logic [3:0] rd_q,
+  input  logic [3:0] bits,           // rd_q from the gather's input register
 
   output logic       answer_event,   // one clk pulse when the count has ended
   output logic [6:0] ones_rise,
@@ -27,9 +27,10 @@ module zss_calcount #(
   logic [6:0] ones_rise_next, ones_fall_next;
   logic       answer;
 
-  // Slicer R decides q0 and q2, slicer F q1 and q3
-  assign ones_rise_next = ones_rise + 7'(rd_q[0]) + 7'(rd_q[2]);
-  assign ones_fall_next = ones_fall + 7'(rd_q[1]) + 7'(rd_q[3]);
+  // Slicer R decides q0 and q2, slicer F q1 and q3. The bits come registered, because q3 changes less
+  // than 70 ps before the rclk edge and the count's adders may take two strobe periods.
+  assign ones_rise_next = ones_rise + 7'(bits[0]) + 7'(bits[2]);
+  assign ones_fall_next = ones_fall + 7'(bits[1]) + 7'(bits[3]);
   assign last           = long_window ? 6'(SETTLE + FINE_WINDOW - 1) : 6'(SETTLE + WINDOW - 1);
 
   // Take the request into the strobe domain

@@ -4,13 +4,13 @@ module zss_rd4to16 (
   input  logic        rst_n,
   input  logic [3:0]  q,
   input  logic [1:0]  phase,
+  output logic [3:0]  arrived,      // q as registered at the last rclk edge
   output logic [3:0]  nibble,
   output logic [15:0] word,
   output logic        load_toggle
 );
 
   logic [1:0]  count;
-  logic [3:0]  arrived;
   logic [23:0] history;
   logic [27:0] window;
   logic [15:0] taps;
