@@ -126,6 +126,13 @@ Read window without the slicer's setup and hold
    windows was 5 ps (six codes) and a coarse step of four codes could land on its edge. The window now leaves
    out the slicer's setup and hold, the same 15 ps that the write margin allows the die's receiver.
 
+PRBS check during training
+   With the PRBS check (CONTROL[3]) on during training, ``mem_train_rd`` stayed high through the trial stops, so
+   the memory's stream never restarted from its seed while the alignment expected it to. At tt with lane 0 at
+   -20 ps, training ended with ``train_done``, slip 7 on every lane and capture phase 0 (3 and 2 without the
+   check), and every later read was shifted by bits. The check now pauses while any sequence runs and relocks
+   after it, so every training read restarts the stream.
+
 Logic flow
 ----------
 

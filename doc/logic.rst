@@ -161,7 +161,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x00
      - CONTROL
      - rw
-     - [0] DBI enable, [1] ``oe_force``, [2] PRBS7 on every written DQ lane, [3] PRBS7 check of read words
+     - [0] DBI enable, [1] ``oe_force``, [2] PRBS7 on every written DQ lane, [3] PRBS7 check of read words,
+       paused while a sequence runs
    * - 0x04
      - COMMAND
      - w
@@ -250,6 +251,10 @@ code, restarts the lane's PRBS7 checker (``zss_trial``) in its own strobe domain
 and passes when 36 ``rclk`` periods (one PRBS7 period after relock) show no error. The pass bit crosses to
 ``wclk`` with a toggle through two flops, and that toggle is also the proof that the strobe runs. A trial costs
 about 15 word clocks.
+
+The PRBS check of read words (CONTROL[3]) is paused while any sequence runs, so every training read restarts the
+memory's PRBS7 from its seed whatever the check mode is. When the sequence ends, the check waits for the
+restarted stream to reach the word register, relocks and counts from zero.
 
 The search engine ``zss_search`` keeps each lane's mode, code, two coarse marks or edges, the interval under
 halving and a few flags in its register file. The interval is at most four codes wide, so it is kept as its upper

@@ -47,7 +47,7 @@ module zss_byte #(
   localparam int LANES = 9;
 
   // Registers
-  logic         dbi_enable, oe_force, prbs_write, prbs_check;
+  logic         dbi_enable, oe_force, prbs_write, prbs_check_set, prbs_check;
   logic [1:0]   reg_phase;
   logic [7:0]   timeout_limit;
   logic [8:0]   ui_codes;
@@ -124,7 +124,7 @@ module zss_byte #(
     .dbi_enable          (dbi_enable),
     .oe_force            (oe_force),
     .prbs_write          (prbs_write),
-    .prbs_check          (prbs_check),
+    .prbs_check          (prbs_check_set),
     .capture_phase       (reg_phase),
     .legs                (drv_legs),
     .timeout_limit       (timeout_limit),
@@ -357,7 +357,9 @@ module zss_byte #(
   end
   assign drv_oe = oe_force || (|write_active);
 
-  // The memory streams PRBS7 on every lane for training and for the PRBS check
+  // The memory streams PRBS7 on every lane for training and for the PRBS check. The check waits while
+  // a sequence runs, because a training read must restart the stream from its seed.
+  assign prbs_check   = prbs_check_set && !train_busy;
   assign mem_train_rd = train_read || prbs_check;
 
   // Memory read commands; a read while the receiver takes the local clock is lost and flagged

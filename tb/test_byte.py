@@ -645,3 +645,42 @@ async def recentring(dut):
     results.append(check(same, "reads after re-centring return the memory's words"))
     byte.loop.cancel()
     finish("recentring", results)
+
+
+# Hand-over of codes, recalibration and the PRBS check
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def train_with_prbs_check(dut):
+    view = view_for("tt")
+    byte = Byte(dut, view, lane_skews(view, -20.0), seed=3)
+    await byte.start()
+    reference = await train(byte)
+    say("  trained without the check: slips %s, phase %d, latency %d"
+        % (reference["slip"], reference["capture_phase"], reference["word_latency"]))
+
+    # Train again with the PRBS check on
+    await byte.write(CONTROL, 8)
+    codes = await train(byte)
+    say("  trained with the check:    slips %s, phase %d, latency %d"
+        % (codes["slip"], codes["capture_phase"], codes["word_latency"]))
+    results = [check(codes["flags"]["train_done"], "training with the PRBS check on is done")]
+    results.append(check((codes["slip"], codes["capture_phase"], codes["word_latency"]) ==
+                         (reference["slip"], reference["capture_phase"], reference["word_latency"]),
+                         "slips, capture phase and word latency equal those trained without the check"))
+
+    # The check runs on once training has ended
+    await byte.cycles(60)
+    counts = [await byte.read(PRBS_REG + 4 * lane) for lane in range(LANES)]
+    results.append(check(counts == [0] * LANES, "the check counts no error after training (%s)" % counts))
+
+    # Reads after the check is turned off
+    await byte.write(CONTROL, 0)
+    await byte.cycles(30)
+    same, data, expected = await read_and_compare(byte, random_words(random.Random(18), 8))
+    results.append(check(same, "eight reads after training return the memory's words"))
+    if not same:
+        say("  got      %s" % [hex(value) for value in data[:2]])
+        say("  expected %s" % [hex(value) for value in expected[:2]])
+    byte.loop.cancel()
+    finish("train_with_prbs_check", results)
+
