@@ -133,6 +133,14 @@ PRBS check during training
    check), and every later read was shifted by bits. The check now pauses while any sequence runs and relocks
    after it, so every training read restarts the stream.
 
+Old codes after a commit
+   At the end of calibration the engine dropped ``busy`` on the edge that raised ``done``, and the trim registers
+   took the new trims two word clocks later, so the slicers had their old trims for two word clocks. At the end
+   of training and re-centring the delay codes, slips and capture phase showed their old values for one word
+   clock while the postamble strobe still ran, where a code step can put a runt pulse on ``rclk``. Each commit is
+   now decoded in the sequence's last clock, so the registers take the codes on the edge at which the sequence
+   stops driving them.
+
 Logic flow
 ----------
 

@@ -218,7 +218,9 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
 A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
 and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency, capture phase and
 window widths only when it completes, and calibration writes the trims only when all 18 slicers finish. A
-sequence that times out leaves every code as it was.
+sequence hands its codes to the registers in the clock in which it stops driving them, so the slicers, the delay
+lines and the read path never see the old values between the two. A sequence that times out leaves every code as
+it was.
 
 Calibration
 -----------
@@ -240,8 +242,8 @@ slicer's noise (3 mV rms in the model) is about one step there, so they take 64 
 leaves the code one step off now and then, so the codes one above the result, at it and one below it are counted
 again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail`` is set only
 when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full scale. The
-slicers take the engine's trims while it runs, and the trim registers take them only when all
-18 slicers have finished. A calibration takes about 190 word clocks.
+slicers take the engine's trims while it runs, and the trim registers take them in the clock in which the engine
+stops. A calibration takes about 190 word clocks.
 
 Training
 --------

@@ -19,7 +19,7 @@ module zss_calib #(
 
   output logic               busy,
   output logic               answer_seen,
-  output logic               done,
+  output logic               done,           // last clock of busy, the trims final
   output logic [7*LANES-1:0] trim_rise,
   output logic [7*LANES-1:0] trim_fall,
   output logic [2*LANES-1:0] fail          // [2i] slicer R, [2i+1] slicer F of lane i
@@ -49,6 +49,7 @@ module zss_calib #(
   end
 
   assign answer_seen = busy && |answer_event;
+  assign done        = busy && !abort && !start && &finished;
 
   // Successive approximation of one slicer: sign first, then magnitude bits 5 to 0, keeping a bit
   // while the decision keeps its first value. A wrong majority near the trip point leaves the code a
@@ -159,7 +160,6 @@ module zss_calib #(
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       busy          <= 1'b0;
-      done          <= 1'b0;
       request       <= '0;
       ready         <= '0;
       step          <= '0;
@@ -172,7 +172,6 @@ module zss_calib #(
       best_distance <= '0;
       fail          <= '0;
     end else begin
-      done <= 1'b0;
       if (abort) begin
         busy     <= 1'b0;
         visiting <= 1'b0;
@@ -207,10 +206,8 @@ module zss_calib #(
               if (lane_step != LAST_STEP) request[i] <= !request[i];
             end
 
-        if (&finished) begin
+        if (&finished)
           busy <= 1'b0;
-          done <= 1'b1;
-        end
       end
     end
   end

@@ -68,6 +68,7 @@ module zss_train #(
   state_t             state;
   logic               recentring;
   logic               cal_only;
+  logic               aligned_all;
   logic               begin_deskew;
   logic               begin_recentre;
   logic               align_start;
@@ -144,6 +145,13 @@ module zss_train #(
   assign train_read = deskew_read || align_read;
   assign latency    = align_latency;
 
+  // Hand the codes over in the clock in which the sequence stops driving them
+  assign aligned_all  = &align_aligned && align_phase_found;
+  assign cal_commit   = !timeout && state == S_CAL && cal_done;
+  assign train_commit = !timeout && ((state == S_SEARCH && search_finished && recentring) ||
+                                     (state == S_ALIGN && align_done && aligned_all));
+  assign align_commit = !timeout && state == S_ALIGN && align_done && aligned_all;
+
   // Sequence
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -153,15 +161,12 @@ module zss_train #(
       cal_mode             <= 1'b0;
       cal_start            <= 1'b0;
       cal_abort            <= 1'b0;
-      cal_commit           <= 1'b0;
       begin_deskew         <= 1'b0;
       begin_recentre       <= 1'b0;
       align_start          <= 1'b0;
       drive_codes          <= 1'b0;
       drive_alignment      <= 1'b0;
       deskew_read          <= 1'b0;
-      train_commit         <= 1'b0;
-      align_commit         <= 1'b0;
       widths               <= '0;
       done                 <= 1'b0;
       fail                 <= 1'b0;
@@ -173,12 +178,9 @@ module zss_train #(
     end else begin
       cal_start            <= 1'b0;
       cal_abort            <= 1'b0;
-      cal_commit           <= 1'b0;
       begin_deskew         <= 1'b0;
       begin_recentre       <= 1'b0;
       align_start          <= 1'b0;
-      train_commit         <= 1'b0;
-      align_commit         <= 1'b0;
       done                 <= 1'b0;
       fail                 <= 1'b0;
       train_clocks_load    <= 1'b0;
@@ -216,8 +218,7 @@ module zss_train #(
 
           S_CAL: begin
             if (cal_done) begin
-              cal_commit <= 1'b1;
-              cal_mode   <= 1'b0;
+              cal_mode <= 1'b0;
               if (cal_only) begin
                 state <= S_IDLE;
               end else begin
@@ -240,7 +241,6 @@ module zss_train #(
                 state                <= S_IDLE;
                 deskew_read          <= 1'b0;
                 drive_codes          <= 1'b0;
-                train_commit         <= 1'b1;
                 done                 <= !(|search_failed);
                 fail                 <= |search_failed;
                 lane_fail            <= search_failed;
@@ -273,13 +273,11 @@ module zss_train #(
               state           <= S_IDLE;
               drive_codes     <= 1'b0;
               drive_alignment <= 1'b0;
-              if (!(&align_aligned) || !align_phase_found) begin
+              if (!aligned_all) begin
                 fail      <= 1'b1;
                 lane_fail <= ~align_aligned;
               end else begin
                 widths            <= search_widths;
-                train_commit      <= 1'b1;
-                align_commit      <= 1'b1;
                 done              <= 1'b1;
                 lane_fail         <= '0;
                 train_clocks_load <= 1'b1;

@@ -5,7 +5,7 @@ import os
 import random
 
 import cocotb
-from cocotb.triggers import Edge, RisingEdge
+from cocotb.triggers import Edge, FallingEdge, RisingEdge
 
 from analog import LANES, PRBS, WORD_PS, centre_error_ui, load_view, trim_offset_mv, trim_signed, ui_in_codes
 from harness import (CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
@@ -683,4 +683,96 @@ async def train_with_prbs_check(dut):
         say("  expected %s" % [hex(value) for value in expected[:2]])
     byte.loop.cancel()
     finish("train_with_prbs_check", results)
+
+async def record_codes(byte, store):
+    """Codes at the analog side and the sequencer's drive flags, sampled in the middle of every word clock."""
+    dut = byte.dut
+    while True:
+        await FallingEdge(dut.wclk)
+        state = byte.state()
+        slips = int(dut.dut.slips.value)
+        store.append({
+            "codes": state["codes"],
+            "trims": (state["trim_rise"], state["trim_fall"]),
+            "slips": [slips >> 4 * lane & 0xF for lane in range(LANES)],
+            "phase": int(dut.dut.phase.value),
+            "cal": state["cal"],
+            "cal_busy": int(dut.dut.cal_busy.value),
+            "drive_codes": int(dut.dut.drive_codes.value),
+            "drive_alignment": int(dut.dut.drive_alignment.value),
+        })
+
+
+def other_values(records, flag, field, final):
+    """Clocks, counted from the last one in which a sequence drives the field, that show another value than final."""
+    driven = [index for index, record in enumerate(records) if record[flag]]
+    if not driven:
+        return None
+    return [index - driven[-1] for index in range(driven[-1], len(records)) if records[index][field] != final]
+
+
+def flat(value):
+    if isinstance(value, (list, tuple)):
+        return [item for part in value for item in flat(part)]
+    return [value]
+
+
+def hand_over(records, flag, field, final, before, text):
+    wrong = other_values(records, flag, field, final)
+    changed = sum(old != new for old, new in zip(flat(before), flat(final)))
+    return check(wrong == [], "%s: %s final from the sequence's last clock on (%s; the commit changes %d values)"
+                 % (text, field, "no clock with another value" if wrong == [] else
+                    "other values %s clocks after it" % wrong, changed))
+
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def codes_handed_over(dut):
+    view = view_for("tt")
+    byte = Byte(dut, view, lane_skews(view, 12.0), seed=60)
+    byte.analog.offsets = [(12.0 - 3.0 * lane, -8.0 + 2.5 * lane) for lane in range(LANES)]
+    await byte.start()
+    records = []
+    monitor = cocotb.start_soon(record_codes(byte, records))
+    results = []
+
+    # Calibration commit
+    await preset_codes(byte)
+    before = await byte.codes()
+    records.clear()
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    after = await byte.codes()
+    results.append(check(state is not None, "calibration ended"))
+    results.append(hand_over(records, "cal_busy", "trims", (after["trim_rise"], after["trim_fall"]),
+                             (before["trim_rise"], before["trim_fall"]), "calibration commit"))
+
+    # Training commit, from codes, slips and phase that training will change
+    await preset_codes(byte)
+    for lane in range(LANES):
+        await byte.set_lane(lane, slip=9)
+    await byte.write(LATENCY, 2 | 3 << 8 | 1 << 12)
+    before = await byte.codes()
+    records.clear()
+    codes = await train(byte)
+    results.append(check(codes["flags"]["train_done"], "training done"))
+    results.append(hand_over(records, "cal_busy", "trims", (codes["trim_rise"], codes["trim_fall"]),
+                             (before["trim_rise"], before["trim_fall"]), "training's calibration commit"))
+    results.append(hand_over(records, "drive_codes", "codes", codes["delay_codes"], before["delay_codes"],
+                             "training commit"))
+    results.append(hand_over(records, "drive_alignment", "slips", codes["slip"], before["slip"],
+                             "training commit"))
+    results.append(hand_over(records, "drive_alignment", "phase", codes["capture_phase"],
+                             before["capture_phase"], "training commit"))
+
+    # Re-centring commit after the strobe delay has moved
+    before = codes
+    records.clear()
+    state, after, errors, elapsed = await recentre(byte, 25.0)
+    results.append(check(state is not None and state["train_done"], "re-centring done"))
+    results.append(hand_over(records, "drive_codes", "codes", after["delay_codes"], before["delay_codes"],
+                             "re-centring commit"))
+    monitor.cancel()
+    byte.loop.cancel()
+    finish("codes_handed_over", results)
 
