@@ -141,6 +141,10 @@ Old codes after a commit
    now decoded in the sequence's last clock, so the registers take the codes on the edge at which the sequence
    stops driving them.
 
+``cal_due`` cleared by a failed calibration
+   Every calibration commit cleared ``cal_due``, also one with ``cal_fail`` set. It now clears only when no
+   slicer is flagged after the commit.
+
 Logic flow
 ----------
 

@@ -216,11 +216,11 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - [7:0] PRBS7 errors of lane i since lock, saturating at 255
 
 A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
-and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency, capture phase and
-window widths only when it completes, and calibration writes the trims only when all 18 slicers finish. A
-sequence hands its codes to the registers in the clock in which it stops driving them, so the slicers, the delay
-lines and the read path never see the old values between the two. A sequence that times out leaves every code as
-it was.
+and one that ends with no slicer flagged clears ``cal_due``, while a failed one leaves it set. Training writes the
+delay codes, slips, word latency, capture phase and window widths only when it completes, and calibration writes
+the trims only when all 18 slicers finish. A sequence hands its codes to the registers in the clock in which it
+stops driving them, so the slicers, the delay lines and the read path never see the old values between the two. A
+sequence that times out leaves every code as it was.
 
 Calibration
 -----------

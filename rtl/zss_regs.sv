@@ -224,8 +224,9 @@ module zss_regs #(
       if (cal_commit) begin
         trim_rise <= cal_trim_rise;
         trim_fall <= cal_trim_fall;
-        cal_due   <= 1'b0;
       end
+      if (cal_commit && !(|cal_fail_in))
+        cal_due <= 1'b0;
       if (train_commit)
         delay_codes <= train_codes;
       if (align_commit) begin

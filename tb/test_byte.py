@@ -8,7 +8,7 @@ import cocotb
 from cocotb.triggers import Edge, FallingEdge, RisingEdge
 
 from analog import LANES, PRBS, WORD_PS, centre_error_ui, load_view, trim_offset_mv, trim_signed, ui_in_codes
-from harness import (CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
+from harness import (CAL_FAIL, CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
                      START_RECENTRE, START_TRAIN, STATUS, TIMEOUT, TRIM, UI_CODES, Byte, flags, now_ps, say)
 from training import lane_skews, train
 
@@ -775,4 +775,37 @@ async def codes_handed_over(dut):
     monitor.cancel()
     byte.loop.cancel()
     finish("codes_handed_over", results)
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def failed_calibration_keeps_cal_due(dut):
+    view = view_for("tt")
+    beyond = max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0
+    byte = Byte(dut, view, [0.0] * LANES, seed=24)
+    byte.analog.offsets[4] = (beyond, 0.0)
+    await byte.start()
+    results = []
+    await byte.set_lane(4, vref=40)
+    await byte.cycles(4)
+    await byte.wait_idle(600)
+    status = await byte.status()
+    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    cal_fail = await byte.read(CAL_FAIL)
+    results.append(check(state is not None and cal_fail == 1 << 8, "calibration fails on lane 4's slicer R "
+                         "alone (CAL_FAIL %#x)" % cal_fail))
+    results.append(check(status["cal_due"], "the failed calibration leaves cal_due set"))
+
+    # A calibration that succeeds clears it
+    byte.analog.offsets[4] = (10.0, 0.0)
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    results.append(check(state is not None and not status["cal_fail"] and not status["cal_due"],
+                         "a calibration with no failing slicer clears cal_due"))
+    byte.loop.cancel()
+    finish("failed_calibration_keeps_cal_due", results)
 
