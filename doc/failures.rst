@@ -143,7 +143,22 @@ Old codes after a commit
 
 ``cal_due`` cleared by a failed calibration
    Every calibration commit cleared ``cal_due``, also one with ``cal_fail`` set. It now clears only when no
-   slicer is flagged after the commit.
+   slicer of the byte is flagged after the commit and no lane waits for its recalibration.
+
+Trims left stale by a Vref write
+   The trim's full scale follows the slicer's common mode (±102.9 mV at tap 32 and ±185.3 mV at tap 63 at
+   ss_0c), so a slicer trimmed for 60 mV at tap 32 is about 48 mV off after a write of tap 63. A Vref write only
+   set ``cal_due``, which no logic read. The write now sets a recalibration request of the lane's own, and the
+   sequencer calibrates that lane in the next idle gap.
+
+Recalibration in every idle gap
+   A request that stays set until a calibration succeeds would recalibrate a slicer out of reach in every idle
+   gap, each time holding the strobe receiver on ``lclk`` and losing a read burst on nine lanes, and a second
+   Vref write during a recalibration would be lost when the first one succeeded. The request is cleared when the
+   lane's calibration starts, so a failing one is tried once, and a write during the lane's recalibration stops it
+   and leaves a new request. A count under way stops where the local clock stops and answers the next
+   calibration, which then takes it for its own, so after a stop the receiver keeps ``lclk`` for 24 word clocks
+   until every count has answered.
 
 Logic flow
 ----------

@@ -28,7 +28,8 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - APB registers
    * - ``zss_train``
      - 1
-     - Sequencer of calibration, training and re-centring, with the time-out abort
+     - Sequencer of calibration, recalibration after a Vref write, training and re-centring, with the
+       time-out abort
    * - ``zss_search``
      - 1
      - Search engine: coarse sweep, fine edges, placement and re-centring of every lane
@@ -37,7 +38,8 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - Word alignment and capture phase with one comparator bank serving one lane a clock
    * - ``zss_calib``
      - 1
-     - Calibration engine: successive approximation of all 18 slicer trims
+     - Calibration engine: successive approximation of the slicer trims of every lane or of the lanes
+       requested
    * - ``zss_trial``
      - 9
      - Trial checker of a lane in its strobe domain (PRBS7 check of a deskew trial)
@@ -176,7 +178,7 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x0C
      - CAL_FAIL
      - r
-     - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the last calibration
+     - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the lane's last calibration
    * - 0x10
      - LEGS
      - rw
@@ -205,7 +207,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x40 + 4i
      - LANE\ *i*
      - rw
-     - [7:0] delay code, [11:8] slip, [17:12] Vref code (reset 32), for lane i from 0 to 8
+     - [7:0] delay code, [11:8] slip, [17:12] Vref code (reset 32), for lane i from 0 to 8. A write that
+       changes the Vref code requests the lane's recalibration.
    * - 0x80 + 4i
      - TRIM\ *i*
      - rw
@@ -215,12 +218,10 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - r
      - [7:0] PRBS7 errors of lane i since lock, saturating at 255
 
-A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
-and one that ends with no slicer flagged clears ``cal_due``, while a failed one leaves it set. Training writes the
-delay codes, slips, word latency, capture phase and window widths only when it completes, and calibration writes
-the trims only when all 18 slicers finish. A sequence hands its codes to the registers in the clock in which it
-stops driving them, so the slicers, the delay lines and the read path never see the old values between the two. A
-sequence that times out leaves every code as it was.
+Training writes the delay codes, slips, word latency, capture phase and window widths only when it completes, and
+calibration writes the trims only when all of its slicers finish. A sequence hands its codes to the registers in
+the clock in which it stops driving them, so the slicers, the delay lines and the read path never see the old
+values between the two. A sequence that times out leaves every code as it was.
 
 Calibration
 -----------
@@ -243,7 +244,53 @@ leaves the code one step off now and then, so the codes one above the result, at
 again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail`` is set only
 when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full scale. The
 slicers take the engine's trims while it runs, and the trim registers take them in the clock in which the engine
-stops. A calibration takes about 190 word clocks.
+stops. A calibration of every lane takes about 190 word clocks.
+
+Recalibration
+-------------
+
+The trim's offset changes with the slicer's common mode, so a trim found at one Vref tap does not hold at
+another (a trim of 60 mV at tap 32 is about 48 mV off at tap 63 at ss_0c). A write that changes a lane's Vref
+code therefore sets the lane's own recalibration request and ``cal_due``. The sequencer starts a calibration of
+the requested lanes in the next idle gap and clears their requests as it starts. The other lanes' slicers keep
+their trims. An idle gap is a clock in which no sequence runs, the strobe is parked (``div_rst`` high), no read
+is on its way and the PRBS check is off. The recalibration holds the byte's strobe receiver on ``lclk``, so a
+read before it ends is lost on all nine lanes and sets ``read_during_cal``. Reads never wait on ``cal_due``. A
+recalibration of one lane takes about 170 word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Lane's request
+     - Effect
+   * - A write changes the lane's Vref code
+     - set
+     - ``cal_due`` set
+   * - A calibration of the lane starts (recalibration, COMMAND[0] or [1])
+     - cleared
+     - The lane's slicers take the engine's trims
+   * - The calibration ends with no slicer of the byte flagged and no request left
+     -
+     - ``cal_due`` cleared
+   * - The calibration fails
+     -
+     - ``cal_due`` and the lane's CAL_FAIL bits stay set, and the lane is not tried again
+   * - A write changes the lane's Vref code during its recalibration
+     - set
+     - The recalibration stops, the lane keeps its old trims, and the next idle gap recalibrates it
+   * - A write changes the lane's Vref code while another sequence runs
+     - set
+     - The sequence goes on, and the lane is recalibrated in the first idle gap after it
+   * - A command arrives during a recalibration
+     -
+     - The command waits and starts when the recalibration ends
+
+A failed recalibration is tried once, not in every idle gap, because each try costs a read burst on every lane.
+You can see it in ``cal_due`` and CAL_FAIL and start a calibration yourself. When a recalibration stops on a Vref
+write, the receiver keeps ``lclk`` for another 24 word clocks until every count under way has answered, because
+a count stops with the clock and would otherwise answer the next calibration.
 
 Training
 --------
@@ -332,8 +379,8 @@ read. The logic relies on the following memory timing:
 
 The time-out counter runs only while a calibration, a training trial or a read waits for the strobe, and it
 clears on every answer. When it reaches TIMEOUT it sets ``strobe_timeout``, aborts what waited and leaves
-every code as it was. A read command during calibration cannot get its burst, because the receiver takes
-``lclk``. It is dropped, and ``read_during_cal`` is set.
+every code as it was. A read command during a calibration or recalibration cannot get its burst, because the
+receiver takes ``lclk``. It is dropped, and ``read_during_cal`` is set.
 
 Testbench
 ---------

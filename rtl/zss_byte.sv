@@ -60,6 +60,8 @@ module zss_byte #(
 
   // Calibration and training
   logic         cal_start, cal_abort, cal_commit;
+  logic [8:0]   vref_written, cal_request, cal_taken, cal_lanes;
+  logic         idle_gap;
   logic         cal_busy, cal_done, cal_answer;
   logic [17:0]  cal_fail;
   logic [62:0]  cal_trim_rise, cal_trim_fall;
@@ -140,7 +142,11 @@ module zss_byte #(
     .start_train         (start_train),
     .start_recentre      (start_recentre),
     .clear_prbs          (clear_prbs),
+    .vref_written        (vref_written),
+    .cal_request         (cal_request),
+    .cal_taken           (cal_taken),
     .cal_commit          (cal_commit),
+    .cal_lanes           (cal_lanes),
     .cal_trim_rise       (cal_trim_rise),
     .cal_trim_fall       (cal_trim_fall),
     .cal_fail_in         (cal_fail),
@@ -176,6 +182,11 @@ module zss_byte #(
     .start_train         (start_train),
     .start_recentre      (start_recentre),
     .timeout             (timeout),
+    .cal_request         (cal_request),
+    .vref_written        (vref_written),
+    .idle_gap            (idle_gap),
+    .cal_taken           (cal_taken),
+    .cal_lanes           (cal_lanes),
     .ui_codes            (ui_codes),
     .read_latency        (read_latency),
     .codes_now           (reg_codes),
@@ -254,8 +265,8 @@ module zss_byte #(
       .ones_fall    (count_ones_fall[7*i +: 7])
     );
 
-    assign trim_rise[7*i +: 7] = cal_busy ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
-    assign trim_fall[7*i +: 7] = cal_busy ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
+    assign trim_rise[7*i +: 7] = cal_busy && cal_lanes[i] ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
+    assign trim_fall[7*i +: 7] = cal_busy && cal_lanes[i] ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
 
     // Check received PRBS7 on every lane
     zss_prbs7 #(.WIDTH(16), .COUNT_LATE(0)) word_check (
@@ -276,6 +287,7 @@ module zss_byte #(
     .rst_n        (rst_n),
     .start        (cal_start),
     .abort        (cal_abort),
+    .lanes        (cal_lanes),
     .request      (count_request),
     .fine         (count_fine),
     .answer_event (count_answer),
@@ -387,6 +399,9 @@ module zss_byte #(
     end
   end
   assign div_rst = strobe_idle;
+
+  // A recalibration may start with the strobe parked and no read on its way
+  assign idle_gap = strobe_idle && !rd_req && !mem_rd && !mem_train_rd && reads_waiting == 4'd0;
 
   // Deliver each read at its trained latency, or when a late word arrives
   always_ff @(posedge wclk or negedge rst_n) begin

@@ -9,6 +9,7 @@ module zss_calib #(
   input  logic               rst_n,
   input  logic               start,
   input  logic               abort,
+  input  logic [LANES-1:0]   lanes,          // lanes to calibrate, taken with start
 
   // decision counters of the lanes
   output logic [LANES-1:0]   request,        // toggles once a count
@@ -177,13 +178,15 @@ module zss_calib #(
         visiting <= 1'b0;
         ready    <= '0;
       end else if (start) begin
+        // Lanes left out start finished and get no count
         busy      <= 1'b1;
         visiting  <= 1'b0;
         ready     <= '0;
-        step      <= '0;
         sign      <= '0;
         magnitude <= '0;
-        request   <= ~request;
+        request   <= request ^ lanes;
+        for (int i = 0; i < LANES; i++)
+          step[4*i +: 4] <= lanes[i] ? 4'd0 : LAST_STEP + 4'd1;
       end else if (busy) begin
         ready <= ready | answer_event;
         if (next_found) begin

@@ -39,8 +39,14 @@ module zss_regs #(
   output logic                 start_recentre,
   output logic                 clear_prbs,
 
+  // recalibration requests, set by a Vref write
+  output logic [LANES-1:0]     vref_written,
+  output logic [LANES-1:0]     cal_request,
+  input  logic [LANES-1:0]     cal_taken,
+
   // results of calibration
   input  logic                 cal_commit,
+  input  logic [LANES-1:0]     cal_lanes,
   input  logic [7*LANES-1:0]   cal_trim_rise,
   input  logic [7*LANES-1:0]   cal_trim_fall,
   input  logic [2*LANES-1:0]   cal_fail_in,
@@ -96,6 +102,7 @@ module zss_regs #(
   logic                 train_done;
   logic                 train_fail;
   logic [2*LANES-1:0]   cal_fail;
+  logic [2*LANES-1:0]   cal_fail_next;
   logic [LANES-1:0]     lane_failed;
   logic [15:0]          train_clocks_q;
   logic [15:0]          recentre_clocks_q;
@@ -190,6 +197,22 @@ module zss_regs #(
       end
   end
 
+  // A write that changes a lane's Vref tap asks for that lane's recalibration
+  always_comb
+    for (int i = 0; i < LANES; i++)
+      vref_written[i] = write_access && region == 2'b01 && lane_index == 4'(i) && lane_vref != pwdata[17:12];
+
+  // A write sets the request again, also in the clock in which a calibration takes it
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) cal_request <= '0;
+    else        cal_request <= (cal_request & ~cal_taken) | vref_written;
+  end
+
+  // Flags after a commit: those of the calibrated lanes, the others kept
+  always_comb
+    for (int i = 0; i < LANES; i++)
+      cal_fail_next[2*i +: 2] = cal_lanes[i] ? cal_fail_in[2*i +: 2] : cal_fail[2*i +: 2];
+
   // Codes written by software, calibration or training
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -207,7 +230,7 @@ module zss_regs #(
         capture_phase <= pwdata[13:12];
       end
 
-      if (write_access && region == 2'b01 && lane_valid && lane_vref != pwdata[17:12])
+      if (|vref_written)
         cal_due <= 1'b1;
       for (int i = 0; i < LANES; i++) begin
         if (write_access && region == 2'b01 && lane_index == 4'(i)) begin
@@ -221,11 +244,14 @@ module zss_regs #(
         end
       end
 
-      if (cal_commit) begin
-        trim_rise <= cal_trim_rise;
-        trim_fall <= cal_trim_fall;
-      end
-      if (cal_commit && !(|cal_fail_in))
+      // Take the trims of the calibrated lanes. cal_due clears once no slicer of the byte is flagged
+      // and no lane waits for its recalibration.
+      for (int i = 0; i < LANES; i++)
+        if (cal_commit && cal_lanes[i]) begin
+          trim_rise[7*i +: 7] <= cal_trim_rise[7*i +: 7];
+          trim_fall[7*i +: 7] <= cal_trim_fall[7*i +: 7];
+        end
+      if (cal_commit && !(|cal_fail_next) && !(|cal_request) && !(|vref_written))
         cal_due <= 1'b0;
       if (train_commit)
         delay_codes <= train_codes;
@@ -268,7 +294,7 @@ module zss_regs #(
         train_fail  <= 1'b1;
         lane_failed <= lane_fail;
       end
-      if (cal_commit)           cal_fail          <= cal_fail_in;
+      if (cal_commit)           cal_fail          <= cal_fail_next;
       if (train_clocks_load)    train_clocks_q    <= train_clocks;
       if (recentre_clocks_load) recentre_clocks_q <= recentre_clocks;
     end

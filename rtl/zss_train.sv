@@ -3,7 +3,8 @@
 module zss_train #(
   parameter int LANES     = 9,
   parameter int PIPE      = 3,    // word clocks of the read path beyond the memory's latency
-  parameter int IDLE_WAIT = 20    // word clocks for a burst and its postamble to end
+  parameter int IDLE_WAIT = 20,   // word clocks for a burst and its postamble to end
+  parameter int DRAIN     = 24    // word clocks for a count under way to answer
 ) (
   input  logic                  clk,
   input  logic                  rst_n,
@@ -18,6 +19,13 @@ module zss_train #(
   input  logic                  start_train,
   input  logic                  start_recentre,
   input  logic                  timeout,
+
+  // recalibration requests of the lanes
+  input  logic [LANES-1:0]      cal_request,
+  input  logic [LANES-1:0]      vref_written,
+  input  logic                  idle_gap,
+  output logic [LANES-1:0]      cal_taken,
+  output logic [LANES-1:0]      cal_lanes,
 
   // settings
   input  logic [8:0]            ui_codes,
@@ -63,11 +71,16 @@ module zss_train #(
   output logic                  recentre_clocks_load
 );
 
-  typedef enum logic [2:0] {S_IDLE, S_CAL, S_DESKEW, S_SEARCH, S_STOP, S_ALIGN, S_ABORT} state_t;
+  typedef enum logic [2:0] {S_IDLE, S_CAL, S_DESKEW, S_SEARCH, S_STOP, S_ALIGN, S_ABORT, S_DRAIN} state_t;
 
   state_t             state;
   logic               recentring;
   logic               cal_only;
+  logic               recalibrating;
+  logic [2:0]         queued;
+  logic               want_cal, want_train, want_recentre;
+  logic               recal_begin;
+  logic               recal_hit;
   logic               aligned_all;
   logic               begin_deskew;
   logic               begin_recentre;
@@ -145,9 +158,20 @@ module zss_train #(
   assign train_read = deskew_read || align_read;
   assign latency    = align_latency;
 
+  // Commands, also those that came while a recalibration ran
+  assign want_cal      = start_cal || queued[0];
+  assign want_train    = start_train || queued[1];
+  assign want_recentre = start_recentre || queued[2];
+
+  // Recalibrate the requested lanes in an idle gap; a command goes first
+  assign recal_begin = state == S_IDLE && !(want_cal || want_train || want_recentre) && idle_gap &&
+                       |cal_request;
+  assign recal_hit   = state == S_CAL && recalibrating && |(vref_written & cal_lanes);
+  assign cal_taken   = (state == S_IDLE && (want_cal || want_train)) ? '1 : (recal_begin ? cal_request : '0);
+
   // Hand the codes over in the clock in which the sequence stops driving them
   assign aligned_all  = &align_aligned && align_phase_found;
-  assign cal_commit   = !timeout && state == S_CAL && cal_done;
+  assign cal_commit   = !timeout && state == S_CAL && cal_done && !recal_hit;
   assign train_commit = !timeout && ((state == S_SEARCH && search_finished && recentring) ||
                                      (state == S_ALIGN && align_done && aligned_all));
   assign align_commit = !timeout && state == S_ALIGN && align_done && aligned_all;
@@ -158,6 +182,9 @@ module zss_train #(
       state                <= S_IDLE;
       recentring           <= 1'b0;
       cal_only             <= 1'b0;
+      recalibrating        <= 1'b0;
+      queued               <= '0;
+      cal_lanes            <= '1;
       cal_mode             <= 1'b0;
       cal_start            <= 1'b0;
       cal_abort            <= 1'b0;
@@ -188,6 +215,12 @@ module zss_train #(
       if (state != S_IDLE && clock_count != 16'hFFFF)
         clock_count <= clock_count + 16'd1;
 
+      // Keep the commands that come while a recalibration runs
+      if (state == S_IDLE)
+        queued <= '0;
+      else if (recalibrating)
+        queued <= queued | {start_recentre, start_train, start_cal};
+
       if (timeout && state != S_IDLE) begin
         // Abort and leave every code as it was
         state           <= S_ABORT;
@@ -199,25 +232,42 @@ module zss_train #(
       end else begin
         case (state)
           S_IDLE: begin
-            if (start_cal || start_train) begin
-              state       <= S_CAL;
-              cal_only    <= start_cal && !start_train;
-              recentring  <= 1'b0;
-              cal_mode    <= 1'b1;
-              cal_start   <= 1'b1;
-              clock_count <= '0;
-            end else if (start_recentre) begin
+            if (want_cal || want_train) begin
+              state         <= S_CAL;
+              cal_only      <= want_cal && !want_train;
+              recentring    <= 1'b0;
+              recalibrating <= 1'b0;
+              cal_lanes     <= '1;
+              cal_mode      <= 1'b1;
+              cal_start     <= 1'b1;
+              clock_count   <= '0;
+            end else if (want_recentre) begin
               state          <= S_DESKEW;
               recentring     <= 1'b1;
+              recalibrating  <= 1'b0;
               begin_recentre <= 1'b1;
               deskew_read    <= 1'b1;
               drive_codes    <= 1'b1;
               clock_count    <= '0;
+            end else if (recal_begin) begin
+              state         <= S_CAL;
+              cal_only      <= 1'b1;
+              recentring    <= 1'b0;
+              recalibrating <= 1'b1;
+              cal_lanes     <= cal_request;
+              cal_mode      <= 1'b1;
+              cal_start     <= 1'b1;
+              clock_count   <= '0;
             end
           end
 
           S_CAL: begin
-            if (cal_done) begin
+            if (recal_hit) begin
+              // A new Vref on a lane under recalibration: drop the trims found at the old tap
+              state      <= S_DRAIN;
+              cal_abort  <= 1'b1;
+              wait_count <= '0;
+            end else if (cal_done) begin
               cal_mode <= 1'b0;
               if (cal_only) begin
                 state <= S_IDLE;
@@ -287,6 +337,16 @@ module zss_train #(
 
           S_ABORT: begin
             state <= S_IDLE;
+          end
+
+          // Keep the local clock until every count under way has answered, so that no old answer
+          // reaches the next calibration; a count stops where the clock stops and would answer later
+          S_DRAIN: begin
+            wait_count <= wait_count + 5'd1;
+            if (wait_count == 5'(DRAIN)) begin
+              state    <= S_IDLE;
+              cal_mode <= 1'b0;
+            end
           end
 
           default: state <= S_IDLE;

@@ -296,9 +296,22 @@ async def register_access(dut):
         back = await byte.read(address)
         results.append(check(back & mask == value & mask, "register %#04x reads back %#x" % (address, back)))
     await byte.write(CONTROL, 0)
+
+    # Lane codes; the new Vref taps start a recalibration of every lane
     for lane in range(LANES):
         value = (lane * 7 + 3) | ((lane + 1) & 0xF) << 8 | (20 + lane) << 12
         await byte.write(0x40 + 4 * lane, value)
+    status = flags(await byte.read(STATUS))
+    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    before = await byte.read(STATUS)
+    await byte.write(STATUS, 0xFF)
+    status = await byte.read(STATUS)
+    results.append(check(before == status == 0x05, "status ignores writes (reads %#x before, %#x after, "
+                         "lane 0 under recalibration)" % (before, status)))
+    results.append(check(await byte.wait_idle(1000) is not None, "the recalibrations end"))
+
+    # Trims, once no calibration overwrites them
+    for lane in range(LANES):
         trims = (lane + 0x41) | (lane + 2) << 8
         await byte.write(TRIM + 4 * lane, trims)
     for lane in range(LANES):
@@ -312,17 +325,12 @@ async def register_access(dut):
                          [lane * 7 + 3 for lane in range(LANES)], "delay codes reach the delay lines"))
     rise = int(dut.trim_rise.value)
     results.append(check(trim_signed(rise >> 14 & 0x7F) == -3, "lane 2 rising trim reaches its slicer as -3"))
-    status = flags(await byte.read(STATUS))
-    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
     _, error = await byte.read(0x3C, with_error=True)
     results.append(check(error == 1, "an unmapped address answers with pslverr"))
     _, error = await byte.read(0x42, with_error=True)
     results.append(check(error == 1, "a misaligned address answers with pslverr"))
     _, error = await byte.read(0x40 + 4 * LANES, with_error=True)
     results.append(check(error == 1, "a lane beyond the ninth answers with pslverr"))
-    await byte.write(STATUS, 0xFF)
-    status = await byte.read(STATUS)
-    results.append(check(status == 0x04, "status ignores writes (reads %#x)" % status))
     byte.loop.cancel()
     finish("register_access", results)
 
@@ -498,18 +506,27 @@ async def writes_with_strobe_parked(dut):
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def vref_write_then_read_during_cal(dut):
     byte, codes = await trained(dut, "tt", seed=14)
+    view = byte.view
     rng = random.Random(15)
     results = []
     latency = codes["word_latency"]
+
+    # Lane 3's slicer R out of the trim's reach at the new tap, so that its recalibration fails
+    kept = byte.analog.offsets[3]
+    byte.analog.offsets[3] = (max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0, kept[1])
     await byte.set_lane(3, vref=40)
     status = flags(await byte.read(STATUS))
     results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    await byte.wait_idle(600)
+    status = flags(await byte.read(STATUS))
     before = len(byte.reads)
     start = byte.cycle
     same, data, expected = await read_and_compare(byte, random_words(rng, 1))
     arrival = byte.reads[before][0] - start if len(byte.reads) > before else -1
-    results.append(check(same and arrival <= latency + 4, "a read with cal_due set returns its word after %d "
-                         "word clocks (trained latency %d): it did not wait" % (arrival, latency)))
+    results.append(check(status["cal_due"] and same and arrival <= latency + 4,
+                         "a read with cal_due set returns its word after %d word clocks (trained latency %d): "
+                         "it did not wait" % (arrival, latency)))
+    byte.analog.offsets[3] = kept
     await byte.command(START_CAL)
     await byte.cycles(6)
     await byte.read_words(random_words(rng, 1))
@@ -684,6 +701,7 @@ async def train_with_prbs_check(dut):
     byte.loop.cancel()
     finish("train_with_prbs_check", results)
 
+
 async def record_codes(byte, store):
     """Codes at the analog side and the sequencer's drive flags, sampled in the middle of every word clock."""
     dut = byte.dut
@@ -776,6 +794,7 @@ async def codes_handed_over(dut):
     byte.loop.cancel()
     finish("codes_handed_over", results)
 
+
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def failed_calibration_keeps_cal_due(dut):
     view = view_for("tt")
@@ -809,3 +828,133 @@ async def failed_calibration_keeps_cal_due(dut):
     byte.loop.cancel()
     finish("failed_calibration_keeps_cal_due", results)
 
+
+async def watch_cal(dut, starts):
+    """Time of every rise of cal."""
+    while True:
+        await RisingEdge(dut.cal)
+        starts.append(now_ps())
+
+
+def residual_ok(view, offsets, rise, fall):
+    """Whether both trims bring the slicers' offsets within a trim step of zero."""
+    return all(abs(offset + trim_offset_mv(view, trim)) <= step_mv(view, trim)
+               for offset, trim in zip(offsets, (rise, fall)))
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def vref_write_recalibrates_lane(dut):
+    byte, codes = await trained(dut, "tt", seed=17)
+    view = byte.view
+    rng = random.Random(19)
+    records, starts = [], []
+    monitor = cocotb.start_soon(record_codes(byte, records))
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # The common mode moves lane 3's offsets with its Vref
+    shifted = (byte.analog.offsets[3][0] + 30.0, byte.analog.offsets[3][1] - 24.0)
+    byte.analog.offsets[3] = shifted
+    write_ps = now_ps()
+    await byte.set_lane(3, vref=40)
+    await byte.cycles(4)
+    before = len(byte.reads)
+    await byte.read_words(random_words(rng, 1))
+    state = await byte.wait_idle(600)
+    status = await byte.status()
+    after = await byte.codes()
+    results.append(check(len(starts) == 1 and starts[0] > write_ps, "the write starts %d calibration(s)"
+                         % len(starts)))
+    say("  lane 3 recalibrated in %d word clocks with cal high" % sum(record["cal"] for record in records))
+    results.append(check(state is not None and status["read_during_cal"] and len(byte.reads) == before,
+                         "the read before it ends is lost and raises read_during_cal"))
+    rise, fall = after["trim_rise"][3], after["trim_fall"][3]
+    results.append(check(residual_ok(view, shifted, rise, fall),
+                         "lane 3 trims %+d and %+d for offsets %+.1f and %+.1f mV" % ((rise, fall) + shifted)))
+    others = [lane for lane in range(LANES) if lane != 3]
+    kept = all([record["trims"][0][lane] for lane in others] == [codes["trim_rise"][lane] for lane in others] and
+               [record["trims"][1][lane] for lane in others] == [codes["trim_fall"][lane] for lane in others]
+               for record in records)
+    results.append(check(kept, "the other lanes' slicers keep their trims throughout"))
+    results.append(check(not status["cal_due"] and not status["cal_fail"] and not status["strobe_timeout"],
+                         "cal_due clears, no flag, no time-out"))
+    start = byte.cycle
+    same, data, expected = await read_and_compare(byte, random_words(rng, 2))
+    arrival = byte.reads[-2][0] - start if same else -1
+    results.append(check(same and arrival <= codes["word_latency"] + 4,
+                         "reads after the recalibration return their words after %d word clocks" % arrival))
+    monitor.cancel()
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("vref_write_recalibrates_lane", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def failed_recalibration_tried_once(dut):
+    byte, codes = await trained(dut, "tt", seed=18)
+    view = byte.view
+    rng = random.Random(20)
+    beyond = max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0
+    starts = []
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # Lane 6's slicer R beyond the trim's reach after the write
+    byte.analog.offsets[6] = (beyond, byte.analog.offsets[6][1])
+    await byte.set_lane(6, vref=44)
+
+    # A long idle, broken by single reads every 400 word clocks
+    returned = 0
+    for _ in range(6):
+        await byte.cycles(400)
+        same, _, _ = await read_and_compare(byte, random_words(rng, 1))
+        returned += same
+    status = await byte.status()
+    cal_fail = await byte.read(CAL_FAIL)
+    results.append(check(len(starts) == 1, "the recalibration ran %d time(s) in 2400 word clocks" % len(starts)))
+    results.append(check(cal_fail >> 12 & 1 and status["cal_due"], "it flags lane 6's slicer R and leaves "
+                         "cal_due set (CAL_FAIL %#x)" % cal_fail))
+    results.append(check(returned == 6 and not status["read_during_cal"] and not status["strobe_timeout"],
+                         "%d of 6 reads in the idle return their words, no flag" % returned))
+    start = byte.cycle
+    same, _, _ = await read_and_compare(byte, random_words(rng, 1))
+    arrival = byte.reads[-1][0] - start if same else -1
+    results.append(check(same and arrival <= codes["word_latency"] + 4,
+                         "a read with cal_due set returns its word after %d word clocks" % arrival))
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("failed_recalibration_tried_once", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def second_vref_write_recalibrates(dut):
+    byte, codes = await trained(dut, "tt", seed=21)
+    view = byte.view
+    starts = []
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # First write, then a second one while the lane's calibration runs
+    byte.analog.offsets[2] = (byte.analog.offsets[2][0] + 20.0, byte.analog.offsets[2][1] + 20.0)
+    await byte.set_lane(2, vref=40)
+    await byte.cycles(40)
+    running = int(dut.cal.value) == 1
+    second = (byte.analog.offsets[2][0] - 50.0, byte.analog.offsets[2][1] + 25.0)
+    byte.analog.offsets[2] = second
+    write_ps = now_ps()
+    await byte.set_lane(2, vref=50)
+    await byte.cycles(600)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    after = await byte.codes()
+    results.append(check(running, "the first write starts a calibration"))
+    results.append(check(len(starts) == 2 and starts[-1] > write_ps,
+                         "the second write starts another one (%d in all)" % len(starts)))
+    rise, fall = after["trim_rise"][2], after["trim_fall"][2]
+    results.append(check(state is not None and residual_ok(view, second, rise, fall),
+                         "lane 2 trims %+d and %+d for the second offsets %+.1f and %+.1f mV" % ((rise, fall) + second)))
+    results.append(check(not status["cal_due"] and not status["cal_fail"] and not status["strobe_timeout"],
+                         "cal_due clears, no flag, no time-out"))
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("second_vref_write_recalibrates", results)
