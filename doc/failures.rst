@@ -157,7 +157,7 @@ Recalibration in every idle gap
    Vref write during a recalibration would be lost when the first one succeeded. The request is cleared when the
    lane's calibration starts, so a failing one is tried once, and a write during the lane's recalibration stops it
    and leaves a new request. A count under way stops where the local clock stops and answers the next
-   calibration, which then takes it for its own, so after a stop the receiver keeps ``lclk`` for 24 word clocks
+   calibration, which then takes it for its own, so after a stop the receiver keeps ``lclk`` for 25 word clocks
    until every count has answered.
 
 Logic flow

@@ -289,7 +289,7 @@ recalibration of one lane takes about 170 word clocks.
 
 A failed recalibration is tried once, not in every idle gap, because each try costs a read burst on every lane.
 You can see it in ``cal_due`` and CAL_FAIL and start a calibration yourself. When a recalibration stops on a Vref
-write, the receiver keeps ``lclk`` for another 24 word clocks until every count under way has answered, because
+write, the receiver keeps ``lclk`` for another 25 word clocks until every count under way has answered, because
 a count stops with the clock and would otherwise answer the next calibration.
 
 Training
@@ -412,8 +412,9 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The logic figures are on the model. The bench figures come from ``signoff sim`` of the ``logic`` bench at tt on
-commit 7c3ea0d, against the recorded views of tt and ff_0c. The training clocks come from
+The logic figures are on the model. The bench figures (cases, generic cells, calibration, recalibration and
+re-centring clocks) come from the ``logic`` bench's command on commit b414881, against the recorded views of tt
+and ff_0c. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
 Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
@@ -428,9 +429,9 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Figure
      - Result
    * - Logic bench: cases, failures, unknown outputs after reset
-     - 16, 0, 0
+     - 22, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17157, against 41944 for the replicated logic
+     - 17427, against 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
      - 19115, against 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
@@ -441,6 +442,8 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
        ``zss_align``
    * - Calibration of all 18 slicers
      - 192 word clocks from the command to idle, as the logic bench counts them
+   * - Recalibration of one lane after a Vref write (case ``vref_write_recalibrates_lane``)
+     - 172 word clocks with ``cal`` high
    * - Re-centring after a 25 ps move at ss_0c (case ``recentring``)
      - 371 word clocks
    * - Training clocks, worst of eight skews of lane 0 over one UI

@@ -163,7 +163,7 @@ module zss_train #(
   assign want_train    = start_train || queued[1];
   assign want_recentre = start_recentre || queued[2];
 
-  // Recalibrate the requested lanes in an idle gap; a command goes first
+  // Recalibrate the requested lanes in an idle gap, after any command
   assign recal_begin = state == S_IDLE && !(want_cal || want_train || want_recentre) && idle_gap &&
                        |cal_request;
   assign recal_hit   = state == S_CAL && recalibrating && |(vref_written & cal_lanes);
@@ -339,8 +339,8 @@ module zss_train #(
             state <= S_IDLE;
           end
 
-          // Keep the local clock until every count under way has answered, so that no old answer
-          // reaches the next calibration; a count stops where the clock stops and would answer later
+          // Keep the local clock until every count under way has answered. A count stops where the clock
+          // stops and would otherwise answer the next calibration.
           S_DRAIN: begin
             wait_count <= wait_count + 5'd1;
             if (wait_count == 5'(DRAIN)) begin
