@@ -722,7 +722,7 @@ async def record_codes(byte, store):
 
 
 def other_values(records, flag, field, final):
-    """Clocks, counted from the last one in which a sequence drives the field, that show another value than final."""
+    """Clocks from the last one in which a sequence drives the field on that show another value than final."""
     driven = [index for index, record in enumerate(records) if record[flag]]
     if not driven:
         return None
@@ -952,7 +952,8 @@ async def second_vref_write_recalibrates(dut):
                          "the second write starts another one (%d in all)" % len(starts)))
     rise, fall = after["trim_rise"][2], after["trim_fall"][2]
     results.append(check(state is not None and residual_ok(view, second, rise, fall),
-                         "lane 2 trims %+d and %+d for the second offsets %+.1f and %+.1f mV" % ((rise, fall) + second)))
+                         "lane 2 trims %+d and %+d for the second offsets %+.1f and %+.1f mV"
+                         % ((rise, fall) + second)))
     results.append(check(not status["cal_due"] and not status["cal_fail"] and not status["strobe_timeout"],
                          "cal_due clears, no flag, no time-out"))
     watcher.cancel()
