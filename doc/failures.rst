@@ -126,6 +126,40 @@ Read window without the slicer's setup and hold
    windows was 5 ps (six codes) and a coarse step of four codes could land on its edge. The window now leaves
    out the slicer's setup and hold, the same 15 ps that the write margin allows the die's receiver.
 
+PRBS check during training
+   With the PRBS check (CONTROL[3]) on during training, ``mem_train_rd`` stayed high through the trial stops, so
+   the memory's stream never restarted from its seed while the alignment expected it to. At tt with lane 0 at
+   -20 ps, training ended with ``train_done``, slip 7 on every lane and capture phase 0 (3 and 2 without the
+   check), and every later read was shifted by bits. The check now pauses while any sequence runs and relocks
+   after it, so every training read restarts the stream.
+
+Old codes after a commit
+   At the end of calibration the engine dropped ``busy`` on the edge that raised ``done``, and the trim registers
+   took the new trims two word clocks later, so the slicers had their old trims for two word clocks. At the end
+   of training and re-centring the delay codes, slips and capture phase showed their old values for one word
+   clock while the postamble strobe still ran, where a code step can put a runt pulse on ``rclk``. Each commit is
+   now decoded in the sequence's last clock, so the registers take the codes on the edge at which the sequence
+   stops driving them.
+
+``cal_due`` cleared by a failed calibration
+   Every calibration commit cleared ``cal_due``, also one with ``cal_fail`` set. It now clears only when no
+   slicer of the byte is flagged after the commit and no lane waits for its recalibration.
+
+Trims left stale by a Vref write
+   The trim's full scale follows the slicer's common mode (±102.9 mV at tap 32 and ±185.3 mV at tap 63 at
+   ss_0c), so a slicer trimmed for 60 mV at tap 32 is about 48 mV off after a write of tap 63. A Vref write only
+   set ``cal_due``, which no logic read. The write now sets a recalibration request of the lane's own, and the
+   sequencer calibrates that lane in the next idle gap.
+
+Recalibration in every idle gap
+   A request that stays set until a calibration succeeds would recalibrate a slicer out of reach in every idle
+   gap, each time holding the strobe receiver on ``lclk`` and losing a read burst on nine lanes, and a second
+   Vref write during a recalibration would be lost when the first one succeeded. The request is cleared when the
+   lane's calibration starts, so a failing one is tried once, and a write during the lane's recalibration stops it
+   and leaves a new request. A count under way stops where the local clock stops and answers the next
+   calibration, which then takes it for its own, so after a stop the receiver keeps ``lclk`` for 25 word clocks
+   until every count has answered.
+
 Logic flow
 ----------
 
@@ -154,6 +188,15 @@ Error count at 2 GHz
 Calibration counters at 2 GHz
    The offset counters of ``zss_ofscal`` missed a 500 ps period by 400 ps. They count only while ``cal`` is
    high, when rclk runs at 1 GHz, and the constraints give those paths two strobe periods.
+
+Calibration counts of unregistered bits
+   ``zss_calcount`` added ``rd_q`` into its counts without a register, although q3 changes less than 70 ps
+   before the rclk edge, and the two-period exception, written from the strobe clocks, relaxed those input paths
+   too. Before placement at the slow corner, q3 of lane 0 reached its count 819 ps after the edge, inside the
+   982 ps that the exception allowed but not the 482 ps of one strobe period. The counts now take the bits from
+   the gather's input register, and the exception starts at the strobe-domain flops, so each ``rd_q`` port is
+   timed to its register in one strobe period (28 ps of slack for q3 there). The counted window moves one strobe
+   period earlier, and its first decision still comes at least 2 ns after the trims change.
 
 Nibble late at the slow corner
    The nibble left its flop 278 ps after the ph180 edge at the slow corner, against the serialiser's 260 ps,

@@ -28,7 +28,8 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - APB registers
    * - ``zss_train``
      - 1
-     - Sequencer of calibration, training and re-centring, with the time-out abort
+     - Sequencer of calibration, recalibration after a Vref write, training and re-centring, with the
+       time-out abort
    * - ``zss_search``
      - 1
      - Search engine: coarse sweep, fine edges, placement and re-centring of every lane
@@ -37,7 +38,8 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - Word alignment and capture phase with one comparator bank serving one lane a clock
    * - ``zss_calib``
      - 1
-     - Calibration engine: successive approximation of all 18 slicer trims
+     - Calibration engine: successive approximation of the slicer trims of every lane or of the lanes
+       requested
    * - ``zss_trial``
      - 9
      - Trial checker of a lane in its strobe domain (PRBS7 check of a deskew trial)
@@ -142,7 +144,8 @@ Ports
      - 36
      - Four bits a lane from the 1:2 stages, ``q0`` earliest; ``q0`` and ``q2`` from slicer R, ``q1`` and
        ``q3`` from slicer F. Each bit goes into a register of its own on the rising ``rclk`` edge before any
-       logic, because ``q3`` changes less than 70 ps ahead of that edge.
+       logic, because ``q3`` changes less than 70 ps ahead of that edge. The 4:16 gather and the calibration
+       counters both take the bits from that register.
 
 Registers
 ---------
@@ -160,7 +163,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x00
      - CONTROL
      - rw
-     - [0] DBI enable, [1] ``oe_force``, [2] PRBS7 on every written DQ lane, [3] PRBS7 check of read words
+     - [0] DBI enable, [1] ``oe_force``, [2] PRBS7 on every written DQ lane, [3] PRBS7 check of read words,
+       paused while a sequence runs
    * - 0x04
      - COMMAND
      - w
@@ -174,7 +178,7 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x0C
      - CAL_FAIL
      - r
-     - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the last calibration
+     - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the lane's last calibration
    * - 0x10
      - LEGS
      - rw
@@ -203,7 +207,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x40 + 4i
      - LANE\ *i*
      - rw
-     - [7:0] delay code, [11:8] slip, [17:12] Vref code (reset 32), for lane i from 0 to 8
+     - [7:0] delay code, [11:8] slip, [17:12] Vref code (reset 32), for lane i from 0 to 8. A write that
+       changes the Vref code requests the lane's recalibration.
    * - 0x80 + 4i
      - TRIM\ *i*
      - rw
@@ -213,10 +218,10 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - r
      - [7:0] PRBS7 errors of lane i since lock, saturating at 255
 
-A write that changes a Vref code sets ``cal_due``. Reads never wait on it. You start a calibration in an idle gap,
-and a successful one clears ``cal_due``. Training writes the delay codes, slips, word latency, capture phase and
-window widths only when it completes, and calibration writes the trims only when all 18 slicers finish. A
-sequence that times out leaves every code as it was.
+Training writes the delay codes, slips, word latency, capture phase and window widths only when it completes, and
+calibration writes the trims only when all of its slicers finish. A sequence hands its codes to the registers in
+the clock in which it stops driving them, so the slicers, the delay lines and the read path never see the old
+values between the two. A sequence that times out leaves every code as it was.
 
 Calibration
 -----------
@@ -224,7 +229,9 @@ Calibration
 With ``cal`` high the strobe receiver passes the local 2 GHz clock, so each lane's ``rclk`` runs at 1 GHz and each
 slicer decides twice a ``rclk`` period with its input tied to its Vref. Each lane's ``zss_calcount`` counts the
 ones of both slicers in its strobe domain after two settling periods and signals the end of the count through
-a two-flop toggle synchroniser. The counts hold still from that toggle until the lane's next request.
+a two-flop toggle synchroniser. It counts the bits that ``zss_rd4to16`` has taken into its input register, so
+the paths from the flops of the strobe domain into the counts can have two strobe periods in the constraints
+while every ``rd_q`` port keeps one. The counts hold still from that toggle until the lane's next request.
 
 The calibration engine ``zss_calib`` holds the state of every slicer in a register file: sign, magnitude, the
 best count of the final step and the fail bit, and the lane's step. It visits one lane a clock, the lowest lane
@@ -236,8 +243,54 @@ slicer's noise (3 mV rms in the model) is about one step there, so they take 64 
 leaves the code one step off now and then, so the codes one above the result, at it and one below it are counted
 again on 64 decisions, and the slicer keeps the code whose count of ones lies nearest 32. ``cal_fail`` is set only
 when the decision keeps its value even at full-scale magnitude (63), and the code then stays at full scale. The
-slicers take the engine's trims while it runs, and the trim registers take them only when all
-18 slicers have finished. A calibration takes about 190 word clocks.
+slicers take the engine's trims while it runs, and the trim registers take them in the clock in which the engine
+stops. A calibration of every lane takes about 190 word clocks.
+
+Recalibration
+-------------
+
+The trim's offset changes with the slicer's common mode, so a trim found at one Vref tap does not hold at
+another (a trim of 60 mV at tap 32 is about 48 mV off at tap 63 at ss_0c). A write that changes a lane's Vref
+code therefore sets the lane's own recalibration request and ``cal_due``. The sequencer starts a calibration of
+the requested lanes in the next idle gap and clears their requests as it starts. The other lanes' slicers keep
+their trims. An idle gap is a clock in which no sequence runs, the strobe is parked (``div_rst`` high), no read
+is on its way and the PRBS check is off. The recalibration holds the byte's strobe receiver on ``lclk``, so a
+read before it ends is lost on all nine lanes and sets ``read_during_cal``. Reads never wait on ``cal_due``. A
+recalibration of one lane takes about 170 word clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Event
+     - Lane's request
+     - Effect
+   * - A write changes the lane's Vref code
+     - set
+     - ``cal_due`` set
+   * - A calibration of the lane starts (recalibration, COMMAND[0] or [1])
+     - cleared
+     - The lane's slicers take the engine's trims
+   * - The calibration ends with no slicer of the byte flagged and no request left
+     -
+     - ``cal_due`` cleared
+   * - The calibration fails
+     -
+     - ``cal_due`` and the lane's CAL_FAIL bits stay set, and the lane is not tried again
+   * - A write changes the lane's Vref code during its recalibration
+     - set
+     - The recalibration stops, the lane keeps its old trims, and the next idle gap recalibrates it
+   * - A write changes the lane's Vref code while another sequence runs
+     - set
+     - The sequence goes on, and the lane is recalibrated in the first idle gap after it
+   * - A command arrives during a recalibration
+     -
+     - The command waits and starts when the recalibration ends
+
+A failed recalibration is tried once, not in every idle gap, because each try costs a read burst on every lane.
+You can see it in ``cal_due`` and CAL_FAIL and start a calibration yourself. When a recalibration stops on a Vref
+write, the receiver keeps ``lclk`` for another 25 word clocks until every count under way has answered, because
+a count stops with the clock and would otherwise answer the next calibration.
 
 Training
 --------
@@ -247,6 +300,10 @@ code, restarts the lane's PRBS7 checker (``zss_trial``) in its own strobe domain
 and passes when 36 ``rclk`` periods (one PRBS7 period after relock) show no error. The pass bit crosses to
 ``wclk`` with a toggle through two flops, and that toggle is also the proof that the strobe runs. A trial costs
 about 15 word clocks.
+
+The PRBS check of read words (CONTROL[3]) is paused while any sequence runs, so every training read restarts the
+memory's PRBS7 from its seed whatever the check mode is. When the sequence ends, the check waits for the
+restarted stream to reach the word register, relocks and counts from zero.
 
 The search engine ``zss_search`` keeps each lane's mode, code, two coarse marks or edges, the interval under
 halving and a few flags in its register file. The interval is at most four codes wide, so it is kept as its upper
@@ -322,8 +379,8 @@ read. The logic relies on the following memory timing:
 
 The time-out counter runs only while a calibration, a training trial or a read waits for the strobe, and it
 clears on every answer. When it reaches TIMEOUT it sets ``strobe_timeout``, aborts what waited and leaves
-every code as it was. A read command during calibration cannot get its burst, because the receiver takes
-``lclk``. It is dropped, and ``read_during_cal`` is set.
+every code as it was. A read command during a calibration or recalibration cannot get its burst, because the
+receiver takes ``lclk``. It is dropped, and ``read_during_cal`` is set.
 
 Testbench
 ---------
@@ -355,8 +412,9 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The logic figures are on the model. The bench figures come from ``signoff sim`` of the ``logic`` bench at tt on
-commit 7c3ea0d, against the recorded views of tt and ff_0c. The training clocks come from
+The logic figures are on the model. The bench figures (cases, generic cells, calibration, recalibration and
+re-centring clocks) come from the ``logic`` bench's command on commit b414881, against the recorded views of tt
+and ff_0c. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
 Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
@@ -371,9 +429,9 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Figure
      - Result
    * - Logic bench: cases, failures, unknown outputs after reset
-     - 16, 0, 0
+     - 22, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17157, against 41944 for the replicated logic
+     - 17427, against 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
      - 19115, against 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
@@ -384,6 +442,8 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
        ``zss_align``
    * - Calibration of all 18 slicers
      - 192 word clocks from the command to idle, as the logic bench counts them
+   * - Recalibration of one lane after a Vref write (case ``vref_write_recalibrates_lane``)
+     - 172 word clocks with ``cal`` high
    * - Re-centring after a 25 ps move at ss_0c (case ``recentring``)
      - 371 word clocks
    * - Training clocks, worst of eight skews of lane 0 over one UI

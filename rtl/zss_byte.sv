@@ -47,7 +47,7 @@ module zss_byte #(
   localparam int LANES = 9;
 
   // Registers
-  logic         dbi_enable, oe_force, prbs_write, prbs_check;
+  logic         dbi_enable, oe_force, prbs_write, prbs_check_set, prbs_check;
   logic [1:0]   reg_phase;
   logic [7:0]   timeout_limit;
   logic [8:0]   ui_codes;
@@ -60,6 +60,8 @@ module zss_byte #(
 
   // Calibration and training
   logic         cal_start, cal_abort, cal_commit;
+  logic [8:0]   vref_written, cal_request, cal_taken, cal_lanes;
+  logic         idle_gap;
   logic         cal_busy, cal_done, cal_answer;
   logic [17:0]  cal_fail;
   logic [62:0]  cal_trim_rise, cal_trim_fall;
@@ -81,6 +83,7 @@ module zss_byte #(
   // Read path
   logic [35:0]  slips;
   logic [1:0]   phase;
+  logic [35:0]  arrived;
   logic [35:0]  nibbles;
   logic [143:0] lane_words;
   logic [8:0]   load_toggles;
@@ -123,7 +126,7 @@ module zss_byte #(
     .dbi_enable          (dbi_enable),
     .oe_force            (oe_force),
     .prbs_write          (prbs_write),
-    .prbs_check          (prbs_check),
+    .prbs_check          (prbs_check_set),
     .capture_phase       (reg_phase),
     .legs                (drv_legs),
     .timeout_limit       (timeout_limit),
@@ -139,7 +142,11 @@ module zss_byte #(
     .start_train         (start_train),
     .start_recentre      (start_recentre),
     .clear_prbs          (clear_prbs),
+    .vref_written        (vref_written),
+    .cal_request         (cal_request),
+    .cal_taken           (cal_taken),
     .cal_commit          (cal_commit),
+    .cal_lanes           (cal_lanes),
     .cal_trim_rise       (cal_trim_rise),
     .cal_trim_fall       (cal_trim_fall),
     .cal_fail_in         (cal_fail),
@@ -175,6 +182,11 @@ module zss_byte #(
     .start_train         (start_train),
     .start_recentre      (start_recentre),
     .timeout             (timeout),
+    .cal_request         (cal_request),
+    .vref_written        (vref_written),
+    .idle_gap            (idle_gap),
+    .cal_taken           (cal_taken),
+    .cal_lanes           (cal_lanes),
     .ui_codes            (ui_codes),
     .read_latency        (read_latency),
     .codes_now           (reg_codes),
@@ -233,6 +245,7 @@ module zss_byte #(
       .rst_n      (gather_rst_n[i]),
       .q          (rd_q[4*i +: 4]),
       .phase      (phase),
+      .arrived    (arrived[4*i +: 4]),
       .nibble     (nibbles[4*i +: 4]),
       .word       (lane_words[16*i +: 16]),
       .load_toggle(load_toggles[i])
@@ -246,14 +259,14 @@ module zss_byte #(
       .fine         (count_fine[i]),
       .rclk         (rclk[i]),
       .rrst_n       (rrst_n[i]),
-      .rd_q         (rd_q[4*i +: 4]),
+      .bits         (arrived[4*i +: 4]),
       .answer_event (count_answer[i]),
       .ones_rise    (count_ones_rise[7*i +: 7]),
       .ones_fall    (count_ones_fall[7*i +: 7])
     );
 
-    assign trim_rise[7*i +: 7] = cal_busy ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
-    assign trim_fall[7*i +: 7] = cal_busy ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
+    assign trim_rise[7*i +: 7] = cal_busy && cal_lanes[i] ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
+    assign trim_fall[7*i +: 7] = cal_busy && cal_lanes[i] ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
 
     // Check received PRBS7 on every lane
     zss_prbs7 #(.WIDTH(16), .COUNT_LATE(0)) word_check (
@@ -274,6 +287,7 @@ module zss_byte #(
     .rst_n        (rst_n),
     .start        (cal_start),
     .abort        (cal_abort),
+    .lanes        (cal_lanes),
     .request      (count_request),
     .fine         (count_fine),
     .answer_event (count_answer),
@@ -355,7 +369,9 @@ module zss_byte #(
   end
   assign drv_oe = oe_force || (|write_active);
 
-  // The memory streams PRBS7 on every lane for training and for the PRBS check
+  // The memory streams PRBS7 on every lane for training and for the PRBS check. The check waits while
+  // a sequence runs, because a training read must restart the stream from its seed.
+  assign prbs_check   = prbs_check_set && !train_busy;
   assign mem_train_rd = train_read || prbs_check;
 
   // Memory read commands; a read while the receiver takes the local clock is lost and flagged
@@ -383,6 +399,9 @@ module zss_byte #(
     end
   end
   assign div_rst = strobe_idle;
+
+  // A recalibration may start with the strobe parked and no read on its way
+  assign idle_gap = strobe_idle && !rd_req && !mem_rd && !mem_train_rd && reads_waiting == 4'd0;
 
   // Deliver each read at its trained latency, or when a late word arrives
   always_ff @(posedge wclk or negedge rst_n) begin

@@ -5,10 +5,10 @@ import os
 import random
 
 import cocotb
-from cocotb.triggers import Edge, RisingEdge
+from cocotb.triggers import Edge, FallingEdge, RisingEdge
 
 from analog import LANES, PRBS, WORD_PS, centre_error_ui, load_view, trim_offset_mv, trim_signed, ui_in_codes
-from harness import (CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
+from harness import (CAL_FAIL, CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
                      START_RECENTRE, START_TRAIN, STATUS, TIMEOUT, TRIM, UI_CODES, Byte, flags, now_ps, say)
 from training import lane_skews, train
 
@@ -296,9 +296,22 @@ async def register_access(dut):
         back = await byte.read(address)
         results.append(check(back & mask == value & mask, "register %#04x reads back %#x" % (address, back)))
     await byte.write(CONTROL, 0)
+
+    # Lane codes; the new Vref taps start a recalibration of every lane
     for lane in range(LANES):
         value = (lane * 7 + 3) | ((lane + 1) & 0xF) << 8 | (20 + lane) << 12
         await byte.write(0x40 + 4 * lane, value)
+    status = flags(await byte.read(STATUS))
+    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    before = await byte.read(STATUS)
+    await byte.write(STATUS, 0xFF)
+    status = await byte.read(STATUS)
+    results.append(check(before == status == 0x05, "status ignores writes (reads %#x before, %#x after, "
+                         "lane 0 under recalibration)" % (before, status)))
+    results.append(check(await byte.wait_idle(1000) is not None, "the recalibrations end"))
+
+    # Trims, once no calibration overwrites them
+    for lane in range(LANES):
         trims = (lane + 0x41) | (lane + 2) << 8
         await byte.write(TRIM + 4 * lane, trims)
     for lane in range(LANES):
@@ -312,17 +325,12 @@ async def register_access(dut):
                          [lane * 7 + 3 for lane in range(LANES)], "delay codes reach the delay lines"))
     rise = int(dut.trim_rise.value)
     results.append(check(trim_signed(rise >> 14 & 0x7F) == -3, "lane 2 rising trim reaches its slicer as -3"))
-    status = flags(await byte.read(STATUS))
-    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
     _, error = await byte.read(0x3C, with_error=True)
     results.append(check(error == 1, "an unmapped address answers with pslverr"))
     _, error = await byte.read(0x42, with_error=True)
     results.append(check(error == 1, "a misaligned address answers with pslverr"))
     _, error = await byte.read(0x40 + 4 * LANES, with_error=True)
     results.append(check(error == 1, "a lane beyond the ninth answers with pslverr"))
-    await byte.write(STATUS, 0xFF)
-    status = await byte.read(STATUS)
-    results.append(check(status == 0x04, "status ignores writes (reads %#x)" % status))
     byte.loop.cancel()
     finish("register_access", results)
 
@@ -498,18 +506,27 @@ async def writes_with_strobe_parked(dut):
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def vref_write_then_read_during_cal(dut):
     byte, codes = await trained(dut, "tt", seed=14)
+    view = byte.view
     rng = random.Random(15)
     results = []
     latency = codes["word_latency"]
+
+    # Lane 3's slicer R out of the trim's reach at the new tap, so that its recalibration fails
+    kept = byte.analog.offsets[3]
+    byte.analog.offsets[3] = (max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0, kept[1])
     await byte.set_lane(3, vref=40)
     status = flags(await byte.read(STATUS))
     results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    await byte.wait_idle(600)
+    status = flags(await byte.read(STATUS))
     before = len(byte.reads)
     start = byte.cycle
     same, data, expected = await read_and_compare(byte, random_words(rng, 1))
     arrival = byte.reads[before][0] - start if len(byte.reads) > before else -1
-    results.append(check(same and arrival <= latency + 4, "a read with cal_due set returns its word after %d "
-                         "word clocks (trained latency %d): it did not wait" % (arrival, latency)))
+    results.append(check(status["cal_due"] and same and arrival <= latency + 4,
+                         "a read with cal_due set returns its word after %d word clocks (trained latency %d): "
+                         "it did not wait" % (arrival, latency)))
+    byte.analog.offsets[3] = kept
     await byte.command(START_CAL)
     await byte.cycles(6)
     await byte.read_words(random_words(rng, 1))
@@ -645,3 +662,300 @@ async def recentring(dut):
     results.append(check(same, "reads after re-centring return the memory's words"))
     byte.loop.cancel()
     finish("recentring", results)
+
+
+# Hand-over of codes, recalibration and the PRBS check
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def train_with_prbs_check(dut):
+    view = view_for("tt")
+    byte = Byte(dut, view, lane_skews(view, -20.0), seed=3)
+    await byte.start()
+    reference = await train(byte)
+    say("  trained without the check: slips %s, phase %d, latency %d"
+        % (reference["slip"], reference["capture_phase"], reference["word_latency"]))
+
+    # Train again with the PRBS check on
+    await byte.write(CONTROL, 8)
+    codes = await train(byte)
+    say("  trained with the check:    slips %s, phase %d, latency %d"
+        % (codes["slip"], codes["capture_phase"], codes["word_latency"]))
+    results = [check(codes["flags"]["train_done"], "training with the PRBS check on is done")]
+    results.append(check((codes["slip"], codes["capture_phase"], codes["word_latency"]) ==
+                         (reference["slip"], reference["capture_phase"], reference["word_latency"]),
+                         "slips, capture phase and word latency equal those trained without the check"))
+
+    # The check runs on once training has ended
+    await byte.cycles(60)
+    counts = [await byte.read(PRBS_REG + 4 * lane) for lane in range(LANES)]
+    results.append(check(counts == [0] * LANES, "the check counts no error after training (%s)" % counts))
+
+    # Reads after the check is turned off
+    await byte.write(CONTROL, 0)
+    await byte.cycles(30)
+    same, data, expected = await read_and_compare(byte, random_words(random.Random(18), 8))
+    results.append(check(same, "eight reads after training return the memory's words"))
+    if not same:
+        say("  got      %s" % [hex(value) for value in data[:2]])
+        say("  expected %s" % [hex(value) for value in expected[:2]])
+    byte.loop.cancel()
+    finish("train_with_prbs_check", results)
+
+
+async def record_codes(byte, store):
+    """Codes at the analog side and the sequencer's drive flags, sampled in the middle of every word clock."""
+    dut = byte.dut
+    while True:
+        await FallingEdge(dut.wclk)
+        state = byte.state()
+        slips = int(dut.dut.slips.value)
+        store.append({
+            "codes": state["codes"],
+            "trims": (state["trim_rise"], state["trim_fall"]),
+            "slips": [slips >> 4 * lane & 0xF for lane in range(LANES)],
+            "phase": int(dut.dut.phase.value),
+            "cal": state["cal"],
+            "cal_busy": int(dut.dut.cal_busy.value),
+            "drive_codes": int(dut.dut.drive_codes.value),
+            "drive_alignment": int(dut.dut.drive_alignment.value),
+        })
+
+
+def other_values(records, flag, field, final):
+    """Clocks from the last one in which a sequence drives the field on that show another value than final."""
+    driven = [index for index, record in enumerate(records) if record[flag]]
+    if not driven:
+        return None
+    return [index - driven[-1] for index in range(driven[-1], len(records)) if records[index][field] != final]
+
+
+def flat(value):
+    if isinstance(value, (list, tuple)):
+        return [item for part in value for item in flat(part)]
+    return [value]
+
+
+def hand_over(records, flag, field, final, before, text):
+    wrong = other_values(records, flag, field, final)
+    changed = sum(old != new for old, new in zip(flat(before), flat(final)))
+    return check(wrong == [], "%s: %s final from the sequence's last clock on (%s; the commit changes %d values)"
+                 % (text, field, "no clock with another value" if wrong == [] else
+                    "other values %s clocks after it" % wrong, changed))
+
+
+@cocotb.test(timeout_time=2 * CASE_LIMIT_US, timeout_unit="us")
+async def codes_handed_over(dut):
+    view = view_for("tt")
+    byte = Byte(dut, view, lane_skews(view, 12.0), seed=60)
+    byte.analog.offsets = [(12.0 - 3.0 * lane, -8.0 + 2.5 * lane) for lane in range(LANES)]
+    await byte.start()
+    records = []
+    monitor = cocotb.start_soon(record_codes(byte, records))
+    results = []
+
+    # Calibration commit
+    await preset_codes(byte)
+    before = await byte.codes()
+    records.clear()
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    after = await byte.codes()
+    results.append(check(state is not None, "calibration ended"))
+    results.append(hand_over(records, "cal_busy", "trims", (after["trim_rise"], after["trim_fall"]),
+                             (before["trim_rise"], before["trim_fall"]), "calibration commit"))
+
+    # Training commit, from codes, slips and phase that training will change
+    await preset_codes(byte)
+    for lane in range(LANES):
+        await byte.set_lane(lane, slip=9)
+    await byte.write(LATENCY, 2 | 3 << 8 | 1 << 12)
+    before = await byte.codes()
+    records.clear()
+    codes = await train(byte)
+    results.append(check(codes["flags"]["train_done"], "training done"))
+    results.append(hand_over(records, "cal_busy", "trims", (codes["trim_rise"], codes["trim_fall"]),
+                             (before["trim_rise"], before["trim_fall"]), "training's calibration commit"))
+    results.append(hand_over(records, "drive_codes", "codes", codes["delay_codes"], before["delay_codes"],
+                             "training commit"))
+    results.append(hand_over(records, "drive_alignment", "slips", codes["slip"], before["slip"],
+                             "training commit"))
+    results.append(hand_over(records, "drive_alignment", "phase", codes["capture_phase"],
+                             before["capture_phase"], "training commit"))
+
+    # Re-centring commit after the strobe delay has moved
+    before = codes
+    records.clear()
+    state, after, errors, elapsed = await recentre(byte, 25.0)
+    results.append(check(state is not None and state["train_done"], "re-centring done"))
+    results.append(hand_over(records, "drive_codes", "codes", after["delay_codes"], before["delay_codes"],
+                             "re-centring commit"))
+    monitor.cancel()
+    byte.loop.cancel()
+    finish("codes_handed_over", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def failed_calibration_keeps_cal_due(dut):
+    view = view_for("tt")
+    beyond = max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0
+    byte = Byte(dut, view, [0.0] * LANES, seed=24)
+    byte.analog.offsets[4] = (beyond, 0.0)
+    await byte.start()
+    results = []
+    await byte.set_lane(4, vref=40)
+    await byte.cycles(4)
+    await byte.wait_idle(600)
+    status = await byte.status()
+    results.append(check(status["cal_due"], "a Vref write sets cal_due"))
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    cal_fail = await byte.read(CAL_FAIL)
+    results.append(check(state is not None and cal_fail == 1 << 8, "calibration fails on lane 4's slicer R "
+                         "alone (CAL_FAIL %#x)" % cal_fail))
+    results.append(check(status["cal_due"], "the failed calibration leaves cal_due set"))
+
+    # A calibration that succeeds clears it
+    byte.analog.offsets[4] = (10.0, 0.0)
+    await byte.command(START_CAL)
+    await byte.cycles(4)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    results.append(check(state is not None and not status["cal_fail"] and not status["cal_due"],
+                         "a calibration with no failing slicer clears cal_due"))
+    byte.loop.cancel()
+    finish("failed_calibration_keeps_cal_due", results)
+
+
+async def watch_cal(dut, starts):
+    """Time of every rise of cal."""
+    while True:
+        await RisingEdge(dut.cal)
+        starts.append(now_ps())
+
+
+def residual_ok(view, offsets, rise, fall):
+    """Whether both trims bring the slicers' offsets within a trim step of zero."""
+    return all(abs(offset + trim_offset_mv(view, trim)) <= step_mv(view, trim)
+               for offset, trim in zip(offsets, (rise, fall)))
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def vref_write_recalibrates_lane(dut):
+    byte, codes = await trained(dut, "tt", seed=17)
+    view = byte.view
+    rng = random.Random(19)
+    records, starts = [], []
+    monitor = cocotb.start_soon(record_codes(byte, records))
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # The common mode moves lane 3's offsets with its Vref
+    shifted = (byte.analog.offsets[3][0] + 30.0, byte.analog.offsets[3][1] - 24.0)
+    byte.analog.offsets[3] = shifted
+    write_ps = now_ps()
+    await byte.set_lane(3, vref=40)
+    await byte.cycles(4)
+    before = len(byte.reads)
+    await byte.read_words(random_words(rng, 1))
+    state = await byte.wait_idle(600)
+    status = await byte.status()
+    after = await byte.codes()
+    results.append(check(len(starts) == 1 and starts[0] > write_ps, "the write starts %d calibration(s)"
+                         % len(starts)))
+    say("  lane 3 recalibrated in %d word clocks with cal high" % sum(record["cal"] for record in records))
+    results.append(check(state is not None and status["read_during_cal"] and len(byte.reads) == before,
+                         "the read before it ends is lost and raises read_during_cal"))
+    rise, fall = after["trim_rise"][3], after["trim_fall"][3]
+    results.append(check(residual_ok(view, shifted, rise, fall),
+                         "lane 3 trims %+d and %+d for offsets %+.1f and %+.1f mV" % ((rise, fall) + shifted)))
+    others = [lane for lane in range(LANES) if lane != 3]
+    kept = all([record["trims"][0][lane] for lane in others] == [codes["trim_rise"][lane] for lane in others] and
+               [record["trims"][1][lane] for lane in others] == [codes["trim_fall"][lane] for lane in others]
+               for record in records)
+    results.append(check(kept, "the other lanes' slicers keep their trims throughout"))
+    results.append(check(not status["cal_due"] and not status["cal_fail"] and not status["strobe_timeout"],
+                         "cal_due clears, no flag, no time-out"))
+    start = byte.cycle
+    same, data, expected = await read_and_compare(byte, random_words(rng, 2))
+    arrival = byte.reads[-2][0] - start if same else -1
+    results.append(check(same and arrival <= codes["word_latency"] + 4,
+                         "reads after the recalibration return their words after %d word clocks" % arrival))
+    monitor.cancel()
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("vref_write_recalibrates_lane", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def failed_recalibration_tried_once(dut):
+    byte, codes = await trained(dut, "tt", seed=18)
+    view = byte.view
+    rng = random.Random(20)
+    beyond = max(view["trim_mv"][63], -view["trim_neg_mv"][63]) + 4.0
+    starts = []
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # Lane 6's slicer R beyond the trim's reach after the write
+    byte.analog.offsets[6] = (beyond, byte.analog.offsets[6][1])
+    await byte.set_lane(6, vref=44)
+
+    # A long idle, broken by single reads every 400 word clocks
+    returned = 0
+    for _ in range(6):
+        await byte.cycles(400)
+        same, _, _ = await read_and_compare(byte, random_words(rng, 1))
+        returned += same
+    status = await byte.status()
+    cal_fail = await byte.read(CAL_FAIL)
+    results.append(check(len(starts) == 1, "the recalibration ran %d time(s) in 2400 word clocks" % len(starts)))
+    results.append(check(cal_fail >> 12 & 1 and status["cal_due"], "it flags lane 6's slicer R and leaves "
+                         "cal_due set (CAL_FAIL %#x)" % cal_fail))
+    results.append(check(returned == 6 and not status["read_during_cal"] and not status["strobe_timeout"],
+                         "%d of 6 reads in the idle return their words, no flag" % returned))
+    start = byte.cycle
+    same, _, _ = await read_and_compare(byte, random_words(rng, 1))
+    arrival = byte.reads[-1][0] - start if same else -1
+    results.append(check(same and arrival <= codes["word_latency"] + 4,
+                         "a read with cal_due set returns its word after %d word clocks" % arrival))
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("failed_recalibration_tried_once", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def second_vref_write_recalibrates(dut):
+    byte, codes = await trained(dut, "tt", seed=21)
+    view = byte.view
+    starts = []
+    watcher = cocotb.start_soon(watch_cal(dut, starts))
+    results = []
+
+    # First write, then a second one while the lane's calibration runs
+    byte.analog.offsets[2] = (byte.analog.offsets[2][0] + 20.0, byte.analog.offsets[2][1] + 20.0)
+    await byte.set_lane(2, vref=40)
+    await byte.cycles(40)
+    running = int(dut.cal.value) == 1
+    second = (byte.analog.offsets[2][0] - 50.0, byte.analog.offsets[2][1] + 25.0)
+    byte.analog.offsets[2] = second
+    write_ps = now_ps()
+    await byte.set_lane(2, vref=50)
+    await byte.cycles(600)
+    state = await byte.wait_idle(400)
+    status = await byte.status()
+    after = await byte.codes()
+    results.append(check(running, "the first write starts a calibration"))
+    results.append(check(len(starts) == 2 and starts[-1] > write_ps,
+                         "the second write starts another one (%d in all)" % len(starts)))
+    rise, fall = after["trim_rise"][2], after["trim_fall"][2]
+    results.append(check(state is not None and residual_ok(view, second, rise, fall),
+                         "lane 2 trims %+d and %+d for the second offsets %+.1f and %+.1f mV"
+                         % ((rise, fall) + second)))
+    results.append(check(not status["cal_due"] and not status["cal_fail"] and not status["strobe_timeout"],
+                         "cal_due clears, no flag, no time-out"))
+    watcher.cancel()
+    byte.loop.cancel()
+    finish("second_vref_write_recalibrates", results)
