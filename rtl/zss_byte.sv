@@ -89,6 +89,9 @@ module zss_byte #(
   logic [127:0] read_data;
   logic [71:0]  prbs_errors;
   logic [4:0]   prbs_settle;
+  logic         prbs_monitor;
+  logic [26:0]  wrong_counts;
+  logic [44:0]  word_errors;
   logic [8:0]   rrst_n;
   logic [8:0]   gather_rst_n;
 
@@ -171,6 +174,8 @@ module zss_byte #(
     .rclk                (rclk),
     .rrst_n              (rrst_n),
     .nibbles             (nibbles),
+    .prbs_monitor        (prbs_monitor),
+    .wrong_counts        (wrong_counts),
     .start_cal           (start_cal),
     .start_train         (start_train),
     .start_recentre      (start_recentre),
@@ -235,7 +240,9 @@ module zss_byte #(
       .phase      (phase),
       .nibble     (nibbles[4*i +: 4]),
       .word       (lane_words[16*i +: 16]),
-      .load_toggle(load_toggles[i])
+      .load_toggle(load_toggles[i]),
+      .wrong_count(wrong_counts[3*i +: 3]),
+      .word_errors(word_errors[5*i +: 5])
     );
 
     // Offset calibration counters of the lane's two slicers
@@ -255,18 +262,19 @@ module zss_byte #(
     assign trim_rise[7*i +: 7] = cal_busy ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
     assign trim_fall[7*i +: 7] = cal_busy ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
 
-    // Check received PRBS7 on every lane
-    zss_prbs7 #(.WIDTH(16), .COUNT_LATE(0)) word_check (
-      .clk         (wclk),
-      .rst_n       (rst_n),
-      .gen_enable  (1'b0),
-      .gen_bits    (),
-      .check_enable(prbs_check && word_valid),
-      .check_bits  (word[16*i +: 16]),
-      .check_clear (clear_prbs || prbs_settle != 5'd0),
-      .check_locked(),
-      .check_errors(prbs_errors[8*i +: 8])
-    );
+    // Count the lane's PRBS7 errors a word at a time, saturating at 255
+    logic [8:0] error_sum;
+
+    assign error_sum = 9'(prbs_errors[8*i +: 8]) + 9'(word_errors[5*i +: 5]);
+
+    always_ff @(posedge wclk or negedge rst_n) begin
+      if (!rst_n)
+        prbs_errors[8*i +: 8] <= '0;
+      else if (clear_prbs || !prbs_monitor)
+        prbs_errors[8*i +: 8] <= '0;
+      else if (word_valid)
+        prbs_errors[8*i +: 8] <= error_sum[8] ? 8'hFF : error_sum[7:0];
+    end
   end
 
   zss_calib #(.LANES(LANES)) calib (
@@ -308,14 +316,18 @@ module zss_byte #(
     .rd_data(read_data)
   );
 
-  // Seed the checkers only once the PRBS burst has reached the word register
+  // Start the checkers only once the PRBS burst has reached the word register
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n)
-      prbs_settle <= 5'd31;
-    else if (!prbs_check)
-      prbs_settle <= 5'(word_latency) + 5'd4;
-    else if (prbs_settle != 5'd0)
-      prbs_settle <= prbs_settle - 5'd1;
+    if (!rst_n) begin
+      prbs_settle  <= 5'd31;
+      prbs_monitor <= 1'b0;
+    end else begin
+      if (!prbs_check)
+        prbs_settle <= 5'(word_latency) + 5'd4;
+      else if (prbs_settle != 5'd0)
+        prbs_settle <= prbs_settle - 5'd1;
+      prbs_monitor <= prbs_check && prbs_settle == 5'd0;
+    end
   end
 
   // Write data, or PRBS7 on every DQ lane
@@ -328,7 +340,8 @@ module zss_byte #(
     .check_bits  (16'd0),
     .check_clear (1'b0),
     .check_locked(),
-    .check_errors()
+    .check_errors(),
+    .check_wrong ()
   );
 
   assign write_data = prbs_write ? {8{prbs_bits}} : (wr_valid ? wr_data : 128'd0);

@@ -12,7 +12,8 @@ module zss_prbs7 #(
   input  logic [WIDTH-1:0] check_bits,
   input  logic             check_clear,
   output logic             check_locked,
-  output logic [7:0]       check_errors
+  output logic [7:0]       check_errors,
+  output logic [WIDTH-1:0] check_wrong     // bits of a clock that were wrong, as counted
 );
 
   localparam int COUNT_BITS = $clog2(WIDTH + 1);
@@ -112,6 +113,7 @@ module zss_prbs7 #(
       errors <= (error_sum > 9'(MAX_ERRORS)) ? ERROR_BITS'(MAX_ERRORS) : error_sum[ERROR_BITS-1:0];
   end
   assign check_errors = 8'(errors);
+  assign check_wrong  = wrong;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -6,7 +6,9 @@ module zss_rd4to16 (
   input  logic [1:0]  phase,
   output logic [3:0]  nibble,
   output logic [15:0] word,
-  output logic        load_toggle
+  output logic        load_toggle,
+  input  logic [2:0]  wrong_count,
+  output logic [4:0]  word_errors
 );
 
   logic [1:0]  count;
@@ -14,6 +16,7 @@ module zss_rd4to16 (
   logic [23:0] history;
   logic [27:0] window;
   logic [15:0] taps;
+  logic [4:0]  tally;
 
   // Window of 28 bits, oldest at bit 0. The bits are taken into a register of their own first, because the
   // last of them changes less than 70 ps before the rclk edge.
@@ -43,5 +46,14 @@ module zss_rd4to16 (
   // The word has no reset, because the capture takes it only after its load toggle
   always_ff @(posedge rclk)
     if (count == phase) word <= taps;
+
+  // Hand the PRBS7 errors over with the word, so the capture's clock takes them as safely as the word
+  always_ff @(posedge rclk)
+    if (count == phase) begin
+      word_errors <= tally;
+      tally       <= 5'(wrong_count);
+    end else begin
+      tally <= tally + 5'(wrong_count);
+    end
 
 endmodule

@@ -12,6 +12,8 @@ module zss_train #(
   input  logic [LANES-1:0]      rclk,
   input  logic [LANES-1:0]      rrst_n,
   input  logic [4*LANES-1:0]    nibbles,
+  input  logic                  prbs_monitor,
+  output logic [3*LANES-1:0]    wrong_counts,
 
   // commands
   input  logic                  start_cal,
@@ -90,7 +92,7 @@ module zss_train #(
   logic               align_phase_found;
   logic [3:0]         align_latency;
 
-  // Trial checkers, one a lane in its strobe domain
+  // Trial checkers, one a lane in its strobe domain, which also check the PRBS7 of read words
   for (genvar i = 0; i < LANES; i++) begin : lane
     zss_trial trial (
       .clk         (clk),
@@ -99,6 +101,8 @@ module zss_train #(
       .rclk        (rclk[i]),
       .rrst_n      (rrst_n[i]),
       .nibble      (nibbles[4*i +: 4]),
+      .monitor     (prbs_monitor),
+      .wrong_count (wrong_counts[3*i +: 3]),
       .answer_event(answer_event[i]),
       .pass        (trial_pass[i])
     );

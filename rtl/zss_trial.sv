@@ -11,6 +11,8 @@ module zss_trial #(
   input  logic       rclk,
   input  logic       rrst_n,
   input  logic [3:0] nibble,
+  input  logic       monitor,        // PRBS7 check of read words, from the word clock
+  output logic [2:0] wrong_count,    // wrong bits of an rclk period while monitoring
 
   output logic       answer_event,   // one clk pulse when the trial has ended
   output logic       pass
@@ -22,7 +24,10 @@ module zss_trial #(
   logic       clear;
   logic       locked;
   logic [7:0] errors;
+  logic [3:0] wrong;
   logic       answer;
+  logic [2:0] monitor_sync;
+  logic       counting;
 
   // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
   zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) check (
@@ -34,11 +39,26 @@ module zss_trial #(
     .check_bits  (nibble),
     .check_clear (clear),
     .check_locked(locked),
-    .check_errors(errors)
+    .check_errors(errors),
+    .check_wrong (wrong)
   );
 
   // Take the request into the strobe domain
   zss_toggle_sync request_sync (.clk(rclk), .rst_n(rrst_n), .toggle(request), .event_pulse(requested));
+
+  // Take the PRBS check into the strobe domain. Its start restarts the checker, and the wrong bits are
+  // counted from the second clock after, once the checker's state no longer holds a trial's.
+  always_ff @(posedge rclk or negedge rrst_n) begin
+    if (!rrst_n) begin
+      monitor_sync <= '0;
+      counting     <= 1'b0;
+    end else begin
+      monitor_sync <= {monitor_sync[1:0], monitor};
+      counting     <= monitor_sync[2];
+    end
+  end
+
+  assign wrong_count = counting ? 3'(wrong[0]) + 3'(wrong[1]) + 3'(wrong[2]) + 3'(wrong[3]) : 3'd0;
 
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
@@ -47,7 +67,7 @@ module zss_trial #(
       answer  <= 1'b0;
       pass    <= 1'b0;
     end else begin
-      clear <= running && count == 6'(SETTLE - 1);
+      clear <= (running && count == 6'(SETTLE - 1)) || (monitor_sync[1] && !monitor_sync[2]);
       if (requested) begin
         running <= 1'b1;
       end else if (running && count == 6'(SETTLE + WINDOW)) begin
