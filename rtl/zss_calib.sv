@@ -165,11 +165,6 @@ module zss_calib #(
       step          <= '0;
       visiting      <= 1'b0;
       visit_lane    <= '0;
-      sign          <= '0;
-      magnitude     <= '0;
-      clamped       <= '0;
-      best_above    <= '0;
-      best_distance <= '0;
       fail          <= '0;
     end else begin
       done <= 1'b0;
@@ -182,8 +177,6 @@ module zss_calib #(
         visiting  <= 1'b0;
         ready     <= '0;
         step      <= '0;
-        sign      <= '0;
-        magnitude <= '0;
         request   <= ~request;
       end else if (busy) begin
         ready <= ready | answer_event;
@@ -199,10 +192,8 @@ module zss_calib #(
         if (visiting)
           for (int i = 0; i < LANES; i++)
             if (visit[i]) begin
-              {sign[2*i], magnitude[12*i +: 6], clamped[2*i], best_above[2*i], best_distance[12*i +: 6],
-               fail[2*i]} <= rise_next;
-              {sign[2*i+1], magnitude[12*i+6 +: 6], clamped[2*i+1], best_above[2*i+1],
-               best_distance[12*i+6 +: 6], fail[2*i+1]} <= fall_next;
+              fail[2*i]      <= rise_next[0];
+              fail[2*i+1]    <= fall_next[0];
               step[4*i +: 4] <= lane_step + 4'd1;
               if (lane_step != LAST_STEP) request[i] <= !request[i];
             end
@@ -214,5 +205,21 @@ module zss_calib #(
       end
     end
   end
+
+  // The codes and the fields of the final steps have no reset, because a start clears the codes and
+  // every field is written in an earlier step than the one that reads it
+  always_ff @(posedge clk)
+    if (!abort && start) begin
+      sign      <= '0;
+      magnitude <= '0;
+    end else if (!abort && busy && visiting) begin
+      for (int i = 0; i < LANES; i++)
+        if (visit[i]) begin
+          {sign[2*i], magnitude[12*i +: 6], clamped[2*i], best_above[2*i], best_distance[12*i +: 6]}
+            <= rise_next[15:1];
+          {sign[2*i+1], magnitude[12*i+6 +: 6], clamped[2*i+1], best_above[2*i+1], best_distance[12*i+6 +: 6]}
+            <= fall_next[15:1];
+        end
+    end
 
 endmodule
