@@ -2,7 +2,8 @@
 module zss_prbs7 #(
   parameter int WIDTH = 16,
   parameter int MAX_ERRORS = 255,  // the error count saturates here
-  parameter bit COUNT_LATE = 1     // count each clock's wrong bits a clock late
+  parameter bit COUNT_LATE = 1,    // count each clock's wrong bits a clock late
+  parameter bit CHECK_RESET = 1    // reset the checker, not needed where every use starts with a clear
 ) (
   input  logic             clk,
   input  logic             rst_n,
@@ -74,6 +75,7 @@ module zss_prbs7 #(
   end
 
   // Checker
+  logic             check_rst_n;
   logic [6:0]       check_state;
   logic [2:0]       seed_count;
   logic [6:0]       seeded;
@@ -94,9 +96,12 @@ module zss_prbs7 #(
 
   assign wrong_now = (check_enable && check_locked) ? predicted ^ check_bits : '0;
 
+  // A reset that never asserts leaves flops without one
+  assign check_rst_n = CHECK_RESET ? rst_n : 1'b1;
+
   if (COUNT_LATE) begin : late
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n)           wrong <= '0;
+    always_ff @(posedge clk or negedge check_rst_n) begin
+      if (!check_rst_n)     wrong <= '0;
       else if (check_clear) wrong <= '0;
       else                  wrong <= wrong_now;
     end
@@ -104,8 +109,8 @@ module zss_prbs7 #(
     assign wrong = wrong_now;
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk or negedge check_rst_n) begin
+    if (!check_rst_n)
       errors <= '0;
     else if (check_clear)
       errors <= '0;
@@ -115,8 +120,8 @@ module zss_prbs7 #(
   assign check_errors = 8'(errors);
   assign check_wrong  = wrong;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge check_rst_n) begin
+    if (!check_rst_n) begin
       check_state  <= '0;
       seed_count   <= '0;
       check_locked <= 1'b0;

@@ -29,8 +29,9 @@ module zss_trial #(
   logic [2:0] monitor_sync;
   logic       counting;
 
-  // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz
-  zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1)) check (
+  // A trial only asks whether any bit was wrong, so the count stops at one and keeps up with 2 GHz.
+  // The checker has no reset, because every trial and every PRBS7 check clears it first.
+  zss_prbs7 #(.WIDTH(4), .MAX_ERRORS(1), .CHECK_RESET(0)) check (
     .clk         (rclk),
     .rst_n       (rrst_n),
     .gen_enable  (1'b0),
