@@ -40,7 +40,7 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - Calibration engine: successive approximation of all 18 slicer trims
    * - ``zss_trial``
      - 9
-     - Trial checker of a lane in its strobe domain (PRBS7 check of a deskew trial)
+     - PRBS7 checker of a lane in its strobe domain, for deskew trials and the PRBS7 check of read words
    * - ``zss_calcount``
      - 9
      - Decision counters of a lane's two slicers in its strobe domain (instance ``lane[i].ofscal``)
@@ -297,6 +297,17 @@ Where one edge has left the code range, the code goes half the trained width fro
 lane that finds neither edge keeps its code and is flagged in LANE_FAIL. After a 25 ps move at ss_0c re-centring
 takes 371 word clocks (case ``recentring``).
 
+PRBS7 check
+-----------
+
+With CONTROL[3] set, ``mem_train_rd`` is high and the memory sends PRBS7 on every lane. Once the burst has
+reached the word register, ``word latency + 4`` word clocks after the bit is set, every lane's trial checker
+restarts in its strobe domain, locks on the next seven bits and then counts the wrong bits of each ``rclk``
+period. The lane's ``zss_rd4to16`` sums them over a word and loads the sum with the word, so the sum crosses into
+``wclk`` at the trained capture phase just as the word does. PRBS\ *i* adds the sum at every load of the word
+register and stops at 255. The counts read 0 while the check is off, and COMMAND[4] clears them. Leave the check
+off while a sequence runs, because every trial restarts the checkers.
+
 Reads, writes and the strobe
 ----------------------------
 
@@ -306,12 +317,14 @@ the last one. If the word is late, the read waits for it, and the time-out count
 
 ``div_rst`` is released on a read or training command and set again 16 word clocks after the last one. The 4:16
 counts restart with it, so every burst has the same word boundaries. Their reset is released while the strobe is
-parked, which takes no synchroniser. The word of each ``zss_rd4to16``, the expected words of ``zss_align``, the
-counts of ``zss_trial`` and ``zss_calcount`` and the marks, edges, interval and stage register of ``zss_search``
-have no reset, so they read as unknown in simulation until their first load. None is used before it has been
-loaded: a lane word waits for its load toggle, an expected word for its valid bit, a count for its request, a
-search entry for the first step of its deskew or re-centring, and the stage register for the step that follows its
-read. The logic relies on the following memory timing:
+parked, which takes no synchroniser. The word and error sum of each ``zss_rd4to16``, the expected words of
+``zss_align``, the counts of ``zss_trial`` and ``zss_calcount``, the slicer codes and final-step fields of
+``zss_calib`` and the marks, edges, interval and stage register of ``zss_search`` have no reset, so they read as
+unknown in simulation until their first load. None is used before it has been loaded: a lane word and its error
+sum wait for the load toggle and the PRBS7 check, an expected word for its valid bit, a count for its request, a
+slicer code for the start of a calibration, a final-step field for the step that writes it, a search entry for the
+first step of its deskew or re-centring, and the stage register for the step that follows its read. The logic
+relies on the following memory timing:
 
 - RDQS toggles for 12 strobe cycles before the first bit of a burst and 12 after its last bit, and is parked low
   otherwise. ``zss_capture`` loads a lane word two loads after the toggle that it has synchronised, so a
