@@ -133,3 +133,79 @@ coarse count (ten strobe periods at 1 GHz, five word clocks, and the two synchro
 With the lowest lane first it came to 1915 cells and 304 word clocks. Both slicers a clock with the lowest lane
 first gave 1965 cells and 192 word clocks, so that version was kept: 50 cells did not pay for 112 word clocks
 of every training.
+
+Shared checkers and fewer resets
+--------------------------------
+
+The routed flow's cost follows its wire and pins, so the byte was made smaller again on 2026-12-21, measured
+with the same flattened synthesis of ``doc/area.py``. The logic of commit aeedf19, with the registered search
+read and one lowest-request encoder shared by two engines, came to 18922 cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 80 20
+
+   * - Logic
+     - Cells
+   * - Commit aeedf19
+     - 18922
+   * - The PRBS7 check of read words on the lanes' trial checkers, in place of nine 16-bit checkers on the word
+       register: each lane's wrong bits are summed over a word in its ``zss_rd4to16``, loaded with the word and
+       added on the word clock (commit 11412f5)
+     - 18237
+   * - No reset on the calibration engine's slicer codes and final-step fields (commit 94ee320)
+     - 18297
+   * - No reset on the trial checkers' PRBS7 state, which every trial and every check clears first
+       (commit 0184dd2)
+     - 18133
+
+Each row passed all 16 cases of the ``logic`` bench with no unknown output after reset. The nine word checkers
+cost 2079 cells with the hierarchy kept, and the error sums that replace them cost 1112 (the sum in each
+gather, the count on the word clock and the restart in each trial checker), which is why the flattened byte
+fell by 685 cells and not by the checkers' whole size. A register that loses its reset maps to ``DFFHQx4``
+and gains the inverter that the inverted output of ``DFFASRHQNx1`` had saved, so the calibration engine grew by
+60 cells. It still pays in the routed block, because each flop with an asynchronous reset brings a tie cell for
+its set input.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Logic
+     - Cells
+     - Flops with reset
+     - Flops without
+   * - Commit aeedf19
+     - 18922
+     - 2658
+     - 886
+   * - Read-word check on the trial checkers
+     - 18237
+     - 2623
+     - 976
+   * - Calibration fields without reset
+     - 18297
+     - 2353
+     - 1246
+   * - Trial checkers without reset
+     - 18133
+     - 2218
+     - 1381
+
+Counted on the RTL instead (Yosys ``read_slang``, ``proc``, ``flatten`` and ``opt`` on the whole byte), the
+flop bits with an asynchronous reset fell from 2695 to 2219, and those without rose from 838 to 1342. With
+``proc`` alone, as in the attempt record "Routed flow in the sign-off budget", the counts are 2696 and 838
+against 2364 and 1198, because the trial checkers' reset is then still a reset input tied inactive.
+
+The byte ends at 18133 cells, still above the 16,800 that a flow within its budget would need. The DBI write
+word and the capture's words keep their reset, because two unit tests of ``tb/test_datapath.py`` read them
+before their first load (section "Registers without reset" above).
+
+ABC's area script
+-----------------
+
+The stock flow picks ABC's area script with ``ABC_AREA=1`` (``synth_preamble.tcl`` then passes
+``abc_area.script`` to ``abc`` instead of ``abc_speed.script``). On the logic of commit 11412f5 the flow's own
+synthesis (``flow.py constraints``, one thread) gave 20,899 cells and 2,996 µm² with the speed script and
+22,225 cells and 3,047 µm² with the area script, of which 1,828 and 1,489 are buffers. The area script maps
+more inverters (3,515 against 2,151), so it makes the byte larger, and the flow keeps the speed script.
