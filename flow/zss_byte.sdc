@@ -69,7 +69,7 @@ foreach strobe $strobe_clocks {
   set_false_path -hold -from $word_clocks -to [get_clocks $strobe]
 }
 
-# The word register samples each lane word directly, and each PRBS count the lane's error sum
+# The word register samples each lane word directly, and so does each lane's error sum
 # (gather.word_errors). The trained capture phase puts the lane's load about half a word clock (1000 ps)
 # from the wclk edge, so 600 ps bounds those paths and leaves 400 ps for the lanes' spread and the
 # strobe's drift after training.

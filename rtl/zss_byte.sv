@@ -90,6 +90,7 @@ module zss_byte #(
   logic [71:0]  prbs_errors;
   logic [4:0]   prbs_settle;
   logic         prbs_monitor;
+  logic         errors_sampled;
   logic [26:0]  wrong_counts;
   logic [44:0]  word_errors;
   logic [8:0]   rrst_n;
@@ -262,17 +263,23 @@ module zss_byte #(
     assign trim_rise[7*i +: 7] = cal_busy ? cal_trim_rise[7*i +: 7] : reg_trim_rise[7*i +: 7];
     assign trim_fall[7*i +: 7] = cal_busy ? cal_trim_fall[7*i +: 7] : reg_trim_fall[7*i +: 7];
 
-    // Count the lane's PRBS7 errors a word at a time, saturating at 255
+    // Count the lane's PRBS7 errors a word at a time, saturating at 255. The error sum is sampled
+    // like the lane word and added a clock later, because the sum's path from the strobe domain has
+    // only 600 ps.
+    logic [4:0] sampled_errors;
     logic [8:0] error_sum;
 
-    assign error_sum = 9'(prbs_errors[8*i +: 8]) + 9'(word_errors[5*i +: 5]);
+    always_ff @(posedge wclk)
+      sampled_errors <= word_errors[5*i +: 5];
+
+    assign error_sum = 9'(prbs_errors[8*i +: 8]) + 9'(sampled_errors);
 
     always_ff @(posedge wclk or negedge rst_n) begin
       if (!rst_n)
         prbs_errors[8*i +: 8] <= '0;
       else if (clear_prbs || !prbs_monitor)
         prbs_errors[8*i +: 8] <= '0;
-      else if (word_valid)
+      else if (errors_sampled)
         prbs_errors[8*i +: 8] <= error_sum[8] ? 8'hFF : error_sum[7:0];
     end
   end
@@ -319,14 +326,16 @@ module zss_byte #(
   // Start the checkers only once the PRBS burst has reached the word register
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      prbs_settle  <= 5'd31;
-      prbs_monitor <= 1'b0;
+      prbs_settle    <= 5'd31;
+      prbs_monitor   <= 1'b0;
+      errors_sampled <= 1'b0;
     end else begin
       if (!prbs_check)
         prbs_settle <= 5'(word_latency) + 5'd4;
       else if (prbs_settle != 5'd0)
         prbs_settle <= prbs_settle - 5'd1;
-      prbs_monitor <= prbs_check && prbs_settle == 5'd0;
+      prbs_monitor   <= prbs_check && prbs_settle == 5'd0;
+      errors_sampled <= word_valid;
     end
   end
 

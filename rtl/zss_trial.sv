@@ -59,7 +59,9 @@ module zss_trial #(
     end
   end
 
-  assign wrong_count = counting ? 3'(wrong[0]) + 3'(wrong[1]) + 3'(wrong[2]) + 3'(wrong[3]) : 3'd0;
+  // Register the count of wrong bits, because the gather's sum of them follows in the same 500 ps
+  always_ff @(posedge rclk)
+    wrong_count <= counting ? 3'(wrong[0]) + 3'(wrong[1]) + 3'(wrong[2]) + 3'(wrong[3]) : 3'd0;
 
   always_ff @(posedge rclk or negedge rrst_n) begin
     if (!rrst_n) begin
