@@ -336,6 +336,79 @@ give 1,510 CPU-s, of which the global router's pin access took 838 CPU-s for 268
 first detailed-route iteration took 3,768 CPU-s (16.5 minutes) and left 4,833 violations, against 3,816 CPU-s and
 4,690 violations on eight threads in attempt 8. The thread count is not what puts the flow over its budget.
 
+Attempt 11: shared checkers and fewer resets
+--------------------------------------------
+
+The logic of commit 0184dd2, attempt 8's byte with the PRBS7 check of read words on the trial checkers and without
+reset on the calibration engine's codes and final-step fields and on the trial checkers' state (attempt record
+"Cells of the byte logic"), went through the settings of attempt 5 unchanged, with ABC's speed script. It ran
+as the ``flow`` bench of the sign-off run (``signoff sim signoff/zamstrobeslice.toml flow --corner tt``) with
+``NUM_CORES=6`` on 2026-12-21, from 14:07 to 14:40 UTC. Another worker's simulations shared the machine, and the
+load stayed between 2.5 and 7.2. The run took 8,937 CPU-s (149 CPU-minutes) and 33 minutes, within the
+170 CPU-minutes of the budget. Five flow rows were met, but the setup row at the slow corner was missed.
+
+.. list-table:: Flow rows of attempt 11
+   :header-rows: 1
+
+   * - Row
+     - Result
+   * - Setup slack, slow corner
+     - -0.1497 ns (missed)
+   * - Setup slack, fast corner
+     - 0.0561 ns
+   * - Hold slack, slow corner
+     - 0.0377 ns
+   * - Hold slack, fast corner
+     - 0.0094 ns
+   * - Derate
+     - 5 %
+   * - Route violations
+     - 0
+
+The flow's synthesis gave 21,122 cells, 1,830 of them buffers, against 21,672 for attempt 8's logic
+(``synth_stat.txt``). The floorplan removed 1,853 buffers and added 2,229 tie cells, one for the set input of
+each flop with asynchronous reset, against 2,669 in attempt 8, and 1,200 tap and end-cap cells. Placement and
+repair added 1,089 buffers. The routed block holds 23,367 cells besides the tap and end-cap cells, against 24,330:
+21,138 logic cells (3,599 flops and 1,697 buffers among them) and the 2,229 tie cells. The die is 9,315 µm².
+
+The detailed router took 7,555 CPU-s in four iterations (4,689, 358, 146 and 0 violations) of 3,083, 3,024,
+1,105 and 240 CPU-s. The first left 99.1 mm of wire with 215,202 vias, and the routed block ends with 98.5 mm
+and 209,270 vias, against 106.0 mm and 219,331 in attempt 8. The global router's pin access took 671 CPU-s for
+254 unique instance patterns and 16,721 groups.
+
+.. list-table:: Shared checkers and fewer resets, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 67
+   * - Floorplan
+     - 43
+   * - Global and detailed placement
+     - 203
+   * - Clock-tree synthesis with timing repair
+     - 82
+   * - Global routing, its timing repair and pin access
+     - 849
+   * - Detailed routing
+     - 7,555
+   * - Fill and final report with extraction
+     - 75
+   * - Whole run (``cpu_s``)
+     - 8,937 (149 CPU-minutes, 33 minutes on 6 threads)
+
+The missed row comes from the new error sums. In every lane the path from the trial checker's wrong bits
+through their count and the gather's 5-bit sum to ``gather.tally`` had -101.9 to -149.7 ps at the slow corner in
+its 500 ps, and the path from ``gather.word_errors`` through the word clock's 9-bit sum to ``prbs_errors`` had
+-71.1 ps under the 600 ps bound of the lane words. The stock flow's synthesis of the same logic, timed by OpenSTA
+at the slow corner before placement, already gave -70 to -91 ps and -21 ps on those paths. Commit bb90e93
+registers the count of wrong bits in the trial checker and samples the sum on the word clock before adding it.
+The same check on its synthesis gives every strobe clock a worst slack of +20.7 ps, on the input register that
+takes ``rd_q``, and the lane-word bound a worst slack of +160.5 ps, on the capture's word. That logic has
+18,250 cells after the flattened synthesis and 21,434 after the flow's. It has not been routed, so the flow's rows
+stay those of commit 0184dd2.
+
 Result of the measurements
 --------------------------
 
@@ -360,3 +433,10 @@ The CI run of 3cba632 took 318 CPU-minutes and 44.8 minutes on 8 cores without t
 were busy throughout, so the benches' own CPU time must also come down before the flow can run inside the
 60 minutes. The byte's synthesis (Yosys, ``proc`` on the whole RTL) holds 2,696 flop bits with an asynchronous
 reset and 838 without, and 884 of the reset bits are in ten registers 54 to 144 bits wide.
+
+The flow now runs as the ``flow`` bench of the sign-off run, with 170 CPU-minutes. With the read-word check on
+the trial checkers and fewer resets (attempt 11), the routed block fell to 23,367 cells and 98.5 mm of wire, and
+the flow to 149 CPU-minutes on six threads. The first two detailed-route iterations took about 3,050 CPU-s each,
+31 CPU-s a millimetre of the first iteration's wire. That run missed the slow setup row on the new error sums.
+Commit bb90e93 corrects them, as the synthesis-level check shows, and adds 312 cells to the flow's synthesis, but
+the six rows need a routed run of that commit before they can be read from it.
