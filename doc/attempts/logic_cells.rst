@@ -158,6 +158,9 @@ read and one lowest-request encoder shared by two engines, came to 18922 cells.
    * - No reset on the trial checkers' PRBS7 state, which every trial and every check clears first
        (commit 0184dd2)
      - 18133
+   * - The count of wrong bits registered in the trial checker and the error sum sampled a clock before it is
+       added, for timing at the slow corner (commit bb90e93)
+     - 18250
 
 Each row passed all 16 cases of the ``logic`` bench with no unknown output after reset. The nine word checkers
 cost 2079 cells with the hierarchy kept, and the error sums that replace them cost 1112 (the sum in each
@@ -191,13 +194,17 @@ its set input.
      - 18133
      - 2218
      - 1381
+   * - Error sums registered
+     - 18250
+     - 2219
+     - 1453
 
 Counted on the RTL instead (Yosys ``read_slang``, ``proc``, ``flatten`` and ``opt`` on the whole byte), the
-flop bits with an asynchronous reset fell from 2695 to 2219, and those without rose from 838 to 1342. With
+flop bits with an asynchronous reset fell from 2695 to 2220, and those without rose from 838 to 1414. With
 ``proc`` alone, as in the attempt record "Routed flow in the sign-off budget", the counts are 2696 and 838
-against 2364 and 1198, because the trial checkers' reset is then still a reset input tied inactive.
+against 2365 and 1270, because the trial checkers' reset is then still a reset input tied inactive.
 
-The byte ends at 18133 cells, still above the 16,800 that a flow within its budget would need. The DBI write
+The byte ends at 18250 cells, still above the 16,800 that a flow within its budget would need. The DBI write
 word and the capture's words keep their reset, because two unit tests of ``tb/test_datapath.py`` read them
 before their first load (section "Registers without reset" above).
 
