@@ -304,8 +304,8 @@ With CONTROL[3] set, ``mem_train_rd`` is high and the memory sends PRBS7 on ever
 reached the word register, ``word latency + 4`` word clocks after the bit is set, every lane's trial checker
 restarts in its strobe domain, locks on the next seven bits and then counts the wrong bits of each ``rclk``
 period. The lane's ``zss_rd4to16`` sums them over a word and loads the sum with the word, so the sum crosses into
-``wclk`` at the trained capture phase just as the word does. PRBS\ *i* adds the sum at every load of the word
-register and stops at 255. The counts read 0 while the check is off, and COMMAND[4] clears them. Leave the check
+``wclk`` at the trained capture phase just as the word does. PRBS\ *i* adds the sum one clock after every load
+of the word register and stops at 255. The counts read 0 while the check is off, and COMMAND[4] clears them. Leave the check
 off while a sequence runs, because every trial restarts the checkers.
 
 Reads, writes and the strobe
