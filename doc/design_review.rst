@@ -401,3 +401,130 @@ in ``signoff/pending``.
        in the strobe's shorter phase keeps its setup.
      - ``stage_margin``, whose strobe comes from the memory's strobe model through the receiver and a delay
        line.
+
+Fourth review: the compact byte and the read side at the slicers
+----------------------------------------------------------------
+
+The slice was read again after the compact byte: the read side's netlists and the stage timing bench, with the
+bench's own product deck run with probes at ff_105c, ss_0c and ss_0c with doubled wire loads, and the byte's
+RTL, constraints and flow record, with review cases run in the logic bench. Kickback on Vref and DQ and an
+incomplete precharge were measured and are not the cause of S1 to S3. The amended plan was then read once more
+against the specification, the locked limits and these figures (U1 to U4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The divider loads the delay line's outputs differently in its two states, so the slicer clocks' edges
+       alternate by about 1.4 ps, and the capacitive trim's offset follows the edge at about 1 mV a ps. At
+       ff_105c, tap 63 and trim +63 slicer F's trip point differs by 0.75 mV between the divider's states.
+     - Blocks rows
+     - A clock buffer for each slicer and a matched one for the divider. The stage timing bench finds the trip
+       points for each divider state and previous decision.
+     - Not built yet (the slicers' clock buffers and the rebuilt stage timing bench, row
+       ``slicer_trip_spread``).
+   * - S2
+     - Every lane runs at its reset tap 32, the eye's centre, outside the stated range of taps 36 to 63. At
+       ss_0c, tap 32 and trim +63 slicer R's output latch changes 125 to 132 ps after its clock against a
+       117 ps high phase, so it takes 1 of 8 bits wrongly.
+     - Blocks rows
+     - The usable range contains 0.32 to 0.38 V at the corner's supply, and the stage rows are held at both of
+       its ends.
+     - Not built yet (the slicer that decides at 0.32 V, ``vref_usable_range`` in ``signoff/pending``).
+   * - S3
+     - At ss_0c, tap 36 and trim +63 the slicer decides 106 to 115 ps into a 117 ps phase, about 2 ps to
+       spare, while the stage margin reads 33.8 ps, because a decision after the phase is erased by the
+       precharge.
+     - Degrades margin
+     - The bench drives 1 mV beyond the worst trip point, referenced to the Vref tap, and prints the decision
+       margin.
+     - Not built yet (rows ``slicer_decision_margin`` and ``slicer_decision_margin_wire2x``).
+   * - S4
+     - The trim's gain follows the common mode (full scale ±102.9 mV at tap 32 and ±185.3 mV at tap 63 at
+       ss_0c), and a Vref write only set ``cal_due``, so a slicer trimmed at tap 32 is about 48 mV off after a
+       write of tap 63.
+     - Degrades margin
+     - A Vref write sets the lane's own recalibration request, and the sequencer calibrates the lane in the next
+       idle gap.
+     - Logic case ``vref_write_recalibrates_lane``, which failed on the RTL before the fix (no calibration
+       started and lane 3's trims stayed at 0).
+   * - S5
+     - The plates of clear trim bits and the held-off bank have no DC path and drift in the benches.
+     - Degrades margin
+     - Every capacitor plate has a DC path.
+     - Not built yet (the slicer's trim DAC, with the offset and stage benches started from settled plates).
+   * - T1
+     - With the PRBS check on during training the memory's stream never restarts from its seed, so training
+       ends with slips 7 and phase 0 on every lane and every later read is bit-shifted.
+     - Blocks rows
+     - Training reads restart the memory's PRBS whatever the check mode is.
+     - Logic case ``train_with_prbs_check``, which failed on the RTL before the fix (slips 7 and phase 0 on
+       every lane, and the reads after training shifted).
+   * - T2
+     - ``zss_calcount`` added the slicer bit unregistered, and the calibration multicycle relaxed those input
+       paths on the 2 GHz input delays while ``rclk`` runs at 1 GHz.
+     - Degrades margin
+     - The counters count registered bits, and the multicycle covers only paths between flops.
+     - Row ``flow_constraints`` and the flow's slacks. On the constraint check's synthesis at the slow
+       corner, ``rd_q[3]`` now reaches only the gather's input register, within one 500 ps strobe period
+       (27.7 ps of slack), where it reached lane 0's offset counter under the two-period exception before
+       the fix. No logic case, because a zero-delay simulation cannot show it.
+   * - T3
+     - At the end of calibration the trims showed their old register values for two word clocks.
+     - Degrades margin
+     - A sequence hands its codes to the registers in the clock in which it stops driving them.
+     - Logic case ``codes_handed_over`` (calibration commit, and the calibration inside training), which
+       failed on the RTL before the fix.
+   * - T4
+     - At the end of training or re-centring the delay codes, slips and capture phase showed old values for one
+       word clock while the postamble strobe runs, so a code step can put a runt pulse on ``rclk``.
+     - Blocks rows
+     - As T3. The delay line's code steps are glitch-free while the strobe runs.
+     - Logic case ``codes_handed_over`` (training and re-centring commits), which failed on the RTL before
+       the fix. The delay-line deck that steps across every carry code while the strobe runs is not built
+       yet.
+   * - T5
+     - ``cal_due`` was cleared by a calibration that failed.
+     - Cosmetic
+     - It is cleared only by a calibration that succeeds.
+     - Logic case ``failed_calibration_keeps_cal_due``, which failed on the RTL before the fix.
+   * - U1
+     - The full-trim decision times fit t = a + k/(Vcm − V0) with V0 = 0.23 to 0.25 V at ss_0c, which leaves
+       no decision at tap 24, yet no eye centre at 0.665 V lies below tap 31.5.
+     - Blocks rows
+     - The usable range is set in volts (0.32 to 0.38 V at every corner), and the slicer is sized at ss_0c
+       with doubled wire loads at 0.32 V on a 109 ps phase.
+     - Not built yet (the slicer, rows ``slicer_decision_margin`` and ``stage_margin`` at both ends of the
+       range).
+   * - U2
+     - The trim's full scale is about 0.504 × (Vcm − 0.131 V) at ss_0c, so a reach held at tap 32 is 0.79 of
+       itself at tap 24, and a 6 mV step there is 7.2 mV at tap 40.
+     - Degrades margin
+     - The reach is held at the low end of the range, the step at the high end, and the offset run trims at
+       the high end.
+     - Not built yet (``sampler_trim_range_wire2x`` at the low end, ``sampler_offset_trimmed`` at the high
+       end, with the slicer).
+   * - U3
+     - With ``cal_due`` as the recalibration request, a slicer out of reach recalibrates in every idle gap and
+       loses any read burst on nine lanes, and a second Vref write during a recalibration is lost.
+     - Degrades margin
+     - A per-lane request set by the write and cleared when the lane's calibration starts. A write during it
+       aborts it and requests another, and ``cal_due`` stays the status flag.
+     - Logic cases ``failed_recalibration_tried_once`` and ``second_vref_write_recalibrates``, which both
+       failed on the RTL before the fix.
+   * - U4
+     - Sharing the read-word checkers gives about 16,800 cells, removing resets removes routed tie cells rather
+       than synthesised ones, and a command bench stops at 30 minutes unless it sets ``minutes``.
+     - Degrades margin
+     - Targets of 16,800 cells after synthesis and 170 CPU-minutes of flow, and a run of at most 90 minutes
+       (70 aimed at). The flow bench starts first with every core and its own ``minutes`` limit.
+     - The ``flow`` bench of ``signoff run`` with the six flow rows, started first with every core and a
+       110-minute limit. Cells by step in the attempts record "Cells of the byte logic", the flow's runs in
+       "Routed flow in the sign-off budget", and the CPU time by bench and by flow stage in the datasheet's
+       section "CPU time".
