@@ -448,3 +448,11 @@ Stage timing decks stopping on their time step
    at another instant or not within the 2.2 ns that they ran. Capacitance on the static controls moved the
    stop and did not remove it, and Gear integration stopped sooner. The product and replay decks now start at
    the read deck's step (3 ps, and 2 ps at ff_0c), and none stopped in the CI run of 3cba632.
+
+PRBS7 error sums too slow at the slow corner
+   When the read-word check moved onto the trial checkers, each lane's count of wrong bits and its sum into the
+   gather's tally ran in one 500 ps strobe period, and the word clock added the lane's sum to its count inside the
+   600 ps bound of the lane words. In the routed byte of commit 0184dd2 the first path lacked 102 to 150 ps and
+   the second 71 ps at the slow corner, and an OpenSTA check of the synthesis before placement had already shown
+   both. The trial checker now registers its count of wrong bits, and the word clock samples the lane's sum a
+   clock before adding it, so the same check gives both paths positive slack.
