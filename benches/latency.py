@@ -51,6 +51,9 @@ LOGIC_MODULE = "latency_cases"
 # (under 0.8 ns), 16 bits (2 ns) and a divided strobe period, with room to spare
 BURST_SPAN_PS = 4000
 
+# Lanes trained alike take a burst's word at the same rclk edge, within half a divided strobe period
+LANE_SPREAD_PS = 250
+
 
 class LatencyError(measure.MeasurementError):
     pass
@@ -72,16 +75,21 @@ def bits_of(nibbles):
     return stream
 
 
+def word_starts(nibbles, word):
+    """Positions of a word's first bit in the stream that a sequence of nibbles carries, wherever it is found."""
+    word = [int(bit) for bit in word]
+    if len(word) != WORD_BITS or any(bit not in (0, 1) for bit in word):
+        raise LatencyError("a word is 16 bits of 0 and 1")
+    stream = bits_of(nibbles)
+    return [start for start in range(len(stream) - WORD_BITS + 1) if stream[start:start + WORD_BITS] == word]
+
+
 def find_word(nibbles, word):
     """Position of a word's first bit in the stream that a sequence of nibbles carries.
 
     The word must appear exactly once, so a missing, garbled or ambiguous stream fails.
     """
-    word = [int(bit) for bit in word]
-    if len(word) != WORD_BITS or any(bit not in (0, 1) for bit in word):
-        raise LatencyError("a word is 16 bits of 0 and 1")
-    stream = bits_of(nibbles)
-    found = [start for start in range(len(stream) - WORD_BITS + 1) if stream[start:start + WORD_BITS] == word]
+    found = word_starts(nibbles, word)
     if len(found) != 1:
         raise LatencyError("the word %s is in the stream %d times" % ("".join(map(str, word)), len(found)))
     return found[0]
@@ -172,13 +180,45 @@ def rising_nibbles(events, lane):
     return taken
 
 
-def taking_edge(taken, word, after, span=BURST_SPAN_PS):
-    """Time of the rclk edge whose nibble completes the word, searching the nibbles taken within a span
-    after a time. Later words and training data could repeat a 16-bit word, so the search stops at
-    the end of the burst's span."""
+def taking_edges(taken, word, after, span=BURST_SPAN_PS):
+    """Times of the rclk edges whose nibble completes the word, one for each place where the word is
+    found among the nibbles taken within a span after a time. Later words and training data could
+    repeat a 16-bit word, so the search stops at the end of the burst's span."""
     later = [(time_ps, value) for time_ps, value in taken if after < time_ps <= after + span]
-    start = find_word([value for _, value in later], word)
-    return later[(start + WORD_BITS - 1) // NIBBLE_BITS][0]
+    starts = word_starts([value for _, value in later], word)
+    return sorted({later[(start + WORD_BITS - 1) // NIBBLE_BITS][0] for start in starts})
+
+
+def taking_edge(taken, word, after, span=BURST_SPAN_PS):
+    """Time of the rclk edge whose nibble completes the word, which must be found exactly once."""
+    edges = taking_edges(taken, word, after, span)
+    if len(edges) != 1:
+        raise LatencyError("the word %s is in the stream %d times" % ("".join(map(str, word)), len(edges)))
+    return edges[0]
+
+
+def burst_edges(candidates, tolerance=LANE_SPREAD_PS):
+    """One taking edge for each lane of a burst, from each lane's candidate edges.
+
+    A word whose bits repeat every nibble (0x8888, say) can also be found one nibble off when the bits
+    around it continue the pattern. Every lane of a burst trains alike, so such a lane takes the
+    candidate within the tolerance of the median of the lanes that find their word once. A lane with no
+    candidate or more than one there, or a burst in which no lane finds its word once, fails.
+    """
+    if any(not edges for edges in candidates):
+        raise LatencyError("a lane's word is not in its stream")
+    single = [edges[0] for edges in candidates if len(edges) == 1]
+    if not single:
+        raise LatencyError("no lane finds its word exactly once")
+    reference = float(np.median(single))
+    chosen = []
+    for edges in candidates:
+        near = [edge for edge in edges if abs(edge - reference) <= tolerance]
+        if len(near) != 1:
+            raise LatencyError("a lane finds its word at %s, %d of them within %g ps of the other lanes' %g ps"
+                               % (edges, len(near), tolerance, reference))
+        chosen.append(near[0])
+    return chosen
 
 
 def load_time(loads, expected, after):
@@ -201,8 +241,8 @@ def read_cycles(run, lanes=9):
     words = []
     for burst in run["bursts"]:
         expected = sum(value << WORD_BITS * lane for lane, value in enumerate(burst["lanes"]))
-        edges = [taking_edge(taken[lane], word_bits(burst["lanes"][lane]), burst["first_ps"])
-                 for lane in range(lanes)]
+        edges = burst_edges([taking_edges(taken[lane], word_bits(burst["lanes"][lane]), burst["first_ps"])
+                             for lane in range(lanes)])
         loaded = load_time([tuple(load) for load in run["loads"]], expected, burst["first_ps"])
         first = min(edges)
         if loaded <= max(edges):

@@ -70,8 +70,10 @@ clock, because a lane's state changes only once a trial: one search engine for t
 one comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes'
 state in a register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the
 kit's slow-corner Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit
-c9c7edf) and for this byte (commit 7c3ea0d). Flattened, the same synthesis gives 38,615 cells before and
-19,115 now. The flow's own synthesis gives 21,672, of which 1,832 are buffers that its floorplan removes.
+c9c7edf) and for this byte (commit b0260d5). The read words are checked for PRBS7 on the lanes' own trial
+checkers, so the byte holds one PRBS7 generator and no word checker. Flattened, the same synthesis gives 38,615
+cells before and 18,491 now (``make area``), against the 16,800 that the plan aims at. The steps are recorded in
+the attempts record "Cells of the byte logic".
 
 .. list-table::
    :header-rows: 1
@@ -83,36 +85,37 @@ c9c7edf) and for this byte (commit 7c3ea0d). Flattened, the same synthesis gives
    * - Sequencer, window search, alignment and trial checkers (``zss_train`` before)
      - 1
      - 23,822 / 2,438
-     - 582 / 122 (``zss_train``), 3,297 / 547 (``zss_search``), 1,253 / 204 (``zss_align``), 1,260 / 288
-       (``zss_trial`` ×9), 216 / 108 (``zss_toggle_sync`` ×36, also in the calibration counters)
+     - 668 / 133 (``zss_train``), 3,251 / 547 (``zss_search``), 1,323 / 204 (``zss_align``), 1,467 / 351
+       (``zss_trial`` ×9), 216 / 108 (``zss_toggle_sync`` ×36, also in the calibration counters), 38 / 0
+       (``zss_lowest`` ×2, also in the calibration engine)
    * - Offset calibration (``zss_ofscal`` ×9 before)
      - 9 / 1
      - 5,580 / 909
-     - 1,975 / 354 (``zss_calib``), 900 / 207 (``zss_calcount`` ×9)
+     - 1,831 / 348 (``zss_calib``), 900 / 207 (``zss_calcount`` ×9)
    * - ``zss_capture``
      - 1
      - 2,935 / 325
-     - 2,334 / 316
+     - 2,340 / 316
    * - ``zss_prbs7``
-     - 10
+     - 10 / 1
      - 2,430 / 390
-     - 2,310 / 230
+     - 231 / 23
    * - ``zss_regs``
      - 1
      - 2,480 / 395
-     - 2,034 / 395
+     - 2,354 / 404
    * - ``zss_rd4to16``
      - 9
      - 1,773 / 423
-     - 1,494 / 423
+     - 1,854 / 513
    * - ``zss_byte`` own
      - 1
      - 1,397 / 195
-     - 1,384 / 195
+     - 1,982 / 314
    * - ``zss_dbi``
      - 1
      - 1,209 / 144
-     - 1,237 / 144
+     - 1,208 / 144
    * - ``zss_wr16to4``
      - 9
      - 441 / 162
@@ -120,7 +123,7 @@ c9c7edf) and for this byte (commit 7c3ea0d). Flattened, the same synthesis gives
    * - Total
      -
      - 42,067 / 5,381
-     - 20,717 / 3,695
+     - 20,104 / 3,774
 
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code

@@ -166,7 +166,9 @@ def make(work, target, logs):
     """One target of the stock flow, with each stage listed when its log appears."""
     command = make_command(work) + [str(target)]
     with open(work / "flow.log", "a") as log:
-        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT)
+        # Let the tools' idle threads sleep rather than spin, because the sign-off run's benches share the cores
+        environment = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+        process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
         seen = {path.name for path in logs.glob("*.log")} if logs.exists() else set()
         start = time.time()
         while process.poll() is None:

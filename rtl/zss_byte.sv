@@ -101,6 +101,7 @@ module zss_byte #(
 
   // Write path
   logic [127:0] write_data;
+  logic         write_valid;
   logic [143:0] write_word;
   logic [15:0]  prbs_bits;
   logic [3:0]   write_rst;
@@ -328,13 +329,14 @@ module zss_byte #(
   );
 
   zss_dbi dbi (
-    .clk    (wclk),
-    .rst_n  (rst_n),
-    .enable (dbi_enable),
-    .wr_data(write_data),
-    .wr_word(write_word),
-    .rd_word(word),
-    .rd_data(read_data)
+    .clk     (wclk),
+    .rst_n   (rst_n),
+    .enable  (dbi_enable),
+    .wr_valid(write_valid),
+    .wr_data (write_data),
+    .wr_word (write_word),
+    .rd_word (word),
+    .rd_data (read_data)
   );
 
   // Start the checkers only once the PRBS burst has reached the word register
@@ -367,7 +369,8 @@ module zss_byte #(
     .check_wrong ()
   );
 
-  assign write_data = prbs_write ? {8{prbs_bits}} : (wr_valid ? wr_data : 128'd0);
+  assign write_data  = prbs_write ? {8{prbs_bits}} : wr_data;
+  assign write_valid = prbs_write || wr_valid;
 
   // Release the serialisers so that each loads one ph180 period after the word clock edge
   always_ff @(posedge ph180 or negedge rst_n) begin

@@ -3,6 +3,7 @@ module zss_dbi (
   input  logic         clk,
   input  logic         rst_n,
   input  logic         enable,
+  input  logic         wr_valid,
   input  logic [127:0] wr_data,
   output logic [143:0] wr_word,
   input  logic [143:0] rd_word,
@@ -13,6 +14,8 @@ module zss_dbi (
   logic [15:0] many;
   logic [15:0] few;
   logic [15:0] invert;
+  logic [3:0]  idle_toggles;
+  logic        idle_invert;
 
   // Gather the last beat as sent and the new beats
   always_comb begin
@@ -62,16 +65,27 @@ module zss_dbi (
     invert = value;
   end
 
-  // Register the write word
+  // Decide the idle word, all zeros, from the last beat sent. Its first beat inverts when more than
+  // four lanes would toggle, and the rest follow it.
+  always_comb begin
+    idle_toggles = '0;
+    for (int lane = 0; lane < 8; lane++)
+      idle_toggles = idle_toggles + {3'd0, line[0][lane]};
+  end
+
+  assign idle_invert = idle_toggles > 4'd4;
+
+  // Register the write word. The valid bit selects between the data's and the idle word's decisions
+  // last, because it arrives late from the controller and fans out to every bit.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       wr_word <= '0;
     end else if (enable) begin
       for (int lane = 0; lane < 8; lane++)
-        wr_word[16*lane +: 16] <= wr_data[16*lane +: 16] ^ invert;
-      wr_word[143:128] <= invert;
+        wr_word[16*lane +: 16] <= wr_valid ? wr_data[16*lane +: 16] ^ invert : {16{idle_invert}};
+      wr_word[143:128] <= wr_valid ? invert : {16{idle_invert}};
     end else begin
-      wr_word <= {16'd0, wr_data};
+      wr_word <= {16'd0, wr_valid ? wr_data : 128'd0};
     end
   end
 

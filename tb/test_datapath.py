@@ -242,7 +242,7 @@ def toggle_patterns(rng, counts, start):
 @cocotb.test()
 async def dbi_both_ways(dut):
     rng = random.Random(7)
-    await reset(dut, 2000, ["enable", "wr_data", "rd_word"], ["wr_word", "rd_data"])
+    await reset(dut, 2000, ["enable", "wr_valid", "wr_data", "rd_word"], ["wr_word", "rd_data"])
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
 
@@ -254,8 +254,9 @@ async def dbi_both_ways(dut):
               for _ in range(60)]
     cases += [[1 << (beat % 8) for beat in range(16)], [0xFF ^ (1 << (beat % 8)) for beat in range(16)]]
 
-    async def send(beats, enable):
+    async def send(beats, enable, valid=1):
         dut.enable.value = enable
+        dut.wr_valid.value = valid
         dut.wr_data.value = word_of(beats)
         await RisingEdge(dut.clk)
         await Timer(100, unit="ps")
@@ -285,9 +286,21 @@ async def dbi_both_ways(dut):
     say(f"DBI enabled: {len(cases)} words, {inverted} of {beats_sent} beats inverted, "
         f"at most {worst} DQ toggles a beat as sent, decode restores every word")
 
+    # Idle words are sent as zeros, with the data on the bus ignored
+    for start in (0x00, 0x0F, 0x1F, 0xFF):
+        sent, dbi = dbi_encode([start] * 16, last_sent)
+        assert await send([start] * 16, 1) == word_of(sent, dbi)
+        last_sent = sent[-1]
+        sent, dbi = dbi_encode([0] * 16, last_sent)
+        assert await send([rng.getrandbits(8) for _ in range(16)], 1, valid=0) == word_of(sent, dbi), \
+            f"idle word after {last_sent:#04x}"
+        last_sent = sent[-1]
+    say("DBI enabled: idle words after last beats with 0, 4, 5 and 8 ones encode as zeros")
+
     # Disabled, data passes both ways and lane 8 is low
     for _ in range(20):
         beats = [rng.getrandbits(8) for _ in range(16)]
+        assert await send(beats, 0, valid=0) == 0
         assert await send(beats, 0) == word_of(beats)
         rd_word = rng.getrandbits(144)
         assert await decode(rd_word, 0) == rd_word & ((1 << 128) - 1)

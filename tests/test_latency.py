@@ -85,6 +85,31 @@ def test_taking_edge_searches_only_the_burst_span():
         latency.taking_edge(taken, WORD, 0, span=2000)
 
 
+def test_periodic_word_found_twice():
+    print("0x8888 after a zero nibble is found at bits 1 and 5, so taking_edge fails and taking_edges gives both")
+    periodic = latency.word_bits(0x8888)
+    bits = [0] * 4 + [1, 0, 0, 0] * 4 + [1, 1, 0, 0]
+    taken = [(1000 + 500 * index, value) for index, value in enumerate(nibbles_of(bits))]
+    assert latency.taking_edges(taken, periodic, 0) == [3000, 3500]
+    with pytest.raises(latency.LatencyError):
+        latency.taking_edge(taken, periodic, 0)
+
+
+def test_burst_edges_place_a_periodic_lane_by_the_others():
+    print("lanes at 4000 ps place a lane found at 3500 and 4000 ps, or at 4000 and 4500 ps, at 4000 ps")
+    for candidates in ([[4000], [3500, 4000], [4000]], [[4000, 4500], [4000], [4000]]):
+        assert latency.burst_edges(candidates) == [4000, 4000, 4000]
+        assert latency.burst_edges(candidates[::-1]) == [4000, 4000, 4000]
+
+
+def test_burst_edges_fail_without_a_single_lane_or_a_near_candidate():
+    print("every lane ambiguous, a lane with nothing near the others, two near candidates or a missing word fail")
+    for candidates in ([[3500, 4000], [4000, 4500]], [[4000], [4500, 5000]], [[4000], [3900, 4100]],
+                       [[4000], []]):
+        with pytest.raises(latency.LatencyError):
+            latency.burst_edges(candidates)
+
+
 # Edges
 
 def test_first_crossing_after_a_reference():
