@@ -456,3 +456,18 @@ PRBS7 error sums too slow at the slow corner
    the second 71 ps at the slow corner, and an OpenSTA check of the synthesis before placement had already shown
    both. The trial checker now registers its count of wrong bits, and the word clock samples the lane's sum a
    clock before adding it, so the same check gives both paths positive slack.
+
+DBI encoder behind the write valid
+   The byte gated the write word with ``wr_valid`` before the DBI encoder, so the valid input, 400 ps into the
+   word clock and fanned out to all 128 bits through a buffer tree, started the toggle counts and the chain of
+   decisions. In the routed byte of the CI run of b0260d5 that path missed setup at the slow corner by 24.1 ps
+   (``dbi.wr_word[13]``), and the 40 worst paths of the word clock were all in the encoder. The encoder now
+   decides on the ungated data and on the idle word (all zeros, whose decision depends only on the last beat
+   sent), and the valid bit selects between them at the register. Before placement the same path now has
+   305 ps of slack at the slow corner.
+
+A periodic word found twice by the latency bench
+   At ss_0c the latency bench stopped because lane 2's read word 0x8888, whose bits repeat every nibble, was
+   found at two places one nibble apart in the burst's span, after a nibble of zeros. Every lane of a burst
+   trains alike and takes its word at the same rclk edge, so a lane whose word is found twice now takes the
+   place within 250 ps of the lanes that find theirs once. A burst with no such lane still fails.
