@@ -409,6 +409,50 @@ takes ``rd_q``, and the lane-word bound a worst slack of +160.5 ps, on the captu
 18,250 cells after the flattened synthesis and 21,434 after the flow's. It has not been routed, so the flow's rows
 stay those of commit 0184dd2.
 
+Attempt 12: the flow inside the sign-off run
+--------------------------------------------
+
+The logic of commit b0260d5, attempt 11's with the registered error sums and the sequencing fixes of the fourth
+design review (recalibration request, hand-over of codes, registered calibration counts), went through
+attempt 5's settings as the ``flow`` bench of the whole ``.ci/run`` on a fresh clone, with every core (8
+threads), 2026-12-21 from 15:00 UTC. The benches shared the machine, and the load sampled every 30 s rose to
+38. The flow ended after 73 minutes with 11,702 CPU-s (195 CPU-minutes), last of the run, and missed the setup
+row at the slow corner by 24.1 ps. The other five rows were met (setup slack 57.5 ps at the fast corner, hold
+slack 40.1 and 11.3 ps at the slow and the fast corner, a 5 % derate, no route violation).
+
+Every one of the word clock's 40 worst setup paths ends in the DBI encoder's write word. The worst,
+into ``dbi.wr_word[13]``, starts at the ``wr_valid`` input 400 ps into the word clock, takes 340 ps through the
+buffer tree that gates all 128 data bits, and then runs through the toggle counts and the chain of decisions. The
+encoder is unchanged from attempt 8, where the slow setup slack was 20.6 ps, so placement alone moves this
+path by about 45 ps. The fix is in the logic (failure note "DBI encoder behind the write valid").
+
+The contention cost CPU time in the detailed router above all: 9,850 CPU-s against 7,555 in attempt 11, with
+the first two iterations at 3,932 and 4,249 CPU-s (5,010 and 425 violations), then 1,201, 318 and 2 CPU-s (131,
+3 and 0 violations). Its threads were busy 361 % of the wall time. The routed block holds 23,964 cells on
+9,611 µm² and 103.1 mm of wire with 216,689 vias.
+
+.. list-table:: Flow inside the sign-off run, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 98
+   * - Floorplan
+     - 51
+   * - Global and detailed placement
+     - 440
+   * - Clock-tree synthesis with timing repair
+     - 106
+   * - Global routing, its timing repair and pin access
+     - 986
+   * - Detailed routing
+     - 9,850
+   * - Fill and final report with extraction
+     - 97
+   * - Whole run (``cpu_s``)
+     - 11,702 (195 CPU-minutes, 73 minutes on 8 threads beside the benches)
+
 Result of the measurements
 --------------------------
 
