@@ -453,6 +453,45 @@ the first two iterations at 3,932 and 4,249 CPU-s (5,010 and 425 violations), th
    * - Whole run (``cpu_s``)
      - 11,702 (195 CPU-minutes, 73 minutes on 8 threads beside the benches)
 
+Attempt 13: the DBI encoder's valid select moved last
+------------------------------------------------------
+
+The logic of commit f94dda2, attempt 12's with the DBI encoder deciding on the ungated data and the valid bit
+selecting at its register, went through attempt 5's settings as the ``flow`` bench
+(``signoff sim signoff/zamstrobeslice.toml flow --corner tt`` on a fresh clone) with every core (8 threads) and
+the tools' idle threads told to sleep rather than spin (``OMP_WAIT_POLICY=PASSIVE``, set by ``flow/flow.py``),
+2026-12-21 from 16:19 to 16:54 UTC. The machine was otherwise idle but for short unit tests, and the load stayed
+between 6 and 8. Every flow row was met: setup slack 34.9 ps at the slow corner and 65.8 ps at the fast corner,
+hold slack 37.5 and 11.9 ps, a 5 % derate and no route violation. The run took 10,871 CPU-s (181 CPU-minutes)
+and 35 minutes, over the 170 CPU-minutes of the budget.
+
+The detailed router took 9,082 CPU-s (679 % of its 22 minutes) in six iterations, 5,103, 378, 147, 6, 3 and 3
+violations, then none, of which the first two cost 3,840 and 3,674 CPU-s, against 3,083 and 3,024 CPU-s on six
+threads in attempt 11 with about the same wire. The routed block holds 23,637 cells on 9,503 µm² with 101.0 mm
+of wire and 211,915 vias. The global router's pin access saw 250 unique instance patterns.
+
+.. list-table:: DBI valid select moved last, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 102
+   * - Floorplan
+     - 54
+   * - Global and detailed placement
+     - 173
+   * - Clock-tree synthesis with timing repair
+     - 84
+   * - Global routing, its timing repair and pin access
+     - 1,204
+   * - Detailed routing
+     - 9,082
+   * - Fill and final report with extraction
+     - 87
+   * - Whole run (``cpu_s``)
+     - 10,871 (181 CPU-minutes, 35 minutes on 8 threads)
+
 Result of the measurements
 --------------------------
 
