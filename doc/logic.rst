@@ -362,8 +362,9 @@ reached the word register, ``word latency + 4`` word clocks after the bit is set
 restarts in its strobe domain, locks on the next seven bits and then counts the wrong bits of each ``rclk``
 period. The lane's ``zss_rd4to16`` sums them over a word and loads the sum with the word, so the sum crosses into
 ``wclk`` at the trained capture phase just as the word does. PRBS\ *i* adds the sum one clock after every load
-of the word register and stops at 255. The counts read 0 while the check is off, and COMMAND[4] clears them. Leave the check
-off while a sequence runs, because every trial restarts the checkers.
+of the word register and stops at 255. The counts read 0 while the check is off, and COMMAND[4] clears them. The
+check pauses while a sequence runs, because every trial restarts the checkers, so the counts start again from 0
+after it.
 
 Reads, writes and the strobe
 ----------------------------
