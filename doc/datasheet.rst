@@ -9,9 +9,10 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "Logic and training", "Sampler and 1:2 stages" and "CPU time" give the whole ``signoff run`` of
-``.ci/run`` on a fresh clone of commit 3cba632 on 2026-12-21 (45 minutes on 8 cores), which ran every bench at the
-five corners, and the README's results table gives every row of that run. Unless a section says otherwise, the
+The sections "Logic and training", "CPU time" and "Logic flow" give the whole ``signoff run`` of ``.ci/run`` on
+a fresh clone of commit 0db2acc on 2026-12-21 (67.2 minutes on 8 cores), which ran every bench at the five
+corners and the routed flow, and the README's results table gives every row of that run. The section "Sampler
+and 1:2 stages" gives the CI run of 3cba632, whose slicer and stages are unchanged. Unless a section says otherwise, the
 other sections keep the figures of the CI run of commit a34d684 on 2026-12-20. The logic, the slicer's trim bank
 and the 1:2 stages have changed since then, so where a figure below differs from the README's, the README's is
 the one of the present design.
@@ -64,16 +65,16 @@ PRBS7 generators and checkers, the APB registers, the offset calibration of all 
 sequencer. The user guide of the logic, "Logic of the byte" (``doc/logic.rst``), gives its ports, registers,
 sequences and the memory timing that it relies on.
 
-What runs in each lane's strobe domain stays per lane: the gathering of its read bits, its trial checker and
-its calibration counters. What decides codes runs in the word clock as shared engines that serve one lane a
-clock, because a lane's state changes only once a trial: one search engine for the deskew window of every lane,
-one comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes'
-state in a register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the
-kit's slow-corner Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit
-c9c7edf) and for this byte (commit b0260d5). The read words are checked for PRBS7 on the lanes' own trial
-checkers, so the byte holds one PRBS7 generator and no word checker. Flattened, the same synthesis gives 38,615
-cells before and 18,491 now (``make area``), against the 16,800 that the plan aims at. The steps are recorded in
-the attempts record "Cells of the byte logic".
+What runs in each lane's strobe domain stays per lane: the gathering of its read bits, its trial checker and its
+calibration counters. What decides codes runs in the word clock as shared engines that serve one lane a clock,
+because a lane's state changes only once a trial: one search engine for the deskew window of every lane, one
+comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes' state in a
+register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the kit's slow-corner
+Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit c9c7edf) and for the byte
+of commit b0260d5, whose DBI encoder has since taken the write valid last. The read words are checked for PRBS7 on
+the lanes' own trial checkers, so the byte holds one PRBS7 generator and no word checker. Flattened, the same
+synthesis gives 38,615 cells before and 18,491 now (``make area``), against the 16,800 that the plan aims at. The
+steps are recorded in the attempts record "Cells of the byte logic".
 
 .. list-table::
    :header-rows: 1
@@ -147,11 +148,11 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
      - ff_105c
      - Limit
    * - Training, worst of the skew sweep (word clocks)
-     - 1299
-     - 1283
-     - 1180
-     - 1372
-     - 1352
+     - 1298
+     - 1282
+     - 1179
+     - 1371
+     - 1351
      - ≤ 2,000
    * - Delay code trained for the lane
      - 173
@@ -168,10 +169,10 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
      - 0
      -
 
-The ``logic`` bench runs 16 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
+The ``logic`` bench runs 22 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
 ``tests/cases`` (``make views``), a Yosys synthesis with ``check -assert`` and no latch, and a separate Icarus
-reset test that counts unknown outputs. It gave 16 cases, none failing, 0 unknown outputs after reset and 42072
-generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
+reset test that counts unknown outputs. In the CI run it gave 22 cases, none failing, 0 unknown outputs after
+reset and 17067 generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
 ±95 mV under 3 mV rms of noise, ends within one trim step of zero with no flag. A re-centring after a 25 ps move of
 the strobe costs about 340 word clocks (logic case ``recentring``).
 
@@ -476,17 +477,15 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-3cba632. The two ``stage_timing`` runs with doubled wire loads stopped on the slicer's wrong bits and printed no
-CPU time, so their figure is the sum of their decks' own CPU times. The whole ``.ci/run`` took 44.8 minutes on
-8 cores (318 CPU-minutes by the shell's count), against 61.4 minutes and 394 CPU-minutes in the CI run of
-9f3c5e9. Two changes to ``stage_timing`` made most of the difference. Its decks start at the read deck's time step
-instead of stopping and running again, and every deck of a step runs side by side, because its seven runs start
-last and their chains of steps set the run's end. Its runs with doubled wire loads now stop at the first failing
-case. The other benches, on unchanged circuits, took 5 to 25 % less CPU time than in the run of 9f3c5e9, so part
-of the gain is the machine. Sampled every 30 s, the load stayed between 9 and 34 until the last ``stage_timing``
-run ended, 39 minutes in. The planted faults, which had started at 37 minutes, ran for 6 minutes more, the one on
-``offset`` at ss_0c alone for the last 2. The routed flow, which the plan budgets at 150 CPU-minutes, is not in
-the run (section "Logic flow").
+0db2acc, which took 67.2 minutes on 8 cores and 469 CPU-minutes in the benches' own counts, against the
+90 minutes that the plan allows and the 70 that it aims at. The routed flow starts first with every core and
+was the run's longest chain. The benches held the machine until 45 to 55 minutes
+into the run (the load, sampled every 30 s, peaked at 35), so the flow's detailed router used 3.4 of its 8 threads
+on average, and the flow ended 66 minutes in, last of all. It took 163 CPU-minutes, within the 170 of the
+plan. The benches and the planted faults took 306 CPU-minutes, against the plan's 280, and ``stage_timing``
+alone 105, against 60. The two ``stage_timing`` runs with doubled wire loads stopped on the slicer's wrong
+bits and printed no CPU time, so their figure is the sum of their decks' own CPU times, and the lane's two
+6 mm runs stop at once, because that channel is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -495,50 +494,76 @@ the run (section "Logic flow").
      - Runs
      - CPU (s), all runs
      - Longest run (s)
+   * - ``flow``
+     - 1
+     - 9781
+     - 9781
    * - ``stage_timing``
      - 7 (2 stopped, no figure)
-     - 5265 (the 5 that printed), 1115 (the 2 that stopped, from their decks)
-     - 1170
+     - 5209 (the 5 that printed), 1081 (the 2 that stopped, from their decks)
+     - 1223
    * - ``lane``
-     - 5
-     - 4690
-     - 1105
-   * - ``model``
-     - 5
-     - 1988
-     - 597
+     - 7 (2 at 6 mm stopped at once)
+     - 4644
+     - 1076
    * - ``offset``
      - 6
-     - 2333
-     - 403
+     - 2020
+     - 352
+   * - ``model``
+     - 5
+     - 1920
+     - 545
    * - ``delayline``
      - 10
-     - 1888
-     - 221
+     - 1727
+     - 183
    * - ``latency``
      - 2
-     - 398
-     - 200
+     - 325
+     - 164
    * - ``logic``
      - 1
-     - 243
-     - 243
+     - 270
+     - 270
    * - ``constraints``
      - 1
-     - 124
-     - 124
+     - 125
+     - 125
    * - ``channel``
      - 1
-     - 0.5
-     - 0.5
+     - 0.4
+     - 0.4
    * - planted faults, a row each
      - 4
-     - 977
-     - 366
+     - 1031
+     - 353
    * - whole run
-     - 
-     - 19,022 (317 CPU-minutes)
-     - 
+     -
+     - 28,135 (469 CPU-minutes)
+     -
+
+.. list-table:: Routed flow in the CI run, CPU time by stage
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 85
+   * - Floorplan
+     - 49
+   * - Global and detailed placement
+     - 134
+   * - Clock-tree synthesis with timing repair
+     - 60
+   * - Global routing, its timing repair and pin access
+     - 995
+   * - Detailed routing (six iterations, 5,103, 378, 147, 6, 3 and 3 violations, then none)
+     - 8292
+   * - Fill and final report with extraction
+     - 87
+   * - Whole bench (``cpu_s``)
+     - 9781 (163 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -1105,21 +1130,22 @@ placement density of 0.45 and a 40 % layer reserve on global routes made the lat
 cheaper. Fewer cell masters saved little, because the pin-access patterns fell only from 257 to 240. The stand-in
 met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
-The byte with the shared engines and its search read registered (commit 4f52953) met all six flow rows in
-``make flow`` on 2026-12-21 (routed logic, extracted wires):
+The sign-off run routes the byte with its ``flow`` bench, which runs the same script with every core and
+starts first, because it is the run's longest chain. In the CI run of 0db2acc it met all six flow rows (routed
+logic, extracted wires):
 
-.. list-table:: Routed byte, commit 4f52953
+.. list-table:: Routed byte in the CI run of 0db2acc
    :header-rows: 1
 
    * - Figure
      - Slow corner
      - Fast corner
    * - Setup slack
-     - 20.6 ps
-     - 45.6 ps
+     - 34.9 ps
+     - 65.8 ps
    * - Hold slack
-     - 34.7 ps
-     - 7.1 ps
+     - 37.5 ps
+     - 11.9 ps
    * - Derate, early and late
      - 5 %
      - 5 %
@@ -1127,15 +1153,15 @@ The byte with the shared engines and its search read registered (commit 4f52953)
      - 0
      -
    * - Cells, die
-     - 24,330 cells on 9,591 µm²
+     - 23,637 cells on 9,503 µm²
      -
 
-That run took 193 CPU-minutes and 40 minutes on 8 threads, of which the detailed router took 164 CPU-minutes.
-The budget gives the flow 150 CPU-minutes inside a sign-off run of at most 60 minutes on 8 cores, so the flow is
-not yet a bench of ``signoff run`` and its six rows stay in ``signoff/pending``. A denser placement made the
-router's work larger, and four threads cost the router's first iteration as much CPU time as eight. The runs are
-recorded in "Routed flow in the sign-off budget" (attempts 7 to 10). Without the flow, the CI run of 3cba632
-took 318 CPU-minutes, so a flow within its budget would also need the benches to take less.
+It took 163 CPU-minutes and ended 66 minutes into the run, within the 170 CPU-minutes that the plan gives
+it. Alone on the machine the same logic took 181 CPU-minutes and 35 minutes on 8 threads, with the same
+figures and the same six detailed-route iterations. The
+routed block holds 23,637 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at,
+and 101.0 mm of wire. Before the DBI encoder took the write valid last, the same bench missed the slow
+setup row by 24.1 ps in the encoder (failure note "DBI encoder behind the write valid"). The runs are recorded in "Routed flow in the sign-off budget" (attempts 11 to 14).
 
 The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
 slow corner, and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check,

@@ -25,13 +25,14 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 3cba632 on 2026-12-21
-(exit 0, `SIGNOFF OPEN`, 37 of 61 items passed and every failing one pending, planted faults 4 of 4), except
-where the table says otherwise. That run took 44.8 minutes on 8 cores (318 CPU-minutes by the shell's count),
-within the 60 minutes that CI allows; the datasheet's section "CPU time" gives it by bench. The routed flow is
-not part of it. Schematic figures are ngspice
-on the SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each
-corner from those simulations, and logic figures from the RTL in Icarus. No figure is from an extracted layout.
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 0db2acc on 2026-12-21 (exit
+0, `SIGNOFF OPEN`, 43 of 64 items passed and every failing one pending, planted faults 4 of 4), except where
+the table says otherwise. That run took 67.2 minutes on 8 cores (469 CPU-minutes in the benches' own counts),
+within the 90 minutes that the plan allows, and the routed flow ran inside it as its first bench. The datasheet's
+section "CPU time" gives the run by bench and the flow by stage. Schematic figures are ngspice on the SPICE
+subcircuits with estimated wire loads, model figures come from the Python model built at each corner from those
+simulations, and logic figures from the RTL in Icarus or, for the routed logic, from its extracted wires. No figure
+of the analog blocks is from an extracted layout.
 
 | figure | source | tt | worst of the five corners | specification |
 | --- | --- | --- | --- | --- |
@@ -41,37 +42,39 @@ corner from those simulations, and logic figures from the RTL in Icarus. No figu
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
 | energy, write bit plus read bit | schematic | 0.174 pJ | 0.198 pJ (ff_0c) | ≤ 1.6 pJ at tt |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1299 | 1372 (ff_0c) | ≤ 2,000 |
+| training, word clocks | logic on the model | 1298 | 1371 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
 | read margin at 1e-15 after training | model | 0.379 UI | 0.350 UI (ff_0c) | ≥ 0.25 UI |
 | slicer to 1:2 stage, least setup or hold margin (full trim, ±1 mV, Vref taps 36 and 63) | schematic | 70.7 ps | 33.0 ps (ss_105c); not met with doubled wire loads at ss_0c and ss_105c | ≥ 25 ps |
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.028 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
-| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.50 mV | 3.50 mV (ss_105c) | ≤ 12 mV |
+| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 3.50 mV | 3.50 mV (tt, ss_105c) | ≤ 12 mV |
 | sampler offset sigma before trim | schematic | 25.0 mV | 25.5 mV (ff_105c) | reported (stretch) |
 | slicer trim range / largest step | schematic | ±112.5 / 3.93 mV | ±102.7 mV (ss_0c) / 4.32 mV (ss_105c); 87.5 mV at ss_0c with doubled wire loads (not met) | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
 | read / write latency | logic and schematic | (run at ss) | 6.48 / 0.87 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
-| logic bench: cases / failing / unknown outputs after reset | logic | 16 / 0 / 0 | | ≥ 10 / 0 / 0 |
+| logic bench: cases / failing / unknown outputs after reset | logic | 22 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
 | strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.39 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
 | planted faults caught by their rows | | 4 of 4 | | every fault |
-| routed logic: setup / hold slack, slow corner | routed logic (`make flow` on 4f52953, outside CI) | | 20.6 / 34.7 ps | ≥ 0 |
-| routed logic: setup / hold slack, fast corner | routed logic (`make flow` on 4f52953, outside CI) | | 45.6 / 7.1 ps | ≥ 0 |
-| routed logic: derate / detailed-route violations | routed logic (`make flow` on 4f52953, outside CI) | | 5 % / 0 | ≥ 5 % / 0 |
+| routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 34.9 / 37.5 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 65.8 / 11.9 ps | ≥ 0 |
+| routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
 estimate with the jitter and noise that it states. The delay line's full sweep, the crossed corners, the doubled
 wire loads and the area are make targets outside CI, and the datasheet gives their runs.
 
 The byte's logic shares one search engine, one alignment comparator bank and one calibration engine among its
-nine lanes, so it is about half the size it was (19,115 cells against 38,615 in the same synthesis). It goes
-through the kit's stock OpenROAD flow with `make flow`, routed and timed at the slow and fast corners with a 5 %
-derate. It meets every flow row there, but it takes 193 CPU-minutes against the 150 that the sign-off run can
-give it, so it is not yet a bench of that run and the six flow rows stay in `signoff/pending`. The datasheet's
-section "Logic flow" gives what was run. In CI the `constraints` bench checks the flow's constraints on the slow-corner synthesis, and four planted faults (two in
-circuits, one in the logic and one in the flow's constraints) must each fail their row.
+nine lanes, and each lane's trial checker also checks the PRBS7 of read words, so it is less than half the size
+it was (18,491 cells against 38,615 in the same synthesis, where the plan aims at 16,800). `signoff run` takes it
+through the kit's stock OpenROAD flow as its `flow` bench, routed and timed on extracted wires at the slow and
+fast corners with a 5 % derate; `make flow` runs the same script alone. In the run above the flow took
+163 CPU-minutes beside the benches, against the 170 that the plan gives it, and the datasheet's section
+"Logic flow" gives what was run. The `constraints` bench checks the flow's constraints on the slow-corner
+synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
+each fail their row.
 
 ## Commands
 
