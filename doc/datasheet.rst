@@ -70,10 +70,10 @@ calibration counters. What decides codes runs in the word clock as shared engine
 because a lane's state changes only once a trial: one search engine for the deskew window of every lane, one
 comparator bank for word alignment and one calibration engine for the 18 slicers, each with its lanes' state in a
 register file. The table gives cells and flops by part from Yosys with the hierarchy kept, on the kit's slow-corner
-Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit c9c7edf) and for the byte
-of commit b0260d5, whose DBI encoder has since taken the write valid last. The read words are checked for PRBS7 on
+Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit c9c7edf) and for this byte
+(commit 0db2acc). The read words are checked for PRBS7 on
 the lanes' own trial checkers, so the byte holds one PRBS7 generator and no word checker. Flattened, the same
-synthesis gives 38,615 cells before and 18,491 now (``make area``), against the 16,800 that the plan aims at. The
+synthesis gives 38,615 cells before and 18,934 now (``make area``), against the 16,800 that the plan aims at. The
 steps are recorded in the attempts record "Cells of the byte logic".
 
 .. list-table::
@@ -86,7 +86,7 @@ steps are recorded in the attempts record "Cells of the byte logic".
    * - Sequencer, window search, alignment and trial checkers (``zss_train`` before)
      - 1
      - 23,822 / 2,438
-     - 668 / 133 (``zss_train``), 3,251 / 547 (``zss_search``), 1,323 / 204 (``zss_align``), 1,467 / 351
+     - 668 / 133 (``zss_train``), 3,246 / 547 (``zss_search``), 1,413 / 204 (``zss_align``), 1,467 / 351
        (``zss_trial`` ×9), 216 / 108 (``zss_toggle_sync`` ×36, also in the calibration counters), 38 / 0
        (``zss_lowest`` ×2, also in the calibration engine)
    * - Offset calibration (``zss_ofscal`` ×9 before)
@@ -104,7 +104,7 @@ steps are recorded in the attempts record "Cells of the byte logic".
    * - ``zss_regs``
      - 1
      - 2,480 / 395
-     - 2,354 / 404
+     - 2,332 / 404
    * - ``zss_rd4to16``
      - 9
      - 1,773 / 423
@@ -112,11 +112,11 @@ steps are recorded in the attempts record "Cells of the byte logic".
    * - ``zss_byte`` own
      - 1
      - 1,397 / 195
-     - 1,982 / 314
+     - 1,933 / 314
    * - ``zss_dbi``
      - 1
      - 1,209 / 144
-     - 1,208 / 144
+     - 1,414 / 144
    * - ``zss_wr16to4``
      - 9
      - 441 / 162
@@ -124,7 +124,7 @@ steps are recorded in the attempts record "Cells of the byte logic".
    * - Total
      -
      - 42,067 / 5,381
-     - 20,104 / 3,774
+     - 20,324 / 3,774
 
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code

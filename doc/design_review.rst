@@ -286,11 +286,9 @@ in ``signoff/pending``.
      - Blocks rows
      - One shared search engine, one alignment comparator bank and one interleaved calibration engine, each
        with its lanes' state in a register file. The flow is a bench of the run.
-     - Cells and flops by part in the datasheet. ``make flow`` meets all six flow rows on the compact byte,
-       but in 193 CPU-minutes against the 150 of the budget, so the flow is not yet a bench of
-       ``signoff run`` (attempts record "Routed flow in the sign-off budget"). The CI run of 3cba632 took
-       318 CPU-minutes without it, so even a flow within its budget would take the run past 60 minutes on
-       8 cores until the benches' own CPU time comes down.
+     - Cells and flops by part in the datasheet. The ``flow`` bench of ``signoff run`` meets all six flow rows,
+       in 163 CPU-minutes inside the CI run of 0db2acc (67.2 minutes on 8 cores), attempts record "Routed flow
+       in the sign-off budget".
    * - X2
      - At ss_0c with the trim at ±63 and 1 to 3 mV at the slicer, its output settles 119 to 135 ps after the
        clock, which leaves 22 to 34 ps to the 1:2 stage's capture. ``stage_timing`` ties every trim to 0, clocks

@@ -492,6 +492,39 @@ of wire and 211,915 vias. The global router's pin access saw 250 unique instance
    * - Whole run (``cpu_s``)
      - 10,871 (181 CPU-minutes, 35 minutes on 8 threads)
 
+Attempt 14: the flow inside the sign-off run, met
+-------------------------------------------------
+
+The logic of attempt 13 (commit 0db2acc) as the ``flow`` bench of the whole ``.ci/run`` on a fresh clone, with
+every core and the idle threads sleeping, 2026-12-21 from 16:54 UTC. Every flow row was met with the same
+figures as in attempt 13 (setup slack 34.9 and 65.8 ps, hold slack 37.5 and 11.9 ps, a 5 % derate, no route
+violation, 23,637 cells on 9,503 µm²), and the run ended with ``SIGNOFF OPEN`` after 67.2 minutes. The benches
+held the machine until 45 to 55 minutes in (load up to 35), and the flow ended 66 minutes in, last of the run,
+with 9,781 CPU-s (163 CPU-minutes), within the budget. Its detailed router took 8,292 CPU-s in the same six
+iterations as attempt 13 and used 3.4 threads on average over 41 minutes.
+
+.. list-table:: Flow inside the sign-off run of 0db2acc, CPU time by stage (s)
+   :header-rows: 1
+
+   * - Stage
+     - CPU (s)
+   * - Synthesis
+     - 85
+   * - Floorplan
+     - 49
+   * - Global and detailed placement
+     - 134
+   * - Clock-tree synthesis with timing repair
+     - 60
+   * - Global routing, its timing repair and pin access
+     - 995
+   * - Detailed routing
+     - 8,292
+   * - Fill and final report with extraction
+     - 87
+   * - Whole run (``cpu_s``)
+     - 9,781 (163 CPU-minutes, 66 minutes on 8 threads beside the benches)
+
 Result of the measurements
 --------------------------
 
@@ -517,9 +550,12 @@ were busy throughout, so the benches' own CPU time must also come down before th
 60 minutes. The byte's synthesis (Yosys, ``proc`` on the whole RTL) holds 2,696 flop bits with an asynchronous
 reset and 838 without, and 884 of the reset bits are in ten registers 54 to 144 bits wide.
 
-The flow now runs as the ``flow`` bench of the sign-off run, with 170 CPU-minutes. With the read-word check on
-the trial checkers and fewer resets (attempt 11), the routed block fell to 23,367 cells and 98.5 mm of wire, and
-the flow to 149 CPU-minutes on six threads. The first two detailed-route iterations took about 3,050 CPU-s each,
-31 CPU-s a millimetre of the first iteration's wire. That run missed the slow setup row on the new error sums.
-Commit bb90e93 corrects them, as the synthesis-level check shows, and adds 312 cells to the flow's synthesis, but
-the six rows need a routed run of that commit before they can be read from it.
+The flow now runs as the ``flow`` bench of the sign-off run, whose plan gives it 170 CPU-minutes inside a run of
+at most 90 minutes on 8 cores. With the read-word check on the trial checkers and fewer resets (attempt 11), the
+routed block fell to 23,367 cells and 98.5 mm of wire, and the flow to 149 CPU-minutes on six threads, but the new
+error sums missed the slow setup row. With them registered and the sequencing fixes merged, the run of b0260d5
+missed the same row by 24.1 ps in the DBI encoder (attempt 12), which the logic then corrected. The byte of
+0db2acc met every flow row alone on the machine in 181 CPU-minutes on 8 threads (attempt 13) and inside the
+sign-off run in 163 (attempt 14), whose whole ``.ci/run`` took 67.2 minutes. The routed block holds 23,637
+cells, above the plan's 19,500, and the logic 18,934 cells after synthesis, above its 16,800, so those two
+targets are not met (attempts record "Cells of the byte logic").

@@ -161,6 +161,13 @@ read and one lowest-request encoder shared by two engines, came to 18922 cells.
    * - The count of wrong bits registered in the trial checker and the error sum sampled a clock before it is
        added, for timing at the slow corner (commit bb90e93)
      - 18250
+   * - Merged with the sequencing fixes of the fourth design review: per-lane recalibration requests and
+       trim commits, codes handed over in the sequence's last clock, registered calibration counts
+       (commit b0260d5)
+     - 18491
+   * - The DBI encoder deciding on the ungated data and on the idle word, with the write valid selecting at
+       its register, for timing at the slow corner (commit f94dda2)
+     - 18934
 
 Each row passed all 16 cases of the ``logic`` bench with no unknown output after reset. The nine word checkers
 cost 2079 cells with the hierarchy kept, and the error sums that replace them cost 1112 (the sum in each
@@ -204,7 +211,9 @@ flop bits with an asynchronous reset fell from 2695 to 2220, and those without r
 ``proc`` alone, as in the attempt record "Routed flow in the sign-off budget", the counts are 2696 and 838
 against 2365 and 1270, because the trial checkers' reset is then still a reset input tied inactive.
 
-The byte ends at 18250 cells, still above the 16,800 that a flow within its budget would need. The DBI write
+The last two rows passed all 22 cases of the ``logic`` bench. The byte ends at 18934 cells, above the 16,800
+that the plan aims at, although its routed flow met its rows in 163 CPU-minutes inside the sign-off run
+(attempt record "Routed flow in the sign-off budget", attempt 14). The DBI write
 word and the capture's words keep their reset, because two unit tests of ``tb/test_datapath.py`` read them
 before their first load (section "Registers without reset" above).
 
