@@ -190,7 +190,8 @@ def taking_edges(taken, word, after, span=BURST_SPAN_PS):
 
 
 def taking_edge(taken, word, after, span=BURST_SPAN_PS):
-    """Time of the rclk edge whose nibble completes the word, which must be found exactly once."""
+    """Time of the rclk edge whose nibble completes the word. Every place where the word is found must end
+    in that one nibble, so a word found at two places one nibble or more apart fails."""
     edges = taking_edges(taken, word, after, span)
     if len(edges) != 1:
         raise LatencyError("the word %s is in the stream %d times" % ("".join(map(str, word)), len(edges)))
