@@ -136,6 +136,21 @@ def vref_level(vdd, code):
     return vdd * (0.25 + 0.5 * code / 63)
 
 
+# The read eye's centre, VMEM/2, for a memory supply within 5 % of 0.70 V, with 10 mV either side
+USABLE_VREF = (0.32, 0.38)
+
+
+def usable_taps(vdd):
+    """The Vref taps at both ends of the usable range at a controller supply: the highest tap at or
+    under its low end and the lowest at or over its high end."""
+    low, high = USABLE_VREF
+    codes = [code for code in range(64) if vref_level(vdd, code) <= low + 1e-9]
+    upper = [code for code in range(64) if vref_level(vdd, code) >= high - 1e-9]
+    if not codes or not upper:
+        raise ValueError("the taps at %.3f V do not span %.2f to %.2f V" % (vdd, low, high))
+    return codes[-1], upper[0]
+
+
 def include_levels():
     return "".join(".include %s\n" % (ngspice.ROOT / "spice" / name) for name in ("zss_wrpath.sp", "zss_rdpath.sp"))
 

@@ -56,8 +56,7 @@ MEMORY_EDGE = 20e-12
 # The longest line, where its rise and fall delays differ most
 DELAY_CODE = 255
 
-# Usable Vref taps at both ends, and the trims of each case (a negative trim sets tsign)
-VREF_TAPS = (36, 63)
+# Trims of each case (a negative trim sets tsign)
 TRIMS = (0, 63, -63)
 OVERDRIVE = 1e-3
 
@@ -615,12 +614,13 @@ def main():
     folder = conditions["dir"] / "stage_timing"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = conditions["vdd"]
+    taps = lanedecks.usable_taps(vdd)
     print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, +-%g mV"
-          % (conditions["name"], DELAY_CODE, VREF_TAPS, TRIMS, OVERDRIVE * 1e3), flush=True)
+          % (conditions["name"], DELAY_CODE, taps, TRIMS, OVERDRIVE * 1e3), flush=True)
 
     # Product runs, one a tap and trim
     # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
-    names = {case_name(tap, trim): (tap, trim) for tap in VREF_TAPS for trim in TRIMS}
+    names = {case_name(tap, trim): (tap, trim) for tap in taps for trim in TRIMS}
     trimmed = [name for name, (_, trim) in names.items() if trim]
     lanedecks.run_deck(trip_deck(conditions, [names[name] for name in trimmed], "offsets"), "offsets", folder)
     offsets = trip_points(ngspice.read_table(folder / "offsets.dat"), [expected_trip(names[name][1]) for name in trimmed],

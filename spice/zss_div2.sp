@@ -1,5 +1,15 @@
 * strobe divide by two
-.subckt zss_div2 clk clkb rstb q qb m mb vdd vss
+.subckt zss_div2 clock clockb rstb q qb m mb vdd vss
+
+* clock buffers, each matched to a slicer's own
+Nclkinvn clk_bar clock vss vss nmos_lvt l=20n nfin=2
+Nclkinvp clk_bar clock vdd vdd pmos_lvt l=20n nfin=2
+Nclkn clk clk_bar vss vss nmos_lvt l=20n nfin=8
+Nclkp clk clk_bar vdd vdd pmos_lvt l=20n nfin=8
+Nclkbinvn clkb_bar clockb vss vss nmos_lvt l=20n nfin=2
+Nclkbinvp clkb_bar clockb vdd vdd pmos_lvt l=20n nfin=2
+Nclkbn clkb clkb_bar vss vss nmos_lvt l=20n nfin=8
+Nclkbp clkb clkb_bar vdd vdd pmos_lvt l=20n nfin=8
 
 * reset inverter, static, one fin
 Nrstinvn rst rstb vss vss nmos_rvt l=20n nfin=1
@@ -41,6 +51,10 @@ Nqbn qb q vss vss nmos_lvt l=20n nfin=2
 Nqbp qb q vdd vdd pmos_lvt l=20n nfin=3
 
 * wire loads
+Cclk_bar clk_bar vss {0.15f*wirex*cscale}
+Cclk clk vss {0.15f*wirex*cscale}
+Cclkb_bar clkb_bar vss {0.15f*wirex*cscale}
+Cclkb clkb vss {0.15f*wirex*cscale}
 Crst rst vss {0.15f*wirex*cscale}
 Cmaster master vss {0.15f*wirex*cscale}
 Cmaster_in_p master_in_p vss {0.15f*wirex*cscale}

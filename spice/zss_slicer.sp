@@ -1,6 +1,14 @@
 * sampling latch
 .subckt zss_slicer din vref clk cal tsign t5 t4 t3 t2 t1 t0 q qb vdd vss
 
+* own clock buffer
+* The slicer's tail and precharge hang behind two inverters, so the delay line sees one small gate
+* and the divider's state never reaches the slicer's clock edge.
+Nclkinvn clk_bar clk vss vss nmos_lvt l=20n nfin=2
+Nclkinvp clk_bar clk vdd vdd pmos_lvt l=20n nfin=2
+Nsamplen sample clk_bar vss vss nmos_lvt l=20n nfin=8
+Nsamplep sample clk_bar vdd vdd pmos_lvt l=20n nfin=8
+
 * input select, two fins to keep the gate time constant near 1 ps
 * The reference side has an always-on copy of the pad gate, so both input gates see the same
 * series resistance and kickback. Without it the slicer showed 7 mV of offset at ss_0c.
@@ -15,7 +23,7 @@ Nrefp vref vss ref_gate vdd pmos_lvt l=20n nfin=2
 
 * input pair and tail
 * The tail is seven times the pair, so the pair's sources stay near 15 mV and I/gm stays above 0.1 V at ss_0c.
-Ntail tail clk vss vss nmos_slvt l=20n nfin=28
+Ntail tail sample vss vss nmos_slvt l=20n nfin=28
 Nindata int_data data_gate tail vss nmos_slvt l=20n nfin=4
 Ninref int_ref ref_gate tail vss nmos_slvt l=20n nfin=4
 
@@ -26,15 +34,15 @@ Nlatpdata out_data out_ref vdd vdd pmos_lvt l=20n nfin=2
 Nlatpref out_ref out_data vdd vdd pmos_lvt l=20n nfin=2
 
 * precharge, six fins on each integrating node
-Npreoutdata out_data clk vdd vdd pmos_lvt l=20n nfin=2
-Npreoutref out_ref clk vdd vdd pmos_lvt l=20n nfin=2
-Npreintdata int_data clk vdd vdd pmos_lvt l=20n nfin=6
-Npreintref int_ref clk vdd vdd pmos_lvt l=20n nfin=6
+Npreoutdata out_data sample vdd vdd pmos_lvt l=20n nfin=2
+Npreoutref out_ref sample vdd vdd pmos_lvt l=20n nfin=2
+Npreintdata int_data sample vdd vdd pmos_lvt l=20n nfin=6
+Npreintref int_ref sample vdd vdd pmos_lvt l=20n nfin=6
 * The trim bank and its dummy have their own precharge. Recharged only through the steering
 * switches, the bank held 75 mV under vdd at the end of a 120 ps precharge at ss_0c at full trim,
 * which moved the trip point with the strobe's duty.
-Nprebank bank clk vdd vdd pmos_lvt l=20n nfin=6
-Npredummy dummy clk vdd vdd pmos_lvt l=20n nfin=6
+Nprebank bank sample vdd vdd pmos_lvt l=20n nfin=6
+Npredummy dummy sample vdd vdd pmos_lvt l=20n nfin=6
 
 * output buffers
 * Inverters isolate the regenerative nodes from the output latch. Driven straight into a NAND latch,
@@ -119,6 +127,8 @@ Nswoff4 dummy_plate4 vdd vdd vdd pmos_lvt l=20n nfin=3
 Nswoff5 dummy_plate5 vdd vdd vdd pmos_lvt l=20n nfin=6
 
 * wire loads
+Cclk_bar clk_bar vss {0.15f*wirex*cscale}
+Csample sample vss {0.15f*wirex*cscale}
 Ccalb calb vss {0.15f*wirex*cscale}
 Cdata_gate data_gate vss {0.15f*wirex*cscale}
 Cref_gate ref_gate vss {0.15f*wirex*cscale}

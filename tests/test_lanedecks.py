@@ -344,3 +344,23 @@ def test_read_step_is_shorter_at_ff_0c_only():
     assert lanedecks.read_step({"name": "ff_0c"}) == pytest.approx(2e-12)
     assert lanedecks.read_step({"name": "tt"}) == pytest.approx(3e-12)
     assert lanedecks.read_step({"name": "ff_105c"}) == pytest.approx(3e-12)
+
+
+def test_usable_taps_at_each_supply():
+    assert lanedecks.usable_taps(0.665) == (29, 41)
+    assert lanedecks.usable_taps(0.70) == (26, 37)
+    assert lanedecks.usable_taps(0.735) == (23, 34)
+
+
+def test_usable_taps_contain_the_range():
+    for vdd in (0.665, 0.70, 0.735):
+        low, high = lanedecks.usable_taps(vdd)
+        assert lanedecks.vref_level(vdd, low) <= 0.32 < lanedecks.vref_level(vdd, low + 1)
+        assert lanedecks.vref_level(vdd, high - 1) < 0.38 <= lanedecks.vref_level(vdd, high)
+
+
+def test_usable_taps_fail_where_the_ladder_cannot_reach():
+    with pytest.raises(ValueError):
+        lanedecks.usable_taps(0.45)
+    with pytest.raises(ValueError):
+        lanedecks.usable_taps(1.6)
