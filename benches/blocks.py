@@ -433,7 +433,7 @@ def sweep_decisions(table, vdd, vref, dq, clock, output, rising, first, count):
 # Slicer offset
 
 def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, first_step=TRIM_SPAN / 4,
-                extra="", name="offset"):
+                extra="", name="offset", tap=VREF_CODE):
     """Slicers side by side, each on an input pair that a bench loop moves by halving steps.
 
     codes are the deck's signed trims (a positive code sets tsign and raises the trip point), cells
@@ -446,10 +446,10 @@ def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, f
     alone shifts the common mode with the trip point and bends the trim's curve. Vref is driven
     through 100 ohm, so that it settles between decisions; through the 1 kohm of the Vref ladder
     it lagged each step and moved the trip points by up to 3 mV. extra holds lines such as the
-    .include of the cells, and name names the data file.
+    .include of the cells, name names the data file and tap is the Vref tap.
     """
     vdd = conditions["vdd"]
-    level = lanedecks.vref_level(vdd, VREF_CODE)
+    level = lanedecks.vref_level(vdd, tap)
     cells = cells or ["zss_slicer"] * len(codes)
     if centres is None:
         centres = [0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025) for code in codes]

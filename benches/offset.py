@@ -28,6 +28,7 @@ LANES = 9
 
 # Loops are (decisions, first step in volts)
 NOMINAL_TRIMS = (0, 1, 2, 16, 31, 32, 63, -1, -2, -16, -31, -32, -63)
+REACH_TRIMS = (0, 63, -63)
 NOMINAL_LOOP = (10, 0.1)
 UNTRIMMED_LOOP = (6, 0.064)
 FIRST_TRIM_LOOP = (7, 0.032)
@@ -81,26 +82,26 @@ def expected_trip(trim):
 
 
 def trip_decks(conditions, folder, groups, include):
-    """Trip points of groups of (cell, trim, centre) slicers, each group with its own loop.
+    """Trip points of groups of (cell, trim, centre) slicers, each group with its own loop and Vref tap.
 
-    groups holds (slicers, loop, label); a deck takes at most DECK_SLICERS of one group, and every
+    groups holds (slicers, loop, label, tap); a deck takes at most DECK_SLICERS of one group, and every
     deck runs side by side. Returns, for each group, the trip points and whether each lies beyond
     the loop's reach.
     """
     jobs, parts = [], []
-    for slicers, loop, label in groups:
+    for slicers, loop, label, tap in groups:
         steps, first_step = loop
         for start in range(0, len(slicers), DECK_SLICERS):
             part = slicers[start:start + DECK_SLICERS]
             cells, trims, centres = zip(*part)
             name = "%s_%d" % (label, start // DECK_SLICERS)
             deck, first = blocks.offset_deck(conditions, [-trim for trim in trims], list(cells), list(centres),
-                                             steps, first_step, include, name)
+                                             steps, first_step, include, name, tap)
             jobs.append((deck, name, folder))
             parts.append((label, name, first, len(part), steps))
     lanedecks.run_decks(jobs, "offset", WORKERS)
     results = []
-    for slicers, loop, label in groups:
+    for slicers, loop, label, _ in groups:
         trips = []
         for _, name, first, count, steps in [part for part in parts if part[0] == label]:
             table = ngspice.read_table(Path(folder) / ("%s.dat" % name))
@@ -198,15 +199,26 @@ def main():
     cells.write_text(text)
     include = ".include %s\n" % cells
 
+    # The trim's full scale follows the common mode, so its reach is taken at the low end of the usable
+    # Vref range and its steps, and the calibration, at the high end
+    reach_tap, step_tap = lanedecks.usable_taps(conditions["vdd"])
+    print("offset: reach at Vref tap %d, steps and calibration at tap %d" % (reach_tap, step_tap), flush=True)
+
     # Untrimmed trip points of every mismatched slicer, and the slicer without mismatch over its trims
     seeded = [(name, 0, 0.0) for name in names]
     plain = [("zss_slicer", trim, expected_trip(trim)) for trim in NOMINAL_TRIMS]
-    (seed_trips, seed_beyond), (plain_trips, plain_beyond) = trip_decks(
-        conditions, folder, [(seeded, UNTRIMMED_LOOP, "untrimmed"), (plain, NOMINAL_LOOP, "nominal")], include)
-    if any(seed_beyond) or any(plain_beyond):
-        raise BenchError("trip points beyond the loop's reach: %s" % ", ".join(
-            "%s at trim %+d" % slicer[:2] for slicer, out in zip(seeded + plain, seed_beyond + plain_beyond) if out))
+    reach_plain = [("zss_slicer", trim, expected_trip(trim)) for trim in REACH_TRIMS]
+    groups = [(seeded, UNTRIMMED_LOOP, "untrimmed", step_tap), (plain, NOMINAL_LOOP, "nominal", step_tap),
+              (reach_plain, NOMINAL_LOOP, "reach", reach_tap)]
+    results = trip_decks(conditions, folder, groups, include)
+    outside = [slicer[:2] + (label,) for (slicers, _, label, _), (_, flags) in zip(groups, results)
+               for slicer, out in zip(slicers, flags) if out]
+    if outside:
+        raise BenchError("trip points beyond the loop's reach: %s"
+                         % ", ".join("%s at trim %+d (%s)" % slicer for slicer in outside))
+    (seed_trips, _), (plain_trips, _), (reach_trips, _) = results
     nominal = dict(zip(NOMINAL_TRIMS, -plain_trips * 1e3))
+    reach_low = dict(zip(REACH_TRIMS, -reach_trips * 1e3))
     untrimmed = -seed_trips * 1e3
     added = added_offsets(zip(NOMINAL_TRIMS, plain_trips))
 
@@ -216,7 +228,7 @@ def main():
     first_trims, _ = calibrate(logic, conditions["name"], tables, "calibration_1")
     predicted = [-table[trim + 63] * 1e-3 for table, trim in zip(tables, first_trims)]
     [(trips, beyond)] = trip_decks(conditions, folder, [(list(zip(names, first_trims, predicted)), FIRST_TRIM_LOOP,
-                                                          "first_trim")], include)
+                                                          "first_trim", step_tap)], include)
     if any(beyond):
         raise BenchError("first-trim offsets beyond the loop's reach: %s"
                          % ", ".join(name for name, out in zip(names, beyond) if out))
@@ -233,7 +245,7 @@ def main():
     beyond = [False] * len(names)
     if moved:
         slicers = [(names[index], trims[index], -tables[index][trims[index] + 63] * 1e-3) for index in moved]
-        [(trips, out)] = trip_decks(conditions, folder, [(slicers, RESIDUAL_LOOP, "residual")], include)
+        [(trips, out)] = trip_decks(conditions, folder, [(slicers, RESIDUAL_LOOP, "residual", step_tap)], include)
         for index, trip, flag in zip(moved, trips, out):
             residual[index], beyond[index] = -trip * 1e3, flag
 
@@ -249,12 +261,17 @@ def main():
     steps = [abs(nominal[sign * high] - nominal[sign * low]) for sign in (1, -1) for low, high in ((0, 1), (1, 2), (31, 32))]
     print("offset: added offset at trims %s" % ", ".join("%+d: %+.2f mV" % (trim, value - nominal[0])
                                                              for trim, value in nominal.items()), flush=True)
+    print("offset: added offset at tap %d, trims %s" % (reach_tap, ", ".join(
+        "%+d: %+.2f mV" % (trim, value - reach_low[0]) for trim, value in reach_low.items())), flush=True)
     print("seeds = %d" % len(SEEDS))
+    print("reach_tap = %d" % reach_tap)
+    print("step_tap = %d" % step_tap)
     print("sigma_device_mv = %.1f" % (SIGMA * 1e3))
     print("nominal_offset_mv = %.2f" % nominal[0])
-    print("trim_range_pos_mv = %.2f" % (nominal[63] - nominal[0]))
-    print("trim_range_neg_mv = %.2f" % (nominal[-63] - nominal[0]))
-    print("trim_range_mv = %.2f" % min(nominal[63] - nominal[0], nominal[0] - nominal[-63]))
+    print("trim_range_pos_mv = %.2f" % (reach_low[63] - reach_low[0]))
+    print("trim_range_neg_mv = %.2f" % (reach_low[-63] - reach_low[0]))
+    print("trim_range_mv = %.2f" % min(reach_low[63] - reach_low[0], reach_low[0] - reach_low[-63]))
+    print("trim_range_high_mv = %.2f" % min(nominal[63] - nominal[0], nominal[0] - nominal[-63]))
     print("trim_step_max_mv = %.2f" % max(steps))
     print("untrimmed_sigma_mv = %.2f" % np.std(untrimmed, ddof=1))
     print("untrimmed_max_mv = %.2f" % np.max(np.abs(untrimmed)))
