@@ -715,6 +715,126 @@ carry codes that sign-off judges do not hold the least step, but no code steps b
 The strobe receiver delays 16 to 25 ps with at most 0.74 ps of duty-cycle error at every corner, and 27.7 ps at
 ss_0c with doubled wire loads (limits 40 ps and 3 ps), from scratch runs with its nine line inputs as load.
 
+Code steps while the strobe runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic changes a bit's delay code on a word clock, and at the end of training and re-centring it can do so
+while the postamble strobe still runs. A code step must then leave every pulse on the line's ``out`` and
+``outb``, on each slicer's ``sample`` and on the divider's buffered clocks whole, because a divider that slips a
+state swaps the 1:2 stages' bits. Each code bit reaches its varactors through its own buffer, sized to the
+bit's load, so that all the bits of a carry move together.
+
+The ``delayline`` bench checks this in a deck of its own at every corner, beside its code decks. The strobe
+runs through the receiver into the line, and the line clocks both slicers and the divider as in
+``zss_rdpath``. The code bits come from the output stage of the logic's flop, and every bit that changes
+switches at the same instant. The code crosses every carry (0/1, 1/2, 3/4, 7/8, 15/16, 31/32, 63/64, 127/128 and
+254/255) up and down, 63/64 twice and 127/128 four times each way, and moves between carries in steps of at most
+64 codes, 34 steps in all. Neighbouring steps are 1.32 strobe periods apart, so each lands 11/34 of a period
+later in the strobe's phase than the one before and the 34 steps fall on 34 phases 7.4 ps apart, with the
+eight steps of 127/128 spread over the whole period. The strobe is parked after the last step and the deck runs
+on until the line is empty.
+
+A pulse is a runt if it misses 0.2 or 0.8 of VDD or lasts less than 109 ps at VDD/2, which is 0.872 of the
+strobe's half period and the shortest evaluation phase that the slicer is sized for. The divider's toggles are
+paired with the rising edges of the receiver's output from the divider's reset release to the end, and a slip is
+a jump of the paired delay by more than half a period, a count that differs, or a final state that the count
+does not predict.
+
+Figures are schematic, from ``signoff sim signoff/zamstrobeslice.toml delayline --corner NAME --at wirex=W`` on
+2026-12-21, with the code buffers in the line, and the same runs give the line's own figures. Against the same
+bench on the line before the buffers (ss_0c and ff_105c with 1× wire loads, the same day), the range is 0.01 UI
+shorter, the least step up to 0.07 ps smaller, the largest up to 0.19 ps larger and rise less fall up to
+0.53 ps larger. At ff_0c the deck stopped on its time step at the 3 ps maximum step and ran again at 2 ps, so
+its CPU time holds both runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wire loads
+     - Carry steps
+     - Runts
+     - Divider slips
+     - Least pulse (ps)
+     - Range (UI)
+     - Least / largest step (ps)
+     - Rise less fall (ps)
+     - Deck CPU (s)
+   * - tt
+     - 1×
+     - 26
+     - 0
+     - 0
+     - 118.2
+     - 1.75
+     - 0.48 / 1.20
+     - 4.15
+     - 74
+   * - ss_0c
+     - 1×
+     - 26
+     - 0
+     - 0
+     - 116.9
+     - 1.88
+     - 0.47 / 1.27
+     - 3.41
+     - 62
+   * - ss_0c
+     - 2×
+     - 26
+     - 0
+     - 0
+     - 113.0
+     - 1.89
+     - 0.52 / 1.29
+     - 3.86
+     - 59
+   * - ss_105c
+     - 1×
+     - 26
+     - 0
+     - 0
+     - 116.5
+     - 2.05
+     - 0.46 / 1.45
+     - 2.78
+     - 70
+   * - ss_105c
+     - 2×
+     - 26
+     - 0
+     - 0
+     - 115.0
+     - 2.03
+     - 0.50 / 1.42
+     - 3.50
+     - 62
+   * - ff_0c
+     - 1×
+     - 26
+     - 0
+     - 0
+     - 118.4
+     - 1.60
+     - 0.47 / 1.46
+     - 4.61
+     - 80 (two runs)
+   * - ff_105c
+     - 1×
+     - 26
+     - 0
+     - 0
+     - 118.5
+     - 1.76
+     - 0.54 / 1.37
+     - 3.57
+     - 68
+
+Without the code buffers the deck found twelve runts at ss_0c, down to 103.6 ps, all after steps between 127 and
+128 (Design failures, "Runts at the 127 to 128 carry"). The deck's CPU time was measured with the machine
+fully loaded by other runs.
+
 Channel
 -------
 

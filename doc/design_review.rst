@@ -485,8 +485,9 @@ against the specification, the locked limits and these figures (U1 to U4).
      - Blocks rows
      - As T3. The delay line's code steps are glitch-free while the strobe runs.
      - Logic case ``codes_handed_over`` (training and re-centring commits), which failed on the RTL before
-       the fix. The delay-line deck that steps across every carry code while the strobe runs is not built
-       yet.
+       the fix. The ``delayline`` bench's carry deck steps the code across every carry while the strobe runs
+       and counts runts on the line's, slicers' and divider's clocks and the divider's slips. It found
+       twelve runts at the 127 to 128 carry at ss_0c on the line without code buffers, and none since.
    * - T5
      - ``cal_due`` was cleared by a calibration that failed.
      - Cosmetic

@@ -106,6 +106,18 @@ Full delay-line sweep
    it empty and loaded no models. The start-up file is now replaced in one step, and the sweep runs as four
    slices of 65 to 67 codes, each a bench run of its own, joined by a tested merge that refuses a missing code.
 
+Runts at the 127 to 128 carry
+   A deck that steps the code across every carry while the strobe runs, each step at another phase of the
+   strobe period, found pulses of 103.6 ps on the line's clocks at ss_0c, against about 121 ps between steps
+   and the 109 ps evaluation phase that the slicer is sized for. All twelve runts followed steps between codes
+   127 and 128. Each code bit came straight from a flop output, so bit 7, with 64 times the varactor load of
+   bit 1, rose 28 ps after bits 0 to 6 fell, and for that time the units that the carry takes off each stage
+   no longer matched those it puts on. Every bit now reaches its pmos varactors through two inverters sized to
+   its load, and the complement for the nmos varactors is taken from that drive, so all the bits of a carry
+   move together. The least pulse at ss_0c is now 116.9 ps, and the divider never slipped, before or after
+   the change. With neighbouring steps 1 or 5 34ths of the period apart in phase the deck missed these runts
+   at ss_0c, so they are now 11 34ths apart.
+
 Logic
 -----
 

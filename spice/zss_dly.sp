@@ -14,21 +14,57 @@
 Nin_n n0 in vss vss nmos_rvt l=20n nfin=1
 Nin_p n0 in vdd vdd pmos_rvt l=20n nfin=1
 
-* code complements for the nmos varactors, sized to their share of the load
-Ncb7_n cb7 c7 vss vss nmos_rvt l=20n nfin=8
-Ncb7_p cb7 c7 vdd vdd pmos_rvt l=20n nfin=8
-Ncb6_n cb6 c6 vss vss nmos_rvt l=20n nfin=4
-Ncb6_p cb6 c6 vdd vdd pmos_rvt l=20n nfin=4
-Ncb5_n cb5 c5 vss vss nmos_rvt l=20n nfin=2
-Ncb5_p cb5 c5 vdd vdd pmos_rvt l=20n nfin=2
-Ncb4_n cb4 c4 vss vss nmos_rvt l=20n nfin=1
-Ncb4_p cb4 c4 vdd vdd pmos_rvt l=20n nfin=1
-Ncb3_n cb3 c3 vss vss nmos_rvt l=20n nfin=1
-Ncb3_p cb3 c3 vdd vdd pmos_rvt l=20n nfin=1
-Ncb2_n cb2 c2 vss vss nmos_rvt l=20n nfin=1
-Ncb2_p cb2 c2 vdd vdd pmos_rvt l=20n nfin=1
-Ncb1_n cb1 c1 vss vss nmos_rvt l=20n nfin=1
-Ncb1_p cb1 c1 vdd vdd pmos_rvt l=20n nfin=1
+* code buffers, each bit's drive in proportion to its load
+* Every bit's edge must reach its varactors with the same shape, so that the units that a carry takes off
+* a stage and those it puts on move together. Driven straight from the logic's flops, bit 7 rose 28 ps
+* after bits 0 to 6 fell at the 127 to 128 carry at ss_0c, and a strobe pulse in flight lost 15 ps.
+* The nmos varactors' complements follow the pmos drive, one inverter later.
+Nci7_n ci7 c7 vss vss nmos_rvt l=20n nfin=4
+Nci7_p ci7 c7 vdd vdd pmos_rvt l=20n nfin=4
+Ncp7_n cp7 ci7 vss vss nmos_rvt l=20n nfin=8
+Ncp7_p cp7 ci7 vdd vdd pmos_rvt l=20n nfin=8
+Ncb7_n cb7 cp7 vss vss nmos_rvt l=20n nfin=8
+Ncb7_p cb7 cp7 vdd vdd pmos_rvt l=20n nfin=8
+Nci6_n ci6 c6 vss vss nmos_rvt l=20n nfin=2
+Nci6_p ci6 c6 vdd vdd pmos_rvt l=20n nfin=2
+Ncp6_n cp6 ci6 vss vss nmos_rvt l=20n nfin=4
+Ncp6_p cp6 ci6 vdd vdd pmos_rvt l=20n nfin=4
+Ncb6_n cb6 cp6 vss vss nmos_rvt l=20n nfin=4
+Ncb6_p cb6 cp6 vdd vdd pmos_rvt l=20n nfin=4
+Nci5_n ci5 c5 vss vss nmos_rvt l=20n nfin=1
+Nci5_p ci5 c5 vdd vdd pmos_rvt l=20n nfin=1
+Ncp5_n cp5 ci5 vss vss nmos_rvt l=20n nfin=2
+Ncp5_p cp5 ci5 vdd vdd pmos_rvt l=20n nfin=2
+Ncb5_n cb5 cp5 vss vss nmos_rvt l=20n nfin=2
+Ncb5_p cb5 cp5 vdd vdd pmos_rvt l=20n nfin=2
+Nci4_n ci4 c4 vss vss nmos_rvt l=20n nfin=1
+Nci4_p ci4 c4 vdd vdd pmos_rvt l=20n nfin=1
+Ncp4_n cp4 ci4 vss vss nmos_rvt l=20n nfin=1
+Ncp4_p cp4 ci4 vdd vdd pmos_rvt l=20n nfin=1
+Ncb4_n cb4 cp4 vss vss nmos_rvt l=20n nfin=1
+Ncb4_p cb4 cp4 vdd vdd pmos_rvt l=20n nfin=1
+Nci3_n ci3 c3 vss vss nmos_rvt l=20n nfin=1
+Nci3_p ci3 c3 vdd vdd pmos_rvt l=20n nfin=1
+Ncp3_n cp3 ci3 vss vss nmos_rvt l=20n nfin=1
+Ncp3_p cp3 ci3 vdd vdd pmos_rvt l=20n nfin=1
+Ncb3_n cb3 cp3 vss vss nmos_rvt l=20n nfin=1
+Ncb3_p cb3 cp3 vdd vdd pmos_rvt l=20n nfin=1
+Nci2_n ci2 c2 vss vss nmos_rvt l=20n nfin=1
+Nci2_p ci2 c2 vdd vdd pmos_rvt l=20n nfin=1
+Ncp2_n cp2 ci2 vss vss nmos_rvt l=20n nfin=1
+Ncp2_p cp2 ci2 vdd vdd pmos_rvt l=20n nfin=1
+Ncb2_n cb2 cp2 vss vss nmos_rvt l=20n nfin=1
+Ncb2_p cb2 cp2 vdd vdd pmos_rvt l=20n nfin=1
+Nci1_n ci1 c1 vss vss nmos_rvt l=20n nfin=1
+Nci1_p ci1 c1 vdd vdd pmos_rvt l=20n nfin=1
+Ncp1_n cp1 ci1 vss vss nmos_rvt l=20n nfin=1
+Ncp1_p cp1 ci1 vdd vdd pmos_rvt l=20n nfin=1
+Ncb1_n cb1 cp1 vss vss nmos_rvt l=20n nfin=1
+Ncb1_p cb1 cp1 vdd vdd pmos_rvt l=20n nfin=1
+Nci0_n ci0 c0 vss vss nmos_rvt l=20n nfin=1
+Nci0_p ci0 c0 vdd vdd pmos_rvt l=20n nfin=1
+Ncp0_n cp0 ci0 vss vss nmos_rvt l=20n nfin=1
+Ncp0_p cp0 ci0 vdd vdd pmos_rvt l=20n nfin=1
 
 * sixteen loaded stages and an unloaded seventeenth, so the last loaded node drives the same gate
 Ns1_n n1 n0 vss vss nmos_rvt l=20n nfin=2
@@ -67,53 +103,53 @@ Ns17_n n17 n16 vss vss nmos_rvt l=20n nfin=2
 Ns17_p n17 n16 vdd vdd pmos_rvt l=20n nfin=2
 
 * stage 1 loads
-Nv1_7 c7 n1 c7 vdd pmos_slvt l=20n nfin=24
-Nv1_6 c6 n1 c6 vdd pmos_slvt l=20n nfin=12
-Nv1_5 c5 n1 c5 vdd pmos_slvt l=20n nfin=6
-Nv1_4 c4 n1 c4 vdd pmos_slvt l=20n nfin=3
-Nv1_3 c3 n1 c3 vdd pmos_slvt l=20n nfin=3
+Nv1_7 cp7 n1 cp7 vdd pmos_slvt l=20n nfin=24
+Nv1_6 cp6 n1 cp6 vdd pmos_slvt l=20n nfin=12
+Nv1_5 cp5 n1 cp5 vdd pmos_slvt l=20n nfin=6
+Nv1_4 cp4 n1 cp4 vdd pmos_slvt l=20n nfin=3
+Nv1_3 cp3 n1 cp3 vdd pmos_slvt l=20n nfin=3
 
 * stage 2 loads
-Nv2_7 c7 n2 c7 vdd pmos_slvt l=20n nfin=24
-Nv2_6 c6 n2 c6 vdd pmos_slvt l=20n nfin=12
-Nv2_5 c5 n2 c5 vdd pmos_slvt l=20n nfin=6
-Nv2_4 c4 n2 c4 vdd pmos_slvt l=20n nfin=3
-Nv2_3 c3 n2 c3 vdd pmos_slvt l=20n nfin=3
+Nv2_7 cp7 n2 cp7 vdd pmos_slvt l=20n nfin=24
+Nv2_6 cp6 n2 cp6 vdd pmos_slvt l=20n nfin=12
+Nv2_5 cp5 n2 cp5 vdd pmos_slvt l=20n nfin=6
+Nv2_4 cp4 n2 cp4 vdd pmos_slvt l=20n nfin=3
+Nv2_3 cp3 n2 cp3 vdd pmos_slvt l=20n nfin=3
 
 * stage 3 loads
-Nv3_7 c7 n3 c7 vdd pmos_slvt l=20n nfin=24
-Nv3_6 c6 n3 c6 vdd pmos_slvt l=20n nfin=12
-Nv3_5 c5 n3 c5 vdd pmos_slvt l=20n nfin=6
-Nv3_4 c4 n3 c4 vdd pmos_slvt l=20n nfin=3
-Nv3_3 c3 n3 c3 vdd pmos_slvt l=20n nfin=3
+Nv3_7 cp7 n3 cp7 vdd pmos_slvt l=20n nfin=24
+Nv3_6 cp6 n3 cp6 vdd pmos_slvt l=20n nfin=12
+Nv3_5 cp5 n3 cp5 vdd pmos_slvt l=20n nfin=6
+Nv3_4 cp4 n3 cp4 vdd pmos_slvt l=20n nfin=3
+Nv3_3 cp3 n3 cp3 vdd pmos_slvt l=20n nfin=3
 
 * stage 4 loads
-Nv4_7 c7 n4 c7 vdd pmos_slvt l=20n nfin=24
-Nv4_6 c6 n4 c6 vdd pmos_slvt l=20n nfin=12
-Nv4_5 c5 n4 c5 vdd pmos_slvt l=20n nfin=6
-Nv4_4 c4 n4 c4 vdd pmos_slvt l=20n nfin=3
-Nv4_3 c3 n4 c3 vdd pmos_slvt l=20n nfin=3
+Nv4_7 cp7 n4 cp7 vdd pmos_slvt l=20n nfin=24
+Nv4_6 cp6 n4 cp6 vdd pmos_slvt l=20n nfin=12
+Nv4_5 cp5 n4 cp5 vdd pmos_slvt l=20n nfin=6
+Nv4_4 cp4 n4 cp4 vdd pmos_slvt l=20n nfin=3
+Nv4_3 cp3 n4 cp3 vdd pmos_slvt l=20n nfin=3
 
 * stage 5 loads
-Nv5_7 c7 n5 c7 vdd pmos_slvt l=20n nfin=24
-Nv5_6 c6 n5 c6 vdd pmos_slvt l=20n nfin=12
-Nv5_5 c5 n5 c5 vdd pmos_slvt l=20n nfin=6
-Nv5_4 c4 n5 c4 vdd pmos_slvt l=20n nfin=3
-Nv5_2 c2 n5 c2 vdd pmos_slvt l=20n nfin=3
+Nv5_7 cp7 n5 cp7 vdd pmos_slvt l=20n nfin=24
+Nv5_6 cp6 n5 cp6 vdd pmos_slvt l=20n nfin=12
+Nv5_5 cp5 n5 cp5 vdd pmos_slvt l=20n nfin=6
+Nv5_4 cp4 n5 cp4 vdd pmos_slvt l=20n nfin=3
+Nv5_2 cp2 n5 cp2 vdd pmos_slvt l=20n nfin=3
 
 * stage 6 loads
-Nv6_7 c7 n6 c7 vdd pmos_slvt l=20n nfin=24
-Nv6_6 c6 n6 c6 vdd pmos_slvt l=20n nfin=12
-Nv6_5 c5 n6 c5 vdd pmos_slvt l=20n nfin=6
-Nv6_4 c4 n6 c4 vdd pmos_slvt l=20n nfin=3
-Nv6_2 c2 n6 c2 vdd pmos_slvt l=20n nfin=3
+Nv6_7 cp7 n6 cp7 vdd pmos_slvt l=20n nfin=24
+Nv6_6 cp6 n6 cp6 vdd pmos_slvt l=20n nfin=12
+Nv6_5 cp5 n6 cp5 vdd pmos_slvt l=20n nfin=6
+Nv6_4 cp4 n6 cp4 vdd pmos_slvt l=20n nfin=3
+Nv6_2 cp2 n6 cp2 vdd pmos_slvt l=20n nfin=3
 
 * stage 7 loads
-Nv7_7 c7 n7 c7 vdd pmos_slvt l=20n nfin=24
-Nv7_6 c6 n7 c6 vdd pmos_slvt l=20n nfin=12
-Nv7_5 c5 n7 c5 vdd pmos_slvt l=20n nfin=6
-Nv7_4 c4 n7 c4 vdd pmos_slvt l=20n nfin=3
-Nv7_1 c1 n7 c1 vdd pmos_slvt l=20n nfin=3
+Nv7_7 cp7 n7 cp7 vdd pmos_slvt l=20n nfin=24
+Nv7_6 cp6 n7 cp6 vdd pmos_slvt l=20n nfin=12
+Nv7_5 cp5 n7 cp5 vdd pmos_slvt l=20n nfin=6
+Nv7_4 cp4 n7 cp4 vdd pmos_slvt l=20n nfin=3
+Nv7_1 cp1 n7 cp1 vdd pmos_slvt l=20n nfin=3
 
 * stage 8 loads
 Nv8_7 cb7 n8 cb7 vss nmos_slvt l=20n nfin=24
@@ -171,11 +207,11 @@ Nv15_4 cb4 n15 cb4 vss nmos_slvt l=20n nfin=3
 Nv15_1 cb1 n15 cb1 vss nmos_slvt l=20n nfin=3
 
 * stage 16 loads
-Nv16_7 c7 n16 c7 vdd pmos_slvt l=20n nfin=24
-Nv16_6 c6 n16 c6 vdd pmos_slvt l=20n nfin=12
-Nv16_5 c5 n16 c5 vdd pmos_slvt l=20n nfin=6
-Nv16_4 c4 n16 c4 vdd pmos_slvt l=20n nfin=3
-Nv16_0 c0 n16 c0 vdd pmos_slvt l=20n nfin=3
+Nv16_7 cp7 n16 cp7 vdd pmos_slvt l=20n nfin=24
+Nv16_6 cp6 n16 cp6 vdd pmos_slvt l=20n nfin=12
+Nv16_5 cp5 n16 cp5 vdd pmos_slvt l=20n nfin=6
+Nv16_4 cp4 n16 cp4 vdd pmos_slvt l=20n nfin=3
+Nv16_0 cp0 n16 cp0 vdd pmos_slvt l=20n nfin=3
 
 * outputs for a slicer and a divider clock each, the pass gate matching the extra inverter of out
 Na_n na n17 vss vss nmos_rvt l=20n nfin=2
@@ -206,6 +242,22 @@ Cn14 n14 vss {0.15f*wirex*cscale}
 Cn15 n15 vss {0.15f*wirex*cscale}
 Cn16 n16 vss {0.15f*wirex*cscale}
 Cn17 n17 vss {0.15f*wirex*cscale}
+Cci7 ci7 vss {0.15f*wirex*cscale}
+Ccp7 cp7 vss {0.15f*wirex*cscale}
+Cci6 ci6 vss {0.15f*wirex*cscale}
+Ccp6 cp6 vss {0.15f*wirex*cscale}
+Cci5 ci5 vss {0.15f*wirex*cscale}
+Ccp5 cp5 vss {0.15f*wirex*cscale}
+Cci4 ci4 vss {0.15f*wirex*cscale}
+Ccp4 cp4 vss {0.15f*wirex*cscale}
+Cci3 ci3 vss {0.15f*wirex*cscale}
+Ccp3 cp3 vss {0.15f*wirex*cscale}
+Cci2 ci2 vss {0.15f*wirex*cscale}
+Ccp2 cp2 vss {0.15f*wirex*cscale}
+Cci1 ci1 vss {0.15f*wirex*cscale}
+Ccp1 cp1 vss {0.15f*wirex*cscale}
+Cci0 ci0 vss {0.15f*wirex*cscale}
+Ccp0 cp0 vss {0.15f*wirex*cscale}
 Ccb7 cb7 vss {0.15f*wirex*cscale}
 Ccb6 cb6 vss {0.15f*wirex*cscale}
 Ccb5 cb5 vss {0.15f*wirex*cscale}

@@ -240,3 +240,237 @@ def test_garbled_or_missing_table_fails(tmp_path):
     broken.write_text("code,rise_ps,fall_ps\n0,300.0\n")
     with pytest.raises(delayline.BenchError):
         delayline.read_table(broken)
+
+
+def clock(times, edges, start_high=False, low=0.0, high=VDD):
+    """A clock through (time, direction) edges, with any edge able to stop short at its own level."""
+    values = np.full(times.shape, high if start_high else low)
+    level = values[0]
+    for edge in edges:
+        time, sense = edge[:2]
+        target = edge[2] if len(edge) > 2 else (VDD if sense > 0 else 0.0)
+        ramp = np.clip((times - (time - RAMP / 2)) / RAMP, 0.0, 1.0)
+        values = np.where(times >= time - RAMP / 2, level + ramp * (target - level), values)
+        level = target
+    return values
+
+
+def square_edges(first=100e-12, stop=3e-9, half=125e-12):
+    edges = []
+    time, sense = first, +1
+    while time < stop - 200e-12:
+        edges.append((time, sense))
+        time += half
+        sense = -sense
+    return edges
+
+
+def test_clean_clock_has_no_runt():
+    print("clean 4 GHz clock: every pulse 125 ps and whole")
+    times = np.arange(0.0, 3e-9, STEP)
+    starts, widths, whole = delayline.pulses(times, clock(times, square_edges()), VDD, 0.0)
+    assert widths.size >= 18
+    assert np.all(whole)
+    assert widths == pytest.approx(125e-12, abs=0.1e-12)
+    assert not np.any(delayline.runts(widths, whole, 109e-12))
+
+
+@pytest.mark.parametrize("polarity", [+1, -1])
+def test_runt_of_each_polarity(polarity):
+    print("a %s pulse that turns back at 0.6 of vdd is one runt" % ("high" if polarity > 0 else "low"))
+    times = np.arange(0.0, 3e-9, STEP)
+    edges = square_edges()
+    # a spike inside a low (or high) phase that stops short of the far level
+    base = next(index for index, edge in enumerate(edges) if edge[1] == -polarity and edge[0] > 1e-9)
+    at = edges[base][0] + 60e-12
+    short = 0.6 * VDD if polarity > 0 else 0.4 * VDD
+    home = 0.0 if polarity > 0 else VDD
+    edges = edges[:base + 1] + [(at, polarity, short), (at + 20e-12, -polarity, home)] + edges[base + 1:]
+    starts, widths, whole = delayline.pulses(times, clock(times, edges), VDD, 0.0)
+    flags = delayline.runts(widths, whole, 109e-12)
+    assert np.count_nonzero(flags) == 1
+    assert starts[flags][0] == pytest.approx(at, abs=10e-12)
+    assert widths[flags][0] == pytest.approx(20e-12 * (1 - 2 * abs(0.6 - 0.5) / 0.6), abs=2e-12)
+    assert np.all(whole[~flags])
+
+
+@pytest.mark.parametrize("polarity", [+1, -1])
+def test_short_whole_pulse_is_a_runt(polarity):
+    print("one whole %s pulse of 60 ps among 125 ps ones" % ("high" if polarity > 0 else "low"))
+    times = np.arange(0.0, 3e-9, STEP)
+    edges = square_edges()
+    base = next(index for index, edge in enumerate(edges) if edge[1] == polarity and edge[0] > 1e-9)
+    edges[base + 1] = (edges[base][0] + 60e-12, edges[base + 1][1])
+    starts, widths, whole = delayline.pulses(times, clock(times, edges), VDD, 0.0)
+    flags = delayline.runts(widths, whole, 109e-12)
+    assert np.all(whole)
+    assert np.count_nonzero(flags) == 1
+    assert widths[flags][0] == pytest.approx(60e-12, abs=0.1e-12)
+    assert np.max(widths) == pytest.approx(190e-12, abs=0.1e-12)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_least_pulse_over_unequal_clocks(swap):
+    print("two clocks, one with a 110 ps low pulse, one with a 118 ps high pulse")
+    times = np.arange(0.0, 3e-9, STEP)
+    first, second = square_edges(), square_edges()
+    first[8] = (first[8][0] - 15e-12, first[8][1])
+    second[9] = (second[9][0] - 7e-12, second[9][1])
+    clocks = [clock(times, first), clock(times, second)]
+    if swap:
+        clocks.reverse()
+    least = [np.min(delayline.pulses(times, wave, VDD, 0.0)[1]) for wave in clocks]
+    assert min(least) == pytest.approx(110e-12, abs=0.1e-12)
+    assert max(least) == pytest.approx(118e-12, abs=0.1e-12)
+
+
+def test_pulses_refuse_a_missing_or_flat_clock():
+    times = np.arange(0.0, 1e-9, STEP)
+    with pytest.raises(measure.MeasurementError):
+        delayline.pulses(times, np.full(times.size, VDD / 2), VDD, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        delayline.pulses(times, np.zeros(times.size), VDD, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        delayline.pulses(times, np.array([]), VDD, 0.0)
+    broken = clock(times, square_edges(stop=1e-9))
+    broken[50] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        delayline.pulses(times, broken, VDD, 0.0)
+
+
+def divided(strobe_edges, delay, skip=None, extra=None, stop=6e-9):
+    """A divider's output toggling one delay after each rising strobe edge, one toggle left out or added."""
+    toggles = [time + delay for time, sense in strobe_edges if sense > 0]
+    if skip is not None:
+        toggles.pop(skip)
+    if extra is not None:
+        toggles.append(extra)
+    toggles.sort()
+    return [(time, +1 if index % 2 == 0 else -1) for index, time in enumerate(toggles) if time < stop - 50e-12]
+
+
+def test_divider_in_phase():
+    print("divider toggling 300 ps after each rising strobe edge")
+    times = np.arange(0.0, 6e-9, STEP)
+    edges = square_edges(first=500e-12, stop=5e-9)
+    slips, count, toggles = delayline.divider_slips(times, clock(times, edges), clock(times, divided(edges, 300e-12)),
+                                                    VDD, 400e-12, 250e-12)
+    assert (slips, toggles) == (0, count)
+    assert count == 18
+
+
+@pytest.mark.parametrize("fault", ["skip", "extra"])
+def test_divider_slipping_once(fault):
+    print("divider %s one toggle halfway" % ("misses" if fault == "skip" else "adds"))
+    times = np.arange(0.0, 6e-9, STEP)
+    edges = square_edges(first=500e-12, stop=5e-9)
+    output = divided(edges, 300e-12, skip=8) if fault == "skip" else divided(edges, 300e-12, extra=2.71e-9)
+    slips, count, toggles = delayline.divider_slips(times, clock(times, edges), clock(times, output), VDD,
+                                                    400e-12, 250e-12)
+    assert slips == 1
+    assert toggles == count + (1 if fault == "extra" else -1)
+
+
+def test_divider_slip_and_return_shows_twice():
+    print("a missed toggle made up by an extra one later: counts agree, two slips")
+    times = np.arange(0.0, 6e-9, STEP)
+    edges = square_edges(first=500e-12, stop=5e-9)
+    output = divided(edges, 300e-12, skip=4, extra=3.61e-9)
+    slips, count, toggles = delayline.divider_slips(times, clock(times, edges), clock(times, output), VDD,
+                                                    400e-12, 250e-12)
+    assert toggles == count
+    assert slips == 2
+
+
+def test_divider_delay_steps_are_no_slips():
+    print("delay moving by 100 ps between toggles is a code step, not a slip")
+    times = np.arange(0.0, 6e-9, STEP)
+    edges = square_edges(first=500e-12, stop=5e-9)
+    output = divided(edges, 300e-12)
+    output = [(time + (100e-12 if time > 2.5e-9 else 0.0), sense) for time, sense in output]
+    slips, _, _ = delayline.divider_slips(times, clock(times, edges), clock(times, output), VDD, 400e-12, 250e-12)
+    assert slips == 0
+
+
+def test_divider_refuses_a_missing_strobe():
+    times = np.arange(0.0, 2e-9, STEP)
+    with pytest.raises(measure.MeasurementError):
+        delayline.divider_slips(times, np.zeros(times.size), clock(times, square_edges(stop=2e-9)), VDD,
+                                400e-12, 250e-12)
+    with pytest.raises(measure.MeasurementError):
+        delayline.divider_slips(times, np.array([]), np.array([]), VDD, 400e-12, 250e-12)
+
+
+def test_steps_cross_every_carry_both_ways():
+    print("the step codes cross each carry up and down and never jump by more than 64 codes")
+    steps = list(zip(delayline.STEP_CODES[:-1], delayline.STEP_CODES[1:]))
+    for low, high in delayline.CARRY_PAIRS:
+        assert (low, high) in steps and (high, low) in steps
+    assert max(abs(after - before) for before, after in steps) <= 64
+
+
+def test_step_instants_walk_over_the_period():
+    print("34 steps at 34 phases a 34th of a period apart, neighbours a stride apart")
+    phases = sorted(delayline.step_phase(time) for time in delayline.step_times(34))
+    assert phases[0] == pytest.approx(delayline.step_phase(delayline.STEP_FIRST))
+    assert np.diff(phases) == pytest.approx(1 / 34, abs=1e-6)
+    steps = [delayline.step_phase(time) for time in delayline.step_times(34)]
+    assert (steps[1] - steps[0]) % 1 == pytest.approx(delayline.STEP_STRIDE / 34, abs=1e-5)
+    strobe_end, stop = delayline.carry_stop(34)
+    assert strobe_end >= delayline.step_times(34)[-1] + delayline.STEP_FLUSH
+    assert stop > strobe_end
+
+
+def carry_table(slip_at=None):
+    """Waveforms of a carry deck with clean clocks everywhere and the divider toggling 300 ps late."""
+    strobe_end, stop = delayline.carry_stop(len(delayline.STEP_CODES) - 1)
+    times = np.arange(0.0, stop, STEP)
+    edges = square_edges(first=delayline.STEP_STROBE_START + 15e-12, stop=strobe_end + 200e-12)
+    table = {"time": times, "v(strobe)": clock(times, edges)}
+    late = [(time + 300e-12, sense) for time, sense in edges]
+    for node in delayline.PULSE_NODES:
+        table["v(%s)" % node] = clock(times, late, start_high=node.endswith("clkb"))
+    table["v(div)"] = clock(times, divided(edges, 320e-12, skip=slip_at, stop=stop))
+    return table
+
+
+def test_carry_judge_on_clean_clocks():
+    print("clean clocks and a divider in phase: 26 carry steps, no runt, no slip")
+    lines = []
+    result = delayline.judge_carries(carry_table(), {"vdd": VDD}, delayline.STEP_CODES, lines.append)
+    assert result == {"carry_steps": 26, "runt_pulses": 0, "divider_slips": 0,
+                      "min_pulse_ps": pytest.approx(125.0, abs=0.1)}
+    assert len(lines) == len(delayline.STEP_CODES)
+
+
+def test_carry_judge_counts_a_slip_and_refuses_a_missing_node():
+    print("the divider misses its tenth toggle; then a table without the slicer's clock")
+    table = carry_table(slip_at=10)
+    result = delayline.judge_carries(table, {"vdd": VDD}, delayline.STEP_CODES, lambda line: None)
+    assert result["divider_slips"] == 1
+    del table["v(xfall.sample)"]
+    with pytest.raises(measure.MeasurementError):
+        delayline.judge_carries(table, {"vdd": VDD}, delayline.STEP_CODES, lambda line: None)
+
+
+@pytest.mark.parametrize("errors", [["doAnalyses: TRAN:  Timestep too small"], ["Timestep too small"] * 2,
+                                    ["Error: unknown subckt"]])
+def test_carry_deck_retried_only_on_its_time_step(tmp_path, monkeypatch, errors):
+    print("carry deck fails with %s" % errors)
+    steps = []
+
+    def run(text, name, folder):
+        steps.append(float(text.split(".tran ")[1].split()[3].rstrip("p")))
+        if len(steps) <= len(errors):
+            raise delayline.ngspice.SimulationError(errors[len(steps) - 1])
+        (folder / ("%s.dat" % name)).write_text("time v(clk)\n0 0\n1e-12 0.7\n")
+
+    monkeypatch.setattr(delayline.ngspice, "run", run)
+    conditions = {"vdd": VDD, "vmem": VDD, "header": tmp_path / "h", "netlist": tmp_path / "n", "dir": tmp_path}
+    if len(errors) == 1 and "Timestep" in errors[0]:
+        assert delayline.run_carries(conditions)["v(clk)"][-1] == pytest.approx(0.7)
+        assert steps == [3.0, 2.0]
+    else:
+        with pytest.raises(delayline.ngspice.SimulationError):
+            delayline.run_carries(conditions)
+        assert len(steps) == len(errors)
