@@ -167,16 +167,17 @@ def control(stop, vectors, name, step=MAX_STEP, uic=False):
             % (stop * 1e12, step * 1e12, " uic" if uic else "", name, " ".join(vectors), ngspice.CONTROL_END))
 
 
-def vref_start(conditions, code, instance, folder):
+def vref_start(conditions, code, instance, folder, load=0.0):
     """.ic lines that start every node of a zss_vref instance at its operating point for a code.
 
     The ladder charges its decoupling capacitor with a 9 ns time constant, so a deck that starts
     from zero, or sets only the output, holds Vref millivolts under its tap for its whole run. The
-    operating point comes from a deck of the ladder alone, whose code lines are driven as the lane's.
+    operating point comes from a deck of the ladder alone, whose code lines are driven as the lane's,
+    with load (amperes) drawn from its output where the deck's slicers draw a steady current.
     """
     deck = "* vref operating point\n" + ngspice.preamble(conditions) + ngspice.bench_model("flop_output")
     deck += "Vsupply vdd 0 {vdd}\n" + held_code("v", code, 6)
-    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd 0 zss_vref\n"
+    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd 0 zss_vref\nIload vref 0 DC %.6g\n" % load
     deck += ".control\nop\nprint all\n%s.endc\n.end\n" % ngspice.CONTROL_END
     log = ngspice.run(deck, "vref_start", folder)
     values = {}
@@ -187,7 +188,7 @@ def vref_start(conditions, code, instance, folder):
     if "vref" not in values or not any(key.startswith("xvref.") for key in values):
         raise ngspice.SimulationError("the Vref operating point deck printed no ladder nodes")
     target = vref_level(conditions["vdd"], code)
-    if abs(values["vref"] - target) > 1e-3:
+    if abs(values["vref"] - target) > (5e-3 if load else 1e-3):
         raise ngspice.SimulationError("Vref code %d sits at %.4f V, not at its tap %.4f V" % (code, values["vref"], target))
     nodes = {key[len("xvref."):]: value for key, value in values.items() if key.startswith("xvref.")}
     outside = instance.rsplit(".", 1)[0] + "." if "." in instance else ""

@@ -7,32 +7,43 @@ into zss_dqsrx with the byte's eight other line inputs as load. One zss_dly at D
 both slicers, the divider and both 1:2 stages, whose outputs carry the word register's flop inputs.
 Vref comes from zss_vref at its tap. Each case holds one trim on both slicers and one Vref tap at an
 end of the usable range. A slicer at full-scale trim is one whose own offset the trim cancels, so
-for those cases the bench gives the slicer's input pair the threshold shift (half on each device)
-that cancels the offset the trim sets at calibration's common mode. That offset comes from a first
-deck of the slicers alone on a bench clock, where a bench loop moves DQ and Vref in opposite
-directions about the tap by steps that halve. A second such deck, with DQ moved alone, finds what
-the shifted slicers leave.
+for those cases the bench gives each input pair the threshold shift (half on each device) that
+cancels the offset the trim sets at calibration's common mode. That offset comes from a first deck
+of the slicers alone on a bench clock, where a bench loop moves DQ and Vref in opposite directions
+about the tap by steps that halve. A second such deck, with DQ moved alone, gives the point where
+the product run's loops start.
 
-In the product runs each slicer has an input of its own through 100 ohm, driven by a bench loop
-that follows Vref through a 100 ps low-pass and moves only while that slicer precharges (it reads
-the slicer's clock and output and loads neither). It starts at the second deck's trip point and
-refines it on the product's own clocks by steps that halve, to within about 0.1 mV. It then holds
-+-1 mV about that point, with the sign the inverse of the slicer's decision two before, so each
-slicer decides 0011 over and over and each flop of a stage takes a new bit at every other capture.
+In the product runs each slicer has an input of its own through 100 ohm from a bench source at the
+tap's level plus an offset, so DQ does not follow the Vref node. A count of the slicer's decisions
+steps its input through a fixed schedule. Every test decision follows a forcing decision 50 mV to
+one side, in groups F+ T F- T, and one more forcing decision moves the tests between the odd and
+the even decisions. The divider alternates with the strobe period, so the parity of a decision and
+the forcing before it give the four combinations of divider state and previous decision, which the
+bench checks against the divider's output and the slicer's decision at every test. An opening
+halving loop tests each combination once, from the second deck's trip point, and each combination
+then has a halving loop of its own from where the opening ended. The trip spread is the largest
+difference between a slicer's four trip points. The stage test follows, with DQ 1 mV above
+the highest trip point for a 1 and 1 mV below the lowest for a 0, in the bits 0,0,1,1,0,1,1,0,
+where the output latch changes both ways at both divider states and each stage flop takes a new bit
+at every other capture. The decision margin is the least time from an output latch change to the
+falling edge of the slicer's buffered clock (its node sample) that ends that evaluation phase.
 The product runs start from zero, because the delay line's varactors stall the operating point, with
-the Vref ladder, the slicers' input gates and the static controls set at their levels. A bench switch
-holds Vref at its tap until the loops are enabled, so the start from zero does not leave it low.
+the slicers' input gates and the static controls set at their levels and the Vref ladder at its
+operating point under both slicers' mean current from Vref, which the second deck gives. A bench
+switch holds Vref there until the schedules start, so the start from zero does not leave it low.
 
 The product run gives each stage's raw windows at vdd/2: setup from the last slicer output crossing
 to a stage clock edge, hold from the edge to the next crossing. The failure point is then found on
 a replay, which is bench-side: for each stage and side, the stage clocks of the worst case (one
 divided period, repeated) and its slicer output edges are played from ideal sources into a copy of
 zss_des2 with the same flop loads. Every third capture, on alternate flops, the data edge is moved
-against the clock edge, each move on both flops in turn and then a step more, until a flop takes a
-wrong bit. The margin is the last move that still gave the right bit on the flop that fails first,
-found in 8 ps steps and then in 1 ps steps from 4 ps under the coarse pass. The product run itself has no ideal element between the blocks.
+against the clock edge in 1 ps steps about the failure point that the raw window predicts, and the
+sweep is moved down or up where it does not bracket the failure. The margin is the last move that
+still gave the right bit on the flop that fails first. The product run itself has no ideal element
+between the blocks.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -65,14 +76,34 @@ OVERDRIVE = 1e-3
 # is 0.8 to 0.9 of a decision
 COUNT_TIME = 0.6 * STROBE
 TRIP_LOOP = (8.5, 0.1)
-# The product loop's first step reaches about 35 mV, because at ff_105c with full trim at tap 63 a trip point
-# lies up to 20 mV from where the bench clock's deck found it
-SLICER_LOOP = (8.0, 0.016)
+# Trip loops on the product's clocks, every test after a forcing input 50 mV either side of the
+# bench-clock trip point. An opening loop tests each combination once with steps from 2 mV and
+# reaches 3.75 mV, because at tt, tap 37, trim -63 the product's trip points lay more than 1.5 mV
+# under the bench clock's. Each combination's own loop then starts where the opening ended, reaches
+# 1.1 mV and ends within 0.08 mV of its trip point. A loop without forcing, whose previous
+# decisions were near the trip point, ended 0.5 mV above the forced ones at ff_105c, tap 34, trim 0,
+# so the previous decision's input counts as well as its sign.
+FORCE = 50e-3
+OPENING_FIRST = 2e-3
+LOOP_FIRST = 0.6e-3
+LOOP_TESTS = 4
+OPENING = 4
+
+# Stage test bits: the output latch changes both ways at both divider states, and each stage flop
+# takes a new bit at every other capture
+STAGE_BITS = (0, 0, 1, 1, 0, 1, 1, 0)
+
+# Combinations by (decision parity, previous decision)
+COMBINATIONS = ((1, 1), (1, 0), (0, 1), (0, 0))
+
+# Behavioural trackers settle in 8 ps, within a precharge phase
 TRACK = 0.125
+
+# Whole periods at the end of the bench-clock run over which a slicer's current from Vref is averaged
+LOAD_PERIODS = 4
 
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
 LEAD = 0.3e-9
-PATTERN_PERIODS = 7
 TRIP_STEP = 2e-12
 
 # Replay: data edge shapes taken this far either side of their crossing, the sampling of its
@@ -80,11 +111,15 @@ TRIP_STEP = 2e-12
 SHAPE_SPAN = 40e-12
 REPLAY_GRID = 2e-12
 REPLAY_WARM = 6
-COARSE = {"setup": (-30e-12, 66e-12, 8e-12), "hold": (-90e-12, 6e-12, 8e-12)}
 FINE_STEP = 1e-12
-FINE_BACKOFF = 4e-12
+# A sweep runs SWEEP_WIDTH either side of the raw window less the stage's own requirement (setup
+# -9 ps, hold 18 to 19 ps at ff_105c), and is moved at most WIDENINGS times
+SWEEP_WIDTH = 4e-12
+WIDENINGS = 2
+REQUIRED = {"setup": -9e-12, "hold": 18e-12}
 REPLAY_BITS = (0, 0, 1, 1, 1, 0)
 
+SLICERS = {"r": "rise", "f": "fall"}
 SIDES = {"r": ("clk", "rise", ("master", "masterb"), ("q0", "q2")),
          "f": ("clkb", "fall", ("div", "divb"), ("q1", "q3"))}
 
@@ -98,41 +133,65 @@ def expected_trip(trim):
     return -0.11 * trim / 63
 
 
+# Input devices that carry a full-scale trim's offset, as (data side, reference side)
+INPUT_PAIRS = (("Nindata", "Ninref"), ("Npindata", "Npinref"))
+
+# Sign of delvtrand that lowers the trip point on a data-side device. In the kit's models a positive
+# delvtrand lowers |Vth| of both types (by 50 mV at +50 mV, nmos_slvt and pmos_slvt at tt), so it
+# strengthens an NMOS data device, which lowers the trip point, and a PMOS data device, which raises it.
+LOWERING = {"nmos": 1.0, "pmos": -1.0}
+
+
+def device_type(line):
+    """nmos or pmos from a transistor line's model name."""
+    words = line.split()
+    model = words[5].lower() if len(words) > 5 else ""
+    for kind in LOWERING:
+        if model.startswith(kind):
+            return kind
+    raise MeasurementError("no device type in the model of %s" % (words[0] if words else "an empty line"))
+
+
 def trimmed_cells(netlist_text, offsets):
-    """Slicers whose input pair carries the offset that each trim cancels, as cells of their own.
+    """Slicers whose input pairs carry the offset that each trim cancels, as cells of their own.
 
     offsets maps a cell name to the trip point (DQ less Vref, calibration's common mode) that its
-    trim sets on the slicer without mismatch; half goes on each input device, and a positive
-    threshold shift on the data side lowers the trip point.
+    trim sets on the slicer without mismatch. Every input device present takes half of it, with the
+    sign that lowers the trip point on its data side and raises it on its reference side, so that
+    a second pair, or a PMOS one, shifts the trip point by the same amount.
     """
     lines = mismatch.subckt(netlist_text, "zss_slicer")
     indices = mismatch.devices(lines)
     names = [lines[index].split()[0] for index in indices]
     if "Nindata" not in names or "Ninref" not in names:
         raise MeasurementError("zss_slicer has no devices Nindata and Ninref")
+    signs = {}
+    for pair in INPUT_PAIRS:
+        present = [name in names for name in pair]
+        if any(present) and not all(present):
+            raise MeasurementError("zss_slicer has only one of %s and %s" % pair)
+        if all(present):
+            for name, side in zip(pair, (1.0, -1.0)):
+                position = names.index(name)
+                signs[position] = side * LOWERING[device_type(lines[indices[position]])]
     text = ""
     for cell, offset in offsets.items():
         shifts = np.zeros(len(indices))
-        shifts[names.index("Nindata")] = offset / 2
-        shifts[names.index("Ninref")] = -offset / 2
+        for position, sign in signs.items():
+            shifts[position] = sign * offset / 2
         text += mismatch.with_mismatch(lines, cell, shifts)
     return text
 
 
 def loop_lines(side, clock, output, reference, level, vdd, loop, share=1.0):
-    """The bench loop on one slicer's input: phase counter, halving steps for loop's counts from
-    its first step, then +-OVERDRIVE about where the steps ended. The input follows the reference
-    node (at level) and carries share of the loop's store."""
+    """The bench loop on one slicer's input: phase counter and halving steps for loop's counts from
+    its first step. The input follows the reference node (at level) and carries share of the loop's
+    store."""
     half = vdd / 2
     steps, first = loop
     first = first * 1e-12 / (COUNT_TIME * 0.65)
     values = {"s": side, "ck": clock, "q": output, "h": half, "ref": reference, "level": level, "n": steps,
-              "count": 1e-12 / COUNT_TIME, "first": first, "g": TRACK, "od": OVERDRIVE, "share": share}
-    values["store"] = ""
-    if steps:
-        values["store"] = ("Bstore_{s} 0 store_{s} I = '{first:g} * exp(0 - 0.693147 * v(count_{s})) * v(gate_{s})"
-                           " * 0.5 * (1 - tanh(10 * (v(count_{s}) - {n}))) * tanh(40 * ({h:g} - v({q})))'\n"
-                           .format(**values))
+              "count": 1e-12 / COUNT_TIME, "first": first, "share": share}
     return """Carmed_{s} armed_{s} 0 1p
 Rarmed_{s} armed_{s} 0 1e12
 Barmed_{s} 0 armed_{s} I = '0.05 * v(run) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck})))) * (1 - v(armed_{s}))'
@@ -145,19 +204,11 @@ Rcount_{s} count_{s} 0 1e12
 Bcount_{s} 0 count_{s} I = '{count:g} * v(gate_{s})'
 Cstore_{s} store_{s} 0 1p
 Rstore_{s} store_{s} 0 1e12
-{store}Clast_{s} last_{s} 0 1p
-Rlast_{s} last_{s} 0 1e12
-Blast_{s} 0 last_{s} I = '{g:g} * v(gate_{s}) * (v({q}) - v(last_{s}))'
-Cbefore_{s} before_{s} 0 1p
-Rbefore_{s} before_{s} 0 1e12
-Bbefore_{s} 0 before_{s} I = '{g:g} * (1 - v(gate_{s})) * (v(last_{s}) - v(before_{s}))'
-Cpattern_{s} pattern_{s} 0 1p
-Rpattern_{s} pattern_{s} 0 1e12
-Bpattern_{s} 0 pattern_{s} I = '{g:g} * v(gate_{s}) * (0.5 * (1 + tanh(10 * (v(count_{s}) - {n} - 0.5))) * tanh(40 * ({h:g} - v(before_{s}))) - v(pattern_{s}))'
+Bstore_{s} 0 store_{s} I = '{first:g} * exp(0 - 0.693147 * v(count_{s})) * v(gate_{s}) * 0.5 * (1 - tanh(10 * (v(count_{s}) - {n}))) * tanh(40 * ({h:g} - v({q})))'
 Eseen_{s} seen_{s}_src 0 {ref} 0 1
 Rseen_{s} seen_{s}_src seen_{s} 1k
 Cseen_{s} seen_{s} 0 0.1p
-Edin_{s} din_{s}_src 0 VOL = 'v(seen_{s}) + {share:g} * v(store_{s}) + {od:g} * v(pattern_{s})'
+Edin_{s} din_{s}_src 0 VOL = 'v(seen_{s}) + {share:g} * v(store_{s})'
 Rdin_{s} din_{s}_src din_{s} 100
 .ic v(seen_{s})={level:g}
 """.format(**values)
@@ -172,9 +223,56 @@ def rdqs_lines(vmem, stop):
             "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
 
 
+def decision_schedule(tests=LOOP_TESTS):
+    """One slicer's decisions from its first, as (kind, value) slots.
+
+    kind is "force" with the sign of a large input, "start" for a test of the opening loop (value
+    OPENING, its store), "test" with the combination it tests, or "stage" with the bit sent. Tests
+    come in groups F+ T F- T, with one more forcing slot wherever a group's tests must move to the
+    other parity. The opening tests each combination once, then each combination's loop runs, and
+    the stage test follows.
+    """
+    if tests < 1:
+        raise MeasurementError("a trip loop needs one test or more")
+    slots = []
+
+    def group(parity, first, second):
+        if len(slots) % 2 == parity:
+            slots.append(("force", -1))
+        slots.extend([("force", 1), first, ("force", -1), second])
+
+    for parity in (1, 0):
+        group(parity, ("start", OPENING), ("start", OPENING))
+    for parity, pair in ((0, (2, 3)), (1, (0, 1))):
+        for _ in range(tests):
+            group(parity, ("test", pair[0]), ("test", pair[1]))
+    slots += [("stage", bit) for bit in STAGE_BITS]
+    return slots
+
+
+def loop_steps(slots, first=LOOP_FIRST, opening=OPENING_FIRST):
+    """Step of each test slot, halving from its first over the tests of its store."""
+    done = {}
+    steps = {}
+    for index, (kind, value) in enumerate(slots):
+        if kind in ("start", "test"):
+            steps[index] = (opening if kind == "start" else first) / 2 ** done.get(value, 0)
+            done[value] = done.get(value, 0) + 1
+    return steps
+
+
+def slot_function(count, values):
+    """A pwl() of a decision count that holds values[k] within 0.3 of k and stays flat beyond both ends."""
+    points = [(-1e3, values[0])]
+    for index, value in enumerate(values):
+        points += [(index - 0.3, value), (index + 0.3, value)]
+    points.append((1e3, values[-1]))
+    return "pwl(%s, %s)" % (count, ", ".join("%g, %.9g" % point for point in points))
+
+
 def stop_time():
     # The line's insertion delay is under 0.8 ns at every corner
-    return LEAD + 0.8e-9 + (np.ceil((SLICER_LOOP[0] + 1) / 0.8) + PATTERN_PERIODS) * STROBE
+    return LEAD + 0.8e-9 + (len(decision_schedule()) + 2) * STROBE
 
 
 def run_line():
@@ -204,14 +302,15 @@ def trip_deck(conditions, cases, name, cells=None, share=0.5, include=""):
         start = expected_trip(trim) if share < 1 else 0.0
         deck += lanedecks.held_trim("s%d_sign" % index, "s%d_t" % index, trim)
         deck += ("Vlevel{0} level{0} 0 {1:g}\nEref{0} ref{0}_src 0 VOL = '{1:g} - {3:g} * v(store_{0})'\n"
-                 "Rref{0} ref{0}_src ref{0} 100\nCref{0} ref{0} 0 {{100f*cscale}}\nRclk{0} clk_src clk{0} 100\n"
-                 ".ic v(store_{0})={2:g}\n").format(index, level, start, 1 - share)
-        deck += "xslicer%d din_%d ref%d clk%d cal s%d_sign %s out%d outb%d vdd_slicer 0 %s\n" % (
+                 "Rref{0} ref{0}_src ref{0} 100\nCref{0} ref{0} 0 {{100f*cscale}}\nVload{0} ref{0} load{0} 0\n"
+                 "Rclk{0} clk_src clk{0} 100\n.ic v(store_{0})={2:g}\n").format(index, level, start, 1 - share)
+        deck += "xslicer%d din_%d load%d clk%d cal s%d_sign %s out%d outb%d vdd_slicer 0 %s\n" % (
             index, index, index, index, index, " ".join("s%d_t%d" % (index, bit) for bit in range(5, -1, -1)),
             index, index, cell)
         deck += loop_lines(str(index), "clk%d" % index, "out%d" % index, "level%d" % index, level, vdd, TRIP_LOOP, share)
     deck = deck.replace(".nodeset", ".ic")
     vectors = ["v(store_%d)" % index for index in range(len(cases))] + ["v(count_%d)" % index for index in range(len(cases))]
+    vectors += ["i(vload%d)" % index for index in range(len(cases))]
     return deck + lanedecks.control(stop, vectors, name, TRIP_STEP, uic=True)
 
 
@@ -233,12 +332,91 @@ def trip_points(table, starts, loop, names):
     return trips
 
 
+def mean_current(times, current, periods):
+    """Mean of a current over the last whole strobe periods of a run."""
+    times = np.asarray(times, dtype=float)
+    if periods < 1 or times.size < 2 or times[-1] - times[0] < periods * STROBE:
+        raise MeasurementError("the run is shorter than %d strobe periods" % periods)
+    begin = times[-1] - periods * STROBE
+    grid = np.linspace(begin, times[-1], periods * 250 + 1)
+    return float(np.mean(measure.sample(times, current, grid)[:-1]))
+
+
 VECTORS = ["clk", "clkb", "rise", "fall", "master", "masterb", "div", "divb", "q0", "q1", "q2", "q3",
-           "din_r", "din_f", "store_r", "store_f", "pattern_r", "pattern_f", "count_r", "count_f", "vref"]
+           "din_r", "din_f", "count_r", "count_f", "vref", "xrise.sample", "xfall.sample"]
+VECTORS += ["store_%s%d" % (side, store) for side in "rf" for store in range(OPENING + 1)]
 
 
-def product_deck(conditions, tap, trim, cell, trip, include, name, folder):
-    """The read path's clocks from the strobe model, both slicers on their loops, divider and stages.
+def schedule_lines(side, clock, output, level, start, vdd, slots):
+    """The bench's decision schedule on one slicer's input, from the first rising clock edge after run.
+
+    A decision count steps at the start of each precharge. The input sits at the Vref tap's level plus
+    start and the forcing input, a combination's store, or 1 mV beyond the stores' extremes, as the
+    slot at the count says. Each store moves by its test's step during the precharge after the test.
+    """
+    half = vdd / 2
+    count = "v(count_%s)" % side
+    # The count's two trackers must never run together, so each phase opens a quarter of the
+    # supply away from mid-rail: with both open on an edge the count crept 0.015 a decision
+    values = {"s": side, "ck": clock, "q": output, "h": half, "g": TRACK, "low": vdd / 4, "high": 3 * vdd / 4}
+    text = """Carmed_{s} armed_{s} 0 1p
+Rarmed_{s} armed_{s} 0 1e12
+Barmed_{s} 0 armed_{s} I = '0.05 * v(run) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck})))) * (1 - v(armed_{s}))'
+Cstarted_{s} started_{s} 0 1p
+Rstarted_{s} started_{s} 0 1e12
+Bstarted_{s} 0 started_{s} I = '0.05 * v(armed_{s}) * 0.5 * (1 + tanh(40 * (v({ck}) - {h:g}))) * (1 - v(started_{s}))'
+Bpre_{s} pre_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(60 * ({low:g} - v({ck}))))'
+Beval_{s} eval_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(60 * (v({ck}) - {high:g})))'
+Cnext_{s} next_{s} 0 1p
+Rnext_{s} next_{s} 0 1e12
+Bnext_{s} 0 next_{s} I = '{g:g} * v(eval_{s}) * (v(count_{s}) + 1 - v(next_{s}))'
+Ccount_{s} count_{s} 0 1p
+Rcount_{s} count_{s} 0 1e12
+Bcount_{s} 0 count_{s} I = '{g:g} * v(pre_{s}) * (v(next_{s}) - v(count_{s}))'
+.ic v(next_{s})=0 v(count_{s})=0
+""".format(**values)
+
+    # Store of the opening loop and of each combination, moved during the precharge after each of its
+    # tests; the combinations' stores take the opening's until its last test has moved it
+    steps = loop_steps(slots)
+    opened = max(index for index, (kind, _) in enumerate(slots) if kind == "start") + 1
+    copy = slot_function(count, [float(index <= opened) for index in range(len(slots))])
+    for store in range(OPENING + 1):
+        mine = [index for index in steps if slots[index][1] == store]
+        update = slot_function(count, [steps[index - 1] if index - 1 in mine else 0.0 for index in range(len(slots))])
+        names = dict(values, c=store, d=update, start=start)
+        names["t"] = "v(hold_{s}{c}) + {d} * tanh(40 * ({h:g} - v({q})))".format(**names)
+        if store != OPENING:
+            names["t"] = "{0} * v(store_{1}{2}) + (1 - {0}) * ({3})".format(copy, side, OPENING, names["t"])
+        text += """Cstore_{s}{c} store_{s}{c} 0 1p
+Rstore_{s}{c} store_{s}{c} 0 1e12
+Bstore_{s}{c} 0 store_{s}{c} I = '{g:g} * v(pre_{s}) * ({t} - v(store_{s}{c}))'
+Chold_{s}{c} hold_{s}{c} 0 1p
+Rhold_{s}{c} hold_{s}{c} 0 1e12
+Bhold_{s}{c} 0 hold_{s}{c} I = '{g:g} * v(eval_{s}) * (v(store_{s}{c}) - v(hold_{s}{c}))'
+.ic v(store_{s}{c})={start:g} v(hold_{s}{c})={start:g}
+""".format(**names)
+
+    # Input of each slot
+    stores = ["v(store_%s%d)" % (side, combo) for combo in range(4)]
+    highest = "max(max(%s, %s), max(%s, %s))" % tuple(stores)
+    lowest = "min(min(%s, %s), min(%s, %s))" % tuple(stores)
+    forced = slot_function(count, [start + FORCE * value if kind == "force" else 0.0 for kind, value in slots])
+    terms = [forced]
+    for store in range(OPENING + 1):
+        terms.append("%s * v(store_%s%d)" % (slot_function(count, [float(kind in ("start", "test") and value == store)
+                                                                   for kind, value in slots]), side, store))
+    terms.append("%s * (%s + %g)" % (slot_function(count, [float(slot == ("stage", 1)) for slot in slots]),
+                                     highest, OVERDRIVE))
+    terms.append("%s * (%s - %g)" % (slot_function(count, [float(slot == ("stage", 0)) for slot in slots]),
+                                     lowest, OVERDRIVE))
+    text += "Edin_%s din_%s_src 0 VOL = '%.9g + %s'\nRdin_%s din_%s_src din_%s 100\n" % (
+        side, side, level, " + ".join(terms), side, side, side)
+    return text
+
+
+def product_deck(conditions, tap, trim, cell, trip, include, name, folder, load):
+    """The read path's clocks from the strobe model, both slicers on the bench's schedule, divider and stages.
 
     The delay line's varactors stall the operating point, so the deck starts from zero with the
     Vref ladder set at its own operating point, and settles before the strobe starts.
@@ -265,7 +443,12 @@ def product_deck(conditions, tap, trim, cell, trip, include, name, folder):
     deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
 
     # Slicers, divider and stages as in zss_rdpath, each slicer on its own input
-    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n" + lanedecks.vref_hold(level, LEAD)
+    # The ladder starts at its operating point under both slicers' steady current, as it has settled
+    # long before a read; from the unloaded point it sagged 1.1 mV with a 3 ns time constant at
+    # ff_105c and moved every trip point with it
+    start = lanedecks.vref_start(conditions, tap, "xvref", folder, load)
+    loaded = float(re.search(r"^\.ic v\(vref\)=(\S+)$", start, flags=re.MULTILINE).group(1))
+    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n" + lanedecks.vref_hold(loaded, LEAD)
     deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % cell
     deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % cell
     deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n"
@@ -273,13 +456,13 @@ def product_deck(conditions, tap, trim, cell, trip, include, name, folder):
     for index in range(4):
         deck += "xflop%d 0 q%d qn%d vdd 0 %s\n" % (index, index, index, kitcells.FLOP)
 
-    # Bench loops to the trip point and then +-1 mV about it, from the slicer's first clock edge
+    # Bench schedules on both slicers, DQ referenced to the tap's level
     deck += run_line()
+    slots = decision_schedule()
     for side, (clock, output, _, _) in SIDES.items():
-        deck += loop_lines(side, clock, output, "vref", level, vdd, SLICER_LOOP)
-        deck += ".ic v(store_%s)=%g\n" % (side, trip)
+        deck += schedule_lines(side, clock, output, level, trip, vdd, slots)
     # Starting from zero, the slicers' input gates would take their charge from Vref
-    deck = deck.replace(".nodeset", ".ic") + lanedecks.vref_start(conditions, tap, "xvref", folder)
+    deck = deck.replace(".nodeset", ".ic") + start
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
     # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
     # time step at tt, and at ff_0c all six did, four of them again at 3 ps
@@ -294,21 +477,114 @@ def column(table, node):
     return table[key]
 
 
-def decisions(times, clock, output, pattern, vdd, start):
-    """Each decision of one slicer from start on: (instants, bits sent, bits decided).
+def decision_instants(times, clock, count, vdd, slots):
+    """Rising clock crossings of a slicer's first slots decisions on the bench's schedule.
 
-    The bit sent is the sign of the loop's pattern at the clock's rising crossing; the slicer's
-    bit is read 0.9 of a strobe period later, before its next decision.
+    Decision 0 is the last clock rise before the count reaches 0.5, and the count must read k at
+    decision k, so a count that slipped or stopped fails.
     """
-    instants = measure.crossings(times, clock, vdd / 2, +1)
-    instants = instants[(instants > start) & (instants < times[-1] - STROBE)]
-    if instants.size < 4:
-        raise MeasurementError("only %d slicer decisions after %.4g s" % (instants.size, start))
-    held = measure.sample(times, pattern, instants)
-    if np.any(np.abs(held) < 0.95):
-        raise MeasurementError("the loop's pattern is not settled at every decision: %s" % np.round(held, 2))
-    taken = measure.sample(times, output, instants + 0.9 * STROBE) > vdd / 2
-    return instants, (held > 0).astype(int), taken.astype(int)
+    rises = measure.crossings(times, clock, vdd / 2, +1)
+    begun = measure.crossings(times, count, 0.5, +1)
+    if not begun.size:
+        raise MeasurementError("the decision count never started")
+    later = np.nonzero(rises > begun[0])[0]
+    if not later.size or later[0] == 0:
+        raise MeasurementError("no clock rise on both sides of the count's first step")
+    instants = rises[later[0] - 1:][:slots]
+    if instants.size < slots:
+        raise MeasurementError("only %d of %d decisions in the run" % (instants.size, slots))
+    counted = measure.sample(times, count, instants)
+    slipped = np.nonzero(np.abs(counted - np.arange(slots)) > 0.1)[0]
+    if slipped.size:
+        raise MeasurementError("the decision count reads %.2f at decision %d" % (counted[slipped[0]], slipped[0]))
+    return instants
+
+
+def loop_trip(start, steps, results):
+    """Where a halving loop ends: each decision of 1 moves it down by its step, each 0 up.
+
+    A loop whose decisions all agree has ended at its reach and fails.
+    """
+    steps = np.asarray(steps, dtype=float)
+    results = np.asarray(results, dtype=int)
+    if steps.ndim != 1 or steps.shape != results.shape or not steps.size:
+        raise MeasurementError("one decision for each step of a loop")
+    if not np.all(np.isin(results, (0, 1))) or not np.all(np.isfinite(steps)) or not np.isfinite(start):
+        raise MeasurementError("a loop's decisions must be 0 or 1 and its steps finite")
+    if results.size > 1 and np.all(results == results[0]):
+        raise MeasurementError("the loop decided %d at every test and ends at its reach, %+.2f mV from its start"
+                               % (results[0], (np.sum(steps) * (1 - 2 * results[0])) * 1e3))
+    return float(start + np.sum(steps * (1 - 2 * results)))
+
+
+def trip_combinations(combos, before, divider, results, steps, start):
+    """Trip point of each combination from its loop's tests, and the state each one tested.
+
+    For test i, combos[i] is the combination the schedule gave it, before[i] the slicer's decision
+    ahead of it, divider[i] the divider's output at it (0 or 1), results[i] its decision and steps[i]
+    its step. Returns {combination: (trip, divider, previous decision)}. Tests of one combination
+    that disagree on the divider or the previous decision, two combinations that tested the same
+    state, and a combination without tests all fail.
+    """
+    combos = np.asarray(combos, dtype=int)
+    arrays = [np.asarray(values) for values in (before, divider, results, steps)]
+    if any(values.shape != combos.shape for values in arrays) or combos.ndim != 1:
+        raise MeasurementError("one combination, previous decision, divider state, result and step a test")
+    found = {}
+    for combo in range(len(COMBINATIONS)):
+        mine = combos == combo
+        if not mine.any():
+            raise MeasurementError("combination %d was never tested" % combo)
+        states = set(zip(arrays[1][mine].tolist(), arrays[0][mine].tolist()))
+        if len(states) != 1:
+            raise MeasurementError("the tests of combination %d saw %s (divider, previous decision)"
+                                   % (combo, sorted(states)))
+        state = states.pop()
+        if state in [(divider_state, previous) for _, divider_state, previous in found.values()]:
+            raise MeasurementError("two combinations tested divider %d after decision %d" % state)
+        try:
+            found[combo] = (loop_trip(start, arrays[3][mine], arrays[2][mine]),) + state
+        except MeasurementError as error:
+            raise MeasurementError("divider %d after decision %d: %s" % (state + (error,))) from None
+    return found
+
+
+def trip_spread(trips):
+    """Largest difference between the four trip points of one slicer in one case.
+
+    trips maps a (case, slicer) label to its four trip points.
+    """
+    if not trips:
+        raise MeasurementError("no trip points to compare")
+    spreads = []
+    for label, points in trips.items():
+        points = np.asarray(points, dtype=float)
+        if points.shape != (len(COMBINATIONS),) or not np.all(np.isfinite(points)):
+            raise MeasurementError("%s needs four finite trip points" % (label,))
+        spreads.append(float(points.max() - points.min()))
+    return max(spreads)
+
+
+def decision_margin(times, output, sample, vdd, start, stop):
+    """Least time from an output-latch change to the end of the evaluation phase that holds it.
+
+    The evaluation phase runs from a rising to the next falling crossing of the slicer's buffered
+    clock (sample); a change outside one fails, as does a window without changes.
+    """
+    changes = measure.crossings(times, output, vdd / 2)
+    changes = changes[(changes > start) & (changes < stop)]
+    if not changes.size:
+        raise MeasurementError("the output latch never changes")
+    rises = measure.crossings(times, sample, vdd / 2, +1)
+    falls = measure.crossings(times, sample, vdd / 2, -1)
+    margins = []
+    for change in changes:
+        opened = rises[rises < change]
+        closing = falls[falls > change]
+        if not opened.size or not closing.size or np.any((falls > opened[-1]) & (falls < change)):
+            raise MeasurementError("the output latch changes at %.1f ps, outside an evaluation phase" % (change * 1e12))
+        margins.append(closing[0] - change)
+    return float(min(margins))
 
 
 def stage_errors(times, output, edges, instants, bits, vdd):
@@ -333,37 +609,78 @@ def stage_errors(times, output, edges, instants, bits, vdd):
 
 
 def judge_case(table, conditions, level):
-    """Raw windows, trip points and bit checks of both stages in one product run."""
+    """Trip points, stage test, raw windows and decision margin of both slicers in one product run."""
     vdd = conditions["vdd"]
     times = table["time"]
+    slots = decision_schedule()
+    steps = loop_steps(slots)
+    judged = len(slots)
+    first_stage = [kind for kind, _ in slots].index("stage")
     figures = {}
     for side, (clock, output, stage_clocks, outputs) in SIDES.items():
-        count = measure.crossings(times, column(table, "count_%s" % side), SLICER_LOOP[0] + 1, +1)
-        if count.size != 1:
-            raise MeasurementError("slicer %s was never clocked" % side.upper())
-        start = count[0]
-        instants, sent, taken = decisions(times, column(table, clock), column(table, output),
-                                          column(table, "pattern_%s" % side), vdd, start)
-        trip = measure.sample(times, column(table, "store_%s" % side), [start])[0]
-        if np.any(sent != taken):
-            moved = trip - column(table, "store_%s" % side)[0]
-            reach = " at the loop's reach, %+.1f mV from its start" % (moved * 1e3) \
-                if abs(moved) > 1.8 * SLICER_LOOP[1] else ""
-            raise MeasurementError("slicer %s took %d of %d bits against its +-%g mV input%s"
-                                   % (side.upper(), np.count_nonzero(sent != taken), sent.size, OVERDRIVE * 1e3, reach))
+        name = "slicer %s" % side.upper()
+        instants = decision_instants(times, column(table, clock), column(table, "count_%s" % side), vdd, judged)
+        decided = (measure.sample(times, column(table, output), instants + 0.9 * STROBE) > vdd / 2).astype(int)
+        previous = (measure.sample(times, column(table, output), instants) > vdd / 2).astype(int)
+        divider = (measure.sample(times, column(table, "div"), instants - STROBE / 4) > vdd / 2).astype(int)
+
+        # Trip point of each combination, which the stores must agree with
+        tests = [index for index in sorted(steps) if slots[index][0] == "test"]
+        opening = [index for index in sorted(steps) if slots[index][0] == "start"]
+        for index in tests + opening:
+            forced = slots[index - 1]
+            if forced[0] != "force" or previous[index] != int(forced[1] > 0):
+                raise MeasurementError("%s decided %d before test %d, not the forced %s"
+                                       % (name, previous[index], index, forced))
+        try:
+            start = loop_trip(float(column(table, "store_%s0" % side)[0]), [steps[index] for index in opening],
+                              decided[opening])
+        except MeasurementError as error:
+            raise MeasurementError("%s opening loop: %s" % (name, error)) from None
+        try:
+            trips = trip_combinations([slots[index][1] for index in tests], previous[tests], divider[tests],
+                                      decided[tests], [steps[index] for index in tests], start)
+        except MeasurementError as error:
+            raise MeasurementError("%s: %s" % (name, error)) from None
+        stage_start = instants[first_stage] - STROBE / 4
+        ends = {combo: trip for combo, (trip, _, _) in trips.items()}
+        ends[OPENING] = start
+        for store, trip in ends.items():
+            stored = float(measure.sample(times, column(table, "store_%s%d" % (side, store)), [stage_start])[0])
+            if abs(stored - trip) > 0.02e-3:
+                raise MeasurementError("%s store %d ends at %+.3f mV, its decisions at %+.3f mV"
+                                       % (name, store, stored * 1e3, trip * 1e3))
+
+        # Stage test 1 mV beyond the worst trip point, with DQ at its planned level
+        points = [trip for trip, _, _ in trips.values()]
+        stage = np.arange(first_stage, judged)
+        sent = np.array([slots[index][1] for index in stage])
+        planned = level + np.where(sent == 1, max(points) + OVERDRIVE, min(points) - OVERDRIVE)
+        driven = measure.sample(times, column(table, "din_%s" % side), instants[stage] - 10e-12)
+        if np.max(np.abs(driven - planned)) > 0.05e-3:
+            raise MeasurementError("%s input is %.3f mV off its planned level"
+                                   % (name, np.max(np.abs(driven - planned)) * 1e3))
+        if np.any(decided[stage] != sent):
+            raise MeasurementError("%s took %d of %d bits wrongly at %g mV beyond its worst trip point"
+                                   % (name, np.count_nonzero(decided[stage] != sent), sent.size, OVERDRIVE * 1e3))
+
+        # Raw windows and captures of the stage test
         changes = measure.crossings(times, column(table, output), vdd / 2)
-        changes = changes[changes > start]
+        changes = changes[changes > stage_start]
         edges = [measure.crossings(times, column(table, node), vdd / 2, +1) for node in stage_clocks]
-        edges = [found[found > start + STROBE / 2] for found in edges]
+        edges = [found[found > stage_start + STROBE / 2] for found in edges]
         setup, hold = measure.margins(changes, np.concatenate(edges), STROBE)
         checked = wrong = 0
         for node, found in zip(outputs, edges):
-            count, errors = stage_errors(times, column(table, node), found, instants, taken, vdd)
+            count, errors = stage_errors(times, column(table, node), found, instants[stage], sent, vdd)
             checked += count
             wrong += errors
-        figures[side] = {"setup": setup, "hold": hold, "trip": trip, "checked": checked, "wrong": wrong,
-                         "start": start}
-    figures["vref"] = float(np.mean(measure.sample(times, column(table, "vref"), instants))) - level
+        margin = decision_margin(times, column(table, output), column(table, "x%s.sample" % SLICERS[side]), vdd,
+                                 stage_start, instants[judged - 1] + STROBE)
+        figures[side] = {"setup": setup, "hold": hold, "trips": trips, "checked": checked, "wrong": wrong,
+                         "start": stage_start, "decision": margin}
+        figures.setdefault("instants", []).extend(instants[stage])
+    figures["vref"] = float(np.mean(measure.sample(times, column(table, "vref"), figures.pop("instants")))) - level
     return figures
 
 
@@ -472,19 +789,6 @@ def failure_shift(shifts, right):
     return float(shifts[first - 1]), float(shifts[first])
 
 
-def fine_shifts(passed, failed):
-    """Shifts of the fine sweep, in FINE_STEP from FINE_BACKOFF under the coarse sweep's last pass to its
-    first failure.
-
-    The sweep starts below the coarse pass because a bit taken within a picosecond or so of the failure
-    point can go either way between two replays.
-    """
-    if not failed > passed:
-        raise MeasurementError("the coarse failure at %.1f ps is not beyond its pass at %.1f ps"
-                               % (failed * 1e12, passed * 1e12))
-    return np.arange(passed - FINE_BACKOFF, failed + FINE_STEP / 2, FINE_STEP)
-
-
 def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
     """A stage copy on the recorded clocks and data edges, with one test shift every third capture."""
     vdd = conditions["vdd"]
@@ -578,35 +882,54 @@ def weaker_flop(shifts, right, flops):
     return min(found)
 
 
+def sweep_shifts(predicted, direction=0):
+    """Shifts of one replay sweep in FINE_STEP: SWEEP_WIDTH either side of a predicted failure point, or,
+    widened, four times that below (direction -1) or above (+1) the last sweep's end."""
+    if not np.isfinite(predicted):
+        raise MeasurementError("no failure point to sweep about")
+    low, high = {0: (-SWEEP_WIDTH, SWEEP_WIDTH), -1: (-4 * SWEEP_WIDTH, 0.0), 1: (0.0, 4 * SWEEP_WIDTH)}[direction]
+    return np.arange(predicted + low, predicted + high + FINE_STEP / 2, FINE_STEP)
+
+
 def search(conditions, folder, recorded, raws):
-    """The failure point of every stage and side: coarse shifts, then fine ones in the failing step."""
+    """The failure point of every stage and side: one sweep about the point the raw window predicts,
+    moved down or up while it does not bracket the failure."""
     labels = sorted(raws)
     found = {}
-    bounds = {}
-    for label in labels:
-        low, high, step = COARSE[label.split("_")[1]]
-        bounds[label] = np.arange(raws[label] + low, raws[label] + high + 1e-15, step)
-    for sweep in ("coarse", "fine"):
+    pending = {label: (raws[label] - REQUIRED[label.split("_")[1]], 0) for label in labels}
+    for attempt in range(WIDENINGS + 1):
         jobs, plans = [], {}
-        for label in labels:
+        for label, (centre, direction) in sorted(pending.items()):
             stage, side = label.split("_")
             # Give every shift to both flops, since consecutive tests alternate between them
-            shifts = np.repeat(bounds[label], 2)
-            name = "replay_%s_%s" % (label, sweep)
+            shifts = np.repeat(sweep_shifts(centre, direction), 2)
+            name = "replay_%s_%d" % (label, attempt)
             deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
             jobs.append((deck, name, folder))
-            plans[label] = (name, plan)
-        lanedecks.run_decks(jobs, "stage_timing %s replay" % sweep, len(jobs))
-        for label in labels:
-            name, plan = plans[label]
+            plans[label] = (name, plan, shifts)
+        lanedecks.run_decks(jobs, "stage_timing replay", 4)
+        pending = {}
+        for label, (name, plan, shifts) in plans.items():
             shifts, right, flops = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
                                                 conditions["vdd"])
+            first = [right[flops == flop][0] for flop in (0, 1)]
+            if not all(first):
+                pending[label] = (shifts.min(), -1)
+                print("stage_timing: %s replay fails from its first shift, %+.1f ps; sweeping below"
+                      % (label, shifts.min() * 1e12), flush=True)
+                continue
+            if right.all():
+                pending[label] = (shifts.max(), 1)
+                print("stage_timing: %s replay passes to its last shift, %+.1f ps; sweeping above"
+                      % (label, shifts.max() * 1e12), flush=True)
+                continue
             passed, failed = weaker_flop(shifts, right, flops)
-            print("stage_timing: %s %s replay passes at %+.1f ps and fails at %+.1f ps"
-                  % (label, sweep, passed * 1e12, failed * 1e12), flush=True)
-            bounds[label] = fine_shifts(passed, failed)
+            print("stage_timing: %s replay passes at %+.1f ps and fails at %+.1f ps, %.1f ps of the stage's own"
+                  % (label, passed * 1e12, failed * 1e12, (raws[label] - passed) * 1e12), flush=True)
             found[label] = passed
-    return found
+        if not pending:
+            return found
+    raise MeasurementError("no replay sweep brackets the failure point of %s" % ", ".join(sorted(pending)))
 
 
 def main():
@@ -618,7 +941,6 @@ def main():
     print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, +-%g mV"
           % (conditions["name"], DELAY_CODE, taps, TRIMS, OVERDRIVE * 1e3), flush=True)
 
-    # Product runs, one a tap and trim
     # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
     names = {case_name(tap, trim): (tap, trim) for tap in taps for trim in TRIMS}
     trimmed = [name for name, (_, trim) in names.items() if trim]
@@ -632,19 +954,23 @@ def main():
     print("stage_timing: full-scale trims set %s" % ", ".join(
         "%s %+.1f mV" % (name, offset * 1e3) for name, offset in zip(trimmed, offsets)), flush=True)
 
-    # What each slicer leaves with DQ moved alone, which its own loop refines in the product run
+    # What each slicer leaves with DQ moved alone, where the product run's loops start
     extra = ".include %s\n" % include
     deck = trip_deck(conditions, list(names.values()), "trips", [cells.get(name, "zss_slicer") for name in names], 1.0,
                      extra)
     lanedecks.run_deck(deck, "trips", folder)
-    trips = dict(zip(names, trip_points(ngspice.read_table(folder / "trips.dat"), [0.0] * len(names), TRIP_LOOP,
-                                        [str(index) for index in range(len(names))])))
-    print("stage_timing: trimmed slicers trip %s" % ", ".join(
+    table = ngspice.read_table(folder / "trips.dat")
+    trips = dict(zip(names, trip_points(table, [0.0] * len(names), TRIP_LOOP, [str(index) for index in range(len(names))])))
+    loads = {name: 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
+             for index, name in enumerate(names)}
+    print("stage_timing: both slicers draw %s from Vref" % ", ".join(
+        "%s %.1f nA" % (name, load * 1e9) for name, load in loads.items()), flush=True)
+    print("stage_timing: trimmed slicers trip %s on the bench clock" % ", ".join(
         "%s %+.2f mV" % (name, trip * 1e3) for name, trip in trips.items()), flush=True)
 
     # Product runs, one a tap and trim
     jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), trips[name], extra, name,
-                          folder / ("vref_%s" % name)), name, folder) for name, (tap, trim) in names.items()]
+                          folder / ("vref_%s" % name), loads[name]), name, folder) for name, (tap, trim) in names.items()]
     cases, tables = {}, {}
 
     # Judge each case as its run ends, so that a slicer without a decision stops the bench there
@@ -654,14 +980,16 @@ def main():
         tables[name] = table
         for side in SIDES:
             figures = cases[name][side]
-            print("stage_timing: %s slicer %s trips %+.2f mV off Vref, setup %.1f ps, hold %.1f ps, "
-                  "%d captures, %d wrong"
-                  % (name, side.upper(), figures["trip"] * 1e3, figures["setup"] * 1e12, figures["hold"] * 1e12,
-                     figures["checked"], figures["wrong"]), flush=True)
+            points = " ".join("%+.3f (div %d, after %d)" % (trip * 1e3, divider, previous)
+                              for trip, divider, previous in figures["trips"].values())
+            print("stage_timing: %s slicer %s trips %s mV off the tap" % (name, side.upper(), points), flush=True)
+            print("stage_timing: %s slicer %s decides %.1f ps before its evaluation ends, setup %.1f ps, "
+                  "hold %.1f ps, %d captures, %d wrong"
+                  % (name, side.upper(), figures["decision"] * 1e12, figures["setup"] * 1e12,
+                     figures["hold"] * 1e12, figures["checked"], figures["wrong"]), flush=True)
 
-    # Run every deck of a step side by side, because this bench starts last in a sign-off run and its
-    # chain of steps sets the run's end
-    lanedecks.run_decks(jobs, "stage_timing product", len(jobs), judge)
+    # At most four decks at once, the machine's cores being shared
+    lanedecks.run_decks(jobs, "stage_timing product", 4, judge)
 
     # Worst raw window of each stage and side, and its failure point on a replay
     raws, recorded = {}, {}
@@ -677,12 +1005,16 @@ def main():
 
     checked = sum(case[side]["checked"] for case in cases.values() for side in SIDES)
     wrong = sum(case[side]["wrong"] for case in cases.values() for side in SIDES)
+    spread = trip_spread({(name, side): [trip for trip, _, _ in case[side]["trips"].values()]
+                          for name, case in cases.items() for side in SIDES})
     for label in sorted(found):
         print("%s_margin_ps = %.1f" % (label, found[label] * 1e12))
         print("%s_window_ps = %.1f" % (label, raws[label] * 1e12))
     print("stage_bits = %d" % checked)
     print("stage_errors = %d" % wrong)
     print("vref_error_mv = %.3f" % max(abs(case["vref"]) * 1e3 for case in cases.values()))
+    print("trip_spread_mv = %.3f" % (spread * 1e3))
+    print("decision_margin_ps = %.1f" % (min(case[side]["decision"] for case in cases.values() for side in SIDES) * 1e12))
     print("margin_ps = %.1f" % (min(found.values()) * 1e12))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     return 0

@@ -1,5 +1,7 @@
 # Stage timing measurement tests
 import importlib.util
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,7 +14,7 @@ SPEC = importlib.util.spec_from_file_location("stage_timing", ROOT / "benches" /
 stage_timing = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(stage_timing)
 
-from zss import measure  # noqa: E402
+from zss import measure, ngspice  # noqa: E402
 from zss.stimulus import pwl_strobe  # noqa: E402
 
 STROBE = stage_timing.STROBE
@@ -190,12 +192,230 @@ def test_memory_strobe_has_its_duty_and_skew():
         pwl_strobe(STROBE, 1e-9, 2e-9, 0.0, VDD, 20e-12, 1.2)
 
 
-def test_fine_shifts_start_below_the_coarse_pass():
-    shifts = stage_timing.fine_shifts(122.9e-12, 130.9e-12)
-    assert shifts[0] == pytest.approx(118.9e-12)
-    assert shifts[-1] == pytest.approx(130.9e-12)
+def test_sweep_sits_about_the_prediction_and_widens_past_its_end():
+    width = stage_timing.SWEEP_WIDTH
+    shifts = stage_timing.sweep_shifts(30e-12)
+    assert shifts[0] == pytest.approx(30e-12 - width) and shifts[-1] == pytest.approx(30e-12 + width)
     assert np.diff(shifts) == pytest.approx(np.full(shifts.size - 1, 1e-12))
+    below = stage_timing.sweep_shifts(25e-12, -1)
+    assert below[0] == pytest.approx(25e-12 - 4 * width) and below[-1] == pytest.approx(25e-12)
+    above = stage_timing.sweep_shifts(35e-12, 1)
+    assert above[0] == pytest.approx(35e-12) and above[-1] == pytest.approx(35e-12 + 4 * width)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.fine_shifts(130.9e-12, 122.9e-12)
+        stage_timing.sweep_shifts(float("nan"))
+
+
+# Decision schedule and trip loops
+
+def test_schedule_forces_the_decision_before_every_test():
+    slots = stage_timing.decision_schedule(3)
+    tests = [index for index, (kind, _) in enumerate(slots) if kind == "test"]
+    assert len(tests) == 12
+    for index in tests:
+        combo = slots[index][1]
+        parity, previous = stage_timing.COMBINATIONS[combo]
+        assert index % 2 == parity
+        assert slots[index - 1] == ("force", 1 if previous else -1)
+    assert sorted(slots[index][1] for index in tests) == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
+    opening = [index for index, (kind, _) in enumerate(slots) if kind == "start"]
+    assert [(index % 2, slots[index - 1][1]) for index in opening] == [(1, 1), (1, -1), (0, 1), (0, -1)]
+    assert max(opening) < min(tests)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.fine_shifts(float("nan"), 122.9e-12)
+        stage_timing.decision_schedule(0)
+
+
+def test_stage_bits_change_both_ways_at_both_parities_and_each_flop_takes_new_bits():
+    slots = stage_timing.decision_schedule(2)
+    first = [kind for kind, _ in slots].index("stage")
+    bits = [value for kind, value in slots if kind == "stage"][:len(stage_timing.STAGE_BITS)]
+    changes = {((first + index) % 2, bits[index]) for index in range(1, len(bits)) if bits[index] != bits[index - 1]}
+    assert changes == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    for flop in (0, 1):
+        taken = bits[flop::2]
+        assert any(a != b for a, b in zip(taken, taken[1:]))
+
+
+def test_loop_steps_halve_for_each_combination():
+    slots = stage_timing.decision_schedule(3)
+    steps = stage_timing.loop_steps(slots, 0.5e-3, 2e-3)
+    for combo in range(4):
+        mine = [steps[index] for index in sorted(steps) if slots[index] == ("test", combo)]
+        assert mine == pytest.approx([0.5e-3, 0.25e-3, 0.125e-3])
+    opening = [steps[index] for index in sorted(steps) if slots[index][0] == "start"]
+    assert opening == pytest.approx([2e-3, 1e-3, 0.5e-3, 0.25e-3])
+
+
+def pwl_values(function, counts):
+    numbers = [float(value) for value in re.findall(r"[-+0-9.e]+", function.split(",", 1)[1])]
+    points = np.array(numbers).reshape(-1, 2)
+    return np.interp(counts, points[:, 0], points[:, 1])
+
+
+def test_slot_function_holds_each_value_about_its_count():
+    function = stage_timing.slot_function("v(count_r)", [0.2, -0.1, 0.05])
+    assert function.startswith("pwl(v(count_r), ")
+    assert pwl_values(function, [0.0, 0.25, 1.0, 1.2, 2.0, 40.0, -3.0]) == pytest.approx(
+        [0.2, 0.2, -0.1, -0.1, 0.05, 0.05, 0.2])
+    assert pwl_values(function, [0.5]) == pytest.approx([0.05])
+
+
+def test_loop_trip_moves_down_on_a_one_and_up_on_a_zero():
+    steps = [0.5e-3, 0.25e-3, 0.125e-3]
+    assert stage_timing.loop_trip(1e-3, steps, [1, 0, 1]) == pytest.approx(0.625e-3)
+    assert stage_timing.loop_trip(1e-3, steps, [0, 1, 1]) == pytest.approx(1.125e-3)
+
+
+@pytest.mark.parametrize("steps, results", [
+    ([0.5e-3, 0.25e-3], [1, 1]),
+    ([0.5e-3, 0.25e-3], [0, 0]),
+    ([0.5e-3, 0.25e-3], [1, 2]),
+    ([0.5e-3, 0.25e-3], [1]),
+    ([0.5e-3, float("nan")], [1, 0]),
+    ([], []),
+])
+def test_loop_trip_rejects_a_loop_at_its_reach_or_garbled(steps, results):
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.loop_trip(0.0, steps, results)
+
+
+def record():
+    """Two tests of each combination: (combos, previous decisions, divider states, results, steps)."""
+    combos = [0, 1, 0, 1, 2, 3, 2, 3]
+    before = [1, 0, 1, 0, 1, 0, 1, 0]
+    divider = [1, 1, 1, 1, 0, 0, 0, 0]
+    results = [1, 0, 0, 1, 1, 0, 0, 1]
+    steps = [0.4e-3, 0.4e-3, 0.2e-3, 0.2e-3, 0.6e-3, 0.6e-3, 0.3e-3, 0.3e-3]
+    return combos, before, divider, results, steps
+
+
+def test_trip_combinations_from_a_loop_record():
+    found = stage_timing.trip_combinations(*record(), 0.1e-3)
+    assert found[0] == pytest.approx((-0.1e-3, 1, 1))
+    assert found[1] == pytest.approx((0.3e-3, 1, 0))
+    assert found[2] == pytest.approx((-0.2e-3, 0, 1))
+    assert found[3] == pytest.approx((0.4e-3, 0, 0))
+
+
+def test_trip_combinations_reject_an_inexact_or_missing_combination():
+    combos, before, divider, results, steps = record()
+    moved = list(divider)
+    moved[2] = 0
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_combinations(combos, before, moved, results, steps, 0.0)
+    doubled = list(before)
+    doubled[5] = doubled[7] = 1
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_combinations(combos, doubled, divider, results, steps, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_combinations(combos[:4], before[:4], divider[:4], results[:4], steps[:4], 0.0)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_combinations(combos, before[:7], divider, results, steps, 0.0)
+
+
+def test_trip_spread_is_the_largest_in_one_slicer_and_case():
+    trips = {("a", "r"): [0.1e-3, 0.3e-3, 0.2e-3, 0.15e-3], ("a", "f"): [-0.5e-3, 0.2e-3, 0.0, 0.1e-3]}
+    assert stage_timing.trip_spread(trips) == pytest.approx(0.7e-3)
+    assert stage_timing.trip_spread(dict(reversed(list(trips.items())))) == pytest.approx(0.7e-3)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_spread({})
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_spread({("a", "r"): [0.1e-3, 0.2e-3, 0.3e-3]})
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_spread({("a", "r"): [0.1e-3, 0.2e-3, float("nan"), 0.0]})
+
+
+def test_decision_instants_follow_the_count():
+    times = np.linspace(0, 3e-9, 30001)
+    rises = 0.4e-9 + np.arange(8) * STROBE
+    clock = square(times, np.sort(np.concatenate([rises, rises + 120e-12])))
+    count = np.searchsorted(rises + 140e-12, times, side="right").astype(float)
+    instants = stage_timing.decision_instants(times, clock, count, VDD, 6)
+    assert instants == pytest.approx(rises[:6], abs=1.5e-12)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_instants(times, clock, count, VDD, 9)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_instants(times, clock, np.where(times > 1.0e-9, count + 1, count), VDD, 6)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_instants(times, clock, np.zeros_like(times), VDD, 6)
+
+
+def test_decision_margin_runs_from_the_change_to_the_sample_fall():
+    times = np.linspace(0, 1e-9, 10001)
+    sample = square(times, [100e-12, 220e-12, 350e-12, 470e-12])
+    output = square(times, [150e-12, 450e-12])
+    assert stage_timing.decision_margin(times, output, sample, VDD, 0.0, 1e-9) == pytest.approx(20e-12, abs=0.2e-12)
+    output = square(times, [200e-12, 380e-12])
+    assert stage_timing.decision_margin(times, output, sample, VDD, 0.0, 1e-9) == pytest.approx(20e-12, abs=0.2e-12)
+    assert stage_timing.decision_margin(times, output, sample, VDD, 300e-12, 1e-9) == pytest.approx(90e-12, abs=0.2e-12)
+
+
+def test_decision_margin_rejects_a_change_outside_evaluation_or_none():
+    times = np.linspace(0, 1e-9, 10001)
+    sample = square(times, [100e-12, 220e-12, 350e-12, 470e-12])
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_margin(times, square(times, [260e-12]), sample, VDD, 0.0, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_margin(times, square(times, [600e-12]), sample, VDD, 0.0, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_margin(times, np.zeros_like(times), sample, VDD, 0.0, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_margin(times[:-1], square(times, [150e-12]), sample, VDD, 0.0, 1e-9)
+
+
+# Trimmed input pairs
+
+SLICER = """.subckt zss_slicer din vref q vdd vss
+Ntail tail clk vss vss nmos_slvt l=20n nfin=8
+Nindata a din tail vss nmos_slvt l=20n nfin=4
+Ninref b vref tail vss nmos_slvt l=20n nfin=4
+%s.ends zss_slicer
+"""
+PMOS_PAIR = "Npindata c din ptail vdd pmos_slvt l=20n nfin=4\nNpinref d vref ptail vdd pmos_slvt l=20n nfin=4\n"
+
+
+def shifts_of(text):
+    return {match.group(1): float(match.group(2)) for match in re.finditer(r"^(N\w+) .*delvtrand=(\S+)$", text, re.M)}
+
+
+def test_trimmed_cells_shift_each_pair_the_way_that_lowers_the_trip_point():
+    shifts = shifts_of(stage_timing.trimmed_cells(SLICER % "", {"cell": -0.08}))
+    assert shifts == pytest.approx({"Ntail": 0.0, "Nindata": -0.04, "Ninref": 0.04})
+    shifts = shifts_of(stage_timing.trimmed_cells(SLICER % PMOS_PAIR, {"cell": -0.08}))
+    assert shifts == pytest.approx({"Ntail": 0.0, "Nindata": -0.04, "Ninref": 0.04, "Npindata": 0.04,
+                                    "Npinref": -0.04})
+
+
+def test_trimmed_cells_need_the_nmos_pair_and_whole_pairs():
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trimmed_cells((SLICER % "").replace("Ninref", "Nrefin"), {"cell": 0.01})
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trimmed_cells(SLICER % (PMOS_PAIR.split("\n")[0] + "\n"), {"cell": 0.01})
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trimmed_cells(SLICER % "Npindata c din ptail vdd xmos l=20n nfin=4\n"
+                                   "Npinref d vref ptail vdd xmos l=20n nfin=4\n", {"cell": 0.01})
+
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice/7nm_TT.pm"
+
+
+@pytest.mark.skipif(not KIT.exists() or not ngspice.OSDI.exists(), reason="needs the ASAP7 models")
+def test_kit_delvtrand_strengthens_both_device_types(tmp_path):
+    deck = (".include %s\nVdd vdd 0 0.7\nVg g 0 0.35\n" % KIT
+            + "Nn0 vdd g 0 0 nmos_slvt l=20n nfin=4\nNn1 vdd g 0 0 nmos_slvt l=20n nfin=4 delvtrand=0.05\n"
+            + "Np0 0 g vdd vdd pmos_slvt l=20n nfin=4\nNp1 0 g vdd vdd pmos_slvt l=20n nfin=4 delvtrand=0.05\n"
+            + ".control\nop\nprint @nn0[ids] @nn1[ids] @np0[ids] @np1[ids]\n%s.endc\n.end\n" % ngspice.CONTROL_END)
+    values = ngspice.measures(ngspice.run("* delvtrand sign\n" + deck, "delvtrand", tmp_path))
+    assert abs(values["@nn1[ids]"]) > 1.2 * abs(values["@nn0[ids]"])
+    assert abs(values["@np1[ids]"]) > 1.2 * abs(values["@np0[ids]"])
+    assert stage_timing.LOWERING == {"nmos": 1.0, "pmos": -1.0}
+
+
+def test_mean_current_averages_the_last_whole_periods():
+    times = np.linspace(0, 3e-9, 30001)
+    current = 5e-9 + 2e-6 * np.sin(2 * np.pi * times / STROBE) + np.where(times < 1e-9, 1e-6, 0.0)
+    assert stage_timing.mean_current(times, current, 4) == pytest.approx(5e-9, abs=0.05e-9)
+    assert stage_timing.mean_current(times, 2 * current, 4) == pytest.approx(10e-9, abs=0.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.mean_current(times, current, 20)
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.mean_current(times, current[:-1], 4)
