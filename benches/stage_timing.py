@@ -112,11 +112,12 @@ SHAPE_SPAN = 40e-12
 REPLAY_GRID = 2e-12
 REPLAY_WARM = 6
 FINE_STEP = 1e-12
-# A sweep runs SWEEP_WIDTH either side of the raw window less the stage's own requirement (setup
-# -9 ps, hold 18 to 19 ps at ff_105c), and is moved at most WIDENINGS times
-SWEEP_WIDTH = 4e-12
+# A sweep runs SWEEP_WIDTH either side of the raw window less the stage's own requirement, which was
+# -9 to -13 ps for setup and 18 to 29 ps for hold at ff_105c, tt and ss_0c, and is moved at most
+# WIDENINGS times
+SWEEP_WIDTH = 7e-12
 WIDENINGS = 2
-REQUIRED = {"setup": -9e-12, "hold": 18e-12}
+REQUIRED = {"setup": -11e-12, "hold": 23e-12}
 REPLAY_BITS = (0, 0, 1, 1, 1, 0)
 
 SLICERS = {"r": "rise", "f": "fall"}
@@ -938,7 +939,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     vdd = conditions["vdd"]
     taps = lanedecks.usable_taps(vdd)
-    print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, +-%g mV"
+    print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, %g mV beyond the worst trip point"
           % (conditions["name"], DELAY_CODE, taps, TRIMS, OVERDRIVE * 1e3), flush=True)
 
     # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
