@@ -2,16 +2,15 @@
 .subckt zss_slicer din vref clk cal tsign t5 t4 t3 t2 t1 t0 q qb vdd vss
 
 * own clock buffer
-* The slicer's tail and precharge hang behind two inverters, so the delay line sees one small gate
-* and the divider's state never reaches the slicer's clock edge.
+* The first inverter matches the divider's. The second drives the 100-fin tail, so it has 20 fins.
 Nclkinvn clk_bar clk vss vss nmos_lvt l=20n nfin=2
 Nclkinvp clk_bar clk vdd vdd pmos_lvt l=20n nfin=2
-Nsamplen sample clk_bar vss vss nmos_lvt l=20n nfin=8
-Nsamplep sample clk_bar vdd vdd pmos_lvt l=20n nfin=8
+Nsamplen sample clk_bar vss vss nmos_lvt l=20n nfin=20
+Nsamplep sample clk_bar vdd vdd pmos_lvt l=20n nfin=20
 
 * input select, two fins to keep the gate time constant near 1 ps
 * The reference side has an always-on copy of the pad gate, so both input gates see the same
-* series resistance and kickback. Without it the slicer showed 7 mV of offset at ss_0c.
+* series resistance and kickback.
 Ncalinvn calb cal vss vss nmos_rvt l=20n nfin=1
 Ncalinvp calb cal vdd vdd pmos_rvt l=20n nfin=1
 Npadn din calb data_gate vss nmos_lvt l=20n nfin=2
@@ -22,31 +21,31 @@ Nrefn vref vdd ref_gate vss nmos_lvt l=20n nfin=2
 Nrefp vref vss ref_gate vdd pmos_lvt l=20n nfin=2
 
 * input pair and tail
-* The tail is seven times the pair, so the pair's sources stay near 15 mV and I/gm stays above 0.1 V at ss_0c.
-Ntail tail sample vss vss nmos_slvt l=20n nfin=28
-Nindata int_data data_gate tail vss nmos_slvt l=20n nfin=4
-Ninref int_ref ref_gate tail vss nmos_slvt l=20n nfin=4
+* Twenty fins so the fixed wire loads are a small part of each integrating node, and the full bank
+* still leaves 25 ps of the phase at 0.32 V at ss_0c with doubled wire loads. The tail is five
+* times the pair.
+Ntail tail sample vss vss nmos_slvt l=20n nfin=100
+Nindata int_data data_gate tail vss nmos_slvt l=20n nfin=20
+Ninref int_ref ref_gate tail vss nmos_slvt l=20n nfin=20
 
-* regenerative pairs, two fins resolve 10 mV in 70 ps at ss_0c
-Nlatndata out_data out_ref int_data vss nmos_lvt l=20n nfin=2
-Nlatnref out_ref out_data int_ref vss nmos_lvt l=20n nfin=2
-Nlatpdata out_data out_ref vdd vdd pmos_lvt l=20n nfin=2
-Nlatpref out_ref out_data vdd vdd pmos_lvt l=20n nfin=2
+* regenerative pairs
+* slvt NMOS start the regeneration after a smaller fall of the integrating nodes, about 7 ps sooner
+* at full trim than lvt.
+Nlatndata out_data out_ref int_data vss nmos_slvt l=20n nfin=5
+Nlatnref out_ref out_data int_ref vss nmos_slvt l=20n nfin=5
+Nlatpdata out_data out_ref vdd vdd pmos_lvt l=20n nfin=3
+Nlatpref out_ref out_data vdd vdd pmos_lvt l=20n nfin=3
 
-* precharge, six fins on each integrating node
+* precharge
+* Twelve fins on each integrating node recharge the full bank within the precharge phase.
 Npreoutdata out_data sample vdd vdd pmos_lvt l=20n nfin=2
 Npreoutref out_ref sample vdd vdd pmos_lvt l=20n nfin=2
-Npreintdata int_data sample vdd vdd pmos_lvt l=20n nfin=6
-Npreintref int_ref sample vdd vdd pmos_lvt l=20n nfin=6
-* The trim bank and its dummy have their own precharge. Recharged only through the steering
-* switches, the bank held 75 mV under vdd at the end of a 120 ps precharge at ss_0c at full trim,
-* which moved the trip point with the strobe's duty.
-Nprebank bank sample vdd vdd pmos_lvt l=20n nfin=6
-Npredummy dummy sample vdd vdd pmos_lvt l=20n nfin=6
+Npreintdata int_data sample vdd vdd pmos_lvt l=20n nfin=12
+Npreintref int_ref sample vdd vdd pmos_lvt l=20n nfin=12
 
 * output buffers
-* Inverters isolate the regenerative nodes from the output latch. Driven straight into a NAND latch,
-* each node saw a load that depended on the stored bit, which gave 16 mV of hysteresis at ff_105c.
+* Inverters isolate the regenerative nodes from the output latch, whose load would otherwise
+* depend on the stored bit.
 Nsetinvn set out_data vss vss nmos_lvt l=20n nfin=1
 Nsetinvp set out_data vdd vdd pmos_lvt l=20n nfin=2
 Nresetinvn reset out_ref vss vss nmos_lvt l=20n nfin=1
@@ -63,68 +62,109 @@ Nqbp1 q_mid reset vdd vdd pmos_lvt l=20n nfin=4
 Nqbp2 q qb q_mid vdd pmos_lvt l=20n nfin=4
 
 * sign buffers
-* Both polarities of the sign come from equal buffers, so the steering gates bounce alike.
-* With tsign driving one side straight from the port, codes +0 and -0 were 10 mV apart at ff_105c.
+* Both polarities of the sign come from equal buffers, so the two banks' selects switch alike.
 Nsigninvn tsignb tsign vss vss nmos_lvt l=20n nfin=2
 Nsigninvp tsignb tsign vdd vdd pmos_lvt l=20n nfin=2
 Nsignbufn sign tsignb vss vss nmos_lvt l=20n nfin=2
 Nsignbufp sign tsignb vdd vdd pmos_lvt l=20n nfin=2
 
-* trim bit inverters, static, one fin
-Nt0invn t0b t0 vss vss nmos_lvt l=20n nfin=1
-Nt0invp t0b t0 vdd vdd pmos_lvt l=20n nfin=1
-Nt1invn t1b t1 vss vss nmos_lvt l=20n nfin=1
-Nt1invp t1b t1 vdd vdd pmos_lvt l=20n nfin=1
-Nt2invn t2b t2 vss vss nmos_lvt l=20n nfin=1
-Nt2invp t2b t2 vdd vdd pmos_lvt l=20n nfin=1
-Nt3invn t3b t3 vss vss nmos_lvt l=20n nfin=1
-Nt3invp t3b t3 vdd vdd pmos_lvt l=20n nfin=1
-Nt4invn t4b t4 vss vss nmos_lvt l=20n nfin=1
-Nt4invp t4b t4 vdd vdd pmos_lvt l=20n nfin=1
-Nt5invn t5b t5 vss vss nmos_lvt l=20n nfin=1
-Nt5invp t5b t5 vdd vdd pmos_lvt l=20n nfin=1
+* data bank select
+* A set bit with tsign high ties its plate on the data side to vdd, which slows that side and raises
+* the trip point of din. Each select is a NAND of the bit and the side's sign.
+Ndataselp0 select_data0 t0 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp0 select_data0 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln0 select_data0 t0 select_data0_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn0 select_data0_stack sign vss vss nmos_lvt l=20n nfin=1
+Ndataselp1 select_data1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp1 select_data1 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln1 select_data1 t1 select_data1_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn1 select_data1_stack sign vss vss nmos_lvt l=20n nfin=1
+Ndataselp2 select_data2 t2 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp2 select_data2 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln2 select_data2 t2 select_data2_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn2 select_data2_stack sign vss vss nmos_lvt l=20n nfin=1
+Ndataselp3 select_data3 t3 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp3 select_data3 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln3 select_data3 t3 select_data3_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn3 select_data3_stack sign vss vss nmos_lvt l=20n nfin=1
+Ndataselp4 select_data4 t4 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp4 select_data4 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln4 select_data4 t4 select_data4_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn4 select_data4_stack sign vss vss nmos_lvt l=20n nfin=1
+Ndataselp5 select_data5 t5 vdd vdd pmos_lvt l=20n nfin=1
+Ndataselsignp5 select_data5 sign vdd vdd pmos_lvt l=20n nfin=1
+Ndataseln5 select_data5 t5 select_data5_stack vss nmos_lvt l=20n nfin=1
+Ndataselsignn5 select_data5_stack sign vss vss nmos_lvt l=20n nfin=1
 
-* sign steering, twelve fins so the bank follows its node during integration
-* The trim bank goes to the side that tsign picks and an identical bank held off goes to the other,
-* so both integrating nodes always carry the same switch and bus load and codes +0 and -0 agree.
-* With tsign high the bank slows the data side, so a positive code raises the trip point of din.
-Nbankdata int_data tsignb bank vdd pmos_slvt l=20n nfin=12
-Nbankref int_ref sign bank vdd pmos_slvt l=20n nfin=12
-Ndummydata int_data sign dummy vdd pmos_slvt l=20n nfin=12
-Ndummyref int_ref tsignb dummy vdd pmos_slvt l=20n nfin=12
+* data bank, binary steps of 225 aF with bit 0 at 180 aF
+* A clear bit leaves its capacitor in series with its plate node, so each value is solved for its
+* step with 0.30 fF on the plate, between the plate's load with 1x and 2x wires. Switch fins grow
+* with the capacitor. Every plate is tied to vdd through one fin while sample is low, so a clear
+* plate floats only during the evaluation.
+Cdata0 int_data plate_data0 {0.339f*cscale}
+Ndatasw0 plate_data0 select_data0 vdd vdd pmos_lvt l=20n nfin=1
+Ndatatie0 plate_data0 sample vdd vdd pmos_lvt l=20n nfin=1
+Cdata1 int_data plate_data1 {0.656f*cscale}
+Ndatasw1 plate_data1 select_data1 vdd vdd pmos_lvt l=20n nfin=1
+Ndatatie1 plate_data1 sample vdd vdd pmos_lvt l=20n nfin=1
+Cdata2 int_data plate_data2 {1.137f*cscale}
+Ndatasw2 plate_data2 select_data2 vdd vdd pmos_lvt l=20n nfin=2
+Ndatatie2 plate_data2 sample vdd vdd pmos_lvt l=20n nfin=1
+Cdata3 int_data plate_data3 {2.062f*cscale}
+Ndatasw3 plate_data3 select_data3 vdd vdd pmos_lvt l=20n nfin=4
+Ndatatie3 plate_data3 sample vdd vdd pmos_lvt l=20n nfin=1
+Cdata4 int_data plate_data4 {3.878f*cscale}
+Ndatasw4 plate_data4 select_data4 vdd vdd pmos_lvt l=20n nfin=8
+Ndatatie4 plate_data4 sample vdd vdd pmos_lvt l=20n nfin=1
+Cdata5 int_data plate_data5 {7.488f*cscale}
+Ndatasw5 plate_data5 select_data5 vdd vdd pmos_lvt l=20n nfin=14
+Ndatatie5 plate_data5 sample vdd vdd pmos_lvt l=20n nfin=1
 
-* trim capacitors, binary steps of 110 aF, switch fins growing with the capacitor
-* A set bit ties the bottom plate to vdd. A clear bit leaves the capacitor in series with its plate
-* node, which carries about 0.165 fF, so each value is solved for its step with that load. A plain
-* switch on the top plate can't make a step this small once its node carries wire load. Steps of
-* 80 aF gave only +-90 mV at ss_0c with the input pair at the common mode of calibration. Steps of
-* 145 and 190 aF left the slicer without a decision at ss_0c with doubled wire loads.
-C0 bank plate0 {0.201f*cscale}
-C1 bank plate1 {0.330f*cscale}
-C2 bank plate2 {0.568f*cscale}
-C3 bank plate3 {1.022f*cscale}
-C4 bank plate4 {1.912f*cscale}
-C5 bank plate5 {3.678f*cscale}
-Nsw0 plate0 t0b vdd vdd pmos_lvt l=20n nfin=1
-Nsw1 plate1 t1b vdd vdd pmos_lvt l=20n nfin=1
-Nsw2 plate2 t2b vdd vdd pmos_lvt l=20n nfin=1
-Nsw3 plate3 t3b vdd vdd pmos_lvt l=20n nfin=2
-Nsw4 plate4 t4b vdd vdd pmos_lvt l=20n nfin=3
-Nsw5 plate5 t5b vdd vdd pmos_lvt l=20n nfin=6
+* reference bank select
+Nrefselp0 select_ref0 t0 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp0 select_ref0 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln0 select_ref0 t0 select_ref0_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn0 select_ref0_stack tsignb vss vss nmos_lvt l=20n nfin=1
+Nrefselp1 select_ref1 t1 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp1 select_ref1 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln1 select_ref1 t1 select_ref1_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn1 select_ref1_stack tsignb vss vss nmos_lvt l=20n nfin=1
+Nrefselp2 select_ref2 t2 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp2 select_ref2 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln2 select_ref2 t2 select_ref2_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn2 select_ref2_stack tsignb vss vss nmos_lvt l=20n nfin=1
+Nrefselp3 select_ref3 t3 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp3 select_ref3 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln3 select_ref3 t3 select_ref3_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn3 select_ref3_stack tsignb vss vss nmos_lvt l=20n nfin=1
+Nrefselp4 select_ref4 t4 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp4 select_ref4 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln4 select_ref4 t4 select_ref4_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn4 select_ref4_stack tsignb vss vss nmos_lvt l=20n nfin=1
+Nrefselp5 select_ref5 t5 vdd vdd pmos_lvt l=20n nfin=1
+Nrefselsignp5 select_ref5 tsignb vdd vdd pmos_lvt l=20n nfin=1
+Nrefseln5 select_ref5 t5 select_ref5_stack vss nmos_lvt l=20n nfin=1
+Nrefselsignn5 select_ref5_stack tsignb vss vss nmos_lvt l=20n nfin=1
 
-* dummy bank, held off
-Cdummy0 dummy dummy_plate0 {0.201f*cscale}
-Cdummy1 dummy dummy_plate1 {0.330f*cscale}
-Cdummy2 dummy dummy_plate2 {0.568f*cscale}
-Cdummy3 dummy dummy_plate3 {1.022f*cscale}
-Cdummy4 dummy dummy_plate4 {1.912f*cscale}
-Cdummy5 dummy dummy_plate5 {3.678f*cscale}
-Nswoff0 dummy_plate0 vdd vdd vdd pmos_lvt l=20n nfin=1
-Nswoff1 dummy_plate1 vdd vdd vdd pmos_lvt l=20n nfin=1
-Nswoff2 dummy_plate2 vdd vdd vdd pmos_lvt l=20n nfin=1
-Nswoff3 dummy_plate3 vdd vdd vdd pmos_lvt l=20n nfin=2
-Nswoff4 dummy_plate4 vdd vdd vdd pmos_lvt l=20n nfin=3
-Nswoff5 dummy_plate5 vdd vdd vdd pmos_lvt l=20n nfin=6
+* reference bank, as the data bank
+Cref0 int_ref plate_ref0 {0.339f*cscale}
+Nrefsw0 plate_ref0 select_ref0 vdd vdd pmos_lvt l=20n nfin=1
+Nreftie0 plate_ref0 sample vdd vdd pmos_lvt l=20n nfin=1
+Cref1 int_ref plate_ref1 {0.656f*cscale}
+Nrefsw1 plate_ref1 select_ref1 vdd vdd pmos_lvt l=20n nfin=1
+Nreftie1 plate_ref1 sample vdd vdd pmos_lvt l=20n nfin=1
+Cref2 int_ref plate_ref2 {1.137f*cscale}
+Nrefsw2 plate_ref2 select_ref2 vdd vdd pmos_lvt l=20n nfin=2
+Nreftie2 plate_ref2 sample vdd vdd pmos_lvt l=20n nfin=1
+Cref3 int_ref plate_ref3 {2.062f*cscale}
+Nrefsw3 plate_ref3 select_ref3 vdd vdd pmos_lvt l=20n nfin=4
+Nreftie3 plate_ref3 sample vdd vdd pmos_lvt l=20n nfin=1
+Cref4 int_ref plate_ref4 {3.878f*cscale}
+Nrefsw4 plate_ref4 select_ref4 vdd vdd pmos_lvt l=20n nfin=8
+Nreftie4 plate_ref4 sample vdd vdd pmos_lvt l=20n nfin=1
+Cref5 int_ref plate_ref5 {7.488f*cscale}
+Nrefsw5 plate_ref5 select_ref5 vdd vdd pmos_lvt l=20n nfin=14
+Nreftie5 plate_ref5 sample vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cclk_bar clk_bar vss {0.15f*wirex*cscale}
@@ -145,24 +185,40 @@ Cq q vss {0.15f*wirex*cscale}
 Cqb qb vss {0.15f*wirex*cscale}
 Ctsignb tsignb vss {0.15f*wirex*cscale}
 Csign sign vss {0.15f*wirex*cscale}
-Ct0b t0b vss {0.15f*wirex*cscale}
-Ct1b t1b vss {0.15f*wirex*cscale}
-Ct2b t2b vss {0.15f*wirex*cscale}
-Ct3b t3b vss {0.15f*wirex*cscale}
-Ct4b t4b vss {0.15f*wirex*cscale}
-Ct5b t5b vss {0.15f*wirex*cscale}
-Cbank bank vss {0.15f*wirex*cscale}
-Cdummy dummy vss {0.15f*wirex*cscale}
-Cplate0 plate0 vss {0.15f*wirex*cscale}
-Cplate1 plate1 vss {0.15f*wirex*cscale}
-Cplate2 plate2 vss {0.15f*wirex*cscale}
-Cplate3 plate3 vss {0.15f*wirex*cscale}
-Cplate4 plate4 vss {0.15f*wirex*cscale}
-Cplate5 plate5 vss {0.15f*wirex*cscale}
-Cdummy_plate0 dummy_plate0 vss {0.15f*wirex*cscale}
-Cdummy_plate1 dummy_plate1 vss {0.15f*wirex*cscale}
-Cdummy_plate2 dummy_plate2 vss {0.15f*wirex*cscale}
-Cdummy_plate3 dummy_plate3 vss {0.15f*wirex*cscale}
-Cdummy_plate4 dummy_plate4 vss {0.15f*wirex*cscale}
-Cdummy_plate5 dummy_plate5 vss {0.15f*wirex*cscale}
+Cselect_data0 select_data0 vss {0.15f*wirex*cscale}
+Cselect_data0_stack select_data0_stack vss {0.15f*wirex*cscale}
+Cselect_data1 select_data1 vss {0.15f*wirex*cscale}
+Cselect_data1_stack select_data1_stack vss {0.15f*wirex*cscale}
+Cselect_data2 select_data2 vss {0.15f*wirex*cscale}
+Cselect_data2_stack select_data2_stack vss {0.15f*wirex*cscale}
+Cselect_data3 select_data3 vss {0.15f*wirex*cscale}
+Cselect_data3_stack select_data3_stack vss {0.15f*wirex*cscale}
+Cselect_data4 select_data4 vss {0.15f*wirex*cscale}
+Cselect_data4_stack select_data4_stack vss {0.15f*wirex*cscale}
+Cselect_data5 select_data5 vss {0.15f*wirex*cscale}
+Cselect_data5_stack select_data5_stack vss {0.15f*wirex*cscale}
+Cplate_data0 plate_data0 vss {0.15f*wirex*cscale}
+Cplate_data1 plate_data1 vss {0.15f*wirex*cscale}
+Cplate_data2 plate_data2 vss {0.15f*wirex*cscale}
+Cplate_data3 plate_data3 vss {0.15f*wirex*cscale}
+Cplate_data4 plate_data4 vss {0.15f*wirex*cscale}
+Cplate_data5 plate_data5 vss {0.15f*wirex*cscale}
+Cselect_ref0 select_ref0 vss {0.15f*wirex*cscale}
+Cselect_ref0_stack select_ref0_stack vss {0.15f*wirex*cscale}
+Cselect_ref1 select_ref1 vss {0.15f*wirex*cscale}
+Cselect_ref1_stack select_ref1_stack vss {0.15f*wirex*cscale}
+Cselect_ref2 select_ref2 vss {0.15f*wirex*cscale}
+Cselect_ref2_stack select_ref2_stack vss {0.15f*wirex*cscale}
+Cselect_ref3 select_ref3 vss {0.15f*wirex*cscale}
+Cselect_ref3_stack select_ref3_stack vss {0.15f*wirex*cscale}
+Cselect_ref4 select_ref4 vss {0.15f*wirex*cscale}
+Cselect_ref4_stack select_ref4_stack vss {0.15f*wirex*cscale}
+Cselect_ref5 select_ref5 vss {0.15f*wirex*cscale}
+Cselect_ref5_stack select_ref5_stack vss {0.15f*wirex*cscale}
+Cplate_ref0 plate_ref0 vss {0.15f*wirex*cscale}
+Cplate_ref1 plate_ref1 vss {0.15f*wirex*cscale}
+Cplate_ref2 plate_ref2 vss {0.15f*wirex*cscale}
+Cplate_ref3 plate_ref3 vss {0.15f*wirex*cscale}
+Cplate_ref4 plate_ref4 vss {0.15f*wirex*cscale}
+Cplate_ref5 plate_ref5 vss {0.15f*wirex*cscale}
 .ends zss_slicer
