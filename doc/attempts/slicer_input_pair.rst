@@ -27,7 +27,7 @@ bench does. A second loop finds the trip point of that slicer with DQ moved alon
 of 0 and once after a decision of 1 (each forced by 10 mV). The input then follows the pattern 0011 at
 1 mV beyond the trip point of the previous decision. The latch time runs from the clock's rising edge at
 half swing to ``q`` crossing vdd/2, and the margin from that crossing to the fall of ``sample``. The
-tables give the least margin over the decisions that change ``q``. Every decision of every case below
+tables give the least margin over the decisions that change ``q``. Every decision after the deck's first
 took its bit unless a row says otherwise.
 
 Results
@@ -97,8 +97,8 @@ Results
      - 96.2 / 128.6 mV
    * - 8 (kept)
      - as 6 with 225 aF steps, bit 0 at 180 aF, plates solved for 0.30 fF
-     - see below
-     - see below
+     - 101 to 113 ps, 26.8 ps
+     - 83 to 95 ps, 44.8 ps
      - 114.0 / 150.7 mV
 
 The largest step of each attempt that was run for it:
@@ -128,9 +128,9 @@ The largest step of each attempt that was run for it:
      - not run
    * - 8 (kept)
      - 5.58 mV (31 to 32)
-     - not run
+     - 5.58 mV (0 to 1)
      - 5.25 mV (0 to 1)
-     - not run
+     - 4.27 mV (31 to 32)
 
 A PMOS input pair was not built. At ss_0c with 0.3 V across it, one fin of ``pmos_slvt`` carries 5.8 µA
 with its gate at 0.32 V and 2.8 µA at 0.38 V, against 13.0 and 22.2 µA for one fin of ``nmos_slvt`` with
@@ -153,3 +153,119 @@ the wire load, while with 1× wires the step from 0 to 1 is the largest, because
 largest about code 0. Solving the plates for a larger load lowers the first and raises the second.
 Attempt 7 made bits 4 and 5 of bit 3's cells, which removed most of the carry error with 2× wires but added
 the clear cells' series load to both integrating nodes and lost 18 mV of reach.
+
+The kept slicer
+---------------
+
+Attempt 8 was then run on the same deck at the other corners, each at its own ends of the usable range.
+The margin is the least over both taps and the three trims. The trip point moved by at most 0.16 mV with the
+previous decision in every case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and wires
+     - Taps
+     - Least margin
+     - Reach at the low / high tap
+     - Largest step at the high tap
+   * - ss_0c, 2×
+     - 29, 41
+     - 26.8 ps (tap 29, −63)
+     - 114.0 / 150.7 mV
+     - 5.58 mV
+   * - ss_0c, 1×
+     - 29, 41
+     - not run
+     - 134.3 / 176.1 mV
+     - 5.58 mV
+   * - ss_105c, 2×
+     - 29, 41
+     - 35.3 ps (tap 29, −63)
+     - 133.0 / 165.6 mV
+     - not run
+   * - ss_105c, 1×
+     - 29, 41
+     - not run
+     - 157.1 / 195.0 mV
+     - 5.25 mV
+   * - ff_0c, 1×
+     - 23, 34
+     - 73.7 ps
+     - 121.3 / 162.2 mV
+     - not run
+   * - ff_105c, 1×
+     - 23, 34
+     - 75.5 ps
+     - 140.2 / 175.1 mV
+     - 4.27 mV
+   * - tt, 1×
+     - 26, 37
+     - 61.0 ps
+     - 136.9 / 178.1 mV
+     - not run
+
+The ``offset`` bench (``signoff sim signoff/zamstrobeslice.toml offset --corner ss_0c``, schematic,
+2026-12-21, one wire setting a run) still places Vref at tap 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 1× wires
+     - 2× wires
+   * - ``trim_range_mv``
+     - 143.75
+     - 122.66
+   * - ``trim_step_max_mv``
+     - 5.10
+     - 4.32
+   * - ``untrimmed_sigma_mv``
+     - 21.71
+     - 21.30
+   * - ``trimmed_max_mv``
+     - 5.20
+     - 4.72
+   * - ``cal_fail_slicers``
+     - 0
+     - 0
+
+The ``stage_timing`` bench (``signoff sim signoff/zamstrobeslice.toml stage_timing --corner ss_0c --at
+wirex=2``, schematic, 2026-12-21) stopped at tap 41 with the trim at −63, where slicer R took 3 of 8 bits
+wrongly at ±1 mV about the trip point that its product loop found (−17.1 mV). At −18.1 mV it decided 0 after a
+decision of 1 and 1 after a decision of 0, so on the product's clocks its trip point moves by more than 1 mV
+from one period to the next. Vref moved by under 0.02 mV a period in that run. Because the pattern 0011
+alternates with the divider's state, the run can't tell the previous decision from the divider's state.
+On the slicer-alone deck the same case moved by 0.16 mV at most. A likely cause is the one of the fourth
+review's S1: the full trim's offset follows the clock edge, and the 2-fin first inverter now drives a 20-fin
+second inverter, so its output edge follows the edge at ``clk`` more closely than before. This was not tested.
+The cases that the run finished took every bit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Slicer R: trip point, setup / hold window
+     - Slicer F: trip point, setup / hold window
+   * - Tap 29, trim 0
+     - +0.77 mV, 84.3 / 175.5 ps
+     - +0.30 mV, 86.2 / 144.8 ps
+   * - Tap 29, +63
+     - +5.25 mV, 56.8 / 201.2 ps
+     - +5.81 mV, 70.0 / 180.7 ps
+   * - Tap 29, −63
+     - −7.33 mV, 35.6 / 188.4 ps
+     - −9.34 mV, 64.5 / 185.5 ps
+   * - Tap 41, trim 0
+     - +0.88 mV, 73.3 / 149.4 ps
+     - +0.32 mV, 94.2 / 136.5 ps
+   * - Tap 41, +63
+     - +11.30 mV, 75.4 / 184.3 ps
+     - +12.50 mV, 79.3 / 155.9 ps
+
+The bench printed no ``margin_ps``, because it stopped before its replay.
+
+On the slicer-alone deck, every target on the decision, the reach and the trip point's dependence on the previous decision is met
+by attempt 8. The step is not. At the high tap it is 5.58 mV at ss_0c (the carry with 2× wires and the first
+code with 1× wires) and 5.25 mV at ss_105c with 1× wires, under the row's 6 mV but above the 5 mV aimed at.
+The offset runs at ss_105c and ff_105c were not run.
