@@ -41,9 +41,14 @@ Read path
 The memory die drives DQ and RDQS edge-aligned. ``zss_dqsrx``, one a byte, turns RDQS_t/c into a CMOS strobe
 pair. With ``cal`` high it passes the local 2 GHz clock ``lclk`` instead, so the slicers are clocked during
 offset calibration. Each bit's ``zss_dly`` delays the strobe by its 8-bit code. Its ``out`` clocks slicer R
-(even bits, on the rising edge) and the divider, and ``outb`` clocks slicer F (odd bits). Each ``zss_slicer``
-is a StrongARM latch with an SR latch, a capacitive trim DAC (sign and 6-bit magnitude) and a ``cal`` switch
-that ties its input to ``vref``. ``zss_vref`` gives 64 taps from 0.25 to 0.75 VDD. ``zss_div2`` divides the
+(even bits, on the rising edge) and the divider, and ``outb`` clocks slicer F (odd bits). Each slicer and the
+divider take their clocks through buffers of their own, whose first inverters are identical, so the line sees
+equal loads and the divider's state never reaches a slicer's clock edge. Each ``zss_slicer`` is a StrongARM
+latch with a 20-fin slvt NMOS input pair, an SR output latch, a capacitive trim DAC (sign and 6-bit magnitude)
+and a ``cal`` switch that ties its input to ``vref``. Each integrating node carries a binary trim bank of its
+own, and the sign picks the bank whose set bits are tied to vdd, so no steering switch loads an integrating
+node. Every plate is tied to vdd during the precharge, so a clear plate floats only while the slicer
+evaluates. ``zss_vref`` gives 64 taps from 0.25 to 0.75 VDD. ``zss_div2`` divides the
 delayed strobe by two, and its master latch gives a second pair that moves on the falling edge. Each
 ``zss_des2`` samples its slicer half a strobe period after that slicer decides: slicer R's stage is clocked by
 the master pair, slicer F's by the divider output.
@@ -960,20 +965,33 @@ ff_0c spent about 430 of its 1,640 CPU-s on decks that stopped. At the read deck
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
 
-The stated range is Vref taps 36 to 63 (0.536 to 0.750 VDD, 0.356 to 0.499 V at 0.665 V), the taps at which
-``stage_margin`` is measured. It does not include VDD/2 (tap 32, the reset value of every lane's Vref code), so
-it is not yet a range that a lane can use. With the trim at full scale and ±1 mV at its input, the slicer at
-ss_0c decided at taps 36, 40 and 63 and took bits wrongly or never changed its decision at taps 20, 28 and 32, in
-``stage_timing`` runs on 2026-12-20 before the bench held Vref at its start. With Vref held, at tap 32 the slicers
-decided at trim 0 (stage R's setup window 56.1 ps) and slicer R took 1 of 8 bits wrongly at trim +63
-(``stage_timing`` at ss_0c with taps limited to 32, ``signoff sim``, schematic, 2026-12-21). A slicer with a trim
-bank fixed on each integrating node decided at tap 32 but lost its decisions at tap 63 at three other corners,
-so it is not kept (attempts record "Slicer decision with doubled wire loads").
+The read eye's centre is VMEM/2, 0.3325 to 0.3675 V for a memory supply within ±5 % of 0.70 V, whatever the
+controller's supply. The usable Vref range is 0.32 to 0.38 V at every corner, which leaves 10 mV either side
+of those centres. In taps of ``zss_vref`` it is the following, and the benches take the tap at or under
+0.32 V and the tap at or over 0.38 V at the corner's supply:
 
-Vref code writes come only from the APB lane registers (bits 17:12 of a lane's delay register). The logic's
-reset value is tap 32, and no calibration, training or re-centring sequence writes the code. The ``lane`` bench
-therefore reads at tap 32, with the trims that calibration found on the model (a slicer without mismatch), and carries its bits
-without error. The case that fails at tap 32 is a slicer whose own offset takes the trim to full scale.
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - Low end
+     - High end
+   * - 0.665 V (ss)
+     - tap 29, 0.319 V
+     - tap 41, 0.383 V
+   * - 0.70 V (tt)
+     - tap 26, 0.319 V
+     - tap 37, 0.381 V
+   * - 0.735 V (ff)
+     - tap 23, 0.318 V
+     - tap 34, 0.382 V
+
+``stage_margin``, ``slicer_decision_margin`` and ``slicer_trip_spread`` are measured at both ends at every
+corner, and the two rows with doubled wire loads at both ends at ss_0c and ss_105c. The trim's reach is
+measured at the low end and its steps at the high end (see Sampler offset). Every lane's Vref code resets to
+tap 32, which lies inside the range at all three supplies, and writes come only from the APB lane registers
+(bits 17:12 of a lane's delay register). A write recalibrates the lane's slicers before its next read,
+because the trim's full scale follows the common mode.
 
 Sampler offset
 --------------

@@ -483,3 +483,13 @@ A periodic word found twice by the latency bench
    found at two places one nibble apart in the burst's span, after a nibble of zeros. Every lane of a burst
    trains alike and takes its word at the same rclk edge, so a lane whose word is found twice now takes the
    place within 250 ps of the lanes that find theirs once. A burst with no such lane still fails.
+
+No decision at the low end of the usable Vref range
+   The slicer had a 4-fin slvt NMOS pair and one trim bank steered onto an integrating node through 12-fin
+   switches, with an identical bank held off on the other node. With Vref at tap 29 (0.319 V) at ss_0c and the
+   trim at full scale, slicer R took 8 of 8 bits wrongly against its 1 mV input, and with doubled wire loads
+   the trip loop found no trip point (``stage_timing``, schematic, 2026-12-21). The pair carries little current
+   at 0.32 V, and the bank and its switches made the loaded node integrate at about half the speed of the other.
+   The slicer now has a 20-fin pair on a 100-fin tail, a fixed bank on each integrating node selected by a NAND
+   of each bit and the side's sign, and slvt regenerative NMOS. The same case then decided 35 ps or more before
+   the end of its evaluation phase with doubled wire loads.
