@@ -861,17 +861,30 @@ Sampler and 1:2 stages
 The ``stage_timing`` bench clocks both slicers, the divider and both 1:2 stages from the memory's strobe model
 (RDQS_t at 48 % duty, RDQS_c 3 ps late against its complement, 40 Ω and 20 ps edges through the strobe lines)
 through ``zss_dqsrx`` with the byte's other line inputs and one ``zss_dly`` at code 255. Vref comes from
-``zss_vref`` at each end of the usable range, and both slicers carry the trim at 0 and at full scale of either
+``zss_vref`` at both ends of the usable range, and both slicers carry the trim at 0 and at full scale of either
 sign. A slicer at full-scale trim is one whose own offset the trim cancels, so for those cases the bench shifts
-the thresholds of its input pair by the offset that the trim sets at calibration's common mode. Each slicer's
-input is held ±1 mV about its trip point, which a bench loop finds on the product's own clocks.
+the thresholds of its input pair by the offset that the trim sets at calibration's common mode.
 
-The deck starts from zero, and a bench switch holds Vref at its tap until the bench loops start (0.3 ns), so
-that the start does not leave it several millivolts low while the loops search. The margin is found by moving the
-data edge against the stage's clock edge until the stage takes a wrong bit, on a replay of the worst case's
-recorded stage clocks and slicer output edges into a copy of ``zss_des2`` (bench-side, in 8 ps and then 1 ps
-steps). The window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through
-four inverters, so its setup margin is larger than the window at its clock ports.
+Each slicer's DQ comes from a bench source at the Vref tap's level plus an offset, so DQ does not follow the
+Vref node. A slicer's trip point can depend on the divider's state and on its own previous decision, so the
+bench finds four trip points a slicer on the product's own clocks. Every test decision follows a forcing
+decision 50 mV to one side, and the parity of the decision gives the divider's state. An opening halving loop
+(six tests, steps from 4 mV) starts from the trip point of a deck of the slicers alone on a bench clock, and
+then each combination has a halving loop of its own (four tests, steps from 0.8 mV), the four taking their
+tests in turn. The bench checks the divider's state and the previous decision at every test. The trip spread
+is the largest difference between a slicer's four trip points.
+
+The stage test follows in the same run, with DQ 1 mV above the highest trip point for a 1 and 1 mV below the
+lowest for a 0, in the bits 0, 0, 1, 1, 0, 1, 1, 0. The decision margin is the least time from a change of the
+slicer's output latch to the falling edge of its own buffered clock (``sample``), which ends the evaluation
+phase and starts the precharge. A decision later than that is erased and the latch keeps the old bit.
+
+The deck starts from zero, and a bench switch holds Vref at the ladder's operating point until the schedules
+start. The stage margin is found by moving the data edge against the stage's clock edge until the stage takes
+a wrong bit, on a replay of the worst case's recorded stage clocks and slicer output edges into a copy of
+``zss_des2`` (bench-side, one sweep of 1 ps steps about the failure point that the raw window predicts). The
+window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through four
+inverters, so its setup margin is larger than the window at its clock ports.
 
 Figures are schematic, from the ``stage_timing`` runs of the CI run named at the top of this datasheet. Each
 margin is that of the flop of the stage that fails first. The specification asks for at least 25 ps at every
