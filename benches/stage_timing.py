@@ -77,15 +77,16 @@ OVERDRIVE = 1e-3
 COUNT_TIME = 0.6 * STROBE
 TRIP_LOOP = (8.5, 0.1)
 # Trip loops on the product's clocks, every test after a forcing input 50 mV either side of the
-# bench-clock trip point. An opening loop tests each combination once with steps from 2 mV and
-# reaches 3.75 mV, because at tt, tap 37, trim -63 the product's trip points lay more than 1.5 mV
-# under the bench clock's. Each combination's own loop then starts where the opening ended, reaches
-# 1.1 mV and ends within 0.08 mV of its trip point. A loop without forcing, whose previous
-# decisions were near the trip point, ended 0.5 mV above the forced ones at ff_105c, tap 34, trim 0,
-# so the previous decision's input counts as well as its sign.
+# bench-clock trip point. An opening loop of six tests with steps from 4 mV reaches 7.9 mV, because
+# with the slicer's own clock buffer the product's trip points at full trim lay up to 3 mV from the
+# bench clock's at ff_105c. Each combination's own loop then starts where the opening ended, reaches
+# 1.5 mV and ends within 0.1 mV of its trip point. The combinations take their tests in turn, because
+# Vref drifted 0.7 mV over the run at ss_0c and a combination tested later read lower. A loop without
+# forcing, whose previous decisions were near the trip point, ended 0.5 mV above the forced ones at
+# ff_105c, tap 34, trim 0, so the previous decision's input counts as well as its sign.
 FORCE = 50e-3
-OPENING_FIRST = 2e-3
-LOOP_FIRST = 0.6e-3
+OPENING_FIRST = 4e-3
+LOOP_FIRST = 0.8e-3
 LOOP_TESTS = 4
 OPENING = 4
 
@@ -242,10 +243,12 @@ def decision_schedule(tests=LOOP_TESTS):
             slots.append(("force", -1))
         slots.extend([("force", 1), first, ("force", -1), second])
 
-    for parity in (1, 0):
+    for parity in (1, 0, 1):
         group(parity, ("start", OPENING), ("start", OPENING))
-    for parity, pair in ((0, (2, 3)), (1, (0, 1))):
-        for _ in range(tests):
+
+    # Interleave the combinations, so that a slow drift of Vref moves all four alike
+    for _ in range(tests):
+        for parity, pair in ((0, (2, 3)), (1, (0, 1))):
             group(parity, ("test", pair[0]), ("test", pair[1]))
     slots += [("stage", bit) for bit in STAGE_BITS]
     return slots
@@ -344,7 +347,7 @@ def mean_current(times, current, periods):
 
 
 VECTORS = ["clk", "clkb", "rise", "fall", "master", "masterb", "div", "divb", "q0", "q1", "q2", "q3",
-           "din_r", "din_f", "count_r", "count_f", "vref", "xrise.sample", "xfall.sample"]
+           "din_r", "din_f", "din_r_src", "din_f_src", "count_r", "count_f", "vref", "xrise.sample", "xfall.sample"]
 VECTORS += ["store_%s%d" % (side, store) for side in "rf" for store in range(OPENING + 1)]
 
 
@@ -657,7 +660,8 @@ def judge_case(table, conditions, level):
         stage = np.arange(first_stage, judged)
         sent = np.array([slots[index][1] for index in stage])
         planned = level + np.where(sent == 1, max(points) + OVERDRIVE, min(points) - OVERDRIVE)
-        driven = measure.sample(times, column(table, "din_%s" % side), instants[stage] - 10e-12)
+        # Read the bench source ahead of its 100 ohm, since the slicer's kickback moves its own pin
+        driven = measure.sample(times, column(table, "din_%s_src" % side), instants[stage] - 10e-12)
         if np.max(np.abs(driven - planned)) > 0.05e-3:
             raise MeasurementError("%s input is %.3f mV off its planned level"
                                    % (name, np.max(np.abs(driven - planned)) * 1e3))

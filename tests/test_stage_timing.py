@@ -218,7 +218,8 @@ def test_schedule_forces_the_decision_before_every_test():
         assert slots[index - 1] == ("force", 1 if previous else -1)
     assert sorted(slots[index][1] for index in tests) == [0, 0, 0, 1, 1, 1, 2, 2, 2, 3, 3, 3]
     opening = [index for index, (kind, _) in enumerate(slots) if kind == "start"]
-    assert [(index % 2, slots[index - 1][1]) for index in opening] == [(1, 1), (1, -1), (0, 1), (0, -1)]
+    assert [(index % 2, slots[index - 1][1]) for index in opening] == [(1, 1), (1, -1), (0, 1), (0, -1), (1, 1),
+                                                                       (1, -1)]
     assert max(opening) < min(tests)
     with pytest.raises(measure.MeasurementError):
         stage_timing.decision_schedule(0)
@@ -242,7 +243,14 @@ def test_loop_steps_halve_for_each_combination():
         mine = [steps[index] for index in sorted(steps) if slots[index] == ("test", combo)]
         assert mine == pytest.approx([0.5e-3, 0.25e-3, 0.125e-3])
     opening = [steps[index] for index in sorted(steps) if slots[index][0] == "start"]
-    assert opening == pytest.approx([2e-3, 1e-3, 0.5e-3, 0.25e-3])
+    assert opening == pytest.approx([2e-3, 1e-3, 0.5e-3, 0.25e-3, 0.125e-3, 0.0625e-3])
+
+
+def test_schedule_interleaves_the_combinations():
+    slots = stage_timing.decision_schedule(3)
+    tests = [slots[index][1] for index, (kind, _) in enumerate(slots) if kind == "test"]
+    for round_start in range(0, len(tests), 4):
+        assert sorted(tests[round_start:round_start + 4]) == [0, 1, 2, 3]
 
 
 def pwl_values(function, counts):
