@@ -425,8 +425,9 @@ against the specification, the locked limits and these figures (U1 to U4).
      - Blocks rows
      - A clock buffer for each slicer and a matched one for the divider. The stage timing bench finds the trip
        points for each divider state and previous decision.
-     - Not built yet (the slicers' clock buffers and the rebuilt stage timing bench, row
-       ``slicer_trip_spread``).
+     - Row ``slicer_trip_spread`` (the ``stage_timing`` bench finds four trip points a slicer on the product's
+       clocks). At ss_0c the spread was 0.6 mV with 1× wires, and 0.4 mV at ff_105c (``signoff sim``,
+       schematic, 2026-12-21).
    * - S2
      - Every lane runs at its reset tap 32, the eye's centre, outside the stated range of taps 36 to 63. At
        ss_0c, tap 32 and trim +63 slicer R's output latch changes 125 to 132 ps after its clock against a
@@ -434,7 +435,8 @@ against the specification, the locked limits and these figures (U1 to U4).
      - Blocks rows
      - The usable range contains 0.32 to 0.38 V at the corner's supply, and the stage rows are held at both of
        its ends.
-     - Not built yet (the slicer that decides at 0.32 V, ``vref_usable_range`` in ``signoff/pending``).
+     - Rows ``stage_margin``, ``stage_margin_wire2x`` and ``slicer_decision_margin`` at taps 29 and 41 (ss),
+       26 and 37 (tt) and 23 and 34 (ff). Every lane still resets to tap 32, inside the range at every supply.
    * - S3
      - At ss_0c, tap 36 and trim +63 the slicer decides 106 to 115 ps into a 117 ps phase, about 2 ps to
        spare, while the stage margin reads 33.8 ps, because a decision after the phase is erased by the
@@ -442,7 +444,9 @@ against the specification, the locked limits and these figures (U1 to U4).
      - Degrades margin
      - The bench drives 1 mV beyond the worst trip point, referenced to the Vref tap, and prints the decision
        margin.
-     - Not built yet (rows ``slicer_decision_margin`` and ``slicer_decision_margin_wire2x``).
+     - Rows ``slicer_decision_margin`` and ``slicer_decision_margin_wire2x``. At ss_0c with doubled wire loads
+       the slicer decides 35 ps or more before its evaluation phase ends (``signoff sim``, schematic,
+       2026-12-21).
    * - S4
      - The trim's gain follows the common mode (full scale ±102.9 mV at tap 32 and ±185.3 mV at tap 63 at
        ss_0c), and a Vref write only set ``cal_due``, so a slicer trimmed at tap 32 is about 48 mV off after a
@@ -456,7 +460,8 @@ against the specification, the locked limits and these figures (U1 to U4).
      - The plates of clear trim bits and the held-off bank have no DC path and drift in the benches.
      - Degrades margin
      - Every capacitor plate has a DC path.
-     - Not built yet (the slicer's trim DAC, with the offset and stage benches started from settled plates).
+     - Every plate of the trim banks is tied to vdd while the slicer precharges, so a clear plate floats only
+       while it evaluates. Read in ``zss_slicer``, and run in the ``offset`` and ``stage_timing`` benches.
    * - T1
      - With the PRBS check on during training the memory's stream never restarts from its seed, so training
        ends with slips 7 and phase 0 on every lane and every later read is bit-shifted.
@@ -499,16 +504,16 @@ against the specification, the locked limits and these figures (U1 to U4).
      - Blocks rows
      - The usable range is set in volts (0.32 to 0.38 V at every corner), and the slicer is sized at ss_0c
        with doubled wire loads at 0.32 V on a 109 ps phase.
-     - Not built yet (the slicer, rows ``slicer_decision_margin`` and ``stage_margin`` at both ends of the
-       range).
+     - Rows ``slicer_decision_margin`` and ``stage_margin`` at both ends of the range, with the 20-fin input pair
+       and a fixed trim bank on each integrating node.
    * - U2
      - The trim's full scale is about 0.504 × (Vcm − 0.131 V) at ss_0c, so a reach held at tap 32 is 0.79 of
        itself at tap 24, and a 6 mV step there is 7.2 mV at tap 40.
      - Degrades margin
      - The reach is held at the low end of the range, the step at the high end, and the offset run trims at
        the high end.
-     - Not built yet (``sampler_trim_range_wire2x`` at the low end, ``sampler_offset_trimmed`` at the high
-       end, with the slicer).
+     - ``sampler_trim_range`` and ``sampler_trim_range_wire2x`` at the low end, ``sampler_trim_step`` and
+       ``sampler_offset_trimmed`` at the high end (``offset`` bench).
    * - U3
      - With ``cal_due`` as the recalibration request, a slicer out of reach recalibrates in every idle gap and
        loses any read burst on nine lanes, and a second Vref write during a recalibration is lost.

@@ -230,8 +230,8 @@ The ``offset`` bench (``signoff sim signoff/zamstrobeslice.toml offset --corner 
      - 0
      - 0
 
-The ``stage_timing`` bench (``signoff sim signoff/zamstrobeslice.toml stage_timing --corner ss_0c --at
-wirex=2``, schematic, 2026-12-21) stopped at tap 41 with the trim at −63, where slicer R took 3 of 8 bits
+The ``stage_timing`` bench as it was before its rebuild (``signoff sim signoff/zamstrobeslice.toml stage_timing
+--corner ss_0c --at wirex=2``, schematic, 2026-12-21) stopped at tap 41 with the trim at −63, where slicer R took 3 of 8 bits
 wrongly at ±1 mV about the trip point that its product loop found (−17.1 mV). At −18.1 mV it decided 0 after a
 decision of 1 and 1 after a decision of 0, so on the product's clocks its trip point moves by more than 1 mV
 from one period to the next. Vref moved by under 0.02 mV a period in that run. Because the pattern 0011
@@ -268,4 +268,44 @@ The bench printed no ``margin_ps``, because it stopped before its replay.
 On the slicer-alone deck, every target on the decision, the reach and the trip point's dependence on the previous decision is met
 by attempt 8. The step is not. At the high tap it is 5.58 mV at ss_0c (the carry with 2× wires and the first
 code with 1× wires) and 5.25 mV at ss_105c with 1× wires, under the row's 6 mV but above the 5 mV aimed at.
-The offset runs at ss_105c and ff_105c were not run.
+The offset runs at ss_105c and ff_105c were not run on this deck.
+
+Bench figures at ss_0c
+----------------------
+
+The same slicer was then run on the rebuilt ``stage_timing`` bench, which finds four trip points a slicer
+(divider state and previous decision) on the product's clocks and drives DQ 1 mV beyond the worst of them,
+and on the ``offset`` bench with the reach at tap 29 and the step at tap 41 (``signoff sim``, schematic,
+2026-12-21). There, the case that stopped the old bench (tap 41, trim −63) has four trip points within
+0.2 mV of each other, and every decision of every case took its bit. The figures before are those of the
+slicer before these attempts, with its own clock buffer, on the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at ss_0c
+     - Before, 1× / 2× wires
+     - Attempt 8, 1× / 2× wires
+   * - ``margin_ps``
+     - none: slicer R took 8 of 8 bits wrongly at tap 29 and −63 / the trip loop found no trip point
+     - 55.9 / 54.5 ps
+   * - ``decision_margin_ps``
+     - none / none
+     - 46.3 / 35.3 ps
+   * - ``trip_spread_mv``
+     - none / none
+     - 0.6 / 0.3 mV
+   * - ``trim_range_mv`` at tap 29
+     - 98.5 / 100.4 mV
+     - 133.6 / 113.3 mV
+   * - ``trim_step_max_mv`` at tap 41
+     - 4.32 / 5.49 mV
+     - 5.50 / 5.49 mV
+   * - ``trimmed_max_mv`` at tap 41
+     - 5.36 / 4.48 mV
+     - 3.50 / 5.58 mV
+
+The 2× stage figures of attempt 8 come from the bench's first rebuilt schedule (an opening loop of four tests
+from 2 mV), and the 1× figures from the schedule kept (six tests from 4 mV, the combinations in turn). The
+slicer before these attempts without its own clock buffer stopped the same way at tap 29 with 1× wires.
+
