@@ -80,8 +80,8 @@ TRIP_LOOP = (8.5, 0.1)
 # bench-clock trip point. An opening loop of six tests with steps from 4 mV reaches 7.9 mV, because
 # with the slicer's own clock buffer the product's trip points at full trim lay up to 3 mV from the
 # bench clock's at ff_105c. Each combination's own loop then starts where the opening ended, reaches
-# 1.5 mV and ends within 0.1 mV of its trip point. The combinations take their tests in turn, because
-# Vref drifted 0.7 mV over the run at ss_0c and a combination tested later read lower. A loop without
+# 1.5 mV and ends within 0.1 mV of its trip point. The combinations take their tests in turn, so that
+# a slow drift of Vref over the run (0.7 mV at ss_0c) moves all four alike. A loop without
 # forcing, whose previous decisions were near the trip point, ended 0.5 mV above the forced ones at
 # ff_105c, tap 34, trim 0, so the previous decision's input counts as well as its sign.
 FORCE = 50e-3
@@ -89,6 +89,11 @@ OPENING_FIRST = 4e-3
 LOOP_FIRST = 0.8e-3
 LOOP_TESTS = 4
 OPENING = 4
+
+# Trip points to a tenth of a millivolt need ten times the default relative tolerance. At 1e-3 the
+# trip points at ff_0c, tap 34, trim -63 lay 1.25 mV from those at 1e-4, the slicer then took bits
+# wrongly at 1 mV beyond them, and at tt one loop ran out of reach as its trip point crept 1.5 mV
+TIGHT = ".option reltol=1e-4\n"
 
 # Stage test bits: the output latch changes both ways at both divider states, and each stage flop
 # takes a new bit at every other capture
@@ -315,7 +320,7 @@ def trip_deck(conditions, cases, name, cells=None, share=0.5, include=""):
     deck = deck.replace(".nodeset", ".ic")
     vectors = ["v(store_%d)" % index for index in range(len(cases))] + ["v(count_%d)" % index for index in range(len(cases))]
     vectors += ["i(vload%d)" % index for index in range(len(cases))]
-    return deck + lanedecks.control(stop, vectors, name, TRIP_STEP, uic=True)
+    return deck + TIGHT + lanedecks.control(stop, vectors, name, TRIP_STEP, uic=True)
 
 
 def trip_points(table, starts, loop, names):
@@ -471,7 +476,7 @@ def product_deck(conditions, tap, trim, cell, trip, include, name, folder, load)
     # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
     # time step at tt, and at ff_0c all six did, four of them again at 3 ps
     step = lanedecks.read_step(conditions)
-    return deck + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, step, uic=True)
+    return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, step, uic=True)
 
 
 def column(table, node):

@@ -879,8 +879,9 @@ lowest for a 0, in the bits 0, 0, 1, 1, 0, 1, 1, 0. The decision margin is the l
 slicer's output latch to the falling edge of its own buffered clock (``sample``), which ends the evaluation
 phase and starts the precharge. A decision later than that is erased and the latch keeps the old bit.
 
-The deck starts from zero, and a bench switch holds Vref at the ladder's operating point until the schedules
-start. The stage margin is found by moving the data edge against the stage's clock edge until the stage takes
+The trip loops and product decks run with a relative tolerance of 1e-4, ten times tighter than ngspice's
+default, because at the default the trip points moved by up to 1.5 mV. The deck starts from zero, and a bench
+switch holds Vref at the ladder's operating point until the schedules start. The stage margin is found by moving the data edge against the stage's clock edge until the stage takes
 a wrong bit, on a replay of the worst case's recorded stage clocks and slicer output edges into a copy of
 ``zss_des2`` (bench-side, one sweep of 1 ps steps about the failure point that the raw window predicts). The
 window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through four

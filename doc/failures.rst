@@ -493,3 +493,11 @@ No decision at the low end of the usable Vref range
    The slicer now has a 20-fin pair on a 100-fin tail, a fixed bank on each integrating node selected by a NAND
    of each bit and the side's sign, and slvt regenerative NMOS. The same case then decided 35 ps or more before
    the end of its evaluation phase with doubled wire loads.
+
+Trip points inside the simulator's tolerance
+   With the rebuilt stage timing bench, slicer R at ff_0c (tap 34, trim −63) took 2 of 8 bits wrongly at 1 mV
+   beyond its worst trip point, and at tt (tap 37, trim +63) a combination's loop ran out of reach while its trip
+   point crept 1.5 mV over 10 ns. The same decks with ``reltol=1e-4`` put the ff_0c trip points 1.25 mV lower,
+   took every bit, and held the tt trip points within 0.2 mV of each other. At ngspice's default tolerance of
+   1e-3 a node of 0.38 V is resolved to a few tenths of a millivolt a step, which is the size of the effect the
+   bench measures. The bench's trip and product decks now run at 1e-4, which costs about 1.4 times the CPU time.
