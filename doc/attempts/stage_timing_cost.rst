@@ -1,0 +1,45 @@
+Stage timing cost
+=================
+
+The plan gives the ``stage_timing`` bench at most 60 CPU-minutes over its seven settings in the sign-off run
+(tt, ss_0c, ss_105c, ff_0c and ff_105c with 1× wires, and ss_0c and ss_105c with 2× wires), about 500 CPU-s a
+setting. The bench before its rebuild cost 105 CPU-minutes in the CI run of 0db2acc. The rebuilt bench finds
+four trip points a slicer (divider state and previous decision) on the product's own clocks, with every test
+decision after a forcing decision, so each of its six product decks runs about 60 strobe periods against 20
+before. The figures below are each bench's own ``cpu_s`` from ``signoff sim`` runs (schematic, 2026-12-21) on a
+machine shared with other runs, which raises them by up to about a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - CPU-s a setting
+     - Outcome
+   * - 1
+     - Trip loops in the product decks: an opening loop of four tests from 2 mV, then four tests a
+       combination from 0.6 mV, the combinations of one divider state before the other; replays in one sweep
+       about the predicted failure point instead of two
+     - 861 (tt), 1144 (ss_0c, 2× wires)
+     - Loops ran out of reach at ss_0c, ss_105c (2× wires) and ff_105c
+   * - 2
+     - As 1 with an opening loop of six tests from 4 mV, four tests a combination from 0.8 mV, and the
+       combinations in turn
+     - 1050 (ss_0c), 1080 (ff_105c), 1350 (ss_105c, 2× wires)
+     - Stopped at tt (a loop out of reach) and ff_0c (2 of 8 bits wrong), both from the simulator's default
+       relative tolerance
+   * - 3
+     - Trip loops on the product's recorded clocks in small decks of the Vref ladder and the slicers, with
+       short product decks for the stage test only
+     - about 640 before the last stage deck and the replays, at tt
+     - Not kept: the stage decks stopped on their own check of Vref's drift (0.08 mV/ns once the ladder's
+       hold let go), and the trip points differed from attempt 2's by up to 0.55 mV
+   * - 4 (kept)
+     - As 2 with the trip and product decks at a relative tolerance of 1e-4
+     - see below
+     - Every setting decides
+
+Attempt 3 is the way to the budget, because the clocks do not depend on the tap or the trim: at tt the clocks
+of three cases agreed within 0.01 ps at every rising edge. Its short stage decks need Vref started at the
+loaded state of the full read path, which the ladder's 5 ns time constant and the kickback of the stage bits
+make differ from the trip decks' state. The bench that is kept costs about twice the budget.
