@@ -190,6 +190,16 @@ def trimmed_cells(netlist_text, offsets):
     return text
 
 
+# Loop start: armed once the run line is high and the slicer's clock low, started at the next rising edge
+ARMING = """Carmed_{s} armed_{s} 0 1p
+Rarmed_{s} armed_{s} 0 1e12
+Barmed_{s} 0 armed_{s} I = '0.05 * v(run) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck})))) * (1 - v(armed_{s}))'
+Cstarted_{s} started_{s} 0 1p
+Rstarted_{s} started_{s} 0 1e12
+Bstarted_{s} 0 started_{s} I = '0.05 * v(armed_{s}) * 0.5 * (1 + tanh(40 * (v({ck}) - {h:g}))) * (1 - v(started_{s}))'
+"""
+
+
 def loop_lines(side, clock, output, reference, level, vdd, loop, share=1.0):
     """The bench loop on one slicer's input: phase counter and halving steps for loop's counts from
     its first step. The input follows the reference node (at level) and carries share of the loop's
@@ -199,13 +209,7 @@ def loop_lines(side, clock, output, reference, level, vdd, loop, share=1.0):
     first = first * 1e-12 / (COUNT_TIME * 0.65)
     values = {"s": side, "ck": clock, "q": output, "h": half, "ref": reference, "level": level, "n": steps,
               "count": 1e-12 / COUNT_TIME, "first": first, "share": share}
-    return """Carmed_{s} armed_{s} 0 1p
-Rarmed_{s} armed_{s} 0 1e12
-Barmed_{s} 0 armed_{s} I = '0.05 * v(run) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck})))) * (1 - v(armed_{s}))'
-Cstarted_{s} started_{s} 0 1p
-Rstarted_{s} started_{s} 0 1e12
-Bstarted_{s} 0 started_{s} I = '0.05 * v(armed_{s}) * 0.5 * (1 + tanh(40 * (v({ck}) - {h:g}))) * (1 - v(started_{s}))'
-Bgate_{s} gate_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck}))))'
+    return ARMING.format(**values) + """Bgate_{s} gate_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck}))))'
 Ccount_{s} count_{s} 0 1p
 Rcount_{s} count_{s} 0 1e12
 Bcount_{s} 0 count_{s} I = '{count:g} * v(gate_{s})'
@@ -368,13 +372,7 @@ def schedule_lines(side, clock, output, level, start, vdd, slots):
     # The count's two trackers must never run together, so each phase opens a quarter of the
     # supply away from mid-rail: with both open on an edge the count crept 0.015 a decision
     values = {"s": side, "ck": clock, "q": output, "h": half, "g": TRACK, "low": vdd / 4, "high": 3 * vdd / 4}
-    text = """Carmed_{s} armed_{s} 0 1p
-Rarmed_{s} armed_{s} 0 1e12
-Barmed_{s} 0 armed_{s} I = '0.05 * v(run) * 0.5 * (1 + tanh(40 * ({h:g} - v({ck})))) * (1 - v(armed_{s}))'
-Cstarted_{s} started_{s} 0 1p
-Rstarted_{s} started_{s} 0 1e12
-Bstarted_{s} 0 started_{s} I = '0.05 * v(armed_{s}) * 0.5 * (1 + tanh(40 * (v({ck}) - {h:g}))) * (1 - v(started_{s}))'
-Bpre_{s} pre_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(60 * ({low:g} - v({ck}))))'
+    text = ARMING.format(**values) + """Bpre_{s} pre_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(60 * ({low:g} - v({ck}))))'
 Beval_{s} eval_{s} 0 V = 'v(started_{s}) * 0.5 * (1 + tanh(60 * (v({ck}) - {high:g})))'
 Cnext_{s} next_{s} 0 1p
 Rnext_{s} next_{s} 0 1e12
