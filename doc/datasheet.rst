@@ -869,7 +869,7 @@ Each slicer's DQ comes from a bench source at the Vref tap's level plus an offse
 Vref node. A slicer's trip point can depend on the divider's state and on its own previous decision, so the
 bench finds four trip points a slicer on the product's own clocks. Every test decision follows a forcing
 decision 50 mV to one side, and the parity of the decision gives the divider's state. An opening halving loop
-(six tests, steps from 4 mV) starts from the trip point of a deck of the slicers alone on a bench clock, and
+(six tests, steps from 8 mV) starts from the trip point of a deck of the slicers alone on a bench clock, and
 then each combination has a halving loop of its own (four tests, steps from 0.8 mV), the four taking their
 tests in turn. The bench checks the divider's state and the previous decision at every test. The trip spread
 is the largest difference between a slicer's four trip points.
@@ -1011,35 +1011,53 @@ Sampler offset
 --------------
 
 Each slicer's offset is set at the input pair's common mode of calibration, where ``cal`` ties DQ to Vref. The
-trim adds the offsets below on the slicer without mismatch (``offset`` bench, schematic, the CI run above, except
-ss_0c, which is from the run of 2026-12-20 on the slicer with the trim bank's own precharge). The
 trip point is found by a bench loop that moves DQ and Vref in opposite directions about the Vref tap, halving
-its step after each decision.
+its step after each decision. The trim's full scale follows the common mode, so its reach is measured at the low
+end of the usable Vref range (0.32 V) and its steps, and the fixed-seed calibration below, at the high end
+(0.38 V), where each step is largest. The figures are schematic, from the ``offset`` runs of the CI run named at
+the top of this datasheet, with the slicer without mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Full scale, + / − (mV)
-     - Largest step (mV)
+     - Taps (low / high end)
+     - Full scale at the low end, + / − (mV)
+     - Full scale at the high end (mV)
+     - Largest step at the high end (mV)
    * - tt
-     - 114.8 / −115.2
-     - 3.93
+     - 26 / 37
+     - 136.3 / −137.9
+     - 177.3
+     - 5.10
    * - ss_0c
-     - 102.7 / −103.1
-     - 3.93
+     - 29 / 41
+     - 133.6 / −134.8
+     - 174.6
+     - 5.50
    * - ss_105c
-     - 114.5 / −114.9
-     - 4.32
+     - 29 / 41
+     - 155.1 / −155.9
+     - 192.2
+     - 5.10
    * - ff_0c
-     - 109.4 / −109.8
-     - 3.54
+     - 23 / 34
+     - 121.5 / −122.7
+     - 162.9
+     - 4.71
    * - ff_105c
-     - 122.3 / −122.3
-     - 3.93
+     - 23 / 34
+     - 140.2 / −141.4
+     - 175.0
+     - 4.32
 
-The largest step is taken at codes 0 to 2 and at the carry from 31 to 32 of either sign. At tt, codes 1, 2, 16,
-31, 32 and 63 add 3.93, 7.08, 43.8, 73.8, 75.0 and 114.8 mV, so the step shrinks towards full scale.
+With doubled wire loads at ss_0c the reach at tap 29 is SS0C2X_REACH mV, against the specification's 100 mV. The
+largest step is taken at codes 0 to 2 and at the carry from 31 to 32 of either sign. At tt, codes 1, 2, 16, 31,
+32 and 63 add 4.32, 7.86, 72.7, 116.4, 118.4 and 177.3 mV at the high end, so the step shrinks towards full scale.
+With doubled wire loads the step reached 6.67 mV at ss_105c and 8.23 mV at ff_105c (``signoff sim``, schematic,
+2026-12-21), because the plates of the small bits lose more of their step to the larger wire load. No row of the
+specification holds the step with doubled wire loads. The 6 mV that the specification asks for with 1× wires
+is not met there.
 
 The fixed-seed mismatch run gives every transistor of both slicers its own threshold shift (``delvtrand``),
 drawn from a Gaussian of 15 mV sigma. There are 18 seeds (1 to 18), each drawing from NumPy's generator seeded
@@ -1049,8 +1067,7 @@ replayed on a code table of each slicer, with the model's 3 mV rms noise on ever
 measured on that seed's transistors at two trims, untrimmed and at the trim that a first calibration chose,
 and follows the curve of the slicer without mismatch between them. A second calibration on those tables gives
 the final trims, and the residual offset is measured on transistors at each final trim. The second calibration
-moves 14 to 19 of the 36 trims, by at most 3 codes, because a slicer's own mismatch changes how much each code
-adds.
+moves 5 to 16 of the 36 trims, because a slicer's own mismatch changes how much each code adds.
 
 .. list-table::
    :header-rows: 1
@@ -1061,33 +1078,34 @@ adds.
      - Largest after trim (mV)
      - Calibration fails
    * - tt
-     - 24.7
-     - 54
-     - 2.58
+     - 23.0
+     - 50
+     - 3.02
      - 0 of 36
    * - ss_0c
-     - 24.9
+     - 24.3
      - 50
-     - 2.43
+     - 3.50
      - 0 of 36
    * - ss_105c
-     - 25.0
-     - 58
-     - 3.18
+     - 24.5
+     - 50
+     - 4.87
      - 0 of 36
    * - ff_0c
-     - 25.0
-     - 58
-     - 1.88
+     - 21.2
+     - 46
+     - 4.58
      - 0 of 36
    * - ff_105c
-     - 25.5
-     - 62
-     - 3.50
+     - 22.1
+     - 42
+     - 6.39
      - 0 of 36
 
 The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
-offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 270 CPU-s.
+offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 350 to 400
+CPU-s.
 
 Latency
 -------

@@ -501,3 +501,11 @@ Trip points inside the simulator's tolerance
    took every bit, and held the tt trip points within 0.2 mV of each other. At ngspice's default tolerance of
    1e-3 a node of 0.38 V is resolved to a few tenths of a millivolt a step, which is the size of the effect the
    bench measures. The bench's trip and product decks now run at 1e-4, which costs about 1.4 times the CPU time.
+
+Opening loop out of reach on the falling slicer
+   In the CI run of ca33a5d the stage timing bench stopped at ss_105c with doubled wire loads, because slicer F's
+   opening loop decided 1 at every test and ended at its reach, 7.9 mV from the trip point that the bench
+   clock's deck had found. With the tighter tolerance, slicer F's trip points at full trim lay 6 to 8 mV from the
+   bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 0.5 mV. Slicer F
+   takes its clock from ``clkb``, whose edges are not those of the bench clock, and the trim's offset follows the
+   edge. The opening loop now starts with an 8 mV step and reaches 15.8 mV.

@@ -34,10 +34,15 @@ machine shared with other runs, which raises them by up to about a third.
      - about 640 before the last stage deck and the replays, at tt
      - Not kept: the stage decks stopped on their own check of Vref's drift (0.08 mV/ns once the ladder's
        hold let go), and the trip points differed from attempt 2's by up to 0.55 mV
-   * - 4 (kept)
+   * - 4
      - As 2 with the trip and product decks at a relative tolerance of 1e-4
-     - see below
-     - Every setting decides
+     - 1733 (tt), 1918 (ff_0c); CI_ST4
+     - Stopped at ss_105c with doubled wire loads in the CI run of ca33a5d: slicer F's opening loop ran
+       out of its 7.9 mV reach
+   * - 5 (kept)
+     - As 4 with the opening loop's steps from 8 mV (reach 15.8 mV)
+     - FIX_CPU (ss_105c, 2× wires)
+     - FIX_OUTCOME
 
 Attempt 3 is the way to the budget, because the clocks do not depend on the tap or the trim: at tt the clocks
 of three cases agreed within 0.01 ps at every rising edge. Its short stage decks need Vref started at the
