@@ -505,7 +505,7 @@ Trip points inside the simulator's tolerance
 Opening loop out of reach on the falling slicer
    In the CI run of ca33a5d the stage timing bench stopped at ss_105c with doubled wire loads, because slicer F's
    opening loop decided 1 at every test and ended at its reach, 7.9 mV from the trip point that the bench
-   clock's deck had found. With the tighter tolerance, slicer F's trip points at full trim lay 6 to 8 mV from the
-   bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 0.5 mV. Slicer F
+   clock's deck had found. With the tighter tolerance, slicer F's trip points at full trim lay 2.6 to more than 7.9 mV from the
+   bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 1.3 mV. Slicer F
    takes its clock from ``clkb``, whose edges are not those of the bench clock, and the trim's offset follows the
    edge. The opening loop now starts with an 8 mV step and reaches 15.8 mV.
