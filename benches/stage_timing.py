@@ -78,9 +78,9 @@ COUNT_TIME = 0.6 * STROBE
 TRIP_LOOP = (8.5, 0.1)
 # Trip loops on the product's clocks, every test after a forcing input 50 mV either side of the
 # bench-clock trip point. An opening loop of six tests with steps from 8 mV reaches 15.8 mV, because
-# at ss_105c with doubled wire loads slicer F's trip points at full trim lay up to 7.9 mV or more from the bench
-# clock's, whose edges are not those of clkb. Each combination's own loop then starts where the
-# opening ended, reaches 1.5 mV and ends within 0.1 mV of its trip point. The combinations take
+# at ss_105c with doubled wire loads slicer F's trip points at full trim lay 7.9 mV or more from
+# the bench clock's, whose edges are not those of clkb. Each combination's own loop then starts
+# where the opening ended, reaches 1.5 mV and ends within 0.1 mV of its trip point. The combinations take
 # their tests in turn, so that a slow drift of Vref over the run (0.7 mV at ss_0c) moves all four
 # alike. A loop without forcing, whose previous decisions were near the trip point, ended 0.5 mV
 # above the forced ones at ff_105c, tap 34, trim 0, so the previous decision's input counts as well
