@@ -9,13 +9,14 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "Logic and training", "CPU time" and "Logic flow" give the whole ``signoff run`` of ``.ci/run`` on
-a fresh clone of commit 0db2acc on 2026-12-21 (67.2 minutes on 8 cores), which ran every bench at the five
-corners and the routed flow, and the README's results table gives every row of that run. The section "Sampler
-and 1:2 stages" gives the CI run of 3cba632, whose slicer and stages are unchanged. Unless a section says otherwise, the
-other sections keep the figures of the CI run of commit a34d684 on 2026-12-20. The logic, the slicer's trim bank
-and the 1:2 stages have changed since then, so where a figure below differs from the README's, the README's is
-the one of the present design.
+The sections "Sampler and 1:2 stages", "Sampler offset" and "CPU time" give the whole ``signoff run`` of
+``.ci/run`` on a fresh clone of commit ca33a5d on 2026-12-21 (58.8 minutes on 8 cores). That run ended with exit
+2, because the stage timing bench stopped at ss_105c with doubled wire loads and the patch of one planted fault no
+longer applied to the new slicer. Both are fixed since (see those sections and the design failures record), and
+the fixes were run on their own, not in a whole CI run. The sections "Logic and training" and "Logic flow" give
+the CI run of commit 0db2acc on 2026-12-21 (67.2 minutes), whose logic is unchanged. Unless a section says
+otherwise, the other sections keep the figures of the CI run of commit a34d684 on 2026-12-20, so where a figure
+below differs from the README's, the README's is the one of the present design.
 
 Write path
 ----------
@@ -482,14 +483,11 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-0db2acc, which took 67.2 minutes on 8 cores and 469 CPU-minutes in the benches' own counts, against the
-90 minutes that the plan allows and the 70 that it aims at. The routed flow starts first with every core and
-was the run's longest chain. The benches held the machine until 45 to 55 minutes
-into the run (the load, sampled every 30 s, peaked at 35), so the flow's detailed router used 3.4 of its 8 threads
-on average, and the flow ended 66 minutes in, last of all. It took 163 CPU-minutes, within the 170 of the
-plan. The benches and the planted faults took 306 CPU-minutes, against the plan's 280, and ``stage_timing``
-alone 105, against 60. The two ``stage_timing`` runs with doubled wire loads stopped on the slicer's wrong
-bits and printed no CPU time, so their figure is the sum of their decks' own CPU times, and the lane's two
+ca33a5d, which took 58.8 minutes on 8 cores and 425 CPU-minutes in the benches' own counts, against the 90
+minutes that the plan allows and the 70 that it aims at. The routed flow starts first with every core. It took 76
+CPU-minutes, within the 170 of the plan. The benches and the planted faults took 349 CPU-minutes, against the
+plan's 280, and ``stage_timing`` alone 207 over the six settings that ended, against 60 (attempts record "Stage
+timing cost"). The run at ss_105c with doubled wire loads stopped and printed no CPU time, and the lane's two
 6 mm runs stop at once, because that channel is not built yet.
 
 .. list-table::
@@ -499,54 +497,54 @@ bits and printed no CPU time, so their figure is the sum of their decks' own CPU
      - Runs
      - CPU (s), all runs
      - Longest run (s)
+   * - ``stage_timing``
+     - 7 (1 stopped, no figure)
+     - 12,422 (the 6 that printed)
+     - 2221
    * - ``flow``
      - 1
-     - 9781
-     - 9781
-   * - ``stage_timing``
-     - 7 (2 stopped, no figure)
-     - 5209 (the 5 that printed), 1081 (the 2 that stopped, from their decks)
-     - 1223
+     - 4535
+     - 4535
    * - ``lane``
      - 7 (2 at 6 mm stopped at once)
-     - 4644
-     - 1076
+     - 2636
+     - 625
    * - ``offset``
      - 6
-     - 2020
-     - 352
-   * - ``model``
-     - 5
-     - 1920
-     - 545
+     - 2216
+     - 393
    * - ``delayline``
      - 10
-     - 1727
-     - 183
+     - 1839
+     - 219
+   * - ``model``
+     - 5
+     - 1184
+     - 400
    * - ``latency``
      - 2
-     - 325
-     - 164
+     - 195
+     - 99
    * - ``logic``
      - 1
-     - 270
-     - 270
+     - 116
+     - 116
    * - ``constraints``
      - 1
-     - 125
-     - 125
+     - 54
+     - 54
    * - ``channel``
      - 1
      - 0.4
      - 0.4
    * - planted faults, a row each
-     - 4
-     - 1031
-     - 353
+     - 4 (1 patch did not apply)
+     - 315
+     - 138
    * - whole run
-     -
-     - 28,135 (469 CPU-minutes)
-     -
+     - 
+     - 25,510 (425 CPU-minutes)
+     - 
 
 .. list-table:: Routed flow in the CI run, CPU time by stage
    :header-rows: 1
@@ -554,21 +552,21 @@ bits and printed no CPU time, so their figure is the sum of their decks' own CPU
    * - Stage
      - CPU (s)
    * - Synthesis
-     - 85
+     - 47
    * - Floorplan
-     - 49
+     - 21
    * - Global and detailed placement
-     - 134
+     - 66
    * - Clock-tree synthesis with timing repair
-     - 60
+     - 29
    * - Global routing, its timing repair and pin access
-     - 995
-   * - Detailed routing (six iterations, 5,103, 378, 147, 6, 3 and 3 violations, then none)
-     - 8292
+     - 446
+   * - Detailed routing
+     - 3847
    * - Fill and final report with extraction
-     - 87
+     - 42
    * - Whole bench (``cpu_s``)
-     - 9781 (163 CPU-minutes)
+     - 4535 (76 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -887,9 +885,12 @@ a wrong bit, on a replay of the worst case's recorded stage clocks and slicer ou
 window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through four
 inverters, so its setup margin is larger than the window at its clock ports.
 
-Figures are schematic, from the ``stage_timing`` runs of the CI run named at the top of this datasheet. Each
-margin is that of the flop of the stage that fails first. The specification asks for at least 25 ps at every
-corner, and with doubled wire loads at ss_0c and ss_105c.
+Figures are schematic. Each margin is that of the flop of the stage that fails first. The specification asks
+for a stage margin of at least 25 ps and a decision margin of at least 20 ps at every corner, and at ss_0c and
+ss_105c also with doubled wire loads, and for a trip spread of at most 1 mV at every corner. The figures at 1×
+wires and at ss_0c with 2× wires come from the CI run of ca33a5d. In that run the bench stopped at ss_105c with
+2× wires, because slicer F's opening loop ran out of its 7.9 mV reach (see the design failures record), and the
+figures there come from ``signoff sim`` of 2037OMMIT with the opening loop's reach doubled (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -900,81 +901,91 @@ corner, and with doubled wire loads at ss_0c and ss_105c.
      - R hold (ps)
      - F setup (ps)
      - F hold (ps)
-     - Margin (ps)
+     - Stage margin (ps)
+     - Decision margin (ps)
+     - Trip spread (mV)
      - CPU-s
    * - tt
      - 1×
-     - 70.7
-     - 118.1
-     - 80.8
-     - 119.1
-     - 70.7
-     - 1057
+     - 78.7
+     - 119.6
+     - 87.0
+     - 117.3
+     - 78.7
+     - 72.9
+     - 0.4
+     - 2006
    * - ss_0c
      - 1×
-     - 33.8
-     - 120.1
-     - 50.6
-     - 114.1
-     - 33.8
-     - 1056
+     - 56.1
+     - 119.9
+     - 72.2
+     - 109.4
+     - 56.1
+     - 46.6
+     - 0.4
+     - 1941
    * - ss_105c
      - 1×
-     - 33.0
-     - 126.7
-     - 65.1
-     - 106.6
-     - 33.0
-     - 1010
+     - 58.5
+     - 121.2
+     - 89.3
+     - 98.9
+     - 58.5
+     - 49.1
+     - 0.6
+     - 2015
    * - ff_0c
      - 1×
-     - 93.0
+     - 90.1
+     - 123.2
+     - 95.5
      - 120.8
-     - 92.7
-     - 120.2
-     - 92.7
-     - 1170
+     - 90.1
+     - 86.1
+     - 0.4
+     - 2196
    * - ff_105c
      - 1×
-     - 85.1
-     - 122.7
-     - 93.6
-     - 115.0
-     - 85.1
-     - 972
+     - 91.9
+     - 122.5
+     - 100.4
+     - 117.7
+     - 91.9
+     - 86.9
+     - 0.4
+     - 2044
    * - ss_0c
      - 2×
-     - stopped
-     - –
-     - –
-     - –
-     - not met
-     - 547
+     - 54.6
+     - 105.6
+     - 72.9
+     - 95.3
+     - 54.6
+     - 35.4
+     - 0.4
+     - 2221
    * - ss_105c
      - 2×
-     - stopped
-     - –
-     - –
-     - –
-     - not met
-     - 568
+     - 57.9
+     - 105.4
+     - 91.8
+     - 81.9
+     - 57.9
+     - 37.3
+     - 0.4
+     - 2037
 
-The least margin is a setup margin at tap 36 with the trim at full scale: stage R's at tt, ss_0c, ss_105c and
-ff_105c, and stage F's at ff_0c, 0.3 ps under stage R's. Every stage output of these runs took its bit. The CPU
-time of the runs with doubled wire loads is the sum of their decks' own, since they printed none.
-
-The runs at ss_0c and ss_105c with doubled wire loads stopped before any margin was found, because slicer R took
-8 of 8 (ss_0c) and 7 of 9 (ss_105c) bits wrongly against its ±1 mV input at tap 36 with the trim at −63. A run
-stops at the first case whose slicer misses a bit and kills the decks beside it, and here the case at −63 ended
-first. The runs of 9f3c5e9, which judged the cases in turn, stopped at +63 with 8 of 8 and 9 of 9. The slicer's
-decisions there come 118 ps or more after its clock edge, against a high phase of about 122 ps, so a decision is
-lost to the precharge and the latch keeps the old bit. The specification's ``stage_margin_wire2x`` is therefore
-not met, and moving the stage's capture later cannot recover it (see the design failures record).
+Every stage output of these runs took its bit, and every slicer took every bit of its stage test at 1 mV beyond
+its worst trip point. The least decision margin is slicer R's at the low end of the range with the trim at full
+scale. The trip points per divider state and previous decision lie within the bench's 0.2 mV resolution of each
+other in most cases, and the largest spread is between the two previous decisions. The bench took 12,422
+CPU-s (207 CPU-minutes) over the six settings that ended in the CI run, about three and a half times the 60
+CPU-minutes that the plan gives it (attempts record "Stage timing cost"), on a machine loaded with the rest of
+the run.
 
 The product and replay decks run at the read deck's step (3 ps, and 2 ps at ff_0c). At 4 ps, one product deck
-in six stopped on its time step at tt, and at ff_0c all six did and four of them again at 3 ps, so a run at
-ff_0c spent about 430 of its 1,640 CPU-s on decks that stopped. At the read deck's step the same bench took
-1,068 CPU-s at ff_0c and 934 at tt, against 1,640 and 1,132 before (``signoff sim``, 2026-12-21).
+in six stopped on its time step at tt before the rebuild.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
@@ -1051,7 +1062,7 @@ the top of this datasheet, with the slicer without mismatch.
      - 175.0
      - 4.32
 
-With doubled wire loads at ss_0c the reach at tap 29 is SS0C2X_REACH mV, against the specification's 100 mV. The
+With doubled wire loads at ss_0c the reach at tap 29 is 113.3 mV, against the specification's 100 mV. The
 largest step is taken at codes 0 to 2 and at the carry from 31 to 32 of either sign. At tt, codes 1, 2, 16, 31,
 32 and 63 add 4.32, 7.86, 72.7, 116.4, 118.4 and 177.3 mV at the high end, so the step shrinks towards full scale.
 With doubled wire loads the step reached 6.67 mV at ss_105c and 8.23 mV at ff_105c (``signoff sim``, schematic,

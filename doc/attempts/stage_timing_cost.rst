@@ -36,15 +36,17 @@ machine shared with other runs, which raises them by up to about a third.
        hold let go), and the trip points differed from attempt 2's by up to 0.55 mV
    * - 4
      - As 2 with the trip and product decks at a relative tolerance of 1e-4
-     - 1733 (tt), 1918 (ff_0c); CI_ST4
+     - 1733 (tt), 1918 (ff_0c); 1941 to 2221 in the CI run of ca33a5d
      - Stopped at ss_105c with doubled wire loads in the CI run of ca33a5d: slicer F's opening loop ran
        out of its 7.9 mV reach
    * - 5 (kept)
      - As 4 with the opening loop's steps from 8 mV (reach 15.8 mV)
-     - FIX_CPU (ss_105c, 2× wires)
-     - FIX_OUTCOME
+     - 2037 (ss_105c, 2× wires)
+     - Decides at ss_105c with doubled wire loads (stage margin 57.9 ps, decision margin 37.3 ps); the
+       other settings were not run again with it
 
 Attempt 3 is the way to the budget, because the clocks do not depend on the tap or the trim: at tt the clocks
 of three cases agreed within 0.01 ps at every rising edge. Its short stage decks need Vref started at the
 loaded state of the full read path, which the ladder's 5 ns time constant and the kickback of the stage bits
-make differ from the trip decks' state. The bench that is kept costs about twice the budget.
+make differ from the trip decks' state. In the CI run of ca33a5d the six settings that ended took 12,422 CPU-s (207 CPU-minutes) on a machine
+loaded with the rest of the run, about three and a half times the budget.

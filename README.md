@@ -25,10 +25,12 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 0db2acc on 2026-12-21 (exit
-0, `SIGNOFF OPEN`, 43 of 64 items passed and every failing one pending, planted faults 4 of 4), except where
-the table says otherwise. That run took 67.2 minutes on 8 cores (469 CPU-minutes in the benches' own counts),
-within the 90 minutes that the plan allows, and the routed flow ran inside it as its first bench. The datasheet's
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit ca33a5d on 2026-12-21, except
+where the table says otherwise. That run took 58.8 minutes on 8 cores (425 CPU-minutes in the benches' own counts)
+and ended with exit 2 (`SIGNOFF FAIL`): the stage timing bench stopped at ss_105c with doubled wire loads, and the
+patch of the planted fault on the slicer's trim no longer applied to the new slicer. Both are fixed since, and the
+fixes were run on their own (`signoff sim`), not in a whole CI run. The rows of the logic and the routed flow are
+those of the CI run of 0db2acc (exit 0, 67.2 minutes), whose logic is unchanged. The datasheet's
 section "CPU time" gives the run by bench and the flow by stage. Schematic figures are ngspice on the SPICE
 subcircuits with estimated wire loads, model figures come from the Python model built at each corner from those
 simulations, and logic figures from the RTL in Icarus or, for the routed logic, from its extracted wires. No figure
@@ -40,17 +42,19 @@ of the analog blocks is from an extracted layout.
 | PRBS7 read, bits compared / errors | schematic | 131 / 0 | 131 / 0 (every corner) | ≥ 127 / 0 at every corner |
 | write eye at the far-end pad, neighbours switching | schematic | 537 mV, 0.872 UI | 533 mV (ss_105c), 0.816 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
-| energy, write bit plus read bit | schematic | 0.174 pJ | 0.198 pJ (ff_0c) | ≤ 1.6 pJ at tt |
+| energy, write bit plus read bit | schematic | 0.180 pJ | 0.206 pJ (ff_105c) | ≤ 1.6 pJ at tt |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1298 | 1371 (ff_0c) | ≤ 2,000 |
+| training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
-| read margin at 1e-15 after training | model | 0.379 UI | 0.350 UI (ff_0c) | ≥ 0.25 UI |
-| slicer to 1:2 stage, least setup or hold margin (full trim, ±1 mV, Vref taps 36 and 63) | schematic | 70.7 ps | 33.0 ps (ss_105c); not met with doubled wire loads at ss_0c and ss_105c | ≥ 25 ps |
+| read margin at 1e-15 after training | model | 0.376 UI | 0.362 UI (ff_0c) | ≥ 0.25 UI |
+| slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 78.7 ps | 56.1 ps (ss_0c); 54.6 ps (ss_0c) and 57.9 ps (ss_105c, run of 1d0f749) with doubled wire loads | ≥ 25 ps |
+| slicer decision margin (evaluation phase left) / trip spread | schematic | 72.9 ps / 0.4 mV | 46.6 ps (ss_0c), 35.4 ps (ss_0c, doubled wire loads) / 0.6 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
+| usable Vref range | schematic | taps 26 to 37 | 0.32 to 0.38 V at every corner (taps 29 to 41 at ss, 23 to 34 at ff) | contains 0.32 to 0.38 V |
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.028 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
-| sampler offset after trim, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 3.50 mV | 3.50 mV (tt, ss_105c) | ≤ 12 mV |
-| sampler offset sigma before trim | schematic | 25.0 mV | 25.5 mV (ff_105c) | reported (stretch) |
-| slicer trim range / largest step | schematic | ±112.5 / 3.93 mV | ±102.7 mV (ss_0c) / 4.32 mV (ss_105c); 87.5 mV at ss_0c with doubled wire loads (not met) | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
+| sampler offset after trim at the high end, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 3.02 mV | 6.39 mV (ff_105c) | ≤ 12 mV |
+| sampler offset sigma before trim | schematic | 23.0 mV | 24.5 mV (ss_105c) | reported (stretch) |
+| slicer trim range at the low end / largest step at the high end | schematic | ±136.3 / 5.10 mV | ±121.5 mV (ff_0c) / 5.50 mV (ss_0c); 113.3 mV at ss_0c with doubled wire loads | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
 | read / write latency | logic and schematic | (run at ss) | 6.48 / 0.87 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
 | logic bench: cases / failing / unknown outputs after reset | logic | 22 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
