@@ -1368,11 +1368,11 @@ the fault come from ``signoff sim`` runs of the row's bench on a patched copy of
      - ``write_timing_margin_tt`` (model)
      - -0.165 UI
      - 0.710 UI
-   * - ``trim_plate_load``
-     - The wire load on plate 3 of the slicer's trim bank is 1.5 fF instead of 0.15 fF (``zss_slicer``)
-     - ``sampler_trim_range`` (schematic)
-     - 86.7 mV
-     - 102.7 mV
+   * - ``trim_bank_scale``
+     - Every capacitor of the slicer's data-side trim bank carries a factor of 0.3 (``zss_slicer``)
+     - ``sampler_trim_range`` (schematic, ``signoff sim`` of the patched copy, 2026-12-21)
+     - 77.0 mV
+     - 133.6 mV
    * - ``ofscal_kept_sense``
      - Offset calibration reads the rise slicer's decision the wrong way round when it keeps a bit
      - ``logic_failures`` (logic)
