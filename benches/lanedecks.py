@@ -188,7 +188,7 @@ def vref_start(conditions, code, instance, folder, load=0.0):
     if "vref" not in values or not any(key.startswith("xvref.") for key in values):
         raise ngspice.SimulationError("the Vref operating point deck printed no ladder nodes")
     target = vref_level(conditions["vdd"], code)
-    if abs(values["vref"] - target) > (5e-3 if load else 1e-3):
+    if abs(values["vref"] - target) > 1e-3:
         raise ngspice.SimulationError("Vref code %d sits at %.4f V, not at its tap %.4f V" % (code, values["vref"], target))
     nodes = {key[len("xvref."):]: value for key, value in values.items() if key.startswith("xvref.")}
     outside = instance.rsplit(".", 1)[0] + "." if "." in instance else ""
