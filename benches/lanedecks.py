@@ -47,6 +47,9 @@ def read_step(conditions):
 
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 
+# The bench's write phases are out of quadrature: ph90 and ph270 arrive this late against ph0 and ph180
+PHASE_ERROR = 3e-12
+
 # Strobe periods of the drive comparison, and the edges averaged at its end
 DRIVE_PERIODS = 12
 DRIVE_EDGES = 4
@@ -247,7 +250,8 @@ def held_trim(sign_node, prefix, trim):
 
 
 def write_sources(conditions, data, stop, ammeters=True):
-    """Bench phases at 2 GHz (ph0 rising at START) and the nibbles launched from ph180.
+    """Bench phases at 2 GHz (ph0 rising at START, ph90 and ph270 PHASE_ERROR late) and the nibbles
+    launched from ph180.
 
     With ammeters, each phase reaches the DQ serialiser through its own ammeter (phN_dq) and the
     two WDQS serialisers through another (phN_wdqs), so the charge drawn by each can be counted.
@@ -255,7 +259,7 @@ def write_sources(conditions, data, stop, ammeters=True):
     vdd = conditions["vdd"]
     text = ""
     for index, name in enumerate(PHASES):
-        first = START + index * UI - PHASE_PERIOD
+        first = START + index * UI - PHASE_PERIOD + (PHASE_ERROR if index % 2 else 0.0)
         text += pwl_line(name, name, pwl_clock(PHASE_PERIOD, first, stop, 0.0, vdd, SOURCE_EDGE), series=100)
         if ammeters:
             text += "Vc%s_dq %s %s_dq 0\nVc%s_wdqs %s %s_wdqs 0\n" % (name, name, name, name, name, name)
