@@ -162,14 +162,15 @@ def bit_changes(changes, first, spacing=UI):
     return [(first + index * spacing, rising) for index, rising in changes]
 
 
-def write_deck(conditions, legs, data, neighbour_a, neighbour_b, name):
+def write_deck(conditions, drive, data, neighbour_a, neighbour_b, name):
     """The DQ serialiser and driver into the interposer line, with bench neighbours and the die's pads."""
     vdd = conditions["vdd"]
     stop = START + (len(data) + 2) * UI
     deck = "* %s\n" % name + ngspice.preamble(conditions) + lanedecks.include_bench() + lanedecks.include_levels()
     deck += lanedecks.supplies(["ser", "drv"])
-    deck += lanedecks.write_sources(conditions, data, stop, ammeters=False) + lanedecks.write_statics(legs)
-    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 oe s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_ser vdd_drv 0 zss_wrpath\n"
+    deck += lanedecks.write_sources(conditions, data, stop, ammeters=False) + lanedecks.write_statics(drive)
+    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 %s oe %s dq_pad vdd_ser vdd_drv 0 zss_wrpath\n" % (
+        lanedecks.DUTY_NODES, lanedecks.DRIVER_NODES)
     for index, (node, bits) in enumerate((("na", neighbour_a), ("nb", neighbour_b))):
         points = pwl_bits(bits, UI, lanedecks.neighbour_start(index), 0.0, vdd, NEIGHBOUR_EDGE)
         deck += pwl_line(node, node, points, series=50)
@@ -189,18 +190,18 @@ def crosstalk_pattern(run, lead=4):
     return first, second, changes(lead), changes(lead + 2 * run)
 
 
-def read_deck(conditions, legs, dq, neighbour_a, neighbour_b):
+def read_deck(conditions, drive, dq, neighbour_a, neighbour_b):
     """The die's DQ and neighbours through the line into the controller pad, loaded as on reads."""
     vdd = conditions["vdd"]
     stop = (len(dq) + 2) * UI
     deck = "* read edges\n" + ngspice.preamble(conditions) + lanedecks.include_bench()
     deck += lanedecks.supplies(["drv", "slicer"])
     deck += "".join(lanedecks.held(node, False) for node in ("zero", "cal", "clk", "clkb"))
-    deck += "".join(lanedecks.held("s%d" % index, index < legs) for index in range(8))
+    deck += lanedecks.held_drive(drive)
     deck += level_line("vref", "vref", "%g" % lanedecks.vref_level(vdd, VREF_CODE))
 
     # High-Z driver and both slicers, held in precharge, on the DQ pad
-    deck += "xdrv zero zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
+    deck += "xdrv zero zero %s dq_pad vdd_drv 0 zss_drv\n" % lanedecks.DRIVER_NODES
     for side, clock in (("rise", "clk"), ("fall", "clkb")):
         deck += ("x{0} dq_pad vref {1} cal zero zero zero zero zero zero zero {0} {0}b vdd_slicer 0 zss_slicer\n"
                  .format(side, clock))
@@ -534,19 +535,14 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(conditions, folder, drift=True):
-    """Every block deck of the model at the corner; returns the measured responses and timings.
+def simulate(conditions, folder, drive, drift=True):
+    """Every block deck of the model at the corner with the write side's codes; returns the measured
+    responses and timings.
 
     With drift, the strobe timing is also simulated at the other end of the temperature range.
     """
     vdd, vmem = conditions["vdd"], conditions["vmem"]
     folder = Path(folder)
-
-    # Driver leg count nearest 50 ohm
-    legs, resistance = pick_legs(conditions, folder / "driver_dc")
-    print("blocks: %d driver legs, %.1f to %.1f ohm" % (
-        legs, min(r for side in resistance.values() for r in side.values()),
-        max(r for side in resistance.values() for r in side.values())), flush=True)
 
     # Patterns
     write_bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
@@ -564,11 +560,11 @@ def simulate(conditions, folder, drift=True):
         other_deck, other_name = strobe_deck(conditions, DRIFT_CODES, other)
         jobs.append((other_deck, other_name, folder / "strobe"))
     jobs += [(offset, "offset", folder / "offset"),
-             (write_deck(conditions, legs, write_bits, quiet, quiet, "far"), "far", folder / "far"),
-             (lanedecks.driver_deck(conditions, legs, write_bits, fixed_load)[0], "driver", folder / "driver"),
-             (write_deck(conditions, legs, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
+             (write_deck(conditions, drive, write_bits, quiet, quiet, "far"), "far", folder / "far"),
+             (lanedecks.driver_deck(conditions, drive, write_bits, fixed_load)[0], "driver", folder / "driver"),
+             (write_deck(conditions, drive, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
                          "crosstalk"), "crosstalk", folder / "crosstalk"),
-             (read_deck(conditions, legs, read_dq, read_a, read_b), "read", folder / "read")]
+             (read_deck(conditions, drive, read_dq, read_a, read_b), "read", folder / "read")]
     lanedecks.run_decks(jobs, "blocks", WORKERS)
 
     driver, far, crosstalk = write_edges(folder)
@@ -615,7 +611,7 @@ def simulate(conditions, folder, drift=True):
             apertures[temperature].append(flip_lag(found, decisions, np.full(len(lags), 0 if rising else 1)))
     drift = None if other is None else (other, rise_other, fall_other, apertures[other])
 
-    return {"legs": legs, "resistance": resistance, "driver": driver, "far": far, "crosstalk": crosstalk,
+    return {"drive": drive, "driver": driver, "far": far, "crosstalk": crosstalk,
             "read": read_edges, "rise": rise, "fall": fall, "flight": flight, "drift": drift,
             "trims": trims, "trips": dict(zip(signed, trips)), "apertures": apertures[None], "edge_2080": edge_2080}
 
@@ -674,7 +670,7 @@ def build_view(conditions, blocks):
         "trim_neg_mv": list(negative * 1e3),
         "offset_mv": {"rise": offset * 1e3, "fall": offset * 1e3},
         "noise_mv": eye.NOISE_RMS * 1e3,
-        "legs": int(blocks["legs"]),
+        "legs": max(1, blocks["drive"]["up"] >> 3),
     }
     return fields
 
@@ -721,6 +717,15 @@ def lane_codes(state):
             "trim_fall": int(run["trim_fall"][0]), "vref_code": int(run["vref_code"][0])}
 
 
+def write_codes(conditions, folder):
+    """Driver and duty codes of the write side at the corner."""
+    legs, resistance = pick_legs(conditions, Path(folder) / "driver_dc")
+    print("blocks: %d driver legs, %.1f to %.1f ohm" % (
+        legs, min(r for side in resistance.values() for r in side.values()),
+        max(r for side in resistance.values() for r in side.values())), flush=True)
+    return {"up": 8 * legs, "down": 8 * legs, "duty": 0}
+
+
 def model_phase(conditions, folder, sweep=True):
     """Simulate the blocks at the corner, build the model and its view, and train on it.
 
@@ -732,7 +737,8 @@ def model_phase(conditions, folder, sweep=True):
     folder.mkdir(parents=True, exist_ok=True)
     cpu = children_cpu()
     print("blocks: model phase at %s" % conditions["name"], flush=True)
-    blocks = simulate(conditions, folder, drift=sweep)
+    drive = write_codes(conditions, folder)
+    blocks = simulate(conditions, folder, drive, drift=sweep)
     blocks_cpu = children_cpu() - cpu
     print("blocks: decks took %.0f CPU-s" % blocks_cpu, flush=True)
 
@@ -760,7 +766,9 @@ def model_phase(conditions, folder, sweep=True):
     read_margin = read.read_margin_ui(written, code, TRAIN_SKEW_PS)
 
     figures = {
-        "legs": blocks["legs"],
+        "driver_up_code": blocks["drive"]["up"],
+        "driver_down_code": blocks["drive"]["down"],
+        "duty_code": blocks["drive"]["duty"],
         "model_eye_height_mv": worst.height * 1e3,
         "model_eye_width_ui": worst.width_ui,
         "model_eye_1e15_height_mv": extrapolated.height * 1e3,
@@ -794,7 +802,7 @@ def model_phase(conditions, folder, sweep=True):
         figures["training_clocks"] = clocks
     figures["model_phase_cpu_s"] = children_cpu() - cpu
 
-    state = {"conditions": conditions, "folder": folder, "legs": blocks["legs"], "blocks": blocks,
+    state = {"conditions": conditions, "folder": folder, "drive": blocks["drive"], "blocks": blocks,
              "view": written, "view_path": view_path, "training": trained, "sweep": sweep_runs,
              "write_eye": (worst, extrapolated)}
     return figures, state
@@ -878,7 +886,7 @@ def correlate(state, lane_result):
 
 # Strobe sweep on the whole read path
 
-def sweep_deck(conditions, legs, code, rise_lags, fall_lags):
+def sweep_deck(conditions, drive, code, rise_lags, fall_lags):
     """The read path at one code with DQ from the die stepping across both slicers' sampling instants.
 
     DQ rises rise_lags[k] after the die's k-th rising RDQS edge and falls fall_lags[k] after the
@@ -888,9 +896,9 @@ def sweep_deck(conditions, legs, code, rise_lags, fall_lags):
     stop = START + (len(rise_lags) + 1) * STROBE + max(max(rise_lags), max(fall_lags)) + UI
     deck = "* strobe sweep at code %d\n" % code + ngspice.preamble(conditions) + lanedecks.include_bench()
     deck += lanedecks.supplies(["drv", "dqsrx", "load", "dly", "slicer", "div"])
-    deck += "".join(lanedecks.held("s%d" % index, index < legs) for index in range(8))
+    deck += lanedecks.held_drive(drive)
     deck += lanedecks.held_code("c", code, 8) + strobe_path(conditions, "dq_pad")
-    deck += "xdrv zero zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
+    deck += "xdrv zero zero %s dq_pad vdd_drv 0 zss_drv\n" % lanedecks.DRIVER_NODES
 
     # DQ from the die, neighbours quiet
     full = MEMORY_EDGE / 0.6
@@ -931,7 +939,7 @@ def strobe_sweep(conditions, folder, state):
     for code in SWEEP_CODES:
         expected[code] = [(written["strobe_%s_ps" % edge][code] - written["dq_ps"]) * 1e-12
                           for edge in ("rise", "fall")]
-        deck = sweep_deck(conditions, state["legs"], code, expected[code][0] + steps, expected[code][1] + steps)
+        deck = sweep_deck(conditions, state["drive"], code, expected[code][0] + steps, expected[code][1] + steps)
         jobs.append((deck, "sweep_%d" % code, folder))
     print("blocks: strobe sweep at codes %s, %d steps of 1 ps" % (", ".join(map(str, SWEEP_CODES)), SWEEP_POINTS),
           flush=True)

@@ -42,7 +42,7 @@ def main(argv):
     # Transistor lane at the trained codes, then the model against it
     if mode == "lane":
         result = lanedecks.run_lane(conditions, conditions["dir"] / "lane", blocks.lane_codes(state),
-                                    state["legs"], blocks.fixed_load)
+                                    state["drive"], blocks.fixed_load)
         show(result["figures"])
         show(blocks.correlate(state, result))
 

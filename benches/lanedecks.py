@@ -274,24 +274,62 @@ def write_sources(conditions, data, stop, ammeters=True):
     return text
 
 
-def write_statics(legs):
-    text = held("oe", True) + held("one", True) + held("zero", False)
-    for index in range(8):
-        text += held("s%d" % index, index < legs)
-    return text
+# Driver code lines, pull-up then pull-down: eight whole legs, then the 1/2, 1/4 and 1/8 legs
+DRIVER_NODES = " ".join(["pu%d" % leg for leg in range(8)] + ["puf2", "puf1", "puf0"]
+                        + ["pd%d" % leg for leg in range(8)] + ["pdf2", "pdf1", "pdf0"])
+DUTY_NODES = "dsign dm3 dm2 dm1 dm0"
+DRIVER_CODE_MAX = 71
+DUTY_CODE_MAX = 15
+
+
+def leg_selects(code):
+    """The eleven select levels of a driver code in eighths of a leg: code // 8 whole legs as a
+    thermometer from leg 0, then the 1/2, 1/4 and 1/8 legs from the code's bits 2, 1 and 0."""
+    if isinstance(code, bool) or int(code) != code or not 0 <= code <= DRIVER_CODE_MAX:
+        raise ValueError("driver code %r is not an integer from 0 to %d" % (code, DRIVER_CODE_MAX))
+    code = int(code)
+    return [leg < code >> 3 for leg in range(8)] + [bool(code >> bit & 1) for bit in (2, 1, 0)]
+
+
+def check_drive(drive):
+    """The write side's codes (pull-up, pull-down, duty) as plain ints, or an error naming the bad one."""
+    checked = {}
+    for name, low, high in (("up", 0, DRIVER_CODE_MAX), ("down", 0, DRIVER_CODE_MAX),
+                            ("duty", -DUTY_CODE_MAX, DUTY_CODE_MAX)):
+        if name not in drive:
+            raise ValueError("write codes lack %s" % name)
+        value = drive[name]
+        if isinstance(value, bool) or int(value) != value or not low <= value <= high:
+            raise ValueError("%s = %r is not an integer from %d to %d" % (name, value, low, high))
+        checked[name] = int(value)
+    return checked
+
+
+def held_drive(drive):
+    """Driver and duty code lines from the logic's flops."""
+    drive = check_drive(drive)
+    levels = leg_selects(drive["up"]) + leg_selects(drive["down"])
+    text = "".join(held(node, level) for node, level in zip(DRIVER_NODES.split(), levels))
+    magnitude = abs(drive["duty"])
+    text += held("dsign", drive["duty"] < 0)
+    return text + "".join(held("dm%d" % bit, bool(magnitude >> bit & 1)) for bit in (3, 2, 1, 0))
+
+
+def write_statics(drive):
+    return held("oe", True) + held("one", True) + held("zero", False) + held_drive(drive)
 
 
 # Write lane
 
-def write_deck(conditions, legs, data, neighbour_a, neighbour_b):
+def write_deck(conditions, drive, data, neighbour_a, neighbour_b):
     vdd = conditions["vdd"]
     stop = START + (len(data) + 6) * UI
     deck = "* write lane\n" + ngspice.preamble(conditions) + include_bench() + include_levels()
     deck += supplies(["ser_dq", "drv_dq", "ser_wdqs", "drv_wdqs"])
-    deck += write_sources(conditions, data, stop) + write_statics(legs)
+    deck += write_sources(conditions, data, stop) + write_statics(drive)
 
     # DQ and the write strobe pair
-    selects = "oe s0 s1 s2 s3 s4 s5 s6 s7"
+    selects = "%s oe %s" % (DUTY_NODES, DRIVER_NODES)
     deck += ("xdq d0 d1 d2 d3 ph0_dq ph90_dq ph180_dq ph270_dq %s dq_pad vdd_ser_dq vdd_drv_dq 0 zss_wrpath\n"
              "xwdqst one zero one zero ph0_wdqs ph90_wdqs ph180_wdqs ph270_wdqs %s wdqs_t_pad "
              "vdd_ser_wdqs vdd_drv_wdqs 0 zss_wrpath\n"
@@ -377,29 +415,29 @@ def judge_write(table, conditions, data, neighbours):
 
 # Driver alone into the model's fixed load
 
-def driver_deck(conditions, legs, data, load):
-    """ser4 and the driver at the lane's legs, phases and nibbles as in the write lane, into load("pad")."""
+def driver_deck(conditions, drive, data, load):
+    """ser4 and the driver at the lane's codes, phases and nibbles as in the write lane, into load("pad")."""
     stop = START + (len(data) + 6) * UI
     deck = "* driver alone\n" + ngspice.preamble(conditions) + include_bench() + include_levels()
     deck += supplies(["ser", "drv"])
-    deck += write_sources(conditions, data, stop, ammeters=False) + write_statics(legs)
-    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 oe s0 s1 s2 s3 s4 s5 s6 s7 pad vdd_ser vdd_drv 0 zss_wrpath\n"
+    deck += write_sources(conditions, data, stop, ammeters=False) + write_statics(drive)
+    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 %s oe %s pad vdd_ser vdd_drv 0 zss_wrpath\n" % (DUTY_NODES,
+                                                                                            DRIVER_NODES)
     deck += load("pad")
     return deck + control(stop, ["v(pad)"], "driver"), stop
 
 
 # Read lane
 
-def read_blocks(legs, codes, cell=True):
+def read_blocks(drive, codes, cell=True):
     """The controller's read side: pad, strobe receiver, its load, and one bit's read path."""
     text = held("lclk", False) + held("cal", False) + held("en", True) + held("zero", False) + held("din", False)
     text += held_code("c", codes["delay_code"], 8, cell) + held_code("v", codes["vref_code"], 6)
     text += held_trim("rsign", "r", codes["trim_rise"]) + held_trim("fsign", "f", codes["trim_fall"])
-    for index in range(8):
-        text += held("s%d" % index, index < legs)
+    text += held_drive(drive)
 
     # High-Z driver on the DQ pad
-    text += "xdrv din zero s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_drv 0 zss_drv\n"
+    text += "xdrv din zero %s dq_pad vdd_drv 0 zss_drv\n" % DRIVER_NODES
 
     # Strobe receiver with the other eight delay lines as loads
     text += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
@@ -438,10 +476,10 @@ def reset_release(conditions):
     return pwl_line("rstb", "rstb_in", points) + "Xhrstb rstb_in rstb vdd 0 flop_output\n"
 
 
-def read_deck(conditions, codes, legs, data, neighbour_a, neighbour_b, stop, folder):
+def read_deck(conditions, codes, drive, data, neighbour_a, neighbour_b, stop, folder):
     deck = "* read lane\n" + ngspice.preamble(conditions) + include_bench() + include_levels()
     deck += supplies(["drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
-    deck += read_blocks(legs, codes) + reset_release(conditions)
+    deck += read_blocks(drive, codes) + reset_release(conditions)
     deck += memory_die(conditions, data, neighbour_a, neighbour_b, stop)
 
     # Start Vref at its tap: where the operating point fails and the run starts from zero, the ladder
@@ -583,7 +621,7 @@ def judge_drive(table, conditions):
 
 # The whole lane
 
-def run_lane(conditions, folder, codes, legs, load):
+def run_lane(conditions, folder, codes, drive, load):
     """Run the transistor lane at the trained codes and the driver alone into load; return lane_result.
 
     lane_result holds "figures" (what the lane measured, by name), "write" (the write run's far-end
@@ -593,18 +631,20 @@ def run_lane(conditions, folder, codes, legs, load):
     ph0 edge that opens bit 0; a neighbour's is the centre of its bench source's first edge.
     """
     codes = check_codes(codes)
+    drive = check_drive(drive)
     print("lane codes: delay %(delay_code)d, trim rise %(trim_rise)d, trim fall %(trim_fall)d, "
-          "vref %(vref_code)d" % codes + ", legs %d" % legs, flush=True)
+          "vref %(vref_code)d" % codes + ", driver up %(up)d and down %(down)d eighths, duty %(duty)d" % drive,
+          flush=True)
     data = np.tile(PATTERN, 2)[:BITS]
     neighbour_a = np.tile(prbs7(127, seed=0x25), 2)[:BITS + 24]
     neighbour_b = np.tile(prbs7(127, seed=0x5A), 2)[:BITS + 24]
 
     # The memory die sends on past the end of the read run, so every captured bit is a real one
-    write, _ = write_deck(conditions, legs, data, neighbour_a, neighbour_b)
+    write, _ = write_deck(conditions, drive, data, neighbour_a, neighbour_b)
     stop = START + BITS * UI
-    read = read_deck(conditions, codes, legs, np.tile(PATTERN, 2)[:BITS + 24], neighbour_a, neighbour_b, stop,
+    read = read_deck(conditions, codes, drive, np.tile(PATTERN, 2)[:BITS + 24], neighbour_a, neighbour_b, stop,
                      folder / "read" / "vref")
-    driver, _ = driver_deck(conditions, legs, data, load)
+    driver, _ = driver_deck(conditions, drive, data, load)
     drive = drive_deck(conditions, codes["delay_code"])
 
     # Longest decks first, three at a time

@@ -338,13 +338,14 @@ class Logic:
 
 # Write path
 
-def write_deck(conditions, legs, bits):
+def write_deck(conditions, drive, bits):
     """The DQ serialiser and driver from the bench phases into the line, loaded as in the write lane."""
     stop = START + (len(bits) + 2) * UI
     deck = "* write latency\n" + ngspice.preamble(conditions) + lanedecks.include_bench() + lanedecks.include_levels()
     deck += lanedecks.supplies(["ser", "drv"])
-    deck += lanedecks.write_sources(conditions, bits, stop, ammeters=False) + lanedecks.write_statics(legs)
-    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 oe s0 s1 s2 s3 s4 s5 s6 s7 dq_pad vdd_ser vdd_drv 0 zss_wrpath\n"
+    deck += lanedecks.write_sources(conditions, bits, stop, ammeters=False) + lanedecks.write_statics(drive)
+    deck += "xdq d0 d1 d2 d3 ph0 ph90 ph180 ph270 %s oe %s dq_pad vdd_ser vdd_drv 0 zss_wrpath\n" % (
+        lanedecks.DUTY_NODES, lanedecks.DRIVER_NODES)
 
     # Hold the neighbours quiet and load the far ends with the die's pads
     deck += "Vna na_src 0 0\nRna na_src na 50\nVnb nb_src 0 0\nRnb nb_src nb 50\n"
@@ -384,13 +385,13 @@ def memory_burst(conditions, bits, skew, stop):
     return text
 
 
-def read_deck(conditions, legs, skew, bits):
+def read_deck(conditions, drive, skew, bits):
     vdd = conditions["vdd"]
     stop = START + 2 * PREAMBLE_PERIODS * UI + READ_SPAN
     codes = {"delay_code": READ_CODE, "trim_rise": 0, "trim_fall": 0, "vref_code": blocks.VREF_CODE}
     deck = "* read latency\n" + ngspice.preamble(conditions) + lanedecks.include_bench() + lanedecks.include_levels()
     deck += lanedecks.supplies(["drv", "dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
-    deck += lanedecks.read_blocks(legs, codes) + lanedecks.reset_release(conditions)
+    deck += lanedecks.read_blocks(drive, codes) + lanedecks.reset_release(conditions)
     deck += memory_burst(conditions, bits, skew, stop)
     deck += ".ic v(xpath.vref)=%g\n" % lanedecks.vref_level(vdd, blocks.VREF_CODE)
     vectors = ["v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(dq_pad)", "v(xpath.vref)", "v(xpath.clk)", "v(xpath.clkb)",
@@ -478,6 +479,7 @@ def measure_latency(conditions, folder, logic, started):
         legs_run = pool.submit(pick_legs, conditions, folder / "driver_dc")
         strobe_run = pool.submit(lanedecks.run_deck, strobe, strobe_name, folder / "strobe")
         legs, _ = legs_run.result()
+        drive = {"up": 8 * legs, "down": 8 * legs, "duty": 0}
         strobe_run.result()
     rise, fall, _ = blocks.strobe_timing(ngspice.read_table(folder / "strobe" / ("%s.dat" % strobe_name)), vdd, [START])
     skew = mid_bit_skew(rise[0], fall[0])
@@ -487,8 +489,8 @@ def measure_latency(conditions, folder, logic, started):
 
     # Run the write path, and the read path with PRBS7 on DQ from the preamble on
     bits = [int(bit) for bit in prbs7(2 * PREAMBLE_PERIODS + int(READ_SPAN / UI) + 8)]
-    lanedecks.run_decks([(read_deck(conditions, legs, skew, bits), "read", folder / "read"),
-                         (write_deck(conditions, legs, WRITE_BITS), "write", folder / "write")], "latency", workers=2)
+    lanedecks.run_decks([(read_deck(conditions, drive, skew, bits), "read", folder / "read"),
+                         (write_deck(conditions, drive, WRITE_BITS), "write", folder / "write")], "latency", workers=2)
     write = write_delays(ngspice.read_table(folder / "write" / "write.dat"), vdd)
     for label, delay in write:
         say("write: ph180 edge to the pad's mid-swing crossing, %s: %.1f ps" % (label, delay * 1e12))

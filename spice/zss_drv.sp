@@ -1,5 +1,5 @@
 * segmented DQ driver
-.subckt zss_drv din oe s0 s1 s2 s3 s4 s5 s6 s7 pad vdd vss
+.subckt zss_drv din oe u0 u1 u2 u3 u4 u5 u6 u7 uf2 uf1 uf0 d0 d1 d2 d3 d4 d5 d6 d7 df2 df1 df0 pad vdd vss
 
 * output enable gating
 * The series pair of each shared gate has 2 fins against 4 on the parallel side, so every leg
@@ -36,12 +36,12 @@ Cdn dn vss {0.15f*wirex*cscale}
 * resistance within 5 % from 20 to 80 % of swing.
 
 * leg 0
-Nps0 sb0 s0 vdd vdd pmos_lvt l=20n nfin=1
-Nns0 sb0 s0 vss vss nmos_lvt l=20n nfin=1
+Nps0 sb0 d0 vdd vdd pmos_lvt l=20n nfin=1
+Nns0 sb0 d0 vss vss nmos_lvt l=20n nfin=1
 Npa0 gp0 up vdd vdd pmos_lvt l=20n nfin=8
-Npb0 gp0 s0 vdd vdd pmos_lvt l=20n nfin=8
+Npb0 gp0 u0 vdd vdd pmos_lvt l=20n nfin=8
 Nna0 gp0 up hn0 vss nmos_lvt l=20n nfin=8
-Nnb0 hn0 s0 vss vss nmos_lvt l=20n nfin=8
+Nnb0 hn0 u0 vss vss nmos_lvt l=20n nfin=8
 Npc0 hp0 sb0 vdd vdd pmos_lvt l=20n nfin=14
 Npd0 gn0 dn hp0 vdd pmos_lvt l=20n nfin=14
 Nnc0 gn0 dn vss vss nmos_lvt l=20n nfin=8
@@ -59,12 +59,12 @@ Cxp0 xp0 vss {0.15f*wirex*cscale}
 Cxn0 xn0 vss {0.15f*wirex*cscale}
 
 * leg 1
-Nps1 sb1 s1 vdd vdd pmos_lvt l=20n nfin=1
-Nns1 sb1 s1 vss vss nmos_lvt l=20n nfin=1
+Nps1 sb1 d1 vdd vdd pmos_lvt l=20n nfin=1
+Nns1 sb1 d1 vss vss nmos_lvt l=20n nfin=1
 Npa1 gp1 up vdd vdd pmos_lvt l=20n nfin=8
-Npb1 gp1 s1 vdd vdd pmos_lvt l=20n nfin=8
+Npb1 gp1 u1 vdd vdd pmos_lvt l=20n nfin=8
 Nna1 gp1 up hn1 vss nmos_lvt l=20n nfin=8
-Nnb1 hn1 s1 vss vss nmos_lvt l=20n nfin=8
+Nnb1 hn1 u1 vss vss nmos_lvt l=20n nfin=8
 Npc1 hp1 sb1 vdd vdd pmos_lvt l=20n nfin=14
 Npd1 gn1 dn hp1 vdd pmos_lvt l=20n nfin=14
 Nnc1 gn1 dn vss vss nmos_lvt l=20n nfin=8
@@ -82,12 +82,12 @@ Cxp1 xp1 vss {0.15f*wirex*cscale}
 Cxn1 xn1 vss {0.15f*wirex*cscale}
 
 * leg 2
-Nps2 sb2 s2 vdd vdd pmos_lvt l=20n nfin=1
-Nns2 sb2 s2 vss vss nmos_lvt l=20n nfin=1
+Nps2 sb2 d2 vdd vdd pmos_lvt l=20n nfin=1
+Nns2 sb2 d2 vss vss nmos_lvt l=20n nfin=1
 Npa2 gp2 up vdd vdd pmos_lvt l=20n nfin=8
-Npb2 gp2 s2 vdd vdd pmos_lvt l=20n nfin=8
+Npb2 gp2 u2 vdd vdd pmos_lvt l=20n nfin=8
 Nna2 gp2 up hn2 vss nmos_lvt l=20n nfin=8
-Nnb2 hn2 s2 vss vss nmos_lvt l=20n nfin=8
+Nnb2 hn2 u2 vss vss nmos_lvt l=20n nfin=8
 Npc2 hp2 sb2 vdd vdd pmos_lvt l=20n nfin=14
 Npd2 gn2 dn hp2 vdd pmos_lvt l=20n nfin=14
 Nnc2 gn2 dn vss vss nmos_lvt l=20n nfin=8
@@ -105,12 +105,12 @@ Cxp2 xp2 vss {0.15f*wirex*cscale}
 Cxn2 xn2 vss {0.15f*wirex*cscale}
 
 * leg 3
-Nps3 sb3 s3 vdd vdd pmos_lvt l=20n nfin=1
-Nns3 sb3 s3 vss vss nmos_lvt l=20n nfin=1
+Nps3 sb3 d3 vdd vdd pmos_lvt l=20n nfin=1
+Nns3 sb3 d3 vss vss nmos_lvt l=20n nfin=1
 Npa3 gp3 up vdd vdd pmos_lvt l=20n nfin=8
-Npb3 gp3 s3 vdd vdd pmos_lvt l=20n nfin=8
+Npb3 gp3 u3 vdd vdd pmos_lvt l=20n nfin=8
 Nna3 gp3 up hn3 vss nmos_lvt l=20n nfin=8
-Nnb3 hn3 s3 vss vss nmos_lvt l=20n nfin=8
+Nnb3 hn3 u3 vss vss nmos_lvt l=20n nfin=8
 Npc3 hp3 sb3 vdd vdd pmos_lvt l=20n nfin=14
 Npd3 gn3 dn hp3 vdd pmos_lvt l=20n nfin=14
 Nnc3 gn3 dn vss vss nmos_lvt l=20n nfin=8
@@ -128,12 +128,12 @@ Cxp3 xp3 vss {0.15f*wirex*cscale}
 Cxn3 xn3 vss {0.15f*wirex*cscale}
 
 * leg 4
-Nps4 sb4 s4 vdd vdd pmos_lvt l=20n nfin=1
-Nns4 sb4 s4 vss vss nmos_lvt l=20n nfin=1
+Nps4 sb4 d4 vdd vdd pmos_lvt l=20n nfin=1
+Nns4 sb4 d4 vss vss nmos_lvt l=20n nfin=1
 Npa4 gp4 up vdd vdd pmos_lvt l=20n nfin=8
-Npb4 gp4 s4 vdd vdd pmos_lvt l=20n nfin=8
+Npb4 gp4 u4 vdd vdd pmos_lvt l=20n nfin=8
 Nna4 gp4 up hn4 vss nmos_lvt l=20n nfin=8
-Nnb4 hn4 s4 vss vss nmos_lvt l=20n nfin=8
+Nnb4 hn4 u4 vss vss nmos_lvt l=20n nfin=8
 Npc4 hp4 sb4 vdd vdd pmos_lvt l=20n nfin=14
 Npd4 gn4 dn hp4 vdd pmos_lvt l=20n nfin=14
 Nnc4 gn4 dn vss vss nmos_lvt l=20n nfin=8
@@ -151,12 +151,12 @@ Cxp4 xp4 vss {0.15f*wirex*cscale}
 Cxn4 xn4 vss {0.15f*wirex*cscale}
 
 * leg 5
-Nps5 sb5 s5 vdd vdd pmos_lvt l=20n nfin=1
-Nns5 sb5 s5 vss vss nmos_lvt l=20n nfin=1
+Nps5 sb5 d5 vdd vdd pmos_lvt l=20n nfin=1
+Nns5 sb5 d5 vss vss nmos_lvt l=20n nfin=1
 Npa5 gp5 up vdd vdd pmos_lvt l=20n nfin=8
-Npb5 gp5 s5 vdd vdd pmos_lvt l=20n nfin=8
+Npb5 gp5 u5 vdd vdd pmos_lvt l=20n nfin=8
 Nna5 gp5 up hn5 vss nmos_lvt l=20n nfin=8
-Nnb5 hn5 s5 vss vss nmos_lvt l=20n nfin=8
+Nnb5 hn5 u5 vss vss nmos_lvt l=20n nfin=8
 Npc5 hp5 sb5 vdd vdd pmos_lvt l=20n nfin=14
 Npd5 gn5 dn hp5 vdd pmos_lvt l=20n nfin=14
 Nnc5 gn5 dn vss vss nmos_lvt l=20n nfin=8
@@ -174,12 +174,12 @@ Cxp5 xp5 vss {0.15f*wirex*cscale}
 Cxn5 xn5 vss {0.15f*wirex*cscale}
 
 * leg 6
-Nps6 sb6 s6 vdd vdd pmos_lvt l=20n nfin=1
-Nns6 sb6 s6 vss vss nmos_lvt l=20n nfin=1
+Nps6 sb6 d6 vdd vdd pmos_lvt l=20n nfin=1
+Nns6 sb6 d6 vss vss nmos_lvt l=20n nfin=1
 Npa6 gp6 up vdd vdd pmos_lvt l=20n nfin=8
-Npb6 gp6 s6 vdd vdd pmos_lvt l=20n nfin=8
+Npb6 gp6 u6 vdd vdd pmos_lvt l=20n nfin=8
 Nna6 gp6 up hn6 vss nmos_lvt l=20n nfin=8
-Nnb6 hn6 s6 vss vss nmos_lvt l=20n nfin=8
+Nnb6 hn6 u6 vss vss nmos_lvt l=20n nfin=8
 Npc6 hp6 sb6 vdd vdd pmos_lvt l=20n nfin=14
 Npd6 gn6 dn hp6 vdd pmos_lvt l=20n nfin=14
 Nnc6 gn6 dn vss vss nmos_lvt l=20n nfin=8
@@ -197,12 +197,12 @@ Cxp6 xp6 vss {0.15f*wirex*cscale}
 Cxn6 xn6 vss {0.15f*wirex*cscale}
 
 * leg 7
-Nps7 sb7 s7 vdd vdd pmos_lvt l=20n nfin=1
-Nns7 sb7 s7 vss vss nmos_lvt l=20n nfin=1
+Nps7 sb7 d7 vdd vdd pmos_lvt l=20n nfin=1
+Nns7 sb7 d7 vss vss nmos_lvt l=20n nfin=1
 Npa7 gp7 up vdd vdd pmos_lvt l=20n nfin=8
-Npb7 gp7 s7 vdd vdd pmos_lvt l=20n nfin=8
+Npb7 gp7 u7 vdd vdd pmos_lvt l=20n nfin=8
 Nna7 gp7 up hn7 vss nmos_lvt l=20n nfin=8
-Nnb7 hn7 s7 vss vss nmos_lvt l=20n nfin=8
+Nnb7 hn7 u7 vss vss nmos_lvt l=20n nfin=8
 Npc7 hp7 sb7 vdd vdd pmos_lvt l=20n nfin=14
 Npd7 gn7 dn hp7 vdd pmos_lvt l=20n nfin=14
 Nnc7 gn7 dn vss vss nmos_lvt l=20n nfin=8

@@ -1,5 +1,5 @@
 * quarter-rate 4:1 serialiser
-.subckt zss_ser4 d0 d1 d2 d3 ph0 ph90 ph180 ph270 out vdd vss
+.subckt zss_ser4 d0 d1 d2 d3 ph0 ph90 ph180 ph270 tsign t3 t2 t1 t0 out vdd vss
 
 * phase buffers, 2 then 4 fins for about 10 ps edges into four mux gates
 Npb0a pb0 ph0 vdd vdd pmos_lvt l=20n nfin=2

@@ -86,7 +86,7 @@ def test_deck_holds_every_count_and_side():
     conditions = {"header": "header.sp", "netlist": "netlist.sp", "vdd": VDD}
     text = driver.deck(conditions, VDD)
     assert text.count("zss_drv") == 2 * driver.LEGS
-    assert "Xdup8 " + "high " * 10 + "padup8" in text
-    assert "Xddown1 0 high high 0 0 0 0 0 0 0 paddown1" in text
+    assert "Xdup8 high high " + ("high " * 8 + "0 0 0 ") * 2 + "padup8" in text
+    assert "Xddown1 0 high " + ("high " + "0 " * 10) * 2 + "paddown1" in text
     assert text.rstrip().endswith(".end")
     assert "echo ZSS_DONE" in text

@@ -74,7 +74,8 @@ def deck(conditions, vdd):
              "Vsupply vdd 0 %g" % vdd, "Vhigh high 0 %g" % vdd, "Vforce force 0 0", ""]
     names = []
     for count in range(1, LEGS + 1):
-        selects = " ".join("high" if leg < count else "0" for leg in range(LEGS))
+        legs = " ".join("high" if leg < count else "0" for leg in range(LEGS))
+        selects = "%s 0 0 0 %s 0 0 0" % (legs, legs)
         for side, din in (("up", "high"), ("down", "0")):
             tag = "%s%d" % (side, count)
             lines.append("Xd%s %s high %s pad%s vdd 0 zss_drv" % (tag, din, selects, tag))
