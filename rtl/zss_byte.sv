@@ -30,8 +30,23 @@ module zss_byte #(
 
   // write side
   output logic [35:0]   wr_nibble,
-  output logic [7:0]    drv_legs,
+  output logic [6:0]    drv_up,
+  output logic [6:0]    drv_down,
   output logic          drv_oe,
+  output logic          wdqs_run,
+
+  // ZQ and duty trim
+  output logic          zq_en,
+  output logic          zq_cal,
+  output logic          zq_sel,
+  output logic [6:0]    zq_up,
+  output logic [6:0]    zq_down,
+  output logic [6:0]    zq_trim,
+  input  logic          zq_cmp,
+  output logic [4:0]    duty_code,
+  output logic          dcdet_en,
+  output logic          dcdet_swap,
+  input  logic          dcdet_q,
 
   // read side
   output logic [71:0]   dly_code,
@@ -57,6 +72,14 @@ module zss_byte #(
   logic [62:0]  reg_trim_rise, reg_trim_fall;
   logic         start_cal, start_train, start_recentre, clear_prbs;
   logic         set_timeout, set_read_during_cal;
+  logic         start_zq, start_duty;
+  logic [4:0]   reg_duty;
+
+  // ZQ and duty trim
+  logic         zq_busy, zq_done, zq_fail;
+  logic         duty_busy, duty_done, duty_fail;
+  logic [4:0]   duty_test, duty_result;
+  logic [5:0]   duty_straight, duty_swapped;
 
   // Calibration and training
   logic         cal_start, cal_abort, cal_commit;
@@ -133,7 +156,9 @@ module zss_byte #(
     .prbs_write          (prbs_write),
     .prbs_check          (prbs_check_set),
     .capture_phase       (reg_phase),
-    .legs                (drv_legs),
+    .drive_up            (drv_up),
+    .drive_down          (drv_down),
+    .duty_code           (reg_duty),
     .timeout_limit       (timeout_limit),
     .ui_codes            (ui_codes),
     .read_latency        (read_latency),
@@ -147,6 +172,8 @@ module zss_byte #(
     .start_train         (start_train),
     .start_recentre      (start_recentre),
     .clear_prbs          (clear_prbs),
+    .start_zq            (start_zq),
+    .start_duty          (start_duty),
     .vref_written        (vref_written),
     .cal_request         (cal_request),
     .cal_taken           (cal_taken),
@@ -174,8 +201,50 @@ module zss_byte #(
     .set_train_fail      (train_fail),
     .lane_fail           (lane_fail),
     .prbs_errors         (prbs_errors),
+    .zq_busy             (zq_busy),
+    .zq_done             (zq_done),
+    .zq_fail_in          (zq_fail),
+    .zq_up               (zq_up),
+    .zq_down             (zq_down),
+    .zq_trim             (zq_trim),
+    .duty_busy           (duty_busy),
+    .duty_done           (duty_done),
+    .duty_fail_in        (duty_fail),
+    .duty_result         (duty_result),
+    .duty_straight       (duty_straight),
+    .duty_swapped        (duty_swapped),
     .cal_due             ()
   );
+
+  zss_wcal wcal (
+    .clk           (wclk),
+    .rst_n         (rst_n),
+    .start_zq      (start_zq),
+    .start_duty    (start_duty),
+    .zq_cmp        (zq_cmp),
+    .zq_en         (zq_en),
+    .zq_cal        (zq_cal),
+    .zq_sel        (zq_sel),
+    .zq_up         (zq_up),
+    .zq_down       (zq_down),
+    .zq_trim       (zq_trim),
+    .dcdet_q       (dcdet_q),
+    .dcdet_en      (dcdet_en),
+    .dcdet_swap    (dcdet_swap),
+    .duty_test     (duty_test),
+    .zq_busy       (zq_busy),
+    .duty_busy     (duty_busy),
+    .zq_done       (zq_done),
+    .zq_fail       (zq_fail),
+    .duty_done     (duty_done),
+    .duty_fail     (duty_fail),
+    .duty_result   (duty_result),
+    .duty_straight (duty_straight),
+    .duty_swapped  (duty_swapped)
+  );
+
+  // The serialisers take the duty search's code while it runs
+  assign duty_code = duty_busy ? duty_test : reg_duty;
 
   zss_train #(.LANES(LANES)) train (
     .clk                 (wclk),
@@ -393,6 +462,9 @@ module zss_byte #(
     else        write_active <= {write_active[1:0], wr_valid || prbs_write};
   end
   assign drv_oe = oe_force || (|write_active);
+
+  // WDQS toggles while the drivers are enabled and while the duty detector looks at it
+  assign wdqs_run = drv_oe || dcdet_en;
 
   // The memory streams PRBS7 on every lane for training and for the PRBS check. The check waits while
   // a sequence runs, because a training read must restart the stream from its seed.

@@ -22,7 +22,9 @@ module zss_regs #(
   output logic                 prbs_write,
   output logic                 prbs_check,
   output logic [1:0]           capture_phase,
-  output logic [7:0]           legs,
+  output logic [6:0]           drive_up,
+  output logic [6:0]           drive_down,
+  output logic [4:0]           duty_code,
   output logic [7:0]           timeout_limit,
   output logic [8:0]           ui_codes,
   output logic [3:0]           read_latency,
@@ -38,6 +40,8 @@ module zss_regs #(
   output logic                 start_train,
   output logic                 start_recentre,
   output logic                 clear_prbs,
+  output logic                 start_zq,
+  output logic                 start_duty,
 
   // recalibration requests, set by a Vref write
   output logic [LANES-1:0]     vref_written,
@@ -73,6 +77,20 @@ module zss_regs #(
   input  logic                 set_train_fail,
   input  logic [LANES-1:0]     lane_fail,
   input  logic [8*LANES-1:0]   prbs_errors,
+
+  // ZQ and duty trim
+  input  logic                 zq_busy,
+  input  logic                 zq_done,
+  input  logic                 zq_fail_in,
+  input  logic [6:0]           zq_up,
+  input  logic [6:0]           zq_down,
+  input  logic [6:0]           zq_trim,
+  input  logic                 duty_busy,
+  input  logic                 duty_done,
+  input  logic                 duty_fail_in,
+  input  logic [4:0]           duty_result,
+  input  logic [5:0]           duty_straight,
+  input  logic [5:0]           duty_swapped,
   output logic                 cal_due
 );
 
@@ -80,12 +98,13 @@ module zss_regs #(
   localparam logic [7:0] A_COMMAND   = 8'h04;
   localparam logic [7:0] A_STATUS    = 8'h08;
   localparam logic [7:0] A_CAL_FAIL  = 8'h0C;
-  localparam logic [7:0] A_LEGS      = 8'h10;
+  localparam logic [7:0] A_DRIVE     = 8'h10;
   localparam logic [7:0] A_TIMEOUT   = 8'h14;
   localparam logic [7:0] A_UI_CODES  = 8'h18;
   localparam logic [7:0] A_LATENCY   = 8'h1C;
   localparam logic [7:0] A_CLOCKS    = 8'h20;
   localparam logic [7:0] A_LANE_FAIL = 8'h24;
+  localparam logic [7:0] A_DUTY      = 8'h28;
   localparam logic [7:0] A_LANE      = 8'h40;
   localparam logic [7:0] A_TRIM      = 8'h80;
   localparam logic [7:0] A_PRBS      = 8'hC0;
@@ -101,6 +120,8 @@ module zss_regs #(
   logic                 strobe_timeout;
   logic                 train_done;
   logic                 train_fail;
+  logic                 zq_fail;
+  logic                 duty_fail;
   logic [2*LANES-1:0]   cal_fail;
   logic [2*LANES-1:0]   cal_fail_next;
   logic [LANES-1:0]     lane_failed;
@@ -122,7 +143,7 @@ module zss_regs #(
       pslverr = 1'b1;
     else if (psel && penable) begin
       case (region)
-        2'b00: pslverr = word_index > A_LANE_FAIL[7:2];
+        2'b00: pslverr = word_index > A_DUTY[7:2];
         default: pslverr = !lane_valid;
       endcase
     end
@@ -135,11 +156,15 @@ module zss_regs #(
       start_train    <= 1'b0;
       start_recentre <= 1'b0;
       clear_prbs     <= 1'b0;
+      start_zq       <= 1'b0;
+      start_duty     <= 1'b0;
     end else begin
       start_cal      <= write_access && paddr == A_COMMAND && pwdata[0];
       start_train    <= write_access && paddr == A_COMMAND && pwdata[1];
       start_recentre <= write_access && paddr == A_COMMAND && pwdata[2];
       clear_prbs     <= write_access && paddr == A_COMMAND && pwdata[4];
+      start_zq       <= write_access && paddr == A_COMMAND && pwdata[5];
+      start_duty     <= write_access && paddr == A_COMMAND && pwdata[6];
     end
   end
 
@@ -150,7 +175,6 @@ module zss_regs #(
       oe_force      <= 1'b0;
       prbs_write    <= 1'b0;
       prbs_check    <= 1'b0;
-      legs          <= 8'h3F;
       timeout_limit <= 8'd64;
       ui_codes      <= 9'd0;
       read_latency  <= 4'd2;
@@ -162,7 +186,6 @@ module zss_regs #(
           prbs_write <= pwdata[2];
           prbs_check <= pwdata[3];
         end
-        A_LEGS:     legs          <= pwdata[7:0];
         A_TIMEOUT:  timeout_limit <= pwdata[7:0];
         A_UI_CODES: ui_codes      <= pwdata[8:0];
         A_LATENCY:  read_latency  <= pwdata[3:0];
@@ -223,12 +246,30 @@ module zss_regs #(
       trim_fall     <= '0;
       capture_phase <= 2'd0;
       word_latency  <= 4'd0;
+      drive_up      <= 7'd48;
+      drive_down    <= 7'd48;
+      duty_code     <= 5'd0;
       cal_due       <= 1'b0;
     end else begin
       if (write_access && paddr == A_LATENCY) begin
         word_latency  <= pwdata[11:8];
         capture_phase <= pwdata[13:12];
       end
+
+      if (write_access && paddr == A_DRIVE) begin
+        drive_up   <= pwdata[6:0];
+        drive_down <= pwdata[14:8];
+      end
+      if (write_access && paddr == A_DUTY)
+        duty_code <= pwdata[4:0];
+
+      // Take the codes of a ZQ calibration or duty trim that succeeded
+      if (zq_done && !zq_fail_in) begin
+        drive_up   <= zq_up;
+        drive_down <= zq_down;
+      end
+      if (duty_done && !duty_fail_in)
+        duty_code <= duty_result;
 
       if (|vref_written)
         cal_due <= 1'b1;
@@ -274,6 +315,8 @@ module zss_regs #(
       lane_failed       <= '0;
       train_clocks_q    <= '0;
       recentre_clocks_q <= '0;
+      zq_fail           <= 1'b0;
+      duty_fail         <= 1'b0;
     end else begin
       if (write_access && paddr == A_COMMAND && pwdata[3]) begin
         read_during_cal <= 1'b0;
@@ -281,7 +324,11 @@ module zss_regs #(
         train_done      <= 1'b0;
         train_fail      <= 1'b0;
         lane_failed     <= '0;
+        zq_fail         <= 1'b0;
+        duty_fail       <= 1'b0;
       end
+      if (zq_done)   zq_fail   <= zq_fail_in;
+      if (duty_done) duty_fail <= duty_fail_in;
       if (start_train || start_recentre) begin
         train_done  <= 1'b0;
         train_fail  <= 1'b0;
@@ -307,15 +354,16 @@ module zss_regs #(
       2'b00: begin
         case (paddr)
           A_CONTROL:   prdata = {28'd0, prbs_check, prbs_write, oe_force, dbi_enable};
-          A_STATUS:    prdata = {24'd0, |cal_fail, train_fail, train_done, strobe_timeout,
-                                 read_during_cal, cal_due, train_busy, cal_busy};
+          A_STATUS:    prdata = {20'd0, duty_fail, duty_busy, zq_fail, zq_busy, |cal_fail, train_fail, train_done,
+                                 strobe_timeout, read_during_cal, cal_due, train_busy, cal_busy};
           A_CAL_FAIL:  prdata = 32'(cal_fail);
-          A_LEGS:      prdata = {24'd0, legs};
+          A_DRIVE:     prdata = {9'd0, zq_trim, 1'b0, drive_down, 1'b0, drive_up};
           A_TIMEOUT:   prdata = {24'd0, timeout_limit};
           A_UI_CODES:  prdata = {23'd0, ui_codes};
           A_LATENCY:   prdata = {18'd0, capture_phase, word_latency, 4'd0, read_latency};
           A_CLOCKS:    prdata = {recentre_clocks_q, train_clocks_q};
           A_LANE_FAIL: prdata = 32'(lane_failed);
+          A_DUTY:      prdata = {10'd0, duty_swapped, 2'd0, duty_straight, 3'd0, duty_code};
           default:     prdata = 32'd0;
         endcase
       end

@@ -12,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from model.view import ViewError, read_view, validate  # noqa: E402
+from writecal import DUTY_CODES, ZQ_CODES, validate_duty, validate_zq  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
 
 LANES = 9
@@ -29,6 +30,17 @@ DATASHEET = {
     "ff_0c": (227.0, 1.61, 5),
     "ff_105c": (244.0, 1.77, 5),
 }
+
+
+# Driver leg resistance by corner (ohm), pull-up and pull-down, from the driver's first sizing
+LEG_OHM = {
+    "tt": (290.0, 270.0),
+    "ss_0c": (400.0, 372.0),
+    "ss_105c": (395.0, 380.0),
+    "ff_0c": (252.0, 236.0),
+    "ff_105c": (262.0, 250.0),
+}
+VDD_MV = 700.0
 
 
 class AnalogError(RuntimeError):
@@ -59,6 +71,44 @@ def synthetic_view(corner, offset_rise_mv=0.0, offset_fall_mv=0.0, trim_step_mv=
         "offset_mv": {"rise": offset_rise_mv, "fall": offset_fall_mv},
         "noise_mv": 3.0,
         "legs": legs,
+    })
+
+
+def synthetic_zq(corner="tt", resistor_ohm=400.0, offset_mv=12.0, trim_step_mv=2.0, noise_mv=3.0):
+    """A ZQ section from ideal leg resistances: replicas at 1/8 width, eighths of a leg per code."""
+    if corner not in LEG_OHM:
+        raise ViewError("no leg resistance for corner %r" % corner)
+    up_leg, down_leg = (8.0 * ohms for ohms in LEG_OHM[corner])
+    eighths = np.arange(ZQ_CODES) / 8.0
+    up_siemens = eighths / up_leg
+    down_siemens = eighths / down_leg
+    pad = VDD_MV * up_siemens / (up_siemens + 1.0 / resistor_ohm)
+    total = up_siemens[:, None] + down_siemens[None, :]
+    node = np.where(total > 0, VDD_MV * up_siemens[:, None] / np.where(total > 0, total, 1.0), VDD_MV / 2)
+    magnitude = trim_step_mv * np.arange(64)
+    return validate_zq({
+        "resistor_ohm": resistor_ohm,
+        "mid_mv": VDD_MV / 2,
+        "up_pad_mv": pad.tolist(),
+        "down_node_mv": node.tolist(),
+        "offset_mv": offset_mv,
+        "trim_mv": magnitude.tolist(),
+        "trim_neg_mv": (-magnitude).tolist(),
+        "noise_mv": noise_mv,
+    })
+
+
+def synthetic_duty(root_code=3.3, mv_per_code=1.4, offset_mv=6.0, noise_mv=1.0, tau_ns=10.0):
+    """A duty section whose even/odd split crosses zero at root_code; 2.8 mV/ps and 0.5 ps a code by default."""
+    codes = np.array(DUTY_CODES, dtype=float)
+    straight = -mv_per_code * (codes - root_code)
+    return validate_duty({
+        "codes": list(DUTY_CODES),
+        "straight_mv": straight.tolist(),
+        "swapped_mv": (-straight).tolist(),
+        "offset_mv": offset_mv,
+        "noise_mv": noise_mv,
+        "tau_ns": tau_ns,
     })
 
 

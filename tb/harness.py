@@ -12,15 +12,20 @@ if str(TB) not in sys.path:
     sys.path.insert(0, str(TB))
 
 from analog import LANES, WORD_PS, Analog, trim_signed  # noqa: E402
+from writecal import DutyDetector, ZqComparator, duty_signed, twos_signed  # noqa: E402
 
 CONTROL, COMMAND, STATUS, CAL_FAIL = 0x00, 0x04, 0x08, 0x0C
-LEGS, TIMEOUT, UI_CODES, LATENCY, CLOCKS, LANE_FAIL = 0x10, 0x14, 0x18, 0x1C, 0x20, 0x24
+DRIVE, TIMEOUT, UI_CODES, LATENCY, CLOCKS, LANE_FAIL, DUTY = 0x10, 0x14, 0x18, 0x1C, 0x20, 0x24, 0x28
 LANE, TRIM, PRBS = 0x40, 0x80, 0xC0
 
-START_CAL, START_TRAIN, START_RECENTRE, CLEAR_FLAGS, CLEAR_PRBS = 1, 2, 4, 8, 16
+START_CAL, START_TRAIN, START_RECENTRE, CLEAR_FLAGS, CLEAR_PRBS, START_ZQ, START_DUTY = 1, 2, 4, 8, 16, 32, 64
 
 STATUS_BITS = ("cal_busy", "train_busy", "cal_due", "read_during_cal", "strobe_timeout", "train_done",
-               "train_fail", "cal_fail")
+               "train_fail", "cal_fail", "zq_busy", "zq_fail", "duty_busy", "duty_fail")
+
+# Longest sequences in word clocks, with margin: ZQ 7 + 17 + 17 decisions of 20, duty 10 of 80
+ZQ_LIMIT_CYCLES = 1200
+DUTY_LIMIT_CYCLES = 1200
 
 
 def say(text):
@@ -38,10 +43,13 @@ def flags(status):
 class Byte:
     """The byte with its analog side; start() resets it and runs the strobe edges."""
 
-    def __init__(self, dut, view, skews_ps, seed=1, strobe_offset_ps=0, latency_ps=4000):
+    def __init__(self, dut, view, skews_ps, seed=1, strobe_offset_ps=0, latency_ps=4000, writecal=None):
         self.dut = dut
         self.view = view
         self.analog = Analog(view, skews_ps, seed, strobe_offset_ps, latency_ps)
+        writecal = writecal or {}
+        self.zq = ZqComparator(writecal["zq"], seed + 7) if "zq" in writecal else None
+        self.duty = DutyDetector(writecal["duty"], seed + 8) if "duty" in writecal else None
         self.cycle = 0
         self.reads = []
         self.loop = None
@@ -74,12 +82,24 @@ class Byte:
             if int(dut.rd_valid.value):
                 self.reads.append((self.cycle, int(dut.rd_data.value)))
             self.analog.plan(start, start + WORD_PS, self.state())
+            self.write_side()
             for time, rclk, q in self.analog.due(start + WORD_PS):
                 if time > now_ps():
                     await Timer(time - now_ps(), unit="ps")
                 dut.rclk.value = rclk
                 dut.rd_q.value = q
             await Timer(start + WORD_PS - now_ps(), unit="ps")
+
+    def write_side(self):
+        """ZQ comparator and duty detector outputs for this word clock, from the codes after its edge."""
+        dut = self.dut
+        if self.zq is not None:
+            dut.zq_cmp.value = self.zq.decide(int(dut.zq_en.value), int(dut.zq_cal.value), int(dut.zq_sel.value),
+                                              int(dut.zq_up.value), int(dut.zq_down.value),
+                                              int(dut.zq_trim.value))
+        if self.duty is not None:
+            dut.dcdet_q.value = self.duty.step(int(dut.dcdet_en.value), int(dut.dcdet_swap.value),
+                                               duty_signed(int(dut.duty_code.value)))
 
     async def start(self, reset_cycles=4):
         dut = self.dut
@@ -140,6 +160,16 @@ class Byte:
             await self.cycles(poll)
         return None
 
+    async def wait_clear(self, name, limit_cycles, poll=8):
+        """Poll STATUS until the named flag is clear; the flags, or None at the limit."""
+        start = self.cycle
+        while self.cycle - start < limit_cycles:
+            state = await self.status()
+            if not state[name]:
+                return state
+            await self.cycles(poll)
+        return None
+
     async def wait_idle(self, limit_cycles):
         start = self.cycle
         while self.cycle - start < limit_cycles:
@@ -185,6 +215,39 @@ class Byte:
         if vref is not None:
             value = value & ~0x3F000 | vref << 12
         await self.write(LANE + 4 * lane, value)
+
+    async def drive_codes(self):
+        """Pull-up and pull-down codes and the ZQ comparator trim, read over APB."""
+        value = await self.read(DRIVE)
+        return value & 0x7F, value >> 8 & 0x7F, trim_signed(value >> 16 & 0x7F)
+
+    async def duty_codes(self):
+        """Duty code, and the lowest codes of the straight and swapped searches, read over APB."""
+        value = await self.read(DUTY)
+        return duty_signed(value & 0x1F), twos_signed(value >> 8 & 0x3F, 6), twos_signed(value >> 16 & 0x3F, 6)
+
+    async def run_zq(self, limit_cycles=ZQ_LIMIT_CYCLES):
+        """Start the ZQ calibration and wait for it; its results as read back."""
+        start = self.cycle
+        await self.command(START_ZQ)
+        state = await self.wait_clear("zq_busy", limit_cycles, poll=2)
+        if state is None:
+            raise AssertionError("the ZQ calibration did not end within %d word clocks" % limit_cycles)
+        clocks = self.cycle - start
+        up, down, trim = await self.drive_codes()
+        return {"up": up, "down": down, "trim": trim, "fail": state["zq_fail"], "clocks": clocks}
+
+    async def run_duty(self, limit_cycles=DUTY_LIMIT_CYCLES):
+        """Start the duty trim and wait for it; its results as read back."""
+        start = self.cycle
+        await self.command(START_DUTY)
+        state = await self.wait_clear("duty_busy", limit_cycles, poll=2)
+        if state is None:
+            raise AssertionError("the duty trim did not end within %d word clocks" % limit_cycles)
+        clocks = self.cycle - start
+        code, straight, swapped = await self.duty_codes()
+        return {"code": code, "straight": straight, "swapped": swapped, "fail": state["duty_fail"],
+                "clocks": clocks}
 
     # Controller ports
 

@@ -25,7 +25,8 @@ CASES = ("reset", "write_order", "read_order_and_alignment", "dbi_both_ways", "p
          "skew_sweep_ff_0c", "strobe_offsets", "single_read_idle_strobe", "writes_with_strobe_parked",
          "vref_write_then_read_during_cal", "stuck_strobe", "recentring", "train_with_prbs_check",
          "codes_handed_over", "failed_calibration_keeps_cal_due", "vref_write_recalibrates_lane",
-         "failed_recalibration_tried_once", "second_vref_write_recalibrates")
+         "failed_recalibration_tried_once", "second_vref_write_recalibrates", "zq_converges", "zq_out_of_reach",
+         "duty_converges", "duty_never_flips")
 VIEW_NAME = re.compile(r"view_(\w+)\.json$")
 
 

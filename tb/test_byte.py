@@ -7,10 +7,13 @@ import random
 import cocotb
 from cocotb.triggers import Edge, FallingEdge, RisingEdge
 
-from analog import LANES, PRBS, WORD_PS, centre_error_ui, load_view, trim_offset_mv, trim_signed, ui_in_codes
-from harness import (CAL_FAIL, CLEAR_FLAGS, CLEAR_PRBS, CONTROL, LATENCY, LEGS, PRBS as PRBS_REG, START_CAL,
+from analog import (LANES, PRBS, WORD_PS, centre_error_ui, load_view, synthetic_duty, synthetic_zq, trim_offset_mv,
+                    trim_signed, ui_in_codes)
+from harness import (CAL_FAIL, CLEAR_FLAGS, CLEAR_PRBS, CONTROL, DRIVE, DUTY, LATENCY, PRBS as PRBS_REG, START_CAL,
                      START_RECENTRE, START_TRAIN, STATUS, TIMEOUT, TRIM, UI_CODES, Byte, flags, now_ps, say)
 from training import lane_skews, train
+from writecal import duty_root, duty_signed, ideal_down, ideal_up
+from writecal import trim_offset_mv as zq_trim_offset_mv
 
 CASE_LIMIT_US = 400
 CENTRE_LIMIT_UI = 0.05
@@ -138,8 +141,9 @@ def random_words(rng, count):
 async def reset(dut):
     byte = await started(dut)
     outputs = {"mem_rd": 0, "mem_train_rd": 0, "rd_valid": 0, "wr_nibble": 0, "drv_oe": 0, "cal": 0,
-               "div_rst": 1, "dly_code": 0, "trim_rise": 0, "trim_fall": 0, "drv_legs": 0x3F,
-               "vref_code": sum(32 << 6 * lane for lane in range(LANES)), "rd_data": 0, "pready": 1}
+               "div_rst": 1, "dly_code": 0, "trim_rise": 0, "trim_fall": 0, "drv_up": 48, "drv_down": 48,
+               "wdqs_run": 0, "zq_en": 0, "zq_cal": 0, "zq_sel": 0, "zq_up": 0, "zq_down": 0, "zq_trim": 0,
+               "duty_code": 0, "dcdet_en": 0, "dcdet_swap": 0, "vref_code": sum(32 << 6 * lane for lane in range(LANES)), "rd_data": 0, "pready": 1}
     results = []
     for name, value in outputs.items():
         handle = getattr(dut, name).value
@@ -290,11 +294,21 @@ async def prbs_injected_error(dut):
 async def register_access(dut):
     byte = await started(dut)
     results = []
-    for address, value, mask in ((CONTROL, 0x33, 0x0F), (LEGS, 0xA5, 0xFF), (TIMEOUT, 0x5A, 0xFF),
-                                 (UI_CODES, 0x1C3, 0x1FF), (LATENCY, 0x2705, 0x3F0F)):
+    drive = await byte.read(DRIVE)
+    duty = await byte.read(DUTY)
+    results.append(check(drive == 0x3030 and duty & 0x1F == 0, "DRIVE resets to %#x and DUTY's code to %d"
+                         % (drive, duty & 0x1F)))
+    for address, value, mask in ((CONTROL, 0x33, 0x0F), (DRIVE, 0xFF2D35, 0x7F7F), (TIMEOUT, 0x5A, 0xFF),
+                                 (UI_CODES, 0x1C3, 0x1FF), (LATENCY, 0x2705, 0x3F0F), (DUTY, 0x13, 0x1F)):
         await byte.write(address, value)
         back = await byte.read(address)
         results.append(check(back & mask == value & mask, "register %#04x reads back %#x" % (address, back)))
+    await byte.cycles(1)
+    results.append(check(int(dut.drv_up.value) == 0x35 and int(dut.drv_down.value) == 0x2D and
+                         duty_signed(int(dut.duty_code.value)) == -3,
+                         "driver codes %d and %d and duty code %d reach the write path"
+                         % (int(dut.drv_up.value), int(dut.drv_down.value), duty_signed(int(dut.duty_code.value)))))
+    results.append(check(await byte.read(DRIVE) >> 16 == 0, "the ZQ comparator trim ignores writes"))
     await byte.write(CONTROL, 0)
 
     # Lane codes; the new Vref taps start a recalibration of every lane
@@ -325,6 +339,8 @@ async def register_access(dut):
                          [lane * 7 + 3 for lane in range(LANES)], "delay codes reach the delay lines"))
     rise = int(dut.trim_rise.value)
     results.append(check(trim_signed(rise >> 14 & 0x7F) == -3, "lane 2 rising trim reaches its slicer as -3"))
+    _, error = await byte.read(0x2C, with_error=True)
+    results.append(check(error == 1, "the first address past DUTY answers with pslverr"))
     _, error = await byte.read(0x3C, with_error=True)
     results.append(check(error == 1, "an unmapped address answers with pslverr"))
     _, error = await byte.read(0x42, with_error=True)
@@ -959,3 +975,94 @@ async def second_vref_write_recalibrates(dut):
     watcher.cancel()
     byte.loop.cancel()
     finish("second_vref_write_recalibrates", results)
+
+
+# Write-side calibration
+
+async def write_side(dut, writecal, seed, corner="tt"):
+    """The byte out of reset with a ZQ block and a duty detector from these sections."""
+    byte = Byte(dut, view_for(corner), [0.0] * LANES, seed=seed, writecal=writecal)
+    await byte.start()
+    return byte
+
+
+def within_step(found, ideal):
+    return ideal is not None and abs(found - ideal) <= 1
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def zq_converges(dut):
+    results = []
+    for corner, offset, seed in (("tt", 12.0, 51), ("ff_0c", -9.0, 52)):
+        zq = synthetic_zq(corner, offset_mv=offset)
+        byte = await write_side(dut, {"zq": zq}, seed)
+        result = await byte.run_zq()
+        byte.loop.cancel()
+        up_ideal = ideal_up(zq)
+        down_ideal = ideal_down(zq, result["up"])
+        residual = offset + zq_trim_offset_mv(zq, result["trim"])
+        step = abs(zq["trim_mv"][1] - zq["trim_mv"][0])
+        results.append(check(not result["fail"], "%s: ZQ ended in %d word clocks, no zq_fail"
+                             % (corner, result["clocks"])))
+        results.append(check(abs(residual) <= step, "%s: comparator offset %+.1f mV, trim %+d, residual %+.2f mV "
+                             "(step %.1f)" % (corner, offset, result["trim"], residual, step)))
+        results.append(check(within_step(result["up"], up_ideal), "%s: pull-up code %d against the tables' %s"
+                             % (corner, result["up"], up_ideal)))
+        results.append(check(within_step(result["down"], down_ideal), "%s: pull-down code %d against the tables' "
+                             "%s at that pull-up code" % (corner, result["down"], down_ideal)))
+        results.append(check(int(dut.drv_up.value) == result["up"] and int(dut.drv_down.value) == result["down"]
+                             and not int(dut.zq_en.value), "%s: the drivers take both codes, replicas off"
+                             % corner))
+    finish("zq_converges", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def zq_out_of_reach(dut):
+    zq = synthetic_zq("tt", resistor_ohm=40.0)
+    byte = await write_side(dut, {"zq": zq}, 53)
+    await byte.write(DRIVE, 50 | 45 << 8)
+    result = await byte.run_zq()
+    byte.loop.cancel()
+    results = [check(result["fail"], "a 40 ohm resistor sets zq_fail after %d word clocks (highest pad "
+                     "voltage %.0f mV)" % (result["clocks"], max(zq["up_pad_mv"])))]
+    results.append(check(result["up"] == 50 and result["down"] == 45, "DRIVE keeps codes %d and %d"
+                         % (result["up"], result["down"])))
+    results.append(check(int(dut.drv_up.value) == 50 and int(dut.drv_down.value) == 45,
+                         "drv_up %d and drv_down %d unchanged" % (int(dut.drv_up.value), int(dut.drv_down.value))))
+    finish("zq_out_of_reach", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def duty_converges(dut):
+    results = []
+    for root, offset, seed in ((3.3, 6.0, 54), (-2.6, -7.5, 55)):
+        duty = synthetic_duty(root_code=root, offset_mv=offset)
+        byte = await write_side(dut, {"duty": duty}, seed)
+        result = await byte.run_duty()
+        byte.loop.cancel()
+        ideal = duty_root(duty)
+        results.append(check(not result["fail"], "duty trim ended in %d word clocks, no duty_fail"
+                             % result["clocks"]))
+        results.append(check(abs(result["code"] - ideal) <= 1.0, "offset %+.1f mV: straight %+d, swapped %+d, "
+                             "code %+d against %+.2f" % (offset, result["straight"], result["swapped"],
+                                                        result["code"], ideal)))
+        results.append(check(result["code"] == (result["straight"] + result["swapped"]) // 2,
+                             "the code is the floor of the mean of the two searches"))
+        results.append(check(duty_signed(int(dut.duty_code.value)) == result["code"] and
+                             not int(dut.dcdet_en.value), "the serialisers take the code, detector off"))
+    finish("duty_converges", results)
+
+
+@cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
+async def duty_never_flips(dut):
+    duty = synthetic_duty(offset_mv=100.0)
+    byte = await write_side(dut, {"duty": duty}, 56)
+    await byte.write(DUTY, 0x13)
+    result = await byte.run_duty()
+    byte.loop.cancel()
+    results = [check(result["fail"], "a 100 mV detector offset sets duty_fail after %d word clocks (straight "
+                     "%+d, swapped %+d)" % (result["clocks"], result["straight"], result["swapped"]))]
+    results.append(check(result["code"] == -3 and duty_signed(int(dut.duty_code.value)) == -3,
+                         "duty code stays -3 (register %+d, port %+d)"
+                         % (result["code"], duty_signed(int(dut.duty_code.value)))))
+    finish("duty_never_flips", results)

@@ -22,8 +22,21 @@ module zss_tb;
   logic          mem_rd;
   logic          mem_train_rd;
   logic [35:0]   wr_nibble;
-  logic [7:0]    drv_legs;
+  logic [6:0]    drv_up;
+  logic [6:0]    drv_down;
   logic          drv_oe;
+  logic          wdqs_run;
+  logic          zq_en;
+  logic          zq_cal;
+  logic          zq_sel;
+  logic [6:0]    zq_up;
+  logic [6:0]    zq_down;
+  logic [6:0]    zq_trim;
+  logic          zq_cmp = 1'b0;
+  logic [4:0]    duty_code;
+  logic          dcdet_en;
+  logic          dcdet_swap;
+  logic          dcdet_q = 1'b0;
   logic [71:0]   dly_code;
   logic [62:0]   trim_rise;
   logic [62:0]   trim_fall;
@@ -46,7 +59,9 @@ module zss_tb;
     .prdata(prdata), .pready(pready), .pslverr(pslverr),
     .wr_data(wr_data), .wr_valid(wr_valid), .rd_req(rd_req), .rd_data(rd_data), .rd_valid(rd_valid),
     .mem_rd(mem_rd), .mem_train_rd(mem_train_rd),
-    .wr_nibble(wr_nibble), .drv_legs(drv_legs), .drv_oe(drv_oe),
+    .wr_nibble(wr_nibble), .drv_up(drv_up), .drv_down(drv_down), .drv_oe(drv_oe), .wdqs_run(wdqs_run),
+    .zq_en(zq_en), .zq_cal(zq_cal), .zq_sel(zq_sel), .zq_up(zq_up), .zq_down(zq_down), .zq_trim(zq_trim),
+    .zq_cmp(zq_cmp), .duty_code(duty_code), .dcdet_en(dcdet_en), .dcdet_swap(dcdet_swap), .dcdet_q(dcdet_q),
     .dly_code(dly_code), .trim_rise(trim_rise), .trim_fall(trim_fall), .vref_code(vref_code),
     .cal(cal), .div_rst(div_rst), .rclk(rclk), .rd_q(rd_q)
   );
