@@ -6,7 +6,9 @@ Logic of the byte
 side each lane gathers the four bits of its 1:2 stages on its own divided strobe ``rclk[i]``, and the nine lane
 words cross into ``wclk`` through one word register at a trained capture phase. The same logic calibrates the
 offsets of all 18 slicers, trains the strobe delay code of every lane, aligns the words and picks the capture
-phase. Every sequence runs from a register write, and every code it finds can be read and written over APB.
+phase. On the write side it calibrates the driver's pull-up and pull-down codes against the ZQ resistor and
+trims the serialisers' duty against the WDQS duty detector. Every sequence runs from a register write, and every
+code it finds can be read and written over APB.
 
 The RTL is in ``rtl/``, one module a file, and reads in Icarus (``-g2012``) and in Yosys through ``read_slang``.
 What runs in a lane's strobe domain is built once a lane. What runs in the word clock and decides codes is one
@@ -40,6 +42,9 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
      - 1
      - Calibration engine: successive approximation of the slicer trims of every lane or of the lanes
        requested
+   * - ``zss_wcal``
+     - 1
+     - ZQ calibration and duty trim: the comparators' synchronisers, one decision counter and both searches
    * - ``zss_trial``
      - 9
      - PRBS7 checker of a lane in its strobe domain, for deskew trials and the PRBS7 check of read words
@@ -110,11 +115,57 @@ Ports
      - out
      - 36
      - Four bits a lane to ``zss_ser4`` ``d0`` to ``d3``, changing on ``ph180``.
-   * - ``drv_legs``, ``drv_oe``
+   * - ``drv_up``, ``drv_down``
      - out
-     - 8, 1
-     - Driver leg thermometer and output enable. ``drv_oe`` is high while written words leave, or when
-       ``oe_force`` is set.
+     - 7, 7
+     - Pull-up and pull-down codes of every driver of the byte, in eighths of a leg (0 to 71). Bits 6 to 3 are
+       the whole legs (0 to 8), which the driver decodes to a thermometer, and bits 2, 1 and 0 switch the 1/2,
+       1/4 and 1/8 legs. Reset 48 (six legs).
+   * - ``drv_oe``
+     - out
+     - 1
+     - Driver output enable, high while written words leave, or when ``oe_force`` is set.
+   * - ``wdqs_run``
+     - out
+     - 1
+     - WDQS serialisers send 1010 and their drivers are on. High with ``drv_oe`` and with ``dcdet_en``.
+   * - ``zq_en``
+     - out
+     - 1
+     - ZQ replicas, divider and comparator on.
+   * - ``zq_cal``
+     - out
+     - 1
+     - ZQ comparator input tied to its reference, for its offset trim.
+   * - ``zq_sel``
+     - out
+     - 1
+     - 0: pull-up replica against the ZQ resistor. 1: pull-down replica against a pull-up replica.
+   * - ``zq_up``, ``zq_down``
+     - out
+     - 7, 7
+     - Replica codes, coded as ``drv_up`` and ``drv_down``.
+   * - ``zq_trim``
+     - out
+     - 7
+     - ZQ comparator trim, coded as the slicer trims.
+   * - ``zq_cmp``
+     - in
+     - 1
+     - ZQ comparator output, asynchronous (it decides on ``lclk``). Two flops on ``wclk`` take it.
+   * - ``duty_code``
+     - out
+     - 5
+     - Duty trim of the byte's serialisers: bit 4 is the negative sign, bits 3 to 0 the magnitude (-15 to
+       15). A positive code lengthens the odd UIs. Reset 0.
+   * - ``dcdet_en``, ``dcdet_swap``
+     - out
+     - 1, 1
+     - Duty detector on, and its inputs swapped.
+   * - ``dcdet_q``
+     - in
+     - 1
+     - Duty detector output, asynchronous (it decides on ``lclk``). Two flops on ``wclk`` take it.
    * - ``dly_code``
      - out
      - 72
@@ -169,20 +220,22 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - COMMAND
      - w
      - [0] start calibration, [1] start training (calibration first), [2] start re-centring, [3] clear flags,
-       [4] clear PRBS error counts
+       [4] clear PRBS error counts, [5] start ZQ calibration, [6] start duty trim
    * - 0x08
      - STATUS
      - r
      - [0] ``cal_busy``, [1] ``train_busy``, [2] ``cal_due``, [3] ``read_during_cal``, [4] ``strobe_timeout``,
-       [5] ``train_done``, [6] ``train_fail``, [7] any ``cal_fail``
+       [5] ``train_done``, [6] ``train_fail``, [7] any ``cal_fail``, [8] ``zq_busy``, [9] ``zq_fail``,
+       [10] ``duty_busy``, [11] ``duty_fail``
    * - 0x0C
      - CAL_FAIL
      - r
      - [2i] slicer R of lane i, [2i+1] slicer F of lane i, from the lane's last calibration
    * - 0x10
-     - LEGS
+     - DRIVE
      - rw
-     - [7:0] driver legs, reset 0x3F
+     - [6:0] pull-up code and [14:8] pull-down code of the drivers, reset 48 each; [22:16] ZQ comparator trim,
+       read only
    * - 0x14
      - TIMEOUT
      - rw
@@ -204,6 +257,11 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - LANE_FAIL
      - r
      - [8:0] lanes that failed the last training or re-centring
+   * - 0x28
+     - DUTY
+     - rw
+     - [4:0] duty code, reset 0; read only: [13:8] lowest code of the straight search and [21:16] of the swapped
+       search, 6-bit two's complement, from the last duty trim
    * - 0x40 + 4i
      - LANE\ *i*
      - rw
@@ -219,7 +277,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - [7:0] PRBS7 errors of lane i since lock, saturating at 255
 
 Training writes the delay codes, slips, word latency, capture phase and window widths only when it completes, and
-calibration writes the trims only when all of its slicers finish. A sequence hands its codes to the registers in
+calibration writes the trims only when all of its slicers finish. ZQ calibration and the duty trim write their
+codes only when they succeed. A sequence hands its codes to the registers in
 the clock in which it stops driving them, so the slicers, the delay lines and the read path never see the old
 values between the two. A sequence that times out leaves every code as it was.
 
@@ -354,6 +413,50 @@ Where one edge has left the code range, the code goes half the trained width fro
 lane that finds neither edge keeps its code and is flagged in LANE_FAIL. After a 25 ps move at ss_0c re-centring
 takes 371 word clocks (case ``recentring``).
 
+ZQ calibration
+--------------
+
+``zss_zq`` holds replicas of the driver's pull-up and pull-down at 1/8 width, a divider to VDD/2 and a
+comparator with the slicer's trim. COMMAND[5] starts the calibration, which takes every decision as the
+majority of 16 synchronised comparator samples, after the code under test has settled for 4 word clocks
+(parameters ``WINDOW`` and ``ZQ_SETTLE`` of ``zss_wcal``). It runs three searches:
+
+1. Comparator trim, with ``zq_en`` and ``zq_cal`` high. The sign comes from the decision at zero trim and the
+   magnitude bits 5 to 0 by successive approximation, as in the slicer calibration. A decision of 1 means a
+   positive offset, so the trim is set negative.
+2. Pull-up, with ``zq_sel`` low. The pull-up replica drives the ZQ pad against the 400 ohm resistor. Its code
+   rises a whole leg at a time from 0 until the decision is 1 (pad above VDD/2), then an eighth at a time from
+   the last whole leg under that code. The result is the lowest code whose decision is 1, always approached from
+   the weaker side.
+3. Pull-down, with ``zq_sel`` high and ``zq_up`` held at the pull-up result. The pull-down replica is searched
+   in the same way against the calibrated pull-up replica, and the result is the lowest code whose decision is
+   0 (node below VDD/2).
+
+DRIVE takes both codes, and so do ``drv_up`` and ``drv_down``, in the clock in which the sequence stops. A
+search that reaches code 71 without a flip, or a comparator whose decision keeps its sign at full-scale trim,
+ends the calibration at once with ``zq_fail`` set and the driver codes unchanged. The comparator trim found
+stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes 7 decisions and each search at most 17, so a
+calibration lasts at most 41 decisions of 20 word clocks (820 word clocks). With the resistor in reach at tt it
+took 566 to 666 word clocks from the command to idle.
+
+Duty trim
+---------
+
+The duty detector ``zss_dcdet`` filters WDQS_t and WDQS_c at the pads and compares the two. Its filter is slow
+(two poles of about 10 ns, or one of 40 ns or more), so every code settles for 64 word clocks before its 16
+samples are counted (parameter ``DUTY_SETTLE``). COMMAND[6] starts the trim. ``dcdet_en`` and ``wdqs_run`` are
+high while it runs, so WDQS toggles even with nothing written.
+
+A positive duty code lengthens the odd UIs, so the even/odd split falls as the code rises. With the inputs
+straight the detector decides 1 below the transition and 0 above it, and with ``dcdet_swap`` high the other way
+round. The trim searches the lowest code deciding 0 with the inputs straight (c_straight) and then the lowest
+code deciding 1 with them swapped (c_swapped), each by successive approximation in 5 decisions over -15 to 15.
+The comparator's offset moves the two codes by the same amount in opposite directions, so the trim keeps
+floor((c_straight + c_swapped) / 2). A search whose decision never changes over the range (code -15 already
+decides the target, or code 15 still does not) sets ``duty_fail`` and leaves ``duty_code`` as it was. DUTY
+shows both codes of the last trim, with 16 for a straight or swapped search that never flipped. The trim always
+takes 10 decisions of 80 word clocks and ends 806 word clocks after the command in the logic bench.
+
 PRBS7 check
 -----------
 
@@ -400,7 +503,42 @@ Testbench
 ---------
 
 The testbench in ``tb/`` runs ``zss_byte`` in cocotb on Icarus. Its analog side (``tb/analog.py``) is built
-from a model view. It models the slicer decisions in calibration from trim code, offset and seeded noise, and
+from a model view, and its write side (``tb/writecal.py``) from the ``zq`` and ``duty`` sections of a write
+calibration view. The ZQ model decides from the pad voltage of the pull-up code, or the node voltage of both
+replica codes, against the reference, plus the comparator's offset, its trim and seeded noise. The duty model
+filters the detector's input at the present code through two equal poles and adds offset and noise. Each
+drives its comparator output once a word clock. A write calibration view is a JSON object with ``generator``, ``corner`` and at least
+one of the sections below, voltages in mV. The logic bench builds its own from ideal leg resistances
+(``synthetic_zq``) and a linear split (``synthetic_duty``) in ``tb/analog.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 66
+
+   * - Section
+     - Field
+     - Meaning
+   * - ``zq``
+     - ``resistor_ohm``, ``mid_mv``
+     - ZQ resistor and the divider's reference
+   * - ``zq``
+     - ``up_pad_mv``
+     - 72 pad voltages, pull-up replica at code k against the resistor
+   * - ``zq``
+     - ``down_node_mv``
+     - 72 lists of 72 node voltages, pull-up replica code i against pull-down replica code j
+   * - ``zq``
+     - ``offset_mv``, ``trim_mv``, ``trim_neg_mv``, ``noise_mv``
+     - Untrimmed comparator offset, offset added by trim magnitudes 0 to 63 of either sign, rms noise. The
+       decision is 1 when the input less ``mid_mv`` plus offset, trim and noise is above 0, and the input is
+       ``mid_mv`` while ``zq_cal`` is high.
+   * - ``duty``
+     - ``codes``, ``straight_mv``, ``swapped_mv``
+     - Codes -15 to 15 and the detector's input at each code, inputs straight and swapped
+   * - ``duty``
+     - ``offset_mv``, ``noise_mv``, ``tau_ns``
+     - Comparator offset, rms noise and the time constant of each of the filter's two equal poles
+ It models the slicer decisions in calibration from trim code, offset and seeded noise, and
 the sampled bit from delay code, skew and the view's read eye (a seeded random bit outside it). It also models
 each lane's ``rclk`` as the divided strobe delayed by its code, ``rd_q`` as the four samples of the last ``rclk``
 period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. The ``logic`` bench reads
@@ -420,8 +558,11 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
    * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N]``
      - Calibrates and trains the byte against one view, with lane 0's skew given or swept over one UI, and
        writes the codes of every run.
-   * - ``python3 -m pytest tests/test_tb_analog.py``
-     - Unit tests of the analog side.
+   * - ``python3 tb/writecal_on_model.py --view VIEW.json --out RESULT.json [--seed N] [--build DIR]``
+     - Runs the ZQ calibration and then the duty trim, as far as the view holds their sections, and writes
+       the codes, flags and word clocks of each.
+   * - ``python3 -m pytest tests/test_tb_analog.py tests/test_tb_writecal.py``
+     - Unit tests of the analog side and of the write side.
 
 Results
 -------
@@ -507,6 +648,9 @@ cells of them in its training sequencer.
      - 1
      - 1384
      - 195
+   * - ``zss_wcal``
+     - 1
+     - ZQ calibration and duty trim: the comparators' synchronisers, one decision counter and both searches
    * - ``zss_trial``
      - 9
      - 1260

@@ -32,8 +32,16 @@ set_output_delay 400 -clock wclk $controller_outputs
 set_false_path -from [get_ports rst_n] -to [get_clocks [concat ph180 $strobe_clocks]]
 
 # Codes and enables to the analog blocks, which settle within a word clock
-set analog_outputs [get_ports {drv_legs* drv_oe dly_code* trim_rise* trim_fall* vref_code* cal div_rst}]
+set analog_outputs [get_ports {drv_up* drv_down* drv_oe wdqs_run dly_code* trim_rise* trim_fall* vref_code* cal
+  div_rst zq_en zq_cal zq_sel zq_up* zq_down* zq_trim* duty_code* dcdet_en dcdet_swap}]
 set_output_delay 400 -clock wclk $analog_outputs
+
+# The ZQ comparator and the duty detector decide on the local clock and enter through two-flop
+# synchronisers. A quarter of the word clock bounds the wire to the first flop, and no hold check applies.
+set comparator_inputs [get_ports {zq_cmp dcdet_q}]
+set_input_delay 0 -clock wclk $comparator_inputs
+set_max_delay 500 -from $comparator_inputs
+set_false_path -hold -from $comparator_inputs
 
 # Nibble to zss_ser4: it must change 5 to 260 ps after the rising edge of ph180 (serialiser sweep at ss_0c
 # and ff_0c)
