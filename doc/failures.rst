@@ -254,6 +254,12 @@ Unknown words after reset
    tests read unknown words in the first clocks after reset. Those registers keep their reset, and only
    registers that are written before they are read go without one.
 
+Comparator inputs left untimed
+   The first constraints for ``zq_cmp`` and ``dcdet_q`` gave each port an input delay and a false path, since
+   both enter through two-flop synchronisers. OpenSTA's check then counted the D pins of both first flops as
+   unconstrained endpoints (``untimed`` = 2). The ports now have a maximum delay of 500 ps to the first flop and
+   only their hold check is dropped, which gives ``untimed`` = 0.
+
 Lane
 ----
 

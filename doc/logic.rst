@@ -436,8 +436,8 @@ DRIVE takes both codes, and so do ``drv_up`` and ``drv_down``, in the clock in w
 search that reaches code 71 without a flip, or a comparator whose decision keeps its sign at full-scale trim,
 ends the calibration at once with ``zq_fail`` set and the driver codes unchanged. The comparator trim found
 stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes 7 decisions and each search at most 17, so a
-calibration lasts at most 41 decisions of 20 word clocks (820 word clocks). With the resistor in reach at tt it
-took 566 to 666 word clocks from the command to idle.
+calibration lasts at most 41 decisions of 20 word clocks (820 word clocks). In the logic bench it took 666 word
+clocks from the command to idle at tt and 566 at ff_0c.
 
 Duty trim
 ---------
@@ -454,7 +454,8 @@ code deciding 1 with them swapped (c_swapped), each by successive approximation 
 The comparator's offset moves the two codes by the same amount in opposite directions, so the trim keeps
 floor((c_straight + c_swapped) / 2). A search whose decision never changes over the range (code -15 already
 decides the target, or code 15 still does not) sets ``duty_fail`` and leaves ``duty_code`` as it was. DUTY
-shows both codes of the last trim, with 16 for a straight or swapped search that never flipped. The trim always
+shows both codes of the last trim. A search that never reached its target shows 16, and one that found it
+already at code -15 shows -15. The trim always
 takes 10 decisions of 80 word clocks and ends 806 word clocks after the command in the logic bench.
 
 PRBS7 check
@@ -503,13 +504,21 @@ Testbench
 ---------
 
 The testbench in ``tb/`` runs ``zss_byte`` in cocotb on Icarus. Its analog side (``tb/analog.py``) is built
-from a model view, and its write side (``tb/writecal.py``) from the ``zq`` and ``duty`` sections of a write
-calibration view. The ZQ model decides from the pad voltage of the pull-up code, or the node voltage of both
-replica codes, against the reference, plus the comparator's offset, its trim and seeded noise. The duty model
-filters the detector's input at the present code through two equal poles and adds offset and noise. Each
-drives its comparator output once a word clock. A write calibration view is a JSON object with ``generator``, ``corner`` and at least
-one of the sections below, voltages in mV. The logic bench builds its own from ideal leg resistances
-(``synthetic_zq``) and a linear split (``synthetic_duty``) in ``tb/analog.py``.
+from a model view. It models the slicer decisions in calibration from trim code, offset and seeded noise, and
+the sampled bit from delay code, skew and the view's read eye (a seeded random bit outside it). It also models
+each lane's ``rclk`` as the divided strobe delayed by its code, ``rd_q`` as the four samples of the last ``rclk``
+period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. The ``logic`` bench reads
+the views of tt and ff_0c recorded in ``tests/cases`` by ``make views`` (``tb/record_view.py`` copies the view of
+a fresh ``model`` run and names its source). A corner with no recorded view falls back to one built from the
+first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
+
+The write side (``tb/writecal.py``) is built from the ``zq`` and ``duty`` sections of a write calibration view.
+The ZQ model decides from the pad voltage at the pull-up code, or the node voltage at both replica codes,
+against the reference, plus the comparator's offset, its trim and seeded noise. The duty model filters the
+detector's input at the present code through two equal poles and adds offset and noise. Each drives its
+comparator output once a word clock. A write calibration view is a JSON object with ``generator``, ``corner``
+and at least one of the sections below, voltages in mV. The logic bench builds its sections from ideal leg
+resistances (``synthetic_zq``) and a linear split (``synthetic_duty``) in ``tb/analog.py``.
 
 .. list-table::
    :header-rows: 1
@@ -538,13 +547,8 @@ one of the sections below, voltages in mV. The logic bench builds its own from i
    * - ``duty``
      - ``offset_mv``, ``noise_mv``, ``tau_ns``
      - Comparator offset, rms noise and the time constant of each of the filter's two equal poles
- It models the slicer decisions in calibration from trim code, offset and seeded noise, and
-the sampled bit from delay code, skew and the view's read eye (a seeded random bit outside it). It also models
-each lane's ``rclk`` as the divided strobe delayed by its code, ``rd_q`` as the four samples of the last ``rclk``
-period, and the memory with its bursts, pre- and postamble and PRBS7 training reads. The ``logic`` bench reads
-the views of tt and ff_0c recorded in ``tests/cases`` by ``make views`` (``tb/record_view.py`` copies the view of
-a fresh ``model`` run and names its source). A corner with no recorded view falls back to one built from the
-first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
+
+The commands below run the testbench.
 
 .. list-table::
    :header-rows: 1
@@ -567,9 +571,11 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 Results
 -------
 
-The logic figures are on the model. The bench figures (cases, generic cells, calibration, recalibration and
-re-centring clocks) come from the ``logic`` bench's command on commit b414881, against the recorded views of tt
-and ff_0c. The other figures below were taken on commit 7c3ea0d. The training clocks come from
+The logic figures are on the model. The logic bench's cases, its generic cell count, the ZQ and duty trim clocks
+and the flattened and per-part cell counts on the slow Liberty were taken with the ZQ calibration and duty trim
+in the RTL (commit b3c5f44), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The
+calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
+were the same in that run. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
 Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
@@ -584,11 +590,11 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Figure
      - Result
    * - Logic bench: cases, failures, unknown outputs after reset
-     - 22, 0, 0
+     - 26, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17427, against 41944 for the replicated logic
+     - 17646, against 17067 without the ZQ calibration and duty trim and 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
-     - 19115, against 38615 for the replicated logic
+     - 19326, against 18934 without the ZQ calibration and duty trim and 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
      - 21672, 1832 of them buffers, which the floorplan removes (``REMOVE_ABC_BUFFERS``); 41680 for the
        replicated logic
@@ -607,10 +613,17 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
      - within 0.024 UI (ss_0c)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
+   * - ZQ calibration, command to idle (case ``zq_converges``)
+     - 666 word clocks at tt (codes 47 and 45), 566 at ff_0c (41 and 39); at most 820 by construction
+   * - ZQ calibration with a 40 ohm resistor (case ``zq_out_of_reach``)
+     - ``zq_fail`` after 466 word clocks, driver codes unchanged
+   * - Duty trim, command to idle (cases ``duty_converges``, ``duty_never_flips``)
+     - 806 word clocks, whether it succeeds or fails
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
-sums to 20717 cells and 3695 flops. The replicated logic came to 42067 cells and 5381 flops the same way, 23822
-cells of them in its training sequencer.
+sums to 21033 cells and 3854 flops. ``zss_prbs7`` counts the write generator alone, since each trial checker's
+PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cells and 5381 flops the same way,
+23822 cells of them in its training sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -622,63 +635,68 @@ cells of them in its training sequencer.
      - Flops
    * - ``zss_search``
      - 1
-     - 3297
+     - 3261
      - 547
-   * - ``zss_capture``
-     - 1
-     - 2334
-     - 316
-   * - ``zss_prbs7``
-     - 10
-     - 2310
-     - 230
    * - ``zss_regs``
      - 1
-     - 2034
-     - 395
-   * - ``zss_calib``
+     - 2474
+     - 419
+   * - ``zss_capture``
      - 1
-     - 1975
-     - 354
-   * - ``zss_rd4to16``
-     - 9
-     - 1494
-     - 423
+     - 2343
+     - 316
    * - ``zss_byte``
      - 1
-     - 1384
-     - 195
-   * - ``zss_wcal``
+     - 1988
+     - 314
+   * - ``zss_rd4to16``
+     - 9
+     - 1854
+     - 513
+   * - ``zss_calib``
      - 1
-     - ZQ calibration and duty trim: the comparators' synchronisers, one decision counter and both searches
+     - 1850
+     - 348
    * - ``zss_trial``
      - 9
-     - 1260
-     - 288
-   * - ``zss_align``
-     - 1
-     - 1253
-     - 204
+     - 1467
+     - 351
    * - ``zss_dbi``
      - 1
-     - 1237
+     - 1420
      - 144
+   * - ``zss_align``
+     - 1
+     - 1371
+     - 204
    * - ``zss_calcount``
      - 9
      - 900
      - 207
    * - ``zss_train``
      - 1
-     - 582
-     - 122
+     - 674
+     - 133
+   * - ``zss_wcal``
+     - 1
+     - 505
+     - 65
    * - ``zss_wr16to4``
      - 9
      - 441
      - 162
+   * - ``zss_prbs7``
+     - 1
+     - 231
+     - 23
    * - ``zss_toggle_sync``
      - 36
      - 216
      - 108
+   * - ``zss_lowest``
+     - 2
+     - 38
+     - 0
 
 The steps that brought the count down, and the one that was measured and dropped, are in the attempt record
 "Cells of the byte logic".

@@ -1,4 +1,4 @@
-// Write-side calibration: ZQ and duty trim
+// ZQ calibration and duty trim of the byte
 
 module zss_wcal #(
   parameter int WINDOW       = 16,   // synchronised samples a decision
