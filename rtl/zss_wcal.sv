@@ -2,6 +2,7 @@
 
 module zss_wcal #(
   parameter int WINDOW       = 16,   // synchronised samples a decision
+  parameter int FINE_WINDOW  = 64,   // samples of the comparator trim's last steps
   parameter int ZQ_SETTLE    = 4,    // word clocks a ZQ code settles before its count
   parameter int DUTY_SETTLE  = 64    // word clocks a duty code settles through the detector's filter
 ) (
@@ -41,13 +42,14 @@ module zss_wcal #(
   } mode_t;
 
   localparam logic [6:0] ZQ_LAST    = 7'(ZQ_SETTLE + WINDOW - 1);
+  localparam logic [6:0] FINE_LAST  = 7'(ZQ_SETTLE + FINE_WINDOW - 1);
   localparam logic [6:0] DUTY_LAST  = 7'(DUTY_SETTLE + WINDOW - 1);
 
   mode_t      mode;
   logic [1:0] zq_sync, duty_sync;
   logic [6:0] count;
-  logic [4:0] ones;
-  logic [2:0] step;
+  logic [7:0] ones;
+  logic [3:0] step;
   logic       coarse;
   logic       failed;
   logic       sign;
@@ -78,14 +80,16 @@ module zss_wcal #(
   assign dcdet_swap = mode == DUTY_SWAPPED;
 
   // Count a window of samples after the settling clocks; the majority decides
-  logic       sample, counted, decide, decision;
-  logic [4:0] ones_next;
+  logic       sample, counted, fine, decide, decision;
+  logic [7:0] ones_next, half;
 
   assign sample    = duty_busy ? duty_sync[1] : zq_sync[1];
+  assign fine      = mode == ZQ_TRIM && step >= 4'd5;
   assign counted   = count >= (duty_busy ? 7'(DUTY_SETTLE) : 7'(ZQ_SETTLE));
-  assign decide    = count == (duty_busy ? DUTY_LAST : ZQ_LAST);
-  assign ones_next = ones + 5'(counted && sample);
-  assign decision  = ones_next > 5'(WINDOW / 2);
+  assign decide    = count == (duty_busy ? DUTY_LAST : fine ? FINE_LAST : ZQ_LAST);
+  assign ones_next = ones + 8'(counted && sample);
+  assign half      = fine ? 8'(FINE_WINDOW / 2) : 8'(WINDOW / 2);
+  assign decision  = ones_next > half;
 
   // One-sided search of a replica code: whole legs up from 0, then eighths up from the last whole leg
   // under the first code that flipped. Code 71 without a flip saturates.
@@ -116,10 +120,14 @@ module zss_wcal #(
   end
 
   // Comparator trim by successive approximation, sign first. A decision of 1 means a positive
-  // offset, so the trim is set negative.
+  // offset, so the trim is set negative. A wrong majority near the trip point leaves the result a
+  // step off, so the code above the result and then the result are counted into one sum of ones,
+  // and the code whose count lies nearer half is kept. The two counts lie on either side of half,
+  // so with a negative trim a sum above the window keeps the code above, and with a positive trim
+  // a sum below it.
   logic [5:0] trim_bit, trim_kept;
 
-  assign trim_bit  = 6'b100000 >> (step - 3'd1);
+  assign trim_bit  = 6'b100000 >> (step - 4'd1);
   assign trim_kept = (decision == sign) ? magnitude : magnitude & ~trim_bit;
 
   // Duty search of the lowest code whose decision matches the pass's target. index counts the codes
@@ -186,22 +194,40 @@ module zss_wcal #(
       ones  <= '0;
       case (mode)
         ZQ_TRIM: begin
-          step <= step + 3'd1;
-          if (step == 3'd0) begin
-            sign      <= decision;
-            magnitude <= 6'b100000;
-          end else if (step != 3'd6) begin
-            magnitude <= trim_kept | (trim_bit >> 1);
-          end else begin
-            // Fail when the decision kept its sign even at full scale
-            magnitude <= trim_kept;
-            failed    <= decision == sign && &magnitude;
-            mode      <= ZQ_UP;
-            zq_up     <= '0;
-            coarse    <= 1'b1;
-            if (decision == sign && &magnitude)
-              mode <= ZQ_END;
-          end
+          step <= step + 4'd1;
+          case (step)
+            4'd0: begin
+              sign      <= decision;
+              magnitude <= 6'b100000;
+            end
+
+            // Fail when the decision kept its sign even at full scale, else count one code above
+            4'd6: begin
+              magnitude <= trim_kept + 6'd1;
+              failed    <= decision == sign && &magnitude;
+              if (decision == sign && &magnitude) begin
+                magnitude <= trim_kept;
+                mode      <= ZQ_END;
+              end
+            end
+
+            // Counted one above the result; the count goes on at the result
+            4'd7: begin
+              ones      <= ones_next;
+              magnitude <= magnitude - 6'd1;
+            end
+
+            // Counted at the result
+            4'd8: begin
+              if (sign ? ones_next > 8'(FINE_WINDOW) : ones_next < 8'(FINE_WINDOW))
+                magnitude <= magnitude + 6'd1;
+              mode   <= ZQ_UP;
+              zq_up  <= '0;
+              coarse <= 1'b1;
+            end
+
+            default: magnitude <= trim_kept | (trim_bit >> 1);
+          endcase
         end
 
         ZQ_UP, ZQ_DOWN: begin
@@ -220,10 +246,10 @@ module zss_wcal #(
         end
 
         default: begin
-          step <= step + 3'd1;
+          step <= step + 4'd1;
           if (!duty_match)
             index <= candidate;
-          if (step == 3'd4) begin
+          if (step == 4'd4) begin
             step  <= '0;
             index <= '0;
             if (mode == DUTY_STRAIGHT) begin

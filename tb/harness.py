@@ -23,8 +23,8 @@ START_CAL, START_TRAIN, START_RECENTRE, CLEAR_FLAGS, CLEAR_PRBS, START_ZQ, START
 STATUS_BITS = ("cal_busy", "train_busy", "cal_due", "read_during_cal", "strobe_timeout", "train_done",
                "train_fail", "cal_fail", "zq_busy", "zq_fail", "duty_busy", "duty_fail")
 
-# Longest sequences in word clocks, with margin: ZQ 7 + 17 + 17 decisions of 20, duty 10 of 80
-ZQ_LIMIT_CYCLES = 1200
+# Longest sequences in word clocks, with margin: ZQ about 1050, duty 800
+ZQ_LIMIT_CYCLES = 1500
 DUTY_LIMIT_CYCLES = 1200
 
 
