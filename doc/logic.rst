@@ -423,7 +423,11 @@ majority of 16 synchronised comparator samples, after the code under test has se
 
 1. Comparator trim, with ``zq_en`` and ``zq_cal`` high. The sign comes from the decision at zero trim and the
    magnitude bits 5 to 0 by successive approximation, as in the slicer calibration. A decision of 1 means a
-   positive offset, so the trim is set negative.
+   positive offset, so the trim is set negative. Bits 1 and 0 are decided within a few steps of the trip point,
+   where the comparator's noise is about a step, so they take 64 samples (``FINE_WINDOW``). A wrong majority
+   there still leaves the result a step off now and then, so the code above the result and then the result are
+   counted on 64 samples each, and the trim keeps the code whose count lies nearer half. The two counts go into
+   one sum: with a negative trim a sum above 64 keeps the code above, and with a positive trim a sum below 64.
 2. Pull-up, with ``zq_sel`` low. The pull-up replica drives the ZQ pad against the 400 ohm resistor. Its code
    rises a whole leg at a time from 0 until the decision is 1 (pad above VDD/2), then an eighth at a time from
    the last whole leg under that code. The result is the lowest code whose decision is 1, always approached from
@@ -435,9 +439,9 @@ majority of 16 synchronised comparator samples, after the code under test has se
 DRIVE takes both codes, and so do ``drv_up`` and ``drv_down``, in the clock in which the sequence stops. A
 search that reaches code 71 without a flip, or a comparator whose decision keeps its sign at full-scale trim,
 ends the calibration at once with ``zq_fail`` set and the driver codes unchanged. The comparator trim found
-stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes 7 decisions and each search at most 17, so a
-calibration lasts at most 41 decisions of 20 word clocks (820 word clocks). In the logic bench it took 666 word
-clocks from the command to idle at tt and 566 at ff_0c.
+stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes 5 counts of 20 word clocks and 4 of 68 (372 word
+clocks), and each search at most 17 counts of 20, so a calibration lasts at most 1053 word clocks. In the logic
+bench it took 881 word clocks from the command to idle at tt and 801 at ff_0c.
 
 Duty trim
 ---------
@@ -573,7 +577,7 @@ Results
 
 The logic figures are on the model. The logic bench's cases, its generic cell count, the ZQ and duty trim clocks
 and the flattened and per-part cell counts on the slow Liberty were taken with the ZQ calibration and duty trim
-in the RTL (commit b3c5f44), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The
+in the RTL (commit 1b0ce7b), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The
 calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
 were the same in that run. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
@@ -592,9 +596,9 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Logic bench: cases, failures, unknown outputs after reset
      - 26, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17646, against 17067 without the ZQ calibration and duty trim and 41944 for the replicated logic
+     - 17784, against 17067 without the ZQ calibration and duty trim and 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
-     - 19326, against 18934 without the ZQ calibration and duty trim and 38615 for the replicated logic
+     - 19637, against 18934 without the ZQ calibration and duty trim and 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
      - 21672, 1832 of them buffers, which the floorplan removes (``REMOVE_ABC_BUFFERS``); 41680 for the
        replicated logic
@@ -614,16 +618,16 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
    * - ZQ calibration, command to idle (case ``zq_converges``)
-     - 666 word clocks at tt (codes 47 and 45), 566 at ff_0c (41 and 39); at most 820 by construction
+     - 881 word clocks at tt (codes 47 and 44), 801 at ff_0c (41 and 39); at most 1053 by construction
    * - ZQ calibration with a 40 ohm resistor (case ``zq_out_of_reach``)
-     - ``zq_fail`` after 466 word clocks, driver codes unchanged
+     - ``zq_fail`` after 701 word clocks, driver codes unchanged
    * - Duty trim, command to idle (cases ``duty_converges``, ``duty_never_flips``)
      - 806 word clocks, whether it succeeds or fails
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
-sums to 21033 cells and 3854 flops. ``zss_prbs7`` counts the write generator alone, since each trial checker's
-PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cells and 5381 flops the same way,
-23822 cells of them in its training sequencer.
+sums to 21097 cells and 3858 flops (20324 and 3774 without the ZQ calibration and duty trim). ``zss_prbs7``
+counts the write generator alone, since each trial checker's PRBS7 checker counts with ``zss_trial``. The
+replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of them in its training sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -639,7 +643,7 @@ PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cell
      - 547
    * - ``zss_regs``
      - 1
-     - 2474
+     - 2441
      - 419
    * - ``zss_capture``
      - 1
@@ -647,16 +651,16 @@ PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cell
      - 316
    * - ``zss_byte``
      - 1
-     - 1988
+     - 1991
      - 314
+   * - ``zss_calib``
+     - 1
+     - 1869
+     - 348
    * - ``zss_rd4to16``
      - 9
      - 1854
      - 513
-   * - ``zss_calib``
-     - 1
-     - 1850
-     - 348
    * - ``zss_trial``
      - 9
      - 1467
@@ -675,12 +679,12 @@ PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cell
      - 207
    * - ``zss_train``
      - 1
-     - 674
+     - 677
      - 133
    * - ``zss_wcal``
      - 1
-     - 505
-     - 65
+     - 577
+     - 69
    * - ``zss_wr16to4``
      - 9
      - 441
