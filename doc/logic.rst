@@ -619,8 +619,8 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
      - after 64 word clocks of waiting, codes unchanged
    * - ZQ calibration, command to idle (case ``zq_converges``)
      - 881 word clocks at tt (codes 47 and 44), 801 at ff_0c (41 and 39); at most 1053 by construction
-   * - ZQ calibration with a 40 ohm resistor (case ``zq_out_of_reach``)
-     - ``zq_fail`` after 701 word clocks, driver codes unchanged
+   * - ZQ calibration with a 40 ohm resistor, or with a comparator offset of -200 mV (case ``zq_out_of_reach``)
+     - ``zq_fail`` after 701 or 246 word clocks, driver codes unchanged
    * - Duty trim, command to idle (cases ``duty_converges``, ``duty_never_flips``)
      - 806 word clocks, whether it succeeds or fails
 

@@ -1029,6 +1029,15 @@ async def zq_out_of_reach(dut):
                          % (result["up"], result["down"])))
     results.append(check(int(dut.drv_up.value) == 50 and int(dut.drv_down.value) == 45,
                          "drv_up %d and drv_down %d unchanged" % (int(dut.drv_up.value), int(dut.drv_down.value))))
+
+    # A comparator offset beyond the trim's reach stops the calibration before the searches
+    zq = synthetic_zq("tt", offset_mv=-200.0)
+    byte = await write_side(dut, {"zq": zq}, 57)
+    result = await byte.run_zq()
+    byte.loop.cancel()
+    results.append(check(result["fail"] and result["trim"] == 63 and result["up"] == result["down"] == 48,
+                         "a -200 mV comparator offset sets zq_fail at trim %+d after %d word clocks, codes %d and %d "
+                         "kept" % (result["trim"], result["clocks"], result["up"], result["down"])))
     finish("zq_out_of_reach", results)
 
 
