@@ -1,0 +1,128 @@
+"""Duty bench measurements"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import duty  # noqa: E402
+
+VDD = 0.7
+UI = duty.UI
+
+
+def strobe(times, uis, start, ramp=15e-12):
+    """True and complement of a strobe whose UIs repeat the given list, high in the first, from start."""
+    edges = start + np.cumsum(np.tile(uis, 40))
+    edges = np.concatenate(([start], edges))
+    true = np.zeros_like(times)
+    for count, edge in enumerate(edges):
+        rising = count % 2 == 0
+        part = np.clip((times - edge + ramp / 2) / ramp, 0.0, 1.0)
+        true = np.where(times > edge - ramp / 2, VDD * (part if rising else 1.0 - part), true)
+    return true, VDD - true
+
+
+TIMES = np.arange(0.0, 12e-9, 1e-12)
+
+
+def test_split_known_answer_and_sign():
+    print("even UIs 132 and 128 ps, odd 120 ps: split +10 ps, and -10 ps with true and complement swapped")
+    true, complement = strobe(TIMES, [132e-12, 120e-12, 128e-12, 120e-12], 1e-9)
+    split, edges = duty.even_odd_split(TIMES, true, complement, 2e-9, 4)
+    assert split == pytest.approx(10e-12, abs=0.05e-12)
+    assert len(edges) == 9
+    assert edges[-1] - edges[0] == pytest.approx(4 * 500e-12, abs=0.1e-12)
+    swapped, _ = duty.even_odd_split(TIMES, complement, true, 2e-9, 4)
+    assert swapped == pytest.approx(-10e-12, abs=0.05e-12)
+
+
+def test_split_rejects_garbled_pairs():
+    print("too few periods, a missing edge, a strobe at the wrong rate and NaN all fail")
+    true, complement = strobe(TIMES, [125e-12], 1e-9)
+    with pytest.raises(duty.DutyError):
+        duty.even_odd_split(TIMES, true, complement, 2e-9, 40)
+    stuck = (TIMES > 4.1e-9) & (TIMES < 4.3e-9)
+    with pytest.raises(duty.DutyError):
+        duty.even_odd_split(TIMES, np.where(stuck, VDD, true), np.where(stuck, 0.0, complement), 2e-9, 6)
+    slow, slow_complement = strobe(TIMES, [250e-12], 1e-9)
+    with pytest.raises(duty.DutyError):
+        duty.even_odd_split(TIMES, slow, slow_complement, 2e-9, 4)
+    with pytest.raises(duty.measure.MeasurementError):
+        duty.even_odd_split(TIMES, np.full_like(TIMES, np.nan), complement, 2e-9, 4)
+
+
+def test_period_mean():
+    print("a 30 % pulse of 1 V averages 0.3 V over whole periods; a window outside the run fails")
+    times = np.arange(0.0, 10e-9, 1e-12)
+    values = ((times % 1e-9) < 0.3e-9).astype(float)
+    assert duty.period_mean(times, values, 2e-9, 7e-9) == pytest.approx(0.3, abs=2e-3)
+    assert duty.period_mean(times, 1.0 - values, 2e-9, 7e-9) == pytest.approx(0.7, abs=2e-3)
+    with pytest.raises(duty.DutyError):
+        duty.period_mean(times, values, 2e-9, 11e-9)
+    with pytest.raises(duty.DutyError):
+        duty.period_mean(times, values[:-1], 2e-9, 7e-9)
+
+
+def test_ladder_and_ripple():
+    print("the ladder's poles are 16.4 and 6.1 ns; a 4 GHz sine comes out at |H| of its amplitude")
+    _, _, poles = duty.ladder()
+    assert poles[0] == pytest.approx(16.4e-9, rel=0.01)
+    assert poles[1] == pytest.approx(6.1e-9, rel=0.01)
+    _, _, scaled = duty.ladder(1.2, 1.2)
+    assert scaled[0] == pytest.approx(16.4e-9 * 1.44, rel=0.01)
+    times = np.arange(0.0, 3e-9, 0.5e-12)
+    for amplitude in (0.35, 0.7):
+        wave = amplitude * np.sin(2 * np.pi * 4e9 * times)
+        first, last = 0.5e-9, 2.5e-9
+        expected = amplitude / abs(1 - (2 * np.pi * 4e9) ** 2 * 100e-18 + 1j * 2 * np.pi * 4e9 * 22.5e-9)
+        assert duty.ripple(times, wave, first, last) == pytest.approx(expected, rel=0.02)
+    assert duty.ripple(times, np.full_like(times, 0.35), 0.5e-9, 2.5e-9) == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(duty.DutyError):
+        duty.ripple(times, wave, 2e-9, 1e-9)
+
+
+def test_code_table_and_steps():
+    print("codes between simulated ones are linear; the largest step is found in both orders")
+    codes = [-15, 0, 15]
+    table = duty.code_table(codes, [30.0, 0.0, -15.0])
+    assert table[0] == 30.0 and table[15] == 0.0 and table[-1] == -15.0
+    assert table[5] == pytest.approx(20.0) and table[20] == pytest.approx(-5.0)
+    with pytest.raises(duty.DutyError):
+        duty.code_table([-14, 0, 15], [30.0, 0.0, -15.0])
+    with pytest.raises(duty.DutyError):
+        duty.code_table(codes, [30.0, np.nan, -15.0])
+    assert duty.largest_step([-15, -8, -7, 0], [10.0, 5.0, 3.0, 0.0]) == pytest.approx(2.0)
+    assert duty.largest_step([0, 7, 8, 15], [0.0, -3.0, -5.0, -10.0]) == pytest.approx(2.0)
+    with pytest.raises(duty.DutyError):
+        duty.largest_step([0, 0], [1.0, 2.0])
+
+
+def test_bracket():
+    print("decisions turning 0 to 1 give the bracket around the turn; a turn back fails")
+    assert duty.bracket(-0.128, 0.128, [-0.064, 0.0, 0.064], [0.0, 1.0, 1.0]) == (-0.064, 0.0)
+    assert duty.bracket(-0.128, 0.128, [-0.064, 0.0, 0.064], [0.0, 0.0, 0.0]) == (0.064, 0.128)
+    assert duty.bracket(-0.128, 0.128, [-0.064, 0.0, 0.064], [1.0, 1.0, 1.0]) == (-0.128, -0.064)
+    with pytest.raises(duty.DutyError):
+        duty.bracket(-0.128, 0.128, [-0.064, 0.0, 0.064], [0.0, 1.0, 0.0])
+
+
+def test_detector_cells():
+    print("the mismatched detector uses the mismatched comparator; a detector without one fails")
+    text = (ROOT / "spice" / "zss_slicer.sp").read_text() + (ROOT / "spice" / "zss_dcdet.sp").read_text()
+    cells = duty.detector_cells(text)
+    assert ".subckt zss_slicer_mm " in cells and ".subckt zss_dcdet_mm " in cells
+    assert " zss_slicer_mm\n" in cells.split(".subckt zss_dcdet_mm")[1]
+    assert cells.count("delvtrand=") == len(duty.mismatch.devices(duty.mismatch.subckt(text, "zss_slicer")))
+    with pytest.raises(duty.DutyError):
+        duty.detector_cells(text.replace(" zss_slicer\n.ends zss_dcdet", " other_cell\n.ends zss_dcdet"))
+    print("a second copy of the comparator is taken where it is the same, and fails where it differs")
+    slicer = (ROOT / "spice" / "zss_slicer.sp").read_text()
+    assert duty.detector_cells(text + slicer) == cells
+    with pytest.raises(duty.DutyError):
+        duty.detector_cells(text + slicer.replace("nfin=100", "nfin=90"))
+    with pytest.raises(duty.DutyError):
+        duty.detector_cells((ROOT / "spice" / "zss_dcdet.sp").read_text())
