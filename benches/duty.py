@@ -31,8 +31,8 @@ VIEW_CODES = (-15, 0, 15)
 CARRY_CODES = (-8, -7, 7, 8)
 
 # The pair runs this long before its crossings count, then whole serialiser periods are measured
-SETTLE = 0.75e-9
-MEASURED_PERIODS = 4
+SETTLE = 0.5e-9
+MEASURED_PERIODS = 3
 DECK_STEP = 2e-12
 
 # Driver codes until the logic's ZQ codes are used, eighths of a leg

@@ -55,6 +55,27 @@ Lossless line in the driver bench
    ngspice printed only that the transient was aborted. The driver benches use the RLGC channel model, which
    runs cleanly. The run helper treats an aborted transient as a failed run.
 
+Duty trim step at its carries
+   With one-fin select gates on every bit of the serialiser's duty trim, the carries from 7 to 8 moved the
+   even/odd split of WDQS by 0.83 ps (positive) and 0.87 ps (negative) at tt, against a mean step of 0.70 ps,
+   because the lines of the larger bits were held by the same small gates. Each bit's NAND and inverter now has
+   2^k fins, which brings the largest carry to 0.74 ps.
+
+Duty trim range against the planned step
+   A phase step of 0.25 ps gives at most 7.5 ps of split over the 15 codes of either sign, while the untrimmed
+   split at the memory die's pad is 6.8 ps at tt with the bench's phases 3 ps out of quadrature. The straight
+   and swapped searches also need room beyond it for the detector's offset, so the trim was kept at the
+   smallest unit (one fin of each varactor), which gives 10.4 ps of range and a largest step of 0.74 ps at tt.
+
+Detector offset beyond the duty trim
+   Under its fixed mismatch draw the duty detector's comparator trips at +21.9 mV at tt, which is 8.2 ps of
+   split at the detector's 2.67 mV/ps. The logic removes the offset in duty codes, so the trim must move the
+   split from its untrimmed +6.8 ps to −8.2 ps for the swapped search, 15 ps in all, against the 10.4 ps that
+   full scale gives. The swapped search found no code and the duty bench stops there. This is not fixed yet.
+   The comparator has the slicer's calibration gate and trim, so the logic can null its offset with ``cal``
+   high before the searches, as it does for the ZQ comparator, which leaves one trim step (about 1.3 ps) for the
+   duty codes to remove. The detector's view then needs the trim's table.
+
 Strobe path
 -----------
 
@@ -509,3 +530,14 @@ Opening loop out of reach on the falling slicer
    bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 1.3 mV. Slicer F
    takes its clock from ``clkb``, whose edges are not those of the bench clock, and the trim's offset follows the
    edge. The opening loop now starts with an 8 mV step and reaches 15.8 mV.
+
+Strobe pair at a 4 ps step
+   The duty bench's strobe pair gave an even/odd split of 6.40 ps at code 0 and 9.70 ps of positive range at
+   tt with a 4 ps maximum step, against 6.78 ps and 10.57 ps at 2 ps. A run with twice the settling and 1.5
+   times the measured periods at 2 ps agreed with the shorter one within 0.01 ps, so the error was the step.
+   The pair decks run at 2 ps.
+
+Comparator twice in the duty bench's netlist
+   The bench's netlist holds ``zss_slicer`` once as a cell of its own and once brought along by ``zss_dcdet``,
+   and the mismatch copy of the comparator stopped on two definitions. The bench now takes one copy where the
+   definitions are the same, and stops where they differ.

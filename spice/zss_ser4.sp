@@ -36,8 +36,8 @@ Cc3 c3 vss {0.15f*wirex*cscale}
 * unit at every code and the trim is monotonic by construction. A unit is a 1 fin nmos and a 1 fin
 * pmos varactor, so that both edges of the phase are delayed alike (the nmos one takes charge while
 * the node is high, the pmos one while it is low). One fin is the smallest unit, and it moves a phase
-* by about 0.30 ps at ff_0c and 0.42 ps at ss_0c. The range this gives (over 9 ps of split either
-* way at ff_0c) covers the untrimmed split of 6 to 8 ps with room for the detector's residual offset.
+* by about 0.30 ps at ff_0c and 0.41 ps at ss_0c. The range this gives (8.9 ps of split either way
+* at ff_0c) covers the untrimmed split of 6 to 8 ps with room for the detector's residual offset.
 * A unit is on with its nmos varactor's line at vss and its pmos varactor's line at vdd. One line
 * serves both phases of a pair, which are in antiphase, so the charge that they couple into it cancels.
 Nsgninvn tsignb tsign vss vss nmos_lvt l=20n nfin=1
