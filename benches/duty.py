@@ -21,14 +21,13 @@ from zss.stimulus import pwl_clock, pwl_line  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
 
 UI = lanedecks.UI
-STROBE = lanedecks.STROBE
 PERIOD = lanedecks.PHASE_PERIOD
 START = lanedecks.START
 CODES = tuple(range(-lanedecks.DUTY_CODE_MAX, lanedecks.DUTY_CODE_MAX + 1))
 
-# Codes simulated on transistors: both ends and zero for the view, then the largest carry of each sign
-VIEW_CODES = (-15, 0, 15)
-CARRY_CODES = (-8, -7, 7, 8)
+# Codes simulated on transistors: both ends for the view, then zero and the largest carry of each sign
+VIEW_CODES = (-15, 15)
+CHECK_CODES = (-8, -7, 0, 7, 8)
 
 # The pair runs this long before its crossings count, then whole serialiser periods are measured
 SETTLE = 0.5e-9
@@ -142,7 +141,7 @@ def code_table(codes, values):
     """A value at every code -15..15, linear between the simulated codes, which must include both ends."""
     codes = np.asarray(codes, dtype=float)
     values = np.asarray(values, dtype=float)
-    if codes.shape != values.shape or codes.size < 3 or np.any(np.diff(codes) <= 0) \
+    if codes.shape != values.shape or codes.size < 2 or np.any(np.diff(codes) <= 0) \
             or codes[0] != CODES[0] or codes[-1] != CODES[-1] or not np.all(np.isfinite(values)):
         raise DutyError("a code table needs rising codes from -15 to 15 and one finite value each")
     return np.interp(np.array(CODES, dtype=float), codes, values)
@@ -402,13 +401,14 @@ def detector_view(conditions, folder, drive=None):
     drive["duty"] = 0
     lanedecks.check_drive(drive)
 
-    # Strobe pair at both ends and zero; the codes between follow the identical units linearly
+    # Strobe pair at both ends; the codes between follow the identical units linearly
     runs = pair_runs(conditions, folder, drive, VIEW_CODES, "duty sweep")
     show(runs)
     falling(runs)
 
     # Comparator trip points at the pads' common mode
-    straight_trip, swapped_trip = trip_points(conditions, folder, runs[0]["common"])
+    common = np.mean([run["common"] for run in runs.values()])
+    straight_trip, swapped_trip = trip_points(conditions, folder, common)
     offset = -(straight_trip + swapped_trip) / 2
 
     _, _, poles = ladder(conditions["rscale"], conditions["cscale"])
@@ -442,9 +442,9 @@ def main():
     view_cpu = cpu_seconds()
     runs = state["runs"]
 
-    # The largest carry of each sign
-    runs.update(pair_runs(conditions, folder, state["drive"], CARRY_CODES, "duty carries"))
-    show({code: runs[code] for code in CARRY_CODES})
+    # Zero and the largest carry of each sign, which also check the view's straight line
+    runs.update(pair_runs(conditions, folder, state["drive"], CHECK_CODES, "duty check"))
+    show({code: runs[code] for code in CHECK_CODES})
     falling(runs)
     codes = sorted(runs)
     splits = {code: runs[code]["split"] for code in codes}

@@ -91,8 +91,11 @@ def test_code_table_and_steps():
     table = duty.code_table(codes, [30.0, 0.0, -15.0])
     assert table[0] == 30.0 and table[15] == 0.0 and table[-1] == -15.0
     assert table[5] == pytest.approx(20.0) and table[20] == pytest.approx(-5.0)
+    assert duty.code_table([-15, 15], [30.0, -15.0])[15] == pytest.approx(7.5)
     with pytest.raises(duty.DutyError):
         duty.code_table([-14, 0, 15], [30.0, 0.0, -15.0])
+    with pytest.raises(duty.DutyError):
+        duty.code_table([-15], [30.0])
     with pytest.raises(duty.DutyError):
         duty.code_table(codes, [30.0, np.nan, -15.0])
     assert duty.largest_step([-15, -8, -7, 0], [10.0, 5.0, 3.0, 0.0]) == pytest.approx(2.0)
