@@ -345,7 +345,7 @@ def write_view(path, corner, straight, offset, tau):
 def run_logic(view, folder):
     """The logic's duty sequence on the view; its result, or an error where it fails or flags a failure."""
     if not RUNNER.exists():
-        raise DutyError("the logic's runner %s is missing" % RUNNER.relative_to(ROOT))
+        raise DutyError("the logic's runner %s is missing" % RUNNER)
     out = folder / "logic_result.json"
     if out.exists():
         out.unlink()

@@ -129,3 +129,33 @@ def test_detector_cells():
         duty.detector_cells(text + slicer.replace("nfin=100", "nfin=90"))
     with pytest.raises(duty.DutyError):
         duty.detector_cells((ROOT / "spice" / "zss_dcdet.sp").read_text())
+
+
+def test_logic_runner_failures(tmp_path, monkeypatch):
+    print("a missing runner, a runner that exits 1, a flagged failure and a code out of range all fail")
+    view = tmp_path / "view.json"
+    duty.write_view(view, "tt", np.linspace(0.02, -0.01, 31), -0.005, 16.4e-9)
+    monkeypatch.setattr(duty, "RUNNER", tmp_path / "absent.py")
+    with pytest.raises(duty.DutyError):
+        duty.run_logic(view, tmp_path)
+    runner = tmp_path / "runner.py"
+    monkeypatch.setattr(duty, "RUNNER", runner)
+    script = ("import json, sys\nout = sys.argv[sys.argv.index('--out') + 1]\n"
+              "json.dump({'duty': {'code': %s, 'straight': 9, 'swapped': 11, 'fail': %s, 'clocks': 800}}, open(out, 'w'))\n"
+              "sys.exit(%d)\n")
+    for code, fail, status in (("10", "False", 1), ("10", "True", 0), ("16", "False", 0), ("10.5", "False", 0)):
+        runner.write_text(script % (code, fail, status))
+        with pytest.raises(duty.DutyError):
+            duty.run_logic(view, tmp_path)
+    runner.write_text(script % ("-3", "False", 0))
+    assert duty.run_logic(view, tmp_path)["code"] == -3
+
+
+def test_view_fields():
+    print("the view holds 31 codes, the swapped input as minus the straight one, and rejects a short table")
+    view = duty.write_view(Path("/dev/null"), "ss_0c", np.linspace(0.03, -0.01, 31), -0.0219, 23.6e-9)["duty"]
+    assert view["codes"] == list(range(-15, 16))
+    assert view["straight_mv"][0] == pytest.approx(30.0) and view["swapped_mv"][0] == pytest.approx(-30.0)
+    assert view["offset_mv"] == pytest.approx(-21.9) and view["tau_ns"] == pytest.approx(23.6)
+    with pytest.raises(duty.DutyError):
+        duty.write_view(Path("/dev/null"), "ss_0c", np.zeros(30), 0.0, 1e-8)
