@@ -73,8 +73,9 @@ Detector offset beyond the duty trim
    split from its untrimmed +6.8 ps to −8.2 ps for the swapped search, 15 ps in all, against the 10.4 ps that
    full scale gives. The swapped search found no code and the duty bench stops there. This is not fixed yet.
    The comparator has the slicer's calibration gate and trim, so the logic can null its offset with ``cal``
-   high before the searches, as it does for the ZQ comparator, which leaves one trim step (about 1.3 ps) for the
-   duty codes to remove. The detector's view then needs the trim's table.
+   high before the searches, as it does for the ZQ comparator. At tt the trim moves the trip point by about
+   4 mV a code (magnitude 6 with ``tsign`` low takes it from +21.9 to −3.9 mV), so at most one trim step, about
+   1.5 ps of split, is left for the duty codes to remove. The detector's view then needs the trim's table.
 
 Strobe path
 -----------
