@@ -3,8 +3,8 @@
 
 * two-pole low-pass of each strobe pad
 * 10 kohm on a pad driven through about 50 ohm moves it by under 2 mV. The second stage has four
-* times the first's resistance, so it loads the first little, and its 250 fF keeps the comparator's
-* kickback near 0.5 mV. The ladder's poles are 16.4 and 6.1 ns, and the ripple at the comparator is
+* times the first's resistance, so it loads the first little, and its 250 fF, large against the
+* comparator's input gates, takes the kickback. The ladder's poles are 16.4 and 6.1 ns, and the ripple at the comparator is
 * under 0.01 mV at tt.
 Rp1 inp fp1 {10k*rscale}
 Cp1 fp1 vss {1p*cscale}
