@@ -281,6 +281,9 @@ DUTY_NODES = "dsign dm3 dm2 dm1 dm0"
 DRIVER_CODE_MAX = 71
 DUTY_CODE_MAX = 15
 
+# The logic's reset values: six legs each way and no duty trim
+RESET_DRIVE = {"up": 48, "down": 48, "duty": 0}
+
 
 def leg_selects(code):
     """The eleven select levels of a driver code in eighths of a leg: code // 8 whole legs as a

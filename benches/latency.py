@@ -8,7 +8,6 @@ import subprocess
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +20,6 @@ import blocks  # noqa: E402
 import lanedecks  # noqa: E402
 from lanedecks import START, STROBE, UI  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
-from zss.driver import MeasurementError as DriverError, pick_legs  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
 from zss.stimulus import pwl_bits, pwl_clock, pwl_line  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
@@ -473,17 +471,16 @@ def main():
 def measure_latency(conditions, folder, logic, started):
     vdd = conditions["vdd"]
 
-    # Pick the driver legs and time the strobe path alone at the read code
+    # Time the strobe path alone at the read code
     strobe, strobe_name = blocks.strobe_deck(conditions, (READ_CODE,))
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        legs_run = pool.submit(pick_legs, conditions, folder / "driver_dc")
-        strobe_run = pool.submit(lanedecks.run_deck, strobe, strobe_name, folder / "strobe")
-        legs, _ = legs_run.result()
-        drive = {"up": 8 * legs, "down": 8 * legs, "duty": 0}
-        strobe_run.result()
+    lanedecks.run_deck(strobe, strobe_name, folder / "strobe")
     rise, fall, _ = blocks.strobe_timing(ngspice.read_table(folder / "strobe" / ("%s.dat" % strobe_name)), vdd, [START])
     skew = mid_bit_skew(rise[0], fall[0])
-    say("write: %d driver legs" % legs)
+
+    # The write path runs at the logic's reset codes, six legs, which are the slowest that the ZQ
+    # calibration leaves at the slow corners
+    drive = dict(lanedecks.RESET_DRIVE)
+    say("write: driver codes %(up)d and %(down)d eighths of a leg, duty code %(duty)d" % drive)
     say("read: RDQS pad to slicer clocks at code %d, %.1f ps rising and %.1f ps falling, so DQ leaves the die "
         "%.1f ps after RDQS to be sampled mid-bit" % (READ_CODE, rise[0] * 1e12, fall[0] * 1e12, skew * 1e12))
 
@@ -535,7 +532,8 @@ def measure_latency(conditions, folder, logic, started):
     show("write_ph180_edges", write_edges, "%d")
     show("read_code", READ_CODE, "%d")
     show("read_dq_skew_ps", skew * 1e12, "%.1f")
-    show("legs", legs, "%d")
+    show("driver_up_code", drive["up"], "%d")
+    show("driver_down_code", drive["down"], "%d")
     show("read_logic_setup_ps", read["logic_setup"] * 1e12, "%.1f")
     show("read_logic_hold_ps", read["logic_hold"] * 1e12, "%.1f")
     show("read_slicer_setup_ps", read["slicer_setup"] * 1e12, "%.1f")
@@ -550,6 +548,6 @@ if __name__ == "__main__":
         sys.exit(run_logic(sys.argv[2]))
     try:
         sys.exit(main())
-    except (ngspice.SimulationError, measure.MeasurementError, DriverError, OSError) as error:
+    except (ngspice.SimulationError, measure.MeasurementError, OSError) as error:
         print("latency failed: %s" % error, file=sys.stderr)
         sys.exit(1)
