@@ -339,6 +339,9 @@ def write_deck(conditions, drive, data, neighbour_a, neighbour_b):
              "xwdqsc zero one zero one ph0_wdqs ph90_wdqs ph180_wdqs ph270_wdqs %s wdqs_c_pad "
              "vdd_ser_wdqs vdd_drv_wdqs 0 zss_wrpath\n" % (selects, selects, selects))
 
+    # The duty detector idles on the strobe pads, its clock held low
+    deck += "xdet wdqs_t_pad wdqs_c_pad %s det_q vdd 0 zss_dcdet\n" % " ".join(["zero"] * 10)
+
     # Neighbours from bench drivers, one aligned and one half a UI late
     deck += pwl_line("na", "na", pwl_bits(neighbour_a, UI, neighbour_start(0), 0.0, vdd, NEIGHBOUR_EDGE), series=50)
     deck += pwl_line("nb", "nb", pwl_bits(neighbour_b, UI, neighbour_start(1), 0.0, vdd, NEIGHBOUR_EDGE), series=50)
