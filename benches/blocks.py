@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy import linalg, sparse
+from scipy import sparse
+from scipy.sparse import linalg as sparse_linalg
 from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +20,7 @@ for path in (ROOT, ROOT / "benches"):
 import lanedecks  # noqa: E402
 from lanedecks import NEIGHBOUR_EDGE, START, STROBE, UI  # noqa: E402
 from model import compare, eye, read, view  # noqa: E402
-from model.edges import EdgePair, waveform  # noqa: E402
+from model.edges import EdgePair, SerialEdges, runs_before, waveform  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
 from zss.driver import pick_legs  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
@@ -38,14 +39,24 @@ OTHER_TEMPERATURE = {"ss": {0: 105, 105: 0}, "ff": {0: 105, 105: 0}}
 CODE_PERIODS = 4
 CODE_ADVANCE = STROBE
 
-# The write edges are fitted to a stretch of PRBS7 (another seed than the lane's), so they carry the
-# serialiser's mean pattern-dependent delay; each response settles within its span. Elsewhere runs of
-# bits let each edge settle before the next one starts.
-WRITE_BITS = 40
+# The write edges are fitted to four periods of PRBS7 (127 bits each, from another seed than the
+# lane's), so every pattern of seven bits starts once at each of the serialiser's four bit positions;
+# each response settles within its span. Elsewhere runs of bits let each edge settle before the next
+# one starts.
+WRITE_BITS = 4 * 127
 WRITE_SEED = 0x41
-DRIVER_SPAN = 2 * UI
+DRIVER_SPAN = 3 * UI
 FAR_SPAN = 5 * UI
 FIT_STEP = 1e-12
+
+# Bit k of the stream is launched by write phase k mod 4, and each change takes the edge pair of its
+# position and of the run of equal bits before it (one, two, three, four or more). The run classes are
+# needed because at ss_105c the driver's pad crosses up to 5 ps later after a run of four or more
+# equal bits than superposed edges predict. Each response may begin a UI before its change, since an
+# edge followed at once by another comes out differently from one followed by a run.
+POSITIONS = 4
+RUN_CLASSES = 4
+FIT_LEAD = UI
 CROSSTALK_RUN = 5
 READ_RUN = 5
 
@@ -112,49 +123,78 @@ def prbs_pattern(count, seed, lead=8, tail=6):
 
 
 def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
-    """The rising and falling responses that fit a waveform of a bit stream best, as an EdgePair.
+    """The one rising and one falling response that fit a waveform of a bit stream best, as an EdgePair.
 
-    The waveform is taken as the double-edge superposition of the bits (bit k begins at
-    start + k*ui, bit 0 low and held low before it): each change adds its direction's response,
-    zero before the change and settled span after it. The responses on a grid of step and the low
-    level are the least-squares solution over the whole waveform from the start of bit 0.
+    The same fit as fitted_serial with one bit position and one run class.
+    """
+    return fitted_serial(times, values, bits, start, ui, span, positions=1, runs=1, step=step).pairs[0][0]
+
+
+def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, runs=RUN_CLASSES, lead=0.0,
+                  step=FIT_STEP):
+    """The rising and falling responses of each bit position and run class that fit a waveform best.
+
+    The waveform is taken as the double-edge superposition of the bits (bit k begins at start + k*ui,
+    bit 0 low and held low before it): each change adds the response of its direction, of its
+    position k mod positions and of the run of equal bits before it (1 to runs, the last class
+    holding longer runs too), zero until lead before the change and settled span after it. Every
+    response settles to one swing. The responses on a grid of step, the low level and the swing are the
+    least-squares solution over the whole waveform from the start of bit 0. Returns SerialEdges.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 8 or not np.all(np.isin(bits, (0, 1))) or bits[0] != 0:
         raise BlocksError("a fit needs eight or more bits of 0 and 1, the first 0")
+    if positions < 1 or runs < 1:
+        raise BlocksError("a fit needs one or more bit positions and run classes")
     changes = np.nonzero(np.diff(bits))[0] + 1
-    if not (np.any(bits[changes] == 1) and np.any(bits[changes] == 0)):
-        raise BlocksError("a fit needs rising and falling changes")
+    classes = np.minimum(runs_before(bits), runs)[changes] - 1
+    slots = 2 * (runs * (changes % positions) + classes) + (bits[changes] == 0)
+    for slot in range(2 * positions * runs):
+        if not np.any(slots == slot):
+            raise BlocksError("the bits hold no %s change at position %d after a run of %d%s" % (
+                ("rising", "falling")[slot % 2], slot // (2 * runs), slot // 2 % runs + 1,
+                " or more" if slot // 2 % runs == runs - 1 else ""))
     stop = start + bits.size * ui
     grid = np.arange(start, min(stop, np.asarray(times)[-1]), step)
     if grid.size < 2 or grid[-1] < start + (changes[-1] * ui + span):
         raise BlocksError("the waveform ends before the last response settles")
     observed = measure.sample(times, values, grid)
 
-    # Columns: low level, then the rising and the falling response at 0, step, ..., span
-    points = int(round(span / step)) + 1
+    # Columns: low level, swing, then each slot's response at 0, step, ..., the last point before
+    # span; from span on a response holds plus or minus the swing
+    points = int(round((span + lead) / step))
     rows = [np.arange(grid.size)]
     columns = [np.zeros(grid.size, dtype=int)]
     weights = [np.ones(grid.size)]
-    for change in changes:
-        offset = 1 + (0 if bits[change] else points)
-        tau = np.round((grid - start - change * ui) / step, 6)
-        inside = np.nonzero((tau >= 0) & (tau < points - 1))[0]
+    for change, slot in zip(changes, slots):
+        offset = 2 + points * slot
+        settled = -1.0 if slot % 2 else 1.0
+        tau = np.round((grid - start - change * ui + lead) / step, 6)
+        inside = np.nonzero((tau >= 0) & (tau < points))[0]
         whole = np.floor(tau[inside]).astype(int)
         part = tau[inside] - whole
-        beyond = np.nonzero(tau >= points - 1)[0]
-        rows += [inside, inside, beyond]
-        columns += [offset + whole, offset + whole + 1, np.full(beyond.size, offset + points - 1)]
-        weights += [1.0 - part, part, np.ones(beyond.size)]
+        last = whole == points - 1
+        beyond = np.nonzero(tau >= points)[0]
+        rows += [inside, inside[~last], inside[last], beyond]
+        columns += [offset + whole, offset + whole[~last] + 1, np.ones(np.count_nonzero(last), dtype=int),
+                    np.ones(beyond.size, dtype=int)]
+        weights += [1.0 - part, part[~last], settled * part[last], np.full(beyond.size, settled)]
     design = sparse.csr_matrix((np.concatenate(weights), (np.concatenate(rows), np.concatenate(columns))),
-                               shape=(grid.size, 1 + 2 * points))
+                               shape=(grid.size, 2 + 2 * positions * runs * points))
+
+    # The normal equations are sparse, as each response meets only the changes near its own
     try:
-        factor = linalg.cho_factor((design.T @ design).toarray())
-    except linalg.LinAlgError:
-        raise BlocksError("the bits do not pin down both responses") from None
-    solution = linalg.cho_solve(factor, design.T @ observed)
-    low, rise, fall = solution[0], solution[1:1 + points], solution[1 + points:]
-    return EdgePair(step, low + rise, low + rise[-1] + fall, low, low + rise[-1])
+        factor = sparse_linalg.splu((design.T @ design).tocsc(), permc_spec="MMD_AT_PLUS_A")
+    except RuntimeError:
+        raise BlocksError("the bits do not pin down every response") from None
+    solution = factor.solve(design.T @ observed)
+    if not np.all(np.isfinite(solution)):
+        raise BlocksError("the bits do not pin down every response")
+    low, swing = solution[0], solution[1]
+    responses = solution[2:].reshape(positions, runs, 2, points)
+    pairs = [[EdgePair(step, np.append(low + rise, low + swing), np.append(low + swing + fall, low), low, low + swing,
+                       start=-lead) for rise, fall in row] for row in responses]
+    return SerialEdges(pairs)
 
 
 def bit_changes(changes, first, spacing=UI):
@@ -625,9 +665,9 @@ def write_edges(folder):
     the start of its bit."""
     bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
     table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
-    driver = fitted_edges(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN)
+    driver = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD)
     table = ngspice.read_table(Path(folder) / "far" / "far.dat")
-    far = fitted_edges(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN)
+    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD)
     table = ngspice.read_table(Path(folder) / "crosstalk" / "crosstalk.dat")
     crosstalk = [edge_pair(table["time"], table["v(dq_far)"], bit_changes(changes, lanedecks.neighbour_start(index)),
                            0.0, CROSSTALK_RUN * UI, quiet=True)

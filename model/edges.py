@@ -103,12 +103,91 @@ class EdgePair:
         return float(min(slopes))
 
 
-def waveform(edges, bits, ui, start, times, before=0):
+class SerialEdges:
+    """Edge pairs of a serialiser's output, one for each bit position and run class.
+
+    A change at bit k takes pairs[k mod positions][class - 1], where the class is the number of equal
+    bits before the change, capped at the number of run classes (the last class holds that many
+    bits or more). Every pair must lie on the same grid and settle to the same low and high levels,
+    so that a change leaves the line where the next change's pair expects it.
+    """
+
+    def __init__(self, pairs, tolerance=1e-6):
+        try:
+            pairs = tuple(tuple(row) for row in pairs)
+        except TypeError:
+            raise EdgeError("pairs must be a table of EdgePairs, one row for each position") from None
+        if not pairs or not pairs[0] or any(len(row) != len(pairs[0]) for row in pairs) \
+                or not all(isinstance(pair, EdgePair) for row in pairs for pair in row):
+            raise EdgeError("pairs must be a full table of EdgePairs, one row for each position")
+        first = pairs[0][0]
+        limit = tolerance * max(first.swing, 1e-12)
+        for pair in (pair for row in pairs for pair in row):
+            if pair.dt != first.dt or pair.start != first.start or pair.rise.size != first.rise.size:
+                raise EdgeError("the pairs lie on different grids")
+            if abs(pair.low - first.low) > limit or abs(pair.high - first.high) > limit:
+                raise EdgeError("the pairs settle to different levels")
+        self.pairs = pairs
+
+    @property
+    def positions(self):
+        return len(self.pairs)
+
+    @property
+    def runs(self):
+        return len(self.pairs[0])
+
+    def pair(self, position, run):
+        """The pair of a change at a bit position after run equal bits."""
+        return self.pairs[position % self.positions][min(max(run, 1), self.runs) - 1]
+
+    dt = property(lambda self: self.pairs[0][0].dt)
+    start = property(lambda self: self.pairs[0][0].start)
+    stop = property(lambda self: self.pairs[0][0].stop)
+    times = property(lambda self: self.pairs[0][0].times)
+    low = property(lambda self: self.pairs[0][0].low)
+    high = property(lambda self: self.pairs[0][0].high)
+    swing = property(lambda self: self.pairs[0][0].swing)
+
+    def crossing(self, level):
+        """Mean of every pair's crossing of level."""
+        return float(np.mean([pair.crossing(level) for row in self.pairs for pair in row]))
+
+    def slope(self, level):
+        """Least of every pair's slope at level."""
+        return float(min(pair.slope(level) for row in self.pairs for pair in row))
+
+
+def table(edges):
+    """The pairs of an EdgePair (one position, one run class) or of SerialEdges, by position and run class."""
+    if isinstance(edges, EdgePair):
+        return ((edges,),)
+    if isinstance(edges, SerialEdges):
+        return edges.pairs
+    raise EdgeError("edges must be an EdgePair or SerialEdges, got %r" % type(edges).__name__)
+
+
+def runs_before(bits, before=0):
+    """The number of equal bits before each bit (the bits before bit 0 all hold before, counted as many)."""
+    bits = np.asarray(bits, dtype=int)
+    runs = np.empty(bits.size, dtype=int)
+    run = bits.size + 1
+    previous = before
+    for k, bit in enumerate(bits):
+        runs[k] = run
+        run = run + 1 if bit == previous else 1
+        previous = bit
+    return runs
+
+
+def waveform(edges, bits, ui, start, times, before=0, position=0):
     """Double-edge superposition of a bit stream, evaluated at times.
 
     Bit k begins at start + k*ui; before that the line holds the level of bit `before`. Every
-    0-to-1 change adds the rising response at its instant and every 1-to-0 change the falling one.
+    0-to-1 change adds the rising response at its instant and every 1-to-0 change the falling one,
+    with SerialEdges each of the pair of its position (position + k for bit k) and run class.
     """
+    pairs = table(edges)
     bits = np.asarray(bits, dtype=int)
     if bits.ndim != 1 or bits.size == 0 or not np.all(np.isin(bits, (0, 1))) or before not in (0, 1):
         raise EdgeError("bits must be a non-empty list of 0 and 1")
@@ -116,17 +195,20 @@ def waveform(edges, bits, ui, start, times, before=0):
         raise EdgeError("UI must be positive")
     times = np.asarray(times, dtype=float)
     previous = np.concatenate(([before], bits[:-1]))
+    runs = np.minimum(runs_before(bits, before), len(pairs[0]))
     values = np.full(times.shape, edges.high if before else edges.low)
     for k in np.nonzero(bits != previous)[0]:
+        pair = pairs[(position + k) % len(pairs)][runs[k] - 1]
         tau = times - (start + k * ui)
-        values = values + (edges.rise_step(tau) if bits[k] else edges.fall_step(tau))
+        values = values + (pair.rise_step(tau) if bits[k] else pair.fall_step(tau))
     return values
 
 
-def pulse(edges, ui):
-    """Single-bit pulse (a 1 between zeros, beginning at t = 0) on the edges' own grid, one UI longer.
+def pulse(edges, ui, position=0):
+    """Single-bit pulse (a 1 between zeros, beginning at t = 0 at position) on the edges' own grid,
+    one UI longer.
 
     Returns (times, values).
     """
-    times = edges.start + edges.dt * np.arange(edges.rise.size + int(np.ceil(ui / edges.dt)))
-    return times, waveform(edges, [1, 0], ui, 0.0, times)
+    times = edges.start + edges.dt * np.arange(edges.times.size + int(np.ceil(ui / edges.dt)))
+    return times, waveform(edges, [1, 0], ui, 0.0, times, position=position)

@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.special import erfc, ndtri
 
+from model.edges import table
+
 RJ_RMS = 0.5e-12
 NOISE_RMS = 3e-3
 SOURCE_BER = 1e-3
@@ -47,25 +49,36 @@ class Eye:
 def worst_eye(victim, ui, threshold, aggressors=(), step=None):
     """Noise-free peak-distortion eye: the worst pattern of the victim and of every aggressor.
 
-    aggressors is a list of (EdgePair, offset) with the aggressor's bit k beginning at
-    offset + k*ui, its data independent of the victim's.
+    The victim is an EdgePair or SerialEdges; with SerialEdges a bit at each position is judged
+    with its own pairs and the bits around it with theirs, each change with the pair of the run
+    before it, and the eye is the worst of the positions at each sampling instant after the bit
+    begins. aggressors is a list of (EdgePair, offset) with
+    the aggressor's bit k beginning at offset + k*ui, its data independent of the victim's.
     """
     phases = _phases(victim, ui, step, margin=0.0)
-    lowest, _ = _bounds(victim, ui, phases, 0.0, fixed=1, base=victim.low)
-    _, highest = _bounds(victim, ui, phases, 0.0, fixed=0, base=victim.low)
+    crosstalk_low = crosstalk_high = 0.0
     for edges, offset in _checked(aggressors):
         low, high = _bounds(edges, ui, phases, offset, fixed=None, base=0.0)
-        lowest = lowest + low
-        highest = highest + high
+        crosstalk_low = crosstalk_low + low
+        crosstalk_high = crosstalk_high + high
+
+    # take the worst position
+    margin = opening = np.inf
+    for position in range(len(table(victim))):
+        lowest, _ = _bounds(victim, ui, phases, 0.0, fixed=1, base=victim.low, position=position)
+        _, highest = _bounds(victim, ui, phases, 0.0, fixed=0, base=victim.low, position=position)
+        lowest = lowest + crosstalk_low
+        highest = highest + crosstalk_high
+        margin = np.minimum(margin, np.minimum(lowest - threshold, threshold - highest))
+        opening = np.minimum(opening, lowest - highest)
 
     # find the open run
-    margin = np.minimum(lowest - threshold, threshold - highest)
     left, right = _open_run(phases, margin)
     if left is None:
         centre = float(phases[np.argmax(margin)])
         return Eye(0.0, 0.0, centre, centre, centre, 0.0)
     inside = (phases >= left) & (phases <= right)
-    height = float(np.max((lowest - highest)[inside])) if inside.any() else 0.0
+    height = float(np.max(opening[inside])) if inside.any() else 0.0
     return Eye(max(height, 0.0), (right - left) / ui, left, right, (left + right) / 2, 0.0)
 
 
@@ -73,8 +86,9 @@ class StatisticalEye:
     """Statistical eye from the distribution of ISI and crosstalk, with random jitter and noise.
 
     Every pattern of the victim's and of each aggressor's bits weighs the same, the noise (V rms)
-    is added to the sample and the jitter (s rms) moves the sampling instant. The bathtub holds
-    the BER against the sampling instant; an eye is read from it down to SOURCE_BER.
+    is added to the sample and the jitter (s rms) moves the sampling instant. With SerialEdges
+    each bit position has its own distributions, and the bathtub holds the worst position's BER
+    against the sampling instant; an eye is read from it down to SOURCE_BER.
     Extrapolation is Q-scale (Gaussian tail): below SOURCE_BER each edge moves in by (Q(ber) - Q(SOURCE_BER)) * sigma_time.
     sigma_time is the rms sum of the jitter and of the noise over the victim's slower edge slope
     at the threshold; the height loses 2 (Q(ber) - Q(SOURCE_BER)) * noise.
@@ -96,22 +110,24 @@ class StatisticalEye:
         if not resolution > 0:
             raise EyeError("voltage resolution must be positive")
 
-        # add the aggressors and the noise
-        ones = _distribution(victim, ui, self.phases, 0.0, 1, victim.low, resolution)
-        zeros = _distribution(victim, ui, self.phases, 0.0, 0, victim.low, resolution)
-        for edges, offset in aggressors:
-            crosstalk = _distribution(edges, ui, self.phases, offset, None, 0.0, resolution)
-            ones = ones.plus(crosstalk)
-            zeros = zeros.plus(crosstalk)
+        # add the aggressors and the noise to each position
+        others = [_distribution(edges, ui, self.phases, offset, None, 0.0, resolution) for edges, offset in aggressors]
         if noise > 0:
-            ones = ones.plus(_Distribution.gaussian(noise, resolution, len(self.phases)))
-            zeros = zeros.plus(_Distribution.gaussian(noise, resolution, len(self.phases)))
-        self.ones = ones
-        self.zeros = zeros
+            others.append(_Distribution.gaussian(noise, resolution, len(self.phases)))
+        self.ones = []
+        self.zeros = []
+        for position in range(len(table(victim))):
+            ones = _distribution(victim, ui, self.phases, 0.0, 1, victim.low, resolution, position)
+            zeros = _distribution(victim, ui, self.phases, 0.0, 0, victim.low, resolution, position)
+            for other in others:
+                ones = ones.plus(other)
+                zeros = zeros.plus(other)
+            self.ones.append(ones)
+            self.zeros.append(zeros)
 
-        # spread the BER by the jitter
-        still = 0.5 * (ones.below(threshold) + zeros.above(threshold))
-        self.ber = _spread(self.phases, still, jitter)
+        # spread the BER by the jitter and keep the worst position
+        self.ber = np.max([_spread(self.phases, 0.5 * (ones.below(threshold) + zeros.above(threshold)), jitter)
+                           for ones, zeros in zip(self.ones, self.zeros)], axis=0)
 
     def bathtub(self):
         """(phases, ber): the BER against the sampling instant in seconds."""
@@ -141,13 +157,14 @@ class StatisticalEye:
 
         # take the height between quantiles
         inside = (self.phases >= left) & (self.phases <= right)
-        opening = self.ones.quantile(ber) - self.zeros.quantile(1 - ber)
+        opening = np.min([ones.quantile(ber) - zeros.quantile(1 - ber) for ones, zeros in zip(self.ones, self.zeros)],
+                         axis=0)
         height = float(np.max(opening[inside])) if inside.any() else 0.0
         return Eye(max(height, 0.0), (right - left) / self.ui, left, right, (left + right) / 2, ber)
 
 
 def statistical_eye(victim, ui, threshold, aggressors=(), jitter=RJ_RMS, noise=NOISE_RMS, step=None):
-    """StatisticalEye of a victim EdgePair and its (EdgePair, offset) aggressors at a threshold."""
+    """StatisticalEye of a victim EdgePair or SerialEdges and its (EdgePair, offset) aggressors at a threshold."""
     return StatisticalEye(victim, ui, threshold, aggressors, jitter, noise, step)
 
 
@@ -172,43 +189,74 @@ def _checked(aggressors):
 
 
 def _phases(victim, ui, step, margin):
-    """Sampling instants from one UI before to one UI after the peak of the victim's pulse."""
+    """Sampling instants from one UI before to one UI after the peak of the victim's pulse (at its
+    first position, after a long run)."""
     if not ui > 0:
         raise EyeError("UI must be positive")
     if victim.swing <= 0:
         raise EyeError("the victim has no swing")
     step = max(victim.dt, ui / 250) if step is None else step
-    times = victim.start + victim.dt * np.arange(victim.rise.size + int(np.ceil(ui / victim.dt)))
-    pulse = victim.rise_step(times) + victim.fall_step(times - ui)
+    pair = table(victim)[0][-1]
+    times = pair.start + pair.dt * np.arange(pair.rise.size + int(np.ceil(ui / pair.dt)))
+    pulse = pair.rise_step(times) + pair.fall_step(times - ui)
     peak = times[np.argmax(pulse)]
     count = int(np.ceil((ui + margin) / step))
     return peak + step * np.arange(-count, count + 1)
 
 
-def _cursors(edges, ui, phases, offset):
-    """Bit indices whose edges reach the phases, with the rising and falling steps of each."""
+def _cursors(edges, ui, phases, offset, position=0):
+    """Bit indices whose edges reach the phases, with the rising and falling steps of each.
+
+    Bit 0 lies at position, so bit i takes the pairs of position + i. The steps are indexed by
+    bit, run class and phase.
+    """
+    pairs = table(edges)
     first = int(np.floor((phases[0] - offset - edges.stop) / ui)) - 1
     last = int(np.ceil((phases[-1] - offset - edges.start) / ui)) + 1
     indices = np.arange(first, last + 1)
     tau = phases[None, :] - offset - indices[:, None] * ui
-    return indices, edges.rise_step(tau), edges.fall_step(tau)
+    shape = (indices.size, len(pairs[0]), phases.size)
+    rise = np.empty(shape)
+    fall = np.empty(shape)
+    for index, row in enumerate(pairs):
+        rows = (position + indices) % len(pairs) == index
+        for run, pair in enumerate(row):
+            rise[rows, run] = pair.rise_step(tau[rows])
+            fall[rows, run] = pair.fall_step(tau[rows])
+    return indices, rise, fall
 
 
-def _bounds(edges, ui, phases, offset, fixed, base):
-    """Least and largest value over all patterns, with bit 0 held at fixed (None for free)."""
-    indices, rise, fall = _cursors(edges, ui, phases, offset)
-    lowest = np.array([np.full(phases.size, base), np.full(phases.size, base + edges.swing)])
+def _runs(steps):
+    """Run classes after each run class once the bit repeats: one longer, the last one kept."""
+    runs = steps.shape[1]
+    return [min(run + 1, runs - 1) for run in range(runs)]
+
+
+def _bounds(edges, ui, phases, offset, fixed, base, position=0):
+    """Least and largest value over all patterns, with bit 0 (at position) held at fixed (None for free).
+
+    The states are the level and the run class of the last bit; the first bit may have any run.
+    """
+    indices, rise, fall = _cursors(edges, ui, phases, offset, position)
+    runs = rise.shape[1]
+    lowest = np.array([np.full((runs, phases.size), base), np.full((runs, phases.size), base + edges.swing)])
     highest = lowest.copy()
     if fixed is not None and indices[0] == 0:
         lowest[1 - fixed], highest[1 - fixed] = np.inf, -np.inf
+    longer = _runs(rise)
     for row in range(1, indices.size):
-        change = [[0.0, rise[row]], [fall[row], 0.0]]
-        new_low = np.array([np.minimum(lowest[0] + change[0][b], lowest[1] + change[1][b]) for b in (0, 1)])
-        new_high = np.array([np.maximum(highest[0] + change[0][b], highest[1] + change[1][b]) for b in (0, 1)])
+        new_low = np.full_like(lowest, np.inf)
+        new_high = np.full_like(highest, -np.inf)
+        for b, steps in ((0, fall[row]), (1, rise[row])):
+            for run in range(runs):
+                new_low[b, longer[run]] = np.minimum(new_low[b, longer[run]], lowest[b, run])
+                new_high[b, longer[run]] = np.maximum(new_high[b, longer[run]], highest[b, run])
+            new_low[b, 0] = np.minimum(new_low[b, 0], np.min(lowest[1 - b] + steps, axis=0))
+            new_high[b, 0] = np.maximum(new_high[b, 0], np.max(highest[1 - b] + steps, axis=0))
         if fixed is not None and indices[row] == 0:
             new_low[1 - fixed], new_high[1 - fixed] = np.inf, -np.inf
         lowest, highest = new_low, new_high
-    return lowest.min(axis=0), highest.max(axis=0)
+    return lowest.min(axis=(0, 1)), highest.max(axis=(0, 1))
 
 
 class _Distribution:
@@ -258,40 +306,42 @@ class _Distribution:
         return np.array([np.interp(probability, row, upper) for row in cumulative])
 
 
-def _distribution(edges, ui, phases, offset, fixed, base, resolution):
-    """Distribution over all patterns (each bit 0 or 1 with equal weight), bit 0 held at fixed."""
-    indices, rise, fall = _cursors(edges, ui, phases, offset)
+def _distribution(edges, ui, phases, offset, fixed, base, resolution, position=0):
+    """Distribution over all patterns (each bit 0 or 1 with equal weight), bit 0 (at position) held at fixed."""
+    indices, rise, fall = _cursors(edges, ui, phases, offset, position)
+    runs = rise.shape[1]
 
     # Size the grid from the bounds of the free patterns. Each partial sum is the value of the
     # pattern that stops changing at that bit, so it lies inside them.
     lowest, highest = (float(np.min(bound)) if index == 0 else float(np.max(bound))
-                       for index, bound in enumerate(_bounds(edges, ui, phases, offset, None, base)))
+                       for index, bound in enumerate(_bounds(edges, ui, phases, offset, None, base, position)))
     origin = np.floor(lowest / resolution) * resolution
     size = int(np.ceil((highest - origin) / resolution)) + 2
     rows = phases.size
 
-    # start from the first bit's level
-    mass = np.zeros((2, rows, size))
+    # Start from the first bit's level, its run classes as often as random bits give them
+    share = np.array([0.5 ** (run + 1) for run in range(runs - 1)] + [0.5 ** (runs - 1)])
+    mass = np.zeros((2, runs, rows, size))
     for b in (0, 1):
-        mass[b] = _shifted(_delta(rows, size), (base + b * edges.swing - origin) / resolution)
+        mass[b] = share[:, None, None] * _shifted(_delta(rows, size), (base + b * edges.swing - origin) / resolution)
     mass *= 0.5
     if fixed is not None and indices[0] == 0:
         mass[fixed] *= 2.0
         mass[1 - fixed] = 0.0
 
     # add each later bit's edge
+    longer = _runs(rise)
     for row in range(1, indices.size):
-        rise_cells = rise[row] / resolution
-        fall_cells = fall[row] / resolution
-        zero = mass[0] + _shifted(mass[1], fall_cells)
-        one = _shifted(mass[0], rise_cells) + mass[1]
+        new = np.zeros_like(mass)
+        for b, steps in ((0, fall[row]), (1, rise[row])):
+            for run in range(runs):
+                new[b, longer[run]] += mass[b, run]
+                new[b, 0] += _shifted(mass[1 - b, run], steps[run] / resolution)
+        mass = new * 0.5
         if fixed is not None and indices[row] == 0:
-            mass = np.array([zero, one]) * 0.5
             mass[fixed] *= 2.0
             mass[1 - fixed] = 0.0
-        else:
-            mass = np.array([zero, one]) * 0.5
-    return _Distribution(origin, resolution, mass[0] + mass[1])
+    return _Distribution(origin, resolution, mass.sum(axis=(0, 1)))
 
 
 def _delta(rows, size):
