@@ -160,8 +160,8 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
         raise BlocksError("the waveform ends before the last response settles")
     observed = measure.sample(times, values, grid)
 
-    # Columns: low level, swing, then each slot's response at 0, step, ..., the last point before
-    # span; from span on a response holds plus or minus the swing
+    # Columns: low level, swing, then each slot's response from lead before its change to the last
+    # step before span after it; from span on a response holds plus or minus the swing
     points = int(round((span + lead) / step))
     rows = [np.arange(grid.size)]
     columns = [np.zeros(grid.size, dtype=int)]
