@@ -509,3 +509,16 @@ Opening loop out of reach on the falling slicer
    bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 1.3 mV. Slicer F
    takes its clock from ``clkb``, whose edges are not those of the bench clock, and the trim's offset follows the
    edge. The opening loop now starts with an 8 mV step and reaches 15.8 mV.
+
+Model
+-----
+
+Write edges that superposition could not carry
+   The model's peak-distortion write eye at ss_105c was 0.859 UI against the lane's transistor eye of 0.784 UI,
+   although a worst case over every pattern must not be wider, and on the lane's own bits it was 11.2 % wider.
+   One pair of edge responses, fitted to 40 bits of
+   PRBS7, held neither the serialiser's four bit positions nor the delay that grows with the run of equal bits
+   before a change (about 5 ps more after four or more bits than superposed edges give, in the driver-alone
+   run). The model now fits a pair for each bit position and each run class (one to four or more bits) to four
+   periods of PRBS7, each response from a UI before its change, and every eye is the worst of the positions.
+   The model's eye is then 0.771 UI at ss_105c, and the width error 4.1 %.
