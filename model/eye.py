@@ -52,8 +52,8 @@ def worst_eye(victim, ui, threshold, aggressors=(), step=None):
     The victim is an EdgePair or SerialEdges; with SerialEdges a bit at each position is judged
     with its own pairs and the bits around it with theirs, each change with the pair of the run
     before it, and the eye is the worst of the positions at each sampling instant after the bit
-    begins. aggressors is a list of (EdgePair, offset) with
-    the aggressor's bit k beginning at offset + k*ui, its data independent of the victim's.
+    begins. aggressors is a list of (EdgePair, offset) with the aggressor's bit k beginning at
+    offset + k*ui, its data independent of the victim's.
     """
     phases = _phases(victim, ui, step, margin=0.0)
     crosstalk_low = crosstalk_high = 0.0
