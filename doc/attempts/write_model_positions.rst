@@ -64,4 +64,33 @@ bits starts once at each position, and the lightest pair is fitted to four chang
 100 CPU-s each at ss_105c against 10 before, which takes the model phase's decks from 104 to 323 CPU-s there.
 
 The kept model gave the same figures in its own runs of ``signoff sim signoff/zamstrobeslice.toml lane
---corner ss_105c`` and ``--corner ss_0c``, with height errors of 0.33 and 0.59 %.
+--corner ss_105c`` and ``--corner ss_0c``, with height errors of 0.33 and 0.59 %. At the other corners its
+lane runs gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Driver overlay (%)
+     - Channel overlay (%)
+     - Height error (%)
+     - Width error (%)
+     - Model eye against transistor eye (UI)
+   * - tt
+     - 1.32
+     - 0.95
+     - 0.15
+     - 1.9
+     - 0.817 / 0.840
+   * - ff_0c
+     - 0.97
+     - 0.60
+     - 0.04
+     - 0.9
+     - 0.856 / 0.880
+   * - ff_105c
+     - 0.93
+     - 0.65
+     - 0.52
+     - 0.9
+     - 0.841 / 0.864
