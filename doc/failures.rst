@@ -548,3 +548,16 @@ Comparator twice in the duty bench's netlist
    The bench's netlist holds ``zss_slicer`` once as a cell of its own and once brought along by ``zss_dcdet``,
    and the mismatch copy of the comparator stopped on two definitions. The bench now takes one copy where the
    definitions are the same, and stops where they differ.
+
+Model
+-----
+
+Write edges that superposition could not carry
+   The model's peak-distortion write eye at ss_105c was 0.859 UI against the lane's transistor eye of 0.784 UI,
+   although a worst case over every pattern must not be wider, and on the lane's own bits it was 11.2 % wider.
+   One pair of edge responses, fitted to 40 bits of
+   PRBS7, held neither the serialiser's four bit positions nor the delay that grows with the run of equal bits
+   before a change (about 5 ps more after four or more bits than superposed edges give, in the driver-alone
+   run). The model now fits a pair for each bit position and each run class (one to four or more bits) to four
+   periods of PRBS7, each response from a UI before its change, and every eye is the worst of the positions.
+   The model's eye is then 0.771 UI at ss_105c, and the width error 4.1 %.
