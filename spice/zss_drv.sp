@@ -4,7 +4,8 @@
 * output enable gating
 * The series pair of each shared gate has 2 fins against 4 on the parallel side, so every leg
 * turns off 2 to 12 ps before it turns on. 12 fin inverters drive up and dn into eight legs.
-* oe and s0 to s7 are static, so their inverters are 1 fin.
+* The fractional legs add 11 % to their load, 0.2 ps on the pad's edges at tt.
+* oe and the leg selects are static, so their inverters are 1 fin.
 Npe oeb oe vdd vdd pmos_lvt l=20n nfin=1
 Nne oeb oe vss vss nmos_lvt l=20n nfin=1
 Npua upb din vdd vdd pmos_lvt l=20n nfin=4
@@ -218,5 +219,84 @@ Chp7 hp7 vss {0.15f*wirex*cscale}
 Cgn7 gn7 vss {0.15f*wirex*cscale}
 Cxp7 xp7 vss {0.15f*wirex*cscale}
 Cxn7 xn7 vss {0.15f*wirex*cscale}
+
+* fractional legs
+* Each is a whole leg scaled down, devices, resistor and pre-driver alike, so its edges and its
+* share of the output resistance follow the whole legs at every corner. The NOR's series P side
+* has 7, 3 and 2 fins for 7, 3.5 and 1.75, which keeps each leg's break-before-make within
+* 0.3 ps of a whole leg's at tt, ss_0c and ff_0c. The 1/8 leg's P side has 12 fins for 12.5,
+* and its resistor makes up the half fin at tt. The device carries a quarter of the leg's drop,
+* so the leg follows an eighth to 0.3 % at the other corners. Both 1/8 legs are then made 0.8 %
+* strong (20 ohm less), so that the carry from 4 7/8 to 5 legs, a whole leg less the three
+* fractional ones, stays under the 2.5 % step. At exactly an eighth it measured 2.503 % at tt.
+
+* 1/2 leg
+Npsf2 sbf2 df2 vdd vdd pmos_lvt l=20n nfin=1
+Nnsf2 sbf2 df2 vss vss nmos_lvt l=20n nfin=1
+Npaf2 gpf2 up vdd vdd pmos_lvt l=20n nfin=4
+Npbf2 gpf2 uf2 vdd vdd pmos_lvt l=20n nfin=4
+Nnaf2 gpf2 up hnf2 vss nmos_lvt l=20n nfin=4
+Nnbf2 hnf2 uf2 vss vss nmos_lvt l=20n nfin=4
+Npcf2 hpf2 sbf2 vdd vdd pmos_lvt l=20n nfin=7
+Npdf2 gnf2 dn hpf2 vdd pmos_lvt l=20n nfin=7
+Nncf2 gnf2 dn vss vss nmos_lvt l=20n nfin=4
+Nndf2 gnf2 sbf2 vss vss nmos_lvt l=20n nfin=4
+Nppf2 xpf2 gpf2 vdd vdd pmos_lvt l=20n nfin=50
+Nnnf2 xnf2 gnf2 vss vss nmos_lvt l=20n nfin=40
+Rpf2 xpf2 pad {480*rscale}
+Rnf2 xnf2 pad {480*rscale}
+Csbf2 sbf2 vss {0.15f*wirex*cscale}
+Cgpf2 gpf2 vss {0.15f*wirex*cscale}
+Chnf2 hnf2 vss {0.15f*wirex*cscale}
+Chpf2 hpf2 vss {0.15f*wirex*cscale}
+Cgnf2 gnf2 vss {0.15f*wirex*cscale}
+Cxpf2 xpf2 vss {0.15f*wirex*cscale}
+Cxnf2 xnf2 vss {0.15f*wirex*cscale}
+
+* 1/4 leg
+Npsf1 sbf1 df1 vdd vdd pmos_lvt l=20n nfin=1
+Nnsf1 sbf1 df1 vss vss nmos_lvt l=20n nfin=1
+Npaf1 gpf1 up vdd vdd pmos_lvt l=20n nfin=2
+Npbf1 gpf1 uf1 vdd vdd pmos_lvt l=20n nfin=2
+Nnaf1 gpf1 up hnf1 vss nmos_lvt l=20n nfin=2
+Nnbf1 hnf1 uf1 vss vss nmos_lvt l=20n nfin=2
+Npcf1 hpf1 sbf1 vdd vdd pmos_lvt l=20n nfin=3
+Npdf1 gnf1 dn hpf1 vdd pmos_lvt l=20n nfin=3
+Nncf1 gnf1 dn vss vss nmos_lvt l=20n nfin=2
+Nndf1 gnf1 sbf1 vss vss nmos_lvt l=20n nfin=2
+Nppf1 xpf1 gpf1 vdd vdd pmos_lvt l=20n nfin=25
+Nnnf1 xnf1 gnf1 vss vss nmos_lvt l=20n nfin=20
+Rpf1 xpf1 pad {960*rscale}
+Rnf1 xnf1 pad {960*rscale}
+Csbf1 sbf1 vss {0.15f*wirex*cscale}
+Cgpf1 gpf1 vss {0.15f*wirex*cscale}
+Chnf1 hnf1 vss {0.15f*wirex*cscale}
+Chpf1 hpf1 vss {0.15f*wirex*cscale}
+Cgnf1 gnf1 vss {0.15f*wirex*cscale}
+Cxpf1 xpf1 vss {0.15f*wirex*cscale}
+Cxnf1 xnf1 vss {0.15f*wirex*cscale}
+
+* 1/8 leg
+Npsf0 sbf0 df0 vdd vdd pmos_lvt l=20n nfin=1
+Nnsf0 sbf0 df0 vss vss nmos_lvt l=20n nfin=1
+Npaf0 gpf0 up vdd vdd pmos_lvt l=20n nfin=1
+Npbf0 gpf0 uf0 vdd vdd pmos_lvt l=20n nfin=1
+Nnaf0 gpf0 up hnf0 vss nmos_lvt l=20n nfin=1
+Nnbf0 hnf0 uf0 vss vss nmos_lvt l=20n nfin=1
+Npcf0 hpf0 sbf0 vdd vdd pmos_lvt l=20n nfin=2
+Npdf0 gnf0 dn hpf0 vdd pmos_lvt l=20n nfin=2
+Nncf0 gnf0 dn vss vss nmos_lvt l=20n nfin=1
+Nndf0 gnf0 sbf0 vss vss nmos_lvt l=20n nfin=1
+Nppf0 xpf0 gpf0 vdd vdd pmos_lvt l=20n nfin=12
+Nnnf0 xnf0 gnf0 vss vss nmos_lvt l=20n nfin=10
+Rpf0 xpf0 pad {1875*rscale}
+Rnf0 xnf0 pad {1900*rscale}
+Csbf0 sbf0 vss {0.15f*wirex*cscale}
+Cgpf0 gpf0 vss {0.15f*wirex*cscale}
+Chnf0 hnf0 vss {0.15f*wirex*cscale}
+Chpf0 hpf0 vss {0.15f*wirex*cscale}
+Cgnf0 gnf0 vss {0.15f*wirex*cscale}
+Cxpf0 xpf0 vss {0.15f*wirex*cscale}
+Cxnf0 xnf0 vss {0.15f*wirex*cscale}
 Cpad pad vss {0.15f*wirex*cscale}
 .ends zss_drv

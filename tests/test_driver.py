@@ -1,9 +1,15 @@
-"""Tests of the driver's output-resistance measurement and leg choice."""
+"""Driver output resistance, code decoding and impedance error"""
+
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zss import driver
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import lanedecks  # noqa: E402
 
 VDD = 0.7
 
@@ -82,11 +88,71 @@ def test_nearest_count_with_missing_input_fails():
         driver.nearest_count({4: {"up": {0.5: 50.0}}})
 
 
-def test_deck_holds_every_count_and_side():
+def test_leg_levels_match_the_decks():
+    for code in range(driver.CODE_MAX + 1):
+        assert driver.leg_levels(code) == lanedecks.leg_selects(code)
+    assert driver.leg_levels(45) == [True] * 5 + [False] * 3 + [True, False, True]
+
+
+def test_garbled_code_fails():
+    for code in (-1, 72, 3.5, "8", None, True):
+        with pytest.raises(driver.MeasurementError):
+            driver.leg_levels(code)
+
+
+def test_deck_holds_every_pair_and_side():
     conditions = {"header": "header.sp", "netlist": "netlist.sp", "vdd": VDD}
-    text = driver.deck(conditions, VDD)
-    assert text.count("zss_drv") == 2 * driver.LEGS
-    assert "Xdup8 high high " + ("high " * 8 + "0 0 0 ") * 2 + "padup8" in text
-    assert "Xddown1 0 high " + ("high " + "0 " * 10) * 2 + "paddown1" in text
+    text = driver.deck(conditions, [(71, 64), (1, 45)])
+    assert text.count("zss_drv") == 4
+    assert "Xdup0 high high " + "high " * 11 + "high " * 8 + "0 0 0 padup0" in text
+    assert "Xddown1 0 high " + "0 " * 10 + "high " + "high " * 5 + "0 " * 3 + "high 0 high paddown1" in text
     assert text.rstrip().endswith(".end")
     assert "echo ZSS_DONE" in text
+
+
+def test_code_zero_or_no_pair_fails_before_simulating(tmp_path):
+    conditions = {"header": "header.sp", "netlist": "netlist.sp", "vdd": VDD}
+    with pytest.raises(driver.MeasurementError):
+        driver.resistances(conditions, tmp_path, [(0, 40)])
+    with pytest.raises(driver.MeasurementError):
+        driver.resistances(conditions, tmp_path, [])
+    with pytest.raises(driver.MeasurementError):
+        driver.resistances(conditions, tmp_path, [(40, 72)])
+
+
+def test_impedance_error_known_answer():
+    assert driver.impedance_error_pct(53.0, 48.0) == pytest.approx(6.0)
+    assert driver.impedance_error_pct(50.0, 50.0) == pytest.approx(0.0)
+    assert driver.impedance_error_pct(100.0, 50.0) == pytest.approx(100.0)
+
+
+def test_impedance_error_takes_the_worse_side_in_both_orders():
+    assert driver.impedance_error_pct(44.0, 52.0) == pytest.approx(12.0)
+    assert driver.impedance_error_pct(52.0, 44.0) == pytest.approx(12.0)
+    assert driver.impedance_error_pct(57.0, 49.0) == pytest.approx(14.0)
+    assert driver.impedance_error_pct(49.0, 57.0) == pytest.approx(14.0)
+
+
+def test_impedance_error_with_garbled_input_fails():
+    for bad in (None, "fifty", float("nan"), float("inf"), 0.0, -50.0, True, [50.0]):
+        with pytest.raises(driver.MeasurementError):
+            driver.impedance_error_pct(bad, 50.0)
+        with pytest.raises(driver.MeasurementError):
+            driver.impedance_error_pct(50.0, bad)
+
+
+def test_code_steps_known_answer():
+    # conductance in eighths of a leg, so each step is 1 / (code + 1) of the resistance
+    codes = np.arange(1, 72)
+    steps = driver.code_steps(400.0 * 8 / codes)
+    assert steps[38] == pytest.approx(1 / 40)
+    assert steps[39] == pytest.approx(1 / 41)
+    assert np.all(steps > 0)
+    # a code that weakens the driver reads negative
+    assert driver.code_steps([60.0, 58.0, 59.0])[1] < 0
+
+
+def test_code_steps_with_garbled_input_fails():
+    for bad in ([50.0], [50.0, float("nan")], [50.0, -1.0], [[50.0, 49.0]]):
+        with pytest.raises(driver.MeasurementError):
+            driver.code_steps(bad)
