@@ -509,3 +509,38 @@ Opening loop out of reach on the falling slicer
    bench clock's there (tap 29, trim −63: −15.7 mV against −8.8 mV), while slicer R's lay within 1.3 mV. Slicer F
    takes its clock from ``clkb``, whose edges are not those of the bench clock, and the trim's offset follows the
    edge. The opening loop now starts with an 8 mV step and reaches 15.8 mV.
+
+ZQ calibration
+--------------
+
+Carry step of the fractional legs
+   With each fractional leg exactly a half, a quarter and an eighth of a whole leg, the pull-up's step from
+   code 39 to 40 (4 7/8 to 5 legs) measured 2.503 % at tt, over the plan's 2.5 %, because the 1/8 leg's 12
+   fins for 12.5 leave its share a little short at the carry. Both 1/8 legs were made 0.8 % strong (20 Ω less
+   in series), so the carry, a whole leg less the three fractional ones, falls under 2.5 %.
+
+Larger shared inverters slowed the edges
+   Thirteen-fin ``up`` and ``dn`` inverters, sized for the 11 % of load that the fractional legs add, made the
+   pad's edges 0.7 ps slower at tt instead of faster, because the two-fin series gates before them then drive
+   more. The inverters stay at 12 fins, which costs 0.2 ps.
+
+Divider switches at mid supply
+   Transmission gates between the divider's two resistors, which keep the halves symmetric, left VDD/2 up to
+   6 mV low with two-fin lvt gates at ss_0c (2 mV with four fins), because at half supply both devices of a gate
+   are weak and their resistance depends on which side is higher. A 16-fin P switch at the top and a 12-fin N
+   switch at the bottom of 40 kΩ halves hold it within 0.5 mV at every corner.
+
+Operating points of the ZQ block
+   One operating point of ``zss_zq`` took about 600 Newton iterations with gmin stepping (1.2 CPU-s), and DC
+   sweeps over the codes fell back to gmin stepping at nearly every code, so 2 instances over 72 codes took
+   100 CPU-s and the 72 × 72 node table would have taken hours. Transients of the block ran at about 8 CPU-s
+   an instance over the codes. The view is now taken on the replicas' output legs, copied out of the block's
+   netlist with their gates on the rails, in one DC sweep of 10 CPU-s. The whole block is solved at the codes
+   nearest the balance and the two agree within 0.01 mV at tt, ss_0c and ff_105c.
+
+Comparator trim tables from three magnitudes
+   With the comparator's trim simulated at magnitudes 0, 16 and 63 of each sign, the view put the offset at
+   trim +6 3.5 mV away from the simulated one at tt, because at VDD/2 the trim adds about 4.3 mV a code at
+   small codes and 2.3 mV a code on average. The tables now come from magnitudes 0, 4, 12 and 63; the view is
+   then 1.7 to 2.6 mV from the simulated offset at the trims that the logic picks, and the bench prints the
+   simulated residual.
