@@ -199,9 +199,19 @@ def block_values(log):
 
 # Comparator offset and trim
 
+def one_copy(netlist_text, name):
+    """The netlist's subcircuit name as text, which may appear more than once when a bench lists both a
+    block and a cell that the block instantiates; the copies must then be the same."""
+    pattern = re.compile(r"^\.subckt\s+%s\s.*?^\.ends\b[^\n]*$" % re.escape(name), re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    copies = {match.group(0).strip() for match in pattern.finditer(netlist_text)}
+    if len(copies) > 1:
+        raise ZqError("the netlist holds differing copies of %s" % name)
+    return copies.pop() if copies else ""
+
+
 def comparator_cell(netlist_text):
     """The comparator with one fixed draw of threshold mismatch on every device, as zss_slicer_zq."""
-    lines = mismatch.subckt(netlist_text, "zss_slicer")
+    lines = mismatch.subckt(one_copy(netlist_text, "zss_slicer"), "zss_slicer")
     shifts = mismatch.draw(list(MISMATCH_SEED), len(mismatch.devices(lines)), SIGMA)
     return mismatch.with_mismatch(lines, "zss_slicer_zq", shifts)
 

@@ -27,9 +27,10 @@ Cnode_on node_on vss {0.15f*wirex*cscale}
 * pad pull-up replica
 * Each leg is the driver's at 1/8 width, so 400 ohm here is 50 ohm there. Whole legs have 12 P
 * fins for 12.5, and the 1/2, 1/4 and 1/8 legs 6, 3 and 2 for 6.25, 3.1 and 1.5. Each resistor
-* is 8 times the driver leg's, less or more the rounding's share of the device at tt. The device
-* carries a quarter of the leg's drop at every corner, so that share stays within 0.3 % of 8 times
-* the driver's leg. The leg gates are static, so 1 fin.
+* makes up its leg's rounding at tt. The device carries a quarter of the leg's drop at every
+* corner, so the replica stays within 0.4 % of 8 times the driver from code 24 up at tt, ss_0c and
+* ff_0c, and within 1.1 % at the smallest codes, where the 1/8 leg's rounding counts most.
+* The leg gates are static, so 1 fin.
 Nzua0 zug0 pad_on vdd vdd pmos_lvt l=20n nfin=1
 Nzub0 zug0 u0 vdd vdd pmos_lvt l=20n nfin=1
 Nzuc0 zug0 pad_on zuh0 vss nmos_lvt l=20n nfin=1
@@ -367,9 +368,9 @@ Cndgf0 ndgf0 vss {0.15f*wirex*cscale}
 Cndxf0 ndxf0 vss {0.15f*wirex*cscale}
 
 * VDD/2
-* Rail switches of 16 P and 12 N fins keep the divider within 0.5 mV of half the supply at every
-* corner; their on resistances track to 15 %, and they carry 0.1 % of the divider's drop.
-* The capacitor holds the comparator's kickback under 1 mV and sets a 10 ns time constant.
+* Rail switches of 16 P and 12 N fins on 40 kohm halves hold VDD/2 within 0.25 mV at every corner.
+* The capacitor takes the comparator's kickback. With the divider it sets a 10 ns time constant,
+* so VDD/2 settles to 0.1 mV within 80 ns of en.
 Ndivp divtop enb vdd vdd pmos_lvt l=20n nfin=16
 Rdivtop divtop mid {40k*rscale}
 Rdivbottom mid divbottom {40k*rscale}

@@ -217,3 +217,12 @@ def test_comparator_cell_has_its_own_name_and_a_draw_on_every_device():
     shifts = np.array([float(line.split("delvtrand=")[1]) for line in devices])
     assert 0.008 < np.std(shifts) < 0.025
     assert zq.comparator_cell(text) == cell
+
+
+def test_comparator_cell_takes_one_of_identical_copies():
+    text = (ROOT / "spice" / "zss_slicer.sp").read_text()
+    assert zq.comparator_cell(text + "\n" + NETLIST + "\n" + text) == zq.comparator_cell(text)
+    with pytest.raises(zq.ZqError):
+        zq.comparator_cell(text + "\n" + text.replace("nfin=20", "nfin=21"))
+    with pytest.raises(Exception):
+        zq.comparator_cell(NETLIST)
