@@ -541,6 +541,13 @@ Operating points of the ZQ block
 Comparator trim tables from three magnitudes
    With the comparator's trim simulated at magnitudes 0, 16 and 63 of each sign, the view put the offset at
    trim +6 3.5 mV away from the simulated one at tt, because at VDD/2 the trim adds about 4.3 mV a code at
-   small codes and 2.3 mV a code on average. The tables now come from magnitudes 0, 4, 12 and 63; the view is
-   then 1.7 to 2.6 mV from the simulated offset at the trims that the logic picks, and the bench prints the
-   simulated residual.
+   small codes and 2.3 mV a code on average. The tables now come from magnitudes 0, 4, 12 and 63. The binary
+   bank does not follow a smooth curve between them (at tt it adds 3.3 mV a code from 4 to 6 and 4.1 mV a
+   code from 6 to 12), so the view is still 1.7 to 2.9 mV from the simulated offset at the trims that the
+   logic picks, and the bench prints the simulated residual.
+
+Trim lines shared by the comparators of one deck
+   The offset deck first held the trim lines of its seven comparators from two shared flop outputs, as the
+   slicers' deck does. The untrimmed trip point came out 1 mV lower than with the comparator alone (26.61
+   against 27.59 mV at tt). Each comparator now has its own lines from 100 Ω bench sources, and the deck gives
+   the lone comparator's trip point.
