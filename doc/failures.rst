@@ -561,3 +561,45 @@ Write edges that superposition could not carry
    run). The model now fits a pair for each bit position and each run class (one to four or more bits) to four
    periods of PRBS7, each response from a UI before its change, and every eye is the worst of the positions.
    The model's eye is then 0.771 UI at ss_105c, and the width error 4.1 %.
+
+ZQ calibration
+--------------
+
+Carry step of the fractional legs
+   With each fractional leg exactly a half, a quarter and an eighth of a whole leg, the pull-up's step from
+   code 39 to 40 (4 7/8 to 5 legs) measured 2.503 % at tt, over the plan's 2.5 %, because the 1/8 leg's 12
+   fins for 12.5 leave its share a little short at the carry. Both 1/8 legs were made 0.8 % strong (20 Ω less
+   in series), so the carry, a whole leg less the three fractional ones, falls under 2.5 %.
+
+Larger shared inverters slowed the edges
+   Thirteen-fin ``up`` and ``dn`` inverters, sized for the 11 % of load that the fractional legs add, made the
+   pad's edges 0.7 ps slower at tt instead of faster, because the two-fin series gates before them then drive
+   more. The inverters stay at 12 fins, which costs 0.2 ps.
+
+Divider switches at mid supply
+   Transmission gates between the divider's two resistors, which keep the halves symmetric, left VDD/2 up to
+   6 mV low with two-fin lvt gates at ss_0c (2 mV with four fins), because at half supply both devices of a gate
+   are weak and their resistance depends on which side is higher. A 16-fin P switch at the top and a 12-fin N
+   switch at the bottom of 40 kΩ halves hold it within 0.5 mV at every corner.
+
+Operating points of the ZQ block
+   One operating point of ``zss_zq`` took about 600 Newton iterations with gmin stepping (1.2 CPU-s), and DC
+   sweeps over the codes fell back to gmin stepping at nearly every code, so 2 instances over 72 codes took
+   100 CPU-s and the 72 × 72 node table would have taken hours. Transients of the block ran at about 8 CPU-s
+   an instance over the codes. The view is now taken on the replicas' output legs, copied out of the block's
+   netlist with their gates on the rails, in one DC sweep of 10 CPU-s. The whole block is solved at the codes
+   nearest the balance and the two agree within 0.01 mV at tt, ss_0c and ff_105c.
+
+Comparator trim tables from three magnitudes
+   With the comparator's trim simulated at magnitudes 0, 16 and 63 of each sign, the view put the offset at
+   trim +6 3.5 mV away from the simulated one at tt, because at VDD/2 the trim adds about 4.3 mV a code at
+   small codes and 2.3 mV a code on average. The tables now come from magnitudes 0, 4, 12 and 63. The binary
+   bank does not follow a smooth curve between them (at tt it adds 3.3 mV a code from 4 to 6 and 4.1 mV a
+   code from 6 to 12), so the view is still 1.7 to 2.9 mV from the simulated offset at the trims that the
+   logic picks, and the bench prints the simulated residual.
+
+Trim lines shared by the comparators of one deck
+   The offset deck first held the trim lines of its seven comparators from two shared flop outputs, as the
+   slicers' deck does. The untrimmed trip point came out 1 mV lower than with the comparator alone (26.61
+   against 27.59 mV at tt). Each comparator now has its own lines from 100 Ω bench sources, and the deck gives
+   the lone comparator's trip point.
