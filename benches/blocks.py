@@ -17,12 +17,13 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import duty  # noqa: E402
 import lanedecks  # noqa: E402
+import zq  # noqa: E402
 from lanedecks import NEIGHBOUR_EDGE, START, STROBE, UI  # noqa: E402
 from model import compare, eye, read, view  # noqa: E402
 from model.edges import EdgePair, SerialEdges, runs_before, waveform  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
-from zss.driver import pick_legs  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
 from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line  # noqa: E402
 
@@ -758,12 +759,14 @@ def lane_codes(state):
 
 
 def write_codes(conditions, folder):
-    """Driver and duty codes of the write side at the corner."""
-    legs, resistance = pick_legs(conditions, Path(folder) / "driver_dc")
-    print("blocks: %d driver legs, %.1f to %.1f ohm" % (
-        legs, min(r for side in resistance.values() for r in side.values()),
-        max(r for side in resistance.values() for r in side.values())), flush=True)
-    return {"up": 8 * legs, "down": 8 * legs, "duty": 0}
+    """Driver and duty codes that the logic's ZQ calibration and duty trim find on this corner's own
+    block runs."""
+    folder = Path(folder)
+    drive = zq.zq_codes(conditions, folder / "zq")
+    drive["duty"] = duty.duty_code(conditions, folder / "duty", drive)
+    print("blocks: the logic's driver codes, %(up)d and %(down)d eighths of a leg, and duty code %(duty)d"
+          % drive, flush=True)
+    return lanedecks.check_drive(drive)
 
 
 def model_phase(conditions, folder, sweep=True):
