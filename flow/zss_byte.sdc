@@ -33,7 +33,7 @@ set_false_path -from [get_ports rst_n] -to [get_clocks [concat ph180 $strobe_clo
 
 # Codes and enables to the analog blocks, which settle within a word clock
 set analog_outputs [get_ports {drv_up* drv_down* drv_oe wdqs_run dly_code* trim_rise* trim_fall* vref_code* cal
-  div_rst zq_en zq_cal zq_sel zq_up* zq_down* zq_trim* duty_code* dcdet_en dcdet_swap}]
+  div_rst zq_en zq_cal zq_sel zq_up* zq_down* zq_trim* duty_code* dcdet_en dcdet_cal dcdet_swap dcdet_trim*}]
 set_output_delay 400 -clock wclk $analog_outputs
 
 # The ZQ comparator and the duty detector decide on the local clock and enter through two-flop

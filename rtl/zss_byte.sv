@@ -45,7 +45,9 @@ module zss_byte #(
   input  logic          zq_cmp,
   output logic [4:0]    duty_code,
   output logic          dcdet_en,
+  output logic          dcdet_cal,
   output logic          dcdet_swap,
+  output logic [6:0]    dcdet_trim,
   input  logic          dcdet_q,
 
   // read side
@@ -207,6 +209,7 @@ module zss_byte #(
     .zq_up               (zq_up),
     .zq_down             (zq_down),
     .zq_trim             (zq_trim),
+    .dcdet_trim          (dcdet_trim),
     .duty_busy           (duty_busy),
     .duty_done           (duty_done),
     .duty_fail_in        (duty_fail),
@@ -230,7 +233,9 @@ module zss_byte #(
     .zq_trim       (zq_trim),
     .dcdet_q       (dcdet_q),
     .dcdet_en      (dcdet_en),
+    .dcdet_cal     (dcdet_cal),
     .dcdet_swap    (dcdet_swap),
+    .dcdet_trim    (dcdet_trim),
     .duty_test     (duty_test),
     .zq_busy       (zq_busy),
     .duty_busy     (duty_busy),

@@ -85,6 +85,7 @@ module zss_regs #(
   input  logic [6:0]           zq_up,
   input  logic [6:0]           zq_down,
   input  logic [6:0]           zq_trim,
+  input  logic [6:0]           dcdet_trim,
   input  logic                 duty_busy,
   input  logic                 duty_done,
   input  logic                 duty_fail_in,
@@ -363,7 +364,7 @@ module zss_regs #(
           A_LATENCY:   prdata = {18'd0, capture_phase, word_latency, 4'd0, read_latency};
           A_CLOCKS:    prdata = {recentre_clocks_q, train_clocks_q};
           A_LANE_FAIL: prdata = 32'(lane_failed);
-          A_DUTY:      prdata = {10'd0, duty_swapped, 2'd0, duty_straight, 3'd0, duty_code};
+          A_DUTY:      prdata = {1'b0, dcdet_trim, 2'd0, duty_swapped, 2'd0, duty_straight, 3'd0, duty_code};
           default:     prdata = 32'd0;
         endcase
       end

@@ -98,15 +98,18 @@ def synthetic_zq(corner="tt", resistor_ohm=400.0, offset_mv=12.0, trim_step_mv=2
     })
 
 
-def synthetic_duty(root_code=3.3, mv_per_code=1.4, offset_mv=6.0, noise_mv=1.0, tau_ns=10.0):
+def synthetic_duty(root_code=3.3, mv_per_code=1.4, offset_mv=22.0, trim_step_mv=1.5, noise_mv=1.0, tau_ns=10.0):
     """A duty section whose even/odd split crosses zero at root_code; 2.8 mV/ps and 0.5 ps a code by default."""
     codes = np.array(DUTY_CODES, dtype=float)
     straight = -mv_per_code * (codes - root_code)
+    magnitude = trim_step_mv * np.arange(64)
     return validate_duty({
         "codes": list(DUTY_CODES),
         "straight_mv": straight.tolist(),
         "swapped_mv": (-straight).tolist(),
         "offset_mv": offset_mv,
+        "trim_mv": magnitude.tolist(),
+        "trim_neg_mv": (-magnitude).tolist(),
         "noise_mv": noise_mv,
         "tau_ns": tau_ns,
     })

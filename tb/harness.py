@@ -23,9 +23,9 @@ START_CAL, START_TRAIN, START_RECENTRE, CLEAR_FLAGS, CLEAR_PRBS, START_ZQ, START
 STATUS_BITS = ("cal_busy", "train_busy", "cal_due", "read_during_cal", "strobe_timeout", "train_done",
                "train_fail", "cal_fail", "zq_busy", "zq_fail", "duty_busy", "duty_fail")
 
-# Longest sequences in word clocks, with margin: ZQ about 1050, duty 800
+# Longest sequences in word clocks, with margin: ZQ about 1050, duty about 1760
 ZQ_LIMIT_CYCLES = 1500
-DUTY_LIMIT_CYCLES = 1200
+DUTY_LIMIT_CYCLES = 2500
 
 
 def say(text):
@@ -99,7 +99,8 @@ class Byte:
                                               int(dut.zq_trim.value))
         if self.duty is not None:
             dut.dcdet_q.value = self.duty.step(int(dut.dcdet_en.value), int(dut.dcdet_swap.value),
-                                               duty_signed(int(dut.duty_code.value)))
+                                               duty_signed(int(dut.duty_code.value)), int(dut.dcdet_cal.value),
+                                               trim_signed(int(dut.dcdet_trim.value)))
 
     async def start(self, reset_cycles=4):
         dut = self.dut
@@ -222,9 +223,11 @@ class Byte:
         return value & 0x7F, value >> 8 & 0x7F, trim_signed(value >> 16 & 0x7F)
 
     async def duty_codes(self):
-        """Duty code, and the lowest codes of the straight and swapped searches, read over APB."""
+        """Duty code, the lowest codes of the straight and swapped searches and the detector's trim, read
+        over APB."""
         value = await self.read(DUTY)
-        return duty_signed(value & 0x1F), twos_signed(value >> 8 & 0x3F, 6), twos_signed(value >> 16 & 0x3F, 6)
+        return (duty_signed(value & 0x1F), twos_signed(value >> 8 & 0x3F, 6), twos_signed(value >> 16 & 0x3F, 6),
+                trim_signed(value >> 24 & 0x7F))
 
     async def run_zq(self, limit_cycles=ZQ_LIMIT_CYCLES):
         """Start the ZQ calibration and wait for it; its results as read back."""
@@ -245,8 +248,8 @@ class Byte:
         if state is None:
             raise AssertionError("the duty trim did not end within %d word clocks" % limit_cycles)
         clocks = self.cycle - start
-        code, straight, swapped = await self.duty_codes()
-        return {"code": code, "straight": straight, "swapped": swapped, "fail": state["duty_fail"],
+        code, straight, swapped, trim = await self.duty_codes()
+        return {"code": code, "straight": straight, "swapped": swapped, "trim": trim, "fail": state["duty_fail"],
                 "clocks": clocks}
 
     # Controller ports

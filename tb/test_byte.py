@@ -12,8 +12,9 @@ from analog import (LANES, PRBS, WORD_PS, centre_error_ui, load_view, synthetic_
 from harness import (CAL_FAIL, CLEAR_FLAGS, CLEAR_PRBS, CONTROL, DRIVE, DUTY, LATENCY, PRBS as PRBS_REG, START_CAL,
                      START_RECENTRE, START_TRAIN, STATUS, TIMEOUT, TRIM, UI_CODES, Byte, flags, now_ps, say)
 from training import lane_skews, train
-from writecal import duty_root, duty_signed, ideal_down, ideal_up
+from writecal import duty_balance, duty_root, duty_signed, ideal_down, ideal_up
 from writecal import trim_offset_mv as zq_trim_offset_mv
+from writecal import trim_offset_mv as duty_trim_offset_mv
 
 CASE_LIMIT_US = 400
 CENTRE_LIMIT_UI = 0.05
@@ -143,7 +144,8 @@ async def reset(dut):
     outputs = {"mem_rd": 0, "mem_train_rd": 0, "rd_valid": 0, "wr_nibble": 0, "drv_oe": 0, "cal": 0,
                "div_rst": 1, "dly_code": 0, "trim_rise": 0, "trim_fall": 0, "drv_up": 48, "drv_down": 48,
                "wdqs_run": 0, "zq_en": 0, "zq_cal": 0, "zq_sel": 0, "zq_up": 0, "zq_down": 0, "zq_trim": 0,
-               "duty_code": 0, "dcdet_en": 0, "dcdet_swap": 0, "vref_code": sum(32 << 6 * lane for lane in range(LANES)), "rd_data": 0, "pready": 1}
+               "duty_code": 0, "dcdet_en": 0, "dcdet_cal": 0, "dcdet_swap": 0, "dcdet_trim": 0,
+               "vref_code": sum(32 << 6 * lane for lane in range(LANES)), "rd_data": 0, "pready": 1}
     results = []
     for name, value in outputs.items():
         handle = getattr(dut, name).value
@@ -1044,34 +1046,50 @@ async def zq_out_of_reach(dut):
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def duty_converges(dut):
     results = []
-    for root, offset, seed in ((3.3, 6.0, 54), (-2.6, -7.5, 55)):
-        duty = synthetic_duty(root_code=root, offset_mv=offset)
+    for root, offset, noise, seed in ((3.3, 24.0, 1.0, 54), (-2.6, -31.0, 1.0, 55), (0.5, 20.5, 3.0, 58)):
+        duty = synthetic_duty(root_code=root, offset_mv=offset, noise_mv=noise)
         byte = await write_side(dut, {"duty": duty}, seed)
         result = await byte.run_duty()
         byte.loop.cancel()
-        ideal = duty_root(duty)
-        results.append(check(not result["fail"], "duty trim ended in %d word clocks, no duty_fail"
-                             % result["clocks"]))
-        results.append(check(abs(result["code"] - ideal) <= 1.0, "offset %+.1f mV: straight %+d, swapped %+d, "
-                             "code %+d against %+.2f" % (offset, result["straight"], result["swapped"],
-                                                        result["code"], ideal)))
-        results.append(check(result["code"] == (result["straight"] + result["swapped"]) // 2,
-                             "the code is the floor of the mean of the two searches"))
+        balance = duty_balance(duty)
+        residual = offset + duty_trim_offset_mv(duty, result["trim"])
+        step = abs(duty["trim_mv"][1] - duty["trim_mv"][0])
+        untrimmed = [value + offset > 0 for value in duty["straight_mv"]]
+        results.append(check(not result["fail"], "offset %+.1f mV: duty trim ended in %d word clocks, no duty_fail "
+                             "(untrimmed, the straight search %s)" % (offset, result["clocks"],
+                                                                     "flips" if any(untrimmed) and not all(untrimmed) else "never flips")))
+        results.append(check(abs(residual) <= step, "offset %+.1f mV: detector trim %+d, residual %+.2f mV (step %.1f)"
+                             % (offset, result["trim"], residual, step)))
+        results.append(check(abs(result["code"] - balance) <= 1, "offset %+.1f mV: straight %+d, swapped %+d, "
+                             "code %+d against %+d nearest zero split (root %+.2f)"
+                             % (offset, result["straight"], result["swapped"], result["code"], balance,
+                                duty_root(duty))))
+        middle = (result["straight"] + result["swapped"]) // 2
+        results.append(check(abs(result["code"] - middle) <= 1, "the code is within one of the searches' mean %+d"
+                             % middle))
         results.append(check(duty_signed(int(dut.duty_code.value)) == result["code"] and
-                             not int(dut.dcdet_en.value), "the serialisers take the code, detector off"))
+                             not int(dut.dcdet_en.value) and not int(dut.dcdet_cal.value)
+                             and trim_signed(int(dut.dcdet_trim.value)) == result["trim"],
+                             "the serialisers take the code, detector off, its trim on the port"))
     finish("duty_converges", results)
 
 
 @cocotb.test(timeout_time=CASE_LIMIT_US, timeout_unit="us")
 async def duty_never_flips(dut):
-    duty = synthetic_duty(offset_mv=100.0)
-    byte = await write_side(dut, {"duty": duty}, 56)
-    await byte.write(DUTY, 0x13)
-    result = await byte.run_duty()
-    byte.loop.cancel()
-    results = [check(result["fail"], "a 100 mV detector offset sets duty_fail after %d word clocks (straight "
-                     "%+d, swapped %+d)" % (result["clocks"], result["straight"], result["swapped"]))]
-    results.append(check(result["code"] == -3 and duty_signed(int(dut.duty_code.value)) == -3,
-                         "duty code stays -3 (register %+d, port %+d)"
-                         % (result["code"], duty_signed(int(dut.duty_code.value)))))
+    results = []
+
+    # A split beyond the code range, and a detector offset beyond the trim's reach
+    for root, offset, seed, what in ((24.0, 2.0, 56, "a split zero at code +24"),
+                                     (0.0, 150.0, 59, "a 150 mV detector offset")):
+        duty = synthetic_duty(root_code=root, offset_mv=offset)
+        byte = await write_side(dut, {"duty": duty}, seed)
+        await byte.write(DUTY, 0x13)
+        result = await byte.run_duty()
+        byte.loop.cancel()
+        results.append(check(result["fail"], "%s sets duty_fail after %d word clocks (trim %+d, straight %+d, "
+                             "swapped %+d)" % (what, result["clocks"], result["trim"], result["straight"],
+                                               result["swapped"])))
+        results.append(check(result["code"] == -3 and duty_signed(int(dut.duty_code.value)) == -3,
+                             "duty code stays -3 (register %+d, port %+d)"
+                             % (result["code"], duty_signed(int(dut.duty_code.value)))))
     finish("duty_never_flips", results)

@@ -11,7 +11,7 @@ DUTY_CODES = tuple(range(-15, 16))
 WORD_NS = 2.0
 ZQ_FIELDS = ("resistor_ohm", "mid_mv", "up_pad_mv", "down_node_mv", "offset_mv", "trim_mv", "trim_neg_mv",
              "noise_mv")
-DUTY_FIELDS = ("codes", "straight_mv", "swapped_mv", "offset_mv", "noise_mv", "tau_ns")
+DUTY_FIELDS = ("codes", "straight_mv", "swapped_mv", "offset_mv", "trim_mv", "trim_neg_mv", "noise_mv", "tau_ns")
 
 
 class SectionError(ValueError):
@@ -67,6 +67,8 @@ def validate_duty(section):
         duty[name] = _number(section[name], name)
     if duty["noise_mv"] < 0 or duty["tau_ns"] <= 0:
         raise SectionError("noise_mv must not be negative and tau_ns must be positive")
+    duty["trim_mv"] = _numbers(section["trim_mv"], "trim_mv", TRIMS)
+    duty["trim_neg_mv"] = _numbers(section["trim_neg_mv"], "trim_neg_mv", TRIMS)
     return duty
 
 
@@ -106,11 +108,11 @@ def twos_signed(value, bits):
     return value - (1 << bits) if value >> bits - 1 & 1 else value
 
 
-def trim_offset_mv(zq, trim):
-    """Offset that a signed comparator trim adds."""
+def trim_offset_mv(section, trim):
+    """Offset that a signed comparator trim adds, from a zq or duty section."""
     if not -63 <= trim <= 63:
         raise SectionError("trim %d outside -63..63" % trim)
-    return zq["trim_neg_mv"][-trim] if trim < 0 else zq["trim_mv"][trim]
+    return section["trim_neg_mv"][-trim] if trim < 0 else section["trim_mv"][trim]
 
 
 def ideal_up(zq):
@@ -127,6 +129,12 @@ def ideal_down(zq, up):
         if value < zq["mid_mv"]:
             return code
     return None
+
+
+def duty_balance(duty):
+    """Code whose straight and swapped inputs lie closest together, the lower one on a tie."""
+    gaps = [abs(straight - swapped) for straight, swapped in zip(duty["straight_mv"], duty["swapped_mv"])]
+    return DUTY_CODES[gaps.index(min(gaps))]
 
 
 def duty_root(duty):
@@ -164,9 +172,12 @@ class ZqComparator:
 
 
 class DutyDetector:
-    """Two equal RC poles on the detector's input, then the comparator; one decision a word clock.
+    """Two equal RC poles on each of the detector's inputs, the swap, then the trimmed comparator; one
+    decision a word clock.
 
-    While the detector is off its filtered input decays to zero.
+    The swap follows the filter, so both ways are filtered at once and a swap needs no settling. While
+    the detector is off its filtered inputs decay to zero. While it calibrates the comparator's input is
+    zero, so it decides on its own offset and trim.
     """
 
     def __init__(self, duty, seed, word_ns=WORD_NS):
@@ -174,22 +185,23 @@ class DutyDetector:
         self.rng = np.random.default_rng(seed)
         self.decay = math.exp(-word_ns / duty["tau_ns"])
         self.ramp = word_ns / duty["tau_ns"] * self.decay
-        self.first = 0.0
-        self.second = 0.0
+        self.first = {False: 0.0, True: 0.0}
+        self.second = {False: 0.0, True: 0.0}
         self.decisions = 0
 
-    def step(self, enabled, swapped, code):
-        """Advance one word clock with this code held; the decision at its end."""
+    def step(self, enabled, swapped, code, calibrating=False, trim=0):
+        """Advance one word clock with this code and signed trim held; the decision at its end."""
         if not -15 <= code <= 15:
             raise SectionError("duty code %d outside -15..15" % code)
         duty = self.duty
-        target = 0.0
-        if enabled:
-            target = duty["swapped_mv" if swapped else "straight_mv"][code + 15]
-        first, second = self.first - target, self.second - target
-        self.second = target + second * self.decay + first * self.ramp
-        self.first = target + first * self.decay
+        trim_mv = trim_offset_mv(duty, trim)
+        for way in (False, True):
+            target = duty["swapped_mv" if way else "straight_mv"][code + 15] if enabled else 0.0
+            first, second = self.first[way] - target, self.second[way] - target
+            self.second[way] = target + second * self.decay + first * self.ramp
+            self.first[way] = target + first * self.decay
         if not enabled:
             return 0
         self.decisions += 1
-        return int(self.second + duty["offset_mv"] + duty["noise_mv"] * self.rng.standard_normal() > 0.0)
+        value = 0.0 if calibrating else self.second[bool(swapped)]
+        return int(value + duty["offset_mv"] + trim_mv + duty["noise_mv"] * self.rng.standard_normal() > 0.0)

@@ -20,7 +20,7 @@ from writecal import SectionError, validate  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
 
 ZQ_KEYS = ("up", "down", "trim", "fail", "clocks")
-DUTY_KEYS = ("code", "straight", "swapped", "fail", "clocks")
+DUTY_KEYS = ("code", "straight", "swapped", "trim", "fail", "clocks")
 
 
 def read_calibration(view):

@@ -40,6 +40,8 @@ module zss_reset_test;
     count("duty_code", 128'(tb.duty_code), 5);
     count("dcdet_en", 128'(tb.dcdet_en), 1);
     count("dcdet_swap", 128'(tb.dcdet_swap), 1);
+    count("dcdet_cal", 128'(tb.dcdet_cal), 1);
+    count("dcdet_trim", 128'(tb.dcdet_trim), 7);
     count("drv_oe", 128'(tb.drv_oe), 1);
     count("dly_code", 128'(tb.dly_code), 72);
     count("trim_rise", 128'(tb.trim_rise), 63);

@@ -35,7 +35,9 @@ module zss_tb;
   logic          zq_cmp = 1'b0;
   logic [4:0]    duty_code;
   logic          dcdet_en;
+  logic          dcdet_cal;
   logic          dcdet_swap;
+  logic [6:0]    dcdet_trim;
   logic          dcdet_q = 1'b0;
   logic [71:0]   dly_code;
   logic [62:0]   trim_rise;
@@ -61,7 +63,8 @@ module zss_tb;
     .mem_rd(mem_rd), .mem_train_rd(mem_train_rd),
     .wr_nibble(wr_nibble), .drv_up(drv_up), .drv_down(drv_down), .drv_oe(drv_oe), .wdqs_run(wdqs_run),
     .zq_en(zq_en), .zq_cal(zq_cal), .zq_sel(zq_sel), .zq_up(zq_up), .zq_down(zq_down), .zq_trim(zq_trim),
-    .zq_cmp(zq_cmp), .duty_code(duty_code), .dcdet_en(dcdet_en), .dcdet_swap(dcdet_swap), .dcdet_q(dcdet_q),
+    .zq_cmp(zq_cmp), .duty_code(duty_code), .dcdet_en(dcdet_en), .dcdet_cal(dcdet_cal),
+    .dcdet_swap(dcdet_swap), .dcdet_trim(dcdet_trim), .dcdet_q(dcdet_q),
     .dly_code(dly_code), .trim_rise(trim_rise), .trim_fall(trim_fall), .vref_code(vref_code),
     .cal(cal), .div_rst(div_rst), .rclk(rclk), .rd_q(rd_q)
   );

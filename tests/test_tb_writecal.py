@@ -11,8 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tb"))
 
 from analog import synthetic_duty, synthetic_zq  # noqa: E402
-from writecal import (DutyDetector, SectionError, ZqComparator, duty_root, duty_signed, ideal_down,  # noqa: E402
-                      ideal_up, trim_offset_mv, trim_signed, twos_signed, validate, validate_duty, validate_zq)
+from writecal import (DutyDetector, SectionError, ZqComparator, duty_balance, duty_root, duty_signed,  # noqa: E402
+                      ideal_down, ideal_up, trim_offset_mv, trim_signed, twos_signed, validate, validate_duty,
+                      validate_zq)
 from writecal_on_model import SimulationError, check_result, read_calibration  # noqa: E402
 
 
@@ -68,19 +69,52 @@ def test_duty_detector_two_poles():
     detector = DutyDetector(duty, 1)
     detector.step(1, 0, -10)
     # Two equal poles after 2 ns of a 10 mV step: 1 - exp(-0.2) * 1.2
-    assert detector.second == pytest.approx(10.0 * (1 - math.exp(-0.2) * 1.2), rel=1e-9)
-    assert detector.first == pytest.approx(10.0 * (1 - math.exp(-0.2)), rel=1e-9)
+    assert detector.second[False] == pytest.approx(10.0 * (1 - math.exp(-0.2) * 1.2), rel=1e-9)
+    assert detector.first[False] == pytest.approx(10.0 * (1 - math.exp(-0.2)), rel=1e-9)
+    assert detector.second[True] == pytest.approx(-detector.second[False], rel=1e-9)
     for _ in range(63):
         detector.step(1, 0, -10)
-    assert detector.second == pytest.approx(10.0, abs=1e-3)
+    assert detector.second[False] == pytest.approx(10.0, abs=1e-3)
     assert detector.step(1, 0, -10) == 1
-    assert detector.step(1, 1, -10) == 1      # the filter still holds +10 mV one clock after the swap
-    for _ in range(64):
-        last = detector.step(1, 1, -10)
-    assert last == 0
+    # The swap follows the filter, so the swapped input is there at once
+    assert detector.step(1, 1, -10) == 0
+    assert detector.step(1, 0, -10) == 1
     assert detector.step(0, 0, 0) == 0
     with pytest.raises(SectionError):
         detector.step(1, 0, 16)
+
+
+def test_duty_detector_offset_trim_and_calibration():
+    duty = synthetic_duty(root_code=0.0, mv_per_code=1.0, offset_mv=5.0, trim_step_mv=2.0, noise_mv=0.0)
+    detector = DutyDetector(duty, 1)
+    for _ in range(64):
+        detector.step(1, 0, -10)
+    # Offset +5 mV and 2 mV a trim step: tied off the decision turns between trims -2 and -3, with
+    # +10 mV straight between -7 and -8, and with -10 mV swapped between +2 and +3
+    assert detector.step(1, 0, -10, calibrating=True, trim=-2) == 1
+    assert detector.step(1, 0, -10, calibrating=True, trim=-3) == 0
+    assert detector.step(1, 0, -10, calibrating=False, trim=-7) == 1
+    assert detector.step(1, 0, -10, calibrating=False, trim=-8) == 0
+    assert detector.step(1, 1, -10, calibrating=False, trim=2) == 0
+    assert detector.step(1, 1, -10, calibrating=False, trim=3) == 1
+    assert detector.step(1, 0, 0, calibrating=True, trim=0) == 1
+    assert detector.step(0, 0, 0, calibrating=True, trim=-20) == 0
+    assert trim_offset_mv(duty, -3) == pytest.approx(-6.0)
+    with pytest.raises(SectionError):
+        detector.step(1, 0, 0, trim=64)
+
+
+def test_duty_balance_is_the_code_nearest_zero_split():
+    assert duty_balance(synthetic_duty(root_code=3.3)) == 3
+    assert duty_balance(synthetic_duty(root_code=3.7)) == 4
+    assert duty_balance(synthetic_duty(root_code=-2.6)) == -3
+    assert duty_balance(synthetic_duty(root_code=0.5)) == 0
+    # Unequal straight and swapped inputs: the gap closes where they cross, not where either is zero
+    duty = dict(synthetic_duty(root_code=0.0, mv_per_code=1.0))
+    duty["swapped_mv"] = [-value + 4.0 for value in duty["straight_mv"]]
+    assert duty_balance(duty) == -2
+    duty["swapped_mv"] = [-value - 4.0 for value in duty["straight_mv"]]
+    assert duty_balance(duty) == 2
 
 
 def test_duty_root_and_offset():
@@ -90,7 +124,7 @@ def test_duty_root_and_offset():
     assert duty_root(synthetic_duty(root_code=-20.0)) is None
 
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "short", "nan", "codes", "tau", "text"])
+@pytest.mark.parametrize("change", ["missing", "unknown", "short", "nan", "codes", "tau", "text", "trim"])
 def test_sections_refuse_garbled_input(change):
     zq = dict(synthetic_zq("tt"))
     duty = dict(synthetic_duty())
@@ -108,6 +142,8 @@ def test_sections_refuse_garbled_input(change):
         duty["tau_ns"] = 0.0
     elif change == "text":
         zq["offset_mv"] = "5"
+    elif change == "trim":
+        del duty["trim_neg_mv"]
     with pytest.raises(SectionError):
         validate_zq(zq)
         validate_duty(duty)
@@ -131,7 +167,7 @@ def test_view_needs_a_section(tmp_path):
 def test_result_must_hold_every_section():
     calibration = {"zq": {}, "duty": {}}
     zq = {"up": 47, "down": 44, "trim": -5, "fail": False, "clocks": 600}
-    duty = {"code": 3, "straight": 7, "swapped": 0, "fail": False, "clocks": 806}
+    duty = {"code": 3, "straight": 7, "swapped": 0, "trim": -12, "fail": False, "clocks": 1766}
     check_result({"zq": zq, "duty": duty}, calibration)
     with pytest.raises(SimulationError):
         check_result({"zq": zq}, calibration)
@@ -139,3 +175,5 @@ def test_result_must_hold_every_section():
         check_result({"zq": zq, "duty": {"code": 3}}, calibration)
     with pytest.raises(SimulationError):
         check_result({"zq": zq, "duty": duty}, {"zq": {}})
+    with pytest.raises(SimulationError):
+        check_result({"zq": zq, "duty": {key: value for key, value in duty.items() if key != "trim"}}, calibration)
