@@ -16,6 +16,7 @@ for path in (ROOT, ROOT / "benches"):
         sys.path.insert(0, str(path))
 
 import lanedecks  # noqa: E402
+from blocks import TRIM_MAGNITUDES, BlocksError, trim_tables  # noqa: E402
 from zss import measure, mismatch, ngspice  # noqa: E402
 from zss.stimulus import pwl_clock, pwl_line  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
@@ -45,8 +46,11 @@ SIGMA = 0.015
 MISMATCH_SEED = (7300, 1)
 NOISE_MV = 3.0
 
-# Trip point search: each round tries three inputs inside the last bracket, which they cut in four
+# Trip point search: each round tries three inputs inside the last bracket, which they cut in four.
+# The comparator trim's full scale moves the trip point by about 115 mV, so a trimmed search
+# starts from a wider bracket.
 TRIP_SPAN = 0.128
+TRIMMED_SPAN = 0.192
 TRIP_POINTS = 3
 TRIP_ROUNDS = 5
 TRIP_CYCLES = 3
@@ -158,9 +162,9 @@ def largest_step(codes, splits):
 
 # Decks
 
-def pair_deck(conditions, drive, name):
+def pair_deck(conditions, drive, name, trim=0):
     """WDQS_t and WDQS_c from two write paths at one duty code, through their lines to the die's pads,
-    with the detector's filter on the controller's pads."""
+    with the detector's filter on the controller's pads and its comparator at a signed trim."""
     stop = START + SETTLE + (MEASURED_PERIODS + 0.5) * PERIOD
     deck = "* write strobe pair\n" + ngspice.preamble(conditions) + lanedecks.include_bench()
     deck += ".include %s\n" % (ngspice.ROOT / "spice" / "zss_wrpath.sp")
@@ -174,7 +178,7 @@ def pair_deck(conditions, drive, name):
              "xwdqsc zero one zero one ph0 ph90 ph180 ph270 %s wdqs_c_pad vdd_ser vdd_drv 0 zss_wrpath\n"
              % (selects, selects))
     deck += lanedecks.held("detclk", False) + lanedecks.held("cal", False)
-    deck += "xdet wdqs_t_pad wdqs_c_pad detclk cal zero zero zero zero zero zero zero zero det_q vdd_det 0 zss_dcdet\n"
+    deck += "xdet wdqs_t_pad wdqs_c_pad detclk cal zero %s det_q vdd_det 0 zss_dcdet\n" % trim_nodes(trim)
     deck += ("xwdqs_t wdqs_t_pad wdqs_t_far chan_1line\nxwdqs_c wdqs_c_pad wdqs_c_far chan_1line\n"
              "xrx_t wdqs_t_far mem_die_rx\nxrx_c wdqs_c_far mem_die_rx\n")
     vectors = ["v(wdqs_t_pad)", "v(wdqs_c_pad)", "v(wdqs_t_far)", "v(wdqs_c_far)"]
@@ -240,12 +244,20 @@ def detector_cells(netlist_text):
     return text + "\n".join([" ".join([head[0], "zss_dcdet_mm"] + head[2:])] + body + [".ends zss_dcdet_mm"]) + "\n"
 
 
+def trim_nodes(trim):
+    """The detector's tsign and t5 to t0 for a signed trim; a negative trim (the logic's bit 6) sets tsign."""
+    if isinstance(trim, bool) or int(trim) != trim or not -63 <= trim <= 63:
+        raise DutyError("trim %r is not an integer from -63 to 63" % (trim,))
+    bits = ["one" if abs(int(trim)) >> bit & 1 else "zero" for bit in range(5, -1, -1)]
+    return " ".join(["one" if trim < 0 else "zero"] + bits)
+
+
 def trip_deck(conditions, inputs, common, include, name):
     """Detectors side by side, each with its filter's inputs at DC, clocked for TRIP_CYCLES decisions.
 
-    inputs holds (comparator input in volts, swapped); a swapped detector takes the input the other way
-    round at its pads, so every detector decides 1 when its comparator input is over its trip point.
-    The transient starts at the operating point, so the filters start settled.
+    inputs holds (comparator input in volts, swapped, signed trim); a swapped detector takes the input
+    the other way round at its pads, so every detector decides 1 when its comparator input is over its
+    trip point. The transient starts at the operating point, so the filters start settled.
     """
     vdd = conditions["vdd"]
     first = 100e-12
@@ -257,12 +269,12 @@ def trip_deck(conditions, inputs, common, include, name):
     deck += ".option reltol=1e-4\n"
     deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
     deck += pwl_line("clk", "clk_src", pwl_clock(CLOCK_PERIOD, first, stop, 0.0, vdd, 12e-12))
-    for index, (value, swapped) in enumerate(inputs):
+    for index, (value, swapped, trim) in enumerate(inputs):
         pads = -value if swapped else value
         deck += ("Vp{0} p{0}_src 0 {1:.6g}\nRp{0} p{0}_src p{0} 100\nVn{0} n{0}_src 0 {2:.6g}\nRn{0} n{0}_src n{0} 100\n"
                  "Rclk{0} clk_src clk{0} 100\n"
-                 "xdet{0} p{0} n{0} clk{0} cal {3} zero zero zero zero zero zero zero q{0} vdd_det 0 zss_dcdet_mm\n"
-                 .format(index, common + pads / 2, common - pads / 2, "one" if swapped else "zero"))
+                 "xdet{0} p{0} n{0} clk{0} cal {3} {4} q{0} vdd_det 0 zss_dcdet_mm\n"
+                 .format(index, common + pads / 2, common - pads / 2, "one" if swapped else "zero", trim_nodes(trim)))
     vectors = ["v(q%d)" % index for index in range(len(inputs))]
     return deck + lanedecks.control(stop, vectors, name, TRIP_STEP), first
 
@@ -289,43 +301,67 @@ def bracket(low, high, values, fractions):
     return float(values[ones[0] - 1]), float(values[ones[0]])
 
 
-def trip_points(conditions, folder, common):
-    """Comparator trip points (volts of comparator input) straight and swapped, by rounds of decks.
+def trip_points(conditions, folder, common, searches=((False, 0), (True, 0)), label="trip"):
+    """Comparator trip points (volts of comparator input) of each (swapped, signed trim) in searches, by
+    rounds of decks that search them all side by side; a dict by search.
 
-    A trip point at either end of the span, where the search could not tell it from one beyond, fails.
+    A trip point at either end of its span, where the search could not tell it from one beyond, fails.
     """
     include = folder / "detector_mm.sp"
     include.write_text(detector_cells(conditions["netlist"].read_text()))
-    brackets = {False: (-TRIP_SPAN, TRIP_SPAN), True: (-TRIP_SPAN, TRIP_SPAN)}
+    spans = {search: TRIP_SPAN if search[1] == 0 else TRIMMED_SPAN for search in searches}
+    brackets = {search: (-spans[search], spans[search]) for search in searches}
     for round_index in range(TRIP_ROUNDS):
         inputs = []
-        for swapped in (False, True):
-            low, high = brackets[swapped]
-            inputs += [(value, swapped) for value in np.linspace(low, high, TRIP_POINTS + 2)[1:-1]]
-        name = "trip_%d" % round_index
+        for search in searches:
+            low, high = brackets[search]
+            inputs += [(value,) + search for value in np.linspace(low, high, TRIP_POINTS + 2)[1:-1]]
+        name = "%s_%d" % (label, round_index)
         deck, first = trip_deck(conditions, inputs, common, ".include %s\n" % include, name)
         lanedecks.run_deck(deck, name, folder)
         fractions = decisions(ngspice.read_table(folder / ("%s.dat" % name)), len(inputs), first, conditions["vdd"])
-        for swapped in (False, True):
-            part = [index for index, (_, flag) in enumerate(inputs) if flag == swapped]
-            brackets[swapped] = bracket(*brackets[swapped], [inputs[index][0] for index in part], fractions[part])
-        print("duty: trip round %d, straight %.3f to %.3f mV, swapped %.3f to %.3f mV" % (
-            round_index, *(value * 1e3 for value in brackets[False] + brackets[True])), flush=True)
-    for swapped in (False, True):
-        low, high = brackets[swapped]
-        if low <= -TRIP_SPAN + 1e-9 or high >= TRIP_SPAN - 1e-9:
-            raise DutyError("the comparator's trip point %s is beyond %.0f mV" % (
-                "swapped" if swapped else "straight", TRIP_SPAN * 1e3))
-    return sum(brackets[False]) / 2, sum(brackets[True]) / 2
+        for search in searches:
+            part = [index for index, item in enumerate(inputs) if item[1:] == search]
+            brackets[search] = bracket(*brackets[search], [inputs[index][0] for index in part], fractions[part])
+        print("duty: %s round %d, %s" % (label, round_index, ", ".join(
+            "%s trim %+d %.3f to %.3f mV" % ("swapped" if swapped else "straight", trim,
+                                             brackets[(swapped, trim)][0] * 1e3, brackets[(swapped, trim)][1] * 1e3)
+            for swapped, trim in searches)), flush=True)
+    for search in searches:
+        low, high = brackets[search]
+        if low <= -spans[search] + 1e-9 or high >= spans[search] - 1e-9:
+            raise DutyError("the comparator's trip point %s at trim %+d is beyond %.0f mV" % (
+                "swapped" if search[0] else "straight", search[1], spans[search] * 1e3))
+    return {search: sum(brackets[search]) / 2 for search in searches}
+
+
+def detector_trims(trips, magnitudes=TRIM_MAGNITUDES):
+    """The view's trim tables (volts of offset by magnitude, positive and negative trims) from the straight
+    trip points at the simulated magnitudes of each sign, a monotone cubic between them."""
+    try:
+        positive, negative, _ = trim_tables(magnitudes, [trips[(False, -magnitude)] for magnitude in magnitudes],
+                                            [trips[(False, magnitude)] for magnitude in magnitudes])
+    except KeyError as error:
+        raise DutyError("no straight trip point at trim %+d" % error.args[0][1]) from None
+    except BlocksError as error:
+        raise DutyError("the detector's trim tables: %s" % error) from None
+    return positive, negative
 
 
 # Logic
 
-def write_view(path, corner, straight, offset, tau):
-    """The detector's view for the logic: comparator input at every code, both ways, in mV."""
+def write_view(path, corner, straight, offset, tau, trims):
+    """The detector's view for the logic: comparator input at every code, both ways, and the offset that
+    each trim adds, in mV. trims holds the positive and negative tables in volts, 64 values each."""
     straight = np.asarray(straight, dtype=float) * 1e3
     if straight.shape != (len(CODES),) or not np.all(np.isfinite(straight)):
         raise DutyError("the view needs a finite comparator input at each of the %d codes" % len(CODES))
+    positive, negative = (np.asarray(table, dtype=float) * 1e3 for table in trims)
+    if positive.shape != (64,) or negative.shape != (64,) or not (np.all(np.isfinite(positive))
+                                                                  and np.all(np.isfinite(negative))):
+        raise DutyError("the view needs 64 finite trim offsets of each sign")
+    if positive[0] != 0 or negative[0] != 0 or np.any(np.diff(positive) <= 0) or np.any(np.diff(negative) >= 0):
+        raise DutyError("the trim tables must start at 0 and move away from it with the magnitude")
     view = {
         "generator": "benches/duty.py at %s" % corner,
         "corner": corner,
@@ -334,6 +370,8 @@ def write_view(path, corner, straight, offset, tau):
             "straight_mv": [round(float(value), 4) for value in straight],
             "swapped_mv": [round(float(-value), 4) for value in straight],
             "offset_mv": round(float(offset * 1e3), 4),
+            "trim_mv": [round(float(value), 4) for value in positive],
+            "trim_neg_mv": [round(float(value), 4) for value in negative],
             "noise_mv": NOISE_MV,
             "tau_ns": round(float(tau * 1e9), 3),
         },
@@ -367,12 +405,15 @@ def run_logic(view, folder):
     code = result["code"]
     if isinstance(code, bool) or int(code) != code or not CODES[0] <= code <= CODES[-1]:
         raise DutyError("the logic's duty code %r is not an integer from -15 to 15" % (code,))
+    trim = result.get("trim")
+    if isinstance(trim, bool) or not isinstance(trim, int) or not -63 <= trim <= 63:
+        raise DutyError("the logic's detector trim %r is not an integer from -63 to 63" % (trim,))
     return result
 
 
-def pair_runs(conditions, folder, drive, codes, label):
+def pair_runs(conditions, folder, drive, codes, label, trim=0):
     """The pair deck at each code, two at a time; the judged figures by code."""
-    jobs = [(pair_deck(conditions, dict(drive, duty=code), "pair_%+d" % code), "pair_%+d" % code, folder)
+    jobs = [(pair_deck(conditions, dict(drive, duty=code), "pair_%+d" % code, trim), "pair_%+d" % code, folder)
             for code in codes]
     lanedecks.run_decks(jobs, label, workers=2)
     return {code: judge_pair(ngspice.read_table(folder / ("pair_%+d.dat" % code)), conditions) for code in codes}
@@ -406,30 +447,35 @@ def detector_view(conditions, folder, drive=None):
     show(runs)
     falling(runs)
 
-    # Comparator trip points at the pads' common mode
+    # Comparator trip points at the pads' common mode, untrimmed both ways and straight at a few trims
     common = np.mean([run["common"] for run in runs.values()])
-    straight_trip, swapped_trip = trip_points(conditions, folder, common)
-    offset = -(straight_trip + swapped_trip) / 2
+    searches = [(False, 0), (True, 0)] + [(False, sign * magnitude) for sign in (1, -1)
+                                          for magnitude in TRIM_MAGNITUDES[1:]]
+    print("duty: trip points simulated straight at trims %s and swapped at 0; the view's other trims are "
+          "interpolated" % ", ".join("%+d" % trim for swapped, trim in searches if not swapped), flush=True)
+    trips = trip_points(conditions, folder, common, searches)
+    offset = -(trips[(False, 0)] + trips[(True, 0)]) / 2
+    trims = detector_trims(trips)
 
     _, _, poles = ladder(conditions["rscale"], conditions["cscale"])
     view = folder / "duty_view.json"
     write_view(view, conditions["name"], code_table(VIEW_CODES, [runs[code]["mean"] for code in VIEW_CODES]),
-               offset, poles[0])
-    return {"runs": runs, "trips": (straight_trip, swapped_trip), "offset": offset, "poles": poles,
+               offset, poles[0], trims)
+    return {"runs": runs, "trips": trips, "offset": offset, "trims": trims, "poles": poles, "common": common,
             "drive": drive, "view": view, "folder": folder}
 
 
-def logic_code(state):
-    """The logic's duty code on a detector view."""
+def logic_result(state):
+    """The logic's duty search on a detector view; its result."""
     result = run_logic(state["view"], state["folder"])
-    print("duty: the logic keeps code %+d (straight %s, swapped %s)" % (
-        result["code"], result.get("straight"), result.get("swapped")), flush=True)
-    return int(result["code"])
+    print("duty: the logic trims the detector to %+d and keeps code %+d (straight %s, swapped %s)" % (
+        result["trim"], result["code"], result.get("straight"), result.get("swapped")), flush=True)
+    return result
 
 
 def duty_code(conditions, folder, drive=None):
     """The logic's duty code at a corner for the driver codes {"up", "down"} in eighths of a leg."""
-    return logic_code(detector_view(conditions, folder, drive))
+    return int(logic_result(detector_view(conditions, folder, drive))["code"])
 
 
 def main():
@@ -451,7 +497,8 @@ def main():
     gain = (runs[-15]["mean"] - runs[15]["mean"]) / (splits[-15] - splits[15])
     ripple_volts = max(run["ripple"] for run in runs.values())
     interpolated = code_table(VIEW_CODES, [splits[code] for code in VIEW_CODES])
-    straight_trip, swapped_trip = state["trips"]
+    straight_trip, swapped_trip = state["trips"][(False, 0)], state["trips"][(True, 0)]
+    positive, negative = state["trims"]
     print("untrimmed_error_ps = %.3f" % (abs(splits[0]) * 1e12))
     print("untrimmed_split_ps = %.3f" % (splits[0] * 1e12))
     print("trim_range_pos_ps = %.3f" % ((splits[0] - splits[15]) * 1e12))
@@ -468,14 +515,31 @@ def main():
     print("detector_trip_straight_mv = %.3f" % (straight_trip * 1e3))
     print("detector_trip_swapped_mv = %.3f" % (swapped_trip * 1e3))
     print("detector_offset_mv = %.3f" % (state["offset"] * 1e3))
-    print("detector_offset_ps = %.3f" % (state["offset"] / gain * 1e12), flush=True)
+    print("detector_offset_ps = %.3f" % (state["offset"] / gain * 1e12))
+    print("detector_trim_step_mv = %.3f" % (positive[1] * 1e3))
+    print("detector_trim_reach_pos_mv = %.3f" % (positive[-1] * 1e3))
+    print("detector_trim_reach_neg_mv = %.3f" % (negative[-1] * 1e3), flush=True)
 
-    # The logic's search, and the split at its code
+    # The logic's trim and search
     before = cpu_seconds()
-    code = logic_code(state)
+    result = logic_result(state)
+    code, trim = int(result["code"]), int(result["trim"])
     print("duty_code_cpu_s = %.1f" % (view_cpu + cpu_seconds() - before))
+
+    # Trip points at the logic's trim, both ways, against the view's tables
+    checked = trip_points(conditions, folder, state["common"], [(False, trim), (True, trim)], "trimmed trip")
+    residual = -(checked[(False, trim)] + checked[(True, trim)]) / 2
+    table = positive[trim] if trim >= 0 else negative[-trim]
+    print("detector_trim = %d" % trim)
+    print("detector_residual_mv = %.3f" % (residual * 1e3))
+    print("detector_residual_ps = %.3f" % (residual / gain * 1e12))
+    print("trim_table_error_mv = %.3f" % ((residual - state["offset"] - table) * 1e3))
+    print("straight_code = %d" % result["straight"])
+    print("swapped_code = %d" % result["swapped"], flush=True)
+
+    # The split at the logic's code, its trim on the detector
     if code not in runs:
-        runs.update(pair_runs(conditions, folder, state["drive"], [code], "duty trimmed"))
+        runs.update(pair_runs(conditions, folder, state["drive"], [code], "duty trimmed", trim))
         show({code: runs[code]})
     print("duty_code = %d" % code)
     print("trimmed_split_ps = %.3f" % (runs[code]["split"] * 1e12))

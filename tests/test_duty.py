@@ -131,31 +131,79 @@ def test_detector_cells():
         duty.detector_cells((ROOT / "spice" / "zss_dcdet.sp").read_text())
 
 
+TRIMS = (0.003 * np.arange(64), -0.0028 * np.arange(64))
+
+
+def test_trim_nodes():
+    print("a negative trim sets tsign, the magnitude goes MSB first; a trim out of range fails")
+    assert duty.trim_nodes(0) == "zero zero zero zero zero zero zero"
+    assert duty.trim_nodes(5) == "zero zero zero zero one zero one"
+    assert duty.trim_nodes(-33) == "one one zero zero zero zero one"
+    for trim in (64, -64, 2.5, True):
+        with pytest.raises(duty.DutyError):
+            duty.trim_nodes(trim)
+
+
+def test_detector_trims():
+    print("trip points at magnitudes 0, 16 and 63 give tables that start at 0, are signed as offsets and")
+    print("follow the simulated points; a trim that does not move the trip point, or a missing one, fails")
+    trips = {(False, 0): 0.022, (True, 0): 0.020}
+    for magnitude, shift in ((16, 0.045), (63, 0.115)):
+        trips[(False, -magnitude)] = 0.022 + shift          # tsign high raises the trip point
+        trips[(False, magnitude)] = 0.022 - shift * 0.9
+    positive, negative = duty.detector_trims(trips)
+    assert positive.shape == negative.shape == (64,)
+    assert positive[0] == negative[0] == 0.0
+    assert positive[16] == pytest.approx(0.0405) and positive[63] == pytest.approx(0.1035)
+    assert negative[16] == pytest.approx(-0.045) and negative[63] == pytest.approx(-0.115)
+    assert 0 < positive[8] < positive[16] and negative[16] < negative[8] < 0
+    flat = dict(trips)
+    flat[(False, -63)] = flat[(False, -16)]
+    with pytest.raises(duty.DutyError):
+        duty.detector_trims(flat)
+    swapped_signs = dict(trips)
+    swapped_signs[(False, 16)], swapped_signs[(False, -16)] = trips[(False, -16)], trips[(False, 16)]
+    with pytest.raises(duty.DutyError):
+        duty.detector_trims(swapped_signs)
+    del trips[(False, 63)]
+    with pytest.raises(duty.DutyError):
+        duty.detector_trims(trips)
+
+
 def test_logic_runner_failures(tmp_path, monkeypatch):
-    print("a missing runner, a runner that exits 1, a flagged failure and a code out of range all fail")
+    print("a missing runner, a runner that exits 1, a flagged failure, a code or trim out of range all fail")
     view = tmp_path / "view.json"
-    duty.write_view(view, "tt", np.linspace(0.02, -0.01, 31), -0.005, 16.4e-9)
+    duty.write_view(view, "tt", np.linspace(0.02, -0.01, 31), -0.005, 16.4e-9, TRIMS)
     monkeypatch.setattr(duty, "RUNNER", tmp_path / "absent.py")
     with pytest.raises(duty.DutyError):
         duty.run_logic(view, tmp_path)
     runner = tmp_path / "runner.py"
     monkeypatch.setattr(duty, "RUNNER", runner)
     script = ("import json, sys\nout = sys.argv[sys.argv.index('--out') + 1]\n"
-              "json.dump({'duty': {'code': %s, 'straight': 9, 'swapped': 11, 'fail': %s, 'clocks': 800}}, open(out, 'w'))\n"
+              "json.dump({'duty': {'code': %s, 'straight': 9, 'swapped': 11, 'trim': %s, 'fail': %s, "
+              "'clocks': 1766}}, open(out, 'w'))\n"
               "sys.exit(%d)\n")
-    for code, fail, status in (("10", "False", 1), ("10", "True", 0), ("16", "False", 0), ("10.5", "False", 0)):
-        runner.write_text(script % (code, fail, status))
+    for code, trim, fail, status in (("10", "7", "False", 1), ("10", "7", "True", 0), ("16", "7", "False", 0),
+                                     ("10.5", "7", "False", 0), ("10", "64", "False", 0),
+                                     ("10", "None", "False", 0)):
+        runner.write_text(script % (code, trim, fail, status))
         with pytest.raises(duty.DutyError):
             duty.run_logic(view, tmp_path)
-    runner.write_text(script % ("-3", "False", 0))
-    assert duty.run_logic(view, tmp_path)["code"] == -3
+    runner.write_text(script % ("-3", "-7", "False", 0))
+    result = duty.run_logic(view, tmp_path)
+    assert result["code"] == -3 and result["trim"] == -7
 
 
 def test_view_fields():
     print("the view holds 31 codes, the swapped input as minus the straight one, and rejects a short table")
-    view = duty.write_view(Path("/dev/null"), "ss_0c", np.linspace(0.03, -0.01, 31), -0.0219, 23.6e-9)["duty"]
+    view = duty.write_view(Path("/dev/null"), "ss_0c", np.linspace(0.03, -0.01, 31), -0.0219, 23.6e-9, TRIMS)["duty"]
     assert view["codes"] == list(range(-15, 16))
+    assert view["trim_mv"][10] == pytest.approx(30.0) and view["trim_neg_mv"][10] == pytest.approx(-28.0)
     assert view["straight_mv"][0] == pytest.approx(30.0) and view["swapped_mv"][0] == pytest.approx(-30.0)
     assert view["offset_mv"] == pytest.approx(-21.9) and view["tau_ns"] == pytest.approx(23.6)
     with pytest.raises(duty.DutyError):
-        duty.write_view(Path("/dev/null"), "ss_0c", np.zeros(30), 0.0, 1e-8)
+        duty.write_view(Path("/dev/null"), "ss_0c", np.zeros(30), 0.0, 1e-8, TRIMS)
+    print("and rejects trim tables that are short, start off zero or have the wrong sign")
+    for trims in ((TRIMS[0][:63], TRIMS[1]), (TRIMS[0] + 0.001, TRIMS[1]), (TRIMS[1], TRIMS[0])):
+        with pytest.raises(duty.DutyError):
+            duty.write_view(Path("/dev/null"), "ss_0c", np.linspace(0.03, -0.01, 31), 0.0, 1e-8, trims)
