@@ -47,10 +47,11 @@ MISMATCH_SEED = (7300, 1)
 NOISE_MV = 3.0
 
 # Trip point search: each round tries three inputs inside the last bracket, which they cut in four.
-# The comparator trim's full scale moves the trip point by about 115 mV, so a trimmed search
-# starts from a wider bracket.
+# A trim of 16 moved the trip point by 60 mV and one of 63 by 145 mV at tt, so searches at those
+# magnitudes start from a wider bracket.
 TRIP_SPAN = 0.128
-TRIMMED_SPAN = 0.192
+TRIMMED_SPAN = 0.256
+WIDE_TRIM = 16
 TRIP_POINTS = 3
 TRIP_ROUNDS = 5
 TRIP_CYCLES = 3
@@ -309,7 +310,7 @@ def trip_points(conditions, folder, common, searches=((False, 0), (True, 0)), la
     """
     include = folder / "detector_mm.sp"
     include.write_text(detector_cells(conditions["netlist"].read_text()))
-    spans = {search: TRIP_SPAN if search[1] == 0 else TRIMMED_SPAN for search in searches}
+    spans = {search: TRIMMED_SPAN if abs(search[1]) >= WIDE_TRIM else TRIP_SPAN for search in searches}
     brackets = {search: (-spans[search], spans[search]) for search in searches}
     for round_index in range(TRIP_ROUNDS):
         inputs = []
@@ -527,7 +528,7 @@ def main():
     print("duty_code_cpu_s = %.1f" % (view_cpu + cpu_seconds() - before))
 
     # Trip points at the logic's trim, both ways, against the view's tables
-    checked = trip_points(conditions, folder, state["common"], [(False, trim), (True, trim)], "trimmed trip")
+    checked = trip_points(conditions, folder, state["common"], [(False, trim), (True, trim)], "trimmed_trip")
     residual = -(checked[(False, trim)] + checked[(True, trim)]) / 2
     table = positive[trim] if trim >= 0 else negative[-trim]
     print("detector_trim = %d" % trim)

@@ -162,6 +162,14 @@ Ports
      - out
      - 1, 1
      - Duty detector on, and its inputs swapped.
+   * - ``dcdet_cal``
+     - out
+     - 1
+     - Duty detector's comparator inputs tied together, for its offset trim.
+   * - ``dcdet_trim``
+     - out
+     - 7
+     - Duty detector's comparator trim, coded as ``zq_trim``.
    * - ``dcdet_q``
      - in
      - 1
@@ -261,7 +269,7 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
      - DUTY
      - rw
      - [4:0] duty code, reset 0; read only: [13:8] lowest code of the straight search and [21:16] of the swapped
-       search, 6-bit two's complement, from the last duty trim
+       search, 6-bit two's complement, and [30:24] the detector's comparator trim, from the last duty trim
    * - 0x40 + 4i
      - LANE\ *i*
      - rw
@@ -453,14 +461,28 @@ high while it runs, so WDQS toggles even with nothing written.
 
 A positive duty code lengthens the odd UIs, so the even/odd split falls as the code rises. With the inputs
 straight the detector decides 1 below the transition and 0 above it, and with ``dcdet_swap`` high the other way
-round. The trim searches the lowest code deciding 0 with the inputs straight (c_straight) and then the lowest
-code deciding 1 with them swapped (c_swapped), each by successive approximation in 5 decisions over -15 to 15.
-The comparator's offset moves the two codes by the same amount in opposite directions, so the trim keeps
-floor((c_straight + c_swapped) / 2). A search whose decision never changes over the range (code -15 already
-decides the target, or code 15 still does not) sets ``duty_fail`` and leaves ``duty_code`` as it was. DUTY
-shows both codes of the last trim. A search that never reached its target shows 16, and one that found it
-already at code -15 shows -15. The trim always
-takes 10 decisions of 80 word clocks and ends 806 word clocks after the command in the logic bench.
+round. The swap sits between the filter and the comparator, so it needs no settling. The trim runs three steps:
+
+1. Comparator trim, with ``dcdet_en`` and ``dcdet_cal`` high. The comparator's inputs are tied together inside
+   it, and its trim is found by the same steps and counts as the ZQ comparator's, on ``dcdet_trim``. The
+   comparator's offset with mismatch (about 20 mV) is as large as the split of the whole code range, so
+   without this step one of the two searches below can fail to flip.
+2. Searches. The trim searches the lowest code deciding 0 with the inputs straight (c_straight) and then the
+   lowest code deciding 1 with them swapped (c_swapped), each by successive approximation in 5 decisions over
+   -15 to 15. The residual offset moves the two codes by the same amount in opposite directions, so their mean
+   m = floor((c_straight + c_swapped) / 2) lies within a code or so of balance.
+3. Pick. The codes m, m - 1 and m + 1 (at most 15) are counted in turn, each on 64 samples with the inputs
+   straight after the code has settled and then on 64 samples with them swapped. The trim keeps the code whose
+   two counts of ones differ least, and m on a tie. The two counts are equal where the split is zero whatever
+   the residual offset, so the pick lands on the code nearest balance rather than on the first code past it.
+
+A comparator whose decision keeps its sign at full-scale trim, or a search whose decision never changes over
+the range (code -15 already decides the target, or code 15 still does not), ends the trim at once with
+``duty_fail`` set and ``duty_code`` as it was. The trim found stays on ``dcdet_trim`` either way. DUTY shows the
+detector's trim and the codes of both searches of the last trim. A search that never reached its target shows
+16, one that found it already at code -15 shows -15, and both show -15 after a failed comparator trim. A trim
+that succeeds always takes 372 word clocks for the comparator, 10 decisions of 80 for the searches and 3 pairs
+of counts of 128 and 68 for the pick, and ends 1766 word clocks after the command in the logic bench.
 
 PRBS7 check
 -----------
@@ -519,7 +541,8 @@ first lane's datasheet figures (``tb/analog.py``, ``synthetic_view``).
 The write side (``tb/writecal.py``) is built from the ``zq`` and ``duty`` sections of a write calibration view.
 The ZQ model decides from the pad voltage at the pull-up code, or the node voltage at both replica codes,
 against the reference, plus the comparator's offset, its trim and seeded noise. The duty model filters the
-detector's input at the present code through two equal poles and adds offset and noise. Each drives its
+detector's straight and swapped inputs at the present code through two equal poles each, takes one of them as
+``dcdet_swap`` asks (0 while ``dcdet_cal`` is high) and adds the comparator's offset, its trim and noise. Each drives its
 comparator output once a word clock. A write calibration view is a JSON object with ``generator``, ``corner``
 and at least one of the sections below, voltages in mV. The logic bench builds its sections from ideal leg
 resistances (``synthetic_zq``) and a linear split (``synthetic_duty``) in ``tb/analog.py``.
@@ -549,8 +572,13 @@ resistances (``synthetic_zq``) and a linear split (``synthetic_duty``) in ``tb/a
      - ``codes``, ``straight_mv``, ``swapped_mv``
      - Codes -15 to 15 and the detector's input at each code, inputs straight and swapped
    * - ``duty``
-     - ``offset_mv``, ``noise_mv``, ``tau_ns``
-     - Comparator offset, rms noise and the time constant of each of the filter's two equal poles
+     - ``offset_mv``, ``trim_mv``, ``trim_neg_mv``, ``noise_mv``
+     - Untrimmed comparator offset, offset added by trim magnitudes 0 to 63 of either sign, rms noise. The
+       decision is 1 when the input plus offset, trim and noise is above 0, and the input is 0 while
+       ``dcdet_cal`` is high.
+   * - ``duty``
+     - ``tau_ns``
+     - Time constant of each of the filter's two equal poles
 
 The commands below run the testbench.
 
@@ -622,7 +650,8 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - ZQ calibration with a 40 ohm resistor, or with a comparator offset of -200 mV (case ``zq_out_of_reach``)
      - ``zq_fail`` after 701 or 246 word clocks, driver codes unchanged
    * - Duty trim, command to idle (cases ``duty_converges``, ``duty_never_flips``)
-     - 806 word clocks, whether it succeeds or fails
+     - 1766 word clocks when it succeeds; ``duty_fail`` after 246 with a 150 mV detector offset and after 1181
+       with the split's zero beyond the code range, duty code unchanged
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
 sums to 21097 cells and 3858 flops (20324 and 3774 without the ZQ calibration and duty trim). ``zss_prbs7``
