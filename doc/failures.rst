@@ -71,11 +71,18 @@ Detector offset beyond the duty trim
    Under its fixed mismatch draw the duty detector's comparator trips at +21.9 mV at tt, which is 8.2 ps of
    split at the detector's 2.67 mV/ps. The logic removes the offset in duty codes, so the trim must move the
    split from its untrimmed +6.8 ps to −8.2 ps for the swapped search, 15 ps in all, against the 10.4 ps that
-   full scale gives. The swapped search found no code and the duty bench stops there. This is not fixed yet.
-   The comparator has the slicer's calibration gate and trim, so the logic can null its offset with ``cal``
-   high before the searches, as it does for the ZQ comparator. At tt the trim moves the trip point by about
-   4 mV a code (magnitude 6 with ``tsign`` low takes it from +21.9 to −3.9 mV), so at most one trim step, about
-   1.5 ps of split, is left for the duty codes to remove. The detector's view then needs the trim's table.
+   full scale gives. The swapped search found no code and the duty bench stopped there. The comparator has the
+   slicer's calibration gate and trim, so the logic now trims it with ``dcdet_cal`` high before the searches,
+   by the ZQ comparator's steps, and the detector's view holds the trim's tables. At tt the trim moves the trip
+   point by about 4.5 mV a code, so up to one trim step, about 1.7 ps of split, is left after it.
+
+Duty code one step past balance
+   The searches' mean, floor((c_straight + c_swapped) / 2), is the first code past the crossing on each side,
+   so it can lie nearly a whole code (0.61 ps at ff_0c, 0.83 ps at ss_0c) from zero split, and the residual
+   offset left by the comparator trim moves both codes further. Against a limit of 1.0 ps that left no room.
+   The logic now counts m − 1, m and m + 1 on 64 samples each way and keeps the code whose straight and
+   swapped counts of ones differ least. That difference is zero at zero split whatever the residual offset,
+   so the code kept is the one nearest balance, within the noise of the counts.
 
 Strobe path
 -----------

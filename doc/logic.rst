@@ -605,8 +605,10 @@ Results
 
 The logic figures are on the model. The logic bench's cases, its generic cell count, the ZQ and duty trim clocks
 and the flattened and per-part cell counts on the slow Liberty were taken with the ZQ calibration and duty trim
-in the RTL (commit 1b0ce7b), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The
-calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
+in the RTL (commit 1b0ce7b), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The logic
+bench's cases, the generic and per-part cell counts and the duty trim clocks were taken again with the
+detector's comparator trim and the pick in the duty trim (commit 70761b2, same day), and the flattened count was
+not. The calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
 were the same in that run. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
@@ -624,7 +626,8 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Logic bench: cases, failures, unknown outputs after reset
      - 26, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 17784, against 17067 without the ZQ calibration and duty trim and 41944 for the replicated logic
+     - 18066, against 17784 without the detector trim and the pick of the duty trim, 17067 without the ZQ
+       calibration and duty trim and 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
      - 19637, against 18934 without the ZQ calibration and duty trim and 38615 for the replicated logic
    * - Cells after the stock flow's synthesis (``synth_stat.txt``)
@@ -654,9 +657,9 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
        with the split's zero beyond the code range, duty code unchanged
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which
-sums to 21097 cells and 3858 flops (20324 and 3774 without the ZQ calibration and duty trim). ``zss_prbs7``
-counts the write generator alone, since each trial checker's PRBS7 checker counts with ``zss_trial``. The
-replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of them in its training sequencer.
+sums to 21366 cells and 3890 flops. Without the detector trim and the pick of the duty trim it summed to 21097
+and 3858, and without the ZQ calibration and duty trim to 20324 and 3774. ``zss_prbs7`` counts the write
+generator alone, since each trial checker's PRBS7 checker counts with ``zss_trial``. The replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of them in its training sequencer.
 
 .. list-table::
    :header-rows: 1
@@ -668,11 +671,11 @@ replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of
      - Flops
    * - ``zss_search``
      - 1
-     - 3261
+     - 3273
      - 547
    * - ``zss_regs``
      - 1
-     - 2441
+     - 2456
      - 419
    * - ``zss_capture``
      - 1
@@ -680,16 +683,16 @@ replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of
      - 316
    * - ``zss_byte``
      - 1
-     - 1991
+     - 1990
      - 314
-   * - ``zss_calib``
-     - 1
-     - 1869
-     - 348
    * - ``zss_rd4to16``
      - 9
      - 1854
      - 513
+   * - ``zss_calib``
+     - 1
+     - 1845
+     - 348
    * - ``zss_trial``
      - 9
      - 1467
@@ -706,14 +709,14 @@ replicated logic came to 42067 cells and 5381 flops the same way, 23822 cells of
      - 9
      - 900
      - 207
+   * - ``zss_wcal``
+     - 1
+     - 844
+     - 101
    * - ``zss_train``
      - 1
      - 677
      - 133
-   * - ``zss_wcal``
-     - 1
-     - 577
-     - 69
    * - ``zss_wr16to4``
      - 9
      - 441
