@@ -626,7 +626,7 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Logic bench: cases, failures, unknown outputs after reset
      - 26, 0, 0
    * - Synthesis (Yosys generic cells, no latch)
-     - 18066, against 17784 without the detector trim and the pick of the duty trim, 17067 without the ZQ
+     - 17941, against 17784 without the detector trim and the pick of the duty trim, 17067 without the ZQ
        calibration and duty trim and 41944 for the replicated logic
    * - Cells after synthesis on the slow Liberty, flattened (``doc/area.py``)
      - 19637, against 18934 without the ZQ calibration and duty trim and 38615 for the replicated logic
