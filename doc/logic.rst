@@ -44,7 +44,8 @@ clock. A lane's trial or count lasts 10 to 20 word clocks, so the lanes still ru
        requested
    * - ``zss_wcal``
      - 1
-     - ZQ calibration and duty trim: the comparators' synchronisers, one decision counter and both searches
+     - ZQ calibration and duty trim: the comparators' synchronisers and trims, one decision counter, the
+       searches and the duty pick
    * - ``zss_trial``
      - 9
      - PRBS7 checker of a lane in its strobe domain, for deskew trials and the PRBS7 check of read words
