@@ -82,7 +82,11 @@ Duty code one step past balance
    offset left by the comparator trim moves both codes further. Against a limit of 1.0 ps that left no room.
    The logic now counts m − 1, m and m + 1 on 64 samples each way and keeps the code whose straight and
    swapped counts of ones differ least. That difference is zero at zero split whatever the residual offset,
-   so the code kept is the one nearest balance, within the noise of the counts.
+   so the code kept is the one nearest balance, within the noise of the counts. In the duty bench the split at
+   the kept code was 0.20 ps at tt, 0.58 ps at ss_0c, 0.10 ps at ss_105c, 0.43 ps at ff_0c and 0.58 ps at
+   ff_105c. At ss_0c and ff_105c the view's zero lay 0.3 to 0.4 of a code from the better code, and the counts
+   of 64 samples against the model's 3 mV of noise picked the code beside it, which the model puts at about one
+   draw in five for such a place.
 
 Strobe path
 -----------
