@@ -17,9 +17,7 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
-import duty  # noqa: E402
 import lanedecks  # noqa: E402
-import zq  # noqa: E402
 from lanedecks import NEIGHBOUR_EDGE, START, STROBE, UI  # noqa: E402
 from model import compare, eye, read, view  # noqa: E402
 from model.edges import EdgePair, SerialEdges, runs_before, waveform  # noqa: E402
@@ -761,6 +759,10 @@ def lane_codes(state):
 def write_codes(conditions, folder):
     """Driver and duty codes that the logic's ZQ calibration and duty trim find on this corner's own
     block runs."""
+    # Import here, because both benches take the slicer's offset decks from this module
+    import duty
+    import zq
+
     folder = Path(folder)
     drive = zq.zq_codes(conditions, folder / "zq")
     drive["duty"] = duty.duty_code(conditions, folder / "duty", drive)
