@@ -430,7 +430,9 @@ comparator with the slicer's trim. COMMAND[5] starts the calibration, which take
 majority of 16 synchronised comparator samples, after the code under test has settled for 4 word clocks
 (parameters ``WINDOW`` and ``ZQ_SETTLE`` of ``zss_wcal``). It runs three searches:
 
-1. Comparator trim, with ``zq_en`` and ``zq_cal`` high. The sign comes from the decision at zero trim and the
+1. Comparator trim, with ``zq_en`` and ``zq_cal`` high. The first decision waits 64 word clocks
+   (``START_SETTLE``), because the block's VDD/2 divider settles with a 10 ns time constant after ``zq_en``
+   rises. The sign comes from the decision at zero trim and the
    magnitude bits 5 to 0 by successive approximation, as in the slicer calibration. A decision of 1 means a
    positive offset, so the trim is set negative. Bits 1 and 0 are decided within a few steps of the trip point,
    where the comparator's noise is about a step, so they take 64 samples (``FINE_WINDOW``). A wrong majority
@@ -448,9 +450,9 @@ majority of 16 synchronised comparator samples, after the code under test has se
 DRIVE takes both codes, and so do ``drv_up`` and ``drv_down``, in the clock in which the sequence stops. A
 search that reaches code 71 without a flip, or a comparator whose decision keeps its sign at full-scale trim,
 ends the calibration at once with ``zq_fail`` set and the driver codes unchanged. The comparator trim found
-stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes 5 counts of 20 word clocks and 4 of 68 (372 word
-clocks), and each search at most 17 counts of 20, so a calibration lasts at most 1053 word clocks. In the logic
-bench it took 881 word clocks from the command to idle at tt and 801 at ff_0c.
+stays on ``zq_trim`` and in DRIVE[22:16]. The trim takes one count of 80 word clocks, 4 of 20 and 4 of 68
+(432 word clocks), and each search at most 17 counts of 20, so a calibration lasts at most 1113 word clocks. In
+the logic bench it took 941 word clocks from the command to idle at tt and 841 at ff_0c.
 
 Duty trim
 ---------
@@ -482,8 +484,8 @@ the range (code -15 already decides the target, or code 15 still does not), ends
 ``duty_fail`` set and ``duty_code`` as it was. The trim found stays on ``dcdet_trim`` either way. DUTY shows the
 detector's trim and the codes of both searches of the last trim. A search that never reached its target shows
 16, one that found it already at code -15 shows -15, and both show -15 after a failed comparator trim. A trim
-that succeeds always takes 372 word clocks for the comparator, 10 decisions of 80 for the searches and 3 pairs
-of counts of 128 and 68 for the pick, and ends 1766 word clocks after the command in the logic bench.
+that succeeds always takes 432 word clocks for the comparator, 10 decisions of 80 for the searches and 3 pairs
+of counts of 128 and 68 for the pick, and ends 1826 word clocks after the command in the logic bench.
 
 PRBS7 check
 -----------
@@ -609,7 +611,8 @@ and the flattened and per-part cell counts on the slow Liberty were taken with t
 in the RTL (commit 1b0ce7b), the bench against the recorded views of tt and ff_0c, on 2026-12-22. The logic
 bench's cases, the generic and per-part cell counts and the duty trim clocks were taken again with the
 detector's comparator trim and the pick in the duty trim (commit 70761b2, same day), and the flattened count was
-not. The calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
+not. The ZQ and duty trim clocks were taken once more after the first comparator count of each trim was made to
+wait 64 word clocks for the ZQ block's divider (the logic bench on the commit that added ``START_SETTLE``). The calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
 were the same in that run. The other figures below were taken on commit 7c3ea0d. The training clocks come from
 ``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
 views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
@@ -650,11 +653,11 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
    * - ZQ calibration, command to idle (case ``zq_converges``)
-     - 881 word clocks at tt (codes 47 and 44), 801 at ff_0c (41 and 39); at most 1053 by construction
+     - 941 word clocks at tt (codes 47 and 44), 841 at ff_0c (41 and 39); at most 1113 by construction
    * - ZQ calibration with a 40 ohm resistor, or with a comparator offset of -200 mV (case ``zq_out_of_reach``)
-     - ``zq_fail`` after 701 or 246 word clocks, driver codes unchanged
+     - ``zq_fail`` after 761 or 306 word clocks, driver codes unchanged
    * - Duty trim, command to idle (cases ``duty_converges``, ``duty_never_flips``)
-     - 1766 word clocks when it succeeds; ``duty_fail`` after 246 with a 150 mV detector offset and after 1181
+     - 1826 word clocks when it succeeds; ``duty_fail`` after 306 with a 150 mV detector offset and after 1241
        with the split's zero beyond the code range, duty code unchanged
 
 The table below gives the cells and flops of each part with the hierarchy kept (``doc/area.py --parts``), which

@@ -4,7 +4,8 @@ module zss_wcal #(
   parameter int WINDOW       = 16,   // synchronised samples a decision
   parameter int FINE_WINDOW  = 64,   // samples of the comparator trim's last steps and of the duty pick
   parameter int ZQ_SETTLE    = 4,    // word clocks a ZQ code or a trim settles before its count
-  parameter int DUTY_SETTLE  = 64    // word clocks a duty code settles through the detector's filter
+  parameter int DUTY_SETTLE  = 64,   // word clocks a duty code settles through the detector's filter
+  parameter int START_SETTLE = 64    // word clocks after an enable, for the ZQ divider's 10 ns to settle
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -47,6 +48,7 @@ module zss_wcal #(
   localparam logic [6:0] FINE_LAST  = 7'(ZQ_SETTLE + FINE_WINDOW - 1);
   localparam logic [6:0] DUTY_LAST  = 7'(DUTY_SETTLE + WINDOW - 1);
   localparam logic [6:0] PICK_LAST  = 7'(DUTY_SETTLE + FINE_WINDOW - 1);
+  localparam logic [6:0] START_LAST = 7'(START_SETTLE + WINDOW - 1);
 
   mode_t      mode;
   logic [1:0] zq_sync, duty_sync;
@@ -94,7 +96,10 @@ module zss_wcal #(
   always_comb begin
     settle = 7'(ZQ_SETTLE);
     last   = ZQ_LAST;
-    if (trimming && step >= 4'd5)
+    if (trimming && step == 4'd0) begin
+      settle = 7'(START_SETTLE);
+      last   = START_LAST;
+    end else if (trimming && step >= 4'd5)
       last = FINE_LAST;
     else if (searching) begin
       settle = 7'(DUTY_SETTLE);
