@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset crossed plots flow constraints clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset zq duty crossed plots flow constraints clean
 
 test: unit signoff
 
@@ -51,6 +51,12 @@ views:
 
 delayline:
 	signoff sim $(CONFIG) delayline --corner $(CORNER)
+
+zq:
+	signoff sim $(CONFIG) zq --corner $(CORNER)
+
+duty:
+	signoff sim $(CONFIG) duty --corner $(CORNER)
 
 # Every one of the 256 codes in four slices of eight decks, each slice a bench run of its own
 # (about 70 CPU-minutes a corner at ss); the joined table and its figures are in FULL

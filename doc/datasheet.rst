@@ -28,13 +28,27 @@ rising edge of ph180 at ss_0c and ff_0c (serialiser alone, 1 ps sweep), which le
 160 ps of setup around the logic's 100 ps clock-to-output.
 
 ``zss_drv`` has eight equal push-pull legs, each a 100-fin P and an 80-fin N device with 240 Ω × rscale in
-series, behind break-before-make pre-drivers. Legs are enabled as a thermometer code from s0. You set the leg
-count per corner to the one nearest 50 Ω in the driver-alone run: six at tt, eight at ss and five at ff.
-``oe`` low puts every leg in high-Z for reads.
+series, behind break-before-make pre-drivers, and a 1/2, a 1/4 and a 1/8 leg on each side scaled from a whole
+leg. The pull-up and the pull-down have codes of their own in eighths of a leg, from 0 to 71. A code's bits 6
+to 3 enable that many whole legs as a thermometer from leg 0, and its bits 2 to 0 the 1/2, 1/4 and 1/8 legs, so
+every step adds an eighth of a leg and the step into five legs is 2.48 %. ``oe`` low puts every leg in high-Z
+for reads. The logic's ZQ calibration sets both codes (section "Write-side calibration"), and they reset to 48,
+six legs each way.
+
+The serialiser's phase buffers carry the duty trim, a sign and a 4-bit magnitude. Bit k switches 2^k identical
+units (a one-fin NMOS and a one-fin PMOS varactor) onto the first inverters of the ph0 and ph180 buffers for a
+positive code, or of the ph90 and ph270 buffers for a negative one, so the two pairs of phases move against each
+other. A positive code lengthens the odd UIs, and moving ph90 and ph270 by s against ph0 and ph180 moves the
+even/odd split by 2s. At code 0 the four buffers carry the same switched-off units. The logic's duty trim sets
+one code for the byte's serialisers.
 
 The write strobe WDQS_t/c comes from two more serialisers and drivers with the fixed pattern 1010, so it leaves
 edge-aligned with DQ. The memory die samples DQ half a UI after each WDQS crossing, through a fixed delay of its
-own.
+own. The duty detector ``zss_dcdet`` hangs on the controller's WDQS pads.
+
+The bench's four 2 GHz phases are not in quadrature: ph90 and ph270 arrive 3 ps late against ph0 and ph180 in
+every bench that drives a serialiser. Untrimmed, this makes every even UI of WDQS and DQ 6 ps longer than the
+odd UI after it.
 
 Read path
 ---------
@@ -60,6 +74,65 @@ strobe-clocked stages can unload the last word, and parks it low between bursts.
 The trim's sign bit (``tsign``) raises the slicer's trip point, so it adds a negative offset at the input, and
 the logic's trim code writes it as its negative sign (bit 6). With ``tsign`` low the trim adds a positive
 offset.
+
+Write-side calibration
+----------------------
+
+The logic sets the write side's codes itself, as it does the read side's. Each sequence is started by a register
+write, takes its decisions as the majority of synchronised comparator samples in the word clock, and leaves the
+old codes where it fails. The registers and the steps are in "Logic of the byte", sections "ZQ calibration" and
+"Duty trim". The ``model`` and ``lane`` benches run both sequences on block runs of their own corner and use the
+codes found, and the ``latency`` bench runs the write path at the reset codes, which are the weakest that the
+calibration leaves at the slow corners.
+
+Driver impedance
+~~~~~~~~~~~~~~~~
+
+``zss_zq`` holds a replica of the driver's pull-up, every leg and fractional leg at 1/8 width, on the ZQ pad,
+where 400 Ω ±1 % goes to vss, so 400 Ω there is 50 Ω at the DQ pad. A second pull-up replica at the same code
+and a pull-down replica meet at an inner node. The comparator is a ``zss_slicer`` clocked by ``lclk``, whose
+reference is VDD/2 from two equal 40 kΩ resistors of the block's own, and a transmission-gate mux gives it the
+pad or the inner node. The fin rounding of the small replica legs is made up in their series resistors, so the
+replica stays within 0.4 % of eight times the driver from code 24 up. With ``en`` low no replica or divider
+draws current.
+
+The calibration trims the comparator's offset with its input tied to its reference, then raises the pull-up
+replica's code from 0, in whole legs and then in eighths, up to the first code that pulls the pad above VDD/2.
+It then raises the pull-down replica's code against the second pull-up replica at the code found, up to the
+first code that pulls the node below VDD/2, and hands both codes to the drivers. A search that reaches code 71,
+or a comparator trim that never flips, sets ``zq_fail``.
+
+The ``zq`` bench simulates the block at the corner: the pad voltage at every pull-up code against the
+resistor, the inner node for every pair of codes (on the replicas' output legs, checked against the whole block
+at the codes found), the divider's output, and the comparator's trip points at its trim with one fixed-seed
+mismatch draw of 15 mV sigma on every device. The bench takes the resistor at 404 Ω at the slow corners and
+396 Ω at the fast ones. The logic calibrates on that view in Icarus, and the bench then measures the DQ
+driver's output resistance at half swing at the codes found.
+
+@@ZQ_TABLE@@
+
+Write duty
+~~~~~~~~~~
+
+``zss_dcdet`` low-passes WDQS_t and WDQS_c at the controller's pads, each through 10 kΩ and 1 pF and then
+40 kΩ and 250 fF (poles of 16.4 and 6.1 ns at tt), and compares the two with a ``zss_slicer`` clocked by
+``lclk``. A transmission-gate swap between the filters and the comparator exchanges its inputs. The detector
+sees 2.4 to 2.9 mV a picosecond of split, and the filters leave under 0.03 mV of ripple.
+
+The duty trim first trims the detector's comparator with its inputs tied together. It then searches the duty
+code from −15 upward with the inputs straight, for the first code at which the detector decides that the odd UIs
+are the longer, and again with the inputs swapped. The comparator's residual offset moves the two results in
+opposite directions, so their mean m removes it. Because a code's step is 0.6 to 1.0 ps of split, the logic
+finally counts m − 1, m and m + 1 straight and swapped on 64 samples each, and keeps the code whose two counts
+differ least, which is the code nearest balance. A search whose decision never changes sets ``duty_fail``.
+
+The ``duty`` bench simulates the WDQS pair through the serialisers, the drivers at the codes of the logic's ZQ
+calibration, the strobe lines and the die's pads at codes −15 and +15, and takes the codes between on a straight
+line, because the trim is built from identical units. It measures the detector's comparator with its
+mismatch draw at its trim, and the logic runs on that view. The bench then simulates the pair at code 0 and at
+the logic's code, and the split is the mean even UI less the mean odd UI at the memory die's pad.
+
+@@DUTY_TABLE@@
 
 Logic and training
 ------------------
@@ -194,8 +267,10 @@ Model
 The model is a peak-distortion analysis on responses that ngspice simulates at the corner with every block as
 transistors. The ``model`` and ``lane`` benches both simulate, at their own corner:
 
-- the driver's rising and falling responses (``zss_ser4`` and ``zss_drv`` at the corner's leg count) into a fixed
-  load of 150 fF in parallel with 50 Ω to VDD/2, fitted to a 40-bit PRBS7 run;
+- the driver's rising and falling responses (``zss_ser4`` and ``zss_drv`` at the logic's driver and duty codes)
+  into a fixed load of 150 fF in parallel with 50 Ω to VDD/2, fitted to four periods of PRBS7 (508 bits), one
+  pair for each of the serialiser's four bit positions and for each run of one, two, three, or four or more
+  equal bits before the change;
 - the same at the far-end pad through the channel and the memory die's pad, neighbours quiet;
 - the crosstalk response of each neighbour at the victim's far-end pad, the neighbours driven into their open far
   ends;
@@ -209,7 +284,8 @@ transistors. The ``model`` and ``lane`` benches both simulate, at their own corn
 - the slicer's offset against trim code at magnitudes 0, 16 and 63 of each sign, with DQ and Vref moved about
   the Vref tap so that the trim acts at the common mode of calibration.
 
-The write eye at the far-end pad is built from the victim's and the neighbours' responses over every pattern.
+The write eye at the far-end pad is built from the victim's and the neighbours' responses over every pattern,
+each change taking the pair of its bit position and run, and each eye is the worst of the four positions.
 The statistical eye adds 0.5 ps rms random jitter and 3 mV rms noise, is counted down to 1e-3 and extrapolated in
 Q to 1e-15 (each edge moves in by (Q(BER) − Q(1e-3)) times the rms sum of the jitter and of the noise over the
 edge slope). The write timing margin is the width at 1e-15 less the die's 15 ps setup plus hold. The read window
@@ -356,8 +432,7 @@ the model's noise-free eye built on the lane's bits with the transistor eye of t
      - 2.70
      - ≤ 20
 
-The model's eye is up to 11 % wider than the transistor eye (ss_105c), because one pair of edge responses
-cannot carry the serialiser's pattern-dependent delay of up to about ±3 ps.
+@@MODEL_NOTE@@
 
 Lane results
 ------------

@@ -321,7 +321,9 @@ in ``signoff/pending``.
        ``LEGS``, reset to six legs, which give 61 to 70 Ω at ss, and no impedance calibration.
      - Degrades margin
      - ``zss_zq`` replica and comparator, and a ZQ sequence in the logic whose codes the lane uses.
-     - Not built yet (``zss_zq``, the ZQ sequence and the ``zq`` bench, row ``driver_impedance_cal``).
+     - Row ``driver_impedance_cal`` (``zq`` bench) in the run. The ``model`` and ``lane`` benches run the
+       logic's ZQ calibration on their own block runs and use its codes, and the ``latency`` bench the reset
+       codes. Logic cases ``zq_converges`` and ``zq_out_of_reach``.
    * - X6
      - The bench's write phases are in exact quadrature and RDQS_t/c are exact complements at 50 %, so neither
        the serialiser's even/odd split nor the falling slicer's offset from the memory's strobe is exercised.
@@ -329,9 +331,10 @@ in ``signoff/pending``.
      - Degrades margin
      - Phases 3 ps out of quadrature and RDQS at 48 % with 3 ps of t/c skew in the benches, and a duty trim on
        the write side.
-     - The ``stage_timing`` bench drives the strobe receiver from the memory's strobe model. Not built yet for
-       the lane and the model's blocks, nor for the write side (duty trim, ``zss_dcdet`` and the ``duty``
-       bench).
+     - The ``stage_timing`` bench drives the strobe receiver from the memory's strobe model. Every bench that
+       drives the serialiser carries the phase error, and rows ``write_duty_trimmed`` and
+       ``write_duty_trim_range`` (``duty`` bench) are in the run, with the lane on the logic's duty code. Not
+       built yet for the lane and the model's read blocks (RDQS at 48 %).
    * - X7
      - At ss_0c, 10 mV less supply delays the slicer clocks by 11.4 ps at code 0 and 15.8 ps at code 255 (4.5 to
        7.7 ps at ff_0c). DQ has no matching delay, and every deck runs from an ideal supply.
@@ -343,7 +346,10 @@ in ``signoff/pending``.
        0.848 UI) and ss_105c (0.866 against 0.816 UI), though a peak-distortion eye is a worst case.
      - Degrades margin (of the model)
      - Four edge-response pairs, one for each of the serialiser's bit positions.
-     - Not built yet (the model's four bit positions and their unit test).
+     - The model fits a pair for each bit position and each run of one to four or more equal bits before the
+       change, because the positions alone left the eye 9 % too wide at ss_105c (attempts record "Write edges
+       by bit position"). Row ``model_width_agreement`` in the run, and ``tests/test_model_serial.py`` holds
+       the model's eye against a recorded ss_105c transistor eye.
    * - X9
      - The lane's read deck starts from zero and Vref settles with a 9 ns time constant, so it sits 2.4 to
        4.9 mV under its tap at every sampling instant.
@@ -358,8 +364,8 @@ in ``signoff/pending``.
        to 7.5 %), channel overlay (5.3 %) and width error (23.6 % at ss_105c) pass their limits.
      - Degrades margin
      - A trim reach of at least 100 mV with doubled wire loads, and the model's four bit positions.
-     - Row ``sampler_trim_range_wire2x``. The model's part is not built yet (``make wire2x`` after the four bit
-       positions).
+     - Row ``sampler_trim_range_wire2x``. ``make wire2x`` has not been run since the model's bit positions were
+       built, so the doubled-wire model figures in the wire-load record are those of the earlier model.
    * - Y1
      - A 2 Ω and 1.6 nF strobe-supply filter passes a 10 MHz tone at 0.98, and after a parked strobe its drop
        builds with τ = 3.2 ns, so the first word is sampled 6.6 ps early.
@@ -373,14 +379,19 @@ in ``signoff/pending``.
      - Blocks rows
      - Fractional legs of 1/2, 1/4 and 1/8, separate pull-up and pull-down codes, a one-sided search, its own
        VDD/2 divider, and the pull-down calibrated against the calibrated pull-up.
-     - Not built yet (``zss_zq``, fractional legs, row ``driver_impedance_cal``).
+     - Row ``driver_impedance_cal`` (``zq`` bench). The step into five legs is 2.48 % on both sides at tt,
+       ss_0c and ff_0c (``python3 -m zss.driver``). Logic case ``zq_out_of_reach``.
    * - Y3
      - Moving ph90 and ph270 by s moves the even/odd split by 2s, so a 1 ps step alone leaves ±1.0 ps, and a
        comparator trim step and the filter's ripple add about 2 ps more.
      - Blocks rows
      - A phase step of at most 0.25 ps with a 4-bit magnitude, the mean of the straight and swapped searches in
        duty codes, and two poles or τ ≥ 40 ns.
-     - Not built yet (duty trim, ``zss_dcdet``, rows ``write_duty_trimmed`` and ``write_duty_trim_range``).
+     - Rows ``write_duty_trimmed`` and ``write_duty_trim_range`` (``duty`` bench). The step is one-fin units,
+       0.30 ps of phase at ff_0c and 0.41 ps at ss_0c, over the 0.25 ps aimed at, because a smaller step would not
+       reach the untrimmed split at ff with four bits. The detector's comparator is trimmed first, and the logic
+       keeps the code nearest balance among the mean's neighbours. Logic cases ``duty_converges`` and
+       ``duty_never_flips``.
    * - Y4
      - The trim bank that meets ±100 mV at 1× wires gives +76.4 / −78.6 mV with 2× wires. Restoring it takes
        about 17 % more capacitance on the integrating nodes, where the stage margin was 22 ps.

@@ -3,8 +3,9 @@
 zamstrobeslice is the controller-side PHY slice of an HBM-style stacked-memory interface: one DQ bit with its
 strobe at 8 Gb/s per pin, single-ended and unterminated, over a 4 mm silicon-interposer line. It is designed on the
 ASAP7 predictive FinFET kit at 0.70 V ±5 % from 0 to 105 °C. Each DQ bit delays the byte's read strobe by its own
-trained amount, so strobe-to-DQ skew is removed bit by bit. The byte's logic calibrates the slicers and trains
-the delay codes against a model of the slice, and the transistor lane runs on the codes that it finds.
+trained amount, so strobe-to-DQ skew is removed bit by bit. The byte's logic calibrates the slicers, the
+driver's impedance and the write duty cycle and trains the delay codes against a model of the slice, and the
+transistor lane runs on the codes that it finds.
 
 ```
 WRITE  nibble (2 GHz RTL) > zss_ser4 > zss_drv > pad == 4 mm line == pad > memory die
@@ -14,6 +15,8 @@ READ   memory die > line > DQ pad +> zss_slicer R (strobe rise) > zss_des2 > q0 
                                   +> zss_slicer F (strobe fall) > zss_des2 > q1 q3
        RDQS_t/c > lines > pads > zss_dqsrx (one a byte) > zss_dly (one a bit) > slicer clocks, zss_div2
        zss_vref (one a bit) > both slicers
+
+CAL    ZQ pad (400 ohm to vss) > zss_zq > driver codes      WDQS_t/c pads > zss_dcdet > duty code of the serialisers
 ```
 
 The blocks are hand-written SPICE subcircuits in `spice/`, one a file. The logic is SystemVerilog in `rtl/` (top
@@ -88,7 +91,7 @@ each fail their row.
 | `make test` | the unit tests, then `signoff run signoff/zamstrobeslice.toml`, whole |
 | `make model`, `make logic` | the model bench at `CORNER`, the logic bench |
 | `make views` | records the model views of tt and ff_0c that the logic bench reads into `tests/cases` |
-| `make delayline`, `make offset`, `make latency`, `make channel`, `make crosstalk`, `make stage-timing` | one bench at `CORNER` |
+| `make delayline`, `make offset`, `make latency`, `make zq`, `make duty`, `make channel`, `make crosstalk`, `make stage-timing` | one bench at `CORNER` |
 | `make delayline-full` | every one of the 256 delay codes at `CORNER` (and `WIREX`), in four slices |
 | `make crossed` | each block's shortest bench at the four crossings of process, supply and passives (about 45 minutes) |
 | `make wire2x` | the lane, model, delay-line, offset and latency benches at ss_0c and ss_105c with 1× and 2× wire loads, and the datasheet's table of how each margin moves |
