@@ -709,7 +709,6 @@ def build_view(conditions, blocks):
         "trim_neg_mv": list(negative * 1e3),
         "offset_mv": {"rise": offset * 1e3, "fall": offset * 1e3},
         "noise_mv": eye.NOISE_RMS * 1e3,
-        "legs": max(1, blocks["drive"]["up"] >> 3),
     }
     return fields
 

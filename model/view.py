@@ -8,7 +8,7 @@ from pathlib import Path
 CODES = 256
 TRIMS = 64
 FIELDS = ("generator", "corner", "ui_ps", "strobe_rise_ps", "strobe_fall_ps", "dq_ps", "read_eye_ps",
-          "read_eye_1e15_ps", "trim_mv", "trim_neg_mv", "offset_mv", "noise_mv", "legs")
+          "read_eye_1e15_ps", "trim_mv", "trim_neg_mv", "offset_mv", "noise_mv")
 
 
 class ViewError(ValueError):
@@ -64,10 +64,6 @@ def validate(fields):
         raise ViewError("offset_mv must hold exactly rise and fall")
     view["offset_mv"] = {name: _number(offset[name], "offset_mv." + name) for name in ("rise", "fall")}
     view["noise_mv"] = _number(fields["noise_mv"], "noise_mv")
-    legs = fields["legs"]
-    if isinstance(legs, bool) or not isinstance(legs, numbers.Integral) or not 1 <= legs <= 8:
-        raise ViewError("legs must be an integer from 1 to 8, got %r" % (legs,))
-    view["legs"] = int(legs)
     return view
 
 

@@ -22,13 +22,13 @@ PREAMBLE_UI = 24           # as long as the postamble, so a single word passes t
 POSTAMBLE_UI = 24          # 12 strobe cycles after the last bit of a burst
 PRBS = prbs7(127)
 
-# First-lane figures by corner: strobe delay at code 0 (ps), code range (UI), driver legs
+# First-lane figures by corner: strobe delay at code 0 (ps) and code range (UI)
 DATASHEET = {
-    "tt": (281.0, 1.75, 6),
-    "ss_0c": (398.0, 1.89, 8),
-    "ss_105c": (423.0, 2.08, 8),
-    "ff_0c": (227.0, 1.61, 5),
-    "ff_105c": (244.0, 1.77, 5),
+    "tt": (281.0, 1.75),
+    "ss_0c": (398.0, 1.89),
+    "ss_105c": (423.0, 2.08),
+    "ff_0c": (227.0, 1.61),
+    "ff_105c": (244.0, 1.77),
 }
 
 
@@ -52,7 +52,7 @@ def synthetic_view(corner, offset_rise_mv=0.0, offset_fall_mv=0.0, trim_step_mv=
     """A view built from the first lane's datasheet figures, for use until recorded views exist."""
     if corner not in DATASHEET:
         raise ViewError("no datasheet figures for corner %r" % corner)
-    delay0, range_ui, legs = DATASHEET[corner]
+    delay0, range_ui = DATASHEET[corner]
     codes = np.arange(256)
     rise = delay0 + codes * range_ui * ui_ps / 255.0
     margin = (1.0 - eye_ui) / 2.0 * ui_ps
@@ -70,7 +70,6 @@ def synthetic_view(corner, offset_rise_mv=0.0, offset_fall_mv=0.0, trim_step_mv=
         "trim_neg_mv": (-magnitude).tolist(),
         "offset_mv": {"rise": offset_rise_mv, "fall": offset_fall_mv},
         "noise_mv": 3.0,
-        "legs": legs,
     })
 
 

@@ -20,7 +20,7 @@ def fields():
         "strobe_rise_ps": 398.0 + 1.9 * codes, "strobe_fall_ps": 400.0 + 1.9 * codes,
         "dq_ps": 21.5, "read_eye_ps": [4.0, 118.0], "read_eye_1e15_ps": [9.5, 112.5],
         "trim_mv": 1.7 * trims, "trim_neg_mv": -1.6 * trims,
-        "offset_mv": {"rise": 4.2, "fall": -7.0}, "noise_mv": 3.0, "legs": 8,
+        "offset_mv": {"rise": 4.2, "fall": -7.0}, "noise_mv": 3.0,
     }
 
 
@@ -31,11 +31,10 @@ def test_view_round_trip(tmp_path):
     view = read_view(path)
     assert view["strobe_fall_ps"][255] == pytest.approx(400.0 + 1.9 * 255)
     assert view["offset_mv"] == {"rise": 4.2, "fall": -7.0}
-    assert view["legs"] == 8
     assert view["read_eye_1e15_ps"] == [9.5, 112.5]
 
 
-@pytest.mark.parametrize("change", ["missing", "unknown", "short", "nan", "order", "legs", "offset", "text"])
+@pytest.mark.parametrize("change", ["missing", "unknown", "short", "nan", "order", "noise", "offset", "text"])
 def test_garbled_view_fails(tmp_path, change):
     print("view with %s field" % change)
     good = fields()
@@ -50,8 +49,8 @@ def test_garbled_view_fails(tmp_path, change):
         data["trim_mv"][5] = float("nan")
     elif change == "order":
         data["read_eye_ps"] = [118.0, 4.0]
-    elif change == "legs":
-        data["legs"] = 6.5
+    elif change == "noise":
+        data["noise_mv"] = "3 mV"
     elif change == "offset":
         data["offset_mv"] = {"rise": 4.2}
     path = tmp_path / "view.json"
