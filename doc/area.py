@@ -37,13 +37,16 @@ RESISTOR_WIDTH_UM = 0.2
 RESISTOR_HEAD_SQUARES = 2
 CAP_DENSITY_FF_UM2 = 2.0
 
-BLOCKS = ["zss_ser4", "zss_drv", "zss_dqsrx", "zss_dly", "zss_slicer", "zss_vref", "zss_div2", "zss_des2"]
+BLOCKS = ["zss_ser4", "zss_drv", "zss_dqsrx", "zss_dly", "zss_slicer", "zss_vref", "zss_div2", "zss_des2", "zss_zq",
+          "zss_dcdet"]
 
 # Instances a DQ bit holds, with the byte's shared blocks at one ninth (8 DQ and DBI)
 BITS_A_BYTE = 9
 OWN = {"zss_ser4": 1, "zss_drv": 1, "zss_dly": 1, "zss_vref": 1, "zss_slicer": 2, "zss_div2": 1, "zss_des2": 2,
-       "zss_dqsrx": 0}
-SHARED = {"zss_ser4": 2, "zss_drv": 2, "zss_dqsrx": 1}
+       "zss_dqsrx": 0, "zss_zq": 0, "zss_dcdet": 0}
+
+# The comparators of zss_zq and zss_dcdet are zss_slicer instances, counted with the slicers
+SHARED = {"zss_ser4": 2, "zss_drv": 2, "zss_dqsrx": 1, "zss_zq": 1, "zss_dcdet": 1, "zss_slicer": 2}
 
 # Kit cells that the device rule is checked against
 CHECK_CELLS = ["INVx1_ASAP7_75t_R", "INVx13_ASAP7_75t_R", "NAND2x1_ASAP7_75t_R", "DFFHQNx1_ASAP7_75t_R"]
@@ -125,6 +128,8 @@ def subcircuit(text, name):
         elif kind == "c":
             entry = (words[0], value(" ".join(words[3:])))
             parts["wire_loads" if "wirex" in line.lower() else "capacitors"].append(entry)
+        elif kind == "x" and words[-1].lower() == "zss_slicer":
+            continue
         elif kind == "x":
             raise AreaError("%s holds the instance %s; list leaf blocks only" % (name, words[0]))
         elif not keyword.startswith("."):
@@ -372,9 +377,11 @@ def render(blocks, bit, byte, check, logic, stamp):
                     "Devices (µm²)", "R and C (µm²)", "Block estimate (µm²)"], rows)
 
     lines += ["A DQ bit holds one ``zss_ser4``, ``zss_drv``, ``zss_dly``, ``zss_vref`` and ``zss_div2``, and two "
-              "each of ``zss_slicer`` and ``zss_des2``. The byte (8 DQ and DBI, 9 bits) shares one ``zss_dqsrx`` "
-              "and the two ``zss_ser4`` and ``zss_drv`` pairs of WDQS_t/c, so a bit counts them at one ninth, as "
-              "its energy does. The logic is synthesised for the whole byte.", ""]
+              "each of ``zss_slicer`` and ``zss_des2``. The byte (8 DQ and DBI, 9 bits) shares one ``zss_dqsrx``, "
+              "the two ``zss_ser4`` and ``zss_drv`` pairs of WDQS_t/c, one ``zss_zq`` and one ``zss_dcdet``, so a "
+              "bit counts them at one ninth, as its energy does. The comparators of ``zss_zq`` and ``zss_dcdet`` "
+              "are ``zss_slicer`` instances, so their rows above leave them out and the byte counts two more "
+              "slicers. The logic is synthesised for the whole byte.", ""]
     lines += list_table(["Figure", "A DQ bit", "The byte (9 bits)"], [
         ["Transistors (schematic)", "%.1f" % bit["transistors"], "%d" % round(byte["transistors"])],
         ["Fins (schematic)", "%.1f" % bit["fins"], "%d" % round(byte["fins"])],

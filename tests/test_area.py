@@ -52,9 +52,9 @@ def test_device_rule_on_the_grid():
 
 def test_shared_blocks_count_a_ninth_per_bit():
     blocks = {name: {"fins": 9.0} for name in area.BLOCKS}
-    # ser4 and drv: 1 + 2/9, dqsrx 1/9, slicer and des2 2, the rest 1
-    assert area.per_bit(blocks)["fins"] == pytest.approx(9 * (1 + 2 / 9) * 2 + 1 + 9 * 2 * 2 + 9 * 3)
-    assert area.per_byte(blocks)["fins"] == pytest.approx(9 * (9 * 9 + 2 + 2 + 1))
+    # ser4 and drv: 1 + 2/9, dqsrx, zq and dcdet 1/9, slicer 2 + 2/9, des2 2, the rest 1
+    assert area.per_bit(blocks)["fins"] == pytest.approx(9 * (1 + 2 / 9) * 2 + 3 + 9 * (2 + 2 / 9) + 9 * 2 + 9 * 3)
+    assert area.per_byte(blocks)["fins"] == pytest.approx(9 * (9 * 9 + 2 + 2 + 1 + 2 + 1 + 1))
 
 
 def test_missing_fin_count_fails():
