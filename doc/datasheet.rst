@@ -152,8 +152,10 @@ register file. The table gives cells and flops by part from Yosys with the hiera
 Liberty (``python3 doc/area.py --parts``), for the byte before the shared engines (commit c9c7edf) and for this byte
 (commit 0db2acc). The read words are checked for PRBS7 on
 the lanes' own trial checkers, so the byte holds one PRBS7 generator and no word checker. Flattened, the same
-synthesis gives 38,615 cells before and 18,934 now (``make area``), against the 16,800 that the plan aims at. The
-steps are recorded in the attempts record "Cells of the byte logic".
+synthesis gave 38,615 cells before and 18,934 at commit 0db2acc (``make area``), against the 16,800 that the
+plan aims at. The steps are recorded in the attempts record "Cells of the byte logic". The write calibration
+(``zss_wcal``, the ZQ calibration and the duty trim) adds 844 cells and 101 flops by part, and the flattened
+synthesis comes to 19,957 cells with it (``make area`` at commit 1529faf).
 
 .. list-table::
    :header-rows: 1
