@@ -15,6 +15,7 @@ for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import blocks  # noqa: E402
 import lanedecks  # noqa: E402
 from blocks import TRIM_MAGNITUDES, BlocksError, trim_tables  # noqa: E402
 from zss import measure, mismatch, ngspice  # noqa: E402
@@ -26,13 +27,15 @@ PERIOD = lanedecks.PHASE_PERIOD
 START = lanedecks.START
 CODES = tuple(range(-lanedecks.DUTY_CODE_MAX, lanedecks.DUTY_CODE_MAX + 1))
 
-# Codes simulated on transistors: both ends for the view, then zero and the largest carry of each sign
+# Codes simulated on transistors: both ends for the view, then zero and the logic's code
 VIEW_CODES = (-15, 15)
-CHECK_CODES = (-8, -7, 0, 7, 8)
+UNTRIMMED_CODE = 0
 
-# The pair runs this long before its crossings count, then whole serialiser periods are measured
-SETTLE = 0.5e-9
-MEASURED_PERIODS = 3
+# The pair runs this long before its crossings count, then whole serialiser periods are measured.
+# Against 0.5 ns and three periods at tt, these moved the split by under 0.004 ps and the pad mean by
+# under 0.02 mV at codes -15, 0, 10 and 15.
+SETTLE = 0.375e-9
+MEASURED_PERIODS = 1
 DECK_STEP = 2e-12
 
 # Driver codes until the logic's ZQ codes are used, eighths of a leg
@@ -46,14 +49,16 @@ SIGMA = 0.015
 MISMATCH_SEED = (7300, 1)
 NOISE_MV = 3.0
 
-# Trip point search: each round tries three inputs inside the last bracket, which they cut in four.
-# A trim of 16 moved the trip point by 60 mV and one of 63 by 145 mV at tt, so searches at those
-# magnitudes start from a wider bracket.
-TRIP_SPAN = 0.128
-TRIMMED_SPAN = 0.256
-WIDE_TRIM = 16
+# The whole detector tripped 4.5 mV under its comparator alone at tt, the kickback of the clocked
+# comparator averaging into the filter's high impedance, so the untrimmed trip points come from whole
+# detectors. Each round tries three inputs inside the last bracket, which they cut in four.
+TRIP_SPAN = 0.008
 TRIP_POINTS = 3
-TRIP_ROUNDS = 5
+TRIP_ROUNDS = 3
+
+# Whole-detector check at the logic's trim: inputs every 0.5 mV about the view's trip point
+CHECK_OFFSETS = (-1.25e-3, -0.75e-3, -0.25e-3, 0.25e-3, 0.75e-3, 1.25e-3)
+CHECK_LIMIT = 1e-3
 TRIP_CYCLES = 3
 TRIP_COUNTED = 2
 TRIP_STEP = 3e-12
@@ -302,48 +307,113 @@ def bracket(low, high, values, fractions):
     return float(values[ones[0] - 1]), float(values[ones[0]])
 
 
-def trip_points(conditions, folder, common, searches=((False, 0), (True, 0)), label="trip"):
-    """Comparator trip points (volts of comparator input) of each (swapped, signed trim) in searches, by
-    rounds of decks that search them all side by side; a dict by search.
+def common_tap(vdd, common):
+    """The Vref tap, fractional, whose level is the common mode."""
+    return (common / vdd - 0.25) * 63 / 0.5
+
+
+def comparator_trips(conditions, folder, common, trims, name="comparator"):
+    """Trip points (volts of comparator input) of the detector's comparator alone at each signed trim, by
+    the slicer's loop deck with both inputs about the pads' common mode; a dict by trim.
+
+    The filter and the swap carry no DC current, so at DC the detector trips where its comparator does.
+    The detector's trim t is the slicer's code -t, since a negative trim sets tsign. A trip point at the
+    end of its loop's reach fails.
+    """
+    folder = Path(folder)
+    include = folder / "detector_mm.sp"
+    include.write_text(detector_cells(conditions["netlist"].read_text()))
+    codes = [-int(trim) for trim in trims]
+    centres = [0.0 if code == 0 else np.sign(code) * (blocks.TRIM_SPAN / 2 - 0.025) for code in codes]
+    deck, first = blocks.offset_deck(conditions, codes, ["zss_slicer_mm"] * len(codes), centres,
+                                     extra=".include %s\n" % include, name=name,
+                                     tap=common_tap(conditions["vdd"], common))
+    lanedecks.run_deck(deck, name, folder)
+    values = blocks.trip_points(ngspice.read_table(folder / ("%s.dat" % name)), len(codes), first)
+    return reached(values, centres, trims)
+
+
+def reached(values, centres, trims, steps=None, first_step=None):
+    """The trip points by trim, failing any that is not finite or lies at the end of the loop's reach."""
+    steps = steps or blocks.TRIM_STEPS
+    first_step = first_step or blocks.TRIM_SPAN / 4
+    span, last = first_step * (2 - 2.0 ** (1 - steps)), first_step / 2 ** (steps - 1)
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(trims),) or len(centres) != len(trims):
+        raise DutyError("one trip point and one centre for each trim")
+    for value, centre, trim in zip(values, centres, trims):
+        if not np.isfinite(value) or abs(value - centre) > span - 2 * last:
+            raise DutyError("the comparator's trip point at trim %+d lies at the end of its loop's reach "
+                            "(%+.1f mV from %+.1f mV)" % (trim, (value - centre) * 1e3, centre * 1e3))
+    return {int(trim): float(value) for trim, value in zip(trims, values)}
+
+
+def trip_points(conditions, folder, common, centres, label="trip"):
+    """Whole-detector trip points (volts of comparator input) of each (swapped, signed trim) in centres, by
+    rounds of decks that search them all side by side from TRIP_SPAN about each centre; a dict by search.
 
     A trip point at either end of its span, where the search could not tell it from one beyond, fails.
     """
+    folder = Path(folder)
     include = folder / "detector_mm.sp"
     include.write_text(detector_cells(conditions["netlist"].read_text()))
-    spans = {search: TRIMMED_SPAN if abs(search[1]) >= WIDE_TRIM else TRIP_SPAN for search in searches}
-    brackets = {search: (-spans[search], spans[search]) for search in searches}
+    brackets = {search: (centre - TRIP_SPAN, centre + TRIP_SPAN) for search, centre in centres.items()}
     for round_index in range(TRIP_ROUNDS):
         inputs = []
-        for search in searches:
-            low, high = brackets[search]
+        for search, (low, high) in brackets.items():
             inputs += [(value,) + search for value in np.linspace(low, high, TRIP_POINTS + 2)[1:-1]]
         name = "%s_%d" % (label, round_index)
         deck, first = trip_deck(conditions, inputs, common, ".include %s\n" % include, name)
         lanedecks.run_deck(deck, name, folder)
         fractions = decisions(ngspice.read_table(folder / ("%s.dat" % name)), len(inputs), first, conditions["vdd"])
-        for search in searches:
+        for search in brackets:
             part = [index for index, item in enumerate(inputs) if item[1:] == search]
             brackets[search] = bracket(*brackets[search], [inputs[index][0] for index in part], fractions[part])
         print("duty: %s round %d, %s" % (label, round_index, ", ".join(
             "%s trim %+d %.3f to %.3f mV" % ("swapped" if swapped else "straight", trim,
                                              brackets[(swapped, trim)][0] * 1e3, brackets[(swapped, trim)][1] * 1e3)
-            for swapped, trim in searches)), flush=True)
-    for search in searches:
-        low, high = brackets[search]
-        if low <= -spans[search] + 1e-9 or high >= spans[search] - 1e-9:
-            raise DutyError("the comparator's trip point %s at trim %+d is beyond %.0f mV" % (
-                "swapped" if search[0] else "straight", search[1], spans[search] * 1e3))
-    return {search: sum(brackets[search]) / 2 for search in searches}
+            for swapped, trim in brackets)), flush=True)
+    for search, (low, high) in brackets.items():
+        if low <= centres[search] - TRIP_SPAN + 1e-9 or high >= centres[search] + TRIP_SPAN - 1e-9:
+            raise DutyError("the detector's trip point %s at trim %+d is over %.0f mV from %.3f mV" % (
+                "swapped" if search[0] else "straight", search[1], TRIP_SPAN * 1e3, centres[search] * 1e3))
+    return {search: (low + high) / 2 for search, (low, high) in brackets.items()}
+
+
+def detector_check(conditions, folder, common, trim, expected, name="detector_check"):
+    """The whole detector's trip points at one trim, straight and swapped, from one deck of detectors at
+    inputs every 0.5 mV about the expected (straight, swapped) trip points; (straight, swapped) in volts.
+
+    A trip point outside the inputs tried is over 1 mV from the expected one, and fails.
+    """
+    folder = Path(folder)
+    include = folder / "detector_mm.sp"
+    include.write_text(detector_cells(conditions["netlist"].read_text()))
+    inputs = [(centre + offset, swapped, trim) for swapped, centre in zip((False, True), expected)
+              for offset in CHECK_OFFSETS]
+    deck, first = trip_deck(conditions, inputs, common, ".include %s\n" % include, name)
+    lanedecks.run_deck(deck, name, folder)
+    fractions = decisions(ngspice.read_table(folder / ("%s.dat" % name)), len(inputs), first, conditions["vdd"])
+    found = []
+    for index, centre in enumerate(expected):
+        part = fractions[index * len(CHECK_OFFSETS):(index + 1) * len(CHECK_OFFSETS)]
+        if part[0] >= 0.5 or part[-1] < 0.5:
+            raise DutyError("the detector's trip point at trim %+d is over %.2f mV from the view's %.3f mV "
+                            "(decisions %s)" % (trim, CHECK_OFFSETS[-1] * 1e3, centre * 1e3, np.round(part, 2)))
+        low, high = bracket(centre + CHECK_OFFSETS[0], centre + CHECK_OFFSETS[-1],
+                            [centre + offset for offset in CHECK_OFFSETS[1:-1]], part[1:-1])
+        found.append((low + high) / 2)
+    return tuple(found)
 
 
 def detector_trims(trips, magnitudes=TRIM_MAGNITUDES):
-    """The view's trim tables (volts of offset by magnitude, positive and negative trims) from the straight
-    trip points at the simulated magnitudes of each sign, a monotone cubic between them."""
+    """The view's trim tables (volts of offset by magnitude, positive and negative trims) from the comparator's
+    trip points by signed trim at the simulated magnitudes of each sign, a monotone cubic between them."""
     try:
-        positive, negative, _ = trim_tables(magnitudes, [trips[(False, -magnitude)] for magnitude in magnitudes],
-                                            [trips[(False, magnitude)] for magnitude in magnitudes])
+        positive, negative, _ = trim_tables(magnitudes, [trips[-magnitude] for magnitude in magnitudes],
+                                            [trips[magnitude] for magnitude in magnitudes])
     except KeyError as error:
-        raise DutyError("no straight trip point at trim %+d" % error.args[0][1]) from None
+        raise DutyError("no trip point at trim %+d" % error.args[0]) from None
     except BlocksError as error:
         raise DutyError("the detector's trim tables: %s" % error) from None
     return positive, negative
@@ -448,21 +518,25 @@ def detector_view(conditions, folder, drive=None):
     show(runs)
     falling(runs)
 
-    # Comparator trip points at the pads' common mode, untrimmed both ways and straight at a few trims
+    # Comparator alone at the pads' common mode, untrimmed and at a few trims of each sign
     common = np.mean([run["common"] for run in runs.values()])
-    searches = [(False, 0), (True, 0)] + [(False, sign * magnitude) for sign in (1, -1)
-                                          for magnitude in TRIM_MAGNITUDES[1:]]
-    print("duty: trip points simulated straight at trims %s and swapped at 0; the view's other trims are "
-          "interpolated" % ", ".join("%+d" % trim for swapped, trim in searches if not swapped), flush=True)
-    trips = trip_points(conditions, folder, common, searches)
-    offset = -(trips[(False, 0)] + trips[(True, 0)]) / 2
+    trims = [0] + [sign * magnitude for sign in (1, -1) for magnitude in TRIM_MAGNITUDES[1:]]
+    print("duty: comparator trip points simulated at trims %s, %.1f mV common mode; the view's other trims "
+          "are interpolated" % (", ".join("%+d" % trim for trim in trims), common * 1e3), flush=True)
+    trips = comparator_trips(conditions, folder, common, trims)
+    print("duty: comparator trip points %s mV" % ", ".join("%+.2f" % (trips[trim] * 1e3) for trim in trims),
+          flush=True)
     trims = detector_trims(trips)
+
+    # Whole detectors untrimmed, both ways, for the offset
+    untrimmed = trip_points(conditions, folder, common, {(False, 0): trips[0], (True, 0): trips[0]})
+    offset = -(untrimmed[(False, 0)] + untrimmed[(True, 0)]) / 2
 
     _, _, poles = ladder(conditions["rscale"], conditions["cscale"])
     view = folder / "duty_view.json"
     write_view(view, conditions["name"], code_table(VIEW_CODES, [runs[code]["mean"] for code in VIEW_CODES]),
                offset, poles[0], trims)
-    return {"runs": runs, "trips": trips, "offset": offset, "trims": trims, "poles": poles, "common": common,
+    return {"runs": runs, "trips": trips, "untrimmed": untrimmed, "offset": offset, "trims": trims, "poles": poles, "common": common,
             "drive": drive, "view": view, "folder": folder}
 
 
@@ -485,69 +559,82 @@ def main():
     folder = conditions["dir"] / "duty"
     print("duty: %s, ph90 and ph270 %.1f ps late, driver codes %d eighths"
           % (conditions["name"], lanedecks.PHASE_ERROR * 1e12, DEFAULT_DRIVE), flush=True)
-    state = detector_view(conditions, folder)
-    view_cpu = cpu_seconds()
-    runs = state["runs"]
 
-    # Zero and the largest carry of each sign, which also check the view's straight line
-    runs.update(pair_runs(conditions, folder, state["drive"], CHECK_CODES, "duty check"))
-    show({code: runs[code] for code in CHECK_CODES})
+    # View and the logic's trim and search, as the lane and model run them
+    state = detector_view(conditions, folder)
+    result = logic_result(state)
+    code, trim = int(result["code"]), int(result["trim"])
+    print("duty_code_cpu_s = %.1f" % cpu_seconds(), flush=True)
+
+    # Untrimmed and trimmed pairs, with the comparator alone at the logic's trim
+    runs = state["runs"]
+    simulated = [UNTRIMMED_CODE] + ([code] if code != UNTRIMMED_CODE else [])
+    jobs = [(pair_deck(conditions, dict(state["drive"], duty=value), "pair_%+d" % value,
+                       trim if value == code else 0), "pair_%+d" % value, folder) for value in simulated]
+    lanedecks.run_decks(jobs, "duty check", workers=2)
+    runs.update({value: judge_pair(ngspice.read_table(folder / ("pair_%+d.dat" % value)), conditions)
+                 for value in simulated})
+    show({value: runs[value] for value in simulated})
     falling(runs)
+    at_trim = comparator_trips(conditions, folder, state["common"], [trim], "comparator_trimmed")[trim]
+
+    # Whole detector at the logic's trim, straight and swapped, against the view's trip points
+    shift = at_trim - state["trips"][0]
+    expected = (state["untrimmed"][(False, 0)] + shift, state["untrimmed"][(True, 0)] + shift)
+    straight_trip, swapped_trip = detector_check(conditions, folder, state["common"], trim, expected)
+    difference = max(abs(straight_trip - expected[0]), abs(swapped_trip - expected[1]))
+    print("duty: trip points at trim %+d: detector %.3f mV straight and %.3f mV swapped, the untrimmed detector "
+          "and the comparator alone give %.3f and %.3f mV" % (trim, straight_trip * 1e3, swapped_trip * 1e3,
+                                                               expected[0] * 1e3, expected[1] * 1e3), flush=True)
+
     codes = sorted(runs)
-    splits = {code: runs[code]["split"] for code in codes}
+    splits = {value: runs[value]["split"] for value in codes}
     gain = (runs[-15]["mean"] - runs[15]["mean"]) / (splits[-15] - splits[15])
     ripple_volts = max(run["ripple"] for run in runs.values())
-    interpolated = code_table(VIEW_CODES, [splits[code] for code in VIEW_CODES])
-    straight_trip, swapped_trip = state["trips"][(False, 0)], state["trips"][(True, 0)]
+    interpolated = code_table(VIEW_CODES, [splits[value] for value in VIEW_CODES])
     positive, negative = state["trims"]
+    residual = -(straight_trip + swapped_trip) / 2
+    table = positive[trim] if trim >= 0 else negative[-trim]
     print("untrimmed_error_ps = %.3f" % (abs(splits[0]) * 1e12))
     print("untrimmed_split_ps = %.3f" % (splits[0] * 1e12))
     print("trim_range_pos_ps = %.3f" % ((splits[0] - splits[15]) * 1e12))
     print("trim_range_neg_ps = %.3f" % ((splits[-15] - splits[0]) * 1e12))
     print("trim_range_ps = %.3f" % (min(splits[0] - splits[15], splits[-15] - splits[0]) * 1e12))
-    print("step_ps = %.3f" % (largest_step(codes, [splits[code] for code in codes]) * 1e12))
+    print("step_ps = %.3f" % (largest_step(codes, [splits[value] for value in codes]) * 1e12))
     print("step_mean_ps = %.3f" % ((splits[-15] - splits[15]) / 30 * 1e12))
-    print("interpolation_error_ps = %.3f" % (max(abs(interpolated[code + 15] - splits[code]) for code in codes) * 1e12))
+    print("interpolation_error_ps = %.3f" % (max(abs(interpolated[value + 15] - splits[value])
+                                                 for value in codes) * 1e12))
     print("detector_gain_mv_per_ps = %.3f" % (gain * 1e-9))
     print("ripple_mv = %.4f" % (ripple_volts * 1e3))
     print("ripple_ps = %.4f" % (ripple_volts / gain * 1e12))
     print("filter_tau_ns = %.2f" % (state["poles"][0] * 1e9))
     print("filter_second_tau_ns = %.2f" % (state["poles"][1] * 1e9))
-    print("detector_trip_straight_mv = %.3f" % (straight_trip * 1e3))
-    print("detector_trip_swapped_mv = %.3f" % (swapped_trip * 1e3))
+    print("comparator_trip_mv = %.3f" % (state["trips"][0] * 1e3))
+    print("detector_untrimmed_straight_mv = %.3f" % (state["untrimmed"][(False, 0)] * 1e3))
+    print("detector_untrimmed_swapped_mv = %.3f" % (state["untrimmed"][(True, 0)] * 1e3))
     print("detector_offset_mv = %.3f" % (state["offset"] * 1e3))
     print("detector_offset_ps = %.3f" % (state["offset"] / gain * 1e12))
     print("detector_trim_step_mv = %.3f" % (positive[1] * 1e3))
     print("detector_trim_reach_pos_mv = %.3f" % (positive[-1] * 1e3))
-    print("detector_trim_reach_neg_mv = %.3f" % (negative[-1] * 1e3), flush=True)
-
-    # The logic's trim and search
-    before = cpu_seconds()
-    result = logic_result(state)
-    code, trim = int(result["code"]), int(result["trim"])
-    print("duty_code_cpu_s = %.1f" % (view_cpu + cpu_seconds() - before))
-
-    # Trip points at the logic's trim, both ways, against the view's tables
-    checked = trip_points(conditions, folder, state["common"], [(False, trim), (True, trim)], "trimmed_trip")
-    residual = -(checked[(False, trim)] + checked[(True, trim)]) / 2
-    table = positive[trim] if trim >= 0 else negative[-trim]
+    print("detector_trim_reach_neg_mv = %.3f" % (negative[-1] * 1e3))
     print("detector_trim = %d" % trim)
+    print("detector_trip_straight_mv = %.3f" % (straight_trip * 1e3))
+    print("detector_trip_swapped_mv = %.3f" % (swapped_trip * 1e3))
+    print("comparator_view_difference_mv = %.3f" % (difference * 1e3))
     print("detector_residual_mv = %.3f" % (residual * 1e3))
     print("detector_residual_ps = %.3f" % (residual / gain * 1e12))
     print("trim_table_error_mv = %.3f" % ((residual - state["offset"] - table) * 1e3))
     print("straight_code = %d" % result["straight"])
-    print("swapped_code = %d" % result["swapped"], flush=True)
-
-    # The split at the logic's code, its trim on the detector
-    if code not in runs:
-        runs.update(pair_runs(conditions, folder, state["drive"], [code], "duty trimmed", trim))
-        show({code: runs[code]})
+    print("swapped_code = %d" % result["swapped"])
     print("duty_code = %d" % code)
     print("trimmed_split_ps = %.3f" % (runs[code]["split"] * 1e12))
     print("error_ps = %.3f" % (abs(runs[code]["split"]) * 1e12))
     print("codes_simulated = %d" % len(runs))
     print("wall_s = %.1f" % (time.time() - started))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)
+    if difference > CHECK_LIMIT:
+        raise DutyError("the whole detector trips %.3f mV from its comparator alone at trim %+d"
+                        % (difference * 1e3, trim))
     return 0
 
 

@@ -113,6 +113,27 @@ def test_bracket():
         duty.bracket(-0.128, 0.128, [-0.064, 0.0, 0.064], [0.0, 1.0, 0.0])
 
 
+def test_common_tap():
+    print("the fractional Vref tap puts the loop deck's inputs about the pads' common mode")
+    assert duty.lanedecks.vref_level(VDD, duty.common_tap(VDD, 0.3483)) == pytest.approx(0.3483)
+    assert duty.common_tap(VDD, VDD / 4) == pytest.approx(0.0)
+    assert duty.common_tap(VDD, 0.75 * VDD) == pytest.approx(63.0)
+
+
+def test_reached():
+    print("loop trip points are keyed by trim; one at the end of its reach, a missing one or NaN fails")
+    found = duty.reached([0.026, -0.038, 0.170], [0.0, -0.1, 0.1], [0, 16, -63])
+    assert found == {0: 0.026, 16: -0.038, -63: 0.170}
+    with pytest.raises(duty.DutyError):
+        duty.reached([0.026, -0.2245, 0.170], [0.0, -0.1, 0.1], [0, 16, -63])
+    with pytest.raises(duty.DutyError):
+        duty.reached([0.026, 0.1245], [0.0, 0.0], [0, 16])
+    with pytest.raises(duty.DutyError):
+        duty.reached([0.026, float("nan")], [0.0, 0.0], [0, 16])
+    with pytest.raises(duty.DutyError):
+        duty.reached([0.026], [0.0, 0.0], [0, 16])
+
+
 def test_detector_cells():
     print("the mismatched detector uses the mismatched comparator; a detector without one fails")
     text = (ROOT / "spice" / "zss_slicer.sp").read_text() + (ROOT / "spice" / "zss_dcdet.sp").read_text()
@@ -147,10 +168,10 @@ def test_trim_nodes():
 def test_detector_trims():
     print("trip points at magnitudes 0, 16 and 63 give tables that start at 0, are signed as offsets and")
     print("follow the simulated points; a trim that does not move the trip point, or a missing one, fails")
-    trips = {(False, 0): 0.022, (True, 0): 0.020}
+    trips = {0: 0.022}
     for magnitude, shift in ((16, 0.045), (63, 0.115)):
-        trips[(False, -magnitude)] = 0.022 + shift          # tsign high raises the trip point
-        trips[(False, magnitude)] = 0.022 - shift * 0.9
+        trips[-magnitude] = 0.022 + shift          # tsign high raises the trip point
+        trips[magnitude] = 0.022 - shift * 0.9
     positive, negative = duty.detector_trims(trips)
     assert positive.shape == negative.shape == (64,)
     assert positive[0] == negative[0] == 0.0
@@ -158,14 +179,14 @@ def test_detector_trims():
     assert negative[16] == pytest.approx(-0.045) and negative[63] == pytest.approx(-0.115)
     assert 0 < positive[8] < positive[16] and negative[16] < negative[8] < 0
     flat = dict(trips)
-    flat[(False, -63)] = flat[(False, -16)]
+    flat[-63] = flat[-16]
     with pytest.raises(duty.DutyError):
         duty.detector_trims(flat)
     swapped_signs = dict(trips)
-    swapped_signs[(False, 16)], swapped_signs[(False, -16)] = trips[(False, -16)], trips[(False, 16)]
+    swapped_signs[16], swapped_signs[-16] = trips[-16], trips[16]
     with pytest.raises(duty.DutyError):
         duty.detector_trims(swapped_signs)
-    del trips[(False, 63)]
+    del trips[63]
     with pytest.raises(duty.DutyError):
         duty.detector_trims(trips)
 
