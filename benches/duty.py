@@ -44,15 +44,21 @@ DEFAULT_DRIVE = 48
 # Detector ladder in zss_dcdet before rscale and cscale: first R and C, then second R and C
 LADDER = (10e3, 1e-12, 40e3, 250e-15)
 
+# The trim reach that whole detectors measure
+WIDE_TRIM = 16
+
 # Comparator under mismatch: one fixed draw on every device
 SIGMA = 0.015
 MISMATCH_SEED = (7300, 1)
 NOISE_MV = 3.0
 
-# The whole detector tripped 4.5 mV under its comparator alone at tt, the kickback of the clocked
-# comparator averaging into the filter's high impedance, so the untrimmed trip points come from whole
-# detectors. Each round tries three inputs inside the last bracket, which they cut in four.
-TRIP_SPAN = 0.008
+# The whole detector tripped 4.1 mV under its comparator alone at tt untrimmed, and its trim moved it
+# about 6 % further, the clocked comparator's kickback averaging into the filter's high impedance. So
+# the trip points at trims 0 and +-16 come from whole detectors, and the comparator alone gives the
+# shape of the trim out to 63. Each round tries three inputs inside the last bracket, which they cut
+# in four.
+WHOLE_TRIMS = (0, 16, -16)
+TRIP_SPAN = 0.012
 TRIP_POINTS = 3
 TRIP_ROUNDS = 3
 
@@ -171,7 +177,7 @@ def largest_step(codes, splits):
 def pair_deck(conditions, drive, name, trim=0):
     """WDQS_t and WDQS_c from two write paths at one duty code, through their lines to the die's pads,
     with the detector's filter on the controller's pads and its comparator at a signed trim."""
-    stop = START + SETTLE + (MEASURED_PERIODS + 0.5) * PERIOD
+    stop = START + SETTLE + (MEASURED_PERIODS + 1) * PERIOD
     deck = "* write strobe pair\n" + ngspice.preamble(conditions) + lanedecks.include_bench()
     deck += ".include %s\n" % (ngspice.ROOT / "spice" / "zss_wrpath.sp")
     deck += lanedecks.supplies(["ser", "drv", "det"])
@@ -406,6 +412,25 @@ def detector_check(conditions, folder, common, trim, expected, name="detector_ch
     return tuple(found)
 
 
+def scaled_trips(whole, comparator, reach=WIDE_TRIM):
+    """Detector trip points by signed trim: the whole detector's at 0 and +-reach, and beyond them the
+    comparator's own trim shape, scaled on each sign by the ratio of the two at reach."""
+    try:
+        found = {trim: float(whole[trim]) for trim in (0, reach, -reach)}
+        base = comparator[0]
+        for sign in (1, -1):
+            ratio = (whole[sign * reach] - whole[0]) / (comparator[sign * reach] - base)
+            if not 0.5 < ratio < 2.0:
+                raise DutyError("the detector's trim moves its trip point %.2f times as far as its comparator's "
+                                "at trim %+d" % (ratio, sign * reach))
+            for trim in comparator:
+                if sign * trim > reach:
+                    found[trim] = whole[0] + ratio * (comparator[trim] - base)
+    except KeyError as error:
+        raise DutyError("no trip point at trim %+d" % error.args[0]) from None
+    return found
+
+
 def detector_trims(trips, magnitudes=TRIM_MAGNITUDES):
     """The view's trim tables (volts of offset by magnitude, positive and negative trims) from the comparator's
     trip points by signed trim at the simulated magnitudes of each sign, a monotone cubic between them."""
@@ -526,17 +551,20 @@ def detector_view(conditions, folder, drive=None):
     trips = comparator_trips(conditions, folder, common, trims)
     print("duty: comparator trip points %s mV" % ", ".join("%+.2f" % (trips[trim] * 1e3) for trim in trims),
           flush=True)
-    trims = detector_trims(trips)
 
-    # Whole detectors untrimmed, both ways, for the offset
-    untrimmed = trip_points(conditions, folder, common, {(False, 0): trips[0], (True, 0): trips[0]})
-    offset = -(untrimmed[(False, 0)] + untrimmed[(True, 0)]) / 2
+    # Whole detectors at the small trims, the comparator's trim shape beyond them
+    whole = trip_points(conditions, folder, common, {(False, trim): trips[trim] for trim in WHOLE_TRIMS})
+    detector = scaled_trips({trim: whole[(False, trim)] for trim in WHOLE_TRIMS}, trips)
+    print("duty: detector trip points %s mV" % ", ".join("%+.2f" % (detector[trim] * 1e3) for trim in trims),
+          flush=True)
+    offset = -detector[0]
+    trims = detector_trims(detector)
 
     _, _, poles = ladder(conditions["rscale"], conditions["cscale"])
     view = folder / "duty_view.json"
     write_view(view, conditions["name"], code_table(VIEW_CODES, [runs[code]["mean"] for code in VIEW_CODES]),
                offset, poles[0], trims)
-    return {"runs": runs, "trips": trips, "untrimmed": untrimmed, "offset": offset, "trims": trims, "poles": poles, "common": common,
+    return {"runs": runs, "trips": trips, "detector": detector, "offset": offset, "trims": trims, "poles": poles, "common": common,
             "drive": drive, "view": view, "folder": folder}
 
 
@@ -579,22 +607,21 @@ def main():
     at_trim = comparator_trips(conditions, folder, state["common"], [trim], "comparator_trimmed")[trim]
 
     # Whole detector at the logic's trim, straight and swapped, against the view's trip points
-    shift = at_trim - state["trips"][0]
-    expected = (state["untrimmed"][(False, 0)] + shift, state["untrimmed"][(True, 0)] + shift)
-    straight_trip, swapped_trip = detector_check(conditions, folder, state["common"], trim, expected)
-    difference = max(abs(straight_trip - expected[0]), abs(swapped_trip - expected[1]))
-    print("duty: trip points at trim %+d: detector %.3f mV straight and %.3f mV swapped, the untrimmed detector "
-          "and the comparator alone give %.3f and %.3f mV" % (trim, straight_trip * 1e3, swapped_trip * 1e3,
-                                                               expected[0] * 1e3, expected[1] * 1e3), flush=True)
+    positive, negative = state["trims"]
+    table = positive[trim] if trim >= 0 else negative[-trim]
+    predicted = -(state["offset"] + table)
+    straight_trip, swapped_trip = detector_check(conditions, folder, state["common"], trim, (predicted, predicted))
+    difference = max(abs(straight_trip - predicted), abs(swapped_trip - predicted))
+    print("duty: trip points at trim %+d: detector %.3f mV straight and %.3f mV swapped, the view %.3f mV, "
+          "the comparator alone %.3f mV" % (trim, straight_trip * 1e3, swapped_trip * 1e3, predicted * 1e3,
+                                            at_trim * 1e3), flush=True)
 
     codes = sorted(runs)
     splits = {value: runs[value]["split"] for value in codes}
     gain = (runs[-15]["mean"] - runs[15]["mean"]) / (splits[-15] - splits[15])
     ripple_volts = max(run["ripple"] for run in runs.values())
     interpolated = code_table(VIEW_CODES, [splits[value] for value in VIEW_CODES])
-    positive, negative = state["trims"]
     residual = -(straight_trip + swapped_trip) / 2
-    table = positive[trim] if trim >= 0 else negative[-trim]
     print("untrimmed_error_ps = %.3f" % (abs(splits[0]) * 1e12))
     print("untrimmed_split_ps = %.3f" % (splits[0] * 1e12))
     print("trim_range_pos_ps = %.3f" % ((splits[0] - splits[15]) * 1e12))
@@ -610,8 +637,8 @@ def main():
     print("filter_tau_ns = %.2f" % (state["poles"][0] * 1e9))
     print("filter_second_tau_ns = %.2f" % (state["poles"][1] * 1e9))
     print("comparator_trip_mv = %.3f" % (state["trips"][0] * 1e3))
-    print("detector_untrimmed_straight_mv = %.3f" % (state["untrimmed"][(False, 0)] * 1e3))
-    print("detector_untrimmed_swapped_mv = %.3f" % (state["untrimmed"][(True, 0)] * 1e3))
+    print("detector_trip_untrimmed_mv = %.3f" % (state["detector"][0] * 1e3))
+    print("comparator_trip_trimmed_mv = %.3f" % (at_trim * 1e3))
     print("detector_offset_mv = %.3f" % (state["offset"] * 1e3))
     print("detector_offset_ps = %.3f" % (state["offset"] / gain * 1e12))
     print("detector_trim_step_mv = %.3f" % (positive[1] * 1e3))
@@ -620,7 +647,7 @@ def main():
     print("detector_trim = %d" % trim)
     print("detector_trip_straight_mv = %.3f" % (straight_trip * 1e3))
     print("detector_trip_swapped_mv = %.3f" % (swapped_trip * 1e3))
-    print("comparator_view_difference_mv = %.3f" % (difference * 1e3))
+    print("view_difference_mv = %.3f" % (difference * 1e3))
     print("detector_residual_mv = %.3f" % (residual * 1e3))
     print("detector_residual_ps = %.3f" % (residual / gain * 1e12))
     print("trim_table_error_mv = %.3f" % ((residual - state["offset"] - table) * 1e3))

@@ -134,6 +134,22 @@ def test_reached():
         duty.reached([0.026], [0.0, 0.0], [0, 16])
 
 
+def test_scaled_trips():
+    print("the whole detector's points are kept and the comparator's trim shape beyond them is scaled by sign")
+    comparator = {0: 0.026, 16: -0.038, 63: -0.126, -16: 0.088, -63: 0.170}
+    whole = {0: 0.022, 16: -0.046, -16: 0.090}
+    found = duty.scaled_trips(whole, comparator)
+    assert found[0] == 0.022 and found[16] == -0.046 and found[-16] == 0.090
+    assert found[63] == pytest.approx(0.022 + (-0.068 / -0.064) * -0.152)
+    assert found[-63] == pytest.approx(0.022 + (0.068 / 0.062) * 0.144)
+    wrong_way = dict(whole)
+    wrong_way[16] = 0.090
+    with pytest.raises(duty.DutyError):
+        duty.scaled_trips(wrong_way, comparator)
+    with pytest.raises(duty.DutyError):
+        duty.scaled_trips({0: 0.022, 16: -0.046}, comparator)
+
+
 def test_detector_cells():
     print("the mismatched detector uses the mismatched comparator; a detector without one fails")
     text = (ROOT / "spice" / "zss_slicer.sp").read_text() + (ROOT / "spice" / "zss_dcdet.sp").read_text()
