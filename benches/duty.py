@@ -17,6 +17,7 @@ for path in (ROOT, ROOT / "benches"):
 
 import blocks  # noqa: E402
 import lanedecks  # noqa: E402
+import zq  # noqa: E402
 from blocks import TRIM_MAGNITUDES, BlocksError, trim_tables  # noqa: E402
 from zss import measure, mismatch, ngspice  # noqa: E402
 from zss.stimulus import pwl_clock, pwl_line  # noqa: E402
@@ -38,9 +39,6 @@ SETTLE = 0.375e-9
 MEASURED_PERIODS = 1
 DECK_STEP = 2e-12
 
-# Driver codes until the logic's ZQ codes are used, eighths of a leg
-DEFAULT_DRIVE = 48
-
 # Detector ladder in zss_dcdet before rscale and cscale: first R and C, then second R and C
 LADDER = (10e3, 1e-12, 40e3, 250e-15)
 
@@ -54,10 +52,13 @@ NOISE_MV = 3.0
 
 # The whole detector tripped 4.1 mV under its comparator alone at tt untrimmed, and its trim moved it
 # about 6 % further, the clocked comparator's kickback averaging into the filter's high impedance. So
-# the trip points at trims 0 and +-16 come from whole detectors, and the comparator alone gives the
-# shape of the trim out to 63. Each round tries three inputs inside the last bracket, which they cut
-# in four.
-WHOLE_TRIMS = (0, 16, -16)
+# the trip points at trims 0, +-4 and +-16 come from whole detectors, and the comparator alone gives the
+# shape of the trim out to 63. Trims 4 and 16 take the view within 0.5 mV of a whole detector at the
+# logic's trims (4 to 6), where 0 and 16 alone left 1.0 mV at ss_105c, because the binary bank
+# is not smooth between them. Each round tries three inputs inside the last bracket, which they cut in
+# four.
+VIEW_MAGNITUDES = (0, 4, 16, 63)
+WHOLE_TRIMS = (0, 4, -4, 16, -16)
 TRIP_SPAN = 0.012
 TRIP_POINTS = 3
 TRIP_ROUNDS = 3
@@ -416,7 +417,7 @@ def scaled_trips(whole, comparator, reach=WIDE_TRIM):
     """Detector trip points by signed trim: the whole detector's at 0 and +-reach, and beyond them the
     comparator's own trim shape, scaled on each sign by the ratio of the two at reach."""
     try:
-        found = {trim: float(whole[trim]) for trim in (0, reach, -reach)}
+        found = {trim: float(value) for trim, value in whole.items()}
         base = comparator[0]
         for sign in (1, -1):
             ratio = (whole[sign * reach] - whole[0]) / (comparator[sign * reach] - base)
@@ -431,7 +432,7 @@ def scaled_trips(whole, comparator, reach=WIDE_TRIM):
     return found
 
 
-def detector_trims(trips, magnitudes=TRIM_MAGNITUDES):
+def detector_trims(trips, magnitudes=VIEW_MAGNITUDES):
     """The view's trim tables (volts of offset by magnitude, positive and negative trims) from the comparator's
     trip points by signed trim at the simulated magnitudes of each sign, a monotone cubic between them."""
     try:
@@ -530,12 +531,12 @@ def falling(runs):
                         % (np.round(splits * 1e12, 3), codes))
 
 
-def detector_view(conditions, folder, drive=None):
-    """Sweep, detector trip points and the view for the logic; the measured state."""
+def detector_view(conditions, folder, drive):
+    """Sweep, detector trip points and the view for the logic at the driver codes {"up", "down"}; the
+    measured state."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    drive = dict(drive or {"up": DEFAULT_DRIVE, "down": DEFAULT_DRIVE})
-    drive["duty"] = 0
+    drive = dict(drive, duty=0)
     lanedecks.check_drive(drive)
 
     # Strobe pair at both ends; the codes between follow the identical units linearly
@@ -545,7 +546,7 @@ def detector_view(conditions, folder, drive=None):
 
     # Comparator alone at the pads' common mode, untrimmed and at a few trims of each sign
     common = np.mean([run["common"] for run in runs.values()])
-    trims = [0] + [sign * magnitude for sign in (1, -1) for magnitude in TRIM_MAGNITUDES[1:]]
+    trims = [0] + [sign * magnitude for sign in (1, -1) for magnitude in VIEW_MAGNITUDES[1:]]
     print("duty: comparator trip points simulated at trims %s, %.1f mV common mode; the view's other trims "
           "are interpolated" % (", ".join("%+d" % trim for trim in trims), common * 1e3), flush=True)
     trips = comparator_trips(conditions, folder, common, trims)
@@ -576,7 +577,7 @@ def logic_result(state):
     return result
 
 
-def duty_code(conditions, folder, drive=None):
+def duty_code(conditions, folder, drive):
     """The logic's duty code at a corner for the driver codes {"up", "down"} in eighths of a leg."""
     return int(logic_result(detector_view(conditions, folder, drive))["code"])
 
@@ -585,14 +586,16 @@ def main():
     started = time.time()
     conditions = ngspice.corner()
     folder = conditions["dir"] / "duty"
-    print("duty: %s, ph90 and ph270 %.1f ps late, driver codes %d eighths"
-          % (conditions["name"], lanedecks.PHASE_ERROR * 1e12, DEFAULT_DRIVE), flush=True)
+    print("duty: %s, ph90 and ph270 %.1f ps late" % (conditions["name"], lanedecks.PHASE_ERROR * 1e12), flush=True)
 
-    # View and the logic's trim and search, as the lane and model run them
-    state = detector_view(conditions, folder)
+    # Driver codes from the logic's ZQ calibration, then the view and the logic's duty trim, as the lane and
+    # model run them
+    drive = zq.zq_codes(conditions, folder / "zq")
+    print("duty: driver codes %(up)d and %(down)d eighths of a leg" % drive, flush=True)
+    state = detector_view(conditions, folder, drive)
     result = logic_result(state)
     code, trim = int(result["code"]), int(result["trim"])
-    print("duty_code_cpu_s = %.1f" % cpu_seconds(), flush=True)
+    print("write_codes_cpu_s = %.1f" % cpu_seconds(), flush=True)
 
     # Untrimmed and trimmed pairs, with the comparator alone at the logic's trim
     runs = state["runs"]

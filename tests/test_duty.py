@@ -188,7 +188,7 @@ def test_detector_trims():
     for magnitude, shift in ((16, 0.045), (63, 0.115)):
         trips[-magnitude] = 0.022 + shift          # tsign high raises the trip point
         trips[magnitude] = 0.022 - shift * 0.9
-    positive, negative = duty.detector_trims(trips)
+    positive, negative = duty.detector_trims(trips, (0, 16, 63))
     assert positive.shape == negative.shape == (64,)
     assert positive[0] == negative[0] == 0.0
     assert positive[16] == pytest.approx(0.0405) and positive[63] == pytest.approx(0.1035)
@@ -197,14 +197,14 @@ def test_detector_trims():
     flat = dict(trips)
     flat[-63] = flat[-16]
     with pytest.raises(duty.DutyError):
-        duty.detector_trims(flat)
+        duty.detector_trims(flat, (0, 16, 63))
     swapped_signs = dict(trips)
     swapped_signs[16], swapped_signs[-16] = trips[-16], trips[16]
     with pytest.raises(duty.DutyError):
-        duty.detector_trims(swapped_signs)
+        duty.detector_trims(swapped_signs, (0, 16, 63))
     del trips[63]
     with pytest.raises(duty.DutyError):
-        duty.detector_trims(trips)
+        duty.detector_trims(trips, (0, 16, 63))
 
 
 def test_logic_runner_failures(tmp_path, monkeypatch):
