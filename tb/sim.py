@@ -1,6 +1,9 @@
 """Build and run the byte testbench in Icarus through the cocotb runner."""
 
+import json
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -61,3 +64,25 @@ def run(runner, module, build_dir, testcases=None, environment=None, name="resul
         raise SimulationError("no test ran in %s" % module)
     return outcome
 
+
+
+def run_for_result(module, build_dir, environment, result_key, name, prefix):
+    """Build the byte, run one module whose tests write a JSON result to the file named in environment
+    variable result_key, and return that result. build_dir None builds in a temporary folder, which is
+    removed afterwards. Raises SimulationError where a test fails or writes no result."""
+    folder = Path(build_dir) if build_dir else Path(tempfile.mkdtemp(prefix=prefix))
+    folder.mkdir(parents=True, exist_ok=True)
+    print("building the byte in %s" % folder, flush=True)
+    runner = build(folder)
+    folder = folder.resolve()
+    result_file = folder / ("%s.json" % name)
+    if result_file.exists():
+        result_file.unlink()
+    outcome = run(runner, module, folder, environment=dict(environment, **{result_key: str(result_file)}),
+                  name=name)
+    if not all(outcome.values()) or not result_file.exists():
+        raise SimulationError("the %s simulation failed, see %s" % (name, folder))
+    result = json.loads(result_file.read_text())
+    if not build_dir:
+        shutil.rmtree(folder, ignore_errors=True)
+    return result

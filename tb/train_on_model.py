@@ -3,9 +3,7 @@
 
 import argparse
 import json
-import shutil
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -16,7 +14,7 @@ for path in (str(ROOT), str(TB)):
         sys.path.insert(0, path)
 
 from analog import load_view  # noqa: E402
-from sim import SimulationError, build, run  # noqa: E402
+from sim import SimulationError, run_for_result  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
 
 
@@ -34,31 +32,17 @@ def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None):
     """Run the training and write the result JSON; returns it. Raises on any failure to run."""
     view = load_view(view_path)
     runs_wanted = skews(view, skew_ps, sweep)
-    folder = Path(build_dir) if build_dir else Path(tempfile.mkdtemp(prefix="zss_train_"))
-    folder.mkdir(parents=True, exist_ok=True)
-    print("building the byte in %s" % folder, flush=True)
-    runner = build(folder)
-    folder = folder.resolve()
-    runs_file = folder / "runs.json"
-    if runs_file.exists():
-        runs_file.unlink()
     print("training at %s, %d run(s)" % (view["corner"], len(runs_wanted)), flush=True)
-    outcome = run(runner, "train_cases", folder, environment={
+    runs = run_for_result("train_cases", build_dir, {
         "ZSS_VIEW_JSON": json.dumps(view),
         "ZSS_SKEWS": json.dumps(runs_wanted),
         "ZSS_SEED": str(seed),
-        "ZSS_RUNS": str(runs_file),
-    }, name="train")
-    if not all(outcome.values()) or not runs_file.exists():
-        raise SimulationError("the training simulation failed, see %s" % folder)
-    runs = json.loads(runs_file.read_text())
+    }, "ZSS_RUNS", "train", "zss_train_")
     if len(runs) != len(runs_wanted):
         raise SimulationError("expected %d runs, got %d" % (len(runs_wanted), len(runs)))
     result = {"view": str(view_path), "runs": runs,
               "worst_training_clocks": max(entry["training_clocks"] for entry in runs)}
     Path(out_path).write_text(json.dumps(result, indent=1) + "\n")
-    if not build_dir:
-        shutil.rmtree(folder, ignore_errors=True)
     return result
 
 

@@ -3,9 +3,7 @@
 
 import argparse
 import json
-import shutil
 import sys
-import tempfile
 import time
 from pathlib import Path
 
@@ -15,7 +13,7 @@ for path in (str(ROOT), str(TB)):
     if path not in sys.path:
         sys.path.insert(0, path)
 
-from sim import SimulationError, build, run  # noqa: E402
+from sim import SimulationError, run_for_result  # noqa: E402
 from writecal import SectionError, validate  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
 
@@ -51,28 +49,14 @@ def calibrate(view, out_path, seed=1, build_dir=None):
     """Run ZQ and then the duty trim as the view asks, write the result JSON and return it. Raises on any
     failure to run."""
     calibration = read_calibration(view)
-    folder = Path(build_dir) if build_dir else Path(tempfile.mkdtemp(prefix="zss_writecal_"))
-    folder.mkdir(parents=True, exist_ok=True)
-    print("building the byte in %s" % folder, flush=True)
-    runner = build(folder)
-    folder = folder.resolve()
-    result_file = folder / "writecal.json"
-    if result_file.exists():
-        result_file.unlink()
     print("write calibration at %s: %s" % (calibration["corner"], ", ".join(
         name for name in ("zq", "duty") if name in calibration)), flush=True)
-    outcome = run(runner, "writecal_cases", folder, environment={
+    result = run_for_result("writecal_cases", build_dir, {
         "ZSS_WRITECAL_JSON": json.dumps(calibration),
         "ZSS_SEED": str(seed),
-        "ZSS_WRITECAL_OUT": str(result_file),
-    }, name="writecal")
-    if not all(outcome.values()) or not result_file.exists():
-        raise SimulationError("the write calibration simulation failed, see %s" % folder)
-    result = json.loads(result_file.read_text())
+    }, "ZSS_WRITECAL_OUT", "writecal", "zss_writecal_")
     check_result(result, calibration)
     Path(out_path).write_text(json.dumps(result, indent=1) + "\n")
-    if not build_dir:
-        shutil.rmtree(folder, ignore_errors=True)
     return result
 
 
