@@ -498,33 +498,45 @@ def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, f
     # The slicers decide once before the loop's first decision. The first decision after the start
     # came out the same way on every slicer at ss_0c with doubled wire loads, so each loop stepped
     # away from a trip point just inside its start and ended at the start.
-    first = 60e-12 + SLICER_PERIOD
-    stop = first + steps * SLICER_PERIOD
     deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
     deck += lanedecks.include_bench() + extra + lanedecks.supplies(["slicer"])
     deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
-    deck += pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first - SLICER_PERIOD, stop, 0.0, vdd, 10e-12))
+    text, first, stop = loop_sources(vdd, steps, first_step)
+    deck += text
+    for index, (code, cell, centre) in enumerate(zip(codes, cells, centres)):
+        magnitude = " ".join("one" if (abs(code) >> bit) & 1 else "zero" for bit in range(5, -1, -1))
+        deck += loop_inputs(index, vdd, level, centre, 25, "100f")
+        deck += "xslicer{0} dq{0} ref{0} clk{0} cal {1} {2} q{0} qb{0} vdd_slicer 0 {3}\n".format(
+            index, "one" if code >= 0 else "zero", magnitude, cell)
+    vectors = ["v(diff%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
+    return deck + lanedecks.control(stop, vectors, name, SLICER_STEP), first
 
-    # Step pulses between decisions, each moving the store by half the one before
+
+def loop_sources(vdd, steps, first_step):
+    """The clock of a trip-point loop, a decision a slicer period, and its step pulses between decisions,
+    each moving the stores by half the one before; (text, first decision, stop)."""
+    first = 60e-12 + SLICER_PERIOD
+    stop = first + steps * SLICER_PERIOD
+    text = pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first - SLICER_PERIOD, stop, 0.0, vdd, 10e-12))
     points = [(0.0, 0.0)]
     for step in range(steps):
         begin = first + step * SLICER_PERIOD + 0.52 * SLICER_PERIOD
         amps = first_step / 2 ** step * 1e-12 / 42e-12
         points += [(begin, 0.0), (begin + 2e-12, amps), (begin + 42e-12, amps), (begin + 44e-12, 0.0)]
-    deck += pwl_line("step", "step", points)
+    return text + pwl_line("step", "step", points), first, stop
 
-    for index, (code, cell, centre) in enumerate(zip(codes, cells, centres)):
-        magnitude = " ".join("one" if (abs(code) >> bit) & 1 else "zero" for bit in range(5, -1, -1))
-        deck += ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
-                 "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
-                 "Ediff{0} diff{0} 0 VOL = '{2:g} + v(store{0})'\n"
-                 "Edq{0} dq{0}_src 0 VOL = '{3:g} + v(diff{0}) / 2'\nRdq{0} dq{0}_src dq{0} 25\nCdq{0} dq{0} 0 150f\n"
-                 "Eref{0} ref{0}_src 0 VOL = '{3:g} - v(diff{0}) / 2'\nRref{0} ref{0}_src ref{0} 100\n"
-                 "Cref{0} ref{0} 0 {{100f*cscale}}\nRclk{0} clk_src clk{0} 100\n"
-                 "xslicer{0} dq{0} ref{0} clk{0} cal {4} {5} q{0} qb{0} vdd_slicer 0 {6}\n"
-                 .format(index, vdd / 2, centre, level, "one" if code >= 0 else "zero", magnitude, cell))
-    vectors = ["v(diff%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
-    return deck + lanedecks.control(stop, vectors, name, SLICER_STEP), first
+
+def loop_inputs(index, vdd, common, centre, dq_ohm, ref_farads):
+    """One comparator's store, which the loop steps towards its trip point, and the input pair about
+    common that it sets (dq through dq_ohm, ref with ref_farads scaled by cscale), with its clock."""
+    return ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
+            "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
+            "Ediff{0} diff{0} 0 VOL = '{2:g} + v(store{0})'\n"
+            "Edq{0} dq{0}_src 0 VOL = '{3:g} + v(diff{0}) / 2'\nRdq{0} dq{0}_src dq{0} {4:g}\n"
+            "Cdq{0} dq{0} 0 150f\n"
+            "Eref{0} ref{0}_src 0 VOL = '{3:g} - v(diff{0}) / 2'\nRref{0} ref{0}_src ref{0} 100\n"
+            "Cref{0} ref{0} 0 {{{5}*cscale}}\nRclk{0} clk_src clk{0} 100\n"
+            .format(index, vdd / 2, centre, common, dq_ohm, ref_farads))
 
 
 def trip_points(table, count, first, steps=TRIM_STEPS):

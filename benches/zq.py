@@ -18,7 +18,7 @@ for path in (ROOT, ROOT / "benches"):
 import blocks  # noqa: E402
 import lanedecks  # noqa: E402
 from zss import driver, measure, mismatch, ngspice  # noqa: E402
-from zss.stimulus import level_line, pwl_clock, pwl_line  # noqa: E402
+from zss.stimulus import level_line  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
 
 CODES = driver.CODE_MAX + 1
@@ -227,32 +227,18 @@ def offset_deck(conditions, codes, centres, loop, extra, name):
     """
     vdd = conditions["vdd"]
     steps, first_step = loop
-    period = blocks.SLICER_PERIOD
-    first = 60e-12 + period
-    stop = first + steps * period
     deck = "* ZQ comparator offset against trim\n" + ngspice.preamble(conditions)
     deck += lanedecks.include_bench() + extra + lanedecks.supplies(["comparator"])
     deck += lanedecks.held("cal", False)
-    deck += pwl_line("clk", "clk_src", pwl_clock(period, first - period, stop, 0.0, vdd, 10e-12))
-    points = [(0.0, 0.0)]
-    for step in range(steps):
-        begin = first + step * period + 0.52 * period
-        amps = first_step / 2 ** step * 1e-12 / 42e-12
-        points += [(begin, 0.0), (begin + 2e-12, amps), (begin + 42e-12, amps), (begin + 44e-12, 0.0)]
-    deck += pwl_line("step", "step", points)
+    text, first, stop = blocks.loop_sources(vdd, steps, first_step)
+    deck += text
     for index, (code, centre) in enumerate(zip(codes, centres)):
         deck += level_line("sign%d" % index, "sign%d" % index, "{vdd}" if code > 0 else "0")
         deck += lanedecks.held_code("trim%d_" % index, abs(code), 6, cell=False)
         magnitude = " ".join("trim%d_%d" % (index, bit) for bit in range(5, -1, -1))
-        deck += ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
-                 "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
-                 "Ediff{0} diff{0} 0 VOL = '{2:g} + v(store{0})'\n"
-                 "Edq{0} dq{0}_src 0 VOL = '{1:g} + v(diff{0}) / 2'\nRdq{0} dq{0}_src dq{0} 100\n"
-                 "Cdq{0} dq{0} 0 150f\n"
-                 "Eref{0} ref{0}_src 0 VOL = '{1:g} - v(diff{0}) / 2'\nRref{0} ref{0}_src ref{0} 100\n"
-                 "Cref{0} ref{0} 0 {{500f*cscale}}\nRclk{0} clk_src clk{0} 100\n"
-                 "xcomparator{0} dq{0} ref{0} clk{0} cal {3} {4} q{0} qb{0} vdd_comparator 0 zss_slicer_zq\n"
-                 .format(index, vdd / 2, centre, "sign%d" % index, magnitude))
+        deck += blocks.loop_inputs(index, vdd, vdd / 2, centre, 100, "500f")
+        deck += "xcomparator{0} dq{0} ref{0} clk{0} cal {1} {2} q{0} qb{0} vdd_comparator 0 zss_slicer_zq\n".format(
+            index, "sign%d" % index, magnitude)
     vectors = ["v(diff%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
     return deck + lanedecks.control(stop, vectors, name, blocks.SLICER_STEP), first
 
