@@ -555,6 +555,17 @@ Strobe pair at a 4 ps step
    times the measured periods at 2 ps agreed with the shorter one within 0.01 ps, so the error was the step.
    The pair decks run at 2 ps.
 
+Detector trip points from its comparator alone
+   To save the whole detector's bisection decks, the duty bench first took the detector's trip points from its
+   comparator alone, with the same mismatch draw and its inputs at the pads' common mode. The whole detector
+   trips 4.1 to 4.5 mV below its comparator alone at tt (21.81 against 26.12 mV untrimmed) and 5 to 6 mV below at
+   the logic's trims, which the check at the logic's trim caught. The clocked comparator's kickback averages into
+   the filter's 50 kΩ and 250 fF, so the detector's DC trip point is not the comparator's. The trip points at
+   trims 0, ±4 and ±16 now come from whole detectors and the comparator alone gives only the trim's shape beyond
+   them. With whole detectors at 0 and ±16 alone, the view was 1.0 mV off at the logic's trim at ss_105c,
+   because the binary bank is not smooth between them. Note that the slicers' offset deck holds ``tsign`` high
+   at trim 0, where the logic's trim 0 has it low. Nothing was measured to show whether this matters.
+
 Comparator twice in the duty bench's netlist
    The bench's netlist holds ``zss_slicer`` once as a cell of its own and once brought along by ``zss_dcdet``,
    and the mismatch copy of the comparator stopped on two definitions. The bench now takes one copy where the
