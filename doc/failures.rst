@@ -563,8 +563,9 @@ Detector trip points from its comparator alone
    the filter's 50 kΩ and 250 fF, so the detector's DC trip point is not the comparator's. The trip points at
    trims 0, ±4 and ±16 now come from whole detectors and the comparator alone gives only the trim's shape beyond
    them. With whole detectors at 0 and ±16 alone, the view was 1.0 mV off at the logic's trim at ss_105c,
-   because the binary bank is not smooth between them. Note that the slicers' offset deck holds ``tsign`` high
-   at trim 0, where the logic's trim 0 has it low. Nothing was measured to show whether this matters.
+   because the binary bank is not smooth between them. The slicers' offset deck holds ``tsign`` high at trim 0,
+   where the logic's trim 0 has it low. Each select is a NAND of its bit and the side's sign, so at magnitude 0
+   no plate moves with the sign, but the two have not been compared in a run.
 
 Comparator twice in the duty bench's netlist
    The bench's netlist holds ``zss_slicer`` once as a cell of its own and once brought along by ``zss_dcdet``,
