@@ -441,11 +441,12 @@ Lane results
 
 The lane carries PRBS7 at 8 Gb/s through the transistor blocks, the pads and the 4 mm channel model, with both
 neighbours switching uncorrelated PRBS7 (one aligned with the victim, one half a UI late). It runs on the codes
-that the logic found on the model of the same corner: the delay code, both slicer trims and the Vref code. The
+that the logic found on the model of the same corner: the delay code, both slicer trims, the Vref code, the
+driver's pull-up and pull-down codes and the serialisers' duty code. The write phases carry their 3 ps error. The
 write lane sends 140 bits from ``zss_ser4`` and ``zss_drv`` and compares the bits that the memory die samples
 half a UI after each WDQS crossing. The read lane sends PRBS7 from the memory die with DQ 0.2 UI (25 ps) later
 than RDQS, and compares the bits of both ``zss_des2`` stages, taken in the order of their capture edges. Every
-static control (codes, trims, Vref code, leg selects, ``oe``, ``cal``, ``en``) is driven from the output stage of
+static control (codes, trims, Vref code, driver and duty codes, ``oe``, ``cal``, ``en``) is driven from the output stage of
 the kit's ``DFFHQNx1_ASAP7_75t_R``, and each of ``q0`` to ``q3`` loads that flop's D input. The decks run at a
 4 ps maximum step (3 ps for the read deck, 2 ps for it at ff_0c), and a deck that ASAP7 stops on its time step
 is run again at 3 ps, then 2 ps. The read deck starts Vref's ladder and the slicers' input gates at the ladder's
