@@ -968,7 +968,7 @@ for a stage margin of at least 25 ps and a decision margin of at least 20 ps at 
 ss_105c also with doubled wire loads, and for a trip spread of at most 1 mV at every corner. The figures at 1×
 wires and at ss_0c with 2× wires come from the CI run of ca33a5d. In that run the bench stopped at ss_105c with
 2× wires, because slicer F's opening loop ran out of its 7.9 mV reach (see the design failures record), and the
-figures there come from ``signoff sim`` of 2037OMMIT with the opening loop's reach doubled (2026-12-21).
+figures there come from ``signoff sim`` of 1d0f749 with the opening loop's reach doubled (2026-12-21).
 
 .. list-table::
    :header-rows: 1
