@@ -1251,7 +1251,13 @@ Wire loads doubled
 
 Nothing analog is drawn on this kit, so the slice's layout step is every wire load doubled. ``make wire2x`` runs
 the lane, model, delay-line, offset and latency benches at the slow corners with the wire loads as estimated and
-doubled (2026-12-20, commit 7518364, about 90 CPU-minutes). Its 1× figures agree with the CI run above.
+doubled (2026-12-20, commit 7518364, about 90 CPU-minutes). Its 1× figures agreed with the CI run of that time.
+
+``make wire2x`` has not been run since the write calibration, the bench's phase error and the model's edges by bit
+position were built, so the table below is that of the earlier design: a leg count chosen by the bench, phases in
+quadrature and one pair of edges in the model. With doubled wires the model's driver overlay (6.4 to 7.5 %),
+channel overlay (5.3 % at ss_105c) and width error (23.6 % at ss_105c) were over their limits there. Whether the
+model's bit positions bring them within is not known until the target is run again.
 
 .. include:: wire2x.rst
 
