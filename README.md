@@ -75,7 +75,8 @@ wire loads and the area are make targets outside CI, and the datasheet gives the
 
 The byte's logic shares one search engine, one alignment comparator bank and one calibration engine among its
 nine lanes, and each lane's trial checker also checks the PRBS7 of read words, so it is less than half the size
-it was (18,934 cells against 38,615 in the same synthesis, where the plan aims at 16,800). `signoff run` takes it
+it was (18,934 cells against 38,615 in the same synthesis, where the plan aims at 16,800). The write
+calibration (ZQ and duty trim) brings it to 19,957 cells. `signoff run` takes it
 through the kit's stock OpenROAD flow as its `flow` bench, routed and timed on extracted wires at the slow and
 fast corners with a 5 % derate; `make flow` runs the same script alone. In the run above the flow took
 163 CPU-minutes beside the benches, against the 170 that the plan gives it, and the datasheet's section
