@@ -434,7 +434,15 @@ the model's noise-free eye built on the lane's bits with the transistor eye of t
      - 2.70
      - ≤ 20
 
-@@MODEL_NOTE@@
+With a pair of edges for each bit position and run, the width error is at most 4.04 % (ss_105c), inside the
+5 % that the design review asks for (it was 10.78 % with one pair of edges). On the lane's own bits the model's
+noise-free eye is still wider than the transistor eye at every corner, by 0.008 UI (one phase step of the eye
+measurement) at ff_0c and ff_105c, 0.016 UI at tt, 0.024 UI at ss_0c and 0.032 UI at ss_105c, although a
+peak-distortion eye is a worst case and should not be. In the runs with the duty code at 0 that built the bit
+positions it was
+narrower at every corner (attempts record "Write edges by bit position"), so the trimmed serialiser leaves some
+delay that the superposed edges do not carry. The write margin of the model is optimistic by about that much at
+ss.
 
 Lane results
 ------------

@@ -348,8 +348,10 @@ in ``signoff/pending``.
      - Four edge-response pairs, one for each of the serialiser's bit positions.
      - The model fits a pair for each bit position and each run of one to four or more equal bits before the
        change, because the positions alone left the eye 9 % too wide at ss_105c (attempts record "Write edges
-       by bit position"). Row ``model_width_agreement`` in the run, and ``tests/test_model_serial.py`` holds
-       the model's eye against a recorded ss_105c transistor eye.
+       by bit position"). Row ``model_width_agreement`` in the run (at most 4.04 %, ss_105c, in the CI run of
+       7efa0b3), and ``tests/test_model_serial.py`` holds the model's eye against a recorded ss_105c transistor
+       eye at duty code 0. With the logic's duty code the model's eye on the lane's bits is still 0.008 to
+       0.032 UI wider than the transistor eye, so this case is not closed.
    * - X9
      - The lane's read deck starts from zero and Vref settles with a 9 ns time constant, so it sits 2.4 to
        4.9 mV under its tap at every sampling instant.
