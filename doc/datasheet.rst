@@ -9,14 +9,13 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "Sampler and 1:2 stages", "Sampler offset" and "CPU time" give the whole ``signoff run`` of
-``.ci/run`` on a fresh clone of commit ca33a5d on 2026-12-21 (58.8 minutes on 8 cores). That run ended with exit
-2, because the stage timing bench stopped at ss_105c with doubled wire loads and the patch of one planted fault no
-longer applied to the new slicer. Both are fixed since (see those sections and the design failures record), and
-the fixes were run on their own, not in a whole CI run. The sections "Logic and training" and "Logic flow" give
-the CI run of commit 0db2acc on 2026-12-21 (67.2 minutes), whose logic is unchanged. Unless a section says
-otherwise, the other sections keep the figures of the CI run of commit a34d684 on 2026-12-20, so where a figure
-below differs from the README's, the README's is the one of the present design.
+The sections "Write-side calibration", "Model", "Correlation", "Lane results", "Logic and training", "Logic
+flow" and "CPU time" give the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 7efa0b3 on
+2026-12-22 (@@CI_MINUTES@@). The sections "Sampler and 1:2 stages" and "Sampler offset" give the CI run of commit
+ca33a5d on 2026-12-21, since the read side's circuits are unchanged, and the fixes made after that run are
+named there. Unless a section says otherwise, the other sections keep the figures of the CI run of commit
+a34d684 on 2026-12-20, so where a figure below differs from the README's, the README's is the one of the present
+design.
 
 Write path
 ----------
@@ -307,76 +306,76 @@ of this size proves a low error rate.
      - ff_105c
      - Limit
    * - Write eye, noise-free (mV / UI)
-     - 508 / 0.870
-     - 527 / 0.878
-     - 500 / 0.866
-     - 532 / 0.899
-     - 524 / 0.886
+     - 547 / 0.845
+     - 511 / 0.820
+     - 486 / 0.784
+     - 553 / 0.883
+     - 566 / 0.874
      -
    * - Write eye at 1e-15 (mV / UI)
-     - 480 / 0.830
-     - 496 / 0.837
-     - 469 / 0.829
-     - 505 / 0.857
-     - 496 / 0.844
+     - 518 / 0.813
+     - 481 / 0.786
+     - 458 / 0.749
+     - 525 / 0.847
+     - 539 / 0.841
      -
    * - Write timing margin at 1e-15 (UI)
-     - 0.710
-     - 0.717
-     - 0.709
-     - 0.737
-     - 0.724
+     - 0.693
+     - 0.666
+     - 0.629
+     - 0.727
+     - 0.721
      - ≥ 0.35
    * - Read window at 1e-15, setup and hold out (UI)
      - 0.786
      - 0.786
      - 0.786
-     - 0.787
+     - 0.786
      - 0.787
      -
    * - Read margin at 1e-15, trained at the corner (UI)
-     - 0.385
-     - 0.367
-     - 0.366
-     - 0.356
+     - 0.377
      - 0.383
+     - 0.387
+     - 0.363
+     - 0.372
      -
    * - Read margin, trained here and read at the other temperature (UI)
      - –
-     - 0.150
-     - 0.095
-     - 0.162
-     - 0.183
+     - 0.062
+     - 0.085
+     - 0.151
+     - 0.199
      -
    * - Strobe drift at the trained code (ps)
      - –
-     - +29.7
-     - -37.8
-     - +29.0
-     - -26.1
+     - +40.8
+     - -39.3
+     - +28.6
+     - -24.4
      -
    * - RDQS pad to sampling instant at code 0 (ps)
-     - 311.4
-     - 415.8
-     - 437.3
-     - 232.2
-     - 249.5
+     - 316.7
+     - 416.7
+     - 440.4
+     - 237.8
+     - 255.2
      -
    * - Trim reach, added offset (mV)
-     - -114.6 / +115.1
-     - -103.4 / +102.9
-     - -114.6 / +114.2
-     - -109.8 / +109.3
-     - -122.5 / +122.5
+     - -160.1 / +158.6
+     - -145.9 / +144.9
+     - -165.9 / +164.0
+     - -157.1 / +154.7
+     - -170.3 / +168.4
      -
 
-A lane trained at one end of the temperature range and read at the other keeps a read margin of at most
-0.18 UI at 1e-15, because the strobe's insertion delay moves and DQ has no matching delay. You
+A lane trained at one end of the temperature range and read at the other keeps a read margin of only 0.06 to
+0.20 UI at 1e-15, because the strobe's insertion delay moves and DQ has no matching delay. You
 should re-centre after such a move (about 340 word clocks).
 
 The read side is checked on transistors at ss_0c and ff_0c. A short deck sweeps a DQ step across the strobe in
 1 ps steps at codes 0, 128 and 255 and finds where each slicer's decision changes. The model's sampling instant
-lies within 0.012 UI of it at ss_0c and 0.020 UI at ff_0c (the project's own row, at most 0.05 UI).
+lies within 0.020 UI of it at ss_0c and 0.004 UI at ff_0c (the project's own row, at most 0.05 UI).
 
 .. figure:: write_bathtub_tt.png
 
@@ -406,32 +405,32 @@ the model's noise-free eye built on the lane's bits with the transistor eye of t
      - ff_105c
      - Limit
    * - Driver overlay (%)
-     - 2.95
-     - 3.91
-     - 4.39
-     - 2.03
-     - 2.14
+     - 1.27
+     - 1.74
+     - 1.86
+     - 0.92
+     - 0.92
      - ≤ 5
    * - Channel overlay (%)
-     - 2.18
-     - 2.99
-     - 3.34
-     - 1.53
-     - 1.65
+     - 0.92
+     - 1.42
+     - 1.54
+     - 0.62
+     - 0.71
      - ≤ 5
    * - Write eye height error (%)
-     - 0.01
-     - 1.57
-     - 2.29
-     - 0.60
-     - 0.83
+     - 0.18
+     - 0.42
+     - 0.13
+     - 0.20
+     - 0.47
      - ≤ 20
    * - Write eye width error (%)
-     - 2.75
-     - 5.66
-     - 10.78
-     - 1.79
-     - 2.70
+     - 1.85
+     - 2.88
+     - 4.04
+     - 0.89
+     - 0.89
      - ≤ 20
 
 With a pair of edges for each bit position and run, the width error is at most 4.04 % (ss_105c), inside the
@@ -477,12 +476,12 @@ schematic.
      - ff_0c
      - ff_105c
      - Limit
-   * - Driver legs on (nearest 50 Ω)
-     - 6
-     - 8
-     - 8
-     - 5
-     - 5
+   * - Driver codes up / down (eighths of a leg), duty code
+     - 51 / 50, +10
+     - 62 / 60, +9
+     - 65 / 62, +8
+     - 41 / 41, +11
+     - 43 / 43, +9
      -
    * - Write bits compared / errors
      - 135 / 0
@@ -492,11 +491,11 @@ schematic.
      - 135 / 0
      - ≥ 127 / 0
    * - Write eye at the far-end pad (mV / UI)
-     - 537 / 0.872
-     - 553 / 0.848
-     - 533 / 0.816
-     - 579 / 0.896
-     - 568 / 0.888
+     - 572 / 0.864
+     - 533 / 0.832
+     - 514 / 0.792
+     - 592 / 0.896
+     - 601 / 0.896
      - ≥ 250 / 0.60 at ss
    * - Read bits compared / errors
      - 131 / 0
@@ -506,11 +505,11 @@ schematic.
      - 131 / 0
      - ≥ 127 / 0
    * - Setup / hold at the slicer inputs after training (ps)
-     - 50.4 / 67.9
-     - 43.2 / 76.4
-     - 49.1 / 68.9
-     - 52.3 / 63.4
-     - 55.5 / 64.0
+     - 36.9 / 82.7
+     - 32.9 / 87.0
+     - 31.8 / 85.8
+     - 41.9 / 77.1
+     - 41.9 / 78.4
      -
    * - Read eye width at the controller pad (UI)
      - 0.968
@@ -520,18 +519,18 @@ schematic.
      - 0.968
      - ≥ 0.65 at ss (stretch)
    * - Energy, write bit plus read bit (pJ)
-     - 0.172
-     - 0.156
-     - 0.157
-     - 0.196
-     - 0.195
+     - 0.184
+     - 0.162
+     - 0.164
+     - 0.208
+     - 0.213
      - ≤ 1.6 at tt
    * - Strobe delay change, flop drive against 100 Ω (ps)
-     - -3.37
-     - -0.98
-     - +0.23
-     - -2.74
-     - -1.80
+     - -0.00
+     - -0.00
+     - -0.00
+     - -0.00
+     - -0.00
      -
 
 The write eye is measured on the far-end pad waveform with every bit labelled by the bit sent. Its width is the
@@ -549,13 +548,13 @@ Energy is integrated from each block's own supply over the compared bits. At tt 
    * - Part (schematic, tt)
      - Energy (pJ)
    * - Write bit: DQ serialiser and driver, WDQS serialisers and drivers at one ninth
-     - 0.1532
+     - 0.1576
    * - Read bit: driver in high-Z, delay line, Vref, slicers, divider, 1:2 stages, strobe receiver at one ninth
-     - 0.0191
+     - 0.0264
    * - Clock buffers: charge into the serialisers' phase inputs from the supply, WDQS at one ninth
-     - 0.00020
+     - 0.00018
    * - Total
-     - 0.1724
+     - 0.1842
 
 The serialisers' own phase buffers are inside ``zss_ser4`` and are counted in its supply. The clock-buffer line
 counts the charge that the phase sources put into the serialisers' phase inputs at the supply voltage.
