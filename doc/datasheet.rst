@@ -249,10 +249,10 @@ the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the co
      - 0
      -
 
-The ``logic`` bench runs 22 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
+The ``logic`` bench runs 26 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
 ``tests/cases`` (``make views``), a Yosys synthesis with ``check -assert`` and no latch, and a separate Icarus
-reset test that counts unknown outputs. In the CI run it gave 22 cases, none failing, 0 unknown outputs after
-reset and 17067 generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
+reset test that counts unknown outputs. In the CI run it gave 26 cases, none failing, 0 unknown outputs after
+reset and 17966 generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
 ±95 mV under 3 mV rms of noise, ends within one trim step of zero with no flag. A re-centring after a 25 ps move of
 the strobe costs about 340 word clocks (logic case ``recentring``).
 
@@ -637,21 +637,21 @@ timing cost"). The run at ss_105c with doubled wire loads stopped and printed no
    * - Stage
      - CPU (s)
    * - Synthesis
-     - 47
+     - 55
    * - Floorplan
-     - 21
+     - 25
    * - Global and detailed placement
-     - 66
+     - 79
    * - Clock-tree synthesis with timing repair
-     - 29
+     - 44
    * - Global routing, its timing repair and pin access
-     - 446
+     - 580
    * - Detailed routing
-     - 3847
+     - 5093
    * - Fill and final report with extraction
-     - 42
+     - 46
    * - Whole bench (``cpu_s``)
-     - 4535 (76 CPU-minutes)
+     - 5965 (99 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -1391,6 +1391,9 @@ cell and wire delay derated by 5 % early and late.
    * - Offset counters of each lane (``ofscal``) in the strobe domain
      - two strobe periods
      - They count only while ``cal`` is high, when ``rclk`` runs at 1 GHz
+   * - ``zq_cmp`` and ``dcdet_q`` into their two-flop synchronisers
+     - 500 ps maximum delay, no hold check
+     - Comparator outputs that change on ``lclk``, asynchronous to ``wclk``
 
 Every input is driven through a BUFx2 and every output loads 4 fF. ``rst_n`` is released on ``wclk``, and the
 ``ph180`` and strobe domains release it through their own synchronisers, so it is not timed into them. A clock
@@ -1403,21 +1406,21 @@ cheaper. Fewer cell masters saved little, because the pin-access patterns fell o
 met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
 The sign-off run routes the byte with its ``flow`` bench, which runs the same script with every core and
-starts first, because it is the run's longest chain. In the CI run of 0db2acc it met all six flow rows (routed
-logic, extracted wires):
+starts first, because it is the run's longest chain. In the CI run of 7efa0b3, with the write calibration in the
+logic, it met all six flow rows (routed logic, extracted wires):
 
-.. list-table:: Routed byte in the CI run of 0db2acc
+.. list-table:: Routed byte in the CI run of 7efa0b3
    :header-rows: 1
 
    * - Figure
      - Slow corner
      - Fast corner
    * - Setup slack
-     - 34.9 ps
-     - 65.8 ps
+     - 31.3 ps
+     - 61.0 ps
    * - Hold slack
-     - 37.5 ps
-     - 11.9 ps
+     - 41.4 ps
+     - 10.0 ps
    * - Derate, early and late
      - 5 %
      - 5 %
@@ -1425,14 +1428,13 @@ logic, extracted wires):
      - 0
      -
    * - Cells, die
-     - 23,637 cells on 9,503 µm²
+     - 24,826 cells on 9,906 µm²
      -
 
-It took 163 CPU-minutes and ended 66 minutes into the run, within the 170 CPU-minutes that the plan gives
-it. Alone on the machine the same logic took 181 CPU-minutes and 35 minutes on 8 threads, with the same
-figures and the same six detailed-route iterations. The
-routed block holds 23,637 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at,
-and 101.0 mm of wire. Before the DBI encoder took the write valid last, the same bench missed the slow
+It took 99 CPU-minutes and ended 42 minutes into the run, within the 170 CPU-minutes that the plan gives it
+(detailed routing 85 of them). In the CI run of 0db2acc, without the write calibration, it took 163 CPU-minutes,
+and alone on the machine that logic took 181 CPU-minutes and 35 minutes on 8 threads. The routed block holds
+24,826 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at. Before the DBI encoder took the write valid last, the same bench missed the slow
 setup row by 24.1 ps in the encoder (failure note "DBI encoder behind the write valid"). The runs are recorded in "Routed flow in the sign-off budget" (attempts 11 to 14).
 
 The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
