@@ -43,30 +43,32 @@ of the analog blocks is from an extracted layout.
 | --- | --- | --- | --- | --- |
 | PRBS7 write, bits compared / errors | schematic | 135 / 0 | 135 / 0 (every corner) | ≥ 127 / 0 at every corner |
 | PRBS7 read, bits compared / errors | schematic | 131 / 0 | 131 / 0 (every corner) | ≥ 127 / 0 at every corner |
-| write eye at the far-end pad, neighbours switching | schematic | 537 mV, 0.872 UI | 533 mV (ss_105c), 0.816 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
+| write eye at the far-end pad, neighbours switching | schematic | 572 mV, 0.864 UI | 514 mV (ss_105c), 0.792 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
-| energy, write bit plus read bit | schematic | 0.180 pJ | 0.206 pJ (ff_105c) | ≤ 1.6 pJ at tt |
-| write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.710 UI | 0.709 UI (ss_105c) | ≥ 0.35 UI |
+| energy, write bit plus read bit | schematic | 0.184 pJ | 0.213 pJ (ff_105c) | ≤ 1.6 pJ at tt |
+| driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | @@ZQ_TT@@ | @@ZQ_WORST@@ | ≤ 15 % |
+| write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | @@DUTY_TT@@ | @@DUTY_WORST@@ | ≤ 1.0 ps / reported / ≥ 6 ps |
+| write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.693 UI | 0.629 UI (ss_105c) | ≥ 0.35 UI |
 | training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
-| driver overlay / channel overlay | model against schematic | 2.95 / 2.18 % | 4.39 % (ss_105c) / 3.34 % (ss_105c) | ≤ 5 % each |
-| write eye height / width agreement | model against schematic | 0.01 / 2.75 % | 2.29 % (ss_105c) / 10.78 % (ss_105c) | ≤ 20 % each |
-| read margin at 1e-15 after training | model | 0.376 UI | 0.362 UI (ff_0c) | ≥ 0.25 UI |
+| driver overlay / channel overlay | model against schematic | 1.27 / 0.92 % | 1.86 % (ss_105c) / 1.54 % (ss_105c) | ≤ 5 % each |
+| write eye height / width agreement | model against schematic | 0.18 / 1.85 % | 0.47 % (ff_105c) / 4.04 % (ss_105c) | ≤ 20 % each (the design review aims at 5 % for the width) |
+| read margin at 1e-15 after training | model | 0.377 UI | 0.363 UI (ff_0c) | ≥ 0.25 UI |
 | slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 78.7 ps | 56.1 ps (ss_0c); 54.6 ps (ss_0c) and 57.9 ps (ss_105c, run of 1d0f749) with doubled wire loads | ≥ 25 ps |
 | slicer decision margin (evaluation phase left) / trip spread | schematic | 72.9 ps / 0.4 mV | 46.6 ps (ss_0c), 35.4 ps (ss_0c, doubled wire loads) / 0.6 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
 | usable Vref range | schematic | taps 26 to 37 | 0.32 to 0.38 V at every corner (taps 29 to 41 at ss, 23 to 34 at ff) | contains 0.32 to 0.38 V |
-| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.028 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
+| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
 | sampler offset after trim at the high end, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 3.02 mV | 6.39 mV (ff_105c) | ≤ 12 mV |
 | sampler offset sigma before trim | schematic | 23.0 mV | 24.5 mV (ss_105c) | reported (stretch) |
 | slicer trim range at the low end / largest step at the high end | schematic | ±136.3 / 5.10 mV | ±121.5 mV (ff_0c) / 5.50 mV (ss_0c); 113.3 mV at ss_0c with doubled wire loads | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
-| read / write latency | logic and schematic | (run at ss) | 6.48 / 0.87 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
-| logic bench: cases / failing / unknown outputs after reset | logic | 22 / 0 / 0 | | ≥ 10 / 0 / 0 |
+| read / write latency (write path at the reset driver codes) | logic and schematic | (run at ss) | 6.48 / 0.90 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
+| logic bench: cases / failing / unknown outputs after reset | logic | 26 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
 | strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.39 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
 | planted faults caught by their rows | | 3 of 4 in the CI run; `trim_bank_scale`, the fault that replaced the one whose patch no longer applied, caught on its own (77.0 mV against 133.6) | | every fault |
-| routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 34.9 / 37.5 ps | ≥ 0 |
-| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 65.8 / 11.9 ps | ≥ 0 |
+| routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 31.3 / 41.4 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 61.0 / 10.0 ps | ≥ 0 |
 | routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
