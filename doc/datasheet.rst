@@ -108,7 +108,58 @@ mismatch draw of 15 mV sigma on every device. The bench takes the resistor at 40
 396 Ω at the fast ones. The logic calibrates on that view in Icarus, and the bench then measures the DQ
 driver's output resistance at half swing at the codes found.
 
-@@ZQ_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, logic)
+     - tt
+     - ss_0c
+     - ss_105c
+     - ff_0c
+     - ff_105c
+     - Limit
+   * - Pull-up / pull-down code (eighths of a leg)
+     - 51 / 50
+     - 62 / 60
+     - 65 / 62
+     - 41 / 41
+     - 43 / 43
+     -
+   * - DQ driver at half swing, pull-up / pull-down (Ω)
+     - 49.63 / 49.63
+     - 49.52 / 49.65
+     - 49.96 / 49.79
+     - 48.48 / 48.30
+     - 48.09 / 47.60
+     -
+   * - Largest deviation from 50 Ω (%)
+     - 0.74
+     - 0.96
+     - 0.41
+     - 3.41
+     - 4.79
+     - ≤ 15
+   * - ZQ resistor in the bench (Ω)
+     - 400
+     - 404
+     - 404
+     - 396
+     - 396
+     -
+   * - Comparator offset untrimmed / trim / residual (mV)
+     - -27.6 / +6 / -3.11
+     - -30.5 / +7 / -2.08
+     - -26.1 / +6 / -2.30
+     - -27.1 / +6 / -3.73
+     - -24.7 / +6 / -1.66
+     -
+   * - Word clocks of the calibration
+     - 861
+     - 1001
+     - 941
+     - 761
+     - 841
+     -
 
 Write duty
 ~~~~~~~~~~
@@ -202,7 +253,7 @@ synthesis comes to 19,957 cells with it (``make area`` at commit 1529faf).
      - 441 / 162
      - 441 / 162
    * - Total
-     -
+     - 0.1842
      - 42,067 / 5,381
      - 20,324 / 3,774
 

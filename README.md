@@ -46,7 +46,7 @@ of the analog blocks is from an extracted layout.
 | write eye at the far-end pad, neighbours switching | schematic | 572 mV, 0.864 UI | 514 mV (ss_105c), 0.792 UI (ss_105c) | ≥ 250 mV, ≥ 0.60 UI at ss |
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
 | energy, write bit plus read bit | schematic | 0.184 pJ | 0.213 pJ (ff_105c) | ≤ 1.6 pJ at tt |
-| driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | @@ZQ_TT@@ | @@ZQ_WORST@@ | ≤ 15 % |
+| driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | 0.74 % (codes 51 and 50) | 4.79 % (ff_105c) | ≤ 15 % |
 | write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | @@DUTY_TT@@ | @@DUTY_WORST@@ | ≤ 1.0 ps / reported / ≥ 6 ps |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.693 UI | 0.629 UI (ss_105c) | ≥ 0.35 UI |
 | training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
