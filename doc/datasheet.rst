@@ -46,8 +46,8 @@ edge-aligned with DQ. The memory die samples DQ half a UI after each WDQS crossi
 own. The duty detector ``zss_dcdet`` hangs on the controller's WDQS pads.
 
 The bench's four 2 GHz phases are not in quadrature: ph90 and ph270 arrive 3 ps late against ph0 and ph180 in
-every bench that drives a serialiser. Untrimmed, this makes every even UI of WDQS and DQ 6 ps longer than the
-odd UI after it.
+every bench that drives a serialiser. Untrimmed, this makes the even UIs of WDQS 6.4 to 7.2 ps longer than the
+odd ones at the memory die's pad, with the serialiser's and driver's own split (CI run of 7efa0b3).
 
 Read path
 ---------
@@ -167,12 +167,12 @@ Write duty
 ``zss_dcdet`` low-passes WDQS_t and WDQS_c at the controller's pads, each through 10 kΩ and 1 pF and then
 40 kΩ and 250 fF (poles of 16.4 and 6.1 ns at tt), and compares the two with a ``zss_slicer`` clocked by
 ``lclk``. A transmission-gate swap between the filters and the comparator exchanges its inputs. The detector
-sees 2.4 to 2.9 mV a picosecond of split, and the filters leave under 0.03 mV of ripple.
+sees 2.6 to 2.9 mV a picosecond of split, and the filters leave under 0.02 mV of ripple (0.007 ps).
 
 The duty trim first trims the detector's comparator with its inputs tied together. It then searches the duty
 code from −15 upward with the inputs straight, for the first code at which the detector decides that the odd UIs
 are the longer, and again with the inputs swapped. The comparator's residual offset moves the two results in
-opposite directions, so their mean m removes it. Because a code's step is 0.6 to 1.0 ps of split, the logic
+opposite directions, so their mean m removes it. Because a code's step is 0.6 to 0.9 ps of split, the logic
 finally counts m − 1, m and m + 1 straight and swapped on 64 samples each, and keeps the code whose two counts
 differ least, which is the code nearest balance. A search whose decision never changes sets ``duty_fail``.
 
@@ -182,7 +182,72 @@ line, because the trim is built from identical units. It measures the detector's
 mismatch draw at its trim, and the logic runs on that view. The bench then simulates the pair at code 0 and at
 the logic's code, and the split is the mean even UI less the mean odd UI at the memory die's pad.
 
-@@DUTY_TABLE@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic, logic)
+     - tt
+     - ss_0c
+     - ss_105c
+     - ff_0c
+     - ff_105c
+     - Limit
+   * - Even less odd UI of WDQS at code 0 (ps)
+     - +6.76
+     - +6.99
+     - +7.16
+     - +6.44
+     - +6.51
+     - reported
+   * - Duty code: straight / swapped searches, kept
+     - +10 / +10, +10
+     - +8 / +10, +9
+     - +9 / +8, +8
+     - +10 / +12, +11
+     - +10 / +10, +9
+     -
+   * - Even less odd UI at the kept code (ps)
+     - -0.20
+     - +0.17
+     - +0.05
+     - -0.42
+     - +0.15
+     -
+   * - Error after trim, its magnitude (ps)
+     - 0.20
+     - 0.17
+     - 0.05
+     - 0.42
+     - 0.15
+     - ≤ 1.0
+   * - Trim range, positive / negative full scale (ps)
+     - 10.3 / 10.3
+     - 11.3 / 11.3
+     - 13.2 / 13.2
+     - 9.2 / 9.3
+     - 10.4 / 10.5
+     - ≥ 6 each
+   * - Mean split step a code (ps)
+     - 0.69
+     - 0.75
+     - 0.88
+     - 0.62
+     - 0.70
+     -
+   * - Detector gain (mV/ps)
+     - 2.69
+     - 2.60
+     - 2.58
+     - 2.84
+     - 2.85
+     -
+   * - Detector offset untrimmed (mV), trim, residual (ps)
+     - -21.4, +5, +0.33
+     - -24.2, +5, -0.71
+     - -21.3, +5, +0.79
+     - -20.8, +5, -0.26
+     - -20.3, +5, +0.28
+     -
 
 Logic and training
 ------------------

@@ -47,7 +47,7 @@ of the analog blocks is from an extracted layout.
 | read eye width at the controller pad | schematic | 0.968 UI | 0.968 UI (every corner) | ≥ 0.65 UI at ss (stretch) |
 | energy, write bit plus read bit | schematic | 0.184 pJ | 0.213 pJ (ff_105c) | ≤ 1.6 pJ at tt |
 | driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | 0.74 % (codes 51 and 50) | 4.79 % (ff_105c) | ≤ 15 % |
-| write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | @@DUTY_TT@@ | @@DUTY_WORST@@ | ≤ 1.0 ps / reported / ≥ 6 ps |
+| write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | 0.20 / 6.76 / 10.3 ps | 0.42 ps (ff_0c) / 7.16 ps (ss_105c) / 9.2 ps (ff_0c) | ≤ 1.0 ps / reported / ≥ 6 ps |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.693 UI | 0.629 UI (ss_105c) | ≥ 0.35 UI |
 | training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
 | driver overlay / channel overlay | model against schematic | 1.27 / 0.92 % | 1.86 % (ss_105c) / 1.54 % (ss_105c) | ≤ 5 % each |
