@@ -684,12 +684,16 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-ca33a5d, which took 58.8 minutes on 8 cores and 425 CPU-minutes in the benches' own counts, against the 90
-minutes that the plan allows and the 70 that it aims at. The routed flow starts first with every core. It took 76
-CPU-minutes, within the 170 of the plan. The benches and the planted faults took 349 CPU-minutes, against the
-plan's 280, and ``stage_timing`` alone 207 over the six settings that ended, against 60 (attempts record "Stage
-timing cost"). The run at ss_105c with doubled wire loads stopped and printed no CPU time, and the lane's two
-6 mm runs stop at once, because that channel is not built yet.
+7efa0b3, which took @@CI_MINUTES@@ on 8 cores and @@CPU_TOTAL@@ CPU-minutes in the benches' own counts, against
+the 90 minutes that the plan allows and the 70 that it aims at, so the run misses both. The routed flow starts
+first with every core. It took 99 CPU-minutes, within the 170 of the plan. The benches and the planted faults
+took @@BENCH_TOTAL@@ CPU-minutes, against the plan's 280. ``stage_timing`` alone took 288 over its seven settings,
+against 60 (attempts record "Stage timing cost"), and the same settings took 207 CPU-minutes in the run of
+ca33a5d, so running many decks at once on the 8 cores also costs CPU time. The ``model`` and ``lane`` benches
+grew from 1,184 and 2,636 CPU-s in the run of ca33a5d to 4,438 and 7,335, because each of their ten runs now
+simulates the ZQ block and the duty detector and runs the write calibration (about 150 to 250 CPU-s), and the
+model's two write decks carry 508 bits for the edges of the four bit positions (about 350 CPU-s). The lane's
+two 6 mm runs stop at once, because that channel is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -699,53 +703,61 @@ timing cost"). The run at ss_105c with doubled wire loads stopped and printed no
      - CPU (s), all runs
      - Longest run (s)
    * - ``stage_timing``
-     - 7 (1 stopped, no figure)
-     - 12,422 (the 6 that printed)
-     - 2221
-   * - ``flow``
-     - 1
-     - 4535
-     - 4535
+     - 7
+     - 17,282
+     - 2661
    * - ``lane``
      - 7 (2 at 6 mm stopped at once)
-     - 2636
-     - 625
-   * - ``offset``
-     - 6
-     - 2216
-     - 393
-   * - ``delayline``
-     - 10
-     - 1839
-     - 219
+     - 7335
+     - 1762
+   * - ``flow``
+     - 1
+     - 5965
+     - 5965
    * - ``model``
      - 5
-     - 1184
-     - 400
+     - 4438
+     - 1261
+   * - ``offset``
+     - 6
+     - 2566
+     - 475
+   * - ``delayline``
+     - 10
+     - 2229
+     - 281
+   * - ``duty``
+     - 5
+     - 1610
+     - 392
+   * - ``zq``
+     - 5
+     - 236
+     - 51
    * - ``latency``
      - 2
-     - 195
-     - 99
+     - 206
+     - 106
    * - ``logic``
      - 1
-     - 116
-     - 116
+     - 138
+     - 138
    * - ``constraints``
      - 1
-     - 54
-     - 54
+     - 65
+     - 65
    * - ``channel``
      - 1
-     - 0.4
-     - 0.4
+     - 0.2
+     - 0.2
    * - planted faults, a row each
-     - 4 (1 patch did not apply)
-     - 315
-     - 138
+     - 4
+     - @@FAULT_CPU@@
+     - @@FAULT_MAX@@
    * - whole run
-     - 
-     - 25,510 (425 CPU-minutes)
-     - 
+     -
+     - @@CPU_ALL@@
+     -
 
 .. list-table:: Routed flow in the CI run, CPU time by stage
    :header-rows: 1
