@@ -776,7 +776,14 @@ def write_codes(conditions, folder):
 
     folder = Path(folder)
     drive = zq.zq_codes(conditions, folder / "zq")
-    drive["duty"] = duty.duty_code(conditions, folder / "duty", drive)
+
+    # A duty trim that fails leaves the reset code, as the logic does, and the write eye shows the rest
+    try:
+        drive["duty"] = duty.duty_code(conditions, folder / "duty", drive)
+    except duty.DutyError as error:
+        print("blocks: the duty trim failed (%s), so the write side keeps duty code %d" % (
+            error, lanedecks.RESET_DRIVE["duty"]), flush=True)
+        drive["duty"] = lanedecks.RESET_DRIVE["duty"]
     print("blocks: the logic's driver codes, %(up)d and %(down)d eighths of a leg, and duty code %(duty)d"
           % drive, flush=True)
     return lanedecks.check_drive(drive)

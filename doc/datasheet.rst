@@ -693,7 +693,10 @@ ca33a5d, so running many decks at once on the 8 cores also costs CPU time. The `
 grew from 1,184 and 2,636 CPU-s in the run of ca33a5d to 4,438 and 7,335, because each of their ten runs now
 simulates the ZQ block and the duty detector and runs the write calibration (about 150 to 250 CPU-s), and the
 model's two write decks carry 508 bits for the edges of the four bit positions (about 350 CPU-s). The lane's
-two 6 mm runs stop at once, because that channel is not built yet.
+two 6 mm runs stop at once, because that channel is not built yet. In this run the stage timing bench's seven
+runs started 48 minutes in, after the model, lane, delay line and offset benches, and set the run's end. After
+the run the configuration was changed so that they start right after the flow, and the model and lane benches
+got longer time-outs (60 and 90 minutes) to run beside them. That order has not yet been run whole.
 
 .. list-table::
    :header-rows: 1

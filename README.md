@@ -28,15 +28,13 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit ca33a5d on 2026-12-21, except
-where the table says otherwise. That run took 58.8 minutes on 8 cores (425 CPU-minutes in the benches' own counts)
-and ended with exit 2 (`SIGNOFF FAIL`): the stage timing bench stopped at ss_105c with doubled wire loads, and the
-patch of the planted fault on the slicer's trim no longer applied to the new slicer. Both are fixed since, and the
-fixes were run on their own (`signoff sim`), not in a whole CI run. The rows of the logic and the routed flow are
-those of the CI run of 0db2acc (exit 0, 67.2 minutes), whose logic is unchanged. The datasheet's
-section "CPU time" gives the run by bench and the flow by stage. Schematic figures are ngspice on the SPICE
-subcircuits with estimated wire loads, model figures come from the Python model built at each corner from those
-simulations, and logic figures from the RTL in Icarus or, for the routed logic, from its extracted wires. No figure
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 7efa0b3 on 2026-12-22, except
+where the table says otherwise. That run took @@CI_MINUTES@@ on 8 cores (@@CPU_ALL_MIN@@ CPU-minutes in the benches' own
+counts) and ended with @@CI_END@@. It is over the 90 minutes that the plan allows; the datasheet's section "CPU time"
+gives the run by bench and the flow by stage, and what was changed after it. The slicer and 1:2 stage rows and the
+offset rows keep the CI run of ca33a5d, whose read-side circuits are unchanged. Schematic figures are ngspice on the
+SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each corner from
+those simulations, and logic figures from the RTL in Icarus or, for the routed logic, from its extracted wires. No figure
 of the analog blocks is from an extracted layout.
 
 | figure | source | tt | worst of the five corners | specification |
