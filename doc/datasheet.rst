@@ -11,7 +11,7 @@ comes from an extracted layout.
 
 The sections "Write-side calibration", "Model", "Correlation", "Lane results", "Logic and training", "Logic
 flow" and "CPU time" give the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 7efa0b3 on
-2026-12-22 (@@CI_MINUTES@@). The sections "Sampler and 1:2 stages" and "Sampler offset" give the CI run of commit
+2026-12-22 (97 minutes, exit 2, see "CPU time" and the planted faults below). The sections "Sampler and 1:2 stages" and "Sampler offset" give the CI run of commit
 ca33a5d on 2026-12-21, since the read side's circuits are unchanged, and the fixes made after that run are
 named there. Unless a section says otherwise, the other sections keep the figures of the CI run of commit
 a34d684 on 2026-12-20, so where a figure below differs from the README's, the README's is the one of the present
@@ -684,10 +684,10 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-7efa0b3, which took @@CI_MINUTES@@ on 8 cores and @@CPU_TOTAL@@ CPU-minutes in the benches' own counts, against
+7efa0b3, which took 97 minutes on 8 cores and 711 CPU-minutes in the benches' own counts, against
 the 90 minutes that the plan allows and the 70 that it aims at, so the run misses both. The routed flow starts
 first with every core. It took 99 CPU-minutes, within the 170 of the plan. The benches and the planted faults
-took @@BENCH_TOTAL@@ CPU-minutes, against the plan's 280. ``stage_timing`` alone took 288 over its seven settings,
+took 612 CPU-minutes, against the plan's 280. ``stage_timing`` alone took 288 over its seven settings,
 against 60 (attempts record "Stage timing cost"), and the same settings took 207 CPU-minutes in the run of
 ca33a5d, so running many decks at once on the 8 cores also costs CPU time. The ``model`` and ``lane`` benches
 grew from 1,184 and 2,636 CPU-s in the run of ca33a5d to 4,438 and 7,335, because each of their ten runs now
@@ -755,11 +755,11 @@ got longer time-outs (60 and 90 minutes) to run beside them. That order has not 
      - 0.2
    * - planted faults, a row each
      - 4
-     - @@FAULT_CPU@@
-     - @@FAULT_MAX@@
+     - 596 (3 that printed; the driver fault's model run stopped, see below)
+     - 422
    * - whole run
      -
-     - @@CPU_ALL@@
+     - 42,669 (711 CPU-minutes)
      -
 
 .. list-table:: Routed flow in the CI run, CPU time by stage
@@ -1577,7 +1577,7 @@ Planted faults
 
 Four faults, each a slip that a designer could make, are planted by ``signoff run`` in a copy of the project
 from the patches in ``tests/faults/``, and each must turn a passing row into a failing one. The figures with
-the fault come from ``signoff sim`` runs of the row's bench on a patched copy of the project (2026-12-20).
+the fault come from the CI run of 7efa0b3, except the driver fault's (below).
 
 .. list-table::
    :header-rows: 1
@@ -1589,18 +1589,18 @@ the fault come from ``signoff sim`` runs of the row's bench on a patched copy of
      - Without
    * - ``driver_weak_pullup``
      - The PMOS of the pre-driver inverter that drives ``up`` has 1 fin instead of 12 (``zss_drv``)
-     - ``write_timing_margin_tt`` (model)
-     - -0.165 UI
-     - 0.710 UI
+     - ``write_timing_margin_tt`` (model, ``signoff sim`` of a patched copy of @@FIXCOMMIT@@)
+     - @@FAULT_MARGIN@@
+     - 0.693 UI
    * - ``trim_bank_scale``
      - Every capacitor of the slicer's data-side trim bank carries a factor of 0.3 (``zss_slicer``)
-     - ``sampler_trim_range`` (schematic, ``signoff sim`` of the patched copy, 2026-12-21)
+     - ``sampler_trim_range`` (schematic)
      - 77.0 mV
      - 133.6 mV
    * - ``ofscal_kept_sense``
      - Offset calibration reads the rise slicer's decision the wrong way round when it keeps a bit
      - ``logic_failures`` (logic)
-     - 2 cases fail
+     - 7 cases fail
      - 0
    * - ``sdc_lane_count``
      - The loop that sets the ``rd_q`` input delays stops at lane 7 (``flow/zss_byte.sdc``)
@@ -1613,4 +1613,9 @@ row is the typical corner alone, so the fault reruns one model run rather than f
 ``write_timing_margin`` still holds the margin at every corner. A decade slip in one trim capacitor was tried
 first, and it stops the offset bench (the trim no longer moves the offset monotonically), which would be no
 catch, so the wire-load slip was planted instead.
+
+In the CI run of 7efa0b3 the driver fault was not caught. Its one-fin pre-driver also drives the WDQS pair, whose
+even and odd UIs came out 68 and 182 ps, and the duty trim's measurement of the pair stopped the model bench, so
+the row gave no value, which is no catch. The model and lane benches now keep the reset duty code when the duty
+trim fails, as the logic does, and go on.
 

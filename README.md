@@ -29,8 +29,9 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 ## Results
 
 The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 7efa0b3 on 2026-12-22, except
-where the table says otherwise. That run took @@CI_MINUTES@@ on 8 cores (@@CPU_ALL_MIN@@ CPU-minutes in the benches' own
-counts) and ended with @@CI_END@@. It is over the 90 minutes that the plan allows; the datasheet's section "CPU time"
+where the table says otherwise. That run took 97 minutes on 8 cores (711 CPU-minutes in the benches' own
+counts) and ended with exit 2 (`SIGNOFF FAIL`), because the planted driver fault stopped the model bench instead of
+failing its row (fixed since, see the last row). It is over the 90 minutes that the plan allows; the datasheet's section "CPU time"
 gives the run by bench and the flow by stage, and what was changed after it. The slicer and 1:2 stage rows and the
 offset rows keep the CI run of ca33a5d, whose read-side circuits are unchanged. Schematic figures are ngspice on the
 SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each corner from
