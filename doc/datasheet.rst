@@ -1589,8 +1589,8 @@ the fault come from the CI run of 7efa0b3, except the driver fault's (below).
      - Without
    * - ``driver_weak_pullup``
      - The PMOS of the pre-driver inverter that drives ``up`` has 1 fin instead of 12 (``zss_drv``)
-     - ``write_timing_margin_tt`` (model, ``signoff sim`` of a patched copy of @@FIXCOMMIT@@)
-     - @@FAULT_MARGIN@@
+     - ``write_timing_margin_tt`` (model, ``signoff sim`` of a patched copy of 01c16f1, 2026-12-22)
+     - -0.168 UI
      - 0.693 UI
    * - ``trim_bank_scale``
      - Every capacitor of the slicer's data-side trim bank carries a factor of 0.3 (``zss_slicer``)
@@ -1617,5 +1617,6 @@ catch, so the wire-load slip was planted instead.
 In the CI run of 7efa0b3 the driver fault was not caught. Its one-fin pre-driver also drives the WDQS pair, whose
 even and odd UIs came out 68 and 182 ps, and the duty trim's measurement of the pair stopped the model bench, so
 the row gave no value, which is no catch. The model and lane benches now keep the reset duty code when the duty
-trim fails, as the logic does, and go on.
+trim fails, as the logic does, and go on. With that change the model bench at tt on a patched copy keeps duty
+code 0 and prints a write margin of -0.168 UI, so the row fails (``signoff sim``, not a whole CI run).
 

@@ -65,7 +65,7 @@ of the analog blocks is from an extracted layout.
 | strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.39 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
-| planted faults caught by their rows | | 3 of 4 in the CI run; `trim_bank_scale`, the fault that replaced the one whose patch no longer applied, caught on its own (77.0 mV against 133.6) | | every fault |
+| planted faults caught by their rows | | 3 of 4 in the CI run; the driver fault stopped the model bench there, and after the fix (a failed duty trim keeps the reset code) its row fails on its own (-0.168 UI against 0.693, `signoff sim` of a patched copy of 01c16f1) | | every fault |
 | routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 31.3 / 41.4 ps | ≥ 0 |
 | routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 61.0 / 10.0 ps | ≥ 0 |
 | routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
