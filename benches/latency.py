@@ -477,8 +477,8 @@ def measure_latency(conditions, folder, logic, started):
     rise, fall, _ = blocks.strobe_timing(ngspice.read_table(folder / "strobe" / ("%s.dat" % strobe_name)), vdd, [START])
     skew = mid_bit_skew(rise[0], fall[0])
 
-    # The write path runs at the logic's reset codes, six legs, which are the slowest that the ZQ
-    # calibration leaves at the slow corners
+    # The write path runs at the logic's reset codes, six legs, which are weaker than the codes that the
+    # ZQ calibration finds at the slow corners (60 to 65 eighths)
     drive = dict(lanedecks.RESET_DRIVE)
     say("write: driver codes %(up)d and %(down)d eighths of a leg, duty code %(duty)d" % drive)
     say("read: RDQS pad to slicer clocks at code %d, %.1f ps rising and %.1f ps falling, so DQ leaves the die "

@@ -81,8 +81,8 @@ The logic sets the write side's codes itself, as it does the read side's. Each s
 write, takes its decisions as the majority of synchronised comparator samples in the word clock, and leaves the
 old codes where it fails. The registers and the steps are in "Logic of the byte", sections "ZQ calibration" and
 "Duty trim". The ``model`` and ``lane`` benches run both sequences on block runs of their own corner and use the
-codes found, and the ``latency`` bench runs the write path at the reset codes, which are the weakest that the
-calibration leaves at the slow corners.
+codes found, and the ``latency`` bench runs the write path at the reset codes, six legs, which are weaker than
+the codes that the calibration finds at the slow corners (60 to 65 eighths).
 
 Driver impedance
 ~~~~~~~~~~~~~~~~

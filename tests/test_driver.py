@@ -68,26 +68,6 @@ def test_garbled_sweep_fails():
         driver.output_resistance(vpad, current, VDD, "sideways")
 
 
-def test_nearest_count_in_both_orders():
-    tables = {5: table(58.0, 56.0), 6: table(49.0, 47.0), 7: table(42.0, 40.0)}
-    assert driver.nearest_count(tables) == 6
-    assert driver.nearest_count(dict(reversed(list(tables.items())))) == 6
-
-
-def test_nearest_count_uses_the_mean_of_both_sides():
-    # count 3 has one side exactly 50 ohm but a mean of 57; count 4 has a mean of 51
-    tables = {3: table(50.0, 64.0), 4: table(53.0, 49.0)}
-    assert driver.nearest_count(tables) == 4
-    assert driver.nearest_count({4: tables[4], 3: tables[3]}) == 4
-
-
-def test_nearest_count_with_missing_input_fails():
-    with pytest.raises(driver.MeasurementError):
-        driver.nearest_count({})
-    with pytest.raises(driver.MeasurementError):
-        driver.nearest_count({4: {"up": {0.5: 50.0}}})
-
-
 def test_leg_levels_match_the_decks():
     for code in range(driver.CODE_MAX + 1):
         assert driver.leg_levels(code) == lanedecks.leg_selects(code)

@@ -168,35 +168,6 @@ def half_swing(conditions, folder, up, down):
     return table["up"][HALF], table["down"][HALF]
 
 
-def nearest_count(tables, target=TARGET_OHM):
-    """The leg count whose mean of pull-up and pull-down at 50 % is nearest target.
-
-    tables maps a leg count to {"up": {fraction: ohm}, "down": {fraction: ohm}}.
-    """
-    if not tables:
-        raise MeasurementError("no leg counts to choose from")
-    errors = {}
-    for count, table in tables.items():
-        try:
-            mean = 0.5 * (table["up"][0.5] + table["down"][0.5])
-        except (KeyError, TypeError):
-            raise MeasurementError("leg count %r lacks a 50 %% resistance" % (count,))
-        errors[count] = abs(mean - target)
-    return min(sorted(errors), key=lambda count: errors[count])
-
-
-def pick_legs(conditions, folder):
-    """Run the driver at each whole leg count and return (leg count, table at that count).
-
-    The table maps "up" and "down" to {0.2: ohm, 0.5: ohm, 0.8: ohm}. The ZQ calibration's codes
-    replace this choice wherever a bench has moved to them.
-    """
-    tables = resistances(conditions, folder, [(8 * count, 8 * count) for count in range(1, LEGS + 1)])
-    tables = dict(zip(range(1, LEGS + 1), tables))
-    count = nearest_count(tables)
-    return count, tables[count]
-
-
 def main():
     """Every code of both sides at the corner: resistance at 20, 50 and 80 % of swing, and the steps."""
     conditions = ngspice.corner()
