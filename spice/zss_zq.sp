@@ -4,7 +4,7 @@
 
 * enables
 * The pad replica is on with sel low and the node replicas with sel high, so only the side
-* being compared draws current, and nothing does with en low.
+* being compared draws current. With en low only leakage flows.
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1
 Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1
 Nselbn selb sel vss vss nmos_lvt l=20n nfin=1
@@ -370,11 +370,13 @@ Cndxf0 ndxf0 vss {0.15f*wirex*cscale}
 * VDD/2
 * Rail switches of 16 P and 12 N fins on 40 kohm halves hold VDD/2 within 0.25 mV at every corner.
 * The capacitor takes the comparator's kickback. With the divider it sets a 10 ns time constant,
-* so VDD/2 settles to 0.1 mV within 80 ns of en.
+* so VDD/2 settles to 0.1 mV within 83 ns of en at tt and 119 ns at ss, inside the logic's 64 word
+* clocks. Only the top switch opens with en low. The bottom one stays on to hold mid at vss, which
+* turns the comparator's reference input off, since a floating mid rose to 0.65 V at ff_105c.
 Ndivp divtop enb vdd vdd pmos_lvt l=20n nfin=16
 Rdivtop divtop mid {40k*rscale}
 Rdivbottom mid divbottom {40k*rscale}
-Ndivn divbottom en vss vss nmos_lvt l=20n nfin=12
+Ndivn divbottom vdd vss vss nmos_lvt l=20n nfin=12
 Cmid mid vss {500f*cscale}
 Cmidwire mid vss {0.15f*wirex*cscale}
 Cdivtop divtop vss {0.15f*wirex*cscale}
@@ -401,4 +403,9 @@ Cclkh clkh vss {0.15f*wirex*cscale}
 Cgated gated vss {0.15f*wirex*cscale}
 Xcomparator compare mid gated cal tsign t5 t4 t3 t2 t1 t0 cmp cmpb vdd vss zss_slicer
 Ccmpb cmpb vss {0.15f*wirex*cscale}
+
+* output reset
+* Pull cmp low with en low, so the stopped comparator's output latch has one state. Without it an
+* operating point finds the latch balanced, with 26 uA through its two sides at ff_0c.
+Ncmpreset cmp enb vss vss nmos_lvt l=20n nfin=2
 .ends zss_zq
