@@ -57,6 +57,12 @@ The ``zq`` bench on commit 1155a7e (schematic, ``signoff sim signoff/zamstrobesl
      - 62, 60
      - 40.3
      - 33
+   * - ss_105c
+     - 956.38
+     - 0.41
+     - 65, 62
+     - 41.7
+     - 35
    * - ff_0c
      - 39.26
      - 3.41
@@ -80,7 +86,7 @@ Standby current of the byte
 A second throwaway deck (not committed) gave each block its own supply source with the byte idle: no strobe
 (the memory die holds RDQS_t and DQ low and RDQS_c high through its 40 ohm), no write (``oe`` low, data low,
 duty code 0), the write phases stopped with ph0 and ph270 high, ``zss_dqsrx`` enabled as the lane decks hold
-it, ``rstb`` low, delay code 128, Vref tap 32, trims 0, ``zss_zq`` off at the corner's ZQ codes, and the duty
+it, ``rstb`` low, delay code 128, Vref tap 32, trims 0, ``zss_zq`` off, and the drivers and replicas at the codes of the ``zq`` runs above (ss_0c's at ss_105c), and the duty
 detector's clock low with the WDQS drivers in high-Z. Each figure is an operating point of the schematic on
 commit 1155a7e. The slicers' and the duty detector's output latches were brought into a state first, with
 node sets from the tt solution at ss_105c and with a 2 ns transient from set latch outputs for the detector.
