@@ -27,16 +27,22 @@ SLICERS = ("rise", "fall")
 LANES = 9
 
 # Loops are (decisions, first step in volts)
-NOMINAL_TRIMS = (0, 1, 2, 16, 31, 32, 63, -1, -2, -16, -31, -32, -63)
+# Codes at both ends of every carry of the binary bank, so that the added offsets follow the bank's steps
+NOMINAL_TRIMS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, -1, -2, -3, -4, -7, -8, -15, -16, -31, -32, -63)
+CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32))
 REACH_TRIMS = (0, 63, -63)
 NOMINAL_LOOP = (10, 0.1)
 UNTRIMMED_LOOP = (6, 0.064)
 FIRST_TRIM_LOOP = (7, 0.032)
 RESIDUAL_LOOP = (6, 0.016)
 SCALE_SPAN_MV = 10.0
-DECK_SLICERS = 48
+DECK_SLICERS = 12
 WORKERS = 2
 CALIBRATION_SEED = 31
+
+# Calibrations on tables refined at the codes each one ends on; the count stops the bench short of
+# convergence, so a run that needs more says so
+CALIBRATIONS = 4
 
 # Worst residual that the specification allows, to mark the seeds that miss it
 LIMIT_MV = 12.0
@@ -81,20 +87,31 @@ def expected_trip(trim):
     return -0.1 * trim / 63
 
 
+def deck_parts(count):
+    """(start, stop) of each deck's slicers: at most DECK_SLICERS a deck, in whole rounds of WORKERS
+    decks where there are slicers enough, with sizes that differ by one at most."""
+    if count < 1:
+        raise BenchError("a trip deck needs a slicer")
+    decks = -(-count // DECK_SLICERS)
+    decks = min(count, -(-decks // WORKERS) * WORKERS)
+    bounds = [round(count * number / decks) for number in range(decks + 1)]
+    return list(zip(bounds[:-1], bounds[1:]))
+
+
 def trip_decks(conditions, folder, groups, include):
     """Trip points of groups of (cell, trim, centre) slicers, each group with its own loop and Vref tap.
 
-    groups holds (slicers, loop, label, tap); a deck takes at most DECK_SLICERS of one group, and every
-    deck runs side by side. Returns, for each group, the trip points and whether each lies beyond
+    groups holds (slicers, loop, label, tap); a group is shared out evenly over its decks, of at most
+    DECK_SLICERS each, and every deck runs side by side. Returns, for each group, the trip points and whether each lies beyond
     the loop's reach.
     """
     jobs, parts = [], []
     for slicers, loop, label, tap in groups:
         steps, first_step = loop
-        for start in range(0, len(slicers), DECK_SLICERS):
-            part = slicers[start:start + DECK_SLICERS]
+        for number, (start, stop) in enumerate(deck_parts(len(slicers))):
+            part = slicers[start:stop]
             cells, trims, centres = zip(*part)
-            name = "%s_%d" % (label, start // DECK_SLICERS)
+            name = "%s_%d" % (label, number)
             deck, first = blocks.offset_deck(conditions, [-trim for trim in trims], list(cells), list(centres),
                                              steps, first_step, include, name, tap)
             jobs.append((deck, name, folder))
@@ -146,6 +163,30 @@ def offset_table(added_mv, untrimmed_mv, trim=0, measured_mv=None):
             raise BenchError("trim %+d moves the offset from %.1f to %.1f mV, against the slicer without mismatch"
                              % (trim, untrimmed_mv, measured_mv))
     return [untrimmed_mv + scale * value for value in added_mv]
+
+
+def neighbourhood(trim):
+    """The codes beside a trim and the trim itself, within -63..63."""
+    return [code for code in (trim - 1, trim, trim + 1) if -63 <= code <= 63]
+
+
+def refined_table(added_mv, untrimmed_mv, measured):
+    """A slicer's offset (mV) at every trim, through every offset measured on its transistors.
+
+    measured maps trims to offsets; the untrimmed offset stands at trim 0 unless that trim was
+    measured again. The curve of offset_table is scaled through the measured trim that adds the most,
+    and what it misses at the measured trims is interpolated linearly between them and held beyond
+    them, so the table passes through every measured offset.
+    """
+    points = {0: untrimmed_mv}
+    points.update(measured)
+    if any(not -63 <= trim <= 63 or not np.isfinite(value) for trim, value in points.items()):
+        raise BenchError("measured offsets need finite values at trims -63..63")
+    widest = max(points, key=lambda trim: abs(added_mv[trim + 63]))
+    table = offset_table(added_mv, points[0], widest, points[widest])
+    trims = sorted(points)
+    misses = [points[trim] - table[trim + 63] for trim in trims]
+    return [value + float(miss) for value, miss in zip(table, np.interp(np.arange(-63, 64), trims, misses))]
 
 
 def build_logic(folder):
@@ -222,43 +263,63 @@ def main():
     untrimmed = -seed_trips * 1e3
     added = added_offsets(zip(NOMINAL_TRIMS, plain_trips))
 
-    # Calibrate on tables that follow the slicer without mismatch, then time each seed at its trim
+    # Calibrate on tables that follow the slicer without mismatch. Then time each slicer on its
+    # transistors at the code it ended on and at both codes beside it, which its last comparison
+    # weighs, and calibrate again on tables through every offset timed, until a calibration ends
+    # where all of those codes have been timed.
     logic = build_logic(folder)
     tables = [offset_table(added, value) for value in untrimmed]
-    first_trims, _ = calibrate(logic, conditions["name"], tables, "calibration_1")
-    predicted = [-table[trim + 63] * 1e-3 for table, trim in zip(tables, first_trims)]
-    [(trips, beyond)] = trip_decks(conditions, folder, [(list(zip(names, first_trims, predicted)), FIRST_TRIM_LOOP,
-                                                          "first_trim", step_tap)], include)
-    if any(beyond):
-        raise BenchError("first-trim offsets beyond the loop's reach: %s"
-                         % ", ".join(name for name, out in zip(names, beyond) if out))
-    first_offsets = -trips * 1e3
+    measured = [{} for _ in names]
+    history = []
+    converged = False
+    for calibration in range(1, CALIBRATIONS + 1):
+        trims, failed = calibrate(logic, conditions["name"], tables, "calibration_%d" % calibration)
+        previous = history[-1] if history else trims
+        history.append(trims)
+        wanted = [(index, code) for index, trim in enumerate(trims) for code in neighbourhood(trim)
+                  if code not in measured[index]]
+        print("offset: calibration %d moved %d trims, %d codes to time" % (
+            calibration, sum(trim != before for trim, before in zip(trims, previous)), len(wanted)), flush=True)
+        if not wanted:
+            converged = True
+            break
+        slicers = [(names[index], code, -tables[index][code + 63] * 1e-3) for index, code in wanted]
+        loop = FIRST_TRIM_LOOP if calibration == 1 else RESIDUAL_LOOP
+        [(trips, beyond)] = trip_decks(conditions, folder, [(slicers, loop, "trimmed_%d" % calibration, step_tap)],
+                                       include)
+        if any(beyond):
+            raise BenchError("trimmed offsets beyond the loop's reach: %s" % ", ".join(
+                "%s at trim %+d" % (name, code) for (name, code, _), out in zip(slicers, beyond) if out))
+        for (index, code), trip in zip(wanted, trips):
+            measured[index][code] = -trip * 1e3
+        tables = [refined_table(added, value, points) for value, points in zip(untrimmed, measured)]
 
-    # Calibrate again on tables through both measured points
-    tables = [offset_table(added, value, trim, measured)
-              for value, trim, measured in zip(untrimmed, first_trims, first_offsets)]
-    trims, failed = calibrate(logic, conditions["name"], tables, "calibration_2")
-
-    # Residual offset on transistors at the final trims, timed again only where the trim moved
-    moved = [index for index, (first, final) in enumerate(zip(first_trims, trims)) if first != final]
-    residual = first_offsets.copy()
-    beyond = [False] * len(names)
-    if moved:
-        slicers = [(names[index], trims[index], -tables[index][trims[index] + 63] * 1e-3) for index in moved]
-        [(trips, out)] = trip_decks(conditions, folder, [(slicers, RESIDUAL_LOOP, "residual", step_tap)], include)
-        for index, trip, flag in zip(moved, trips, out):
-            residual[index], beyond[index] = -trip * 1e3, flag
-
-    # A residual at the end of the loop's reach is at least that large
-    print("offset: seed slicer untrimmed_mv first_trim trim residual_mv cal_fail", flush=True)
+    # Each slicer's code and its offsets beside it, all on transistors
+    residual = np.array([points[trim] for points, trim in zip(measured, trims)])
+    print("offset: seed slicer untrimmed_mv trims residual_mv below_mv above_mv cal_fail", flush=True)
+    off_by_one = 0
+    local_steps = []
+    resolution = 1e3 * max(reach(loop)[1] for loop in (FIRST_TRIM_LOOP, RESIDUAL_LOOP))
     for index, name in enumerate(names):
-        print("offset: %2d %-4s %+7.2f %+3d %+3d %s%+6.2f %s%s" % (
-            SEEDS[index // 2], SLICERS[index % 2], untrimmed[index], first_trims[index], trims[index],
-            ">=" if beyond[index] else "",
-            residual[index], "cal_fail" if failed[index] else "", " MISS" if abs(residual[index]) > LIMIT_MV else ""),
-            flush=True)
+        below, above = (measured[index].get(trims[index] + side) for side in (-1, 1))
+        beside = [value for value in (below, above) if value is not None]
+        local_steps += [abs(value - residual[index]) for value in beside]
+        nearer = any(abs(value) < abs(residual[index]) - 2 * resolution for value in beside)
+        off_by_one += nearer
+        print("offset: %2d %-4s %+7.2f %s %+6.2f %s %s %s%s%s" % (
+            SEEDS[index // 2], SLICERS[index % 2], untrimmed[index],
+            ",".join("%+d" % calibrated[index] for calibrated in history), residual[index],
+            "%+6.2f" % below if below is not None else "  none", "%+6.2f" % above if above is not None else "  none",
+            "cal_fail" if failed[index] else "", " NEARER_BESIDE" if nearer else "",
+            " MISS" if abs(residual[index]) > LIMIT_MV else ""), flush=True)
+    moved = sum(first != final for first, final in zip(history[0], trims))
+
     # Steps at both ends of each sign's first code and at its largest carry
     steps = [abs(nominal[sign * high] - nominal[sign * low]) for sign in (1, -1) for low, high in ((0, 1), (1, 2), (31, 32))]
+    carries = [abs(nominal[sign * high] - nominal[sign * low]) for sign in (1, -1) for low, high in CARRIES]
+    print("offset: steps at the carries %s" % ", ".join(
+        "%+d to %+d: %.2f mV" % (sign * low, sign * high, abs(nominal[sign * high] - nominal[sign * low]))
+        for sign in (1, -1) for low, high in CARRIES), flush=True)
     print("offset: added offset at trims %s" % ", ".join("%+d: %+.2f mV" % (trim, value - nominal[0])
                                                              for trim, value in nominal.items()), flush=True)
     print("offset: added offset at tap %d, trims %s" % (reach_tap, ", ".join(
@@ -273,11 +334,15 @@ def main():
     print("trim_range_mv = %.2f" % min(reach_low[63] - reach_low[0], reach_low[0] - reach_low[-63]))
     print("trim_range_high_mv = %.2f" % min(nominal[63] - nominal[0], nominal[0] - nominal[-63]))
     print("trim_step_max_mv = %.2f" % max(steps))
+    print("trim_carry_step_max_mv = %.2f" % max(carries))
     print("untrimmed_sigma_mv = %.2f" % np.std(untrimmed, ddof=1))
     print("untrimmed_max_mv = %.2f" % np.max(np.abs(untrimmed)))
-    print("trims_moved = %d" % len(moved))
+    print("calibrations = %d" % len(history))
+    print("calibration_converged = %d" % converged)
+    print("trims_moved = %d" % moved)
     print("cal_fail_slicers = %d" % sum(failed))
-    print("residual_beyond_reach = %d" % sum(beyond))
+    print("nearer_code_beside = %d" % off_by_one)
+    print("trimmed_step_max_mv = %.2f" % max(local_steps))
     print("trimmed_max_mv = %.2f" % np.max(np.abs(residual)))
     print("wall_s = %.1f" % (time.time() - started))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)

@@ -140,3 +140,56 @@ def test_analog_decides_on_the_lane_table():
     analog.tables = [(rise, fall)] * LANES
     assert [analog.decision(2, 0, trim) for trim in (9, 11)] == [0, 1]
     assert [analog.decision(2, 1, trim) for trim in (9, 11)] == [1, 0]
+
+
+# Decks and refined tables
+
+def test_deck_parts_share_slicers_evenly_over_whole_rounds():
+    assert offset.deck_parts(1) == [(0, 1)]
+    assert offset.deck_parts(2) == [(0, 1), (1, 2)]
+    for count in (3, 13, 36, 108):
+        parts = offset.deck_parts(count)
+        sizes = [stop - start for start, stop in parts]
+        assert len(parts) % offset.WORKERS == 0 and parts[0][0] == 0 and parts[-1][1] == count
+        assert max(sizes) <= offset.DECK_SLICERS and max(sizes) - min(sizes) <= 1
+        assert all(first[1] == second[0] for first, second in zip(parts, parts[1:]))
+    with pytest.raises(offset.BenchError):
+        offset.deck_parts(0)
+
+
+def test_neighbourhood_stays_within_the_trims():
+    assert offset.neighbourhood(5) == [4, 5, 6]
+    assert offset.neighbourhood(0) == [-1, 0, 1]
+    assert offset.neighbourhood(63) == [62, 63]
+    assert offset.neighbourhood(-63) == [-63, -62]
+
+
+def test_refined_table_passes_through_every_measured_offset():
+    added = offset.added_offsets(nominal_trips(2.0, 1.5).items())
+    measured = {12: 6.0, 11: 3.1, 13: 9.5}
+    table = offset.refined_table(added, -30.0, measured)
+    assert len(table) == 127
+    assert table[63] == pytest.approx(-30.0)
+    assert [table[63 + trim] for trim in (11, 12, 13)] == pytest.approx([3.1, 6.0, 9.5])
+    # Beyond the measured trims the miss at the nearest one is held, between them it is interpolated
+    plain = offset.offset_table(added, -30.0, 13, 9.5)
+    assert table[63 + 20] - plain[63 + 20] == pytest.approx(0.0)
+    assert table[63 + 6] - plain[63 + 6] == pytest.approx((3.1 - plain[63 + 11]) * 6 / 11)
+    assert table[63 - 10] == pytest.approx(plain[63 - 10])
+
+
+def test_refined_table_takes_a_measured_trim_zero_over_the_untrimmed_offset():
+    added = offset.added_offsets(nominal_trips(2.0, 1.5).items())
+    table = offset.refined_table(added, -2.0, {0: -1.2, 1: 0.9, -1: -2.6})
+    assert [table[63 + trim] for trim in (-1, 0, 1)] == pytest.approx([-2.6, -1.2, 0.9])
+    assert table[63 + 30] == pytest.approx(-1.2 + 60.0 + 0.1)
+
+
+def test_refined_table_rejects_a_bad_point():
+    added = offset.added_offsets(nominal_trips(2.0, 1.5).items())
+    with pytest.raises(offset.BenchError):
+        offset.refined_table(added, -30.0, {70: 5.0})
+    with pytest.raises(offset.BenchError):
+        offset.refined_table(added, -30.0, {12: float("nan")})
+    with pytest.raises(offset.BenchError):
+        offset.refined_table(added, -30.0, {12: -40.0})
