@@ -189,6 +189,20 @@ def refined_table(added_mv, untrimmed_mv, measured):
     return [value + float(miss) for value, miss in zip(table, np.interp(np.arange(-63, 64), trims, misses))]
 
 
+def beside(measured, trim, resolution_mv):
+    """Offsets (mV) at the codes below and above a trim (None beyond -63..63), the larger step from
+    the trim to them, and whether either lies nearer 0 than the trim's own by more than the two
+    loops' resolution together."""
+    if any(code not in measured for code in neighbourhood(trim)):
+        raise BenchError("trim %+d lacks measured offsets beside it" % trim)
+    own = measured[trim]
+    below, above = (measured.get(trim + side) if -63 <= trim + side <= 63 else None for side in (-1, 1))
+    values = [value for value in (below, above) if value is not None]
+    step = max(abs(value - own) for value in values)
+    nearer = any(abs(value) < abs(own) - 2 * resolution_mv for value in values)
+    return below, above, step, nearer
+
+
 def build_logic(folder):
     """The byte and its testbench compiled once in Icarus for both calibrations; the runner and folder."""
     from sim import build
@@ -301,10 +315,8 @@ def main():
     local_steps = []
     resolution = 1e3 * max(reach(loop)[1] for loop in (FIRST_TRIM_LOOP, RESIDUAL_LOOP))
     for index, name in enumerate(names):
-        below, above = (measured[index].get(trims[index] + side) for side in (-1, 1))
-        beside = [value for value in (below, above) if value is not None]
-        local_steps += [abs(value - residual[index]) for value in beside]
-        nearer = any(abs(value) < abs(residual[index]) - 2 * resolution for value in beside)
+        below, above, step, nearer = beside(measured[index], trims[index], resolution)
+        local_steps.append(step)
         off_by_one += nearer
         print("offset: %2d %-4s %+7.2f %s %+6.2f %s %s %s%s%s" % (
             SEEDS[index // 2], SLICERS[index % 2], untrimmed[index],

@@ -180,30 +180,34 @@ def main(argv):
             seeds.append((seed, names))
         include = folder / "buffer_cells.sp"
         include.write_text(text)
+        # One deck a tap and seed, since a deck's cost grows faster than its size
         for tap in lanedecks.usable_taps(conditions["vdd"]):
-            name = "tap%02d" % tap
-            jobs.append((deck(conditions, tap, seeds, ".include %s\n" % include, name), name, folder))
-            plans.append((conditions, tap, seeds, folder / ("%s.dat" % name)))
+            for seed, names in seeds:
+                name = "tap%02d_seed%d" % (tap, seed)
+                jobs.append((deck(conditions, tap, [(seed, names)], ".include %s\n" % include, name), name, folder))
+                plans.append((conditions, tap, seed, folder / ("%s.dat" % name)))
         print("trip_spread: %s, taps %s, seeds 0 (none) and %s, %g mV sigma on %s" % (
             conditions["name"], lanedecks.usable_taps(conditions["vdd"]), ", ".join(map(str, SEEDS)), SIGMA * 1e3,
             "; ".join("%s %s" % (cell, " ".join(devices)) for cell, devices in BUFFERS.items())), flush=True)
     lanedecks.run_decks(jobs, "trip_spread", WORKERS)
 
-    worst = {}
-    for conditions, tap, seeds, data in plans:
+    worst, margins = {}, {}
+    for conditions, tap, seed, data in plans:
         table = ngspice.read_table(data)
-        for number, (seed, _) in enumerate(seeds):
-            for side, (trips, margin) in judge(table, conditions["vdd"], number).items():
-                points = [trip for trip, _, _ in trips.values()]
-                spread = max(points) - min(points)
-                key = (conditions["name"], seed > 0)
-                worst[key] = max(worst.get(key, 0.0), spread)
-                print("trip_spread: %s tap %d seed %d slicer %s trips %s mV, spread %.3f mV, decision margin %.1f ps"
-                      % (conditions["name"], tap, seed, side.upper(), " ".join(
-                          "%+.3f (div %d, after %d)" % (trip * 1e3, state, before)
-                          for trip, state, before in trips.values()), spread * 1e3, margin * 1e12), flush=True)
+        for side, (trips, margin) in judge(table, conditions["vdd"], 0).items():
+            points = [trip for trip, _, _ in trips.values()]
+            spread = max(points) - min(points)
+            key = (conditions["name"], seed > 0)
+            worst[key] = max(worst.get(key, 0.0), spread)
+            margins[conditions["name"]] = min(margins.get(conditions["name"], 1.0), margin)
+            print("trip_spread: %s tap %d seed %d slicer %s trips %s mV, spread %.3f mV, decision margin %.1f ps"
+                  % (conditions["name"], tap, seed, side.upper(), " ".join(
+                      "%+.3f (div %d, after %d)" % (trip * 1e3, state, before)
+                      for trip, state, before in trips.values()), spread * 1e3, margin * 1e12), flush=True)
     for (corner, seeded), spread in sorted(worst.items()):
         print("%s_%s_spread_mv = %.3f" % (corner, "mismatch" if seeded else "nominal", spread * 1e3))
+    for corner, margin in sorted(margins.items()):
+        print("%s_decision_margin_ps = %.1f" % (corner, margin * 1e12))
     print("wall_s = %.1f" % (time.time() - started))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     return 0

@@ -193,3 +193,14 @@ def test_refined_table_rejects_a_bad_point():
         offset.refined_table(added, -30.0, {12: float("nan")})
     with pytest.raises(offset.BenchError):
         offset.refined_table(added, -30.0, {12: -40.0})
+
+
+def test_beside_gives_the_step_and_flags_a_nearer_code_either_side():
+    measured = {6: -6.4, 7: 2.2, 8: 9.0}
+    assert offset.beside(measured, 7, 0.5) == (-6.4, 9.0, pytest.approx(8.6), False)
+    assert offset.beside({6: 1.1, 7: -4.0, 8: -8.0}, 7, 0.5)[3]
+    assert offset.beside({6: 8.0, 7: 4.0, 8: -1.1}, 7, 0.5)[3]
+    assert not offset.beside({6: -3.6, 7: 4.0, 8: 9.0}, 7, 0.5)[3]
+    assert offset.beside({62: -3.0, 63: 1.0}, 63, 0.5) == (-3.0, None, pytest.approx(4.0), False)
+    with pytest.raises(offset.BenchError):
+        offset.beside({6: -6.4, 7: 2.2}, 7, 0.5)
