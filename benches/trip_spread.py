@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Trip spread with clock-buffer mismatch"""
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -25,11 +26,16 @@ BUFFERS = {"zss_slicer": ("Nclkinvn", "Nclkinvp", "Nsamplen", "Nsamplep"),
            "zss_div2": ("Nclkinvn", "Nclkinvp", "Nclkn", "Nclkp", "Nclkbinvn", "Nclkbinvp", "Nclkbn", "Nclkbp")}
 SIGMA = 0.015
 SEED_BASE = 7300
-SEEDS = tuple(range(1, 5))
+SEEDS = (1, 2)
 WORKERS = 2
 
-# Schedule of stage_timing without its stage test
-SLOTS = [slot for slot in stage_timing.decision_schedule() if slot[0] != "stage"]
+# Trims of each case (a negative trim sets tsign)
+TRIMS = (0, 63, -63)
+
+# Schedule of stage_timing without its stage test, with two more tests a combination, so that each
+# loop's last step is 0.025 mV
+TESTS = 6
+SLOTS = [slot for slot in stage_timing.decision_schedule(TESTS) if slot[0] != "stage"]
 LEAD = stage_timing.LEAD
 SIDES = (("r", "clk", "rise"), ("f", "clkb", "fall"))
 
@@ -54,9 +60,11 @@ def corner_of(run):
             "wirex": values.get("wirex", 1.0), "header": header}
 
 
-def buffer_cells(netlist_text, seed):
+def buffer_cells(netlist_text, seed, offset=0.0, case=""):
     """Copies of the slicer (rise, fall) and the divider whose clock buffers carry the seed's draws;
-    seed 0 leaves them without mismatch. Returns the text and the three cell names."""
+    seed 0 leaves them without mismatch. The slicers' input pairs also take the threshold shift that
+    cancels offset (a trip point in volts), as stage_timing gives a slicer at full-scale trim, and
+    case ends the copies' names. Returns the text and the three cell names."""
     text, names = "", []
     for index, (cell, suffix) in enumerate((("zss_slicer", "r"), ("zss_slicer", "f"), ("zss_div2", "d"))):
         lines = mismatch.subckt(netlist_text, cell)
@@ -70,13 +78,20 @@ def buffer_cells(netlist_text, seed):
             draws = mismatch.draw([SEED_BASE, seed, index], len(BUFFERS[cell]), SIGMA)
             for name, shift in zip(BUFFERS[cell], draws):
                 shifts[devices.index(name)] = shift
-        name = "%s_c%02d%s" % (cell, seed, suffix)
+        if cell == "zss_slicer" and offset:
+            for pair in stage_timing.INPUT_PAIRS:
+                for name, side in zip(pair, (1.0, -1.0)):
+                    if name in devices:
+                        position = devices.index(name)
+                        kind = stage_timing.device_type(lines[indices[position]])
+                        shifts[position] += side * stage_timing.LOWERING[kind] * offset / 2
+        name = "%s_c%02d%s%s" % (cell, seed, suffix, case)
         text += mismatch.with_mismatch(lines, name, shifts)
         names.append(name)
     return text, names
 
 
-def instance(conditions, number, cells, level):
+def instance(conditions, number, cells, level, start):
     """Both slicers, the divider and both stages on clocks of their own, from an ideal strobe through
     a copy of the delay line's output inverters; each slicer on the schedule of stage_timing."""
     vdd = conditions["vdd"]
@@ -95,19 +110,19 @@ def instance(conditions, number, cells, level):
              "xdesf{0} fall{0} div{0} divb{0} q1_{0} q3_{0} vdd 0 zss_des2\n").format(number)
     for side, clock, output in SIDES:
         text += stage_timing.schedule_lines("%s%d_" % (side, number), "%s%d" % (clock, number),
-                                            "%s%d" % (output, number), level, 0.0, vdd, SLOTS)
+                                            "%s%d" % (output, number), level, start, vdd, SLOTS)
     text += lanedecks.slicer_start(("xrise%d" % number, "xfall%d" % number), level, vdd)
     return text
 
 
-def deck(conditions, tap, seeds, include, name):
+def deck(conditions, tap, trim, start, seeds, include, name):
     vdd = conditions["vdd"]
     level = lanedecks.vref_level(vdd, tap)
     stop = LEAD + 0.2e-9 + (len(SLOTS) + 2) * STROBE
     text = "* trip spread with clock-buffer mismatch\n" + ngspice.preamble(conditions)
     text += ngspice.bench_model("flop_output") + include
     text += "Vsupply vdd 0 {vdd}\nVvref vref 0 %.6g\n" % level
-    text += lanedecks.held("cal", False) + lanedecks.held_trim("tsign", "t", 0)
+    text += lanedecks.held("cal", False) + lanedecks.held_trim("tsign", "t", trim)
     text += pwl_line("rstb", "rstb_in", [(0.0, vdd), (LEAD / 2, vdd), (LEAD / 2 + 10e-12, 0.0)])
     text += "Xhrstb rstb_in rstb vdd 0 flop_output\n"
 
@@ -119,7 +134,7 @@ def deck(conditions, tap, seeds, include, name):
     text += stage_timing.run_line()
     vectors = []
     for number, (seed, cells) in enumerate(seeds):
-        text += instance(conditions, number, cells, level)
+        text += instance(conditions, number, cells, level, start)
         vectors += ["v(%s%d)" % (node, number) for node in ("clk", "clkb", "rise", "fall", "div")]
         vectors += ["v(count_%s%d_)" % (side, number) for side in "rf"]
         vectors += ["v(xrise%d.sample)" % number, "v(xfall%d.sample)" % number]
@@ -127,7 +142,7 @@ def deck(conditions, tap, seeds, include, name):
     return text + stage_timing.TIGHT + lanedecks.control(stop, vectors, name, stage_timing.TRIP_STEP, uic=True)
 
 
-def judge(table, vdd, number):
+def judge(table, vdd, number, start):
     """Each slicer's four trip points (divider state, previous decision) and its decision margin."""
     times = table["time"]
     steps = stage_timing.loop_steps(SLOTS)
@@ -149,9 +164,9 @@ def judge(table, vdd, number):
             if forced[0] != "force" or previous[index] != int(forced[1] > 0):
                 raise StudyError("slicer %s%d decided %d before test %d, not the forced %s"
                                  % (side, number, previous[index], index, forced))
-        start = stage_timing.loop_trip(0.0, [steps[index] for index in opening], decided[opening])
+        opened = stage_timing.loop_trip(start, [steps[index] for index in opening], decided[opening])
         trips = stage_timing.trip_combinations([SLOTS[index][1] for index in tests], previous[tests], divider[tests],
-                                               decided[tests], [steps[index] for index in tests], start)
+                                               decided[tests], [steps[index] for index in tests], opened)
         margin = stage_timing.decision_margin(times, out, column["x%s%d.sample" % (output, number)], vdd,
                                               instants[0], instants[-1] + STROBE)
         found[side] = (trips, margin)
@@ -173,35 +188,60 @@ def main(argv):
         netlist = folder / "cells.sp"
         netlist.write_text(netlist_text)
         conditions["netlist"] = netlist
-        text, seeds = "", []
-        for seed in (0,) + SEEDS:
-            cells, names = buffer_cells(netlist_text, seed)
-            text += cells
-            seeds.append((seed, names))
+        # The bench-clock decks of stage_timing write their copy of the kit's flop into the run folder
+        os.environ["SIGNOFF_DIR"] = str(folder)
+        taps = lanedecks.usable_taps(conditions["vdd"])
+        cases = [(tap, trim) for tap in taps for trim in TRIMS]
+
+        # Offset that each full-scale trim sets at calibration's common mode, on the slicer without mismatch
+        full = [case for case in cases if case[1]]
+        lanedecks.run_deck(stage_timing.trip_deck(conditions, full, "offsets"), "offsets", folder)
+        found = stage_timing.trip_points(ngspice.read_table(folder / "offsets.dat"),
+                                         [stage_timing.expected_trip(trim) for _, trim in full],
+                                         stage_timing.TRIP_LOOP, [str(index) for index in range(len(full))])
+        offsets = dict(zip(full, found))
+        offsets.update({case: 0.0 for case in cases if not case[1]})
+        print("trip_spread: %s full-scale trims set %s" % (conditions["name"], ", ".join(
+            "tap %d trim %+d %+.1f mV" % (tap, trim, offsets[(tap, trim)] * 1e3) for tap, trim in full)), flush=True)
+
+        # Copies for every case and seed, and where each case's loops start, from DQ moved alone
+        text, copies = "", {}
+        for tap, trim in cases:
+            for seed in (0,) + SEEDS:
+                cells, names = buffer_cells(netlist_text, seed, offsets[(tap, trim)], "_" + stage_timing.case_name(tap, trim))
+                text += cells
+                copies[(tap, trim, seed)] = names
         include = folder / "buffer_cells.sp"
         include.write_text(text)
-        # One deck a tap and seed, since a deck's cost grows faster than its size
-        for tap in lanedecks.usable_taps(conditions["vdd"]):
-            for seed, names in seeds:
-                name = "tap%02d_seed%d" % (tap, seed)
-                jobs.append((deck(conditions, tap, [(seed, names)], ".include %s\n" % include, name), name, folder))
-                plans.append((conditions, tap, seed, folder / ("%s.dat" % name)))
-        print("trip_spread: %s, taps %s, seeds 0 (none) and %s, %g mV sigma on %s" % (
-            conditions["name"], lanedecks.usable_taps(conditions["vdd"]), ", ".join(map(str, SEEDS)), SIGMA * 1e3,
+        extra = ".include %s\n" % include
+        lanedecks.run_deck(stage_timing.trip_deck(conditions, cases, "starts", [copies[case + (0,)][0] for case in cases],
+                                                  1.0, extra), "starts", folder)
+        starts = dict(zip(cases, stage_timing.trip_points(ngspice.read_table(folder / "starts.dat"), [0.0] * len(cases),
+                                                          stage_timing.TRIP_LOOP, [str(index) for index in range(len(cases))])))
+
+        # One deck a case and seed, since a deck's cost grows faster than its size
+        for tap, trim in cases:
+            for seed in (0,) + SEEDS:
+                name = "%s_seed%d" % (stage_timing.case_name(tap, trim), seed)
+                jobs.append((deck(conditions, tap, trim, starts[(tap, trim)], [(seed, copies[(tap, trim, seed)])], extra,
+                                  name), name, folder))
+                plans.append((conditions, tap, trim, seed, starts[(tap, trim)], folder / ("%s.dat" % name)))
+        print("trip_spread: %s, taps %s, trims %s, seeds 0 (none) and %s, %g mV sigma on %s" % (
+            conditions["name"], taps, TRIMS, ", ".join(map(str, SEEDS)), SIGMA * 1e3,
             "; ".join("%s %s" % (cell, " ".join(devices)) for cell, devices in BUFFERS.items())), flush=True)
     lanedecks.run_decks(jobs, "trip_spread", WORKERS)
 
     worst, margins = {}, {}
-    for conditions, tap, seed, data in plans:
+    for conditions, tap, trim, seed, start, data in plans:
         table = ngspice.read_table(data)
-        for side, (trips, margin) in judge(table, conditions["vdd"], 0).items():
+        for side, (trips, margin) in judge(table, conditions["vdd"], 0, start).items():
             points = [trip for trip, _, _ in trips.values()]
             spread = max(points) - min(points)
             key = (conditions["name"], seed > 0)
             worst[key] = max(worst.get(key, 0.0), spread)
             margins[conditions["name"]] = min(margins.get(conditions["name"], 1.0), margin)
-            print("trip_spread: %s tap %d seed %d slicer %s trips %s mV, spread %.3f mV, decision margin %.1f ps"
-                  % (conditions["name"], tap, seed, side.upper(), " ".join(
+            print("trip_spread: %s tap %d trim %+d seed %d slicer %s trips %s mV, spread %.3f mV, "
+                  "decision margin %.1f ps" % (conditions["name"], tap, trim, seed, side.upper(), " ".join(
                       "%+.3f (div %d, after %d)" % (trip * 1e3, state, before)
                       for trip, state, before in trips.values()), spread * 1e3, margin * 1e12), flush=True)
     for (corner, seeded), spread in sorted(worst.items()):

@@ -75,3 +75,17 @@ def test_schedule_tests_every_combination_and_keeps_no_stage_bits():
     assert "stage" not in kinds
     assert {value for kind, value in trip_spread.SLOTS if kind == "test"} == {0, 1, 2, 3}
     assert np.count_nonzero(np.array(kinds) == "start") >= 4
+
+
+def test_a_full_scale_case_shifts_the_input_pair_both_ways():
+    text, names = trip_spread.buffer_cells(netlist(), 0, -0.1, "_tap41_trimp63")
+    assert names[0] == "zss_slicer_c00r_tap41_trimp63"
+    shifts = shifts_of(text, names[0])
+    assert shifts["Nindata"] == pytest.approx(-0.05) and shifts["Ninref"] == pytest.approx(0.05)
+    assert all(shift == 0.0 for device, shift in shifts.items() if device not in ("Nindata", "Ninref"))
+    assert all(shift == 0.0 for shift in shifts_of(text, names[2]).values())
+    seeded, _ = trip_spread.buffer_cells(netlist(), 2, 0.08, "_x")
+    plain, _ = trip_spread.buffer_cells(netlist(), 2)
+    both, alone = shifts_of(seeded, "zss_slicer_c02f_x"), shifts_of(plain, "zss_slicer_c02f")
+    assert both["Nclkinvn"] == alone["Nclkinvn"] != 0.0
+    assert both["Nindata"] - alone["Nindata"] == pytest.approx(0.04)
