@@ -104,9 +104,9 @@ the least decision margin of both slicers are:
      - 85.9
 
 An earlier run of cef9852 at trim 0 with seeds 1 to 4 and four tests a combination (0.2 mV steps) gave 0.2 mV
-with and without mismatch at both corners. In both runs every trip point moves with the previous decision
-alone. The divider's state moves none of them by a loop step, with or without the mismatch, and the mismatch
-moves the decision margin by at most 4 ps.
+with and without mismatch at both corners. In the run of 4a73302 the previous decision moves a trip point by
+up to 0.15 mV and the divider's state by 0.05 mV at most, with or without the mismatch, and the mismatch moves
+the least decision margin of a case by at most 4 ps.
 
 So in this deck the clock buffers' mismatch does not move the spread, and no buffer was resized. The 0.8 mV that
 ``stage_timing`` measures at ss_0c must come from what this deck leaves out: the Vref ladder that both slicers
