@@ -26,11 +26,12 @@ SEED_BASE = 7100
 SLICERS = ("rise", "fall")
 LANES = 9
 
-# Loops are (decisions, first step in volts)
 # Codes at both ends of every carry of the binary bank, so that the added offsets follow the bank's steps
 NOMINAL_TRIMS = (0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 63, -1, -2, -3, -4, -7, -8, -15, -16, -31, -32, -63)
 CARRIES = ((1, 2), (3, 4), (7, 8), (15, 16), (31, 32))
 REACH_TRIMS = (0, 63, -63)
+
+# Loops are (decisions, first step in volts)
 NOMINAL_LOOP = (10, 0.1)
 UNTRIMMED_LOOP = (6, 0.064)
 FIRST_TRIM_LOOP = (7, 0.032)
@@ -102,8 +103,8 @@ def trip_decks(conditions, folder, groups, include):
     """Trip points of groups of (cell, trim, centre) slicers, each group with its own loop and Vref tap.
 
     groups holds (slicers, loop, label, tap); a group is shared out evenly over its decks, of at most
-    DECK_SLICERS each, and every deck runs side by side. Returns, for each group, the trip points and whether each lies beyond
-    the loop's reach.
+    DECK_SLICERS each, and every deck runs side by side. Returns, for each group, the trip points and
+    whether each lies beyond the loop's reach.
     """
     jobs, parts = [], []
     for slicers, loop, label, tap in groups:
@@ -204,7 +205,7 @@ def beside(measured, trim, resolution_mv):
 
 
 def build_logic(folder):
-    """The byte and its testbench compiled once in Icarus for both calibrations; the runner and folder."""
+    """The byte and its testbench compiled once in Icarus for every calibration; the runner and folder."""
     from sim import build
 
     build_dir = (Path(folder) / "calibration").resolve()

@@ -99,7 +99,8 @@ def instance(conditions, number, cells, level, start):
     text = ""
     for clock, inverted in (("clk", False), ("clkb", True)):
         node = "%s%d" % (clock, number)
-        text += ("Na_{0}n {0}_a {1}_src 0 0 nmos_rvt l=20n nfin=2\nNa_{0}p {0}_a {1}_src vdd vdd pmos_rvt l=20n nfin=2\n"
+        text += ("Na_{0}n {0}_a {1}_src 0 0 nmos_rvt l=20n nfin=2\n"
+                 "Na_{0}p {0}_a {1}_src vdd vdd pmos_rvt l=20n nfin=2\n"
                  "Nout_{0}n {0} {0}_a 0 0 nmos_rvt l=20n nfin=4\nNout_{0}p {0} {0}_a vdd vdd pmos_rvt l=20n nfin=4\n"
                  "C{0} {0} 0 {{0.15f*wirex*cscale}}\n").format(node, "strobeb" if inverted else "strobe")
     for (side, clock, output), cell in zip(SIDES, (rise, fall)):
@@ -208,23 +209,25 @@ def main(argv):
         text, copies = "", {}
         for tap, trim in cases:
             for seed in (0,) + SEEDS:
-                cells, names = buffer_cells(netlist_text, seed, offsets[(tap, trim)], "_" + stage_timing.case_name(tap, trim))
+                case = "_" + stage_timing.case_name(tap, trim)
+                cells, names = buffer_cells(netlist_text, seed, offsets[(tap, trim)], case)
                 text += cells
                 copies[(tap, trim, seed)] = names
         include = folder / "buffer_cells.sp"
         include.write_text(text)
         extra = ".include %s\n" % include
-        lanedecks.run_deck(stage_timing.trip_deck(conditions, cases, "starts", [copies[case + (0,)][0] for case in cases],
-                                                  1.0, extra), "starts", folder)
-        starts = dict(zip(cases, stage_timing.trip_points(ngspice.read_table(folder / "starts.dat"), [0.0] * len(cases),
-                                                          stage_timing.TRIP_LOOP, [str(index) for index in range(len(cases))])))
+        plain = [copies[case + (0,)][0] for case in cases]
+        lanedecks.run_deck(stage_timing.trip_deck(conditions, cases, "starts", plain, 1.0, extra), "starts", folder)
+        found = stage_timing.trip_points(ngspice.read_table(folder / "starts.dat"), [0.0] * len(cases),
+                                         stage_timing.TRIP_LOOP, [str(index) for index in range(len(cases))])
+        starts = dict(zip(cases, found))
 
         # One deck a case and seed, since a deck's cost grows faster than its size
         for tap, trim in cases:
             for seed in (0,) + SEEDS:
                 name = "%s_seed%d" % (stage_timing.case_name(tap, trim), seed)
-                jobs.append((deck(conditions, tap, trim, starts[(tap, trim)], [(seed, copies[(tap, trim, seed)])], extra,
-                                  name), name, folder))
+                cells = [(seed, copies[(tap, trim, seed)])]
+                jobs.append((deck(conditions, tap, trim, starts[(tap, trim)], cells, extra, name), name, folder))
                 plans.append((conditions, tap, trim, seed, starts[(tap, trim)], folder / ("%s.dat" % name)))
         print("trip_spread: %s, taps %s, trims %s, seeds 0 (none) and %s, %g mV sigma on %s" % (
             conditions["name"], taps, TRIMS, ", ".join(map(str, SEEDS)), SIGMA * 1e3,
