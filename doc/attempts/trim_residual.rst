@@ -15,8 +15,8 @@ Cause
 
 The calibration runs on a table of each slicer's offset against its trim, and the table followed the curve of
 the slicer without mismatch through its trip points at codes 0, 1, 2, 16, 31, 32 and 63. Between codes 2 and 16
-the curve had no point, so it gave every code there about 4.3 mV. The bank's real steps are larger at its
-carries. With the codes of every carry added to the slicer without mismatch (commit 7937b47), the steps at
+the curve had no point, so it spread the 60 mV between them evenly, about 4.3 mV a code. The bank's real steps
+are larger at its carries. With the codes of every carry added to the slicer without mismatch (commit 7937b47), the steps at
 the high end of the Vref range are:
 
 .. list-table::
@@ -118,9 +118,10 @@ Outcome
      - 4
      - 0
 
-The same four runs of 17e85d2 gave the same figures. Every run meets the plan's 6 mV. Each run's worst residual lies within half the bank's largest step
-(``trim_carry_step_max_mv``) plus 0.5 mV, but not within half the step that ``sampler_trim_step`` measures
-plus 0.5 mV (4.32 mV at ff_105c gives 2.66 mV), because the worst residuals sit beside the larger carries.
+The same four runs of 17e85d2 gave the same figures. Every run meets the plan's 6 mV. Each run's worst residual
+lies within half the bank's largest step (``trim_carry_step_max_mv``) plus 0.5 mV. Except at ff_105c with 2×
+wires, it does not lie within half the step that ``sampler_trim_step`` measures plus 0.5 mV (4.32 mV at ff_105c
+gives 2.66 mV), because the worst residuals sit beside the larger carries.
 Slicer by slicer, each residual lies within half the larger step beside it plus 0.5 mV, except seed 17, slicer F
 at ff_105c with 2× wires, which the noise left on +1.95 mV beside −0.43 mV.
 
