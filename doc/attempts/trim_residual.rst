@@ -118,10 +118,10 @@ Outcome
      - 4
      - 0
 
-The same four runs of 17e85d2 and of 505ee95 gave the same figures. Every run meets the plan's 6 mV. Each run's worst residual
-lies within half the bank's largest step (``trim_carry_step_max_mv``) plus 0.5 mV. Except at ff_105c with 2×
-wires, it does not lie within half the step that ``sampler_trim_step`` measures plus 0.5 mV (4.32 mV at ff_105c
-gives 2.66 mV), because the worst residuals sit beside the larger carries.
+The same four runs of 17e85d2 and of 505ee95 gave the same figures. Every run meets the plan's 6 mV. Each
+run's worst residual lies within half the bank's largest step (``trim_carry_step_max_mv``) plus 0.5 mV. Except
+at ff_105c with 2× wires, it does not lie within half the step that ``sampler_trim_step`` measures plus 0.5 mV
+(4.32 mV at ff_105c gives 2.66 mV), because the worst residuals sit beside the larger carries.
 Slicer by slicer, each residual lies within half the larger step beside it plus 0.5 mV, except seed 17, slicer F
 at ff_105c with 2× wires, which the noise left on +1.95 mV beside −0.43 mV.
 
