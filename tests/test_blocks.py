@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import blocks  # noqa: E402
+import slicerdecks  # noqa: E402
 from model.edges import EdgePair, waveform  # noqa: E402
 from zss import measure  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
@@ -236,20 +237,20 @@ def test_period_decisions_count_from_the_parked_start():
 
 def test_trip_points_read_the_settled_input():
     first = 60e-12
-    times = np.arange(0.0, first + blocks.TRIM_STEPS * blocks.SLICER_PERIOD, 1e-12)
-    settle = first + (blocks.TRIM_STEPS - 0.5) * blocks.SLICER_PERIOD
+    times = np.arange(0.0, first + slicerdecks.TRIM_STEPS * slicerdecks.SLICER_PERIOD, 1e-12)
+    settle = first + (slicerdecks.TRIM_STEPS - 0.5) * slicerdecks.SLICER_PERIOD
     table = {"time": times, "v(diff0)": np.where(times < settle, 0.03, 0.01),
              "v(diff1)": np.where(times < settle, 0.0, -0.04)}
-    assert blocks.trip_points(table, 2, first) == pytest.approx([0.01, -0.04])
+    assert slicerdecks.trip_points(table, 2, first) == pytest.approx([0.01, -0.04])
     with pytest.raises(KeyError):
-        blocks.trip_points(table, 3, first)
+        slicerdecks.trip_points(table, 3, first)
 
 
 def test_trim_tables_hold_offsets_added_to_the_input():
-    magnitudes = np.array(blocks.TRIM_MAGNITUDES)
+    magnitudes = np.array(slicerdecks.TRIM_MAGNITUDES)
     positive = 0.002 + 0.0025 * magnitudes
     negative = 0.002 - 0.0015 * magnitudes
-    low, high, offset = blocks.trim_tables(magnitudes, positive, negative)
+    low, high, offset = slicerdecks.trim_tables(magnitudes, positive, negative)
     codes = np.arange(64)
     assert low == pytest.approx(0.0015 * codes, abs=1e-9)
     assert high == pytest.approx(-0.0025 * codes, abs=1e-9)
@@ -257,14 +258,14 @@ def test_trim_tables_hold_offsets_added_to_the_input():
 
 
 def test_trim_tables_fail_on_bad_input():
-    magnitudes = np.array(blocks.TRIM_MAGNITUDES)
+    magnitudes = np.array(slicerdecks.TRIM_MAGNITUDES)
     good = 0.0025 * magnitudes
-    with pytest.raises(blocks.BlocksError):
-        blocks.trim_tables(magnitudes, good[::-1], -good)
-    with pytest.raises(blocks.BlocksError):
-        blocks.trim_tables([0, 4, 16, 62], good, -good)
-    with pytest.raises(blocks.BlocksError):
-        blocks.trim_tables(magnitudes, np.where(magnitudes == 16, np.nan, good), -good)
+    with pytest.raises(slicerdecks.SlicerError):
+        slicerdecks.trim_tables(magnitudes, good[::-1], -good)
+    with pytest.raises(slicerdecks.SlicerError):
+        slicerdecks.trim_tables([0, 4, 16, 62], good, -good)
+    with pytest.raises(slicerdecks.SlicerError):
+        slicerdecks.trim_tables(magnitudes, np.where(magnitudes == 16, np.nan, good), -good)
 
 
 # Correlation
