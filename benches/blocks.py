@@ -38,12 +38,14 @@ OTHER_TEMPERATURE = {"ss": {0: 105, 105: 0}, "ff": {0: 105, 105: 0}}
 CODE_PERIODS = 4
 CODE_ADVANCE = STROBE
 
-# The write edges are fitted to four periods of PRBS7 (127 bits each, from another seed than the
-# lane's), so every pattern of seven bits starts once at each of the serialiser's four bit positions;
-# each response settles within its span. Elsewhere runs of bits let each edge settle before the next
+# The write edges are fitted to a pattern that holds every change of the fit (each bit position, run
+# class and direction) exactly WRITE_COPIES times, 172 bits in all. A shorter pattern leaves more
+# unknowns than bits at each instant of the UI, so the responses of one direction are drawn towards
+# their mean with weight WRITE_SHRINK. Elsewhere runs of bits let each edge settle before the next
 # one starts.
-WRITE_BITS = 4 * 127
-WRITE_SEED = 0x41
+WRITE_COPIES = 2
+WRITE_SEED = 0
+WRITE_SHRINK = 0.1
 DRIVER_SPAN = 3 * UI
 FAR_SPAN = 5 * UI
 FIT_STEP = 1e-12
@@ -114,6 +116,52 @@ def prbs_pattern(count, seed, lead=8, tail=6):
     return bits + [0] * (-len(bits) % 4)
 
 
+def change_slots(bits, positions=POSITIONS, runs=RUN_CLASSES):
+    """The fit's slot of each change of bits, as (bit index, slot); slot 2*(runs*position + class) is a
+    rising change and the next one a falling change, class 0 following a single bit."""
+    bits = np.asarray(bits)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    classes = np.minimum(runs_before(bits), runs)[changes] - 1
+    return changes, 2 * (runs * (changes % positions) + classes) + (bits[changes] == 0)
+
+
+def covering_pattern(copies=WRITE_COPIES, seed=WRITE_SEED, lead=8, tail=6):
+    """Zeros, runs of ones and zeros that hold every slot of the fit exactly copies times, and zeros
+    again, whole nibbles.
+
+    Runs of one to four bits are drawn at random among those whose change is still needed; a draw
+    that gets stuck starts again.
+    """
+    generator = np.random.default_rng(seed)
+    slots = 2 * POSITIONS * RUN_CLASSES
+
+    def slot(end, run, level):
+        return 2 * (RUN_CLASSES * (end % POSITIONS) + min(run, RUN_CLASSES) - 1) + level
+
+    # Start over until every slot is met and the last change falls
+    while True:
+        needed = np.full(slots, copies)
+        needed[slot(lead, RUN_CLASSES, 0)] -= 1
+        end, level, runs = lead, 1, []
+        while needed.sum() > 0:
+            choices = [run for run in range(1, RUN_CLASSES + 1) if needed[slot(end + run, run, level)] > 0]
+            if not choices:
+                break
+            run = int(generator.choice(choices))
+            needed[slot(end + run, run, level)] -= 1
+            runs.append(run)
+            end += run
+            level ^= 1
+        if needed.sum() == 0 and level == 0:
+            break
+
+    bits = [0] * lead
+    for index, run in enumerate(runs):
+        bits += [1 - index % 2] * run
+    bits += [0] * tail
+    return bits + [0] * (-len(bits) % 4)
+
+
 def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
     """The one rising and one falling response that fit a waveform of a bit stream best, as an EdgePair.
 
@@ -123,7 +171,7 @@ def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
 
 
 def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, runs=RUN_CLASSES, lead=0.0,
-                  step=FIT_STEP):
+                  step=FIT_STEP, shrink=0.0):
     """The rising and falling responses of each bit position and run class that fit a waveform best.
 
     The waveform is taken as the double-edge superposition of the bits (bit k begins at start + k*ui,
@@ -131,16 +179,18 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
     position k mod positions and of the run of equal bits before it (1 to runs, the last class
     holding longer runs too), zero until lead before the change and settled span after it. Every
     response settles to one swing. The responses on a grid of step, the low level and the swing are the
-    least-squares solution over the whole waveform from the start of bit 0. Returns SerialEdges.
+    least-squares solution over the whole waveform from the start of bit 0. With shrink, each
+    response also pays shrink times its squared distance from the mean of its direction's responses,
+    which pins down responses that the bits alone leave loose. Returns SerialEdges.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 8 or not np.all(np.isin(bits, (0, 1))) or bits[0] != 0:
         raise BlocksError("a fit needs eight or more bits of 0 and 1, the first 0")
     if positions < 1 or runs < 1:
         raise BlocksError("a fit needs one or more bit positions and run classes")
-    changes = np.nonzero(np.diff(bits))[0] + 1
-    classes = np.minimum(runs_before(bits), runs)[changes] - 1
-    slots = 2 * (runs * (changes % positions) + classes) + (bits[changes] == 0)
+    if not shrink >= 0:
+        raise BlocksError("a fit's shrink weight must be 0 or more")
+    changes, slots = change_slots(bits, positions, runs)
     for slot in range(2 * positions * runs):
         if not np.any(slots == slot):
             raise BlocksError("the bits hold no %s change at position %d after a run of %d%s" % (
@@ -171,8 +221,22 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
         columns += [offset + whole, offset + whole[~last] + 1, np.ones(np.count_nonzero(last), dtype=int),
                     np.ones(beyond.size, dtype=int)]
         weights += [1.0 - part, part[~last], settled * part[last], np.full(beyond.size, settled)]
+
+    # Shrink rows: each response point less the mean of its direction's, times the root of shrink
+    count = grid.size
+    if shrink > 0:
+        members = positions * runs
+        for direction in range(2):
+            first = 2 + points * (direction + 2 * np.arange(members))
+            for slot_first in first:
+                index = np.arange(points)
+                rows += [count + index] * (members + 1)
+                columns += [column + index for column in first] + [slot_first + index]
+                weights += [np.full(points, -np.sqrt(shrink) / members)] * members + [np.full(points, np.sqrt(shrink))]
+                count += points
+        observed = np.concatenate((observed, np.zeros(count - grid.size)))
     design = sparse.csr_matrix((np.concatenate(weights), (np.concatenate(rows), np.concatenate(columns))),
-                               shape=(grid.size, 2 + 2 * positions * runs * points))
+                               shape=(count, 2 + 2 * positions * runs * points))
 
     # The normal equations are sparse, as each response meets only the changes near its own
     try:
@@ -470,17 +534,18 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(conditions, folder, drive, drift=True):
+def simulate(conditions, folder, drive, drift=True, driver=True):
     """Every block deck of the model at the corner with the write side's codes; returns the measured
     responses and timings.
 
-    With drift, the strobe timing is also simulated at the other end of the temperature range.
+    With drift, the strobe timing is also simulated at the other end of the temperature range. With
+    driver, the driver alone into its fixed load is simulated too, which only the lane's overlay needs.
     """
     vdd, vmem = conditions["vdd"], conditions["vmem"]
     folder = Path(folder)
 
     # Patterns
-    write_bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
+    write_bits = covering_pattern()
     quiet = np.zeros(len(write_bits) + 4, dtype=int)
     neighbour_a, neighbour_b, _, _ = crosstalk_pattern(CROSSTALK_RUN)
     (read_dq, read_a, read_b), read_changes = read_pattern(READ_RUN)
@@ -490,19 +555,20 @@ def simulate(conditions, folder, drive, drift=True):
     # Longest decks first
     strobe, strobe_name = strobe_deck(conditions)
     offset, offset_first = offset_deck(conditions, signed)
-    jobs = [(strobe, strobe_name, folder / "strobe")]
+    jobs = [(write_deck(conditions, drive, write_bits, quiet, quiet, "far"), "far", folder / "far")]
+    if driver:
+        jobs.append((lanedecks.driver_deck(conditions, drive, write_bits, fixed_load)[0], "driver", folder / "driver"))
+    jobs.append((strobe, strobe_name, folder / "strobe"))
     if other is not None:
         other_deck, other_name = strobe_deck(conditions, DRIFT_CODES, other)
         jobs.append((other_deck, other_name, folder / "strobe"))
     jobs += [(offset, "offset", folder / "offset"),
-             (write_deck(conditions, drive, write_bits, quiet, quiet, "far"), "far", folder / "far"),
-             (lanedecks.driver_deck(conditions, drive, write_bits, fixed_load)[0], "driver", folder / "driver"),
              (write_deck(conditions, drive, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
                          "crosstalk"), "crosstalk", folder / "crosstalk"),
              (read_deck(conditions, drive, read_dq, read_a, read_b), "read", folder / "read")]
     lanedecks.run_decks(jobs, "blocks", WORKERS)
 
-    driver, far, crosstalk = write_edges(folder)
+    alone, far, crosstalk = write_edges(folder, driver=driver)
 
     # Read edges from the die's launch
     skew = lanedecks.READ_SKEW_UI * UI
@@ -546,24 +612,26 @@ def simulate(conditions, folder, drive, drift=True):
             apertures[temperature].append(flip_lag(found, decisions, np.full(len(lags), 0 if rising else 1)))
     drift = None if other is None else (other, rise_other, fall_other, apertures[other])
 
-    return {"drive": drive, "driver": driver, "far": far, "crosstalk": crosstalk,
+    return {"drive": drive, "driver": alone, "far": far, "crosstalk": crosstalk,
             "read": read_edges, "rise": rise, "fall": fall, "flight": flight, "drift": drift,
             "trims": trims, "trips": dict(zip(signed, trips)), "apertures": apertures[None], "edge_2080": edge_2080}
 
 
-def write_edges(folder):
-    """The driver's, the far end's and each neighbour's edges from the write decks in folder, each from
-    the start of its bit."""
-    bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
-    table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
-    driver = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD)
+def write_edges(folder, driver=True, bits=None, shrink=WRITE_SHRINK):
+    """The driver's (None without driver), the far end's and each neighbour's edges from the write decks
+    in folder, each from the start of its bit; bits are the write decks' pattern."""
+    bits = covering_pattern() if bits is None else bits
+    fitted = None
+    if driver:
+        table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
+        fitted = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD, shrink=shrink)
     table = ngspice.read_table(Path(folder) / "far" / "far.dat")
-    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD)
+    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD, shrink=shrink)
     table = ngspice.read_table(Path(folder) / "crosstalk" / "crosstalk.dat")
     crosstalk = [edge_pair(table["time"], table["v(dq_far)"], bit_changes(changes, lanedecks.neighbour_start(index)),
                            0.0, CROSSTALK_RUN * UI, quiet=True)
                  for index, changes in enumerate(crosstalk_pattern(CROSSTALK_RUN)[2:])]
-    return driver, far, crosstalk
+    return fitted, far, crosstalk
 
 
 def edge_time(edges, low, high):
@@ -669,19 +737,19 @@ def write_codes(conditions, folder):
     return lanedecks.check_drive(drive)
 
 
-def model_phase(conditions, folder, sweep=True):
+def model_phase(conditions, folder, sweep=True, driver=False):
     """Simulate the blocks at the corner, build the model and its view, and train on it.
 
     With sweep, training also runs over a skew sweep for the worst training clocks, and the strobe
     is also timed at the other end of the temperature range for the margin after a drift; the lane
-    needs neither.
+    needs neither. With driver, the driver alone is simulated and fitted for the lane's overlay.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = children_cpu()
     print("blocks: model phase at %s" % conditions["name"], flush=True)
     drive = write_codes(conditions, folder)
-    blocks = simulate(conditions, folder, drive, drift=sweep)
+    blocks = simulate(conditions, folder, drive, drift=sweep, driver=driver)
     blocks_cpu = children_cpu() - cpu
     print("blocks: decks took %.0f CPU-s" % blocks_cpu, flush=True)
 
@@ -806,6 +874,8 @@ def correlate(state, lane_result):
     """The model's driver, channel and eye against the transistor lane at the same corner."""
     blocks = state["blocks"]
     write = lane_result["write"]
+    if blocks["driver"] is None:
+        raise BlocksError("the model phase ran without the driver alone, which the overlay needs")
     driver = driver_overlay(blocks["driver"], lane_result["driver"])
     channel = channel_overlay(blocks["far"], blocks["crosstalk"], write)
     (model_height, model_width), (height, width) = eye_errors(blocks["far"], blocks["crosstalk"], write)

@@ -32,7 +32,8 @@ def main(argv):
     print("%s at %s on the %g mm line" % (mode, conditions["name"], ngspice.channel_length_mm()), flush=True)
 
     # Blocks, model and training on the model
-    figures, state = blocks.model_phase(conditions, conditions["dir"] / "model", sweep=mode == "model")
+    figures, state = blocks.model_phase(conditions, conditions["dir"] / "model", sweep=mode == "model",
+                                        driver=mode == "lane")
     show(figures)
 
     # Read sampling instant on transistors, one slow and one fast corner

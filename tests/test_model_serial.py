@@ -19,6 +19,9 @@ DT = 0.25e-12
 SWING = 0.7
 CASE = ROOT / "tests" / "cases" / "write_edges_ss_105c.csv"
 
+# Eye height and width of the short fit against the 508-bit fit, %
+SHORT_FIT_AGREEMENT_PCT = 1.0
+
 
 def delayed_pair(delay, ramp=DT, fall_delay=None, start=-20e-12, length=2 * UI, tail=0.0):
     """Edges that ramp from delay (the fall from fall_delay) over ramp; tail adds a slow part."""
@@ -202,6 +205,101 @@ def test_fitted_serial_fails_on_bits_that_miss_a_pair():
         blocks.fitted_serial(times, values, blocks.prbs_pattern(4 * 127, 0x41)[:60], 1e-9, UI, 2 * UI, 1, 1)
     with pytest.raises(blocks.BlocksError):
         blocks.fitted_serial(times, np.zeros(times.size), blocks.prbs_pattern(40, 0x41), 1e-9, UI, 2 * UI, 0, 1)
+
+
+
+# the short write pattern
+
+def counted_changes(bits):
+    """(position, run before, rising) of every change, counted bit by bit."""
+    found = []
+    run = 99
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            run += 1
+            continue
+        found.append((index % 4, min(run, 4), bits[index] == 1))
+        run = 1
+    return found
+
+
+def test_covering_pattern_holds_every_change_exactly_twice():
+    bits = blocks.covering_pattern()
+    counts = {}
+    for change in counted_changes(bits):
+        counts[change] = counts.get(change, 0) + 1
+    print("%d bits, %d changes, %d kinds" % (len(bits), sum(counts.values()), len(counts)))
+    assert len(bits) % 4 == 0 and bits[:8] == [0] * 8 and bits[-6:] == [0] * 6
+    assert sorted(counts) == sorted(itertools.product(range(4), range(1, 5), (False, True)))
+    assert set(counts.values()) == {blocks.WRITE_COPIES}
+    assert len(bits) < 200
+    assert blocks.covering_pattern() == bits
+
+
+def test_change_slots_order_position_run_and_direction():
+    bits = [0, 0, 0, 0, 1, 0, 0, 1, 1, 1, 0]
+    changes, slots = blocks.change_slots(bits)
+    print("changes at %s in slots %s" % (list(changes), list(slots)))
+    # bit 4 rises at position 0 after four zeros, bit 5 falls at position 1 after one one, bit 7
+    # rises at position 3 after two zeros, bit 10 falls at position 2 after three ones
+    assert list(changes) == [4, 5, 7, 10]
+    assert list(slots) == [2 * 3, 2 * 4 + 1, 2 * (12 + 1), 2 * (8 + 2) + 1]
+
+
+def test_fit_without_a_change_of_the_pattern_fails():
+    bits = blocks.covering_pattern()
+    times = np.arange(0.0, 2e-9 + len(bits) * UI, 1e-12)
+    changes, slots = blocks.change_slots(bits)
+
+    # Fill the run before the last change of one slot, which loses that slot
+    lost = [change for change, slot in zip(changes, slots) if slot == slots[3]]
+    for change in lost:
+        previous = changes[list(changes).index(change) - 1]
+        bits = bits[:previous] + [bits[previous - 1]] * (change - previous) + bits[change:]
+    with pytest.raises(blocks.BlocksError, match="hold no"):
+        blocks.fitted_serial(times, np.zeros(times.size), bits, 1e-9, UI, 2 * UI, lead=UI, shrink=blocks.WRITE_SHRINK)
+
+
+def test_short_fit_needs_its_shrink_and_refuses_a_negative_one():
+    far, _, _ = recorded()
+    bits = blocks.covering_pattern()
+    times = np.arange(0.0, 1e-9 + (len(bits) + 2) * UI, 1e-12)
+    values = waveform(far, bits, UI, 1e-9, times)
+    with pytest.raises(blocks.BlocksError, match="pin down"):
+        blocks.fitted_serial(times, values, bits, 1e-9, UI, blocks.FAR_SPAN, lead=blocks.FIT_LEAD)
+    with pytest.raises(blocks.BlocksError, match="shrink"):
+        blocks.fitted_serial(times, values, bits, 1e-9, UI, blocks.FAR_SPAN, lead=blocks.FIT_LEAD, shrink=-0.01)
+
+
+def test_shrink_keeps_responses_that_the_bits_pin_down():
+    print("positions 0 and 2 late by 0 and 8 ps and the other way round, fitted with shrink on four PRBS7 periods")
+    for late in ((0.0, 8e-12), (8e-12, 0.0)):
+        delays = [[late[0]] * 4, [0.0] * 4, [late[1]] * 4, [0.0] * 4]
+        known = serial(delays, ramp=20e-12, start=-UI, length=4 * UI)
+        bits = blocks.prbs_pattern(4 * 127, 0x41)
+        times = np.arange(0.0, 2e-9 + len(bits) * UI, 1e-12)
+        values = waveform(known, bits, UI, 1e-9, times)
+        fitted = blocks.fitted_serial(times, values, bits, 1e-9, UI, 3 * UI, lead=UI, shrink=blocks.WRITE_SHRINK)
+        moved = fitted.pairs[2][0].crossing(SWING / 2) - fitted.pairs[0][0].crossing(SWING / 2)
+        print("late %s ps: fitted %.2f ps" % (np.round(np.array(late) * 1e12), moved * 1e12))
+        assert moved == pytest.approx(late[1] - late[0], abs=0.3e-12)
+
+
+def test_short_fit_matches_the_long_fit_of_the_slow_corner():
+    print("the far end of the recorded 508-bit fit at ss_105c, superposed on the short pattern and fitted again")
+    far, aggressors, header = recorded()
+    ui, threshold = header["ui_ps"][0] * 1e-12, header["threshold_mv"][0] * 1e-3
+    bits = blocks.covering_pattern()
+    times = np.arange(0.0, 1e-9 + (len(bits) + 2) * ui, blocks.FIT_STEP)
+    values = waveform(far, bits, ui, 1e-9, times)
+    short = blocks.fitted_serial(times, values, bits, 1e-9, ui, blocks.FAR_SPAN, lead=blocks.FIT_LEAD,
+                                 shrink=blocks.WRITE_SHRINK)
+    long, fitted = (worst_eye(edges, ui, threshold, aggressors) for edges in (far, short))
+    height = 100 * (fitted.height / long.height - 1)
+    width = 100 * (fitted.width_ui / long.width_ui - 1)
+    print("508 bits %.1f mV %.4f UI, %d bits %.1f mV %.4f UI: %+.2f %% and %+.2f %%" % (
+        long.height * 1e3, long.width_ui, len(bits), fitted.height * 1e3, fitted.width_ui, height, width))
+    assert abs(height) < SHORT_FIT_AGREEMENT_PCT and abs(width) < SHORT_FIT_AGREEMENT_PCT
 
 
 # recorded edges of a slow corner

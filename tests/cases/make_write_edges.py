@@ -45,7 +45,8 @@ def main(argv):
     print("write edges from %s (%s, vdd %g V)" % (run, corner, vdd), flush=True)
 
     # Fit the model's edges
-    driver, far, crosstalk = blocks.write_edges(run / "model")
+    # The recorded run fitted four periods of PRBS7, without shrink
+    _, far, crosstalk = blocks.write_edges(run / "model", bits=blocks.prbs_pattern(4 * 127, 0x41), shrink=0.0)
     times = far.start + STEP * np.arange(int(round((far.stop - far.start) / STEP)) + 1)
     pairs = [[coarse(pair, times) for pair in row] for row in far.pairs]
     neighbours = [coarse(edges, times) for edges in crosstalk]
