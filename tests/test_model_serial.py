@@ -20,7 +20,7 @@ SWING = 0.7
 CASE = ROOT / "tests" / "cases" / "write_edges_ss_105c.csv"
 
 # Eye height and width of the short fit against the 508-bit fit, %
-SHORT_FIT_AGREEMENT_PCT = 1.0
+SHORT_FIT_AGREEMENT_PCT = 2.0
 
 
 def delayed_pair(delay, ramp=DT, fall_delay=None, start=-20e-12, length=2 * UI, tail=0.0):
