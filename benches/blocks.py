@@ -39,13 +39,14 @@ CODE_PERIODS = 4
 CODE_ADVANCE = STROBE
 
 # The write edges are fitted to a pattern that holds every change of the fit (each bit position, run
-# class and direction) exactly WRITE_COPIES times, 172 bits in all. A shorter pattern leaves more
-# unknowns than bits at each instant of the UI, so the responses of one direction are drawn towards
-# their mean with weight WRITE_SHRINK. Elsewhere runs of bits let each edge settle before the next
-# one starts.
+# class and direction) exactly WRITE_COPIES times, 172 bits in all. It leaves more unknowns than bits at
+# each instant of the UI, so the responses of one direction are drawn towards their mean with weight
+# WRITE_SHRINK, and harder in the UI before their change, which at ss_0c and ss_105c did not settle
+# otherwise. Elsewhere runs of bits let each edge settle before the next one starts.
 WRITE_COPIES = 2
 WRITE_SEED = 0
 WRITE_SHRINK = 0.3
+WRITE_LEAD_SHRINK = 3.0
 DRIVER_SPAN = 3 * UI
 FAR_SPAN = 5 * UI
 FIT_STEP = 1e-12
@@ -171,7 +172,7 @@ def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
 
 
 def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, runs=RUN_CLASSES, lead=0.0,
-                  step=FIT_STEP, shrink=0.0):
+                  step=FIT_STEP, shrink=0.0, lead_shrink=0.0):
     """The rising and falling responses of each bit position and run class that fit a waveform best.
 
     The waveform is taken as the double-edge superposition of the bits (bit k begins at start + k*ui,
@@ -181,15 +182,16 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
     response settles to one swing. The responses on a grid of step, the low level and the swing are the
     least-squares solution over the whole waveform from the start of bit 0. With shrink, each
     response also pays shrink times its squared distance from the mean of its direction's responses,
-    which pins down responses that the bits alone leave loose. Returns SerialEdges.
+    which pins down responses that the bits alone leave loose; lead_shrink replaces shrink before the
+    change. Returns SerialEdges.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 8 or not np.all(np.isin(bits, (0, 1))) or bits[0] != 0:
         raise BlocksError("a fit needs eight or more bits of 0 and 1, the first 0")
     if positions < 1 or runs < 1:
         raise BlocksError("a fit needs one or more bit positions and run classes")
-    if not shrink >= 0:
-        raise BlocksError("a fit's shrink weight must be 0 or more")
+    if not (shrink >= 0 and lead_shrink >= 0):
+        raise BlocksError("a fit's shrink weights must be 0 or more")
     changes, slots = change_slots(bits, positions, runs)
     for slot in range(2 * positions * runs):
         if not np.any(slots == slot):
@@ -222,17 +224,18 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
                     np.ones(beyond.size, dtype=int)]
         weights += [1.0 - part, part[~last], settled * part[last], np.full(beyond.size, settled)]
 
-    # Shrink rows: each response point less the mean of its direction's, times the root of shrink
+    # Shrink rows: each response point less the mean of its direction's, times the root of its weight
     count = grid.size
-    if shrink > 0:
+    if shrink > 0 or lead_shrink > 0:
         members = positions * runs
+        index = np.arange(points)
+        root = np.sqrt(np.where(index * step < lead, lead_shrink, shrink))
         for direction in range(2):
             first = 2 + points * (direction + 2 * np.arange(members))
             for slot_first in first:
-                index = np.arange(points)
                 rows += [count + index] * (members + 1)
                 columns += [column + index for column in first] + [slot_first + index]
-                weights += [np.full(points, -np.sqrt(shrink) / members)] * members + [np.full(points, np.sqrt(shrink))]
+                weights += [-root / members] * members + [root]
                 count += points
         observed = np.concatenate((observed, np.zeros(count - grid.size)))
     design = sparse.csr_matrix((np.concatenate(weights), (np.concatenate(rows), np.concatenate(columns))),
@@ -617,16 +620,18 @@ def simulate(conditions, folder, drive, drift=True, driver=True):
             "trims": trims, "trips": dict(zip(signed, trips)), "apertures": apertures[None], "edge_2080": edge_2080}
 
 
-def write_edges(folder, driver=True, bits=None, shrink=WRITE_SHRINK):
+def write_edges(folder, driver=True, bits=None, shrink=WRITE_SHRINK, lead_shrink=WRITE_LEAD_SHRINK):
     """The driver's (None without driver), the far end's and each neighbour's edges from the write decks
     in folder, each from the start of its bit; bits are the write decks' pattern."""
     bits = covering_pattern() if bits is None else bits
     fitted = None
     if driver:
         table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
-        fitted = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD, shrink=shrink)
+        fitted = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD, shrink=shrink,
+                               lead_shrink=lead_shrink)
     table = ngspice.read_table(Path(folder) / "far" / "far.dat")
-    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD, shrink=shrink)
+    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD, shrink=shrink,
+                               lead_shrink=lead_shrink)
     table = ngspice.read_table(Path(folder) / "crosstalk" / "crosstalk.dat")
     crosstalk = [edge_pair(table["time"], table["v(dq_far)"], bit_changes(changes, lanedecks.neighbour_start(index)),
                            0.0, CROSSTALK_RUN * UI, quiet=True)

@@ -257,7 +257,8 @@ def test_fit_without_a_change_of_the_pattern_fails():
         previous = changes[list(changes).index(change) - 1]
         bits = bits[:previous] + [bits[previous - 1]] * (change - previous) + bits[change:]
     with pytest.raises(blocks.BlocksError, match="hold no"):
-        blocks.fitted_serial(times, np.zeros(times.size), bits, 1e-9, UI, 2 * UI, lead=UI, shrink=blocks.WRITE_SHRINK)
+        blocks.fitted_serial(times, np.zeros(times.size), bits, 1e-9, UI, 2 * UI, lead=UI, shrink=blocks.WRITE_SHRINK,
+                                 lead_shrink=blocks.WRITE_LEAD_SHRINK)
 
 
 def test_short_fit_needs_its_shrink_and_refuses_a_negative_one():
@@ -279,7 +280,8 @@ def test_shrink_keeps_responses_that_the_bits_pin_down():
         bits = blocks.prbs_pattern(4 * 127, 0x41)
         times = np.arange(0.0, 2e-9 + len(bits) * UI, 1e-12)
         values = waveform(known, bits, UI, 1e-9, times)
-        fitted = blocks.fitted_serial(times, values, bits, 1e-9, UI, 3 * UI, lead=UI, shrink=blocks.WRITE_SHRINK)
+        fitted = blocks.fitted_serial(times, values, bits, 1e-9, UI, 3 * UI, lead=UI, shrink=blocks.WRITE_SHRINK,
+                                 lead_shrink=blocks.WRITE_LEAD_SHRINK)
         moved = fitted.pairs[2][0].crossing(SWING / 2) - fitted.pairs[0][0].crossing(SWING / 2)
         print("late %s ps: fitted %.2f ps" % (np.round(np.array(late) * 1e12), moved * 1e12))
         # The shrink takes about a tenth off a difference that the bits pin down
@@ -294,7 +296,8 @@ def test_short_fit_matches_the_long_fit_of_the_slow_corner():
     times = np.arange(0.0, 1e-9 + (len(bits) + 2) * ui, blocks.FIT_STEP)
     values = waveform(far, bits, ui, 1e-9, times)
     short = blocks.fitted_serial(times, values, bits, 1e-9, ui, blocks.FAR_SPAN, lead=blocks.FIT_LEAD,
-                                 shrink=blocks.WRITE_SHRINK)
+                                 shrink=blocks.WRITE_SHRINK,
+                                 lead_shrink=blocks.WRITE_LEAD_SHRINK)
     long, fitted = (worst_eye(edges, ui, threshold, aggressors) for edges in (far, short))
     height = 100 * (fitted.height / long.height - 1)
     width = 100 * (fitted.width_ui / long.width_ui - 1)

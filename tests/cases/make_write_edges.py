@@ -46,7 +46,7 @@ def main(argv):
 
     # Fit the model's edges
     # The recorded run fitted four periods of PRBS7, without shrink
-    _, far, crosstalk = blocks.write_edges(run / "model", bits=blocks.prbs_pattern(4 * 127, 0x41), shrink=0.0)
+    _, far, crosstalk = blocks.write_edges(run / "model", bits=blocks.prbs_pattern(4 * 127, 0x41), shrink=0.0, lead_shrink=0.0)
     times = far.start + STEP * np.arange(int(round((far.stop - far.start) / STEP)) + 1)
     pairs = [[coarse(pair, times) for pair in row] for row in far.pairs]
     neighbours = [coarse(edges, times) for edges in crosstalk]
