@@ -98,6 +98,6 @@ at the threshold, and the shrink lowers that slope: 2.6 V/ns at weights 0.3 and 
 pessimistic by about 0.05 UI at tt. A lighter weight after the change would restore the slope at the cost of
 height agreement (1.52 % at 0.1 and 1 at ss_105c).
 
-The ZQ calibration and the duty trim were not changed. Together they take 170 to 190 CPU-s of each model phase
-(ZQ 27 to 33, duty pairs 45 to 56, comparator 18 to 24, three whole-detector rounds 65 to 80), now the larger
+The ZQ calibration and the duty trim were not changed. Together they take 155 to 195 CPU-s of each model phase
+(ZQ 27 to 33, duty pairs 44 to 56, comparator 18 to 24, three whole-detector rounds 65 to 80), now the larger
 part of it.
