@@ -89,9 +89,13 @@ running but other users' decks on the machine.
      - 291
      - 215
      - write margin 0.640 UI, training 1362 clocks
+   * - lane, ss_105c, 39e98c3
+     - 318
+     - 831
+     - 458
+     - height error 0.45 %, width error 4.04 %, overlays 2.53 % and 2.27 %
 
-The lane run at ss_105c used weights 0.3 and 0.3; the table above gives its agreement at 0.3 and 3 from the same
-decks. At tt the short fit's noise-free eye (545 mV, 0.851 UI) is close to the 508-bit fit's (547 mV, 0.845 UI),
+The first lane run at ss_105c used weights 0.3 and 0.3, the second 0.3 and 3. At tt the short fit's noise-free eye (545 mV, 0.851 UI) is close to the 508-bit fit's (547 mV, 0.845 UI),
 but its 1e-15 eye is 0.760 UI against 0.813 UI. The statistical eye turns noise into time by the least slope
 at the threshold, and the shrink lowers that slope: 2.6 V/ns at weights 0.3 and 3, 3.5 V/ns at 0.3 and 0.3, and
 5.5 V/ns at 0.1 and 1 (fits in Python on the tt far-end deck of that run). The write margin is therefore
