@@ -1,7 +1,6 @@
 """Block decks of the model"""
 
 import json
-import re
 import resource
 import subprocess
 import sys
@@ -10,17 +9,19 @@ from pathlib import Path
 import numpy as np
 from scipy import sparse
 from scipy.sparse import linalg as sparse_linalg
-from scipy.interpolate import PchipInterpolator
 
 ROOT = Path(__file__).resolve().parent.parent
 for path in (ROOT, ROOT / "benches"):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import duty_trim  # noqa: E402
 import lanedecks  # noqa: E402
+import zq_calibration  # noqa: E402
 from lanedecks import NEIGHBOUR_EDGE, START, STROBE, UI  # noqa: E402
 from model import compare, eye, read, view  # noqa: E402
 from model.edges import EdgePair, SerialEdges, runs_before, waveform  # noqa: E402
+from slicerdecks import SLICER_STEP, TRIM_MAGNITUDES, VREF_CODE, offset_deck, trim_tables, trip_points  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
 from zss.prbs import prbs7  # noqa: E402
 from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line  # noqa: E402
@@ -28,7 +29,6 @@ from zss.stimulus import level_line, pwl_bits, pwl_clock, pwl_line  # noqa: E402
 WORKERS = 3
 GRID = 0.5e-12
 MEMORY_EDGE = 20e-12
-VREF_CODE = 32
 DELAY_CODES = read.SIMULATED_CODES
 DRIFT_CODES = (0, 128, 255)
 OTHER_TEMPERATURE = {"ss": {0: 105, 105: 0}, "ff": {0: 105, 105: 0}}
@@ -38,12 +38,15 @@ OTHER_TEMPERATURE = {"ss": {0: 105, 105: 0}, "ff": {0: 105, 105: 0}}
 CODE_PERIODS = 4
 CODE_ADVANCE = STROBE
 
-# The write edges are fitted to four periods of PRBS7 (127 bits each, from another seed than the
-# lane's), so every pattern of seven bits starts once at each of the serialiser's four bit positions;
-# each response settles within its span. Elsewhere runs of bits let each edge settle before the next
-# one starts.
-WRITE_BITS = 4 * 127
-WRITE_SEED = 0x41
+# The write edges are fitted to a pattern that holds every change of the fit (each bit position, run
+# class and direction) exactly WRITE_COPIES times, 172 bits in all. It leaves more unknowns than bits at
+# each instant of the UI, so the responses of one direction are drawn towards their mean with weight
+# WRITE_SHRINK, and harder in the UI before their change, which at ss_0c and ss_105c did not settle
+# otherwise. Elsewhere runs of bits let each edge settle before the next one starts.
+WRITE_COPIES = 2
+WRITE_SEED = 0
+WRITE_SHRINK = 0.3
+WRITE_LEAD_SHRINK = 3.0
 DRIVER_SPAN = 3 * UI
 FAR_SPAN = 5 * UI
 FIT_STEP = 1e-12
@@ -58,13 +61,6 @@ RUN_CLASSES = 4
 FIT_LEAD = UI
 CROSSTALK_RUN = 5
 READ_RUN = 5
-
-# Trim magnitudes simulated with each sign, and the bisection that finds each trip point
-TRIM_MAGNITUDES = (0, 16, 63)
-TRIM_STEPS = 9
-TRIM_SPAN = 0.25
-SLICER_PERIOD = 2 * UI
-SLICER_STEP = 2e-12
 
 # The varactor line stops on a 4 ps maximum step at ff_0c ("timestep too small"), so its decks take 3 ps
 LINE_STEP = 3e-12
@@ -121,6 +117,52 @@ def prbs_pattern(count, seed, lead=8, tail=6):
     return bits + [0] * (-len(bits) % 4)
 
 
+def change_slots(bits, positions=POSITIONS, runs=RUN_CLASSES):
+    """The fit's slot of each change of bits, as (bit index, slot); slot 2*(runs*position + class) is a
+    rising change and the next one a falling change, class 0 following a single bit."""
+    bits = np.asarray(bits)
+    changes = np.nonzero(np.diff(bits))[0] + 1
+    classes = np.minimum(runs_before(bits), runs)[changes] - 1
+    return changes, 2 * (runs * (changes % positions) + classes) + (bits[changes] == 0)
+
+
+def covering_pattern(copies=WRITE_COPIES, seed=WRITE_SEED, lead=8, tail=6):
+    """Zeros, runs of ones and zeros that hold every slot of the fit exactly copies times, and zeros
+    again, whole nibbles.
+
+    Runs of one to four bits are drawn at random among those whose change is still needed; a draw
+    that gets stuck starts again.
+    """
+    generator = np.random.default_rng(seed)
+    slots = 2 * POSITIONS * RUN_CLASSES
+
+    def slot(end, run, level):
+        return 2 * (RUN_CLASSES * (end % POSITIONS) + min(run, RUN_CLASSES) - 1) + level
+
+    # Start over until every slot is met and the last change falls
+    while True:
+        needed = np.full(slots, copies)
+        needed[slot(lead, RUN_CLASSES, 0)] -= 1
+        end, level, runs = lead, 1, []
+        while needed.sum() > 0:
+            choices = [run for run in range(1, RUN_CLASSES + 1) if needed[slot(end + run, run, level)] > 0]
+            if not choices:
+                break
+            run = int(generator.choice(choices))
+            needed[slot(end + run, run, level)] -= 1
+            runs.append(run)
+            end += run
+            level ^= 1
+        if needed.sum() == 0 and level == 0:
+            break
+
+    bits = [0] * lead
+    for index, run in enumerate(runs):
+        bits += [1 - index % 2] * run
+    bits += [0] * tail
+    return bits + [0] * (-len(bits) % 4)
+
+
 def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
     """The one rising and one falling response that fit a waveform of a bit stream best, as an EdgePair.
 
@@ -130,7 +172,7 @@ def fitted_edges(times, values, bits, start, ui, span, step=FIT_STEP):
 
 
 def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, runs=RUN_CLASSES, lead=0.0,
-                  step=FIT_STEP):
+                  step=FIT_STEP, shrink=0.0, lead_shrink=0.0):
     """The rising and falling responses of each bit position and run class that fit a waveform best.
 
     The waveform is taken as the double-edge superposition of the bits (bit k begins at start + k*ui,
@@ -138,16 +180,19 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
     position k mod positions and of the run of equal bits before it (1 to runs, the last class
     holding longer runs too), zero until lead before the change and settled span after it. Every
     response settles to one swing. The responses on a grid of step, the low level and the swing are the
-    least-squares solution over the whole waveform from the start of bit 0. Returns SerialEdges.
+    least-squares solution over the whole waveform from the start of bit 0. With shrink, each
+    response also pays shrink times its squared distance from the mean of its direction's responses,
+    which pins down responses that the bits alone leave loose; lead_shrink replaces shrink before the
+    change. Returns SerialEdges.
     """
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < 8 or not np.all(np.isin(bits, (0, 1))) or bits[0] != 0:
         raise BlocksError("a fit needs eight or more bits of 0 and 1, the first 0")
     if positions < 1 or runs < 1:
         raise BlocksError("a fit needs one or more bit positions and run classes")
-    changes = np.nonzero(np.diff(bits))[0] + 1
-    classes = np.minimum(runs_before(bits), runs)[changes] - 1
-    slots = 2 * (runs * (changes % positions) + classes) + (bits[changes] == 0)
+    if not (shrink >= 0 and lead_shrink >= 0):
+        raise BlocksError("a fit's shrink weights must be 0 or more")
+    changes, slots = change_slots(bits, positions, runs)
     for slot in range(2 * positions * runs):
         if not np.any(slots == slot):
             raise BlocksError("the bits hold no %s change at position %d after a run of %d%s" % (
@@ -178,8 +223,23 @@ def fitted_serial(times, values, bits, start, ui, span, positions=POSITIONS, run
         columns += [offset + whole, offset + whole[~last] + 1, np.ones(np.count_nonzero(last), dtype=int),
                     np.ones(beyond.size, dtype=int)]
         weights += [1.0 - part, part[~last], settled * part[last], np.full(beyond.size, settled)]
+
+    # Shrink rows: each response point less the mean of its direction's, times the root of its weight
+    count = grid.size
+    if shrink > 0 or lead_shrink > 0:
+        members = positions * runs
+        index = np.arange(points)
+        root = np.sqrt(np.where(index * step < lead, lead_shrink, shrink))
+        for direction in range(2):
+            first = 2 + points * (direction + 2 * np.arange(members))
+            for slot_first in first:
+                rows += [count + index] * (members + 1)
+                columns += [column + index for column in first] + [slot_first + index]
+                weights += [-root / members] * members + [root]
+                count += points
+        observed = np.concatenate((observed, np.zeros(count - grid.size)))
     design = sparse.csr_matrix((np.concatenate(weights), (np.concatenate(rows), np.concatenate(columns))),
-                               shape=(grid.size, 2 + 2 * positions * runs * points))
+                               shape=(count, 2 + 2 * positions * runs * points))
 
     # The normal equations are sparse, as each response meets only the changes near its own
     try:
@@ -470,115 +530,6 @@ def sweep_decisions(table, vdd, vref, dq, clock, output, rising, first, count):
     return nearest - instants, decisions
 
 
-# Slicer offset
-
-def offset_deck(conditions, codes, cells=None, centres=None, steps=TRIM_STEPS, first_step=TRIM_SPAN / 4,
-                extra="", name="offset", tap=VREF_CODE):
-    """Slicers side by side, each on an input pair that a bench loop moves by halving steps.
-
-    codes are the deck's signed trims (a positive code sets tsign and raises the trip point), cells
-    the subcircuit of each slicer (zss_slicer by default) and centres the start of each DQ less Vref
-    (by default 0 at code 0 and 0.1 V towards the trip point otherwise). After each decision the loop
-    steps its input towards the trip point, starting at first_step, so the input after the last step
-    is the trip point within the last step. The loop is bench stimulus: its behavioural current
-    source charges a 1 pF store that sets the difference of DQ and Vref. Both move about the Vref
-    tap, so the trim acts at the common mode of calibration, where DQ is tied to Vref; moving DQ
-    alone shifts the common mode with the trip point and bends the trim's curve. Vref is driven
-    through 100 ohm, so that it settles between decisions; through the 1 kohm of the Vref ladder
-    it lagged each step and moved the trip points by up to 3 mV. extra holds lines such as the
-    .include of the cells, name names the data file and tap is the Vref tap.
-    """
-    vdd = conditions["vdd"]
-    level = lanedecks.vref_level(vdd, tap)
-    cells = cells or ["zss_slicer"] * len(codes)
-    if centres is None:
-        centres = [0.0 if code == 0 else np.sign(code) * (TRIM_SPAN / 2 - 0.025) for code in codes]
-    if not len(cells) == len(centres) == len(codes):
-        raise BlocksError("one cell and one centre for each trim code")
-    # The slicers decide once before the loop's first decision. The first decision after the start
-    # came out the same way on every slicer at ss_0c with doubled wire loads, so each loop stepped
-    # away from a trip point just inside its start and ended at the start.
-    deck = "* slicer offset against trim\n" + ngspice.preamble(conditions)
-    deck += lanedecks.include_bench() + extra + lanedecks.supplies(["slicer"])
-    deck += lanedecks.held("zero", False) + lanedecks.held("one", True) + lanedecks.held("cal", False)
-    text, first, stop = loop_sources(vdd, steps, first_step)
-    deck += text
-    for index, (code, cell, centre) in enumerate(zip(codes, cells, centres)):
-        magnitude = " ".join("one" if (abs(code) >> bit) & 1 else "zero" for bit in range(5, -1, -1))
-        deck += loop_inputs(index, vdd, level, centre, 25, "100f")
-        deck += "xslicer{0} dq{0} ref{0} clk{0} cal {1} {2} q{0} qb{0} vdd_slicer 0 {3}\n".format(
-            index, "one" if code >= 0 else "zero", magnitude, cell)
-    vectors = ["v(diff%d)" % index for index in range(len(codes))] + ["v(clk_src)"]
-    return deck + lanedecks.control(stop, vectors, name, SLICER_STEP), first
-
-
-def loop_sources(vdd, steps, first_step):
-    """The clock of a trip-point loop, a decision a slicer period, and its step pulses between decisions,
-    each moving the stores by half the one before; (text, first decision, stop)."""
-    first = 60e-12 + SLICER_PERIOD
-    stop = first + steps * SLICER_PERIOD
-    text = pwl_line("clk", "clk_src", pwl_clock(SLICER_PERIOD, first - SLICER_PERIOD, stop, 0.0, vdd, 10e-12))
-    points = [(0.0, 0.0)]
-    for step in range(steps):
-        begin = first + step * SLICER_PERIOD + 0.52 * SLICER_PERIOD
-        amps = first_step / 2 ** step * 1e-12 / 42e-12
-        points += [(begin, 0.0), (begin + 2e-12, amps), (begin + 42e-12, amps), (begin + 44e-12, 0.0)]
-    return text + pwl_line("step", "step", points), first, stop
-
-
-def loop_inputs(index, vdd, common, centre, dq_ohm, ref_farads):
-    """One comparator's store, which the loop steps towards its trip point, and the input pair about
-    common that it sets (dq through dq_ohm, ref with ref_farads scaled by cscale), with its clock."""
-    return ("Cstore{0} store{0} 0 1p\nRstore{0} store{0} 0 1e12\n"
-            "Bstore{0} 0 store{0} I = 'v(step) * (v(q{0}) > {1:g} ? -1 : 1)'\n"
-            "Ediff{0} diff{0} 0 VOL = '{2:g} + v(store{0})'\n"
-            "Edq{0} dq{0}_src 0 VOL = '{3:g} + v(diff{0}) / 2'\nRdq{0} dq{0}_src dq{0} {4:g}\n"
-            "Cdq{0} dq{0} 0 150f\n"
-            "Eref{0} ref{0}_src 0 VOL = '{3:g} - v(diff{0}) / 2'\nRref{0} ref{0}_src ref{0} 100\n"
-            "Cref{0} ref{0} 0 {{{5}*cscale}}\nRclk{0} clk_src clk{0} 100\n"
-            .format(index, vdd / 2, centre, common, dq_ohm, ref_farads))
-
-
-def trip_points(table, count, first, steps=TRIM_STEPS):
-    """Each slicer's trip point, DQ less Vref, once the last step has settled."""
-    instant = first + (steps - 0.1) * SLICER_PERIOD
-    return np.array([float(measure.sample(table["time"], table["v(diff%d)" % index], [instant])[0])
-                     for index in range(count)])
-
-
-def trim_tables(magnitudes, positive, negative):
-    """The view's trim tables and untrimmed offset from the trip points of a few trim magnitudes.
-
-    positive and negative are the trip points (input less vref where the decision turns to 1) at
-    those magnitudes with tsign high and low; both start at magnitude 0. The view holds the offset
-    that each code adds to the input, so a positive offset makes the slicer decide 1 at vref: the
-    offset is minus the trip point. tsign high raises the trip point and is the logic's negative
-    code (bit 6 of its trim), so trim_neg_mv holds the negative offsets of tsign high and trim_mv the
-    positive ones of tsign low. Each code adds one unit of capacitance, so the trip point follows a
-    smooth monotonic curve in code: a monotone cubic through the simulated magnitudes.
-    Returns (trim_mv table, trim_neg_mv table, untrimmed offset), in volts.
-    """
-    magnitudes = np.asarray(magnitudes, dtype=float)
-    positive = np.asarray(positive, dtype=float)
-    negative = np.asarray(negative, dtype=float)
-    if magnitudes.ndim != 1 or magnitudes.size < 3 or magnitudes[0] != 0 or magnitudes[-1] != 63 \
-            or np.any(np.diff(magnitudes) <= 0):
-        raise BlocksError("trim magnitudes must rise from 0 to 63")
-    if positive.shape != magnitudes.shape or negative.shape != magnitudes.shape:
-        raise BlocksError("one trip point for each magnitude and sign")
-    if not (np.all(np.isfinite(positive)) and np.all(np.isfinite(negative))):
-        raise BlocksError("trip points must be finite")
-    trip = (positive[0] + negative[0]) / 2
-    up, down = positive - trip, trip - negative
-    for name, values in (("positive", up), ("negative", down)):
-        if np.any(np.diff(values) <= 0):
-            raise BlocksError("the %s trim does not move the trip point monotonically: %s mV"
-                              % (name, np.round(values * 1e3, 2)))
-    codes = np.arange(64)
-    up[0] = down[0] = 0.0
-    return PchipInterpolator(magnitudes, down)(codes), -PchipInterpolator(magnitudes, up)(codes), float(-trip)
-
-
 # Model phase
 
 def children_cpu():
@@ -586,17 +537,18 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def simulate(conditions, folder, drive, drift=True):
+def simulate(conditions, folder, drive, drift=True, driver=True):
     """Every block deck of the model at the corner with the write side's codes; returns the measured
     responses and timings.
 
-    With drift, the strobe timing is also simulated at the other end of the temperature range.
+    With drift, the strobe timing is also simulated at the other end of the temperature range. With
+    driver, the driver alone into its fixed load is simulated too, which only the lane's overlay needs.
     """
     vdd, vmem = conditions["vdd"], conditions["vmem"]
     folder = Path(folder)
 
     # Patterns
-    write_bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
+    write_bits = covering_pattern()
     quiet = np.zeros(len(write_bits) + 4, dtype=int)
     neighbour_a, neighbour_b, _, _ = crosstalk_pattern(CROSSTALK_RUN)
     (read_dq, read_a, read_b), read_changes = read_pattern(READ_RUN)
@@ -606,19 +558,20 @@ def simulate(conditions, folder, drive, drift=True):
     # Longest decks first
     strobe, strobe_name = strobe_deck(conditions)
     offset, offset_first = offset_deck(conditions, signed)
-    jobs = [(strobe, strobe_name, folder / "strobe")]
+    jobs = [(write_deck(conditions, drive, write_bits, quiet, quiet, "far"), "far", folder / "far")]
+    if driver:
+        jobs.append((lanedecks.driver_deck(conditions, drive, write_bits, fixed_load)[0], "driver", folder / "driver"))
+    jobs.append((strobe, strobe_name, folder / "strobe"))
     if other is not None:
         other_deck, other_name = strobe_deck(conditions, DRIFT_CODES, other)
         jobs.append((other_deck, other_name, folder / "strobe"))
     jobs += [(offset, "offset", folder / "offset"),
-             (write_deck(conditions, drive, write_bits, quiet, quiet, "far"), "far", folder / "far"),
-             (lanedecks.driver_deck(conditions, drive, write_bits, fixed_load)[0], "driver", folder / "driver"),
              (write_deck(conditions, drive, np.zeros(len(neighbour_a), dtype=int), neighbour_a, neighbour_b,
                          "crosstalk"), "crosstalk", folder / "crosstalk"),
              (read_deck(conditions, drive, read_dq, read_a, read_b), "read", folder / "read")]
     lanedecks.run_decks(jobs, "blocks", WORKERS)
 
-    driver, far, crosstalk = write_edges(folder)
+    alone, far, crosstalk = write_edges(folder, driver=driver)
 
     # Read edges from the die's launch
     skew = lanedecks.READ_SKEW_UI * UI
@@ -662,24 +615,28 @@ def simulate(conditions, folder, drive, drift=True):
             apertures[temperature].append(flip_lag(found, decisions, np.full(len(lags), 0 if rising else 1)))
     drift = None if other is None else (other, rise_other, fall_other, apertures[other])
 
-    return {"drive": drive, "driver": driver, "far": far, "crosstalk": crosstalk,
+    return {"drive": drive, "driver": alone, "far": far, "crosstalk": crosstalk,
             "read": read_edges, "rise": rise, "fall": fall, "flight": flight, "drift": drift,
             "trims": trims, "trips": dict(zip(signed, trips)), "apertures": apertures[None], "edge_2080": edge_2080}
 
 
-def write_edges(folder):
-    """The driver's, the far end's and each neighbour's edges from the write decks in folder, each from
-    the start of its bit."""
-    bits = prbs_pattern(WRITE_BITS, WRITE_SEED)
-    table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
-    driver = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD)
+def write_edges(folder, driver=True, bits=None, shrink=WRITE_SHRINK, lead_shrink=WRITE_LEAD_SHRINK):
+    """The driver's (None without driver), the far end's and each neighbour's edges from the write decks
+    in folder, each from the start of its bit; bits are the write decks' pattern."""
+    bits = covering_pattern() if bits is None else bits
+    fitted = None
+    if driver:
+        table = ngspice.read_table(Path(folder) / "driver" / "driver.dat")
+        fitted = fitted_serial(table["time"], table["v(pad)"], bits, START, UI, DRIVER_SPAN, lead=FIT_LEAD, shrink=shrink,
+                               lead_shrink=lead_shrink)
     table = ngspice.read_table(Path(folder) / "far" / "far.dat")
-    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD)
+    far = fitted_serial(table["time"], table["v(dq_far)"], bits, START, UI, FAR_SPAN, lead=FIT_LEAD, shrink=shrink,
+                               lead_shrink=lead_shrink)
     table = ngspice.read_table(Path(folder) / "crosstalk" / "crosstalk.dat")
     crosstalk = [edge_pair(table["time"], table["v(dq_far)"], bit_changes(changes, lanedecks.neighbour_start(index)),
                            0.0, CROSSTALK_RUN * UI, quiet=True)
                  for index, changes in enumerate(crosstalk_pattern(CROSSTALK_RUN)[2:])]
-    return driver, far, crosstalk
+    return fitted, far, crosstalk
 
 
 def edge_time(edges, low, high):
@@ -770,17 +727,13 @@ def lane_codes(state):
 def write_codes(conditions, folder):
     """Driver and duty codes that the logic's ZQ calibration and duty trim find on this corner's own
     block runs."""
-    # Import here, because both benches take the slicer's offset decks from this module
-    import duty
-    import zq
-
     folder = Path(folder)
-    drive = zq.zq_codes(conditions, folder / "zq")
+    drive = zq_calibration.zq_codes(conditions, folder / "zq")
 
     # A duty trim that fails leaves the reset code, as the logic does, and the write eye shows the rest
     try:
-        drive["duty"] = duty.duty_code(conditions, folder / "duty", drive)
-    except duty.DutyError as error:
+        drive["duty"] = duty_trim.duty_code(conditions, folder / "duty", drive)
+    except duty_trim.DutyError as error:
         print("blocks: the duty trim failed (%s), so the write side keeps duty code %d" % (
             error, lanedecks.RESET_DRIVE["duty"]), flush=True)
         drive["duty"] = lanedecks.RESET_DRIVE["duty"]
@@ -789,19 +742,19 @@ def write_codes(conditions, folder):
     return lanedecks.check_drive(drive)
 
 
-def model_phase(conditions, folder, sweep=True):
+def model_phase(conditions, folder, sweep=True, driver=False):
     """Simulate the blocks at the corner, build the model and its view, and train on it.
 
     With sweep, training also runs over a skew sweep for the worst training clocks, and the strobe
     is also timed at the other end of the temperature range for the margin after a drift; the lane
-    needs neither.
+    needs neither. With driver, the driver alone is simulated and fitted for the lane's overlay.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cpu = children_cpu()
     print("blocks: model phase at %s" % conditions["name"], flush=True)
     drive = write_codes(conditions, folder)
-    blocks = simulate(conditions, folder, drive, drift=sweep)
+    blocks = simulate(conditions, folder, drive, drift=sweep, driver=driver)
     blocks_cpu = children_cpu() - cpu
     print("blocks: decks took %.0f CPU-s" % blocks_cpu, flush=True)
 
@@ -926,6 +879,8 @@ def correlate(state, lane_result):
     """The model's driver, channel and eye against the transistor lane at the same corner."""
     blocks = state["blocks"]
     write = lane_result["write"]
+    if blocks["driver"] is None:
+        raise BlocksError("the model phase ran without the driver alone, which the overlay needs")
     driver = driver_overlay(blocks["driver"], lane_result["driver"])
     channel = channel_overlay(blocks["far"], blocks["crosstalk"], write)
     (model_height, model_width), (height, width) = eye_errors(blocks["far"], blocks["crosstalk"], write)
