@@ -45,6 +45,7 @@ between the blocks.
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -86,10 +87,13 @@ TRIP_LOOP = (8.5, 0.1)
 # above the forced ones at ff_105c, tap 34, trim 0, so the previous decision's input counts as well
 # as its sign.
 FORCE = 50e-3
-OPENING_FIRST = 8e-3
-LOOP_FIRST = 0.8e-3
-LOOP_TESTS = 4
 OPENING = 4
+
+# Trip loops as (opening groups of two tests, opening's first step, tests a combination, their first
+# step). The search ends within 0.05 mV of each trip point and reaches 1.55 mV past the opening's end.
+# The whole deck's second measurement starts each combination at the small deck's trip point.
+SEARCH = (3, 8e-3, 5, 0.8e-3)
+CHECK = (0, 0.0, 2, 0.1e-3)
 
 # Trip points to a tenth of a millivolt need ten times the default relative tolerance. At 1e-3 the
 # trip points at ff_0c, tap 34, trim -63 lay 1.25 mV from those at 1e-4, the slicer then took bits
@@ -103,11 +107,26 @@ STAGE_BITS = (0, 0, 1, 1, 0, 1, 1, 0)
 # Combinations by (decision parity, previous decision)
 COMBINATIONS = ((1, 1), (1, 0), (0, 1), (0, 0))
 
+# Decks side by side: three small decks, then the whole deck beside two replays
+WORKERS = 3
+REPLAYS = 2
+TEST_CURRENT = 5e-9
+
 # Behavioural trackers settle in 8 ps, within a precharge phase
 TRACK = 0.125
 
 # Whole periods at the end of the bench-clock run over which a slicer's current from Vref is averaged
 LOAD_PERIODS = 4
+
+# The small decks cut the read path at the delay line's last inner node, ahead of its output stage,
+# because the slicers' and divider's clock buffers load the output stage in turn (S1 of the design
+# review): the output stage is in the small deck, so that load acts through its real devices. The node
+# is recorded over the first periods of a whole read path and repeated by divided periods, followed
+# by a PWL within CLOCK_TOLERANCE; the whole deck's divided periods agree within SETTLED at its end.
+OUTPUT_NODES = {"na", "nt", "out", "outb"}
+RECORD_PERIODS = 6
+CLOCK_TOLERANCE = 2e-3
+SETTLED = 0.1e-12
 
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
 LEAD = 0.3e-9
@@ -141,6 +160,11 @@ def expected_trip(trim):
     return -0.11 * trim / 63
 
 
+# Fixed-seed mismatch on the clock buffers of both slicers and the divider, 15 mV sigma a device
+SIGMA = 0.015
+SEED_BASE = 7300
+BUFFERS = ("Nclk", "Nsample")
+
 # Input devices that carry a full-scale trim's offset, as (data side, reference side)
 INPUT_PAIRS = (("Nindata", "Ninref"), ("Npindata", "Npinref"))
 
@@ -160,13 +184,34 @@ def device_type(line):
     raise MeasurementError("no device type in the model of %s" % (words[0] if words else "an empty line"))
 
 
-def trimmed_cells(netlist_text, offsets):
+def buffer_draws(lines, indices, key):
+    """Threshold shifts of a cell's devices: a draw of SIGMA for each clock buffer device from the
+    fixed seed key, zero for the others; no key gives zeros."""
+    shifts = np.zeros(len(indices))
+    if key is None:
+        return shifts
+    buffers = [position for position, index in enumerate(indices) if lines[index].split()[0].startswith(BUFFERS)]
+    if not buffers:
+        raise MeasurementError("%s has no clock buffer devices" % lines[0].split()[1])
+    shifts[buffers] = mismatch.draw(list(key), len(buffers), SIGMA)
+    return shifts
+
+
+def divider_cells(netlist_text, keys):
+    """Dividers whose clock buffers carry the mismatch of each seed key, keys mapping cell names to keys."""
+    lines = mismatch.subckt(netlist_text, "zss_div2")
+    indices = mismatch.devices(lines)
+    return "".join(mismatch.with_mismatch(lines, cell, buffer_draws(lines, indices, key)) for cell, key in keys.items())
+
+
+def trimmed_cells(netlist_text, offsets, keys=None):
     """Slicers whose input pairs carry the offset that each trim cancels, as cells of their own.
 
     offsets maps a cell name to the trip point (DQ less Vref, calibration's common mode) that its
     trim sets on the slicer without mismatch. Every input device present takes half of it, with the
     sign that lowers the trip point on its data side and raises it on its reference side, so that
-    a second pair, or a PMOS one, shifts the trip point by the same amount.
+    a second pair, or a PMOS one, shifts the trip point by the same amount. keys, where given, maps
+    a cell name to the seed key of its clock buffers' mismatch.
     """
     lines = mismatch.subckt(netlist_text, "zss_slicer")
     indices = mismatch.devices(lines)
@@ -184,7 +229,7 @@ def trimmed_cells(netlist_text, offsets):
                 signs[position] = side * LOWERING[device_type(lines[indices[position]])]
     text = ""
     for cell, offset in offsets.items():
-        shifts = np.zeros(len(indices))
+        shifts = buffer_draws(lines, indices, (keys or {}).get(cell))
         for position, sign in signs.items():
             shifts[position] = sign * offset / 2
         text += mismatch.with_mismatch(lines, cell, shifts)
@@ -235,17 +280,18 @@ def rdqs_lines(vmem, stop):
             "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
 
 
-def decision_schedule(tests=LOOP_TESTS):
+def decision_schedule(plan=SEARCH):
     """One slicer's decisions from its first, as (kind, value) slots.
 
     kind is "force" with the sign of a large input, "start" for a test of the opening loop (value
     OPENING, its store), "test" with the combination it tests, or "stage" with the bit sent. Tests
     come in groups F+ T F- T, with one more forcing slot wherever a group's tests must move to the
-    other parity. The opening tests each combination once, then each combination's loop runs, and
-    the stage test follows.
+    other parity. The opening's groups test the combinations of divider state 1, 0 and 1 again, then
+    each combination's loop runs, and the stage test follows.
     """
-    if tests < 1:
-        raise MeasurementError("a trip loop needs one test or more")
+    groups, _, tests, _ = plan
+    if tests < 1 or not 0 <= groups <= 3:
+        raise MeasurementError("a trip loop needs one test or more and at most three opening groups")
     slots = []
 
     def group(parity, first, second):
@@ -253,7 +299,7 @@ def decision_schedule(tests=LOOP_TESTS):
             slots.append(("force", -1))
         slots.extend([("force", 1), first, ("force", -1), second])
 
-    for parity in (1, 0, 1):
+    for parity in (1, 0, 1)[:groups]:
         group(parity, ("start", OPENING), ("start", OPENING))
 
     # Interleave the combinations, so that a slow drift of Vref moves all four alike
@@ -264,8 +310,9 @@ def decision_schedule(tests=LOOP_TESTS):
     return slots
 
 
-def loop_steps(slots, first=LOOP_FIRST, opening=OPENING_FIRST):
+def loop_steps(slots, plan=SEARCH):
     """Step of each test slot, halving from its first over the tests of its store."""
+    _, opening, _, first = plan
     done = {}
     steps = {}
     for index, (kind, value) in enumerate(slots):
@@ -284,9 +331,9 @@ def slot_function(count, values):
     return "pwl(%s, %s)" % (count, ", ".join("%g, %.9g" % point for point in points))
 
 
-def stop_time():
+def stop_time(plan):
     # The line's insertion delay is under 0.8 ns at every corner
-    return LEAD + 0.8e-9 + (len(decision_schedule()) + 2) * STROBE
+    return LEAD + 0.8e-9 + (len(decision_schedule(plan)) + 2) * STROBE
 
 
 def run_line():
@@ -359,14 +406,16 @@ def mean_current(times, current, periods):
 VECTORS = ["clk", "clkb", "rise", "fall", "master", "masterb", "div", "divb", "q0", "q1", "q2", "q3",
            "din_r", "din_f", "din_r_src", "din_f_src", "count_r", "count_f", "vref", "xrise.sample", "xfall.sample"]
 VECTORS += ["store_%s%d" % (side, store) for side in "rf" for store in range(OPENING + 1)]
+RECORDED = ["xdly.n17", "clk", "clkb", "div"]
 
 
-def schedule_lines(side, clock, output, level, start, vdd, slots):
+def schedule_lines(side, clock, output, level, starts, vdd, slots, plan):
     """The bench's decision schedule on one slicer's input, from the first rising clock edge after run.
 
     A decision count steps at the start of each precharge. The input sits at the Vref tap's level plus
-    start and the forcing input, a combination's store, or 1 mV beyond the stores' extremes, as the
-    slot at the count says. Each store moves by its test's step during the precharge after the test.
+    the forcing input (about the opening's start), a combination's store, or 1 mV beyond the stores'
+    extremes, as the slot at the count says. Each store moves by its test's step during the precharge
+    after the test. starts maps each store (the combinations' and the opening's) to its first value.
     """
     half = vdd / 2
     count = "v(count_%s)" % side
@@ -386,13 +435,13 @@ Bcount_{s} 0 count_{s} I = '{g:g} * v(pre_{s}) * (v(next_{s}) - v(count_{s}))'
 
     # Store of the opening loop and of each combination, moved during the precharge after each of its
     # tests; the combinations' stores take the opening's until its last test has moved it
-    steps = loop_steps(slots)
-    opened = max(index for index, (kind, _) in enumerate(slots) if kind == "start") + 1
+    steps = loop_steps(slots, plan)
+    opened = max([index for index, (kind, _) in enumerate(slots) if kind == "start"], default=-2) + 1
     copy = slot_function(count, [float(index <= opened) for index in range(len(slots))])
     for store in range(OPENING + 1):
         mine = [index for index in steps if slots[index][1] == store]
         update = slot_function(count, [steps[index - 1] if index - 1 in mine else 0.0 for index in range(len(slots))])
-        names = dict(values, c=store, d=update, start=start)
+        names = dict(values, c=store, d=update, start=starts[store])
         names["t"] = "v(hold_{s}{c}) + {d} * tanh(40 * ({h:g} - v({q})))".format(**names)
         if store != OPENING:
             names["t"] = "{0} * v(store_{1}{2}) + (1 - {0}) * ({3})".format(copy, side, OPENING, names["t"])
@@ -409,7 +458,8 @@ Bhold_{s}{c} 0 hold_{s}{c} I = '{g:g} * v(eval_{s}) * (v(store_{s}{c}) - v(hold_
     stores = ["v(store_%s%d)" % (side, combo) for combo in range(4)]
     highest = "max(max(%s, %s), max(%s, %s))" % tuple(stores)
     lowest = "min(min(%s, %s), min(%s, %s))" % tuple(stores)
-    forced = slot_function(count, [start + FORCE * value if kind == "force" else 0.0 for kind, value in slots])
+    forced = slot_function(count, [starts[OPENING] + FORCE * value if kind == "force" else 0.0
+                                   for kind, value in slots])
     terms = [forced]
     for store in range(OPENING + 1):
         terms.append("%s * v(store_%s%d)" % (slot_function(count, [float(kind in ("start", "test") and value == store)
@@ -423,59 +473,126 @@ Bhold_{s}{c} 0 hold_{s}{c} I = '{g:g} * v(eval_{s}) * (v(store_{s}{c}) - v(hold_
     return text
 
 
-def product_deck(conditions, tap, trim, cell, trip, include, name, folder, load):
-    """The read path's clocks from the strobe model, both slicers on the bench's schedule, divider and stages.
+def output_stage(netlist_text):
+    """The delay line's output inverters and pass gate, a cell driven at the line's last inner node n17."""
+    lines = mismatch.subckt(netlist_text, "zss_dly")
+    body = []
+    for line in lines[1:-1]:
+        words = line.split()
+        nodes = words[1:5] if line[:1] in "Nn" else words[1:3] if line[:1] in "Cc" else []
+        if OUTPUT_NODES & set(nodes):
+            body.append(line)
+    used = {word for line in body for word in line.split()[1:5]}
+    if not OUTPUT_NODES | {"n17"} <= used:
+        raise MeasurementError("zss_dly has no output stage from n17 through %s" % ", ".join(sorted(OUTPUT_NODES)))
+    return ".subckt dly_output n17 out outb vdd vss\n%s\n.ends dly_output\n" % "\n".join(body)
 
-    The delay line's varactors stall the operating point, so the deck starts from zero with the
-    Vref ladder set at its own operating point, and settles before the strobe starts.
+
+def decimated(times, values, tolerance):
+    """Indices of the samples that a PWL needs to follow a waveform within tolerance."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = [0]
+    while keep[-1] < times.size - 1:
+        start = keep[-1]
+        end = start + 1
+        for candidate in range(start + 2, times.size):
+            span = slice(start + 1, candidate)
+            line = values[start] + (values[candidate] - values[start]) * (times[span] - times[start]) / (
+                times[candidate] - times[start])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end = candidate
+        keep.append(end)
+    return np.array(keep)
+
+
+def clock_points(times, values, stop):
+    """PWL points of a recorded clock node: the recording up to its last divided period, then that
+    period repeated to stop. The last two divided periods' rising crossings must agree."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = 2 * STROBE
+    rises = measure.crossings(times, values, 0.5 * (values.min() + values.max()), +1)
+    if rises.size < 5 or abs(rises[-1] - rises[-3] - period) > SETTLED or abs(rises[-2] - rises[-4] - period) > SETTLED:
+        raise MeasurementError("the recorded clock has not settled to the strobe period")
+    begin = times[-1] - period
+    head = np.nonzero(times <= begin)[0]
+    piece = np.nonzero(times >= begin)[0]
+    points = [(times[index], values[index]) for index in head[decimated(times[head], values[head], CLOCK_TOLERANCE)]]
+    shape = [(times[index] - begin, values[index]) for index in piece[decimated(times[piece], values[piece],
+                                                                                CLOCK_TOLERANCE)]]
+    repeat = 0
+    while begin + repeat * period < stop:
+        points += [(begin + repeat * period + offset, value) for offset, value in shape[1:]]
+        repeat += 1
+    return points
+
+
+def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vectors=VECTORS):
+    """Both slicers on the bench's schedule, the divider and the 1:2 stages of one case.
+
+    Without clock the deck is the whole read path from the memory's strobe model, which starts from
+    zero because the delay line's varactors stall the operating point. With clock, the (times, volts)
+    recorded at the delay line's last inner node, the deck holds only the line's output stage.
     """
     vdd = conditions["vdd"]
-    level = lanedecks.vref_level(vdd, tap)
-    stop = stop_time()
-    deck = "* slicer to stage timing\n" + ngspice.preamble(conditions) + lanedecks.include_bench() + include
-    deck += lanedecks.supplies(["dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
+    level = lanedecks.vref_level(vdd, case["tap"])
+    stop = stop or stop_time(plan)
+    whole = clock is None
+    deck = ("* slicer to stage timing, %s\n" % ("whole read path" if whole else "recorded clocks")
+            + ngspice.preamble(conditions) + lanedecks.include_bench() + ".include %s\n" % case["include"])
+    deck += lanedecks.supplies((["dqsrx", "load"] if whole else []) + ["dly", "vref", "slicer", "div", "des"])
 
     # Static controls from flop outputs
-    deck += "".join(lanedecks.held(node, high) for node, high in
-                    (("lclk", False), ("cal", False), ("en", True)))
-    deck += lanedecks.held_code("c", DELAY_CODE, 8) + lanedecks.held_code("v", tap, 6)
-    deck += lanedecks.held_trim("rsign", "r", trim) + lanedecks.held_trim("fsign", "f", trim)
+    deck += lanedecks.held("cal", False)
+    deck += lanedecks.held_trim("rsign", "r", case["trim"]) + lanedecks.held_trim("fsign", "f", case["trim"])
     deck += pwl_line("rstb", "rstb_in", [(0.0, vdd), (LEAD / 2, vdd), (LEAD / 2 + 10e-12, 0.0)])
     deck += "Xhrstb rstb_in rstb vdd 0 flop_output\n"
 
     # Strobe path
-    deck += rdqs_lines(conditions["vmem"], stop)
-    deck += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
-    for index in range(lanedecks.LOAD_STAGES):
-        deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
-    deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+    if whole:
+        deck += lanedecks.held("lclk", False) + lanedecks.held("en", True) + lanedecks.held_code("c", DELAY_CODE, 8)
+        deck += rdqs_lines(conditions["vmem"], stop)
+        deck += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
+        for index in range(lanedecks.LOAD_STAGES):
+            deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
+        deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+    else:
+        deck += pwl_line("n17", "n17", clock_points(*clock, stop))
+        deck += "xdly n17 clk clkb vdd_dly 0 dly_output\n"
+
+    # Vref at the ladder's operating point under both slicers' steady current, held there until the
+    # strobe starts: from the unloaded point it sagged 1.1 mV with a 3 ns time constant at ff_105c
+    # and moved every trip point with it
+    if whole:
+        deck += lanedecks.held_code("v", case["tap"], 6) + "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n"
+    else:
+        deck += "Vladder ladder 0 %.7g\nRladder ladder vref %.6g\n%s" % (
+            case["unloaded"], case["resistance"], case["decoupling"])
+    deck += lanedecks.vref_hold(case["loaded"], LEAD)
 
     # Slicers, divider and stages as in zss_rdpath, each slicer on its own input
-    # The ladder starts at its operating point under both slicers' steady current, as it has settled
-    # long before a read; from the unloaded point it sagged 1.1 mV with a 3 ns time constant at
-    # ff_105c and moved every trip point with it
-    start = lanedecks.vref_start(conditions, tap, "xvref", folder, load)
-    loaded = float(re.search(r"^\.ic v\(vref\)=(\S+)$", start, flags=re.MULTILINE).group(1))
-    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n" + lanedecks.vref_hold(loaded, LEAD)
-    deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % cell
-    deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % cell
-    deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n"
+    deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % case["rise"]
+    deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % case["fall"]
+    deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 %s\n" % case["divider"]
     deck += "xdesr rise master masterb q0 q2 vdd_des 0 zss_des2\nxdesf fall div divb q1 q3 vdd_des 0 zss_des2\n"
-    for index in range(4):
-        deck += "xflop%d 0 q%d qn%d vdd 0 %s\n" % (index, index, index, kitcells.FLOP)
+    if whole:
+        for index in range(4):
+            deck += "xflop%d 0 q%d qn%d vdd 0 %s\n" % (index, index, index, kitcells.FLOP)
 
     # Bench schedules on both slicers, DQ referenced to the tap's level
     deck += run_line()
-    slots = decision_schedule()
-    for side, (clock, output, _, _) in SIDES.items():
-        deck += schedule_lines(side, clock, output, level, trip, vdd, slots)
+    slots = decision_schedule(plan)
+    for side, (clock_node, output, _, _) in SIDES.items():
+        deck += schedule_lines(side, clock_node, output, level, starts[side], vdd, slots, plan)
     # Starting from zero, the slicers' input gates would take their charge from Vref
-    deck = deck.replace(".nodeset", ".ic") + start
+    deck = deck.replace(".nodeset", ".ic") + (case["ladder"] if whole else ".ic v(vref)=%.7g\n" % case["loaded"])
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
     # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
     # time step at tt, and at ff_0c all six did, four of them again at 3 ps
     step = lanedecks.read_step(conditions)
-    return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, step, uic=True)
+    return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in vectors], name, step, uic=True)
 
 
 def column(table, node):
@@ -528,13 +645,15 @@ def loop_trip(start, steps, results):
 def trip_combinations(combos, before, divider, results, steps, start):
     """Trip point of each combination from its loop's tests, and the state each one tested.
 
-    For test i, combos[i] is the combination the schedule gave it, before[i] the slicer's decision
+    start is where every loop began, or a list of each combination's start. For test i, combos[i] is the combination the schedule gave it, before[i] the slicer's decision
     ahead of it, divider[i] the divider's output at it (0 or 1), results[i] its decision and steps[i]
     its step. Returns {combination: (trip, divider, previous decision)}. Tests of one combination
     that disagree on the divider or the previous decision, two combinations that tested the same
     state, and a combination without tests all fail.
     """
     combos = np.asarray(combos, dtype=int)
+    if np.ndim(start) and np.shape(start) != (len(COMBINATIONS),):
+        raise MeasurementError("one start for each combination")
     arrays = [np.asarray(values) for values in (before, divider, results, steps)]
     if any(values.shape != combos.shape for values in arrays) or combos.ndim != 1:
         raise MeasurementError("one combination, previous decision, divider state, result and step a test")
@@ -551,7 +670,8 @@ def trip_combinations(combos, before, divider, results, steps, start):
         if state in [(divider_state, previous) for _, divider_state, previous in found.values()]:
             raise MeasurementError("two combinations tested divider %d after decision %d" % state)
         try:
-            found[combo] = (loop_trip(start, arrays[3][mine], arrays[2][mine]),) + state
+            begin = start[combo] if np.ndim(start) else start
+            found[combo] = (loop_trip(begin, arrays[3][mine], arrays[2][mine]),) + state
         except MeasurementError as error:
             raise MeasurementError("divider %d after decision %d: %s" % (state + (error,))) from None
     return found
@@ -616,12 +736,12 @@ def stage_errors(times, output, edges, instants, bits, vdd):
     return checked, wrong
 
 
-def judge_case(table, conditions, level):
-    """Trip points, stage test, raw windows and decision margin of both slicers in one product run."""
+def judge_case(table, conditions, level, plan=SEARCH):
+    """Trip points, stage test, raw windows and decision margin of both slicers in one run."""
     vdd = conditions["vdd"]
     times = table["time"]
-    slots = decision_schedule()
-    steps = loop_steps(slots)
+    slots = decision_schedule(plan)
+    steps = loop_steps(slots, plan)
     judged = len(slots)
     first_stage = [kind for kind, _ in slots].index("stage")
     figures = {}
@@ -640,14 +760,17 @@ def judge_case(table, conditions, level):
             if forced[0] != "force" or previous[index] != int(forced[1] > 0):
                 raise MeasurementError("%s decided %d before test %d, not the forced %s"
                                        % (name, previous[index], index, forced))
-        try:
-            start = loop_trip(float(column(table, "store_%s0" % side)[0]), [steps[index] for index in opening],
-                              decided[opening])
-        except MeasurementError as error:
-            raise MeasurementError("%s opening loop: %s" % (name, error)) from None
+        initial = [float(column(table, "store_%s%d" % (side, store))[0]) for store in range(OPENING + 1)]
+        start = initial[OPENING]
+        if opening:
+            try:
+                start = loop_trip(start, [steps[index] for index in opening], decided[opening])
+            except MeasurementError as error:
+                raise MeasurementError("%s opening loop: %s" % (name, error)) from None
+            initial = [start] * OPENING
         try:
             trips = trip_combinations([slots[index][1] for index in tests], previous[tests], divider[tests],
-                                      decided[tests], [steps[index] for index in tests], start)
+                                      decided[tests], [steps[index] for index in tests], initial[:OPENING])
         except MeasurementError as error:
             raise MeasurementError("%s: %s" % (name, error)) from None
         stage_start = instants[first_stage] - STROBE / 4
@@ -916,7 +1039,7 @@ def search(conditions, folder, recorded, raws):
             deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
             jobs.append((deck, name, folder))
             plans[label] = (name, plan, shifts)
-        lanedecks.run_decks(jobs, "stage_timing replay", 4)
+        lanedecks.run_decks(jobs, "stage_timing replay", REPLAYS)
         pending = {}
         for label, (name, plan, shifts) in plans.items():
             shifts, right, flops = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
@@ -941,92 +1064,169 @@ def search(conditions, folder, recorded, raws):
     raise MeasurementError("no replay sweep brackets the failure point of %s" % ", ".join(sorted(pending)))
 
 
+def ladder_source(conditions, tap, folder):
+    """The Vref ladder seen from its output: the unloaded tap voltage and the output resistance, from
+    operating points of zss_vref without load and with TEST_CURRENT drawn."""
+    levels = []
+    for current in (0.0, TEST_CURRENT):
+        lines = lanedecks.vref_start(conditions, tap, "xvref", folder, current)
+        levels.append(float(re.search(r"^\.ic v\(vref\)=(\S+)$", lines, flags=re.MULTILINE).group(1)))
+    resistance = (levels[0] - levels[1]) / TEST_CURRENT
+    if not 1e3 < resistance < 1e6:
+        raise MeasurementError("the Vref ladder's output resistance reads %.3g ohm" % resistance)
+    return levels[0], resistance
+
+
+def decoupling(netlist_text):
+    """zss_vref's capacitors on its output, as lines of a deck whose Vref node is vref."""
+    text = ""
+    for line in mismatch.subckt(netlist_text, "zss_vref"):
+        words = line.split()
+        if line[:1] in "Cc" and "vref" in words[1:3]:
+            if not set(words[1:3]) <= {"vref", "vss"}:
+                raise MeasurementError("%s ties Vref to a node other than vss" % words[0])
+            text += " ".join([words[0] + "_ladder"] + ["0" if node == "vss" else node for node in words[1:3]]
+                             + words[3:]) + "\n"
+    if not text:
+        raise MeasurementError("zss_vref has no capacitor on its output")
+    return text
+
+
 def main():
     conditions = ngspice.corner()
     folder = conditions["dir"] / "stage_timing"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = conditions["vdd"]
+    netlist = conditions["netlist"].read_text()
     taps = lanedecks.usable_taps(vdd)
     print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, %g mV beyond the worst trip point"
           % (conditions["name"], DELAY_CODE, taps, TRIMS, OVERDRIVE * 1e3), flush=True)
 
-    # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
+    # Offset that each full-scale trim cancels at calibration's common mode
     names = {case_name(tap, trim): (tap, trim) for tap in taps for trim in TRIMS}
     trimmed = [name for name, (_, trim) in names.items() if trim]
     lanedecks.run_deck(trip_deck(conditions, [names[name] for name in trimmed], "offsets"), "offsets", folder)
-    offsets = trip_points(ngspice.read_table(folder / "offsets.dat"), [expected_trip(names[name][1]) for name in trimmed],
-                          TRIP_LOOP, [str(index) for index in range(len(trimmed))])
-    cells = {name: "zss_slicer_%s" % name for name in trimmed}
-    include = folder / "trimmed_cells.sp"
-    include.write_text(trimmed_cells(conditions["netlist"].read_text(),
-                                     {cells[name]: offset for name, offset in zip(trimmed, offsets)}))
+    offsets = dict(zip(trimmed, trip_points(ngspice.read_table(folder / "offsets.dat"),
+                                            [expected_trip(names[name][1]) for name in trimmed], TRIP_LOOP,
+                                            [str(index) for index in range(len(trimmed))])))
     print("stage_timing: full-scale trims set %s" % ", ".join(
-        "%s %+.1f mV" % (name, offset * 1e3) for name, offset in zip(trimmed, offsets)), flush=True)
+        "%s %+.1f mV" % (name, offset * 1e3) for name, offset in offsets.items()), flush=True)
 
-    # What each slicer leaves with DQ moved alone, where the product run's loops start
-    extra = ".include %s\n" % include
-    deck = trip_deck(conditions, list(names.values()), "trips", [cells.get(name, "zss_slicer") for name in names], 1.0,
-                     extra)
+    # Each case's slicers carry that offset and, like its divider, its own seed's draw on every clock buffer
+    include = folder / "case_cells.sp"
+    slicers, keys, dividers, cases = {}, {}, {}, {}
+    for number, (name, (tap, trim)) in enumerate(names.items(), 1):
+        cases[name] = {"tap": tap, "trim": trim, "include": include, "divider": "zss_div2_%s" % name}
+        dividers[cases[name]["divider"]] = (SEED_BASE, number, 2)
+        for index, side in enumerate(("rise", "fall")):
+            cases[name][side] = "zss_slicer_%s_%s" % (name, side)
+            slicers[cases[name][side]] = offsets.get(name, 0.0)
+            keys[cases[name][side]] = (SEED_BASE, number, index)
+    include.write_text("* stage timing cells, generated by benches/stage_timing.py\n" + trimmed_cells(netlist, slicers, keys)
+                       + divider_cells(netlist, dividers) + output_stage(netlist))
+
+    # What each slicer leaves with DQ moved alone, where the loops start
+    deck = trip_deck(conditions, list(names.values()), "trips", [cases[name]["rise"] for name in names], 1.0,
+                     ".include %s\n" % include)
     lanedecks.run_deck(deck, "trips", folder)
     table = ngspice.read_table(folder / "trips.dat")
     trips = dict(zip(names, trip_points(table, [0.0] * len(names), TRIP_LOOP, [str(index) for index in range(len(names))])))
-    loads = {name: 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
-             for index, name in enumerate(names)}
     print("stage_timing: both slicers draw %s from Vref" % ", ".join(
-        "%s %.1f nA" % (name, load * 1e9) for name, load in loads.items()), flush=True)
-    print("stage_timing: trimmed slicers trip %s on the bench clock" % ", ".join(
+        "%s %.1f nA" % (name, 2e9 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS))
+        for index, name in enumerate(names)), flush=True)
+    print("stage_timing: slicers trip %s on the bench clock" % ", ".join(
         "%s %+.2f mV" % (name, trip * 1e3) for name, trip in trips.items()), flush=True)
 
-    # Product runs, one a tap and trim
-    jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), trips[name], extra, name,
-                          folder / ("vref_%s" % name), loads[name]), name, folder) for name, (tap, trim) in names.items()]
-    cases, tables = {}, {}
+    # Vref of each case at the ladder's operating point under both slicers' mean current; the small
+    # decks take the ladder as its unloaded tap voltage behind its output resistance and decoupling,
+    # because its pass gates carry nanoamperes, so it is linear there, and its 140 static devices
+    # cost a third of a small deck
+    capacitors = decoupling(netlist)
+    for index, (name, case) in enumerate(cases.items()):
+        load = 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
+        case["ladder"] = lanedecks.vref_start(conditions, case["tap"], "xvref", folder / ("vref_%s" % name), load)
+        case["loaded"] = float(re.search(r"^\.ic v\(vref\)=(\S+)$", case["ladder"], flags=re.MULTILINE).group(1))
+        case["unloaded"], case["resistance"] = ladder_source(conditions, case["tap"], folder / ("vref_%s" % name))
+        case["decoupling"] = capacitors
+        print("stage_timing: %s Vref %.3f mV off its tap, ladder %.1f kohm" % (
+            name, (case["loaded"] - lanedecks.vref_level(vdd, case["tap"])) * 1e3, case["resistance"] * 1e-3), flush=True)
+
+    # The first periods of the whole read path at the checked case give every small deck its clocks
+    check = case_name(taps[0], TRIMS[1])
+    starts = {name: {side: [trips[name]] * (OPENING + 1) for side in SIDES} for name in names}
+    lanedecks.run_deck(stage_deck(conditions, cases[check], SEARCH, starts[check], "record",
+                                  stop=LEAD + 0.8e-9 + RECORD_PERIODS * STROBE, vectors=RECORDED), "record", folder)
+    table = ngspice.read_table(folder / "record.dat")
+    clock = (table["time"], column(table, "xdly.n17"))
+
+    # Small decks, one a case
+    jobs = [(stage_deck(conditions, cases[name], SEARCH, starts[name], name, clock), name, folder) for name in names]
+    results, tables = {}, {}
 
     # Judge each case as its run ends, so that a slicer without a decision stops the bench there
     def judge(name, _):
         table = ngspice.read_table(folder / ("%s.dat" % name))
-        cases[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, names[name][0]))
+        results[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, names[name][0]))
         tables[name] = table
-        for side in SIDES:
-            figures = cases[name][side]
-            points = " ".join("%+.3f (div %d, after %d)" % (trip * 1e3, divider, previous)
-                              for trip, divider, previous in figures["trips"].values())
-            print("stage_timing: %s slicer %s trips %s mV off the tap" % (name, side.upper(), points), flush=True)
-            print("stage_timing: %s slicer %s decides %.1f ps before its evaluation ends, setup %.1f ps, "
-                  "hold %.1f ps, %d captures, %d wrong"
-                  % (name, side.upper(), figures["decision"] * 1e12, figures["setup"] * 1e12,
-                     figures["hold"] * 1e12, figures["checked"], figures["wrong"]), flush=True)
+        report(name, results[name])
 
-    # At most four decks at once, the machine's cores being shared
-    lanedecks.run_decks(jobs, "stage_timing product", 4, judge)
+    lanedecks.run_decks(jobs, "stage_timing small", WORKERS, judge)
 
-    # Worst raw window of each stage and side, and its failure point on a replay
-    raws, recorded = {}, {}
-    for stage in SIDES:
-        for side in ("setup", "hold"):
-            name, raw = worst(cases, stage, side)
-            label = "%s_%s" % (stage, side)
-            raws[label] = raw
-            recorded[label] = dict(tables[name], **{"start_%s" % stage: cases[name][stage]["start"]})
-            print("stage_timing: least %s window of stage %s is %.1f ps, in %s"
-                  % (side, stage.upper(), raw * 1e12, name), flush=True)
-    found = search(conditions, folder, recorded, raws)
+    # The checked case again on the whole read path, each loop from the small deck's trip point,
+    # beside the replays
+    starts = {side: [trip for trip, _, _ in results[check][side]["trips"].values()] for side in SIDES}
+    starts = {side: values + [np.mean(values)] for side, values in starts.items()}
+    deck = stage_deck(conditions, cases[check], CHECK, starts, "whole")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(lanedecks.run_deck, deck, "whole", folder)
+        # Worst raw window of each stage and side, and its failure point on a replay
+        raws, recorded = {}, {}
+        for stage in SIDES:
+            for side in ("setup", "hold"):
+                name, raw = worst(results, stage, side)
+                label = "%s_%s" % (stage, side)
+                raws[label] = raw
+                recorded[label] = dict(tables[name], **{"start_%s" % stage: results[name][stage]["start"]})
+                print("stage_timing: least %s window of stage %s is %.1f ps, in %s"
+                      % (side, stage.upper(), raw * 1e12, name), flush=True)
+        found = search(conditions, folder, recorded, raws)
+        whole.result()
+    again = judge_case(ngspice.read_table(folder / "whole.dat"), conditions, lanedecks.vref_level(vdd, taps[0]), CHECK)
+    report("%s whole" % check, again)
+    trip_error = max(abs(again[side]["trips"][combo][0] - results[check][side]["trips"][combo][0])
+                     for side in SIDES for combo in range(len(COMBINATIONS)))
+    decision_error = max(abs(again[side]["decision"] - results[check][side]["decision"]) for side in SIDES)
 
-    checked = sum(case[side]["checked"] for case in cases.values() for side in SIDES)
-    wrong = sum(case[side]["wrong"] for case in cases.values() for side in SIDES)
+    checked = sum(case[side]["checked"] for case in results.values() for side in SIDES)
+    wrong = sum(case[side]["wrong"] for case in results.values() for side in SIDES)
     spread = trip_spread({(name, side): [trip for trip, _, _ in case[side]["trips"].values()]
-                          for name, case in cases.items() for side in SIDES})
+                          for name, case in results.items() for side in SIDES})
     for label in sorted(found):
         print("%s_margin_ps = %.1f" % (label, found[label] * 1e12))
         print("%s_window_ps = %.1f" % (label, raws[label] * 1e12))
     print("stage_bits = %d" % checked)
     print("stage_errors = %d" % wrong)
-    print("vref_error_mv = %.3f" % max(abs(case["vref"]) * 1e3 for case in cases.values()))
+    print("vref_error_mv = %.3f" % max(abs(case["vref"]) * 1e3 for case in results.values()))
+    print("whole_trip_error_mv = %.3f" % (trip_error * 1e3))
+    print("whole_decision_error_ps = %.2f" % (decision_error * 1e12))
     print("trip_spread_mv = %.3f" % (spread * 1e3))
-    print("decision_margin_ps = %.1f" % (min(case[side]["decision"] for case in cases.values() for side in SIDES) * 1e12))
+    print("decision_margin_ps = %.1f" % (min(case[side]["decision"] for case in results.values() for side in SIDES)
+                                         * 1e12))
     print("margin_ps = %.1f" % (min(found.values()) * 1e12))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     return 0
+
+
+def report(name, figures):
+    """Progress lines of one case's trip points and stage test."""
+    for side in SIDES:
+        points = " ".join("%+.3f (div %d, after %d)" % (trip * 1e3, divider, previous)
+                          for trip, divider, previous in figures[side]["trips"].values())
+        print("stage_timing: %s slicer %s trips %s mV off the tap" % (name, side.upper(), points), flush=True)
+        print("stage_timing: %s slicer %s decides %.1f ps before its evaluation ends, setup %.1f ps, "
+              "hold %.1f ps, %d captures, %d wrong"
+              % (name, side.upper(), figures[side]["decision"] * 1e12, figures[side]["setup"] * 1e12,
+                 figures[side]["hold"] * 1e12, figures[side]["checked"], figures[side]["wrong"]), flush=True)
 
 
 if __name__ == "__main__":

@@ -207,8 +207,11 @@ def test_sweep_sits_about_the_prediction_and_widens_past_its_end():
 
 # Decision schedule and trip loops
 
+PLAN = (3, 2e-3, 3, 0.5e-3)
+
+
 def test_schedule_forces_the_decision_before_every_test():
-    slots = stage_timing.decision_schedule(3)
+    slots = stage_timing.decision_schedule(PLAN)
     tests = [index for index, (kind, _) in enumerate(slots) if kind == "test"]
     assert len(tests) == 12
     for index in tests:
@@ -222,11 +225,25 @@ def test_schedule_forces_the_decision_before_every_test():
                                                                        (1, -1)]
     assert max(opening) < min(tests)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.decision_schedule(0)
+        stage_timing.decision_schedule((3, 2e-3, 0, 0.5e-3))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decision_schedule((4, 2e-3, 3, 0.5e-3))
+
+
+def test_schedule_without_opening_forces_every_test():
+    slots = stage_timing.decision_schedule((0, 0.0, 2, 0.1e-3))
+    assert not [kind for kind, _ in slots if kind == "start"]
+    tests = [index for index, (kind, _) in enumerate(slots) if kind == "test"]
+    assert sorted(slots[index][1] for index in tests) == [0, 0, 1, 1, 2, 2, 3, 3]
+    for index in tests:
+        parity, previous = stage_timing.COMBINATIONS[slots[index][1]]
+        assert index % 2 == parity and slots[index - 1] == ("force", 1 if previous else -1)
+    steps = stage_timing.loop_steps(slots, (0, 0.0, 2, 0.1e-3))
+    assert sorted(steps.values()) == pytest.approx([0.05e-3] * 4 + [0.1e-3] * 4)
 
 
 def test_stage_bits_change_both_ways_at_both_parities_and_each_flop_takes_new_bits():
-    slots = stage_timing.decision_schedule(2)
+    slots = stage_timing.decision_schedule((3, 2e-3, 2, 0.5e-3))
     first = [kind for kind, _ in slots].index("stage")
     bits = [value for kind, value in slots if kind == "stage"][:len(stage_timing.STAGE_BITS)]
     changes = {((first + index) % 2, bits[index]) for index in range(1, len(bits)) if bits[index] != bits[index - 1]}
@@ -237,8 +254,8 @@ def test_stage_bits_change_both_ways_at_both_parities_and_each_flop_takes_new_bi
 
 
 def test_loop_steps_halve_for_each_combination():
-    slots = stage_timing.decision_schedule(3)
-    steps = stage_timing.loop_steps(slots, 0.5e-3, 2e-3)
+    slots = stage_timing.decision_schedule(PLAN)
+    steps = stage_timing.loop_steps(slots, PLAN)
     for combo in range(4):
         mine = [steps[index] for index in sorted(steps) if slots[index] == ("test", combo)]
         assert mine == pytest.approx([0.5e-3, 0.25e-3, 0.125e-3])
@@ -247,7 +264,7 @@ def test_loop_steps_halve_for_each_combination():
 
 
 def test_schedule_interleaves_the_combinations():
-    slots = stage_timing.decision_schedule(3)
+    slots = stage_timing.decision_schedule(PLAN)
     tests = [slots[index][1] for index, (kind, _) in enumerate(slots) if kind == "test"]
     for round_start in range(0, len(tests), 4):
         assert sorted(tests[round_start:round_start + 4]) == [0, 1, 2, 3]
@@ -302,6 +319,13 @@ def test_trip_combinations_from_a_loop_record():
     assert found[1] == pytest.approx((0.3e-3, 1, 0))
     assert found[2] == pytest.approx((-0.2e-3, 0, 1))
     assert found[3] == pytest.approx((0.4e-3, 0, 0))
+
+
+def test_trip_combinations_start_each_combination_at_its_own_point():
+    found = stage_timing.trip_combinations(*record(), [0.1e-3, 0.0, -0.1e-3, 0.2e-3])
+    assert [found[combo][0] for combo in range(4)] == pytest.approx([-0.1e-3, 0.2e-3, -0.4e-3, 0.5e-3])
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.trip_combinations(*record(), [0.1e-3, 0.0, -0.1e-3])
 
 
 def test_trip_combinations_reject_an_inexact_or_missing_combination():
@@ -427,3 +451,82 @@ def test_mean_current_averages_the_last_whole_periods():
         stage_timing.mean_current(times, current, 20)
     with pytest.raises(measure.MeasurementError):
         stage_timing.mean_current(times, current[:-1], 4)
+
+
+# Clock buffer mismatch, the delay line's output stage and the recorded clock
+
+DIVIDER = """.subckt zss_div2 clock clockb rstb q qb m mb vdd vss
+Nclkinvn clk_bar clock vss vss nmos_lvt l=20n nfin=2
+Nclkn clk clk_bar vss vss nmos_lvt l=20n nfin=8
+Nlatch q clk m vss nmos_lvt l=20n nfin=2
+.ends zss_div2
+"""
+
+
+def test_buffer_draws_shift_only_the_clock_buffers_and_follow_the_seed():
+    text = stage_timing.divider_cells(DIVIDER, {"one": (1, 2, 3), "two": (1, 2, 4), "three": (1, 2, 3)})
+    cells = text.split(".ends")
+    first, second, third = (shifts_of(cell) for cell in cells[:3])
+    assert first["Nlatch"] == 0.0 and first["Nclkinvn"] != 0.0 and first["Nclkn"] != 0.0
+    assert first == third and first != second
+    assert np.std([value for cell in (first, second) for name, value in cell.items() if name != "Nlatch"]) < 0.05
+    buffer = "Nsamplen sample clk_bar vss vss nmos_lvt l=20n nfin=20\n"
+    slicer = shifts_of(stage_timing.trimmed_cells(SLICER % buffer, {"cell": -0.08}, {"cell": (1, 2, 3)}))
+    assert slicer["Nsamplen"] != 0.0
+    slicer.pop("Nsamplen")
+    assert slicer == pytest.approx({"Ntail": 0.0, "Nindata": -0.04, "Ninref": 0.04})
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.divider_cells(DIVIDER.replace("Nclk", "Nbuf"), {"one": (1, 2, 3)})
+
+
+DELAY = """.subckt zss_dly in c0 out outb vdd vss
+Ns17_n n17 n16 vss vss nmos_rvt l=20n nfin=2
+Na_n na n17 vss vss nmos_rvt l=20n nfin=2
+Nout_n out na vss vss nmos_rvt l=20n nfin=4
+Npass_n n17 vdd nt vss nmos_rvt l=20n nfin=2
+Noutb_n outb nt vss vss nmos_rvt l=20n nfin=4
+Cn17 n17 vss {0.15f*wirex*cscale}
+Cout out vss {0.15f*wirex*cscale}
+.ends zss_dly
+"""
+
+
+def test_output_stage_takes_the_devices_after_n17():
+    text = stage_timing.output_stage(DELAY)
+    names = [line.split()[0] for line in text.splitlines()[1:-1]]
+    assert names == ["Na_n", "Nout_n", "Npass_n", "Noutb_n", "Cout"]
+    assert text.startswith(".subckt dly_output n17 out outb vdd vss")
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.output_stage(DELAY.replace("Noutb_n outb nt", "Noutb_n outc nt"))
+
+
+def test_decimated_keeps_the_corners_of_a_ramp():
+    times = np.linspace(0, 100e-12, 101)
+    wave = np.clip((times - 40e-12) / 20e-12, 0, 1) * VDD
+    keep = stage_timing.decimated(times, wave, 1e-3)
+    assert list(times[keep] * 1e12) == pytest.approx([0, 40, 60, 100])
+    fine = stage_timing.decimated(times, np.sin(times / 10e-12), 1e-3)
+    rebuilt = np.interp(times, times[fine], np.sin(times[fine] / 10e-12))
+    assert np.max(np.abs(rebuilt - np.sin(times / 10e-12))) <= 1e-3
+
+
+def test_clock_points_repeat_the_last_divided_period():
+    times = np.linspace(0, 8 * STROBE, 8001)
+    wave = square(times, np.arange(0.25, 8, 0.5) * STROBE)
+    points = np.array(stage_timing.clock_points(times, wave, 20 * STROBE))
+    assert np.all(np.diff(points[:, 0]) > 0) and points[-1, 0] >= 20 * STROBE
+    rises = measure.crossings(points[:, 0], points[:, 1], VDD / 2, +1)
+    assert np.diff(rises) == pytest.approx([STROBE] * (rises.size - 1), abs=0.01e-12)
+    assert rises.size == 20
+    late = square(times, np.arange(0.25, 8, 0.5) * STROBE + np.where(np.arange(0.25, 8, 0.5) > 6, 1e-12, 0))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.clock_points(times, late, 20 * STROBE)
+
+
+def test_decoupling_copies_the_output_capacitors():
+    ladder = ".subckt zss_vref v0 vref vdd vss\nR1 vdd vref 1k\nCdecouple vref vss {100f*cscale}\n.ends zss_vref\n"
+    assert stage_timing.decoupling(ladder) == "Cdecouple_ladder vref 0 {100f*cscale}\n"
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decoupling(ladder.replace("vref vss {100f", "vref tap3 {100f"))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.decoupling(ladder.replace("Cdecouple vref vss {100f*cscale}\n", ""))
