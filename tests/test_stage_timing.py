@@ -14,6 +14,7 @@ SPEC = importlib.util.spec_from_file_location("stage_timing", ROOT / "benches" /
 stage_timing = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(stage_timing)
 
+import stagereplay  # noqa: E402
 from zss import measure, ngspice  # noqa: E402
 from zss.stimulus import pwl_strobe  # noqa: E402
 
@@ -59,12 +60,12 @@ def test_worst_case_in_both_orders():
 def test_failure_shift_finds_the_last_right_bit():
     shifts = np.arange(0, 10) * 1e-12
     right = shifts < 6.5e-12
-    assert stage_timing.failure_shift(shifts, right) == pytest.approx((6e-12, 7e-12))
+    assert stagereplay.failure_shift(shifts, right) == pytest.approx((6e-12, 7e-12))
 
 
 def test_failure_shift_takes_the_first_wrong_bit():
     shifts = np.arange(0, 6) * 1e-12
-    assert stage_timing.failure_shift(shifts, [1, 1, 0, 1, 0, 0]) == pytest.approx((1e-12, 2e-12))
+    assert stagereplay.failure_shift(shifts, [1, 1, 0, 1, 0, 0]) == pytest.approx((1e-12, 2e-12))
 
 
 @pytest.mark.parametrize("shifts, right", [
@@ -76,7 +77,7 @@ def test_failure_shift_takes_the_first_wrong_bit():
 ])
 def test_failure_shift_rejects_what_finds_no_failure_point(shifts, right):
     with pytest.raises(measure.MeasurementError):
-        stage_timing.failure_shift(shifts, right)
+        stagereplay.failure_shift(shifts, right)
 
 
 def test_stage_errors_compare_with_the_decision_before_each_edge():
@@ -95,43 +96,43 @@ def test_tiled_repeats_one_period():
     times = np.linspace(0, 2e-9, 4001)
     wave = VDD * (np.sin(2 * np.pi * times / 500e-12) > 0)
     start = 125e-12
-    tiled_times, tiled = stage_timing.tiled(times, wave, start, 500e-12, 3)
+    tiled_times, tiled = stagereplay.tiled(times, wave, start, 500e-12, 3)
     assert tiled_times[-1] < 1.5e-9
     rises = measure.crossings(tiled_times, tiled, VDD / 2, +1)
     assert np.diff(rises) == pytest.approx([500e-12, 500e-12], abs=1e-12)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.tiled(times, wave, start, 300e-12, 3)
+        stagereplay.tiled(times, wave, start, 300e-12, 3)
 
 
 def test_data_points_put_each_edge_on_its_crossing():
     times = np.linspace(0, 1e-9, 2001)
     wave = square(times, [300e-12, 600e-12])
-    assert stage_timing.REPLAY_GRID <= 2e-12
-    rising = stage_timing.edge_shape(times, wave, 300e-12)
-    falling = stage_timing.edge_shape(times, wave, 600e-12)
-    points = stage_timing.data_points([0, 0, 1, 1, 0], [0.0, 0.0, 1.0e-9, 0.0, 1.5e-9], rising, falling)
+    assert stagereplay.REPLAY_GRID <= 2e-12
+    rising = stagereplay.edge_shape(times, wave, 300e-12)
+    falling = stagereplay.edge_shape(times, wave, 600e-12)
+    points = stagereplay.data_points([0, 0, 1, 1, 0], [0.0, 0.0, 1.0e-9, 0.0, 1.5e-9], rising, falling)
     replay_times, replay = (np.array(values) for values in zip(*points))
     assert measure.crossings(replay_times, replay, VDD / 2, +1) == pytest.approx([1.0e-9], abs=0.2e-12)
     assert measure.crossings(replay_times, replay, VDD / 2, -1) == pytest.approx([1.5e-9], abs=0.2e-12)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.data_points([0, 1, 0], [0.0, 1.0e-9, 1.02e-9], rising, falling)
+        stagereplay.data_points([0, 1, 0], [0.0, 1.0e-9, 1.02e-9], rising, falling)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.data_points([0, 2], [0.0, 1.0e-9], rising, falling)
+        stagereplay.data_points([0, 2], [0.0, 1.0e-9], rising, falling)
 
 
 def test_replay_plan_moves_setup_later_and_hold_earlier():
     edges = np.arange(18) * STROBE + 1e-9
-    bits, crossings, tests = stage_timing.replay_plan(edges, "setup", 30e-12, [0.0, 5e-12, 10e-12])
+    bits, crossings, tests = stagereplay.replay_plan(edges, "setup", 30e-12, [0.0, 5e-12, 10e-12])
     assert list(bits[:6]) == [0, 0, 1, 1, 1, 0]
     assert [index for index, _ in tests] == [8, 11, 14]
     assert crossings[2] == pytest.approx(edges[2] - STROBE / 2)
     assert crossings[8] == pytest.approx(edges[8] - 30e-12)
     assert crossings[14] == pytest.approx(edges[14] - 20e-12)
-    bits, crossings, tests = stage_timing.replay_plan(edges, "hold", 100e-12, [0.0, 5e-12, 10e-12])
+    bits, crossings, tests = stagereplay.replay_plan(edges, "hold", 100e-12, [0.0, 5e-12, 10e-12])
     assert [index for index, _ in tests] == [7, 10, 13]
     assert crossings[11] == pytest.approx(edges[10] + 95e-12)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.replay_plan(edges[:12], "setup", 30e-12, [0.0, 1e-12, 2e-12, 3e-12])
+        stagereplay.replay_plan(edges[:12], "setup", 30e-12, [0.0, 1e-12, 2e-12, 3e-12])
 
 
 def test_judge_replay_reads_each_flop_after_its_edge():
@@ -139,7 +140,7 @@ def test_judge_replay_reads_each_flop_after_its_edge():
     edges = np.array([0.2e-9, 0.45e-9, 0.7e-9, 0.95e-9])
     bits = np.array([0, 0, 1, 1])
     table = {"time": times, "v(even)": square(times, [0.75e-9]), "v(odd)": np.zeros_like(times)}
-    shifts, right, flops = stage_timing.judge_replay(table, (edges, bits, [(2, 1e-12), (3, 2e-12)]), VDD)
+    shifts, right, flops = stagereplay.judge_replay(table, (edges, bits, [(2, 1e-12), (3, 2e-12)]), VDD)
     assert list(shifts) == [1e-12, 2e-12]
     assert list(right) == [True, False]
     assert list(flops) == [0, 1]
@@ -149,16 +150,16 @@ def test_weaker_flop_judges_each_flop_alone():
     shifts = np.repeat([119e-12, 120e-12, 121e-12, 122e-12], 2)
     flops = np.tile([0, 1], 4)
     right = np.array([True, True, True, True, True, False, False, False])
-    assert stage_timing.weaker_flop(shifts, right, flops) == pytest.approx((120e-12, 121e-12))
+    assert stagereplay.weaker_flop(shifts, right, flops) == pytest.approx((120e-12, 121e-12))
     right = np.array([True, True, True, False, True, False, True, False])
-    assert stage_timing.weaker_flop(shifts, right, flops) == pytest.approx((119e-12, 120e-12))
-    assert stage_timing.weaker_flop(shifts, right, 1 - flops) == pytest.approx((119e-12, 120e-12))
+    assert stagereplay.weaker_flop(shifts, right, flops) == pytest.approx((119e-12, 120e-12))
+    assert stagereplay.weaker_flop(shifts, right, 1 - flops) == pytest.approx((119e-12, 120e-12))
     with pytest.raises(measure.MeasurementError):
-        stage_timing.weaker_flop(shifts, np.ones(8, dtype=bool), flops)
+        stagereplay.weaker_flop(shifts, np.ones(8, dtype=bool), flops)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.weaker_flop(shifts, right, np.zeros(8, dtype=int))
+        stagereplay.weaker_flop(shifts, right, np.zeros(8, dtype=int))
     with pytest.raises(measure.MeasurementError):
-        stage_timing.weaker_flop(shifts[:-1], right, flops)
+        stagereplay.weaker_flop(shifts[:-1], right, flops)
 
 
 def test_trip_points_read_the_store_after_the_loop():
@@ -193,16 +194,16 @@ def test_memory_strobe_has_its_duty_and_skew():
 
 
 def test_sweep_sits_about_the_prediction_and_widens_past_its_end():
-    width = stage_timing.SWEEP_WIDTH
-    shifts = stage_timing.sweep_shifts(30e-12)
+    width = stagereplay.SWEEP_WIDTH
+    shifts = stagereplay.sweep_shifts(30e-12)
     assert shifts[0] == pytest.approx(30e-12 - width) and shifts[-1] == pytest.approx(30e-12 + width)
     assert np.diff(shifts) == pytest.approx(np.full(shifts.size - 1, 1e-12))
-    below = stage_timing.sweep_shifts(25e-12, -1)
+    below = stagereplay.sweep_shifts(25e-12, -1)
     assert below[0] == pytest.approx(25e-12 - 4 * width) and below[-1] == pytest.approx(25e-12)
-    above = stage_timing.sweep_shifts(35e-12, 1)
+    above = stagereplay.sweep_shifts(35e-12, 1)
     assert above[0] == pytest.approx(35e-12) and above[-1] == pytest.approx(35e-12 + 4 * width)
     with pytest.raises(measure.MeasurementError):
-        stage_timing.sweep_shifts(float("nan"))
+        stagereplay.sweep_shifts(float("nan"))
 
 
 # Decision schedule and trip loops
