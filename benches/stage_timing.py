@@ -4,43 +4,30 @@
 The memory's strobe model drives the read path's clocks: RDQS_t at 48 % duty and RDQS_c 3 ps late
 against its complement, from the die's 40 ohm driver with 20 ps edges through the two strobe lines,
 into zss_dqsrx with the byte's eight other line inputs as load. One zss_dly at DELAY_CODE clocks
-both slicers, the divider and both 1:2 stages, whose outputs carry the word register's flop inputs.
-Vref comes from zss_vref at its tap. Each case holds one trim on both slicers and one Vref tap at an
-end of the usable range. A slicer at full-scale trim is one whose own offset the trim cancels, so
-for those cases the bench gives each input pair the threshold shift (half on each device) that
-cancels the offset the trim sets at calibration's common mode. That offset comes from a first deck
-of the slicers alone on a bench clock, where a bench loop moves DQ and Vref in opposite directions
-about the tap by steps that halve. A second such deck, with DQ moved alone, gives the point where
-the product run's loops start.
+both slicers, the divider and both 1:2 stages. Each case holds one trim on both slicers and one
+Vref tap at an end of the usable range. A slicer at full-scale trim is one whose own offset the
+trim cancels, so its input pairs carry the threshold shift (half on each device) that cancels the
+offset the trim sets at calibration's common mode, found on a first deck of slicers alone on a
+bench clock. A second such deck, with DQ moved alone, gives the point where the loops start and the
+slicers' mean current from Vref. Every clock buffer device of a case's slicers and divider carries
+its own fixed-seed threshold draw.
 
-In the product runs each slicer has an input of its own through 100 ohm from a bench source at the
-tap's level plus an offset, so DQ does not follow the Vref node. A count of the slicer's decisions
-steps its input through a fixed schedule. Every test decision follows a forcing decision 50 mV to
-one side, in groups F+ T F- T, and one more forcing decision moves the tests between the odd and
-the even decisions. The divider alternates with the strobe period, so the parity of a decision and
-the forcing before it give the four combinations of divider state and previous decision, which the
-bench checks against the divider's output and the slicer's decision at every test. An opening
-halving loop tests each combination once, from the second deck's trip point, and each combination
-then has a halving loop of its own from where the opening ended. The trip spread is the largest
-difference between a slicer's four trip points. The stage test follows, with DQ 1 mV above
-the highest trip point for a 1 and 1 mV below the lowest for a 0, in the bits 0,0,1,1,0,1,1,0,
-where the output latch changes both ways at both divider states and each stage flop takes a new bit
-at every other capture. The decision margin is the least time from an output latch change to the
-falling edge of the slicer's buffered clock (its node sample) that ends that evaluation phase.
-The product runs start from zero, because the delay line's varactors stall the operating point, with
-the slicers' input gates and the static controls set at their levels and the Vref ladder at its
-operating point under both slicers' mean current from Vref, which the second deck gives. A bench
-switch holds Vref there until the schedules start, so the start from zero does not leave it low.
-
-The product run gives each stage's raw windows at vdd/2: setup from the last slicer output crossing
-to a stage clock edge, hold from the edge to the next crossing. The failure point is then found on
-a replay, which is bench-side: for each stage and side, the stage clocks of the worst case (one
-divided period, repeated) and its slicer output edges are played from ideal sources into a copy of
-zss_des2 with the same flop loads. Every third capture, on alternate flops, the data edge is moved
-against the clock edge in 1 ps steps about the failure point that the raw window predicts, and the
-sweep is moved down or up where it does not bracket the failure. The margin is the last move that
-still gave the right bit on the flop that fails first. The product run itself has no ideal element
-between the blocks.
+One short run of the whole read path records the delay line's last inner node. Each case then runs
+on a small deck of the line's output stage, driven from that recording, with both slicers, the
+divider and both 1:2 stages, and Vref as the ladder's tap voltage behind its output resistance.
+Each slicer has an input of its own through 100 ohm from a bench source at the tap's level plus an
+offset, so DQ does not follow the Vref node. A count of the slicer's decisions steps its input
+through a fixed schedule. Every test follows a forcing decision 50 mV to one side, and the parity
+of a decision and the forcing before it give the four combinations of divider state and previous
+decision, which the bench checks against the divider's output and the slicer's decision at every
+test. An opening halving loop tests the combinations in turn from the second deck's trip point,
+and each combination then has a halving loop of its own. The trip spread is the largest difference
+between a slicer's four trip points. The stage test follows, with DQ 1 mV above the highest trip
+point for a 1 and 1 mV below the lowest for a 0. The decision margin is the least time from an
+output latch change to the falling edge of the slicer's buffered clock (its node sample) that
+ends that evaluation phase. The stage margin comes from a replay of the worst raw window of each
+stage and side (stagereplay). One case runs again on the whole read path, each loop from the small
+deck's trip point, and the bench prints how far the two decks differ.
 """
 
 import re
@@ -59,7 +46,7 @@ from zss import kitcells, measure, mismatch, ngspice  # noqa: E402
 from zss.measure import MeasurementError  # noqa: E402
 from zss.stimulus import pwl_line, pwl_strobe  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
-from stagereplay import SIDES, SLICERS, column, search, worst  # noqa: E402
+from stagereplay import SIDES, SLICERS, column, recorded_source, search, worst  # noqa: E402
 
 # Memory strobe model
 RDQS_DUTY = 0.48
@@ -547,8 +534,7 @@ def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vect
             deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
         deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
     else:
-        # A behavioural source, since a PWL source's breakpoint at each point doubled the run's CPU time
-        deck += "Bn17 n17 0 V = 'pwl(time, %s)'\n" % ", ".join("%.6g, %.6g" % point for point in clock_points(*clock, stop))
+        deck += recorded_source("n17", clock_points(*clock, stop))
         deck += "xdly n17 clk clkb vdd_dly 0 dly_output\n"
 
     # Vref at the ladder's operating point under both slicers' steady current, held there until the

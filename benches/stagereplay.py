@@ -8,7 +8,6 @@ import lanedecks
 from lanedecks import STROBE
 from zss import kitcells, measure, ngspice
 from zss.measure import MeasurementError
-from zss.stimulus import pwl_line
 
 SLICERS = {"r": "rise", "f": "fall"}
 SIDES = {"r": ("clk", "rise", ("master", "masterb"), ("q0", "q2")),
@@ -30,6 +29,18 @@ REPLAY_BITS = (0, 0, 1, 1, 1, 0)
 
 # Replays side by side, beside the whole deck's second measurement
 REPLAYS = 2
+
+
+def recorded_source(node, points):
+    """A behavioural source on node that follows (time, volts) points.
+
+    A PWL source puts a time-step breakpoint at each of its points, which more than doubled the CPU
+    time of a deck driven from a recorded waveform.
+    """
+    times = [time for time, _ in points]
+    if len(points) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise MeasurementError("a recorded source needs two or more points in rising time")
+    return "B%s %s 0 V = 'pwl(time, %s)'\n" % (node, node, ", ".join("%.12g, %.6g" % point for point in points))
 
 
 def column(table, node):
@@ -178,8 +189,8 @@ def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
     deck += "Vsupply vdd 0 {vdd}\n"
     for node, (ctimes, values) in zip(("clk2", "clk2b"), clocks):
         keep = sparse_indices(values, 0.002)
-        deck += pwl_line(node, node, list(zip(ctimes[keep], values[keep])))
-    deck += pwl_line("d", "d", points)
+        deck += recorded_source(node, list(zip(ctimes[keep], values[keep])))
+    deck += recorded_source("d", points)
     deck += "xprobe d clk2 clk2b even odd vdd 0 zss_des2\n"
     deck += "xflop0 0 even evenn vdd 0 %s\nxflop1 0 odd oddn vdd 0 %s\n" % (kitcells.FLOP, kitcells.FLOP)
     deck += lanedecks.control(stop, ["v(d)", "v(clk2)", "v(clk2b)", "v(even)", "v(odd)"], name,

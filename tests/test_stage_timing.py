@@ -531,3 +531,15 @@ def test_decoupling_copies_the_output_capacitors():
         stage_timing.decoupling(ladder.replace("vref vss {100f", "vref tap3 {100f"))
     with pytest.raises(measure.MeasurementError):
         stage_timing.decoupling(ladder.replace("Cdecouple vref vss {100f*cscale}\n", ""))
+
+
+def test_recorded_source_keeps_every_point_exactly():
+    points = [(0.0, 0.0), (1.234567891e-8, 0.35), (1.2345678915e-8, 0.7)]
+    line = stagereplay.recorded_source("n17", points)
+    values = [float(word) for word in re.search(r"pwl\(time, (.*)\)'", line).group(1).split(", ")]
+    assert values[2] == 1.234567891e-8 and values[4] == 1.2345678915e-8 and values[5] == 0.7
+    assert line.startswith("Bn17 n17 0 V = ")
+    with pytest.raises(measure.MeasurementError):
+        stagereplay.recorded_source("n17", points[::-1])
+    with pytest.raises(measure.MeasurementError):
+        stagereplay.recorded_source("n17", points[:1])
