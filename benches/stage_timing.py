@@ -81,7 +81,7 @@ OPENING = 4
 # step). The search ends within 0.05 mV of each trip point and reaches 1.55 mV past the opening's end.
 # The whole deck's second measurement starts each combination at the small deck's trip point.
 SEARCH = (3, 8e-3, 5, 0.8e-3)
-CHECK = (0, 0.0, 2, 0.1e-3)
+CHECK = (0, 0.0, 3, 0.2e-3)
 
 # Trip points to a tenth of a millivolt need ten times the default relative tolerance. At 1e-3 the
 # trip points at ff_0c, tap 34, trim -63 lay 1.25 mV from those at 1e-4, the slicer then took bits
@@ -111,8 +111,9 @@ LOAD_PERIODS = 4
 # is recorded over the first periods of a whole read path and repeated by divided periods, followed
 # by a PWL within CLOCK_TOLERANCE; the whole deck's divided periods agree within SETTLED at its end.
 OUTPUT_NODES = {"na", "nt", "out", "outb"}
-RECORD_PERIODS = 6
-CLOCK_TOLERANCE = 2e-3
+SMALL_STEP = 2e-12
+RECORD_PERIODS = 5
+CLOCK_TOLERANCE = 1e-3
 SETTLED = 0.1e-12
 
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
@@ -537,14 +538,10 @@ def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vect
         deck += recorded_source("n17", clock_points(*clock, stop))
         deck += "xdly n17 clk clkb vdd_dly 0 dly_output\n"
 
-    # Vref at the ladder's operating point under both slicers' steady current, held there until the
-    # strobe starts: from the unloaded point it sagged 1.1 mV with a 3 ns time constant at ff_105c
-    # and moved every trip point with it
-    if whole:
-        deck += lanedecks.held_code("v", case["tap"], 6) + "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n"
-    else:
-        deck += "Vladder ladder 0 %.7g\nRladder ladder vref %.6g\n%s" % (
-            case["unloaded"], case["resistance"], case["decoupling"])
+    # Vref from the ladder's unloaded tap voltage behind its output resistance and decoupling, started
+    # and held until the strobe starts at its level under both slicers' mean current
+    deck += "Vladder ladder 0 %.7g\nRladder ladder vref %.6g\n%s" % (case["unloaded"], case["resistance"],
+                                                                      case["decoupling"])
     deck += lanedecks.vref_hold(case["loaded"], LEAD)
 
     # Slicers, divider and stages as in zss_rdpath, each slicer on its own input
@@ -562,11 +559,12 @@ def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vect
     for side, (clock_node, output, _, _) in SIDES.items():
         deck += schedule_lines(side, clock_node, output, level, starts[side], vdd, slots, plan)
     # Starting from zero, the slicers' input gates would take their charge from Vref
-    deck = deck.replace(".nodeset", ".ic") + (case["ladder"] if whole else ".ic v(vref)=%.7g\n" % case["loaded"])
+    deck = deck.replace(".nodeset", ".ic") + ".ic v(vref)=%.7g\n" % case["loaded"]
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
-    # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
-    # time step at tt, and at ff_0c all six did, four of them again at 3 ps
-    step = lanedecks.read_step(conditions)
+    # Start at the read deck's step rather than rerun: at 4 ps one whole deck in six stopped on its
+    # time step at tt, and at ff_0c all six did, four of them again at 3 ps. At 3 ps a small deck's
+    # buffered clocks came 0.3 ps later than the whole deck's, at 2 ps 0.13 ps.
+    step = lanedecks.read_step(conditions) if whole else SMALL_STEP
     return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in vectors], name, step, uic=True)
 
 
@@ -857,15 +855,16 @@ def main():
     print("stage_timing: slicers trip %s on the bench clock" % ", ".join(
         "%s %+.2f mV" % (name, trip * 1e3) for name, trip in trips.items()), flush=True)
 
-    # Vref of each case at the ladder's operating point under both slicers' mean current; the small
-    # decks take the ladder as its unloaded tap voltage behind its output resistance and decoupling,
-    # because its pass gates carry nanoamperes, so it is linear there, and its 140 static devices
-    # cost a third of a small deck
+    # Vref of each case at the ladder's operating point under both slicers' mean current. Every deck
+    # takes the ladder as its unloaded tap voltage behind its output resistance and decoupling: a
+    # ladder started at that point fell 0.35 mV within 0.2 ns of the hold's release and 0.7 mV more
+    # over 8 ns at ff_105c, in the whole read path and in a small deck alike, which moved the stage
+    # test's drive against trip points found earlier. The source holds Vref within 0.05 mV.
     capacitors = decoupling(netlist)
     for index, (name, case) in enumerate(cases.items()):
         load = 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
-        case["ladder"] = lanedecks.vref_start(conditions, case["tap"], "xvref", folder / ("vref_%s" % name), load)
-        case["loaded"] = float(re.search(r"^\.ic v\(vref\)=(\S+)$", case["ladder"], flags=re.MULTILINE).group(1))
+        ladder = lanedecks.vref_start(conditions, case["tap"], "xvref", folder / ("vref_%s" % name), load)
+        case["loaded"] = float(re.search(r"^\.ic v\(vref\)=(\S+)$", ladder, flags=re.MULTILINE).group(1))
         case["unloaded"], case["resistance"] = ladder_source(conditions, case["tap"], folder / ("vref_%s" % name))
         case["decoupling"] = capacitors
         print("stage_timing: %s Vref %.3f mV off its tap, ladder %.1f kohm" % (
