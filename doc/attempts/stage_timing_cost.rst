@@ -39,14 +39,26 @@ machine shared with other runs, which raises them by up to about a third.
      - 1733 (tt), 1918 (ff_0c); 1941 to 2221 in the CI run of ca33a5d
      - Stopped at ss_105c with doubled wire loads in the CI run of ca33a5d: slicer F's opening loop ran
        out of its 7.9 mV reach
-   * - 5 (kept)
+   * - 5
      - As 4 with the opening loop's steps from 8 mV (reach 15.8 mV)
      - 2037 (ss_105c, 2× wires)
      - Decides at ss_105c with doubled wire loads (stage margin 57.9 ps, decision margin 37.3 ps); the
        other settings were not run again with it
+   * - 6 (kept)
+     - As 5 on small decks (the delay line's output stage, the slicers, the divider and the 1:2
+       stages) driven by a recording of the delay line's last inner node from one short run of the whole
+       read path; Vref from the ladder's source equivalent; small decks at a 2 ps step; replays driven by
+       behavioural sources; the whole read path run again for one case as a check
+     - 737 (ff_105c)
+     - Decides at ff_105c within 0.15 mV and 0.08 ps of the whole read path; the cost breakdown is below
 
-Attempt 3 is the way to the budget, because the clocks do not depend on the tap or the trim: at tt the clocks
-of three cases agreed within 0.01 ps at every rising edge. Its short stage decks need Vref started at the
-loaded state of the full read path, which the ladder's 5 ns time constant and the kickback of the stage bits
-make differ from the trip decks' state. In the CI run of ca33a5d the six settings that ended took 12,422 CPU-s (207 CPU-minutes) on a machine
-loaded with the rest of the run, about three and a half times the budget.
+Attempt 6 at ff_105c (commit ef0c751, ``signoff sim -j 1 signoff/zamstrobeslice.toml stage_timing --corner
+ff_105c --at wirex=1``, on a machine shared with other runs) spent its 737 CPU-s as follows: six small decks 472 (71 to
+87 each, 18.9 ns of simulated time at a 2 ps step), the whole read path's check of one case 148
+(10.9 ns), the recording 32 (2.35 ns), the bench-clock decks 41 and the four replays 38. A small deck costs
+about 4.2 CPU-s a nanosecond, and its schedule needs 69 decisions a slicer: 26 tests of the trip loops, each
+after a forcing decision, the stage test's eight bits, and the forcing slots that move the tests between
+the divider's states. The bench-clock trip points lay up to 1.6 mV from the small decks' at ff_105c, so the
+opening loop keeps its 15.8 mV reach. The 500 CPU-s a setting of the plan needs either fewer decisions a
+trip point than a halving loop takes (two to three instead of five, for example from the decision time
+near the trip point) or a cheaper check than a second halving loop on the whole read path.
