@@ -112,7 +112,7 @@ LOAD_PERIODS = 4
 # by a PWL within CLOCK_TOLERANCE; the whole deck's divided periods agree within SETTLED at its end.
 OUTPUT_NODES = {"na", "nt", "out", "outb"}
 SMALL_STEP = 2e-12
-RECORD_PERIODS = 5
+RECORD_PERIODS = 8
 CLOCK_TOLERANCE = 1e-3
 SETTLED = 0.1e-12
 
