@@ -485,13 +485,14 @@ def decimated(times, values, tolerance):
 
 def clock_points(times, values, stop):
     """PWL points of a recorded clock node: the recording up to its last divided period, then that
-    period repeated to stop. The last two divided periods' rising crossings must agree."""
+    period repeated to stop. The last two divided periods' crossings must agree, both ways."""
     times = np.asarray(times, dtype=float)
     values = np.asarray(values, dtype=float)
     period = 2 * STROBE
-    rises = measure.crossings(times, values, 0.5 * (values.min() + values.max()), +1)
-    if rises.size < 5 or abs(rises[-1] - rises[-3] - period) > SETTLED or abs(rises[-2] - rises[-4] - period) > SETTLED:
-        raise MeasurementError("the recorded clock has not settled to the strobe period")
+    for direction in (+1, -1):
+        edges = measure.crossings(times, values, 0.5 * (values.min() + values.max()), direction)
+        if edges.size < 5 or max(abs(edges[-1] - edges[-3] - period), abs(edges[-2] - edges[-4] - period)) > SETTLED:
+            raise MeasurementError("the recorded clock has not settled to the strobe period")
     begin = times[-1] - period
     head = np.nonzero(times <= begin)[0]
     piece = np.nonzero(times >= begin)[0]

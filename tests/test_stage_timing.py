@@ -522,6 +522,10 @@ def test_clock_points_repeat_the_last_divided_period():
     late = square(times, np.arange(0.25, 8, 0.5) * STROBE + np.where(np.arange(0.25, 8, 0.5) > 6, 1e-12, 0))
     with pytest.raises(measure.MeasurementError):
         stage_timing.clock_points(times, late, 20 * STROBE)
+    narrow = square(times, np.arange(0.25, 8, 0.5) * STROBE + np.where(np.arange(0.25, 8, 0.5) % 1 > 0.6, -1e-12, 0)
+                    * (np.arange(0.25, 8, 0.5) > 6))
+    with pytest.raises(measure.MeasurementError):
+        stage_timing.clock_points(times, narrow, 20 * STROBE)
 
 
 def test_decoupling_copies_the_output_capacitors():
