@@ -31,6 +31,23 @@ with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so.
      - 1×
      - 0.150
      - 0.08
+   * - ef0c751
+     - ss_0c
+     - 1×
+     - 0.250
+     - 0.36
+   * - 8941101
+     - ss_0c
+     - 2×
+     - 0.150
+     - 0.30
+
+At ss_0c with 1× wires the trip points missed the plan's 0.2 mV. Slicer R's four agreed within 0.05 mV,
+while three of slicer F's lay 0.25 mV lower on the whole read path (for example +6.774 mV against
++7.024 mV, divider 1 after a 0). The small deck's buffered clocks came 0.03 to 0.13 ps after the whole
+deck's there, as at ff_105c, and near full trim the trip point moves by about 1 to 2 mV a picosecond of
+clock edge, which accounts for up to 0.25 mV. A step of 1.5 ps would halve the lag and cost about a third
+more CPU time in each small deck; it was not run.
 
 What did not agree
 ------------------
