@@ -45,9 +45,9 @@ with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so.
 At ss_0c with 1× wires the trip points missed the plan's 0.2 mV. Slicer R's four agreed within 0.05 mV,
 while three of slicer F's lay 0.25 mV lower on the whole read path (for example +6.774 mV against
 +7.024 mV, divider 1 after a 0). The small deck's buffered clocks came 0.03 to 0.13 ps after the whole
-deck's there, as at ff_105c, and near full trim the trip point moves by about 1 to 2 mV a picosecond of
-clock edge, which accounts for up to 0.25 mV. A step of 1.5 ps would halve the lag and cost about a third
-more CPU time in each small deck; it was not run.
+deck's there, as at ff_105c. At about 1 mV a picosecond of clock edge at full trim (the design review,
+S1) that explains at most half of the difference, and the rest was not traced. A shorter step than 2 ps
+in the small decks is the next thing to try, at more CPU time; it was not run.
 
 What did not agree
 ------------------
