@@ -79,9 +79,10 @@ OPENING = 4
 
 # Trip loops as (opening groups of two tests, opening's first step, tests a combination, their first
 # step). The search ends within 0.05 mV of each trip point and reaches 1.55 mV past the opening's end.
-# The whole deck's second measurement starts each combination at the small deck's trip point.
+# The whole deck's second measurement starts each combination at the small deck's trip point and
+# reaches 0.75 mV, because at tt slicer R's trip points lay 0.25 to over 0.35 mV below the small deck's.
 SEARCH = (3, 8e-3, 5, 0.8e-3)
-CHECK = (0, 0.0, 3, 0.2e-3)
+CHECK = (0, 0.0, 4, 0.4e-3)
 
 # Trip points to a tenth of a millivolt need ten times the default relative tolerance. At 1e-3 the
 # trip points at ff_0c, tap 34, trim -63 lay 1.25 mV from those at 1e-4, the slicer then took bits

@@ -6,7 +6,7 @@ output stage, both slicers, the divider and both 1:2 stages, driven at the delay
 (``n17``) by a recording from a short run of the whole read path at the same corner. Every small deck's
 figures are only as good as its agreement with the whole read path, so each bench run takes one case
 (the low end of the Vref range, trim +63) through the whole read path again, with each combination's
-halving loop started at the small deck's trip point (three tests, steps from 0.2 mV, reach 0.35 mV),
+halving loop started at the small deck's trip point (four tests, steps from 0.4 mV, reach 0.75 mV),
 followed by the same stage test. The bench prints the largest difference of the eight trip points
 (``whole_trip_error_mv``) and of the two slicers' decision margins (``whole_decision_error_ps``). The
 plan asks for 0.2 mV and 1 ps. The loops end within 0.05 mV of their trip points, so a difference
