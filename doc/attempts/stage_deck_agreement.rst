@@ -41,6 +41,11 @@ with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so.
      - 2×
      - 0.150
      - 0.30
+   * - f7419a7
+     - tt
+     - 1×
+     - 0.450
+     - 0.49
 
 At ss_0c with 1× wires the trip points missed the plan's 0.2 mV. Slicer R's four agreed within 0.05 mV,
 while three of slicer F's lay 0.25 mV lower on the whole read path (for example +6.774 mV against
@@ -53,7 +58,9 @@ At tt (commit 97a1390, whose check reached 0.35 mV) the bench stopped on its che
 path slicer R's four trip points lay 0.25 mV to more than 0.35 mV below the small deck's (tap 26, trim
 +63), and slicer F's 0.25 mV to more than 0.35 mV above. The buffered clocks of the two decks agreed
 within 0.11 ps at every edge, and Vref comes from the same source in both, so the difference, opposite
-for the two slicers, was not traced. The check now reaches 0.75 mV, so that the bench prints it.
+for the two slicers, was not traced. The check now reaches 0.75 mV, so that the bench prints it: at tt
+(f7419a7) slicer R's trip points lay 0.25 to 0.35 mV below the small deck's and slicer F's 0.25 to
+0.45 mV above, so the small decks do not meet the plan's 0.2 mV at tt.
 
 What did not agree
 ------------------
