@@ -27,7 +27,8 @@ point for a 1 and 1 mV below the lowest for a 0. The decision margin is the leas
 output latch change to the falling edge of the slicer's buffered clock (its node sample) that
 ends that evaluation phase. The stage margin comes from a replay of the worst raw window of each
 stage and side (stagereplay). One case runs again on the whole read path, each loop from the small
-deck's trip point, and the bench prints how far the two decks differ.
+deck's trip point and Vref from the same source, and the bench prints how far the two decks
+differ.
 """
 
 import re
