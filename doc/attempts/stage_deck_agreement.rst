@@ -51,6 +51,11 @@ with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so.
      - 2×
      - 0.150
      - 0.22
+   * - f7419a7
+     - ss_105c
+     - 1×
+     - 0.050
+     - 0.58
 
 At ss_0c with 1× wires the trip points missed the plan's 0.2 mV. Slicer R's four agreed within 0.05 mV,
 while three of slicer F's lay 0.25 mV lower on the whole read path (for example +6.774 mV against
