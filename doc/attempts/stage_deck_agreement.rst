@@ -16,7 +16,8 @@ Recorded agreement
 ------------------
 
 Each run is ``signoff sim signoff/zamstrobeslice.toml stage_timing --corner CORNER`` on the schematic,
-with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so.
+with ``-j 1`` and ``--at wirex=1`` or ``--at wirex=2`` where the table says so. The runs before f7419a7 checked
+with three tests from 0.2 mV (reach 0.35 mV).
 
 .. list-table::
    :header-rows: 1
