@@ -57,6 +57,11 @@ with three tests from 0.2 mV (reach 0.35 mV).
      - 1×
      - 0.050
      - 0.58
+   * - 5744a5b
+     - ff_0c
+     - 1×
+     - 0.450
+     - 0.39
 
 At ss_0c with 1× wires the trip points missed the plan's 0.2 mV. Slicer R's four agreed within 0.05 mV,
 while three of slicer F's lay 0.25 mV lower on the whole read path (for example +6.774 mV against
@@ -71,7 +76,7 @@ path slicer R's four trip points lay 0.25 mV to more than 0.35 mV below the smal
 within 0.11 ps at every edge, and Vref comes from the same source in both, so the difference, opposite
 for the two slicers, was not traced. The check now reaches 0.75 mV, so that the bench prints it: at tt
 (f7419a7) slicer R's trip points lay 0.25 to 0.35 mV below the small deck's and slicer F's 0.25 to
-0.45 mV above, so the small decks do not meet the plan's 0.2 mV at tt.
+0.45 mV above, so the small decks do not meet the plan's 0.2 mV at tt. At ff_0c the difference was 0.45 mV as well.
 
 What did not agree
 ------------------

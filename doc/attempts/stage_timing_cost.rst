@@ -49,7 +49,7 @@ machine shared with other runs, which raises them by up to about a third.
        stages) driven by a recording of the delay line's last inner node from one short run of the whole
        read path; Vref from the ladder's source equivalent; small decks at a 2 ps step; replays driven by
        behavioural sources; the whole read path run again for one case as a check
-     - 737 (ff_105c), 687 (ss_0c), 731 (ss_0c, 2× wires), 642 (tt), 655 (ss_105c, 2× wires), 685 (ss_105c)
+     - 737 (ff_105c), 687 (ss_0c), 731 (ss_0c, 2× wires), 642 (tt), 655 (ss_105c, 2× wires), 685 (ss_105c), 617 (ff_0c)
      - Decides at every setting run; differs from the whole read path by 0.15 to 0.45 mV and 0.08 to
        0.58 ps (record "Stage deck agreement"); the cost breakdown is below
 
