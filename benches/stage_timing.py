@@ -4,47 +4,36 @@
 The memory's strobe model drives the read path's clocks: RDQS_t at 48 % duty and RDQS_c 3 ps late
 against its complement, from the die's 40 ohm driver with 20 ps edges through the two strobe lines,
 into zss_dqsrx with the byte's eight other line inputs as load. One zss_dly at DELAY_CODE clocks
-both slicers, the divider and both 1:2 stages, whose outputs carry the word register's flop inputs.
-Vref comes from zss_vref at its tap. Each case holds one trim on both slicers and one Vref tap at an
-end of the usable range. A slicer at full-scale trim is one whose own offset the trim cancels, so
-for those cases the bench gives each input pair the threshold shift (half on each device) that
-cancels the offset the trim sets at calibration's common mode. That offset comes from a first deck
-of the slicers alone on a bench clock, where a bench loop moves DQ and Vref in opposite directions
-about the tap by steps that halve. A second such deck, with DQ moved alone, gives the point where
-the product run's loops start.
+both slicers, the divider and both 1:2 stages. Each case holds one trim on both slicers and one
+Vref tap at an end of the usable range. A slicer at full-scale trim is one whose own offset the
+trim cancels, so its input pairs carry the threshold shift (half on each device) that cancels the
+offset the trim sets at calibration's common mode, found on a first deck of slicers alone on a
+bench clock. A second such deck, with DQ moved alone, gives the point where the loops start and the
+slicers' mean current from Vref. Every clock buffer device of a case's slicers and divider carries
+its own fixed-seed threshold draw.
 
-In the product runs each slicer has an input of its own through 100 ohm from a bench source at the
-tap's level plus an offset, so DQ does not follow the Vref node. A count of the slicer's decisions
-steps its input through a fixed schedule. Every test decision follows a forcing decision 50 mV to
-one side, in groups F+ T F- T, and one more forcing decision moves the tests between the odd and
-the even decisions. The divider alternates with the strobe period, so the parity of a decision and
-the forcing before it give the four combinations of divider state and previous decision, which the
-bench checks against the divider's output and the slicer's decision at every test. An opening
-halving loop tests each combination once, from the second deck's trip point, and each combination
-then has a halving loop of its own from where the opening ended. The trip spread is the largest
-difference between a slicer's four trip points. The stage test follows, with DQ 1 mV above
-the highest trip point for a 1 and 1 mV below the lowest for a 0, in the bits 0,0,1,1,0,1,1,0,
-where the output latch changes both ways at both divider states and each stage flop takes a new bit
-at every other capture. The decision margin is the least time from an output latch change to the
-falling edge of the slicer's buffered clock (its node sample) that ends that evaluation phase.
-The product runs start from zero, because the delay line's varactors stall the operating point, with
-the slicers' input gates and the static controls set at their levels and the Vref ladder at its
-operating point under both slicers' mean current from Vref, which the second deck gives. A bench
-switch holds Vref there until the schedules start, so the start from zero does not leave it low.
-
-The product run gives each stage's raw windows at vdd/2: setup from the last slicer output crossing
-to a stage clock edge, hold from the edge to the next crossing. The failure point is then found on
-a replay, which is bench-side: for each stage and side, the stage clocks of the worst case (one
-divided period, repeated) and its slicer output edges are played from ideal sources into a copy of
-zss_des2 with the same flop loads. Every third capture, on alternate flops, the data edge is moved
-against the clock edge in 1 ps steps about the failure point that the raw window predicts, and the
-sweep is moved down or up where it does not bracket the failure. The margin is the last move that
-still gave the right bit on the flop that fails first. The product run itself has no ideal element
-between the blocks.
+One short run of the whole read path records the delay line's last inner node. Each case then runs
+on a small deck of the line's output stage, driven from that recording, with both slicers, the
+divider and both 1:2 stages, and Vref as the ladder's tap voltage behind its output resistance.
+Each slicer has an input of its own through 100 ohm from a bench source at the tap's level plus an
+offset, so DQ does not follow the Vref node. A count of the slicer's decisions steps its input
+through a fixed schedule. Every test follows a forcing decision 50 mV to one side, and the parity
+of a decision and the forcing before it give the four combinations of divider state and previous
+decision, which the bench checks against the divider's output and the slicer's decision at every
+test. An opening halving loop tests the combinations in turn from the second deck's trip point,
+and each combination then has a halving loop of its own. The trip spread is the largest difference
+between a slicer's four trip points. The stage test follows, with DQ 1 mV above the highest trip
+point for a 1 and 1 mV below the lowest for a 0. The decision margin is the least time from an
+output latch change to the falling edge of the slicer's buffered clock (its node sample) that
+ends that evaluation phase. The stage margin comes from a replay of the worst raw window of each
+stage and side (stagereplay). One case runs again on the whole read path, each loop from the small
+deck's trip point and Vref from the same source, and the bench prints how far the two decks
+differ.
 """
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -58,6 +47,7 @@ from zss import kitcells, measure, mismatch, ngspice  # noqa: E402
 from zss.measure import MeasurementError  # noqa: E402
 from zss.stimulus import pwl_line, pwl_strobe  # noqa: E402
 from zss.usage import cpu_seconds  # noqa: E402
+from stagereplay import SIDES, SLICERS, column, recorded_source, search, worst  # noqa: E402
 
 # Memory strobe model
 RDQS_DUTY = 0.48
@@ -86,10 +76,14 @@ TRIP_LOOP = (8.5, 0.1)
 # above the forced ones at ff_105c, tap 34, trim 0, so the previous decision's input counts as well
 # as its sign.
 FORCE = 50e-3
-OPENING_FIRST = 8e-3
-LOOP_FIRST = 0.8e-3
-LOOP_TESTS = 4
 OPENING = 4
+
+# Trip loops as (opening groups of two tests, opening's first step, tests a combination, their first
+# step). The search ends within 0.05 mV of each trip point and reaches 1.55 mV past the opening's end.
+# The whole deck's second measurement starts each combination at the small deck's trip point and
+# reaches 0.75 mV, because at tt slicer R's trip points lay 0.25 to over 0.35 mV below the small deck's.
+SEARCH = (3, 8e-3, 5, 0.8e-3)
+CHECK = (0, 0.0, 4, 0.4e-3)
 
 # Trip points to a tenth of a millivolt need ten times the default relative tolerance. At 1e-3 the
 # trip points at ff_0c, tap 34, trim -63 lay 1.25 mV from those at 1e-4, the slicer then took bits
@@ -103,33 +97,31 @@ STAGE_BITS = (0, 0, 1, 1, 0, 1, 1, 0)
 # Combinations by (decision parity, previous decision)
 COMBINATIONS = ((1, 1), (1, 0), (0, 1), (0, 0))
 
+# Small decks side by side
+WORKERS = 3
+TEST_CURRENT = 5e-9
+
 # Behavioural trackers settle in 8 ps, within a precharge phase
 TRACK = 0.125
 
 # Whole periods at the end of the bench-clock run over which a slicer's current from Vref is averaged
 LOAD_PERIODS = 4
 
+# The small decks cut the read path at the delay line's last inner node, ahead of its output stage,
+# because the slicers' and divider's clock buffers load the output stage in turn (S1 of the design
+# review): the output stage is in the small deck, so that load acts through its real devices. The node
+# is recorded over the first periods of a whole read path and repeated by divided periods, followed
+# by a PWL within CLOCK_TOLERANCE; the whole deck's divided periods agree within SETTLED at its end.
+OUTPUT_NODES = {"na", "nt", "out", "outb"}
+SMALL_STEP = 2e-12
+RECORD_PERIODS = 8
+CLOCK_TOLERANCE = 1e-3
+SETTLED = 0.1e-12
+
 # Product runs start from zero, and the strobe starts once the lines and statics have settled
 LEAD = 0.3e-9
 TRIP_STEP = 2e-12
 
-# Replay: data edge shapes taken this far either side of their crossing, the sampling of its
-# sources, the captures it runs before its first test, and the sweeps
-SHAPE_SPAN = 40e-12
-REPLAY_GRID = 2e-12
-REPLAY_WARM = 6
-FINE_STEP = 1e-12
-# A sweep runs SWEEP_WIDTH either side of the raw window less the stage's own requirement, which was
-# -9 to -13 ps for setup and 18 to 29 ps for hold at ff_105c, tt and ss_0c, and is moved at most
-# WIDENINGS times
-SWEEP_WIDTH = 7e-12
-WIDENINGS = 2
-REQUIRED = {"setup": -11e-12, "hold": 23e-12}
-REPLAY_BITS = (0, 0, 1, 1, 1, 0)
-
-SLICERS = {"r": "rise", "f": "fall"}
-SIDES = {"r": ("clk", "rise", ("master", "masterb"), ("q0", "q2")),
-         "f": ("clkb", "fall", ("div", "divb"), ("q1", "q3"))}
 
 
 def case_name(tap, trim):
@@ -140,6 +132,11 @@ def expected_trip(trim):
     """A start for the trip loop; a positive trim lowers the trip point."""
     return -0.11 * trim / 63
 
+
+# Fixed-seed mismatch on the clock buffers of both slicers and the divider, 15 mV sigma a device
+SIGMA = 0.015
+SEED_BASE = 7300
+BUFFERS = ("Nclk", "Nsample")
 
 # Input devices that carry a full-scale trim's offset, as (data side, reference side)
 INPUT_PAIRS = (("Nindata", "Ninref"), ("Npindata", "Npinref"))
@@ -160,13 +157,34 @@ def device_type(line):
     raise MeasurementError("no device type in the model of %s" % (words[0] if words else "an empty line"))
 
 
-def trimmed_cells(netlist_text, offsets):
+def buffer_draws(lines, indices, key):
+    """Threshold shifts of a cell's devices: a draw of SIGMA for each clock buffer device from the
+    fixed seed key, zero for the others; no key gives zeros."""
+    shifts = np.zeros(len(indices))
+    if key is None:
+        return shifts
+    buffers = [position for position, index in enumerate(indices) if lines[index].split()[0].startswith(BUFFERS)]
+    if not buffers:
+        raise MeasurementError("%s has no clock buffer devices" % lines[0].split()[1])
+    shifts[buffers] = mismatch.draw(list(key), len(buffers), SIGMA)
+    return shifts
+
+
+def divider_cells(netlist_text, keys):
+    """Dividers whose clock buffers carry the mismatch of each seed key, keys mapping cell names to keys."""
+    lines = mismatch.subckt(netlist_text, "zss_div2")
+    indices = mismatch.devices(lines)
+    return "".join(mismatch.with_mismatch(lines, cell, buffer_draws(lines, indices, key)) for cell, key in keys.items())
+
+
+def trimmed_cells(netlist_text, offsets, keys=None):
     """Slicers whose input pairs carry the offset that each trim cancels, as cells of their own.
 
     offsets maps a cell name to the trip point (DQ less Vref, calibration's common mode) that its
     trim sets on the slicer without mismatch. Every input device present takes half of it, with the
     sign that lowers the trip point on its data side and raises it on its reference side, so that
-    a second pair, or a PMOS one, shifts the trip point by the same amount.
+    a second pair, or a PMOS one, shifts the trip point by the same amount. keys, where given, maps
+    a cell name to the seed key of its clock buffers' mismatch.
     """
     lines = mismatch.subckt(netlist_text, "zss_slicer")
     indices = mismatch.devices(lines)
@@ -184,7 +202,7 @@ def trimmed_cells(netlist_text, offsets):
                 signs[position] = side * LOWERING[device_type(lines[indices[position]])]
     text = ""
     for cell, offset in offsets.items():
-        shifts = np.zeros(len(indices))
+        shifts = buffer_draws(lines, indices, (keys or {}).get(cell))
         for position, sign in signs.items():
             shifts[position] = sign * offset / 2
         text += mismatch.with_mismatch(lines, cell, shifts)
@@ -235,17 +253,18 @@ def rdqs_lines(vmem, stop):
             "xrdqs_t rdqs_t_pad rdqs_t_far chan_1line\nxrdqs_c rdqs_c_pad rdqs_c_far chan_1line\n")
 
 
-def decision_schedule(tests=LOOP_TESTS):
+def decision_schedule(plan=SEARCH):
     """One slicer's decisions from its first, as (kind, value) slots.
 
     kind is "force" with the sign of a large input, "start" for a test of the opening loop (value
     OPENING, its store), "test" with the combination it tests, or "stage" with the bit sent. Tests
     come in groups F+ T F- T, with one more forcing slot wherever a group's tests must move to the
-    other parity. The opening tests each combination once, then each combination's loop runs, and
-    the stage test follows.
+    other parity, after two forcing slots at the start. The opening's groups test the combinations of divider state 1, 0 and 1 again, then
+    each combination's loop runs, and the stage test follows.
     """
-    if tests < 1:
-        raise MeasurementError("a trip loop needs one test or more")
+    groups, _, tests, _ = plan
+    if tests < 1 or not 0 <= groups <= 3:
+        raise MeasurementError("a trip loop needs one test or more and at most three opening groups")
     slots = []
 
     def group(parity, first, second):
@@ -253,19 +272,25 @@ def decision_schedule(tests=LOOP_TESTS):
             slots.append(("force", -1))
         slots.extend([("force", 1), first, ("force", -1), second])
 
-    for parity in (1, 0, 1):
+    # The first decisions of a run come out of its start from zero
+    slots += [("force", -1), ("force", 1)]
+    for parity in (1, 0, 1)[:groups]:
         group(parity, ("start", OPENING), ("start", OPENING))
 
-    # Interleave the combinations, so that a slow drift of Vref moves all four alike
+    # Interleave the combinations, so that a slow drift of Vref moves all four alike, and take the
+    # divider's states in turn, so that one forcing slot a round moves the tests to the other parity
+    pairs = {1: (0, 1), 0: (2, 3)}
     for _ in range(tests):
-        for parity, pair in ((0, (2, 3)), (1, (0, 1))):
-            group(parity, ("test", pair[0]), ("test", pair[1]))
+        first = 1 - len(slots) % 2
+        for parity in (first, 1 - first):
+            group(parity, ("test", pairs[parity][0]), ("test", pairs[parity][1]))
     slots += [("stage", bit) for bit in STAGE_BITS]
     return slots
 
 
-def loop_steps(slots, first=LOOP_FIRST, opening=OPENING_FIRST):
+def loop_steps(slots, plan=SEARCH):
     """Step of each test slot, halving from its first over the tests of its store."""
+    _, opening, _, first = plan
     done = {}
     steps = {}
     for index, (kind, value) in enumerate(slots):
@@ -284,9 +309,9 @@ def slot_function(count, values):
     return "pwl(%s, %s)" % (count, ", ".join("%g, %.9g" % point for point in points))
 
 
-def stop_time():
+def stop_time(plan):
     # The line's insertion delay is under 0.8 ns at every corner
-    return LEAD + 0.8e-9 + (len(decision_schedule()) + 2) * STROBE
+    return LEAD + 0.8e-9 + (len(decision_schedule(plan)) + 2) * STROBE
 
 
 def run_line():
@@ -359,14 +384,16 @@ def mean_current(times, current, periods):
 VECTORS = ["clk", "clkb", "rise", "fall", "master", "masterb", "div", "divb", "q0", "q1", "q2", "q3",
            "din_r", "din_f", "din_r_src", "din_f_src", "count_r", "count_f", "vref", "xrise.sample", "xfall.sample"]
 VECTORS += ["store_%s%d" % (side, store) for side in "rf" for store in range(OPENING + 1)]
+RECORDED = ["xdly.n17", "clk", "clkb", "div"]
 
 
-def schedule_lines(side, clock, output, level, start, vdd, slots):
+def schedule_lines(side, clock, output, level, starts, vdd, slots, plan):
     """The bench's decision schedule on one slicer's input, from the first rising clock edge after run.
 
     A decision count steps at the start of each precharge. The input sits at the Vref tap's level plus
-    start and the forcing input, a combination's store, or 1 mV beyond the stores' extremes, as the
-    slot at the count says. Each store moves by its test's step during the precharge after the test.
+    the forcing input (about the opening's start), a combination's store, or 1 mV beyond the stores'
+    extremes, as the slot at the count says. Each store moves by its test's step during the precharge
+    after the test. starts maps each store (the combinations' and the opening's) to its first value.
     """
     half = vdd / 2
     count = "v(count_%s)" % side
@@ -386,13 +413,13 @@ Bcount_{s} 0 count_{s} I = '{g:g} * v(pre_{s}) * (v(next_{s}) - v(count_{s}))'
 
     # Store of the opening loop and of each combination, moved during the precharge after each of its
     # tests; the combinations' stores take the opening's until its last test has moved it
-    steps = loop_steps(slots)
-    opened = max(index for index, (kind, _) in enumerate(slots) if kind == "start") + 1
+    steps = loop_steps(slots, plan)
+    opened = max([index for index, (kind, _) in enumerate(slots) if kind == "start"], default=-2) + 1
     copy = slot_function(count, [float(index <= opened) for index in range(len(slots))])
     for store in range(OPENING + 1):
         mine = [index for index in steps if slots[index][1] == store]
         update = slot_function(count, [steps[index - 1] if index - 1 in mine else 0.0 for index in range(len(slots))])
-        names = dict(values, c=store, d=update, start=start)
+        names = dict(values, c=store, d=update, start=starts[store])
         names["t"] = "v(hold_{s}{c}) + {d} * tanh(40 * ({h:g} - v({q})))".format(**names)
         if store != OPENING:
             names["t"] = "{0} * v(store_{1}{2}) + (1 - {0}) * ({3})".format(copy, side, OPENING, names["t"])
@@ -409,7 +436,8 @@ Bhold_{s}{c} 0 hold_{s}{c} I = '{g:g} * v(eval_{s}) * (v(store_{s}{c}) - v(hold_
     stores = ["v(store_%s%d)" % (side, combo) for combo in range(4)]
     highest = "max(max(%s, %s), max(%s, %s))" % tuple(stores)
     lowest = "min(min(%s, %s), min(%s, %s))" % tuple(stores)
-    forced = slot_function(count, [start + FORCE * value if kind == "force" else 0.0 for kind, value in slots])
+    forced = slot_function(count, [starts[OPENING] + FORCE * value if kind == "force" else 0.0
+                                   for kind, value in slots])
     terms = [forced]
     for store in range(OPENING + 1):
         terms.append("%s * v(store_%s%d)" % (slot_function(count, [float(kind in ("start", "test") and value == store)
@@ -423,66 +451,124 @@ Bhold_{s}{c} 0 hold_{s}{c} I = '{g:g} * v(eval_{s}) * (v(store_{s}{c}) - v(hold_
     return text
 
 
-def product_deck(conditions, tap, trim, cell, trip, include, name, folder, load):
-    """The read path's clocks from the strobe model, both slicers on the bench's schedule, divider and stages.
+def output_stage(netlist_text):
+    """The delay line's output inverters and pass gate, a cell driven at the line's last inner node n17."""
+    lines = mismatch.subckt(netlist_text, "zss_dly")
+    body = []
+    for line in lines[1:-1]:
+        words = line.split()
+        nodes = words[1:5] if line[:1] in "Nn" else words[1:3] if line[:1] in "Cc" else []
+        if OUTPUT_NODES & set(nodes):
+            body.append(line)
+    used = {word for line in body for word in line.split()[1:5]}
+    if not OUTPUT_NODES | {"n17"} <= used:
+        raise MeasurementError("zss_dly has no output stage from n17 through %s" % ", ".join(sorted(OUTPUT_NODES)))
+    return ".subckt dly_output n17 out outb vdd vss\n%s\n.ends dly_output\n" % "\n".join(body)
 
-    The delay line's varactors stall the operating point, so the deck starts from zero with the
-    Vref ladder set at its own operating point, and settles before the strobe starts.
+
+def decimated(times, values, tolerance):
+    """Indices of the samples that a PWL needs to follow a waveform within tolerance."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    keep = [0]
+    while keep[-1] < times.size - 1:
+        start = keep[-1]
+        end = start + 1
+        for candidate in range(start + 2, times.size):
+            span = slice(start + 1, candidate)
+            line = values[start] + (values[candidate] - values[start]) * (times[span] - times[start]) / (
+                times[candidate] - times[start])
+            if np.max(np.abs(line - values[span])) > tolerance:
+                break
+            end = candidate
+        keep.append(end)
+    return np.array(keep)
+
+
+def clock_points(times, values, stop):
+    """PWL points of a recorded clock node: the recording up to its last divided period, then that
+    period repeated to stop. The last two divided periods' crossings must agree, both ways."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    period = 2 * STROBE
+    for direction in (+1, -1):
+        edges = measure.crossings(times, values, 0.5 * (values.min() + values.max()), direction)
+        if edges.size < 5 or max(abs(edges[-1] - edges[-3] - period), abs(edges[-2] - edges[-4] - period)) > SETTLED:
+            raise MeasurementError("the recorded clock has not settled to the strobe period")
+    begin = times[-1] - period
+    head = np.nonzero(times <= begin)[0]
+    piece = np.nonzero(times >= begin)[0]
+    points = [(times[index], values[index]) for index in head[decimated(times[head], values[head], CLOCK_TOLERANCE)]]
+    shape = [(times[index] - begin, values[index]) for index in piece[decimated(times[piece], values[piece],
+                                                                                CLOCK_TOLERANCE)]]
+    repeat = 0
+    while begin + repeat * period < stop:
+        points += [(begin + repeat * period + offset, value) for offset, value in shape[1:]]
+        repeat += 1
+    return points
+
+
+def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vectors=VECTORS):
+    """Both slicers on the bench's schedule, the divider and the 1:2 stages of one case.
+
+    Without clock the deck is the whole read path from the memory's strobe model, which starts from
+    zero because the delay line's varactors stall the operating point. With clock, the (times, volts)
+    recorded at the delay line's last inner node, the deck holds only the line's output stage.
     """
     vdd = conditions["vdd"]
-    level = lanedecks.vref_level(vdd, tap)
-    stop = stop_time()
-    deck = "* slicer to stage timing\n" + ngspice.preamble(conditions) + lanedecks.include_bench() + include
-    deck += lanedecks.supplies(["dqsrx", "load", "dly", "vref", "slicer", "div", "des"])
+    level = lanedecks.vref_level(vdd, case["tap"])
+    stop = stop or stop_time(plan)
+    whole = clock is None
+    deck = ("* slicer to stage timing, %s\n" % ("whole read path" if whole else "recorded clocks")
+            + ngspice.preamble(conditions) + lanedecks.include_bench() + ".include %s\n" % case["include"])
+    deck += lanedecks.supplies((["dqsrx", "load"] if whole else []) + ["dly", "vref", "slicer", "div", "des"])
 
     # Static controls from flop outputs
-    deck += "".join(lanedecks.held(node, high) for node, high in
-                    (("lclk", False), ("cal", False), ("en", True)))
-    deck += lanedecks.held_code("c", DELAY_CODE, 8) + lanedecks.held_code("v", tap, 6)
-    deck += lanedecks.held_trim("rsign", "r", trim) + lanedecks.held_trim("fsign", "f", trim)
+    deck += lanedecks.held("cal", False)
+    deck += lanedecks.held_trim("rsign", "r", case["trim"]) + lanedecks.held_trim("fsign", "f", case["trim"])
     deck += pwl_line("rstb", "rstb_in", [(0.0, vdd), (LEAD / 2, vdd), (LEAD / 2 + 10e-12, 0.0)])
     deck += "Xhrstb rstb_in rstb vdd 0 flop_output\n"
 
     # Strobe path
-    deck += rdqs_lines(conditions["vmem"], stop)
-    deck += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
-    for index in range(lanedecks.LOAD_STAGES):
-        deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
-    deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+    if whole:
+        deck += lanedecks.held("lclk", False) + lanedecks.held("en", True) + lanedecks.held_code("c", DELAY_CODE, 8)
+        deck += rdqs_lines(conditions["vmem"], stop)
+        deck += "xdqsrx rdqs_t_pad rdqs_c_pad lclk cal en strobe strobeb vdd_dqsrx 0 zss_dqsrx\n"
+        for index in range(lanedecks.LOAD_STAGES):
+            deck += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
+        deck += "xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
+    else:
+        deck += recorded_source("n17", clock_points(*clock, stop))
+        deck += "xdly n17 clk clkb vdd_dly 0 dly_output\n"
+
+    # Vref from the ladder's unloaded tap voltage behind its output resistance and decoupling, started
+    # and held until the strobe starts at its level under both slicers' mean current
+    deck += "Vladder ladder 0 %.7g\nRladder ladder vref %.6g\n%s" % (case["unloaded"], case["resistance"],
+                                                                      case["decoupling"])
+    deck += lanedecks.vref_hold(case["loaded"], LEAD)
 
     # Slicers, divider and stages as in zss_rdpath, each slicer on its own input
-    # The ladder starts at its operating point under both slicers' steady current, as it has settled
-    # long before a read; from the unloaded point it sagged 1.1 mV with a 3 ns time constant at
-    # ff_105c and moved every trip point with it
-    start = lanedecks.vref_start(conditions, tap, "xvref", folder, load)
-    loaded = float(re.search(r"^\.ic v\(vref\)=(\S+)$", start, flags=re.MULTILINE).group(1))
-    deck += "xvref v5 v4 v3 v2 v1 v0 vref vdd_vref 0 zss_vref\n" + lanedecks.vref_hold(loaded, LEAD)
-    deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % cell
-    deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % cell
-    deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n"
+    deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % case["rise"]
+    deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % case["fall"]
+    deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 %s\n" % case["divider"]
     deck += "xdesr rise master masterb q0 q2 vdd_des 0 zss_des2\nxdesf fall div divb q1 q3 vdd_des 0 zss_des2\n"
-    for index in range(4):
-        deck += "xflop%d 0 q%d qn%d vdd 0 %s\n" % (index, index, index, kitcells.FLOP)
+    if whole:
+        for index in range(4):
+            deck += "xflop%d 0 q%d qn%d vdd 0 %s\n" % (index, index, index, kitcells.FLOP)
 
     # Bench schedules on both slicers, DQ referenced to the tap's level
     deck += run_line()
-    slots = decision_schedule()
-    for side, (clock, output, _, _) in SIDES.items():
-        deck += schedule_lines(side, clock, output, level, trip, vdd, slots)
+    slots = decision_schedule(plan)
+    for side, (clock_node, output, _, _) in SIDES.items():
+        deck += schedule_lines(side, clock_node, output, level, starts[side], vdd, slots, plan)
     # Starting from zero, the slicers' input gates would take their charge from Vref
-    deck = deck.replace(".nodeset", ".ic") + start
+    deck = deck.replace(".nodeset", ".ic") + ".ic v(vref)=%.7g\n" % case["loaded"]
     deck += lanedecks.slicer_start(("xrise", "xfall"), level, vdd)
-    # Start at the read deck's step rather than rerun: at 4 ps one product deck in six stopped on its
-    # time step at tt, and at ff_0c all six did, four of them again at 3 ps
-    step = lanedecks.read_step(conditions)
-    return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in VECTORS], name, step, uic=True)
-
-
-def column(table, node):
-    key = "v(%s)" % node
-    if key not in table:
-        raise MeasurementError("no column %s in the simulation data" % key)
-    return table[key]
+    # Start at the read deck's step rather than rerun: at 4 ps one whole deck in six stopped on its
+    # time step at tt, and at ff_0c all six did, four of them again at 3 ps. At 3 ps a small deck's
+    # buffered clocks came 0.3 ps later than the whole deck's, at 2 ps 0.13 ps.
+    step = lanedecks.read_step(conditions) if whole else SMALL_STEP
+    return deck + TIGHT + lanedecks.control(stop, ["v(%s)" % node for node in vectors], name, step, uic=True)
 
 
 def decision_instants(times, clock, count, vdd, slots):
@@ -528,13 +614,15 @@ def loop_trip(start, steps, results):
 def trip_combinations(combos, before, divider, results, steps, start):
     """Trip point of each combination from its loop's tests, and the state each one tested.
 
-    For test i, combos[i] is the combination the schedule gave it, before[i] the slicer's decision
+    start is where every loop began, or a list of each combination's start. For test i, combos[i] is the combination the schedule gave it, before[i] the slicer's decision
     ahead of it, divider[i] the divider's output at it (0 or 1), results[i] its decision and steps[i]
     its step. Returns {combination: (trip, divider, previous decision)}. Tests of one combination
     that disagree on the divider or the previous decision, two combinations that tested the same
     state, and a combination without tests all fail.
     """
     combos = np.asarray(combos, dtype=int)
+    if np.ndim(start) and np.shape(start) != (len(COMBINATIONS),):
+        raise MeasurementError("one start for each combination")
     arrays = [np.asarray(values) for values in (before, divider, results, steps)]
     if any(values.shape != combos.shape for values in arrays) or combos.ndim != 1:
         raise MeasurementError("one combination, previous decision, divider state, result and step a test")
@@ -551,7 +639,8 @@ def trip_combinations(combos, before, divider, results, steps, start):
         if state in [(divider_state, previous) for _, divider_state, previous in found.values()]:
             raise MeasurementError("two combinations tested divider %d after decision %d" % state)
         try:
-            found[combo] = (loop_trip(start, arrays[3][mine], arrays[2][mine]),) + state
+            begin = start[combo] if np.ndim(start) else start
+            found[combo] = (loop_trip(begin, arrays[3][mine], arrays[2][mine]),) + state
         except MeasurementError as error:
             raise MeasurementError("divider %d after decision %d: %s" % (state + (error,))) from None
     return found
@@ -616,12 +705,12 @@ def stage_errors(times, output, edges, instants, bits, vdd):
     return checked, wrong
 
 
-def judge_case(table, conditions, level):
-    """Trip points, stage test, raw windows and decision margin of both slicers in one product run."""
+def judge_case(table, conditions, level, plan=SEARCH):
+    """Trip points, stage test, raw windows and decision margin of both slicers in one run."""
     vdd = conditions["vdd"]
     times = table["time"]
-    slots = decision_schedule()
-    steps = loop_steps(slots)
+    slots = decision_schedule(plan)
+    steps = loop_steps(slots, plan)
     judged = len(slots)
     first_stage = [kind for kind, _ in slots].index("stage")
     figures = {}
@@ -640,14 +729,17 @@ def judge_case(table, conditions, level):
             if forced[0] != "force" or previous[index] != int(forced[1] > 0):
                 raise MeasurementError("%s decided %d before test %d, not the forced %s"
                                        % (name, previous[index], index, forced))
-        try:
-            start = loop_trip(float(column(table, "store_%s0" % side)[0]), [steps[index] for index in opening],
-                              decided[opening])
-        except MeasurementError as error:
-            raise MeasurementError("%s opening loop: %s" % (name, error)) from None
+        initial = [float(column(table, "store_%s%d" % (side, store))[0]) for store in range(OPENING + 1)]
+        start = initial[OPENING]
+        if opening:
+            try:
+                start = loop_trip(start, [steps[index] for index in opening], decided[opening])
+            except MeasurementError as error:
+                raise MeasurementError("%s opening loop: %s" % (name, error)) from None
+            initial = [start] * OPENING
         try:
             trips = trip_combinations([slots[index][1] for index in tests], previous[tests], divider[tests],
-                                      decided[tests], [steps[index] for index in tests], start)
+                                      decided[tests], [steps[index] for index in tests], initial[:OPENING])
         except MeasurementError as error:
             raise MeasurementError("%s: %s" % (name, error)) from None
         stage_start = instants[first_stage] - STROBE / 4
@@ -693,252 +785,32 @@ def judge_case(table, conditions, level):
     return figures
 
 
-def worst(cases, side, window):
-    """The case with the least window of one side; cases maps names to judge_case figures."""
-    if not cases:
-        raise MeasurementError("no cases to pick from")
-    name = min(cases, key=lambda key: (cases[key][side][window], key))
-    return name, cases[name][side][window]
+def ladder_source(conditions, tap, folder):
+    """The Vref ladder seen from its output: the unloaded tap voltage and the output resistance, from
+    operating points of zss_vref without load and with TEST_CURRENT drawn."""
+    levels = []
+    for current in (0.0, TEST_CURRENT):
+        lines = lanedecks.vref_start(conditions, tap, "xvref", folder, current)
+        levels.append(float(re.search(r"^\.ic v\(vref\)=(\S+)$", lines, flags=re.MULTILINE).group(1)))
+    resistance = (levels[0] - levels[1]) / TEST_CURRENT
+    if not 1e3 < resistance < 1e6:
+        raise MeasurementError("the Vref ladder's output resistance reads %.3g ohm" % resistance)
+    return levels[0], resistance
 
 
-# Replay of the stage's failure point
-
-def tiled(times, values, begin, period, count):
-    """One period of a waveform from begin, repeated count times from t = 0; (times, values).
-
-    Both ends of the period must agree, which they do where the waveform is periodic and flat.
-    """
-    grid = begin + np.arange(int(round(period / REPLAY_GRID))) * REPLAY_GRID
-    piece = measure.sample(times, values, np.append(grid, begin + period))
-    if abs(piece[-1] - piece[0]) > 0.02 * max(np.ptp(piece), 1e-3):
-        raise MeasurementError("the clock is not periodic over %.4g s from %.4g s" % (period, begin))
-    piece = piece[:-1]
-    offsets = grid - begin
-    return (np.concatenate([offsets + index * period for index in range(count)]),
-            np.tile(piece, count))
-
-
-def edge_shape(times, values, crossing):
-    """A data edge as (times relative to its crossing, values) over SHAPE_SPAN either side."""
-    offsets = np.arange(-SHAPE_SPAN, SHAPE_SPAN + REPLAY_GRID / 2, REPLAY_GRID)
-    return offsets, measure.sample(times, values, crossing + offsets)
-
-
-def data_points(bits, crossings, rising, falling):
-    """PWL points of a data stream that starts at bits[0] and changes at the given crossings.
-
-    crossings[k] is the crossing into bits[k]; it is ignored where bits[k] equals bits[k - 1].
-    rising and falling are edge shapes from edge_shape.
-    """
-    bits = np.asarray(bits, dtype=int)
-    crossings = np.asarray(crossings, dtype=float)
-    if bits.shape != crossings.shape or bits.size < 2 or not np.all(np.isin(bits, (0, 1))):
-        raise MeasurementError("one crossing for each bit, bits 0 or 1")
-    low, high = falling[1][-1], rising[1][-1]
-    points = [(0.0, high if bits[0] else low)]
-    for index in range(1, bits.size):
-        if bits[index] == bits[index - 1]:
-            continue
-        offsets, values = rising if bits[index] else falling
-        when = crossings[index] + offsets
-        if when[0] <= points[-1][0]:
-            raise MeasurementError("data edges %d and %d overlap" % (index - 1, index))
-        points += list(zip(when, values))
-    return points
-
-
-def replay_plan(edge_times, side, raw, shifts):
-    """Bits, data crossings and the test of each capture edge of a replay.
-
-    edge_times are the capture edges in order (alternate flops). A setup test moves the crossing
-    before a capture later by its shift; a hold test moves the crossing after a capture earlier.
-    Tests go to the captures where REPLAY_BITS change from REPLAY_WARM on, one shift each in order.
-    Returns (bits, crossings, tests) where tests holds (edge index, shift).
-    """
-    edge_times = np.asarray(edge_times, dtype=float)
-    bits = np.array([REPLAY_BITS[index % len(REPLAY_BITS)] for index in range(edge_times.size)])
-    crossings = np.full(edge_times.size, np.nan)
-    tests = []
-    pending = list(shifts)
-    for index in range(1, edge_times.size):
-        if bits[index] == bits[index - 1]:
-            continue
-        if not pending or index < REPLAY_WARM:
-            crossings[index] = edge_times[index] - STROBE / 2
-            continue
-        shift = pending.pop(0)
-        if side == "setup":
-            crossings[index] = edge_times[index] - raw + shift
-            tests.append((index, shift))
-        else:
-            crossings[index] = edge_times[index - 1] + raw - shift
-            tests.append((index - 1, shift))
-    if pending:
-        raise MeasurementError("%d shifts left over for %d capture edges" % (len(pending), edge_times.size))
-    crossings[0] = 0.0
-    return bits, crossings, tests
-
-
-def failure_shift(shifts, right):
-    """The last shift that still gave the right bit, before the first that did not.
-
-    shifts must rise; the first shift must pass and some shift must fail.
-    """
-    shifts = np.asarray(shifts, dtype=float)
-    right = np.asarray(right, dtype=bool)
-    if shifts.ndim != 1 or shifts.shape != right.shape or shifts.size < 2:
-        raise MeasurementError("one result for each of two or more shifts")
-    if np.any(np.diff(shifts) <= 0):
-        raise MeasurementError("shifts must rise")
-    if not right[0]:
-        raise MeasurementError("the bit is wrong already at the first shift, %.1f ps" % (shifts[0] * 1e12))
-    if right.all():
-        raise MeasurementError("the bit is right at every shift up to %.1f ps" % (shifts[-1] * 1e12))
-    first = int(np.argmin(right))
-    return float(shifts[first - 1]), float(shifts[first])
-
-
-def replay_deck(conditions, recorded, stage, side, raw, shifts, name):
-    """A stage copy on the recorded clocks and data edges, with one test shift every third capture."""
-    vdd = conditions["vdd"]
-    times = recorded["time"]
-    clock, output, stage_clocks, _ = SIDES[stage]
-
-    # One divided period from halfway between two capture edges
-    first = measure.crossings(times, column(recorded, stage_clocks[0]), vdd / 2, +1)
-    first = first[first > recorded["start_%s" % stage] + STROBE]
-    if first.size < 2:
-        raise MeasurementError("too few stage clock edges to replay")
-    begin = first[-2] - STROBE / 2
-    captures = REPLAY_WARM + len(shifts) * len(REPLAY_BITS) // 2 + 2
-    periods = captures // 2 + 3
-    clocks = [tiled(times, column(recorded, node), begin, 2 * STROBE, periods) for node in stage_clocks]
-    edge_times = np.sort(np.concatenate([measure.crossings(ctimes, values, vdd / 2, +1) for ctimes, values in clocks]))
-    edge_times = edge_times[edge_times < clocks[0][0][-1] - 2 * STROBE]
-
-    # Data edges at the planned crossings, shaped as the slicer's own
-    data = column(recorded, output)
-    changes = measure.crossings(times, data, vdd / 2)
-    changes = changes[(changes > recorded["start_%s" % stage]) & (changes < times[-1] - SHAPE_SPAN)]
-    rising = [change for change in changes if measure.sample(times, data, [change + 5e-12])[0] > vdd / 2]
-    falling = [change for change in changes if change not in rising]
-    if not rising or not falling:
-        raise MeasurementError("the slicer output has no edge of one direction to replay")
-    shapes = [edge_shape(times, data, found[-1]) for found in (rising, falling)]
-    plan = replay_plan(edge_times[:captures], side, raw, shifts)
-    bits, crossings, tests = plan
-    points = data_points(bits, crossings, *shapes)
-
-    stop = clocks[0][0][-1]
-    deck = "* stage failure replay\n" + ngspice.preamble(conditions) + kitcells.include()
-    deck += "Vsupply vdd 0 {vdd}\n"
-    for node, (ctimes, values) in zip(("clk2", "clk2b"), clocks):
-        keep = sparse_indices(values, 0.002)
-        deck += pwl_line(node, node, list(zip(ctimes[keep], values[keep])))
-    deck += pwl_line("d", "d", points)
-    deck += "xprobe d clk2 clk2b even odd vdd 0 zss_des2\n"
-    deck += "xflop0 0 even evenn vdd 0 %s\nxflop1 0 odd oddn vdd 0 %s\n" % (kitcells.FLOP, kitcells.FLOP)
-    deck += lanedecks.control(stop, ["v(d)", "v(clk2)", "v(clk2b)", "v(even)", "v(odd)"], name,
-                              lanedecks.read_step(conditions))
-    return deck, (edge_times, bits, tests)
-
-
-def sparse_indices(values, tolerance):
-    """Samples to keep of a waveform on a fine grid: its ends and wherever it moves."""
-    values = np.asarray(values, dtype=float)
-    moving = np.abs(np.diff(values)) > tolerance
-    keep = np.zeros(values.size, dtype=bool)
-    keep[[0, -1]] = True
-    keep[:-1] |= moving
-    keep[1:] |= moving
-    keep[::40] = True
-    return np.nonzero(keep)[0]
-
-
-def judge_replay(table, plan, vdd):
-    """Whether each test capture of a replay took its bit; (shifts, right, flops) in test order, where
-    flops is 0 for the even flop and 1 for the odd one."""
-    edge_times, bits, tests = plan
-    times = table["time"]
-    shifts, right, flops = [], [], []
-    for index, shift in tests:
-        output = table["v(even)"] if index % 2 == 0 else table["v(odd)"]
-        value = int(measure.sample(times, output, [edge_times[index] + STROBE])[0] > vdd / 2)
-        shifts.append(shift)
-        right.append(value == bits[index])
-        flops.append(index % 2)
-    return np.array(shifts), np.array(right), np.array(flops)
-
-
-def weaker_flop(shifts, right, flops):
-    """(last pass, first failure) of the flop that fails first; flops that never fail are left out.
-
-    The two flops of a stage have their own margins, so each is judged on its own tests.
-    """
-    shifts, right, flops = np.asarray(shifts, dtype=float), np.asarray(right, dtype=bool), np.asarray(flops)
-    if shifts.shape != right.shape or shifts.shape != flops.shape:
-        raise MeasurementError("one result and one flop for each shift")
-    found = []
-    for flop in (0, 1):
-        mine = flops == flop
-        if np.count_nonzero(mine) < 2:
-            raise MeasurementError("flop %d has fewer than two tests" % flop)
-        if right[mine].all():
-            continue
-        found.append(failure_shift(shifts[mine], right[mine]))
-    if not found:
-        raise MeasurementError("both flops are right at every shift up to %.1f ps" % (shifts.max() * 1e12))
-    return min(found)
-
-
-def sweep_shifts(predicted, direction=0):
-    """Shifts of one replay sweep in FINE_STEP: SWEEP_WIDTH either side of a predicted failure point, or,
-    widened, four times that below (direction -1) or above (+1) the last sweep's end."""
-    if not np.isfinite(predicted):
-        raise MeasurementError("no failure point to sweep about")
-    low, high = {0: (-SWEEP_WIDTH, SWEEP_WIDTH), -1: (-4 * SWEEP_WIDTH, 0.0), 1: (0.0, 4 * SWEEP_WIDTH)}[direction]
-    return np.arange(predicted + low, predicted + high + FINE_STEP / 2, FINE_STEP)
-
-
-def search(conditions, folder, recorded, raws):
-    """The failure point of every stage and side: one sweep about the point the raw window predicts,
-    moved down or up while it does not bracket the failure."""
-    labels = sorted(raws)
-    found = {}
-    pending = {label: (raws[label] - REQUIRED[label.split("_")[1]], 0) for label in labels}
-    for attempt in range(WIDENINGS + 1):
-        jobs, plans = [], {}
-        for label, (centre, direction) in sorted(pending.items()):
-            stage, side = label.split("_")
-            # Give every shift to both flops, since consecutive tests alternate between them
-            shifts = np.repeat(sweep_shifts(centre, direction), 2)
-            name = "replay_%s_%d" % (label, attempt)
-            deck, plan = replay_deck(conditions, recorded[label], stage, side, raws[label], shifts, name)
-            jobs.append((deck, name, folder))
-            plans[label] = (name, plan, shifts)
-        lanedecks.run_decks(jobs, "stage_timing replay", 4)
-        pending = {}
-        for label, (name, plan, shifts) in plans.items():
-            shifts, right, flops = judge_replay(ngspice.read_table(Path(folder) / ("%s.dat" % name)), plan,
-                                                conditions["vdd"])
-            first = [right[flops == flop][0] for flop in (0, 1)]
-            if not all(first):
-                pending[label] = (shifts.min(), -1)
-                print("stage_timing: %s replay fails from its first shift, %+.1f ps; sweeping below"
-                      % (label, shifts.min() * 1e12), flush=True)
-                continue
-            if right.all():
-                pending[label] = (shifts.max(), 1)
-                print("stage_timing: %s replay passes to its last shift, %+.1f ps; sweeping above"
-                      % (label, shifts.max() * 1e12), flush=True)
-                continue
-            passed, failed = weaker_flop(shifts, right, flops)
-            print("stage_timing: %s replay passes at %+.1f ps and fails at %+.1f ps, %.1f ps of the stage's own"
-                  % (label, passed * 1e12, failed * 1e12, (raws[label] - passed) * 1e12), flush=True)
-            found[label] = passed
-        if not pending:
-            return found
-    raise MeasurementError("no replay sweep brackets the failure point of %s" % ", ".join(sorted(pending)))
+def decoupling(netlist_text):
+    """zss_vref's capacitors on its output, as lines of a deck whose Vref node is vref."""
+    text = ""
+    for line in mismatch.subckt(netlist_text, "zss_vref"):
+        words = line.split()
+        if line[:1] in "Cc" and "vref" in words[1:3]:
+            if not set(words[1:3]) <= {"vref", "vss"}:
+                raise MeasurementError("%s ties Vref to a node other than vss" % words[0])
+            text += " ".join([words[0] + "_ladder"] + ["0" if node == "vss" else node for node in words[1:3]]
+                             + words[3:]) + "\n"
+    if not text:
+        raise MeasurementError("zss_vref has no capacitor on its output")
+    return text
 
 
 def main():
@@ -946,87 +818,137 @@ def main():
     folder = conditions["dir"] / "stage_timing"
     folder.mkdir(parents=True, exist_ok=True)
     vdd = conditions["vdd"]
+    netlist = conditions["netlist"].read_text()
     taps = lanedecks.usable_taps(vdd)
     print("stage_timing at %s: strobe model, delay code %d, Vref taps %s, trims %s, %g mV beyond the worst trip point"
           % (conditions["name"], DELAY_CODE, taps, TRIMS, OVERDRIVE * 1e3), flush=True)
 
-    # Offset that each full-scale trim cancels at calibration's common mode, and a slicer that carries it
+    # Offset that each full-scale trim cancels at calibration's common mode
     names = {case_name(tap, trim): (tap, trim) for tap in taps for trim in TRIMS}
     trimmed = [name for name, (_, trim) in names.items() if trim]
     lanedecks.run_deck(trip_deck(conditions, [names[name] for name in trimmed], "offsets"), "offsets", folder)
-    offsets = trip_points(ngspice.read_table(folder / "offsets.dat"), [expected_trip(names[name][1]) for name in trimmed],
-                          TRIP_LOOP, [str(index) for index in range(len(trimmed))])
-    cells = {name: "zss_slicer_%s" % name for name in trimmed}
-    include = folder / "trimmed_cells.sp"
-    include.write_text(trimmed_cells(conditions["netlist"].read_text(),
-                                     {cells[name]: offset for name, offset in zip(trimmed, offsets)}))
+    offsets = dict(zip(trimmed, trip_points(ngspice.read_table(folder / "offsets.dat"),
+                                            [expected_trip(names[name][1]) for name in trimmed], TRIP_LOOP,
+                                            [str(index) for index in range(len(trimmed))])))
     print("stage_timing: full-scale trims set %s" % ", ".join(
-        "%s %+.1f mV" % (name, offset * 1e3) for name, offset in zip(trimmed, offsets)), flush=True)
+        "%s %+.1f mV" % (name, offset * 1e3) for name, offset in offsets.items()), flush=True)
 
-    # What each slicer leaves with DQ moved alone, where the product run's loops start
-    extra = ".include %s\n" % include
-    deck = trip_deck(conditions, list(names.values()), "trips", [cells.get(name, "zss_slicer") for name in names], 1.0,
-                     extra)
+    # Each case's slicers carry that offset and, like its divider, its own seed's draw on every clock buffer
+    include = folder / "case_cells.sp"
+    slicers, keys, dividers, cases = {}, {}, {}, {}
+    for number, (name, (tap, trim)) in enumerate(names.items(), 1):
+        cases[name] = {"tap": tap, "trim": trim, "include": include, "divider": "zss_div2_%s" % name}
+        dividers[cases[name]["divider"]] = (SEED_BASE, number, 2)
+        for index, side in enumerate(("rise", "fall")):
+            cases[name][side] = "zss_slicer_%s_%s" % (name, side)
+            slicers[cases[name][side]] = offsets.get(name, 0.0)
+            keys[cases[name][side]] = (SEED_BASE, number, index)
+    include.write_text("* stage timing cells, generated by benches/stage_timing.py\n" + trimmed_cells(netlist, slicers, keys)
+                       + divider_cells(netlist, dividers) + output_stage(netlist))
+
+    # What each slicer leaves with DQ moved alone, where the loops start
+    deck = trip_deck(conditions, list(names.values()), "trips", [cases[name]["rise"] for name in names], 1.0,
+                     ".include %s\n" % include)
     lanedecks.run_deck(deck, "trips", folder)
     table = ngspice.read_table(folder / "trips.dat")
     trips = dict(zip(names, trip_points(table, [0.0] * len(names), TRIP_LOOP, [str(index) for index in range(len(names))])))
-    loads = {name: 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
-             for index, name in enumerate(names)}
     print("stage_timing: both slicers draw %s from Vref" % ", ".join(
-        "%s %.1f nA" % (name, load * 1e9) for name, load in loads.items()), flush=True)
-    print("stage_timing: trimmed slicers trip %s on the bench clock" % ", ".join(
+        "%s %.1f nA" % (name, 2e9 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS))
+        for index, name in enumerate(names)), flush=True)
+    print("stage_timing: slicers trip %s on the bench clock" % ", ".join(
         "%s %+.2f mV" % (name, trip * 1e3) for name, trip in trips.items()), flush=True)
 
-    # Product runs, one a tap and trim
-    jobs = [(product_deck(conditions, tap, trim, cells.get(name, "zss_slicer"), trips[name], extra, name,
-                          folder / ("vref_%s" % name), loads[name]), name, folder) for name, (tap, trim) in names.items()]
-    cases, tables = {}, {}
+    # Vref of each case at the ladder's operating point under both slicers' mean current. Every deck
+    # takes the ladder as its unloaded tap voltage behind its output resistance and decoupling: a
+    # ladder started at that point fell 0.35 mV within 0.2 ns of the hold's release and 0.7 mV more
+    # over 8 ns at ff_105c, in the whole read path and in a small deck alike, which moved the stage
+    # test's drive against trip points found earlier. The source holds Vref within 0.05 mV.
+    capacitors = decoupling(netlist)
+    for index, (name, case) in enumerate(cases.items()):
+        load = 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
+        ladder = lanedecks.vref_start(conditions, case["tap"], "xvref", folder / ("vref_%s" % name), load)
+        case["loaded"] = float(re.search(r"^\.ic v\(vref\)=(\S+)$", ladder, flags=re.MULTILINE).group(1))
+        case["unloaded"], case["resistance"] = ladder_source(conditions, case["tap"], folder / ("vref_%s" % name))
+        case["decoupling"] = capacitors
+        print("stage_timing: %s Vref %.3f mV off its tap, ladder %.1f kohm" % (
+            name, (case["loaded"] - lanedecks.vref_level(vdd, case["tap"])) * 1e3, case["resistance"] * 1e-3), flush=True)
+
+    # The first periods of the whole read path at the checked case give every small deck its clocks
+    check = case_name(taps[0], TRIMS[1])
+    starts = {name: {side: [trips[name]] * (OPENING + 1) for side in SIDES} for name in names}
+    lanedecks.run_deck(stage_deck(conditions, cases[check], SEARCH, starts[check], "record",
+                                  stop=LEAD + 0.8e-9 + RECORD_PERIODS * STROBE, vectors=RECORDED), "record", folder)
+    table = ngspice.read_table(folder / "record.dat")
+    clock = (table["time"], column(table, "xdly.n17"))
+
+    # Small decks, one a case
+    jobs = [(stage_deck(conditions, cases[name], SEARCH, starts[name], name, clock), name, folder) for name in names]
+    results, tables = {}, {}
 
     # Judge each case as its run ends, so that a slicer without a decision stops the bench there
     def judge(name, _):
         table = ngspice.read_table(folder / ("%s.dat" % name))
-        cases[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, names[name][0]))
+        results[name] = judge_case(table, conditions, lanedecks.vref_level(vdd, names[name][0]))
         tables[name] = table
-        for side in SIDES:
-            figures = cases[name][side]
-            points = " ".join("%+.3f (div %d, after %d)" % (trip * 1e3, divider, previous)
-                              for trip, divider, previous in figures["trips"].values())
-            print("stage_timing: %s slicer %s trips %s mV off the tap" % (name, side.upper(), points), flush=True)
-            print("stage_timing: %s slicer %s decides %.1f ps before its evaluation ends, setup %.1f ps, "
-                  "hold %.1f ps, %d captures, %d wrong"
-                  % (name, side.upper(), figures["decision"] * 1e12, figures["setup"] * 1e12,
-                     figures["hold"] * 1e12, figures["checked"], figures["wrong"]), flush=True)
+        report(name, results[name])
 
-    # At most four decks at once, the machine's cores being shared
-    lanedecks.run_decks(jobs, "stage_timing product", 4, judge)
+    lanedecks.run_decks(jobs, "stage_timing small", WORKERS, judge)
 
-    # Worst raw window of each stage and side, and its failure point on a replay
-    raws, recorded = {}, {}
-    for stage in SIDES:
-        for side in ("setup", "hold"):
-            name, raw = worst(cases, stage, side)
-            label = "%s_%s" % (stage, side)
-            raws[label] = raw
-            recorded[label] = dict(tables[name], **{"start_%s" % stage: cases[name][stage]["start"]})
-            print("stage_timing: least %s window of stage %s is %.1f ps, in %s"
-                  % (side, stage.upper(), raw * 1e12, name), flush=True)
-    found = search(conditions, folder, recorded, raws)
+    # The checked case again on the whole read path, each loop from the small deck's trip point,
+    # beside the replays
+    starts = {side: [trip for trip, _, _ in results[check][side]["trips"].values()] for side in SIDES}
+    starts = {side: values + [np.mean(values)] for side, values in starts.items()}
+    deck = stage_deck(conditions, cases[check], CHECK, starts, "whole")
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole = pool.submit(lanedecks.run_deck, deck, "whole", folder)
+        # Worst raw window of each stage and side, and its failure point on a replay
+        raws, recorded = {}, {}
+        for stage in SIDES:
+            for side in ("setup", "hold"):
+                name, raw = worst(results, stage, side)
+                label = "%s_%s" % (stage, side)
+                raws[label] = raw
+                recorded[label] = dict(tables[name], **{"start_%s" % stage: results[name][stage]["start"]})
+                print("stage_timing: least %s window of stage %s is %.1f ps, in %s"
+                      % (side, stage.upper(), raw * 1e12, name), flush=True)
+        found = search(conditions, folder, recorded, raws)
+        whole.result()
+    again = judge_case(ngspice.read_table(folder / "whole.dat"), conditions, lanedecks.vref_level(vdd, taps[0]), CHECK)
+    report("%s whole" % check, again)
+    trip_error = max(abs(again[side]["trips"][combo][0] - results[check][side]["trips"][combo][0])
+                     for side in SIDES for combo in range(len(COMBINATIONS)))
+    decision_error = max(abs(again[side]["decision"] - results[check][side]["decision"]) for side in SIDES)
 
-    checked = sum(case[side]["checked"] for case in cases.values() for side in SIDES)
-    wrong = sum(case[side]["wrong"] for case in cases.values() for side in SIDES)
+    checked = sum(case[side]["checked"] for case in results.values() for side in SIDES)
+    wrong = sum(case[side]["wrong"] for case in results.values() for side in SIDES)
     spread = trip_spread({(name, side): [trip for trip, _, _ in case[side]["trips"].values()]
-                          for name, case in cases.items() for side in SIDES})
+                          for name, case in results.items() for side in SIDES})
     for label in sorted(found):
         print("%s_margin_ps = %.1f" % (label, found[label] * 1e12))
         print("%s_window_ps = %.1f" % (label, raws[label] * 1e12))
     print("stage_bits = %d" % checked)
     print("stage_errors = %d" % wrong)
-    print("vref_error_mv = %.3f" % max(abs(case["vref"]) * 1e3 for case in cases.values()))
+    print("vref_error_mv = %.3f" % max(abs(case["vref"]) * 1e3 for case in results.values()))
+    print("whole_trip_error_mv = %.3f" % (trip_error * 1e3))
+    print("whole_decision_error_ps = %.2f" % (decision_error * 1e12))
     print("trip_spread_mv = %.3f" % (spread * 1e3))
-    print("decision_margin_ps = %.1f" % (min(case[side]["decision"] for case in cases.values() for side in SIDES) * 1e12))
+    print("decision_margin_ps = %.1f" % (min(case[side]["decision"] for case in results.values() for side in SIDES)
+                                         * 1e12))
     print("margin_ps = %.1f" % (min(found.values()) * 1e12))
     print("cpu_s = %.1f" % cpu_seconds(), flush=True)
     return 0
+
+
+def report(name, figures):
+    """Progress lines of one case's trip points and stage test."""
+    for side in SIDES:
+        points = " ".join("%+.3f (div %d, after %d)" % (trip * 1e3, divider, previous)
+                          for trip, divider, previous in figures[side]["trips"].values())
+        print("stage_timing: %s slicer %s trips %s mV off the tap" % (name, side.upper(), points), flush=True)
+        print("stage_timing: %s slicer %s decides %.1f ps before its evaluation ends, setup %.1f ps, "
+              "hold %.1f ps, %d captures, %d wrong"
+              % (name, side.upper(), figures[side]["decision"] * 1e12, figures[side]["setup"] * 1e12,
+                 figures[side]["hold"] * 1e12, figures[side]["checked"], figures[side]["wrong"]), flush=True)
 
 
 if __name__ == "__main__":
