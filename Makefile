@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/zamstrobeslice.toml
 CORNER ?= tt
 
-.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset trip-spread zq duty crossed plots flow constraints clean
+.PHONY: test unit signoff lane model logic views delayline delayline-full channel crosstalk stage-timing latency offset zq duty crossed plots flow constraints clean
 
 test: unit signoff
 
@@ -163,13 +163,6 @@ latency:
 
 offset:
 	signoff sim $(CONFIG) offset --corner $(CORNER)
-
-# Trip spread of both slicers with fixed-seed mismatch on their own clock buffers and the divider's, a
-# study outside the sign-off rows. TRIP_RUNS names signoff run folders whose header.spice sets each
-# corner, such as an offset run's (build/signoff/zamstrobeslice/spec/offset/ss_0c after make offset).
-trip-spread:
-	@[ -n "$(TRIP_RUNS)" ] || { echo "trip-spread: set TRIP_RUNS to signoff run folders" >&2; exit 2; }
-	$(PYTHON) benches/trip_spread.py $(TRIP_RUNS)
 
 plots:
 	$(PYTHON) doc/plots.py $(LANE_RUN)

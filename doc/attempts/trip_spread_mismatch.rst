@@ -9,7 +9,7 @@ clock buffers too, and for the matched buffers to be sized until the spread is a
 Deck
 ----
 
-``benches/trip_spread.py`` (``make trip-spread TRIP_RUNS="RUN ..."``) takes the corner from the
+The study script ``benches/trip_spread.py`` (commit 4d296ee, ``make trip-spread``) drove the decision schedule of the stage timing bench as it stood before its rebuild, so it was removed when that bench was rebuilt. The rebuilt ``stage_timing`` bench puts the fixed-seed draws on every clock buffer of its own decks, so the row now holds the spread with buffer mismatch. The script took the corner from the
 ``header.spice`` of a signoff run folder and the schematics from ``spice/``. Each deck holds one case: both
 slicers, ``zss_div2`` and both ``zss_des2`` stages, with the clocks from an ideal strobe at 48 % duty through a
 copy of the delay line's output inverters (2 and 4 fins, rvt), and Vref from an ideal source at the tap. Each
