@@ -92,8 +92,11 @@ where 400 Ω ±1 % goes to vss, so 400 Ω there is 50 Ω at the DQ pad. A second
 and a pull-down replica meet at an inner node. The comparator is a ``zss_slicer`` clocked by ``lclk``, whose
 reference is VDD/2 from two equal 40 kΩ resistors of the block's own, and a transmission-gate mux gives it the
 pad or the inner node. The fin rounding of the small replica legs is made up in their series resistors, so the
-replica stays within 0.4 % of eight times the driver from code 24 up. With ``en`` low no replica or divider
-draws current.
+replica stays within 0.4 % of eight times the driver from code 24 up. With ``en`` low only leakage flows: the
+divider's top switch opens and its bottom switch stays on, so its output rests at vss, and ``cmp`` is held low
+so that the stopped comparator's latch has one state. After ``en`` rises the divider's output settles within
+0.1 mV in 83 ns at tt and 119 ns at ss_0c and ss_105c, inside the 64 word clocks (128 ns) that the logic waits
+before its first count. At ss that leaves 9 ns.
 
 The calibration trims the comparator's offset with its input tied to its reference, then raises the pull-up
 replica's code from 0, in whole legs and then in eighths, up to the first code that pulls the pad above VDD/2.
@@ -385,9 +388,9 @@ The model is a peak-distortion analysis on responses that ngspice simulates at t
 transistors. The ``model`` and ``lane`` benches both simulate, at their own corner:
 
 - the driver's rising and falling responses (``zss_ser4`` and ``zss_drv`` at the logic's driver and duty codes)
-  into a fixed load of 150 fF in parallel with 50 Ω to VDD/2, fitted to four periods of PRBS7 (508 bits), one
-  pair for each of the serialiser's four bit positions and for each run of one, two, three, or four or more
-  equal bits before the change;
+  into a fixed load of 150 fF in parallel with 50 Ω to VDD/2, one pair for each of the serialiser's four bit
+  positions and for each run of one, two, three, or four or more equal bits before the change (lane runs only,
+  for the driver overlay);
 - the same at the far-end pad through the channel and the memory die's pad, neighbours quiet;
 - the crosstalk response of each neighbour at the victim's far-end pad, the neighbours driven into their open far
   ends;
@@ -400,6 +403,17 @@ transistors. The ``model`` and ``lane`` benches both simulate, at their own corn
 - at ss and ff, the strobe timing at the other end of the temperature range;
 - the slicer's offset against trim code at magnitudes 0, 16 and 63 of each sign, with DQ and Vref moved about
   the Vref tap so that the trim acts at the common mode of calibration.
+
+The write responses are fitted to a 172-bit pattern that holds every bit position, run class and direction
+exactly twice. A pattern of about 64 bits cannot hold them, because the 32 changes alone take 80 bits of runs,
+and no pattern under about 200 bits pins down the far end's 194 unknowns at each instant of the UI alone. The fit
+therefore draws each response towards the mean of its direction, with a weight of 0.3, and of 3 in the UI
+before the change, where the pattern constrains it least. On the recorded ss_105c case the short fit's eye is
+0.11 % lower and 1.63 % wider than the fit on four periods of PRBS7 (508 bits), and a unit test holds it within
+2 %. The pull flattens the least edge slope at the threshold, which the 1e-15 estimate uses to turn noise into
+time, so the write margin is about 0.05 UI lower than with the 508-bit fit (0.640 against 0.693 UI at tt,
+model, ``signoff sim`` of commit f150e09). The model phase costs 288 CPU-s at tt and 327 CPU-s at ss_0c in those
+runs, against 614 CPU-s at tt before (attempts record "Model phase cost").
 
 The write eye at the far-end pad is built from the victim's and the neighbours' responses over every pattern,
 each change taking the pair of its bit position and run, and each eye is the worst of the four positions.
@@ -674,6 +688,74 @@ Energy is integrated from each block's own supply over the compared bits. At tt 
 
 The serialisers' own phase buffers are inside ``zss_ser4`` and are counted in its supply. The clock-buffer line
 counts the charge that the phase sources put into the serialisers' phase inputs at the supply voltage.
+
+With the interface idle the byte draws 215 µA at tt, 217 µA at ss_105c and 376 µA at ff_105c, most of it in
+the nine Vref ladders. Idle means the memory die holding RDQS_t and DQ low and RDQS_c high, the drivers in
+high-Z with their data low, the write phases stopped, the strobe receiver enabled with the dividers in reset,
+delay code 128, Vref tap 32 and trims 0, and the ZQ block and duty detector off with their clocks low. The
+figures are operating points of the schematic at commit 1155a7e, from decks of each group of blocks that are
+not committed (attempts record "ZQ block with en low, and the byte's standby current"), and no bench of the
+sign-off run repeats them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (count in the byte), schematic
+     - tt (nA)
+     - ss_105c (nA)
+     - ff_105c (nA)
+   * - ``zss_vref`` (9)
+     - 23,330
+     - 18,476
+     - 30,630
+   * - ``zss_drv`` (9)
+     - 195
+     - 3,508
+     - 6,586
+   * - ``zss_slicer``, both of a lane (9)
+     - 125
+     - 961
+     - 2,209
+   * - ``zss_dly`` (9)
+     - 123
+     - 148
+     - 196
+   * - ``zss_ser4`` (9)
+     - 17.4
+     - 248
+     - 512
+   * - ``zss_des2``, both of a lane (9)
+     - 6.7
+     - 89
+     - 191
+   * - ``zss_div2`` (9)
+     - 5.5
+     - 82
+     - 167
+   * - WDQS serialisers and drivers (1)
+     - 267
+     - 3,424
+     - 7,420
+   * - ``zss_dcdet`` (1)
+     - 125
+     - 917
+     - 2,186
+   * - ``zss_zq`` (1)
+     - 80
+     - 951
+     - 2,014
+   * - ``zss_dqsrx`` (1)
+     - 5.6
+     - 88
+     - 176
+   * - Byte
+     - 214,700
+     - 217,000
+     - 376,200
+
+The duty detector's comparator has the same output latch as the ZQ block's, and an operating point with its
+clock stopped finds it balanced (17.2 µA at tt instead of 125 nA). The figure above is that of the latch set in a
+state, as it settles in silicon, because the detector's output has no reset.
 
 .. figure:: write_eye_tt.png
 
@@ -1074,32 +1156,45 @@ Sampler and 1:2 stages
 
 The ``stage_timing`` bench clocks both slicers, the divider and both 1:2 stages from the memory's strobe model
 (RDQS_t at 48 % duty, RDQS_c 3 ps late against its complement, 40 Ω and 20 ps edges through the strobe lines)
-through ``zss_dqsrx`` with the byte's other line inputs and one ``zss_dly`` at code 255. Vref comes from
-``zss_vref`` at both ends of the usable range, and both slicers carry the trim at 0 and at full scale of either
-sign. A slicer at full-scale trim is one whose own offset the trim cancels, so for those cases the bench shifts
-the thresholds of its input pair by the offset that the trim sets at calibration's common mode.
+through ``zss_dqsrx`` with the byte's other line inputs and one ``zss_dly`` at code 255. Vref is set at both
+ends of the usable range, and both slicers carry the trim at 0 and at full scale of either sign. A slicer at
+full-scale trim is one whose own offset the trim cancels, so for those cases the bench shifts the thresholds of
+its input pair by the offset that the trim sets at calibration's common mode. Every clock-buffer device of the
+slicers and the divider carries a fixed-seed threshold draw of 15 mV sigma, so the trip spread includes the
+buffers' mismatch.
+
+One short run of the whole read path at the corner records the delay line's last inner node. The trip points
+and the stage test then run on a small deck for each case: the line's output stage driven from that recording,
+both slicers with their own clock buffers, the divider with its matched buffer, and both 1:2 stages. The cut is
+placed ahead of the line's output stage, so the slicers' and the divider's buffers load that stage through its
+real devices, as they do in the product. Vref in every deck is the ladder's unloaded tap voltage behind its
+output resistance and its decoupling capacitors, started at its level under both slicers' mean current. The
+ladder itself kept falling by 0.35 mV after the start and 0.7 mV more over 8 ns, in the whole deck and in a
+small deck alike, which moved the stage test's drive against trip points found earlier in the run. The level
+at which the real ladder settles under the slicers' kickback is therefore not measured by this bench.
 
 Each slicer's DQ comes from a bench source at the Vref tap's level plus an offset, so DQ does not follow the
 Vref node. A slicer's trip point can depend on the divider's state and on its own previous decision, so the
-bench finds four trip points a slicer on the product's own clocks. Every test decision follows a forcing
-decision 50 mV to one side, and the parity of the decision gives the divider's state. An opening halving loop
-(six tests, steps from 8 mV) starts from the trip point of a deck of the slicers alone on a bench clock, and
-then each combination has a halving loop of its own (four tests, steps from 0.8 mV), the four taking their
-tests in turn. The bench checks the divider's state and the previous decision at every test. The trip spread
-is the largest difference between a slicer's four trip points.
+bench finds four trip points a slicer. Every test decision follows a forcing decision 50 mV to one side, and
+the parity of the decision gives the divider's state. An opening halving loop (six tests, steps from 8 mV)
+starts from the trip point of a deck of the slicers alone on a bench clock, and then each combination has a
+halving loop of its own (steps from 0.8 mV, to within 0.05 mV). The bench checks the divider's state and the
+previous decision at every test. The trip spread is the largest difference between a slicer's four trip points.
 
-The stage test follows in the same run, with DQ 1 mV above the highest trip point for a 1 and 1 mV below the
-lowest for a 0, in the bits 0, 0, 1, 1, 0, 1, 1, 0. The decision margin is the least time from a change of the
-slicer's output latch to the falling edge of its own buffered clock (``sample``), which ends the evaluation
-phase and starts the precharge. A decision later than that is erased and the latch keeps the old bit.
+The stage test follows in the same deck, with DQ 1 mV above the highest trip point for a 1 and 1 mV below the
+lowest for a 0. The decision margin is the least time from a change of the slicer's output latch to the falling
+edge of its own buffered clock (``sample``), which ends the evaluation phase and starts the precharge. A
+decision later than that is erased and the latch keeps the old bit. The stage margin is found by moving the
+data edge against the stage's clock edge until the stage takes a wrong bit, on a replay of the worst case's
+recorded stage clocks and slicer output edges into a copy of ``zss_des2`` (bench-side, 1 ps steps). The window
+is the same time at the 50 % crossings of the stage's clock ports.
 
-The trip loops and product decks run with a relative tolerance of 1e-4, ten times tighter than ngspice's
-default, because at the default the trip points moved by up to 1.5 mV. The deck starts from zero, and a bench
-switch holds Vref at the ladder's operating point until the schedules start. The stage margin is found by moving the data edge against the stage's clock edge until the stage takes
-a wrong bit, on a replay of the worst case's recorded stage clocks and slicer output edges into a copy of
-``zss_des2`` (bench-side, one sweep of 1 ps steps about the failure point that the raw window predicts). The
-window is the same time at the 50 % crossings of the stage's clock ports. Each stage captures through four
-inverters, so its setup margin is larger than the window at its clock ports.
+One case a corner (the low end of the range, trim +63) runs again on the whole read path, each loop started
+from the small deck's trip point, followed by the same stage test. The bench prints the largest difference of
+the eight trip points (``whole_trip_error_mv``) and of the two decision margins (``whole_decision_error_ps``).
+The plan asks for 0.2 mV and 1 ps. The decision margins agree within 0.6 ps at every corner, but the trip
+points differ by up to 0.45 mV at tt and ff_0c, and the cause is not traced (attempts record "Stage deck
+agreement"). Every deck runs at a relative tolerance of 1e-4 and a 2 ps maximum step.
 
 Figures are schematic. Each margin is that of the flop of the stage that fails first. The specification asks
 for a stage margin of at least 25 ps and a decision margin of at least 20 ps at every corner, and at ss_0c and
@@ -1291,10 +1386,19 @@ drawn from a Gaussian of 15 mV sigma. There are 18 seeds (1 to 18), each drawing
 with (7100, seed, 0) for slicer R and (7100, seed, 1) for slicer F, so 36 slicers in all. The trims come from the
 logic's own calibration: ``zss_byte`` runs in Icarus, nine seeds a byte and one seed a lane, and its decisions are
 replayed on a code table of each slicer, with the model's 3 mV rms noise on every decision. Each table is
-measured on that seed's transistors at two trims, untrimmed and at the trim that a first calibration chose,
-and follows the curve of the slicer without mismatch between them. A second calibration on those tables gives
-the final trims, and the residual offset is measured on transistors at each final trim. The second calibration
-moves 5 to 16 of the 36 trims, because a slicer's own mismatch changes how much each code adds.
+measured on that seed's transistors untrimmed and follows the curve of the slicer without mismatch, which is
+timed at codes 0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32 and 63 of each sign. After each calibration the bench times
+each slicer at the code that it ended on and at both codes beside it, and the logic calibrates again on tables
+through every offset timed, until it ends on a code whose neighbours are both timed, at most four times (three or four
+calibrations). The residual offset is the one timed at each final code, and the run prints each slicer's codes
+in turn with the offsets one code below and above its last.
+
+The bank's steps at the carries from 7 to 8 and from 15 to 16 are 7.45 and 8.62 mV at ff_105c, 7.45 and
+7.84 mV at ss_0c, and up to 10.57 mV with doubled wire loads, above the 6 mV that the plan sets for the step.
+The row ``sampler_trim_step`` holds only codes 0 to 2 and the carry from 31 to 32, so it does not see them. A
+calibration whose tables had no point between codes 2 and 16 left 6.39 mV at ff_105c (attempts record "Trim
+residual at the bank's carries"). With the refined tables the residual stays within half the largest step plus
+0.5 mV in every run.
 
 .. list-table::
    :header-rows: 1
@@ -1331,8 +1435,7 @@ moves 5 to 16 of the 36 trims, because a slicer's own mismatch changes how much 
      - 0 of 36
 
 The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
-offsets before trim are read to within 2 mV and those after trim to within 0.5 mV. A run costs about 350 to 400
-CPU-s.
+offsets before trim are read to within 2 mV and those after trim to within 0.5 mV.
 
 Latency
 -------

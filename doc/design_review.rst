@@ -545,3 +545,61 @@ against the specification, the locked limits and these figures (U1 to U4).
        110-minute limit. Cells by step in the attempts record "Cells of the byte logic", the flow's runs in
        "Routed flow in the sign-off budget", and the CPU time by bench and by flow stage in the datasheet's
        section "CPU time".
+
+Fifth review: the run's cost, the write calibration and the slicer at the eye's centre
+--------------------------------------------------------------------------------------
+
+The slice was run whole on a fresh clone on a machine shared with other decks, and the run's cost was read
+bench by bench against the plan's budget. The read side was checked at ss_0c near the eye's centre and with the
+supplies crossed, with decks of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 25 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Z1
+     - The run took 97 minutes and 711 CPU-minutes uncontended (plan 70 minutes and 450 CPU-minutes, limit 90
+       minutes), 288 of them in stage timing against 60. Shared with other decks it took 200 minutes, and the
+       offset run at ss_0c with doubled wire loads was voided by its time-out.
+     - Blocks rows
+     - Stage timing runs its cases on small decks of the slicers, the divider and the 1:2 stages, driven by the
+       delay line's node recorded earlier in the same run, with one case a corner checked on the whole read
+       path. No bench run is longer than 20 minutes uncontended except the routed flow, and each ``minutes`` is
+       at least twice the run's uncontended wall.
+     - The CI run named in the README, with the CPU time and wall of every bench in the datasheet's section
+       "CPU time". Stage timing still costs more than its 60 CPU-minutes (attempts record "Stage timing cost",
+       attempt 6), and its small decks agree with the whole deck within 0.05 to 0.45 mV (attempts record
+       "Stage deck agreement").
+   * - Z2
+     - The model phase cost 700 to 1,260 CPU-s in each of ten model and lane runs, 350 of them in two write
+       decks of 508 bits.
+     - Degrades margin
+     - The write edges are fitted on a 172-bit pattern that holds every bit position, run class and direction
+       twice (64 bits cannot, because the 32 changes alone take 80 bits of runs), drawn towards each
+       direction's mean response. The driver alone is simulated only in lane runs.
+     - ``model_phase_cpu_s`` of every model and lane run. ``tests/test_model_serial.py`` holds the short fit
+       within 2 % of the 508-bit fit of the recorded ss_105c case and counts the pattern's coverage.
+   * - Z3
+     - The trimmed offset was 6.39 mV at ff_105c against a 5.5 mV step.
+     - Degrades margin
+     - The calibration's tables had no point between codes 2 and 16, where the bank steps by up to 8.62 mV at
+       the carries 7 to 8 and 15 to 16. The bench now times each slicer at its final code and both codes beside
+       it and calibrates again. The carries above 6 mV stay in the bank and no row holds them.
+     - ``sampler_offset_trimmed`` (``offset`` bench, which prints each slicer's codes and the offsets beside
+       them). Attempts record "Trim residual at the bank's carries".
+   * - Z4
+     - The trip spread was 0.8 mV at ss_0c against 1 mV, and clock-buffer mismatch was not in it.
+     - Degrades margin
+     - Every clock-buffer device of the slicers and the divider carries a fixed-seed draw in the stage timing
+       bench. A study of the buffers alone found no spread from their mismatch, so no buffer was resized.
+     - ``slicer_trip_spread`` at every corner. Attempts record "Trip spread with clock-buffer mismatch".
+   * - Z5
+     - Fixes were landed on runs that had failed or had not run whole.
+     - Blocks rows
+     - The work is closed only on a whole ``.ci/run`` of a fresh clone that passed.
+     - The run named in the README.
