@@ -21,7 +21,7 @@ class TableError(Exception):
 class Run:
     bench: str
     point: str
-    cpu_s: float
+    cpu_s: float | None
     wall_s: float
 
 
@@ -32,15 +32,17 @@ def read_run(folder):
     if not log.is_file() or not command.is_file():
         raise TableError("%s holds no command.log and command.log.cmd" % folder)
     found = CPU_LINE.findall(log.read_text(errors="replace"))
+    wall = log.stat().st_mtime - command.stat().st_mtime
+    if wall < 0:
+        raise TableError("%s ends before its command was written" % log)
+
+    # A run that stopped before its end prints no cpu_s, and the table names it as stopped
     if not found:
-        raise TableError("%s printed no cpu_s line" % log)
+        return Run(folder.parent.name, folder.name, None, wall)
     try:
         cpu = float(found[-1])
     except ValueError:
         raise TableError("%s: cpu_s is not a number (%r)" % (log, found[-1])) from None
-    wall = log.stat().st_mtime - command.stat().st_mtime
-    if wall < 0:
-        raise TableError("%s ends before its command was written" % log)
     return Run(folder.parent.name, folder.name, cpu, wall)
 
 
@@ -53,11 +55,15 @@ def runs(spec_folder):
 
 
 def by_bench(found):
-    """Bench, runs, CPU-s of all runs and the longest run's wall, largest CPU first."""
+    """Bench, runs, CPU-s of the runs that printed it, the longest run's wall and the runs that stopped, largest
+    CPU first."""
     table = {}
     for run in found:
-        count, cpu, longest = table.get(run.bench, (0, 0.0, 0.0))
-        table[run.bench] = (count + 1, cpu + run.cpu_s, max(longest, run.wall_s))
+        count, cpu, longest, stopped = table.get(run.bench, (0, 0.0, 0.0, 0))
+        if run.cpu_s is None:
+            table[run.bench] = (count + 1, cpu, longest, stopped + 1)
+        else:
+            table[run.bench] = (count + 1, cpu + run.cpu_s, max(longest, run.wall_s), stopped)
     return sorted(((bench, *values) for bench, values in table.items()), key=lambda row: -row[2])
 
 
@@ -66,9 +72,10 @@ def rst(rows, faults=None):
              "   * - Bench", "     - Runs", "     - CPU (s), all runs", "     - Plan (CPU-minutes)",
              "     - Longest run, wall (s)"]
     total = 0.0
-    for bench, count, cpu, longest in rows + ([("planted faults", *faults)] if faults else []):
+    for bench, count, cpu, longest, stopped in rows + ([("planted faults", *faults)] if faults else []):
         plan = PLAN_MINUTES.get(bench)
-        lines += ["   * - %s" % (bench if bench == "planted faults" else "``%s``" % bench), "     - %d" % count,
+        runs = "%d (%d stopped with no cpu_s)" % (count, stopped) if stopped else "%d" % count
+        lines += ["   * - %s" % (bench if bench == "planted faults" else "``%s``" % bench), "     - %s" % runs,
                   "     - %.0f" % cpu, "     - %s" % ("" if plan is None else plan), "     - %.0f" % longest]
         total += cpu
     lines += ["   * - whole run", "     -", "     - %.0f (%.0f CPU-minutes)" % (total, total / 60), "     - 450",
@@ -89,7 +96,7 @@ def main(argv):
         return 1
     faults = None
     if fault_runs:
-        faults = (len(fault_runs), sum(run.cpu_s for run in fault_runs), max(run.wall_s for run in fault_runs))
+        faults = by_bench([Run("planted faults", run.point, run.cpu_s, run.wall_s) for run in fault_runs])[0][1:]
     print(rst(rows, faults))
     return 0
 

@@ -9,13 +9,13 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "Write-side calibration", "Model", "Correlation", "Lane results", "Logic and training", "Logic
-flow" and "CPU time" give the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit 7efa0b3 on
-2026-12-22 (97 minutes, exit 2, see "CPU time" and the planted faults below). The sections "Sampler and 1:2 stages" and "Sampler offset" give the CI run of commit
-ca33a5d on 2026-12-21, since the read side's circuits are unchanged, and the fixes made after that run are
-named there. Unless a section says otherwise, the other sections keep the figures of the CI run of commit
-a34d684 on 2026-12-20, so where a figure below differs from the README's, the README's is the one of the present
-design.
+The sections "CPU time", "Sampler and 1:2 stages" and the fixed-seed table of "Sampler offset" give the whole
+``signoff run`` of ``.ci/run`` on a fresh clone of commit e4143a4 on 2026-12-22 (57 minutes, exit 0, 51 of 64
+rows met, every failing row pending, 4 of 4 planted faults caught), and the README's results table gives that
+run's figure for every row. The sections "Write-side calibration", "Model", "Correlation", "Lane results",
+"Logic and training" and "Logic flow" keep the figures of the CI run of commit 7efa0b3 on 2026-12-22 where a
+section does not name e4143a4, and where such a figure differs from the README's, the README's is the one of the
+present design. The other sections keep the runs that they name.
 
 Write path
 ----------
@@ -163,6 +163,17 @@ driver's output resistance at half swing at the codes found.
      - 761
      - 841
      -
+   * - Block current with ``en`` low (nA)
+     - 81
+     - 15.6
+     - 956
+     - 39.3
+     - 2038
+     -
+
+The ``zq`` runs of the CI run of e4143a4 gave the codes and deviations above unchanged, and the block's current
+with ``en`` low in the last line. Before the output latch was held with ``en`` low, the operating point found it
+balanced, and the bench printed 15,000 to 26,000 nA.
 
 Write duty
 ~~~~~~~~~~
@@ -766,19 +777,11 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-7efa0b3, which took 97 minutes on 8 cores and 711 CPU-minutes in the benches' own counts, against
-the 90 minutes that the plan allows and the 70 that it aims at, so the run misses both. The routed flow starts
-first with every core. It took 99 CPU-minutes, within the 170 of the plan. The benches and the planted faults
-took 612 CPU-minutes, against the plan's 280. ``stage_timing`` alone took 288 over its seven settings,
-against 60 (attempts record "Stage timing cost"), and the same settings took 207 CPU-minutes in the run of
-ca33a5d, so running many decks at once on the 8 cores also costs CPU time. The ``model`` and ``lane`` benches
-grew from 1,184 and 2,636 CPU-s in the run of ca33a5d to 4,438 and 7,335, because each of their ten runs now
-simulates the ZQ block and the duty detector and runs the write calibration (about 150 to 250 CPU-s), and the
-model's two write decks carry 508 bits for the edges of the four bit positions (about 350 CPU-s). The lane's
-two 6 mm runs stop at once, because that channel is not built yet. In this run the stage timing bench's seven
-runs started 48 minutes in, after the model, lane, delay line and offset benches, and set the run's end. After
-the run the configuration was changed so that they start right after the flow, and the model and lane benches
-got longer time-outs (60 and 90 minutes) to run beside them. That order has not yet been run whole.
+e4143a4, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
+run is the time from its command's start to its log's last line, on 8 cores shared by up to eight runs at once.
+The run took 57 minutes and 418 CPU-minutes, within the plan's 70 minutes and 450 CPU-minutes. The runs start
+in the order of the specification's rows, so the flow starts first, and the stage timing runs started 33 minutes
+in, after the flow had ended.
 
 .. list-table::
    :header-rows: 1
@@ -786,63 +789,95 @@ got longer time-outs (60 and 90 minutes) to run beside them. That order has not 
    * - Bench
      - Runs
      - CPU (s), all runs
-     - Longest run (s)
+     - Plan (CPU-minutes)
+     - Longest run, wall (s)
    * - ``stage_timing``
      - 7
-     - 17,282
-     - 2661
+     - 5126
+     - 60
+     - 795
    * - ``lane``
-     - 7 (2 at 6 mm stopped at once)
-     - 7335
-     - 1762
+     - 7 (2 stopped with no cpu_s)
+     - 4913
+     - 
+     - 1390
    * - ``flow``
      - 1
-     - 5965
-     - 5965
-   * - ``model``
-     - 5
-     - 4438
-     - 1261
+     - 4778
+     - 110
+     - 1993
    * - ``offset``
      - 6
-     - 2566
-     - 475
+     - 3060
+     - 
+     - 575
+   * - ``model``
+     - 5
+     - 2463
+     - 
+     - 1175
    * - ``delayline``
      - 10
-     - 2229
-     - 281
+     - 2102
+     - 
+     - 369
    * - ``duty``
      - 5
-     - 1610
-     - 392
-   * - ``zq``
-     - 5
-     - 236
-     - 51
+     - 1342
+     - 
+     - 315
    * - ``latency``
      - 2
-     - 206
-     - 106
+     - 177
+     - 
+     - 141
+   * - ``zq``
+     - 5
+     - 168
+     - 
+     - 49
    * - ``logic``
      - 1
-     - 138
-     - 138
+     - 110
+     - 
+     - 187
    * - ``constraints``
      - 1
-     - 65
-     - 65
+     - 60
+     - 
+     - 61
    * - ``channel``
      - 1
-     - 0.2
-     - 0.2
-   * - planted faults, a row each
+     - 0
+     - 
+     - 1
+   * - planted faults
      - 4
-     - 596 (3 that printed; the driver fault's model run stopped, see below)
-     - 422
+     - 779
+     - 
+     - 226
    * - whole run
      -
-     - 42,669 (711 CPU-minutes)
+     - 25079 (418 CPU-minutes)
+     - 450
      -
+
+The ``stage_timing`` bench took 5,126 CPU-s (85 CPU-minutes) over its seven settings, against 288 CPU-minutes
+before its small decks and the 60 that the plan gives it. Each run costs about 470 CPU-s in its six small decks,
+130 to 150 in the whole-deck check and about 110 in its recording, bench-clock decks and replays (attempts record
+"Stage timing cost", attempt 6). Alone on the machine each of its runs took 5.4 to 8.4 minutes.
+
+The model phase (``model_phase_cpu_s``) took 308 to 377 CPU-s in the model and lane runs at tt, ss_0c and
+ss_105c, 319 CPU-s in the lane run at ff_105c, but 417 CPU-s in the model run at ff_105c and 503 and 552 CPU-s
+in the lane and model runs at ff_0c, over the plan's 400. At ff_0c the duty detector's trip decks, the far-end
+deck and the strobe deck stop on their time step at 3 ps and run again at 2 ps, which costs about 90 CPU-s, and
+the rest is the machine's load. Alone on the machine the model phase took 288 CPU-s at tt and 327 at ss_0c, and a
+lane run 458 to 532 s of wall at ss_105c. In this run the lane's runs took up to 1,390 s (ff_0c) beside the
+others, so a run under 20 minutes alone can pass it on a loaded machine. Each bench's ``minutes`` is at least
+twice the longest wall of its runs here. The routed flow is one run of 33 minutes, over the 20 minutes that a
+bench run is given, because its synthesis, placement and routing feed each other and a bench run shares no
+results with another. The two 6 mm lane runs stop at once, because that channel is not built yet, so they print
+no ``cpu_s``.
 
 .. list-table:: Routed flow in the CI run, CPU time by stage
    :header-rows: 1
@@ -850,21 +885,21 @@ got longer time-outs (60 and 90 minutes) to run beside them. That order has not 
    * - Stage
      - CPU (s)
    * - Synthesis
-     - 55
+     - 43
    * - Floorplan
-     - 25
+     - 22
    * - Global and detailed placement
-     - 79
+     - 64
    * - Clock-tree synthesis with timing repair
-     - 44
+     - 35
    * - Global routing, its timing repair and pin access
-     - 580
+     - 454
    * - Detailed routing
-     - 5093
+     - 4082
    * - Fill and final report with extraction
-     - 46
+     - 40
    * - Whole bench (``cpu_s``)
-     - 5965 (99 CPU-minutes)
+     - 4778 (80 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -1196,12 +1231,10 @@ The plan asks for 0.2 mV and 1 ps. The decision margins agree within 0.6 ps at e
 points differ by up to 0.45 mV at tt and ff_0c, and the cause is not traced (attempts record "Stage deck
 agreement"). Every deck runs at a relative tolerance of 1e-4 and a 2 ps maximum step.
 
-Figures are schematic. Each margin is that of the flop of the stage that fails first. The specification asks
-for a stage margin of at least 25 ps and a decision margin of at least 20 ps at every corner, and at ss_0c and
-ss_105c also with doubled wire loads, and for a trip spread of at most 1 mV at every corner. The figures at 1×
-wires and at ss_0c with 2× wires come from the CI run of ca33a5d. In that run the bench stopped at ss_105c with
-2× wires, because slicer F's opening loop ran out of its 7.9 mV reach (see the design failures record), and the
-figures there come from ``signoff sim`` of 1d0f749 with the opening loop's reach doubled (2026-12-21).
+Figures are schematic, from the ``stage_timing`` runs of the CI run of e4143a4. Each margin is that of the flop
+of the stage that fails first. The specification asks for a stage margin of at least 25 ps and a decision margin
+of at least 20 ps at every corner, and at ss_0c and ss_105c also with doubled wire loads, and for a trip spread
+of at most 1 mV at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -1218,85 +1251,82 @@ figures there come from ``signoff sim`` of 1d0f749 with the opening loop's reach
      - CPU-s
    * - tt
      - 1×
-     - 78.7
-     - 119.6
-     - 87.0
-     - 117.3
-     - 78.7
-     - 72.9
-     - 0.4
-     - 2006
+     - 79.6
+     - 119.1
+     - 87.7
+     - 115.8
+     - 79.6
+     - 71.5
+     - 0.200
+     - 697
    * - ss_0c
      - 1×
-     - 56.1
-     - 119.9
-     - 72.2
-     - 109.4
-     - 56.1
-     - 46.6
-     - 0.4
-     - 1941
+     - 54.8
+     - 121.0
+     - 74.1
+     - 107.9
+     - 54.8
+     - 44.1
+     - 0.400
+     - 711
    * - ss_105c
      - 1×
-     - 58.5
-     - 121.2
-     - 89.3
-     - 98.9
-     - 58.5
-     - 49.1
-     - 0.6
-     - 2015
+     - 59.2
+     - 122.1
+     - 90.3
+     - 97.0
+     - 59.2
+     - 47.0
+     - 0.500
+     - 740
    * - ff_0c
      - 1×
      - 90.1
-     - 123.2
-     - 95.5
-     - 120.8
+     - 122.5
+     - 96.7
+     - 120.2
      - 90.1
-     - 86.1
-     - 0.4
-     - 2196
+     - 85.0
+     - 0.200
+     - 741
    * - ff_105c
      - 1×
-     - 91.9
-     - 122.5
-     - 100.4
-     - 117.7
-     - 91.9
-     - 86.9
-     - 0.4
-     - 2044
+     - 91.6
+     - 122.1
+     - 100.7
+     - 117.0
+     - 91.6
+     - 85.3
+     - 0.200
+     - 706
    * - ss_0c
      - 2×
-     - 54.6
-     - 105.6
-     - 72.9
-     - 95.3
-     - 54.6
-     - 35.4
-     - 0.4
-     - 2221
+     - 53.9
+     - 106.1
+     - 74.2
+     - 94.2
+     - 53.9
+     - 33.0
+     - 0.300
+     - 779
    * - ss_105c
      - 2×
-     - 57.9
-     - 105.4
-     - 91.8
-     - 81.9
-     - 57.9
-     - 37.3
-     - 0.4
-     - 2037
+     - 57.0
+     - 106.3
+     - 92.4
+     - 79.8
+     - 57.0
+     - 34.9
+     - 0.400
+     - 751
 
-Every stage output of these runs took its bit, and every slicer took every bit of its stage test at 1 mV beyond
-its worst trip point. The least decision margin is slicer R's at the low end of the range with the trim at full
-scale. The trip points per divider state and previous decision lie within the bench's 0.2 mV resolution of each
-other in most cases, and the largest spread is between the two previous decisions. The bench took 12,422
-CPU-s (207 CPU-minutes) over the six settings that ended in the CI run, about three and a half times the 60
-CPU-minutes that the plan gives it (attempts record "Stage timing cost"), on a machine loaded with the rest of
-the run.
-
-The product and replay decks run at the read deck's step (3 ps, and 2 ps at ff_0c). At 4 ps, one product deck
-in six stopped on its time step at tt before the rebuild.
+Every stage output of these runs took its bit (96 a run), and every slicer took every bit of its stage test at
+1 mV beyond its worst trip point. The least decision margin is slicer R's at the low end of the range with the
+trim at full scale. The trip spread includes the clock buffers' fixed-seed mismatch, and it stays within the
+plan's 0.5 mV at every corner. A study of the buffers alone, on decks with an ideal strobe and Vref, found the
+same spread with and without their mismatch (0.15 mV at ss_0c and 0.10 mV at ff_105c, attempts record "Trip
+spread with clock-buffer mismatch"), so the buffers were not resized. The whole-deck check gave trip points
+within 0.05 to 0.45 mV and decision margins within 0.12 to 0.58 ps of the small decks' in this run.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
@@ -1336,8 +1366,8 @@ Each slicer's offset is set at the input pair's common mode of calibration, wher
 trip point is found by a bench loop that moves DQ and Vref in opposite directions about the Vref tap, halving
 its step after each decision. The trim's full scale follows the common mode, so its reach is measured at the low
 end of the usable Vref range (0.32 V) and its steps, and the fixed-seed calibration below, at the high end
-(0.38 V), where each step is largest. The figures are schematic, from the ``offset`` runs of the CI run named at
-the top of this datasheet, with the slicer without mismatch.
+(0.38 V), where each step is largest. The figures are schematic, from the ``offset`` runs of the CI run of
+e4143a4, with the slicer without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -1349,31 +1379,31 @@ the top of this datasheet, with the slicer without mismatch.
      - Largest step at the high end (mV)
    * - tt
      - 26 / 37
-     - 136.3 / −137.9
+     - 136.7 / -137.9
      - 177.3
-     - 5.10
+     - 4.71
    * - ss_0c
      - 29 / 41
-     - 133.6 / −134.8
-     - 174.6
-     - 5.50
+     - 134.0 / -134.4
+     - 175.0
+     - 5.10
    * - ss_105c
      - 29 / 41
-     - 155.1 / −155.9
+     - 155.1 / -156.2
      - 192.2
      - 5.10
    * - ff_0c
      - 23 / 34
-     - 121.5 / −122.7
-     - 162.9
+     - 121.5 / -123.0
+     - 162.5
      - 4.71
    * - ff_105c
      - 23 / 34
-     - 140.2 / −141.4
+     - 140.2 / -141.4
      - 175.0
      - 4.32
 
-With doubled wire loads at ss_0c the reach at tap 29 is 113.3 mV, against the specification's 100 mV. The
+With doubled wire loads at ss_0c the reach at tap 29 is 113.7 mV, against the specification's 100 mV. The
 largest step is taken at codes 0 to 2 and at the carry from 31 to 32 of either sign. At tt, codes 1, 2, 16, 31,
 32 and 63 add 4.32, 7.86, 72.7, 116.4, 118.4 and 177.3 mV at the high end, so the step shrinks towards full scale.
 With doubled wire loads the step reached 6.67 mV at ss_105c and 8.23 mV at ff_105c (``signoff sim``, schematic,
@@ -1407,34 +1437,40 @@ residual at the bank's carries"). With the refined tables the residual stays wit
      - Sigma before trim (mV)
      - Largest before trim (mV)
      - Largest after trim (mV)
+     - Largest carry step of the bank (mV)
      - Calibration fails
    * - tt
-     - 23.0
+     - 23.3
      - 50
-     - 3.02
+     - 2.75
+     - 7.84
      - 0 of 36
    * - ss_0c
-     - 24.3
-     - 50
-     - 3.50
+     - 24.6
+     - 54
+     - 3.51
+     - 7.84
      - 0 of 36
    * - ss_105c
-     - 24.5
+     - 24.2
      - 50
-     - 4.87
+     - 3.98
+     - 9.79
      - 0 of 36
    * - ff_0c
-     - 21.2
+     - 21.5
      - 46
-     - 4.58
+     - 2.59
+     - 6.67
      - 0 of 36
    * - ff_105c
-     - 22.1
+     - 22.2
      - 42
-     - 6.39
+     - 3.25
+     - 8.62
      - 0 of 36
 
-The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
+The figures come from the ``offset`` runs of the CI run of e4143a4 (schematic). The specification's 12 mV after trim is met at every corner, with every seed inside the trim's range. The
 offsets before trim are read to within 2 mV and those after trim to within 0.5 mV.
 
 Latency

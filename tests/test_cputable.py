@@ -34,19 +34,21 @@ def test_bench_rows_add_cpu_and_keep_longest_wall(tmp_path, order):
     bench_run(tmp_path, "lane", "ss_0c", "cpu_s = 300\n", 0, second)
     bench_run(tmp_path, "zq", "tt", "cpu_s = 20\n", 0, 50)
     rows = cputable.by_bench(cputable.runs(tmp_path / "spec"))
-    assert rows == [("lane", 2, 800.0, 700.0), ("zq", 1, 20.0, 50.0)]
+    assert rows == [("lane", 2, 800.0, 700.0, 0), ("zq", 1, 20.0, 50.0, 0)]
 
 
 def test_table_sums_the_whole_run():
-    text = cputable.rst([("stage_timing", 7, 3000.0, 600.0)], (4, 600.0, 400.0))
+    text = cputable.rst([("stage_timing", 7, 3000.0, 600.0, 0)], (4, 600.0, 400.0, 0))
     assert "``stage_timing``" in text and "     - 60" in text
     assert "3600 (60 CPU-minutes)" in text
 
 
-def test_run_without_cpu_fails(tmp_path):
-    folder = bench_run(tmp_path, "lane", "tt", "lane failed: no decision\n", 0, 10)
-    with pytest.raises(cputable.TableError, match="no cpu_s"):
-        cputable.read_run(folder)
+def test_run_without_cpu_is_counted_as_stopped(tmp_path):
+    bench_run(tmp_path, "lane", "tt", "cpu_s = 900\n", 0, 500)
+    bench_run(tmp_path, "lane", "tt_chanmm_6", "lane failed: no channel\n", 0, 2)
+    rows = cputable.by_bench(cputable.runs(tmp_path / "spec"))
+    assert rows == [("lane", 2, 900.0, 500.0, 1)]
+    assert "2 (1 stopped with no cpu_s)" in cputable.rst(rows)
 
 
 def test_garbled_cpu_fails(tmp_path):

@@ -28,15 +28,15 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit 7efa0b3 on 2026-12-22, except
-where the table says otherwise. That run took 97 minutes on 8 cores (711 CPU-minutes in the benches' own
-counts) and ended with exit 2 (`SIGNOFF FAIL`), because the planted driver fault stopped the model bench instead of
-failing its row (fixed since, see the last row). It is over the 90 minutes that the plan allows; the datasheet's section "CPU time"
-gives the run by bench and the flow by stage, and what was changed after it. The slicer and 1:2 stage rows and the
-offset rows keep the CI run of ca33a5d, whose read-side circuits are unchanged. Schematic figures are ngspice on the
-SPICE subcircuits with estimated wire loads, model figures come from the Python model built at each corner from
-those simulations, and logic figures from the RTL in Icarus or, for the routed logic, from its extracted wires. No figure
-of the analog blocks is from an extracted layout.
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit e4143a4 on 2026-12-22, run
+with CI=true and an empty HOME on 8 cores with nothing else running. It passed (exit 0, `SIGNOFF OPEN`): 461 unit
+tests, 51 of 64 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
+57 minutes and 418 CPU-minutes in the benches' own counts (413 user and 6 system CPU-minutes by `time`), within
+the plan's 70 minutes and 450 CPU-minutes. The `stage_timing` bench took 85 CPU-minutes of them, over the 60 that
+the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
+figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
+built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
+from its extracted wires. No figure of the analog blocks is from an extracted layout.
 
 | figure | source | tt | worst of the five corners | specification |
 | --- | --- | --- | --- | --- |
@@ -47,25 +47,25 @@ of the analog blocks is from an extracted layout.
 | energy, write bit plus read bit | schematic | 0.184 pJ | 0.213 pJ (ff_105c) | ≤ 1.6 pJ at tt |
 | driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | 0.74 % (codes 51 and 50) | 4.79 % (ff_105c) | ≤ 15 % |
 | write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | 0.20 / 6.76 / 10.3 ps | 0.42 ps (ff_0c) / 7.16 ps (ss_105c) / 9.2 ps (ff_0c) | ≤ 1.0 ps / reported / ≥ 6 ps |
-| write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.693 UI | 0.629 UI (ss_105c) | ≥ 0.35 UI |
+| write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.640 UI | 0.640 UI (ss_105c) | ≥ 0.35 UI |
 | training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
-| driver overlay / channel overlay | model against schematic | 1.27 / 0.92 % | 1.86 % (ss_105c) / 1.54 % (ss_105c) | ≤ 5 % each |
-| write eye height / width agreement | model against schematic | 0.18 / 1.85 % | 0.47 % (ff_105c) / 4.04 % (ss_105c) | ≤ 20 % each (the design review aims at 5 % for the width) |
+| driver overlay / channel overlay | model against schematic | 1.71 / 1.46 % | 2.53 % (ss_105c) / 2.27 % (ss_105c) | ≤ 5 % each |
+| write eye height / width agreement | model against schematic | 0.49 / 1.85 % | 1.06 % (ss_0c) / 4.04 % (ss_105c) | ≤ 20 % each (the design review aims at 5 % for the width) |
 | read margin at 1e-15 after training | model | 0.377 UI | 0.363 UI (ff_0c) | ≥ 0.25 UI |
-| slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 78.7 ps | 56.1 ps (ss_0c); 54.6 ps (ss_0c) and 57.9 ps (ss_105c, run of 1d0f749) with doubled wire loads | ≥ 25 ps |
-| slicer decision margin (evaluation phase left) / trip spread | schematic | 72.9 ps / 0.4 mV | 46.6 ps (ss_0c), 35.4 ps (ss_0c, doubled wire loads) / 0.6 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
+| slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 79.6 ps | 54.8 ps (ss_0c); 53.9 ps (ss_0c) with doubled wire loads | ≥ 25 ps |
+| slicer decision margin (evaluation phase left) / trip spread with clock-buffer mismatch | schematic | 71.5 ps / 0.2 mV | 44.1 ps (ss_0c), 33.0 ps (ss_0c, doubled wire loads) / 0.5 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
 | usable Vref range | schematic | taps 26 to 37 | 0.32 to 0.38 V at every corner (taps 29 to 41 at ss, 23 to 34 at ff) | contains 0.32 to 0.38 V |
 | read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
-| sampler offset after trim at the high end, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 3.02 mV | 6.39 mV (ff_105c) | ≤ 12 mV |
-| sampler offset sigma before trim | schematic | 23.0 mV | 24.5 mV (ss_105c) | reported (stretch) |
-| slicer trim range at the low end / largest step at the high end | schematic | ±136.3 / 5.10 mV | ±121.5 mV (ff_0c) / 5.50 mV (ss_0c); 113.3 mV at ss_0c with doubled wire loads | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV |
+| sampler offset after trim at the high end, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.75 mV | 3.98 mV (ss_105c) | ≤ 12 mV |
+| sampler offset sigma before trim | schematic | 23.3 mV | 24.6 mV (ss_0c) | reported (stretch) |
+| slicer trim range at the low end / largest step at codes 0 to 2 and 31 to 32 at the high end | schematic | ±136.7 / 4.71 mV | ±121.5 mV (ff_0c) / 5.10 mV (ss_0c); 113.7 mV at ss_0c with doubled wire loads | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV (the project's row) |
 | read / write latency (write path at the reset driver codes) | logic and schematic | (run at ss) | 6.48 / 0.90 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
 | logic bench: cases / failing / unknown outputs after reset | logic | 26 / 0 / 0 | | ≥ 10 / 0 / 0 |
-| strobe delay range | schematic | 1.75 UI | 1.61 UI (ff_0c) | ≥ 1.0 UI at ff |
-| strobe delay step, least / largest | schematic | 0.52 / 1.08 ps (carry codes) | 0.52 / 1.39 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full`) | ≥ 0, ≤ 5 ps at ss |
+| strobe delay range | schematic | 1.75 UI | 1.60 UI (ff_0c) | ≥ 1.0 UI at ff |
+| strobe delay step, least / largest | schematic | 0.48 / 1.20 ps (carry codes) | 0.46 / 1.45 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full` of an earlier commit) | ≥ 0, ≤ 5 ps at ss |
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
-| planted faults caught by their rows | | 3 of 4 in the CI run; the driver fault stopped the model bench there, and after the fix (a failed duty trim keeps the reset code) its row fails on its own (-0.168 UI against 0.693, `signoff sim` of a patched copy of 01c16f1) | | every fault |
+| planted faults caught by their rows | | 4 of 4 (the driver fault's model run at tt gives −0.169 UI against 0.640) | | every fault |
 | routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 31.3 / 41.4 ps | ≥ 0 |
 | routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 61.0 / 10.0 ps | ≥ 0 |
 | routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
@@ -80,7 +80,7 @@ it was (18,934 cells against 38,615 in the same synthesis, where the plan aims a
 calibration (ZQ and duty trim) brings it to 19,957 cells. `signoff run` takes it
 through the kit's stock OpenROAD flow as its `flow` bench, routed and timed on extracted wires at the slow and
 fast corners with a 5 % derate; `make flow` runs the same script alone. In the run above the flow took
-163 CPU-minutes beside the benches, against the 170 that the plan gives it, and the datasheet's section
+80 CPU-minutes and 33 minutes of wall beside the benches, against the 110 that the plan gives it, and the datasheet's section
 "Logic flow" gives what was run. The `constraints` bench checks the flow's constraints on the slow-corner
 synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
 each fail their row.
