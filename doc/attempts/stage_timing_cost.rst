@@ -63,3 +63,8 @@ the divider's states. The bench-clock trip points lay up to 1.6 mV from the smal
 opening loop keeps its 15.8 mV reach. The 500 CPU-s a setting of the plan needs either fewer decisions a
 trip point than a halving loop takes (two to three instead of five, for example from the decision time
 near the trip point) or a cheaper check than a second halving loop on the whole read path.
+
+In the CI run of e4143a4 (``.ci/run`` on a fresh clone, 8 cores shared by up to eight runs) attempt 6 took
+697 (tt), 711 (ss_0c), 741 (ss_105c), 741 (ff_0c), 706 (ff_105c), 779 (ss_0c, 2× wires) and 751 CPU-s
+(ss_105c, 2× wires), 5,126 CPU-s or 85 CPU-minutes over the seven settings, against 288 in the CI run of 7efa0b3
+and the plan's 60. Each run took 697 to 795 s of wall there. The plan's figure is not met.
