@@ -785,13 +785,16 @@ def judge_case(table, conditions, level, plan=SEARCH):
     return figures
 
 
+def ladder_level(conditions, tap, folder, load):
+    """Vref at the ladder's operating point for a tap, with load (amperes) drawn from its output."""
+    lines = lanedecks.vref_start(conditions, tap, "xvref", folder, load)
+    return float(re.search(r"^\.ic v\(vref\)=(\S+)$", lines, flags=re.MULTILINE).group(1))
+
+
 def ladder_source(conditions, tap, folder):
     """The Vref ladder seen from its output: the unloaded tap voltage and the output resistance, from
     operating points of zss_vref without load and with TEST_CURRENT drawn."""
-    levels = []
-    for current in (0.0, TEST_CURRENT):
-        lines = lanedecks.vref_start(conditions, tap, "xvref", folder, current)
-        levels.append(float(re.search(r"^\.ic v\(vref\)=(\S+)$", lines, flags=re.MULTILINE).group(1)))
+    levels = [ladder_level(conditions, tap, folder, current) for current in (0.0, TEST_CURRENT)]
     resistance = (levels[0] - levels[1]) / TEST_CURRENT
     if not 1e3 < resistance < 1e6:
         raise MeasurementError("the Vref ladder's output resistance reads %.3g ohm" % resistance)
@@ -864,11 +867,11 @@ def main():
     # over 8 ns at ff_105c, in the whole read path and in a small deck alike, which moved the stage
     # test's drive against trip points found earlier. The source holds Vref within 0.05 mV.
     capacitors = decoupling(netlist)
+    sources = {tap: ladder_source(conditions, tap, folder / ("vref_tap%d" % tap)) for tap in taps}
     for index, (name, case) in enumerate(cases.items()):
         load = 2 * mean_current(table["time"], table["i(vload%d)" % index], LOAD_PERIODS)
-        ladder = lanedecks.vref_start(conditions, case["tap"], "xvref", folder / ("vref_%s" % name), load)
-        case["loaded"] = float(re.search(r"^\.ic v\(vref\)=(\S+)$", ladder, flags=re.MULTILINE).group(1))
-        case["unloaded"], case["resistance"] = ladder_source(conditions, case["tap"], folder / ("vref_%s" % name))
+        case["loaded"] = ladder_level(conditions, case["tap"], folder / ("vref_%s" % name), load)
+        case["unloaded"], case["resistance"] = sources[case["tap"]]
         case["decoupling"] = capacitors
         print("stage_timing: %s Vref %.3f mV off its tap, ladder %.1f kohm" % (
             name, (case["loaded"] - lanedecks.vref_level(vdd, case["tap"])) * 1e3, case["resistance"] * 1e-3), flush=True)
