@@ -717,6 +717,30 @@ def train(view_path, folder, extra):
     return runs, worst
 
 
+def matched_figures(view, runs):
+    """Failed runs, worst word clocks, trained point and read margin over the runs of a matched byte.
+
+    A run's figures take every lane at the code that training left and the lane's own skew.
+    """
+    if not runs:
+        raise BlocksError("no matched training run")
+    errors, margins = [], []
+    try:
+        failed = sum(1 for run in runs if not run["flags"]["train_done"])
+        clocks = max(int(run["training_clocks"]) for run in runs)
+        for run in runs:
+            if len(run["delay_codes"]) != len(run["skews_ps"]) or not run["delay_codes"]:
+                raise BlocksError("a matched run holds %d codes for %d skews" % (
+                    len(run["delay_codes"]), len(run["skews_ps"])))
+            errors.extend(abs(float(error)) for error in run["centre_error_ui"])
+            margins.extend(read.read_margin_ui(view, int(code), float(skew))
+                           for code, skew in zip(run["delay_codes"], run["skews_ps"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BlocksError("matched training result unreadable: %s" % error) from None
+    return {"matched_failed_runs": failed, "matched_training_clocks": clocks,
+            "matched_centre_error_ui": max(errors), "matched_read_margin_ui": min(margins)}
+
+
 def lane_codes(state):
     """Lane 0's codes of the training run at the lane's own skew."""
     run = state["training"]
@@ -776,6 +800,7 @@ def model_phase(conditions, folder, sweep=True, driver=False):
     sweep_runs = None
     if sweep:
         sweep_runs, clocks = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP)])
+        matched, _ = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP), "--matched", "--ui-codes", "reset"])
     own, own_clocks = train(view_path, folder, ["--skew-ps", "%g" % TRAIN_SKEW_PS])
     trained = own[0]
     code = int(trained["delay_codes"][0])
@@ -816,6 +841,7 @@ def model_phase(conditions, folder, sweep=True, driver=False):
             conditions["temp"], other, figures["read_drift_margin_ui"]), flush=True)
     if sweep:
         figures["training_clocks"] = clocks
+        figures.update(matched_figures(written, matched))
     figures["model_phase_cpu_s"] = children_cpu() - cpu
 
     state = {"conditions": conditions, "folder": folder, "drive": blocks["drive"], "blocks": blocks,

@@ -5,18 +5,27 @@ from harness import START_TRAIN, TIMEOUT, UI_CODES, Byte, say
 
 # Skews of lanes 1 to 8 in UI, fixed and different; lane 0 takes the bench's skew
 OTHER_SKEWS_UI = (-0.20, 0.15, -0.10, 0.05, 0.20, -0.05, 0.10, -0.15)
+
+# Lanes 1 to 8 of a byte routed to match, in ps from lane 0, all within 4 ps
+MATCHED_SKEWS_PS = (1.5, -1.5, 0.5, -0.5, 2.0, -2.0, 1.0, -1.0)
 TRAIN_LIMIT_CYCLES = 4000
 
 
-def lane_skews(view, skew_ps):
+def lane_skews(view, skew_ps, matched=False):
+    if matched:
+        return [skew_ps] + [skew_ps + offset for offset in MATCHED_SKEWS_PS]
     return [skew_ps] + [fraction * view["ui_ps"] for fraction in OTHER_SKEWS_UI]
 
 
 async def train(byte, ui_codes=None, limit_cycles=TRAIN_LIMIT_CYCLES):
-    """Calibrate and train; returns the codes read back, the status flags and the errors."""
+    """Calibrate and train; returns the codes read back, the status flags and the errors.
+
+    ui_codes "reset" leaves UI_CODES at its reset value, None writes the corner's own UI.
+    """
     view = byte.view
     await byte.write(TIMEOUT, 64)
-    await byte.write(UI_CODES, ui_in_codes(view) if ui_codes is None else ui_codes)
+    if ui_codes != "reset":
+        await byte.write(UI_CODES, ui_in_codes(view) if ui_codes is None else ui_codes)
     await byte.command(START_TRAIN)
     state = await byte.wait_status(("train_done", "train_fail", "strobe_timeout"), limit_cycles)
     if state is None:
@@ -54,12 +63,12 @@ def run_record(codes):
     }
 
 
-async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0):
+async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0, matched=False, ui_codes=None):
     """Reset the byte, then calibrate and train it at one skew of lane 0."""
-    byte = Byte(dut, view, lane_skews(view, skew_ps), seed=seed, strobe_offset_ps=strobe_offset_ps)
+    byte = Byte(dut, view, lane_skews(view, skew_ps, matched), seed=seed, strobe_offset_ps=strobe_offset_ps)
     await byte.start()
     try:
-        codes = await train(byte)
+        codes = await train(byte, ui_codes)
     finally:
         byte.loop.cancel()
     worst = max(abs(error) for error in codes["centre_error_ui"])

@@ -411,3 +411,44 @@ def test_run_deck_starts_from_zero_without_an_operating_point(monkeypatch):
     monkeypatch.setattr(blocks.ngspice, "run", fake)
     assert blocks.lanedecks.run_deck("* deck\ntran 0.5p 7250p 0 3p\n", "x", ".") == "log"
     assert "tran 0.5p 7250p 0 3p uic\n" in decks[1]
+
+
+# Training of a matched byte
+
+def matched_view():
+    codes = np.arange(256)
+    return {"ui_ps": 125.0, "dq_ps": 20.0, "read_eye_1e15_ps": [20.0, 105.0],
+            "strobe_rise_ps": list(300.0 + codes), "strobe_fall_ps": list(302.0 + codes)}
+
+
+def matched_run(done, clocks, codes, skews, errors):
+    return {"flags": {"train_done": done}, "training_clocks": clocks, "delay_codes": codes, "skews_ps": skews,
+            "centre_error_ui": errors}
+
+
+def test_matched_figures_take_the_worst_run_in_either_order():
+    print("rise 60 ps and fall 62 ps into the bit at skew 0, 35 and 37 ps at skew 25, window 20 to 105 ps")
+    centred = matched_run(True, 1400, [30, 30], [0.0, 0.0], [0.01, -0.02])
+    early = matched_run(False, 0, [30, 30], [0.0, 25.0], [0.01, -0.21])
+    slow = matched_run(True, 1550, [30], [0.0], [0.0])
+    for runs in ([centred, early, slow], [slow, early, centred]):
+        figures = blocks.matched_figures(matched_view(), runs)
+        assert figures["matched_failed_runs"] == 1
+        assert figures["matched_training_clocks"] == 1550
+        assert figures["matched_centre_error_ui"] == pytest.approx(0.21)
+        assert figures["matched_read_margin_ui"] == pytest.approx(15 / 125)
+    figures = blocks.matched_figures(matched_view(), [centred])
+    assert figures["matched_failed_runs"] == 0
+    assert figures["matched_read_margin_ui"] == pytest.approx(40 / 125)
+
+
+def test_matched_figures_fail_on_a_garbled_result():
+    view = matched_view()
+    with pytest.raises(blocks.BlocksError):
+        blocks.matched_figures(view, [])
+    with pytest.raises(blocks.BlocksError):
+        blocks.matched_figures(view, [{"flags": {"train_done": True}, "delay_codes": [30], "skews_ps": [0.0]}])
+    with pytest.raises(blocks.BlocksError):
+        blocks.matched_figures(view, [matched_run(True, 1400, [30, 31], [0.0], [0.0])])
+    with pytest.raises(blocks.BlocksError):
+        blocks.matched_figures(view, [matched_run(True, "many", [30], [0.0], [0.0])])

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tb"))
 import logic_bench  # noqa: E402
 import train_on_model  # noqa: E402
 from analog import ViewError, synthetic_view  # noqa: E402
-from training import OTHER_SKEWS_UI, lane_skews  # noqa: E402
+from training import MATCHED_SKEWS_PS, OTHER_SKEWS_UI, lane_skews  # noqa: E402
 
 
 def test_sweep_covers_one_ui_in_equal_steps():
@@ -33,6 +33,25 @@ def test_other_lanes_get_fixed_different_skews():
     assert skews[0] == 30.0 and len(skews) == 9
     assert len(set(OTHER_SKEWS_UI)) == 8
     assert all(abs(skew) <= 0.25 * 125.0 for skew in skews[1:])
+
+
+def test_matched_lanes_lie_within_4_ps_of_one_skew():
+    view = synthetic_view("tt")
+    skews = lane_skews(view, -40.0, matched=True)
+    assert skews[0] == -40.0 and len(skews) == 9
+    assert len(set(skews)) == 9
+    assert max(skews) - min(skews) == pytest.approx(4.0)
+    assert sum(skews) / 9 == pytest.approx(-40.0)
+    assert len(MATCHED_SKEWS_PS) == 8
+
+
+def test_runner_takes_the_ui_setting():
+    assert train_on_model.ui_setting("reset") == "reset"
+    assert train_on_model.ui_setting("corner") == "corner"
+    assert train_on_model.ui_setting("146") == 146
+    for text in ("0", "512", "-3", "146.5", "measure"):
+        with pytest.raises(train_on_model.argparse.ArgumentTypeError):
+            train_on_model.ui_setting(text)
 
 
 def test_bench_views_are_named_and_validated(tmp_path):
