@@ -1,7 +1,10 @@
 // Deskew window search shared by the lanes
 
 module zss_search #(
-  parameter int LANES = 9
+  parameter int         LANES            = 9,
+  // UI in codes where no lane's sweep holds two gaps and UI_CODES is 0: the typical corner's, within
+  // 13 codes of every corner whose range is under two UI
+  parameter logic [8:0] NOMINAL_UI_CODES = 9'd146
 ) (
   input  logic               clk,
   input  logic               rst_n,
@@ -67,7 +70,7 @@ module zss_search #(
   logic [3:0]         next_lane;
   logic               next_found;
 
-  // UI in codes from the register, else from the lowest lane that saw two gaps
+  // UI in codes from the register, else from the lowest lane that saw two gaps, else the nominal
   logic [8:0]        ui_measured;
   logic [3:0]        ui_lane;
   logic              ui_valid;
@@ -590,7 +593,7 @@ module zss_search #(
       ui_used  <= '0;
       ui_ready <= 1'b0;
     end else begin
-      ui_used  <= (ui_codes != 9'd0) ? ui_codes : (ui_valid ? ui_measured : 9'd0);
+      ui_used  <= (ui_codes != 9'd0) ? ui_codes : (ui_valid ? ui_measured : NOMINAL_UI_CODES);
       ui_ready <= ui_codes != 9'd0 || !(|coarse);
     end
   end

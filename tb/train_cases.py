@@ -16,7 +16,7 @@ async def train_on_view(dut):
     skews = json.loads(os.environ["ZSS_SKEWS"])
     seed = int(os.environ.get("ZSS_SEED", "1"))
     matched = os.environ.get("ZSS_MATCHED") == "1"
-    ui_codes = json.loads(os.environ.get("ZSS_UI_CODES", "null"))
+    ui_codes = json.loads(os.environ.get("ZSS_UI_CODES", '"reset"'))
     runs = []
     for index, skew in enumerate(skews):
         say("training run %d of %d at %s" % (index + 1, len(skews), view["corner"]))

@@ -41,7 +41,7 @@ def ui_setting(text):
     return value
 
 
-def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None, matched=False, ui_codes="corner"):
+def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None, matched=False, ui_codes="reset"):
     """Run the training and write the result JSON; returns it. Raises on any failure to run."""
     view = load_view(view_path)
     runs_wanted = skews(view, skew_ps, sweep)
@@ -52,7 +52,7 @@ def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None, 
         "ZSS_SKEWS": json.dumps(runs_wanted),
         "ZSS_SEED": str(seed),
         "ZSS_MATCHED": "1" if matched else "0",
-        "ZSS_UI_CODES": json.dumps(None if ui_codes == "corner" else ui_codes),
+        "ZSS_UI_CODES": json.dumps(ui_codes),
     }, "ZSS_RUNS", "train", "zss_train_")
     if len(runs) != len(runs_wanted):
         raise SimulationError("expected %d runs, got %d" % (len(runs_wanted), len(runs)))
@@ -71,7 +71,7 @@ def main(argv=None):
     group.add_argument("--sweep", type=int, help="sweep lane 0's skew over one UI in this many steps")
     parser.add_argument("--matched", action="store_true",
                         help="lanes 1 to 8 within 2 ps of lane 0, as in a byte routed to match")
-    parser.add_argument("--ui-codes", type=ui_setting, default="corner",
+    parser.add_argument("--ui-codes", type=ui_setting, default="reset",
                         help="UI_CODES: reset (left at its reset value), corner (the corner's own UI) or a count")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--build", help="build folder (default: a new temporary folder)")

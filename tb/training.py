@@ -17,15 +17,18 @@ def lane_skews(view, skew_ps, matched=False):
     return [skew_ps] + [fraction * view["ui_ps"] for fraction in OTHER_SKEWS_UI]
 
 
-async def train(byte, ui_codes=None, limit_cycles=TRAIN_LIMIT_CYCLES):
+async def train(byte, ui_codes="reset", limit_cycles=TRAIN_LIMIT_CYCLES):
     """Calibrate and train; returns the codes read back, the status flags and the errors.
 
-    ui_codes "reset" leaves UI_CODES at its reset value, None writes the corner's own UI.
+    ui_codes "reset" leaves UI_CODES at its reset value, the setting of the logic guide; "corner" writes the corner's
+    own UI, and a number writes that number.
     """
     view = byte.view
     await byte.write(TIMEOUT, 64)
+    if ui_codes == "corner":
+        ui_codes = ui_in_codes(view)
     if ui_codes != "reset":
-        await byte.write(UI_CODES, ui_in_codes(view) if ui_codes is None else ui_codes)
+        await byte.write(UI_CODES, ui_codes)
     await byte.command(START_TRAIN)
     state = await byte.wait_status(("train_done", "train_fail", "strobe_timeout"), limit_cycles)
     if state is None:
@@ -63,7 +66,7 @@ def run_record(codes):
     }
 
 
-async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0, matched=False, ui_codes=None):
+async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0, matched=False, ui_codes="reset"):
     """Reset the byte, then calibrate and train it at one skew of lane 0."""
     byte = Byte(dut, view, lane_skews(view, skew_ps, matched), seed=seed, strobe_offset_ps=strobe_offset_ps)
     await byte.start()
