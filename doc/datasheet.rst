@@ -339,13 +339,17 @@ synthesis comes to 19,957 cells with it (``make area`` at commit 1529faf).
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code
 by code and places the code at the window's centre, or, where no whole window lies in the code range, half a UI
-from the centre of the failing gap on the side inside the range. Word alignment and the capture phase follow.
+from the centre of the failing gap on the side inside the range. You leave ``UI_CODES`` at its reset value 0, so
+the UI is measured on a lane whose sweep holds two gaps, or taken as 146 codes where no lane's does (the logic
+guide, section "Training"). Word alignment and the capture phase follow.
 Re-centring, started by a register write, finds the edges again around the present code only and keeps the
 trained window width, so you can follow the strobe's drift with temperature without a full training.
 
-Calibration and training run in cocotb against the model of the corner (below). The ``model`` bench trains the
-RTL at every corner with lane 0's skew swept over one UI in eight steps, and the ``lane`` bench trains it once at
-the lane's own skew (DQ 25 ps after RDQS) and runs the transistor lane on the codes that it found.
+Calibration and training run in cocotb against the model of the corner (below), with ``UI_CODES`` at its reset
+value. The ``model`` bench trains the RTL at every corner in two sweeps of eight skews over one UI: lane 0's skew
+with lanes 1 to 8 spread over ±0.2 UI, and all nine lanes within 4 ps of one skew, as in a byte routed to
+match. The ``lane`` bench trains it once at the lane's own skew (DQ 25 ps after RDQS) and runs the transistor
+lane on the codes that it found.
 
 .. list-table::
    :header-rows: 1

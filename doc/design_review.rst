@@ -603,3 +603,9 @@ supplies crossed, with decks of its own.
      - Blocks rows
      - The work is closed only on a whole ``.ci/run`` of a fresh clone that passed.
      - The run named in the README.
+   * - Z6
+     - Nine lanes at one skew, ``UI_CODES`` at reset: no lane measured the UI, so training failed at 3 of 8
+       skews at tt.
+     - Blocks rows
+     - A nominal 146-code UI where none is measured.
+     - The ``model`` bench's matched rows.

@@ -205,6 +205,15 @@ Recalibration in every idle gap
    calibration, which then takes it for its own, so after a stop the receiver keeps ``lclk`` for 25 word clocks
    until every count has answered.
 
+No UI in a byte routed to match
+   With ``UI_CODES`` at its reset value 0, a lane without a whole window was placed half a UI from its gap with
+   a UI measured only on a lane whose sweep held two gaps. With the nine lanes within 4 ps of one skew, no sweep
+   holds two gaps where the first gap lies above the lowest (range - 1) UI of the codes, so no UI was measured
+   and every lane failed with ``LANE_FAIL`` 0x1FF: 3 of 8 skews over one UI at tt in the ``model`` bench, 3 of 8
+   at ff_0c on the recorded view. The benches had written the corner's own UI before every training and spread
+   lanes 1 to 8 over 0.4 UI, so some lane always measured it. The search now takes a nominal 146 codes where no
+   lane measured the UI, and every bench trains with ``UI_CODES`` at its reset value.
+
 Logic flow
 ----------
 

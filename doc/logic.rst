@@ -252,7 +252,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x18
      - UI_CODES
      - rw
-     - [8:0] delay codes in one UI; 0 makes training measure it on a lane that sees two gaps
+     - [8:0] delay codes in one UI, reset 0. Leave it at 0: training then measures the UI on a lane whose
+       sweep holds two gaps, and takes 146 codes where no lane's does (see "Training")
    * - 0x1C
      - ALIGN
      - rw
@@ -388,12 +389,14 @@ edge.
 
 1. Coarse sweep. Every lane tests every fourth code from 0. Code 0 is tried twice and its first result dropped,
    because the first trial of a training read can still hold bits from before the burst reached the lane. The
-   sweep stops once it has seen a failing gap and half a UI beyond the gap, or once a failing code, a passing
-   window and a failing code show a whole window.
+   sweep stops once a failing code, a passing window and a failing code show a whole window. Otherwise it runs to
+   code 252, so that a lane whose sweep holds two gaps measures the UI as the codes between them. Where
+   ``UI_CODES`` is written, the sweep also stops half a UI beyond the first gap.
 2. Fine edges. Two trials on each of the two edges find them code by code.
-3. Placement. A whole window puts the code at its centre. Otherwise the code goes half a UI (``UI_CODES``) above
-   the centre of the gap, or below it where that lies beyond code 255. The window width kept for re-centring is
-   the whole window's width, or one UI less the gap.
+3. Placement. A whole window puts the code at its centre. Otherwise the code goes half a UI above the centre of
+   the gap, or below it where that lies beyond code 255. The UI is ``UI_CODES`` where it is written, else the one
+   measured on the lowest lane whose sweep held two gaps, else 146 codes (parameter ``NOMINAL_UI_CODES`` of
+   ``zss_search``). The window width kept for re-centring is the whole window's width, or one UI less the gap.
 4. Word alignment. The burst is stopped and restarted from the PRBS seed, so the words have a known start.
    The alignment engine ``zss_align`` looks at one lane a word clock, in turn, so each lane is seen every nine
    word clocks. It compares the lane's word with the expected PRBS words of the last seven word clocks from
@@ -406,10 +409,12 @@ edge.
    latency. The chosen phase is in the middle of the passing phases, or, when all four pass, two phases after
    the step in latency, so that the lane words change far from the ``wclk`` edge.
 
-The half-UI placement is exact only where the delay line's step near the gap equals the mean step that
-``UI_CODES`` holds. On a scratch view whose step falls from 1.2 to 0.8 times the mean across the range, the
-trained points lay up to 0.053 UI from the eye centre at ff_0c, against 0.006 UI on a linear line. Set
-``UI_CODES`` from the corner's own delay table.
+A measured UI spans the codes between the centres of one lane's two gaps, so placement from it follows the
+line's own step over that UI. No lane measures it where every lane's first gap lies above the lowest (range - 1)
+UI of the codes, which happens in a byte routed to match, whose lanes share one skew, at every corner whose
+range is under two UI. The nominal 146 codes is the UI at tt and lies within 14 codes of the UI at ss_0c, ff_0c
+and ff_105c, so it moves the trained point by at most 7 codes there. The ``model`` bench trains such a byte at
+every corner (rows ``training_matched_failures``, ``training_matched_clocks`` and ``read_margin_matched``).
 
 Re-centring
 -----------
@@ -594,9 +599,11 @@ The commands below run the testbench.
    * - ``python3 tb/logic_bench.py [tests/cases/view_<corner>.json ...]``
      - Bench ``logic``: the Yosys check, the Icarus reset test and every named case. It prints
        ``synth_cells``, ``failures``, ``cases``, ``reset_unknown_outputs``, ``cpu_s`` and the failing cases.
-   * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N]``
+   * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N] [--matched]
+       [--ui-codes reset|corner|N]``
      - Calibrates and trains the byte against one view, with lane 0's skew given or swept over one UI, and
-       writes the codes of every run.
+       writes the codes of every run. Lanes 1 to 8 lie ±0.2 UI from lane 0, or within 2 ps of it with
+       ``--matched``. ``UI_CODES`` stays at reset unless ``--ui-codes`` gives the corner's own UI or a count.
    * - ``python3 tb/writecal_on_model.py --view VIEW.json --out RESULT.json [--seed N] [--build DIR]``
      - Runs the ZQ calibration and then the duty trim, as far as the view holds their sections, and writes
        the codes, flags and word clocks of each.

@@ -3,7 +3,7 @@
 module zss_search #(
   parameter int         LANES            = 9,
   // UI in codes where no lane's sweep holds two gaps and UI_CODES is 0: the typical corner's, within
-  // 13 codes of every corner whose range is under two UI
+  // 14 codes of every corner whose range is under two UI
   parameter logic [8:0] NOMINAL_UI_CODES = 9'd146
 ) (
   input  logic               clk,

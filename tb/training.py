@@ -20,8 +20,8 @@ def lane_skews(view, skew_ps, matched=False):
 async def train(byte, ui_codes="reset", limit_cycles=TRAIN_LIMIT_CYCLES):
     """Calibrate and train; returns the codes read back, the status flags and the errors.
 
-    ui_codes "reset" leaves UI_CODES at its reset value, the setting of the logic guide; "corner" writes the corner's
-    own UI, and a number writes that number.
+    ui_codes "reset" leaves UI_CODES at its reset value, the logic guide's setting; "corner" writes the
+    corner's own UI, and a number writes that number.
     """
     view = byte.view
     await byte.write(TIMEOUT, 64)
