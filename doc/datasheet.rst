@@ -9,13 +9,15 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "CPU time", "Sampler and 1:2 stages" and the fixed-seed table of "Sampler offset" give the whole
-``signoff run`` of ``.ci/run`` on a fresh clone of commit e4143a4 on 2026-12-22 (57 minutes, exit 0, 51 of 64
-rows met, every failing row pending, 4 of 4 planted faults caught), and the README's results table gives that
-run's figure for every row. The sections "Write-side calibration", "Model", "Correlation", "Lane results",
-"Logic and training" and "Logic flow" keep the figures of the CI run of commit 7efa0b3 on 2026-12-22 where a
-section does not name e4143a4, and where such a figure differs from the README's, the README's is the one of the
-present design. The other sections keep the runs that they name.
+The sections "CPU time" and "Logic and training", the routed byte of "Logic flow" and the row of setup and hold
+after training in "Lane results" give the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit
+bd0ce7c on 2026-12-23 (64 minutes, exit 0, 54 of 67 rows met, every failing row pending, 4 of 4 planted faults
+caught), and the README's results table gives that run's figure for every row. The sections "Sampler and 1:2
+stages" and the fixed-seed table of "Sampler offset" give the CI run of e4143a4 on 2026-12-22, and the run of
+bd0ce7c gave the same figures for their rows in the README's table. The sections "Write-side calibration", "Model",
+"Correlation" and the rest of "Lane results" keep the figures of the CI run of commit 7efa0b3 on 2026-12-22
+where a section names no other run, and where such a figure differs from the README's, the README's is the one
+of the present design. The other sections keep the runs that they name.
 
 Write path
 ----------
@@ -339,9 +341,9 @@ synthesis comes to 19,957 cells with it (``make area`` at commit 1529faf).
 Training runs the calibration first, then a coarse sweep of every fourth delay code on all nine lanes at once,
 judged by each lane's own PRBS7 checker in its strobe domain. It refines the two edges of the passing window code
 by code and places the code at the window's centre, or, where no whole window lies in the code range, half a UI
-from the centre of the failing gap on the side inside the range. You leave ``UI_CODES`` at its reset value 0, so
-the UI is measured on a lane whose sweep holds two gaps, or taken as 146 codes where no lane's does (the logic
-guide, section "Training"). Word alignment and the capture phase follow.
+from the centre of the failing gap on the side inside the range. Leave ``UI_CODES`` at its reset value 0, at
+which the UI is measured on a lane whose sweep holds two gaps, or taken as a nominal 146 codes where none does
+(logic guide, section "Training"). Word alignment and the capture phase follow.
 Re-centring, started by a register write, finds the edges again around the present code only and keeps the
 trained window width, so you can follow the strobe's drift with temperature without a full training.
 
@@ -361,19 +363,47 @@ lane on the codes that it found.
      - ff_0c
      - ff_105c
      - Limit
-   * - Training, worst of the skew sweep (word clocks)
-     - 1298
-     - 1282
-     - 1179
-     - 1371
-     - 1351
+   * - Training, worst of lane 0's skew sweep (word clocks)
+     - 1488
+     - 1497
+     - 1497
+     - 1477
+     - 1486
      - ≤ 2,000
+   * - Trained point, worst lane and skew of that sweep (UI from the eye centre)
+     - 0.011
+     - 0.019
+     - 0.027
+     - 0.017
+     - 0.017
+     -
+   * - Matched byte: runs failed of 8 / worst word clocks
+     - 0 / 1488
+     - 0 / 1497
+     - 0 / 1497
+     - 0 / 1489
+     - 0 / 1488
+     - 0 / ≤ 2,000
+   * - Matched byte: trained point, worst lane and skew (UI from the eye centre)
+     - 0.011
+     - 0.047
+     - 0.015
+     - 0.047
+     - 0.017
+     -
+   * - Matched byte: least read margin at 1e-15 (UI)
+     - 0.368
+     - 0.344
+     - 0.374
+     - 0.322
+     - 0.365
+     - ≥ 0.25
    * - Delay code trained for the lane
-     - 173
+     - 172
      - 184
-     - 146
-     - 133
-     - 100
+     - 145
+     - 127
+     - 96
      -
    * - Slicers flagged by calibration (of 18)
      - 0
@@ -383,10 +413,16 @@ lane on the codes that it found.
      - 0
      -
 
+The figures above come from the ``model`` bench of the CI run of bd0ce7c. A lane with no whole window in its
+code range sweeps to code 252, so most runs take 1476 to 1497 word clocks and only a run where every lane finds
+a whole window ends sooner (965 word clocks at the least). The matched byte's trained point lies up to 0.047 UI
+from the eye centre at ss_0c and ff_0c, against at most 0.027 UI in lane 0's sweep, because where no lane
+measures the UI the nominal 146 codes moves the code by half its difference from the corner's own UI.
+
 The ``logic`` bench runs 26 named cases of ``zss_byte`` against the views of tt and ff_0c recorded in
 ``tests/cases`` (``make views``), a Yosys synthesis with ``check -assert`` and no latch, and a separate Icarus
-reset test that counts unknown outputs. In the CI run it gave 26 cases, none failing, 0 unknown outputs after
-reset and 17966 generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
+reset test that counts unknown outputs. In the CI run of bd0ce7c it gave 26 cases, none failing, 0 unknown
+outputs after reset and 17975 generic cells. In ``calibration_converges`` every one of the 18 slicers, with offsets of 0, ±1.5, ±10, ±23 and
 ±95 mV under 3 mV rms of noise, ends within one trim step of zero with no flag. A re-centring after a 25 ps move of
 the strobe costs about 340 word clocks (logic case ``recentring``).
 
@@ -394,7 +430,7 @@ the strobe costs about 340 word clocks (logic case ``recentring``).
 
    Pass and fail of lane 0 against its delay code at tt with DQ 25 ps after RDQS, as the model view gives them
    for a trial, and the code that the logic trained on that view (model and logic, from the tt ``lane`` run of
-   the CI run above). The plot does not record which codes the logic tried.
+   the CI run of bd0ce7c). The plot does not record which codes the logic tried.
 
 Model
 -----
@@ -525,8 +561,8 @@ lies within 0.020 UI of it at ss_0c and 0.004 UI at ff_0c (the project's own row
 .. figure:: write_bathtub_tt.png
 
    The model's write bathtub at the far-end pad at tt, counted down to 1e-3 and extrapolated in Q below it, with
-   0.5 ps rms random jitter and 3 mV rms noise (model, from the edges of the tt ``lane`` run of the CI run
-   above). These rates are estimates.
+   0.5 ps rms random jitter and 3 mV rms noise (model, from the edges of the tt ``lane`` run of the CI run of
+   bd0ce7c). These rates are estimates.
 
 Correlation
 -----------
@@ -651,10 +687,10 @@ schematic.
      - ≥ 127 / 0
    * - Setup / hold at the slicer inputs after training (ps)
      - 36.9 / 82.7
-     - 32.9 / 87.0
-     - 31.8 / 85.8
-     - 41.9 / 77.1
-     - 41.9 / 78.4
+     - 31.8 / 87.7
+     - 33.0 / 85.1
+     - 40.8 / 78.0
+     - 41.2 / 79.4
      -
    * - Read eye width at the controller pad (UI)
      - 0.968
@@ -774,18 +810,17 @@ state, as it settles in silicon, because the detector's output has no reset.
 
 .. figure:: write_eye_tt.png
 
-   Write eye at the memory die's pad at tt, from the tt ``lane`` run of the CI run above (schematic). Time 0 is
+   Write eye at the memory die's pad at tt, from the tt ``lane`` run of the CI run of bd0ce7c (schematic). Time 0 is
    the die's sampling instant, half a UI after the WDQS crossing.
 
 CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-e4143a4, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
+bd0ce7c, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
 run is the time from its command's start to its log's last line, on 8 cores shared by up to eight runs at once.
-The run took 57 minutes and 418 CPU-minutes, within the plan's 70 minutes and 450 CPU-minutes. The runs start
-in the order of the specification's rows, so the flow starts first, and the stage timing runs started 33 minutes
-in, after the flow had ended.
+The run took 64 minutes, within the plan's 70, and 470 CPU-minutes, over the plan's 450. The flow, the lane and
+the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
 
 .. list-table::
    :header-rows: 1
@@ -797,59 +832,59 @@ in, after the flow had ended.
      - Longest run, wall (s)
    * - ``stage_timing``
      - 7
-     - 5126
+     - 6114
      - 60
-     - 795
+     - 951
    * - ``lane``
      - 7 (2 stopped with no cpu_s)
-     - 4913
+     - 5740
      - 
-     - 1390
+     - 1906
    * - ``flow``
      - 1
-     - 4778
+     - 4679
      - 110
-     - 1993
+     - 1995
    * - ``offset``
      - 6
-     - 3060
+     - 3709
      - 
-     - 575
+     - 693
    * - ``model``
      - 5
-     - 2463
+     - 2957
      - 
-     - 1175
+     - 1278
    * - ``delayline``
      - 10
-     - 2102
+     - 2031
      - 
-     - 369
+     - 355
    * - ``duty``
      - 5
-     - 1342
+     - 1472
      - 
-     - 315
-   * - ``latency``
-     - 2
-     - 177
-     - 
-     - 141
+     - 360
    * - ``zq``
      - 5
-     - 168
+     - 218
      - 
-     - 49
+     - 64
+   * - ``latency``
+     - 2
+     - 211
+     - 
+     - 112
    * - ``logic``
      - 1
-     - 110
+     - 143
      - 
-     - 187
+     - 229
    * - ``constraints``
      - 1
-     - 60
+     - 55
      - 
-     - 61
+     - 57
    * - ``channel``
      - 1
      - 0
@@ -857,31 +892,30 @@ in, after the flow had ended.
      - 1
    * - planted faults
      - 4
-     - 779
+     - 887
      - 
-     - 226
+     - 253
    * - whole run
      -
-     - 25079 (418 CPU-minutes)
+     - 28218 (470 CPU-minutes)
      - 450
      -
 
-The ``stage_timing`` bench took 5,126 CPU-s (85 CPU-minutes) over its seven settings, against 288 CPU-minutes
-before its small decks and the 60 that the plan gives it. Each run costs about 470 CPU-s in its six small decks,
-130 to 150 in the whole-deck check and about 110 in its recording, bench-clock decks and replays (attempts record
-"Stage timing cost", attempt 6). Alone on the machine each of its runs took 5.4 to 8.4 minutes.
+The ``stage_timing`` bench took 6,114 CPU-s (102 CPU-minutes) over its seven settings, against the 60 that the
+plan gives it, and 818 to 951 CPU-s a run. In the CI run of e4143a4 the same bench took 5,126 CPU-s, with runs of
+5.4 to 8.4 minutes alone on the machine (attempts record "Stage timing cost", attempt 6). Its code did not change
+between the two runs, and neither did that of ``offset`` (3,709 against 3,060 CPU-s), so the cause of the rise
+lies outside the benches and was not traced. In this run all seven stage timing runs shared the machine at once
+and took up to 951 s of wall.
 
-The model phase (``model_phase_cpu_s``) took 308 to 377 CPU-s in the model and lane runs at tt, ss_0c and
-ss_105c, 319 CPU-s in the lane run at ff_105c, but 417 CPU-s in the model run at ff_105c and 503 and 552 CPU-s
-in the lane and model runs at ff_0c, over the plan's 400. At ff_0c the duty detector's trip decks, the far-end
-deck and the strobe deck stop on their time step at 3 ps and run again at 2 ps, which costs about 90 CPU-s, and
-the rest is the machine's load. Alone on the machine the model phase took 288 CPU-s at tt and 327 at ss_0c, and a
-lane run 458 to 532 s of wall at ss_105c. In this run the lane's runs took up to 1,390 s (ff_0c) beside the
-others, so a run under 20 minutes alone can pass it on a loaded machine. Each bench's ``minutes`` is at least
-twice the longest wall of its runs here. The routed flow is one run of 33 minutes, over the 20 minutes that a
-bench run is given, because its synthesis, placement and routing feed each other and a bench run shares no
-results with another. The two 6 mm lane runs stop at once, because that channel is not built yet, so they print
-no ``cpu_s``.
+The model phase (``model_phase_cpu_s``) took 403 to 481 CPU-s in the model and lane runs at tt, ss_0c, ss_105c
+and ff_105c, and 588 and 637 CPU-s in the lane and model runs at ff_0c, over the plan's 400. At ff_0c the duty
+detector's trip decks, the far-end deck and the strobe deck stop on their time step at 3 ps and run again at
+2 ps. Training on the model takes about 30 CPU-s for each sweep of eight skews. The lane's runs took up to
+1,904 s (ff_0c) beside the others. Each bench's ``minutes`` is at least twice the longest wall of its runs
+here. The routed flow is one run of 33 minutes, over the 20 minutes that a bench run is given, because its synthesis,
+placement and routing feed each other and a bench run shares no results with another. The two 6 mm lane runs
+stop at once, because that channel is not built yet, so they print no ``cpu_s``.
 
 .. list-table:: Routed flow in the CI run, CPU time by stage
    :header-rows: 1
@@ -889,21 +923,21 @@ no ``cpu_s``.
    * - Stage
      - CPU (s)
    * - Synthesis
-     - 43
+     - 67
    * - Floorplan
-     - 22
+     - 25
    * - Global and detailed placement
-     - 64
+     - 73
    * - Clock-tree synthesis with timing repair
-     - 35
+     - 32
    * - Global routing, its timing repair and pin access
-     - 454
+     - 435
    * - Detailed routing
-     - 4082
+     - 3951
    * - Fill and final report with extraction
-     - 40
+     - 48
    * - Whole bench (``cpu_s``)
-     - 4778 (80 CPU-minutes)
+     - 4679 (78 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -1680,21 +1714,21 @@ cheaper. Fewer cell masters saved little, because the pin-access patterns fell o
 met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
 The sign-off run routes the byte with its ``flow`` bench, which runs the same script with every core and
-starts first, because it is the run's longest chain. In the CI run of 7efa0b3, with the write calibration in the
-logic, it met all six flow rows (routed logic, extracted wires):
+starts first, because it is the run's longest chain. In the CI run of bd0ce7c it met all six flow rows (routed
+logic, extracted wires):
 
-.. list-table:: Routed byte in the CI run of 7efa0b3
+.. list-table:: Routed byte in the CI run of bd0ce7c
    :header-rows: 1
 
    * - Figure
      - Slow corner
      - Fast corner
    * - Setup slack
-     - 31.3 ps
-     - 61.0 ps
+     - 32.4 ps
+     - 59.8 ps
    * - Hold slack
-     - 41.4 ps
-     - 10.0 ps
+     - 36.9 ps
+     - 11.5 ps
    * - Derate, early and late
      - 5 %
      - 5 %
@@ -1702,13 +1736,13 @@ logic, it met all six flow rows (routed logic, extracted wires):
      - 0
      -
    * - Cells, die
-     - 24,826 cells on 9,906 µm²
+     - 24,803 cells on 9,903 µm²
      -
 
-It took 99 CPU-minutes and ended 42 minutes into the run, within the 170 CPU-minutes that the plan gives it
-(detailed routing 85 of them). In the CI run of 0db2acc, without the write calibration, it took 163 CPU-minutes,
+It took 78 CPU-minutes and ended 33 minutes into the run, within the 170 CPU-minutes that the plan gives it
+(detailed routing 66 of them). In the CI run of 0db2acc, without the write calibration, it took 163 CPU-minutes,
 and alone on the machine that logic took 181 CPU-minutes and 35 minutes on 8 threads. The routed block holds
-24,826 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at. Before the DBI encoder took the write valid last, the same bench missed the slow
+24,803 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at. Before the DBI encoder took the write valid last, the same bench missed the slow
 setup row by 24.1 ps in the encoder (failure note "DBI encoder behind the write valid"). The runs are recorded in "Routed flow in the sign-off budget" (attempts 11 to 14).
 
 The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the

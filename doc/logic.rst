@@ -252,8 +252,8 @@ Addresses are byte addresses of 32-bit registers. Bits not listed read as 0.
    * - 0x18
      - UI_CODES
      - rw
-     - [8:0] delay codes in one UI, reset 0. Leave it at 0: training then measures the UI on a lane whose
-       sweep holds two gaps, and takes 146 codes where no lane's does (see "Training")
+     - [8:0] delay codes in one UI, reset 0, at which training finds the UI itself (section "Training").
+       Leave it at 0.
    * - 0x1C
      - ALIGN
      - rw
@@ -620,12 +620,12 @@ bench's cases, the generic and per-part cell counts and the duty trim clocks wer
 detector's comparator trim and the pick in the duty trim (commit 70761b2, same day), and the flattened count was
 not. The ZQ and duty trim clocks were taken once more after the first comparator count of each trim was made to
 wait 64 word clocks for the ZQ block's divider (the logic bench on the commit that added ``START_SETTLE``). The calibration, recalibration and re-centring clocks come from the ``logic`` bench's command on commit b414881 and
-were the same in that run. The other figures below were taken on commit 7c3ea0d. The training clocks come from
-``tb/train_on_model.py --sweep 8`` on the same commit, against the recorded views of tt and ff_0c and against
-views of ss_0c, ss_105c and ff_105c recorded from ``model`` runs of the same circuits. The cell counts come from
+were the same in that run. The training clocks and trained points come from the ``model`` bench of the CI run
+of bd0ce7c on 2026-12-23, with ``UI_CODES`` at its reset value. The other figures below were taken on commit
+7c3ea0d. The cell counts come from
 Yosys on the kit's slow-corner Liberty: the flattened synthesis and the per-part synthesis of ``doc/area.py``,
 and the stock flow's own synthesis (``make synth`` with ``flow/config.mk``). The slack comes from OpenSTA on that
-synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before placement. All were run on
+synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before placement. Those were run on
 2026-12-21.
 
 .. list-table::
@@ -653,10 +653,14 @@ synthesis's netlist with the slow Liberty and ``flow/zss_byte.sdc``, before plac
      - 172 word clocks with ``cal`` high
    * - Re-centring after a 25 ps move at ss_0c (case ``recentring``)
      - 371 word clocks
-   * - Training clocks, worst of eight skews of lane 0 over one UI
-     - tt 1331, ss_0c 1276, ss_105c 1196, ff_0c 1388, ff_105c 1369
+   * - Training clocks, worst of eight skews of lane 0 over one UI, lanes 1 to 8 spread over ±0.2 UI
+     - tt 1488, ss_0c 1497, ss_105c 1497, ff_0c 1477, ff_105c 1486
    * - Trained point against the eye centre, every lane and skew of those sweeps
-     - within 0.024 UI (ss_0c)
+     - within 0.027 UI (ss_105c)
+   * - Training clocks, worst of eight skews over one UI with the nine lanes within 4 ps of each other
+     - tt 1488, ss_0c 1497, ss_105c 1497, ff_0c 1489, ff_105c 1488, no run failed
+   * - Trained point against the eye centre, every lane and skew of those sweeps
+     - within 0.047 UI (ss_0c and ff_0c), least read margin at 1e-15 0.322 UI (ff_0c)
    * - Time-out with no strobe
      - after 64 word clocks of waiting, codes unchanged
    * - ZQ calibration, command to idle (case ``zq_converges``)

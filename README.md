@@ -28,12 +28,12 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit e4143a4 on 2026-12-22, run
-with CI=true and an empty HOME on 8 cores with nothing else running. It passed (exit 0, `SIGNOFF OPEN`): 461 unit
-tests, 51 of 64 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
-57 minutes and 418 CPU-minutes in the benches' own counts (413 user and 6 system CPU-minutes by `time`), within
-the plan's 70 minutes and 450 CPU-minutes. The `stage_timing` bench took 85 CPU-minutes of them, over the 60 that
-the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit bd0ce7c on 2026-12-23, run
+with CI=true and an empty HOME on 8 cores with nothing else running. It passed (exit 0, `SIGNOFF OPEN`): 465 unit
+tests, 54 of 67 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
+64 minutes, within the plan's 70, and 470 CPU-minutes in the benches' own counts (466 user and 6 system
+CPU-minutes by `time`), over the plan's 450. The `stage_timing` bench took 102 CPU-minutes of them, over the 60
+that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
 figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
 built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
 from its extracted wires. No figure of the analog blocks is from an extracted layout.
@@ -48,10 +48,11 @@ from its extracted wires. No figure of the analog blocks is from an extracted la
 | driver impedance after the logic's ZQ calibration, largest deviation from 50 Ω | schematic, codes from the logic | 0.74 % (codes 51 and 50) | 4.79 % (ff_105c) | ≤ 15 % |
 | write duty after the logic's trim, even less odd UI of WDQS at the die / at code 0 / trim range | schematic, code from the logic | 0.20 / 6.76 / 10.3 ps | 0.42 ps (ff_0c) / 7.16 ps (ss_105c) / 9.2 ps (ff_0c) | ≤ 1.0 ps / reported / ≥ 6 ps |
 | write timing margin at 1e-15 (0.5 ps RJ, 3 mV noise) | model, an estimate | 0.640 UI | 0.640 UI (ss_105c) | ≥ 0.35 UI |
-| training, word clocks | logic on the model | 1362 | 1436 (ff_0c) | ≤ 2,000 |
+| training, word clocks, `UI_CODES` at reset | logic on the model | 1488 | 1497 (ss_0c) | ≤ 2,000 |
+| training of a byte routed to match (nine lanes within 4 ps of one skew, eight skews over one UI): runs failed / word clocks / least read margin at 1e-15 | logic on the model | 0 / 1488 / 0.368 UI | 0 / 1497 (ss_0c) / 0.322 UI (ff_0c) | 0 / ≤ 2,000 / ≥ 0.25 UI (the project's rows) |
 | driver overlay / channel overlay | model against schematic | 1.71 / 1.46 % | 2.53 % (ss_105c) / 2.27 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.49 / 1.85 % | 1.06 % (ss_0c) / 4.04 % (ss_105c) | ≤ 20 % each (the design review aims at 5 % for the width) |
-| read margin at 1e-15 after training | model | 0.377 UI | 0.363 UI (ff_0c) | ≥ 0.25 UI |
+| read margin at 1e-15 after training | model | 0.377 UI | 0.370 UI (ff_0c) | ≥ 0.25 UI |
 | slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 79.6 ps | 54.8 ps (ss_0c); 53.9 ps (ss_0c) with doubled wire loads | ≥ 25 ps |
 | slicer decision margin (evaluation phase left) / trip spread with clock-buffer mismatch | schematic | 71.5 ps / 0.2 mV | 44.1 ps (ss_0c), 33.0 ps (ss_0c, doubled wire loads) / 0.5 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
 | usable Vref range | schematic | taps 26 to 37 | 0.32 to 0.38 V at every corner (taps 29 to 41 at ss, 23 to 34 at ff) | contains 0.32 to 0.38 V |
@@ -66,8 +67,8 @@ from its extracted wires. No figure of the analog blocks is from an extracted la
 | channel loss at 4 GHz, pads excluded | bench model | 2.50 dB | | 2.4 to 2.6 dB |
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
 | planted faults caught by their rows | | 4 of 4 (the driver fault's model run at tt gives −0.169 UI against 0.640) | | every fault |
-| routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 31.3 / 41.4 ps | ≥ 0 |
-| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 61.0 / 10.0 ps | ≥ 0 |
+| routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 32.4 / 36.9 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 59.8 / 11.5 ps | ≥ 0 |
 | routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
@@ -80,7 +81,7 @@ it was (18,934 cells against 38,615 in the same synthesis, where the plan aims a
 calibration (ZQ and duty trim) brings it to 19,957 cells. `signoff run` takes it
 through the kit's stock OpenROAD flow as its `flow` bench, routed and timed on extracted wires at the slow and
 fast corners with a 5 % derate; `make flow` runs the same script alone. In the run above the flow took
-80 CPU-minutes and 33 minutes of wall beside the benches, against the 110 that the plan gives it, and the datasheet's section
+78 CPU-minutes and 33 minutes of wall beside the benches, against the 110 that the plan gives it, and the datasheet's section
 "Logic flow" gives what was run. The `constraints` bench checks the flow's constraints on the slow-corner
 synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
 each fail their row.
