@@ -800,7 +800,7 @@ def model_phase(conditions, folder, sweep=True, driver=False):
     sweep_runs = None
     if sweep:
         sweep_runs, clocks = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP)])
-        matched, _ = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP), "--matched", "--ui-codes", "reset"])
+        matched, _ = train(view_path, folder, ["--sweep", str(TRAIN_SWEEP), "--matched"])
     own, own_clocks = train(view_path, folder, ["--skew-ps", "%g" % TRAIN_SKEW_PS])
     trained = own[0]
     code = int(trained["delay_codes"][0])

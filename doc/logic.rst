@@ -599,11 +599,10 @@ The commands below run the testbench.
    * - ``python3 tb/logic_bench.py [tests/cases/view_<corner>.json ...]``
      - Bench ``logic``: the Yosys check, the Icarus reset test and every named case. It prints
        ``synth_cells``, ``failures``, ``cases``, ``reset_unknown_outputs``, ``cpu_s`` and the failing cases.
-   * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N] [--matched]
-       [--ui-codes reset|corner|N]``
+   * - ``python3 tb/train_on_model.py --view VIEW.json --out RESULT.json [--skew-ps S | --sweep N] [--matched]``
      - Calibrates and trains the byte against one view, with lane 0's skew given or swept over one UI, and
        writes the codes of every run. Lanes 1 to 8 lie ±0.2 UI from lane 0, or within 2 ps of it with
-       ``--matched``. ``UI_CODES`` stays at reset unless ``--ui-codes`` gives the corner's own UI or a count.
+       ``--matched``. ``UI_CODES`` stays at its reset value.
    * - ``python3 tb/writecal_on_model.py --view VIEW.json --out RESULT.json [--seed N] [--build DIR]``
      - Runs the ZQ calibration and then the duty trim, as far as the view holds their sections, and writes
        the codes, flags and word clocks of each.

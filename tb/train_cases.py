@@ -16,11 +16,10 @@ async def train_on_view(dut):
     skews = json.loads(os.environ["ZSS_SKEWS"])
     seed = int(os.environ.get("ZSS_SEED", "1"))
     matched = os.environ.get("ZSS_MATCHED") == "1"
-    ui_codes = json.loads(os.environ.get("ZSS_UI_CODES", '"reset"'))
     runs = []
     for index, skew in enumerate(skews):
         say("training run %d of %d at %s" % (index + 1, len(skews), view["corner"]))
-        codes = await train_once(dut, view, skew, seed + index, matched=matched, ui_codes=ui_codes)
+        codes = await train_once(dut, view, skew, seed + index, matched=matched)
         runs.append(run_record(codes))
     with open(os.environ["ZSS_RUNS"], "w") as handle:
         json.dump(runs, handle)

@@ -28,31 +28,17 @@ def skews(view, skew_ps, sweep):
     return [skew_ps]
 
 
-def ui_setting(text):
-    """UI_CODES as the runner takes it: "reset", "corner" (the corner's own UI) or a code count."""
-    if text in ("reset", "corner"):
-        return text
-    try:
-        value = int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError("UI_CODES must be reset, corner or 1..511, got %r" % text) from None
-    if not 1 <= value <= 511:
-        raise argparse.ArgumentTypeError("UI_CODES must be reset, corner or 1..511, got %r" % text)
-    return value
-
-
-def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None, matched=False, ui_codes="reset"):
+def train(view_path, out_path, skew_ps=0.0, sweep=None, seed=1, build_dir=None, matched=False):
     """Run the training and write the result JSON; returns it. Raises on any failure to run."""
     view = load_view(view_path)
     runs_wanted = skews(view, skew_ps, sweep)
-    print("training at %s, %d run(s), %s, UI_CODES %s" % (
-        view["corner"], len(runs_wanted), "lanes matched" if matched else "lanes spread", ui_codes), flush=True)
+    print("training at %s, %d run(s), lanes %s, UI_CODES at reset" % (
+        view["corner"], len(runs_wanted), "matched" if matched else "spread"), flush=True)
     runs = run_for_result("train_cases", build_dir, {
         "ZSS_VIEW_JSON": json.dumps(view),
         "ZSS_SKEWS": json.dumps(runs_wanted),
         "ZSS_SEED": str(seed),
         "ZSS_MATCHED": "1" if matched else "0",
-        "ZSS_UI_CODES": json.dumps(ui_codes),
     }, "ZSS_RUNS", "train", "zss_train_")
     if len(runs) != len(runs_wanted):
         raise SimulationError("expected %d runs, got %d" % (len(runs_wanted), len(runs)))
@@ -71,15 +57,12 @@ def main(argv=None):
     group.add_argument("--sweep", type=int, help="sweep lane 0's skew over one UI in this many steps")
     parser.add_argument("--matched", action="store_true",
                         help="lanes 1 to 8 within 2 ps of lane 0, as in a byte routed to match")
-    parser.add_argument("--ui-codes", type=ui_setting, default="reset",
-                        help="UI_CODES: reset (left at its reset value), corner (the corner's own UI) or a count")
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--build", help="build folder (default: a new temporary folder)")
     args = parser.parse_args(argv)
     start = time.time()
     try:
-        result = train(args.view, args.out, args.skew_ps, args.sweep, args.seed, args.build, args.matched,
-                       args.ui_codes)
+        result = train(args.view, args.out, args.skew_ps, args.sweep, args.seed, args.build, args.matched)
     except Exception as error:  # noqa: BLE001 - any failure to run exits non-zero
         print("training failed to run: %s" % error, file=sys.stderr, flush=True)
         return 1

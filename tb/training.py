@@ -1,7 +1,7 @@
 """Calibration and training of the byte against a view, as the lane and the logic bench use them."""
 
-from analog import LANES, centre_error_ui, trim_offset_mv, ui_in_codes
-from harness import START_TRAIN, TIMEOUT, UI_CODES, Byte, say
+from analog import LANES, centre_error_ui, trim_offset_mv
+from harness import START_TRAIN, TIMEOUT, Byte, say
 
 # Skews of lanes 1 to 8 in UI, fixed and different; lane 0 takes the bench's skew
 OTHER_SKEWS_UI = (-0.20, 0.15, -0.10, 0.05, 0.20, -0.05, 0.10, -0.15)
@@ -17,18 +17,10 @@ def lane_skews(view, skew_ps, matched=False):
     return [skew_ps] + [fraction * view["ui_ps"] for fraction in OTHER_SKEWS_UI]
 
 
-async def train(byte, ui_codes="reset", limit_cycles=TRAIN_LIMIT_CYCLES):
-    """Calibrate and train; returns the codes read back, the status flags and the errors.
-
-    ui_codes "reset" leaves UI_CODES at its reset value, the logic guide's setting; "corner" writes the
-    corner's own UI, and a number writes that number.
-    """
+async def train(byte, limit_cycles=TRAIN_LIMIT_CYCLES):
+    """Calibrate and train with UI_CODES at reset; returns the codes read back, the status flags and the errors."""
     view = byte.view
     await byte.write(TIMEOUT, 64)
-    if ui_codes == "corner":
-        ui_codes = ui_in_codes(view)
-    if ui_codes != "reset":
-        await byte.write(UI_CODES, ui_codes)
     await byte.command(START_TRAIN)
     state = await byte.wait_status(("train_done", "train_fail", "strobe_timeout"), limit_cycles)
     if state is None:
@@ -66,12 +58,12 @@ def run_record(codes):
     }
 
 
-async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0, matched=False, ui_codes="reset"):
+async def train_once(dut, view, skew_ps, seed, strobe_offset_ps=0, matched=False):
     """Reset the byte, then calibrate and train it at one skew of lane 0."""
     byte = Byte(dut, view, lane_skews(view, skew_ps, matched), seed=seed, strobe_offset_ps=strobe_offset_ps)
     await byte.start()
     try:
-        codes = await train(byte, ui_codes)
+        codes = await train(byte)
     finally:
         byte.loop.cancel()
     worst = max(abs(error) for error in codes["centre_error_ui"])

@@ -45,15 +45,6 @@ def test_matched_lanes_lie_within_4_ps_of_one_skew():
     assert len(MATCHED_SKEWS_PS) == 8
 
 
-def test_runner_takes_the_ui_setting():
-    assert train_on_model.ui_setting("reset") == "reset"
-    assert train_on_model.ui_setting("corner") == "corner"
-    assert train_on_model.ui_setting("146") == 146
-    for text in ("0", "512", "-3", "146.5", "measure"):
-        with pytest.raises(train_on_model.argparse.ArgumentTypeError):
-            train_on_model.ui_setting(text)
-
-
 def test_bench_views_are_named_and_validated(tmp_path):
     good = tmp_path / "view_ss_0c.json"
     good.write_text(json.dumps(synthetic_view("ss_0c")))
