@@ -33,7 +33,9 @@ with CI=true and an empty HOME on 8 cores with nothing else running. It passed (
 tests, 54 of 67 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
 64 minutes, within the plan's 70, and 470 CPU-minutes in the benches' own counts (466 user and 6 system
 CPU-minutes by `time`), over the plan's 450. The `stage_timing` bench took 102 CPU-minutes of them, over the 60
-that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
+that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. The
+same run on a fresh clone of 2665101, which only removed an unused option of the training runner, gave every row
+the same figure and caught the same 4 faults, in 69 minutes and 498 CPU-minutes. Schematic
 figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
 built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
 from its extracted wires. No figure of the analog blocks is from an extracted layout.
