@@ -160,7 +160,7 @@ def include_levels():
 
 def include_bench():
     models = "".join(ngspice.bench_model(name) for name in ("chan_3line", "mem_die", "dly_input", "flop_output"))
-    return models + kitcells.include()
+    return models + kitcells.include(names=(kitcells.FLOP, RCLK_ROOT))
 
 
 def control(stop, vectors, name, step=MAX_STEP, uic=False):
@@ -435,6 +435,20 @@ def driver_deck(conditions, drive, data, load):
 
 # Read lane
 
+# The routed logic's load on a lane's rclk input: the clock tree's root buffer, which the flow's clock
+# tree synthesis makes a BUFx24 on every lane, and the extracted wire from the port to it, at most
+# 2.5 fF in the routed byte, taken as 3 fF and spread with the corner's capacitance. The flow row
+# rclk_routed_load holds the routed load (pin and wire) within this one's 5.2 fF.
+RCLK_ROOT = "BUFx24_ASAP7_75t_R"
+RCLK_WIRE = 3e-15
+
+
+def rclk_load(node):
+    """The routed logic on one lane's rclk: its root buffer's input behind the extracted wire."""
+    return "Crclk_wire %s 0 {%gf*cscale}\nxrclk_root %s vdd 0 rclk_tree %s\n" % (node, RCLK_WIRE * 1e15, node,
+                                                                                RCLK_ROOT)
+
+
 def read_blocks(drive, codes, cell=True):
     """The controller's read side: pad, strobe receiver, its load, and one bit's read path."""
     text = held("lclk", False) + held("cal", False) + held("en", True) + held("zero", False) + held("din", False)
@@ -450,13 +464,13 @@ def read_blocks(drive, codes, cell=True):
     for index in range(LOAD_STAGES):
         text += "xload%d strobe load%d vdd_load 0 dly_input\n" % (index, index)
     text += "xpath dq_pad strobe c0 c1 c2 c3 c4 c5 c6 c7 v5 v4 v3 v2 v1 v0 cal\n"
-    text += "+ rsign r5 r4 r3 r2 r1 r0 fsign f5 f4 f3 f2 f1 f0 rstb q0 q1 q2 q3\n"
+    text += "+ rsign r5 r4 r3 r2 r1 r0 fsign f5 f4 f3 f2 f1 f0 rstb q0 q1 q2 q3 rclk\n"
     text += "+ vdd_dly vdd_vref vdd_slicer vdd_div vdd_des 0 zss_rdpath\n"
 
     # The word-side flops' D pins, their clocks held low so the master latch is open
     for index in range(4):
         text += "xflop%d 0 q%d qn%d vdd 0 DFFHQNx1_ASAP7_75t_R\n" % (index, index, index)
-    return text
+    return text + rclk_load("rclk")
 
 
 def memory_die(conditions, data, neighbour_a, neighbour_b, stop):

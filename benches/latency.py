@@ -35,7 +35,7 @@ MEMORY_EDGE = 20e-12
 PREAMBLE_PERIODS = 4
 
 # Strobe-domain time after the first bit that the read deck covers: 16 bits, half a strobe period to
-# the 1:2 stage, up to a whole divided period to the next rclk edge, and the master's own delay
+# the 1:2 stage, up to a whole divided period to the next rclk edge, and rclk's own delay
 READ_SPAN = 24 * UI
 
 # Write bits: idle low, a nibble that starts high, a run of ones, a nibble that starts low. Only the
@@ -44,6 +44,9 @@ WRITE_BITS = [0] * 4 + [1, 0, 1, 1] + [1] * 4 + [0, 1, 0, 0] + [0] * 4
 WRITE_STARTS = ((4, +1), (12, -1))
 
 LOGIC_MODULE = "latency_cases"
+
+# The logic's flow constraints, whose windows for the quarter-rate bits the read deck's change times must lie in
+CONSTRAINTS = ROOT / "flow" / "zss_byte.sdc"
 
 # A burst's nibbles reach the logic within this time of its first bit at the pad: the strobe path
 # (under 0.8 ns), 16 bits (2 ns) and a divided strobe period, with room to spare
@@ -152,6 +155,53 @@ def mid_bit_skew(rise_delay, fall_delay, ui=UI):
         raise LatencyError("strobe delays must be positive")
     skew = ((rise_delay + fall_delay) / 2 - ui / 2) % ui
     return skew - ui if skew > ui / 2 else skew
+
+
+def constraint_windows(text):
+    """The windows (earliest, latest), in seconds after the rising rclk edge, in which the flow constraints
+    let q0 to q3 change: the line `set bit_changes {{e0 l0} {e1 l1} {e2 l2} {e3 l3}}` in ps."""
+    lines = [line for line in text.splitlines() if line.split()[:2] == ["set", "bit_changes"]]
+    if len(lines) != 1:
+        raise LatencyError("the constraints set bit_changes %d times" % len(lines))
+    match = re.fullmatch(r"set bit_changes \{((?:\s*\{-?[0-9.]+ -?[0-9.]+\})+)\s*\}\s*", lines[0].strip())
+    if not match:
+        raise LatencyError("bit_changes not read: %r" % lines[0])
+    windows = [(float(low) * 1e-12, float(high) * 1e-12)
+               for low, high in re.findall(r"\{(-?[0-9.]+) (-?[0-9.]+)\}", match.group(1))]
+    if len(windows) != NIBBLE_BITS or any(low >= high for low, high in windows):
+        raise LatencyError("bit_changes holds %s, not four windows of q0 to q3" % (windows,))
+    return windows
+
+
+def change_delays(changes, edges, period):
+    """Each change's time after the latest rclk edge at or before it. Changes before the first edge or
+    a period or more after their edge belong to no counted edge and are left out."""
+    changes = np.sort(np.asarray(changes, dtype=float))
+    edges = np.sort(np.asarray(edges, dtype=float))
+    if edges.size == 0:
+        raise LatencyError("no rclk edges")
+    index = np.searchsorted(edges, changes, side="right") - 1
+    kept = index >= 0
+    delays = changes[kept] - edges[index[kept]]
+    return delays[delays < period]
+
+
+def bit_windows(times, q, edges, vdd, period=2 * STROBE):
+    """(earliest, latest) change of each rd_q bit after the rising rclk edge before it."""
+    found = []
+    for index, wave in enumerate(q):
+        delays = change_delays(measure.crossings(times, wave, vdd / 2), edges, period)
+        if delays.size == 0:
+            raise LatencyError("q%d does not change after the rclk edges" % index)
+        found.append((float(delays.min()), float(delays.max())))
+    return found
+
+
+def window_margin(found, windows):
+    """Least distance of the change times inside the constraint windows; negative where one lies outside."""
+    if len(found) != len(windows):
+        raise LatencyError("%d bits measured for %d windows" % (len(found), len(windows)))
+    return min(min(early - low, high - late) for (early, late), (low, high) in zip(found, windows))
 
 
 def worst(cases):
@@ -393,7 +443,7 @@ def read_deck(conditions, drive, skew, bits):
     deck += memory_burst(conditions, bits, skew, stop)
     deck += ".ic v(xpath.vref)=%g\n" % lanedecks.vref_level(vdd, blocks.VREF_CODE)
     vectors = ["v(rdqs_t_pad)", "v(rdqs_c_pad)", "v(dq_pad)", "v(xpath.vref)", "v(xpath.clk)", "v(xpath.clkb)",
-               "v(xpath.master)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"]
+               "v(rclk)", "v(q0)", "v(q1)", "v(q2)", "v(q3)"]
 
     # Start from zero, because the operating point fails at ss_0c after taking as long as the run
     control = lanedecks.control(stop, vectors, "read", lanedecks.read_step(conditions))
@@ -403,10 +453,11 @@ def read_deck(conditions, drive, skew, bits):
 def read_delays(table, vdd, bits):
     """The read path's timing from the RDQS pad edge of the word's first bit.
 
-    rclk is the divider's master output, because only on its rising edge do the four 1:2 outputs
-    hold four bits in the logic's order (q0 earliest). Returns the RDQS pad edge of the first bit,
-    the pad edge that caused the rclk edge taking the word's last bit, that rclk edge, and the
-    least setup and hold of rd_q at the logic and of DQ at the slicers around the word.
+    rclk is the read path's output to the logic, on whose rising edge the four 1:2 outputs hold
+    four bits in the logic's order (q0 earliest). Returns the RDQS pad edge of the first bit, the
+    pad edge that caused the rclk edge taking the word's last bit, that rclk edge, the least setup
+    and hold of rd_q at the logic and of DQ at the slicers around the word, and the earliest and
+    latest change of each rd_q bit after rclk from the word's first taking edge on.
     """
     times = table["time"]
 
@@ -419,10 +470,10 @@ def read_delays(table, vdd, bits):
         raise LatencyError("RDQS toggled %d times at the pad" % rises.size)
     first = float(rises[PREAMBLE_PERIODS])
 
-    # Pair each master toggle with a falling strobe edge, counting from the parked state
-    master = measure.crossings(times, table["v(xpath.master)"], vdd / 2)
-    master = master[master > falls[0]]
-    rclk = measure.crossings(times, table["v(xpath.master)"], vdd / 2, +1)
+    # Pair each rclk toggle with a falling strobe edge, counting from the parked state
+    toggles = measure.crossings(times, table["v(rclk)"], vdd / 2)
+    toggles = toggles[toggles > falls[0]]
+    rclk = measure.crossings(times, table["v(rclk)"], vdd / 2, +1)
     rclk = rclk[rclk > falls[0]]
     if rclk.size < 2:
         raise LatencyError("rclk rose %d times" % rclk.size)
@@ -432,12 +483,13 @@ def read_delays(table, vdd, bits):
     start = find_word(nibbles, bits[2 * PREAMBLE_PERIODS:2 * PREAMBLE_PERIODS + WORD_BITS])
     last = (start + WORD_BITS - 1) // NIBBLE_BITS
     edge = float(rclk[last])
-    source = paired_source(falls, master, edge)
+    source = paired_source(falls, toggles, edge)
 
     # Measure setup and hold at the logic over the edges that take the word, and at the slicers over its bits
     used = rclk[start // NIBBLE_BITS:last + 1]
     changes = np.sort(np.concatenate([measure.crossings(times, wave, vdd / 2) for wave in q]))
     logic_setup, logic_hold = measure.margins(changes, used, 4 * STROBE)
+    bits_after = bit_windows(times, q, rclk[start // NIBBLE_BITS:], vdd)
     instants = np.sort(np.concatenate([measure.crossings(times, table[name], vdd / 2, +1)
                                        for name in ("v(xpath.clk)", "v(xpath.clkb)")]))
     dq = measure.crossings(times, table["v(dq_pad)"] - table["v(xpath.vref)"], 0.0)
@@ -445,7 +497,7 @@ def read_delays(table, vdd, bits):
     instants = instants[(instants > first - UI / 2) & (instants < first + (WORD_BITS + 1) * UI)]
     slicer_setup, slicer_hold = measure.margins(dq[word_span], instants, 8 * UI)
     return {"first": first, "source": source, "edge": edge, "logic_setup": logic_setup, "logic_hold": logic_hold,
-            "slicer_setup": slicer_setup, "slicer_hold": slicer_hold}
+            "slicer_setup": slicer_setup, "slicer_hold": slicer_hold, "bits": bits_after}
 
 
 def show(name, value, form="%.4g"):
@@ -492,6 +544,10 @@ def measure_latency(conditions, folder, logic, started):
     for label, delay in write:
         say("write: ph180 edge to the pad's mid-swing crossing, %s: %.1f ps" % (label, delay * 1e12))
     read = read_delays(ngspice.read_table(folder / "read" / "read.dat"), vdd, bits)
+    windows = constraint_windows(CONSTRAINTS.read_text())
+    for index, ((early, late), (low, high)) in enumerate(zip(read["bits"], windows)):
+        say("read: q%d changes %.1f to %.1f ps after the rising edge of zss_rdpath's rclk output; the logic's "
+            "constraints allow %.0f to %.0f ps" % (index, early * 1e12, late * 1e12, low * 1e12, high * 1e12))
     strobe_ui = whole_ui(read["source"] - read["first"])
     transistor_read = read["edge"] - read["source"]
     say("read: the rclk edge that takes the word's last bit comes %.1f ps after the falling RDQS pad edge "
@@ -536,6 +592,10 @@ def measure_latency(conditions, folder, logic, started):
     show("driver_down_code", drive["down"], "%d")
     show("read_logic_setup_ps", read["logic_setup"] * 1e12, "%.1f")
     show("read_logic_hold_ps", read["logic_hold"] * 1e12, "%.1f")
+    for index, (early, late) in enumerate(read["bits"]):
+        show("read_q%d_first_ps" % index, early * 1e12, "%.1f")
+        show("read_q%d_last_ps" % index, late * 1e12, "%.1f")
+    show("rd_q_window_margin_ps", window_margin(read["bits"], windows) * 1e12, "%.1f")
     show("read_slicer_setup_ps", read["slicer_setup"] * 1e12, "%.1f")
     show("read_slicer_hold_ps", read["slicer_hold"] * 1e12, "%.1f")
     show("wall_s", time.time() - started, "%.0f")

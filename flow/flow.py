@@ -24,10 +24,16 @@ class FlowError(Exception):
     pass
 
 
+LANES = 9
+
+
 def parse_report(text):
-    """Slacks in ns by (corner, check), the logic cell count and the die size from report.tcl's output."""
+    """Slacks in ns by (corner, check), the logic cell count, the die size and the largest load on a
+    lane's rclk input in fF from report.tcl's output."""
     unit = None
+    cap_unit = None
     slacks = {}
+    loads = {}
     cells = None
     die = None
     for line in text.splitlines():
@@ -42,6 +48,13 @@ def parse_report(text):
                 if key in slacks:
                     raise FlowError("slack %s %s printed twice" % key)
                 slacks[key] = float(words[3])
+            elif words[0] == "zss_cap_unit" and len(words) == 2:
+                cap_unit = float(words[1])
+            elif words[0] == "zss_rclk_load" and len(words) == 3:
+                lane = int(words[1])
+                if lane in loads:
+                    raise FlowError("load of rclk[%d] printed twice" % lane)
+                loads[lane] = float(words[2])
             elif words[0] == "zss_cells" and len(words) == 2:
                 cells = int(words[1])
             elif words[0] == "zss_die_um" and len(words) == 3:
@@ -58,6 +71,10 @@ def parse_report(text):
         raise FlowError("the report lacks slacks for %s" % sorted(expected - set(slacks)))
     if cells is None or cells <= 0 or die is None:
         raise FlowError("the report gives no cell count or die size")
+    if cap_unit is None or not 1e-18 <= cap_unit <= 1e-12:
+        raise FlowError("the report gives no capacitance unit")
+    if sorted(loads) != list(range(LANES)) or min(loads.values()) <= 0:
+        raise FlowError("the report gives rclk loads for lanes %s, not 0 to %d" % (sorted(loads), LANES - 1))
 
     result = {}
     for key, value in slacks.items():
@@ -66,7 +83,7 @@ def parse_report(text):
         if abs(ns) > 1e3:
             raise FlowError("no constrained path for %s %s" % key)
         result[key] = ns
-    return result, cells, die
+    return result, cells, die, max(loads.values()) * cap_unit * 1e15
 
 
 def parse_derate(sdc_text):
@@ -233,7 +250,7 @@ def main(argv):
     # Time both corners on the extracted wires
     print("flow: timing at the slow and fast corners with extracted wires", flush=True)
     report = openroad(REPORT, environment, work / "report.log")
-    slacks, cells, die = parse_report(report)
+    slacks, cells, die, rclk_load = parse_report(report)
     derate = parse_derate((work / "applied.sdc").read_text())
     violations = count_violations((logs / "5_2_route.log").read_text())
 
@@ -251,6 +268,7 @@ def main(argv):
         print("hold_slack_%s_ns = %.4f" % (corner, slacks[(corner, "hold")]))
     print("derate_pct = %.2f" % derate)
     print("route_violations = %d" % violations)
+    print("rclk_load_ff = %.3f" % rclk_load)
     print("cells = %d" % cells)
     print("die_um2 = %.1f" % (die[0] * die[1]))
     print("cpu_s = %.1f" % cpu_seconds())

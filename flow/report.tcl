@@ -12,6 +12,20 @@ foreach corner {slow fast} {
   puts "zss_slack $corner hold [sta::worst_slack -min -corner $corner]"
 }
 
+# The routed load on each lane's rclk input at the slow corner, pins and extracted wire, the larger of
+# rise and fall, which the read path's rclk output drives
+puts "zss_cap_unit [sta::unit_scale capacitance]"
+for {set lane 0} {$lane < 9} {incr lane} {
+  sta::redirect_string_begin
+  report_net -corner slow -digits 3 "rclk\[$lane\]"
+  set text [sta::redirect_string_end]
+  puts $text
+  if {![regexp {Total capacitance: ([0-9.]+)(?:-([0-9.]+))?} $text -> low high]} {
+    error "no total capacitance on rclk\[$lane\]"
+  }
+  puts "zss_rclk_load $lane [expr {$high eq "" ? $low : $high}]"
+}
+
 # Worst paths for the log
 foreach corner {slow fast} {
   report_checks -path_delay max -corner $corner -group_path_count 1 -format end

@@ -17,26 +17,38 @@ zss_slack fast setup 480
 zss_slack fast hold -1.5
 zss_cells 41000
 zss_die_um 120.000 110.000
+zss_cap_unit 1e-15
+zss_rclk_load 0 9.5
+zss_rclk_load 1 11.25
+zss_rclk_load 2 8
+zss_rclk_load 3 10
+zss_rclk_load 4 9
+zss_rclk_load 5 10.5
+zss_rclk_load 6 9.75
+zss_rclk_load 7 8.5
+zss_rclk_load 8 10.25
 Design area 6000 um^2 48% utilization.
 """
 
 
 def test_report_slacks_in_ns():
-    slacks, cells, die = flow.parse_report(REPORT)
+    slacks, cells, die, rclk_load = flow.parse_report(REPORT)
     assert slacks[("slow", "setup")] == pytest.approx(0.0125)
     assert slacks[("slow", "hold")] == pytest.approx(0.00325)
     assert slacks[("fast", "setup")] == pytest.approx(0.48)
     assert slacks[("fast", "hold")] == pytest.approx(-0.0015)
     assert cells == 41000
     assert die == (120.0, 110.0)
+    assert rclk_load == pytest.approx(11.25)
 
 
 def test_report_unit_scales():
-    slacks, _, _ = flow.parse_report(REPORT.replace("1e-12", "1e-09"))
+    slacks, _, _, _ = flow.parse_report(REPORT.replace("1e-12", "1e-09"))
     assert slacks[("fast", "setup")] == pytest.approx(480.0)
 
 
-@pytest.mark.parametrize("line", ["zss_time_unit 1e-12\n", "zss_slack fast hold -1.5\n", "zss_cells 41000\n"])
+@pytest.mark.parametrize("line", ["zss_time_unit 1e-12\n", "zss_slack fast hold -1.5\n", "zss_cells 41000\n",
+                                  "zss_cap_unit 1e-15\n", "zss_rclk_load 8 10.25\n"])
 def test_report_missing_line_fails(line):
     with pytest.raises(flow.FlowError):
         flow.parse_report(REPORT.replace(line, ""))
@@ -51,6 +63,22 @@ def test_report_garbled_or_repeated_fails():
         flow.parse_report(REPORT + "zss_extra 1\n")
     with pytest.raises(flow.FlowError):
         flow.parse_report("")
+
+
+def test_rclk_load_is_the_largest_lane_in_fF():
+    print("lane 1 holds the largest load, 11.25 fF; moved to lane 8 it is still the one; a unit of 1e-12 makes it 1000 times")
+    moved = REPORT.replace("zss_rclk_load 1 11.25", "zss_rclk_load 1 10.25").replace("zss_rclk_load 8 10.25",
+                                                                                      "zss_rclk_load 8 11.25")
+    assert flow.parse_report(moved)[3] == pytest.approx(11.25)
+    assert flow.parse_report(REPORT.replace("zss_cap_unit 1e-15", "zss_cap_unit 1e-12"))[3] == pytest.approx(11250)
+
+
+def test_rclk_load_repeated_garbled_or_out_of_range_fails():
+    for text in (REPORT + "zss_rclk_load 3 9\n", REPORT.replace("zss_rclk_load 3 10", "zss_rclk_load 3 ten"),
+                 REPORT.replace("zss_rclk_load 3 10", "zss_rclk_load 9 10"),
+                 REPORT.replace("zss_rclk_load 3 10", "zss_rclk_load 3 0")):
+        with pytest.raises(flow.FlowError):
+            flow.parse_report(text)
 
 
 def test_report_unconstrained_fails():

@@ -296,10 +296,14 @@ def test_write_delays_fail_without_a_crossing():
         latency.write_delays(table, VDD)
 
 
-def read_table(master_delay=653e-12, clock_delay=635e-12, flight=40e-12, drop=None):
-    """A read run: RDQS at the pad from START, the slicer clocks, the master toggling on each falling
-    pad edge from a high level after reset, and rd_q carrying the sent bits in nibbles that each rclk
-    edge takes, the word completing at rclk edge 5."""
+# Each rd_q bit moves this long after the rclk edge in the synthetic read run
+BIT_DELAYS = (20e-12, 150e-12, 270e-12, 390e-12)
+
+
+def read_table(master_delay=653e-12, clock_delay=635e-12, flight=40e-12, drop=None, bit_delays=BIT_DELAYS):
+    """A read run: RDQS at the pad from START, the slicer clocks, rclk toggling on each falling pad edge
+    from a high level after reset, and rd_q carrying the sent bits in nibbles that each rclk edge
+    takes, bit k moving bit_delays[k] after it, the word completing at rclk edge 5."""
     times = np.arange(0.0, 5e-9, STEP)
     edges = START + flight + UI * np.arange(40)
     rises, falls = edges[0::2], edges[1::2]
@@ -312,17 +316,17 @@ def read_table(master_delay=653e-12, clock_delay=635e-12, flight=40e-12, drop=No
              "v(dq_pad)": digital(times, [(START + flight + skew + k * UI, bit) for k, bit in enumerate(bits)], 0),
              "v(xpath.vref)": np.full(times.shape, VDD / 2)}
 
-    # Master up at reset, then a toggle for each falling pad edge; its rising edges are rclk
+    # rclk up at reset, then a toggle for each falling pad edge
     toggles = list(falls + master_delay)
     if drop is not None:
         del toggles[drop]
-    table["v(xpath.master)"] = toggling(times, [600e-12] + toggles)
+    table["v(rclk)"] = toggling(times, [600e-12] + toggles)
     rclk = toggles[1::2]
 
-    # Each rclk edge takes bits 4j to 4j+3 of the stream; rd_q moves 20 ps after it
+    # Each rclk edge takes bits 4j to 4j+3 of the stream, each bit moving at its own delay after it
     stream = bits[2:]
     for index in range(4):
-        changes = [(edge + 20e-12, stream[4 * (j + 1) + index]) for j, edge in enumerate(rclk)]
+        changes = [(edge + bit_delays[index], stream[4 * (j + 1) + index]) for j, edge in enumerate(rclk)]
         table["v(q%d)" % index] = digital(times, changes, stream[index])
     return table, bits, rises, falls
 
@@ -336,7 +340,10 @@ def test_read_delays_pair_the_completing_rclk_edge_with_its_pad_edge():
     assert found["edge"] - found["source"] == pytest.approx(653e-12, abs=0.5e-12)
     assert latency.whole_ui(found["source"] - found["first"]) == 15
     assert found["logic_hold"] == pytest.approx(20e-12, abs=0.5e-12)
-    assert found["logic_setup"] == pytest.approx(480e-12, abs=0.5e-12)
+    assert found["logic_setup"] == pytest.approx(110e-12, abs=0.5e-12)
+    for (early, late), delay in zip(found["bits"], BIT_DELAYS):
+        assert early == pytest.approx(delay, abs=0.5e-12)
+        assert late == pytest.approx(delay, abs=0.5e-12)
     assert found["slicer_setup"] == pytest.approx(62.5e-12, abs=0.5e-12)
     assert found["slicer_hold"] == pytest.approx(62.5e-12, abs=0.5e-12)
 
@@ -355,3 +362,55 @@ def test_read_delays_fail_on_a_missed_master_toggle_or_a_wrong_word():
     bits[latency.PREAMBLE_PERIODS * 2 + 5] ^= 1
     with pytest.raises(latency.LatencyError):
         latency.read_delays(table, VDD, bits)
+
+
+def test_read_delays_give_each_bit_its_own_change_times():
+    print("q0 to q3 moving 60, 180, 300 and 420 ps after rclk: each bit's window is its own delay")
+    delays = (60e-12, 180e-12, 300e-12, 420e-12)
+    table, bits, _, _ = read_table(bit_delays=delays)
+    found = latency.read_delays(table, VDD, bits)
+    assert [early for early, _ in found["bits"]] == pytest.approx(delays, abs=0.5e-12)
+    assert found["logic_hold"] == pytest.approx(60e-12, abs=0.5e-12)
+    assert found["logic_setup"] == pytest.approx(80e-12, abs=0.5e-12)
+
+
+# The flow constraints' windows for rd_q
+
+SDC_LINE = "set bit_changes {{12 52} {144 182} {266 311} {386 439}}\n"
+
+
+def test_constraint_windows_read_the_flow_constraints():
+    print("the windows of q0 to q3 in ps, from the line that sets them, and from the project's own constraints")
+    windows = latency.constraint_windows("# rd_q\n" + SDC_LINE + "set other 1\n")
+    flat = [end for window in windows for end in window]
+    assert flat == pytest.approx([12e-12, 52e-12, 144e-12, 182e-12, 266e-12, 311e-12, 386e-12, 439e-12])
+    assert len(latency.constraint_windows(latency.CONSTRAINTS.read_text())) == 4
+
+
+@pytest.mark.parametrize("text", ["", SDC_LINE + SDC_LINE, "set bit_changes {{12 52} {144 182} {266 311}}\n",
+                                  "set bit_changes {{12 52} {144 182} {266 311} {439 386}}\n",
+                                  "set bit_changes {{12 52} {144 182} {266 311} {386 x}}\n"])
+def test_constraint_windows_fail_on_a_missing_repeated_short_or_garbled_line(text):
+    with pytest.raises(latency.LatencyError):
+        latency.constraint_windows(text)
+
+
+def test_change_delays_after_the_latest_edge():
+    print("changes at 10, 520 and 1030 ps after edges at 0, 500 and 1000 ps: 10, 20 and 30 ps; one before"
+          " the first edge and one a period after the last are dropped")
+    edges = [0.0, 500e-12, 1000e-12]
+    found = latency.change_delays([1030e-12, -5e-12, 10e-12, 520e-12, 1600e-12], edges, 500e-12)
+    assert sorted(found) == pytest.approx([10e-12, 20e-12, 30e-12])
+    with pytest.raises(latency.LatencyError):
+        latency.change_delays([10e-12], [], 500e-12)
+
+
+def test_window_margin_is_the_least_distance_inside_either_end():
+    windows = [(12e-12, 52e-12), (144e-12, 182e-12)]
+    print("q0 20 to 40 ps and q1 150 to 180 ps: 2 ps left at q1's late end, in either order of the bits")
+    assert latency.window_margin([(20e-12, 40e-12), (150e-12, 180e-12)], windows) == pytest.approx(2e-12)
+    assert latency.window_margin([(150e-12, 180e-12), (20e-12, 40e-12)], windows[::-1]) == pytest.approx(2e-12)
+    print("q0 changing 7 ps after the edge lies 5 ps outside its window")
+    assert latency.window_margin([(7e-12, 40e-12), (150e-12, 180e-12)], windows) == pytest.approx(-5e-12)
+    with pytest.raises(latency.LatencyError):
+        latency.window_margin([(20e-12, 40e-12)], windows)
