@@ -363,7 +363,7 @@ def strobe_path(conditions, din):
     text += ("xdly strobe c0 c1 c2 c3 c4 c5 c6 c7 clk clkb vdd_dly 0 zss_dly\n"
              "xrise {0} vref clk cal zero zero zero zero zero zero zero rise riseb vdd_slicer 0 zss_slicer\n"
              "xfall {0} vref clkb cal zero zero zero zero zero zero zero fall fallb vdd_slicer 0 zss_slicer\n"
-             "xdiv clk clkb rstb div divb master masterb vdd_div 0 zss_div2\n").format(din)
+             "xdiv clk clkb rstb div divb master masterb rclk vdd_div 0 zss_div2\n").format(din)
     return text
 
 

@@ -96,7 +96,7 @@ def deck(conditions, codes, data_name):
     trims = " ".join(["low"] * 7)
     text += "xrise din vref clk low %s rise riseb vdd 0 zss_slicer\n" % trims
     text += "xfall din vref clkb low %s fall fallb vdd 0 zss_slicer\n" % trims
-    text += "xdiv clk clkb rstb div divb master masterb vdd 0 zss_div2\n"
+    text += "xdiv clk clkb rstb div divb master masterb rclk vdd 0 zss_div2\n"
 
     # A 2 ps maximum step moved the steps of the carry codes by at most 0.03 ps from a 1 ps step at
     # ss_105c, and the delays by 0.08 to 0.15 ps alike, for 60 % of the CPU time
@@ -391,7 +391,7 @@ def carry_deck(conditions, codes, data_name, max_step=STEP_MAX_STEP):
     trims = " ".join(["low"] * 7)
     text += "xrise din vref clk low %s rise riseb vdd 0 zss_slicer\n" % trims
     text += "xfall din vref clkb low %s fall fallb vdd 0 zss_slicer\n" % trims
-    text += "xdiv clk clkb rstb div divb master masterb vdd 0 zss_div2\n"
+    text += "xdiv clk clkb rstb div divb master masterb rclk vdd 0 zss_div2\n"
 
     vectors = " ".join("v(%s)" % node for node in ["strobe"] + PULSE_NODES + ["div"])
     text += ".tran 1p %.4fp 0 %gp uic\n" % (stop * 1e12, max_step * 1e12)

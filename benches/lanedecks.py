@@ -437,7 +437,7 @@ def driver_deck(conditions, drive, data, load):
 
 # The routed logic's load on a lane's rclk input: the clock tree's root buffer, which the flow's clock
 # tree synthesis makes a BUFx24 on every lane, and the extracted wire from the port to it, at most
-# 2.5 fF in the routed byte, taken as 3 fF and spread with the corner's capacitance. The flow row
+# 2.6 fF in the routed byte, taken as 3 fF and spread with the corner's capacitance. The flow row
 # rclk_routed_load holds the routed load (pin and wire) within this one's 5.2 fF.
 RCLK_ROOT = "BUFx24_ASAP7_75t_R"
 RCLK_WIRE = 3e-15
@@ -611,7 +611,7 @@ def drive_deck(conditions, code):
                  "vdd_slicer 0 zss_slicer\n"
                  "xfall_{s} din vref clkb_{s} cal zero zero zero zero zero zero zero fall_{s} fallb_{s} "
                  "vdd_slicer 0 zss_slicer\n"
-                 "xdiv_{s} clk_{s} clkb_{s} rstb div_{s} divb_{s} master_{s} masterb_{s} vdd_div 0 zss_div2\n")
+                 "xdiv_{s} clk_{s} clkb_{s} rstb div_{s} divb_{s} master_{s} masterb_{s} rclk_{s} vdd_div 0 zss_div2\n")
         deck += lines.format(s=side, c=" ".join("%s_c%d" % (side, index) for index in range(8)))
 
     # Memory die strobe through its lines

@@ -457,7 +457,7 @@ def read_delays(table, vdd, bits):
     four bits in the logic's order (q0 earliest). Returns the RDQS pad edge of the first bit, the
     pad edge that caused the rclk edge taking the word's last bit, that rclk edge, the least setup
     and hold of rd_q at the logic and of DQ at the slicers around the word, and the earliest and
-    latest change of each rd_q bit after rclk from the word's first taking edge on.
+    latest change of each rd_q bit after the rclk edge before it over the whole run.
     """
     times = table["time"]
 
@@ -489,7 +489,8 @@ def read_delays(table, vdd, bits):
     used = rclk[start // NIBBLE_BITS:last + 1]
     changes = np.sort(np.concatenate([measure.crossings(times, wave, vdd / 2) for wave in q]))
     logic_setup, logic_hold = measure.margins(changes, used, 4 * STROBE)
-    bits_after = bit_windows(times, q, rclk[start // NIBBLE_BITS:], vdd)
+    # Each bit's change times after every rclk edge of the run: the word's four edges leave some bits unchanged
+    bits_after = bit_windows(times, q, rclk, vdd)
     instants = np.sort(np.concatenate([measure.crossings(times, table[name], vdd / 2, +1)
                                        for name in ("v(xpath.clk)", "v(xpath.clkb)")]))
     dq = measure.crossings(times, table["v(dq_pad)"] - table["v(xpath.vref)"], 0.0)

@@ -550,7 +550,7 @@ def stage_deck(conditions, case, plan, starts, name, clock=None, stop=None, vect
     # Slicers, divider and stages as in zss_rdpath, each slicer on its own input
     deck += "xrise din_r vref clk cal rsign r5 r4 r3 r2 r1 r0 rise riseb vdd_slicer 0 %s\n" % case["rise"]
     deck += "xfall din_f vref clkb cal fsign f5 f4 f3 f2 f1 f0 fall fallb vdd_slicer 0 %s\n" % case["fall"]
-    deck += "xdiv clk clkb rstb div divb master masterb vdd_div 0 %s\n" % case["divider"]
+    deck += "xdiv clk clkb rstb div divb master masterb rclk vdd_div 0 %s\n" % case["divider"]
     deck += "xdesr rise master masterb q0 q2 vdd_des 0 zss_des2\nxdesf fall div divb q1 q3 vdd_des 0 zss_des2\n"
     if whole:
         for index in range(4):

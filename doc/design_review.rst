@@ -609,3 +609,8 @@ supplies crossed, with decks of its own.
      - Blocks rows
      - A nominal 146-code UI where none is measured.
      - The ``model`` bench's matched rows.
+   * - Z7
+     - ``zss_rdpath`` had no ``rclk`` output, and ``rd_q`` was timed against the unloaded master node.
+     - Blocks rows
+     - A buffered ``rclk`` port, loaded in the read decks as the routed logic loads it; constraints retaken.
+     - ``rd_q_change_window``, ``rclk_routed_load``.

@@ -223,6 +223,17 @@ One window for all four read bits
    hold and 115 ps of setup unmet. Each bit changes at its own time in the strobe period (q0 17 to 47 ps after
    the edge, q3 391 to 434 ps), and each bit now has its own input delays.
 
+Read clock with no port
+   The logic takes each lane's read bits on its own ``rclk``, but ``zss_rdpath`` kept the divider's master
+   output inside the cell, so a byte built from the netlists had nothing to drive ``rclk``. The latency bench
+   timed ``rd_q`` against that inner node, which drives only slicer R's 1:2 stage, so no run had the logic's
+   clock input on it. The constraints' windows and the logic's hold of 27 and 29 ps that the datasheet gave
+   were older than the stage's present clock buffers: on the unloaded node the bench gave a hold of 69.4,
+   55.2 and 30.0 ps at ss_0c, ss_105c and ff_0c (``signoff sim`` of a6aa427). Two inverters in ``zss_div2``
+   (two fins, then six) now drive ``rclk``, a port of ``zss_rdpath``, and the read decks load it with the
+   routed byte's root buffer behind 3 fF. ``rclk`` comes 23 ps after the master output at ss_0c, so each bit
+   changes that much earlier after it, and the constraints are retaken from the loaded port.
+
 Last read bit through the phase multiplexer
    q3 went from its port through the tap multiplexer into the lane word, and missed setup by 97 ps at the slow
    corner. ``zss_rd4to16`` now takes the four bits into a register of their own before any logic, which moves

@@ -198,7 +198,8 @@ Ports
    * - ``rclk``
      - in
      - 9
-     - Divided delayed strobe of each lane.
+     - Each lane's read clock: ``zss_rdpath``'s ``rclk`` output, the divider's master output buffered in
+       ``zss_div2``, which moves on the falling edge of the delayed strobe.
    * - ``rd_q``
      - in
      - 36

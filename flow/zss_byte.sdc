@@ -48,10 +48,12 @@ set_false_path -hold -from $comparator_inputs
 set_output_delay -max 240 -clock ph180 [get_ports wr_nibble*]
 set_output_delay -min -5 -clock ph180 [get_ports wr_nibble*]
 
-# Quarter-rate bits from the 1:2 stages. Each bit changes once a strobe period at its own time after
-# the rising edge of the lane's rclk (transistor read deck at ss_0c, ss_105c and ff_0c, widened by 5 ps):
-# q0 at 17 to 47 ps, q1 at 149 to 177 ps, q2 at 271 to 306 ps and q3 at 391 to 434 ps.
-set bit_changes {{12 52} {144 182} {266 311} {386 439}}
+# Quarter-rate bits from the 1:2 stages. Each bit changes once a divided strobe period at its own time
+# after the rising edge of the lane's rclk, the read path's buffered divider output (transistor read
+# deck of the latency bench at ss_0c, ss_105c and ff_0c, rclk loaded by the routed root buffer and
+# wire, widened by 5 ps): q0 at 17.3 to 50.5 ps, q1 at 148.0 to 178.2 ps, q2 at 273.1 to 314.5 ps and
+# q3 at 389.3 to 436.1 ps.
+set bit_changes {{12 56} {143 184} {268 320} {384 442}}
 for {set lane 0} {$lane < 9} {incr lane} {
   for {set bit 0} {$bit < 4} {incr bit} {
     set port [get_ports "rd_q\[[expr {4 * $lane + $bit}]\]"]

@@ -1,5 +1,5 @@
 * strobe divide by two
-.subckt zss_div2 clock clockb rstb q qb m mb vdd vss
+.subckt zss_div2 clock clockb rstb q qb m mb rclk vdd vss
 
 * clock buffers, each matched to a slicer's own
 Nclkinvn clk_bar clock vss vss nmos_lvt l=20n nfin=2
@@ -50,6 +50,14 @@ Nmbp mb m vdd vdd pmos_lvt l=20n nfin=3
 Nqbn qb q vss vss nmos_lvt l=20n nfin=2
 Nqbp qb q vdd vdd pmos_lvt l=20n nfin=3
 
+* rclk, the master output buffered for the logic's clock input: the routed root buffer behind 3 fF.
+* Two fins at m move its edges 1.1 ps later at ss_0c; one fin would halve that and add 6 ps to rclk.
+* Six fins drive that load 23 ps after m with 16 ps edges (20 to 80 %) at ss_0c, 13 ps after m at ff_0c.
+Nrclkinvn rclk_bar m vss vss nmos_lvt l=20n nfin=2
+Nrclkinvp rclk_bar m vdd vdd pmos_lvt l=20n nfin=2
+Nrclkn rclk rclk_bar vss vss nmos_lvt l=20n nfin=6
+Nrclkp rclk rclk_bar vdd vdd pmos_lvt l=20n nfin=6
+
 * wire loads
 Cclk_bar clk_bar vss {0.15f*wirex*cscale}
 Cclk clk vss {0.15f*wirex*cscale}
@@ -72,4 +80,5 @@ Cm m vss {0.15f*wirex*cscale}
 Cmb mb vss {0.15f*wirex*cscale}
 Cq q vss {0.15f*wirex*cscale}
 Cqb qb vss {0.15f*wirex*cscale}
+Crclk_bar rclk_bar vss {0.15f*wirex*cscale}
 .ends zss_div2
