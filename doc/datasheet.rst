@@ -9,15 +9,14 @@ trains, so the read strobe is deskewed bit by bit. Every figure below is marked 
 ``model/``, built at each corner from block simulations), logic (the RTL in Icarus) or bench model. No figure
 comes from an extracted layout.
 
-The sections "CPU time" and "Logic and training", the routed byte of "Logic flow" and the row of setup and hold
-after training in "Lane results" give the whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit
-bd0ce7c on 2026-12-23 (64 minutes, exit 0, 54 of 67 rows met, every failing row pending, 4 of 4 planted faults
-caught), and the README's results table gives that run's figure for every row. The sections "Sampler and 1:2
-stages" and the fixed-seed table of "Sampler offset" give the CI run of e4143a4 on 2026-12-22, and the run of
-bd0ce7c gave the same figures for their rows in the README's table. The sections "Write-side calibration", "Model",
-"Correlation" and the rest of "Lane results" keep the figures of the CI run of commit 7efa0b3 on 2026-12-22
-where a section names no other run, and where such a figure differs from the README's, the README's is the one
-of the present design. The other sections keep the runs that they name.
+The sections "CPU time", "Latency" and "Sampler and 1:2 stages" and the routed byte of "Logic flow" give the
+whole ``signoff run`` of ``.ci/run`` on a fresh clone of commit ff69d68 on 2026-12-23 (58 minutes, exit 0, 56 of
+69 rows met, every failing row pending, 4 of 4 planted faults caught), and the README's results table gives that
+run's figure for every row. The section "Logic and training" and the row of setup and hold after training in
+"Lane results" give the CI run of bd0ce7c on 2026-12-23, and the fixed-seed table of "Sampler offset" the CI run
+of e4143a4 on 2026-12-22. The sections "Write-side calibration", "Model", "Correlation" and the rest of "Lane
+results" keep the figures of the CI run of commit 7efa0b3 on 2026-12-22 where a section names no other run, and
+where such a figure differs from the README's, the README's is the one of the present design. The other sections keep the runs that they name.
 
 Write path
 ----------
@@ -67,7 +66,9 @@ node. Every plate is tied to vdd during the precharge, so a clear plate floats o
 evaluates. ``zss_vref`` gives 64 taps from 0.25 to 0.75 VDD. ``zss_div2`` divides the
 delayed strobe by two, and its master latch gives a second pair that moves on the falling edge. Each
 ``zss_des2`` samples its slicer half a strobe period after that slicer decides: slicer R's stage is clocked by
-the master pair, slicer F's by the divider output.
+the master pair, slicer F's by the divider output. Two inverters (two fins, then six) buffer the master output
+into ``rclk``, the lane's read clock to the logic and a port of ``zss_rdpath``, so that the logic's clock input
+and its wire do not load the node that clocks slicer R's stage.
 
 The memory die keeps RDQS toggling for 12 strobe cycles after the last bit of a burst (postamble), so the
 strobe-clocked stages can unload the last word, and parks it low between bursts.
@@ -556,7 +557,8 @@ should re-centre after such a move (about 340 word clocks).
 
 The read side is checked on transistors at ss_0c and ff_0c. A short deck sweeps a DQ step across the strobe in
 1 ps steps at codes 0, 128 and 255 and finds where each slicer's decision changes. The model's sampling instant
-lies within 0.020 UI of it at ss_0c and 0.004 UI at ff_0c (the project's own row, at most 0.05 UI).
+lies within 0.012 UI of it at ss_0c and 0.004 UI at ff_0c (CI run of ff69d68; the project's own row, at
+most 0.05 UI).
 
 .. figure:: write_bathtub_tt.png
 
@@ -817,12 +819,10 @@ CPU time
 --------
 
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
-bd0ce7c, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
+ff69d68, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
 run is the time from its command's start to its log's last line, on 8 cores shared by up to eight runs at once.
-The run took 64 minutes, within the plan's 70, and 470 CPU-minutes, over the plan's 450. The CI run of
-2665101 on the same day, whose benches differ only by an unused option of the training runner, gave every row the
-same figure in 69 minutes and 498 CPU-minutes (stage timing 6,238 CPU-s, offset 3,946, planted faults 1,256). The flow, the lane and
-the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
+The run took 58 minutes, within the plan's 70, and 424 CPU-minutes, within the plan's 450. The flow, the lane
+and the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
 
 .. list-table::
    :header-rows: 1
@@ -832,61 +832,61 @@ the model runs start first, and the stage timing runs started 35 minutes in, aft
      - CPU (s), all runs
      - Plan (CPU-minutes)
      - Longest run, wall (s)
-   * - ``stage_timing``
-     - 7
-     - 6114
-     - 60
-     - 951
    * - ``lane``
      - 7 (2 stopped with no cpu_s)
-     - 5740
+     - 5789
      - 
-     - 1906
+     - 1559
+   * - ``stage_timing``
+     - 7
+     - 4724
+     - 60
+     - 731
    * - ``flow``
      - 1
-     - 4679
+     - 4565
      - 110
-     - 1995
-   * - ``offset``
-     - 6
-     - 3709
-     - 
-     - 693
+     - 1957
    * - ``model``
      - 5
-     - 2957
+     - 2860
      - 
-     - 1278
+     - 1269
+   * - ``offset``
+     - 6
+     - 2816
+     - 
+     - 554
    * - ``delayline``
      - 10
-     - 2031
+     - 1855
      - 
-     - 355
+     - 327
    * - ``duty``
      - 5
-     - 1472
+     - 1271
      - 
-     - 360
+     - 303
+   * - ``latency``
+     - 3
+     - 263
+     - 
+     - 84
    * - ``zq``
      - 5
-     - 218
+     - 173
      - 
-     - 64
-   * - ``latency``
-     - 2
-     - 211
-     - 
-     - 112
+     - 38
    * - ``logic``
      - 1
-     - 143
+     - 112
      - 
-     - 229
+     - 182
    * - ``constraints``
      - 1
-     - 55
+     - 54
      - 
-     - 57
+     - 62
    * - ``channel``
      - 1
      - 0
@@ -894,52 +894,51 @@ the model runs start first, and the stage timing runs started 35 minutes in, aft
      - 1
    * - planted faults
      - 4
-     - 887
+     - 937
      - 
-     - 253
+     - 260
    * - whole run
      -
-     - 28218 (470 CPU-minutes)
+     - 25419 (424 CPU-minutes)
      - 450
      -
 
-The ``stage_timing`` bench took 6,114 CPU-s (102 CPU-minutes) over its seven settings, against the 60 that the
-plan gives it, and 818 to 951 CPU-s a run. In the CI run of e4143a4 the same bench took 5,126 CPU-s, with runs of
-5.4 to 8.4 minutes alone on the machine (attempts record "Stage timing cost", attempt 6). Its code did not change
-between the two runs, and neither did that of ``offset`` (3,709 against 3,060 CPU-s), so the cause of the rise
-lies outside the benches and was not traced. In this run all seven stage timing runs shared the machine at once
-and took up to 951 s of wall.
+The ``stage_timing`` bench took 4,724 CPU-s (79 CPU-minutes) over its seven settings, against the 60 that the
+plan gives it, and 648 to 724 CPU-s a run; all seven shared the machine at once and took up to 731 s of wall.
+The CI run of bd0ce7c gave 6,114 CPU-s for the same bench and 3,709 for ``offset`` (2,816 here), and that of
+2665101 6,238 and 3,946, with no change to either bench's code, so their CPU time moves from run to run by a
+third on this machine. The cause was not traced (attempts record "Stage timing cost").
 
-The model phase (``model_phase_cpu_s``) took 403 to 481 CPU-s in the model and lane runs at tt, ss_0c, ss_105c
-and ff_105c, and 588 and 637 CPU-s in the lane and model runs at ff_0c, over the plan's 400. At ff_0c the duty
+The model phase (``model_phase_cpu_s``) took 394 to 513 CPU-s in the model and lane runs at tt, ss_0c, ss_105c
+and ff_105c, and 546 and 591 CPU-s in the model and lane runs at ff_0c, over the plan's 400. At ff_0c the duty
 detector's trip decks, the far-end deck and the strobe deck stop on their time step at 3 ps and run again at
 2 ps. Training on the model takes about 30 CPU-s for each sweep of eight skews. The lane's runs took up to
-1,904 s (ff_0c) beside the others. Each bench's ``minutes`` is at least twice the longest wall of its runs
+1,559 s (ff_0c) beside the others. Each bench's ``minutes`` is at least twice the longest wall of its runs
 here. The routed flow is one run of 33 minutes, over the 20 minutes that a bench run is given, because its synthesis,
 placement and routing feed each other and a bench run shares no results with another. The two 6 mm lane runs
 stop at once, because that channel is not built yet, so they print no ``cpu_s``.
 
-.. list-table:: Routed flow in the CI run, CPU time by stage
+.. list-table:: Routed flow in the CI run of ff69d68, CPU time by stage
    :header-rows: 1
 
    * - Stage
      - CPU (s)
    * - Synthesis
-     - 67
+     - 54
    * - Floorplan
-     - 25
+     - 24
    * - Global and detailed placement
-     - 73
+     - 76
    * - Clock-tree synthesis with timing repair
-     - 32
+     - 38
    * - Global routing, its timing repair and pin access
-     - 435
+     - 525
    * - Detailed routing
-     - 3951
+     - 3766
    * - Fill and final report with extraction
-     - 48
+     - 39
    * - Whole bench (``cpu_s``)
-     - 4679 (78 CPU-minutes)
+     - 4565 (76 CPU-minutes)
 
 The delay line's decks run at a 2 ps maximum step. At 1 ps they took 1.7 times the CPU time, and the carry
 codes' steps moved by at most 0.03 ps between the two (ss_105c).
@@ -1267,11 +1266,11 @@ is the same time at the 50 % crossings of the stage's clock ports.
 One case a corner (the low end of the range, trim +63) runs again on the whole read path, each loop started
 from the small deck's trip point, followed by the same stage test. The bench prints the largest difference of
 the eight trip points (``whole_trip_error_mv``) and of the two decision margins (``whole_decision_error_ps``).
-The plan asks for 0.2 mV and 1 ps. The decision margins agree within 0.6 ps at every corner, but the trip
-points differ by up to 0.45 mV at tt and ff_0c, and the cause is not traced (attempts record "Stage deck
-agreement"). Every deck runs at a relative tolerance of 1e-4 and a 2 ps maximum step.
+The plan asks for 0.2 mV and 1 ps. The decision margins agree within 0.34 ps at every corner, but the trip
+points differ by up to 0.55 mV (ff_105c) and by over 0.2 mV at tt, ss_0c and ff_0c as well, and the cause is
+not traced (attempts record "Stage deck agreement"). Every deck runs at a relative tolerance of 1e-4 and a 2 ps maximum step.
 
-Figures are schematic, from the ``stage_timing`` runs of the CI run of e4143a4. Each margin is that of the flop
+Figures are schematic, from the ``stage_timing`` runs of the CI run of ff69d68. Each margin is that of the flop
 of the stage that fails first. The specification asks for a stage margin of at least 25 ps and a decision margin
 of at least 20 ps at every corner, and at ss_0c and ss_105c also with doubled wire loads, and for a trip spread
 of at most 1 mV at every corner.
@@ -1291,74 +1290,74 @@ of at most 1 mV at every corner.
      - CPU-s
    * - tt
      - 1×
-     - 79.6
-     - 119.1
+     - 80.7
+     - 117.9
      - 87.7
      - 115.8
-     - 79.6
-     - 71.5
+     - 80.7
+     - 71.6
      - 0.200
-     - 697
+     - 648
    * - ss_0c
      - 1×
-     - 54.8
-     - 121.0
+     - 55.9
+     - 119.7
      - 74.1
      - 107.9
-     - 54.8
-     - 44.1
+     - 55.9
+     - 44.0
      - 0.400
-     - 711
+     - 652
    * - ss_105c
      - 1×
-     - 59.2
-     - 122.1
-     - 90.3
-     - 97.0
-     - 59.2
-     - 47.0
-     - 0.500
-     - 740
+     - 60.3
+     - 119.6
+     - 90.1
+     - 97.1
+     - 60.3
+     - 46.9
+     - 0.400
+     - 681
    * - ff_0c
      - 1×
-     - 90.1
-     - 122.5
-     - 96.7
+     - 90.9
+     - 121.5
+     - 96.8
      - 120.2
-     - 90.1
-     - 85.0
+     - 90.9
+     - 84.8
      - 0.200
-     - 741
+     - 668
    * - ff_105c
      - 1×
-     - 91.6
-     - 122.1
+     - 92.6
+     - 121.0
      - 100.7
-     - 117.0
-     - 91.6
+     - 117.1
+     - 92.6
      - 85.3
      - 0.200
-     - 706
+     - 650
    * - ss_0c
      - 2×
-     - 53.9
-     - 106.1
-     - 74.2
+     - 55.3
+     - 104.6
+     - 74.1
      - 94.2
-     - 53.9
-     - 33.0
-     - 0.300
-     - 779
+     - 55.3
+     - 33.2
+     - 0.200
+     - 724
    * - ss_105c
      - 2×
-     - 57.0
-     - 106.3
-     - 92.4
-     - 79.8
-     - 57.0
-     - 34.9
+     - 58.4
+     - 104.7
+     - 92.3
+     - 79.9
+     - 58.4
+     - 34.8
      - 0.400
-     - 751
+     - 703
 
 Every stage output of these runs took its bit (96 a run), and every slicer took every bit of its stage test at
 1 mV beyond its worst trip point. The least decision margin is slicer R's at the low end of the range with the
@@ -1366,7 +1365,7 @@ trim at full scale. The trip spread includes the clock buffers' fixed-seed misma
 plan's 0.5 mV at every corner. A study of the buffers alone, on decks with an ideal strobe and Vref, found the
 same spread with and without their mismatch (0.15 mV at ss_0c and 0.10 mV at ff_105c, attempts record "Trip
 spread with clock-buffer mismatch"), so the buffers were not resized. The whole-deck check gave trip points
-within 0.05 to 0.45 mV and decision margins within 0.12 to 0.58 ps of the small decks' in this run.
+within 0.05 to 0.55 mV and decision margins within 0.14 to 0.34 ps of the small decks' in this run.
 
 Usable Vref range
 ~~~~~~~~~~~~~~~~~
@@ -1519,7 +1518,7 @@ Latency
 Read latency runs from the RDQS pad edge of a word's first bit to the word clock edge that loads the word
 register. Write latency runs from the word clock edge that takes the word into ``zss_byte`` to the DQ pad's
 mid-swing crossing of its first bit. The ``latency`` bench counts the logic's part in its own Icarus run of
-``zss_byte`` and simulates the transistor part at the corner (the CI run above).
+``zss_byte`` and simulates the transistor part at the corner (CI run of ff69d68).
 
 .. list-table::
    :header-rows: 1
@@ -1529,39 +1528,91 @@ mid-swing crossing of its first bit. The ``latency`` bench counts the logic's pa
      - ss_105c
      - Limit
    * - Read (ns)
-     - 5.81
-     - 6.48
+     - 5.83
+     - 6.51
      - 8
    * - first bit's RDQS pad edge to the pad edge that clocks the word's last bit out of its 1:2 stage
      - 15 UI
      - 15 UI
      -
    * - that pad edge to its ``rclk`` edge, code 255 (schematic)
-     - 653 ps
-     - 699 ps
+     - 675 ps
+     - 724 ps
      -
    * - rclk edge to the word register, worst of eight strobe offsets (logic)
      - 3.28 ns, 2 word clocks
      - 3.91 ns, 2 word clocks
      -
    * - Write (ns)
-     - 0.86
-     - 0.87
+     - 0.89
+     - 0.90
      - 6
    * - word clock edge to the ph180 edge that launches the first nibble (logic)
      - 0.50 ns
      - 0.50 ns
      -
    * - ph180 edge to the DQ pad crossing, worse of a rising and a falling first bit (schematic)
-     - 359 ps
-     - 370 ps
+     - 387 ps
+     - 405 ps
      -
 
 The read path runs at code 255, the longest strobe delay, with the die's DQ placed so that the strobe samples
 mid-bit. The logic's part is taken at strobe-to-word-clock offsets one strobe period apart over a word clock,
-because the wait for the word register moves with the offset by up to one word clock. ``rclk`` is the divider's
-master output, on whose rising edge the four 1:2 outputs hold a lane's nibble in order. The logic's hold on
-``rd_q`` after that edge is 27 ps at ss_0c and 29 ps at ss_105c, which the logic's flow must respect.
+because the wait for the word register moves with the offset by up to one word clock.
+
+``rclk`` is the read path's output to the logic: the divider's master output through the buffer in
+``zss_div2``. On its rising edge the four 1:2 outputs hold a lane's nibble in order. The read decks load it as
+the routed byte loads each lane's ``rclk`` input: the clock tree's root buffer (a BUFx24 on every lane) behind
+3 fF of wire, spread with the corner's capacitance. The extracted wire from the port to the root is at most
+2.6 fF, and the ``flow`` bench's row ``rclk_routed_load`` holds the routed load, pin and wire, within the
+5.2 fF that the decks use. Each ``rd_q`` bit changes at its own time after the rising ``rclk`` edge. The bench
+takes each bit's earliest and latest change after the edge before it over the whole read deck, about seven
+``rclk`` periods of PRBS7, so each bit's window rests on a few changes, and the flow constraints widen the
+windows by 5 ps. The row ``rd_q_change_window`` holds every change inside those windows.
+
+.. list-table:: ``rd_q`` against the rising edge of ``rclk``, read deck at code 255 (schematic, CI run of ff69d68)
+   :header-rows: 1
+
+   * - Figure
+     - ss_0c
+     - ss_105c
+     - ff_0c
+     - Flow constraint
+   * - q0 changes (ps after the edge)
+     - 46.4
+     - 29.7 to 50.5
+     - 17.3 to 28.7
+     - 12 to 56
+   * - q1
+     - 151.2 to 170.1
+     - 157.9 to 178.2
+     - 148.0
+     - 143 to 184
+   * - q2
+     - 289.6 to 308.2
+     - 293.6 to 314.5
+     - 273.1 to 284.7
+     - 268 to 320
+   * - q3
+     - 407.1 to 425.8
+     - 436.1
+     - 389.3 to 400.5
+     - 384 to 442
+   * - Logic's hold: first change after the edge (ps)
+     - 46.4
+     - 29.7
+     - 17.3
+     -
+   * - Logic's setup: last change before the next edge (ps)
+     - 74.8
+     - 64.2
+     - 99.4
+     -
+   * - Least margin inside the constraints' windows (ps)
+     - 8.2
+     - 5.5
+     - 5.0
+     - at least 0
 
 Wire loads doubled
 ------------------
@@ -1673,7 +1724,8 @@ cell and wire delay derated by 5 % early and late.
      - Write phase that launches the nibbles.
    * - ``rclk0`` to ``rclk8``
      - 500 ps
-     - Each lane's divided strobe, asynchronous to ``wclk``. It runs at 1 GHz during calibration.
+     - Each lane's ``rclk`` output of ``zss_rdpath``, the divided strobe, asynchronous to ``wclk``. It runs at
+       1 GHz during calibration.
 
 .. list-table:: Port and crossing constraints
    :header-rows: 1
@@ -1689,9 +1741,10 @@ cell and wire delay derated by 5 % early and late.
      - changes 5 to 260 ps after the rising edge of ``ph180``
      - Serialiser alone at ss_0c and ff_0c (Write path)
    * - ``rd_q`` bit k of lane i
-     - changes 12 to 52 ps (q0), 144 to 182 ps (q1), 266 to 311 ps (q2) and 386 to 439 ps (q3) after the
+     - changes 12 to 56 ps (q0), 143 to 184 ps (q1), 268 to 320 ps (q2) and 384 to 442 ps (q3) after the
        rising edge of ``rclk``\ i
-     - Read deck of the latency bench at ss_0c, ss_105c and ff_0c, widened by 5 ps
+     - Read deck of the latency bench at ss_0c, ss_105c and ff_0c, ``rclk`` loaded by the routed root
+       buffer and wire, widened by 5 ps (Latency)
    * - Toggle synchronisers and the data that they announce, both ways
      - 2000 ps, clock latency excluded, no hold check
      - The data holds still for two word clocks after its toggle
@@ -1716,10 +1769,10 @@ cheaper. Fewer cell masters saved little, because the pin-access patterns fell o
 met all six flow rows in 123 CPU-minutes. The runs are recorded in "Routed flow in the sign-off budget".
 
 The sign-off run routes the byte with its ``flow`` bench, which runs the same script with every core and
-starts first, because it is the run's longest chain. In the CI run of bd0ce7c it met all six flow rows (routed
+starts first, because it is the run's longest chain. In the CI run of ff69d68 it met all six flow rows (routed
 logic, extracted wires):
 
-.. list-table:: Routed byte in the CI run of bd0ce7c
+.. list-table:: Routed byte in the CI run of ff69d68
    :header-rows: 1
 
    * - Figure
@@ -1727,7 +1780,7 @@ logic, extracted wires):
      - Fast corner
    * - Setup slack
      - 32.4 ps
-     - 59.8 ps
+     - 56.8 ps
    * - Hold slack
      - 36.9 ps
      - 11.5 ps
@@ -1738,14 +1791,22 @@ logic, extracted wires):
      - 0
      -
    * - Cells, die
-     - 24,803 cells on 9,903 µm²
+     - 24,804 cells on 9,903 µm²
+     -
+   * - Largest load on an ``rclk`` input (root buffer pin and extracted wire)
+     - 4.735 fF
      -
 
-It took 78 CPU-minutes and ended 33 minutes into the run, within the 170 CPU-minutes that the plan gives it
-(detailed routing 66 of them). In the CI run of 0db2acc, without the write calibration, it took 163 CPU-minutes,
+It took 76 CPU-minutes and ended 33 minutes into the run, within the 170 CPU-minutes that the plan gives it
+(detailed routing 63 of them). In the CI run of 0db2acc, without the write calibration, it took 163 CPU-minutes,
 and alone on the machine that logic took 181 CPU-minutes and 35 minutes on 8 threads. The routed block holds
-24,803 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at. Before the DBI encoder took the write valid last, the same bench missed the slow
+24,804 cells besides the tap and end-cap cells, above the 19,500 that the plan aims at. Before the DBI encoder took the write valid last, the same bench missed the slow
 setup row by 24.1 ps in the encoder (failure note "DBI encoder behind the write valid"). The runs are recorded in "Routed flow in the sign-off budget" (attempts 11 to 14).
+
+The timing reads the extracted wires of every net but the inner nets of the nine ``rclk`` clock trees: the
+SPEF reader finds none of the 185 nets whose names carry an ``rclk`` bit (``clkbuf_4_1_0_rclk\[0\]`` and the
+like) and warns for each, so those nets are timed with their pins' load and no wire. The ports' own nets
+(``rclk[i]`` to the root buffer) are read. This is not mended, and the slacks above are those of that timing.
 
 The sign-off run checks the constraints with the ``constraints`` bench: the same flow synthesises the byte at the
 slow corner, and OpenSTA's ``check_setup`` lists every input without a delay, every endpoint without a check,

@@ -28,14 +28,12 @@ sequences). The review of the plan is `doc/design_review.rst` and the design fai
 
 ## Results
 
-The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit bd0ce7c on 2026-12-23, run
-with CI=true and an empty HOME on 8 cores with nothing else running. It passed (exit 0, `SIGNOFF OPEN`): 465 unit
-tests, 54 of 67 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
-64 minutes, within the plan's 70, and 470 CPU-minutes in the benches' own counts (466 user and 6 system
-CPU-minutes by `time`), over the plan's 450. The `stage_timing` bench took 102 CPU-minutes of them, over the 60
-that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. The
-same run on a fresh clone of 2665101, which only removed an unused option of the training runner, gave every row
-the same figure and caught the same 4 faults, in 69 minutes and 498 CPU-minutes. Schematic
+The figures come from the whole `signoff run` of `.ci/run` on a fresh clone of commit ff69d68 on 2026-12-23, run
+with CI=true and an empty HOME on 8 cores with nothing else running. It passed (exit 0, `SIGNOFF OPEN`): 477 unit
+tests, 56 of 69 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
+58 minutes, within the plan's 70, and 424 CPU-minutes in the benches' own counts (419 user and 5 system
+CPU-minutes by `time`), within the plan's 450. The `stage_timing` bench took 79 CPU-minutes of them, over the 60
+that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
 figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
 built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
 from its extracted wires. No figure of the analog blocks is from an extracted layout.
@@ -55,14 +53,15 @@ from its extracted wires. No figure of the analog blocks is from an extracted la
 | driver overlay / channel overlay | model against schematic | 1.71 / 1.46 % | 2.53 % (ss_105c) / 2.27 % (ss_105c) | ≤ 5 % each |
 | write eye height / width agreement | model against schematic | 0.49 / 1.85 % | 1.06 % (ss_0c) / 4.04 % (ss_105c) | ≤ 20 % each (the design review aims at 5 % for the width) |
 | read margin at 1e-15 after training | model | 0.377 UI | 0.370 UI (ff_0c) | ≥ 0.25 UI |
-| slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 79.6 ps | 54.8 ps (ss_0c); 53.9 ps (ss_0c) with doubled wire loads | ≥ 25 ps |
-| slicer decision margin (evaluation phase left) / trip spread with clock-buffer mismatch | schematic | 71.5 ps / 0.2 mV | 44.1 ps (ss_0c), 33.0 ps (ss_0c, doubled wire loads) / 0.5 mV (ss_105c) | ≥ 20 ps / ≤ 1 mV |
+| slicer to 1:2 stage, least setup or hold margin (full trim, 1 mV beyond the worst trip point, both ends of the usable Vref range) | schematic | 80.7 ps | 55.9 ps (ss_0c); 55.3 ps (ss_0c) with doubled wire loads | ≥ 25 ps |
+| slicer decision margin (evaluation phase left) / trip spread with clock-buffer mismatch | schematic | 71.6 ps / 0.2 mV | 44.0 ps (ss_0c), 33.2 ps (ss_0c, doubled wire loads) / 0.4 mV (ss_0c) | ≥ 20 ps / ≤ 1 mV |
 | usable Vref range | schematic | taps 26 to 37 | 0.32 to 0.38 V at every corner (taps 29 to 41 at ss, 23 to 34 at ff) | contains 0.32 to 0.38 V |
-| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.020 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
+| read sampling instant against a DQ-step sweep | model against schematic | (run at ss_0c and ff_0c) | 0.012 UI (ss_0c) | ≤ 0.05 UI (the project's row) |
 | sampler offset after trim at the high end, 18 seeds, 15 mV sigma a device | schematic, trims from the logic | 2.75 mV | 3.98 mV (ss_105c) | ≤ 12 mV |
 | sampler offset sigma before trim | schematic | 23.3 mV | 24.6 mV (ss_0c) | reported (stretch) |
 | slicer trim range at the low end / largest step at codes 0 to 2 and 31 to 32 at the high end | schematic | ±136.7 / 4.71 mV | ±121.5 mV (ff_0c) / 5.10 mV (ss_0c); 113.7 mV at ss_0c with doubled wire loads | ≥ ±100 mV at ss_0c, also with doubled wire loads; ≤ 6 mV (the project's row) |
-| read / write latency (write path at the reset driver codes) | logic and schematic | (run at ss) | 6.48 / 0.90 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
+| read / write latency (write path at the reset driver codes) | logic and schematic | (run at ss) | 6.51 / 0.90 ns (ss_105c) | ≤ 8 / ≤ 6 ns at ss |
+| `rd_q` against the read path's `rclk` output, loaded as the routed logic loads it: least margin inside the flow constraints' windows / earliest change after the edge | schematic | (run at ss_0c, ss_105c and ff_0c) | 5.0 ps (ff_0c) / 17.3 ps (ff_0c) | ≥ 0 ps (the project's row) / reported |
 | logic bench: cases / failing / unknown outputs after reset | logic | 26 / 0 / 0 | | ≥ 10 / 0 / 0 |
 | strobe delay range | schematic | 1.75 UI | 1.60 UI (ff_0c) | ≥ 1.0 UI at ff |
 | strobe delay step, least / largest | schematic | 0.48 / 1.20 ps (carry codes) | 0.46 / 1.45 ps (ss_105c, carry codes); 0.25 / 1.46 ps (ss_105c, every code, `make delayline-full` of an earlier commit) | ≥ 0, ≤ 5 ps at ss |
@@ -70,7 +69,8 @@ from its extracted wires. No figure of the analog blocks is from an extracted la
 | logic's constraints: ports and pins left untimed | logic, slow-corner synthesis | 0 | | 0 (the project's row) |
 | planted faults caught by their rows | | 4 of 4 (the driver fault's model run at tt gives −0.169 UI against 0.640) | | every fault |
 | routed logic: setup / hold slack, slow corner | routed logic, extracted wires | | 32.4 / 36.9 ps | ≥ 0 |
-| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 59.8 / 11.5 ps | ≥ 0 |
+| routed logic: setup / hold slack, fast corner | routed logic, extracted wires | | 56.8 / 11.5 ps | ≥ 0 |
+| routed logic: largest load on an `rclk` input, root buffer pin and extracted wire | routed logic, extracted wires | | 4.735 fF | ≤ 5.2 fF, the read decks' load (the project's row) |
 | routed logic: derate / detailed-route violations | routed logic | | 5 % / 0 | ≥ 5 % / 0 |
 
 The bits compared are those of one short run, so they show no low error rate, and a rate from the model is an
@@ -83,7 +83,7 @@ it was (18,934 cells against 38,615 in the same synthesis, where the plan aims a
 calibration (ZQ and duty trim) brings it to 19,957 cells. `signoff run` takes it
 through the kit's stock OpenROAD flow as its `flow` bench, routed and timed on extracted wires at the slow and
 fast corners with a 5 % derate; `make flow` runs the same script alone. In the run above the flow took
-78 CPU-minutes and 33 minutes of wall beside the benches, against the 110 that the plan gives it, and the datasheet's section
+76 CPU-minutes and 33 minutes of wall beside the benches, against the 110 that the plan gives it, and the datasheet's section
 "Logic flow" gives what was run. The `constraints` bench checks the flow's constraints on the slow-corner
 synthesis, and four planted faults (two in circuits, one in the logic and one in the flow's constraints) must
 each fail their row.
