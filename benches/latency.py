@@ -186,11 +186,11 @@ def change_delays(changes, edges, period):
     return delays[delays < period]
 
 
-def bit_windows(times, q, edges, vdd, period=2 * STROBE):
-    """(earliest, latest) change of each rd_q bit after the rising rclk edge before it."""
+def bit_windows(changes_by_bit, edges, period=2 * STROBE):
+    """(earliest, latest) change of each rd_q bit, from its change times, after the rising rclk edge before it."""
     found = []
-    for index, wave in enumerate(q):
-        delays = change_delays(measure.crossings(times, wave, vdd / 2), edges, period)
+    for index, changes in enumerate(changes_by_bit):
+        delays = change_delays(changes, edges, period)
         if delays.size == 0:
             raise LatencyError("q%d does not change after the rclk edges" % index)
         found.append((float(delays.min()), float(delays.max())))
@@ -487,10 +487,11 @@ def read_delays(table, vdd, bits):
 
     # Measure setup and hold at the logic over the edges that take the word, and at the slicers over its bits
     used = rclk[start // NIBBLE_BITS:last + 1]
-    changes = np.sort(np.concatenate([measure.crossings(times, wave, vdd / 2) for wave in q]))
+    changes_by_bit = [measure.crossings(times, wave, vdd / 2) for wave in q]
+    changes = np.sort(np.concatenate(changes_by_bit))
     logic_setup, logic_hold = measure.margins(changes, used, 4 * STROBE)
     # Each bit's change times after every rclk edge of the run: the word's four edges leave some bits unchanged
-    bits_after = bit_windows(times, q, rclk, vdd)
+    bits_after = bit_windows(changes_by_bit, rclk)
     instants = np.sort(np.concatenate([measure.crossings(times, table[name], vdd / 2, +1)
                                        for name in ("v(xpath.clk)", "v(xpath.clkb)")]))
     dq = measure.crossings(times, table["v(dq_pad)"] - table["v(xpath.vref)"], 0.0)
