@@ -821,7 +821,9 @@ CPU time
 Every bench prints its own CPU time (``cpu_s``, children included). The table gives them for the CI run of
 ff69d68, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on that run's folder. The wall of a
 run is the time from its command's start to its log's last line, on 8 cores shared by up to eight runs at once.
-The run took 58 minutes, within the plan's 70, and 424 CPU-minutes, within the plan's 450. The flow, the lane
+The run took 58 minutes, within the plan's 70, and 424 CPU-minutes, within the plan's 450. The CI run of
+1ee4741, whose only change to the benches has the latency bench find each ``rd_q`` bit's crossings once, printed
+every row the same in 50 minutes and 366 CPU-minutes (stage timing 4,474 CPU-s). The flow, the lane
 and the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
 
 .. list-table::

@@ -33,7 +33,10 @@ with CI=true and an empty HOME on 8 cores with nothing else running. It passed (
 tests, 56 of 69 rows met, every failing row on the pending list, and 4 of 4 planted faults caught. It took
 58 minutes, within the plan's 70, and 424 CPU-minutes in the benches' own counts (419 user and 5 system
 CPU-minutes by `time`), within the plan's 450. The `stage_timing` bench took 79 CPU-minutes of them, over the 60
-that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. Schematic
+that the plan gives it, and the datasheet's section "CPU time" gives every bench's runs, CPU time and wall. The
+same run on a fresh clone of 1ee4741, whose only change to the benches has the latency bench find each `rd_q`
+bit's crossings once, printed every row the same and caught the same 4 faults, in 50 minutes and 366
+CPU-minutes. Schematic
 figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
 built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
 from its extracted wires. No figure of the analog blocks is from an extracted layout.
