@@ -1096,10 +1096,11 @@ Code steps while the strobe runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The logic changes a bit's delay code on a word clock, and at the end of training and re-centring it can do so
-while the postamble strobe still runs. A code step must then leave every pulse on the line's ``out`` and
-``outb``, on each slicer's ``sample`` and on the divider's buffered clocks whole, because a divider that slips a
-state swaps the 1:2 stages' bits. Each code bit reaches its varactors through its own buffer, sized to the
-bit's load, so that all the bits of a carry move together.
+while the postamble strobe still runs. A code step must then not make the divider slip a state, because that
+swaps the 1:2 stages' bits. The step changes the length of the pulses in flight on the line's ``out`` and
+``outb``, on each slicer's ``sample`` and on the divider's buffered clocks, and a carry, whose bits move
+opposite ways, must not cut one short on its own. Each code bit reaches its varactors through its own buffer,
+sized to the bit's load, so that all the bits of a carry move together.
 
 The ``delayline`` bench checks this in a deck of its own at every corner, beside its code decks. The strobe
 runs through the receiver into the line, and the line clocks both slicers and the divider as in
@@ -1116,6 +1117,15 @@ strobe's half period and the shortest evaluation phase that the slicer is sized 
 paired with the rising edges of the receiver's output from the divider's reset release to the end, and a slip is
 a jump of the paired delay by more than half a period, a count that differs, or a final state that the count
 does not predict.
+
+The deck's large steps all go up (127 to 191 to 254), and a step up lengthens the pulses in flight. A step down
+shortens them, and a large step down to less than the 109 ps evaluation phase, so the bits sampled while a code
+step passes through the line are not valid. The table's runts are those of the deck's own sequence. No trial
+counts those bits, by reading ``zss_search``, ``zss_trial`` and ``zss_rd4to16``: the search sends a trial's
+request on the clock edge that sets its code, and the trial's checker clears its count 4 read clocks after the
+request has passed its two-flop synchroniser (parameter ``SETTLE``), seven read clocks (3.5 ns) or more after
+the step. A bit that the step touches leaves the line within the delay at code 255 (at most 712 ps, Strobe
+delay line) and reaches the checker at most four read clocks (2 ns) after its slicer sampled it.
 
 Figures are schematic, from ``signoff sim signoff/zamstrobeslice.toml delayline --corner NAME --at wirex=W`` on
 2026-12-21, with the code buffers in the line, and the same runs give the line's own figures. Against the same

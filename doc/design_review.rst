@@ -501,11 +501,13 @@ against the specification, the locked limits and these figures (U1 to U4).
      - At the end of training or re-centring the delay codes, slips and capture phase showed old values for one
        word clock while the postamble strobe runs, so a code step can put a runt pulse on ``rclk``.
      - Blocks rows
-     - As T3. The delay line's code steps are glitch-free while the strobe runs.
+     - As T3. A code step down while the strobe runs shortens the pulses in flight to less than the 109 ps
+       evaluation phase, so the bits sampled while a code step passes through the line are not valid.
      - Logic case ``codes_handed_over`` (training and re-centring commits), which failed on the RTL before
        the fix. The ``delayline`` bench's carry deck steps the code across every carry while the strobe runs
        and counts runts on the line's, slicers' and divider's clocks and the divider's slips. It found
-       twelve runts at the 127 to 128 carry at ss_0c on the line without code buffers, and none since.
+       twelve runts at the 127 to 128 carry at ss_0c on the line without code buffers, and none since on
+       its own sequence, whose large steps all go up.
    * - T5
      - ``cal_due`` was cleared by a calibration that failed.
      - Cosmetic
