@@ -823,7 +823,11 @@ ff69d68, made with ``python3 doc/cputable.py build/signoff/zamstrobeslice`` on t
 run is the time from its command's start to its log's last line, on 8 cores shared by up to eight runs at once.
 The run took 58 minutes, within the plan's 70, and 424 CPU-minutes, within the plan's 450. The CI run of
 1ee4741, whose only change to the benches has the latency bench find each ``rd_q`` bit's crossings once, printed
-every row the same in 50 minutes and 366 CPU-minutes (stage timing 4,474 CPU-s). The flow, the lane
+every row the same in 50 minutes and 366 CPU-minutes (stage timing 4,474 CPU-s). The CI run of 21ace61, whose
+changes since 1ee4741 are to the documents only, met the same 56 rows with the figures of the project's results table in 68 minutes and
+500 CPU-minutes, over the plan's 450 (stage timing 5,783 CPU-s, flow 4,894): every bench took 2 to 37 % more
+CPU time than in the table, so the same benches have taken 366 to 500 CPU-minutes over three runs on this
+machine. The flow, the lane
 and the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
 
 .. list-table::
