@@ -824,11 +824,11 @@ run is the time from its command's start to its log's last line, on 8 cores shar
 The run took 58 minutes, within the plan's 70, and 424 CPU-minutes, within the plan's 450. The CI run of
 1ee4741, whose only change to the benches has the latency bench find each ``rd_q`` bit's crossings once, printed
 every row the same in 50 minutes and 366 CPU-minutes (stage timing 4,474 CPU-s). The CI run of 21ace61, whose
-changes since 1ee4741 are to the documents only, met the same 56 rows with the figures of the project's results table in 68 minutes and
-500 CPU-minutes, over the plan's 450 (stage timing 5,783 CPU-s, flow 4,894): every bench took 2 to 37 % more
-CPU time than in the table, so the same benches have taken 366 to 500 CPU-minutes over three runs on this
-machine. The flow, the lane
-and the model runs start first, and the stage timing runs started 35 minutes in, after the flow had ended.
+changes since 1ee4741 are to the documents only, met the same 56 rows with the figures of the project's results
+table in 68 minutes and 500 CPU-minutes, over the plan's 450 (stage timing 5,783 CPU-s, flow 4,894): every
+bench took 2 to 37 % more CPU time than in the table, so the benches of 1ee4741 took 366 and 500 CPU-minutes in
+two runs on this machine. The flow, the lane and the model runs start first, and the stage timing runs started
+35 minutes in, after the flow had ended.
 
 .. list-table::
    :header-rows: 1
@@ -1126,10 +1126,11 @@ The deck's large steps all go up (127 to 191 to 254), and a step up lengthens th
 shortens them, and a large step down to less than the 109 ps evaluation phase, so the bits sampled while a code
 step passes through the line are not valid. The table's runts are those of the deck's own sequence. No trial
 counts those bits, by reading ``zss_search``, ``zss_trial`` and ``zss_rd4to16``: the search sends a trial's
-request on the clock edge that sets its code, and the trial's checker clears its count 4 read clocks after the
-request has passed its two-flop synchroniser (parameter ``SETTLE``), seven read clocks (3.5 ns) or more after
-the step. A bit that the step touches leaves the line within the delay at code 255 (at most 712 ps, Strobe
-delay line) and reaches the checker at most four read clocks (2 ns) after its slicer sampled it.
+request on the clock edge that sets its code, and the trial's checker clears at the eighth read clock edge after
+the step (two for the request's synchroniser, one to take it, the four of parameter ``SETTLE`` and one for the
+registered clear), 3.5 ns or more after it. A bit that the step touches leaves the line within the delay at
+code 255 (at most 712 ps, Strobe delay line) and reaches the checker at most four read clocks (2 ns) after its
+slicer sampled it.
 
 Figures are schematic, from ``signoff sim signoff/zamstrobeslice.toml delayline --corner NAME --at wirex=W`` on
 2026-12-21, with the code buffers in the line, and the same runs give the line's own figures. Against the same

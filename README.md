@@ -39,7 +39,7 @@ bit's crossings once, printed every row the same and caught the same 4 faults, i
 CPU-minutes. The same run on a fresh clone of 21ace61, whose changes since 1ee4741 are to the documents only,
 again met 56 of 69 rows with the figures of this table and caught the same 4 faults, but took 68 minutes and
 500 CPU-minutes, over the plan's 450: every bench took 2 to 37 % more CPU time than in the ff69d68 run, so
-the same benches have taken 366 to 500 CPU-minutes over three runs on this machine. Schematic
+the benches of 1ee4741 took 366 and 500 CPU-minutes in two runs on this machine. Schematic
 figures are ngspice on the SPICE subcircuits with estimated wire loads, model figures come from the Python model
 built at each corner from those simulations, and logic figures from the RTL in Icarus or, for the routed logic,
 from its extracted wires. No figure of the analog blocks is from an extracted layout.
